@@ -1,0 +1,22 @@
+GALE pin capacitance {{cell}} {{pin}} {{corner}}
+.lib cornerMOSlv.lib {{section}}
+.include {{netlist}}
+.temp {{temp}}
+.param vdd={{vdd}} slew=0.1n t1=0.1n t2=3.1n {{levels}}
+
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+{{sources}}
+XDUT {{ports}} {{cell}}
+{{loadnet}}
+
+.control
+set num_threads=1
+tran 1p 6.2n 0 10p
+meas tran qrise integ i(VP_{{pin}}) from=0.1n to=3.1n
+meas tran qfall integ i(VP_{{pin}}) from=3.1n to=6.1n
+echo "GALE $&qrise $&qfall"
+echo "GALE done"
+quit
+.endc
+.end

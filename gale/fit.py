@@ -1,0 +1,361 @@
+import hashlib
+import itertools
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares, nnls
+
+from gale import regions as rg
+from gale.bench import RATIOS, SLEWS
+
+QUANTITIES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+DELAYS = {"cell_rise", "cell_fall"}
+
+# in-sample target of a region
+TARGET_PCT = 2.0
+TARGET_NS = 0.001
+
+# Delays are fitted as delay + DELAY_SHIFT * slew. The input ramp starts 0.83 slew before its 50 % point,
+# so this sum stays positive even where a slow input gives a negative 50 % delay, which a_i >= 0 cannot.
+DELAY_SHIFT = 1.0
+
+SLEW_EXPONENT = (-3.0, 3.0)
+RATIO_EXPONENT = (-3.0, 3.0)
+EXP_RATE = 20.0
+MAX_NFEV = 60
+TERMS = 2
+MAX_TERMS = 3
+
+SOURCES = [Path(__file__).resolve().parent / name for name in ("fit.py", "regions.py")]
+
+
+class FitError(Exception):
+    pass
+
+
+def error_ratio(model, reference, pct, ns):
+    """|model - reference| over the allowed error max(pct of |reference|, ns); 1 is on the limit."""
+    model = np.asarray(model, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    allowed = np.maximum(pct / 100.0 * np.abs(reference), ns)
+    return np.abs(model - reference) / allowed
+
+
+def worst_index(ratios):
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise FitError("no finite errors to pick the worst from")
+    return int(np.argmax(ratios))
+
+
+# FUNCTION CLASS
+
+def terms(params, s, h):
+    p = np.asarray(params, dtype=float).reshape(-1, 4)
+    a, b, c, e = p[:, 0:1], p[:, 1:2], p[:, 2:3], p[:, 3:4]
+    return a * np.power(s, b) * np.power(h, c) * np.exp(e * s)
+
+
+def model(params, s, h):
+    s, h = np.broadcast_arrays(np.asarray(s, dtype=float), np.asarray(h, dtype=float))
+    return terms(params, s.ravel(), h.ravel()).sum(axis=0).reshape(s.shape)
+
+
+def jacobian(params, s, h):
+    p = np.asarray(params, dtype=float).reshape(-1, 4)
+    base = np.power(s, p[:, 1:2]) * np.power(h, p[:, 2:3]) * np.exp(p[:, 3:4] * s)
+    t = p[:, 0:1] * base
+    columns = []
+    for k in range(p.shape[0]):
+        columns += [base[k], t[k] * np.log(s), t[k] * np.log(h), t[k] * s]
+    return np.array(columns).T
+
+
+def _bounds(k):
+    low = [0.0, SLEW_EXPONENT[0], RATIO_EXPONENT[0], 0.0] * k
+    high = [np.inf, SLEW_EXPONENT[1], RATIO_EXPONENT[1], EXP_RATE] * k
+    return low, high
+
+
+def _clip(start, k):
+    low, high = _bounds(k)
+    start = np.asarray(start, dtype=float)[: 4 * k]
+    return np.clip(start, np.array(low) + 1e-12, np.where(np.isinf(high), 1e9, np.array(high) - 1e-12))
+
+
+def loglinear_start(s, h, y):
+    """One term, linear in the logarithms: ln y = ln a + b ln s + c ln h + e s."""
+    matrix = np.column_stack([np.ones_like(s), np.log(s), np.log(h), s])
+    coef, *_ = np.linalg.lstsq(matrix, np.log(y), rcond=None)
+    return [math.exp(coef[0]), coef[1], coef[2], max(coef[3], 0.0)]
+
+
+# Dictionary of exponent triples (b, c, e). The a_i of a fixed set of triples are linear, so a
+# non-negative least-squares pass over the dictionary finds starts that a local search alone misses.
+DICTIONARY = [(b, c, e) for b in (0.0, 0.5, 1.0, 1.5, 2.0, 3.0)
+              for c in (-2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5) for e in (0.0, 2.0)]
+
+
+def dictionary_start(s, h, y, allowed, k):
+    low, high = _bounds(1)
+    triples = [t for t in DICTIONARY if all(low[n + 1] <= t[n] <= high[n + 1] for n in range(3))]
+    columns = np.array([np.power(s, b) * np.power(h, c) * np.exp(e * s) for b, c, e in triples]).T
+    weighted = columns / allowed[:, None]
+    target = y / allowed
+    coef, _ = nnls(weighted, target, maxiter=50 * len(triples))
+    chosen = [n for n in np.argsort(-coef * columns.mean(axis=0)) if coef[n] > 0][: 2 * k + 2]
+    if len(chosen) < k:
+        chosen += [n for n in range(len(triples)) if n not in chosen][: k - len(chosen)]
+    best = None
+    for subset in itertools.combinations(chosen, k):
+        part, norm = nnls(weighted[:, subset], target)
+        if best is None or norm < best[0]:
+            best = (norm, subset, part)
+    _, subset, part = best
+    start = []
+    for n, a in zip(subset, part):
+        start += [max(a, 1e-9), *triples[n]]
+    return start
+
+
+def _starts(s, h, y, allowed, k, warm):
+    one = loglinear_start(s, h, y)
+    first = [one[0] * 0.9, one[1], one[2], one[3]]
+    for _ in range(k - 1):
+        first += [one[0] * 0.1, 0.0, 1.0, 0.0]
+    starts = [dictionary_start(s, h, y, allowed, k)] + list(warm)[:1]
+    if not warm:
+        starts.append(first)
+    return [_clip(start, k) for start in starts if len(start) >= 4 * k]
+
+
+def fit_region(s, h, q, shift, k=TERMS, warm=()):
+    s, h, q = (np.asarray(v, dtype=float) for v in (s, h, q))
+    y = q + shift * s
+    if np.any(y <= 0):
+        raise FitError("shifted quantity is not positive; the shift does not cover this surface")
+    allowed = np.maximum(TARGET_PCT / 100 * np.abs(q), TARGET_NS)
+
+    def residual(p):
+        return (model(p, s, h) - y) / allowed
+
+    def jac(p):
+        return jacobian(p, s, h) / allowed[:, None]
+
+    best = None
+    low, high = _bounds(k)
+    for start in _starts(s, h, y, allowed, k, [w for w in warm if len(w) == 4 * k]):
+        try:
+            result = least_squares(residual, start, jac=jac, bounds=(low, high), max_nfev=MAX_NFEV,
+                                   x_scale="jac", method="trf")
+        except (ValueError, FloatingPointError):
+            continue
+        if not np.all(np.isfinite(result.fun)):
+            continue
+        if best is None or result.cost < best.cost:
+            best = result
+    if best is None:
+        raise FitError("every start failed")
+    ratios = error_ratio(model(best.x, s, h) - shift * s, q, TARGET_PCT, TARGET_NS)
+    relative = np.abs(model(best.x, s, h) - shift * s - q) / np.maximum(np.abs(q), 1e-12)
+    return {
+        "params": best.x.reshape(-1, 4).tolist(),
+        "terms": k,
+        "worst_ratio": float(ratios.max()),
+        "worst_pct": float(100 * relative[worst_index(ratios)]),
+        "median_pct": float(100 * np.median(relative)),
+    }
+
+
+# SURFACES
+
+def grid_values(rows, quantity):
+    """rows of one vector and load kind -> q[slew index][ratio index]."""
+    table = np.full((len(SLEWS), len(RATIOS)), np.nan)
+    for row in rows:
+        a = _axis_index(SLEWS, row["slew"], "slew")
+        b = _axis_index(RATIOS, row["ratio"], "ratio")
+        table[a, b] = row[quantity]
+    if np.isnan(table).any():
+        raise FitError(f"{quantity}: training grid is incomplete ({int(np.isnan(table).sum())} points missing)")
+    return table
+
+
+def _axis_index(axis, value, name):
+    for index, point in enumerate(axis):
+        if abs(point - value) <= 1e-9 * max(1.0, abs(point)):
+            return index
+    raise FitError(f"{name} {value} is not a training point")
+
+
+def fit_surface(table, quantity, name="4x4"):
+    shift = DELAY_SHIFT if quantity in DELAYS else 0.0
+    slew_points, ratio_points = rg.lattice_indices(name)
+    bounds_s, bounds_h = rg.tile_bounds(name)
+    fitted = {}
+    out = []
+    for i, j in rg.regions(name):
+        sa, sb = slew_points[i], slew_points[i + 2]
+        ha, hb = ratio_points[j], ratio_points[j + 2]
+        s_axis = np.array(SLEWS[sa: sb + 1])
+        h_axis = np.array(RATIOS[ha: hb + 1])
+        ss, hh = np.meshgrid(s_axis, h_axis, indexing="ij")
+        q = table[sa: sb + 1, ha: hb + 1]
+        warm = [fitted[n]["params"] for n in ((i - 1, j), (i, j - 1)) if n in fitted]
+        warm = [np.ravel(p).tolist() for p in warm]
+        result = fit_region(ss.ravel(), hh.ravel(), q.ravel(), shift, TERMS, warm)
+        if result["worst_ratio"] > 1:
+            three = fit_region(ss.ravel(), hh.ravel(), q.ravel(), shift, MAX_TERMS,
+                               [p + [p[0] * 0.01, 0.5, 0.5, 0.0] for p in warm + [np.ravel(result["params"]).tolist()]])
+            if three["worst_ratio"] < result["worst_ratio"]:
+                result = three
+        pruned = None
+        if quantity in DELAYS:
+            values = model(np.ravel(result["params"]), ss, hh) - shift * ss
+            pruned = rg.prune_reason(values)
+        result.update(i=i, j=j, box=list(rg.region_box(bounds_s, bounds_h, i, j)), pruned=pruned)
+        fitted[(i, j)] = result
+        out.append(result)
+    return {"quantity": quantity, "shift": shift, "lattice": name, "bounds_slew": bounds_s,
+            "bounds_logh": bounds_h, "regions": out}
+
+
+def surface_worst(surface, table):
+    values = evaluate(surface, *np.meshgrid(SLEWS, RATIOS, indexing="ij"))
+    ratios = error_ratio(values, table, TARGET_PCT, TARGET_NS)
+    relative = np.abs(values - table) / np.abs(table)
+    index = np.unravel_index(worst_index(ratios.ravel()), ratios.shape)
+    return float(ratios[index]), float(100 * relative[index]), float(1e3 * abs(values[index] - table[index]))
+
+
+def fit_quantity(table, quantity):
+    surface, worst = None, None
+    for name in rg.LADDER:
+        if worst is not None and worst[0] <= 1:
+            break
+        finer = fit_surface(table, quantity, name)
+        finer_worst = surface_worst_safe(finer, table)
+        if surface is None or (finer_worst is not None and (worst is None or finer_worst[0] < worst[0])):
+            surface, worst = finer, finer_worst
+    if worst is not None:
+        surface["in_sample"] = {"worst_ratio": worst[0], "worst_pct": worst[1], "worst_ps": worst[2],
+                                "median_pct": float(np.median([r["median_pct"] for r in surface["regions"]]))}
+    else:
+        surface["in_sample"] = None
+    return surface
+
+
+def surface_worst_safe(surface, table):
+    try:
+        return surface_worst(surface, table)
+    except rg.OutOfRange:
+        return None
+
+
+def pruned_set(surface):
+    return {(r["i"], r["j"]) for r in surface["regions"] if r["pruned"]}
+
+
+def evaluate(surface, s, h):
+    s = np.asarray(s, dtype=float)
+    h = np.asarray(h, dtype=float)
+    shape = np.broadcast(s, h).shape
+    s, h = np.broadcast_to(s, shape).ravel(), np.broadcast_to(h, shape).ravel()
+    if np.any(h <= 0):
+        raise rg.OutOfRange(f"load ratio {h[h <= 0][0]:.6g} is not positive")
+    logh = np.log10(h)
+    try:
+        weights = rg.plane_weights(s, logh, surface["bounds_slew"], surface["bounds_logh"], pruned_set(surface))
+    except rg.OutOfRange as error:
+        bad_s = s[(s < surface["bounds_slew"][0] - 1e-12) | (s > surface["bounds_slew"][-1] + 1e-12)]
+        bad_h = h[(logh < surface["bounds_logh"][0] - 1e-12) | (logh > surface["bounds_logh"][-1] + 1e-12)]
+        if bad_s.size:
+            raise rg.OutOfRange(f"slew {bad_s[0]:.6g} ns is outside the fitted range "
+                                f"{surface['bounds_slew'][0]} to {surface['bounds_slew'][-1]} ns") from None
+        if bad_h.size:
+            raise rg.OutOfRange(f"load ratio {bad_h[0]:.6g} is outside the fitted range 1 to 100") from None
+        raise rg.OutOfRange(str(error)) from None
+    total = np.zeros_like(s)
+    for (k, region) in enumerate(surface["regions"]):
+        active = weights[k] > 0
+        if np.any(active):
+            total[active] += weights[k][active] * model(np.ravel(region["params"]), s[active], h[active])
+    return (total - surface["shift"] * s).reshape(shape)
+
+
+# CELL
+
+def fit_key(rows):
+    digest = hashlib.sha256()
+    for path in SOURCES:
+        digest.update(path.read_bytes())
+    digest.update(json.dumps(rows, sort_keys=True).encode())
+    return digest.hexdigest()
+
+
+def fit_cell(rows, cache_dir=None):
+    """rows of results/CORNER/CELL.csv -> list of surfaces with their keys."""
+    key = fit_key(rows)
+    if cache_dir:
+        path = Path(cache_dir) / f"{key}.json"
+        if path.exists():
+            return json.loads(path.read_text())
+    groups = {}
+    for row in rows:
+        name = (row["output"], row["input"], row["vector"], row["when"], row["sense"], row["load"])
+        groups.setdefault(name, []).append(row)
+    surfaces = []
+    for (output, pin, vector, when, sense, load), group in groups.items():
+        for quantity in QUANTITIES:
+            table = grid_values(group, quantity)
+            surface = fit_quantity(table, quantity)
+            surface.update(output=output, input=pin, vector=vector, when=when, sense=sense, load=load)
+            surfaces.append(surface)
+    if cache_dir:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(surfaces))
+    return surfaces
+
+
+MODEL_KEYS = ["cell", "corner", "c_in", "drive_size_um", "surfaces"]
+SURFACE_KEYS = ["output", "input", "vector", "when", "sense", "load", "quantity", "shift", "lattice",
+                "bounds_slew", "bounds_logh", "regions"]
+REGION_KEYS = ["i", "j", "box", "params", "terms", "worst_ratio", "pruned"]
+
+
+def write_model(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1))
+
+
+def read_model(path):
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FitError(f"{path}: garbled model file ({error})") from None
+    _require(data, MODEL_KEYS, path)
+    for surface in data["surfaces"]:
+        _require(surface, SURFACE_KEYS, path)
+        if surface["lattice"] not in rg.LATTICES or len(surface["regions"]) != len(rg.regions(surface["lattice"])):
+            raise FitError(f"{path}: surface {surface['input']}/{surface['quantity']} has "
+                           f"{len(surface['regions'])} regions for a lattice of {surface['lattice']}")
+        for region in surface["regions"]:
+            _require(region, REGION_KEYS, path)
+            params = np.asarray(region["params"], dtype=float)
+            if params.ndim != 2 or params.shape[1] != 4 or not np.all(np.isfinite(params)):
+                raise FitError(f"{path}: region {region['i']},{region['j']} has garbled parameters")
+    return data
+
+
+def _require(data, keys, path):
+    if not isinstance(data, dict):
+        raise FitError(f"{path}: garbled model file")
+    missing = [key for key in keys if key not in data]
+    if missing:
+        raise FitError(f"{path}: garbled model file, {', '.join(missing)} missing")

@@ -1,0 +1,490 @@
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+TOLERANCE_PCT = 1.5     # interpolation share
+TOLERANCE_NS = 0.0006   # 0.6 ps
+SIZE_LIMIT = 50_000     # bytes per cell file
+START_POINTS = 5        # per axis, log-spaced
+POINT_LIMIT = 40        # per axis, guards a surface that never converges
+
+TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = (
+    "combinational",
+    "combinational_rise",
+    "combinational_fall",
+    "three_state_enable",
+    "three_state_enable_rise",
+    "three_state_enable_fall",
+    "three_state_disable",
+    "three_state_disable_rise",
+    "three_state_disable_fall",
+)
+THRESHOLD_KEYS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+NOMINAL_KEYS = ("nom_process", "nom_temperature", "nom_voltage")
+CONDITION_KEYS = ("process", "temperature", "voltage")
+CAPACITANCE_KEYS = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+
+
+class LibertyError(Exception):
+    pass
+
+
+class Worst(NamedTuple):
+    ratio: float        # interpolation error over allowed error
+    s: float            # ns
+    h: float
+    table: int          # position in the surface list
+
+
+@dataclass
+class Grid:
+    index_s: list
+    index_h: list
+    worst: Worst
+    met: bool
+    stopped_by: str = None      # "size" or "points" when not met
+
+
+# INTERPOLATION
+
+def bilinear(values, index_1, index_2, x, y):
+    axis_1 = _axis(index_1, "index_1")
+    axis_2 = _axis(index_2, "index_2")
+    table = np.asarray(values, dtype=float)
+    if table.shape != (len(axis_1), len(axis_2)):
+        raise LibertyError(f"table of shape {table.shape} does not match its indices ({len(axis_1)} by {len(axis_2)})")
+
+    x, y = np.broadcast_arrays(np.asarray(x, dtype=float), np.asarray(y, dtype=float))
+    i = np.clip(np.searchsorted(axis_1, x, side="right") - 1, 0, len(axis_1) - 2)
+    j = np.clip(np.searchsorted(axis_2, y, side="right") - 1, 0, len(axis_2) - 2)
+
+    # Fractions run past 0 and 1 outside the index, which extrapolates from the end interval.
+    t = (x - axis_1[i]) / (axis_1[i + 1] - axis_1[i])
+    u = (y - axis_2[j]) / (axis_2[j + 1] - axis_2[j])
+    result = ((1 - t) * (1 - u) * table[i, j] + t * (1 - u) * table[i + 1, j]
+              + (1 - t) * u * table[i, j + 1] + t * u * table[i + 1, j + 1])
+    return result[()]
+
+
+def _axis(index, label):
+    axis = np.asarray(index, dtype=float)
+    if axis.ndim != 1 or len(axis) < 2:
+        raise LibertyError(f"{label} needs at least two points, got {index!r}")
+    if not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+        raise LibertyError(f"{label} is not finite and strictly increasing: {index!r}")
+    return axis
+
+
+# GRID
+
+def choose_grid(surfaces, s_range, h_range, render_size=None, cell=None):
+    label = cell or "grid"
+    if not surfaces:
+        raise LibertyError(f"{label}: no surfaces to place a grid on")
+    s_low, s_high = _span(s_range, "s_range", label)
+    h_low, h_high = _span(h_range, "h_range", label)
+    index_s = [float(value) for value in np.geomspace(s_low, s_high, START_POINTS)]
+    index_h = [float(value) for value in np.geomspace(h_low, h_high, START_POINTS)]
+
+    if _too_big(render_size, len(index_s), len(index_h), label):
+        worst, _ = _survey(surfaces, index_s, index_h, label)
+        return Grid(index_s, index_h, worst, False, "size")
+
+    while True:
+        worst, (axis, interval) = _survey(surfaces, index_s, index_h, label)
+        if worst.ratio <= 1:
+            return Grid(index_s, index_h, worst, True)
+
+        count_s = len(index_s) + (axis == "s")
+        count_h = len(index_h) + (axis == "h")
+        if max(count_s, count_h) > POINT_LIMIT:
+            return Grid(index_s, index_h, worst, False, "points")
+        if _too_big(render_size, count_s, count_h, label):
+            return Grid(index_s, index_h, worst, False, "size")
+
+        index = index_s if axis == "s" else index_h
+        index.insert(interval + 1, math.sqrt(index[interval] * index[interval + 1]))
+
+
+def _span(bounds, label, cell):
+    try:
+        low, high = (float(value) for value in bounds)
+    except (TypeError, ValueError):
+        raise LibertyError(f"{cell}: {label} must be two numbers, got {bounds!r}") from None
+    if not (0 < low < high < math.inf):
+        raise LibertyError(f"{cell}: {label} {bounds!r} is not a positive increasing pair")
+    return low, high
+
+
+def _too_big(render_size, count_s, count_h, label):
+    if render_size is None:
+        return False
+    size = render_size(count_s, count_h)
+    if isinstance(size, bool) or not isinstance(size, (int, np.integer)) or size <= 0:
+        raise LibertyError(f"{label}: render_size gave {size!r} for {count_s} by {count_h}, not a byte count")
+    return size > SIZE_LIMIT
+
+
+def _survey(surfaces, index_s, index_h, label):
+    s = np.array(index_s)
+    h = np.array(index_h)
+    middle_s = np.sqrt(s[:-1] * s[1:])
+    middle_h = np.sqrt(h[:-1] * h[1:])
+
+    # s edges, h edges, cell centres
+    checks = ((middle_s, h), (s, middle_h), (middle_s, middle_h))
+
+    worst = None
+    for position, surface in enumerate(surfaces):
+        nodes = _evaluate(surface, s, h, position, label)
+        ratios = []
+        for points_s, points_h in checks:
+            model = _evaluate(surface, points_s, points_h, position, label)
+            grid_s, grid_h = np.meshgrid(points_s, points_h, indexing="ij")
+            error = np.abs(bilinear(nodes, s, h, grid_s, grid_h) - model)
+            allowed = np.maximum(TOLERANCE_PCT / 100 * np.abs(model), TOLERANCE_NS)
+            ratios.append(error / allowed)
+        for kind, ratio in enumerate(ratios):
+            i, j = np.unravel_index(np.argmax(ratio), ratio.shape)
+            if worst is None or ratio[i, j] > worst[0]:
+                worst = (float(ratio[i, j]), position, kind, i, j, ratios)
+
+    ratio, position, kind, i, j, ratios = worst
+    points_s, points_h = checks[kind]
+    location = Worst(ratio, float(points_s[i]), float(points_h[j]), position)
+
+    if kind == 0:
+        return location, ("s", i)
+    if kind == 1:
+        return location, ("h", j)
+
+    # A centre carries the curvature of both axes, so split the axis whose edges of that cell read worse.
+    edges_s = max(ratios[0][i, j], ratios[0][i, j + 1])
+    edges_h = max(ratios[1][i, j], ratios[1][i + 1, j])
+    return location, ("s", i) if edges_s >= edges_h else ("h", j)
+
+
+def _evaluate(surface, points_s, points_h, position, label):
+    grid_s, grid_h = np.meshgrid(points_s, points_h, indexing="ij")
+    values = np.asarray(surface(grid_s, grid_h), dtype=float)
+    if values.shape != grid_s.shape:
+        raise LibertyError(f"{label}: table {position} returned shape {values.shape} for points of shape {grid_s.shape}")
+    bad = ~np.isfinite(values)
+    if bad.any():
+        i, j = np.argwhere(bad)[0]
+        raise LibertyError(f"{label}: table {position} is not finite at s = {grid_s[i, j]:.4g} ns, h = {grid_h[i, j]:.4g}")
+    return values
+
+
+# TEXT
+
+def render_cell(cell, header, library_name):
+    return _library([cell], header, library_name)
+
+
+def merge(cells, header, library_name):
+    if not cells:
+        raise LibertyError(f"{library_name}: no cells to merge")
+    return _library(cells, header, library_name)
+
+
+def write_text(path, text):
+    path = Path(path)
+    try:
+        data = text.encode("ascii")
+    except UnicodeEncodeError as error:
+        raise LibertyError(f"{path.name}: text is not ASCII at character {error.start}") from None
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # Write beside the target and rename, so a reader never sees half a library.
+    partial = path.with_name(path.name + ".partial")
+    partial.write_bytes(data)
+    os.replace(partial, path)
+
+
+def _library(cells, header, library_name):
+    _check_name(library_name, "library", library_name)
+    lines = _header(header, library_name)
+
+    templates = {}
+    names = set()
+    for cell in cells:
+        name = _required(cell, "cell", "cell", library_name)
+        _check_name(name, "cell", library_name)
+        if name in names:
+            raise LibertyError(f"{library_name}: cell {name} appears twice")
+        names.add(name)
+        template = _required(cell, "template", "template", name)
+        _check_name(template, "template", name)
+        index_1 = _index(_required(cell, "index_1", "index_1", name), "index_1", name)
+        index_2 = _index(_required(cell, "index_2", "index_2", name), "index_2", name)
+        if template in templates and templates[template] != (index_1, index_2):
+            raise LibertyError(f"{name}: template {template} is declared by another cell with other indices")
+        templates[template] = (index_1, index_2)
+
+    for template, (index_1, index_2) in templates.items():
+        lines += [
+            f"  lu_table_template ({template}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 (\"{_row(index_1, 6)}\");",
+            f"    index_2 (\"{_row(index_2, 6)}\");",
+            "  }",
+        ]
+    for cell in cells:
+        lines += _cell(cell)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# HEADER
+
+def _header(header, library_name):
+    def value(key):
+        if key not in header:
+            raise LibertyError(f"{library_name}: header has no {key}")
+        return header[key]
+
+    # Tables are written in ns and pF, so the header units must say so.
+    if value("time_unit") != "1ns":
+        raise LibertyError(f"{library_name}: time_unit {header['time_unit']!r} is not 1ns")
+    if list(value("capacitive_load_unit")) != [1, "pf"]:
+        raise LibertyError(f"{library_name}: capacitive_load_unit {header['capacitive_load_unit']!r} is not 1,pf")
+
+    def plain(key):
+        item = value(key)
+        if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
+            raise LibertyError(f"{library_name}: header {key} is not a number: {item!r}")
+        return f"{item:g}"
+
+    lines = [
+        f"library ({library_name}) {{",
+        "  delay_model : table_lookup;",
+        '  time_unit : "1ns";',
+        f"  voltage_unit : \"{_text(value('voltage_unit'), 'voltage_unit', library_name)}\";",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        "  capacitive_load_unit (1,pf);",
+        '  pulling_resistance_unit : "1kohm";',
+    ]
+    lines += [f"  {key} : {plain(key)};" for key in THRESHOLD_KEYS + NOMINAL_KEYS]
+    lines.append(f"  operating_conditions ({library_name}) {{")
+    lines += [f"    {key} : {plain(key)};" for key in CONDITION_KEYS]
+    lines += [
+        "  }",
+        f"  default_operating_conditions : {library_name};",
+        f"  voltage_map (VDD, {plain('voltage')});",
+        "  voltage_map (VSS, 0);",
+    ]
+    return lines
+
+
+# CELLS
+
+def _cell(cell):
+    name = cell["cell"]
+    lines = []
+    comment = cell.get("comment")
+    if comment is not None:
+        text = _text(comment, "comment", name)
+        if "*/" in text:
+            raise LibertyError(f"{name}: comment contains */, which would end it early")
+        lines.append(f"  /* {text} */")
+
+    area = _required(cell, "area", "area", name)
+    if isinstance(area, bool) or not isinstance(area, (int, float)) or not area > 0:
+        raise LibertyError(f"{name}: area {area!r} is not a positive number")
+    lines += [
+        f"  cell ({name}) {{",
+        f"    area : {area:g};",
+        "    pg_pin (VDD) {",
+        "      pg_type : primary_power;",
+        "      voltage_name : VDD;",
+        "    }",
+        "    pg_pin (VSS) {",
+        "      pg_type : primary_ground;",
+        "      voltage_name : VSS;",
+        "    }",
+    ]
+
+    pins = _required(cell, "pins", "pins", name)
+    if not pins:
+        raise LibertyError(f"{name}: no pins")
+    seen = set()
+    inputs = set()
+    for pin in pins:
+        pin_name = _required(pin, "name", "pin name", name)
+        _check_name(pin_name, "pin", name)
+        if pin_name in seen:
+            raise LibertyError(f"{name}: pin {pin_name} appears twice")
+        seen.add(pin_name)
+        if pin.get("direction") == "input":
+            inputs.add(pin_name)
+    if not any(pin.get("direction") == "output" for pin in pins):
+        raise LibertyError(f"{name}: no output pin")
+
+    for pin in pins:
+        lines += _pin(pin, cell, inputs)
+    lines.append("  }")
+    return lines
+
+
+def _pin(pin, cell, inputs):
+    name = cell["cell"]
+    where = f"{name} pin {pin['name']}"
+    direction = pin.get("direction")
+    if direction not in ("input", "output"):
+        raise LibertyError(f"{where}: direction {direction!r} is not input or output")
+    lines = [
+        f"    pin ({pin['name']}) {{",
+        f"      direction : {direction};",
+        "      related_power_pin : VDD;",
+        "      related_ground_pin : VSS;",
+    ]
+
+    if direction == "input":
+        for key in ("function", "three_state", "timing"):
+            if pin.get(key):
+                raise LibertyError(f"{where}: an input carries {key}")
+        lines += _capacitances(pin, where, required=True)
+        lines.append("    }")
+        return lines
+
+    function = _text(_required(pin, "function", "function", where), "function", where)
+    lines.append(f"      function : \"{function}\";")
+    if pin.get("three_state") is not None:
+        lines.append(f"      three_state : \"{_text(pin['three_state'], 'three_state', where)}\";")
+    lines += _capacitances(pin, where, required=False)
+
+    for group in pin.get("timing") or []:
+        lines += _timing(group, cell, where, inputs)
+    lines.append("    }")
+    return lines
+
+
+def _capacitances(pin, where, required):
+    present = [key for key in CAPACITANCE_KEYS if pin.get(key) is not None]
+    if not present and not required:
+        return []
+    lines = []
+    for key in CAPACITANCE_KEYS:
+        item = pin.get(key)
+        if item is None:
+            raise LibertyError(f"{where}: {key} is missing")
+        if isinstance(item, bool) or not isinstance(item, (int, float)) or not item > 0 or not math.isfinite(item):
+            raise LibertyError(f"{where}: {key} {item!r} is not a positive number")
+        lines.append(f"      {key} : {_number(item, 6)};")
+    return lines
+
+
+def _timing(group, cell, where, inputs):
+    related = _required(group, "related_pin", "related_pin", where)
+    if related not in inputs:
+        raise LibertyError(f"{where}: related_pin {related!r} is not an input of the cell")
+    where = f"{where} from {related}"
+    sense = group.get("timing_sense")
+    if sense not in TIMING_SENSES:
+        raise LibertyError(f"{where}: timing_sense {sense!r} is not one of {', '.join(TIMING_SENSES)}")
+    kind = group.get("timing_type")
+    if kind not in TIMING_TYPES:
+        raise LibertyError(f"{where}: timing_type {kind!r} is not one of {', '.join(TIMING_TYPES)}")
+
+    lines = [
+        "      timing () {",
+        f"        related_pin : \"{related}\";",
+        f"        timing_sense : {sense};",
+        f"        timing_type : {kind};",
+    ]
+    for key in ("when", "sdf_cond"):
+        if group.get(key) is not None:
+            lines.append(f"        {key} : \"{_text(group[key], key, where)}\";")
+
+    tables = _required(group, "tables", "tables", where)
+    unknown = sorted(set(tables) - set(TABLE_ORDER))
+    if unknown:
+        raise LibertyError(f"{where}: unknown table {', '.join(unknown)}")
+    if not tables:
+        raise LibertyError(f"{where}: no tables")
+
+    # A pin with its own capacitance is looked up at external plus pin load, so its group carries its own
+    # index_2, one list for every table or one per table because rise and fall capacitance differ.
+    index_1 = _index(cell["index_1"], "index_1", where)
+    override = group.get("index_2")
+    if isinstance(override, dict) and set(override) != set(tables):
+        raise LibertyError(f"{where}: index_2 names tables {sorted(override)}, the group holds {sorted(tables)}")
+
+    for table in TABLE_ORDER:
+        if table not in tables:
+            continue
+        if override is None:
+            index_2 = _index(cell["index_2"], "index_2", where)
+        else:
+            index_2 = _index(override[table] if isinstance(override, dict) else override, "index_2", f"{where} {table}")
+        values = np.asarray(tables[table], dtype=float)
+        if values.shape != (len(index_1), len(index_2)):
+            raise LibertyError(f"{where}: {table} has shape {values.shape}, the grid is {len(index_1)} by {len(index_2)}")
+        if not np.all(np.isfinite(values)):
+            raise LibertyError(f"{where}: {table} holds a value that is not finite")
+        lines.append(f"        {table} ({cell['template']}) {{")
+        if override is not None:
+            lines.append(f"index_1 (\"{_row(index_1, 6)}\");")
+            lines.append(f"index_2 (\"{_row(index_2, 6)}\");")
+        rows = ",\\\n".join(f"\"{_row(row)}\"" for row in values)
+        lines.append(f"values ({rows});")
+        lines.append("        }")
+    lines.append("      }")
+    return lines
+
+
+# FORMAT AND CHECKS
+
+def _number(value, digits=4):
+    text = np.format_float_positional(float(value), precision=digits, unique=False, fractional=False, trim="-")
+    return "0" if text == "-0" else text
+
+
+def _row(values, digits=4):
+    return ",".join(_number(value, digits) for value in values)
+
+
+def _index(values, label, where):
+    try:
+        return tuple(float(value) for value in _axis(values, label))
+    except LibertyError as error:
+        raise LibertyError(f"{where}: {error}") from None
+
+
+def _required(mapping, key, label, where):
+    if key not in mapping or mapping[key] is None:
+        raise LibertyError(f"{where}: {label} is missing")
+    return mapping[key]
+
+
+def _text(item, label, where):
+    if not isinstance(item, str) or not item or '"' in item or "\\" in item or not item.isascii():
+        raise LibertyError(f"{where}: {label} {item!r} is not plain ASCII text without quotes")
+    return item
+
+
+def _check_name(item, label, where):
+    if not isinstance(item, str) or not NAME.match(item):
+        raise LibertyError(f"{where}: {label} name {item!r} is not a plain identifier")

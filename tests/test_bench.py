@@ -1,0 +1,183 @@
+import pytest
+
+from gale import bench
+from gale.bench import (
+    RESULT_FIELDS,
+    BenchError,
+    cache_key,
+    gale_lines,
+    kit_fingerprint,
+    read_results,
+    render,
+    run_ngspice,
+    write_results,
+)
+from gale.kit import Kit, open_kit
+from gale.loads import cap_from_ratio, ratio_from_cap
+
+VECTOR_DECK = """GALE vector test {{cell}}
+*VECTOR BEGIN
+* vector {{vector}} of {{cell}}
+echo "GALE {{vector}} {{level}}"
+*VECTOR END
+echo "GALE done"
+"""
+
+RESULT_ROW = {
+    "output": "Y", "input": "A", "vector": 0, "when": "", "sense": "negative_unate", "load": "capacitor",
+    "slew": 0.02, "ratio": 1.0, "cap": 0.00372,
+    "cell_rise": 0.011, "rise_transition": 0.014, "cell_fall": 0.009, "fall_transition": 0.012,
+}
+
+# The meas on v(out) can never reach 2 V on a 1.2 V ramp, so ngspice prints "failed!" for it.
+FAILING_MEAS_DECK = """GALE failing meas
+V1 in 0 PWL(0 0 1n 1.2)
+R1 in out 1k
+C1 out 0 1p
+.control
+tran 10p 5n
+meas tran tcross when v(out)={level}
+echo "GALE $&tcross"
+echo "GALE done"
+quit
+.endc
+.end
+"""
+
+
+# LOADS
+
+def test_cap_from_ratio_at_one_point():
+    assert cap_from_ratio(10, 1.86, 0.002) == pytest.approx(0.0372, rel=1e-12)
+
+
+def test_ratio_from_cap_inverts():
+    assert ratio_from_cap(0.0372, 1.86, 0.002) == pytest.approx(10, rel=1e-12)
+    for ratio in (1.0, 3.16, 47.0, 100.0):
+        cap = cap_from_ratio(ratio, 3.72, 0.0021)
+        assert ratio_from_cap(cap, 3.72, 0.0021) == pytest.approx(ratio, rel=1e-12)
+
+
+# DECK TEMPLATES
+
+def test_render_names_missing_value():
+    with pytest.raises(BenchError, match="no value for .*netlist"):
+        render("cin.sp", {"cell": "sg13g2_inv_1"})
+
+
+def test_render_repeats_vector_block(tmp_path, monkeypatch):
+    (tmp_path / "vectors.sp").write_text(VECTOR_DECK)
+    monkeypatch.setattr(bench, "DECKS", tmp_path)
+    text = render("vectors.sp", {"cell": "sg13g2_nand2_1"}, [{"vector": 0, "level": 1}, {"vector": 1, "level": 0}])
+    assert text.count("* vector") == 2
+    assert '* vector 0 of sg13g2_nand2_1\necho "GALE 0 1"\n* vector 1 of sg13g2_nand2_1\necho "GALE 1 0"' in text
+    assert text.count("GALE done") == 1
+
+    with pytest.raises(BenchError, match="no vectors"):
+        render("vectors.sp", {"cell": "sg13g2_nand2_1"})
+
+
+# RESULT LINES
+
+def test_gale_lines_reads_numbers():
+    log = "noise\nGALE 1 2.5e-11\nGALE 2 -3e-12\nGALE done\n"
+    assert gale_lines(log, 2, "deck.sp") == [[1.0, 2.5e-11], [2.0, -3e-12]]
+
+
+@pytest.mark.parametrize("line", ["GALE 1 2.5e-11 7", "GALE 1", "GALE 1 1.2e-1l", "GALE 1 nan"])
+def test_gale_lines_garbled(line):
+    with pytest.raises(BenchError, match="garbled result line"):
+        gale_lines(f"GALE 0 1e-11\n{line}\nGALE done\n", 2, "deck.sp")
+
+
+def test_gale_lines_none():
+    with pytest.raises(BenchError, match="deck.sp"):
+        gale_lines("Circuit: gale\nGALE done\n", 2, "deck.sp")
+
+
+# RESULTS FILE
+
+def test_results_round_trip(tmp_path):
+    path = tmp_path / "sg13g2_inv_1.csv"
+    write_results(path, [RESULT_ROW])
+    assert read_results(path) == [{**RESULT_ROW, "vector": 0}]
+
+
+def test_results_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        read_results(tmp_path / "sg13g2_inv_1.csv")
+
+
+def test_results_garbled_line(tmp_path):
+    path = tmp_path / "sg13g2_inv_1.csv"
+    write_results(path, [RESULT_ROW, {**RESULT_ROW, "cell_fall": "0.0x9"}])
+    with pytest.raises(BenchError, match=r"sg13g2_inv_1.csv:3: garbled"):
+        read_results(path)
+
+
+def test_results_wrong_columns(tmp_path):
+    path = tmp_path / "sg13g2_inv_1.csv"
+    columns = [field for field in RESULT_FIELDS if field != "cap"]
+    path.write_text(",".join(columns) + "\n" + ",".join(str(RESULT_ROW[field]) for field in columns) + "\n")
+    with pytest.raises(BenchError, match="columns"):
+        read_results(path)
+
+
+# CACHE KEY
+
+@pytest.fixture
+def fake_kit(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ngspice_version", lambda: "ngspice-45")
+    kit = Kit(tmp_path / "kit")
+    files = {
+        kit.netlist: "* cells\n",
+        kit.spiceinit: "* init\n",
+        kit.models / "cornerMOSlv.lib": ".lib mos_tt\n.endl\n",
+        kit.models / "sg13g2_moslv_mod.lib": "* psp\n",
+        kit.osdi / "psp103.osdi": "osdi",
+        kit.root / "libs.tech/ngspice/install.py": "print()\n",
+    }
+    for path, text in files.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return kit
+
+
+def test_fingerprint_follows_model_files(fake_kit):
+    first = kit_fingerprint(fake_kit)
+    assert kit_fingerprint(fake_kit) == first
+
+    (fake_kit.models / "sg13g2_moslv_mod.lib").write_text("* psp, new release\n")
+    second = kit_fingerprint(fake_kit)
+    assert second != first
+
+    (fake_kit.osdi / "psp103.osdi").write_text("osdi, rebuilt")
+    third = kit_fingerprint(fake_kit)
+    assert third != second
+
+    (fake_kit.root / "libs.tech/ngspice/install.py").write_text("print('other')\n")
+    assert kit_fingerprint(fake_kit) == third
+
+
+def test_fingerprint_follows_ngspice_version(fake_kit, monkeypatch):
+    first = kit_fingerprint(fake_kit)
+    monkeypatch.setattr(bench, "ngspice_version", lambda: "ngspice-46")
+    assert kit_fingerprint(fake_kit) != first
+
+
+def test_cache_key_follows_deck():
+    deck = "GALE sweep\n.param cl=10f\n.end\n"
+    assert cache_key(deck, "abc") == cache_key(deck, "abc")
+    assert cache_key(deck.replace("10f", "11f"), "abc") != cache_key(deck, "abc")
+    assert cache_key(deck, "abd") != cache_key(deck, "abc")
+
+
+# NGSPICE
+
+def test_failing_meas_stops_run(tmp_path):
+    kit = open_kit()
+    log = run_ngspice(FAILING_MEAS_DECK.format(level=0.6), tmp_path / "good", kit)
+    assert len(gale_lines(log, 1, "good")) == 1
+
+    with pytest.raises(BenchError, match="tcross"):
+        run_ngspice(FAILING_MEAS_DECK.format(level=2.0), tmp_path / "bad", kit)

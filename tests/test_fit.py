@@ -1,0 +1,151 @@
+import json
+
+import numpy as np
+import pytest
+
+from gale import regions as rg
+from gale.bench import RATIOS, SLEWS
+from gale.fit import (
+    FitError,
+    error_ratio,
+    evaluate,
+    fit_key,
+    fit_region,
+    fit_surface,
+    jacobian,
+    model,
+    read_model,
+    worst_index,
+    write_model,
+)
+
+# d = 0.02 + 0.004 h, the same in every region
+LINEAR = [[0.02, 0.0, 0.0, 0.0], [0.004, 0.0, 1.0, 0.0]]
+
+ROWS = [
+    {"output": "Y", "input": "A", "vector": 0, "when": "", "sense": "negative_unate", "load": "capacitor",
+     "slew": s, "ratio": h, "cell_rise": 0.01 + 0.004 * h + 0.1 * s}
+    for s in SLEWS[:2] for h in RATIOS[:2]
+]
+
+
+def flat_surface(params=LINEAR, name="4x4"):
+    bounds_s, bounds_h = rg.tile_bounds(name)
+    regions = [{"i": i, "j": j, "box": list(rg.region_box(bounds_s, bounds_h, i, j)), "params": params,
+                "terms": len(params), "worst_ratio": 0.0, "pruned": None}
+               for i, j in rg.regions(name)]
+    return {"output": "Y", "input": "A", "vector": 0, "when": "", "sense": "negative_unate", "load": "capacitor",
+            "quantity": "cell_fall", "shift": 0.0, "lattice": name, "bounds_slew": bounds_s,
+            "bounds_logh": bounds_h, "regions": regions}
+
+
+def model_data():
+    return {"cell": "sg13g2_inv_1", "corner": "typ", "c_in": 0.002, "drive_size_um": 1.86,
+            "surfaces": [flat_surface()]}
+
+
+# WORST POINT
+
+def test_worst_in_both_orders():
+    # 0.8 ps on 10 ps against a 1 ps floor beats 15 ps on 1 ns against 2 %
+    reference = np.array([0.010, 1.000])
+    fitted = np.array([0.0108, 1.015])
+    ratios = error_ratio(fitted, reference, 2.0, 0.001)
+    assert ratios == pytest.approx([0.8, 0.75])
+    assert worst_index(ratios) == 0
+    assert worst_index(error_ratio(fitted[::-1], reference[::-1], 2.0, 0.001)) == 1
+
+
+@pytest.mark.parametrize("ratios", [[], [0.5, np.nan, 0.2]])
+def test_worst_index_refuses(ratios):
+    with pytest.raises(FitError, match="no finite errors"):
+        worst_index(ratios)
+
+
+# REGION FIT
+
+def test_fit_in_function_class():
+    s, h = (grid.ravel() for grid in np.meshgrid(SLEWS[4:9], RATIOS[3:10], indexing="ij"))
+    q = 0.01 * h + 0.05 * s ** 0.7
+    result = fit_region(s, h, q, 0.0)
+    assert result["worst_ratio"] <= 1
+
+
+def test_jacobian_matches_differences():
+    rng = np.random.default_rng(7)
+    params = np.concatenate([rng.uniform(0.01, 0.1, (2, 1)), rng.uniform(-1.5, 1.5, (2, 2)),
+                             rng.uniform(0, 2, (2, 1))], axis=1).ravel()
+    s = rng.uniform(0.02, 1.2, 6)
+    h = 10 ** rng.uniform(0, 2, 6)
+    step = 1e-6
+    numeric = np.array([(model(params + step * unit, s, h) - model(params - step * unit, s, h)) / (2 * step)
+                        for unit in np.eye(len(params))]).T
+    assert jacobian(params, s, h) == pytest.approx(numeric, rel=1e-5, abs=1e-8)
+
+
+# EVALUATION
+
+@pytest.mark.parametrize("s, h, value", [(1.3, 10.0, "slew 1.3 ns"), (0.5, 0.5, "load ratio 0.5"),
+                                         (0.5, 150.0, "load ratio 150")])
+def test_evaluate_out_of_range(s, h, value):
+    with pytest.raises(rg.OutOfRange, match=value):
+        evaluate(flat_surface(), s, h)
+
+
+def test_evaluate_on_range_ends():
+    values = evaluate(flat_surface(), [0.02, 1.2, 0.02, 1.2], [1.0, 1.0, 100.0, 100.0])
+    assert values == pytest.approx([0.024, 0.024, 0.42, 0.42], rel=1e-12)
+
+
+def test_negative_delay_survives_shift():
+    ss, hh = np.meshgrid(SLEWS, RATIOS, indexing="ij")
+    table = 0.02 + 0.004 * hh - 0.1 * ss
+    surface = fit_surface(table, "cell_fall")
+    points = [(1.2, 1.0), (1.0, 1.5), (0.9, 2.0)]
+    expected = [0.02 + 0.004 * h - 0.1 * s for s, h in points]
+    assert max(expected) < 0
+    got = evaluate(surface, [s for s, _ in points], [h for _, h in points])
+    assert got == pytest.approx(expected, abs=0.001)
+
+
+# MODEL FILE
+
+def test_model_round_trip(tmp_path):
+    path = tmp_path / "sg13g2_inv_1.json"
+    write_model(path, model_data())
+    assert read_model(path)["surfaces"][0]["lattice"] == "4x4"
+
+
+def test_model_not_json(tmp_path):
+    path = tmp_path / "sg13g2_inv_1.json"
+    path.write_text(json.dumps(model_data())[:-40])
+    with pytest.raises(FitError, match="garbled model file"):
+        read_model(path)
+
+
+@pytest.mark.parametrize("level, key", [("model", "c_in"), ("surface", "shift"), ("region", "params")])
+def test_model_missing_key(tmp_path, level, key):
+    data = model_data()
+    {"model": data, "surface": data["surfaces"][0], "region": data["surfaces"][0]["regions"][4]}[level].pop(key)
+    path = tmp_path / "sg13g2_inv_1.json"
+    write_model(path, data)
+    with pytest.raises(FitError, match=f"{key} missing"):
+        read_model(path)
+
+
+def test_model_region_count(tmp_path):
+    data = model_data()
+    data["surfaces"][0]["regions"].pop()
+    path = tmp_path / "sg13g2_inv_1.json"
+    write_model(path, data)
+    with pytest.raises(FitError, match="8 regions for a lattice of 4x4"):
+        read_model(path)
+
+
+# FIT CACHE KEY
+
+def test_fit_key_follows_rows():
+    changed = [dict(row) for row in ROWS]
+    changed[2]["cell_rise"] += 1e-6
+    assert fit_key(ROWS) == fit_key([dict(row) for row in ROWS])
+    assert fit_key(changed) != fit_key(ROWS)

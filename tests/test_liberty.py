@@ -1,0 +1,311 @@
+import itertools
+import math
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from gale import kit
+from gale.liberty import (
+    SIZE_LIMIT,
+    TOLERANCE_NS,
+    TOLERANCE_PCT,
+    LibertyError,
+    bilinear,
+    choose_grid,
+    merge,
+    render_cell,
+)
+
+S_RANGE = (0.02, 1.2)
+H_RANGE = (1.0, 100.0)
+START_S = np.geomspace(*S_RANGE, 5)
+START_H = np.geomspace(*H_RANGE, 5)
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit.read_header(kit.open_kit(), "typ")
+
+
+def geometric(low, high):
+    return math.sqrt(low * high)
+
+
+def smooth(s, c, scale=1.0):
+    return scale * (0.018 + 0.22 * s + 5.0 * c + 0.5 * np.sqrt(s * c))
+
+
+# INTERPOLATION
+
+def test_bilinear_inside_and_past_both_ends():
+    index_1 = [0.1, 0.2, 0.4]
+    index_2 = [1.0, 2.0, 5.0]
+    values = [[1, 2, 4], [3, 7, 6], [5, 8, 13]]
+
+    # last interval middle, past the last point by half a step, before the first by half a step
+    x = np.array([0.3, 0.5, 0.05])
+    y = np.array([3.5, 6.5, 0.5])
+    assert bilinear(values, index_1, index_2, x, y) == pytest.approx([8.5, 20.5, 0.25])
+
+
+def test_bilinear_rejects_unsorted_index():
+    with pytest.raises(LibertyError, match="strictly increasing"):
+        bilinear([[1, 2], [3, 4]], [0.2, 0.1], [1, 2], 0.15, 1.5)
+
+
+# GRID
+
+def check_ratios(surface, grid):
+    s = np.array(grid.index_s)
+    h = np.array(grid.index_h)
+    nodes = surface(*np.meshgrid(s, h, indexing="ij"))
+    middle_s = np.sqrt(s[:-1] * s[1:])
+    middle_h = np.sqrt(h[:-1] * h[1:])
+    ratios = []
+    for points_s, points_h in ((middle_s, h), (s, middle_h), (middle_s, middle_h)):
+        grid_s, grid_h = np.meshgrid(points_s, points_h, indexing="ij")
+        model = surface(grid_s, grid_h)
+        error = np.abs(bilinear(nodes, s, h, grid_s, grid_h) - model)
+        ratios.append(error / np.maximum(TOLERANCE_PCT / 100 * np.abs(model), TOLERANCE_NS))
+    return max(ratio.max() for ratio in ratios)
+
+
+def test_grid_meets_tolerance_at_every_check_point():
+    def delay(s, h):
+        return smooth(s, 0.0025 * h)
+
+    def transition(s, h):
+        return smooth(s, 0.0025 * h, 1.3) + 0.04 * np.log(1 + 10 * s)
+
+    grid = choose_grid([delay, transition], S_RANGE, H_RANGE)
+    assert grid.met
+    assert len(grid.index_s) * len(grid.index_h) > 25
+    assert grid.worst.ratio <= 1
+    assert check_ratios(delay, grid) <= 1
+    assert check_ratios(transition, grid) <= 1
+
+
+def last_interval_gain():
+    low, high = START_S[3], START_S[4]
+    middle = geometric(low, high)
+    return (middle - low) * (high - middle)
+
+
+@pytest.mark.parametrize("ratio, points", [(0.98, 5), (1.02, 6)])
+def test_grid_inserts_a_point_just_past_tolerance(ratio, points):
+    # Values stay under 40 ps, so the 0.6 ps floor is the bound and the error is k (m - s0)(s1 - m).
+    k = ratio * TOLERANCE_NS / last_interval_gain()
+    grid = choose_grid([lambda s, h: k * s**2], S_RANGE, H_RANGE)
+    assert grid.met
+    assert len(grid.index_s) == points
+    assert grid.index_h == pytest.approx(START_H)
+    if points == 6:
+        assert grid.index_s[4] == pytest.approx(geometric(START_S[3], START_S[4]))
+
+
+def one_insertion(n_s, n_h):
+    return 1000 if n_s * n_h <= 30 else SIZE_LIMIT + 1
+
+
+@pytest.mark.parametrize("shape, inserted", [("square", 4), ("inverse", 1)])
+def test_grid_splits_worse_end_of_slew_axis(shape, inserted):
+    surfaces = {
+        "square": lambda s, h: 0.005 * s**2,         # worst in the last interval
+        "inverse": lambda s, h: 0.0004 / s + 0 * h,  # worst in the first interval
+    }
+    grid = choose_grid([surfaces[shape]], S_RANGE, H_RANGE, render_size=one_insertion)
+    assert len(grid.index_s) == 6
+    assert grid.index_s[inserted] == pytest.approx(geometric(START_S[inserted - 1], START_S[inserted]))
+
+
+@pytest.mark.parametrize("weight_s, weight_h, axis", [(3.0, 1.5, "s"), (1.5, 3.0, "h")])
+def test_grid_splits_worse_axis(weight_s, weight_h, axis):
+    low, high = START_H[3], START_H[4]
+    middle = geometric(low, high)
+    a = weight_s * TOLERANCE_NS / last_interval_gain()
+    b = weight_h * TOLERANCE_NS / ((middle - low) * (high - middle))
+    grid = choose_grid([lambda s, h: a * s**2 + b * h**2], S_RANGE, H_RANGE, render_size=one_insertion)
+    assert not grid.met
+    assert (len(grid.index_s), len(grid.index_h)) == ((6, 5) if axis == "s" else (5, 6))
+
+
+@pytest.mark.parametrize("limit_size, met", [(SIZE_LIMIT, True), (SIZE_LIMIT + 1, False)])
+def test_grid_size_cap(limit_size, met):
+    k = 1.02 * TOLERANCE_NS / last_interval_gain()
+
+    def size(n_s, n_h):
+        return 1000 if n_s * n_h <= 25 else limit_size
+
+    grid = choose_grid([lambda s, h: k * s**2], S_RANGE, H_RANGE, render_size=size)
+    assert grid.met is met
+    assert grid.stopped_by == (None if met else "size")
+    if met:
+        assert grid.worst.ratio <= 1
+    else:
+        assert grid.worst.ratio == pytest.approx(1.02)
+
+
+def test_grid_rejects_a_surface_that_is_not_finite():
+    with pytest.raises(LibertyError, match="sg13g2_inv_1: table 1 is not finite"):
+        choose_grid([lambda s, h: s + h, lambda s, h: np.where(s > 0.5, np.nan, s)], S_RANGE, H_RANGE, cell="sg13g2_inv_1")
+
+
+# TEXT
+
+def o21ai_cell():
+    index_1 = [0.02, 0.1, 1.2]
+    index_2 = [0.002, 0.02, 0.2]
+    rise = [[-0.001234567, 0.0123456, 0.1234567], [0.023456, 0.12345, 1.234567], [0.3456789, 0.98765, 1.99999]]
+    fall = (np.array(rise) * 0.9 + 0.004).tolist()
+    return {
+        "cell": "sg13g2_o21ai_1",
+        "area": 9.072,
+        "template": "gale_sg13g2_o21ai_1_delay",
+        "index_1": index_1,
+        "index_2": index_2,
+        "comment": "capacitor-load fit",
+        "pins": [
+            {"name": "A1", "direction": "input", "capacitance": 0.0026, "rise_capacitance": 0.00265, "fall_capacitance": 0.00255},
+            {
+                "name": "Y",
+                "direction": "output",
+                "function": "!((A1+A2)*B1)",
+                "three_state": None,
+                "timing": [{
+                    "related_pin": "A1",
+                    "timing_sense": "negative_unate",
+                    "timing_type": "combinational",
+                    "when": "!A2&B1",
+                    "sdf_cond": "A2==1'b0&&B1==1'b1",
+                    "tables": {"cell_rise": rise, "rise_transition": fall, "cell_fall": fall, "fall_transition": rise},
+                }],
+            },
+        ],
+    }
+
+
+@pytest.mark.parametrize("key", ["slew_derate_from_library", "voltage"])
+def test_header_missing_key_fails(header, key):
+    broken = {name: value for name, value in header.items() if name != key}
+    with pytest.raises(LibertyError, match=f"gale_test: header has no {key}"):
+        render_cell(o21ai_cell(), broken, "gale_test")
+
+
+def test_values_read_back_at_four_digits(header):
+    cell = o21ai_cell()
+    text = render_cell(cell, header, "gale_test")
+    library = parse_liberty(text)
+
+    timing = library.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    for name, table in cell["pins"][1]["timing"][0]["tables"].items():
+        expected = [[float(f"{value:.4g}") for value in row] for row in table]
+        assert timing.get_groups(name)[0].get_array("values").tolist() == expected
+
+    rows = text.split("values (")[1].split(");")[0].splitlines()
+    assert rows[0] == '"-0.001235,0.01235,0.1235",\\'
+    assert all(", " not in row and not row.startswith(" ") for row in rows)
+
+
+def test_table_of_wrong_shape_fails(header):
+    cell = o21ai_cell()
+    cell["pins"][1]["timing"][0]["tables"]["cell_fall"] = [[0.1, 0.2], [0.3, 0.4]]
+    with pytest.raises(LibertyError, match="sg13g2_o21ai_1 pin Y from A1: cell_fall has shape"):
+        render_cell(cell, header, "gale_test")
+
+
+def test_merge_rejects_a_cell_twice(header):
+    with pytest.raises(LibertyError, match="cell sg13g2_o21ai_1 appears twice"):
+        merge([o21ai_cell(), o21ai_cell()], header, "gale_test")
+
+
+def test_three_state_pin_tables_carry_their_own_load_index(header):
+    index_1 = [0.02, 0.1, 1.2]
+    index_2 = [0.002, 0.02, 0.2]
+    table = [[0.03, 0.05, 0.2], [0.04, 0.06, 0.21], [0.09, 0.12, 0.3]]
+    rise = [value + 0.0045 for value in index_2]
+    fall = [value + 0.0074 for value in index_2]
+    cell = {
+        "cell": "sg13g2_ebufn_2",
+        "area": 18.144,
+        "template": "gale_sg13g2_ebufn_2_delay",
+        "index_1": index_1,
+        "index_2": index_2,
+        "pins": [
+            {"name": "A", "direction": "input", "capacitance": 0.0026, "rise_capacitance": 0.0027, "fall_capacitance": 0.0025},
+            {"name": "TE_B", "direction": "input", "capacitance": 0.0064, "rise_capacitance": 0.0066, "fall_capacitance": 0.0062},
+            {
+                "name": "Z",
+                "direction": "output",
+                "function": "A",
+                "three_state": "TE_B",
+                "capacitance": 0.006,
+                "rise_capacitance": 0.0045,
+                "fall_capacitance": 0.0074,
+                "timing": [{
+                    "related_pin": "TE_B",
+                    "timing_sense": "positive_unate",
+                    "timing_type": "three_state_disable",
+                    "index_2": {"cell_fall": fall, "cell_rise": rise},
+                    "tables": {"cell_fall": table, "cell_rise": table},
+                }],
+            },
+        ],
+    }
+    text = render_cell(cell, header, "gale_test")
+    timing = parse_liberty(text).get_groups("cell")[0].get_groups("pin")[2].get_groups("timing")[0]
+    assert [group.group_name for group in timing.groups] == ["cell_rise", "cell_fall"]
+    assert timing.get_groups("cell_rise")[0].get_array("index_2")[0] == pytest.approx(rise)
+    assert timing.get_groups("cell_fall")[0].get_array("index_2")[0] == pytest.approx(fall)
+
+
+# SIZE
+
+def a221oi_cell(n_s, n_h):
+    inputs = ["A1", "A2", "B1", "B2", "C1"]
+    index_1 = np.geomspace(*S_RANGE, n_s)
+    index_2 = 0.0025 * np.geomspace(*H_RANGE, n_h)
+    grid_s, grid_c = np.meshgrid(index_1, index_2, indexing="ij")
+
+    def output(state):
+        return not ((state["A1"] and state["A2"]) or (state["B1"] and state["B2"]) or state["C1"])
+
+    groups = []
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        for bits in itertools.product((0, 1), repeat=4):
+            state = dict(zip(others, bits))
+            if output({**state, pin: 0}) == output({**state, pin: 1}):
+                continue
+            groups.append({
+                "related_pin": pin,
+                "timing_sense": "negative_unate",
+                "timing_type": "combinational",
+                "when": "&".join(name if state[name] else "!" + name for name in others),
+                "sdf_cond": "&&".join(f"{name}==1'b{state[name]}" for name in others),
+                "tables": {
+                    table: smooth(grid_s, grid_c, scale).tolist()
+                    for table, scale in (("cell_rise", 1.0), ("rise_transition", 1.05), ("cell_fall", 0.9), ("fall_transition", 0.95))
+                },
+            })
+    return {
+        "cell": "sg13g2_a221oi_1",
+        "area": 14.5152,
+        "template": "gale_sg13g2_a221oi_1_delay",
+        "index_1": index_1.tolist(),
+        "index_2": index_2.tolist(),
+        "pins": [{"name": name, "direction": "input", "capacitance": 0.0025, "rise_capacitance": 0.00252, "fall_capacitance": 0.00248} for name in inputs]
+        + [{"name": "Y", "direction": "output", "function": "!((A1&A2)|(B1&B2)|C1)", "three_state": None, "timing": groups}],
+    }
+
+
+def test_a221oi_at_8_by_7_fits_the_size_limit(header):
+    cell = a221oi_cell(8, 7)
+    groups = cell["pins"][-1]["timing"]
+    assert len(groups) == 21
+    values = np.array([group["tables"]["cell_rise"] for group in groups])
+    assert 0.01 < values.min() < 0.1 and 1 < values.max() < 2
+
+    size = len(render_cell(cell, header, "sg13g2_a221oi_1").encode())
+    print(f"sg13g2_a221oi_1 at 8 by 7: {size} bytes")
+    assert size < SIZE_LIMIT

@@ -1,0 +1,195 @@
+import itertools
+import json
+from pathlib import Path
+
+import pytest
+
+from gale.kit import open_kit
+from gale.logic import LogicError, derive, evaluate, read_logic, write_logic
+from gale.netlist import NetlistError, parse_value, read_subckt
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return open_kit()
+
+
+def kit_logic(kit, cell):
+    return derive(read_subckt(kit.netlist, cell))
+
+
+def case_logic(cell, name="logic_errors.spice"):
+    return derive(read_subckt(CASES / name, cell))
+
+
+# READER
+
+def test_reader_o21ai(kit):
+    subckt = read_subckt(kit.netlist, "sg13g2_o21ai_1")
+    assert subckt.ports == ("Y", "A1", "A2", "B1", "VDD", "VSS")
+    assert len(subckt.devices) == 6
+    first = subckt.devices[0]
+    assert (first.name, first.kind, first.drain, first.gate, first.source, first.bulk) == ("XP0", "pmos", "net14", "A1", "VDD", "VDD")
+    assert (first.w_um, first.l_um, first.ng, first.m) == (1.12, 0.15, 1, 1)
+
+
+def test_reader_continuation_and_suffixes():
+    subckt = read_subckt(CASES / "spelling.spice", "case_spelled")
+    nmos, pmos = subckt.devices
+    assert (nmos.model, nmos.w_um, nmos.l_um, nmos.ng, nmos.m) == ("sg13_lv_nmos", 1.48, 0.13, 2, 1)
+    assert (pmos.w_um, pmos.l_um, pmos.m) == (1.12, 0.13, 2)
+
+
+@pytest.mark.parametrize("text, value", [("1.12u", 1.12e-6), ("150.00n", 150e-9), ("2meg", 2e6), ("3m", 3e-3), ("4k", 4e3), ("5p", 5e-12), ("6f", 6e-15), ("2.5e-13", 2.5e-13)])
+def test_suffixes(text, value):
+    assert parse_value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("cell, cause", [
+    ("case_short_line", "3 terminals"),
+    ("case_bad_value", "'740.00q' is not a number"),
+    ("case_no_width", "has no w"),
+    ("case_unclosed", ".subckt begins before .ends"),
+    ("case_no_ends", "has no .ends"),
+    ("case_hv_model", "unknown model sg13_hv_nmos"),
+    ("case_absent", "no .subckt case_absent"),
+])
+def test_garbled(cell, cause):
+    with pytest.raises(NetlistError, match=cell) as error:
+        read_subckt(CASES / "garbled.spice", cell)
+    assert cause in str(error.value)
+
+
+def test_subckt_twice():
+    with pytest.raises(NetlistError, match="case_twice: .* more than once"):
+        read_subckt(CASES / "spelling.spice", "case_twice")
+
+
+# FUNCTIONS
+
+def test_o21ai(kit):
+    logic = kit_logic(kit, "sg13g2_o21ai_1")
+    assert logic["functions"] == {"Y": "!((A1+A2)*B1)"}
+    assert logic["supplies"] == {"power": "VDD", "ground": "VSS"}
+    assert (logic["inputs"], logic["outputs"]) == (["A1", "A2", "B1"], ["Y"])
+    assert logic["output_stage"]["Y"] == {"wn_um": 0.74, "wp_um": 1.12, "size_um": 1.86}
+    assert logic["three_state"] == {"Y": None}
+
+
+def test_inv_1(kit):
+    logic = kit_logic(kit, "sg13g2_inv_1")
+    assert logic["functions"]["Y"] == "!A"
+    assert logic["truth_table"]["Y"] == [1, 0]
+    assert logic["output_stage"]["Y"]["size_um"] == pytest.approx(1.86)
+
+
+def test_mux2_complementarity(kit):
+    logic = kit_logic(kit, "sg13g2_mux2_1")
+    inner = next(component for component in logic["components"] if component["output_net"] == "net6")
+    assert set(inner["gate_nets"]) == {"A0", "A1", "S", "Sb"}
+    for vector, value in zip(itertools.product((0, 1), repeat=3), logic["truth_table"]["X"]):
+        a0, a1, s = vector
+        assert value == (a1 if s else a0)
+        assert evaluate(logic["functions"]["X"], dict(A0=a0, A1=a1, S=s)) == value
+
+
+def test_ebufn_2(kit):
+    logic = kit_logic(kit, "sg13g2_ebufn_2")
+    assert logic["functions"]["Z"] == "A"
+    assert logic["three_state"]["Z"] == "TE_B"
+    assert logic["truth_table"]["Z"] == [0, "Z", 1, "Z"]
+    path = logic["enable_path"]["Z"]
+    assert path["inputs"] == ["TE_B"]
+    assert set(path["devices"]) == {"XN3", "XP2", "XN1", "XP1"}
+    assert path["nets"] == ["net3"]
+    assert logic["output_stage"]["Z"] == {"wn_um": 1.48, "wp_um": 2.24, "size_um": 3.72}
+
+
+@pytest.mark.parametrize("cell, stage", [
+    ("case_stage_ab", {"wn_um": 0.9, "wp_um": 1.5, "size_um": 2.4}),
+    ("case_stage_ba", {"wn_um": 0.9, "wp_um": 1.6, "size_um": 2.5}),
+])
+def test_output_stage_widest(cell, stage):
+    logic = case_logic(cell)
+    assert logic["functions"]["Y"] == "!(A+B)"
+    assert logic["output_stage"]["Y"] == stage
+
+
+# ERRORS
+
+def test_five_inputs():
+    logic = case_logic("case_nand5")
+    assert logic["functions"]["Y"] == "!(A*B*C*D*E)"
+    assert len(logic["truth_table"]["Y"]) == 32
+
+
+@pytest.mark.parametrize("cell, cause", [
+    ("case_nand6", "6 inputs give 64 vectors"),
+    ("case_bridge", "pull-down of Y is a bridge"),
+    ("case_fight", "fight on Y for A=0 B=1"),
+    ("case_latch", "feedback through Q -> QN -> Q"),
+    ("case_well", "missing supply VDD, pMOS bulks tie to VNW"),
+    ("case_float", "net n1 floats for A=1"),
+])
+def test_logic_errors(cell, cause):
+    with pytest.raises(LogicError, match=cell) as error:
+        case_logic(cell)
+    assert cause in str(error.value)
+
+
+# EXPRESSIONS
+
+@pytest.mark.parametrize("text, values, result", [
+    ("!((A1+A2)*B1)", dict(A1=0, A2=1, B1=1), 0),
+    ("!A2&B1", dict(A2=0, B1=1), 1),
+    ("A+B*C", dict(A=0, B=1, C=0), 0),
+    ("A^B*C", dict(A=1, B=1, C=1), 0),
+    ("A' B", dict(A=0, B=1), 1),
+    ("!(A)", dict(A=1), 0),
+])
+def test_evaluate(text, values, result):
+    assert evaluate(text, values) == result
+
+
+@pytest.mark.parametrize("text", ["A+", "(A*B", "A $ B", ""])
+def test_evaluate_garbled(text):
+    with pytest.raises(LogicError):
+        evaluate(text, {"A": 1, "B": 0})
+
+
+# FILES
+
+def test_round_trip(kit, tmp_path):
+    logic = kit_logic(kit, "sg13g2_ebufn_2")
+    write_logic(tmp_path / "logic" / "sg13g2_ebufn_2.json", logic)
+    assert read_logic(tmp_path / "logic" / "sg13g2_ebufn_2.json") == logic
+
+
+def test_read_garbled(kit, tmp_path):
+    path = tmp_path / "cell.json"
+    path.write_text('{"cell": "sg13g2_inv_1", "inputs": [')
+    with pytest.raises(LogicError, match="cell.json: not valid JSON"):
+        read_logic(path)
+
+    logic = kit_logic(kit, "sg13g2_inv_1")
+    del logic["truth_table"]
+    path.write_text(json.dumps(logic))
+    with pytest.raises(LogicError, match="sg13g2_inv_1.*'truth_table' is missing"):
+        read_logic(path)
+
+    logic = kit_logic(kit, "sg13g2_inv_1")
+    logic["truth_table"]["Y"] = [1, 0, 1]
+    path.write_text(json.dumps(logic))
+    with pytest.raises(LogicError, match="does not hold 2 values"):
+        read_logic(path)
+
+    logic = kit_logic(kit, "sg13g2_inv_1")
+    logic["functions"]["Y"] = "A"
+    path.write_text(json.dumps(logic))
+    with pytest.raises(LogicError, match="function 'A' .* disagrees with the truth table at A=0"):
+        read_logic(path)
+
+    with pytest.raises(LogicError, match="absent.json: cannot read"):
+        read_logic(tmp_path / "absent.json")

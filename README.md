@@ -1,0 +1,36 @@
+# GALE
+
+GALE (Gate Arc and Load-ratio Extraction) characterises standard cells of the IHP SG13G2 kit from their transistor netlists alone. It reads a cell's SPICE subcircuit, derives its function and timing arcs, simulates every arc in ngspice over input slew and load ratio, fits each arc to the piecewise convex delay model of the talk "Efficient and Accurate Gate Sizing with Piecewise Convex Delay Models" (Tennakoon and Sechen), and writes Liberty that OpenSTA and Yosys read. Every number in the Liberty comes from our own ngspice runs.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up:
+
+    make lib      # characterise the default cells at typ and write build/lib/gale_sg13g2_typ_1p20V_25C.lib
+    make check    # unit tests, then the build and the sign-off run
+
+`make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1"` characterises other cells. Single steps print their JSON:
+
+    .venv/bin/gale logic sg13g2_o21ai_1
+    .venv/bin/gale arcs sg13g2_o21ai_1
+    .venv/bin/gale run sg13g2_inv_1 sg13g2_o21ai_1
+
+Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/run_typ.md sums up a run. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, with the kit's PSP models through OSDI |
+| IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | cell netlists, models, LEF areas and the header of the shipped typ Liberty |
+| OpenSTA (`sta`) and Yosys | read the Liberty |
+| `signoff` | the project's sign-off; only a last line SIGNOFF PASS is signed off |
+| Python 3.11 with numpy, scipy, pandas, networkx, sympy, liberty-parser, matplotlib, pytest | installed by make into .venv |
+
+Every ngspice process runs with PDK=ihp-sg13g2 and a copy of the kit's .spiceinit in its run folder, because the machine's default PDK is another kit.
+
+## Sign-off
+
+`make check` ends with `signoff run signoff/gale.toml`, which simulates the Liberty again and judges it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and that file also lists every part of the specification that is not built yet. signoff/gale.limits.toml is a locked copy and is never edited here.
+
+CI runs `bash .ci/run`, which checks for the tools, runs `make check` on a fresh build, prints signoff/pending and fails when a row there excuses an accuracy check without a reason that starts with 'tool:'.
