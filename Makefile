@@ -8,7 +8,7 @@ LIB := build/lib/gale_sg13g2_$(CORNER)_1p20V_25C.lib
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib test check signoff clean
+.PHONY: venv lib test kit-logic confirm report check signoff clean
 
 $(BIN)/gale: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,10 +26,22 @@ lib: venv
 test: venv
 	$(BIN)/python -m pytest -q tests
 
+# the reader's functions against the kit's typ Liberty, for every first-release cell
+kit-logic: venv
+	$(BIN)/gale --corner $(CORNER) compare-logic
+
+# every vector of every first-release cell through a short ngspice transient
+confirm: venv
+	$(BIN)/gale --corner $(CORNER) confirm
+
+# arcs, senses and when strings against the kit's typ Liberty
+report: venv
+	$(BIN)/gale --corner $(CORNER) compare-arcs
+
 signoff: lib
 	signoff run signoff/gale.toml
 
-check: test signoff
+check: test kit-logic confirm report signoff
 
 clean:
 	rm -rf build

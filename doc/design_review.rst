@@ -29,12 +29,12 @@ First review
      - major
      - A 20 kOhm pull timed its own RC on the ebufn_2 disable edge (213 ps against 28 ps in the kit).
      - Z held by a voltage source 10 % from the driven rail, delay to 10 % of the enabled current, flat tables, one entry compared with a second simulation.
-     - Not built yet (bench step, ebufn_2). signoff/pending lists sg13g2_ebufn_2.
+     - The hold source is built for the confirmation: make confirm takes ebufn_2 through both disable vectors and requires the hold current to fall below 1 % of its enabled value (decks/confirm_tristate.sp, rule tested in tests/test_bench.py). The disable delay bench and its second simulation are not built yet (bench step); signoff/pending lists sg13g2_ebufn_2.
    * - R4
      - blocker
      - Three-state vectors were given two output edges and disable groups the negative sense.
      - Senses from the three_state condition, one enable and one disable edge per data value.
-     - tests/test_arcs.py checks the ebufn_2 enable and disable groups, their senses and edges. No Liberty for ebufn_2 is written yet.
+     - tests/test_arcs.py checks the ebufn_2 enable and disable groups, their senses and edges, and make confirm drives each group's edge in ngspice from the opposite rail or against the hold source. No Liberty for ebufn_2 is written yet.
    * - R5
      - major
      - The double c_in fault crashed the build or dropped cells instead of failing the unseen-point check.
@@ -53,8 +53,8 @@ First review
    * - R8
      - major
      - 3,600 fits with numerical Jacobians and 8 starts would take hours.
-     - Analytic Jacobian, a dictionary start and warm starts, max_nfev as a count, fits cached by the hash of their rows and of gale/fit.py and gale/regions.py.
-     - tests/test_fit.py compares the Jacobian with finite differences and checks that the cache key follows the rows. The fit time of the first two cells is in doc/results.md; the cost is not yet within the plan's budget for all cells.
+     - Analytic Jacobian, a dictionary start and warm starts, max_nfev as a count, fits cached by the hash of their rows and of gale/fit.py and gale/regions.py. The search runs Levenberg-Marquardt on raw parameters that keep the bounds by construction.
+     - tests/test_fit.py compares both Jacobians with finite differences and checks that the cache key follows the rows. The fit time of the first two cells is in doc/results.md; the cost is not yet within the plan's budget for all cells.
    * - R9
      - major
      - The transient budget was 40 % low (0.1 s against 0.13 to 0.16 s).

@@ -77,12 +77,13 @@ def common_values(kit, corner, header, logic):
     }
 
 
-def level_alters(logic, header, switching, side):
+def level_alters(logic, header, switching, side, first="rise"):
+    """alterparam lines for the input levels; the switching pin makes its `first` edge at t1."""
     vdd = header["voltage"]
     lines = []
     for pin in logic["inputs"]:
         if pin == switching:
-            low, high = 0.0, vdd
+            low, high = (0.0, vdd) if first == "rise" else (vdd, 0.0)
         else:
             low = high = vdd * side[pin]
         lines.append(f"alterparam lo_{pin} = {_number(low)}")
@@ -106,12 +107,28 @@ def thresholds(header):
     }
 
 
-def flat_vectors(arcs):
+def flat_vectors(arcs, kinds=("combinational",)):
     for arc in arcs["arcs"]:
-        if arc["timing_type"] != "combinational":
+        if arc["timing_type"] not in kinds:
             continue
         for index, vector in enumerate(arc["vectors"]):
             yield arc, index, vector
+
+
+THREE_STATE = ("three_state_enable", "three_state_disable")
+HOLD_SHARE = 0.10          # the hold source sits 10 % of the swing from the driven rail
+DISABLE_CURRENT_SHARE = 0.01
+
+
+def levels_reached(seen, expected, share):
+    if len(seen) != len(expected):
+        raise BenchError(f"{len(seen)} levels measured for {len(expected)} expected")
+    return all(abs(value - target) <= share for value, target in zip(seen, expected))
+
+
+def current_released(enabled, after):
+    """The hold current after a disable edge is below DISABLE_CURRENT_SHARE of its enabled value."""
+    return abs(enabled) > 0 and abs(after) < DISABLE_CURRENT_SHARE * abs(enabled)
 
 
 # NGSPICE
@@ -279,31 +296,70 @@ class Bench:
         return values
 
     def confirm(self, logic, arcs, c_in):
+        """Short transient of every vector; a vector that fails stops the cell with its name."""
         cell = logic["cell"]
         vdd = self.header["voltage"]
         output_size = logic["output_stage"][logic["outputs"][0]]["size_um"]
         values = common_values(self.kit, self.corner, self.header, logic)
         values["cload"] = _number(cap_from_ratio(CONFIRM_RATIO, output_size, c_in) * 1e-12)
         values["output"] = logic["outputs"][0]
-        vectors = []
-        for number, (arc, index, vector) in enumerate(flat_vectors(arcs)):
-            vectors.append(self.vector_values(logic, arc, index, vector, {"vector": str(number)}))
-        deck = render("confirm.sp", values, vectors)
-        rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 4, self.cache, "confirm")
-        flat = list(flat_vectors(arcs))
-        if len(rows) != len(flat):
-            raise BenchError(f"{cell}: confirmation gave {len(rows)} lines for {len(flat)} vectors")
         share = CONFIRM_RAIL_SHARE * vdd
-        for (arc, index, vector), (_, before, after_rise, after_fall) in zip(flat, rows):
-            high_first = vector["sense"] == "negative_unate"
-            expect = [vdd, 0.0, vdd] if high_first else [0.0, vdd, 0.0]
-            seen = [before, after_rise, after_fall]
-            if any(abs(value - target) > share for value, target in zip(seen, expect)):
-                raise BenchError(
-                    f"{cell}: vector {arc['input']}->{arc['output']} when {vector['when']} fails confirmation, "
-                    f"output {', '.join(f'{v:.3f}' for v in seen)} V where {', '.join(f'{v:.1f}' for v in expect)} V "
-                    f"within {share:.2f} V was expected")
-        return len(rows)
+        count = 0
+
+        flat = list(flat_vectors(arcs))
+        if flat:
+            vectors = [self.vector_values(logic, arc, index, vector, {"vector": str(number)})
+                       for number, (arc, index, vector) in enumerate(flat)]
+            deck = render("confirm.sp", values, vectors)
+            rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 4, self.cache, "confirm")
+            if len(rows) != len(flat):
+                raise BenchError(f"{cell}: confirmation gave {len(rows)} lines for {len(flat)} vectors")
+            for (arc, index, vector), (_, before, after_rise, after_fall) in zip(flat, rows):
+                high_first = vector["sense"] == "negative_unate"
+                expect = [vdd, 0.0, vdd] if high_first else [0.0, vdd, 0.0]
+                seen = [before, after_rise, after_fall]
+                if not levels_reached(seen, expect, share):
+                    raise BenchError(
+                        f"{cell}: vector {arc['input']}->{arc['output']} when {vector['when']} fails confirmation, "
+                        f"output {', '.join(f'{v:.3f}' for v in seen)} V where "
+                        f"{', '.join(f'{v:.1f}' for v in expect)} V within {share:.2f} V was expected")
+            count += len(rows)
+
+        tristate = list(flat_vectors(arcs, THREE_STATE))
+        if tristate:
+            vectors = []
+            for number, (arc, index, vector) in enumerate(tristate):
+                driven = vdd if vector["output_to"] == "1" or vector["output_from"] == "1" else 0.0
+                enable = arc["timing_type"] == "three_state_enable"
+                hold = driven + (-1 if driven else 1) * HOLD_SHARE * vdd
+                vectors.append({
+                    "vector": str(number), "input": arc["input"], "kind": arc["timing_type"],
+                    "side": " ".join(f"{pin}={level}" for pin, level in vector["side"].items()),
+                    "alter": level_alters(logic, self.header, arc["input"], vector["side"], vector["input_edge"]),
+                    "zic": _number(vdd - driven if enable else hold),
+                    "vhold": _number(hold),
+                    "rhold": "1e12" if enable else "1e-3",
+                })
+            deck = render("confirm_tristate.sp", values, vectors)
+            rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 5, self.cache,
+                              "confirm_tristate")
+            if len(rows) != len(tristate):
+                raise BenchError(f"{cell}: three-state confirmation gave {len(rows)} lines for {len(tristate)} vectors")
+            for (arc, index, vector), (_, before, after, current_before, current_after) in zip(tristate, rows):
+                label = (f"{cell}: {arc['timing_type']} {arc['input']}->{arc['output']} with "
+                         f"{' '.join(f'{p}={v}' for p, v in vector['side'].items())}")
+                driven = vdd if vector["output_to"] == "1" or vector["output_from"] == "1" else 0.0
+                if arc["timing_type"] == "three_state_enable":
+                    if not levels_reached([before, after], [vdd - driven, driven], share):
+                        raise BenchError(f"{label} fails confirmation, output {before:.3f} V then {after:.3f} V "
+                                         f"where {vdd - driven:.1f} V then {driven:.1f} V within {share:.2f} V "
+                                         f"was expected")
+                elif not current_released(current_before, current_after):
+                    raise BenchError(f"{label} fails confirmation, hold current {current_before:.4g} A enabled and "
+                                     f"{current_after:.4g} A after the edge, where below "
+                                     f"{100 * DISABLE_CURRENT_SHARE:g} % was expected")
+            count += len(rows)
+        return count
 
     def sweep(self, logic, arcs, c_in, load="capacitor", slews=SLEWS, ratios=RATIOS, step_cap_ps=STEP_CAP_PS):
         cell = logic["cell"]

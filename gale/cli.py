@@ -11,12 +11,15 @@ from gale import arcs as arcmod
 from gale import bench as benchmod
 from gale import fit as fitmod
 from gale import kit as kitmod
+from gale import kitref
 from gale import liberty as libmod
 from gale import logic as logicmod
 from gale import netlist as netmod
 from gale.loads import cap_from_ratio
 
 DEFAULT_CELLS = ["sg13g2_inv_1", "sg13g2_o21ai_1"]
+FIRST_RELEASE = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_o21ai_1", "sg13g2_a221oi_1",
+                 "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_ebufn_2", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_buf_1"]
 LIBRARY = "gale_sg13g2_{corner}_1p20V_25C"
 
 
@@ -144,6 +147,34 @@ def step_liberty(kit, corner, header, logic, arcs, model, pins, build):
     return report
 
 
+def confirm_cell(cell, corner, c_in, build):
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    logic = step_logic(kit, cell, build)
+    arcs = step_arcs(logic, build)
+    return benchmod.Bench(kit, corner, header, build).confirm(logic, arcs, c_in)
+
+
+def confirm(cells, corner, build, jobs):
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    c_in = c_in_for(kit, corner, header, build)
+    lines = [f"# Confirmation transients at {corner}", "", "| cell | vectors | result |", "|---|---|---|"]
+    failures = 0
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as pool:
+        futures = {cell: pool.submit(confirm_cell, cell, corner, c_in, build) for cell in cells}
+        for cell, future in futures.items():
+            try:
+                lines.append(f"| {cell} | {future.result()} | pass |")
+            except Exception as error:
+                failures += 1
+                lines.append(f"| {cell} | | {type(error).__name__}: {error} |")
+    (build / "reports").mkdir(parents=True, exist_ok=True)
+    (build / "reports" / f"confirm_{corner}.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return failures
+
+
 def run_cell(cell, corner, c_in, build):
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
@@ -228,6 +259,12 @@ def main(argv=None):
     run_parser.add_argument("cells", nargs="*")
     commands.add_parser("logic").add_argument("cell")
     commands.add_parser("arcs").add_argument("cell")
+    confirm_parser = commands.add_parser("confirm")
+    confirm_parser.add_argument("cells", nargs="*")
+    compare_parser = commands.add_parser("compare-logic")
+    compare_parser.add_argument("cells", nargs="*")
+    arcs_parser = commands.add_parser("compare-arcs")
+    arcs_parser.add_argument("cells", nargs="*")
     merge_parser = commands.add_parser("merge")
     merge_parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
@@ -246,10 +283,33 @@ def main(argv=None):
                 for cell, error in failures.items():
                     print(f"gale: {cell}: {error}", file=sys.stderr)
                 return 1
+        elif args.command == "confirm":
+            jobs = int(os.environ.get("GALE_JOBS", os.cpu_count() or 1))
+            if confirm(args.cells or FIRST_RELEASE, args.corner, build, jobs):
+                return 1
+        elif args.command == "compare-logic":
+            library = kitref.kit_library(kit, args.corner)
+            rows = []
+            for cell in args.cells or FIRST_RELEASE:
+                logic = step_logic(kit, cell, build)
+                kit_pins = kitref.kit_functions(library, cell)
+                rows.append((logic, kit_pins, kitref.compare_logic(logic, kit_pins)))
+            text, total = kitref.logic_report(rows, build / "reports" / "logic_vs_kit.md")
+            print(text)
+            if total:
+                return 1
+        elif args.command == "compare-arcs":
+            library = kitref.kit_library(kit, args.corner)
+            rows = []
+            for cell in args.cells or FIRST_RELEASE:
+                arcs = step_arcs(step_logic(kit, cell, build), build)
+                groups = kitref.kit_timings(library, cell)
+                rows.append((arcs, groups, *kitref.compare_arcs(arcs, groups)))
+            print(kitref.arcs_report(rows, build / "reports" / "arcs_vs_kit.md"))
         elif args.command == "merge":
             merge(args.corner, build, args.cells or DEFAULT_CELLS)
     except (kitmod.KitError, netmod.NetlistError, logicmod.LogicError, arcmod.ArcError, benchmod.BenchError,
-            fitmod.FitError, libmod.LibertyError, FlowError) as error:
+            fitmod.FitError, libmod.LibertyError, kitref.KitRefError, FlowError) as error:
         print(f"gale: {error}", file=sys.stderr)
         return 1
     return 0

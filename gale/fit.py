@@ -24,7 +24,7 @@ DELAY_SHIFT = 1.0
 SLEW_EXPONENT = (-3.0, 3.0)
 RATIO_EXPONENT = (-3.0, 3.0)
 EXP_RATE = 20.0
-MAX_NFEV = 60
+MAX_NFEV = 200
 TERMS = 2
 MAX_TERMS = 3
 
@@ -79,10 +79,46 @@ def _bounds(k):
     return low, high
 
 
-def _clip(start, k):
-    low, high = _bounds(k)
-    start = np.asarray(start, dtype=float)[: 4 * k]
-    return np.clip(start, np.array(low) + 1e-12, np.where(np.isinf(high), 1e9, np.array(high) - 1e-12))
+# The search runs on raw parameters that keep every bound by construction (a = exp, exponents through
+# tanh, e = square), so MINPACK's unbounded Levenberg-Marquardt can serve. It is several times faster
+# here than the bounded trust-region method.
+
+def _span(limits):
+    return 0.5 * (limits[1] - limits[0]), 0.5 * (limits[1] + limits[0])
+
+
+def to_raw(params):
+    p = np.asarray(params, dtype=float).reshape(-1, 4)
+    raw = np.empty_like(p)
+    raw[:, 0] = np.log(np.maximum(p[:, 0], 1e-30))
+    for column, limits in ((1, SLEW_EXPONENT), (2, RATIO_EXPONENT)):
+        half, middle = _span(limits)
+        raw[:, column] = np.arctanh(np.clip((p[:, column] - middle) / half, -0.999999, 0.999999))
+    raw[:, 3] = np.sqrt(np.clip(p[:, 3], 0.0, EXP_RATE))
+    return raw.ravel()
+
+
+def from_raw(raw):
+    r = np.asarray(raw, dtype=float).reshape(-1, 4)
+    p = np.empty_like(r)
+    p[:, 0] = np.exp(np.clip(r[:, 0], -700, 700))
+    for column, limits in ((1, SLEW_EXPONENT), (2, RATIO_EXPONENT)):
+        half, middle = _span(limits)
+        p[:, column] = middle + half * np.tanh(r[:, column])
+    p[:, 3] = np.minimum(r[:, 3] ** 2, EXP_RATE)
+    return p.ravel()
+
+
+def raw_jacobian(raw, s, h):
+    r = np.asarray(raw, dtype=float).reshape(-1, 4)
+    physical = jacobian(from_raw(raw), s, h).reshape(len(s), -1, 4)
+    chain = np.empty_like(r)
+    chain[:, 0] = np.exp(np.clip(r[:, 0], -700, 700))
+    for column, limits in ((1, SLEW_EXPONENT), (2, RATIO_EXPONENT)):
+        half, _ = _span(limits)
+        chain[:, column] = half * (1 - np.tanh(r[:, column]) ** 2)
+    chain[:, 3] = np.where(r[:, 3] ** 2 < EXP_RATE, 2 * r[:, 3], 0.0)
+    return (physical * chain[None, :, :]).reshape(len(s), -1)
 
 
 def loglinear_start(s, h, y):
@@ -128,7 +164,7 @@ def _starts(s, h, y, allowed, k, warm):
     starts = [dictionary_start(s, h, y, allowed, k)] + list(warm)[:1]
     if not warm:
         starts.append(first)
-    return [_clip(start, k) for start in starts if len(start) >= 4 * k]
+    return [np.asarray(start, dtype=float)[: 4 * k] for start in starts if len(start) >= 4 * k]
 
 
 def fit_region(s, h, q, shift, k=TERMS, warm=()):
@@ -144,16 +180,22 @@ def fit_region(s, h, q, shift, k=TERMS, warm=()):
     def jac(p):
         return jacobian(p, s, h) / allowed[:, None]
 
+    def raw_residual(raw):
+        return residual(from_raw(raw))
+
+    def raw_jac(raw):
+        return raw_jacobian(raw, s, h) / allowed[:, None]
+
     best = None
-    low, high = _bounds(k)
     for start in _starts(s, h, y, allowed, k, [w for w in warm if len(w) == 4 * k]):
         try:
-            result = least_squares(residual, start, jac=jac, bounds=(low, high), max_nfev=MAX_NFEV,
-                                   x_scale="jac", method="trf")
+            with np.errstate(over="ignore", invalid="ignore"):
+                result = least_squares(raw_residual, to_raw(start), jac=raw_jac, max_nfev=MAX_NFEV, method="lm")
         except (ValueError, FloatingPointError):
             continue
         if not np.all(np.isfinite(result.fun)):
             continue
+        result.x = from_raw(result.x)
         if best is None or result.cost < best.cost:
             best = result
     if best is None:

@@ -181,3 +181,23 @@ def test_failing_meas_stops_run(tmp_path):
 
     with pytest.raises(BenchError, match="tcross"):
         run_ngspice(FAILING_MEAS_DECK.format(level=2.0), tmp_path / "bad", kit)
+
+
+# CONFIRMATION RULES
+
+def test_levels_reached_just_inside_and_past():
+    assert bench.levels_reached([1.2 - 0.119, 0.119], [1.2, 0.0], 0.12)
+    assert not bench.levels_reached([1.2 - 0.121, 0.0], [1.2, 0.0], 0.12)
+    assert not bench.levels_reached([1.2, 0.121], [1.2, 0.0], 0.12)
+
+
+def test_levels_reached_wrong_count_fails():
+    with pytest.raises(bench.BenchError, match="2 levels measured for 3 expected"):
+        bench.levels_reached([0.0, 1.2], [0.0, 1.2, 0.0], 0.12)
+
+
+def test_current_released_just_inside_and_past():
+    assert bench.current_released(1e-4, 0.99e-6)
+    assert not bench.current_released(1e-4, 1.01e-6)
+    assert bench.current_released(-1e-4, 0.99e-6)
+    assert not bench.current_released(0.0, 0.0)

@@ -3,6 +3,7 @@ import json
 import numpy as np
 import pytest
 
+from gale import fit
 from gale import regions as rg
 from gale.bench import RATIOS, SLEWS
 from gale.fit import (
@@ -149,3 +150,21 @@ def test_fit_key_follows_rows():
     changed[2]["cell_rise"] += 1e-6
     assert fit_key(ROWS) == fit_key([dict(row) for row in ROWS])
     assert fit_key(changed) != fit_key(ROWS)
+
+
+def test_raw_parameters_round_trip_and_keep_bounds():
+    params = [0.02, -0.5, 1.2, 0.7, 0.003, 2.5, -2.9, 0.0]
+    assert np.allclose(fit.from_raw(fit.to_raw(params)), params, atol=1e-6)
+    wild = fit.from_raw(np.array([50.0, 40.0, -40.0, 9.0]))
+    assert wild[0] > 0 and -3 <= wild[1] <= 3 and -3 <= wild[2] <= 3 and 0 <= wild[3] <= fit.EXP_RATE
+
+
+def test_raw_jacobian_matches_differences():
+    rng = np.random.default_rng(11)
+    s = rng.uniform(0.02, 1.2, 12)
+    h = rng.uniform(1.0, 100.0, 12)
+    raw = fit.to_raw([0.02, 0.6, 0.4, 0.3, 0.005, 1.1, 0.9, 0.1])
+    step = 1e-7
+    numeric = np.array([(fit.model(fit.from_raw(raw + step * e), s, h) - fit.model(fit.from_raw(raw - step * e), s, h))
+                        / (2 * step) for e in np.eye(len(raw))]).T
+    assert np.allclose(fit.raw_jacobian(raw, s, h), numeric, rtol=1e-5, atol=1e-10)
