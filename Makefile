@@ -2,25 +2,40 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CORNER ?= typ
-CELLS ?= sg13g2_inv_1 sg13g2_o21ai_1
-LIB := build/lib/gale_sg13g2_$(CORNER)_1p20V_25C.lib
+ALL := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2_a221oi_1 \
+       sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_ebufn_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1
+# CI's fixed sample: one cell of every arc class and every cell the decoder maps to. The whole first
+# release takes about 110 core-minutes of sweeps, past CI's 45 minutes on two cores.
+SAMPLE := sg13g2_inv_1 sg13g2_o21ai_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1 sg13g2_xnor2_1 sg13g2_ebufn_2
+CELLS ?= $(SAMPLE)
+ifeq ($(CELLS),all)
+override CELLS := $(ALL)
+endif
+
+# The package runs from this tree, not from the editable install, so that a copy of the project (a
+# planted fault) runs its own code.
+GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib test kit-logic confirm report check signoff clean
+.PHONY: venv lib unseen test kit-logic confirm report check signoff clean
 
-$(BIN)/gale: pyproject.toml
+$(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --no-cache-dir -e .
 	touch $@
 
-venv: $(BIN)/gale
+venv: $(VENV)/installed
 
 # CHARACTERISATION
 lib: venv
-	$(BIN)/gale --corner $(CORNER) run $(CELLS)
-	$(BIN)/gale --corner $(CORNER) merge $(CELLS)
+	$(GALE) run $(CELLS)
+	$(GALE) merge $(CELLS)
+
+# fitted models against direct ngspice runs at points the fit never saw
+unseen: venv
+	$(GALE) unseen $(CELLS)
 
 # TESTS
 test: venv
@@ -28,20 +43,21 @@ test: venv
 
 # the reader's functions against the kit's typ Liberty, for every first-release cell
 kit-logic: venv
-	$(BIN)/gale --corner $(CORNER) compare-logic
+	$(GALE) compare-logic
 
 # every vector of every first-release cell through a short ngspice transient
 confirm: venv
-	$(BIN)/gale --corner $(CORNER) confirm
+	$(GALE) confirm
 
 # arcs, senses and when strings against the kit's typ Liberty
 report: venv
-	$(BIN)/gale --corner $(CORNER) compare-arcs
+	$(GALE) compare-arcs
 
-signoff: lib
+signoff:
 	signoff run signoff/gale.toml
 
-check: test kit-logic confirm report signoff
+check: test kit-logic confirm report lib unseen
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ GALE sweep {{cell}} {{corner}} {{load}} load
 .lib cornerMOSlv.lib {{section}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}} slew=0.1n t1=0.1n t2=2n cl=10f {{levels}}
+.param vdd={{vdd}} slew=0.1n t1=0.1n t2=1 cl=10f mload=1 cinv={{cinv}} {{levels}}
 
 VVDD VDD 0 {vdd}
 VVSS VSS 0 0
@@ -16,35 +16,73 @@ save {{saves}}
 *VECTOR BEGIN
 * vector {{vector}}: {{input}} switching, {{side}}
 {{alter}}
+set tfirst = 1
 foreach s {{slews}}
   set wprev = 1e-9
+  set tprev = $tfirst
+  set first = 1
   foreach h {{ratios}}
     let ramp = $s / 0.6
-    let t2v = 1e-10 + ramp + $wprev
-    let tstop = t2v + ramp + $wprev
+    let tcap = $tprev
+    if $first = 1
+      if ramp < tcap
+        let tcap = ramp
+      end
+    end
+    let tcap = tcap / {{step_divisor}}
+    if tcap > {{tmax}}
+      let tcap = {{tmax}}
+    end
+    if tcap < {{tmin}}
+      let tcap = {{tmin}}
+    end
+    let tstop = 1e-10 + ramp + $wprev
+    set tstopv = $&tstop
+    set tcapv = $&tcap
     let clv = $h * {{cap_per_ratio}}
+    let mv = $h * {{m_per_ratio}}
     alterparam slew = $s
     alterparam cl = $&clv
-    alterparam t2 = $&t2v
+    alterparam mload = $&mv
+    * Each edge starts from its own operating point, so no internal node carries charge from the edge
+    * before (xnor2_1 net4 floats between two off transistors and would remember it).
+    alterparam lo_{{input}} = 0
+    alterparam hi_{{input}} = {{vdd}}
     reset
-    tran 10p $&tstop 0 {{tmax}}
+    tran 10p $tstopv 0 $tcapv
     meas tran d1 trig v({{input}}) val={{vin_rise}} rise=1 targ v({{output}}) val={{vout_first}} {{first}}=1
     meas tran t1 trig v({{output}}) val={{slew_first_from}} {{first}}=1 targ v({{output}}) val={{slew_first_to}} {{first}}=1
+    set d1v = $&d1
+    set t1v = $&t1
+    destroy all
+    alterparam lo_{{input}} = {{vdd}}
+    alterparam hi_{{input}} = 0
+    reset
+    tran 10p $tstopv 0 $tcapv
     meas tran d2 trig v({{input}}) val={{vin_fall}} fall=1 targ v({{output}}) val={{vout_second}} {{second}}=1
     meas tran t2 trig v({{output}}) val={{slew_second_from}} {{second}}=1 targ v({{output}}) val={{slew_second_to}} {{second}}=1
-    echo "GALE {{vector}} $s $h $&d1 $&t1 $&d2 $&t2"
-    let w = abs(d1)
+    echo "GALE {{vector}} $s $h $d1v $t1v $&d2 $&t2"
+    let w = abs($d1v)
     if abs(d2) > w
       let w = abs(d2)
     end
-    if t1 > w
-      let w = t1
+    if $t1v > w
+      let w = $t1v
     end
     if t2 > w
       let w = t2
     end
     let w = 6 * w
     set wprev = $&w
+    let tp = $t1v
+    if t2 < tp
+      let tp = t2
+    end
+    set tprev = $&tp
+    if $first = 1
+      set tfirst = $&tp
+      set first = 0
+    end
     destroy all
   end
 end

@@ -1,6 +1,7 @@
 import csv
 import hashlib
 import io
+import itertools
 import math
 import re
 import shutil
@@ -8,21 +9,38 @@ import subprocess
 from pathlib import Path
 
 from gale import kit as kitmod
-from gale.loads import INV1_SIZE_UM, cap_from_ratio
+from gale.loads import INV1_SIZE_UM, active_multiplier, cap_from_ratio
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
 # The talk's 16 slews from 0.02 to 1.2 ns, with three more below 0.1 ns, where output slew at light load
 # bends too sharply for the 0.08 ns step.
 SLEWS = sorted([round(0.02 + 0.08 * k, 4) for k in range(15)] + [1.2] + [0.03, 0.045, 0.065])     # ns
+# Load ratios 10^(k/6) from 1 to 100, the talk's 13 values. The active load takes twice as many: its
+# output slew bends where the load inverters switch inside the output edge (near h = 15 for inv_1), which
+# is not log-convex, so regions must be narrower there than 13 points allow.
 RATIOS = [10 ** (k / 6) for k in range(13)]
+ACTIVE_RATIOS = [10 ** (k / 12) for k in range(25)]
+# The time step is capped at the previous point's output slew over STEP_DIVISOR (at the first load of a
+# slew, the faster of the input ramp and the first output slew of the slew before), within STEP_FLOOR_PS
+# to STEP_CAP_PS. A fixed 10 ps cap was off by up to 6 % on 16 ps edges, and this rule by at most 0.23 %
+# against one five times finer on inv_1 and o21ai_1.
 STEP_CAP_PS = 10
+STEP_FLOOR_PS = 0.2
+STEP_DIVISOR = 20
 CONFIRM_SLEW = 0.1
 CONFIRM_RATIO = 4.0
 CONFIRM_RAIL_SHARE = 0.10
 PIN_FANOUT = 4
 
-RESULT_FIELDS = ["output", "input", "vector", "when", "sense", "load", "slew", "ratio", "cap",
+LOAD_KINDS = ("capacitor", "active")
+RATIOS_OF = {"capacitor": RATIOS, "active": ACTIVE_RATIOS}
+ACTIVE_FANOUT = 4          # each load inverter drives four times its own input capacitance
+
+QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+QUANTITIES_OF = {kind: QUANTITIES for kind in ("combinational", "three_state_enable", "three_state_disable")}
+
+RESULT_FIELDS = ["output", "input", "timing_type", "vector", "when", "sense", "load", "slew", "ratio", "cap",
                  "cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 
 
@@ -32,15 +50,26 @@ class BenchError(Exception):
 
 # DECK TEMPLATES
 
+def _repeat(text, name, entries, values, template):
+    """Repeat the block between *NAME BEGIN and *NAME END once for each entry; entries may nest *POINT."""
+    begin, end = f"*{name} BEGIN\n", f"*{name} END\n"
+    if begin not in text:
+        return text
+    head, rest = text.split(begin, 1)
+    block, tail = rest.split(end, 1)
+    if not entries:
+        raise BenchError(f"{template}: no {name.lower()}s to render")
+    parts = []
+    for entry in entries:
+        merged = {**values, **entry}
+        inner = _repeat(block, "POINT", entry.get("points", ()), merged, template) if name == "VECTOR" else block
+        parts.append(_fill(inner, merged))
+    return head + "".join(parts) + tail
+
+
 def render(template, values, vectors=()):
     text = (DECKS / template).read_text()
-    begin, end = "*VECTOR BEGIN\n", "*VECTOR END\n"
-    if begin in text:
-        head, rest = text.split(begin, 1)
-        block, tail = rest.split(end, 1)
-        if not vectors:
-            raise BenchError(f"{template}: no vectors to render")
-        text = head + "".join(_fill(block, {**values, **vector}) for vector in vectors) + tail
+    text = _repeat(text, "VECTOR", vectors, values, template)
     text = _fill(text, values)
     left = re.findall(r"\{\{(\w+)\}\}", text)
     if left:
@@ -361,29 +390,320 @@ class Bench:
             count += len(rows)
         return count
 
-    def sweep(self, logic, arcs, c_in, load="capacitor", slews=SLEWS, ratios=RATIOS, step_cap_ps=STEP_CAP_PS):
+    def step_check(self, logic, arcs, c_in):
+        """Step error of the sweep at one point against a finer cap; a cell past the share stops."""
+        slew, ratio = STEP_POINT
+        capped = self.sweep(logic, arcs, c_in, "capacitor", [slew], [ratio], STEP_DIVISOR)
+        reference = self.sweep(logic, arcs, c_in, "capacitor", [slew], [ratio], STEP_REFERENCE_DIVISOR)
+        error, where = step_error(capped, reference)
+        if error > STEP_SHARE_PCT:
+            raise BenchError(f"{logic['cell']}: the step cap is off by {error:.2f} % from one "
+                             f"{STEP_REFERENCE_DIVISOR // STEP_DIVISOR} times finer at {where}, slew {slew} ns, "
+                             f"h {ratio}, past the {STEP_SHARE_PCT} % share")
+        return error, where
+
+    def floating_states(self, logic, output):
+        inputs = logic["inputs"]
+        table = logic["truth_table"][output]
+        states = [dict(zip(inputs, vector)) for vector, value in
+                  zip(itertools.product((0, 1), repeat=len(inputs)), table) if value == "Z"]
+        if not states:
+            raise BenchError(f"{logic['cell']}: {output} never floats")
+        return states
+
+    def _static_levels(self, logic, state):
+        vdd = self.header["voltage"]
+        return " ".join(f"lo_{p}={_number(vdd * state[p])} hi_{p}={_number(vdd * state[p])}" for p in logic["inputs"])
+
+    def output_capacitance(self, logic, output):
+        """Charge over swing on a three-state output with its driver off, pF rise and fall, mean over the
+        floating states."""
+        vdd = self.header["voltage"]
+        rises, falls = [], []
+        for number, state in enumerate(self.floating_states(logic, output)):
+            values = common_values(self.kit, self.corner, self.header, logic)
+            values.update(output=output, levels=self._static_levels(logic, state))
+            rows = cached_run(render("zcap.sp", values), self.run_dir(logic["cell"]), self.kit, self.fingerprint,
+                              2, self.cache, f"zcap_{output}_{number}")
+            qrise, qfall = rows[0]
+            rise, fall = -qrise / vdd * 1e12, qfall / vdd * 1e12
+            if rise <= 0 or fall <= 0:
+                raise BenchError(f"{logic['cell']} {output}: charge has the wrong sign ({rise:.4g}, {fall:.4g} pF)")
+            rises.append(rise)
+            falls.append(fall)
+        return sum(rises) / len(rises), sum(falls) / len(falls)
+
+    def output_capacitance_rc(self, logic, output):
+        """Second measure: the time constant of charging the floating output through RC_RESISTOR, pF."""
+        vdd = self.header["voltage"]
+        state = self.floating_states(logic, output)[0]
+        values = common_values(self.kit, self.corner, self.header, logic)
+        values.update(output=output, levels=self._static_levels(logic, state), rcharge=_number(RC_RESISTOR),
+                      v_tau=_number(vdd * (1 - math.exp(-1))))
+        rows = cached_run(render("zcap_rc.sp", values), self.run_dir(logic["cell"]), self.kit, self.fingerprint,
+                          1, self.cache, f"zcap_rc_{output}")
+        return (rows[0][0] - 0.1e-9) / RC_RESISTOR * 1e12
+
+    def sweep_enable(self, logic, arc, c_in, load, slews, ratios, step_divisor, first_window=1e-9):
+        cell = logic["cell"]
+        output = arc["output"]
+        output_size = logic["output_stage"][output]["size_um"]
+        vdd = self.header["voltage"]
+        th = thresholds(self.header)
+        values = common_values(self.kit, self.corner, self.header, logic)
+        values.update(output=output, load=load, first_window=_number(first_window),
+                      **self._load_values(output, load, output_size, c_in, slews, ratios, step_divisor))
+        vectors = []
+        for number, vector in enumerate(arc["vectors"]):
+            edge = "rise" if vector["edge"] == "cell_rise" else "fall"
+            vectors.append({
+                "vector": str(number), "input": arc["input"],
+                "side": " ".join(f"{p}={v}" for p, v in vector["side"].items()),
+                "alter": level_alters(logic, self.header, arc["input"], vector["side"], "fall"),
+                "zic": _number(vdd - driven_level(vector, vdd)), "edge": edge,
+                "vin": _number(th["vin_fall"]), "vout": _number(th[f"vout_{edge}"]),
+                "slew_from": _number(th[f"{edge}_from"]), "slew_to": _number(th[f"{edge}_to"]),
+            })
+        deck = render("sweep_enable.sp", values, vectors)
+        rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 5, self.cache,
+                          f"enable_{load}_{len(slews)}x{len(ratios)}")
+        grid = [(n, s, h) for n in range(len(arc["vectors"])) for s in slews for h in ratios]
+        if len(rows) != len(grid):
+            raise BenchError(f"{cell}: enable sweep gave {len(rows)} points where {len(grid)} were run")
+        table = {}
+        for (number, slew, ratio), row in zip(grid, rows):
+            if int(row[0]) != number or abs(row[1] - slew * 1e-9) > 1e-15 or abs(row[2] / ratio - 1) > 1e-9:
+                raise BenchError(f"{cell}: enable sweep line {row[:3]} out of order")
+            edge = arc["vectors"][number]["edge"]
+            transition = "rise_transition" if edge == "cell_rise" else "fall_transition"
+            point = table.setdefault((slew, ratio), {})
+            point[edge] = row[3] * 1e9
+            point[transition] = row[4] * 1e9 * th["derate"]
+        return self._three_state_rows(arc, load, table, output_size, c_in)
+
+    def sweep_disable(self, logic, arc, slews, step_divisor):
+        """Disable delay and turn-off time per slew; no load takes part, so the tables are flat in load."""
+        cell = logic["cell"]
+        vdd = self.header["voltage"]
+        th = thresholds(self.header)
+        values = common_values(self.kit, self.corner, self.header, logic)
+        values.update(output=arc["output"], slews=" ".join(_number(s * 1e-9) for s in slews),
+                      tmax=_number(STEP_CAP_PS * 1e-12), tmin=_number(STEP_FLOOR_PS * 1e-12),
+                      step_divisor=repr(step_divisor), vin=_number(th["vin_rise"]),
+                      current_share=repr(DISABLE_SHARE), from_share=repr(TURN_OFF_SHARES[0]),
+                      to_share=repr(TURN_OFF_SHARES[1]))
+        vectors = []
+        for number, vector in enumerate(arc["vectors"]):
+            vectors.append({
+                "vector": str(number), "input": arc["input"],
+                "side": " ".join(f"{p}={v}" for p, v in vector["side"].items()),
+                "alter": level_alters(logic, self.header, arc["input"], vector["side"], "rise"),
+                "vhold": _number(hold_level(driven_level(vector, vdd), vdd)),
+            })
+        deck = render("disable.sp", values, vectors)
+        rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 5, self.cache,
+                          f"disable_{len(slews)}")
+        grid = [(n, s) for n in range(len(arc["vectors"])) for s in slews]
+        if len(rows) != len(grid):
+            raise BenchError(f"{cell}: disable sweep gave {len(rows)} points where {len(grid)} were run")
+        table = {}
+        for (number, slew), row in zip(grid, rows):
+            if int(row[0]) != number or abs(row[1] - slew * 1e-9) > 1e-15:
+                raise BenchError(f"{cell}: disable sweep line {row[:2]} out of order")
+            if row[2] == 0:
+                raise BenchError(f"{cell}: no hold current before the disable edge at slew {slew} ns")
+            edge = arc["vectors"][number]["edge"]
+            transition = "rise_transition" if edge == "cell_rise" else "fall_transition"
+            point = table.setdefault(slew, {})
+            point[edge] = row[3] * 1e9
+            point[transition] = row[4] * 1e9
+        return table
+
+    def disable_by_pull(self, logic, arc, number, slew, cap_pf):
+        """Second measure of one disable delay: the time for the drop across a resistor to the hold level to
+        fall to DISABLE_SHARE of its enabled value, less the RC share worked out from the output capacitance.
+        Returns (delay, rc share) in ns."""
+        vdd = self.header["voltage"]
+        th = thresholds(self.header)
+        vector = arc["vectors"][number]
+        pull = hold_level(driven_level(vector, vdd), vdd)
+        values = common_values(self.kit, self.corner, self.header, logic)
+        state = dict(vector["side"])
+        values.update(output=arc["output"], input=arc["input"], slew=_number(slew * 1e-9),
+                      vpull=_number(pull), rpull=_number(PULL_RESISTOR), vin=_number(th["vin_rise"]),
+                      remain=repr(DISABLE_SHARE))
+        levels = []
+        for pin in logic["inputs"]:
+            if pin == arc["input"]:
+                levels.append(f"lo_{pin}=0 hi_{pin}={_number(vdd)}")
+            else:
+                levels.append(f"lo_{pin}={_number(vdd * state[pin])} hi_{pin}={_number(vdd * state[pin])}")
+        values["levels"] = " ".join(levels)
+        rows = cached_run(render("disable_pull.sp", values), self.run_dir(logic["cell"]), self.kit,
+                          self.fingerprint, 2, self.cache, f"disable_pull_{number}")
+        _, delay = rows[0]
+        # RC share: once the driver is off, v - pull decays as exp(-t / RC), so reaching DISABLE_SHARE of the
+        # start distance takes RC ln(1 / DISABLE_SHARE)
+        share = PULL_RESISTOR * cap_pf * 1e-12 * math.log(1 / DISABLE_SHARE)
+        return (delay - share) * 1e9, share * 1e9
+
+    def three_state_checks(self, logic, arcs, slew=0.1):
+        """Output capacitance and one disable delay of every three-state output, each against a second
+        simulation. Returns the capacitances and a report; a mismatch past SECOND_MEASURE_SHARE stops the cell."""
+        cell = logic["cell"]
+        caps, report = {}, []
+        for arc in arcs["arcs"]:
+            if arc["timing_type"] != "three_state_disable":
+                continue
+            output = arc["output"]
+            if output not in caps:
+                rise, fall = self.output_capacitance(logic, output)
+                by_rc = self.output_capacitance_rc(logic, output)
+                caps[output] = (rise, fall)
+                report.append(f"{output} capacitance {1e3 * rise:.3f} fF rise, {1e3 * fall:.3f} fF fall by charge "
+                              f"over swing; {1e3 * by_rc:.3f} fF by RC charging through {RC_RESISTOR:g} Ohm")
+                if not agrees(by_rc, rise):
+                    raise BenchError(f"{cell}: {output} capacitance {1e3 * rise:.3f} fF by charge over swing "
+                                     f"and {1e3 * by_rc:.3f} fF by RC charging differ by more than "
+                                     f"{100 * SECOND_MEASURE_SHARE:g} %")
+            flat = self.sweep_disable(logic, arc, [slew], STEP_DIVISOR)[slew]
+            for number, vector in enumerate(arc["vectors"]):
+                edge = vector["edge"]
+                cap = caps[output][0 if edge == "cell_rise" else 1]
+                second, share = self.disable_by_pull(logic, arc, number, slew, cap)
+                report.append(f"{arc['input']}->{output} disable {edge} at {slew} ns: {1e3 * flat[edge]:.2f} ps by "
+                              f"the hold source, {1e3 * second:.2f} ps through {PULL_RESISTOR:g} Ohm less an "
+                              f"RC share of {1e3 * share:.2f} ps")
+                if not agrees(second, flat[edge]):
+                    raise BenchError(f"{cell}: disable {edge} {1e3 * flat[edge]:.2f} ps by the hold source and "
+                                     f"{1e3 * second:.2f} ps by the pull differ by more than "
+                                     f"{100 * SECOND_MEASURE_SHARE:g} %")
+        return caps, report
+
+    def _three_state_rows(self, arc, load, table, output_size, c_in):
+        rows = []
+        for (slew, ratio), point in sorted(table.items()):
+            missing = [key for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+                       if key not in point]
+            if missing:
+                raise BenchError(f"{arc['output']}: {arc['timing_type']} has no {', '.join(missing)} "
+                                 f"at slew {slew} ns, h {ratio:.4g}")
+            rows.append({"output": arc["output"], "input": arc["input"], "timing_type": arc["timing_type"],
+                         "vector": 0, "when": "", "sense": arc["timing_sense"], "load": load, "slew": slew,
+                         "ratio": ratio, "cap": cap_from_ratio(ratio, output_size, c_in), **point})
+        return rows
+
+    def sweep_three_state(self, logic, arcs, c_in, load, slews=SLEWS, ratios=None, step_divisor=STEP_DIVISOR):
+        ratios = RATIOS_OF[load] if ratios is None else ratios
+        rows = []
+        for arc in arcs["arcs"]:
+            if arc["timing_type"] == "three_state_enable":
+                rows += self.sweep_enable(logic, arc, c_in, load, slews, ratios, step_divisor)
+            elif arc["timing_type"] == "three_state_disable":
+                output_size = logic["output_stage"][arc["output"]]["size_um"]
+                flat = self.sweep_disable(logic, arc, slews, step_divisor)
+                rows += self._three_state_rows(arc, load, {(s, h): flat[s] for s in slews for h in ratios},
+                                               output_size, c_in)
+        return rows
+
+    def _load_values(self, output, load, output_size, c_in, slews, ratios, step_divisor):
+        if load not in LOAD_KINDS:
+            raise BenchError(f"load kind '{load}' is not one of {', '.join(LOAD_KINDS)}")
+        if load == "capacitor":
+            loadnet = f"CLOAD {output} 0 {{cl}}"
+        else:
+            loadnet = (f"XLOAD LOADOUT {output} VDD VSS sg13g2_inv_1 m={{mload}}\n"
+                       f"CLOADOUT LOADOUT 0 {{{ACTIVE_FANOUT}*mload*cinv}}")
+        return {
+            "loadnet": loadnet,
+            "slews": " ".join(_number(s * 1e-9) for s in slews),
+            "ratios": " ".join(repr(float(h)) for h in ratios),
+            "cap_per_ratio": _number(cap_from_ratio(1.0, output_size, c_in) * 1e-12),
+            "m_per_ratio": repr(active_multiplier(1.0, output_size)),
+            "cinv": _number(c_in * INV1_SIZE_UM * 1e-12),
+            "tmax": _number(STEP_CAP_PS * 1e-12),
+            "tmin": _number(STEP_FLOOR_PS * 1e-12),
+            "step_divisor": repr(step_divisor),
+        }
+
+    # PLAYBACK
+
+    def playback(self, logic, arcs, points, c_in, training):
+        """Direct runs at the unseen points, in their order. Each point takes its window and step cap from
+        the measured training points around it; the fitted model takes no part."""
+        cell = logic["cell"]
+        output_size = logic["output_stage"][logic["outputs"][0]]["size_um"]
+        unit = cap_from_ratio(1.0, output_size, c_in)
+        measured = [None] * len(points)
+        for load in LOAD_KINDS:
+            vectors = []
+            for number, (arc, index, vector) in enumerate(flat_vectors(arcs)):
+                chosen = [(n, p) for n, p in enumerate(points) if p["load"] == load and p["input"] == arc["input"]
+                          and p["timing_type"] == "combinational" and p["vector"] == index]
+                if not chosen:
+                    continue
+                entries = []
+                for n, point in chosen:
+                    ratio = point["cap"] / unit
+                    window, tcap = _window(training, point, ratio, load)
+                    ramp = point["slew"] * 1e-9 / 0.6
+                    entries.append({"point": str(n), "slew": _number(point["slew"] * 1e-9), "ramp": _number(ramp),
+                                    "window": _number(window), "tcap": _number(tcap),
+                                    "cl": _number(point["cap"] * 1e-12),
+                                    "mload": repr(point["cap"] / (c_in * INV1_SIZE_UM))})
+                vectors.append(self.vector_values(logic, arc, index, vector, {"vector": str(number), "points": entries}))
+            if not vectors:
+                continue
+            values = common_values(self.kit, self.corner, self.header, logic)
+            values.update(load=load, **self._load_values(logic["outputs"][0], load, output_size, c_in, [0.1], [1.0],
+                                                         STEP_DIVISOR))
+            deck = render("playback.sp", values, vectors)
+            rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 6, self.cache, f"playback_{load}")
+            expected = sum(len(v["points"]) for v in vectors)
+            if len(rows) != expected:
+                raise BenchError(f"{cell}: playback gave {len(rows)} points where {expected} were run")
+            derate = thresholds(self.header)["derate"]
+            flat = list(flat_vectors(arcs))
+            for row in rows:
+                arc, index, vector = flat[int(row[0])]
+                d1, t1, d2, t2 = (value * 1e9 for value in row[2:])
+                first_rise = vector["sense"] == "positive_unate"
+                measured[int(row[1])] = {
+                    "cell_rise": d1 if first_rise else d2, "rise_transition": (t1 if first_rise else t2) * derate,
+                    "cell_fall": d2 if first_rise else d1, "fall_transition": (t2 if first_rise else t1) * derate}
+        for n, point in enumerate(points):
+            if point["timing_type"] == "combinational":
+                continue
+            arc = next(a for a in arcs["arcs"] if a["input"] == point["input"] and a["output"] == point["output"]
+                       and a["timing_type"] == point["timing_type"])
+            ratio = point["cap"] / unit
+            if point["timing_type"] == "three_state_enable":
+                window, _ = _window(training, point, ratio, point["load"])
+                rows = self.sweep_enable(logic, arc, c_in, point["load"], [point["slew"]], [ratio], STEP_DIVISOR,
+                                         window)
+                measured[n] = {key: rows[0][key] for key in QUANTITIES}
+            else:
+                measured[n] = self.sweep_disable(logic, arc, [point["slew"]], STEP_DIVISOR)[point["slew"]]
+        missing = [n for n, value in enumerate(measured) if value is None]
+        if missing:
+            raise BenchError(f"{cell}: no run for unseen points {missing[:5]}")
+        return measured
+
+    def sweep(self, logic, arcs, c_in, load="capacitor", slews=SLEWS, ratios=None, step_divisor=STEP_DIVISOR):
+        ratios = RATIOS_OF.get(load, RATIOS) if ratios is None else ratios
         cell = logic["cell"]
         output_size = logic["output_stage"][logic["outputs"][0]]["size_um"]
         values = common_values(self.kit, self.corner, self.header, logic)
-        if load != "capacitor":
-            raise BenchError(f"{cell}: load kind '{load}' is not built")
-        values.update(
-            load=load,
-            loadnet="CLOAD {{output}} 0 {cl}",
-            slews=" ".join(_number(s * 1e-9) for s in slews),
-            ratios=" ".join(repr(float(h)) for h in ratios),
-            cap_per_ratio=_number(cap_from_ratio(1.0, output_size, c_in) * 1e-12),
-            tmax=f"{step_cap_ps}p",
-        )
+        values["load"] = load
         flat = list(flat_vectors(arcs))
         vectors = [self.vector_values(logic, arc, index, vector, {"vector": str(number)})
                    for number, (arc, index, vector) in enumerate(flat)]
         outputs = {arc["output"] for arc, _, _ in flat}
         if len(outputs) != 1:
             raise BenchError(f"{cell}: sweep handles one output, found {sorted(outputs)}")
-        values["loadnet"] = f"CLOAD {outputs.pop()} 0 {{cl}}"
+        values.update(self._load_values(outputs.pop(), load, output_size, c_in, slews, ratios, step_divisor))
         deck = render("sweep.sp", values, vectors)
-        name = f"sweep_{load}_{step_cap_ps}ps"
+        name = f"sweep_{load}_{len(slews)}x{len(ratios)}_{step_divisor}"
         rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 7, self.cache, name)
         expected = len(flat) * len(slews) * len(ratios)
         if len(rows) != expected:
@@ -399,7 +719,7 @@ class Bench:
             d1, t1, d2, t2 = (value * 1e9 for value in row[3:])
             first_rise = vector["sense"] == "positive_unate"
             record = {
-                "output": arc["output"], "input": arc["input"], "vector": index,
+                "output": arc["output"], "input": arc["input"], "timing_type": arc["timing_type"], "vector": index,
                 "when": vector["when"] or "", "sense": vector["sense"], "load": load,
                 "slew": slew, "ratio": ratio, "cap": cap_from_ratio(ratio, output_size, c_in),
                 "cell_rise": d1 if first_rise else d2,
@@ -409,6 +729,68 @@ class Bench:
             }
             results.append(record)
         return results
+
+
+STEP_POINT = (0.02, 1.0)     # fastest input and lightest load, where the step is largest against the edge
+STEP_REFERENCE_DIVISOR = 5 * STEP_DIVISOR
+STEP_SHARE_PCT = 0.5
+
+
+def step_error(capped, reference):
+    """Worst relative difference of delay and slew between two runs of the same points, in %."""
+    if len(capped) != len(reference) or not capped:
+        raise BenchError(f"step error: {len(capped)} points against {len(reference)}")
+    worst = (0.0, None)
+    for a, b in zip(capped, reference):
+        for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if b[key] == 0:
+                raise BenchError(f"step error: {key} is 0 in the reference run")
+            error = 100 * abs(a[key] - b[key]) / abs(b[key])
+            if error > worst[0] or worst[1] is None:
+                worst = (error, f"{b['input']} vector {b['vector']} {key}")
+    return worst
+
+
+# THREE-STATE
+
+DISABLE_SHARE = 0.10        # the disable delay ends when the hold current falls to this share
+TURN_OFF_SHARES = (0.8, 0.2)   # the turn-off time runs between these shares of the hold current
+RC_RESISTOR = 10e3          # the second measure of output capacitance charges it through this resistor
+PULL_RESISTOR = 2e3         # the second measure of a disable delay feeds the hold level through this resistor
+SECOND_MEASURE_SHARE = 0.25   # a second measure must agree this closely, which a factor of 2 cannot
+
+
+def driven_level(vector, vdd):
+    return vdd if "1" in (vector["output_to"], vector["output_from"]) else 0.0
+
+
+def hold_level(driven, vdd):
+    return driven - HOLD_SHARE * vdd if driven else HOLD_SHARE * vdd
+
+
+def _window(training, point, ratio, load):
+    """Settling window and step cap for a lone point, from the measured training points around it: six
+    times the slowest delay or slew at the next training point up in slew and load, and the faster output
+    slew at the next point down over STEP_DIVISOR."""
+    rows = [r for r in training if r["input"] == point["input"] and r["timing_type"] == point["timing_type"]
+            and r["vector"] == point["vector"] and r["load"] == load]
+    if not rows:
+        raise BenchError(f"no training points beside unseen point {point}")
+    above_s = min((r["slew"] for r in rows if r["slew"] >= point["slew"] - 1e-12), default=max(r["slew"] for r in rows))
+    above_h = min((r["ratio"] for r in rows if r["ratio"] >= ratio * (1 - 1e-9)), default=max(r["ratio"] for r in rows))
+    below_s = max((r["slew"] for r in rows if r["slew"] <= point["slew"] + 1e-12), default=min(r["slew"] for r in rows))
+    below_h = max((r["ratio"] for r in rows if r["ratio"] <= ratio * (1 + 1e-9)), default=min(r["ratio"] for r in rows))
+    upper = [r for r in rows if r["slew"] == above_s and r["ratio"] == above_h]
+    lower = [r for r in rows if r["slew"] == below_s and r["ratio"] == below_h]
+    slowest = max(abs(r[q]) for r in upper for q in QUANTITIES)
+    fastest = min(min(r["rise_transition"], r["fall_transition"]) for r in lower)
+    ramp = point["slew"] / 0.6
+    cap = min(max(min(ramp, fastest) / STEP_DIVISOR * 1e-9, STEP_FLOOR_PS * 1e-12), STEP_CAP_PS * 1e-12)
+    return 6 * slowest * 1e-9, cap
+
+
+def agrees(second, first):
+    return first > 0 and abs(second - first) <= SECOND_MEASURE_SHARE * first
 
 
 def write_results(path, rows):
@@ -433,6 +815,8 @@ def read_results(path):
             try:
                 for key in ("slew", "ratio", "cap", "cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     row[key] = float(row[key])
+                    if not math.isfinite(row[key]):
+                        raise ValueError
                 row["vector"] = int(row["vector"])
             except (TypeError, ValueError):
                 raise BenchError(f"{path}:{number}: garbled results line") from None

@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -15,12 +16,32 @@ from gale import kitref
 from gale import liberty as libmod
 from gale import logic as logicmod
 from gale import netlist as netmod
+from gale import unseen as unseenmod
 from gale.loads import cap_from_ratio
 
 DEFAULT_CELLS = ["sg13g2_inv_1", "sg13g2_o21ai_1"]
 FIRST_RELEASE = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_o21ai_1", "sg13g2_a221oi_1",
                  "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_ebufn_2", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_buf_1"]
 LIBRARY = "gale_sg13g2_{corner}_1p20V_25C"
+POINTS_FILE = Path("tests/cases/unseen_points.csv")
+PENDING = Path("signoff/pending")
+
+
+def left_out(corner):
+    """Cells that signoff/pending lists as not in the library at this corner."""
+    if not PENDING.exists():
+        raise FlowError(f"{PENDING} is missing")
+    out = set()
+    for line in PENDING.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("gale:liberty:") and words[0].endswith(f"/{corner}/present"):
+            out.add(words[0][len("gale:liberty:"):].split("/")[0])
+    return out
+
+
+def library_cells(corner):
+    out = left_out(corner)
+    return [cell for cell in FIRST_RELEASE if cell not in out]
 
 
 class FlowError(Exception):
@@ -52,15 +73,44 @@ def c_in_for(kit, corner, header, build):
 
 def step_bench(kit, corner, header, logic, arcs, c_in, build):
     bench = benchmod.Bench(kit, corner, header, build)
+    cell = logic["cell"]
     bench.confirm(logic, arcs, c_in)
     pins = bench.pin_capacitances(logic, arcs)
-    rows = bench.sweep(logic, arcs, c_in, "capacitor")
-    cell = logic["cell"]
+    step_error, step_where = bench.step_check(logic, arcs, c_in)
+    outputs, three_state = bench.three_state_checks(logic, arcs)
+    rows = []
+    for load in benchmod.LOAD_KINDS:
+        if any(arc["timing_type"] == "combinational" for arc in arcs["arcs"]):
+            rows += bench.sweep(logic, arcs, c_in, load)
+        rows += bench.sweep_three_state(logic, arcs, c_in, load)
     benchmod.write_results(build / "results" / corner / f"{cell}.csv", rows)
-    pin_file = build / "results" / corner / f"{cell}.pins.json"
-    pin_file.write_text(json.dumps({pin: {"rise_capacitance": rise, "fall_capacitance": fall}
-                                    for pin, (rise, fall) in pins.items()}, indent=1))
-    return rows, pins
+    extra = {
+        "pins": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in pins.items()},
+        "outputs": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in outputs.items()},
+        "step_error_pct": step_error, "step_error_at": step_where, "three_state_checks": three_state,
+    }
+    (build / "results" / corner / f"{cell}.pins.json").write_text(json.dumps(extra, indent=1))
+    return rows, extra
+
+
+def miller(rows):
+    """Active-load over capacitor-load delay and slew at equal h, as (median, lowest, highest) ratios."""
+    pairs = {}
+    for row in rows:
+        key = (row["input"], row["timing_type"], row["vector"], row["slew"], round(row["ratio"], 9))
+        pairs.setdefault(key, {})[row["load"]] = row
+    ratios = {"delay": [], "slew": []}
+    for pair in pairs.values():
+        if set(pair) != set(benchmod.LOAD_KINDS):
+            # the active axis is twice as fine, so only the capacitor's load ratios pair up
+            continue
+        active, capacitor = pair["active"], pair["capacitor"]
+        for quantity, group in (("cell_rise", "delay"), ("cell_fall", "delay"),
+                                ("rise_transition", "slew"), ("fall_transition", "slew")):
+            if abs(capacitor[quantity]) > 0.005:
+                ratios[group].append(active[quantity] / capacitor[quantity])
+    return {group: [float(np.median(values)), float(min(values)), float(max(values))] if values else None
+            for group, values in ratios.items()}
 
 
 def step_fit(corner, logic, rows, c_in, build):
@@ -75,39 +125,61 @@ def step_fit(corner, logic, rows, c_in, build):
 def cell_view(kit, corner, header, logic, arcs, model, pins):
     """Liberty content of one cell: the capacitor-load model evaluated on a greedy grid."""
     cell = logic["cell"]
-    surfaces = {(s["output"], s["input"], s["vector"], s["quantity"]): s
+    surfaces = {(s["output"], s["input"], s["timing_type"], s["vector"], s["quantity"]): s
                 for s in model["surfaces"] if s["load"] == "capacitor"}
     evaluators = [lambda s, h, surface=surface: fitmod.evaluate(surface, s, h) for surface in surfaces.values()]
     drive = model["drive_size_um"]
     c_in = model["c_in"]
+    own_caps = {pin: (value["rise_capacitance"], value["fall_capacitance"])
+                for pin, value in pins.get("outputs", {}).items()}
+
+    def tables_of(arc, number, index_s, index_h):
+        tables = {}
+        for quantity in fitmod.QUANTITIES:
+            surface = surfaces.get((arc["output"], arc["input"], arc["timing_type"], number, quantity))
+            if surface is None:
+                raise FlowError(f"{cell}: no model for {arc['input']}->{arc['output']} {arc['timing_type']} "
+                                f"vector {number} {quantity}")
+            ss, hh = np.meshgrid(index_s, index_h, indexing="ij")
+            tables[quantity] = fitmod.evaluate(surface, ss, hh).tolist()
+        return tables
 
     def assemble(index_s, index_h):
         groups = {}
+        caps = [cap_from_ratio(h, drive, c_in) for h in index_h]
         for arc in arcs["arcs"]:
-            for number, vector in enumerate(arc["vectors"]):
-                tables = {}
-                for quantity in fitmod.QUANTITIES:
-                    surface = surfaces.get((arc["output"], arc["input"], number, quantity))
-                    if surface is None:
-                        raise FlowError(f"{cell}: no model for {arc['input']}->{arc['output']} "
-                                        f"vector {number} {quantity}")
-                    ss, hh = np.meshgrid(index_s, index_h, indexing="ij")
-                    tables[quantity] = fitmod.evaluate(surface, ss, hh).tolist()
-                groups.setdefault(arc["output"], []).append({
-                    "related_pin": arc["input"], "timing_sense": vector["sense"],
-                    "timing_type": arc["timing_type"], "when": vector["when"], "sdf_cond": vector["sdf_cond"],
-                    "tables": tables})
+            output = arc["output"]
+            if arc["timing_type"] == "combinational":
+                entries = [(number, vector["sense"], vector["when"], vector["sdf_cond"])
+                           for number, vector in enumerate(arc["vectors"])]
+            else:
+                # one group for both data values: each vector gives the edge that names it
+                entries = [(0, arc["timing_sense"], None, None)]
+            for number, sense, when, sdf_cond in entries:
+                group = {"related_pin": arc["input"], "timing_sense": sense, "timing_type": arc["timing_type"],
+                         "when": when, "sdf_cond": sdf_cond, "tables": tables_of(arc, number, index_s, index_h)}
+                if output in own_caps:
+                    # OpenSTA adds the pin's own capacitance to the load before the lookup
+                    rise, fall = own_caps[output]
+                    group["index_2"] = {
+                        "cell_rise": [c + rise for c in caps], "rise_transition": [c + rise for c in caps],
+                        "cell_fall": [c + fall for c in caps], "fall_transition": [c + fall for c in caps]}
+                groups.setdefault(output, []).append(group)
         pin_list = []
         for pin in logic["inputs"]:
-            rise, fall = pins[pin]
+            rise, fall = pins["pins"][pin]["rise_capacitance"], pins["pins"][pin]["fall_capacitance"]
             pin_list.append({"name": pin, "direction": "input", "capacitance": (rise + fall) / 2,
                              "rise_capacitance": rise, "fall_capacitance": fall})
         for output in logic["outputs"]:
-            pin_list.append({"name": output, "direction": "output", "function": logic["functions"][output],
-                             "three_state": logic["three_state"].get(output), "timing": groups.get(output, [])})
+            entry = {"name": output, "direction": "output", "function": logic["functions"][output],
+                     "three_state": logic["three_state"].get(output), "timing": groups.get(output, [])}
+            if output in own_caps:
+                rise, fall = own_caps[output]
+                entry.update(capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
+            pin_list.append(entry)
         return {
             "cell": cell, "area": kitmod.cell_area(kit, cell), "template": f"gale_{cell}_delay",
-            "index_1": list(index_s), "index_2": [cap_from_ratio(h, drive, c_in) for h in index_h],
+            "index_1": list(index_s), "index_2": caps,
             "comment": f"generated by gale run {cell} at corner {corner}, capacitor load, c_in {c_in:.5g} pF/um",
             "pins": pin_list,
         }
@@ -176,6 +248,7 @@ def confirm(cells, corner, build, jobs):
 
 
 def run_cell(cell, corner, c_in, build):
+    start = time.time()
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
     logic = step_logic(kit, cell, build)
@@ -183,11 +256,15 @@ def run_cell(cell, corner, c_in, build):
     rows, pins = step_bench(kit, corner, header, logic, arcs, c_in, build)
     model = step_fit(corner, logic, rows, c_in, build)
     report = step_liberty(kit, corner, header, logic, arcs, model, pins, build)
-    report["fit"] = [{"input": s["input"], "vector": s["vector"], "when": s["when"], "quantity": s["quantity"],
+    report["bench"] = {key: pins[key] for key in ("step_error_pct", "step_error_at", "three_state_checks")}
+    report["miller"] = miller(rows)
+    report["fit"] = [{"input": s["input"], "timing_type": s["timing_type"], "load": s["load"], "vector": s["vector"],
+                      "when": s["when"], "quantity": s["quantity"],
                       "lattice": s["lattice"], **(s["in_sample"] or {"worst_ratio": None}),
                       "pruned": [f"{r['i']},{r['j']}: {r['pruned']}" for r in s["regions"] if r["pruned"]]}
                      for s in model["surfaces"]]
     (build / "reports" / f"fit_{corner}_{cell}.json").write_text(json.dumps(report["fit"], indent=1))
+    report["seconds"] = time.time() - start
     return report
 
 
@@ -208,23 +285,111 @@ def run(cells, corner, build, jobs):
     return reports, failures
 
 
+def _worst_fit(report, load):
+    fits = [f for f in report["fit"] if f["load"] == load and f["worst_ratio"] is not None]
+    if not fits:
+        return "none"
+    worst = max(fits, key=lambda f: f["worst_ratio"])
+    return f"{worst['worst_pct']:.2f} % / {worst['worst_ps']:.2f} ps ({worst['input']} {worst['quantity']})"
+
+
+# UNSEEN POINTS
+
+def unseen_points(corner, build, path):
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    c_in = c_in_for(kit, corner, header, build)
+    groups = []
+    for cell in FIRST_RELEASE:
+        logic = step_logic(kit, cell, build)
+        arcs = step_arcs(logic, build)
+        drive = logic["output_stage"][logic["outputs"][0]]["size_um"]
+        for arc in arcs["arcs"]:
+            numbers = range(len(arc["vectors"])) if arc["timing_type"] == "combinational" else [0]
+            groups += [(cell, arc["output"], arc["input"], arc["timing_type"], n, drive, c_in) for n in numbers]
+    rows = unseenmod.draw(groups)
+    text = (f"# generated by gale unseen-points: {unseenmod.POINTS} points a vector and load kind, Latin hypercube "
+            f"with seed {unseenmod.SEED},\n# moved a quarter step off the training lattice; loads from c_in "
+            f"{c_in:.5g} pF/um\n")
+    unseenmod.write_points(path, rows, text)
+    print(f"wrote {len(rows)} points to {path}")
+
+
+def unseen_cell(cell, corner, c_in, build, points):
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    logic = logicmod.read_logic(build / "logic" / f"{cell}.json")
+    arcs = arcmod.read_arcs(build / "arcs" / f"{cell}.json")
+    model = fitmod.read_model(build / "models" / corner / f"{cell}.json")
+    training = benchmod.read_results(build / "results" / corner / f"{cell}.csv")
+    measured = benchmod.Bench(kit, corner, header, build).playback(logic, arcs, points, c_in, training)
+    return unseenmod.judge(model, points, measured)
+
+
+def unseen(cells, corner, build, jobs):
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    c_in = c_in_for(kit, corner, header, build)
+    points = unseenmod.read_points(POINTS_FILE)
+    gated = set(library_cells(corner))
+    lines = [f"# Unseen points at {corner}", "",
+             f"Bound {unseenmod.BOUND_PCT} % or {1e3 * unseenmod.BOUND_NS:g} ps; design target "
+             f"{unseenmod.TARGET_PCT} % or {1e3 * unseenmod.TARGET_NS:g} ps.", "",
+             "| cell | in library | points | failed | worst against the bound | worst against the target |",
+             "|---|---|---|---|---|---|"]
+    failed_lines, gate_failures = [], 0
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as pool:
+        futures = {cell: pool.submit(unseen_cell, cell, corner, c_in, build,
+                                     [p for p in points if p["cell"] == cell]) for cell in cells}
+        for cell, future in futures.items():
+            try:
+                results = future.result()
+            except Exception as error:
+                lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | | | {type(error).__name__}: {error} | |")
+                gate_failures += cell in gated
+                continue
+            failed = [r for r in results if r.get("failed")]
+            worst = [unseenmod.worst(results, key) for key in ("bound", "target")]
+            texts = [f"{entry[key]:.2f} ({unseenmod.point_text(entry)})" if entry else "none"
+                     for entry, key in zip(worst, ("bound", "target"))]
+            lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | {len(results)} | {len(failed)} | "
+                         f"{texts[0]} | {texts[1]} |")
+            failed_lines += [f"- failed point: {unseenmod.point_text(r)}: {r['failed']}" for r in failed]
+            gate_failures += bool(failed) and cell in gated
+    lines += ["", "## Failed points", ""] + (failed_lines or ["none"])
+    (build / "reports").mkdir(parents=True, exist_ok=True)
+    (build / "reports" / f"unseen_{corner}.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return gate_failures
+
+
 def write_summary(build, corner, c_in, reports, failures):
     lines = [f"# GALE run at {corner}", "", f"c_in {c_in:.5g} pF/um", "",
-             "| cell | grid | bytes | interpolation worst ratio | fit worst in-sample | in Liberty |",
-             "|---|---|---|---|---|---|"]
+             "| cell | seconds | step error | Liberty grid | bytes | interpolation worst ratio | "
+             "fit worst in-sample, capacitor | fit worst in-sample, active | in Liberty |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for cell, report in sorted(reports.items()):
-        fits = [f for f in report["fit"] if f["worst_ratio"] is not None]
-        worst = max(fits, key=lambda f: f["worst_ratio"]) if fits else None
-        fit_text = (f"{worst['worst_pct']:.2f} % / {worst['worst_ps']:.2f} ps ({worst['input']} {worst['quantity']})"
-                    if worst else "none")
-        lines.append(f"| {cell} | {report['grid'][0]}x{report['grid'][1]} | {report['bytes']} | "
-                     f"{report['worst_ratio']:.2f} | {fit_text} | {'yes' if report['met'] else report['left_out']} |")
+        lines.append(f"| {cell} | {report['seconds']:.0f} | {report['bench']['step_error_pct']:.3f} % | "
+                     f"{report['grid'][0]}x{report['grid'][1]} | {report['bytes']} | {report['worst_ratio']:.2f} | "
+                     f"{_worst_fit(report, 'capacitor')} | {_worst_fit(report, 'active')} | "
+                     f"{'yes' if report['met'] else report['left_out']} |")
     for cell, error in sorted(failures.items()):
-        lines.append(f"| {cell} | | | | | failed: {error} |")
+        lines.append(f"| {cell} | | | | | | | | failed: {error} |")
+    lines += ["", "## Active load against capacitor load at equal h", "",
+              "| cell | delay ratio median (range) | slew ratio median (range) |", "|---|---|---|"]
+    for cell, report in sorted(reports.items()):
+        cells = []
+        for group in ("delay", "slew"):
+            value = report["miller"][group]
+            cells.append(f"{value[0]:.3f} ({value[1]:.3f} to {value[2]:.3f})" if value else "none")
+        lines.append(f"| {cell} | {cells[0]} | {cells[1]} |")
+    checks = [(cell, line) for cell, report in sorted(reports.items()) for line in report["bench"]["three_state_checks"]]
+    if checks:
+        lines += ["", "## Three-state second measures", ""] + [f"- {cell} {line}" for cell, line in checks]
     pruned = [(cell, f) for cell, report in reports.items() for f in report["fit"] if f["pruned"]]
     lines += ["", "## Pruned regions", ""]
-    lines += [f"- {cell} {f['input']} vector {f['vector']} {f['quantity']}: {p}" for cell, f in pruned
-              for p in f["pruned"]] or ["none"]
+    lines += [f"- {cell} {f['input']} {f['timing_type']} vector {f['vector']} {f['load']} {f['quantity']}: {p}"
+              for cell, f in pruned for p in f["pruned"]] or ["none"]
     (build / "reports").mkdir(parents=True, exist_ok=True)
     (build / "reports" / f"run_{corner}.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -265,6 +430,9 @@ def main(argv=None):
     compare_parser.add_argument("cells", nargs="*")
     arcs_parser = commands.add_parser("compare-arcs")
     arcs_parser.add_argument("cells", nargs="*")
+    commands.add_parser("unseen-points")
+    unseen_parser = commands.add_parser("unseen")
+    unseen_parser.add_argument("cells", nargs="*")
     merge_parser = commands.add_parser("merge")
     merge_parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
@@ -306,10 +474,18 @@ def main(argv=None):
                 groups = kitref.kit_timings(library, cell)
                 rows.append((arcs, groups, *kitref.compare_arcs(arcs, groups)))
             print(kitref.arcs_report(rows, build / "reports" / "arcs_vs_kit.md"))
+        elif args.command == "unseen-points":
+            unseen_points(args.corner, build, POINTS_FILE)
+        elif args.command == "unseen":
+            jobs = int(os.environ.get("GALE_JOBS", os.cpu_count() or 1))
+            if unseen(args.cells or FIRST_RELEASE, args.corner, build, jobs):
+                print("gale: unseen points fail the bound in a cell of the library", file=sys.stderr)
+                return 1
         elif args.command == "merge":
-            merge(args.corner, build, args.cells or DEFAULT_CELLS)
+            admitted = library_cells(args.corner)
+            merge(args.corner, build, [cell for cell in args.cells or FIRST_RELEASE if cell in admitted])
     except (kitmod.KitError, netmod.NetlistError, logicmod.LogicError, arcmod.ArcError, benchmod.BenchError,
-            fitmod.FitError, libmod.LibertyError, kitref.KitRefError, FlowError) as error:
+            fitmod.FitError, libmod.LibertyError, kitref.KitRefError, unseenmod.UnseenError, FlowError) as error:
         print(f"gale: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import least_squares, nnls
 
 from gale import regions as rg
-from gale.bench import RATIOS, SLEWS
+from gale.bench import RATIOS, RATIOS_OF, SLEWS
 
 QUANTITIES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 DELAYS = {"cell_rise", "cell_fall"}
@@ -213,12 +213,12 @@ def fit_region(s, h, q, shift, k=TERMS, warm=()):
 
 # SURFACES
 
-def grid_values(rows, quantity):
+def grid_values(rows, quantity, ratios=RATIOS):
     """rows of one vector and load kind -> q[slew index][ratio index]."""
-    table = np.full((len(SLEWS), len(RATIOS)), np.nan)
+    table = np.full((len(SLEWS), len(ratios)), np.nan)
     for row in rows:
         a = _axis_index(SLEWS, row["slew"], "slew")
-        b = _axis_index(RATIOS, row["ratio"], "ratio")
+        b = _axis_index(ratios, row["ratio"], "ratio")
         table[a, b] = row[quantity]
     if np.isnan(table).any():
         raise FitError(f"{quantity}: training grid is incomplete ({int(np.isnan(table).sum())} points missing)")
@@ -232,9 +232,9 @@ def _axis_index(axis, value, name):
     raise FitError(f"{name} {value} is not a training point")
 
 
-def fit_surface(table, quantity, name="4x4"):
+def fit_surface(table, quantity, name="4x4", ratios=RATIOS):
     shift = DELAY_SHIFT if quantity in DELAYS else 0.0
-    slew_points, ratio_points = rg.lattice_indices(name)
+    slew_points, ratio_points = rg.lattice_indices(name, ratios)
     bounds_s, bounds_h = rg.tile_bounds(name)
     fitted = {}
     out = []
@@ -242,7 +242,7 @@ def fit_surface(table, quantity, name="4x4"):
         sa, sb = slew_points[i], slew_points[i + 2]
         ha, hb = ratio_points[j], ratio_points[j + 2]
         s_axis = np.array(SLEWS[sa: sb + 1])
-        h_axis = np.array(RATIOS[ha: hb + 1])
+        h_axis = np.array(ratios[ha: hb + 1])
         ss, hh = np.meshgrid(s_axis, h_axis, indexing="ij")
         q = table[sa: sb + 1, ha: hb + 1]
         warm = [fitted[n]["params"] for n in ((i - 1, j), (i, j - 1)) if n in fitted]
@@ -264,21 +264,21 @@ def fit_surface(table, quantity, name="4x4"):
             "bounds_logh": bounds_h, "regions": out}
 
 
-def surface_worst(surface, table):
-    values = evaluate(surface, *np.meshgrid(SLEWS, RATIOS, indexing="ij"))
+def surface_worst(surface, table, ratios=RATIOS):
+    values = evaluate(surface, *np.meshgrid(SLEWS, ratios, indexing="ij"))
     ratios = error_ratio(values, table, TARGET_PCT, TARGET_NS)
     relative = np.abs(values - table) / np.abs(table)
     index = np.unravel_index(worst_index(ratios.ravel()), ratios.shape)
     return float(ratios[index]), float(100 * relative[index]), float(1e3 * abs(values[index] - table[index]))
 
 
-def fit_quantity(table, quantity):
+def fit_quantity(table, quantity, ratios=RATIOS):
     surface, worst = None, None
-    for name in rg.LADDER:
+    for name in rg.ladder(ratios):
         if worst is not None and worst[0] <= 1:
             break
-        finer = fit_surface(table, quantity, name)
-        finer_worst = surface_worst_safe(finer, table)
+        finer = fit_surface(table, quantity, name, ratios)
+        finer_worst = surface_worst_safe(finer, table, ratios)
         if surface is None or (finer_worst is not None and (worst is None or finer_worst[0] < worst[0])):
             surface, worst = finer, finer_worst
     if worst is not None:
@@ -289,9 +289,9 @@ def fit_quantity(table, quantity):
     return surface
 
 
-def surface_worst_safe(surface, table):
+def surface_worst_safe(surface, table, ratios=RATIOS):
     try:
-        return surface_worst(surface, table)
+        return surface_worst(surface, table, ratios)
     except rg.OutOfRange:
         return None
 
@@ -346,14 +346,16 @@ def fit_cell(rows, cache_dir=None):
             return json.loads(path.read_text())
     groups = {}
     for row in rows:
-        name = (row["output"], row["input"], row["vector"], row["when"], row["sense"], row["load"])
+        name = (row["output"], row["input"], row["timing_type"], row["vector"], row["when"], row["sense"], row["load"])
         groups.setdefault(name, []).append(row)
     surfaces = []
-    for (output, pin, vector, when, sense, load), group in groups.items():
+    for (output, pin, kind, vector, when, sense, load), group in groups.items():
+        ratios = RATIOS_OF[load]
         for quantity in QUANTITIES:
-            table = grid_values(group, quantity)
-            surface = fit_quantity(table, quantity)
-            surface.update(output=output, input=pin, vector=vector, when=when, sense=sense, load=load)
+            table = grid_values(group, quantity, ratios)
+            surface = fit_quantity(table, quantity, ratios)
+            surface.update(output=output, input=pin, timing_type=kind, vector=vector, when=when, sense=sense,
+                           load=load)
             surfaces.append(surface)
     if cache_dir:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -362,7 +364,7 @@ def fit_cell(rows, cache_dir=None):
 
 
 MODEL_KEYS = ["cell", "corner", "c_in", "drive_size_um", "surfaces"]
-SURFACE_KEYS = ["output", "input", "vector", "when", "sense", "load", "quantity", "shift", "lattice",
+SURFACE_KEYS = ["output", "input", "timing_type", "vector", "when", "sense", "load", "quantity", "shift", "lattice",
                 "bounds_slew", "bounds_logh", "regions"]
 REGION_KEYS = ["i", "j", "box", "params", "terms", "worst_ratio", "pruned"]
 

@@ -4,28 +4,47 @@ import numpy as np
 
 from gale.bench import RATIOS, SLEWS
 
-# Slew tile bounds are given in ns and load-ratio bounds as the k of 10^(k/6), so every bound is a
-# training point. The ladder is tried in order. Its last rung splits the load-ratio axis at every training
-# point, because output slew at light load and fast input bends more sharply than two terms follow across
-# wider tiles.
+# Slew tile bounds are given in ns and load-ratio bounds as the k of 10^(k/12), so every bound is a
+# training point of the axes that hold it. The ladder is tried in order, on the rungs whose bounds the
+# load's axis holds. The finer rungs split the load-ratio axis at every training point, because output
+# slew at light load and fast input bends more sharply than two terms follow across wider tiles.
+SIX = [0.02, 0.26, 0.42, 0.66, 0.82, 1.06, 1.2]
 LATTICES = {
-    "4x4": {"slew": [0.02, 0.34, 0.66, 0.98, 1.2], "ratio": [0, 3, 6, 9, 12]},
-    "6x6": {"slew": [0.02, 0.26, 0.42, 0.66, 0.82, 1.06, 1.2], "ratio": [0, 2, 4, 6, 8, 10, 12]},
-    "6x12": {"slew": [0.02, 0.26, 0.42, 0.66, 0.82, 1.06, 1.2], "ratio": list(range(13))},
+    "4x4": {"slew": [0.02, 0.34, 0.66, 0.98, 1.2], "ratio": [0, 6, 12, 18, 24]},
+    "6x6": {"slew": SIX, "ratio": [0, 4, 8, 12, 16, 20, 24]},
+    "6x12": {"slew": SIX, "ratio": list(range(0, 25, 2))},
+    "6x24": {"slew": SIX, "ratio": list(range(25))},
 }
-LADDER = ["4x4", "6x6", "6x12"]
+LADDER = ["4x4", "6x6", "6x12", "6x24"]
+
+
+def _index(axis, value, label):
+    for index, point in enumerate(axis):
+        if abs(point - value) <= 1e-9 * max(1.0, abs(point)):
+            return index
+    raise ValueError(f"tile bound {label} {value:.6g} is not a training point")
 
 
 def slew_index(value):
-    for index, point in enumerate(SLEWS):
-        if abs(point - value) < 1e-9:
-            return index
-    raise ValueError(f"tile bound {value} ns is not a training slew")
+    return _index(SLEWS, value, "slew")
 
 
-def lattice_indices(name):
+def lattice_indices(name, ratios=RATIOS):
     lattice = LATTICES[name]
-    return [slew_index(value) for value in lattice["slew"]], list(lattice["ratio"])
+    return ([slew_index(value) for value in lattice["slew"]],
+            [_index(ratios, 10 ** (k / 12), "load ratio") for k in lattice["ratio"]])
+
+
+def ladder(ratios=RATIOS):
+    """The rungs whose bounds are all training points of this load-ratio axis."""
+    out = []
+    for name in LADDER:
+        try:
+            lattice_indices(name, ratios)
+        except ValueError:
+            continue
+        out.append(name)
+    return out
 
 
 PRUNE_PS = 0.5
@@ -39,8 +58,8 @@ class OutOfRange(Exception):
 def tile_bounds(name):
     if name not in LATTICES:
         raise ValueError(f"no lattice {name}")
-    slew_points, ratio_points = lattice_indices(name)
-    return [SLEWS[i] for i in slew_points], [math.log10(RATIOS[i]) for i in ratio_points]
+    lattice = LATTICES[name]
+    return list(lattice["slew"]), [k / 12 for k in lattice["ratio"]]
 
 
 def regions(name):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from gale import bench
@@ -24,7 +26,7 @@ echo "GALE done"
 """
 
 RESULT_ROW = {
-    "output": "Y", "input": "A", "vector": 0, "when": "", "sense": "negative_unate", "load": "capacitor",
+    "output": "Y", "input": "A", "timing_type": "combinational", "vector": 0, "when": "", "sense": "negative_unate", "load": "capacitor",
     "slew": 0.02, "ratio": 1.0, "cap": 0.00372,
     "cell_rise": 0.011, "rise_transition": 0.014, "cell_fall": 0.009, "fall_transition": 0.012,
 }
@@ -201,3 +203,46 @@ def test_current_released_just_inside_and_past():
     assert not bench.current_released(1e-4, 1.01e-6)
     assert bench.current_released(-1e-4, 0.99e-6)
     assert not bench.current_released(0.0, 0.0)
+
+
+# ACTIVE LOAD
+
+def test_fractional_multiplier_equals_its_parts(tmp_path):
+    kit = open_kit()
+    template = (Path(__file__).parent / "cases" / "fractional_m.sp").read_text().replace("{{netlist}}", str(kit.netlist))
+    one = ("XL1 L1 Y VDD VSS sg13g2_inv_1 m=4.5\nCL1 L1 0 {4*4.5*cinv}")
+    parts = ("XL1 L1 Y VDD VSS sg13g2_inv_1 m=4\nCL1 L1 0 {4*4*cinv}\n"
+             "XL2 L2 Y VDD VSS sg13g2_inv_1 m=0.5\nCL2 L2 0 {4*0.5*cinv}")
+    whole = bench.gale_lines(bench.run_ngspice(template.replace("{{loads}}", one), tmp_path / "a", kit), 1, "one")
+    split = bench.gale_lines(bench.run_ngspice(template.replace("{{loads}}", parts), tmp_path / "b", kit), 1, "parts")
+    integer = bench.gale_lines(bench.run_ngspice(template.replace("{{loads}}", one.replace("4.5", "4")),
+                                                 tmp_path / "c", kit), 1, "integer")
+    assert whole[0][0] == pytest.approx(split[0][0], rel=1e-6)
+    assert whole[0][0] > integer[0][0] * 1.01
+
+
+# STEP ERROR AND SECOND MEASURES
+
+def step_row(input_name, value):
+    return {"input": input_name, "vector": 0, "cell_rise": value, "rise_transition": 0.05, "cell_fall": 0.05,
+            "fall_transition": 0.05}
+
+
+def test_step_error_picks_the_worst_in_both_orders():
+    reference = [step_row("A", 0.05), step_row("B", 0.05)]
+    capped = [step_row("A", 0.0501), step_row("B", 0.0503)]
+    error, where = bench.step_error(capped, reference)
+    assert error == pytest.approx(0.6) and where == "B vector 0 cell_rise"
+    error, where = bench.step_error(capped[::-1], reference[::-1])
+    assert error == pytest.approx(0.6) and where == "B vector 0 cell_rise"
+
+
+def test_step_error_refuses_unequal_runs():
+    with pytest.raises(bench.BenchError, match="points against"):
+        bench.step_error([step_row("A", 0.05)], [])
+
+
+def test_second_measure_catches_a_factor_of_two():
+    assert bench.agrees(0.0751, 0.1) and bench.agrees(0.1249, 0.1)
+    assert not bench.agrees(0.0749, 0.1) and not bench.agrees(0.1251, 0.1)
+    assert not bench.agrees(0.2, 0.1) and not bench.agrees(0.05, 0.1)

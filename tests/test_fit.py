@@ -24,7 +24,7 @@ from gale.fit import (
 LINEAR = [[0.02, 0.0, 0.0, 0.0], [0.004, 0.0, 1.0, 0.0]]
 
 ROWS = [
-    {"output": "Y", "input": "A", "vector": 0, "when": "", "sense": "negative_unate", "load": "capacitor",
+    {"output": "Y", "input": "A", "timing_type": "combinational", "vector": 0, "when": "", "sense": "negative_unate", "load": "capacitor",
      "slew": s, "ratio": h, "cell_rise": 0.01 + 0.004 * h + 0.1 * s}
     for s in SLEWS[:2] for h in RATIOS[:2]
 ]
@@ -35,7 +35,7 @@ def flat_surface(params=LINEAR, name="4x4"):
     regions = [{"i": i, "j": j, "box": list(rg.region_box(bounds_s, bounds_h, i, j)), "params": params,
                 "terms": len(params), "worst_ratio": 0.0, "pruned": None}
                for i, j in rg.regions(name)]
-    return {"output": "Y", "input": "A", "vector": 0, "when": "", "sense": "negative_unate", "load": "capacitor",
+    return {"output": "Y", "input": "A", "timing_type": "combinational", "vector": 0, "when": "", "sense": "negative_unate", "load": "capacitor",
             "quantity": "cell_fall", "shift": 0.0, "lattice": name, "bounds_slew": bounds_s,
             "bounds_logh": bounds_h, "regions": regions}
 

@@ -1,0 +1,23 @@
+GALE output capacitance {{cell}} {{output}} {{corner}}
+.lib cornerMOSlv.lib {{section}}
+.include {{netlist}}
+.temp {{temp}}
+.param vdd={{vdd}} slew=0.1n t1=0.1n t2=3.1n {{levels}}
+
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+{{sources}}
+XDUT {{ports}} {{cell}}
+* The driver is off, so the ramp on the output sees the output's own capacitance.
+VZ {{output}} 0 PWL(0 0 {t1} 0 {t1+slew/0.6} {vdd} {t2} {vdd} {t2+slew/0.6} 0)
+
+.control
+set num_threads=1
+tran 1p 6.2n 0 10p
+meas tran qrise integ i(VZ) from=0.1n to=3.1n
+meas tran qfall integ i(VZ) from=3.1n to=6.1n
+echo "GALE $&qrise $&qfall"
+echo "GALE done"
+quit
+.endc
+.end
