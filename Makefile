@@ -4,9 +4,11 @@ BIN := $(VENV)/bin
 CORNER ?= typ
 ALL := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2_a221oi_1 \
        sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_ebufn_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1
-# CI's fixed sample: one cell of every arc class and every cell the decoder maps to. The whole first
-# release takes about 110 core-minutes of sweeps, past CI's 45 minutes on two cores.
-SAMPLE := sg13g2_inv_1 sg13g2_o21ai_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1 sg13g2_xnor2_1 sg13g2_ebufn_2
+# CI's fixed sample: one cell of every arc class, every cell the decoder maps to, and the inverter family,
+# which is fitted as one arc. The whole first release takes about 110 core-minutes of sweeps, past CI's
+# 45 minutes on two cores.
+SAMPLE := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2_nand2_1 sg13g2_nor2_1 \
+          sg13g2_buf_1 sg13g2_xnor2_1 sg13g2_ebufn_2
 CELLS ?= $(SAMPLE)
 ifeq ($(CELLS),all)
 override CELLS := $(ALL)
@@ -19,7 +21,7 @@ GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib unseen test kit-logic confirm report check signoff clean
+.PHONY: venv lib unseen test kit-logic confirm report histograms check signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -56,8 +58,13 @@ report: venv
 signoff:
 	signoff run signoff/gale.toml
 
+# error histograms per arc class, from the sign-off run and the unseen points
+histograms: venv
+	$(GALE) histograms $(CELLS)
+
 check: test kit-logic confirm report lib unseen
 	$(MAKE) signoff
+	$(MAKE) histograms
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ VVSS VSS 0 0
 XDUT {{ports}} {{cell}}
 * Second measure of one disable entry: a resistor to the hold level replaces the hold source. The drop
 * across it follows the driver current, so the delay ends where that drop falls to the same share as the
-* hold current does in disable.sp, and the output capacitance adds an RC lag that is taken off by hand.
+* hold current does in disable.sp. The output capacitance adds an RC lag, which Bench.disable_by_pull subtracts.
 VPULL PULL 0 {{vpull}}
 RPULL {{output}} PULL {{rpull}}
 

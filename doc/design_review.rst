@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before design work (findings R1 to R10), and a second reading of the plan and the specification gave three more cases (S1 to S3). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found five more (B1 to B5). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -17,29 +17,29 @@ First review
      - covered by
    * - R1
      - blocker
-     - A grid rule of 1 % or 0.4 ps needed 11 slew points for sg13g2_inv_1 and left every cell out; a221oi_1 came to 56 KB at 7 by 7.
+     - A grid rule of 1 % or 0.4 ps needed 11 slew points for sg13g2_inv_1 and left every cell out. a221oi_1 came to 56 KB at 7 by 7.
      - Interpolation share of 1.5 % or 0.6 ps at grid-cell centres and edge midpoints, one point inserted at a time in the worst interval, compact rows, 50 KB per cell file.
-     - tests/test_liberty.py (grid insertion and tolerance cases, an a221oi_1-shaped cell at 8 by 7 under 50 KB). The real a221oi_1 file at its final grid is not built yet (Liberty step for every cell).
+     - tests/test_liberty.py covers the grid insertion and tolerance cases and writes an a221oi_1-shaped cell at 8 by 7 under 50 KB. The real a221oi_1 file is written by make lib CELLS=all, and its size is in doc/results.md.
    * - R2
      - major
      - Interpolation, in-sample fit and step error added up to about 5 %, leaving nothing for the difference between our bench and the sign-off run.
      - Fixed shares: fit 2.5 % or 1 ps at unseen points, interpolation 1.5 % or 0.6 ps, bench step 0.5 %, margin 0.5 %.
-     - The interpolation share is enforced by gale/liberty.py and its tests. The unseen-point run and the step-error run are not built yet (fit and bench steps); both stand in signoff/pending.
+     - gale/liberty.py holds the interpolation share. make unseen reports every cell against the design target beside the bound. Every gale run measures the step error of each cell at slew 0.02 ns and h = 1 against a cap five times finer, and stops a cell past 0.5 % (Bench.step_check, rule tested in tests/test_bench.py).
    * - R3
      - major
      - A 20 kOhm pull timed its own RC on the ebufn_2 disable edge (213 ps against 28 ps in the kit).
      - Z held by a voltage source 10 % from the driven rail, delay to 10 % of the enabled current, flat tables, one entry compared with a second simulation.
-     - The hold source is built for the confirmation: make confirm takes ebufn_2 through both disable vectors and requires the hold current to fall below 1 % of its enabled value (decks/confirm_tristate.sp, rule tested in tests/test_bench.py). The disable delay bench and its second simulation are not built yet (bench step); signoff/pending lists sg13g2_ebufn_2.
+     - decks/disable.sp measures the disable delay against the hold source. Bench.three_state_checks compares both disable entries at 0.1 ns with decks/disable_pull.sp, a 2 kOhm resistor to the hold level less an RC share of 2.3 RC, and stops the cell past 25 % (tests/test_bench.py checks that a factor of 2 fails).
    * - R4
      - blocker
      - Three-state vectors were given two output edges and disable groups the negative sense.
      - Senses from the three_state condition, one enable and one disable edge per data value.
-     - tests/test_arcs.py checks the ebufn_2 enable and disable groups, their senses and edges, and make confirm drives each group's edge in ngspice from the opposite rail or against the hold source. No Liberty for ebufn_2 is written yet.
+     - tests/test_arcs.py checks the ebufn_2 enable and disable groups, their senses and edges. make confirm drives each group's edge in ngspice from the opposite rail or against the hold source.
    * - R5
      - major
      - The double c_in fault crashed the build or dropped cells instead of failing the unseen-point check.
      - c_in in pF/um, the writer builds its grid in h, the model raises a named out-of-range error that counts as a failed point.
-     - The out-of-range error is tested in tests/test_fit.py. make unseen and the fault patch are not built yet (fit step) and stand in signoff/pending.
+     - tests/test_unseen.py counts an out-of-range point as failed with its value. tests/faults/load_ratio_double_cin.patch is a [[fault]] whose command is make unseen.
    * - R6
      - major
      - A complementarity check on a component's own gate inputs rejected mux2_1 (net6 with S = Sb = 1).
@@ -49,17 +49,17 @@ First review
      - major
      - OpenSTA adds Z's own capacitance to the load, so tables indexed by the external load read about 20 % slow.
      - Tables of a pin with capacitance are indexed by external plus pin capacitance, and a path through ebufn_2 is timed.
-     - The writer accepts a per-group index_2 (tests/test_liberty.py). The ebufn_2 tables and make paths are not built yet.
+     - The writer gives every Z table its own index_2 (tests/test_liberty.py). make paths, which times the ebufn_2 path, is not built yet.
    * - R8
      - major
      - 3,600 fits with numerical Jacobians and 8 starts would take hours.
      - Analytic Jacobian, a dictionary start and warm starts, max_nfev as a count, fits cached by the hash of their rows and of gale/fit.py and gale/regions.py. The search runs Levenberg-Marquardt on raw parameters that keep the bounds by construction.
-     - tests/test_fit.py compares both Jacobians with finite differences and checks that the cache key follows the rows. The fit time of the first two cells is in doc/results.md; the cost is not yet within the plan's budget for all cells.
+     - tests/test_fit.py compares every Jacobian with finite differences and checks that the cache key follows the rows. The fit time is in doc/results.md. It is still above the plan's 5 core-minutes for the whole release.
    * - R9
      - major
      - The transient budget was 40 % low (0.1 s against 0.13 to 0.16 s).
-     - Budget restated at 0.15 s, CI given as a sum of rows, a sample of cells if CI on 2 cores passes 45 minutes.
-     - The make lib run in doc/results.md times the two cells (about 0.05 s a transient). The whole a221oi_1 session and the 2-core CI run are not timed yet (bench step).
+     - Budget restated, CI given as a sum of rows, a fixed sample of cells if CI on 2 cores passes 45 minutes.
+     - The timed runs in doc/results.md give about 0.19 s a point (two transients). The whole release takes about 110 core-minutes of sweeps, so CI builds the fixed sample in the Makefile and make lib CELLS=all builds the rest.
    * - R10
      - minor
      - The cache key missed model files reached through nested .lib and OSDI loads.
@@ -79,12 +79,12 @@ Second review
      - covered by
    * - S1
      - With a_i >= 0 the model gives only positive delays, and the rule that prunes delays of 0 or less would leave any arc with a negative delay at slow slew and light load out for good.
-     - The case held for the plan. The simulation does not show it at typ (nor2_1 A rising at 1.2 ns and h = 1 gives 204.9 ps, a221oi_1 C1 at least 176.2 ps). Delays are still fitted as delay plus 1.0 times the input slew, which stays positive because the ramp starts 0.83 slew before its 50 % point, and the rule that pruned delays of 0 or less is dropped.
+     - The case held for the plan. The simulation does not show it at typ (nor2_1 A rising at 1.2 ns and h = 1 gives 204.9 ps, a221oi_1 C1 at least 176.2 ps). Delays are still fitted as delay plus 1.0 times the input slew. That sum stays positive because the ramp starts 0.83 slew before its 50 % point, and the rule that pruned delays of 0 or less is dropped.
      - tests/test_fit.py fits a surface that is negative at slow slew and light load and reads the negative value back.
    * - S2
      - An error in ebufn_2's Z capacitance cancels in every planned check, because the writer and OpenSTA add the same value.
-     - Not built yet. Z capacitance is to be compared at one point with a second simulation (charging through a known resistor with TE_B high) tight enough to catch a factor of 2.
-     - signoff/pending row build:zcap-second-sim.
+     - Fixed. Bench.three_state_checks measures Z capacitance by charge over swing (decks/zcap.sp) and by the time constant of charging through 10 kOhm (decks/zcap_rc.sp), and stops the cell if they differ by more than 25 %. The first run gave 5.11 fF and 4.87 fF.
+     - tests/test_bench.py checks that the 25 % rule fails a factor of 2. Every gale run of ebufn_2 makes the comparison.
    * - S3
      - A large inverter driving one inv_1 input (inv_8, h = 0.125) lies below every table, where OpenSTA extrapolates and nothing is checked.
      - Not built yet. Training, unseen points and index_2 are to reach the smallest load a cell can drive, and make paths is to time inv_8 driving inv_1.
@@ -101,8 +101,17 @@ Changes to the plan found while building
      - case
      - change
    * - B1
-     - On the talk's 16 slews, output slew at light load rose from 38 to 52 ps between 0.02 and 0.1 ns with no point between, and signoff measured 56.4 ps where our sg13g2_o21ai_1 table gave 52.1 ps (B1 rising, A1&!A2, 38 ps slew, 7.2 fF).
+     - On the talk's 16 slews, output slew at light load rose from 38 to 52 ps between 0.02 and 0.1 ns with no point between. signoff measured 56.4 ps where our sg13g2_o21ai_1 table gave 52.1 ps (B1 rising, A1&!A2, 38 ps slew, 7.2 fF).
      - Three training slews are added at 0.03, 0.045 and 0.065 ns (19 in all). A probe sweep off the grid then gave a worst error of 0.69 of the 5 % or 2 ps bound for inv_1 and 0.59 for o21ai_1.
    * - B2
-     - Two terms on a 6 by 6 lattice missed the in-sample target by up to 4.5 times on output slew at light load and fast input, and every nonnegative sum of up to 1700 monomials still missed it by 1.8 times in the corner region.
-     - The lattice ladder gains a third rung of 6 slew tiles by 12 load-ratio tiles. A region that misses the in-sample target is named in the report rather than pruned, because the miss stays within the specification's bounds and a hole would leave the arc out.
+     - Two terms on a 6 by 6 lattice missed the in-sample target by up to 4.5 times on output slew at light load and fast input. Every nonnegative sum of up to 1700 monomials still missed it by 1.8 times in the corner region.
+     - The lattice ladder gains rungs of 6 slew tiles by 12 and by 24 load-ratio tiles. A region that misses the in-sample target is named in the report rather than pruned, because the miss stays within the specification's bounds and a hole would leave the arc out.
+   * - B3
+     - A fixed 10 ps step cap was off by up to 6 % on 16 ps output edges against a 2 ps cap (inv_1, 0.02 ns, h = 1), twelve times the 0.5 % share.
+     - The cap is the previous point's output slew over 20, within 0.2 to 10 ps. It was then off by at most 0.23 % against a cap five times finer on inv_1 and o21ai_1.
+   * - B4
+     - With both edges in one transient, xnor2_1's net4 floats between two off transistors and keeps the charge of the first edge. B falling with A = 1 then took 85.3 ps where signoff, starting from the operating point, measured 89.4 ps.
+     - Each edge runs as its own transient from its own operating point. The same point then gave 89.41 ps.
+   * - B5
+     - Under the active load, output slew bends where the load inverters switch inside the output edge (inv_1 near h = 15). The bend is not log-convex in h, which no sum of monomials follows, and inv_1 missed the unseen bound by 1.15 times.
+     - The active load is swept on 25 load ratios (10^(k/12)), and its ladder ends at 24 load-ratio tiles. inv_1's worst unseen point then came to 0.37 of the bound.

@@ -23,6 +23,7 @@ DELAY_SHIFT = 1.0
 
 SLEW_EXPONENT = (-3.0, 3.0)
 RATIO_EXPONENT = (-3.0, 3.0)
+SIZE_EXPONENT = (-3.0, 3.0)
 EXP_RATE = 20.0
 MAX_NFEV = 200
 TERMS = 2
@@ -52,24 +53,39 @@ def worst_index(ratios):
 
 # FUNCTION CLASS
 
-def terms(params, s, h):
-    p = np.asarray(params, dtype=float).reshape(-1, 4)
+def _width(size):
+    return 4 if size is None else 5
+
+
+def terms(params, s, h, size=None):
+    """Columns a, b, c, e and, for a family fitted over driving size, d: a s^b h^c exp(e s) W^d."""
+    p = np.asarray(params, dtype=float).reshape(-1, _width(size))
     a, b, c, e = p[:, 0:1], p[:, 1:2], p[:, 2:3], p[:, 3:4]
-    return a * np.power(s, b) * np.power(h, c) * np.exp(e * s)
+    out = a * np.power(s, b) * np.power(h, c) * np.exp(e * s)
+    if size is not None:
+        out = out * np.power(size, p[:, 4:5])
+    return out
 
 
-def model(params, s, h):
-    s, h = np.broadcast_arrays(np.asarray(s, dtype=float), np.asarray(h, dtype=float))
-    return terms(params, s.ravel(), h.ravel()).sum(axis=0).reshape(s.shape)
+def model(params, s, h, size=None):
+    arrays = [np.asarray(v, dtype=float) for v in ((s, h) if size is None else (s, h, size))]
+    arrays = np.broadcast_arrays(*arrays)
+    flat = [v.ravel() for v in arrays]
+    return terms(params, flat[0], flat[1], flat[2] if size is not None else None).sum(axis=0).reshape(arrays[0].shape)
 
 
-def jacobian(params, s, h):
-    p = np.asarray(params, dtype=float).reshape(-1, 4)
+def jacobian(params, s, h, size=None):
+    width = _width(size)
+    p = np.asarray(params, dtype=float).reshape(-1, width)
     base = np.power(s, p[:, 1:2]) * np.power(h, p[:, 2:3]) * np.exp(p[:, 3:4] * s)
+    if size is not None:
+        base = base * np.power(size, p[:, 4:5])
     t = p[:, 0:1] * base
     columns = []
     for k in range(p.shape[0]):
         columns += [base[k], t[k] * np.log(s), t[k] * np.log(h), t[k] * s]
+        if size is not None:
+            columns.append(t[k] * np.log(size))
     return np.array(columns).T
 
 
@@ -87,34 +103,40 @@ def _span(limits):
     return 0.5 * (limits[1] - limits[0]), 0.5 * (limits[1] + limits[0])
 
 
-def to_raw(params):
-    p = np.asarray(params, dtype=float).reshape(-1, 4)
+def _limited(width):
+    columns = [(1, SLEW_EXPONENT), (2, RATIO_EXPONENT)]
+    return columns + [(4, SIZE_EXPONENT)] if width == 5 else columns
+
+
+def to_raw(params, width=4):
+    p = np.asarray(params, dtype=float).reshape(-1, width)
     raw = np.empty_like(p)
     raw[:, 0] = np.log(np.maximum(p[:, 0], 1e-30))
-    for column, limits in ((1, SLEW_EXPONENT), (2, RATIO_EXPONENT)):
+    for column, limits in _limited(width):
         half, middle = _span(limits)
         raw[:, column] = np.arctanh(np.clip((p[:, column] - middle) / half, -0.999999, 0.999999))
     raw[:, 3] = np.sqrt(np.clip(p[:, 3], 0.0, EXP_RATE))
     return raw.ravel()
 
 
-def from_raw(raw):
-    r = np.asarray(raw, dtype=float).reshape(-1, 4)
+def from_raw(raw, width=4):
+    r = np.asarray(raw, dtype=float).reshape(-1, width)
     p = np.empty_like(r)
     p[:, 0] = np.exp(np.clip(r[:, 0], -700, 700))
-    for column, limits in ((1, SLEW_EXPONENT), (2, RATIO_EXPONENT)):
+    for column, limits in _limited(width):
         half, middle = _span(limits)
         p[:, column] = middle + half * np.tanh(r[:, column])
     p[:, 3] = np.minimum(r[:, 3] ** 2, EXP_RATE)
     return p.ravel()
 
 
-def raw_jacobian(raw, s, h):
-    r = np.asarray(raw, dtype=float).reshape(-1, 4)
-    physical = jacobian(from_raw(raw), s, h).reshape(len(s), -1, 4)
+def raw_jacobian(raw, s, h, size=None):
+    width = _width(size)
+    r = np.asarray(raw, dtype=float).reshape(-1, width)
+    physical = jacobian(from_raw(raw, width), s, h, size).reshape(len(s), -1, width)
     chain = np.empty_like(r)
     chain[:, 0] = np.exp(np.clip(r[:, 0], -700, 700))
-    for column, limits in ((1, SLEW_EXPONENT), (2, RATIO_EXPONENT)):
+    for column, limits in _limited(width):
         half, _ = _span(limits)
         chain[:, column] = half * (1 - np.tanh(r[:, column]) ** 2)
     chain[:, 3] = np.where(r[:, 3] ** 2 < EXP_RATE, 2 * r[:, 3], 0.0)
@@ -156,54 +178,55 @@ def dictionary_start(s, h, y, allowed, k):
     return start
 
 
-def _starts(s, h, y, allowed, k, warm):
+def _starts(s, h, y, allowed, k, warm, size=None):
     one = loglinear_start(s, h, y)
     first = [one[0] * 0.9, one[1], one[2], one[3]]
     for _ in range(k - 1):
         first += [one[0] * 0.1, 0.0, 1.0, 0.0]
-    starts = [dictionary_start(s, h, y, allowed, k)] + list(warm)[:1]
-    if not warm:
-        starts.append(first)
-    return [np.asarray(start, dtype=float)[: 4 * k] for start in starts if len(start) >= 4 * k]
+    starts = [dictionary_start(s, h, y, allowed, k)] + ([first] if not warm else [])
+    if size is not None:
+        # the size exponent starts at 0: a gate of twice the size at twice the load is about as fast
+        starts = [np.insert(np.reshape(start, (-1, 4)), 4, 0.0, axis=1).ravel() for start in starts]
+    starts = list(warm)[:1] + starts if warm else starts
+    width = _width(size)
+    return [np.asarray(start, dtype=float)[: width * k] for start in starts if len(start) >= width * k]
 
 
-def fit_region(s, h, q, shift, k=TERMS, warm=()):
+def fit_region(s, h, q, shift, k=TERMS, warm=(), size=None):
     s, h, q = (np.asarray(v, dtype=float) for v in (s, h, q))
+    size = None if size is None else np.asarray(size, dtype=float)
+    width = _width(size)
     y = q + shift * s
     if np.any(y <= 0):
         raise FitError("shifted quantity is not positive; the shift does not cover this surface")
     allowed = np.maximum(TARGET_PCT / 100 * np.abs(q), TARGET_NS)
 
-    def residual(p):
-        return (model(p, s, h) - y) / allowed
-
-    def jac(p):
-        return jacobian(p, s, h) / allowed[:, None]
-
     def raw_residual(raw):
-        return residual(from_raw(raw))
+        return (model(from_raw(raw, width), s, h, size) - y) / allowed
 
     def raw_jac(raw):
-        return raw_jacobian(raw, s, h) / allowed[:, None]
+        return raw_jacobian(raw, s, h, size) / allowed[:, None]
 
     best = None
-    for start in _starts(s, h, y, allowed, k, [w for w in warm if len(w) == 4 * k]):
+    for start in _starts(s, h, y, allowed, k, [w for w in warm if len(w) == width * k], size):
         try:
             with np.errstate(over="ignore", invalid="ignore"):
-                result = least_squares(raw_residual, to_raw(start), jac=raw_jac, max_nfev=MAX_NFEV, method="lm")
+                result = least_squares(raw_residual, to_raw(start, width), jac=raw_jac, max_nfev=MAX_NFEV,
+                                       method="lm")
         except (ValueError, FloatingPointError):
             continue
         if not np.all(np.isfinite(result.fun)):
             continue
-        result.x = from_raw(result.x)
+        result.x = from_raw(result.x, width)
         if best is None or result.cost < best.cost:
             best = result
     if best is None:
         raise FitError("every start failed")
-    ratios = error_ratio(model(best.x, s, h) - shift * s, q, TARGET_PCT, TARGET_NS)
-    relative = np.abs(model(best.x, s, h) - shift * s - q) / np.maximum(np.abs(q), 1e-12)
+    fitted = model(best.x, s, h, size) - shift * s
+    ratios = error_ratio(fitted, q, TARGET_PCT, TARGET_NS)
+    relative = np.abs(fitted - q) / np.maximum(np.abs(q), 1e-12)
     return {
-        "params": best.x.reshape(-1, 4).tolist(),
+        "params": best.x.reshape(-1, width).tolist(),
         "terms": k,
         "worst_ratio": float(ratios.max()),
         "worst_pct": float(100 * relative[worst_index(ratios)]),
@@ -232,8 +255,11 @@ def _axis_index(axis, value, name):
     raise FitError(f"{name} {value} is not a training point")
 
 
-def fit_surface(table, quantity, name="4x4", ratios=RATIOS):
+def fit_surface(tables, quantity, name="4x4", ratios=RATIOS):
+    """tables: (driving size or None, q[slew index][ratio index]) for each member of the fit."""
     shift = DELAY_SHIFT if quantity in DELAYS else 0.0
+    sized = tables[0][0] is not None
+    width = 5 if sized else 4
     slew_points, ratio_points = rg.lattice_indices(name, ratios)
     bounds_s, bounds_h = rg.tile_bounds(name)
     fitted = {}
@@ -241,44 +267,52 @@ def fit_surface(table, quantity, name="4x4", ratios=RATIOS):
     for i, j in rg.regions(name):
         sa, sb = slew_points[i], slew_points[i + 2]
         ha, hb = ratio_points[j], ratio_points[j + 2]
-        s_axis = np.array(SLEWS[sa: sb + 1])
-        h_axis = np.array(ratios[ha: hb + 1])
-        ss, hh = np.meshgrid(s_axis, h_axis, indexing="ij")
-        q = table[sa: sb + 1, ha: hb + 1]
-        warm = [fitted[n]["params"] for n in ((i - 1, j), (i, j - 1)) if n in fitted]
-        warm = [np.ravel(p).tolist() for p in warm]
-        result = fit_region(ss.ravel(), hh.ravel(), q.ravel(), shift, TERMS, warm)
+        ss, hh = np.meshgrid(np.array(SLEWS[sa: sb + 1]), np.array(ratios[ha: hb + 1]), indexing="ij")
+        s_all = np.concatenate([ss.ravel()] * len(tables))
+        h_all = np.concatenate([hh.ravel()] * len(tables))
+        q_all = np.concatenate([table[sa: sb + 1, ha: hb + 1].ravel() for _, table in tables])
+        w_all = np.concatenate([np.full(ss.size, size) for size, _ in tables]) if sized else None
+        warm = [np.ravel(fitted[n]["params"]).tolist() for n in ((i - 1, j), (i, j - 1)) if n in fitted]
+        result = fit_region(s_all, h_all, q_all, shift, TERMS, warm, w_all)
         if result["worst_ratio"] > 1:
-            three = fit_region(ss.ravel(), hh.ravel(), q.ravel(), shift, MAX_TERMS,
-                               [p + [p[0] * 0.01, 0.5, 0.5, 0.0] for p in warm + [np.ravel(result["params"]).tolist()]])
+            extra = [0.5, 0.5, 0.0, 0.0][: width - 1]
+            three = fit_region(s_all, h_all, q_all, shift, MAX_TERMS,
+                               [p + [p[0] * 0.01] + extra for p in warm + [np.ravel(result["params"]).tolist()]],
+                               w_all)
             if three["worst_ratio"] < result["worst_ratio"]:
                 result = three
         pruned = None
         if quantity in DELAYS:
-            values = model(np.ravel(result["params"]), ss, hh) - shift * ss
-            pruned = rg.prune_reason(values)
+            for size, _ in tables:
+                values = model(np.ravel(result["params"]), ss, hh, size) - shift * ss
+                pruned = pruned or rg.prune_reason(values)
         result.update(i=i, j=j, box=list(rg.region_box(bounds_s, bounds_h, i, j)), pruned=pruned)
         fitted[(i, j)] = result
         out.append(result)
     return {"quantity": quantity, "shift": shift, "lattice": name, "bounds_slew": bounds_s,
-            "bounds_logh": bounds_h, "regions": out}
+            "bounds_logh": bounds_h, "sizes": [size for size, _ in tables] if sized else None, "regions": out}
 
 
-def surface_worst(surface, table, ratios=RATIOS):
-    values = evaluate(surface, *np.meshgrid(SLEWS, ratios, indexing="ij"))
-    ratios = error_ratio(values, table, TARGET_PCT, TARGET_NS)
-    relative = np.abs(values - table) / np.abs(table)
-    index = np.unravel_index(worst_index(ratios.ravel()), ratios.shape)
-    return float(ratios[index]), float(100 * relative[index]), float(1e3 * abs(values[index] - table[index]))
+def surface_worst(surface, tables, ratios=RATIOS):
+    worst = None
+    for size, table in tables:
+        values = evaluate(surface, *np.meshgrid(SLEWS, ratios, indexing="ij"), size=size)
+        errors = error_ratio(values, table, TARGET_PCT, TARGET_NS)
+        relative = np.abs(values - table) / np.abs(table)
+        index = np.unravel_index(worst_index(errors.ravel()), errors.shape)
+        found = (float(errors[index]), float(100 * relative[index]), float(1e3 * abs(values[index] - table[index])))
+        if worst is None or found[0] > worst[0]:
+            worst = found
+    return worst
 
 
-def fit_quantity(table, quantity, ratios=RATIOS):
+def fit_quantity(tables, quantity, ratios=RATIOS):
     surface, worst = None, None
     for name in rg.ladder(ratios):
         if worst is not None and worst[0] <= 1:
             break
-        finer = fit_surface(table, quantity, name, ratios)
-        finer_worst = surface_worst_safe(finer, table, ratios)
+        finer = fit_surface(tables, quantity, name, ratios)
+        finer_worst = surface_worst_safe(finer, tables, ratios)
         if surface is None or (finer_worst is not None and (worst is None or finer_worst[0] < worst[0])):
             surface, worst = finer, finer_worst
     if worst is not None:
@@ -289,9 +323,9 @@ def fit_quantity(table, quantity, ratios=RATIOS):
     return surface
 
 
-def surface_worst_safe(surface, table, ratios=RATIOS):
+def surface_worst_safe(surface, tables, ratios=RATIOS):
     try:
-        return surface_worst(surface, table, ratios)
+        return surface_worst(surface, tables, ratios)
     except rg.OutOfRange:
         return None
 
@@ -300,7 +334,16 @@ def pruned_set(surface):
     return {(r["i"], r["j"]) for r in surface["regions"] if r["pruned"]}
 
 
-def evaluate(surface, s, h):
+def evaluate(surface, s, h, size=None):
+    sizes = surface.get("sizes")
+    if sizes:
+        if size is None:
+            raise rg.OutOfRange(f"surface of a family over sizes {sizes} needs a driving size")
+        if not min(sizes) * (1 - 1e-9) <= size <= max(sizes) * (1 + 1e-9):
+            raise rg.OutOfRange(f"driving size {size:.6g} um is outside the fitted range {min(sizes)} to "
+                                f"{max(sizes)} um")
+    else:
+        size = None
     s = np.asarray(s, dtype=float)
     h = np.asarray(h, dtype=float)
     shape = np.broadcast(s, h).shape
@@ -323,7 +366,7 @@ def evaluate(surface, s, h):
     for (k, region) in enumerate(surface["regions"]):
         active = weights[k] > 0
         if np.any(active):
-            total[active] += weights[k][active] * model(np.ravel(region["params"]), s[active], h[active])
+            total[active] += weights[k][active] * model(np.ravel(region["params"]), s[active], h[active], size)
     return (total - surface["shift"] * s).reshape(shape)
 
 
@@ -338,7 +381,8 @@ def fit_key(rows):
 
 
 def fit_cell(rows, cache_dir=None):
-    """rows of results/CORNER/CELL.csv -> list of surfaces with their keys."""
+    """rows of results/CORNER/CELL.csv -> list of surfaces with their keys. Rows that carry a driving size
+    (the members of a family) are fitted together, with the size as a third variable."""
     key = fit_key(rows)
     if cache_dir:
         path = Path(cache_dir) / f"{key}.json"
@@ -347,13 +391,14 @@ def fit_cell(rows, cache_dir=None):
     groups = {}
     for row in rows:
         name = (row["output"], row["input"], row["timing_type"], row["vector"], row["when"], row["sense"], row["load"])
-        groups.setdefault(name, []).append(row)
+        groups.setdefault(name, {}).setdefault(row.get("size"), []).append(row)
     surfaces = []
-    for (output, pin, kind, vector, when, sense, load), group in groups.items():
+    for (output, pin, kind, vector, when, sense, load), members in groups.items():
         ratios = RATIOS_OF[load]
         for quantity in QUANTITIES:
-            table = grid_values(group, quantity, ratios)
-            surface = fit_quantity(table, quantity, ratios)
+            tables = [(size, grid_values(member, quantity, ratios)) for size, member in sorted(members.items(),
+                                                                                           key=lambda m: m[0] or 0)]
+            surface = fit_quantity(tables, quantity, ratios)
             surface.update(output=output, input=pin, timing_type=kind, vector=vector, when=when, sense=sense,
                            load=load)
             surfaces.append(surface)
@@ -363,7 +408,7 @@ def fit_cell(rows, cache_dir=None):
     return surfaces
 
 
-MODEL_KEYS = ["cell", "corner", "c_in", "drive_size_um", "surfaces"]
+MODEL_KEYS = ["cell", "corner", "c_in", "family", "drive_size_um", "surfaces"]
 SURFACE_KEYS = ["output", "input", "timing_type", "vector", "when", "sense", "load", "quantity", "shift", "lattice",
                 "bounds_slew", "bounds_logh", "regions"]
 REGION_KEYS = ["i", "j", "box", "params", "terms", "worst_ratio", "pruned"]
@@ -392,7 +437,8 @@ def read_model(path):
         for region in surface["regions"]:
             _require(region, REGION_KEYS, path)
             params = np.asarray(region["params"], dtype=float)
-            if params.ndim != 2 or params.shape[1] != 4 or not np.all(np.isfinite(params)):
+            width = 5 if surface.get("sizes") else 4
+            if params.ndim != 2 or params.shape[1] != width or not np.all(np.isfinite(params)):
                 raise FitError(f"{path}: region {region['i']},{region['j']} has garbled parameters")
     return data
 

@@ -103,7 +103,8 @@ def judge(model, points, measured):
                 raise UnseenError(f"{model['cell']}: no model for {key}")
             entry = {**point, "quantity": quantity, "ratio": ratio, "spice": run[quantity]}
             try:
-                entry["model"] = float(fitmod.evaluate(surfaces[key], point["slew"], ratio))
+                entry["model"] = float(fitmod.evaluate(surfaces[key], point["slew"], ratio,
+                                                       size=model["drive_size_um"]))
             except rg.OutOfRange as error:
                 entry.update(model=None, failed=f"out of range: {error}")
                 results.append(entry)

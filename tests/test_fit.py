@@ -41,7 +41,7 @@ def flat_surface(params=LINEAR, name="4x4"):
 
 
 def model_data():
-    return {"cell": "sg13g2_inv_1", "corner": "typ", "c_in": 0.002, "drive_size_um": 1.86,
+    return {"cell": "sg13g2_inv_1", "corner": "typ", "c_in": 0.002, "family": None, "drive_size_um": 1.86,
             "surfaces": [flat_surface()]}
 
 
@@ -101,7 +101,7 @@ def test_evaluate_on_range_ends():
 def test_negative_delay_survives_shift():
     ss, hh = np.meshgrid(SLEWS, RATIOS, indexing="ij")
     table = 0.02 + 0.004 * hh - 0.1 * ss
-    surface = fit_surface(table, "cell_fall")
+    surface = fit_surface([(None, table)], "cell_fall")
     points = [(1.2, 1.0), (1.0, 1.5), (0.9, 2.0)]
     expected = [0.02 + 0.004 * h - 0.1 * s for s, h in points]
     assert max(expected) < 0
@@ -168,3 +168,34 @@ def test_raw_jacobian_matches_differences():
     numeric = np.array([(fit.model(fit.from_raw(raw + step * e), s, h) - fit.model(fit.from_raw(raw - step * e), s, h))
                         / (2 * step) for e in np.eye(len(raw))]).T
     assert np.allclose(fit.raw_jacobian(raw, s, h), numeric, rtol=1e-5, atol=1e-10)
+
+
+# DRIVING SIZE
+
+SIZES = [1.86, 3.72, 7.44, 14.88]
+
+
+def test_family_over_size_meets_target_and_refuses_other_sizes():
+    ss, hh = np.meshgrid(SLEWS, RATIOS, indexing="ij")
+    tables = [(size, 0.01 * hh * size ** 0.1 + 0.05 * ss ** 0.7) for size in SIZES]
+    surface = fit.fit_quantity(tables, "rise_transition")
+    assert surface["sizes"] == SIZES and surface["in_sample"]["worst_ratio"] <= 1
+    expected = 0.01 * 3.0 * 5.0 ** 0.1 + 0.05 * 0.5 ** 0.7
+    assert evaluate(surface, 0.5, 3.0, size=5.0) == pytest.approx(expected, rel=0.02)
+    with pytest.raises(rg.OutOfRange, match="driving size 20"):
+        evaluate(surface, 0.5, 3.0, size=20.0)
+    with pytest.raises(rg.OutOfRange, match="needs a driving size"):
+        evaluate(surface, 0.5, 3.0)
+
+
+def test_size_jacobian_matches_differences():
+    rng = np.random.default_rng(5)
+    s = rng.uniform(0.02, 1.2, 8)
+    h = rng.uniform(1.0, 100.0, 8)
+    w = rng.choice(SIZES, 8)
+    raw = fit.to_raw([0.02, 0.6, 0.4, 0.3, 0.2, 0.005, 1.1, 0.9, 0.1, -0.3], 5)
+    step = 1e-7
+    numeric = np.array([(fit.model(fit.from_raw(raw + step * e, 5), s, h, w)
+                         - fit.model(fit.from_raw(raw - step * e, 5), s, h, w)) / (2 * step)
+                        for e in np.eye(len(raw))]).T
+    assert np.allclose(fit.raw_jacobian(raw, s, h, w), numeric, rtol=1e-5, atol=1e-10)

@@ -6,16 +6,20 @@ GALE (Gate Arc and Load-ratio Extraction) characterises standard cells of the IH
 
 On a fresh machine two commands do all the set-up:
 
-    make lib      # characterise the default cells at typ and write build/lib/gale_sg13g2_typ_1p20V_25C.lib
-    make check    # unit tests, then the build and the sign-off run
+    make lib      # characterise CI's sample of cells at typ and write build/lib/gale_sg13g2_typ_1p20V_25C.lib
+    make check    # unit tests, the build, the unseen points and the sign-off run
 
-`make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1"` characterises other cells. Single steps print their JSON:
+`make lib` makes the virtual environment in .venv on first use. `make lib CELLS=all` characterises all 12 first-release cells, which takes about two hours of one core. The sample in the Makefile holds one cell of every arc class, every cell the decoder maps to, and the inverter family.
 
-    .venv/bin/gale logic sg13g2_o21ai_1
-    .venv/bin/gale arcs sg13g2_o21ai_1
-    .venv/bin/gale run sg13g2_inv_1 sg13g2_o21ai_1
+| command | does |
+|---|---|
+| make unseen | the fitted models against direct ngspice runs at the points of tests/cases/unseen_points.csv |
+| make confirm | every sensitising vector of every first-release cell through a short transient |
+| make kit-logic, make report | functions and arcs against the kit's typ Liberty |
+| make histograms | error histograms per arc class, after a sign-off run |
+| .venv/bin/gale logic CELL, .venv/bin/gale arcs CELL | one step, printing its JSON |
 
-Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/run_typ.md sums up a run. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder.
+Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/ holds the run summary (run_typ.md), the unseen points, the diffs and the histograms. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder. A cell that signoff/pending lists as not present is built but left out of the merged library.
 
 ## Tools
 
@@ -31,6 +35,6 @@ Every ngspice process runs with PDK=ihp-sg13g2 and a copy of the kit's .spiceini
 
 ## Sign-off
 
-`make check` ends with `signoff run signoff/gale.toml`, which simulates the Liberty again and judges it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and that file also lists every part of the specification that is not built yet. signoff/gale.limits.toml is a locked copy and is never edited here.
+`make check` runs `signoff run signoff/gale.toml`, which simulates the Liberty again and judges it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and that file also lists every part of the specification that is not built yet. signoff/gale.limits.toml is a locked copy and is never edited here.
 
 CI runs `bash .ci/run`, which checks for the tools, runs `make check` on a fresh build, prints signoff/pending and fails when a row there excuses an accuracy check without a reason that starts with 'tool:'.
