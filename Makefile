@@ -21,7 +21,7 @@ GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib unseen test kit-logic confirm report histograms check signoff clean
+.PHONY: venv lib unseen paths test kit-logic confirm report histograms check signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -38,6 +38,10 @@ lib: venv
 # fitted models against direct ngspice runs at points the fit never saw
 unseen: venv
 	$(GALE) unseen $(CELLS)
+
+# decoder paths in OpenSTA against ngspice, and the SDF read back
+paths: venv
+	$(GALE) paths
 
 # TESTS
 test: venv
@@ -62,7 +66,7 @@ signoff:
 histograms: venv
 	$(GALE) histograms $(CELLS)
 
-check: test kit-logic confirm report lib unseen
+check: test kit-logic confirm report lib unseen paths
 	$(MAKE) signoff
 	$(MAKE) histograms
 

@@ -8,6 +8,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from gale import kit as kitmod
 from gale.loads import INV1_SIZE_UM, active_multiplier, cap_from_ratio
 
@@ -32,6 +34,8 @@ CONFIRM_SLEW = 0.1
 CONFIRM_RATIO = 4.0
 CONFIRM_RAIL_SHARE = 0.10
 PIN_FANOUT = 4
+EQUIVALENT_RANGE = (0.3, 1.3)     # reference capacitors, as shares of the pin's charge over swing
+EQUIVALENT_STEPS = 11
 
 LOAD_KINDS = ("capacitor", "active")
 RATIOS_OF = {"capacitor": RATIOS, "active": ACTIVE_RATIOS}
@@ -292,14 +296,51 @@ class Bench:
         return (rise + fall) / 2 / INV1_SIZE_UM
 
     def pin_capacitances(self, logic, arcs):
-        caps = {}
+        """Per input pin: charge over swing, and the delay-equivalent capacitance that the Liberty carries."""
+        caps, charges = {}, {}
         for pin in logic["inputs"]:
             arc = next((a for a in arcs["arcs"] if a["input"] == pin), None)
             if arc is None:
                 raise BenchError(f"{logic['cell']}: input {pin} has no arc, so no side state to measure it in")
             side = arc["vectors"][0]["side"]
-            caps[pin] = self.pin_charge(logic, pin, side, f"cin_{pin}")
-        return caps
+            charges[pin] = self.pin_charge(logic, pin, side, f"cin_{pin}")
+            caps[pin] = self.pin_equivalent(logic, pin, side, charges[pin])
+        return caps, charges
+
+    def pin_equivalent(self, logic, pin, side, charge):
+        """The capacitor that gives an inv_1 driver the same delay as the pin does, rising and falling, pF.
+        Charge over swing also counts the Miller charge that the pin draws when its own output switches,
+        most of it after the driver's 50 % point, so timing with it reads slow on real paths."""
+        cell = logic["cell"]
+        th = thresholds(self.header)
+        output = logic["outputs"][0]
+        values = common_values(self.kit, self.corner, self.header, logic)
+        vdd = self.header["voltage"]
+        caps = np.linspace(EQUIVALENT_RANGE[0], EQUIVALENT_RANGE[1], EQUIVALENT_STEPS) * max(charge)
+        values.update(pin=pin, output=output, fanout=PIN_FANOUT,
+                      levels=" ".join(f"lo_{p}={_number(vdd * side[p])} hi_{p}={_number(vdd * side[p])}"
+                                      for p in logic["inputs"] if p != pin),
+                      sources="\n".join(f"VP_{p} {p} 0 PWL(0 {{lo_{p}}} 1 {{hi_{p}}})" for p in logic["inputs"]
+                                        if p != pin),
+                      caps=" ".join(_number(c * 1e-12) for c in caps),
+                      vin_rise=_number(th["vin_rise"]), vin_fall=_number(th["vin_fall"]),
+                      vout_rise=_number(th["vout_rise"]), vout_fall=_number(th["vout_fall"]))
+        rows = cached_run(render("pin_equivalent.sp", values), self.run_dir(cell), self.kit, self.fingerprint, 4,
+                          self.cache, f"pin_equivalent_{pin}")
+        pin_rows = [r for r in rows if r[0] == 0]
+        reference = sorted((r for r in rows if r[0] == 1), key=lambda r: r[1])
+        if len(pin_rows) != 1 or len(reference) != EQUIVALENT_STEPS:
+            raise BenchError(f"{cell} pin {pin}: equivalent capacitance bench gave {len(rows)} lines")
+        out = []
+        for column, edge in ((2, "rise"), (3, "fall")):
+            delays = [r[column] for r in reference]
+            if any(b <= a for a, b in zip(delays, delays[1:])):
+                raise BenchError(f"{cell} pin {pin}: driver delay does not grow with the capacitor ({edge})")
+            if not delays[0] <= pin_rows[0][column] <= delays[-1]:
+                raise BenchError(f"{cell} pin {pin}: {edge} delay {1e12 * pin_rows[0][column]:.2f} ps lies outside "
+                                 f"the capacitor range {1e12 * delays[0]:.2f} to {1e12 * delays[-1]:.2f} ps")
+            out.append(float(np.interp(pin_rows[0][column], delays, [r[1] * 1e12 for r in reference])))
+        return tuple(out)
 
     def vector_values(self, logic, arc, index, vector, extra):
         th = thresholds(self.header)

@@ -18,6 +18,7 @@ from gale import kitref
 from gale import liberty as libmod
 from gale import logic as logicmod
 from gale import netlist as netmod
+from gale import paths as pathmod
 from gale import unseen as unseenmod
 from gale.loads import cap_from_ratio
 
@@ -79,7 +80,7 @@ def step_bench(kit, corner, header, logic, arcs, c_in, build):
     bench = benchmod.Bench(kit, corner, header, build)
     cell = logic["cell"]
     bench.confirm(logic, arcs, c_in)
-    pins = bench.pin_capacitances(logic, arcs)
+    pins, charges = bench.pin_capacitances(logic, arcs)
     step_error, step_where = bench.step_check(logic, arcs, c_in)
     outputs, three_state = bench.three_state_checks(logic, arcs)
     rows = []
@@ -90,6 +91,8 @@ def step_bench(kit, corner, header, logic, arcs, c_in, build):
     benchmod.write_results(build / "results" / corner / f"{cell}.csv", rows)
     extra = {
         "pins": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in pins.items()},
+        "charge_over_swing": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
+                              for pin, (rise, fall) in charges.items()},
         "outputs": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in outputs.items()},
         "step_error_pct": step_error, "step_error_at": step_where, "three_state_checks": three_state,
     }
@@ -348,6 +351,53 @@ def _worst_fit(report, load):
     return f"{worst['worst_pct']:.2f} % / {worst['worst_ps']:.2f} ps ({worst['input']} {worst['quantity']})"
 
 
+# PATHS
+
+def paths(corner):
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    root = Path.cwd()
+    build = Path("build") / "paths"
+    pathmod.run_yosys(root, build)
+    _, ports, instances = pathmod.read_mapped(build / "decoder_mapped.v")
+    inputs = [name for direction, name in ports if direction == "input"]
+    outputs = [name for direction, name in ports if direction == "output"]
+    instances += pathmod.with_loads(build / "decoder_mapped.v", build / "top.v", outputs)
+    functions = {}
+    for cell in sorted({instance["cell"] for instance in instances}):
+        logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+        functions[cell] = (logic["outputs"][0], logic["functions"][logic["outputs"][0]])
+    table = pathmod.logic_of(instances, functions, inputs, outputs)
+    found = pathmod.find_paths(table, inputs, outputs)
+    (build / "paths.tcl").write_text(pathmod.paths_tcl(found, pathmod.INPUT_SLEW))
+    log = pathmod.run_sta(root, build)
+    sta = pathmod.parse_sta(log, found)
+    sdf = pathmod.sdf_warnings(log)
+    spice = pathmod.spice_paths(kit, corner, header, inputs, instances, found, build / "ngspice")
+    rows = pathmod.judge(found, sta, spice)
+    cells = sorted({instance["cell"] for instance in instances})
+    lines = [f"# Decoder paths at {corner}", "",
+             f"Mapped onto {', '.join(cells)}. Input slew {pathmod.INPUT_SLEW} ns, each output loaded by "
+             f"{pathmod.LOAD_CELL}. Bound {pathmod.BOUND_PCT:g} % per path.", "",
+             "| path | OpenSTA ns | ngspice ns | error | result |", "|---|---|---|---|---|"]
+    for label, arrival, measured, error, failure in rows:
+        lines.append(f"| {label} | {arrival if arrival is not None else 'none'} | {measured:.4f} | "
+                     f"{f'{error:+.2f} %' if error is not None else ''} | {failure or 'pass'} |")
+    failures = [f"failed path: {label}: {failure}" for label, _, _, _, failure in rows if failure]
+    through = pathmod.through_pin(sta, *pathmod.MUST_HOLD)
+    if not through:
+        failures.append(f"no timed path passes through {pathmod.MUST_HOLD[0]} pin {pathmod.MUST_HOLD[1]}")
+    failures += [f"SDF read back with: {line.strip()}" for line in sdf]
+    worst = pathmod.worst(rows)
+    lines += ["", f"{len(rows)} paths, {len(through)} through {'/'.join(pathmod.MUST_HOLD)}, worst "
+              f"{f'{worst[3]:+.2f} % ({worst[0]})' if worst else 'none'}; SDF written and read back with "
+              f"{len(sdf)} warnings.", ""] + failures
+    Path("build/reports").mkdir(parents=True, exist_ok=True)
+    Path(f"build/reports/paths_{corner}.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return len(failures)
+
+
 # HISTOGRAMS
 
 def histograms(corner, build, cells):
@@ -522,6 +572,7 @@ def main(argv=None):
     commands.add_parser("logic").add_argument("cell")
     commands.add_parser("arcs").add_argument("cell")
     commands.add_parser("unseen-points")
+    commands.add_parser("paths")
     args = parser.parse_args(argv)
 
     build = build_root()
@@ -561,6 +612,10 @@ def main(argv=None):
                 groups = kitref.kit_timings(library, cell)
                 rows.append((arcs, groups, *kitref.compare_arcs(arcs, groups)))
             print(kitref.arcs_report(rows, build / "reports" / "arcs_vs_kit.md"))
+        elif args.command == "paths":
+            if paths(args.corner):
+                print("gale: a decoder path fails", file=sys.stderr)
+                return 1
         elif args.command == "histograms":
             admitted = library_cells(args.corner)
             histograms(args.corner, build, [cell for cell in args.cells or FIRST_RELEASE if cell in admitted])
@@ -575,7 +630,7 @@ def main(argv=None):
             admitted = library_cells(args.corner)
             merge(args.corner, build, [cell for cell in args.cells or FIRST_RELEASE if cell in admitted])
     except (kitmod.KitError, netmod.NetlistError, logicmod.LogicError, arcmod.ArcError, benchmod.BenchError,
-            fitmod.FitError, libmod.LibertyError, kitref.KitRefError, unseenmod.UnseenError, histmod.HistogramError, FlowError) as error:
+            fitmod.FitError, libmod.LibertyError, kitref.KitRefError, unseenmod.UnseenError, histmod.HistogramError, pathmod.PathError, FlowError) as error:
         print(f"gale: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,27 @@
+GALE decoder paths {{corner}}
+.lib cornerMOSlv.lib {{section}}
+.include {{netlist}}
+.temp {{temp}}
+.param vdd={{vdd}} slew={{slew}} t1=0.1n {{levels}}
+
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+{{sources}}
+{{instances}}
+
+.control
+set num_threads=1
+*VECTOR BEGIN
+* path {{number}}: {{input}} {{edge}} to {{output}}
+{{alter}}
+reset
+tran 10p {{tstop}} 0 {{tcap}}
+meas tran d trig v({{input}}) val={{vin}} {{edge}}=1 targ v({{output}}) val={{vout}} cross=1
+meas tran vend find v({{output}}) at={{tend}}
+echo "GALE {{number}} $&d $&vend"
+destroy all
+*VECTOR END
+echo "GALE done"
+quit
+.endc
+.end

@@ -1,0 +1,265 @@
+import itertools
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from gale import bench as benchmod
+from gale import kit as kitmod
+from gale.logic import evaluate, parse_expression
+from gale.netlist import read_subckt
+
+INPUT_SLEW = 0.1          # ns, 20 to 80 % of the straight ramp on the switching input
+LOAD_CELL = "sg13g2_inv_4"
+BOUND_PCT = 10.0           # the specification's bound per path
+MUST_HOLD = ("sg13g2_o21ai_1", "A1")
+STEP_PS = 2
+WINDOW_NS = 3.0
+
+
+class PathError(Exception):
+    pass
+
+
+# MAPPED NETLIST
+
+def read_mapped(path):
+    """Ports and cell instances of a flat netlist as Yosys writes it with write_verilog -noattr."""
+    path = Path(path)
+    if not path.exists():
+        raise PathError(f"{path} is missing")
+    text = path.read_text()
+    module = re.search(r"module\s+(\w+)\s*\(", text)
+    if not module:
+        raise PathError(f"{path}: no module")
+    ports = []
+    for direction, width, names in re.findall(r"^\s*(input|output)\s+(\[\d+:\d+\])?\s*([\w\s,]+);", text, re.M):
+        bits = [0] if not width else range(int(width[1:-1].split(":")[1]), int(width[1:-1].split(":")[0]) + 1)
+        for name in (n.strip() for n in names.split(",")):
+            ports += [(direction, name if not width else f"{name}[{bit}]") for bit in bits]
+    instances = []
+    for cell, name, body in re.findall(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", text, re.M | re.S):
+        pins = dict(re.findall(r"\.(\w+)\(([^)]+)\)", body))
+        if not pins:
+            raise PathError(f"{path}: instance {name} of {cell} has no pins")
+        instances.append({"cell": cell, "name": name, "pins": {pin: net.strip() for pin, net in pins.items()}})
+    if not instances:
+        raise PathError(f"{path}: no cell instances")
+    assigns = re.findall(r"^\s*assign\s+(.+?)\s*=\s*(.+?);", text, re.M)
+    if assigns:
+        raise PathError(f"{path}: assign statements are not handled ({assigns[0][0]})")
+    return module.group(1), ports, instances
+
+
+def with_loads(path, out_path, outputs):
+    """The mapped netlist with one LOAD_CELL on each output, as both tools time it."""
+    text = Path(path).read_text()
+    loads = "".join(f"  {LOAD_CELL} gale_load_{n} (.A({net}), .Y(gale_load_out_{n}));\n" for n, net in
+                    enumerate(outputs))
+    wires = "".join(f"  wire gale_load_out_{n};\n" for n in range(len(outputs)))
+    text = re.sub(r"endmodule\s*$", wires + loads + "endmodule\n", text.rstrip() + "\n")
+    Path(out_path).write_text(text)
+    return [{"cell": LOAD_CELL, "name": f"gale_load_{n}", "pins": {"A": net, "Y": f"gale_load_out_{n}"}}
+            for n, net in enumerate(outputs)]
+
+
+def logic_of(instances, functions, inputs, outputs):
+    """Evaluate the netlist for every input vector: {vector tuple: {output: value}}."""
+    trees = {cell: (pin, parse_expression(text)) for cell, (pin, text) in functions.items()}
+    table = {}
+    for vector in itertools.product((0, 1), repeat=len(inputs)):
+        nets = dict(zip(inputs, vector))
+        pending = [i for i in instances if i["cell"] != LOAD_CELL]
+        while pending:
+            ready = [i for i in pending if all(net in nets for pin, net in i["pins"].items()
+                                               if pin != trees[i["cell"]][0])]
+            if not ready:
+                raise PathError("the mapped netlist has a loop or an undriven net")
+            for instance in ready:
+                out_pin, tree = trees[instance["cell"]]
+                values = {pin: nets[net] for pin, net in instance["pins"].items() if pin != out_pin}
+                nets[instance["pins"][out_pin]] = evaluate(tree, values)
+                pending.remove(instance)
+        table[vector] = {output: nets[output] for output in outputs}
+    return table
+
+
+def find_paths(table, inputs, outputs):
+    """For each input and output, the first side vector (in binary order) that sensitises the output, with
+    both input edges."""
+    paths = []
+    for x, pin in enumerate(inputs):
+        for output in outputs:
+            for vector in sorted(table):
+                if vector[x] != 0:
+                    continue
+                high = vector[:x] + (1,) + vector[x + 1:]
+                low_value, high_value = table[vector][output], table[high][output]
+                if low_value == high_value:
+                    continue
+                sides = {p: v for p, v in zip(inputs, vector) if p != pin}
+                for edge in ("rise", "fall"):
+                    after = high_value if edge == "rise" else low_value
+                    paths.append({"number": len(paths), "input": pin, "edge": edge, "output": output,
+                                  "sides": sides, "output_edge": "rise" if after else "fall"})
+                break
+    return paths
+
+
+def paths_tcl(paths, slew):
+    lines = [f"set input_slew {slew}", "set paths {"]
+    for path in paths:
+        sides = " ".join(f"{{{pin}}} {level}" for pin, level in path["sides"].items())
+        lines.append(f"    {{{path['number']} {{{path['input']}}} {path['edge']} {{{path['output']}}} {{{sides}}}}}")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# OPENSTA
+
+def parse_sta(log, paths):
+    """Arrival time and output edge of each path from the OpenSTA log; a missing section fails."""
+    found = {}
+    for number, body in re.findall(r"^GALE PATH (\d+)\n(.*?)^GALE END \1$", log, re.M | re.S):
+        arrival = re.search(r"^\s*([-\d.]+)\s+data arrival time", body, re.M)
+        if not arrival:
+            continue
+        path = paths[int(number)]
+        edge = re.search(rf"([\^v])\s+{re.escape(path['output'])}\s+\(out\)", body)
+        found[int(number)] = (float(arrival.group(1)), {"^": "rise", "v": "fall"}[edge.group(1)] if edge else None,
+                              body)
+    if "GALE DONE" not in log:
+        raise PathError("the OpenSTA run did not finish")
+    return found
+
+
+def sdf_warnings(log):
+    sdf = log.split("GALE SDF", 1)
+    if len(sdf) != 2:
+        raise PathError("the OpenSTA log has no SDF section")
+    return [line for line in sdf[1].splitlines() if re.search(r"\b(warning|error)\b", line, re.I)]
+
+
+def run_yosys(root, build):
+    if shutil.which("yosys") is None:
+        raise PathError("yosys is not on PATH")
+    build.mkdir(parents=True, exist_ok=True)
+    # Yosys's abc stalls where TERM is unset and TMPDIR is long, so both are set for this run.
+    env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
+    proc = subprocess.run(["yosys", "-q", "-l", str(build / "yosys.log"), "-s", "synth/decoder.ys"], cwd=root,
+                          capture_output=True, text=True, check=False, env=env)
+    if proc.returncode != 0:
+        raise PathError(f"yosys exited with {proc.returncode}; see {build / 'yosys.log'}")
+
+
+def run_sta(root, build):
+    if shutil.which("sta") is None:
+        raise PathError("sta is not on PATH")
+    proc = subprocess.run(["sta", "-no_init", "-exit", "sta/paths.tcl"], cwd=root, capture_output=True, text=True,
+                          check=False)
+    log = proc.stdout + proc.stderr
+    (build / "sta.log").write_text(log)
+    if proc.returncode != 0:
+        raise PathError(f"sta exited with {proc.returncode}; see {build / 'sta.log'}")
+    return log
+
+
+# NGSPICE
+
+def spice_instances(instances, kit):
+    lines = []
+    orders = {}
+    for instance in instances:
+        cell = instance["cell"]
+        if cell not in orders:
+            orders[cell] = read_subckt(kit.netlist, cell).ports
+        nets = []
+        for port in orders[cell]:
+            if port in ("VDD", "VSS"):
+                nets.append(port)
+            elif port in instance["pins"]:
+                nets.append(_spice_net(instance["pins"][port]))
+            else:
+                raise PathError(f"{instance['name']}: port {port} of {cell} is not connected")
+        lines.append(f"X{_spice_net(instance['name'])} {' '.join(nets)} {cell}")
+    return "\n".join(lines)
+
+
+def _spice_net(name):
+    return re.sub(r"[\[\]]", "_", name.strip().lstrip("\\"))
+
+
+def spice_paths(kit, corner, header, inputs, instances, paths, run_dir):
+    vdd = header["voltage"]
+    th = benchmod.thresholds(header)
+    values = {
+        "corner": corner, "section": kitmod.corner_info(corner)["section"], "netlist": str(kit.netlist),
+        "temp": repr(header["temperature"]), "vdd": repr(vdd), "slew": f"{INPUT_SLEW}n",
+        "levels": " ".join(f"lo_{_spice_net(p)}=0 hi_{_spice_net(p)}=0" for p in inputs),
+        "sources": "\n".join(f"V_{_spice_net(p)} {_spice_net(p)} 0 PWL(0 {{lo_{_spice_net(p)}}} {{t1}} "
+                             f"{{lo_{_spice_net(p)}}} {{t1+slew/0.6}} {{hi_{_spice_net(p)}}})" for p in inputs),
+        "instances": spice_instances(instances, kit),
+        "tstop": f"{WINDOW_NS}n", "tend": f"{WINDOW_NS - 0.1}n", "tcap": f"{STEP_PS}p",
+    }
+    vectors = []
+    for path in paths:
+        alter = []
+        for pin in inputs:
+            net = _spice_net(pin)
+            if pin == path["input"]:
+                low, high = (0.0, vdd) if path["edge"] == "rise" else (vdd, 0.0)
+            else:
+                low = high = vdd * path["sides"][pin]
+            alter += [f"alterparam lo_{net} = {low!r}", f"alterparam hi_{net} = {high!r}"]
+        vectors.append({"number": str(path["number"]), "input": _spice_net(path["input"]), "edge": path["edge"],
+                        "output": _spice_net(path["output"]), "alter": "\n".join(alter),
+                        "vin": repr(th[f"vin_{path['edge']}"]), "vout": repr(th[f"vout_{path['output_edge']}"])})
+    deck = benchmod.render("paths.sp", values, vectors)
+    log = benchmod.run_ngspice(deck, run_dir, kit, "paths")
+    rows = benchmod.gale_lines(log, 3, str(run_dir / "paths.sp"))
+    if len(rows) != len(paths):
+        raise PathError(f"ngspice gave {len(rows)} paths where {len(paths)} were run")
+    out = {}
+    for number, delay, end in rows:
+        path = paths[int(number)]
+        expected = vdd if path["output_edge"] == "rise" else 0.0
+        out[int(number)] = (delay * 1e9, abs(end - expected) <= benchmod.CONFIRM_RAIL_SHARE * vdd)
+    return out
+
+
+# JUDGING
+
+def judge(paths, sta, spice):
+    """Rows of (path, sta ns, ngspice ns, error %, failure or None)."""
+    rows = []
+    for path in paths:
+        number = path["number"]
+        label = f"{path['input']} {path['edge']} to {path['output']} {path['output_edge']}"
+        measured, settled = spice[number]
+        if number not in sta:
+            rows.append((label, None, measured, None, "OpenSTA does not report this path"))
+            continue
+        arrival, edge, _ = sta[number]
+        if edge != path["output_edge"]:
+            rows.append((label, arrival, measured, None, f"OpenSTA reports the output {edge or 'edge unknown'}"))
+            continue
+        if not settled:
+            rows.append((label, arrival, measured, None, "ngspice's output did not reach the expected rail"))
+            continue
+        error = 100 * (arrival - measured) / abs(measured)
+        failure = None if abs(error) <= BOUND_PCT else f"{error:+.1f} % against the {BOUND_PCT:g} % bound"
+        rows.append((label, arrival, measured, error, failure))
+    return rows
+
+
+def worst(rows):
+    judged = [row for row in rows if row[3] is not None]
+    if not judged:
+        return None
+    return max(judged, key=lambda row: abs(row[3]))
+
+
+def through_pin(sta, cell, pin):
+    """Paths whose OpenSTA report passes through the pin of an instance of the cell."""
+    return [number for number, (_, _, body) in sta.items() if re.search(rf"/{pin} \({cell}\)", body)]

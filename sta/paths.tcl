@@ -1,0 +1,29 @@
+# Times each path of build/paths/paths.tcl with its side inputs held by case analysis.
+set build build/paths
+read_liberty build/lib/gale_sg13g2_typ_1p20V_25C.lib
+read_verilog $build/top.v
+link_design decoder
+source $build/paths.tcl
+
+create_clock -name virtual -period 10
+set_input_delay 0 -clock virtual [all_inputs]
+set_output_delay 0 -clock virtual [all_outputs]
+set_input_transition $input_slew [all_inputs]
+
+foreach path $paths {
+    lassign $path number input edge output sides
+    foreach {pin level} $sides {
+        set_case_analysis $level [get_ports $pin]
+    }
+    puts "GALE PATH $number"
+    report_checks -${edge}_from [get_ports $input] -to [get_ports $output] -format full -digits 4 -fields {input_pins slew cap}
+    foreach {pin level} $sides {
+        unset_case_analysis [get_ports $pin]
+    }
+    puts "GALE END $number"
+}
+
+write_sdf -digits 4 $build/decoder.sdf
+puts "GALE SDF"
+read_sdf $build/decoder.sdf
+puts "GALE DONE"

@@ -1,0 +1,112 @@
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from gale import liberty, paths
+from gale.kit import open_kit, read_header
+
+PATHS = [{"number": 0, "input": "a", "edge": "rise", "output": "y", "sides": {"b": 1}, "output_edge": "fall"},
+         {"number": 1, "input": "b", "edge": "rise", "output": "y", "sides": {"a": 1}, "output_edge": "fall"}]
+
+
+def report(number, arrival, edge="v"):
+    return (f"GALE PATH {number}\nStartpoint: a\n   0.0100    0.1000 {edge} y (out)\n"
+            f"                                 {arrival}   data arrival time\nGALE END {number}\n")
+
+
+def test_judge_and_worst_in_both_orders():
+    sta = {0: (0.105, "fall", ""), 1: (0.13, "fall", "")}
+    spice = {0: (0.1, True), 1: (0.1, True)}
+    rows = paths.judge(PATHS, sta, spice)
+    assert [row[4] for row in rows] == [None, "+30.0 % against the 10 % bound"]
+    assert paths.worst(rows)[0] == paths.worst(rows[::-1])[0] == "b rise to y fall"
+
+
+def test_judge_just_inside_and_past_the_bound():
+    spice = {0: (0.1, True), 1: (0.1, True)}
+    rows = paths.judge(PATHS, {0: (0.1099, "fall", ""), 1: (0.1101, "fall", "")}, spice)
+    assert rows[0][4] is None and rows[1][4].startswith("+10.1 %")
+
+
+def test_judge_wrong_edge_and_missing_path():
+    rows = paths.judge(PATHS, {0: (0.1, "rise", "")}, {0: (0.1, True), 1: (0.1, True)})
+    assert rows[0][4] == "OpenSTA reports the output rise"
+    assert rows[1][4] == "OpenSTA does not report this path"
+
+
+def test_parse_sta_reads_each_section():
+    log = report(0, "0.1050") + report(1, "0.2000", "^") + "GALE SDF\nGALE DONE\n"
+    found = paths.parse_sta(log, PATHS)
+    assert found[0][:2] == (0.105, "fall") and found[1][:2] == (0.2, "rise")
+
+
+def test_parse_sta_without_arrival_leaves_the_path_out():
+    log = "GALE PATH 0\nNo paths found.\nGALE END 0\n" + report(1, "0.2") + "GALE SDF\nGALE DONE\n"
+    assert set(paths.parse_sta(log, PATHS)) == {1}
+
+
+def test_parse_sta_unfinished_run_fails():
+    with pytest.raises(paths.PathError, match="did not finish"):
+        paths.parse_sta(report(0, "0.1"), PATHS)
+
+
+def test_sdf_section():
+    assert paths.sdf_warnings("GALE SDF\nGALE DONE\n") == []
+    assert paths.sdf_warnings("GALE SDF\nWarning: 12 sdf line\nGALE DONE\n") == ["Warning: 12 sdf line"]
+    with pytest.raises(paths.PathError, match="no SDF section"):
+        paths.sdf_warnings("GALE DONE\n")
+
+
+def test_read_mapped_refuses_garbled(tmp_path):
+    path = tmp_path / "mapped.v"
+    with pytest.raises(paths.PathError, match="missing"):
+        paths.read_mapped(path)
+    path.write_text("module m(a, y);\n  input a;\n  output y;\n  assign y = a;\nendmodule\n")
+    with pytest.raises(paths.PathError, match="no cell instances"):
+        paths.read_mapped(path)
+
+
+def test_find_paths_of_a_nand():
+    table = {(a, b): {"y": 1 - (a & b)} for a in (0, 1) for b in (0, 1)}
+    found = paths.find_paths(table, ["a", "b"], ["y"])
+    assert [(p["input"], p["edge"], p["sides"], p["output_edge"]) for p in found] == [
+        ("a", "rise", {"b": 1}, "fall"), ("a", "fall", {"b": 1}, "rise"),
+        ("b", "rise", {"a": 1}, "fall"), ("b", "fall", {"a": 1}, "rise")]
+
+
+# ONE PATH BY HAND
+
+def test_one_path_equals_the_sum_of_table_lookups(tmp_path):
+    """Two made-up inverters in a chain: OpenSTA's path delay must be the sum of bilinear lookups of our
+    tables at the slews and loads that it reports."""
+    index_1, index_2 = [0.02, 0.1, 0.4, 1.2], [0.002, 0.01, 0.05, 0.2]
+    s, c = np.meshgrid(index_1, index_2, indexing="ij")
+    tables = {"cell_rise": 0.01 + 0.3 * s + 4.0 * c + 0.5 * s * c, "rise_transition": 0.02 + 0.2 * s + 6.0 * c,
+              "cell_fall": 0.012 + 0.25 * s + 3.0 * c + 0.4 * s * c, "fall_transition": 0.015 + 0.15 * s + 5.0 * c}
+    # the file holds four significant digits, so the lookups start from the same numbers
+    tables = {key: np.vectorize(lambda v: float(f"{v:.4g}"))(value) for key, value in tables.items()}
+    cell = {"cell": "case_inv", "area": 1.0, "template": "case_delay", "index_1": index_1, "index_2": index_2,
+            "pins": [{"name": "A", "direction": "input", "capacitance": 0.003, "rise_capacitance": 0.003,
+                      "fall_capacitance": 0.003},
+                     {"name": "Y", "direction": "output", "function": "!A", "three_state": None,
+                      "timing": [{"related_pin": "A", "timing_sense": "negative_unate",
+                                  "timing_type": "combinational", "when": None, "sdf_cond": None,
+                                  "tables": {k: v.tolist() for k, v in tables.items()}}]}]}
+    header = read_header(open_kit(), "typ")
+    (tmp_path / "case.lib").write_text(liberty.render_cell(cell, header, "case"))
+    (tmp_path / "chain.v").write_text("module chain(a, y);\n  input a;\n  output y;\n  wire n;\n"
+                                      "  case_inv u1 (.A(a), .Y(n));\n  case_inv u2 (.A(n), .Y(y));\nendmodule\n")
+    (tmp_path / "chain.tcl").write_text(
+        "read_liberty case.lib\nread_verilog chain.v\nlink_design chain\ncreate_clock -name v -period 10\n"
+        "set_input_delay 0 -clock v [all_inputs]\nset_output_delay 0 -clock v [all_outputs]\n"
+        "set_input_transition 0.3 [all_inputs]\nset_load 0.03 [get_ports y]\n"
+        "report_checks -rise_from [get_ports a] -format full -digits 6 -fields {slew cap}\n")
+    log = subprocess.run(["sta", "-no_init", "-exit", "chain.tcl"], cwd=tmp_path, capture_output=True, text=True,
+                         check=True).stdout
+    arrival = float(re.search(r"([\d.]+)\s+data arrival time", log).group(1))
+    first = liberty.bilinear(tables["cell_fall"], index_1, index_2, 0.3, 0.003)
+    slew = liberty.bilinear(tables["fall_transition"], index_1, index_2, 0.3, 0.003)
+    second = liberty.bilinear(tables["cell_rise"], index_1, index_2, slew, 0.03)
+    assert arrival == pytest.approx(float(first + second), abs=2e-6)
