@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found five more (B1 to B5). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found seven more (B1 to B7). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -49,7 +49,7 @@ First review
      - major
      - OpenSTA adds Z's own capacitance to the load, so tables indexed by the external load read about 20 % slow.
      - Tables of a pin with capacitance are indexed by external plus pin capacitance, and a path through ebufn_2 is timed.
-     - The writer gives every Z table its own index_2 (tests/test_liberty.py). make paths, which times the ebufn_2 path, is not built yet.
+     - The writer gives every Z table its own index_2 (tests/test_liberty.py). make paths times the decoder but not yet the ebufn_2 netlist, because ebufn_2 stays out of the library (finding B7); signoff/pending row build:ebufn2-path.
    * - R8
      - major
      - 3,600 fits with numerical Jacobians and 8 starts would take hours.
@@ -115,3 +115,9 @@ Changes to the plan found while building
    * - B5
      - Under the active load, output slew bends where the load inverters switch inside the output edge (inv_1 near h = 15). The bend is not log-convex in h, which no sum of monomials follows, and inv_1 missed the unseen bound by 1.15 times.
      - The active load is swept on 25 load ratios (10^(k/12)), and its ladder ends at 24 load-ratio tiles. inv_1's worst unseen point then came to 0.37 of the bound.
+   * - B6
+     - With each input's capacitance taken as charge over swing (a fanout-of-four load on the cell's output), 22 of the 32 decoder paths read 10 to 27 % slow in OpenSTA against ngspice. Charge over swing counts the Miller charge that a pin draws when its own output switches, most of it after the driving gate's 50 % point.
+     - The Liberty carries the delay-equivalent capacitance of each pin, the capacitor that gives an sg13g2_inv_1 driver the same rise and fall delay (decks/pin_equivalent.sp), 0.70 to 0.78 of charge over swing. All 32 paths then came within 10 % (worst +9.5 %). signoff's capacitance items on the inverters and buf_1 fall just outside its factor of 1.35 and stand as 'tool:' rows, with make paths standing in.
+   * - B7
+     - In the ebufn_2 disable bench, the hold current rebounds above 10 % of its enabled value as the TE_B ramp ends, so the disable delay jumps with slew (1 to Z: 83.8 ps at 0.1 ns and 46.0 ps at 0.18 ns). The fit misses by 39 % in-sample and the unseen points by up to 4.65 times the bound.
+     - Still open. ebufn_2 is left out of the library and listed in signoff/pending with the measured error. The two measures of one entry (hold source and a 2 kOhm resistor to the hold level) agree within 8 % at 0.1 ns.

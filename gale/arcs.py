@@ -1,7 +1,6 @@
 import itertools
-import json
-from pathlib import Path
 
+from gale.jsonfile import read_checked, write_checked
 from gale.logic import LogicError, check_logic, evaluate
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -130,24 +129,11 @@ def _arc(output, name, kind, vectors):
 # FILES
 
 def write_arcs(path, data):
-    check_arcs(data, "arc data")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=2) + "\n")
+    write_checked(path, data, check_arcs, "arc data")
 
 
 def read_arcs(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ArcError(f"{path.name}: cannot read ({error.strerror})") from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise ArcError(f"{path.name}: not valid JSON ({error.msg} at line {error.lineno})") from None
-    check_arcs(data, path.name)
-    return data
+    return read_checked(path, check_arcs, ArcError)
 
 
 def check_arcs(data, source):

@@ -317,8 +317,14 @@ def run(cells, corner, build, jobs):
     c_in = c_in_for(kit, corner, header, build)
     groups = fit_jobs(cells)
     reports, failures, seconds = {}, {}, {cell: 0.0 for cell in cells}
+    # The longest sessions start first, so that a short one ends the bench phase rather than a long one.
+    def weight(cell):
+        logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+        return arcmod.vector_count(arcmod.discover(logic)) * len(logic["devices"])
+
+    order = sorted(cells, key=lambda cell: -weight(cell))
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as pool:
-        futures = {cell: pool.submit(bench_cell, cell, corner, c_in, build) for cell in cells}
+        futures = {cell: pool.submit(bench_cell, cell, corner, c_in, build) for cell in order}
         for cell, future in futures.items():
             try:
                 seconds[cell] += future.result()["seconds"]

@@ -7,6 +7,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from gale.kit import HEADER_KEYS
+
 TOLERANCE_PCT = 1.5     # interpolation share
 TOLERANCE_NS = 0.0006   # 0.6 ps
 SIZE_LIMIT = 50_000     # bytes per cell file
@@ -26,17 +28,7 @@ TIMING_TYPES = (
     "three_state_disable_rise",
     "three_state_disable_fall",
 )
-THRESHOLD_KEYS = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
+THRESHOLD_KEYS = tuple(key for key in HEADER_KEYS if "threshold" in key or key == "slew_derate_from_library")
 NOMINAL_KEYS = ("nom_process", "nom_temperature", "nom_voltage")
 CONDITION_KEYS = ("process", "temperature", "voltage")
 CAPACITANCE_KEYS = ("capacitance", "rise_capacitance", "fall_capacitance")

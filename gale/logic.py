@@ -1,12 +1,12 @@
 import itertools
-import json
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import networkx as nx
 from sympy import And, Not, Or, Symbol, false, true
 from sympy.logic import POSform, SOPform
+
+from gale.jsonfile import read_checked, write_checked
 
 POWER = "VDD"
 GROUND = "VSS"
@@ -539,24 +539,11 @@ def evaluate(expression, values):
 # FILES
 
 def write_logic(path, data):
-    check_logic(data, "logic data")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=2) + "\n")
+    write_checked(path, data, check_logic, "logic data")
 
 
 def read_logic(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LogicError(f"{path.name}: cannot read ({error.strerror})") from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise LogicError(f"{path.name}: not valid JSON ({error.msg} at line {error.lineno})") from None
-    check_logic(data, path.name)
-    return data
+    return read_checked(path, check_logic, LogicError)
 
 
 def check_logic(data, source):

@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 
 from gale.bench import RATIOS, SLEWS

@@ -1,0 +1,24 @@
+import json
+from pathlib import Path
+
+
+def write_checked(path, data, check, label):
+    check(data, label)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=2) + "\n")
+
+
+def read_checked(path, check, error):
+    """Read a JSON file and run its check; every failure raises `error` naming the file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise error(f"{path.name}: cannot read ({problem.strerror})") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as problem:
+        raise error(f"{path.name}: not valid JSON ({problem.msg} at line {problem.lineno})") from None
+    check(data, path.name)
+    return data
