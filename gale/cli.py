@@ -501,7 +501,9 @@ def unseen(cells, corner, build, jobs):
                      for entry, key in zip(worst, ("bound", "target"))]
             lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | {len(results)} | {len(failed)} | "
                          f"{texts[0]} | {texts[1]} |")
-            failed_lines += [f"- failed point: {unseenmod.point_text(r)}: {r['failed']}" for r in failed]
+            # Only a cell of the library fails the check; the misses of a cell left out are listed apart.
+            label = "failed point" if cell in gated else "miss outside the library"
+            failed_lines += [f"- {label}: {unseenmod.point_text(r)}: {r['failed']}" for r in failed]
             gate_failures += bool(failed) and cell in gated
     lines += ["", "## Failed points", ""] + (failed_lines or ["none"])
     (build / "reports").mkdir(parents=True, exist_ok=True)
