@@ -416,7 +416,7 @@ def histograms(corner, build, cells):
     if not path.exists():
         raise FlowError(f"{path} is missing; run make unseen first")
     with path.open() as handle:
-        unseen_rows = [row for row in csv.DictReader(handle) if row["load"] == "capacitor"]
+        unseen_rows = [row for row in csv.DictReader(handle) if row["load"] == "capacitor" and row["cell"] in cells]
     unseen_errors = []
     for row in unseen_rows:
         if not row["model"]:

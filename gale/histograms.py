@@ -63,7 +63,7 @@ def kit_errors(path, classes):
 
 
 def summary(errors):
-    """class -> group -> (count, median of |error|, worst |error|)."""
+    """(class, delay or slew) -> (entries, median of |error|, worst |error|)."""
     table = {}
     for name in CLASSES:
         for group in ("delay", "slew"):
@@ -86,7 +86,7 @@ def plot(errors, title, path):
             if values:
                 axis.hist(values, bins=30, color="tab:blue")
             else:
-                axis.text(0.5, 0.5, "no groups", ha="center", va="center", transform=axis.transAxes)
+                axis.text(0.5, 0.5, "none in the library", ha="center", va="center", transform=axis.transAxes)
             axis.set_title(f"{name} {group} ({len(values)})", fontsize=9)
             axis.set_xlabel("error %", fontsize=8)
     figure.suptitle(title)
@@ -97,7 +97,7 @@ def plot(errors, title, path):
 
 
 def table_text(title, table):
-    lines = [f"### {title}", "", "| class | delay: groups, median, worst | slew: groups, median, worst |",
+    lines = [f"### {title}", "", "| class | delay: entries, median, worst | slew: entries, median, worst |",
              "|---|---|---|"]
     for name in CLASSES:
         cells = []

@@ -76,7 +76,7 @@ def test_find_paths_of_a_nand():
         ("b", "rise", {"a": 1}, "fall"), ("b", "fall", {"a": 1}, "rise")]
 
 
-# ONE PATH BY HAND
+# ONE PATH AGAINST TABLE LOOKUPS
 
 def test_one_path_equals_the_sum_of_table_lookups(tmp_path):
     """Two made-up inverters in a chain: OpenSTA's path delay must be the sum of bilinear lookups of our
