@@ -76,6 +76,8 @@ The kit's tables run from 1 fF and to 2.5 ns, beyond our grids (C(1) to C(100), 
 - The sample build (10 cells, 21 vectors) took 34 minutes on six cores with 88 minutes of user time, of which the fits took 5 minutes of wall time at the end.
 - make unseen took 1 minute and make paths 1 minute on the same cores. signoff took 3 minutes, with both faults.
 - The whole first release holds 48 vectors, about 110 core-minutes of sweeps. CI therefore builds the sample.
+- CI on two cores (`env HOME= taskset -c 0,1 bash .ci/run` on a clean clone at commit 56adfa3, with a second CI run on two other cores at the same time): make check took 3,235 s, the whole script 53 min 55 s, with 98 minutes of user time. That is within the specification's 60 minutes but past the plan's 45, with the sample already in place. The longest cells were o21ai_1 and xnor2_1 (2,755 s each, bench and fit) and ebufn_2 (2,145 s).
+- One a221oi_1 session: the capacitor sweep (21 vectors, 5,187 points) took 33 minutes on one core of the loaded machine, in a `gale run` of all 12 cells with the sweep deck of commit b8bc7d1. Its active sweep (9,975 points) had not finished after 98 minutes and was stopped, so no a221oi_1 or mux2_1 figure is given here.
 
 ## First cells at typ (earlier run)
 
