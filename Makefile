@@ -4,12 +4,7 @@ BIN := $(VENV)/bin
 CORNER ?= typ
 ALL := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2_a221oi_1 \
        sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_ebufn_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1
-# CI's fixed sample: one cell of every arc class, every cell the decoder maps to, and the inverter family,
-# which is fitted as one arc. The whole first release takes about 110 core-minutes of sweeps, past CI's
-# 45 minutes on two cores.
-SAMPLE := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2_nand2_1 sg13g2_nor2_1 \
-          sg13g2_buf_1 sg13g2_xnor2_1 sg13g2_ebufn_2
-CELLS ?= $(SAMPLE)
+CELLS ?= $(ALL)
 ifeq ($(CELLS),all)
 override CELLS := $(ALL)
 endif
@@ -21,7 +16,7 @@ GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib unseen paths test kit-logic confirm report histograms check signoff clean
+.PHONY: venv lib unseen paths bench test kit-logic confirm report histograms check signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -42,6 +37,10 @@ unseen: venv
 # decoder paths in OpenSTA against ngspice, and the SDF read back
 paths: venv
 	$(GALE) paths
+
+# the sweep deck's points per second and step error on one fixed case; a benchmark, not a test
+bench: venv
+	$(GALE) bench
 
 # TESTS
 test: venv

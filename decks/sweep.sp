@@ -2,27 +2,34 @@ GALE sweep {{cell}} {{corner}} {{load}} load
 .lib cornerMOSlv.lib {{section}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}} slew=0.1n t1=0.1n t2=1 cl=10f mload=1 cinv={{cinv}} {{levels}}
 
-VVDD VDD 0 {vdd}
+VVDD VDD 0 {{vdd}}
 VVSS VSS 0 0
 {{sources}}
 XDUT {{ports}} {{cell}}
 {{loadnet}}
+
+* STOP AT THE LAST CROSSING
+* Each transient ends once the output has passed both slew thresholds, so its stop time is only a bound.
+.meas tran gale_low when v({{output}})={{slew_low}} cross=1
+.meas tran gale_high when v({{output}})={{slew_high}} cross=1
+.option autostop
 
 .control
 set num_threads=1
 save {{saves}}
 *VECTOR BEGIN
 * vector {{vector}}: {{input}} switching, {{side}}
-{{alter}}
+{{side_levels}}
 set tfirst = 1
+set wfirst = {{first_window}}
 foreach s {{slews}}
-  set wprev = 1e-9
+  set wprev = $wfirst
   set tprev = $tfirst
   set first = 1
   foreach h {{ratios}}
     let ramp = $s / 0.6
+    let tend = {{t1}} + ramp
     let tcap = $tprev
     if $first = 1
       if ramp < tcap
@@ -36,28 +43,20 @@ foreach s {{slews}}
     if tcap < {{tmin}}
       let tcap = {{tmin}}
     end
-    let tstop = 1e-10 + ramp + $wprev
+    let tstop = tend + {{bound}} * $wprev
     set tstopv = $&tstop
     set tcapv = $&tcap
-    let clv = $h * {{cap_per_ratio}}
-    let mv = $h * {{m_per_ratio}}
-    alterparam slew = $s
-    alterparam cl = $&clv
-    alterparam mload = $&mv
-    * Each edge starts from its own operating point, so no internal node carries charge from the edge
+{{load_alter}}
+    * Each edge runs from its own operating point, so no internal node keeps charge from the edge
     * before (xnor2_1 net4 floats between two off transistors and would remember it).
-    alterparam lo_{{input}} = 0
-    alterparam hi_{{input}} = {{vdd}}
-    reset
+    alter @VP_{{input}}[pwl] = [ 0 0 {{t1}} 0 $&tend {{vdd}} ]
     tran 10p $tstopv 0 $tcapv
     meas tran d1 trig v({{input}}) val={{vin_rise}} rise=1 targ v({{output}}) val={{vout_first}} {{first}}=1
     meas tran t1 trig v({{output}}) val={{slew_first_from}} {{first}}=1 targ v({{output}}) val={{slew_first_to}} {{first}}=1
     set d1v = $&d1
     set t1v = $&t1
     destroy all
-    alterparam lo_{{input}} = {{vdd}}
-    alterparam hi_{{input}} = 0
-    reset
+    alter @VP_{{input}}[pwl] = [ 0 {{vdd}} {{t1}} {{vdd}} $&tend 0 ]
     tran 10p $tstopv 0 $tcapv
     meas tran d2 trig v({{input}}) val={{vin_fall}} fall=1 targ v({{output}}) val={{vout_second}} {{second}}=1
     meas tran t2 trig v({{output}}) val={{slew_second_from}} {{second}}=1 targ v({{output}}) val={{slew_second_to}} {{second}}=1
@@ -72,7 +71,6 @@ foreach s {{slews}}
     if t2 > w
       let w = t2
     end
-    let w = 6 * w
     set wprev = $&w
     let tp = $t1v
     if t2 < tp
@@ -81,6 +79,7 @@ foreach s {{slews}}
     set tprev = $&tp
     if $first = 1
       set tfirst = $&tp
+      set wfirst = $&w
       set first = 0
     end
     destroy all

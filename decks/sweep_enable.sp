@@ -2,30 +2,39 @@ GALE enable sweep {{cell}} {{corner}} {{load}} load
 .lib cornerMOSlv.lib {{section}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}} slew=0.1n t1=0.1n t2=1 cl=10f mload=1 cinv={{cinv}} zic=0 {{levels}}
 
-VVDD VDD 0 {vdd}
+VVDD VDD 0 {{vdd}}
 VVSS VSS 0 0
 {{sources}}
 XDUT {{ports}} {{cell}}
 {{loadnet}}
-* The output starts at the rail opposite to the one the enable edge drives it to.
-.ic v({{output}})={zic}
+* The output starts at the rail opposite to the one the enable edge drives it to. alter reaches this
+* source, where it can't reach a .ic, and the source sets the operating point while the output floats.
+* 10 MOhm holds the level against the off driver's leakage and draws under 0.2 uA once it drives.
+VSTART ZSTART 0 0
+RSTART {{output}} ZSTART {{start_resistor}}
+
+* STOP AT THE LAST CROSSING
+.meas tran gale_low when v({{output}})={{slew_low}} cross=1
+.meas tran gale_high when v({{output}})={{slew_high}} cross=1
+.option autostop
 
 .control
 set num_threads=1
 save {{saves}}
 *VECTOR BEGIN
 * vector {{vector}}: {{input}} falling enables {{output}} with {{side}}
-{{alter}}
-alterparam zic = {{zic}}
-set tfirst = 1
+{{side_levels}}
+alter @VSTART[dc] = {{zic}}
+set tfirst = {{first_slew}}
+set wfirst = {{first_window}}
 foreach s {{slews}}
-  set wprev = {{first_window}}
+  set wprev = $wfirst
   set tprev = $tfirst
   set first = 1
   foreach h {{ratios}}
     let ramp = $s / 0.6
+    let tend = {{t1}} + ramp
     let tcap = $tprev
     if $first = 1
       if ramp < tcap
@@ -39,13 +48,9 @@ foreach s {{slews}}
     if tcap < {{tmin}}
       let tcap = {{tmin}}
     end
-    let tstop = 1e-10 + ramp + $wprev
-    let clv = $h * {{cap_per_ratio}}
-    let mv = $h * {{m_per_ratio}}
-    alterparam slew = $s
-    alterparam cl = $&clv
-    alterparam mload = $&mv
-    reset
+    let tstop = tend + {{bound}} * $wprev
+{{load_alter}}
+    alter @VP_{{input}}[pwl] = [ 0 {{vdd}} {{t1}} {{vdd}} $&tend 0 ]
     tran 10p $&tstop 0 $&tcap
     meas tran d1 trig v({{input}}) val={{vin}} fall=1 targ v({{output}}) val={{vout}} {{edge}}=1
     meas tran t1 trig v({{output}}) val={{slew_from}} {{edge}}=1 targ v({{output}}) val={{slew_to}} {{edge}}=1
@@ -54,11 +59,11 @@ foreach s {{slews}}
     if t1 > w
       let w = t1
     end
-    let w = 6 * w
     set wprev = $&w
     set tprev = $&t1
     if $first = 1
       set tfirst = $&t1
+      set wfirst = $&w
       set first = 0
     end
     destroy all

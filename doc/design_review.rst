@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found seven more (B1 to B7). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B10). A review of the plan as changed after the first build gave D1 to D5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - blocker
      - A grid rule of 1 % or 0.4 ps needed 11 slew points for sg13g2_inv_1 and left every cell out. a221oi_1 came to 56 KB at 7 by 7.
      - Interpolation share of 1.5 % or 0.6 ps at grid-cell centres and edge midpoints, one point inserted at a time in the worst interval, compact rows, 50 KB per cell file.
-     - tests/test_liberty.py covers the grid insertion and tolerance cases and writes an a221oi_1-shaped cell at 8 by 7 under 50 KB. The real a221oi_1 file is written by make lib CELLS=all, and its size is in doc/results.md.
+     - tests/test_liberty.py covers the grid insertion and tolerance cases and writes an a221oi_1-shaped cell at 8 by 7 under 50 KB. The real a221oi_1 file fits at 7 by 8 but misses the interpolation share there (finding B10).
    * - R2
      - major
      - Interpolation, in-sample fit and step error added up to about 5 %, leaving nothing for the difference between our bench and the sign-off run.
      - Fixed shares: fit 2.5 % or 1 ps at unseen points, interpolation 1.5 % or 0.6 ps, bench step 0.5 %, margin 0.5 %.
-     - gale/liberty.py holds the interpolation share. make unseen reports every cell against the design target beside the bound. Every gale run measures the step error of each cell at slew 0.02 ns and h = 1 against a cap five times finer, and stops a cell past 0.5 % (Bench.step_check, rule tested in tests/test_bench.py).
+     - gale/liberty.py holds the interpolation share. make unseen reports every cell against the design target beside the bound. Every gale run measures the step error of each cell on the fastest slew over every capacitor load against a step rule five times finer, and stops a cell past 0.5 % (Bench.step_check, finding B9, rule tested in tests/test_bench.py).
    * - R3
      - major
      - A 20 kOhm pull timed its own RC on the ebufn_2 disable edge (213 ps against 28 ps in the kit).
@@ -54,12 +54,12 @@ First review
      - major
      - 3,600 fits with numerical Jacobians and 8 starts would take hours.
      - Analytic Jacobian, a dictionary start and warm starts, max_nfev as a count, fits cached by the hash of their rows and of gale/fit.py and gale/regions.py. The search runs Levenberg-Marquardt on raw parameters that keep the bounds by construction.
-     - tests/test_fit.py compares every Jacobian with finite differences and checks that the cache key follows the rows. The fit time is in doc/results.md. It is still above the plan's 5 core-minutes for the whole release.
+     - tests/test_fit.py compares every Jacobian with finite differences and checks that the cache key follows the rows. The fits of all 12 cells took 419 core-seconds on eight busy cores (doc/results.md), above the plan's 5 core-minutes and within the 10 of issue 13. The run summary gives each fit's time.
    * - R9
      - major
      - The transient budget was 40 % low (0.1 s against 0.13 to 0.16 s).
      - Budget restated, CI given as a sum of rows, a fixed sample of cells if CI on 2 cores passes 45 minutes.
-     - The timed runs in doc/results.md give about 0.19 s a point (two transients). The whole release takes about 110 core-minutes of sweeps, so CI builds the fixed sample in the Makefile and make lib CELLS=all builds the rest.
+     - The sweep decks without ``reset`` (finding B8) take 0.088 s a point on a221oi_1's capacitor load, 3.6 times less than before, and CI builds every first-release cell. doc/results.md gives make bench and the two-core CI time.
    * - R10
      - minor
      - The cache key missed model files reached through nested .lib and OSDI loads.
@@ -121,3 +121,44 @@ Changes to the plan found while building
    * - B7
      - In the ebufn_2 disable bench, the hold current rebounds above 10 % of its enabled value as the TE_B ramp ends, so the disable delay jumps with slew (1 to Z: 83.8 ps at 0.1 ns and 46.0 ps at 0.18 ns). The fit misses by 39 % in-sample and the unseen points by up to 4.65 times the bound.
      - Still open. ebufn_2 is left out of the library and listed in signoff/pending with the measured error. The two measures of one entry (hold source and a 2 kOhm resistor to the hold level) agree within 8 % at 0.1 ns.
+   * - B8
+     - Every point ran two transients, each after ``alterparam`` and ``reset``, and each ended six times the previous point's larger of delay and slew after the ramp. ``reset`` parses the netlist and the model library again, about 40 ms, against about 14 ms for an inv_1 transient, and the quiet tail after the last crossing ran at the capped step. sg13g2_a221oi_1's active sweep had not finished after 98 minutes.
+     - Levels, slew and load change with ``alter`` (the input sources' PWL vectors, the load capacitor, the load inverter's device multipliers) and the sweep decks never call ``reset``. Each transient stops at the output's last slew threshold through ngspice's autostop on two netlist measures, and its stop time, ten times the previous point's larger of delay and slew after the ramp, is only a bound. A crossing past it fails the cell and names the point before. The decks agreed with the old ones within 0.003 % (inv_1, capacitor, 247 points), 0.03 % (inv_1, active, 475 points) and 0.0005 % (a221oi_1 vector 0, 26 points). Covered by tests/test_bench.py (test_missed_crossing_fails_the_sweep, test_active_load_alter_equals_netlist_multiplier) and make bench.
+   * - B9
+     - With the cap of 10 ps, slow input ramps ran at the cap for their whole length. The single step-check point (0.02 ns, h = 1) never saw the cap bind, and the largest step error of the new cap lay at 0.02 ns and h of 10 to 30 (0.24 % on a221oi_1).
+     - The step cap is the previous point's output slew over 20, within 0.2 to 50 ps. Against a rule five times finer (over 100, within 0.2 to 10 ps) it was off by at most 0.27 to 0.30 % on inv_1, xnor2_1 and a221oi_1 at four slews by 13 loads, and took 1.3 to 1.7 times less time. Every cell's step check now runs the fastest slew over all 13 capacitor loads for the first vector of each arc. The disable bench keeps the 10 ps cap, because only its input ramp sets the step. Covered by Bench.step_check on every gale run (tests/test_bench.py checks the rule) and by make bench over the whole grid of a221oi_1 vector 0.
+   * - B10
+     - sg13g2_a221oi_1 has 21 sensitising vectors and so 84 tables. With every table written at one grid, they need 14 by 13 points to interpolate within 1.5 % or 0.6 ps, and grids of their own would still need about 5,800 values. The 50 KB cell file holds 7 by 8 (47,081 bytes), where the worst table misses by 3.12 times. A spline through the training data needs as many points as the model, so the curvature is the cell's own.
+     - Still open. sg13g2_a221oi_1 is built, fitted and checked, and left out of the library as the plan provides, with its interpolation error in signoff/pending.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - Without ``reset``, the enable sweep's ``.ic`` could not change between ebufn_2's two enable vectors, so the second would start from the first one's level.
+     - Z starts from a DC source that ``alter`` reaches, through a resistor. The plan's 1 GOhm left Z 73 mV off the rail against the off driver's leakage, and the enable delay came out 7 % fast (136.6 ps against 147.1 ps with ``.ic``, 1 ns ramp, 10 fF). 10 MOhm gave 147.0 ps and 0.8 mV. Over 52 points the new enable sweep agreed with the ``.ic`` deck within 0.19 %.
+     - tests/test_bench.py test_enable_vectors_start_at_their_own_rail runs both enable vectors in both orders in one session and requires equal results.
+   * - D2
+     - A pull-resistor disable measure times the resistor and the load.
+     - Not built yet (issue 15).
+     - signoff/pending row of sg13g2_ebufn_2.
+   * - D3
+     - One a221oi_1 worker was longer than CI's budget.
+     - Each cell gives three pool jobs (its checks and one sweep for each load kind), the costliest first, and a fit starts when the jobs of its cells end. The run summary lists every job with its time. The fit was made about five times faster (MINPACK called directly on a model that costs one exp a term, and a region's search ends at the first start that meets the target), so the fits of all 12 cells took 419 core-seconds.
+     - The job table of build/reports/run_typ.md, and the two-core CI time in doc/results.md.
+   * - D4
+     - One inv_1 load lies below every table.
+     - Not built yet (issue 14).
+     - signoff/pending row build:light-load.
+   * - D5
+     - The capacitance check cannot catch a swapped edge.
+     - Not built yet (issue 15).
+     - signoff/pending capacitance rows.

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from gale import kit as kitmod
+from gale import netlist as netmod
 from gale.loads import INV1_SIZE_UM, active_multiplier, cap_from_ratio
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -23,13 +24,17 @@ SLEWS = sorted([round(0.02 + 0.08 * k, 4) for k in range(15)] + [1.2] + [0.03, 0
 # is not log-convex, so regions must be narrower there than 13 points allow.
 RATIOS = [10 ** (k / 6) for k in range(13)]
 ACTIVE_RATIOS = [10 ** (k / 12) for k in range(25)]
-# The time step is capped at the previous point's output slew over STEP_DIVISOR (at the first load of a
-# slew, the faster of the input ramp and the first output slew of the slew before), within STEP_FLOOR_PS
-# to STEP_CAP_PS. A fixed 10 ps cap was off by up to 6 % on 16 ps edges, and this rule by at most 0.23 %
-# against one five times finer on inv_1 and o21ai_1.
-STEP_CAP_PS = 10
+# The time step is capped at the previous point's output slew over the step divisor (at the first load of a
+# slew, the faster of the input ramp and the first output slew of the slew before), within STEP_FLOOR_PS and
+# the step cap. A fixed 10 ps cap was off by up to 6 % on 16 ps edges. STEP is the sweep's (divisor, cap in
+# ps) and FINE_STEP the reference five times finer that the step check and make bench compare it with. A cap
+# of 50 ps rather than 10 ps took 1.3 to 1.7 times less time at 0.27 to 0.30 % against FINE_STEP, within the
+# 0.5 % share (inv_1, xnor2_1 and a221oi_1, four slews by 13 loads).
+STEP = (20, 50)
+FINE_STEP = (100, 10)
+# The disable bench has no output edge to set its cap, only the input ramp, so its cap stays at 10 ps.
+DISABLE_STEP = (20, 10)
 STEP_FLOOR_PS = 0.2
-STEP_DIVISOR = 20
 CONFIRM_SLEW = 0.1
 CONFIRM_RATIO = 4.0
 CONFIRM_RAIL_SHARE = 0.10
@@ -37,7 +42,15 @@ PIN_FANOUT = 4
 EQUIVALENT_RANGE = (0.3, 1.3)     # reference capacitors, as shares of the pin's charge over swing
 EQUIVALENT_STEPS = 11
 
+# Every input ramp starts at RAMP_START. A transient stops at the output's last slew threshold (ngspice's
+# autostop), so its stop time, STOP_BOUND times the previous point's larger of delay and slew after the
+# ramp's end (FIRST_WINDOW before the first point of a vector), is only a bound. A crossing past it fails.
+RAMP_START = 0.1e-9
+STOP_BOUND = 10
+FIRST_WINDOW = 1e-9
+
 LOAD_KINDS = ("capacitor", "active")
+LOAD_CELL = "sg13g2_inv_1"
 RATIOS_OF = {"capacitor": RATIOS, "active": ACTIVE_RATIOS}
 ACTIVE_FANOUT = 4          # each load inverter drives four times its own input capacitance
 
@@ -122,6 +135,22 @@ def level_alters(logic, header, switching, side, first="rise"):
         lines.append(f"alterparam lo_{pin} = {_number(low)}")
         lines.append(f"alterparam hi_{pin} = {_number(high)}")
     return "\n".join(lines)
+
+
+def side_alters(logic, header, switching, side):
+    """alter lines that hold every side input of a vector at its level, for the alter-driven decks."""
+    vdd = header["voltage"]
+    lines = []
+    for pin in logic["inputs"]:
+        if pin != switching:
+            level = _number(vdd * side[pin])
+            lines.append(f"alter @VP_{pin}[pwl] = [ 0 {level} 1 {level} ]")
+    return "\n".join(lines)
+
+
+def pwl_sources(logic):
+    """One source per input; the alter-driven decks give each its levels and ramp."""
+    return "\n".join(f"VP_{pin} {pin} 0 PWL(0 0 1 0)" for pin in logic["inputs"])
 
 
 def thresholds(header):
@@ -214,9 +243,12 @@ def run_ngspice(deck, run_dir, kit, name="deck"):
     (run_dir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise BenchError(f"{run_dir / name}.sp: ngspice exited with {proc.returncode}")
-    failed = [line.strip() for line in log.splitlines() if re.search(r"failed!|^\s*Error", line)]
-    if failed:
-        raise BenchError(f"{run_dir / name}.sp: {failed[0]}")
+    last = "before the first result line"
+    for line in log.splitlines():
+        if line.startswith("GALE "):
+            last = f"after the result line '{line.strip()}'"
+        elif re.search(r"failed!|^\s*Error", line):
+            raise BenchError(f"{run_dir / name}.sp: {line.strip()}, {last}")
     if "GALE done" not in log:
         raise BenchError(f"{run_dir / name}.sp: deck did not finish")
     return log
@@ -259,16 +291,19 @@ def cached_run(deck, run_dir, kit, fingerprint, fields, cache_dir, name):
 # BENCHES
 
 class Bench:
-    def __init__(self, kit, corner, header, build):
+    def __init__(self, kit, corner, header, build, job="main"):
         self.kit = kit
+        self.job = job
         self.corner = corner
         self.header = header
         self.build = Path(build)
         self.fingerprint = kit_fingerprint(kit)
         self.cache = self.build / "cache"
+        self.load_devices = netmod.read_subckt(kit.netlist, LOAD_CELL).devices
 
     def run_dir(self, cell):
-        return self.build / "runs" / cell
+        """Each job of a cell has a folder of its own, because its jobs run side by side."""
+        return self.build / "runs" / cell / self.job
 
     def pin_charge(self, logic, pin, side, name):
         """Charge over swing on one input pin in pF, rising and falling, with a fanout-of-four inv_1 load."""
@@ -351,6 +386,7 @@ class Bench:
             "output": arc["output"],
             "side": " ".join(f"{pin}={level}" for pin, level in vector["side"].items()) or "no side inputs",
             "alter": level_alters(logic, self.header, arc["input"], vector["side"]),
+            "side_levels": side_alters(logic, self.header, arc["input"], vector["side"]),
             "first": first,
             "second": second,
             "vin_rise": _number(th["vin_rise"]),
@@ -432,15 +468,20 @@ class Bench:
         return count
 
     def step_check(self, logic, arcs, c_in):
-        """Step error of the sweep at one point against a finer cap; a cell past the share stops."""
-        slew, ratio = STEP_POINT
-        capped = self.sweep(logic, arcs, c_in, "capacitor", [slew], [ratio], STEP_DIVISOR)
-        reference = self.sweep(logic, arcs, c_in, "capacitor", [slew], [ratio], STEP_REFERENCE_DIVISOR)
+        """Step error of the sweep against FINE_STEP on the fastest slew over every capacitor load, for the first
+        vector of each arc. The step cap binds hardest there, against a 33 ps ramp. A cell past the share stops."""
+        firsts = [{**arc, "vectors": arc["vectors"][:1]} for arc in arcs["arcs"]
+                  if arc["timing_type"] == "combinational"]
+        if not firsts:
+            raise BenchError(f"{logic['cell']}: no combinational arc to check the time step on")
+        checked = {**arcs, "arcs": firsts}
+        slew = SLEWS[0]
+        capped = self.sweep(logic, checked, c_in, "capacitor", [slew], RATIOS, STEP)
+        reference = self.sweep(logic, checked, c_in, "capacitor", [slew], RATIOS, FINE_STEP)
         error, where = step_error(capped, reference)
         if error > STEP_SHARE_PCT:
-            raise BenchError(f"{logic['cell']}: the step cap is off by {error:.2f} % from one "
-                             f"{STEP_REFERENCE_DIVISOR // STEP_DIVISOR} times finer at {where}, slew {slew} ns, "
-                             f"h {ratio}, past the {STEP_SHARE_PCT} % share")
+            raise BenchError(f"{logic['cell']}: the time step is off by {error:.2f} % from one five times finer at "
+                             f"{where}, past the {STEP_SHARE_PCT} % share")
         return error, where
 
     def floating_states(self, logic, output):
@@ -485,22 +526,25 @@ class Bench:
                           1, self.cache, f"zcap_rc_{output}")
         return (rows[0][0] - 0.1e-9) / RC_RESISTOR * 1e12
 
-    def sweep_enable(self, logic, arc, c_in, load, slews, ratios, step_divisor, first_window=1e-9):
+    def sweep_enable(self, logic, arc, c_in, load, slews, ratios, step, first_slew=None):
+        """Enable delay and slew over slews and load ratios. first_slew (s) seeds the step cap of the first point,
+        as the output slew of the slew before would; without it the cap follows the input ramp."""
         cell = logic["cell"]
         output = arc["output"]
         output_size = logic["output_stage"][output]["size_um"]
         vdd = self.header["voltage"]
         th = thresholds(self.header)
         values = common_values(self.kit, self.corner, self.header, logic)
-        values.update(output=output, load=load, first_window=_number(first_window),
-                      **self._load_values(output, load, output_size, c_in, slews, ratios, step_divisor))
+        values.update(output=output, load=load, sources=pwl_sources(logic), start_resistor=_number(START_RESISTOR),
+                      first_slew=_number(first_slew) if first_slew else "1",
+                      **self._load_values(output, load, output_size, c_in, slews, ratios, step))
         vectors = []
         for number, vector in enumerate(arc["vectors"]):
             edge = "rise" if vector["edge"] == "cell_rise" else "fall"
             vectors.append({
                 "vector": str(number), "input": arc["input"],
                 "side": " ".join(f"{p}={v}" for p, v in vector["side"].items()),
-                "alter": level_alters(logic, self.header, arc["input"], vector["side"], "fall"),
+                "side_levels": side_alters(logic, self.header, arc["input"], vector["side"]),
                 "zic": _number(vdd - driven_level(vector, vdd)), "edge": edge,
                 "vin": _number(th["vin_fall"]), "vout": _number(th[f"vout_{edge}"]),
                 "slew_from": _number(th[f"{edge}_from"]), "slew_to": _number(th[f"{edge}_to"]),
@@ -522,15 +566,15 @@ class Bench:
             point[transition] = row[4] * 1e9 * th["derate"]
         return self._three_state_rows(arc, load, table, output_size, c_in)
 
-    def sweep_disable(self, logic, arc, slews, step_divisor):
+    def sweep_disable(self, logic, arc, slews, step):
         """Disable delay and turn-off time per slew; no load takes part, so the tables are flat in load."""
         cell = logic["cell"]
         vdd = self.header["voltage"]
         th = thresholds(self.header)
         values = common_values(self.kit, self.corner, self.header, logic)
         values.update(output=arc["output"], slews=" ".join(_number(s * 1e-9) for s in slews),
-                      tmax=_number(STEP_CAP_PS * 1e-12), tmin=_number(STEP_FLOOR_PS * 1e-12),
-                      step_divisor=repr(step_divisor), vin=_number(th["vin_rise"]),
+                      tmax=_number(step[1] * 1e-12), tmin=_number(STEP_FLOOR_PS * 1e-12),
+                      step_divisor=repr(step[0]), vin=_number(th["vin_rise"]),
                       current_share=repr(DISABLE_SHARE), from_share=repr(TURN_OFF_SHARES[0]),
                       to_share=repr(TURN_OFF_SHARES[1]))
         vectors = []
@@ -607,7 +651,7 @@ class Bench:
                     raise BenchError(f"{cell}: {output} capacitance {1e3 * rise:.3f} fF by charge over swing "
                                      f"and {1e3 * by_rc:.3f} fF by RC charging differ by more than "
                                      f"{100 * SECOND_MEASURE_SHARE:g} %")
-            flat = self.sweep_disable(logic, arc, [slew], STEP_DIVISOR)[slew]
+            flat = self.sweep_disable(logic, arc, [slew], DISABLE_STEP)[slew]
             for number, vector in enumerate(arc["vectors"]):
                 edge = vector["edge"]
                 cap = caps[output][0 if edge == "cell_rise" else 1]
@@ -634,37 +678,51 @@ class Bench:
                          "ratio": ratio, "cap": cap_from_ratio(ratio, output_size, c_in), **point})
         return rows
 
-    def sweep_three_state(self, logic, arcs, c_in, load, slews=SLEWS, ratios=None, step_divisor=STEP_DIVISOR):
+    def sweep_three_state(self, logic, arcs, c_in, load, slews=SLEWS, ratios=None, step=STEP):
         ratios = RATIOS_OF[load] if ratios is None else ratios
         rows = []
         for arc in arcs["arcs"]:
             if arc["timing_type"] == "three_state_enable":
-                rows += self.sweep_enable(logic, arc, c_in, load, slews, ratios, step_divisor)
+                rows += self.sweep_enable(logic, arc, c_in, load, slews, ratios, step)
             elif arc["timing_type"] == "three_state_disable":
                 output_size = logic["output_stage"][arc["output"]]["size_um"]
-                flat = self.sweep_disable(logic, arc, slews, step_divisor)
+                flat = self.sweep_disable(logic, arc, slews, DISABLE_STEP)
                 rows += self._three_state_rows(arc, load, {(s, h): flat[s] for s in slews for h in ratios},
                                                output_size, c_in)
         return rows
 
-    def _load_values(self, output, load, output_size, c_in, slews, ratios, step_divisor):
+    def _load_values(self, output, load, output_size, c_in, slews, ratios, step):
+        """Values of the alter-driven decks: the load, its alter lines for load ratio $h, and the axes."""
         if load not in LOAD_KINDS:
             raise BenchError(f"load kind '{load}' is not one of {', '.join(LOAD_KINDS)}")
+        th = thresholds(self.header)
+        cap_per_ratio = _number(cap_from_ratio(1.0, output_size, c_in) * 1e-12)
         if load == "capacitor":
-            loadnet = f"CLOAD {output} 0 {{cl}}"
+            loadnet = f"CLOAD {output} 0 1f"
+            load_alter = [f"let clv = $h * {cap_per_ratio}", "alter @CLOAD[capacitance] = $&clv"]
         else:
-            loadnet = (f"XLOAD LOADOUT {output} VDD VSS sg13g2_inv_1 m={{mload}}\n"
-                       f"CLOADOUT LOADOUT 0 {{{ACTIVE_FANOUT}*mload*cinv}}")
+            # The load inverter's devices take the multiplier directly, because alter can't reach the m of
+            # a subcircuit instance. Its own load follows as a fanout of four.
+            loadnet = f"XLOAD LOADOUT {output} VDD VSS {LOAD_CELL}\nCLOADOUT LOADOUT 0 1f"
+            load_alter = [f"let mv = $h * {active_multiplier(1.0, output_size)!r}",
+                          f"let cov = mv * {_number(ACTIVE_FANOUT * c_in * INV1_SIZE_UM * 1e-12)}",
+                          "alter @CLOADOUT[capacitance] = $&cov"]
+            for device in self.load_devices:
+                load_alter.append(f"alter @n.xload.{device.name.lower()}.n{device.model}[mult] = "
+                                  f"{'$&mv' if device.m == 1 else f'{device.m} * $&mv'}")
         return {
             "loadnet": loadnet,
+            "load_alter": "\n".join("    " + line for line in load_alter),
             "slews": " ".join(_number(s * 1e-9) for s in slews),
             "ratios": " ".join(repr(float(h)) for h in ratios),
-            "cap_per_ratio": _number(cap_from_ratio(1.0, output_size, c_in) * 1e-12),
-            "m_per_ratio": repr(active_multiplier(1.0, output_size)),
-            "cinv": _number(c_in * INV1_SIZE_UM * 1e-12),
-            "tmax": _number(STEP_CAP_PS * 1e-12),
+            "tmax": _number(step[1] * 1e-12),
             "tmin": _number(STEP_FLOOR_PS * 1e-12),
-            "step_divisor": repr(step_divisor),
+            "step_divisor": repr(step[0]),
+            "t1": _number(RAMP_START),
+            "bound": repr(STOP_BOUND),
+            "first_window": _number(FIRST_WINDOW),
+            "slew_low": _number(min(th["rise_from"], th["fall_to"])),
+            "slew_high": _number(max(th["rise_to"], th["fall_from"])),
         }
 
     # PLAYBACK
@@ -686,18 +744,17 @@ class Bench:
                 entries = []
                 for n, point in chosen:
                     ratio = point["cap"] / unit
-                    window, tcap = _window(training, point, ratio, load)
+                    window, tcap, _ = _window(training, point, ratio, load)
                     ramp = point["slew"] * 1e-9 / 0.6
-                    entries.append({"point": str(n), "slew": _number(point["slew"] * 1e-9), "ramp": _number(ramp),
-                                    "window": _number(window), "tcap": _number(tcap),
-                                    "cl": _number(point["cap"] * 1e-12),
-                                    "mload": repr(point["cap"] / (c_in * INV1_SIZE_UM))})
+                    entries.append({"point": str(n), "ramp": _number(ramp), "window": _number(window),
+                                    "tcap": _number(tcap), "ratio": repr(ratio)})
                 vectors.append(self.vector_values(logic, arc, index, vector, {"vector": str(number), "points": entries}))
             if not vectors:
                 continue
             values = common_values(self.kit, self.corner, self.header, logic)
-            values.update(load=load, **self._load_values(logic["outputs"][0], load, output_size, c_in, [0.1], [1.0],
-                                                         STEP_DIVISOR))
+            output = logic["outputs"][0]
+            values.update(load=load, output=output, sources=pwl_sources(logic),
+                          **self._load_values(output, load, output_size, c_in, [0.1], [1.0], STEP))
             deck = render("playback.sp", values, vectors)
             rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 6, self.cache, f"playback_{load}")
             expected = sum(len(v["points"]) for v in vectors)
@@ -719,32 +776,32 @@ class Bench:
                        and a["timing_type"] == point["timing_type"])
             ratio = point["cap"] / unit
             if point["timing_type"] == "three_state_enable":
-                window, _ = _window(training, point, ratio, point["load"])
-                rows = self.sweep_enable(logic, arc, c_in, point["load"], [point["slew"]], [ratio], STEP_DIVISOR,
-                                         window)
+                _, _, fastest = _window(training, point, ratio, point["load"])
+                rows = self.sweep_enable(logic, arc, c_in, point["load"], [point["slew"]], [ratio], STEP, fastest)
                 measured[n] = {key: rows[0][key] for key in QUANTITIES}
             else:
-                measured[n] = self.sweep_disable(logic, arc, [point["slew"]], STEP_DIVISOR)[point["slew"]]
+                measured[n] = self.sweep_disable(logic, arc, [point["slew"]], DISABLE_STEP)[point["slew"]]
         missing = [n for n, value in enumerate(measured) if value is None]
         if missing:
             raise BenchError(f"{cell}: no run for unseen points {missing[:5]}")
         return measured
 
-    def sweep(self, logic, arcs, c_in, load="capacitor", slews=SLEWS, ratios=None, step_divisor=STEP_DIVISOR):
+    def sweep(self, logic, arcs, c_in, load="capacitor", slews=SLEWS, ratios=None, step=STEP):
         ratios = RATIOS_OF.get(load, RATIOS) if ratios is None else ratios
         cell = logic["cell"]
         output_size = logic["output_stage"][logic["outputs"][0]]["size_um"]
         values = common_values(self.kit, self.corner, self.header, logic)
-        values["load"] = load
+        values.update(load=load, sources=pwl_sources(logic))
         flat = list(flat_vectors(arcs))
         vectors = [self.vector_values(logic, arc, index, vector, {"vector": str(number)})
                    for number, (arc, index, vector) in enumerate(flat)]
         outputs = {arc["output"] for arc, _, _ in flat}
         if len(outputs) != 1:
             raise BenchError(f"{cell}: sweep handles one output, found {sorted(outputs)}")
-        values.update(self._load_values(outputs.pop(), load, output_size, c_in, slews, ratios, step_divisor))
+        output = outputs.pop()
+        values.update(output=output, **self._load_values(output, load, output_size, c_in, slews, ratios, step))
         deck = render("sweep.sp", values, vectors)
-        name = f"sweep_{load}_{len(slews)}x{len(ratios)}_{step_divisor}"
+        name = f"sweep_{load}_{len(slews)}x{len(ratios)}_{step[0]}"
         rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 7, self.cache, name)
         expected = len(flat) * len(slews) * len(ratios)
         if len(rows) != expected:
@@ -772,8 +829,6 @@ class Bench:
         return results
 
 
-STEP_POINT = (0.02, 1.0)     # fastest input and lightest load, where the step is largest against the edge
-STEP_REFERENCE_DIVISOR = 5 * STEP_DIVISOR
 STEP_SHARE_PCT = 0.5
 
 
@@ -788,7 +843,7 @@ def step_error(capped, reference):
                 raise BenchError(f"step error: {key} is 0 in the reference run")
             error = 100 * abs(a[key] - b[key]) / abs(b[key])
             if error > worst[0] or worst[1] is None:
-                worst = (error, f"{b['input']} vector {b['vector']} {key}")
+                worst = (error, f"{b['input']} vector {b['vector']} {key} at slew {b['slew']} ns, h {b['ratio']:.4g}")
     return worst
 
 
@@ -797,6 +852,7 @@ def step_error(capped, reference):
 DISABLE_SHARE = 0.10        # the disable delay ends when the hold current falls to this share
 TURN_OFF_SHARES = (0.8, 0.2)   # the turn-off time runs between these shares of the hold current
 RC_RESISTOR = 10e3          # the second measure of output capacitance charges it through this resistor
+START_RESISTOR = 10e6      # holds an enable edge's starting level; 1 GOhm left Z 73 mV off the rail
 PULL_RESISTOR = 2e3         # the second measure of a disable delay feeds the hold level through this resistor
 SECOND_MEASURE_SHARE = 0.25   # a second measure must agree this closely, which a factor of 2 cannot
 
@@ -810,9 +866,9 @@ def hold_level(driven, vdd):
 
 
 def _window(training, point, ratio, load):
-    """Settling window and step cap for a lone point, from the measured training points around it: six
-    times the slowest delay or slew at the next training point up in slew and load, and the faster output
-    slew at the next point down over STEP_DIVISOR."""
+    """Stop bound, step cap and output slew for a lone point, from the measured training points around it:
+    STOP_BOUND times the slowest delay or slew at the next training point up in slew and load, and the
+    faster output slew at the next point down, over the step divisor for the cap. All in s."""
     rows = [r for r in training if r["input"] == point["input"] and r["timing_type"] == point["timing_type"]
             and r["vector"] == point["vector"] and r["load"] == load]
     if not rows:
@@ -826,8 +882,8 @@ def _window(training, point, ratio, load):
     slowest = max(abs(r[q]) for r in upper for q in QUANTITIES)
     fastest = min(min(r["rise_transition"], r["fall_transition"]) for r in lower)
     ramp = point["slew"] / 0.6
-    cap = min(max(min(ramp, fastest) / STEP_DIVISOR * 1e-9, STEP_FLOOR_PS * 1e-12), STEP_CAP_PS * 1e-12)
-    return 6 * slowest * 1e-9, cap
+    cap = min(max(min(ramp, fastest) / STEP[0] * 1e-9, STEP_FLOOR_PS * 1e-12), STEP[1] * 1e-12)
+    return STOP_BOUND * slowest * 1e-9, cap, fastest * 1e-9
 
 
 def agrees(second, first):

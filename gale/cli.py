@@ -2,9 +2,11 @@ import argparse
 import csv
 import json
 import os
+import resource
+import shutil
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -73,22 +75,18 @@ def step_arcs(logic, build):
 
 def c_in_for(kit, corner, header, build):
     inverter = logicmod.derive(netmod.read_subckt(kit.netlist, "sg13g2_inv_1"))
-    return benchmod.Bench(kit, corner, header, build).c_in(inverter)
+    return benchmod.Bench(kit, corner, header, build, "c_in").c_in(inverter)
 
 
-def step_bench(kit, corner, header, logic, arcs, c_in, build):
-    bench = benchmod.Bench(kit, corner, header, build)
+def step_checks(kit, corner, header, logic, arcs, c_in, build):
+    """Everything of step 3 but the sweeps: confirmation, pin capacitance, the step check and the three-state
+    second measures. Writes results/CORNER/CELL.pins.json."""
+    bench = benchmod.Bench(kit, corner, header, build, "checks")
     cell = logic["cell"]
     bench.confirm(logic, arcs, c_in)
     pins, charges = bench.pin_capacitances(logic, arcs)
     step_error, step_where = bench.step_check(logic, arcs, c_in)
     outputs, three_state = bench.three_state_checks(logic, arcs)
-    rows = []
-    for load in benchmod.LOAD_KINDS:
-        if any(arc["timing_type"] == "combinational" for arc in arcs["arcs"]):
-            rows += bench.sweep(logic, arcs, c_in, load)
-        rows += bench.sweep_three_state(logic, arcs, c_in, load)
-    benchmod.write_results(build / "results" / corner / f"{cell}.csv", rows)
     extra = {
         "pins": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in pins.items()},
         "charge_over_swing": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
@@ -96,8 +94,21 @@ def step_bench(kit, corner, header, logic, arcs, c_in, build):
         "outputs": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in outputs.items()},
         "step_error_pct": step_error, "step_error_at": step_where, "three_state_checks": three_state,
     }
-    (build / "results" / corner / f"{cell}.pins.json").write_text(json.dumps(extra, indent=1))
-    return rows, extra
+    path = build / "results" / corner / f"{cell}.pins.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(extra, indent=1))
+    return extra
+
+
+def step_sweep(kit, corner, header, logic, arcs, c_in, build, load):
+    """The training sweep of one load kind: one ngspice session for the combinational vectors, and the
+    three-state benches."""
+    bench = benchmod.Bench(kit, corner, header, build, load)
+    rows = []
+    if any(arc["timing_type"] == "combinational" for arc in arcs["arcs"]):
+        rows += bench.sweep(logic, arcs, c_in, load)
+    rows += bench.sweep_three_state(logic, arcs, c_in, load)
+    return rows
 
 
 def miller(rows):
@@ -194,23 +205,26 @@ def cell_view(kit, corner, header, logic, arcs, model, pins):
     grid = libmod.choose_grid(evaluators, (benchmod.SLEWS[0], benchmod.SLEWS[-1]),
                               (benchmod.RATIOS[0], benchmod.RATIOS[-1]), size, cell)
     view = assemble(grid.index_s, grid.index_h)
-    return view, grid
+    worst = list(surfaces)[grid.worst.table]
+    where = (f"{worst[1]}->{worst[0]} {worst[2]} vector {worst[3]} {worst[4]} at slew {grid.worst.s:.4g} ns, "
+             f"h {grid.worst.h:.4g}")
+    return view, grid, where
 
 
 def step_liberty(kit, corner, header, logic, arcs, model, pins, build):
     cell = logic["cell"]
-    view, grid = cell_view(kit, corner, header, logic, arcs, model, pins)
+    view, grid, where = cell_view(kit, corner, header, logic, arcs, model, pins)
     text = libmod.render_cell(view, header, LIBRARY.format(corner=corner))
     path = build / "lib" / "cells" / corner / f"{cell}.lib"
     report = {"cell": cell, "grid": [len(grid.index_s), len(grid.index_h)], "met": grid.met,
-              "worst_ratio": grid.worst.ratio, "bytes": len(text.encode())}
+              "worst_ratio": grid.worst.ratio, "worst_at": where, "bytes": len(text.encode())}
     if not grid.met:
         for stale in (path, path.parent / f"{cell}.view.json"):
             if stale.exists():
                 stale.unlink()
         report["left_out"] = (f"interpolation misses {libmod.TOLERANCE_PCT} % or {libmod.TOLERANCE_NS * 1e3:g} ps "
                               f"by {grid.worst.ratio:.2f} times at {len(grid.index_s)} by {len(grid.index_h)} "
-                              f"points (stopped by {grid.stopped_by})")
+                              f"points, worst {where} (stopped by {grid.stopped_by})")
     else:
         libmod.write_text(path, text)
         (path.parent / f"{cell}.view.json").write_text(json.dumps(view))
@@ -224,7 +238,7 @@ def confirm_cell(cell, corner, c_in, build):
     header = kitmod.read_header(kit, corner)
     logic = step_logic(kit, cell, build)
     arcs = step_arcs(logic, build)
-    return benchmod.Bench(kit, corner, header, build).confirm(logic, arcs, c_in)
+    return benchmod.Bench(kit, corner, header, build, "confirm").confirm(logic, arcs, c_in)
 
 
 def confirm(cells, corner, build, jobs):
@@ -247,14 +261,35 @@ def confirm(cells, corner, build, jobs):
     return failures
 
 
-def bench_cell(cell, corner, c_in, build):
-    start = time.time()
+def _open(cell, corner, build):
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
     logic = step_logic(kit, cell, build)
-    arcs = step_arcs(logic, build)
-    rows, pins = step_bench(kit, corner, header, logic, arcs, c_in, build)
-    return {"seconds": time.time() - start}
+    return kit, header, logic, step_arcs(logic, build)
+
+
+def checks_job(cell, corner, c_in, build):
+    start = time.time()
+    kit, header, logic, arcs = _open(cell, corner, build)
+    step_checks(kit, corner, header, logic, arcs, c_in, build)
+    return time.time() - start
+
+
+def sweep_job(cell, corner, c_in, build, load):
+    start = time.time()
+    kit, header, logic, arcs = _open(cell, corner, build)
+    return step_sweep(kit, corner, header, logic, arcs, c_in, build, load), time.time() - start
+
+
+def job_cost(kit, cell, job):
+    """Relative cost of a bench job, for starting the longest first: points times devices."""
+    logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+    vectors = arcmod.vector_count(arcmod.discover(logic))
+    devices = len(logic["devices"])
+    if job == "checks":
+        return vectors * devices * 10 + len(logic["inputs"]) * devices * 2 * benchmod.EQUIVALENT_STEPS
+    load_devices = 2 if job == "active" else 0
+    return vectors * len(benchmod.SLEWS) * len(benchmod.RATIOS_OF[job]) * (devices + load_devices)
 
 
 def fit_job(cells, corner, c_in, build):
@@ -312,40 +347,79 @@ def fit_jobs(cells):
 
 
 def run(cells, corner, build, jobs):
+    """Steps 3 to 5 as a pool of jobs. Each cell has a job for its checks and one sweep for each load kind,
+    the costliest first. A fit starts as soon as the benches of its cells end, and a cell's Liberty as soon as
+    its fit ends."""
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
     c_in = c_in_for(kit, corner, header, build)
     groups = fit_jobs(cells)
-    reports, failures, seconds = {}, {}, {cell: 0.0 for cell in cells}
-    # The longest sessions start first, so that a short one ends the bench phase rather than a long one.
-    def weight(cell):
-        logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
-        return arcmod.vector_count(arcmod.discover(logic)) * len(logic["devices"])
+    reports, failures = {}, {}
+    seconds = {cell: {"bench": 0.0, "fit": 0.0} for cell in cells}
+    rows = {cell: {} for cell in cells}
+    fit_total, timeline, begin = 0.0, [], time.time()
+    waiting = {cell: {"checks", *benchmod.LOAD_KINDS} for cell in cells}
+    bench_jobs = sorted(((cell, job) for cell in cells for job in ("checks", *benchmod.LOAD_KINDS)),
+                        key=lambda item: -job_cost(kit, *item))
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        running = {}
+        for cell, job in bench_jobs:
+            future = (pool.submit(checks_job, cell, corner, c_in, build) if job == "checks" else
+                      pool.submit(sweep_job, cell, corner, c_in, build, job))
+            running[future] = ("bench", cell, job)
 
-    order = sorted(cells, key=lambda cell: -weight(cell))
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as pool:
-        futures = {cell: pool.submit(bench_cell, cell, corner, c_in, build) for cell in order}
-        for cell, future in futures.items():
-            try:
-                seconds[cell] += future.result()["seconds"]
-            except Exception as error:
-                failures[cell] = f"{type(error).__name__}: {error}"
-        futures = {tuple(group): pool.submit(fit_job, group, corner, c_in, build) for group in groups
-                   if not any(cell in failures for cell in group)}
-        for group, future in futures.items():
-            try:
-                for cell, spent in future.result().items():
-                    seconds[cell] += spent
-            except Exception as error:
-                failures.update({cell: f"{type(error).__name__}: {error}" for cell in group})
-        futures = {cell: pool.submit(liberty_cell, cell, corner, build) for cell in cells if cell not in failures}
-        for cell, future in futures.items():
-            try:
-                reports[cell] = future.result()
-                reports[cell]["seconds"] = seconds[cell]
-            except Exception as error:
-                failures[cell] = f"{type(error).__name__}: {error}"
-    write_summary(build, corner, c_in, reports, failures)
+        def fail(cell, error):
+            failures.setdefault(cell, f"{type(error).__name__}: {error}")
+            for future, (kind, other, _) in running.items():
+                if other == cell and kind == "bench":
+                    future.cancel()
+
+        def ready(group):
+            return all(not waiting[cell] for cell in group) and not any(cell in failures for cell in group)
+
+        started = set()
+        while running:
+            done, _ = wait(list(running), return_when=FIRST_COMPLETED)
+            for future in done:
+                kind, cell, job = running.pop(future)
+                if future.cancelled():
+                    continue
+                try:
+                    result = future.result()
+                except Exception as error:
+                    for member in (job if kind == "fit" else [cell]):
+                        fail(member, error)
+                    continue
+                if kind == "bench":
+                    if job == "checks":
+                        spent = result
+                    else:
+                        rows[cell][job], spent = result
+                    seconds[cell]["bench"] += spent
+                    timeline.append((cell, job, spent, time.time() - begin))
+                    waiting[cell].discard(job)
+                    if not waiting[cell]:
+                        benchmod.write_results(build / "results" / corner / f"{cell}.csv",
+                                               [row for load in benchmod.LOAD_KINDS for row in rows[cell][load]])
+                        rows[cell] = {}
+                    for group in groups:
+                        if cell in group and tuple(group) not in started and ready(group):
+                            started.add(tuple(group))
+                            running[pool.submit(fit_job, group, corner, c_in, build)] = ("fit", group[0], group)
+                elif kind == "fit":
+                    fit_total += max(result.values())
+                    timeline.append((", ".join(job), "fit", max(result.values()), time.time() - begin))
+                    for member, spent in result.items():
+                        seconds[member]["fit"] = spent
+                        running[pool.submit(liberty_cell, member, corner, build)] = ("liberty", member, None)
+                else:
+                    reports[cell] = result
+                    reports[cell]["seconds"] = seconds[cell]
+    for group in groups:
+        if tuple(group) not in started:
+            for cell in group:
+                failures.setdefault(cell, "FlowError: a member of its fit group failed")
+    write_summary(build, corner, c_in, reports, failures, fit_total, timeline)
     return reports, failures
 
 
@@ -462,7 +536,7 @@ def unseen_cell(cell, corner, c_in, build, points):
     arcs = arcmod.read_arcs(build / "arcs" / f"{cell}.json")
     model = fitmod.read_model(build / "models" / corner / f"{cell}.json")
     training = benchmod.read_results(build / "results" / corner / f"{cell}.csv")
-    measured = benchmod.Bench(kit, corner, header, build).playback(logic, arcs, points, c_in, training)
+    measured = benchmod.Bench(kit, corner, header, build, "unseen").playback(logic, arcs, points, c_in, training)
     results = unseenmod.judge(model, points, measured)
     for entry in results:
         arc = next(a for a in arcs["arcs"] if a["input"] == entry["input"] and a["output"] == entry["output"]
@@ -518,18 +592,26 @@ def unseen(cells, corner, build, jobs):
     return gate_failures
 
 
-def write_summary(build, corner, c_in, reports, failures):
+def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeline=()):
     lines = [f"# GALE run at {corner}", "", f"c_in {c_in:.5g} pF/um", "",
-             "| cell | seconds | step error | Liberty grid | bytes | interpolation worst ratio | "
+             "Bench seconds add up the cell's jobs. A family is fitted as one job, and each member shows its time.", "",
+             "| cell | bench seconds | fit seconds | step error | Liberty grid | bytes | interpolation worst ratio | "
              "fit worst in-sample, capacitor | fit worst in-sample, active | in Liberty |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for cell, report in sorted(reports.items()):
-        lines.append(f"| {cell} | {report['seconds']:.0f} | {report['bench']['step_error_pct']:.3f} % | "
+        lines.append(f"| {cell} | {report['seconds']['bench']:.0f} | {report['seconds']['fit']:.0f} | "
+                     f"{report['bench']['step_error_pct']:.3f} % | "
                      f"{report['grid'][0]}x{report['grid'][1]} | {report['bytes']} | {report['worst_ratio']:.2f} | "
                      f"{_worst_fit(report, 'capacitor')} | {_worst_fit(report, 'active')} | "
                      f"{'yes' if report['met'] else report['left_out']} |")
     for cell, error in sorted(failures.items()):
-        lines.append(f"| {cell} | | | | | | | | failed: {error} |")
+        lines.append(f"| {cell} | | | | | | | | | failed: {error} |")
+    if fit_total is not None:
+        lines += ["", f"The fits took {fit_total:.0f} core-seconds in all."]
+    if timeline:
+        lines += ["", "## Jobs in the order they ended", "", "| cell | job | seconds | ended after seconds |",
+                  "|---|---|---|---|"]
+        lines += [f"| {cell} | {job} | {spent:.0f} | {ended:.0f} |" for cell, job, spent, ended in timeline]
     lines += ["", "## Active load against capacitor load at equal h", "",
               "| cell | delay ratio median (range) | slew ratio median (range) |", "|---|---|---|"]
     for cell, report in sorted(reports.items()):
@@ -568,6 +650,54 @@ def merge(corner, build, cells):
     print(f"wrote {out} with {len(views)} cells")
 
 
+# BENCHMARK
+
+BENCH_CELL = "sg13g2_a221oi_1"
+
+
+def _timed(call):
+    """Result, wall seconds and the CPU seconds of the child processes (ngspice) that the call ran."""
+    before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.perf_counter()
+    result = call()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, time.perf_counter() - start, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def benchmark(corner, build):
+    """The sweep deck on one fixed case, a221oi_1's first vector on the capacitor load over every training slew
+    and load, in a fresh folder so that nothing comes from the cache. Prints points per second and the step
+    error against FINE_STEP."""
+    folder = build / "bench"
+    if folder.exists():
+        shutil.rmtree(folder)
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    logic = logicmod.derive(netmod.read_subckt(kit.netlist, BENCH_CELL))
+    arcs = arcmod.discover(logic)
+    arc = next(a for a in arcs["arcs"] if a["timing_type"] == "combinational")
+    case = {**arcs, "arcs": [{**arc, "vectors": arc["vectors"][:1]}]}
+    c_in = c_in_for(kit, corner, header, folder)
+    bench = benchmod.Bench(kit, corner, header, folder, "bench")
+    rows, wall, cpu = _timed(lambda: bench.sweep(logic, case, c_in, "capacitor"))
+    fine, fine_wall, fine_cpu = _timed(lambda: bench.sweep(logic, case, c_in, "capacitor", step=benchmod.FINE_STEP))
+    error, where = benchmod.step_error(rows, fine)
+    if not cpu > 0:
+        raise FlowError("the benchmark measured no ngspice time")
+    when = arc["vectors"][0]["when"] or "no side inputs"
+    lines = [f"# Sweep benchmark at {corner}", "",
+             f"{BENCH_CELL} {arc['input']}->{arc['output']} when {when}, capacitor load, {len(benchmod.SLEWS)} slews by "
+             f"{len(benchmod.RATIOS)} loads, both edges at each point.", "",
+             "| run | step (divisor, cap ps) | points | ngspice CPU seconds | wall seconds | points per CPU second |",
+             "|---|---|---|---|---|---|",
+             f"| sweep | {benchmod.STEP} | {len(rows)} | {cpu:.2f} | {wall:.2f} | {len(rows) / cpu:.3f} |",
+             f"| reference | {benchmod.FINE_STEP} | {len(fine)} | {fine_cpu:.2f} | {fine_wall:.2f} | "
+             f"{len(fine) / fine_cpu:.3f} |", "",
+             f"Step error: {error:.3f} % at {where}, against the {benchmod.STEP_SHARE_PCT} % share."]
+    (build / "reports").mkdir(parents=True, exist_ok=True)
+    (build / "reports" / "bench.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -581,6 +711,7 @@ def main(argv=None):
     commands.add_parser("arcs").add_argument("cell")
     commands.add_parser("unseen-points")
     commands.add_parser("paths")
+    commands.add_parser("bench")
     args = parser.parse_args(argv)
 
     build = build_root()
@@ -620,6 +751,8 @@ def main(argv=None):
                 groups = kitref.kit_timings(library, cell)
                 rows.append((arcs, groups, *kitref.compare_arcs(arcs, groups)))
             print(kitref.arcs_report(rows, build / "reports" / "arcs_vs_kit.md"))
+        elif args.command == "bench":
+            benchmark(args.corner, build)
         elif args.command == "paths":
             if paths(args.corner):
                 print("gale: a decoder path fails", file=sys.stderr)

@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares, nnls
+from scipy.optimize import leastsq, nnls
 
 from gale import regions as rg
 from gale.bench import RATIOS, RATIOS_OF, SLEWS
@@ -130,17 +130,49 @@ def from_raw(raw, width=4):
     return p.ravel()
 
 
+class RawProblem:
+    """The model on fixed points in raw parameters, with the logarithms of the points worked out once.
+    Each term is exp(ln a + b ln s + c ln h + e s + d ln W), so a term costs one exp."""
+
+    def __init__(self, s, h, size=None):
+        self.s = np.asarray(s, dtype=float)
+        columns = [np.log(self.s), np.log(np.asarray(h, dtype=float))]
+        if size is not None:
+            columns.append(np.log(np.asarray(size, dtype=float)))
+        self.logs = np.array(columns)
+        self.width = _width(size)
+        limited = _limited(self.width)
+        self.columns = [column for column, _ in limited]
+        self.half = np.array([_span(limits)[0] for _, limits in limited])
+        self.middle = np.array([_span(limits)[1] for _, limits in limited])
+        self.last = None
+
+    def _split(self, raw):
+        # MINPACK asks for the Jacobian at the point whose residual it has just taken
+        if self.last is not None and np.array_equal(self.last[0], raw):
+            return self.last[1]
+        r = np.asarray(raw, dtype=float).reshape(-1, self.width)
+        slopes = np.tanh(r[:, self.columns])
+        rate = np.minimum(r[:, 3] ** 2, EXP_RATE)
+        power = r[:, 0:1] + (self.middle + self.half * slopes) @ self.logs + rate[:, None] * self.s
+        split = (r, np.exp(np.minimum(power, 700.0)), self.half * (1 - slopes ** 2))
+        self.last = (np.array(raw, dtype=float), split)
+        return split
+
+    def value(self, raw):
+        return self._split(raw)[1].sum(axis=0)
+
+    def jacobian(self, raw):
+        r, terms, chain = self._split(raw)
+        out = np.empty((r.shape[0], self.width, self.s.size))
+        out[:, 0] = terms
+        out[:, self.columns] = terms[:, None, :] * self.logs[None, :, :] * chain[:, :, None]
+        out[:, 3] = terms * self.s * np.where(r[:, 3] ** 2 < EXP_RATE, 2 * r[:, 3], 0.0)[:, None]
+        return out.reshape(-1, self.s.size).T
+
+
 def raw_jacobian(raw, s, h, size=None):
-    width = _width(size)
-    r = np.asarray(raw, dtype=float).reshape(-1, width)
-    physical = jacobian(from_raw(raw, width), s, h, size).reshape(len(s), -1, width)
-    chain = np.empty_like(r)
-    chain[:, 0] = np.exp(np.clip(r[:, 0], -700, 700))
-    for column, limits in _limited(width):
-        half, _ = _span(limits)
-        chain[:, column] = half * (1 - np.tanh(r[:, column]) ** 2)
-    chain[:, 3] = np.where(r[:, 3] ** 2 < EXP_RATE, 2 * r[:, 3], 0.0)
-    return (physical * chain[None, :, :]).reshape(len(s), -1)
+    return RawProblem(s, h, size).jacobian(raw)
 
 
 def loglinear_start(s, h, y):
@@ -179,17 +211,25 @@ def dictionary_start(s, h, y, allowed, k):
 
 
 def _starts(s, h, y, allowed, k, warm, size=None):
-    one = loglinear_start(s, h, y)
-    first = [one[0] * 0.9, one[1], one[2], one[3]]
-    for _ in range(k - 1):
-        first += [one[0] * 0.1, 0.0, 1.0, 0.0]
-    starts = [dictionary_start(s, h, y, allowed, k)] + ([first] if not warm else [])
-    if size is not None:
-        # the size exponent starts at 0: a gate of twice the size at twice the load is about as fast
-        starts = [np.insert(np.reshape(start, (-1, 4)), 4, 0.0, axis=1).ravel() for start in starts]
-    starts = list(warm)[:1] + starts if warm else starts
+    """Starts in the order they are tried: the first warm start, the dictionary start and, with no warm
+    start, the log-linear one. Each is worked out only when the one before missed the target."""
     width = _width(size)
-    return [np.asarray(start, dtype=float)[: width * k] for start in starts if len(start) >= width * k]
+
+    def shaped(start):
+        if size is not None and len(start) == 4 * k:
+            # the size exponent starts at 0: a gate of twice the size at twice the load is about as fast
+            start = np.insert(np.reshape(start, (-1, 4)), 4, 0.0, axis=1).ravel()
+        return np.asarray(start, dtype=float)[: width * k]
+
+    if warm:
+        yield shaped(list(warm)[0])
+    yield shaped(dictionary_start(s, h, y, allowed, k))
+    if not warm:
+        one = loglinear_start(s, h, y)
+        first = [one[0] * 0.9, one[1], one[2], one[3]]
+        for _ in range(k - 1):
+            first += [one[0] * 0.1, 0.0, 1.0, 0.0]
+        yield shaped(first)
 
 
 def fit_region(s, h, q, shift, k=TERMS, warm=(), size=None):
@@ -201,32 +241,40 @@ def fit_region(s, h, q, shift, k=TERMS, warm=(), size=None):
         raise FitError("shifted quantity is not positive; the shift does not cover this surface")
     allowed = np.maximum(TARGET_PCT / 100 * np.abs(q), TARGET_NS)
 
+    problem = RawProblem(s, h, size)
+    weight = 1 / allowed
+
     def raw_residual(raw):
-        return (model(from_raw(raw, width), s, h, size) - y) / allowed
+        return (problem.value(raw) - y) * weight
 
     def raw_jac(raw):
-        return raw_jacobian(raw, s, h, size) / allowed[:, None]
+        return problem.jacobian(raw) * weight[:, None]
 
     best = None
     for start in _starts(s, h, y, allowed, k, [w for w in warm if len(w) == width * k], size):
         try:
             with np.errstate(over="ignore", invalid="ignore"):
-                result = least_squares(raw_residual, to_raw(start, width), jac=raw_jac, max_nfev=MAX_NFEV,
-                                       method="lm")
+                raw, *_ = leastsq(raw_residual, to_raw(start, width), Dfun=raw_jac, full_output=True,
+                                  maxfev=MAX_NFEV, ftol=1e-8, xtol=1e-8, gtol=1e-8)
         except (ValueError, FloatingPointError):
             continue
-        if not np.all(np.isfinite(result.fun)):
+        residual = raw_residual(raw)
+        if not np.all(np.isfinite(residual)):
             continue
-        result.x = from_raw(result.x, width)
-        if best is None or result.cost < best.cost:
-            best = result
+        cost = float(residual @ residual)
+        if best is None or cost < best[0]:
+            best = (cost, from_raw(raw, width))
+        # a start that meets the target everywhere ends the search
+        if np.max(np.abs(residual)) <= 1:
+            break
     if best is None:
         raise FitError("every start failed")
-    fitted = model(best.x, s, h, size) - shift * s
+    best_x = best[1]
+    fitted = model(best_x, s, h, size) - shift * s
     ratios = error_ratio(fitted, q, TARGET_PCT, TARGET_NS)
     relative = np.abs(fitted - q) / np.maximum(np.abs(q), 1e-12)
     return {
-        "params": best.x.reshape(-1, width).tolist(),
+        "params": best_x.reshape(-1, width).tolist(),
         "terms": k,
         "worst_ratio": float(ratios.max()),
         "worst_pct": float(100 * relative[worst_index(ratios)]),

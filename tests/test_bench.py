@@ -14,7 +14,10 @@ from gale.bench import (
     run_ngspice,
     write_results,
 )
-from gale.kit import Kit, open_kit
+from gale.arcs import discover
+from gale.kit import Kit, open_kit, read_header
+from gale.logic import derive
+from gale.netlist import read_subckt
 from gale.loads import cap_from_ratio, ratio_from_cap
 
 VECTOR_DECK = """GALE vector test {{cell}}
@@ -45,6 +48,14 @@ quit
 .endc
 .end
 """
+
+
+C_IN = 0.0020077     # pF/um, about the kit's inverter family
+
+
+def cell_arcs(kit, cell):
+    logic = derive(read_subckt(kit.netlist, cell))
+    return logic, discover(logic)
 
 
 # LOADS
@@ -185,6 +196,48 @@ def test_failing_meas_stops_run(tmp_path):
         run_ngspice(FAILING_MEAS_DECK.format(level=2.0), tmp_path / "bad", kit)
 
 
+def test_missed_crossing_fails_the_sweep(tmp_path, monkeypatch):
+    kit = open_kit()
+    logic, arcs = cell_arcs(kit, "sg13g2_inv_1")
+    sweep = bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    rows = sweep.sweep(logic, arcs, C_IN, "capacitor", [0.1], [1.0, 10.0])
+    assert len(rows) == 2 and rows[1]["cell_fall"] > rows[0]["cell_fall"] > 0
+
+    # A stop bound at the ramp's end holds the light load's crossings but not the heavy load's, and that
+    # must stop the cell and name the point before.
+    monkeypatch.setattr(bench, "STOP_BOUND", 0.01)
+    monkeypatch.setattr(bench, "FIRST_WINDOW", 1e-12)
+    with pytest.raises(BenchError, match=r"meas tran d1 .* failed!, after the result line 'GALE 0 1\.0+2e-10 1\.0 "):
+        sweep.sweep(logic, arcs, C_IN, "capacitor", [0.1], [1.0, 10.0])
+
+
+def test_active_load_alter_equals_netlist_multiplier(tmp_path):
+    kit = open_kit()
+    logic, arcs = cell_arcs(kit, "sg13g2_inv_1")
+    sweep = bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    rows = sweep.sweep(logic, arcs, 3.734e-3 / 1.86, "active", [0.1], [1.0, 4.5])
+    template = (Path(__file__).parent / "cases" / "fractional_m.sp").read_text().replace("{{netlist}}", str(kit.netlist))
+    for row, m in zip(rows, ("1", "4.5")):
+        load = f"XL1 L1 Y VDD VSS sg13g2_inv_1 m={m}\nCL1 L1 0 {{4*{m}*cinv}}"
+        netlist = bench.gale_lines(bench.run_ngspice(template.replace("{{loads}}", load), tmp_path / m, kit), 1, m)
+        assert row["cell_fall"] == pytest.approx(netlist[0][0] * 1e9, rel=0.003)
+    assert rows[1]["cell_fall"] > 1.5 * rows[0]["cell_fall"]
+
+
+def test_enable_vectors_start_at_their_own_rail(tmp_path):
+    # Without reset, a vector that took its start level from the vector before would change with their order.
+    kit = open_kit()
+    logic, arcs = cell_arcs(kit, "sg13g2_ebufn_2")
+    arc = next(a for a in arcs["arcs"] if a["timing_type"] == "three_state_enable")
+    sweep = bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    forward = sweep.sweep_enable(logic, arc, C_IN, "capacitor", [0.1], [1.0], bench.STEP)[0]
+    backward = sweep.sweep_enable(logic, {**arc, "vectors": arc["vectors"][::-1]}, C_IN, "capacitor", [0.1], [1.0],
+                                  bench.STEP)[0]
+    for key in bench.QUANTITIES:
+        assert forward[key] > 0
+        assert forward[key] == pytest.approx(backward[key], rel=1e-4), key
+
+
 # CONFIRMATION RULES
 
 def test_levels_reached_just_inside_and_past():
@@ -224,17 +277,17 @@ def test_fractional_multiplier_equals_its_parts(tmp_path):
 # STEP ERROR AND SECOND MEASURES
 
 def step_row(input_name, value):
-    return {"input": input_name, "vector": 0, "cell_rise": value, "rise_transition": 0.05, "cell_fall": 0.05,
-            "fall_transition": 0.05}
+    return {"input": input_name, "vector": 0, "slew": 0.02, "ratio": 10.0, "cell_rise": value,
+            "rise_transition": 0.05, "cell_fall": 0.05, "fall_transition": 0.05}
 
 
 def test_step_error_picks_the_worst_in_both_orders():
     reference = [step_row("A", 0.05), step_row("B", 0.05)]
     capped = [step_row("A", 0.0501), step_row("B", 0.0503)]
     error, where = bench.step_error(capped, reference)
-    assert error == pytest.approx(0.6) and where == "B vector 0 cell_rise"
+    assert error == pytest.approx(0.6) and where == "B vector 0 cell_rise at slew 0.02 ns, h 10"
     error, where = bench.step_error(capped[::-1], reference[::-1])
-    assert error == pytest.approx(0.6) and where == "B vector 0 cell_rise"
+    assert error == pytest.approx(0.6) and where == "B vector 0 cell_rise at slew 0.02 ns, h 10"
 
 
 def test_step_error_refuses_unequal_runs():

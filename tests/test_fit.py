@@ -109,6 +109,28 @@ def test_negative_delay_survives_shift():
     assert got == pytest.approx(expected, abs=0.001)
 
 
+def test_monotone_delay_surface_keeps_every_region(monkeypatch):
+    ss, hh = np.meshgrid(SLEWS, RATIOS, indexing="ij")
+    table = 0.03 + 0.012 * hh ** 0.9 + 0.05 * ss ** 0.6
+    seen = []
+    original = rg.prune_reason
+
+    def spy(delay):
+        seen.append(np.array(delay))
+        return original(delay)
+
+    monkeypatch.setattr(rg, "prune_reason", spy)
+    surface = fit_surface([(None, table)], "cell_rise")
+    assert [r["pruned"] for r in surface["regions"]] == [None] * len(surface["regions"])
+
+    # pruning judges the delay itself, with the slew shift (at least 0.02 ns here) taken off again
+    slew_points, ratio_points = rg.lattice_indices("4x4", RATIOS)
+    region = surface["regions"][0]
+    block = table[slew_points[region["i"]]: slew_points[region["i"] + 2] + 1,
+                  ratio_points[region["j"]]: ratio_points[region["j"] + 2] + 1]
+    assert seen[0] == pytest.approx(block, abs=0.005)
+
+
 # MODEL FILE
 
 def test_model_round_trip(tmp_path):

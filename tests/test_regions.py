@@ -97,7 +97,7 @@ def test_fall_with_load_ratio():
     delay = 0.1
     past = delay - 1.01 * margin(delay)
     short = delay - 0.99 * margin(delay)
-    assert "falls" in prune_reason([[delay, past]])
+    assert prune_reason([[delay, past]]) == f"delay falls by {1e3 * (delay - past):.2f} ps as h rises"
     assert prune_reason([[past, delay]]) is None
     assert prune_reason([[delay, short]]) is None
     assert prune_reason([[short, delay]]) is None
@@ -108,3 +108,11 @@ def test_direction_changes_along_slew():
     two_turns = [[0.10, 0.12], [0.20, 0.22], [0.10, 0.12], [0.20, 0.22]]
     assert prune_reason(one_turn) is None
     assert "2 times" in prune_reason(two_turns)
+
+
+def test_monotone_positive_surface_passes():
+    slews = np.array([0.02, 0.1, 0.18, 0.26, 0.34])[:, None]
+    ratios = np.array([1.0, 1.47, 2.15, 3.16, 4.64])[None, :]
+    rising = 0.01 + 0.03 * ratios * (1 + slews) + 0.2 * slews
+    assert prune_reason(rising) is None
+    assert prune_reason(0.5 - 0.3 * slews + 0.01 * ratios) is None

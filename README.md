@@ -6,10 +6,10 @@ GALE (Gate Arc and Load-ratio Extraction) characterises standard cells of the IH
 
 On a fresh machine two commands do all the set-up:
 
-    make lib      # characterise CI's sample of cells at typ and write build/lib/gale_sg13g2_typ_1p20V_25C.lib
+    make lib      # characterise the 12 first-release cells at typ and write build/lib/gale_sg13g2_typ_1p20V_25C.lib
     make check    # unit tests, the build, the unseen points and the sign-off run
 
-`make lib` makes the virtual environment in .venv on first use. `make lib CELLS=all` characterises all 12 first-release cells, which takes about two hours of one core. The sample in the Makefile holds one cell of every arc class, every cell the decoder maps to, and the inverter family.
+`make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises fewer cells. The inverter family is fitted as one arc, so its four cells go together.
 
 | command | does |
 |---|---|
@@ -17,9 +17,12 @@ On a fresh machine two commands do all the set-up:
 | make confirm | every sensitising vector of every first-release cell through a short transient |
 | make kit-logic, make report | functions and arcs against the kit's typ Liberty |
 | make histograms | error histograms per arc class, after a sign-off run |
+| make bench | the sweep deck's points per second and step error on one fixed case (a benchmark, not a test) |
 | .venv/bin/gale logic CELL, .venv/bin/gale arcs CELL | one step, printing its JSON |
 
 Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/ holds the run summary (run_typ.md), the unseen points, the diffs and the histograms. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder. A cell that signoff/pending lists as not present is built but left out of the merged library.
+
+Each cell gives three jobs to the pool: its checks (confirmation, pin capacitance, step error, three-state second measures) and one ngspice session for each load kind. The costliest jobs start first. A cell's fit starts when its own jobs end, and the run summary lists every job with its time. Each job has its own run folder, build/runs/CELL/JOB/.
 
 ## Tools
 
