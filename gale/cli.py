@@ -55,6 +55,16 @@ class FlowError(Exception):
     pass
 
 
+def worker_count():
+    """GALE_JOBS, or the cores that this process may run on (taskset narrows them, os.cpu_count does not)."""
+    value = os.environ.get("GALE_JOBS")
+    if value is None:
+        return len(os.sched_getaffinity(0))
+    if not value.isdigit() or int(value) < 1:
+        raise FlowError(f"GALE_JOBS must be a whole number of workers, got '{value}'")
+    return int(value)
+
+
 def build_root():
     return Path(os.environ.get("GALE_BUILD", "build"))
 
@@ -722,14 +732,14 @@ def main(argv=None):
         elif args.command == "arcs":
             print(json.dumps(step_arcs(step_logic(kit, args.cell, build), build), indent=1))
         elif args.command == "run":
-            jobs = int(os.environ.get("GALE_JOBS", os.cpu_count() or 1))
+            jobs = worker_count()
             _, failures = run(args.cells or DEFAULT_CELLS, args.corner, build, jobs)
             if failures:
                 for cell, error in failures.items():
                     print(f"gale: {cell}: {error}", file=sys.stderr)
                 return 1
         elif args.command == "confirm":
-            jobs = int(os.environ.get("GALE_JOBS", os.cpu_count() or 1))
+            jobs = worker_count()
             if confirm(args.cells or FIRST_RELEASE, args.corner, build, jobs):
                 return 1
         elif args.command == "compare-logic":
@@ -763,7 +773,7 @@ def main(argv=None):
         elif args.command == "unseen-points":
             unseen_points(args.corner, build, POINTS_FILE)
         elif args.command == "unseen":
-            jobs = int(os.environ.get("GALE_JOBS", os.cpu_count() or 1))
+            jobs = worker_count()
             if unseen(args.cells or FIRST_RELEASE, args.corner, build, jobs):
                 print("gale: unseen points fail the bound in a cell of the library", file=sys.stderr)
                 return 1
