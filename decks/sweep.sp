@@ -48,33 +48,57 @@ foreach s {{slews}}
     set tcapv = $&tcap
 {{load_alter}}
     * Each edge runs from its own operating point, so no internal node keeps charge from the edge
-    * before (xnor2_1 net4 floats between two off transistors and would remember it).
-    alter @VP_{{input}}[pwl] = [ 0 0 {{t1}} 0 $&tend {{vdd}} ]
-    tran 10p $tstopv 0 $tcapv
-    meas tran d1 trig v({{input}}) val={{vin_rise}} rise=1 targ v({{output}}) val={{vout_first}} {{first}}=1
-    meas tran t1 trig v({{output}}) val={{slew_first_from}} {{first}}=1 targ v({{output}}) val={{slew_first_to}} {{first}}=1
-    set d1v = $&d1
-    set t1v = $&t1
-    destroy all
-    alter @VP_{{input}}[pwl] = [ 0 {{vdd}} {{t1}} {{vdd}} $&tend 0 ]
-    tran 10p $tstopv 0 $tcapv
-    meas tran d2 trig v({{input}}) val={{vin_fall}} fall=1 targ v({{output}}) val={{vout_second}} {{second}}=1
-    meas tran t2 trig v({{output}}) val={{slew_second_from}} {{second}}=1 targ v({{output}}) val={{slew_second_to}} {{second}}=1
-    echo "GALE {{vector}} $s $h $d1v $t1v $&d2 $&t2"
+    * before (xnor2_1 net4 floats between two off transistors and would remember it). A point whose
+    * output edge asks for a cap under half the one it ran with runs once more with that cap.
+    set again = 1
+    set tries = 0
+    while $again = 1
+      alter @VP_{{input}}[pwl] = [ 0 0 {{t1}} 0 $&tend {{vdd}} ]
+      tran 10p $tstopv 0 $tcapv
+      meas tran d1 trig v({{input}}) val={{vin_rise}} rise=1 targ v({{output}}) val={{vout_first}} {{first}}=1
+      meas tran t1 trig v({{output}}) val={{slew_first_from}} {{first}}=1 targ v({{output}}) val={{slew_first_to}} {{first}}=1
+      set d1v = $&d1
+      set t1v = $&t1
+      destroy all
+      alter @VP_{{input}}[pwl] = [ 0 {{vdd}} {{t1}} {{vdd}} $&tend 0 ]
+      tran 10p $tstopv 0 $tcapv
+      meas tran d2 trig v({{input}}) val={{vin_fall}} fall=1 targ v({{output}}) val={{vout_second}} {{second}}=1
+      meas tran t2 trig v({{output}}) val={{slew_second_from}} {{second}}=1 targ v({{output}}) val={{slew_second_to}} {{second}}=1
+      set d2v = $&d2
+      set t2v = $&t2
+      destroy all
+      let need = $t1v
+      if $t2v < need
+        let need = $t2v
+      end
+      let need = need / {{step_divisor}}
+      if need < {{tmin}}
+        let need = {{tmin}}
+      end
+      set again = 0
+      if $tries = 0
+        if need < $tcapv / 2
+          set tcapv = $&need
+          set again = 1
+        end
+      end
+      set tries = 1
+    end
+    echo "GALE {{vector}} $s $h $d1v $t1v $d2v $t2v"
     let w = abs($d1v)
-    if abs(d2) > w
-      let w = abs(d2)
+    if abs($d2v) > w
+      let w = abs($d2v)
     end
     if $t1v > w
       let w = $t1v
     end
-    if t2 > w
-      let w = t2
+    if $t2v > w
+      let w = $t2v
     end
     set wprev = $&w
     let tp = $t1v
-    if t2 < tp
-      let tp = t2
+    if $t2v < tp
+      let tp = $t2v
     end
     set tprev = $&tp
     if $first = 1
@@ -82,7 +106,6 @@ foreach s {{slews}}
       set wfirst = $&w
       set first = 0
     end
-    destroy all
   end
 end
 *VECTOR END

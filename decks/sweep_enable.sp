@@ -50,23 +50,43 @@ foreach s {{slews}}
     end
     let tstop = tend + {{bound}} * $wprev
 {{load_alter}}
-    alter @VP_{{input}}[pwl] = [ 0 {{vdd}} {{t1}} {{vdd}} $&tend 0 ]
-    tran 10p $&tstop 0 $&tcap
-    meas tran d1 trig v({{input}}) val={{vin}} fall=1 targ v({{output}}) val={{vout}} {{edge}}=1
-    meas tran t1 trig v({{output}}) val={{slew_from}} {{edge}}=1 targ v({{output}}) val={{slew_to}} {{edge}}=1
-    echo "GALE {{vector}} $s $h $&d1 $&t1"
-    let w = abs(d1)
-    if t1 > w
-      let w = t1
+    set tcapv = $&tcap
+    * A point whose output edge asks for a cap under half the one it ran with runs once more with that cap.
+    set again = 1
+    set tries = 0
+    while $again = 1
+      alter @VP_{{input}}[pwl] = [ 0 {{vdd}} {{t1}} {{vdd}} $&tend 0 ]
+      tran 10p $&tstop 0 $tcapv
+      meas tran d1 trig v({{input}}) val={{vin}} fall=1 targ v({{output}}) val={{vout}} {{edge}}=1
+      meas tran t1 trig v({{output}}) val={{slew_from}} {{edge}}=1 targ v({{output}}) val={{slew_to}} {{edge}}=1
+      set d1v = $&d1
+      set t1v = $&t1
+      destroy all
+      let need = $t1v / {{step_divisor}}
+      if need < {{tmin}}
+        let need = {{tmin}}
+      end
+      set again = 0
+      if $tries = 0
+        if need < $tcapv / 2
+          set tcapv = $&need
+          set again = 1
+        end
+      end
+      set tries = 1
+    end
+    echo "GALE {{vector}} $s $h $d1v $t1v"
+    let w = abs($d1v)
+    if $t1v > w
+      let w = $t1v
     end
     set wprev = $&w
-    set tprev = $&t1
+    set tprev = $t1v
     if $first = 1
-      set tfirst = $&t1
+      set tfirst = $t1v
       set wfirst = $&w
       set first = 0
     end
-    destroy all
   end
 end
 *VECTOR END

@@ -87,8 +87,8 @@ Second review
      - tests/test_bench.py checks that the 25 % rule fails a factor of 2. Every gale run of ebufn_2 makes the comparison.
    * - S3
      - A large inverter driving one inv_1 input (inv_8, h = 0.125) lies below every table, where OpenSTA extrapolates and nothing is checked.
-     - Not built yet. Training, unseen points and index_2 are to reach the smallest load a cell can drive, and make paths is to time inv_8 driving inv_1.
-     - signoff/pending row build:light-load.
+     - Training, the fit, the unseen points and index_2 reach the lightest load that a cell can drive (finding D4). make paths times inv_8 and inv_4 each driving one inv_1 input from a 1.2 ns input. On the library built before, those four paths read 13 to 18 % slow in OpenSTA against ngspice.
+     - The light_load design of make paths (tests/cases/light_load.v), tests/test_cli.py (test_family_shares_its_lightest_axis), tests/test_regions.py (test_light_tiles_reach_the_lightest_load) and tests/test_fit.py (test_light_loads_below_one_are_fitted_and_bounded).
 
 Changes to the plan found while building
 ----------------------------------------
@@ -156,8 +156,8 @@ Review of the changed plan
      - The job table of build/reports/run_typ.md, and the two-core CI time in doc/results.md.
    * - D4
      - One inv_1 load lies below every table.
-     - Not built yet (issue 14).
-     - signoff/pending row build:light-load.
+     - The lightest load is the smallest input capacitance that the library writes, rise or fall, over every first-release cell. That is buf_1 A at 1.92 fF, lighter than inv_1 A (2.66 fF) that the plan named, so a cell's lightest load ratio is 1.92 fF over its size times c_in (0.51 for a 1.86 um cell, 0.064 for inv_8). Both load axes go on below h = 1 in their own steps to the first step at or below it, a family shares its members' lightest axis, and every lattice adds tiles of its own step below h = 1. index_2 starts at the cell's lightest load.
+     - The lightest load and each cell's index_2 in build/reports/run_typ.md and the committed sample doc/samples/sg13g2_inv_8.lib ([[rebuilt]]). tests/test_cli.py checks the choice of the lightest pin in both orders.
    * - D5
      - The capacitance check cannot catch a swapped edge.
      - Not built yet (issue 15).

@@ -22,8 +22,11 @@ SLEWS = sorted([round(0.02 + 0.08 * k, 4) for k in range(15)] + [1.2] + [0.03, 0
 # Load ratios 10^(k/6) from 1 to 100, the talk's 13 values. The active load takes twice as many: its
 # output slew bends where the load inverters switch inside the output edge (near h = 15 for inv_1), which
 # is not log-convex, so regions must be narrower there than 13 points allow.
+# Below h = 1 both axes go on in the same steps down to the first step at or below the cell's lightest
+# load (ratio_axis).
 RATIOS = [10 ** (k / 6) for k in range(13)]
 ACTIVE_RATIOS = [10 ** (k / 12) for k in range(25)]
+STEPS_PER_DECADE = {"capacitor": 6, "active": 12}
 # The time step is capped at the previous point's output slew over the step divisor (at the first load of a
 # slew, the faster of the input ramp and the first output slew of the slew before), within STEP_FLOOR_PS and
 # the step cap. A fixed 10 ps cap was off by up to 6 % on 16 ps edges. STEP is the sweep's (divisor, cap in
@@ -51,7 +54,6 @@ FIRST_WINDOW = 1e-9
 
 LOAD_KINDS = ("capacitor", "active")
 LOAD_CELL = "sg13g2_inv_1"
-RATIOS_OF = {"capacitor": RATIOS, "active": ACTIVE_RATIOS}
 ACTIVE_FANOUT = 4          # each load inverter drives four times its own input capacitance
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -63,6 +65,17 @@ RESULT_FIELDS = ["output", "input", "timing_type", "vector", "when", "sense", "l
 
 class BenchError(Exception):
     pass
+
+
+def ratio_axis(load, lightest=1.0):
+    """Training load ratios of a load kind from the first step at or below the lightest load to 100."""
+    if load not in STEPS_PER_DECADE:
+        raise BenchError(f"load kind '{load}' is not one of {', '.join(LOAD_KINDS)}")
+    if not 0 < lightest <= 1:
+        raise BenchError(f"lightest load ratio {lightest!r} is not in (0, 1]")
+    steps = STEPS_PER_DECADE[load]
+    first = math.floor(steps * math.log10(lightest) + 1e-9)
+    return [10 ** (k / steps) for k in range(first, 2 * steps + 1)]
 
 
 # DECK TEMPLATES
@@ -467,17 +480,18 @@ class Bench:
             count += len(rows)
         return count
 
-    def step_check(self, logic, arcs, c_in):
+    def step_check(self, logic, arcs, c_in, ratios):
         """Step error of the sweep against FINE_STEP on the fastest slew over every capacitor load, for the first
-        vector of each arc. The step cap binds hardest there, against a 33 ps ramp. A cell past the share stops."""
+        vector of each arc, on the cell's capacitor axis. The step cap binds hardest there, against a 33 ps ramp.
+        A cell past the share stops."""
         firsts = [{**arc, "vectors": arc["vectors"][:1]} for arc in arcs["arcs"]
                   if arc["timing_type"] == "combinational"]
         if not firsts:
             raise BenchError(f"{logic['cell']}: no combinational arc to check the time step on")
         checked = {**arcs, "arcs": firsts}
         slew = SLEWS[0]
-        capped = self.sweep(logic, checked, c_in, "capacitor", [slew], RATIOS, STEP)
-        reference = self.sweep(logic, checked, c_in, "capacitor", [slew], RATIOS, FINE_STEP)
+        capped = self.sweep(logic, checked, c_in, "capacitor", [slew], ratios, STEP)
+        reference = self.sweep(logic, checked, c_in, "capacitor", [slew], ratios, FINE_STEP)
         error, where = step_error(capped, reference)
         if error > STEP_SHARE_PCT:
             raise BenchError(f"{logic['cell']}: the time step is off by {error:.2f} % from one five times finer at "
@@ -678,8 +692,7 @@ class Bench:
                          "ratio": ratio, "cap": cap_from_ratio(ratio, output_size, c_in), **point})
         return rows
 
-    def sweep_three_state(self, logic, arcs, c_in, load, slews=SLEWS, ratios=None, step=STEP):
-        ratios = RATIOS_OF[load] if ratios is None else ratios
+    def sweep_three_state(self, logic, arcs, c_in, load, ratios, slews=SLEWS, step=STEP):
         rows = []
         for arc in arcs["arcs"]:
             if arc["timing_type"] == "three_state_enable":
@@ -786,8 +799,7 @@ class Bench:
             raise BenchError(f"{cell}: no run for unseen points {missing[:5]}")
         return measured
 
-    def sweep(self, logic, arcs, c_in, load="capacitor", slews=SLEWS, ratios=None, step=STEP):
-        ratios = RATIOS_OF.get(load, RATIOS) if ratios is None else ratios
+    def sweep(self, logic, arcs, c_in, load, slews, ratios, step=STEP):
         cell = logic["cell"]
         output_size = logic["output_stage"][logic["outputs"][0]]["size_um"]
         values = common_values(self.kit, self.corner, self.header, logic)

@@ -22,7 +22,7 @@ from gale import logic as logicmod
 from gale import netlist as netmod
 from gale import paths as pathmod
 from gale import unseen as unseenmod
-from gale.loads import cap_from_ratio
+from gale.loads import cap_from_ratio, ratio_from_cap
 
 DEFAULT_CELLS = ["sg13g2_inv_1", "sg13g2_o21ai_1"]
 # Cells fitted as one arc with the driving size as a third variable.
@@ -88,36 +88,59 @@ def c_in_for(kit, corner, header, build):
     return benchmod.Bench(kit, corner, header, build, "c_in").c_in(inverter)
 
 
-def step_checks(kit, corner, header, logic, arcs, c_in, build):
-    """Everything of step 3 but the sweeps: confirmation, pin capacitance, the step check and the three-state
-    second measures. Writes results/CORNER/CELL.pins.json."""
-    bench = benchmod.Bench(kit, corner, header, build, "checks")
-    cell = logic["cell"]
-    bench.confirm(logic, arcs, c_in)
+def step_pins(kit, corner, header, logic, arcs, build):
+    """Each input pin's charge over swing and delay-equivalent capacitance, written to
+    results/CORNER/CELL.caps.json."""
+    bench = benchmod.Bench(kit, corner, header, build, "pins")
     pins, charges = bench.pin_capacitances(logic, arcs)
-    step_error, step_where = bench.step_check(logic, arcs, c_in)
-    outputs, three_state = bench.three_state_checks(logic, arcs)
-    extra = {
+    caps = {
         "pins": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in pins.items()},
         "charge_over_swing": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
                               for pin, (rise, fall) in charges.items()},
+    }
+    path = build / "results" / corner / f"{logic['cell']}.caps.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(caps, indent=1))
+    return caps
+
+
+def lightest_load(caps):
+    """The smallest input capacitance that the library writes, rise or fall, in pF: the lightest load that a
+    cell can drive. caps: {cell: contents of its caps file}."""
+    values = [(min(value["rise_capacitance"], value["fall_capacitance"]), cell, pin)
+              for cell, data in caps.items() for pin, value in data["pins"].items()]
+    if not values:
+        raise FlowError("no input pin capacitance to take the lightest load from")
+    return min(values)
+
+
+def step_checks(kit, corner, header, logic, arcs, c_in, build, ratios):
+    """Confirmation, the step check and the three-state second measures, with the pin capacitances, in
+    results/CORNER/CELL.pins.json."""
+    bench = benchmod.Bench(kit, corner, header, build, "checks")
+    cell = logic["cell"]
+    bench.confirm(logic, arcs, c_in)
+    caps = json.loads((build / "results" / corner / f"{cell}.caps.json").read_text())
+    step_error, step_where = bench.step_check(logic, arcs, c_in, ratios)
+    outputs, three_state = bench.three_state_checks(logic, arcs)
+    extra = {
+        **caps,
         "outputs": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in outputs.items()},
         "step_error_pct": step_error, "step_error_at": step_where, "three_state_checks": three_state,
     }
     path = build / "results" / corner / f"{cell}.pins.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(extra, indent=1))
     return extra
 
 
-def step_sweep(kit, corner, header, logic, arcs, c_in, build, load):
+def step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios):
     """The training sweep of one load kind: one ngspice session for the combinational vectors, and the
     three-state benches."""
     bench = benchmod.Bench(kit, corner, header, build, load)
     rows = []
     if any(arc["timing_type"] == "combinational" for arc in arcs["arcs"]):
-        rows += bench.sweep(logic, arcs, c_in, load)
-    rows += bench.sweep_three_state(logic, arcs, c_in, load)
+        rows += bench.sweep(logic, arcs, c_in, load, benchmod.SLEWS, ratios)
+    rows += bench.sweep_three_state(logic, arcs, c_in, load, ratios)
     return rows
 
 
@@ -151,6 +174,8 @@ def cell_view(kit, corner, header, logic, arcs, model, pins):
                   for surface in surfaces.values()]
     drive = model["drive_size_um"]
     c_in = model["c_in"]
+    # index_2 starts at the lightest load that the cell can drive, one input of the library's smallest pin
+    lightest = min(1.0, ratio_from_cap(model["lightest_load_pf"], drive, c_in))
     own_caps = {pin: (value["rise_capacitance"], value["fall_capacitance"])
                 for pin, value in pins.get("outputs", {}).items()}
 
@@ -209,11 +234,11 @@ def cell_view(kit, corner, header, logic, arcs, model, pins):
 
     def size(count_s, count_h):
         index_s = np.geomspace(benchmod.SLEWS[0], benchmod.SLEWS[-1], count_s)
-        index_h = np.geomspace(benchmod.RATIOS[0], benchmod.RATIOS[-1], count_h)
+        index_h = np.geomspace(lightest, benchmod.RATIOS[-1], count_h)
         return len(libmod.render_cell(assemble(index_s, index_h), header, library).encode())
 
     grid = libmod.choose_grid(evaluators, (benchmod.SLEWS[0], benchmod.SLEWS[-1]),
-                              (benchmod.RATIOS[0], benchmod.RATIOS[-1]), size, cell)
+                              (lightest, benchmod.RATIOS[-1]), size, cell)
     view = assemble(grid.index_s, grid.index_h)
     worst = list(surfaces)[grid.worst.table]
     where = (f"{worst[1]}->{worst[0]} {worst[2]} vector {worst[3]} {worst[4]} at slew {grid.worst.s:.4g} ns, "
@@ -278,31 +303,54 @@ def _open(cell, corner, build):
     return kit, header, logic, step_arcs(logic, build)
 
 
-def checks_job(cell, corner, c_in, build):
+def pins_job(cell, corner, build):
     start = time.time()
     kit, header, logic, arcs = _open(cell, corner, build)
-    step_checks(kit, corner, header, logic, arcs, c_in, build)
+    return step_pins(kit, corner, header, logic, arcs, build), time.time() - start
+
+
+def checks_job(cell, corner, c_in, build, ratios):
+    start = time.time()
+    kit, header, logic, arcs = _open(cell, corner, build)
+    step_checks(kit, corner, header, logic, arcs, c_in, build, ratios)
     return time.time() - start
 
 
-def sweep_job(cell, corner, c_in, build, load):
+def sweep_job(cell, corner, c_in, build, load, ratios):
     start = time.time()
     kit, header, logic, arcs = _open(cell, corner, build)
-    return step_sweep(kit, corner, header, logic, arcs, c_in, build, load), time.time() - start
+    return step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios), time.time() - start
 
 
-def job_cost(kit, cell, job):
+def drive_size(logic):
+    return logic["output_stage"][logic["outputs"][0]]["size_um"]
+
+
+def training_axes(kit, cells, lightest, c_in):
+    """Training load ratios of every cell and load kind. A cell's axis reaches its lightest load ratio, and a
+    family, fitted as one arc, shares the lightest axis of its members."""
+    lowest = {}
+    for cell in cells:
+        logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+        lowest[cell] = min(1.0, ratio_from_cap(lightest, drive_size(logic), c_in))
+    for group in fit_jobs(cells):
+        shared = min(lowest[cell] for cell in group)
+        lowest.update({cell: shared for cell in group})
+    return {cell: {load: benchmod.ratio_axis(load, lowest[cell]) for load in benchmod.LOAD_KINDS} for cell in cells}
+
+
+def job_cost(kit, cell, job, axes):
     """Relative cost of a bench job, for starting the longest first: points times devices."""
     logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
     vectors = arcmod.vector_count(arcmod.discover(logic))
     devices = len(logic["devices"])
     if job == "checks":
-        return vectors * devices * 10 + len(logic["inputs"]) * devices * 2 * benchmod.EQUIVALENT_STEPS
+        return vectors * devices * 10 + len(axes["capacitor"]) * devices * 20
     load_devices = 2 if job == "active" else 0
-    return vectors * len(benchmod.SLEWS) * len(benchmod.RATIOS_OF[job]) * (devices + load_devices)
+    return vectors * len(benchmod.SLEWS) * len(axes[job]) * (devices + load_devices)
 
 
-def fit_job(cells, corner, c_in, build):
+def fit_job(cells, corner, c_in, lightest, build):
     """Fit one cell, or a family of cells together over their driving size; write each member's model."""
     start = time.time()
     rows = []
@@ -317,7 +365,8 @@ def fit_job(cells, corner, c_in, build):
     for cell in cells:
         logic = logics[cell]
         fitmod.write_model(build / "models" / corner / f"{cell}.json", {
-            "cell": cell, "corner": corner, "c_in": c_in, "family": cells if len(cells) > 1 else None,
+            "cell": cell, "corner": corner, "c_in": c_in, "lightest_load_pf": lightest,
+            "family": cells if len(cells) > 1 else None,
             "drive_size_um": logic["output_stage"][logic["outputs"][0]]["size_um"], "surfaces": surfaces})
     return {cell: time.time() - start for cell in cells}
 
@@ -369,13 +418,22 @@ def run(cells, corner, build, jobs):
     rows = {cell: {} for cell in cells}
     fit_total, timeline, begin = 0.0, [], time.time()
     waiting = {cell: {"checks", *benchmod.LOAD_KINDS} for cell in cells}
-    bench_jobs = sorted(((cell, job) for cell in cells for job in ("checks", *benchmod.LOAD_KINDS)),
-                        key=lambda item: -job_cost(kit, *item))
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        # Every first-release cell's pins come first, because the lightest of them sets every axis.
+        caps = {}
+        for cell, future in [(cell, pool.submit(pins_job, cell, corner, build)) for cell in FIRST_RELEASE]:
+            caps[cell], spent = future.result()
+            if cell in seconds:
+                seconds[cell]["bench"] += spent
+            timeline.append((cell, "pins", spent, time.time() - begin))
+        lightest, light_cell, light_pin = lightest_load(caps)
+        axes = training_axes(kit, cells, lightest, c_in)
+        bench_jobs = sorted(((cell, job) for cell in cells for job in ("checks", *benchmod.LOAD_KINDS)),
+                            key=lambda item: -job_cost(kit, *item, axes[item[0]]))
         running = {}
         for cell, job in bench_jobs:
-            future = (pool.submit(checks_job, cell, corner, c_in, build) if job == "checks" else
-                      pool.submit(sweep_job, cell, corner, c_in, build, job))
+            future = (pool.submit(checks_job, cell, corner, c_in, build, axes[cell]["capacitor"]) if job == "checks"
+                      else pool.submit(sweep_job, cell, corner, c_in, build, job, axes[cell][job]))
             running[future] = ("bench", cell, job)
 
         def fail(cell, error):
@@ -415,7 +473,8 @@ def run(cells, corner, build, jobs):
                     for group in groups:
                         if cell in group and tuple(group) not in started and ready(group):
                             started.add(tuple(group))
-                            running[pool.submit(fit_job, group, corner, c_in, build)] = ("fit", group[0], group)
+                            running[pool.submit(fit_job, group, corner, c_in, lightest, build)] = ("fit", group[0],
+                                                                                                  group)
                 elif kind == "fit":
                     fit_total += max(result.values())
                     timeline.append((", ".join(job), "fit", max(result.values()), time.time() - begin))
@@ -429,7 +488,8 @@ def run(cells, corner, build, jobs):
         if tuple(group) not in started:
             for cell in group:
                 failures.setdefault(cell, "FlowError: a member of its fit group failed")
-    write_summary(build, corner, c_in, reports, failures, fit_total, timeline)
+    write_summary(build, corner, c_in, reports, failures, fit_total, timeline,
+                  f"{1e3 * lightest:.4g} fF, {light_cell} pin {light_pin}")
     return reports, failures
 
 
@@ -446,46 +506,68 @@ def _worst_fit(report, load):
 def paths(corner):
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
+    lines, failures = [f"# Paths at {corner}", "",
+                       f"Each output is loaded by {pathmod.LOAD_CELL}. Bound {pathmod.BOUND_PCT:g} % per path."], []
+    for design in pathmod.DESIGNS:
+        text, failed = design_paths(kit, corner, header, design)
+        lines += [""] + text
+        failures += failed
+    lines += ["", "## Failures", ""] + (failures or ["none"])
+    Path("build/reports").mkdir(parents=True, exist_ok=True)
+    Path(f"build/reports/paths_{corner}.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return len(failures)
+
+
+def design_paths(kit, corner, header, design):
+    """Every sensitised path of one design in OpenSTA and in ngspice; report lines and failures."""
     root = Path.cwd()
-    build = Path("build") / "paths"
-    pathmod.run_yosys(root, build)
-    _, ports, instances = pathmod.read_mapped(build / "decoder_mapped.v")
-    inputs = [name for direction, name in ports if direction == "input"]
-    outputs = [name for direction, name in ports if direction == "output"]
-    instances += pathmod.with_loads(build / "decoder_mapped.v", build / "top.v", outputs)
+    name = design["name"]
+    build = Path("build") / "paths" / name
+    if "script" in design:
+        pathmod.run_yosys(root, build, design["script"])
+        netlist = build / f"{name}_mapped.v"
+    else:
+        build.mkdir(parents=True, exist_ok=True)
+        netlist = Path(design["netlist"])
+    module, ports, instances = pathmod.read_mapped(netlist)
+    if module != name:
+        raise FlowError(f"{netlist}: module {module}, where {name} was expected")
+    inputs = [port for direction, port in ports if direction == "input"]
+    outputs = [port for direction, port in ports if direction == "output"]
+    instances += pathmod.with_loads(netlist, build / "top.v", outputs)
     functions = {}
     for cell in sorted({instance["cell"] for instance in instances}):
         logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
         functions[cell] = (logic["outputs"][0], logic["functions"][logic["outputs"][0]])
     table = pathmod.logic_of(instances, functions, inputs, outputs)
     found = pathmod.find_paths(table, inputs, outputs)
-    (build / "paths.tcl").write_text(pathmod.paths_tcl(found, pathmod.INPUT_SLEW))
+    (build / "paths.tcl").write_text(pathmod.paths_tcl(name, found, design["slew"]))
     log = pathmod.run_sta(root, build)
     sta = pathmod.parse_sta(log, found)
     sdf = pathmod.sdf_warnings(log)
-    spice = pathmod.spice_paths(kit, corner, header, inputs, instances, found, build / "ngspice")
+    spice = pathmod.spice_paths(kit, corner, header, inputs, instances, found, build / "ngspice", design["slew"])
     rows = pathmod.judge(found, sta, spice)
     cells = sorted({instance["cell"] for instance in instances})
-    lines = [f"# Decoder paths at {corner}", "",
-             f"Mapped onto {', '.join(cells)}. Input slew {pathmod.INPUT_SLEW} ns, each output loaded by "
-             f"{pathmod.LOAD_CELL}. Bound {pathmod.BOUND_PCT:g} % per path.", "",
+    lines = [f"## {name}", "", f"{'Mapped onto' if 'script' in design else 'Netlist of'} {', '.join(cells)}. "
+             f"Input slew {design['slew']} ns.", "",
              "| path | OpenSTA ns | ngspice ns | error | result |", "|---|---|---|---|---|"]
     for label, arrival, measured, error, failure in rows:
         lines.append(f"| {label} | {arrival if arrival is not None else 'none'} | {measured:.4f} | "
                      f"{f'{error:+.2f} %' if error is not None else ''} | {failure or 'pass'} |")
-    failures = [f"failed path: {label}: {failure}" for label, _, _, _, failure in rows if failure]
-    through = pathmod.through_pin(sta, *pathmod.MUST_HOLD)
-    if not through:
-        failures.append(f"no timed path passes through {pathmod.MUST_HOLD[0]} pin {pathmod.MUST_HOLD[1]}")
-    failures += [f"SDF read back with: {line.strip()}" for line in sdf]
+    failures = [f"failed path: {name} {label}: {failure}" for label, _, _, _, failure in rows if failure]
+    through = []
+    for cell, pin in design["must_hold"]:
+        numbers = pathmod.through_pin(sta, cell, pin)
+        through.append(f"{len(numbers)} through {cell}/{pin}")
+        if not numbers:
+            failures.append(f"no timed path of {name} passes through {cell} pin {pin}")
+    failures += [f"{name}: SDF read back with: {line.strip()}" for line in sdf]
     worst = pathmod.worst(rows)
-    lines += ["", f"{len(rows)} paths, {len(through)} through {'/'.join(pathmod.MUST_HOLD)}, worst "
+    lines += ["", f"{len(rows)} paths, {', '.join(through)}, worst "
               f"{f'{worst[3]:+.2f} % ({worst[0]})' if worst else 'none'}; SDF written and read back with "
-              f"{len(sdf)} warnings.", ""] + failures
-    Path("build/reports").mkdir(parents=True, exist_ok=True)
-    Path(f"build/reports/paths_{corner}.md").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return len(failures)
+              f"{len(sdf)} warnings."]
+    return lines, failures
 
 
 # HISTOGRAMS
@@ -519,22 +601,30 @@ def histograms(corner, build, cells):
 
 # UNSEEN POINTS
 
-def unseen_points(corner, build, path):
+def unseen_points(corner, build, path, jobs):
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
     c_in = c_in_for(kit, corner, header, build)
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {cell: pool.submit(pins_job, cell, corner, build) for cell in FIRST_RELEASE}
+        caps = {cell: future.result()[0] for cell, future in futures.items()}
+    lightest, light_cell, light_pin = lightest_load(caps)
+    axes = training_axes(kit, FIRST_RELEASE, lightest, c_in)
     groups = []
     for cell in FIRST_RELEASE:
         logic = step_logic(kit, cell, build)
         arcs = step_arcs(logic, build)
-        drive = logic["output_stage"][logic["outputs"][0]]["size_um"]
+        drive = drive_size(logic)
+        own = min(1.0, ratio_from_cap(lightest, drive, c_in))
         for arc in arcs["arcs"]:
             numbers = range(len(arc["vectors"])) if arc["timing_type"] == "combinational" else [0]
-            groups += [(cell, arc["output"], arc["input"], arc["timing_type"], n, drive, c_in) for n in numbers]
+            groups += [(cell, arc["output"], arc["input"], arc["timing_type"], n, drive, c_in, own, axes[cell])
+                       for n in numbers]
     rows = unseenmod.draw(groups)
     text = (f"# generated by gale unseen-points: {unseenmod.POINTS} points a vector and load kind, Latin hypercube "
-            f"with seed {unseenmod.SEED},\n# moved a quarter step off the training lattice; loads from c_in "
-            f"{c_in:.5g} pF/um\n")
+            f"with seed {unseenmod.SEED},\n# over log h from the cell's lightest load to 2, moved a quarter step off "
+            f"the training lattice;\n# loads from c_in {c_in:.5g} pF/um and the lightest load {1e3 * lightest:.4g} fF "
+            f"({light_cell} pin {light_pin})\n")
     unseenmod.write_points(path, rows, text)
     print(f"wrote {len(rows)} points to {path}")
 
@@ -602,12 +692,14 @@ def unseen(cells, corner, build, jobs):
     return gate_failures
 
 
-def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeline=()):
-    lines = [f"# GALE run at {corner}", "", f"c_in {c_in:.5g} pF/um", "",
-             "Bench seconds add up the cell's jobs. A family is fitted as one job, and each member shows its time.", "",
-             "| cell | bench seconds | fit seconds | step error | Liberty grid | bytes | interpolation worst ratio | "
-             "fit worst in-sample, capacitor | fit worst in-sample, active | in Liberty |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeline=(), lightest=None):
+    lines = [f"# GALE run at {corner}", "", f"c_in {c_in:.5g} pF/um", ""]
+    if lightest:
+        lines += [f"Lightest load, the smallest input capacitance of the library: {lightest}", ""]
+    lines += ["Bench seconds add up the cell's jobs. A family is fitted as one job, and each member shows its time.", "",
+              "| cell | bench seconds | fit seconds | step error | Liberty grid | bytes | interpolation worst ratio | "
+              "fit worst in-sample, capacitor | fit worst in-sample, active | in Liberty |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for cell, report in sorted(reports.items()):
         lines.append(f"| {cell} | {report['seconds']['bench']:.0f} | {report['seconds']['fit']:.0f} | "
                      f"{report['bench']['step_error_pct']:.3f} % | "
@@ -675,8 +767,8 @@ def _timed(call):
 
 def benchmark(corner, build):
     """The sweep deck on one fixed case, a221oi_1's first vector on the capacitor load over every training slew
-    and load, in a fresh folder so that nothing comes from the cache. Prints points per second and the step
-    error against FINE_STEP."""
+    and the talk's 13 loads from 1 to 100, in a fresh folder so that nothing comes from the cache. Prints points
+    per second and the step error against FINE_STEP."""
     folder = build / "bench"
     if folder.exists():
         shutil.rmtree(folder)
@@ -688,8 +780,10 @@ def benchmark(corner, build):
     case = {**arcs, "arcs": [{**arc, "vectors": arc["vectors"][:1]}]}
     c_in = c_in_for(kit, corner, header, folder)
     bench = benchmod.Bench(kit, corner, header, folder, "bench")
-    rows, wall, cpu = _timed(lambda: bench.sweep(logic, case, c_in, "capacitor"))
-    fine, fine_wall, fine_cpu = _timed(lambda: bench.sweep(logic, case, c_in, "capacitor", step=benchmod.FINE_STEP))
+    slews, ratios = benchmod.SLEWS, benchmod.RATIOS
+    rows, wall, cpu = _timed(lambda: bench.sweep(logic, case, c_in, "capacitor", slews, ratios))
+    fine, fine_wall, fine_cpu = _timed(lambda: bench.sweep(logic, case, c_in, "capacitor", slews, ratios,
+                                                           benchmod.FINE_STEP))
     error, where = benchmod.step_error(rows, fine)
     if not cpu > 0:
         raise FlowError("the benchmark measured no ngspice time")
@@ -765,13 +859,13 @@ def main(argv=None):
             benchmark(args.corner, build)
         elif args.command == "paths":
             if paths(args.corner):
-                print("gale: a decoder path fails", file=sys.stderr)
+                print("gale: a timed path fails", file=sys.stderr)
                 return 1
         elif args.command == "histograms":
             admitted = library_cells(args.corner)
             histograms(args.corner, build, [cell for cell in args.cells or FIRST_RELEASE if cell in admitted])
         elif args.command == "unseen-points":
-            unseen_points(args.corner, build, POINTS_FILE)
+            unseen_points(args.corner, build, POINTS_FILE, worker_count())
         elif args.command == "unseen":
             jobs = worker_count()
             if unseen(args.cells or FIRST_RELEASE, args.corner, build, jobs):

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import leastsq, nnls
 
 from gale import regions as rg
-from gale.bench import RATIOS, RATIOS_OF, SLEWS
+from gale.bench import RATIOS, SLEWS
 
 QUANTITIES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 DELAYS = {"cell_rise", "cell_fall"}
@@ -309,10 +309,11 @@ def fit_surface(tables, quantity, name="4x4", ratios=RATIOS):
     sized = tables[0][0] is not None
     width = 5 if sized else 4
     slew_points, ratio_points = rg.lattice_indices(name, ratios)
-    bounds_s, bounds_h = rg.tile_bounds(name)
+    lowest = rg.low_k(ratios)
+    bounds_s, bounds_h = rg.tile_bounds(name, lowest)
     fitted = {}
     out = []
-    for i, j in rg.regions(name):
+    for i, j in rg.regions(name, lowest):
         sa, sb = slew_points[i], slew_points[i + 2]
         ha, hb = ratio_points[j], ratio_points[j + 2]
         ss, hh = np.meshgrid(np.array(SLEWS[sa: sb + 1]), np.array(ratios[ha: hb + 1]), indexing="ij")
@@ -408,7 +409,8 @@ def evaluate(surface, s, h, size=None):
             raise rg.OutOfRange(f"slew {bad_s[0]:.6g} ns is outside the fitted range "
                                 f"{surface['bounds_slew'][0]} to {surface['bounds_slew'][-1]} ns") from None
         if bad_h.size:
-            raise rg.OutOfRange(f"load ratio {bad_h[0]:.6g} is outside the fitted range 1 to 100") from None
+            raise rg.OutOfRange(f"load ratio {bad_h[0]:.6g} is outside the fitted range "
+                                f"{10 ** surface['bounds_logh'][0]:.4g} to {10 ** surface['bounds_logh'][-1]:.4g}") from None
         raise rg.OutOfRange(str(error)) from None
     total = np.zeros_like(s)
     for (k, region) in enumerate(surface["regions"]):
@@ -442,7 +444,7 @@ def fit_cell(rows, cache_dir=None):
         groups.setdefault(name, {}).setdefault(row.get("size"), []).append(row)
     surfaces = []
     for (output, pin, kind, vector, when, sense, load), members in groups.items():
-        ratios = RATIOS_OF[load]
+        ratios = ratio_axis(members)
         for quantity in QUANTITIES:
             tables = [(size, grid_values(member, quantity, ratios)) for size, member in sorted(members.items(),
                                                                                            key=lambda m: m[0] or 0)]
@@ -456,7 +458,18 @@ def fit_cell(rows, cache_dir=None):
     return surfaces
 
 
-MODEL_KEYS = ["cell", "corner", "c_in", "family", "drive_size_um", "surfaces"]
+def ratio_axis(members):
+    """The load ratios that the rows of one surface were trained on, the same for every member of a family."""
+    axes = {tuple(sorted({round(row["ratio"], 12) for row in rows})) for rows in members.values()}
+    if len(axes) != 1:
+        raise FitError("the members of a family were trained on different load ratios")
+    axis = list(axes.pop())
+    if len(axis) < 3:
+        raise FitError(f"a surface needs at least three load ratios, got {len(axis)}")
+    return axis
+
+
+MODEL_KEYS = ["cell", "corner", "c_in", "lightest_load_pf", "family", "drive_size_um", "surfaces"]
 SURFACE_KEYS = ["output", "input", "timing_type", "vector", "when", "sense", "load", "quantity", "shift", "lattice",
                 "bounds_slew", "bounds_logh", "regions"]
 REGION_KEYS = ["i", "j", "box", "params", "terms", "worst_ratio", "pruned"]
@@ -479,7 +492,8 @@ def read_model(path):
     _require(data, MODEL_KEYS, path)
     for surface in data["surfaces"]:
         _require(surface, SURFACE_KEYS, path)
-        if surface["lattice"] not in rg.LATTICES or len(surface["regions"]) != len(rg.regions(surface["lattice"])):
+        if (surface["lattice"] not in rg.LATTICES or
+                len(surface["regions"]) != len(rg.lattice_of(surface["bounds_slew"], surface["bounds_logh"]))):
             raise FitError(f"{path}: surface {surface['input']}/{surface['quantity']} has "
                            f"{len(surface['regions'])} regions for a lattice of {surface['lattice']}")
         for region in surface["regions"]:

@@ -10,12 +10,21 @@ from gale import kit as kitmod
 from gale.logic import evaluate, parse_expression
 from gale.netlist import read_subckt
 
-INPUT_SLEW = 0.1          # ns, 20 to 80 % of the straight ramp on the switching input
 LOAD_CELL = "sg13g2_inv_4"
+LOAD_PREFIX = "gale_load_"    # instances that with_loads adds
 BOUND_PCT = 10.0           # the specification's bound per path
-MUST_HOLD = ("sg13g2_o21ai_1", "A1")
 STEP_PS = 2
-WINDOW_NS = 3.0
+WINDOW_NS = 5.0
+
+# The designs that make paths times. The decoder is mapped by Yosys onto the library just written, and one
+# of its paths must pass through o21ai_1 A1. The light-load netlist has inv_8 and inv_4 each drive one
+# inv_1 input, below h = 1, from the slowest input of the tables, where an extrapolated table reads worst.
+# Input slew is 20 to 80 % of the straight ramp on the switching input, in ns.
+DESIGNS = [
+    {"name": "decoder", "script": "synth/decoder.ys", "slew": 0.1, "must_hold": [("sg13g2_o21ai_1", "A1")]},
+    {"name": "light_load", "netlist": "tests/cases/light_load.v", "slew": 1.2,
+     "must_hold": [("sg13g2_inv_8", "A"), ("sg13g2_inv_4", "A")]},
+]
 
 
 class PathError(Exception):
@@ -55,12 +64,12 @@ def read_mapped(path):
 def with_loads(path, out_path, outputs):
     """The mapped netlist with one LOAD_CELL on each output, as both tools time it."""
     text = Path(path).read_text()
-    loads = "".join(f"  {LOAD_CELL} gale_load_{n} (.A({net}), .Y(gale_load_out_{n}));\n" for n, net in
+    loads = "".join(f"  {LOAD_CELL} {LOAD_PREFIX}{n} (.A({net}), .Y({LOAD_PREFIX}out_{n}));\n" for n, net in
                     enumerate(outputs))
-    wires = "".join(f"  wire gale_load_out_{n};\n" for n in range(len(outputs)))
+    wires = "".join(f"  wire {LOAD_PREFIX}out_{n};\n" for n in range(len(outputs)))
     text = re.sub(r"endmodule\s*$", wires + loads + "endmodule\n", text.rstrip() + "\n")
     Path(out_path).write_text(text)
-    return [{"cell": LOAD_CELL, "name": f"gale_load_{n}", "pins": {"A": net, "Y": f"gale_load_out_{n}"}}
+    return [{"cell": LOAD_CELL, "name": f"{LOAD_PREFIX}{n}", "pins": {"A": net, "Y": f"{LOAD_PREFIX}out_{n}"}}
             for n, net in enumerate(outputs)]
 
 
@@ -70,7 +79,7 @@ def logic_of(instances, functions, inputs, outputs):
     table = {}
     for vector in itertools.product((0, 1), repeat=len(inputs)):
         nets = dict(zip(inputs, vector))
-        pending = [i for i in instances if i["cell"] != LOAD_CELL]
+        pending = [i for i in instances if not i["name"].startswith(LOAD_PREFIX)]
         while pending:
             ready = [i for i in pending if all(net in nets for pin, net in i["pins"].items()
                                                if pin != trees[i["cell"]][0])]
@@ -107,8 +116,8 @@ def find_paths(table, inputs, outputs):
     return paths
 
 
-def paths_tcl(paths, slew):
-    lines = [f"set input_slew {slew}", "set paths {"]
+def paths_tcl(design, paths, slew):
+    lines = [f"set design {design}", f"set input_slew {slew}", "set paths {"]
     for path in paths:
         sides = " ".join(f"{{{pin}}} {level}" for pin, level in path["sides"].items())
         lines.append(f"    {{{path['number']} {{{path['input']}}} {path['edge']} {{{path['output']}}} {{{sides}}}}}")
@@ -141,23 +150,25 @@ def sdf_warnings(log):
     return [line for line in sdf[1].splitlines() if re.search(r"\b(warning|error)\b", line, re.I)]
 
 
-def run_yosys(root, build):
+def run_yosys(root, build, script):
     if shutil.which("yosys") is None:
         raise PathError("yosys is not on PATH")
     build.mkdir(parents=True, exist_ok=True)
     # Yosys's abc stalls where TERM is unset and TMPDIR is long, so both are set for this run.
     env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
-    proc = subprocess.run(["yosys", "-q", "-l", str(build / "yosys.log"), "-s", "synth/decoder.ys"], cwd=root,
+    proc = subprocess.run(["yosys", "-q", "-l", str(build / "yosys.log"), "-s", script], cwd=root,
                           capture_output=True, text=True, check=False, env=env)
     if proc.returncode != 0:
         raise PathError(f"yosys exited with {proc.returncode}; see {build / 'yosys.log'}")
 
 
 def run_sta(root, build):
+    """sta/paths.tcl on the design whose paths.tcl and top.v lie in build."""
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
+    env = dict(os.environ, GALE_PATHS=str(build))
     proc = subprocess.run(["sta", "-no_init", "-exit", "sta/paths.tcl"], cwd=root, capture_output=True, text=True,
-                          check=False)
+                          check=False, env=env)
     log = proc.stdout + proc.stderr
     (build / "sta.log").write_text(log)
     if proc.returncode != 0:
@@ -190,12 +201,12 @@ def _spice_net(name):
     return re.sub(r"[\[\]]", "_", name.strip().lstrip("\\"))
 
 
-def spice_paths(kit, corner, header, inputs, instances, paths, run_dir):
+def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew):
     vdd = header["voltage"]
     th = benchmod.thresholds(header)
     values = {
         "corner": corner, "section": kitmod.corner_info(corner)["section"], "netlist": str(kit.netlist),
-        "temp": repr(header["temperature"]), "vdd": repr(vdd), "slew": f"{INPUT_SLEW}n",
+        "temp": repr(header["temperature"]), "vdd": repr(vdd), "slew": f"{slew}n",
         "levels": " ".join(f"lo_{_spice_net(p)}=0 hi_{_spice_net(p)}=0" for p in inputs),
         "sources": "\n".join(f"V_{_spice_net(p)} {_spice_net(p)} 0 PWL(0 {{lo_{_spice_net(p)}}} {{t1}} "
                              f"{{lo_{_spice_net(p)}}} {{t1+slew/0.6}} {{hi_{_spice_net(p)}}})" for p in inputs),

@@ -6,12 +6,14 @@ from gale.bench import RATIOS, SLEWS
 # training point of the axes that hold it. The ladder is tried in order, on the rungs whose bounds the
 # load's axis holds. The finer rungs split the load-ratio axis at every training point, because output
 # slew at light load and fast input bends more sharply than two terms follow across wider tiles.
+# Below h = 1 an axis reaches down to its lightest load, low_k, in tiles of the rung's own step; the
+# lowest tile takes what is left over, between half a step and one and a half.
 SIX = [0.02, 0.26, 0.42, 0.66, 0.82, 1.06, 1.2]
 LATTICES = {
-    "4x4": {"slew": [0.02, 0.34, 0.66, 0.98, 1.2], "ratio": [0, 6, 12, 18, 24]},
-    "6x6": {"slew": SIX, "ratio": [0, 4, 8, 12, 16, 20, 24]},
-    "6x12": {"slew": SIX, "ratio": list(range(0, 25, 2))},
-    "6x24": {"slew": SIX, "ratio": list(range(25))},
+    "4x4": {"slew": [0.02, 0.34, 0.66, 0.98, 1.2], "ratio": [0, 6, 12, 18, 24], "step": 6},
+    "6x6": {"slew": SIX, "ratio": [0, 4, 8, 12, 16, 20, 24], "step": 4},
+    "6x12": {"slew": SIX, "ratio": list(range(0, 25, 2)), "step": 2},
+    "6x24": {"slew": SIX, "ratio": list(range(25)), "step": 1},
 }
 LADDER = ["4x4", "6x6", "6x12", "6x24"]
 
@@ -27,10 +29,27 @@ def slew_index(value):
     return _index(SLEWS, value, "slew")
 
 
+def low_k(ratios):
+    """The k of 10^(k/12) of an axis's lightest load, 0 or below."""
+    k = 12 * np.log10(ratios[0])
+    if abs(k - round(k)) > 1e-6 or round(k) > 0:
+        raise ValueError(f"lightest load ratio {ratios[0]:.6g} is not 10^(k/12) for a k of 0 or below")
+    return int(round(k))
+
+
+def ratio_bounds(name, lowest=0):
+    """Load-ratio tile bounds of a rung as k of 10^(k/12), reaching down to k = lowest."""
+    lattice = LATTICES[name]
+    step = lattice["step"]
+    tiles = max(1, round(-lowest / step)) if lowest < 0 else 0
+    light = [lowest] + [-step * n for n in range(tiles - 1, 0, -1)] if tiles else []
+    return light + list(lattice["ratio"])
+
+
 def lattice_indices(name, ratios=RATIOS):
     lattice = LATTICES[name]
     return ([slew_index(value) for value in lattice["slew"]],
-            [_index(ratios, 10 ** (k / 12), "load ratio") for k in lattice["ratio"]])
+            [_index(ratios, 10 ** (k / 12), "load ratio") for k in ratio_bounds(name, low_k(ratios))])
 
 
 def ladder(ratios=RATIOS):
@@ -53,17 +72,15 @@ class OutOfRange(Exception):
     pass
 
 
-def tile_bounds(name):
+def tile_bounds(name, lowest=0):
     if name not in LATTICES:
         raise ValueError(f"no lattice {name}")
-    lattice = LATTICES[name]
-    return list(lattice["slew"]), [k / 12 for k in lattice["ratio"]]
+    return list(LATTICES[name]["slew"]), [k / 12 for k in ratio_bounds(name, lowest)]
 
 
-def regions(name):
+def regions(name, lowest=0):
     """Region (i, j) covers slew tiles i, i+1 and load-ratio tiles j, j+1."""
-    lattice = LATTICES[name]
-    return [(i, j) for i in range(len(lattice["slew"]) - 2) for j in range(len(lattice["ratio"]) - 2)]
+    return lattice_of(*tile_bounds(name, lowest))
 
 
 def lattice_of(bounds_s, bounds_h):

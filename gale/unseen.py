@@ -6,7 +6,7 @@ from scipy.stats import qmc
 
 from gale import fit as fitmod
 from gale import regions as rg
-from gale.bench import LOAD_KINDS, QUANTITIES_OF, RATIOS_OF, SLEWS
+from gale.bench import LOAD_KINDS, QUANTITIES_OF, SLEWS
 from gale.loads import cap_from_ratio, ratio_from_cap
 
 SEED = 2005
@@ -35,17 +35,22 @@ def off_lattice(value, axis):
 
 
 def draw(groups, seed=SEED):
-    """groups: (cell, output, input, timing_type, vector, drive size um) in a fixed order. One Latin hypercube
-    of POINTS per group and load kind, all from one generator, moved off the training lattice."""
+    """groups: (cell, output, input, timing_type, vector, drive size um, c_in pF/um, lightest load ratio,
+    training axes {load: ratios}) in a fixed order. One Latin hypercube of POINTS per group and load kind,
+    all from one generator, over log h from the cell's lightest load ratio to 2, moved off the training
+    lattice."""
     sampler = qmc.LatinHypercube(d=2, seed=np.random.default_rng(seed))
     slews = np.array(SLEWS)
     rows = []
-    for cell, output, pin, kind, vector, drive, c_in in groups:
+    for cell, output, pin, kind, vector, drive, c_in, lightest, axes in groups:
         for load in LOAD_KINDS:
-            logs = np.log10(RATIOS_OF[load])
+            logs = np.log10(axes[load])
+            low, high = np.log10(lightest), logs[-1]
+            if low < logs[0] - 1e-9:
+                raise UnseenError(f"{cell}: lightest load ratio {lightest:.4g} lies below its {load} training axis")
             for u, v in sampler.random(POINTS):
                 slew = off_lattice(slews[0] + u * (slews[-1] - slews[0]), slews)
-                logh = off_lattice(logs[0] + v * (logs[-1] - logs[0]), logs)
+                logh = off_lattice(low + v * (high - low), logs)
                 rows.append({"cell": cell, "output": output, "input": pin, "timing_type": kind, "vector": vector,
                              "load": load, "slew": round(slew, 6),
                              "cap": float(f"{cap_from_ratio(10 ** logh, drive, c_in):.6g}")})

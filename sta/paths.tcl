@@ -1,9 +1,9 @@
-# Times each path of build/paths/paths.tcl with its side inputs held by case analysis.
-set build build/paths
+# Times each path of $GALE_PATHS/paths.tcl with its side inputs held by case analysis.
+set build $::env(GALE_PATHS)
+source $build/paths.tcl
 read_liberty build/lib/gale_sg13g2_typ_1p20V_25C.lib
 read_verilog $build/top.v
-link_design decoder
-source $build/paths.tcl
+link_design $design
 
 create_clock -name virtual -period 10
 set_input_delay 0 -clock virtual [all_inputs]
@@ -23,7 +23,7 @@ foreach path $paths {
     puts "GALE END $number"
 }
 
-write_sdf -digits 4 $build/decoder.sdf
+write_sdf -digits 4 $build/$design.sdf
 puts "GALE SDF"
-read_sdf $build/decoder.sdf
+read_sdf $build/$design.sdf
 puts "GALE DONE"

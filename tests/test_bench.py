@@ -71,6 +71,20 @@ def test_ratio_from_cap_inverts():
         assert ratio_from_cap(cap, 3.72, 0.0021) == pytest.approx(ratio, rel=1e-12)
 
 
+def test_ratio_axis_reaches_the_step_below_the_lightest_load():
+    assert bench.ratio_axis("capacitor") == pytest.approx(bench.RATIOS)
+    assert bench.ratio_axis("active") == pytest.approx(bench.ACTIVE_RATIOS)
+    on_step = 10 ** (-1 / 6)
+    assert bench.ratio_axis("capacitor", on_step)[0] == pytest.approx(on_step)
+    assert bench.ratio_axis("capacitor", on_step * 0.999)[0] == pytest.approx(10 ** (-2 / 6))
+    assert bench.ratio_axis("active", 0.0643)[0] == pytest.approx(10 ** (-15 / 12))
+    for bad in (0.0, -0.5, 1.5):
+        with pytest.raises(BenchError, match="lightest load ratio"):
+            bench.ratio_axis("capacitor", bad)
+    with pytest.raises(BenchError, match="load kind"):
+        bench.ratio_axis("resistor", 0.5)
+
+
 # DECK TEMPLATES
 
 def test_render_names_missing_value():

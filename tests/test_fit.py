@@ -5,7 +5,7 @@ import pytest
 
 from gale import fit
 from gale import regions as rg
-from gale.bench import RATIOS, SLEWS
+from gale.bench import RATIOS, SLEWS, ratio_axis
 from gale.fit import (
     FitError,
     error_ratio,
@@ -41,7 +41,7 @@ def flat_surface(params=LINEAR, name="4x4"):
 
 
 def model_data():
-    return {"cell": "sg13g2_inv_1", "corner": "typ", "c_in": 0.002, "family": None, "drive_size_um": 1.86,
+    return {"cell": "sg13g2_inv_1", "corner": "typ", "c_in": 0.002, "lightest_load_pf": 0.0019, "family": None, "drive_size_um": 1.86,
             "surfaces": [flat_surface()]}
 
 
@@ -129,6 +129,26 @@ def test_monotone_delay_surface_keeps_every_region(monkeypatch):
     block = table[slew_points[region["i"]]: slew_points[region["i"] + 2] + 1,
                   ratio_points[region["j"]]: ratio_points[region["j"] + 2] + 1]
     assert seen[0] == pytest.approx(block, abs=0.005)
+
+
+def test_light_loads_below_one_are_fitted_and_bounded():
+    ratios = ratio_axis("capacitor", 0.3)
+    ss, hh = np.meshgrid(SLEWS, ratios, indexing="ij")
+    table = 0.008 + 0.01 * hh + 0.05 * ss ** 0.7
+    surface = fit_surface([(None, table)], "cell_fall", ratios=ratios)
+    assert 10 ** surface["bounds_logh"][0] == pytest.approx(ratios[0])
+    points = [(0.05, 0.3), (0.7, 0.35)]
+    got = evaluate(surface, [s for s, _ in points], [h for _, h in points])
+    assert got == pytest.approx([0.008 + 0.01 * h + 0.05 * s ** 0.7 for s, h in points], rel=0.02)
+    with pytest.raises(rg.OutOfRange, match=r"load ratio 0.2 is outside the fitted range 0.2154 to 100"):
+        evaluate(surface, [0.1], [0.2])
+
+
+def test_family_members_on_different_axes_fail():
+    rows = [dict(row, size=size, ratio=ratio) for size, axis in ((1.86, [1.0, 1.47, 2.15]), (3.72, [0.68, 1.0, 1.47]))
+            for ratio in axis for row in ROWS[:1]]
+    with pytest.raises(FitError, match="different load ratios"):
+        fit.fit_cell(rows)
 
 
 # MODEL FILE

@@ -10,6 +10,8 @@ from gale.regions import (
     OutOfRange,
     axis_weights,
     lattice_of,
+    low_k,
+    ratio_bounds,
     plane_weights,
     prune_reason,
     region_box,
@@ -116,3 +118,23 @@ def test_monotone_positive_surface_passes():
     rising = 0.01 + 0.03 * ratios * (1 + slews) + 0.2 * slews
     assert prune_reason(rising) is None
     assert prune_reason(0.5 - 0.3 * slews + 0.01 * ratios) is None
+
+
+# LIGHT LOADS
+
+def test_light_tiles_reach_the_lightest_load():
+    assert ratio_bounds("4x4") == [0, 6, 12, 18, 24]
+    assert ratio_bounds("4x4", -16) == [-16, -12, -6, 0, 6, 12, 18, 24]
+    assert ratio_bounds("4x4", -15) == [-15, -6, 0, 6, 12, 18, 24]
+    assert ratio_bounds("4x4", -4) == [-4, 0, 6, 12, 18, 24]
+    assert ratio_bounds("6x12", -4)[:3] == [-4, -2, 0]
+    bounds_s, bounds_h = tile_bounds("6x6", -16)
+    assert bounds_h[0] == pytest.approx(-16 / 12) and len(lattice_of(bounds_s, bounds_h)) == 5 * 9
+
+
+def test_low_k_refuses_an_axis_off_the_steps():
+    assert low_k([10 ** (-3 / 12), 1.0]) == -3
+    with pytest.raises(ValueError, match="not 10"):
+        low_k([0.5, 1.0])
+    with pytest.raises(ValueError, match="not 10"):
+        low_k([10 ** (1 / 12), 1.0])

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from gale import unseen
-from gale.bench import ACTIVE_RATIOS, RATIOS, SLEWS
+from gale.bench import SLEWS, ratio_axis
 from gale.loads import cap_from_ratio
 
 
@@ -15,14 +15,20 @@ def test_off_lattice_keeps_a_quarter_step():
     assert unseen.off_lattice(3.0, axis) == pytest.approx(2.5)
 
 
+AXES = {load: ratio_axis(load, 0.5) for load in ("capacitor", "active")}
+
+
 def test_draw_is_fixed_and_off_the_lattice():
-    groups = [("cell", "Y", "A", "combinational", 0, 1.86, 0.002), ("cell", "Y", "B", "combinational", 0, 1.86, 0.002)]
+    groups = [("cell", "Y", "A", "combinational", 0, 1.86, 0.002, 0.5, AXES),
+              ("cell", "Y", "B", "combinational", 0, 1.86, 0.002, 0.5, AXES)]
     first, second = unseen.draw(groups), unseen.draw(groups)
     assert first == second
     assert len(first) == 2 * 2 * unseen.POINTS
+    lightest = []
     for row in first:
         ratio = row["cap"] / cap_from_ratio(1.0, 1.86, 0.002)
-        axis = np.log10(RATIOS if row["load"] == "capacitor" else ACTIVE_RATIOS)
+        lightest.append(ratio)
+        axis = np.log10(AXES[row["load"]])
         index = np.searchsorted(axis, np.log10(ratio)) - 1
         step = axis[index + 1] - axis[index]
         assert min(abs(np.log10(ratio) - axis[index]), abs(axis[index + 1] - np.log10(ratio))) >= 0.25 * step - 1e-4
@@ -30,10 +36,17 @@ def test_draw_is_fixed_and_off_the_lattice():
         index = np.searchsorted(slews, row["slew"]) - 1
         step = slews[index + 1] - slews[index]
         assert min(row["slew"] - slews[index], slews[index + 1] - row["slew"]) >= 0.25 * step - 1e-6
+    # the light loads below h = 1 are drawn too
+    assert min(lightest) < 1
+
+
+def test_draw_refuses_a_load_below_the_axis():
+    with pytest.raises(unseen.UnseenError, match="below its capacitor training axis"):
+        unseen.draw([("cell", "Y", "A", "combinational", 0, 1.86, 0.002, 0.3, AXES)])
 
 
 def test_points_file_round_trip(tmp_path):
-    rows = unseen.draw([("cell", "Y", "A", "combinational", 0, 1.86, 0.002)])
+    rows = unseen.draw([("cell", "Y", "A", "combinational", 0, 1.86, 0.002, 0.5, AXES)])
     path = tmp_path / "points.csv"
     unseen.write_points(path, rows, "# generated\n")
     back = unseen.read_points(path)
@@ -69,7 +82,7 @@ def flat_model(value):
                  "load": "capacitor", "quantity": q, "shift": 0.0, "lattice": "4x4", "bounds_slew": bounds_s,
                  "bounds_logh": bounds_h, "regions": regions}
                 for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
-    return {"cell": "case", "corner": "typ", "c_in": 0.002, "family": None, "drive_size_um": 1.86,
+    return {"cell": "case", "corner": "typ", "c_in": 0.002, "lightest_load_pf": 0.0019, "family": None, "drive_size_um": 1.86,
             "surfaces": surfaces}
 
 
