@@ -8,8 +8,9 @@ VVDD VDD 0 {vdd}
 VVSS VSS 0 0
 {{sources}}
 XDUT {{ports}} {{cell}}
-* The output is held 10 % of the swing from its driven rail, so the driver feeds the hold source until
-* the disable edge turns it off. No load or pull resistor sets the delay.
+* The output is held 5 % of the swing from the opposite rail, as another driver of the bus would hold it,
+* so the driver feeds the hold source until the disable edge turns it off. No load or pull resistor sets
+* the delay.
 VHOLD {{output}} 0 {vhold}
 
 .control

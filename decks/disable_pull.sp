@@ -8,9 +8,10 @@ VVDD VDD 0 {vdd}
 VVSS VSS 0 0
 {{sources}}
 XDUT {{ports}} {{cell}}
-* Second measure of one disable entry: a resistor to the hold level replaces the hold source. The drop
-* across it follows the driver current, so the delay ends where that drop falls to the same share as the
-* hold current does in disable.sp. The output capacitance adds an RC lag, which Bench.disable_by_pull subtracts.
+* Second measure of one disable entry: a resistor to the hold level replaces the hold source. It is small
+* enough that the output stays near the opposite rail and the driver in saturation, as in disable.sp. The
+* drop across it follows the driver current, so the delay ends where that drop falls to the same share as
+* the hold current does. The output capacitance adds an RC lag, which Bench.disable_by_pull subtracts.
 VPULL PULL 0 {{vpull}}
 RPULL {{output}} PULL {{rpull}}
 

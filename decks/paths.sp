@@ -1,4 +1,4 @@
-GALE decoder paths {{corner}}
+GALE paths {{corner}}
 .lib cornerMOSlv.lib {{section}}
 .include {{netlist}}
 .temp {{temp}}
@@ -8,6 +8,7 @@ VVDD VDD 0 {vdd}
 VVSS VSS 0 0
 {{sources}}
 {{instances}}
+{{starts}}
 
 .control
 set num_threads=1

@@ -2,19 +2,20 @@ GALE delay-equivalent pin capacitance {{cell}} {{pin}} {{corner}}
 .lib cornerMOSlv.lib {{section}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}} slew=0.1n t1=0.1n t2=3.1n cref=1f {{levels}}
+.param vdd={{vdd}} slew=0.1n t1=0.1n t2=3.1n {{levels}}
 
 VVDD VDD 0 {vdd}
 VVSS VSS 0 0
-* An sg13g2_inv_1 drives the pin under test, whose output carries a fanout of four.
+* An inverting driver ({{driver}}) drives the pin under test, whose output carries a fanout of four.
 VDRIVE DIN 0 PWL(0 {vdd} {t1} {vdd} {t1+slew/0.6} 0 {t2} 0 {t2+slew/0.6} {vdd})
-XDRV {{pin}} DIN VDD VSS sg13g2_inv_1
+{{driver_sides}}
+{{driver_pin}}
 {{sources}}
 XDUT {{ports}} {{cell}}
 XFO FO_{{output}} {{output}} VDD VSS sg13g2_inv_1 m={{fanout}}
 * The same driver on a plain capacitor, for the capacitor that gives it the same delays.
-XREF REF DIN VDD VSS sg13g2_inv_1
-CREF REF 0 {cref}
+{{driver_ref}}
+CREF REF 0 1f
 
 .control
 set num_threads=1
@@ -24,8 +25,7 @@ meas tran dfall trig v(DIN) val={{vin_rise}} rise=1 targ v({{pin}}) val={{vout_f
 echo "GALE 0 0 $&drise $&dfall"
 destroy all
 foreach c {{caps}}
-  alterparam cref = $c
-  reset
+  alter @CREF[capacitance] = $c
   tran 1p 6.2n 0 2p
   meas tran drise trig v(DIN) val={{vin_fall}} fall=1 targ v(REF) val={{vout_rise}} rise=1
   meas tran dfall trig v(DIN) val={{vin_rise}} rise=1 targ v(REF) val={{vout_fall}} fall=1

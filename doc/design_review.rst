@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B10). A review of the plan as changed after the first build gave D1 to D5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B12). A review of the plan as changed after the first build gave D1 to D5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -49,7 +49,7 @@ First review
      - major
      - OpenSTA adds Z's own capacitance to the load, so tables indexed by the external load read about 20 % slow.
      - Tables of a pin with capacitance are indexed by external plus pin capacitance, and a path through ebufn_2 is timed.
-     - The writer gives every Z table its own index_2 (tests/test_liberty.py). make paths times the decoder but not yet the ebufn_2 netlist, because ebufn_2 stays out of the library (finding B7); signoff/pending row build:ebufn2-path.
+     - The writer gives every Z table its own index_2 (tests/test_liberty.py). make paths times ebufn_2 alone (tests/cases/ebufn.v: A to Z and TE_B to Z, both output edges) and two ebufn_2 on one bus (tests/cases/ebufn_bus.v). signoff re-simulates the index value as the external capacitor, so seven of its arcs items on Z's tables miss by Z's own share. Evaluated at signoff's external load, the model agrees with its ngspice value within 1.7 % on each, and they stand in signoff/pending as 'tool:' rows.
    * - R8
      - major
      - 3,600 fits with numerical Jacobians and 8 starts would take hours.
@@ -83,8 +83,8 @@ Second review
      - tests/test_fit.py fits a surface that is negative at slow slew and light load and reads the negative value back.
    * - S2
      - An error in ebufn_2's Z capacitance cancels in every planned check, because the writer and OpenSTA add the same value.
-     - Fixed. Bench.three_state_checks measures Z capacitance by charge over swing (decks/zcap.sp) and by the time constant of charging through 10 kOhm (decks/zcap_rc.sp), and stops the cell if they differ by more than 25 %. The first run gave 5.11 fF and 4.87 fF.
-     - tests/test_bench.py checks that the 25 % rule fails a factor of 2. Every gale run of ebufn_2 makes the comparison.
+     - Bench.three_state_checks measures Z capacitance by charge over swing (decks/zcap.sp) and by the time constant of charging through 10 kOhm (decks/zcap_rc.sp), and stops the cell if they differ by more than 25 %. The first run gave 5.11 fF and 4.87 fF. make paths times two ebufn_2 on one bus (tests/cases/ebufn_bus.v), one enabled and one disabled, so the disabled one's Z capacitance loads a real path in OpenSTA and in ngspice.
+     - tests/test_bench.py checks that the 25 % rule fails a factor of 2. Every gale run of ebufn_2 makes the comparison, and the ebufn_bus design of make paths times the bus.
    * - S3
      - A large inverter driving one inv_1 input (inv_8, h = 0.125) lies below every table, where OpenSTA extrapolates and nothing is checked.
      - Training, the fit, the unseen points and index_2 reach the lightest load that a cell can drive (finding D4). make paths times inv_8 and inv_4 each driving one inv_1 input from a 1.2 ns input. On the library built before, those four paths read 13 to 18 % slow in OpenSTA against ngspice.
@@ -120,7 +120,7 @@ Changes to the plan found while building
      - The Liberty carries the delay-equivalent capacitance of each pin, the capacitor that gives an sg13g2_inv_1 driver the same rise and fall delay (decks/pin_equivalent.sp), 0.70 to 0.78 of charge over swing. All 32 paths then came within 10 % (worst +9.5 %). signoff's capacitance items on the inverters and buf_1 fall just outside its factor of 1.35 and stand as 'tool:' rows, with make paths standing in.
    * - B7
      - In the ebufn_2 disable bench, the hold current rebounds above 10 % of its enabled value as the TE_B ramp ends, so the disable delay jumps with slew (1 to Z: 83.8 ps at 0.1 ns and 46.0 ps at 0.18 ns). The fit misses by 39 % in-sample and the unseen points by up to 4.65 times the bound.
-     - Still open. ebufn_2 is left out of the library and listed in signoff/pending with the measured error. The two measures of one entry (hold source and a 2 kOhm resistor to the hold level) agree within 8 % at 0.1 ns.
+     - The hold source sits 5 % of the swing from the opposite rail, as another driver of the bus would hold Z, so the driver works in saturation, and the delay still ends when the hold current falls to 10 % of its enabled value for good. A probe over the 19 training slews compared holds at 0, 5 and 10 % from the opposite rail and 5, 10 and 20 % from the driven rail, with current shares from 3 to 50 %. Held from the driven rail the driver works in its linear region, and the 1 to Z delay turned twice along slew at current shares of 10 and 20 % (but once at 20 % held 20 % from the rail) and fell with slew, below zero, at 30 and 50 %. Held from the opposite rail at 10 %, 0 to Z rises smoothly from 39.4 to 169.3 ps and 1 to Z from 25.2 to 60.5 ps, against the kit's 27.6 to 59.0 ps. Below 0.1 ns the 1 to Z delay dips by 3 ps (27.5 to 24.3 ps), where the charge of the node between the two pull-up transistors drains into Z after the ramp. The second measure of one entry is a 200 Ohm resistor to the hold level, less an RC share of 2.3 ps, small enough to keep the driver in saturation: 65.70 against 67.46 ps (0 to Z) and 22.33 against 24.31 ps (1 to Z) at 0.1 ns. A 2 kOhm resistor let the driver pull Z near its own rail and gave 9.66 ps for 1 to Z.
    * - B8
      - Every point ran two transients, each after ``alterparam`` and ``reset``, and each ended six times the previous point's larger of delay and slew after the ramp. ``reset`` parses the netlist and the model library again, about 40 ms, against about 14 ms for an inv_1 transient, and the quiet tail after the last crossing ran at the capped step. sg13g2_a221oi_1's active sweep had not finished after 98 minutes.
      - Levels, slew and load change with ``alter`` (the input sources' PWL vectors, the load capacitor, the load inverter's device multipliers) and the sweep decks never call ``reset``. Each transient stops at the output's last slew threshold through ngspice's autostop on two netlist measures, and its stop time, ten times the previous point's larger of delay and slew after the ramp, is only a bound. A crossing past it fails the cell and names the point before. The decks agreed with the old ones within 0.003 % (inv_1, capacitor, 247 points), 0.03 % (inv_1, active, 475 points) and 0.0005 % (a221oi_1 vector 0, 26 points). Covered by tests/test_bench.py (test_missed_crossing_fails_the_sweep, test_active_load_alter_equals_netlist_multiplier) and make bench.
@@ -130,6 +130,12 @@ Changes to the plan found while building
    * - B10
      - sg13g2_a221oi_1 has 21 sensitising vectors and so 84 tables. With every table written at one grid, they need 14 by 13 points to interpolate within 1.5 % or 0.6 ps, and grids of their own would still need about 5,800 values. The 50 KB cell file holds 7 by 8 (47,081 bytes), where the worst table misses by 3.12 times. A spline through the training data needs as many points as the model, so the curvature is the cell's own.
      - Still open. sg13g2_a221oi_1 is built, fitted and checked, and left out of the library as the plan provides, with its interpolation error in signoff/pending.
+   * - B11
+     - With the light loads, the first point of the first slew runs at the inverter family's lightest load (h = 0.046), where the output edge takes 6 ps. Its step cap came from the 33 ps input ramp, and the step check stopped all four inverters at 1.25 to 1.90 % against a rule five times finer.
+     - A point whose output edge asks for a cap under half the one it ran with runs once more with the cap it asks for. The same check then gave 0.27 %, at the heavy loads as before.
+   * - B12
+     - The plan gives disable groups delays only. OpenSTA warns of a disable group without rise_transition and fall_transition (Warning 1210), and signoff's liberty check fails on any warning.
+     - Disable groups carry the driver's turn-off time as their transitions: the time for the hold current to fall from 80 to 20 % of its enabled value. The kit's disable groups carry transition tables too.
 
 Review of the changed plan
 --------------------------
@@ -148,8 +154,8 @@ Review of the changed plan
      - tests/test_bench.py test_enable_vectors_start_at_their_own_rail runs both enable vectors in both orders in one session and requires equal results.
    * - D2
      - A pull-resistor disable measure times the resistor and the load.
-     - Not built yet (issue 15).
-     - signoff/pending row of sg13g2_ebufn_2.
+     - The disable bench holds Z with a source and no resistor or load (finding B7), so its tables are flat in load. Its delay must move by less than the fit share (2.5 % or 1 ps) when the hold level is halved or doubled, at 0.02, 0.26 and 1.2 ns. It moved by 0.73 of that share at worst (1 to Z at 1.2 ns, 1.11 ps on 60.51 ps). Its slope in slew has the sign of the kit's table, but for the 3 ps dip below 0.1 ns that finding B7 explains.
+     - Bench.hold_probe on every gale run of ebufn_2, tests/test_bench.py (test_fit_share_just_inside_and_past_in_both_orders).
    * - D3
      - One a221oi_1 worker was longer than CI's budget.
      - Each cell gives three pool jobs (its checks and one sweep for each load kind), the costliest first, and a fit starts when the jobs of its cells end. The run summary lists every job with its time. The fit was made about five times faster (MINPACK called directly on a model that costs one exp a term, and a region's search ends at the first start that meets the target), so the fits of all 12 cells took 419 core-seconds.
@@ -160,5 +166,5 @@ Review of the changed plan
      - The lightest load and each cell's index_2 in build/reports/run_typ.md and the committed sample doc/samples/sg13g2_inv_8.lib ([[rebuilt]]). tests/test_cli.py checks the choice of the lightest pin in both orders.
    * - D5
      - The capacitance check cannot catch a swapped edge.
-     - Not built yet (issue 15).
-     - signoff/pending capacitance rows.
+     - signoff's ``[models] differs`` key states that the library carries delay-equivalent capacitance, and the 'tool:' rows are gone. Every gale run finds inv_1 A's rise and fall capacitance again through sg13g2_nand2_1 and stops if either differs by 1 % or more, which a factor of 2 and the 3.5 % between its edges both pass. Through seven drivers inv_1 A came out at 2.698 to 2.737 fF rise and 2.607 to 2.658 fF fall. Through a221oi_1, whose three-high pull-up gives the pin a slower edge, the fall capacitance is 1.7 % above inv_1's, past the 1 %, so a single capacitance is only as good as the drivers agree.
+     - tests/test_bench.py: test_capacitance_second_driver_catches_a_factor_of_two_and_a_swapped_edge, test_second_driver_agrees, and test_second_driver_a221oi_1, an expected failure that lists the a221oi_1 miss.

@@ -10,7 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+from gale import arcs as arcmod
 from gale import kit as kitmod
+from gale import logic as logicmod
 from gale import netlist as netmod
 from gale.loads import INV1_SIZE_UM, active_multiplier, cap_from_ratio
 
@@ -42,6 +44,13 @@ CONFIRM_SLEW = 0.1
 CONFIRM_RATIO = 4.0
 CONFIRM_RAIL_SHARE = 0.10
 PIN_FANOUT = 4
+DRIVER = "sg13g2_inv_1"    # drives a pin to find its delay-equivalent capacitance
+# One pin's rise and fall capacitance are found again through another driver and must agree within
+# SECOND_DRIVER_SHARE, which a factor of 2 and a swapped edge (inv_1 A: 3.5 % apart) both miss. The value
+# moves with the driver's edge: through nand2_1 inv_1 A came within 0.5 %, through a221oi_1, whose
+# three-high pull-up makes a slower rise at the pin, its fall capacitance came out 1.7 % higher.
+SECOND_DRIVER = {"cell": "sg13g2_inv_1", "pin": "A", "driver": "sg13g2_nand2_1"}
+SECOND_DRIVER_SHARE = 0.01
 EQUIVALENT_RANGE = (0.3, 1.3)     # reference capacitors, as shares of the pin's charge over swing
 EQUIVALENT_STEPS = 11
 
@@ -57,6 +66,9 @@ LOAD_CELL = "sg13g2_inv_1"
 ACTIVE_FANOUT = 4          # each load inverter drives four times its own input capacitance
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# A disabled output makes no edge of its own. Its transition tables carry the driver's turn-off time, the
+# time for the hold current to fall from 80 to 20 % of its enabled value, because OpenSTA warns of a
+# disable group without them.
 QUANTITIES_OF = {kind: QUANTITIES for kind in ("combinational", "three_state_enable", "three_state_disable")}
 
 RESULT_FIELDS = ["output", "input", "timing_type", "vector", "when", "sense", "load", "slew", "ratio", "cap",
@@ -191,7 +203,12 @@ def flat_vectors(arcs, kinds=("combinational",)):
 
 
 THREE_STATE = ("three_state_enable", "three_state_disable")
-HOLD_SHARE = 0.10          # the hold source sits 10 % of the swing from the driven rail
+# A disabled output is held by a source near the opposite rail, as another driver of the bus would hold
+# it. The driver then works in saturation, so its current, and the moment it falls to DISABLE_SHARE of its
+# enabled value, hardly depend on the hold level (0, 5 and 10 % of the swing agree within 0.3 ps). Held
+# 10 % from the driven rail instead, the driver works in its linear region, where the current falls with
+# the gate voltage all along the ramp and rebounds as the ramp ends.
+HOLD_SHARE = 0.05          # the hold source sits 5 % of the swing from the opposite rail
 DISABLE_CURRENT_SHARE = 0.01
 
 
@@ -355,16 +372,33 @@ class Bench:
             caps[pin] = self.pin_equivalent(logic, pin, side, charges[pin])
         return caps, charges
 
-    def pin_equivalent(self, logic, pin, side, charge):
-        """The capacitor that gives an inv_1 driver the same delay as the pin does, rising and falling, pF.
-        Charge over swing also counts the Miller charge that the pin draws when its own output switches,
-        most of it after the driver's 50 % point, so timing with it reads slow on real paths."""
+    def driver_lines(self, driver, node):
+        """Instance lines of an inverting driver cell whose switching input is DIN and whose output is node:
+        the first vector of its first combinational arc, negative unate, with its side inputs held."""
+        logic = logicmod.derive(netmod.read_subckt(self.kit.netlist, driver))
+        arc = next((a for a in arcmod.discover(logic)["arcs"] if a["timing_type"] == "combinational"), None)
+        if arc is None or arc["vectors"][0]["sense"] != "negative_unate":
+            raise BenchError(f"{driver} has no inverting arc to drive a pin with")
+        side = arc["vectors"][0]["side"]
+        nets = {port: ("DIN" if port == arc["input"] else node if port == arc["output"] else
+                       port if port in ("VDD", "VSS") else f"DRV_{port}") for port in logic["ports"]}
+        lines = [f"X{node}DRV {' '.join(nets[port] for port in logic['ports'])} {driver}"]
+        sources = [f"VDRV_{pin} DRV_{pin} 0 {_number(self.header['voltage'] * level)}" for pin, level in side.items()]
+        return "\n".join(lines), "\n".join(sources)
+
+    def pin_equivalent(self, logic, pin, side, charge, driver=DRIVER):
+        """The capacitor that gives a driver (an inv_1 by default) the same delay as the pin does, rising and
+        falling, pF. Charge over swing also counts the Miller charge that the pin draws when its own output
+        switches, most of it after the driver's 50 % point, so timing with it reads slow on real paths."""
         cell = logic["cell"]
         th = thresholds(self.header)
         output = logic["outputs"][0]
         values = common_values(self.kit, self.corner, self.header, logic)
         vdd = self.header["voltage"]
         caps = np.linspace(EQUIVALENT_RANGE[0], EQUIVALENT_RANGE[1], EQUIVALENT_STEPS) * max(charge)
+        driver_pin, driver_sides = self.driver_lines(driver, pin)
+        driver_ref, _ = self.driver_lines(driver, "REF")
+        values.update(driver=driver, driver_pin=driver_pin, driver_ref=driver_ref, driver_sides=driver_sides)
         values.update(pin=pin, output=output, fanout=PIN_FANOUT,
                       levels=" ".join(f"lo_{p}={_number(vdd * side[p])} hi_{p}={_number(vdd * side[p])}"
                                       for p in logic["inputs"] if p != pin),
@@ -374,7 +408,7 @@ class Bench:
                       vin_rise=_number(th["vin_rise"]), vin_fall=_number(th["vin_fall"]),
                       vout_rise=_number(th["vout_rise"]), vout_fall=_number(th["vout_fall"]))
         rows = cached_run(render("pin_equivalent.sp", values), self.run_dir(cell), self.kit, self.fingerprint, 4,
-                          self.cache, f"pin_equivalent_{pin}")
+                          self.cache, f"pin_equivalent_{pin}_{driver}")
         pin_rows = [r for r in rows if r[0] == 0]
         reference = sorted((r for r in rows if r[0] == 1), key=lambda r: r[1])
         if len(pin_rows) != 1 or len(reference) != EQUIVALENT_STEPS:
@@ -450,7 +484,7 @@ class Bench:
             for number, (arc, index, vector) in enumerate(tristate):
                 driven = vdd if vector["output_to"] == "1" or vector["output_from"] == "1" else 0.0
                 enable = arc["timing_type"] == "three_state_enable"
-                hold = driven + (-1 if driven else 1) * HOLD_SHARE * vdd
+                hold = hold_level(driven, vdd)
                 vectors.append({
                     "vector": str(number), "input": arc["input"], "kind": arc["timing_type"],
                     "side": " ".join(f"{pin}={level}" for pin, level in vector["side"].items()),
@@ -580,7 +614,7 @@ class Bench:
             point[transition] = row[4] * 1e9 * th["derate"]
         return self._three_state_rows(arc, load, table, output_size, c_in)
 
-    def sweep_disable(self, logic, arc, slews, step):
+    def sweep_disable(self, logic, arc, slews, step, hold_share=None):
         """Disable delay and turn-off time per slew; no load takes part, so the tables are flat in load."""
         cell = logic["cell"]
         vdd = self.header["voltage"]
@@ -597,11 +631,11 @@ class Bench:
                 "vector": str(number), "input": arc["input"],
                 "side": " ".join(f"{p}={v}" for p, v in vector["side"].items()),
                 "alter": level_alters(logic, self.header, arc["input"], vector["side"], "rise"),
-                "vhold": _number(hold_level(driven_level(vector, vdd), vdd)),
+                "vhold": _number(hold_level(driven_level(vector, vdd), vdd, hold_share)),
             })
         deck = render("disable.sp", values, vectors)
         rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 5, self.cache,
-                          f"disable_{len(slews)}")
+                          f"disable_{len(slews)}_{hold_share or HOLD_SHARE}")
         grid = [(n, s) for n in range(len(arc["vectors"])) for s in slews]
         if len(rows) != len(grid):
             raise BenchError(f"{cell}: disable sweep gave {len(rows)} points where {len(grid)} were run")
@@ -617,6 +651,25 @@ class Bench:
             point[edge] = row[3] * 1e9
             point[transition] = row[4] * 1e9
         return table
+
+    def hold_probe(self, logic, arc):
+        """The disable delay with the hold level halved and doubled must move by less than the fit share."""
+        slews = list(HOLD_PROBE_SLEWS)
+        runs = {share: self.sweep_disable(logic, arc, slews, DISABLE_STEP, share)
+                for share in (HOLD_SHARE, HOLD_SHARE / 2, HOLD_SHARE * 2)}
+        edges = [vector["edge"] for vector in arc["vectors"]]
+        base = [runs[HOLD_SHARE][s][e] for s in slews for e in edges]
+        worst = (0.0, None)
+        for share in (HOLD_SHARE / 2, HOLD_SHARE * 2):
+            ratio, where = within_fit_share(base, [runs[share][s][e] for s in slews for e in edges])
+            if ratio >= worst[0]:
+                worst = (ratio, (share, slews[where // len(edges)], edges[where % len(edges)]))
+        ratio, (share, slew, edge) = worst
+        text = (f"{arc['input']}->{arc['output']} disable delay with the hold level at {100 * share:g} % instead of "
+                f"{100 * HOLD_SHARE:g} %: worst move {ratio:.2f} of the fit share ({edge} at {slew} ns)")
+        if ratio >= 1:
+            raise BenchError(f"{logic['cell']}: {text}")
+        return text
 
     def disable_by_pull(self, logic, arc, number, slew, cap_pf):
         """Second measure of one disable delay: the time for the drop across a resistor to the hold level to
@@ -666,6 +719,7 @@ class Bench:
                                      f"and {1e3 * by_rc:.3f} fF by RC charging differ by more than "
                                      f"{100 * SECOND_MEASURE_SHARE:g} %")
             flat = self.sweep_disable(logic, arc, [slew], DISABLE_STEP)[slew]
+            report.append(self.hold_probe(logic, arc))
             for number, vector in enumerate(arc["vectors"]):
                 edge = vector["edge"]
                 cap = caps[output][0 if edge == "cell_rise" else 1]
@@ -865,7 +919,7 @@ DISABLE_SHARE = 0.10        # the disable delay ends when the hold current falls
 TURN_OFF_SHARES = (0.8, 0.2)   # the turn-off time runs between these shares of the hold current
 RC_RESISTOR = 10e3          # the second measure of output capacitance charges it through this resistor
 START_RESISTOR = 10e6      # holds an enable edge's starting level; 1 GOhm left Z 73 mV off the rail
-PULL_RESISTOR = 2e3         # the second measure of a disable delay feeds the hold level through this resistor
+PULL_RESISTOR = 200         # the second measure of a disable delay feeds the hold level through this resistor
 SECOND_MEASURE_SHARE = 0.25   # a second measure must agree this closely, which a factor of 2 cannot
 
 
@@ -873,8 +927,24 @@ def driven_level(vector, vdd):
     return vdd if "1" in (vector["output_to"], vector["output_from"]) else 0.0
 
 
-def hold_level(driven, vdd):
-    return driven - HOLD_SHARE * vdd if driven else HOLD_SHARE * vdd
+def hold_level(driven, vdd, share=None):
+    """Level of the hold source for an output that its driver holds at the rail driven."""
+    share = HOLD_SHARE if share is None else share
+    return vdd - share * vdd if not driven else share * vdd
+
+
+FIT_SHARE = (2.5, 0.001)     # % and ns, the fit's share of the accuracy budget
+HOLD_PROBE_SLEWS = (0.02, 0.26, 1.2)
+
+
+def within_fit_share(base, other):
+    """The worst move of other from base against the fit share (1 is on the limit), and where it lies."""
+    base, other = np.asarray(base, dtype=float), np.asarray(other, dtype=float)
+    if base.shape != other.shape or base.size == 0 or not np.all(np.isfinite(base)) or not np.all(np.isfinite(other)):
+        raise BenchError(f"cannot compare {base.size} values with {other.size}")
+    ratio = np.abs(other - base) / np.maximum(FIT_SHARE[0] / 100 * np.abs(base), FIT_SHARE[1])
+    worst = int(np.argmax(ratio))
+    return float(ratio[worst]), worst
 
 
 def _window(training, point, ratio, load):
@@ -896,6 +966,13 @@ def _window(training, point, ratio, load):
     ramp = point["slew"] / 0.6
     cap = min(max(min(ramp, fastest) / STEP[0] * 1e-9, STEP_FLOOR_PS * 1e-12), STEP[1] * 1e-12)
     return STOP_BOUND * slowest * 1e-9, cap, fastest * 1e-9
+
+
+def capacitance_agrees(first, second, share=SECOND_DRIVER_SHARE):
+    """Rise and fall capacitance (first) each within share of a second measure; (rise ok, fall ok)."""
+    if len(first) != 2 or len(second) != 2 or min(first) <= 0 or min(second) <= 0:
+        raise BenchError(f"capacitances {first} and {second} are not two positive values each")
+    return tuple(abs(b - a) <= share * a for a, b in zip(first, second))
 
 
 def agrees(second, first):

@@ -98,6 +98,19 @@ def step_pins(kit, corner, header, logic, arcs, build):
         "charge_over_swing": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
                               for pin, (rise, fall) in charges.items()},
     }
+    second = benchmod.SECOND_DRIVER
+    if logic["cell"] == second["cell"]:
+        pin = second["pin"]
+        side = next(a for a in arcs["arcs"] if a["input"] == pin)["vectors"][0]["side"]
+        again = bench.pin_equivalent(logic, pin, side, charges[pin], second["driver"])
+        caps["second_driver"] = {"pin": pin, "driver": second["driver"], "rise_capacitance": again[0],
+                                 "fall_capacitance": again[1]}
+        rise_ok, fall_ok = benchmod.capacitance_agrees(pins[pin], again)
+        if not (rise_ok and fall_ok):
+            raise benchmod.BenchError(
+                f"{logic['cell']} pin {pin}: {1e3 * pins[pin][0]:.4g} fF rise and {1e3 * pins[pin][1]:.4g} fF fall "
+                f"through {benchmod.DRIVER}, {1e3 * again[0]:.4g} and {1e3 * again[1]:.4g} fF through "
+                f"{second['driver']}, more than {100 * benchmod.SECOND_DRIVER_SHARE:g} % apart")
     path = build / "results" / corner / f"{logic['cell']}.caps.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(caps, indent=1))
@@ -181,7 +194,7 @@ def cell_view(kit, corner, header, logic, arcs, model, pins):
 
     def tables_of(arc, number, index_s, index_h):
         tables = {}
-        for quantity in fitmod.QUANTITIES:
+        for quantity in benchmod.QUANTITIES_OF[arc["timing_type"]]:
             surface = surfaces.get((arc["output"], arc["input"], arc["timing_type"], number, quantity))
             if surface is None:
                 raise FlowError(f"{cell}: no model for {arc['input']}->{arc['output']} {arc['timing_type']} "
@@ -207,9 +220,8 @@ def cell_view(kit, corner, header, logic, arcs, model, pins):
                 if output in own_caps:
                     # OpenSTA adds the pin's own capacitance to the load before the lookup
                     rise, fall = own_caps[output]
-                    group["index_2"] = {
-                        "cell_rise": [c + rise for c in caps], "rise_transition": [c + rise for c in caps],
-                        "cell_fall": [c + fall for c in caps], "fall_transition": [c + fall for c in caps]}
+                    own = {"cell_rise": rise, "rise_transition": rise, "cell_fall": fall, "fall_transition": fall}
+                    group["index_2"] = {table: [c + own[table] for c in caps] for table in group["tables"]}
                 groups.setdefault(output, []).append(group)
         pin_list = []
         for pin in logic["inputs"]:
@@ -539,14 +551,17 @@ def design_paths(kit, corner, header, design):
     functions = {}
     for cell in sorted({instance["cell"] for instance in instances}):
         logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
-        functions[cell] = (logic["outputs"][0], logic["functions"][logic["outputs"][0]])
+        output = logic["outputs"][0]
+        functions[cell] = (output, logic["functions"][output], logic["three_state"].get(output))
     table = pathmod.logic_of(instances, functions, inputs, outputs)
     found = pathmod.find_paths(table, inputs, outputs)
+    floating = [output for output in outputs if any(row[output] == pathmod.FLOAT for row in table.values())]
     (build / "paths.tcl").write_text(pathmod.paths_tcl(name, found, design["slew"]))
     log = pathmod.run_sta(root, build)
     sta = pathmod.parse_sta(log, found)
     sdf = pathmod.sdf_warnings(log)
-    spice = pathmod.spice_paths(kit, corner, header, inputs, instances, found, build / "ngspice", design["slew"])
+    spice = pathmod.spice_paths(kit, corner, header, inputs, instances, found, build / "ngspice", design["slew"],
+                                floating)
     rows = pathmod.judge(found, sta, spice)
     cells = sorted({instance["cell"] for instance in instances})
     lines = [f"## {name}", "", f"{'Mapped onto' if 'script' in design else 'Netlist of'} {', '.join(cells)}. "

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import leastsq, nnls
 
 from gale import regions as rg
-from gale.bench import RATIOS, SLEWS
+from gale.bench import QUANTITIES_OF, RATIOS, SLEWS
 
 QUANTITIES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 DELAYS = {"cell_rise", "cell_fall"}
@@ -426,6 +426,8 @@ def fit_key(rows):
     digest = hashlib.sha256()
     for path in SOURCES:
         digest.update(path.read_bytes())
+    # which quantities a surface group fits is set in bench.py, outside the sources above
+    digest.update(json.dumps(QUANTITIES_OF, sort_keys=True).encode())
     digest.update(json.dumps(rows, sort_keys=True).encode())
     return digest.hexdigest()
 
@@ -445,7 +447,7 @@ def fit_cell(rows, cache_dir=None):
     surfaces = []
     for (output, pin, kind, vector, when, sense, load), members in groups.items():
         ratios = ratio_axis(members)
-        for quantity in QUANTITIES:
+        for quantity in QUANTITIES_OF[kind]:
             tables = [(size, grid_values(member, quantity, ratios)) for size, member in sorted(members.items(),
                                                                                            key=lambda m: m[0] or 0)]
             surface = fit_quantity(tables, quantity, ratios)

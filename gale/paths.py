@@ -19,11 +19,17 @@ WINDOW_NS = 5.0
 # The designs that make paths times. The decoder is mapped by Yosys onto the library just written, and one
 # of its paths must pass through o21ai_1 A1. The light-load netlist has inv_8 and inv_4 each drive one
 # inv_1 input, below h = 1, from the slowest input of the tables, where an extrapolated table reads worst.
+# The ebufn netlists time ebufn_2 alone and two of them on one bus, where the disabled one's Z capacitance
+# loads the enabled one.
 # Input slew is 20 to 80 % of the straight ramp on the switching input, in ns.
 DESIGNS = [
     {"name": "decoder", "script": "synth/decoder.ys", "slew": 0.1, "must_hold": [("sg13g2_o21ai_1", "A1")]},
     {"name": "light_load", "netlist": "tests/cases/light_load.v", "slew": 1.2,
      "must_hold": [("sg13g2_inv_8", "A"), ("sg13g2_inv_4", "A")]},
+    {"name": "ebufn", "netlist": "tests/cases/ebufn.v", "slew": 0.1,
+     "must_hold": [("sg13g2_ebufn_2", "A"), ("sg13g2_ebufn_2", "TE_B")]},
+    {"name": "ebufn_bus", "netlist": "tests/cases/ebufn_bus.v", "slew": 0.1,
+     "must_hold": [("sg13g2_ebufn_2", "A"), ("sg13g2_ebufn_2", "TE_B")]},
 ]
 
 
@@ -73,46 +79,86 @@ def with_loads(path, out_path, outputs):
             for n, net in enumerate(outputs)]
 
 
+FLOAT = "Z"
+CONFLICT = "X"
+
+
 def logic_of(instances, functions, inputs, outputs):
-    """Evaluate the netlist for every input vector: {vector tuple: {output: value}}."""
-    trees = {cell: (pin, parse_expression(text)) for cell, (pin, text) in functions.items()}
+    """Evaluate the netlist for every input vector: {vector tuple: {output: 0, 1, Z or X}}. functions:
+    {cell: (output pin, function, three_state condition or None)}. A net that several three-state outputs
+    drive takes the value of the one that drives it, Z when none does and X when two drive it apart."""
+    trees = {cell: (pin, parse_expression(text), parse_expression(off) if off else None)
+             for cell, (pin, text, off) in functions.items()}
+    logic = [i for i in instances if not i["name"].startswith(LOAD_PREFIX)]
+    drivers = {}
+    for instance in logic:
+        drivers.setdefault(instance["pins"][trees[instance["cell"]][0]], []).append(instance)
     table = {}
     for vector in itertools.product((0, 1), repeat=len(inputs)):
         nets = dict(zip(inputs, vector))
-        pending = [i for i in instances if not i["name"].startswith(LOAD_PREFIX)]
+        given = {}
+        pending = list(logic)
         while pending:
             ready = [i for i in pending if all(net in nets for pin, net in i["pins"].items()
                                                if pin != trees[i["cell"]][0])]
             if not ready:
-                raise PathError("the mapped netlist has a loop or an undriven net")
+                raise PathError("the netlist has a loop or an undriven net")
             for instance in ready:
-                out_pin, tree = trees[instance["cell"]]
+                out_pin, tree, off = trees[instance["cell"]]
                 values = {pin: nets[net] for pin, net in instance["pins"].items() if pin != out_pin}
-                nets[instance["pins"][out_pin]] = evaluate(tree, values)
+                if any(value in (FLOAT, CONFLICT) for value in values.values()):
+                    value = CONFLICT
+                elif off is not None and evaluate(off, values):
+                    value = FLOAT
+                else:
+                    value = evaluate(tree, values)
+                net = instance["pins"][out_pin]
+                given.setdefault(net, []).append(value)
+                if len(given[net]) == len(drivers[net]):
+                    nets[net] = _resolve(given[net])
                 pending.remove(instance)
         table[vector] = {output: nets[output] for output in outputs}
     return table
 
 
+def _resolve(values):
+    driven = {value for value in values if value != FLOAT}
+    if not driven:
+        return FLOAT
+    return driven.pop() if len(driven) == 1 else CONFLICT
+
+
 def find_paths(table, inputs, outputs):
     """For each input and output, the first side vector (in binary order) that sensitises the output, with
-    both input edges."""
+    both input edges. Where an input switches the output between Z and a value (an enable), each value
+    gives a path of the enabling edge, from the first side vector that gives it; the output starts at the
+    opposite rail. A path that takes the output to Z is not timed."""
     paths = []
+
+    def add(pin, edge, output, sides, after, start, kind):
+        paths.append({"number": len(paths), "input": pin, "edge": edge, "output": output, "sides": sides,
+                      "output_edge": "rise" if after else "fall", "start": start, "kind": kind})
+
     for x, pin in enumerate(inputs):
         for output in outputs:
+            enabled = set()
+            combinational = False
             for vector in sorted(table):
                 if vector[x] != 0:
                     continue
                 high = vector[:x] + (1,) + vector[x + 1:]
                 low_value, high_value = table[vector][output], table[high][output]
-                if low_value == high_value:
-                    continue
                 sides = {p: v for p, v in zip(inputs, vector) if p != pin}
-                for edge in ("rise", "fall"):
-                    after = high_value if edge == "rise" else low_value
-                    paths.append({"number": len(paths), "input": pin, "edge": edge, "output": output,
-                                  "sides": sides, "output_edge": "rise" if after else "fall"})
-                break
+                if {low_value, high_value} == {0, 1} and not combinational:
+                    combinational = True
+                    for edge in ("rise", "fall"):
+                        after = high_value if edge == "rise" else low_value
+                        add(pin, edge, output, sides, after, 1 - after, "combinational")
+                elif FLOAT in (low_value, high_value) and {low_value, high_value} & {0, 1}:
+                    edge, after = ("rise", high_value) if low_value == FLOAT else ("fall", low_value)
+                    if after not in enabled:
+                        enabled.add(after)
+                        add(pin, edge, output, sides, after, 1 - after, "enable")
     return paths
 
 
@@ -120,7 +166,8 @@ def paths_tcl(design, paths, slew):
     lines = [f"set design {design}", f"set input_slew {slew}", "set paths {"]
     for path in paths:
         sides = " ".join(f"{{{pin}}} {level}" for pin, level in path["sides"].items())
-        lines.append(f"    {{{path['number']} {{{path['input']}}} {path['edge']} {{{path['output']}}} {{{sides}}}}}")
+        lines.append(f"    {{{path['number']} {{{path['input']}}} {path['edge']} {{{path['output']}}} "
+                     f"{path['output_edge']} {{{sides}}}}}")
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -201,13 +248,19 @@ def _spice_net(name):
     return re.sub(r"[\[\]]", "_", name.strip().lstrip("\\"))
 
 
-def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew):
+def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, floating=()):
+    """ngspice on the kit's cell netlists, one transient a path. An output that can float (floating) starts
+    at its path's start level from a source through START_RESISTOR, as in the enable sweep."""
     vdd = header["voltage"]
     th = benchmod.thresholds(header)
+    starts = [_spice_net(output) for output in floating]
     values = {
         "corner": corner, "section": kitmod.corner_info(corner)["section"], "netlist": str(kit.netlist),
         "temp": repr(header["temperature"]), "vdd": repr(vdd), "slew": f"{slew}n",
-        "levels": " ".join(f"lo_{_spice_net(p)}=0 hi_{_spice_net(p)}=0" for p in inputs),
+        "levels": " ".join([f"lo_{_spice_net(p)}=0 hi_{_spice_net(p)}=0" for p in inputs] +
+                           [f"start_{net}=0" for net in starts]),
+        "starts": "\n".join(f"VSTART_{net} START_{net} 0 {{start_{net}}}\nRSTART_{net} {net} START_{net} "
+                            f"{benchmod.START_RESISTOR!r}" for net in starts),
         "sources": "\n".join(f"V_{_spice_net(p)} {_spice_net(p)} 0 PWL(0 {{lo_{_spice_net(p)}}} {{t1}} "
                              f"{{lo_{_spice_net(p)}}} {{t1+slew/0.6}} {{hi_{_spice_net(p)}}})" for p in inputs),
         "instances": spice_instances(instances, kit),
@@ -223,6 +276,9 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew):
             else:
                 low = high = vdd * path["sides"][pin]
             alter += [f"alterparam lo_{net} = {low!r}", f"alterparam hi_{net} = {high!r}"]
+        for net in starts:
+            level = vdd * path["start"] if _spice_net(path["output"]) == net else 0.0
+            alter.append(f"alterparam start_{net} = {level!r}")
         vectors.append({"number": str(path["number"]), "input": _spice_net(path["input"]), "edge": path["edge"],
                         "output": _spice_net(path["output"]), "alter": "\n".join(alter),
                         "vin": repr(th[f"vin_{path['edge']}"]), "vout": repr(th[f"vout_{path['output_edge']}"])})

@@ -11,12 +11,14 @@ set_output_delay 0 -clock virtual [all_outputs]
 set_input_transition $input_slew [all_inputs]
 
 foreach path $paths {
-    lassign $path number input edge output sides
+    lassign $path number input edge output output_edge sides
     foreach {pin level} $sides {
         set_case_analysis $level [get_ports $pin]
     }
     puts "GALE PATH $number"
-    report_checks -${edge}_from [get_ports $input] -to [get_ports $output] -format full -digits 4 -fields {input_pins slew cap}
+    # The output edge is named, because an enable arc holds a table for each output edge.
+    report_checks -${edge}_from [get_ports $input] -${output_edge}_to [get_ports $output] -format full -digits 4 \
+        -fields {input_pins slew cap}
     foreach {pin level} $sides {
         unset_case_analysis [get_ports $pin]
     }

@@ -309,7 +309,57 @@ def test_step_error_refuses_unequal_runs():
         bench.step_error([step_row("A", 0.05)], [])
 
 
+def test_capacitance_second_driver_catches_a_factor_of_two_and_a_swapped_edge():
+    first = (0.002707, 0.002613)                      # inv_1 A, 3.5 % apart
+    assert bench.capacitance_agrees(first, (0.002729, 0.002600)) == (True, True)
+    assert bench.capacitance_agrees(first, (first[0] * 1.0099, first[1] * 0.9901)) == (True, True)
+    assert bench.capacitance_agrees(first, (first[0] * 1.0101, first[1])) == (False, True)
+    assert bench.capacitance_agrees(first, (first[0], first[1] * 0.9899)) == (True, False)
+    assert bench.capacitance_agrees(first, first[::-1]) == (False, False)
+    assert bench.capacitance_agrees(first, (2 * first[0], 2 * first[1])) == (False, False)
+    assert bench.capacitance_agrees(first, (first[0] / 2, first[1])) == (False, True)
+    for garbled in [(0.0027,), (0.0027, 0.0), (0.0027, -0.0026)]:
+        with pytest.raises(BenchError, match="two positive values"):
+            bench.capacitance_agrees(first, garbled)
+
+
 def test_second_measure_catches_a_factor_of_two():
     assert bench.agrees(0.0751, 0.1) and bench.agrees(0.1249, 0.1)
     assert not bench.agrees(0.0749, 0.1) and not bench.agrees(0.1251, 0.1)
     assert not bench.agrees(0.2, 0.1) and not bench.agrees(0.05, 0.1)
+
+
+@pytest.fixture(scope="module")
+def inv1_pin(tmp_path_factory):
+    """inv_1 A's bench, its charge over swing and its capacitance through the default driver."""
+    kit = open_kit()
+    logic, _ = cell_arcs(kit, "sg13g2_inv_1")
+    sweep = bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path_factory.mktemp("pins"))
+    charge = sweep.pin_charge(logic, "A", {}, "cin_A")
+    return sweep, logic, charge, sweep.pin_equivalent(logic, "A", {}, charge)
+
+
+def test_second_driver_agrees(inv1_pin):
+    sweep, logic, charge, first = inv1_pin
+    second = sweep.pin_equivalent(logic, "A", {}, charge, bench.SECOND_DRIVER["driver"])
+    assert bench.capacitance_agrees(first, second) == (True, True)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: through a221oi_1 the fall capacitance of inv_1 A comes out "
+                                       "1.7 % higher than through inv_1, past the 1 % of the second-driver check")
+def test_second_driver_a221oi_1(inv1_pin):
+    sweep, logic, charge, first = inv1_pin
+    second = sweep.pin_equivalent(logic, "A", {}, charge, "sg13g2_a221oi_1")
+    assert bench.capacitance_agrees(first, second) == (True, True)
+
+
+def test_fit_share_just_inside_and_past_in_both_orders():
+    base = [0.100, 0.020]
+    assert bench.within_fit_share(base, [0.1024, 0.020])[0] == pytest.approx(0.96)
+    assert bench.within_fit_share(base, [0.1026, 0.020])[0] == pytest.approx(1.04)
+    # 1 ps is the floor of a 20 ps value's share
+    assert bench.within_fit_share(base, [0.100, 0.0211]) == (pytest.approx(1.1), 1)
+    assert bench.within_fit_share(base[::-1], [0.0211, 0.100]) == (pytest.approx(1.1), 0)
+    for garbled in ([0.1], [0.1, float("nan")]):
+        with pytest.raises(BenchError, match="cannot compare"):
+            bench.within_fit_share(base, garbled)

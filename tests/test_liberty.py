@@ -1,5 +1,7 @@
 import itertools
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -309,3 +311,12 @@ def test_a221oi_at_8_by_7_fits_the_size_limit(header):
     size = len(render_cell(cell, header, "sg13g2_a221oi_1").encode())
     print(f"sg13g2_a221oi_1 at 8 by 7: {size} bytes")
     assert size < SIZE_LIMIT
+
+
+def test_inv_8_sample_reaches_one_inv_1_input():
+    samples = Path(__file__).parent.parent / "doc" / "samples"
+    index_2 = re.search(r'index_2 \("([^"]+)"\)', (samples / "sg13g2_inv_8.lib").read_text()).group(1)
+    inv_1 = (samples / "sg13g2_inv_1.lib").read_text()
+    pin = inv_1[inv_1.index("pin (A)"):]
+    lightest = min(float(re.search(rf"{edge}_capacitance : ([\d.e-]+);", pin).group(1)) for edge in ("rise", "fall"))
+    assert float(index_2.split(",")[0]) <= lightest

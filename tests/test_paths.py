@@ -76,6 +76,33 @@ def test_find_paths_of_a_nand():
         ("b", "rise", {"a": 1}, "fall"), ("b", "fall", {"a": 1}, "rise")]
 
 
+BUS = [{"cell": "tri", "name": "u1", "pins": {"A": "a1", "E": "e1", "Z": "bus"}},
+       {"cell": "tri", "name": "u2", "pins": {"A": "a2", "E": "e2", "Z": "bus"}}]
+TRI = {"tri": ("Z", "A", "E")}      # Z = A, floating while E is high
+
+
+def test_bus_takes_the_driver_that_drives_it():
+    table = paths.logic_of(BUS, TRI, ["a1", "a2", "e1", "e2"], ["bus"])
+    assert table[(1, 0, 0, 1)]["bus"] == 1 and table[(0, 1, 1, 0)]["bus"] == 1
+    assert table[(1, 0, 1, 1)]["bus"] == paths.FLOAT
+    assert table[(1, 0, 0, 0)]["bus"] == paths.CONFLICT
+    assert table[(1, 1, 0, 0)]["bus"] == 1
+
+
+def test_enable_paths_start_at_the_opposite_rail():
+    table = paths.logic_of(BUS, TRI, ["a1", "a2", "e1", "e2"], ["bus"])
+    found = paths.find_paths(table, ["a1", "a2", "e1", "e2"], ["bus"])
+    summary = [(p["input"], p["edge"], p["output_edge"], p["start"], p["kind"], p["sides"]) for p in found]
+    assert summary[:2] == [("a1", "rise", "rise", 0, "combinational", {"a2": 0, "e1": 0, "e2": 1}),
+                           ("a1", "fall", "fall", 1, "combinational", {"a2": 0, "e1": 0, "e2": 1})]
+    enables = [row for row in summary if row[0] == "e1"]
+    assert enables == [("e1", "fall", "fall", 1, "enable", {"a1": 0, "a2": 0, "e2": 1}),
+                       ("e1", "fall", "rise", 0, "enable", {"a1": 1, "a2": 0, "e2": 1})]
+    # no path takes the bus to Z, and no path is timed while both drivers drive it
+    assert all(row[5].get("e1", 0) + row[5].get("e2", 0) >= 1 or row[0] in ("e1", "e2") for row in summary)
+    assert len(found) == 8
+
+
 # ONE PATH AGAINST TABLE LOOKUPS
 
 def test_one_path_equals_the_sum_of_table_lookups(tmp_path):
