@@ -16,11 +16,19 @@ GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib unseen paths bench test kit-logic confirm report histograms check signoff clean
+.PHONY: venv lib unseen paths bench test kit-logic confirm report charlib histograms check signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --no-cache-dir -e .
+	touch $@
+
+# CharLib, the peer of the arc diff, pins numpy below 2, so it has a virtual environment of its own. PyPI's
+# PySpice leaves out the measures that CharLib reads, which peers/charlib_run.py puts back.
+CHARLIB_VENV := .venv-charlib
+$(CHARLIB_VENV)/installed:
+	$(PYTHON) -m venv $(CHARLIB_VENV)
+	$(CHARLIB_VENV)/bin/pip install --quiet --no-cache-dir charlib==1.0.0 PySpice==1.5
 	touch $@
 
 venv: $(VENV)/installed
@@ -58,6 +66,10 @@ confirm: venv
 report: venv
 	$(GALE) compare-arcs
 
+# arcs, senses, timing types and when strings against CharLib run on the kit's function strings
+charlib: venv $(CHARLIB_VENV)/installed
+	$(GALE) compare-charlib
+
 signoff:
 	signoff run signoff/gale.toml
 
@@ -65,7 +77,7 @@ signoff:
 histograms: venv
 	$(GALE) histograms $(CELLS)
 
-check: test kit-logic confirm report lib unseen paths
+check: test kit-logic confirm report charlib lib unseen paths
 	$(MAKE) signoff
 	$(MAKE) histograms
 

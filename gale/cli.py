@@ -2,6 +2,7 @@ import argparse
 import csv
 import json
 import os
+import re
 import resource
 import shutil
 import sys
@@ -13,6 +14,7 @@ import numpy as np
 
 from gale import arcs as arcmod
 from gale import bench as benchmod
+from gale import charlib as charlibmod
 from gale import fit as fitmod
 from gale import kit as kitmod
 from gale import histograms as histmod
@@ -817,6 +819,77 @@ def benchmark(corner, build):
     print("\n".join(lines))
 
 
+# CHARLIB
+
+def charlib_cell(cell, corner, build):
+    """CharLib on one cell in a folder of its own: its timing groups, or the reason it gave none."""
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    folder = build / "charlib" / "arcs" / cell
+    charlibmod.write_config(kit, corner, header, [cell], folder)
+    try:
+        text, _ = charlibmod.run(folder)
+    except charlibmod.CharlibError as error:
+        return None, str(error)
+    return charlibmod.groups(text, cell), None
+
+
+def compare_charlib(kit, corner, build, cells, jobs):
+    """Arcs, senses, timing types and when strings of GALE against CharLib's, every difference printed. One
+    CharLib process a cell, so that a cell it stops on leaves the others' groups."""
+    rows, failed = [], []
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {cell: pool.submit(charlib_cell, cell, corner, build) for cell in cells}
+        for cell, future in futures.items():
+            arcs = step_arcs(step_logic(kit, cell, build), build)
+            peer, error = future.result()
+            if error:
+                failed.append(cell)
+                rows.append((arcs, [], [f"{cell}: CharLib gives no Liberty: {error}"], []))
+            else:
+                rows.append((arcs, peer, *kitref.compare_arcs(arcs, peer, "CharLib")))
+    print(charlibmod.report(rows, build / "reports" / "arcs_vs_charlib.md"))
+    if len(failed) == len(cells):
+        raise FlowError("CharLib gave no Liberty for any cell")
+
+
+TIMING_SLEWS = [0.02, 0.1, 0.34, 0.66, 1.2]       # ns, 20 to 80 %
+TIMING_LOADS = [0.002, 0.005, 0.01, 0.03, 0.1]    # pF
+
+
+def charlib_timing(kit, corner, build, cell):
+    """CharLib and GALE's sweep deck on the same slews and loads of one cell, one process each: points per
+    CPU second, and CharLib's delays against GALE's at the points where both time the same side state."""
+    header = kitmod.read_header(kit, corner)
+    folder = build / "charlib" / "timing"
+    if folder.exists():
+        shutil.rmtree(folder)
+    charlibmod.write_config(kit, corner, header, [cell], folder, [s / 0.6 for s in TIMING_SLEWS], TIMING_LOADS)
+    (text, _), wall, cpu = _timed(lambda: charlibmod.run(folder))
+    # CharLib prints one line for each side state, edge, slew and load that it runs
+    peer_points = len(re.findall(r"^Running delay", (folder / "charlib.log").read_text(), re.M))
+    logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+    arcs = arcmod.discover(logic)
+    c_in = c_in_for(kit, corner, header, folder)
+    ratios = [ratio_from_cap(load, drive_size(logic), c_in) for load in TIMING_LOADS]
+    bench = benchmod.Bench(kit, corner, header, folder, "gale")
+    rows, gale_wall, gale_cpu = _timed(lambda: bench.sweep(logic, arcs, c_in, "capacitor", TIMING_SLEWS, ratios))
+    gale_points = 2 * len(rows)
+    lines = [f"# CharLib against GALE on {cell}", "",
+             f"Slews {TIMING_SLEWS} ns (20 to 80 %; CharLib is given the whole ramp, slew / 0.6), loads "
+             f"{TIMING_LOADS} pF, one process each. A point is one edge of one side state at one slew and load. "
+             f"CharLib's CPU seconds also hold its input capacitance runs.", "",
+             "| tool | points | CPU seconds | wall seconds | points per CPU second |", "|---|---|---|---|---|",
+             f"| CharLib 1.0.0 | {peer_points} | {cpu:.2f} | {wall:.2f} | {peer_points / cpu:.2f} |",
+             f"| GALE sweep deck | {gale_points} | {gale_cpu:.2f} | {gale_wall:.2f} | {gale_points / gale_cpu:.2f} |",
+             "", "| arc | side state | table | slew ns | load pF | CharLib ps | GALE ps | CharLib against GALE |",
+             "|---|---|---|---|---|---|---|---|"]
+    lines += charlibmod.shared_points(text, cell, rows, TIMING_SLEWS, TIMING_LOADS)
+    (build / "reports").mkdir(parents=True, exist_ok=True)
+    (build / "reports" / f"charlib_timing_{cell}.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -831,6 +904,8 @@ def main(argv=None):
     commands.add_parser("unseen-points")
     commands.add_parser("paths")
     commands.add_parser("bench")
+    commands.add_parser("compare-charlib").add_argument("cells", nargs="*")
+    commands.add_parser("charlib-timing").add_argument("cell")
     args = parser.parse_args(argv)
 
     build = build_root()
@@ -872,6 +947,10 @@ def main(argv=None):
             print(kitref.arcs_report(rows, build / "reports" / "arcs_vs_kit.md"))
         elif args.command == "bench":
             benchmark(args.corner, build)
+        elif args.command == "compare-charlib":
+            compare_charlib(kit, args.corner, build, args.cells or FIRST_RELEASE, worker_count())
+        elif args.command == "charlib-timing":
+            charlib_timing(kit, args.corner, build, args.cell)
         elif args.command == "paths":
             if paths(args.corner):
                 print("gale: a timed path fails", file=sys.stderr)
@@ -890,7 +969,7 @@ def main(argv=None):
             admitted = library_cells(args.corner)
             merge(args.corner, build, [cell for cell in args.cells or FIRST_RELEASE if cell in admitted])
     except (kitmod.KitError, netmod.NetlistError, logicmod.LogicError, arcmod.ArcError, benchmod.BenchError,
-            fitmod.FitError, libmod.LibertyError, kitref.KitRefError, unseenmod.UnseenError, histmod.HistogramError, pathmod.PathError, FlowError) as error:
+            fitmod.FitError, libmod.LibertyError, kitref.KitRefError, unseenmod.UnseenError, histmod.HistogramError, pathmod.PathError, charlibmod.CharlibError, FlowError) as error:
         print(f"gale: {error}", file=sys.stderr)
         return 1
     return 0

@@ -140,8 +140,9 @@ def _holds(when, side):
         raise KitRefError(f"when '{when}': {error}") from None
 
 
-def compare_arcs(arcs, kit_groups):
-    """Differences and kit oddities between GALE's timing groups and the kit's, as two lists of text."""
+def compare_arcs(arcs, kit_groups, peer="the kit"):
+    """Differences and oddities between GALE's timing groups and a peer's (the kit's by default), as two lists
+    of text."""
     cell = arcs["cell"]
     differences, oddities = [], []
     ours = {}
@@ -156,43 +157,46 @@ def compare_arcs(arcs, kit_groups):
         label = f"{cell} {pin}->{output} {kind}"
         vectors, groups = ours.get(key, []), theirs.get(key, [])
         if not groups:
-            differences.append(f"{label}: GALE has {len(vectors)} groups, the kit none")
+            differences.append(f"{label}: GALE has {len(vectors)} groups, {peer} none")
             continue
         if not vectors:
-            differences.append(f"{label}: the kit has {len(groups)} groups, GALE none")
+            differences.append(f"{label}: {peer} has {len(groups)} groups, GALE none")
             continue
         default = [g for g in groups if g["when"] is None]
         conditional = [g for g in groups if g["when"] is not None]
         if default and conditional:
-            oddities.append(f"{label}: the kit writes a default group ({default[0]['sense']}) beside "
+            oddities.append(f"{label}: {peer} writes a default group ({default[0]['sense']}) beside "
                             f"{len(conditional)} conditional groups")
         if kind == "three_state_disable":
             for group in groups:
                 if "rise_transition" in group["tables"] or "fall_transition" in group["tables"]:
                     same = " equal to its delays" if group["transition_equals_delay"] else ""
-                    oddities.append(f"{label}: the kit's disable group carries transition tables{same}")
+                    oddities.append(f"{label}: {peer}'s disable group carries transition tables{same}")
         used = set()
         for vector in vectors:
             when = vector.get("when") or "no condition"
             match = [n for n, g in enumerate(conditional) if _holds(g["when"], vector["side"])]
             if len(match) > 1:
-                oddities.append(f"{label}: kit conditions {[conditional[n]['when'] for n in match]} overlap at {when}")
+                oddities.append(f"{label}: conditions of {peer} {[conditional[n]['when'] for n in match]} overlap at {when}")
             if match:
                 group = conditional[match[0]]
                 used.add(match[0])
             elif default:
                 group = default[0]
                 if vector.get("when"):
-                    differences.append(f"{label}: GALE when {when}, the kit's group for it has no when")
+                    differences.append(f"{label}: GALE when {when}, the group of {peer} for it has no when")
             else:
-                differences.append(f"{label}: GALE group {when} has no kit group")
+                differences.append(f"{label}: GALE group {when} has no group in {peer}")
                 continue
-            if group["sense"] != vector["sense"]:
-                differences.append(f"{label}: {when} is {vector['sense']} in GALE, {group['sense']} in the kit "
-                                   f"(kit when {group['when'] or 'none'})")
+            if group["sense"] is None:
+                differences.append(f"{label}: {when} is {vector['sense']} in GALE, and {peer} states no "
+                                   f"timing_sense (when {group['when'] or 'none'})")
+            elif group["sense"] != vector["sense"]:
+                differences.append(f"{label}: {when} is {vector['sense']} in GALE, {group['sense']} in {peer} "
+                                   f"(when {group['when'] or 'none'})")
         for n, group in enumerate(conditional):
             if n not in used:
-                differences.append(f"{label}: kit group when {group['when']} matches no GALE vector")
+                differences.append(f"{label}: group of {peer} when {group['when']} matches no GALE vector")
     return differences, oddities
 
 

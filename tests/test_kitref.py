@@ -105,7 +105,7 @@ def test_arcs_agree():
 def test_arcs_sense_differs():
     arcs = gale_arcs([vector({"A": 1}, when="A")])
     differences, _ = kitref.compare_arcs(arcs, [kit_group("B", "positive_unate", "A")])
-    assert differences == ["case B->Y combinational: A is negative_unate in GALE, positive_unate in the kit (kit when A)"]
+    assert differences == ["case B->Y combinational: A is negative_unate in GALE, positive_unate in the kit (when A)"]
 
 
 def test_arcs_default_beside_conditional():
@@ -113,7 +113,7 @@ def test_arcs_default_beside_conditional():
     groups = [kit_group("B", "non_unate"), kit_group("B", "positive_unate", "(!A)")]
     differences, oddities = kitref.compare_arcs(arcs, groups)
     assert oddities == ["case B->Y combinational: the kit writes a default group (non_unate) beside 1 conditional groups"]
-    assert "case B->Y combinational: GALE when A, the kit's group for it has no when" in differences
+    assert "case B->Y combinational: GALE when A, the group of the kit for it has no when" in differences
     assert any("negative_unate in GALE, non_unate in the kit" in line for line in differences)
 
 
@@ -128,7 +128,15 @@ def test_arcs_unmatched_kit_condition():
     arcs = gale_arcs([vector({"A": 1}, when="A")])
     differences, _ = kitref.compare_arcs(arcs, [kit_group("B", "negative_unate", "A"),
                                                 kit_group("B", "negative_unate", "!A")])
-    assert differences == ["case B->Y combinational: kit group when !A matches no GALE vector"]
+    assert differences == ["case B->Y combinational: group of the kit when !A matches no GALE vector"]
+
+
+def test_arcs_peer_without_sense_is_named():
+    arcs = gale_arcs([vector({"A": 1}, when="A")])
+    group = kit_group("B", None, "A")
+    differences, _ = kitref.compare_arcs(arcs, [group], "CharLib")
+    assert differences == ["case B->Y combinational: A is negative_unate in GALE, and CharLib states no timing_sense "
+                           "(when A)"]
 
 
 def test_arcs_disable_transitions_are_an_oddity():

@@ -16,6 +16,8 @@ On a fresh machine two commands do all the set-up:
 | make unseen | the fitted models against direct ngspice runs at the points of tests/cases/unseen_points.csv |
 | make confirm | every sensitising vector of every first-release cell through a short transient |
 | make kit-logic, make report | functions and arcs against the kit's typ Liberty |
+| make charlib | arcs, senses, timing types and when strings against CharLib, run as a peer on the kit's function strings (build/reports/arcs_vs_charlib.md) |
+| .venv/bin/gale charlib-timing CELL | CharLib and GALE's sweep deck on the same slews and loads of one cell, points per second and delays side by side |
 | make histograms | error histograms per arc class, after a sign-off run |
 | make bench | the sweep deck's points per second and step error on one fixed case (a benchmark, not a test) |
 | .venv/bin/gale logic CELL, .venv/bin/gale arcs CELL | one step, printing its JSON |
@@ -48,6 +50,7 @@ Every figure comes from our own ngspice runs, at the thresholds of the kit's typ
 | OpenSTA (`sta`) and Yosys | read the Liberty |
 | `signoff` | the project's sign-off; only a last line SIGNOFF PASS is signed off |
 | Python 3.11 with numpy, scipy, pandas, networkx, sympy, liberty-parser, matplotlib, pytest | installed by make into .venv |
+| CharLib 1.0.0 with PySpice 1.5 | the peer of the arc diff, installed by make into .venv-charlib, because it pins numpy below 2. peers/charlib_run.py runs it on PySpice 1.5 from PyPI, whose analysis lacks the measures that CharLib reads |
 
 Every ngspice process runs with PDK=ihp-sg13g2 and a copy of the kit's .spiceinit in its run folder, because the machine's default PDK is another kit.
 
