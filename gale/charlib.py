@@ -112,20 +112,6 @@ def groups(text, cell):
     return kitref.kit_timings(library, names[cell.lower()])
 
 
-def report(rows, path):
-    lines = ["# Timing groups against CharLib", "",
-             "CharLib 1.0.0 was given the kit's function strings and ran on one slew and one load.", "",
-             "| cell | GALE groups | CharLib groups | differences |", "|---|---|---|---|"]
-    for arcs, peer, differences, _ in rows:
-        count = sum(len(arc["vectors"]) if arc["timing_type"] == "combinational" else 1 for arc in arcs["arcs"])
-        lines.append(f"| {arcs['cell']} | {count} | {len(peer)} | {len(differences)} |")
-    lines += ["", "## Differences", ""]
-    lines += [f"- {d}" for row in rows for d in row[2]] or ["none"]
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
-    return "\n".join(lines)
-
-
 SHARED = [(0, 0), (2, 2), (4, 4)]      # positions in the slew and load lists where delays are compared
 
 

@@ -420,9 +420,10 @@ def fit_jobs(cells):
 
 
 def run(cells, corner, build, jobs):
-    """Steps 3 to 5 as a pool of jobs. Each cell has a job for its checks and one sweep for each load kind,
-    the costliest first. A fit starts as soon as the benches of its cells end, and a cell's Liberty as soon as
-    its fit ends."""
+    """Steps 3 to 5 as a pool of jobs. The pin capacitances of every first-release cell come first, because
+    the lightest of them sets every load axis. Then each cell has a job for its checks and one sweep for each
+    load kind, the costliest first. A fit starts as soon as the benches of its cells end, and a cell's Liberty
+    as soon as its fit ends. A pin bench that fails stops the run."""
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
     c_in = c_in_for(kit, corner, header, build)
@@ -433,7 +434,6 @@ def run(cells, corner, build, jobs):
     fit_total, timeline, begin = 0.0, [], time.time()
     waiting = {cell: {"checks", *benchmod.LOAD_KINDS} for cell in cells}
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        # Every first-release cell's pins come first, because the lightest of them sets every axis.
         caps = {}
         for cell, future in [(cell, pool.submit(pins_job, cell, corner, build)) for cell in FIRST_RELEASE]:
             caps[cell], spent = future.result()
@@ -848,7 +848,9 @@ def compare_charlib(kit, corner, build, cells, jobs):
                 rows.append((arcs, [], [f"{cell}: CharLib gives no Liberty: {error}"], []))
             else:
                 rows.append((arcs, peer, *kitref.compare_arcs(arcs, peer, "CharLib")))
-    print(charlibmod.report(rows, build / "reports" / "arcs_vs_charlib.md"))
+    intro = ["CharLib 1.0.0 was given the kit's function strings and ran on one slew and one load, one process a cell."]
+    print(kitref.arcs_report(rows, build / "reports" / "arcs_vs_charlib.md", "Timing groups against CharLib", "CharLib",
+                             intro))
     if len(failed) == len(cells):
         raise FlowError("CharLib gave no Liberty for any cell")
 

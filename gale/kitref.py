@@ -200,15 +200,15 @@ def compare_arcs(arcs, kit_groups, peer="the kit"):
     return differences, oddities
 
 
-def arcs_report(rows, path):
-    lines = ["# Timing groups against the kit's typ Liberty", "",
-             "| cell | GALE groups | kit groups | differences | kit oddities |", "|---|---|---|---|---|"]
+def arcs_report(rows, path, title="Timing groups against the kit's typ Liberty", peer="kit", intro=()):
+    lines = [f"# {title}", "", *intro, *([""] if intro else []),
+             f"| cell | GALE groups | {peer} groups | differences | {peer} oddities |", "|---|---|---|---|---|"]
     for arcs, kit_groups, differences, oddities in rows:
         count = sum(len(arc["vectors"]) if arc["timing_type"] == "combinational" else 1 for arc in arcs["arcs"])
         lines.append(f"| {arcs['cell']} | {count} | {len(kit_groups)} | {len(differences)} | {len(oddities)} |")
     lines += ["", "## Differences", ""]
     lines += [f"- {d}" for row in rows for d in row[2]] or ["none"]
-    lines += ["", "## Kit oddities", ""]
+    lines += ["", f"## {peer[0].upper() + peer[1:]} oddities", ""]
     lines += [f"- {o}" for row in rows for o in row[3]] or ["none"]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
