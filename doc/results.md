@@ -1,49 +1,129 @@
 # Results
 
-Each section names the run that made its figures. "The CI build" is `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone at commit 5e898ff, which characterises all 12 first-release cells on two cores. It ran while other runs used six other cores of the machine.
+Each section names the run that made its figures. "The CI build" is `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone at commit 11ce657, which characterises all 12 first-release cells on two cores, with the light loads, ebufn_2 in the library and CharLib as a peer. The machine ran little else during it: a few runs of one or two cores, about a minute each, on other cores. Earlier figures, named where they stand, come from "the first CI build" at commit 5e898ff, before the light loads.
 
 ## Library at typ
 
 | cell | Liberty grid | file bytes | worst signoff arcs item (share of the 5 % or 2 ps bound) | fit worst in-sample, capacitor and active load | worst unseen point, capacitor and active load (share of the bound) | step error |
 |---|---|---|---|---|---|---|
-| sg13g2_inv_1 | 14 x 16 | 8,891 | 0.79 %, slew fall between points (0.16) | 3.23 % / 1.55 ps, 2.87 % / 7.80 ps | 0.41, 0.49 | 0.274 % |
-| sg13g2_inv_2 | 12 x 16 | 7,957 | 1.36 %, slew fall between points (0.27) | as inv_1, one family fit | 0.34, 0.33 | 0.273 % |
-| sg13g2_inv_4 | 12 x 16 | 7,976 | 0.91 %, delay fall (0.18) | as inv_1, one family fit | 0.18, 0.40 | 0.288 % |
-| sg13g2_inv_8 | 14 x 14 | 8,065 | 2.61 %, slew fall (0.24) | as inv_1, one family fit | 0.62, 0.44 | 0.272 % |
-| sg13g2_o21ai_1 | 14 x 12 | 28,803 | 1.57 %, B1 slew rise with A1&!A2 (0.31) | 3.38 % / 2.60 ps, 2.78 % / 2.13 ps | 0.59, 0.40 | 0.277 % |
-| sg13g2_a221oi_1, left out | 7 x 8 | 47,081 | not in the library | 3.23 % / 1.62 ps, 2.69 % / 1.48 ps | 0.56, 0.36 | 0.271 % |
-| sg13g2_mux2_1 | 7 x 8 | 15,132 | 1.54 %, A1 slew fall with A0&S (0.31) | 2.77 % / 0.92 ps, 2.37 % / 6.58 ps | 0.30, 0.46 | 0.179 % |
-| sg13g2_xnor2_1 | 12 x 10 | 17,875 | 0.93 %, B slew rise with !A between points (0.19) | 2.38 % / 2.43 ps, 2.34 % / 1.59 ps | 0.44, 0.33 | 0.297 % |
-| sg13g2_ebufn_2, left out | 12 x 10 | 17,169 | not in the library | 39.09 % / 32.77 ps (disable cell_fall) | 3.34, 4.65 (disable cell_fall) | 0.179 % |
-| sg13g2_nand2_1 | 15 x 12 | 13,556 | 1.92 %, B slew rise with A (0.38) | 2.87 % / 1.91 ps, 2.69 % / 7.46 ps | 0.23, 0.33 | 0.272 % |
-| sg13g2_nor2_1 | 14 x 13 | 13,549 | 2.11 %, B slew fall with !A (0.42) | 3.26 % / 1.59 ps, 2.58 % / 1.36 ps | 0.59, 0.33 | 0.295 % |
-| sg13g2_buf_1 | 8 x 7 | 3,931 | 0.79 %, slew rise (0.16) | 4.09 % / 0.88 ps, 2.42 % / 6.69 ps | 0.19, 0.26 | 0.191 % |
+| sg13g2_inv_1 | 15 x 16 | 9,405 | 0.91 %, slew fall between points (0.18) | 3.23 % / 1.55 ps, 2.87 % / 7.80 ps | 0.53, 0.20 | 0.274 % |
+| sg13g2_inv_2 | 14 x 16 | 8,986 | 1.44 %, delay fall between points (0.26) | as inv_1, one family fit | 0.28, 0.22 | 0.273 % |
+| sg13g2_inv_4 | 13 x 17 | 8,954 | 1.06 %, slew rise between points (0.21) | as inv_1, one family fit | 0.26, 0.16 | 0.273 % |
+| sg13g2_inv_8 | 14 x 16 | 9,119 | 0.97 %, delay rise between points (0.19) | as inv_1, one family fit | 0.20, 0.19 | 0.272 % |
+| sg13g2_o21ai_1 | 15 x 14 | 35,086 | 1.76 %, B1 slew rise with A1&!A2 (0.35) | 3.20 % / 1.83 ps, 4.09 % / 1.47 ps | 0.54, 0.47 | 0.277 % |
+| sg13g2_a221oi_1, left out | 7 x 8 | 47,293 | not in the library | 3.23 % / 1.62 ps, 2.71 % / 1.51 ps | 0.39, 0.47 | 0.271 % |
+| sg13g2_mux2_1 | 8 x 8 | 16,648 | 1.31 %, A0 slew rise with A1&!S between points (0.26) | 2.64 % / 0.98 ps, 2.37 % / 6.58 ps | 0.48, 0.55 | 0.224 % |
+| sg13g2_xnor2_1 | 12 x 11 | 19,339 | 1.88 %, B slew rise with !A between points (0.38) | 2.43 % / 1.77 ps, 2.36 % / 1.50 ps | 0.44, 0.31 | 0.297 % |
+| sg13g2_ebufn_2 | 13 x 15 | 24,534 | 4.28 %, TE_B enable delay fall between points (0.86) | 5.72 % / 1.57 ps (disable cell_fall) | 0.33, 0.43 | 0.179 % |
+| sg13g2_nand2_1 | 14 x 16 | 16,017 | 1.71 %, A slew fall with B between points (0.34) | 2.87 % / 1.91 ps, 2.69 % / 7.46 ps | 0.41, 0.27 | 0.272 % |
+| sg13g2_nor2_1 | 13 x 17 | 15,865 | 1.43 %, B delay rise with !A between points (0.29) | 3.26 % / 1.59 ps, 2.58 % / 1.36 ps | 0.51, 0.42 | 0.295 % |
+| sg13g2_buf_1 | 9 x 8 | 4,421 | 0.53 %, slew rise (0.11) | 4.42 % / 0.75 ps, 2.42 % / 6.69 ps | 0.33, 0.18 | 0.191 % |
 
-- signoff passed logic (10 of 10), reference, rebuilt (3 of 3), faults (2 of 2) and every delay and slew item of arcs (204 items). The kit median error (kit_median_error_typ_plain_pct) was 3.75 %, against the specification's 25 %.
-- The five capacitance items that signoff fails (the inverters and buf_1) are discussed under pin capacitance below.
-- sg13g2_a221oi_1 goes through every step but is left out of the library, because its 84 tables miss the interpolation share by 3.12 times in the 50 KB cell file (finding B10). sg13g2_ebufn_2 is left out for its disable delay (finding B7).
+- signoff passed logic (11 of 11), reference, rebuilt (4 of 4), faults (2 of 2) and 201 of the 208 delay and slew items of arcs. The kit median error (kit_median_error_typ_plain_pct) was 4.10 %, against the specification's 25 %.
+- The seven arcs items that fail are ebufn_2's, on tables of Z, where signoff simulates the index value as the external capacitor (see three-state output below). They stand in signoff/pending as 'tool:' rows.
+- sg13g2_a221oi_1 goes through every step but is left out of the library, because its 84 tables miss the interpolation share by 3.41 times in the 50 KB cell file (finding B10).
 - The in-sample figures are the worst training point of each load kind against the design target of 2 % or 1 ps. No region was pruned.
-- The unseen points of every cell in the library lie within the bound, and within the design target of 2.5 % or 1 ps except inv_8 (1.23 times), o21ai_1 (1.19) and nor2_1 (1.18).
-- The step error is the worst delay or slew on the fastest slew (0.02 ns) over all 13 capacitor loads, for the first vector of each arc, against a step rule five times finer.
+- Every unseen point lies within the bound, the worst at 0.55 of it. Against the design target of 2.5 % or 1 ps, the worst are inv_1 (1.07), o21ai_1 (1.08), mux2_1 (1.10) and nor2_1 (1.02).
+- The step error is the worst delay or slew on the fastest slew (0.02 ns) over all capacitor loads, for the first vector of each arc, against a step rule five times finer.
 
 ## Timing
 
-- CI on two cores (the CI build): make check took 2,326 s and the whole script 39 minutes, within the plan's 45. The characterisation (`gale run`) took 1,974 s of it, against a total of about 3,700 core-seconds of jobs.
-- The longest chain of jobs was sg13g2_a221oi_1: its active sweep (905 s, 10,000 points), then its checks, which the cost estimate placed late (ended at 1,526 s), then its fit (207 s, ended at 1,922 s). The bench jobs ended at 1,718 s, and the last fit (the inverter family) at 1,974 s.
-- The fits of all 12 cells took 489 core-seconds in the CI build, and 419 core-seconds in `gale run` of all 12 cells on eight busy cores at commit 419a943. The run summary (build/reports/run_typ.md) gives each fit's time. Before the fit was made faster (MINPACK called directly, one exp a term, a region's search ending at the first start that meets the target) the same run took 1,880 core-seconds, with 719 s for a221oi_1 alone.
-- `make bench` at commit 419a943 (the sweep deck on sg13g2_a221oi_1 A1->Y when A2&!B1&!B2&!C1, capacitor load, 19 slews by 13 loads, 247 points, in a fresh folder): 21.97 ngspice CPU seconds, 11.24 points per CPU second, and a step error of 0.240 % (cell_fall at 0.02 ns, h 14.68) against the rule five times finer. It ran while seven other ngspice runs used the rest of the machine.
-- The same 247 points with the deck before this change (commit a91b325, `alterparam` and `reset`, a window of six times the previous point's larger of delay and slew) against the new deck, timed as whole processes in turn, three runs each after a warm-up, in one session on one machine with one other run active: the old deck took a median 78.6 CPU seconds and the new one 21.7, a median ratio of 0.276 (0.215 to 0.288), 3.6 times faster.
-- The rest of make check (unit tests, confirmation, the arc reports, make unseen, make paths, signoff with both faults and the histograms) took 352 s in the CI build.
+- The CI build: make check took 3,226 s and the whole script 54 minutes, within the specification's 60 but past the plan's 45. The characterisation (`gale run`) took about 43 minutes of it: 110 core-seconds of pin benches, which every sweep waits for, then 5,066 core-seconds of jobs in all, of which the active-load sweeps were 3,153, the capacitor-load sweeps 1,197, the checks 124 and the fits 483. The CharLib diff took about 3 minutes with its installation, and make unseen, make paths, signoff with both faults and the histograms about 8.
+- The longest jobs were a221oi_1's active sweep (1,183 s, 11,571 points) and mux2_1's (928 s, 3,306 points). A light load costs about 1.5 times a point at h = 1 on a221oi_1 (0.102 against 0.071 s a point, one core), because its output edge sets a finer step over the same input ramp. mux2_1 costs 0.28 s a point on the active load: its output inverter makes a sharp edge, whose step cap then covers the whole of a slow input ramp.
+- The first CI build (at 5e898ff, without the light loads and CharLib, while other runs used six other cores): make check took 2,326 s and the whole script 39 minutes. Its characterisation took 1,974 s against about 3,700 core-seconds of jobs.
+- The fits of all 12 cells took 483 core-seconds in the CI build. Before the fit was made faster (MINPACK called directly, one exp a term, a region's search ending at the first start that meets the target) the same cells took 1,880 core-seconds, with 719 s for a221oi_1 alone (`gale run` of all 12 cells at commit 419a943 against its parent, on eight busy cores).
+- `make bench` at commit 419a943 (the sweep deck on sg13g2_a221oi_1 A1->Y when A2&!B1&!B2&!C1, capacitor load, 19 slews by the talk's 13 loads, 247 points, in a fresh folder): 21.97 ngspice CPU seconds, 11.24 points per CPU second, and a step error of 0.240 % (cell_fall at 0.02 ns, h 14.68) against the rule five times finer. It ran while seven other ngspice runs used the rest of the machine.
+- The same 247 points with the deck before the sweeps without reset (commit a91b325, `alterparam` and `reset`, a window of six times the previous point's larger of delay and slew) against the new deck, timed as whole processes in turn, three runs each after a warm-up, in one session on one machine with one other run active: the old deck took a median 78.6 CPU seconds and the new one 21.7, a median ratio of 0.276 (0.215 to 0.288), 3.6 times faster.
 
 ## Pin capacitance
 
-Each input's Liberty capacitance is the capacitor that gives an sg13g2_inv_1 driver the same delay as the pin itself (decks/pin_equivalent.sp). It comes out at 0.70 to 0.78 of charge over swing. The reason is that charge over swing counts the Miller charge that the pin draws when its own output switches, and most of it comes after the driving gate's 50 % point.
+Each input's Liberty capacitance is the capacitor that gives an sg13g2_inv_1 driver the same delay as the pin itself (decks/pin_equivalent.sp). It comes out at 0.70 to 0.78 of charge over swing, because charge over swing counts the Miller charge that the pin draws when its own output switches, most of it after the driving gate's 50 % point. With charge over swing in the Liberty, 22 of the 32 decoder paths read 10 to 27 % slow against ngspice (a probe on the same cells before the change), and with the delay-equivalent value all 32 are within 10 %. signoff/gale.toml states this under `[models] differs`, and signoff no longer compares capacitance with charge over swing.
 
-With charge over swing in the Liberty, 22 of the 32 decoder paths read 10 to 27 % slow against ngspice (probe run on the same cells before the change). With the delay-equivalent value, all 32 are within 10 %. signoff holds pin capacitance to charge over swing within a factor of 1.35. The inverters (0.71 to 0.74) and buf_1 (0.70) fall just outside that factor and stand in signoff/pending as 'tool:' rows.
+Every run finds inv_1 A again through sg13g2_nand2_1 and stops if the rise or the fall value moves by 1 % or more. Through seven drivers (`Bench.pin_equivalent` with each driver in turn, at commit 422ac6c):
 
-## Decoder paths
+| driver | rise fF | fall fF |
+|---|---|---|
+| sg13g2_inv_1 | 2.7071 | 2.6128 |
+| sg13g2_inv_2 | 2.6983 | 2.6069 |
+| sg13g2_nand2_1 | 2.7100 | 2.6236 |
+| sg13g2_nor2_1 | 2.7103 | 2.6249 |
+| sg13g2_o21ai_1 | 2.7370 | 2.6294 |
+| sg13g2_xnor2_1 | 2.7282 | 2.6306 |
+| sg13g2_a221oi_1 | 2.7210 | 2.6579 |
 
-Run `make paths` in the CI build. Yosys maps rtl/decoder.v onto inv_1, nand2_1, nor2_1, o21ai_1 and inv_4 loads, and four of the paths pass through o21ai_1 A1. OpenSTA and ngspice time all 32 paths (each input, each output and both input edges, side inputs held) within 10 %. The worst is +9.54 % (a1 fall to y_n[3] rise, 176.0 ps against 160.7 ps), and the median error is -2.8 %. OpenSTA wrote the SDF and read it back with no warning. The full table is in build/reports/paths_typ.md.
+The value moves with the driver's edge. a221oi_1, whose three-high pull-up gives the pin a slower edge, puts the fall capacitance 1.7 % above inv_1's, past the 1 % of the check, and tests/test_bench.py keeps that case as an expected failure listed in signoff/pending.
+
+## Paths
+
+Run `make paths` in the CI build. Each output drives an sg13g2_inv_4, and each path is timed by OpenSTA with its side inputs held by case analysis and by ngspice on the kit's cell netlists.
+
+| design | netlist | input slew | paths | worst error | through |
+|---|---|---|---|---|---|
+| decoder | rtl/decoder.v mapped by Yosys onto inv_1, nand2_1, nor2_1 and o21ai_1 | 0.1 ns | 32 | +8.85 % (a1 fall to y_n[3] rise), median -2.9 % | o21ai_1 A1 on 4 paths |
+| light_load | tests/cases/light_load.v, inv_8 and inv_4 each driving one inv_1 | 1.2 ns | 4 | +1.86 % (a8 rise to y8 rise) | inv_8 A and inv_4 A |
+| ebufn | tests/cases/ebufn.v, A to Z and the enabling TE_B edge to both Z edges | 0.1 ns | 4 | -0.68 % (te_b fall to z fall) | ebufn_2 A and TE_B |
+| ebufn_bus | tests/cases/ebufn_bus.v, two ebufn_2 on one bus, one enabled and one disabled | 0.1 ns | 8 | +4.76 % (te_b1 fall to bus fall) | ebufn_2 A and TE_B |
+
+OpenSTA wrote the SDF of every design and read it back with no warning. The full tables are in build/reports/paths_typ.md.
+
+## Light loads
+
+Run: the CI build, and for the paths before the change, make paths of commit 47b33dd on the library that the code of commit 419a943 builds.
+
+The lightest load that a cell can drive is the smallest input capacitance of the library, rise or fall: 1.922 fF, sg13g2_buf_1 A (inv_1 A is 2.613 fF fall). Every load axis goes on below h = 1 in its own steps to the first step at or below it, and a family shares its lightest member's axis.
+
+| cell | size | lightest load ratio | capacitor axis starts at | active axis starts at | index_2 starts at |
+|---|---|---|---|---|---|
+| 1.86 um cells | 1.86 um | 0.515 | 10^(-2/6) = 0.464 | 10^(-4/12) = 0.464 | 1.922 fF |
+| sg13g2_ebufn_2 | 3.72 um | 0.257 | 10^(-4/6) = 0.215 | 10^(-8/12) = 0.215 | 1.922 fF plus Z's own |
+| inverter family | 1.86 to 14.88 um | 0.064 (inv_8) | 10^(-8/6) = 0.046 | 10^(-15/12) = 0.056 | 1.922 fF |
+
+make paths times inv_8 and inv_4 each driving one inv_1 input from a 1.2 ns input (tests/cases/light_load.v), where the table before the change was extrapolated:
+
+| path | OpenSTA before | OpenSTA after | ngspice | error before | error after |
+|---|---|---|---|---|---|
+| a8 rise to y8 rise | 179.4 ps | 157.0 ps | 154.1 ps | +16.4 % | +1.9 % |
+| a8 fall to y8 fall | 154.1 ps | 132.4 ps | 130.7 ps | +17.9 % | +1.3 % |
+| a4 rise to y4 rise | 190.6 ps | 170.6 ps | 168.7 ps | +13.0 % | +1.1 % |
+| a4 fall to y4 fall | 165.6 ps | 146.3 ps | 146.3 ps | +13.2 % | +0.0 % |
+
+The unseen points (tests/cases/unseen_points.csv, drawn again by `gale unseen-points` with seed 2005) now run from each cell's lightest load to h = 100. inv_8's Liberty (doc/samples/sg13g2_inv_8.lib) starts index_2 at 1.922 fF, below one inv_1 input.
+
+## Three-state output
+
+Run: the CI build, and for the probes `Bench.sweep_disable` over the 19 training slews with the hold level and the current share set in turn, at commit 422ac6c.
+
+The disable delay ends when the current into a source that holds Z 5 % of the swing from the opposite rail falls to 10 % of its enabled value for good (finding B7). Probe of the candidates, 1 to Z (A = 1), the vector that jumped before:
+
+| hold level | current share | 1 to Z along slew | slope |
+|---|---|---|---|
+| 10 % from the driven rail (before) | 10 % | 22.3 to 83.8 ps by 0.1 ns, 46.0 ps at 0.18 ns, 163.4 ps at 1.2 ns | turns twice |
+| 10 % from the driven rail | 30 % | 18.6 ps at 0.02 ns to -28.5 ps at 1.2 ns | turns once, falls below zero |
+| 5 % from the opposite rail (chosen) | 10 % | 25.2 ps at 0.02 ns to 60.5 ps at 1.2 ns, dipping to 24.3 ps at 0.1 ns | rises but for the dip |
+| 5 % from the opposite rail | 20 % | 16.8 ps at 0.02 ns to -83.4 ps at 1.2 ns | falls, below zero |
+| the kit's table | | 27.6 ps at 0.0186 ns to 59.0 ps at 1.263 ns | rises |
+
+0 to Z (A = 0) rises smoothly from 39.4 to 169.3 ps with the chosen measure. Halving or doubling the hold level moved the delay by at most 0.73 of the fit share (1.11 ps at 1.2 ns, 1 to Z), and every gale run of ebufn_2 repeats that probe at 0.02, 0.26 and 1.2 ns.
+
+Second measures of the CI build:
+
+- Z capacitance with TE_B high: 5.110 fF rise and 4.894 fF fall by charge over swing, 4.868 fF from the time constant of charging through 10 kOhm.
+- Disable delay at 0.1 ns: 0 to Z 67.46 ps against the hold source and 65.70 ps through 200 Ohm to the hold level, less 2.35 ps of RC. 1 to Z 24.31 ps and 22.33 ps, less 2.25 ps.
+- The ebufn_2 unseen points came to 0.33 and 0.43 of the bound (capacitor and active load), with the disable groups in them.
+
+signoff failed seven arcs items on Z's tables, all on the side of a table that reads fast. signoff simulates the index value as the external capacitor, where the library indexes by the external capacitor plus Z's own, as OpenSTA looks it up (finding R7). Evaluated at signoff's external load, the fitted model agrees with signoff's ngspice value on each:
+
+| item | table | signoff's ngspice | model at signoff's load |
+|---|---|---|---|
+| slew/A-Z@!TE_B/fall/between | 141 ps | 154.2 ps | 153.7 ps (-0.3 %) |
+| slew/A-Z@!TE_B/rise/between | 407 ps | 428.5 ps | 427.5 ps (-0.2 %) |
+| delay/TE_B-Z~neg/fall | 80.52 ps | 91.02 ps | 92.54 ps (+1.7 %) |
+| slew/TE_B-Z~neg/fall | 21.35 ps | 33.9 ps | 34.12 ps (+0.6 %) |
+| slew/TE_B-Z~neg/fall/between | 73.43 ps | 86.48 ps | 86.15 ps (-0.4 %) |
+| delay/TE_B-Z~neg/rise | 150.9 ps | 164 ps | 165.4 ps (+0.9 %) |
+| slew/TE_B-Z~neg/rise | 165.1 ps | 187.1 ps | 185.5 ps (-0.9 %) |
+
+make paths times ebufn_2 alone within 0.68 % and on a bus within 4.76 %, and stands in for these items.
 
 ## Active load against capacitor load
 
@@ -51,25 +131,17 @@ Run: the CI build. Each figure is the median (and range) over all training point
 
 | cell | delay | slew |
 |---|---|---|
-| sg13g2_inv_1 | 0.867 (0.743 to 0.916) | 1.050 (0.771 to 1.304) |
-| sg13g2_inv_8 | 0.862 (0.741 to 0.903) | 1.051 (0.761 to 1.306) |
-| sg13g2_o21ai_1 | 0.860 (0.749 to 0.947) | 1.159 (0.801 to 1.289) |
-| sg13g2_a221oi_1 | 0.867 (0.746 to 0.961) | 1.168 (0.793 to 1.275) |
-| sg13g2_mux2_1 | 0.913 (0.785 to 0.987) | 0.971 (0.840 to 1.280) |
-| sg13g2_nand2_1 | 0.865 (0.750 to 0.939) | 1.108 (0.815 to 1.301) |
-| sg13g2_nor2_1 | 0.867 (0.745 to 0.938) | 1.113 (0.783 to 1.278) |
-| sg13g2_buf_1 | 0.889 (0.765 to 0.976) | 0.964 (0.801 to 1.276) |
-| sg13g2_xnor2_1 | 0.869 (0.758 to 0.980) | 1.153 (0.827 to 1.274) |
-| sg13g2_ebufn_2 | 0.902 (0.741 to 1.000) | 1.000 (0.813 to 1.276) |
+| sg13g2_inv_1 | 0.876 (0.743 to 0.988) | 0.988 (0.771 to 1.304) |
+| sg13g2_inv_8 | 0.871 (0.741 to 0.980) | 0.984 (0.761 to 1.306) |
+| sg13g2_o21ai_1 | 0.868 (0.749 to 0.969) | 1.056 (0.801 to 1.289) |
+| sg13g2_a221oi_1 | 0.873 (0.746 to 0.979) | 1.086 (0.793 to 1.275) |
+| sg13g2_mux2_1 | 0.929 (0.785 to 0.992) | 0.964 (0.840 to 1.280) |
+| sg13g2_nand2_1 | 0.873 (0.750 to 0.964) | 1.026 (0.815 to 1.301) |
+| sg13g2_nor2_1 | 0.871 (0.745 to 0.962) | 1.039 (0.783 to 1.278) |
+| sg13g2_buf_1 | 0.911 (0.765 to 0.985) | 0.965 (0.801 to 1.276) |
+| sg13g2_ebufn_2 | 0.950 (0.597 to 1.000) | 1.000 (0.813 to 1.276) |
 
 A real gate load is about 13 % faster than its charge-over-swing capacitor, and its output slew is up to 30 % slower where the load inverters switch inside the output edge.
-
-## Three-state second measures
-
-Run: the CI build, ebufn_2.
-
-- Z capacitance with TE_B high: 5.110 fF rise and 4.894 fF fall by charge over swing, 4.868 fF from the time constant of charging through 10 kOhm.
-- Disable delay at 0.1 ns: cell_rise (0 to Z) is 72.55 ps against the hold source and 78.02 ps through a 2 kOhm resistor to the hold level, less 23.53 ps of RC. cell_fall (1 to Z) is 83.83 ps and 77.51 ps, less 22.54 ps.
 
 ## Error histograms
 
@@ -77,12 +149,42 @@ Run: `make histograms` after the sign-off run of the CI build, written to build/
 
 | class | against the kit, delay | against the kit, slew | unseen points, delay | unseen points, slew |
 |---|---|---|---|---|
-| negative_unate | 4376, 4.80 %, 48.94 % | 4376, 5.35 %, 41.87 % | 312, 0.15 %, 1.70 % | 312, 0.07 %, 3.08 % |
-| positive_unate | 488, 2.06 %, 13.36 % | 488, 2.65 %, 29.03 % | 120, 0.13 %, 0.45 % | 120, 0.06 %, 1.50 % |
-| non_unate groups | 1060, 1.62 %, 17.46 % | 1060, 1.55 %, 11.64 % | 144, 0.14 %, 1.16 % | 144, 0.06 %, 2.22 % |
-| three_state_enable, three_state_disable | none in the library | none in the library | none in the library | none in the library |
+| negative_unate | 5328, 5.14 %, 54.11 % | 5328, 5.32 %, 48.13 % | 312, 0.14 %, 1.63 % | 312, 0.07 %, 3.39 % |
+| positive_unate | 912, 2.32 %, 13.90 % | 912, 3.01 %, 29.69 % | 144, 0.13 %, 0.46 % | 144, 0.07 %, 2.82 % |
+| non_unate groups | 1184, 1.75 %, 17.22 % | 1184, 1.71 %, 11.69 % | 144, 0.14 %, 0.95 % | 144, 0.07 %, 2.19 % |
+| three_state_enable | 338, 9.03 %, 67.72 % | 338, 5.62 %, 39.87 % | 24, 0.15 %, 1.22 % | 24, 0.06 %, 0.66 % |
+| three_state_disable | not in signoff's reference file | not in signoff's reference file | 24, 0.08 %, 2.15 % | 24, 0.11 %, 2.98 % |
 
-The kit's tables run from 1 fF and to 2.5 ns, beyond our grids (C(1) to C(100), 0.02 to 1.2 ns). signoff compares them where both are defined.
+The kit's tables run from 1 fF and to 2.5 ns, beyond our grids (the lightest load to C(100), 0.02 to 1.2 ns). signoff compares them where both are defined.
+
+## CharLib as a peer
+
+Run: `make charlib` in the CI build, written to build/reports/arcs_vs_charlib.md, and `gale charlib-timing sg13g2_nand2_1` at commit 11e6655 on one core while the CI build used two others.
+
+CharLib 1.0.0 (PyPI) ran on the kit's function strings, in its own virtual environment with PySpice 1.5, one process a cell. It gave a Liberty for 10 of the 12 cells:
+
+| cell | GALE groups | CharLib groups | differences |
+|---|---|---|---|
+| inv_1, inv_2, inv_4, inv_8, buf_1 | 1 each | 1 each | 1 each |
+| o21ai_1 | 5 | 3 | 10 |
+| a221oi_1 | 21 | 5 | 42 |
+| xnor2_1 | 4 | 2 | 8 |
+| nand2_1, nor2_1 | 2 each | 2 each | 4 each |
+| mux2_1, ebufn_2 | 6 and 3 | none | CharLib gives no Liberty |
+
+- CharLib writes one group per arc, with no when string and no timing_sense, where GALE writes one group per sensitising vector with its when and sense. Every difference of the report is one of these two, so the arcs (which pins time which output) agree on all ten cells.
+- For mux2_1 CharLib drives A0 with A1 = 0 and S = 1, where X cannot switch, and stops when its measure fails. For ebufn_2 it floats TE_B, which the function A does not name, so Z floats. Both stand in signoff/pending.
+- CharLib takes a function's operands from a Python set, so which pins its stored test vectors land on follows the hash seed. With seeds 2 and 3 it stopped on o21ai_1 as on mux2_1. make charlib fixes the seed at 0.
+- PyPI's PySpice leaves out the measures that CharLib reads, and fails a command on any note that ngspice 45 writes to stderr. peers/charlib_run.py fills both gaps, and its .spiceinit holds libngspice to one thread: on two cores, two CharLib runs with an OpenMP thread per core spun for ten minutes where one thread each takes 25 s.
+
+Timing on sg13g2_nand2_1 at equal slews (0.02, 0.1, 0.34, 0.66 and 1.2 ns, given to CharLib as the whole ramp, slew / 0.6) and loads (2, 5, 10, 30 and 100 fF), one process each:
+
+| tool | points | CPU seconds | points per CPU second |
+|---|---|---|---|
+| CharLib 1.0.0 | 100 | 43.88 | 2.28 |
+| GALE sweep deck | 100 | 3.18 | 31.46 |
+
+A point is one edge of one side state at one slew and load, and CharLib's seconds also hold its input capacitance runs. At the 12 shared points of the comparison (both arcs, both delays, at 0.02 ns and 2 fF, 0.34 ns and 10 fF, 1.2 ns and 100 fF), CharLib's delays lie within 0.94 % of GALE's, the largest difference at the fastest slew and lightest load (B rise, 29.42 against 29.70 ps).
 
 ## First cells at typ (earlier run)
 
