@@ -205,9 +205,9 @@ def flat_vectors(arcs, kinds=("combinational",)):
 THREE_STATE = ("three_state_enable", "three_state_disable")
 # A disabled output is held by a source near the opposite rail, as another driver of the bus would hold
 # it. The driver then works in saturation, so its current, and the moment it falls to DISABLE_SHARE of its
-# enabled value, hardly depend on the hold level (0, 5 and 10 % of the swing agree within 0.3 ps). Held
-# 10 % from the driven rail instead, the driver works in its linear region, where the current falls with
-# the gate voltage all along the ramp and rebounds as the ramp ends.
+# enabled value, hardly depend on the hold level: halving or doubling it moved the delay by at most 1.1 ps
+# (Bench.hold_probe). Held 10 % from the driven rail instead, the driver works in its linear region, where
+# the current falls with the gate voltage all along the ramp and rebounds as the ramp ends.
 HOLD_SHARE = 0.05          # the hold source sits 5 % of the swing from the opposite rail
 DISABLE_CURRENT_SHARE = 0.01
 

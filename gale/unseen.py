@@ -6,14 +6,14 @@ from scipy.stats import qmc
 
 from gale import fit as fitmod
 from gale import regions as rg
-from gale.bench import LOAD_KINDS, QUANTITIES_OF, SLEWS
+from gale.bench import FIT_SHARE, LOAD_KINDS, QUANTITIES_OF, SLEWS
 from gale.loads import cap_from_ratio, ratio_from_cap
 
 SEED = 2005
 POINTS = 12
 QUARTER = 0.25
 BOUND_PCT, BOUND_NS = 5.0, 0.002          # the specification's bound on unseen points
-TARGET_PCT, TARGET_NS = 2.5, 0.001        # our design target, reported beside it
+TARGET_PCT, TARGET_NS = FIT_SHARE          # our design target, reported beside it
 FIELDS = ["cell", "output", "input", "timing_type", "vector", "load", "slew", "cap"]
 
 

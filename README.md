@@ -34,7 +34,7 @@ Every figure comes from our own ngspice runs, at the thresholds of the kit's typ
 |---|---|---|
 | delay, slew | 50 % of the input to 50 % of the output, and 20 to 80 % of the output, each edge from its own operating point | each edge starts from a settled state, so no internal node carries charge from the edge before |
 | enable delay, slew | as above, from the enabling edge, with the output starting at the opposite rail from a source through 10 MOhm | the source sets the operating point while the output floats, and 10 MOhm holds it within 1 mV against the off driver's leakage (1 GOhm left it 73 mV off) |
-| disable delay | 50 % of the disabling input to the moment the current into a source that holds the output 5 % of the swing from the opposite rail falls to 10 % of its enabled value, for good | the held output stands for another driver taking the bus. The driver then works in saturation, so the figure moves by less than 0.3 ps when the hold level goes from 0 to 10 %. No resistor or load takes part, and the table is flat in load |
+| disable delay | 50 % of the disabling input to the moment the current into a source that holds the output 5 % of the swing from the opposite rail falls to 10 % of its enabled value, for good | the held output stands for another driver taking the bus. The driver then works in saturation, so halving or doubling the hold level moves the figure by at most 1.1 ps, within the fit's share. No resistor or load takes part, and the table is flat in load |
 | disable transition | the time for that hold current to fall from 80 to 20 % of its enabled value | a disabled output makes no edge, but OpenSTA warns of a disable group without transition tables |
 | input pin capacitance | the capacitor that gives an sg13g2_inv_1 driver the same rise and fall delay as the pin, with the pin's cell loaded by four inv_1 | charge over swing counts the Miller charge drawn after the driver's 50 % point and times real paths 10 to 27 % slow. inv_1 A is found again through sg13g2_nand2_1 within 1 % on each edge |
 | three-state output capacitance | charge over swing on the output with its driver off, checked against the time constant of charging it through 10 kOhm | OpenSTA adds it to the load of every table of the pin |
