@@ -166,5 +166,5 @@ Review of the changed plan
      - The lightest load and each cell's index_2 in build/reports/run_typ.md and the committed sample doc/samples/sg13g2_inv_8.lib ([[rebuilt]]). tests/test_cli.py checks the choice of the lightest pin in both orders.
    * - D5
      - The capacitance check cannot catch a swapped edge.
-     - signoff's ``[models] differs`` key states that the library carries delay-equivalent capacitance, and the 'tool:' rows are gone. Every gale run finds inv_1 A's rise and fall capacitance again through sg13g2_nand2_1 and stops if either differs by 1 % or more, which a factor of 2 and the 3.5 % between its edges both pass. Through seven drivers inv_1 A came out at 2.698 to 2.737 fF rise and 2.607 to 2.658 fF fall. Through a221oi_1, whose three-high pull-up gives the pin a slower edge, the fall capacitance is 1.7 % above inv_1's, past the 1 %, so a single capacitance is only as good as the drivers agree.
+     - signoff's ``[models] differs`` key states that the library carries delay-equivalent capacitance, and the 'tool:' rows are gone. Every gale run finds inv_1 A's rise and fall capacitance again through sg13g2_nand2_1 and stops if either differs by 1 % or more, so a factor of 2 or a swapped edge (3.5 % apart on this pin) stops the run. Through seven drivers inv_1 A came out at 2.698 to 2.737 fF rise and 2.607 to 2.658 fF fall. Through a221oi_1, whose three-high pull-up gives the pin a slower edge, the fall capacitance is 1.7 % above inv_1's, past the 1 %, so a single capacitance is only as good as the drivers agree.
      - tests/test_bench.py: test_capacitance_second_driver_catches_a_factor_of_two_and_a_swapped_edge, test_second_driver_agrees, and test_second_driver_a221oi_1, an expected failure that lists the a221oi_1 miss.
