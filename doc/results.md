@@ -29,7 +29,7 @@ Each section names the run that made its figures. "The CI build" is `env HOME= C
 ## Timing
 
 - The CI build: make check took 3,226 s and the whole script 54 minutes, within the specification's 60 but past the plan's 45. The characterisation (`gale run`) took about 43 minutes of it: 110 core-seconds of pin benches, which every sweep waits for, then 5,066 core-seconds of jobs in all, of which the active-load sweeps were 3,153, the capacitor-load sweeps 1,197, the checks 124 and the fits 483. The CharLib diff took about 3 minutes with its installation, and make unseen, make paths, signoff with both faults and the histograms about 8.
-- The same script at commit baf82f9, with nothing else on the machine, took 3,848 s, past the specification's 60 minutes. The installations, the unit tests and the CharLib diff took 4.5 minutes, `gale run` 3,017 s, make unseen 2 minutes, make paths 1.5, and signoff with both faults 5.5. The jobs of `gale run` came to 5,263 core-seconds of benches (active-load sweeps 3,476, of which a221oi_1 1,362 and mux2_1 954, capacitor-load sweeps 1,494, pin benches 149 and checks 144) and 731 of fits. Each kind of job took 10 to 50 % longer than in the CI build (the active sweeps 3,476 against 3,153 core-seconds, the fits 731 against 483), while `make bench` in the same session, alone on the machine, gave 11.25 points per CPU second, as at commit 419a943. The longest chain, a221oi_1's active sweep then its fit, took 28 minutes. The project's CI passed commit 286dcd6, with the same characterisation, in 1,888 s. The miss stands in signoff/pending.
+- The same script at commit baf82f9, with nothing else on the machine, took 3,848 s, past the specification's 60 minutes. The installations, the unit tests and the CharLib diff took 4.5 minutes, `gale run` 3,017 s, make unseen 2 minutes, make paths 1.5, and signoff with both faults 5.5. The jobs of `gale run` came to 5,263 core-seconds of benches (active-load sweeps 3,476, of which a221oi_1 1,362 and mux2_1 954, capacitor-load sweeps 1,494, pin benches 149 and checks 144) and 731 of fits. Each kind of job took 10 to 50 % longer than in the CI build (the active sweeps 3,476 against 3,153 core-seconds, the fits 731 against 483), while `make bench` in the same session, alone on the machine, gave 11.25 points per CPU second, as at commit 419a943. The longest chain, a221oi_1's active sweep then its fit, took 28 minutes. Run again at commit 8369452, which changed only documents and signoff/pending, the script took 3,589 s, with `gale run` at 2,827 s on 5,602 core-seconds of jobs (active sweeps 3,277, fits 645). The project's CI passed commit 286dcd6, with the same characterisation, in 1,888 s. The miss stands in signoff/pending.
 - Two ways to a faster sweep were tried in the same session and dropped, each against the rule five times finer. Holding the step cap only from shortly before the output edge, through a sine source on a capacitor of its own, with ngspice's truncation control alone before it (vector 0 of a221oi_1 and mux2_1 on the active load, 19 slews by 25 loads), moved mux2_1's delay by 1.8 % at 0.1 ns, because its internal stage switches before the window, and saved a quarter of the time on mux2_1 and none on a221oi_1 (timed while three to five other runs shared the machine). A cap of the output slew over 8 rather than 20 (mux2_1 vector 0, 4 slews by 6 loads) was off by 1.15 %, and cubic resampling of the waveform before the measures (`linearize` with polydegree 3) left that error as it was, so the integration and not the interpolation of the crossings sets it.
 - The longest jobs were a221oi_1's active sweep (1,183 s, 11,571 points) and mux2_1's (928 s, 3,306 points). A light load costs about 1.5 times a point at h = 1 on a221oi_1 (0.102 against 0.071 s a point, one core), because its output edge sets a finer step over the same input ramp. mux2_1 costs 0.28 s a point on the active load: its output inverter makes a sharp edge, whose step cap then covers the whole of a slow input ramp.
 - The first CI build (at 5e898ff, without the light loads and CharLib, while other runs used six other cores): make check took 2,326 s and the whole script 39 minutes. Its characterisation took 1,974 s against about 3,700 core-seconds of jobs.
