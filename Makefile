@@ -9,6 +9,15 @@ ifeq ($(CELLS),all)
 override CELLS := $(ALL)
 endif
 
+# CI SAMPLE
+# make lib and make check build every first-release cell on the capacitor load, which gives the whole Liberty.
+# The active load, which only make unseen reads there, runs on the decoder's cells with one vector for each
+# input pin and sense, written CELL:PIN/VECTOR with vectors numbered as in build/arcs/CELL.json. make release
+# runs every vector of every cell on both load kinds.
+SAMPLE_ACTIVE := sg13g2_inv_1:A/0 sg13g2_inv_2:A/0 sg13g2_inv_4:A/0 sg13g2_inv_8:A/0 sg13g2_buf_1:A/0 \
+                 sg13g2_nand2_1:A/0,B/0 sg13g2_nor2_1:A/0,B/0 sg13g2_o21ai_1:A1/0,A2/0,B1/0
+ACTIVE ?= $(foreach entry,$(SAMPLE_ACTIVE),$(if $(filter $(firstword $(subst :, ,$(entry))),$(CELLS)),$(entry)))
+
 # The package runs from this tree, not from the editable install, so that a copy of the project (a
 # planted fault) runs its own code.
 GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
@@ -16,7 +25,7 @@ GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib unseen paths bench test kit-logic confirm report charlib histograms check signoff clean
+.PHONY: venv lib unseen paths bench test kit-logic confirm report charlib histograms check signoff release clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -35,7 +44,7 @@ venv: $(VENV)/installed
 
 # CHARACTERISATION
 lib: venv
-	$(GALE) run $(CELLS)
+	$(GALE) run --active "$(ACTIVE)" $(CELLS)
 	$(GALE) merge $(CELLS)
 
 # fitted models against direct ngspice runs at points the fit never saw
@@ -77,9 +86,21 @@ signoff:
 histograms: venv
 	$(GALE) histograms $(CELLS)
 
-check: test kit-logic confirm report charlib lib unseen paths
+check: test kit-logic confirm report lib unseen paths
 	$(MAKE) signoff
 	$(MAKE) histograms
+
+# RELEASE
+# every cell and vector on both load kinds, then the same proof as make check and the CharLib diff
+release: venv $(CHARLIB_VENV)/installed
+	$(GALE) run --active all $(ALL)
+	$(GALE) merge $(ALL)
+	$(GALE) unseen $(ALL)
+	$(GALE) paths
+	$(GALE) compare-charlib
+	signoff run signoff/gale.toml
+	$(MAKE) histograms
+	$(GALE) release-summary
 
 clean:
 	rm -rf build

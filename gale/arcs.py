@@ -61,6 +61,29 @@ def vector_count(arcs):
     return len({(arc["output"], arc["input"], tuple(sorted(vector["side"].items()))) for arc in arcs["arcs"] for vector in arc["vectors"]})
 
 
+def combinational_vectors(arcs):
+    """(input, vector number, sense) of every combinational vector, in the order of the arcs."""
+    return [(arc["input"], number, vector["sense"]) for arc in arcs["arcs"] if arc["timing_type"] == "combinational"
+            for number, vector in enumerate(arc["vectors"])]
+
+
+def check_selection(arcs, chosen):
+    """A subset of the combinational vectors, as (input, vector number) pairs, must name only vectors that
+    exist and hold at least one vector for every input pin and for every sense of that pin."""
+    cell = arcs["cell"]
+    every = combinational_vectors(arcs)
+    known = {(pin, number): sense for pin, number, sense in every}
+    unknown = sorted(pair for pair in chosen if pair not in known)
+    if unknown:
+        raise ArcError(f"{cell}: no combinational vector {', '.join(f'{pin}/{number}' for pin, number in unknown)}")
+    needed = {(pin, sense) for pin, _, sense in every}
+    held = {(pin, known[pin, number]) for pin, number in chosen}
+    missing = sorted(needed - held)
+    if missing:
+        raise ArcError(f"{cell}: the vector subset leaves {', '.join(f'{pin} {sense}' for pin, sense in missing)} "
+                       f"without a vector")
+
+
 def when_string(side):
     return "&".join(name if value else f"!{name}" for name, value in side.items()) or None
 

@@ -3,6 +3,7 @@ import hashlib
 import io
 import itertools
 import math
+import numbers
 import re
 import shutil
 import subprocess
@@ -53,6 +54,12 @@ SECOND_DRIVER = {"cell": "sg13g2_inv_1", "pin": "A", "driver": "sg13g2_nand2_1"}
 SECOND_DRIVER_SHARE = 0.01
 EQUIVALENT_RANGE = (0.3, 1.3)     # reference capacitors, as shares of the pin's charge over swing
 EQUIVALENT_STEPS = 11
+# c_in is found again as the charge that a step through CIN_STEP_RESISTOR delivers to inv_1 A. The charge
+# between two settled states does not depend on the edge, and the step came 0.35 % above the ramp (0.55 %
+# rising, 0.15 % falling). The gap is the ramp deck's 10 ps step cap, because with a 1 ps cap the two came
+# within 0.04 %. A factor of 2 and a 2-to-3 change both miss CIN_STEP_SHARE by far.
+CIN_STEP_RESISTOR = 10e3
+CIN_STEP_SHARE = 0.01
 
 # Every input ramp starts at RAMP_START. A transient stops at the output's last slew threshold (ngspice's
 # autostop), so its stop time, STOP_BOUND times the previous point's larger of delay and slew after the
@@ -194,12 +201,15 @@ def thresholds(header):
     }
 
 
-def flat_vectors(arcs, kinds=("combinational",)):
+def flat_vectors(arcs, kinds=("combinational",), chosen=None):
+    """(arc, vector number, vector) of the given timing types; chosen, a set of (input, vector number), keeps
+    only those vectors and their numbers."""
     for arc in arcs["arcs"]:
         if arc["timing_type"] not in kinds:
             continue
         for index, vector in enumerate(arc["vectors"]):
-            yield arc, index, vector
+            if chosen is None or (arc["input"], index) in chosen:
+                yield arc, index, vector
 
 
 THREE_STATE = ("three_state_enable", "three_state_disable")
@@ -359,6 +369,27 @@ class Bench:
         """Input capacitance per um of the inverter family, pF/um."""
         rise, fall = self.pin_charge(inv1_logic, "A", {}, "cin")
         return (rise + fall) / 2 / INV1_SIZE_UM
+
+    def c_in_by_step(self, inv1_logic):
+        """Second measure of c_in from a step through CIN_STEP_RESISTOR on inv_1 A, pF/um."""
+        cell = inv1_logic["cell"]
+        if list(inv1_logic["inputs"]) != ["A"]:
+            raise BenchError(f"{cell}: the step bench drives an inverter's only input A")
+        output = inv1_logic["outputs"][0]
+        values = common_values(self.kit, self.corner, self.header, inv1_logic)
+        values.update(pin="A", rstep=_number(CIN_STEP_RESISTOR),
+                      loadnet=f"XFO FO_{output} {output} VDD VSS sg13g2_inv_1 m={PIN_FANOUT}")
+        rows = cached_run(render("cin_step.sp", values), self.run_dir(cell), self.kit, self.fingerprint, 2,
+                          self.cache, "cin_step")
+        if len(rows) != 1:
+            raise BenchError(f"{cell}: expected one step charge line, got {len(rows)}")
+
+        # charge in on the rise, out on the fall
+        charged, discharged = -rows[0][0], rows[0][1]
+        if charged <= 0 or discharged <= 0:
+            raise BenchError(f"{cell}: step charge has the wrong sign ({charged:.4g}, {discharged:.4g} C)")
+        swing = 2 * self.header["voltage"]
+        return (charged + discharged) / swing * 1e12 / INV1_SIZE_UM
 
     def pin_capacitances(self, logic, arcs):
         """Per input pin: charge over swing, and the delay-equivalent capacitance that the Liberty carries."""
@@ -853,12 +884,14 @@ class Bench:
             raise BenchError(f"{cell}: no run for unseen points {missing[:5]}")
         return measured
 
-    def sweep(self, logic, arcs, c_in, load, slews, ratios, step=STEP):
+    def sweep(self, logic, arcs, c_in, load, slews, ratios, step=STEP, chosen=None):
         cell = logic["cell"]
         output_size = logic["output_stage"][logic["outputs"][0]]["size_um"]
         values = common_values(self.kit, self.corner, self.header, logic)
         values.update(load=load, sources=pwl_sources(logic))
-        flat = list(flat_vectors(arcs))
+        flat = list(flat_vectors(arcs, chosen=chosen))
+        if not flat:
+            raise BenchError(f"{cell}: no combinational vector to sweep")
         vectors = [self.vector_values(logic, arc, index, vector, {"vector": str(number)})
                    for number, (arc, index, vector) in enumerate(flat)]
         outputs = {arc["output"] for arc, _, _ in flat}
@@ -973,6 +1006,14 @@ def capacitance_agrees(first, second, share=SECOND_DRIVER_SHARE):
     if len(first) != 2 or len(second) != 2 or min(first) <= 0 or min(second) <= 0:
         raise BenchError(f"capacitances {first} and {second} are not two positive values each")
     return tuple(abs(b - a) <= share * a for a, b in zip(first, second))
+
+
+def c_in_agrees(first, second):
+    """The second measure of c_in lies within CIN_STEP_SHARE of the first."""
+    for value in (first, second):
+        if not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"c_in values {first!r} and {second!r} are not two positive finite numbers")
+    return abs(second - first) <= CIN_STEP_SHARE * first
 
 
 def agrees(second, first):

@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import shutil
+import subprocess
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
@@ -23,6 +24,7 @@ from gale import liberty as libmod
 from gale import logic as logicmod
 from gale import netlist as netmod
 from gale import paths as pathmod
+from gale import release as releasemod
 from gale import unseen as unseenmod
 from gale.loads import cap_from_ratio, ratio_from_cap
 
@@ -85,9 +87,20 @@ def step_arcs(logic, build):
     return data
 
 
-def c_in_for(kit, corner, header, build):
+def c_in_measures(kit, corner, header, build):
+    """c_in in pF/um by charge over swing on a ramp, and again by a step through a resistor; a run stops if
+    they disagree."""
     inverter = logicmod.derive(netmod.read_subckt(kit.netlist, "sg13g2_inv_1"))
-    return benchmod.Bench(kit, corner, header, build, "c_in").c_in(inverter)
+    bench = benchmod.Bench(kit, corner, header, build, "c_in")
+    c_in, again = bench.c_in(inverter), bench.c_in_by_step(inverter)
+    if not benchmod.c_in_agrees(c_in, again):
+        raise FlowError(f"c_in is {c_in:.5g} pF/um by charge over swing and {again:.5g} pF/um by a step through "
+                        f"{benchmod.CIN_STEP_RESISTOR:g} Ohm, more than {100 * benchmod.CIN_STEP_SHARE:g} % apart")
+    return c_in, again
+
+
+def c_in_for(kit, corner, header, build):
+    return c_in_measures(kit, corner, header, build)[0]
 
 
 def step_pins(kit, corner, header, logic, arcs, build):
@@ -148,13 +161,13 @@ def step_checks(kit, corner, header, logic, arcs, c_in, build, ratios):
     return extra
 
 
-def step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios):
-    """The training sweep of one load kind: one ngspice session for the combinational vectors, and the
-    three-state benches."""
+def step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios, chosen=None):
+    """The training sweep of one load kind: one ngspice session for the combinational vectors (those chosen,
+    or all), and the three-state benches."""
     bench = benchmod.Bench(kit, corner, header, build, load)
     rows = []
     if any(arc["timing_type"] == "combinational" for arc in arcs["arcs"]):
-        rows += bench.sweep(logic, arcs, c_in, load, benchmod.SLEWS, ratios)
+        rows += bench.sweep(logic, arcs, c_in, load, benchmod.SLEWS, ratios, chosen=chosen)
     rows += bench.sweep_three_state(logic, arcs, c_in, load, ratios)
     return rows
 
@@ -330,10 +343,10 @@ def checks_job(cell, corner, c_in, build, ratios):
     return time.time() - start
 
 
-def sweep_job(cell, corner, c_in, build, load, ratios):
+def sweep_job(cell, corner, c_in, build, load, ratios, chosen=None):
     start = time.time()
     kit, header, logic, arcs = _open(cell, corner, build)
-    return step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios), time.time() - start
+    return step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios, chosen), time.time() - start
 
 
 def drive_size(logic):
@@ -353,19 +366,81 @@ def training_axes(kit, cells, lightest, c_in):
     return {cell: {load: benchmod.ratio_axis(load, lowest[cell]) for load in benchmod.LOAD_KINDS} for cell in cells}
 
 
-def job_cost(kit, cell, job, axes):
-    """Relative cost of a bench job, for starting the longest first: points times devices."""
+def job_cost(kit, cell, job, axes, chosen=None):
+    """Relative cost of a bench job, for starting the longest first: points times devices. chosen narrows the
+    combinational vectors of the job."""
     logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
-    vectors = arcmod.vector_count(arcmod.discover(logic))
+    arcs = arcmod.discover(logic)
+    vectors = arcmod.vector_count(arcs)
     devices = len(logic["devices"])
     if job == "checks":
         return vectors * devices * 10 + len(axes["capacitor"]) * devices * 20
+    if chosen is not None:
+        vectors -= len(arcmod.combinational_vectors(arcs)) - len(chosen)
     load_devices = 2 if job == "active" else 0
     return vectors * len(benchmod.SLEWS) * len(axes[job]) * (devices + load_devices)
 
 
-def fit_job(cells, corner, c_in, lightest, build):
-    """Fit one cell, or a family of cells together over their driving size; write each member's model."""
+# ACTIVE-LOAD SAMPLE
+
+def active_sample(kit, cells, text):
+    """Which vectors of which cells run on the active load. text holds words CELL (every vector),
+    CELL:PIN/N,PIN/N (those combinational vectors) or all (every vector of every cell of the run), and an empty
+    text runs no active load. Returns {cell: set of (pin, vector number), or None for every vector}; a cell
+    that is not there has no active load. A cell on the active load runs its three-state groups whole."""
+    sample = {}
+    for word in text.split():
+        if word == "all":
+            sample.update({cell: None for cell in cells})
+            continue
+        cell, _, spec = word.partition(":")
+        try:
+            logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+        except netmod.NetlistError as error:
+            raise FlowError(f"{cell} is named in the active-load sample but is not in the kit: {error}") from None
+        if cell not in cells:
+            raise FlowError(f"{cell} is named in the active-load sample but is not in this run")
+        if cell in sample:
+            raise FlowError(f"{cell} is named twice in the active-load sample")
+        if not spec:
+            sample[cell] = None
+            continue
+        chosen = set()
+        for item in spec.split(","):
+            pin, _, number = item.partition("/")
+            if not pin or not number.isdigit():
+                raise FlowError(f"{cell}: cannot read '{item}' of the active-load sample, PIN/VECTOR was expected")
+            chosen.add((pin, int(number)))
+        arcmod.check_selection(arcmod.discover(logic), chosen)
+        sample[cell] = chosen
+    for members in FAMILIES.values():
+        present = {cell: sample.get(cell, "none") for cell in members if cell in cells}
+        if len({repr(sorted(value) if isinstance(value, set) else value) for value in present.values()}) > 1:
+            raise FlowError(f"the family {', '.join(present)} is fitted together, so its members take the same "
+                            f"vectors on the active load")
+    return sample
+
+
+def not_built(arcs, sample_entry, present):
+    """The groups of a cell that this run leaves off the active load, as the model file records them."""
+    if present and sample_entry is None:
+        return []
+    out = []
+    for arc in arcs["arcs"]:
+        if arc["timing_type"] != "combinational":
+            if not present:
+                out.append({"load": "active", "input": arc["input"], "timing_type": arc["timing_type"], "vector": 0})
+            continue
+        for number, vector in enumerate(arc["vectors"]):
+            if not present or (arc["input"], number) not in sample_entry:
+                out.append({"load": "active", "input": arc["input"], "timing_type": "combinational",
+                            "vector": number, "when": vector["when"]})
+    return out
+
+
+def fit_job(cells, corner, c_in, lightest, build, skipped):
+    """Fit one cell, or a family of cells together over their driving size; write each member's model.
+    skipped: {cell: the groups that this run leaves off the active load}."""
     start = time.time()
     rows = []
     logics = {cell: logicmod.read_logic(build / "logic" / f"{cell}.json") for cell in cells}
@@ -381,11 +456,13 @@ def fit_job(cells, corner, c_in, lightest, build):
         fitmod.write_model(build / "models" / corner / f"{cell}.json", {
             "cell": cell, "corner": corner, "c_in": c_in, "lightest_load_pf": lightest,
             "family": cells if len(cells) > 1 else None,
-            "drive_size_um": logic["output_stage"][logic["outputs"][0]]["size_um"], "surfaces": surfaces})
+            "drive_size_um": logic["output_stage"][logic["outputs"][0]]["size_um"], "not_built": skipped[cell],
+            "surfaces": surfaces})
     return {cell: time.time() - start for cell in cells}
 
 
 def liberty_cell(cell, corner, build):
+    start = time.time()
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
     logic = logicmod.read_logic(build / "logic" / f"{cell}.json")
@@ -402,6 +479,7 @@ def liberty_cell(cell, corner, build):
                       "pruned": [f"{r['i']},{r['j']}: {r['pruned']}" for r in s["regions"] if r["pruned"]]}
                      for s in model["surfaces"]]
     (build / "reports" / f"fit_{corner}_{cell}.json").write_text(json.dumps(report["fit"], indent=1))
+    report["seconds_liberty"] = time.time() - start
     return report
 
 
@@ -419,42 +497,57 @@ def fit_jobs(cells):
     return jobs + [[cell] for cell in cells if cell not in taken]
 
 
-def run(cells, corner, build, jobs):
+def run(cells, corner, build, jobs, sample=None):
     """Steps 3 to 5 as a pool of jobs. The pin capacitances of every first-release cell come first, because
     the lightest of them sets every load axis. Then each cell has a job for its checks and one sweep for each
-    load kind, the costliest first. A fit starts as soon as the benches of its cells end, and a cell's Liberty
-    as soon as its fit ends. A pin bench that fails stops the run."""
+    load kind, the costliest first. sample ({cell: vectors or None}, see active_sample) narrows the active
+    load, and by default every vector of every cell runs on it. A fit starts as soon as the benches of its
+    cells end, and a cell's Liberty as soon as its fit ends. A pin bench that fails stops the run. Each job
+    prints a line as it ends."""
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
-    c_in = c_in_for(kit, corner, header, build)
+    sample = {cell: None for cell in cells} if sample is None else sample
+    c_in, c_in_again = c_in_measures(kit, corner, header, build)
     groups = fit_jobs(cells)
     reports, failures = {}, {}
     seconds = {cell: {"bench": 0.0, "fit": 0.0} for cell in cells}
-    rows = {cell: {} for cell in cells}
+    rows = {cell: {load: [] for load in benchmod.LOAD_KINDS} for cell in cells}
     fit_total, timeline, begin = 0.0, [], time.time()
-    waiting = {cell: {"checks", *benchmod.LOAD_KINDS} for cell in cells}
+    waiting = {cell: {"checks", "capacitor", *(["active"] if cell in sample else [])} for cell in cells}
+    total = len(FIRST_RELEASE) + sum(len(jobs) for jobs in waiting.values()) + len(groups) + len(cells)
+
+    def ended(cell, job, spent, error=None):
+        timeline.append((cell, job, spent, time.time() - begin, error))
+        what = f"ended after {spent:.0f} s" if error is None else f"failed ({error})"
+        print(f"gale: {cell} {job} {what}, {len(timeline)} jobs done, {total - len(timeline)} left", flush=True)
+
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         caps = {}
         for cell, future in [(cell, pool.submit(pins_job, cell, corner, build)) for cell in FIRST_RELEASE]:
             caps[cell], spent = future.result()
             if cell in seconds:
                 seconds[cell]["bench"] += spent
-            timeline.append((cell, "pins", spent, time.time() - begin))
+            ended(cell, "pins", spent)
         lightest, light_cell, light_pin = lightest_load(caps)
         axes = training_axes(kit, cells, lightest, c_in)
-        bench_jobs = sorted(((cell, job) for cell in cells for job in ("checks", *benchmod.LOAD_KINDS)),
-                            key=lambda item: -job_cost(kit, *item, axes[item[0]]))
+        skipped = {}
+        for cell in cells:
+            arcs = arcmod.discover(logicmod.derive(netmod.read_subckt(kit.netlist, cell)))
+            skipped[cell] = not_built(arcs, sample.get(cell), cell in sample)
+        bench_jobs = sorted(((cell, job) for cell in cells for job in waiting[cell]),
+                            key=lambda item: (-job_cost(kit, *item, axes[item[0]], sample.get(item[0])), item))
         running = {}
         for cell, job in bench_jobs:
             future = (pool.submit(checks_job, cell, corner, c_in, build, axes[cell]["capacitor"]) if job == "checks"
-                      else pool.submit(sweep_job, cell, corner, c_in, build, job, axes[cell][job]))
+                      else pool.submit(sweep_job, cell, corner, c_in, build, job, axes[cell][job],
+                                       sample.get(cell) if job == "active" else None))
             running[future] = ("bench", cell, job)
 
         def fail(cell, error):
             failures.setdefault(cell, f"{type(error).__name__}: {error}")
             for future, (kind, other, _) in running.items():
-                if other == cell and kind == "bench":
-                    future.cancel()
+                if other == cell and kind == "bench" and future.cancel():
+                    ended(cell, running[future][2], None, "cancelled")
 
         def ready(group):
             return all(not waiting[cell] for cell in group) and not any(cell in failures for cell in group)
@@ -469,6 +562,7 @@ def run(cells, corner, build, jobs):
                 try:
                     result = future.result()
                 except Exception as error:
+                    ended(cell, job if kind == "bench" else kind, None, f"{type(error).__name__}: {error}")
                     for member in (job if kind == "fit" else [cell]):
                         fail(member, error)
                     continue
@@ -478,7 +572,7 @@ def run(cells, corner, build, jobs):
                     else:
                         rows[cell][job], spent = result
                     seconds[cell]["bench"] += spent
-                    timeline.append((cell, job, spent, time.time() - begin))
+                    ended(cell, job, spent)
                     waiting[cell].discard(job)
                     if not waiting[cell]:
                         benchmod.write_results(build / "results" / corner / f"{cell}.csv",
@@ -487,23 +581,26 @@ def run(cells, corner, build, jobs):
                     for group in groups:
                         if cell in group and tuple(group) not in started and ready(group):
                             started.add(tuple(group))
-                            running[pool.submit(fit_job, group, corner, c_in, lightest, build)] = ("fit", group[0],
-                                                                                                  group)
+                            future = pool.submit(fit_job, group, corner, c_in, lightest, build,
+                                                 {member: skipped[member] for member in group})
+                            running[future] = ("fit", group[0], group)
                 elif kind == "fit":
                     fit_total += max(result.values())
-                    timeline.append((", ".join(job), "fit", max(result.values()), time.time() - begin))
+                    ended(", ".join(job), "fit", max(result.values()))
                     for member, spent in result.items():
                         seconds[member]["fit"] = spent
                         running[pool.submit(liberty_cell, member, corner, build)] = ("liberty", member, None)
                 else:
+                    ended(cell, "liberty", result["seconds_liberty"])
                     reports[cell] = result
                     reports[cell]["seconds"] = seconds[cell]
+                    reports[cell]["active_not_built"] = len(skipped[cell])
     for group in groups:
         if tuple(group) not in started:
             for cell in group:
                 failures.setdefault(cell, "FlowError: a member of its fit group failed")
-    write_summary(build, corner, c_in, reports, failures, fit_total, timeline,
-                  f"{1e3 * lightest:.4g} fF, {light_cell} pin {light_pin}")
+    write_summary(build, corner, (c_in, c_in_again), reports, failures, fit_total, timeline,
+                  f"{1e3 * lightest:.4g} fF, {light_cell} pin {light_pin}", time.time() - begin, groups)
     return reports, failures
 
 
@@ -522,13 +619,16 @@ def paths(corner):
     header = kitmod.read_header(kit, corner)
     lines, failures = [f"# Paths at {corner}", "",
                        f"Each output is loaded by {pathmod.LOAD_CELL}. Bound {pathmod.BOUND_PCT:g} % per path."], []
+    designs = {}
     for design in pathmod.DESIGNS:
-        text, failed = design_paths(kit, corner, header, design)
+        text, failed, designs[design["name"]] = design_paths(kit, corner, header, design)
         lines += [""] + text
         failures += failed
     lines += ["", "## Failures", ""] + (failures or ["none"])
     Path("build/reports").mkdir(parents=True, exist_ok=True)
     Path(f"build/reports/paths_{corner}.md").write_text("\n".join(lines) + "\n")
+    Path(f"build/reports/paths_{corner}.json").write_text(json.dumps({"designs": designs, "failures": failures},
+                                                                     indent=1))
     print("\n".join(lines))
     return len(failures)
 
@@ -584,7 +684,7 @@ def design_paths(kit, corner, header, design):
     lines += ["", f"{len(rows)} paths, {', '.join(through)}, worst "
               f"{f'{worst[3]:+.2f} % ({worst[0]})' if worst else 'none'}; SDF written and read back with "
               f"{len(sdf)} warnings."]
-    return lines, failures
+    return lines, failures, {"paths": len(rows), "worst": [worst[0], worst[3]] if worst else None}
 
 
 # HISTOGRAMS
@@ -653,6 +753,7 @@ def unseen_cell(cell, corner, c_in, build, points):
     arcs = arcmod.read_arcs(build / "arcs" / f"{cell}.json")
     model = fitmod.read_model(build / "models" / corner / f"{cell}.json")
     training = benchmod.read_results(build / "results" / corner / f"{cell}.csv")
+    points, left = unseenmod.split_built(model, points)
     measured = benchmod.Bench(kit, corner, header, build, "unseen").playback(logic, arcs, points, c_in, training)
     results = unseenmod.judge(model, points, measured)
     for entry in results:
@@ -660,7 +761,7 @@ def unseen_cell(cell, corner, c_in, build, points):
                    and a["timing_type"] == entry["timing_type"])
         sense = arc["vectors"][entry["vector"]]["sense"] if arc["timing_type"] == "combinational" else None
         entry["class"] = histmod.arc_class(arc, sense)
-    return results
+    return results, model["not_built"], len(left)
 
 
 def unseen(cells, corner, build, jobs):
@@ -672,17 +773,17 @@ def unseen(cells, corner, build, jobs):
     lines = [f"# Unseen points at {corner}", "",
              f"Bound {unseenmod.BOUND_PCT} % or {1e3 * unseenmod.BOUND_NS:g} ps; design target "
              f"{unseenmod.TARGET_PCT} % or {1e3 * unseenmod.TARGET_NS:g} ps.", "",
-             "| cell | in library | points | failed | worst against the bound | worst against the target |",
-             "|---|---|---|---|---|---|"]
-    failed_lines, gate_failures, every = [], 0, []
+             "| cell | in library | entries judged | failed | points not built | worst against the bound | worst against the target |",
+             "|---|---|---|---|---|---|---|"]
+    failed_lines, gate_failures, every, unbuilt = [], 0, [], []
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as pool:
         futures = {cell: pool.submit(unseen_cell, cell, corner, c_in, build,
                                      [p for p in points if p["cell"] == cell]) for cell in cells}
         for cell, future in futures.items():
             try:
-                results = future.result()
+                results, skipped, left = future.result()
             except Exception as error:
-                lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | | | {type(error).__name__}: {error} | |")
+                lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | | | | {type(error).__name__}: {error} | |")
                 gate_failures += cell in gated
                 continue
             every += results
@@ -690,18 +791,24 @@ def unseen(cells, corner, build, jobs):
             worst = [unseenmod.worst(results, key) for key in ("bound", "target")]
             texts = [f"{entry[key]:.2f} ({unseenmod.point_text(entry)})" if entry else "none"
                      for entry, key in zip(worst, ("bound", "target"))]
-            lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | {len(results)} | {len(failed)} | "
+            lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | {len(results)} | {len(failed)} | {left} | "
                          f"{texts[0]} | {texts[1]} |")
+            unbuilt += [f"- {cell} {entry['input']} {entry['timing_type']} vector {entry['vector']}"
+                        f"{' when ' + entry['when'] if entry.get('when') else ''}, {entry['load']} load"
+                        for entry in skipped]
             # Only a cell of the library fails the check; the misses of a cell left out are listed apart.
             label = "failed point" if cell in gated else "miss outside the library"
             failed_lines += [f"- {label}: {unseenmod.point_text(r)}: {r['failed']}" for r in failed]
             gate_failures += bool(failed) and cell in gated
     lines += ["", "## Failed points", ""] + (failed_lines or ["none"])
+    lines += ["", "## Groups that this run did not build", "",
+              "Their unseen points are not played back. `make release` builds every vector on both load kinds.",
+              ""] + (unbuilt or ["none"])
     (build / "reports").mkdir(parents=True, exist_ok=True)
     (build / "reports" / f"unseen_{corner}.md").write_text("\n".join(lines) + "\n")
     with (build / "reports" / f"unseen_{corner}.csv").open("w", newline="") as handle:
         fields = ["cell", "input", "output", "timing_type", "vector", "load", "quantity", "slew", "cap", "ratio",
-                  "model", "spice", "class", "failed"]
+                  "model", "spice", "bound", "class", "failed"]
         writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
         writer.writeheader()
         writer.writerows(every)
@@ -709,28 +816,76 @@ def unseen(cells, corner, build, jobs):
     return gate_failures
 
 
-def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeline=(), lightest=None):
-    lines = [f"# GALE run at {corner}", "", f"c_in {c_in:.5g} pF/um", ""]
+def job_seconds(timeline):
+    """Core-seconds of the jobs that ended, by kind of job."""
+    totals = {}
+    for _, job, spent, _, error in timeline:
+        if error is None:
+            totals[job] = totals.get(job, 0.0) + spent
+    return totals
+
+
+def longest_chain(timeline, groups):
+    """The fit group whose slowest bench job, fit and slowest Liberty job take longest one after the other:
+    (seconds, group, slowest bench job, its seconds, fit seconds, Liberty seconds)."""
+    chains = []
+    for group in groups:
+        spent = {(cell, job): seconds for cell, job, seconds, _, error in timeline if error is None}
+        benches = [(spent[cell, job], f"{cell} {job}") for cell in group for job in ("checks", *benchmod.LOAD_KINDS)
+                   if (cell, job) in spent]
+        fit = spent.get((", ".join(group), "fit"))
+        liberty = [spent[cell, "liberty"] for cell in group if (cell, "liberty") in spent]
+        if not benches or fit is None or not liberty:
+            continue
+        bench_seconds, bench_job = max(benches)
+        chains.append((bench_seconds + fit + max(liberty), group, bench_job, bench_seconds, fit, max(liberty)))
+    if not chains:
+        raise FlowError("no fit group ran its benches, its fit and its Liberty")
+    return max(chains, key=lambda chain: chain[0])
+
+
+def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeline=(), lightest=None, wall=None,
+                  groups=()):
+    c_in, again = c_in
+    lines = [f"# GALE run at {corner}", "",
+             f"c_in {c_in:.5g} pF/um by charge over swing, {again:.5g} pF/um by a step through "
+             f"{benchmod.CIN_STEP_RESISTOR:g} Ohm", ""]
     if lightest:
         lines += [f"Lightest load, the smallest input capacitance of the library: {lightest}", ""]
     lines += ["Bench seconds add up the cell's jobs. A family is fitted as one job, and each member shows its time.", "",
               "| cell | bench seconds | fit seconds | step error | Liberty grid | bytes | interpolation worst ratio | "
-              "fit worst in-sample, capacitor | fit worst in-sample, active | in Liberty |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "fit worst in-sample, capacitor | fit worst in-sample, active | groups off the active load | in Liberty |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, report in sorted(reports.items()):
         lines.append(f"| {cell} | {report['seconds']['bench']:.0f} | {report['seconds']['fit']:.0f} | "
                      f"{report['bench']['step_error_pct']:.3f} % | "
                      f"{report['grid'][0]}x{report['grid'][1]} | {report['bytes']} | {report['worst_ratio']:.2f} | "
                      f"{_worst_fit(report, 'capacitor')} | {_worst_fit(report, 'active')} | "
-                     f"{'yes' if report['met'] else report['left_out']} |")
+                     f"{report['active_not_built']} | {'yes' if report['met'] else report['left_out']} |")
     for cell, error in sorted(failures.items()):
-        lines.append(f"| {cell} | | | | | | | | | failed: {error} |")
+        lines.append(f"| {cell} | | | | | | | | | | failed: {error} |")
     if fit_total is not None:
         lines += ["", f"The fits took {fit_total:.0f} core-seconds in all."]
+    summary = {"wall_seconds": wall, "c_in": c_in, "c_in_by_step": again, "lightest_load": lightest,
+               "failures": failures,
+               "cells": {cell: {"in_library": report["met"], "left_out": report.get("left_out"), "bytes": report["bytes"],
+                                "active_not_built": report["active_not_built"]}
+                         for cell, report in sorted(reports.items())}}
     if timeline:
-        lines += ["", "## Jobs in the order they ended", "", "| cell | job | seconds | ended after seconds |",
-                  "|---|---|---|---|"]
-        lines += [f"| {cell} | {job} | {spent:.0f} | {ended:.0f} |" for cell, job, spent, ended in timeline]
+        kinds = job_seconds(timeline)
+        summary["core_seconds"] = kinds
+        lines += ["", "## Jobs", "", f"The run took {wall:.0f} s. Core-seconds by kind of job: "
+                  + ", ".join(f"{job} {seconds:.0f}" for job, seconds in sorted(kinds.items())) + "."]
+        if groups and not failures:
+            chain = longest_chain(timeline, groups)
+            summary["longest_chain"] = {"seconds": chain[0], "group": chain[1], "bench": chain[2],
+                                        "bench_seconds": chain[3], "fit_seconds": chain[4],
+                                        "liberty_seconds": chain[5]}
+            lines += ["", f"The longest chain is {chain[2]} ({chain[3]:.0f} s), then the fit of {', '.join(chain[1])} "
+                      f"({chain[4]:.0f} s) and its Liberty ({chain[5]:.0f} s), {chain[0]:.0f} s in all."]
+        lines += ["", "| cell | job | seconds | ended after seconds |", "|---|---|---|---|"]
+        lines += [f"| {cell} | {job} | {f'{spent:.0f}' if error is None else error} | {ended:.0f} |"
+                  for cell, job, spent, ended, error in timeline]
     lines += ["", "## Active load against capacitor load at equal h", "",
               "| cell | delay ratio median (range) | slew ratio median (range) |", "|---|---|---|"]
     for cell, report in sorted(reports.items()):
@@ -748,6 +903,7 @@ def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeli
               for cell, f in pruned for p in f["pruned"]] or ["none"]
     (build / "reports").mkdir(parents=True, exist_ok=True)
     (build / "reports" / f"run_{corner}.md").write_text("\n".join(lines) + "\n")
+    (build / "reports" / f"run_{corner}.json").write_text(json.dumps(summary, indent=1))
     print("\n".join(lines))
 
 
@@ -767,6 +923,23 @@ def merge(corner, build, cells):
     out = build / "lib" / f"{library}.lib"
     libmod.write_text(out, libmod.merge(views, header, library))
     print(f"wrote {out} with {len(views)} cells")
+
+
+# RELEASE
+
+def release_summary(corner, build):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise FlowError(f"the release summary needs the commit, and git gave none ({error})") from None
+    lines = releasemod.summary(build, corner, commit + (" with uncommitted changes" if dirty else ""), PENDING,
+                               build / "signoff" / "gale" / "report.json")
+    (build / "reports").mkdir(parents=True, exist_ok=True)
+    (build / "reports" / f"release_{corner}.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
 
 
 # BENCHMARK
@@ -851,6 +1024,7 @@ def compare_charlib(kit, corner, build, cells, jobs):
     intro = ["CharLib 1.0.0 was given the kit's function strings and ran on one slew and one load, one process a cell."]
     print(kitref.arcs_report(rows, build / "reports" / "arcs_vs_charlib.md", "Timing groups against CharLib", "CharLib",
                              intro))
+    (build / "reports" / "arcs_vs_charlib.json").write_text(json.dumps({"cells": list(cells), "failed": failed}))
     if len(failed) == len(cells):
         raise FlowError("CharLib gave no Liberty for any cell")
 
@@ -901,11 +1075,15 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("run", "confirm", "compare-logic", "compare-arcs", "unseen", "histograms", "merge"):
         commands.add_parser(name).add_argument("cells", nargs="*")
+    commands.choices["run"].add_argument(
+        "--active", help="vectors on the active load: words CELL, CELL:PIN/N,PIN/N or all; empty for none "
+                         "(default: every vector of every cell)")
     commands.add_parser("logic").add_argument("cell")
     commands.add_parser("arcs").add_argument("cell")
     commands.add_parser("unseen-points")
     commands.add_parser("paths")
     commands.add_parser("bench")
+    commands.add_parser("release-summary")
     commands.add_parser("compare-charlib").add_argument("cells", nargs="*")
     commands.add_parser("charlib-timing").add_argument("cell")
     args = parser.parse_args(argv)
@@ -919,7 +1097,9 @@ def main(argv=None):
             print(json.dumps(step_arcs(step_logic(kit, args.cell, build), build), indent=1))
         elif args.command == "run":
             jobs = worker_count()
-            _, failures = run(args.cells or DEFAULT_CELLS, args.corner, build, jobs)
+            cells = args.cells or DEFAULT_CELLS
+            sample = None if args.active is None else active_sample(kit, cells, args.active)
+            _, failures = run(cells, args.corner, build, jobs, sample)
             if failures:
                 for cell, error in failures.items():
                     print(f"gale: {cell}: {error}", file=sys.stderr)
@@ -949,6 +1129,8 @@ def main(argv=None):
             print(kitref.arcs_report(rows, build / "reports" / "arcs_vs_kit.md"))
         elif args.command == "bench":
             benchmark(args.corner, build)
+        elif args.command == "release-summary":
+            release_summary(args.corner, build)
         elif args.command == "compare-charlib":
             compare_charlib(kit, args.corner, build, args.cells or FIRST_RELEASE, worker_count())
         elif args.command == "charlib-timing":
@@ -971,7 +1153,7 @@ def main(argv=None):
             admitted = library_cells(args.corner)
             merge(args.corner, build, [cell for cell in args.cells or FIRST_RELEASE if cell in admitted])
     except (kitmod.KitError, netmod.NetlistError, logicmod.LogicError, arcmod.ArcError, benchmod.BenchError,
-            fitmod.FitError, libmod.LibertyError, kitref.KitRefError, unseenmod.UnseenError, histmod.HistogramError, pathmod.PathError, charlibmod.CharlibError, FlowError) as error:
+            fitmod.FitError, libmod.LibertyError, kitref.KitRefError, unseenmod.UnseenError, histmod.HistogramError, pathmod.PathError, charlibmod.CharlibError, releasemod.ReleaseError, FlowError) as error:
         print(f"gale: {error}", file=sys.stderr)
         return 1
     return 0

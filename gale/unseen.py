@@ -93,6 +93,17 @@ def read_points(path):
 
 # JUDGING
 
+def split_built(model, points):
+    """Points whose group the run built, and points whose group it left off a load on purpose (the model's
+    not_built list)."""
+    skipped = {(entry["load"], entry["input"], entry["timing_type"], entry["vector"]) for entry in model["not_built"]}
+    built, left = [], []
+    for point in points:
+        key = (point["load"], point["input"], point["timing_type"], point["vector"])
+        (left if key in skipped else built).append(point)
+    return built, left
+
+
 def judge(model, points, measured):
     """Model against the direct runs at the unseen points. The model is evaluated at the load ratio that
     ratio_from_cap gives for the physical load. A point where it raises counts as failed, with its value."""

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from gale.arcs import ArcError, discover, read_arcs, vector_count, write_arcs
+from gale.arcs import ArcError, check_selection, discover, read_arcs, vector_count, write_arcs
 from gale.kit import open_kit
 from gale.logic import derive, evaluate
 from gale.netlist import read_subckt
@@ -158,3 +158,35 @@ def test_read_garbled(logic, tmp_path):
     path.write_text(json.dumps(arcs))
     with pytest.raises(ArcError, match="is not a cell_rise table"):
         read_arcs(path)
+
+
+# VECTOR SUBSETS
+
+def test_subset_holds_every_pin_in_both_orders(logic):
+    arcs = discover(logic["sg13g2_o21ai_1"])
+    check_selection(arcs, [("A1", 0), ("A2", 0), ("B1", 2)])
+    for chosen in ([("A1", 0), ("B1", 0)], [("B1", 0), ("A1", 0)]):
+        with pytest.raises(ArcError, match="sg13g2_o21ai_1: the vector subset leaves A2 negative_unate without"):
+            check_selection(arcs, chosen)
+
+
+def test_subset_holds_both_senses_of_a_non_unate_pin_in_both_orders(logic):
+    arcs = discover(logic["sg13g2_xnor2_1"])
+    check_selection(arcs, [("A", 0), ("A", 1), ("B", 1), ("B", 0)])
+    # A with B = 0 falls, with B = 1 rises
+    assert [vector["sense"] for vector in arc(arcs, "A")["vectors"]] == ["negative_unate", "positive_unate"]
+    for chosen in ([("A", 0), ("B", 0), ("B", 1)], [("B", 1), ("B", 0), ("A", 0)]):
+        with pytest.raises(ArcError, match="leaves A positive_unate without a vector"):
+            check_selection(arcs, chosen)
+    with pytest.raises(ArcError, match="leaves A negative_unate without a vector"):
+        check_selection(arcs, [("A", 1), ("B", 0), ("B", 1)])
+
+
+def test_subset_names_a_vector_that_is_not_there(logic):
+    arcs = discover(logic["sg13g2_nand2_1"])
+    for chosen in ([("A", 0), ("B", 0), ("B", 1)], [("A", 0), ("B", 0), ("C", 0)]):
+        with pytest.raises(ArcError, match="no combinational vector (B/1|C/0)"):
+            check_selection(arcs, chosen)
+    # the three-state groups of ebufn_2 are not combinational vectors
+    with pytest.raises(ArcError, match="no combinational vector TE_B/0"):
+        check_selection(discover(logic["sg13g2_ebufn_2"]), [("A", 0), ("TE_B", 0)])

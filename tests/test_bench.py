@@ -265,6 +265,25 @@ def test_levels_reached_wrong_count_fails():
         bench.levels_reached([0.0, 1.2], [0.0, 1.2, 0.0], 0.12)
 
 
+@pytest.mark.parametrize("reading", [0, 2])
+def test_confirm_fails_an_output_just_past_a_tenth_of_the_rail(tmp_path, monkeypatch, reading):
+    kit = open_kit()
+    logic, arcs = cell_arcs(kit, "sg13g2_inv_1")
+    confirmation = bench.Bench(kit, "typ", {**read_header(kit, "typ"), "voltage": 1.2}, tmp_path)
+
+    # one row per vector as confirm.sp prints it: number, v0, v1, v2
+    def printed(offset):
+        row = [0.0, 1.2, 0.0, 1.2]
+        row[1 + reading] -= offset
+        return lambda *args: [row]
+
+    monkeypatch.setattr(bench, "cached_run", printed(0.119))
+    assert confirmation.confirm(logic, arcs, C_IN) == 1
+    monkeypatch.setattr(bench, "cached_run", printed(0.121))
+    with pytest.raises(BenchError, match=r"vector A->Y .*fails confirmation"):
+        confirmation.confirm(logic, arcs, C_IN)
+
+
 def test_current_released_just_inside_and_past():
     assert bench.current_released(1e-4, 0.99e-6)
     assert not bench.current_released(1e-4, 1.01e-6)
@@ -327,6 +346,31 @@ def test_second_measure_catches_a_factor_of_two():
     assert bench.agrees(0.0751, 0.1) and bench.agrees(0.1249, 0.1)
     assert not bench.agrees(0.0749, 0.1) and not bench.agrees(0.1251, 0.1)
     assert not bench.agrees(0.2, 0.1) and not bench.agrees(0.05, 0.1)
+
+
+def test_c_in_by_step_just_inside_and_past_in_both_orders():
+    assert bench.c_in_agrees(C_IN, C_IN * 0.9901) and not bench.c_in_agrees(C_IN, C_IN * 0.9899)
+    assert bench.c_in_agrees(C_IN, C_IN * 1.0099) and not bench.c_in_agrees(C_IN, C_IN * 1.0101)
+
+
+def test_c_in_by_step_catches_a_factor_of_two_and_two_thirds():
+    for second in (2 * C_IN, C_IN / 2, C_IN * 2 / 3, C_IN * 3 / 2):
+        assert not bench.c_in_agrees(C_IN, second)
+        assert not bench.c_in_agrees(second, C_IN)
+
+
+@pytest.mark.parametrize("garbled", [0.0, -C_IN, float("nan"), float("inf"), "0.002"])
+def test_c_in_by_step_refuses_garbled_values(garbled):
+    for first, second in ((C_IN, garbled), (garbled, C_IN)):
+        with pytest.raises(BenchError, match="not two positive finite numbers"):
+            bench.c_in_agrees(first, second)
+
+
+def test_c_in_by_step_agrees_with_the_ramp(tmp_path):
+    kit = open_kit()
+    logic, _ = cell_arcs(kit, "sg13g2_inv_1")
+    pins = bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    assert bench.c_in_agrees(pins.c_in(logic), pins.c_in_by_step(logic))
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,10 @@ import pytest
 
 from gale import cli
 from gale.bench import ratio_axis
+from gale.arcs import discover
 from gale.kit import open_kit
+from gale.logic import derive
+from gale.netlist import read_subckt
 
 
 @pytest.mark.parametrize("value", ["0", "-2", "two", "1.5", ""])
@@ -61,3 +64,111 @@ def test_family_shares_its_lightest_axis():
     assert axes["sg13g2_nand2_1"]["capacitor"][0] == pytest.approx(10 ** (-2 / 6))
     assert axes["sg13g2_nand2_1"]["active"][0] == pytest.approx(10 ** (-4 / 12))
     assert axes["sg13g2_nand2_1"]["capacitor"][-1] == pytest.approx(100)
+
+
+# ACTIVE-LOAD SAMPLE
+
+RUN = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_o21ai_1", "sg13g2_xnor2_1",
+       "sg13g2_ebufn_2"]
+
+
+def test_sample_reads_vectors_whole_cells_and_all():
+    kit = open_kit()
+    sample = cli.active_sample(kit, RUN, "sg13g2_o21ai_1:B1/1,A1/0,A2/0 sg13g2_ebufn_2")
+    assert sample == {"sg13g2_o21ai_1": {("A1", 0), ("A2", 0), ("B1", 1)}, "sg13g2_ebufn_2": None}
+    assert cli.active_sample(kit, RUN, "all") == {cell: None for cell in RUN}
+    assert cli.active_sample(kit, RUN, "") == {}
+
+
+def test_sample_names_a_cell_outside_the_kit_or_the_run():
+    kit = open_kit()
+    with pytest.raises(cli.FlowError, match="sg13g2_nokit_1 is named in the active-load sample but is not in the kit"):
+        cli.active_sample(kit, RUN, "sg13g2_o21ai_1:A1/0,A2/0,B1/0 sg13g2_nokit_1:A/0")
+    with pytest.raises(cli.FlowError, match="sg13g2_nand2_1 is named in the active-load sample but is not in this run"):
+        cli.active_sample(kit, RUN, "sg13g2_nand2_1:A/0,B/0")
+    with pytest.raises(cli.FlowError, match="sg13g2_ebufn_2 is named twice"):
+        cli.active_sample(kit, RUN, "sg13g2_ebufn_2 sg13g2_ebufn_2:A/0")
+    for garbled in ("sg13g2_o21ai_1:A1", "sg13g2_o21ai_1:A1/x", "sg13g2_o21ai_1:/0"):
+        with pytest.raises(cli.FlowError, match="PIN/VECTOR was expected"):
+            cli.active_sample(kit, RUN, garbled)
+
+
+def test_sample_gives_a_family_one_choice():
+    kit = open_kit()
+    whole = " ".join(f"{cell}:A/0" for cell in cli.FAMILIES["inverter"])
+    assert set(cli.active_sample(kit, RUN, whole)) == set(cli.FAMILIES["inverter"])
+    for text in ("sg13g2_inv_1:A/0", "sg13g2_inv_1:A/0 sg13g2_inv_2 sg13g2_inv_4:A/0 sg13g2_inv_8:A/0"):
+        with pytest.raises(cli.FlowError, match="fitted together"):
+            cli.active_sample(kit, RUN, text)
+
+
+@pytest.mark.parametrize("sample", ["sg13g2_o21ai_1:A1/0,B1/0", "sg13g2_o21ai_1:B1/0,A1/0"])
+def test_run_stops_on_a_subset_without_a_pin_before_any_simulation(capsys, monkeypatch, tmp_path, sample):
+    monkeypatch.setenv("GALE_BUILD", str(tmp_path))
+    monkeypatch.setattr(cli, "run", lambda *args: pytest.fail("the run started"))
+    assert cli.main(["run", "--active", sample, "sg13g2_o21ai_1"]) == 1
+    assert "sg13g2_o21ai_1: the vector subset leaves A2 negative_unate without a vector" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("sample", ["sg13g2_xnor2_1:A/0,B/0,B/1", "sg13g2_xnor2_1:B/1,B/0,A/0"])
+def test_run_stops_on_a_subset_without_one_sense(capsys, monkeypatch, tmp_path, sample):
+    monkeypatch.setenv("GALE_BUILD", str(tmp_path))
+    monkeypatch.setattr(cli, "run", lambda *args: pytest.fail("the run started"))
+    assert cli.main(["run", "--active", sample, "sg13g2_xnor2_1"]) == 1
+    assert "leaves A positive_unate without a vector" in capsys.readouterr().err
+
+
+def test_not_built_lists_what_the_active_load_leaves_out():
+    kit = open_kit()
+    arcs = discover(derive(read_subckt(kit.netlist, "sg13g2_o21ai_1")))
+    assert cli.not_built(arcs, None, True) == []
+    left = cli.not_built(arcs, {("A1", 0), ("A2", 0), ("B1", 0)}, True)
+    assert [(entry["input"], entry["vector"], entry["when"]) for entry in left] == [("B1", 1, "A1&!A2"),
+                                                                                    ("B1", 2, "A1&A2")]
+    assert len(cli.not_built(arcs, None, False)) == 5
+    ebufn = discover(derive(read_subckt(kit.netlist, "sg13g2_ebufn_2")))
+    assert sorted((entry["input"], entry["timing_type"]) for entry in cli.not_built(ebufn, None, False)) == [
+        ("A", "combinational"), ("TE_B", "three_state_disable"), ("TE_B", "three_state_enable")]
+
+
+def test_sample_narrows_the_job_cost():
+    kit = open_kit()
+    axes = {load: ratio_axis(load, 0.5) for load in ("capacitor", "active")}
+    whole = cli.job_cost(kit, "sg13g2_o21ai_1", "active", axes)
+    assert cli.job_cost(kit, "sg13g2_o21ai_1", "active", axes, {("A1", 0), ("A2", 0), ("B1", 0)}) == whole * 3 / 5
+
+
+# JOB TIMES
+
+def timeline(order):
+    rows = {"pins": ("sg13g2_buf_1", "pins", 9.0, 9.0, None),
+            "buf checks": ("sg13g2_buf_1", "checks", 20.0, 30.0, None),
+            "buf capacitor": ("sg13g2_buf_1", "capacitor", 50.0, 60.0, None),
+            "buf fit": ("sg13g2_buf_1", "fit", 10.0, 70.0, None),
+            "buf liberty": ("sg13g2_buf_1", "liberty", 5.0, 75.0, None),
+            "nand capacitor": ("sg13g2_nand2_1", "capacitor", 40.0, 50.0, None),
+            "nand active": ("sg13g2_nand2_1", "active", 45.0, 55.0, None),
+            "nand fit": ("sg13g2_nand2_1", "fit", 30.0, 85.0, None),
+            "nand liberty": ("sg13g2_nand2_1", "liberty", 4.0, 90.0, None),
+            "nand failed": ("sg13g2_nand2_1", "checks", None, 91.0, "BenchError: x")}
+    return [rows[name] for name in order]
+
+
+def test_job_seconds_by_kind():
+    totals = cli.job_seconds(timeline(["pins", "buf capacitor", "nand capacitor", "nand failed", "nand active"]))
+    assert totals == {"pins": 9.0, "capacitor": 90.0, "active": 45.0}
+
+
+def test_longest_chain_in_both_orders():
+    names = ["buf checks", "buf capacitor", "buf fit", "buf liberty", "nand capacitor", "nand active", "nand fit",
+             "nand liberty"]
+    groups = [["sg13g2_buf_1"], ["sg13g2_nand2_1"]]
+    for order, group_order in ((names, groups), (names[::-1], groups[::-1])):
+        chain = cli.longest_chain(timeline(order), group_order)
+        # nand2_1: active 45 + fit 30 + Liberty 4 = 79 against buf_1's 50 + 10 + 5 = 65
+        assert chain == (79.0, ["sg13g2_nand2_1"], "sg13g2_nand2_1 active", 45.0, 30.0, 4.0)
+
+
+def test_longest_chain_needs_a_whole_chain():
+    with pytest.raises(cli.FlowError, match="no fit group"):
+        cli.longest_chain(timeline(["buf capacitor", "buf liberty"]), [["sg13g2_buf_1"]])

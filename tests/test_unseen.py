@@ -82,7 +82,7 @@ def flat_model(value):
                  "load": "capacitor", "quantity": q, "shift": 0.0, "lattice": "4x4", "bounds_slew": bounds_s,
                  "bounds_logh": bounds_h, "regions": regions}
                 for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
-    return {"cell": "case", "corner": "typ", "c_in": 0.002, "lightest_load_pf": 0.0019, "family": None, "drive_size_um": 1.86,
+    return {"cell": "case", "corner": "typ", "c_in": 0.002, "lightest_load_pf": 0.0019, "family": None, "drive_size_um": 1.86, "not_built": [],
             "surfaces": surfaces}
 
 
@@ -116,3 +116,13 @@ def test_worst_in_both_orders():
     assert unseen.worst([a, b], "bound") is b and unseen.worst([b, a], "bound") is b
     assert unseen.worst([a, b], "target") is a and unseen.worst([b, a], "target") is a
     assert unseen.worst([{"bound": None}], "bound") is None
+
+
+def test_points_of_groups_left_off_a_load_are_set_apart():
+    model = {**flat_model(0.1), "not_built": [{"load": "active", "input": "A", "timing_type": "combinational",
+                                               "vector": 1, "when": "B"}]}
+    points = [point(0.004), {**point(0.004), "load": "active", "vector": 1}, {**point(0.004), "load": "active"},
+              {**point(0.004), "vector": 1}]
+    built, left = unseen.split_built(model, points)
+    assert built == [points[0], points[2], points[3]] and left == [points[1]]
+    assert unseen.split_built(flat_model(0.1), points) == (points, [])

@@ -1,0 +1,98 @@
+import csv
+import json
+from pathlib import Path
+
+
+class ReleaseError(Exception):
+    pass
+
+
+def _json(path):
+    path = Path(path)
+    if not path.exists():
+        raise ReleaseError(f"{path} is missing")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReleaseError(f"{path}: garbled ({error.msg} at line {error.lineno})") from None
+
+
+def _field(data, key, path):
+    if not isinstance(data, dict) or key not in data:
+        raise ReleaseError(f"{path}: no '{key}'")
+    return data[key]
+
+
+def unseen_worst(path):
+    """Per load kind: points judged, points failed, and the worst share of the bound with its point."""
+    path = Path(path)
+    if not path.exists():
+        raise ReleaseError(f"{path} is missing")
+    kinds = {}
+    with path.open() as handle:
+        for number, row in enumerate(csv.DictReader(handle), start=2):
+            try:
+                load = row["load"]
+                share = float(row["bound"]) if row["bound"] else None
+            except (KeyError, TypeError, ValueError):
+                raise ReleaseError(f"{path}:{number}: garbled row") from None
+            entry = kinds.setdefault(load, {"points": 0, "failed": 0, "worst": None})
+            entry["points"] += 1
+            entry["failed"] += bool(row["failed"])
+            if share is not None and (entry["worst"] is None or share > entry["worst"][0]):
+                entry["worst"] = (share, f"{row['cell']} {row['input']} vector {row['vector']} {row['quantity']} "
+                                         f"at {row['slew']} ns, {1e3 * float(row['cap']):.4g} fF")
+    if not kinds:
+        raise ReleaseError(f"{path} holds no points")
+    return kinds
+
+
+def pending_rows(path):
+    path = Path(path)
+    if not path.exists():
+        raise ReleaseError(f"{path} is missing")
+    return [line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
+
+
+def summary(build, corner, commit, pending, signoff_report):
+    """The release summary, as lines of Markdown, from the reports of the steps of make release."""
+    reports = Path(build) / "reports"
+    run = _json(reports / f"run_{corner}.json")
+    cells = _field(run, "cells", "run summary")
+    seconds = _field(run, "core_seconds", "run summary")
+    chain = _field(run, "longest_chain", "run summary")
+    failures = _field(run, "failures", "run summary")
+    unseen = unseen_worst(reports / f"unseen_{corner}.csv")
+    paths = _json(reports / f"paths_{corner}.json")
+    peer = _json(reports / "arcs_vs_charlib.json")
+    verdict = _field(_json(signoff_report), "verdict", signoff_report)
+    rows = pending_rows(pending)
+
+    inside = [cell for cell, data in cells.items() if data["in_library"]]
+    outside = [f"{cell} ({data['left_out']})" for cell, data in cells.items() if not data["in_library"]]
+    partial = [cell for cell, data in cells.items() if data["active_not_built"]]
+    lines = [f"# Release build at {corner}", "",
+             f"Built by `make release` at commit {commit}. signoff/pending holds {len(rows)} rows, "
+             f"{'so this build is not a release' if rows else 'none'}.", "",
+             "| step | result |", "|---|---|",
+             f"| characterisation | {len(cells)} cells, {len(inside)} in the library"
+             f"{', left out: ' + '; '.join(outside) if outside else ''}. "
+             f"{'Every vector on both load kinds' if not partial else 'Groups off the active load in ' + ', '.join(partial)}"
+             f"{'. Failed: ' + ', '.join(failures) if failures else ''} |",
+             f"| jobs | {_field(run, 'wall_seconds', 'run summary'):.0f} s, "
+             + ", ".join(f"{job} {value:.0f}" for job, value in sorted(seconds.items()))
+             + f" core-seconds. Longest chain: {chain['bench']} ({chain['bench_seconds']:.0f} s), the fit of "
+             f"{', '.join(chain['group'])} ({chain['fit_seconds']:.0f} s) and its Liberty "
+             f"({chain['liberty_seconds']:.0f} s) |"]
+    for load, entry in sorted(unseen.items()):
+        worst = f"{entry['worst'][0]:.2f} of the bound ({entry['worst'][1]})" if entry["worst"] else "none judged"
+        lines.append(f"| unseen points, {load} load | {entry['points']} judged, {entry['failed']} failed, worst {worst} |")
+    for name, design in sorted(_field(paths, "designs", "paths summary").items()):
+        worst = design["worst"]
+        lines.append(f"| paths, {name} | {design['paths']} paths, "
+                     f"{'worst ' + f'{worst[1]:+.2f} % ({worst[0]})' if worst else 'none timed'} |")
+    lines.append(f"| paths, failures | {len(_field(paths, 'failures', 'paths summary'))} |")
+    lines.append(f"| CharLib arc diff | {len(peer['cells']) - len(peer['failed'])} of {len(peer['cells'])} cells "
+                 f"compared{', no Liberty from CharLib for ' + ', '.join(peer['failed']) if peer['failed'] else ''} |")
+    lines.append(f"| signoff | SIGNOFF {verdict} |")
+    return lines

@@ -1,0 +1,97 @@
+import csv
+import json
+
+import pytest
+
+from gale import release
+
+FIELDS = ["cell", "input", "output", "timing_type", "vector", "load", "quantity", "slew", "cap", "ratio", "model",
+          "spice", "bound", "class", "failed"]
+
+
+def unseen_row(cell, load, bound, failed=""):
+    return {"cell": cell, "input": "A", "output": "Y", "timing_type": "combinational", "vector": 0, "load": load,
+            "quantity": "cell_rise", "slew": 0.5, "cap": 0.004, "ratio": 1.0, "model": 0.1, "spice": 0.1,
+            "bound": bound, "class": "negative_unate", "failed": failed}
+
+
+def write_unseen(path, rows):
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+def test_unseen_worst_per_load_in_both_orders(tmp_path):
+    rows = [unseen_row("sg13g2_inv_1", "capacitor", 0.3), unseen_row("sg13g2_buf_1", "capacitor", 0.6),
+            unseen_row("sg13g2_inv_1", "active", 0.2), unseen_row("sg13g2_nand2_1", "active", 1.2, "past the bound")]
+    for order in (rows, rows[::-1]):
+        kinds = release.unseen_worst(write_unseen(tmp_path / "unseen.csv", order))
+        assert kinds["capacitor"]["points"] == 2 and kinds["capacitor"]["failed"] == 0
+        assert kinds["capacitor"]["worst"][0] == 0.6 and kinds["capacitor"]["worst"][1].startswith("sg13g2_buf_1")
+        assert kinds["active"]["failed"] == 1 and kinds["active"]["worst"][0] == 1.2
+
+
+def test_unseen_worst_refuses_missing_empty_and_garbled_files(tmp_path):
+    with pytest.raises(release.ReleaseError, match="missing"):
+        release.unseen_worst(tmp_path / "unseen.csv")
+    with pytest.raises(release.ReleaseError, match="no points"):
+        release.unseen_worst(write_unseen(tmp_path / "unseen.csv", []))
+    with pytest.raises(release.ReleaseError, match=r"unseen.csv:2: garbled"):
+        release.unseen_worst(write_unseen(tmp_path / "unseen.csv", [unseen_row("sg13g2_inv_1", "capacitor", "0.x")]))
+
+
+def reports(tmp_path, **changes):
+    folder = tmp_path / "reports"
+    folder.mkdir(exist_ok=True)
+    run = {"wall_seconds": 100.0, "failures": {}, "core_seconds": {"capacitor": 90.0, "fit": 20.0},
+           "longest_chain": {"seconds": 60.0, "group": ["sg13g2_buf_1"], "bench": "sg13g2_buf_1 capacitor",
+                             "bench_seconds": 50.0, "fit_seconds": 8.0, "liberty_seconds": 2.0},
+           "cells": {"sg13g2_buf_1": {"in_library": True, "left_out": None, "bytes": 4000, "active_not_built": 0},
+                     "sg13g2_a221oi_1": {"in_library": False, "left_out": "interpolation misses", "bytes": 47000,
+                                         "active_not_built": 0}}}
+    files = {"run_typ.json": json.dumps(run),
+             "paths_typ.json": json.dumps({"designs": {"decoder": {"paths": 32, "worst": ["a1 fall", 8.85]}},
+                                           "failures": []}),
+             "arcs_vs_charlib.json": json.dumps({"cells": ["sg13g2_buf_1", "sg13g2_mux2_1"],
+                                                 "failed": ["sg13g2_mux2_1"]})}
+    files.update(changes)
+    for name, text in files.items():
+        if text is not None:
+            (folder / name).write_text(text)
+    write_unseen(folder / "unseen_typ.csv", [unseen_row("sg13g2_buf_1", "capacitor", 0.33)])
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
+    (tmp_path / "pending").write_text("# rows\ngale:liberty:sg13g2_a221oi_1/typ/present   left out\n")
+    return tmp_path
+
+
+def test_summary_names_each_step(tmp_path):
+    build = reports(tmp_path)
+    text = "\n".join(release.summary(build, "typ", "abc1234", build / "pending", build / "report.json"))
+    assert "commit abc1234. signoff/pending holds 1 rows, so this build is not a release" in text
+    assert "2 cells, 1 in the library, left out: sg13g2_a221oi_1 (interpolation misses)" in text
+    assert "| unseen points, capacitor load | 1 judged, 0 failed, worst 0.33 of the bound" in text
+    assert "| paths, decoder | 32 paths, worst +8.85 % (a1 fall) |" in text
+    assert "1 of 2 cells compared, no Liberty from CharLib for sg13g2_mux2_1" in text
+    assert "| signoff | SIGNOFF OPEN |" in text
+
+
+@pytest.mark.parametrize("name", ["run_typ.json", "paths_typ.json", "arcs_vs_charlib.json"])
+def test_summary_fails_on_a_missing_or_garbled_report(tmp_path, name):
+    build = reports(tmp_path, **{name: None})
+    with pytest.raises(release.ReleaseError, match=f"{name} is missing"):
+        release.summary(build, "typ", "abc1234", build / "pending", build / "report.json")
+    build = reports(tmp_path, **{name: "{"})
+    with pytest.raises(release.ReleaseError, match="garbled"):
+        release.summary(build, "typ", "abc1234", build / "pending", build / "report.json")
+
+
+def test_summary_needs_the_longest_chain_and_the_verdict(tmp_path):
+    build = reports(tmp_path, **{"run_typ.json": json.dumps({"cells": {}, "core_seconds": {}, "failures": {}})})
+    with pytest.raises(release.ReleaseError, match="no 'longest_chain'"):
+        release.summary(build, "typ", "abc1234", build / "pending", build / "report.json")
+    build = reports(tmp_path)
+    (build / "report.json").write_text(json.dumps({"checks": {}}))
+    with pytest.raises(release.ReleaseError, match="no 'verdict'"):
+        release.summary(build, "typ", "abc1234", build / "pending", build / "report.json")

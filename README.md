@@ -11,20 +11,24 @@ On a fresh machine two commands do all the set-up:
 
 `make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises fewer cells. The inverter family is fitted as one arc, so its four cells go together.
 
+`make lib` and `make check` build the CI sample, which is fixed in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads. The active load runs on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). `make release` builds every vector of every cell on both load kinds, then runs the same proof as `make check` and the CharLib diff, and writes build/reports/release_typ.md.
+
 | command | does |
 |---|---|
-| make unseen | the fitted models against direct ngspice runs at the points of tests/cases/unseen_points.csv |
+| make release | every vector on both load kinds, the sign-off run, unseen points, paths, the CharLib diff and the release summary |
+| make unseen | the fitted models against direct ngspice runs at the points of tests/cases/unseen_points.csv, for the groups that the build holds. The report lists the groups that it left off the active load |
 | make confirm | every sensitising vector of every first-release cell through a short transient |
 | make kit-logic, make report | functions and arcs against the kit's typ Liberty |
-| make charlib | arcs, senses, timing types and when strings against CharLib, run as a peer on the kit's function strings (build/reports/arcs_vs_charlib.md) |
+| make charlib | arcs, senses, timing types and when strings against CharLib, run as a peer on the kit's function strings (build/reports/arcs_vs_charlib.md). make release runs it, CI does not |
 | .venv/bin/gale charlib-timing CELL | CharLib and GALE's sweep deck on the same slews and loads of one cell, points per second and delays side by side |
 | make histograms | error histograms per arc class, after a sign-off run |
 | make bench | the sweep deck's points per second and step error on one fixed case (a benchmark, not a test) |
 | .venv/bin/gale logic CELL, .venv/bin/gale arcs CELL | one step, printing its JSON |
+| .venv/bin/gale run --active "WORDS" CELL... | steps 3 to 5 with the active load on the words' vectors only (CELL, CELL:PIN/VECTOR,..., or all), on none for an empty string, and on every vector without the option |
 
 Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/ holds the run summary (run_typ.md), the unseen points, the diffs and the histograms. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder. A cell that signoff/pending lists as not present is built but left out of the merged library.
 
-Each cell gives three jobs to the pool: its checks (confirmation, pin capacitance, step error, three-state second measures) and one ngspice session for each load kind. The costliest jobs start first. A cell's fit starts when its own jobs end, and the run summary lists every job with its time. Each job has its own run folder, build/runs/CELL/JOB/.
+Each cell gives the pool its checks (confirmation, pin capacitance, step error, three-state second measures) and one ngspice session for each load kind that it runs. The costliest jobs start first. A cell's fit starts when its own jobs end. Each job prints a line as it ends, with its seconds and the count of jobs done and left, and the run summary lists every job with its time, the core-seconds of each kind of job and the longest chain. Each job has its own run folder, build/runs/CELL/JOB/. A vector subset that leaves an input pin or one sense of a pin without a vector stops the run with the pin's name, as does a cell that is not in the kit.
 
 ## Measures
 
@@ -38,7 +42,7 @@ Every figure comes from our own ngspice runs, at the thresholds of the kit's typ
 | disable transition | the time for that hold current to fall from 80 to 20 % of its enabled value | a disabled output makes no edge, but OpenSTA warns of a disable group without transition tables |
 | input pin capacitance | the capacitor that gives an sg13g2_inv_1 driver the same rise and fall delay as the pin, with the pin's cell loaded by four inv_1 | charge over swing counts the Miller charge drawn after the driver's 50 % point and times real paths 10 to 27 % slow. inv_1 A is found again through sg13g2_nand2_1 within 1 % on each edge |
 | three-state output capacitance | charge over swing on the output with its driver off, checked against the time constant of charging it through 10 kOhm | OpenSTA adds it to the load of every table of the pin |
-| c_in | charge over swing of the inv_1 input per um of its width | sets the load capacitor C(h) = h W c_in |
+| c_in | charge over swing of the inv_1 input per um of its width, found again as the charge that a step through 10 kOhm delivers (a run stops past 1 %) | sets the load capacitor C(h) = h W c_in |
 | lightest load | the smallest input capacitance in the library, rise or fall (buf_1 A) | every load axis and index_2 reach down to it |
 
 ## Tools
