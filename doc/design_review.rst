@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B12). A review of the plan as changed after the first build gave D1 to D5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B12). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -59,7 +59,7 @@ First review
      - major
      - The transient budget was 40 % low (0.1 s against 0.13 to 0.16 s).
      - Budget restated, CI given as a sum of rows, a fixed sample of cells if CI on 2 cores passes 45 minutes.
-     - The sweep decks without ``reset`` (finding B8) take 0.088 s a point on a221oi_1's capacitor load, 3.6 times less than before, and CI builds every first-release cell. doc/results.md gives make bench and the two-core CI time.
+     - The sweep decks without ``reset`` (finding B8) take 0.088 s a point on a221oi_1's capacitor load, 3.6 times less than before, and CI builds every first-release cell on the capacitor load (finding E3). doc/results.md gives make bench and the two-core CI time.
    * - R10
      - minor
      - The cache key missed model files reached through nested .lib and OSDI loads.
@@ -168,3 +168,35 @@ Review of the changed plan
      - The capacitance check cannot catch a swapped edge.
      - signoff's ``[models] differs`` key states that the library carries delay-equivalent capacitance, and the 'tool:' rows are gone. Every gale run finds inv_1 A's rise and fall capacitance again through sg13g2_nand2_1 and stops if either differs by 1 % or more, so a factor of 2 or a swapped edge (3.5 % apart on this pin) stops the run. Through seven drivers inv_1 A came out at 2.698 to 2.737 fF rise and 2.607 to 2.658 fF fall. Through a221oi_1, whose three-high pull-up gives the pin a slower edge, the fall capacitance is 1.7 % above inv_1's, past the 1 %, so a single capacitance is only as good as the drivers agree.
      - tests/test_bench.py: test_capacitance_second_driver_catches_a_factor_of_two_and_a_swapped_edge, test_second_driver_agrees, and test_second_driver_a221oi_1, an expected failure that lists the a221oi_1 miss.
+
+Review of the second release
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - E1
+     - The widest nMOS plus the widest pMOS gives one size for every member of the sky130 and ASAP7 inverter families, which draw each finger as a device.
+     - The size adds the widths of the devices between the output and one rail that share one gate net, and takes the largest sum.
+     - Not covered yet. The sky130 reader (issue 23) and the ASAP7 counterparts (issue 25) add a reader test for each kit that inv_8 is eight times inv_1.
+   * - E2
+     - IHP's slews stay fixed in the fit's tiles, the unseen draw and the stimulus, which is 15 % slow on ASAP7's 10 to 90 % slews.
+     - Every slew value comes from the kit's header and training range.
+     - Not covered yet. The sky130 and ASAP7 benches (issues 24 and 25), with one test that takes ASAP7 INVx1 through all five steps.
+   * - E3
+     - CI on two cores does not fit 45 minutes with three kits, and took 54 to 68 minutes for the 12 IHP cells alone, most of it in active-load sweeps that the Liberty does not read.
+     - CI builds a fixed sample, written once in the Makefile (SAMPLE_ACTIVE): every first-release cell on the capacitor load, and the active load only on the decoder's cells with one vector for each input pin and sense. ``make release`` builds every vector on both load kinds and runs the CharLib diff, which left CI.
+     - The CI run at commit ffd8698 on two cores, with a release build on six other cores of the same machine, took 26.2 minutes, with 2,117 core-seconds of characterisation jobs against about 6,000 before, and wrote the release build's Liberty byte for byte. The release build of the same commit ran every vector on both load kinds in 33.7 minutes on six cores (doc/results.md, CI sample and release build). tests/test_cli.py and tests/test_arcs.py stop a sample that names a cell outside the kit or leaves a pin or one sense of a pin without a vector, with the vectors in both orders.
+   * - E4
+     - Grids of their own alone leave sg13g2_a221oi_1 near 55 KB.
+     - An interpolation allowance of each arc's own, at most twice the fixed share, before any merge.
+     - Not covered yet. The a221oi_1 issue (issue 22) confirms the size of the chosen layout in a unit test, or the cell stays listed with its measured size.
+   * - E5
+     - signoff counts ASAP7 as plain, so its kit median bound would be 25 % on an extracted netlist.
+     - The locked signoff/gale-asap7.limits.toml sets reference_plain_pct = 10.
+     - The locked file is in the project. Its configuration and the run that uses it come with the ASAP7 counterparts (issue 25).

@@ -86,7 +86,8 @@ def summary(build, corner, commit, pending, signoff_report):
              f"({chain['liberty_seconds']:.0f} s) |"]
     for load, entry in sorted(unseen.items()):
         worst = f"{entry['worst'][0]:.2f} of the bound ({entry['worst'][1]})" if entry["worst"] else "none judged"
-        lines.append(f"| unseen points, {load} load | {entry['points']} judged, {entry['failed']} failed, worst {worst} |")
+        lines.append(f"| unseen points, {load} load | {entry['points']} entries judged (a delay or slew each), "
+                     f"{entry['failed']} failed, worst {worst} |")
     for name, design in sorted(_field(paths, "designs", "paths summary").items()):
         worst = design["worst"]
         lines.append(f"| paths, {name} | {design['paths']} paths, "

@@ -102,20 +102,18 @@ def test_sample_gives_a_family_one_choice():
             cli.active_sample(kit, RUN, text)
 
 
-@pytest.mark.parametrize("sample", ["sg13g2_o21ai_1:A1/0,B1/0", "sg13g2_o21ai_1:B1/0,A1/0"])
-def test_run_stops_on_a_subset_without_a_pin_before_any_simulation(capsys, monkeypatch, tmp_path, sample):
+@pytest.mark.parametrize("cell, sample, message", [
+    ("sg13g2_o21ai_1", "sg13g2_o21ai_1:A1/0,B1/0", "sg13g2_o21ai_1: the vector subset leaves A2 negative_unate without"),
+    ("sg13g2_o21ai_1", "sg13g2_o21ai_1:B1/0,A1/0", "sg13g2_o21ai_1: the vector subset leaves A2 negative_unate without"),
+    ("sg13g2_xnor2_1", "sg13g2_xnor2_1:A/0,B/0,B/1", "leaves A positive_unate without a vector"),
+    ("sg13g2_xnor2_1", "sg13g2_xnor2_1:B/1,B/0,A/0", "leaves A positive_unate without a vector"),
+    ("sg13g2_xnor2_1", "sg13g2_nokit_1:A/0 sg13g2_xnor2_1", "sg13g2_nokit_1 is named in the active-load sample but"),
+])
+def test_run_stops_on_a_bad_sample_before_any_simulation(capsys, monkeypatch, tmp_path, cell, sample, message):
     monkeypatch.setenv("GALE_BUILD", str(tmp_path))
     monkeypatch.setattr(cli, "run", lambda *args: pytest.fail("the run started"))
-    assert cli.main(["run", "--active", sample, "sg13g2_o21ai_1"]) == 1
-    assert "sg13g2_o21ai_1: the vector subset leaves A2 negative_unate without a vector" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("sample", ["sg13g2_xnor2_1:A/0,B/0,B/1", "sg13g2_xnor2_1:B/1,B/0,A/0"])
-def test_run_stops_on_a_subset_without_one_sense(capsys, monkeypatch, tmp_path, sample):
-    monkeypatch.setenv("GALE_BUILD", str(tmp_path))
-    monkeypatch.setattr(cli, "run", lambda *args: pytest.fail("the run started"))
-    assert cli.main(["run", "--active", sample, "sg13g2_xnor2_1"]) == 1
-    assert "leaves A positive_unate without a vector" in capsys.readouterr().err
+    assert cli.main(["run", "--active", sample, cell]) == 1
+    assert message in capsys.readouterr().err
 
 
 def test_not_built_lists_what_the_active_load_leaves_out():

@@ -71,7 +71,7 @@ def test_summary_names_each_step(tmp_path):
     text = "\n".join(release.summary(build, "typ", "abc1234", build / "pending", build / "report.json"))
     assert "commit abc1234. signoff/pending holds 1 rows, so this build is not a release" in text
     assert "2 cells, 1 in the library, left out: sg13g2_a221oi_1 (interpolation misses)" in text
-    assert "| unseen points, capacitor load | 1 judged, 0 failed, worst 0.33 of the bound" in text
+    assert "| unseen points, capacitor load | 1 entries judged (a delay or slew each), 0 failed, worst 0.33 of" in text
     assert "| paths, decoder | 32 paths, worst +8.85 % (a1 fall) |" in text
     assert "1 of 2 cells compared, no Liberty from CharLib for sg13g2_mux2_1" in text
     assert "| signoff | SIGNOFF OPEN |" in text

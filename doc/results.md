@@ -26,10 +26,57 @@ Each section names the run that made its figures. "The CI build" is `env HOME= C
 - Every unseen point lies within the bound, the worst at 0.55 of it. Against the design target of 2.5 % or 1 ps, the worst are inv_1 (1.07), o21ai_1 (1.08), mux2_1 (1.10) and nor2_1 (1.02).
 - The step error is the worst delay or slew on the fastest slew (0.02 ns) over all capacitor loads, for the first vector of each arc, against a step rule five times finer.
 
+## CI sample and release build
+
+Runs at commit ffd8698, started together on one machine: `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone (the CI run), and `GALE_JOBS=6 taskset -c 2-7 make release` on another clean clone (the release build). Each shared the machine with the other, so neither time is a quiet figure.
+
+CI builds a fixed sample, written in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads, and the active load runs on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense, 12 of the 48 vectors. The CharLib diff runs in `make release` only. The Liberty that CI wrote was byte for byte the release build's, every cell file and the merged library (`cmp`), because the Liberty is written from the capacitor-load fit alone.
+
+The CI run passed (rc 0, `SIGNOFF OPEN gale (not signed off): 5 passed; open: liberty, arcs; not applicable: spec, goals`, the same items as before and lock passed). The script took 26.2 minutes:
+
+| phase | time |
+|---|---|
+| virtual environment, unit tests, kit-logic, confirmation and the arc diff against the kit | 2.3 min (85 s, 33 s, 18 s) |
+| `gale run` and the merge | 1,072 s on 2,117 core-seconds of jobs |
+| make unseen | 43 s |
+| make paths | 84 s |
+| signoff with both faults | 222 s (the faults 213 s) |
+| histograms | 6 s |
+
+The jobs of `gale run` packed onto the two cores within 1.3 % of their core-seconds over two. The longest chain was a221oi_1's capacitor sweep (516 s), its fit (60 s) and its Liberty (7 s), 583 s. The plan's budget rows against this run:
+
+| row | plan | measured |
+|---|---|---|
+| installs and unit tests, without the CharLib diff | 1.5 min | 2.3 min, with the kit-logic, confirmation and arc-diff reports |
+| IHP sweeps, capacitor load on all 12 cells | 1,560 core-s | 1,209 core-s |
+| IHP sweeps, active load on the decoder's cells, one vector per pin and sense | about 510 core-s | 424 core-s |
+| IHP pins, checks and fits | about 680 core-s | 484 core-s (pins 118, checks 105, fits 219, Liberty 42) |
+| IHP unseen points, paths, signoff with both faults | 9 min | 5.9 min |
+| each further kit | 8 to 12 min | not measured, no second kit yet |
+| in all, on two cores | about 33 min at the slower rate | 26.2 min |
+
+The capacitor sweeps took 1.35 times their core-seconds at dc51339 on six quiet cores (893 s), so this run lay between the two rates that the plan budgets with. At 1.75 times the dc51339 job rates the jobs would come to about 2,740 core-seconds, and the script to about 34 minutes.
+
+make unseen judged 2,880 entries (a delay or a slew each) at 720 unseen points, with no failure and a worst of 0.54 of the bound, as in the release build. Its report lists the 432 points of the groups that the sample leaves off the active load, and plays none of them back.
+
+The release build ran every vector of every cell on both load kinds and took 33.7 minutes. build/reports/release_typ.md gave:
+
+| step | result |
+|---|---|
+| characterisation | 12 cells, 11 in the library. sg13g2_a221oi_1 is left out, its interpolation 3.41 times the share at 7 by 8 points (finding B10) |
+| `gale run` | 1,308 s on six cores, 4,641 core-seconds: active sweeps 2,676, capacitor sweeps 1,170, checks 119, pins 124, fits 509, Liberty 43 |
+| longest chain | a221oi_1's active sweep (1,075 s), its fit (197 s) and its Liberty (7 s), 1,279 s |
+| unseen points | 4,608 entries at 1,152 points, none failed. Worst 0.54 of the bound on the capacitor load (o21ai_1 B1 vector 0 rise_transition at 0.091 ns, 4.98 fF) and 0.55 on the active load (mux2_1 A1 vector 0 fall_transition at 0.147 ns, 3.42 fF) |
+| paths | 48 paths in four designs, none failed, worst +8.85 % (decoder, a1 fall to y_n[3] rise) |
+| CharLib arc diff | 10 of 12 cells compared, no Liberty from CharLib for mux2_1 and ebufn_2 |
+| signoff | SIGNOFF OPEN with the same items as the CI run, kit median 4.10 %, faults 2 of 2 (373 s, because the o21ai_1 fault's `make lib` sweeps the sample's active load afresh) |
+
+In both runs the grids, file sizes, step errors and capacitor-load in-sample figures of the library table above came out again to the last digit, and signoff's 208 arcs items gave the same table and ngspice values in both. The release build also gave the active-load in-sample figures again. The CI run's cover only the sample's vectors. c_in is 0.0020077 pF/um by charge over swing and 0.0020147 pF/um by a step through 10 kOhm (+0.35 %). The gap comes from the ramp bench's 10 ps step cap, because with a 1 ps cap the two agree within 0.04 %. Every run stops if they differ by 1 % or more.
+
 ## Timing
 
 - The CI build: make check took 3,226 s and the whole script 54 minutes, within the specification's 60 but past the plan's 45. The characterisation (`gale run`) took about 43 minutes of it: 110 core-seconds of pin benches, which every sweep waits for, then 5,066 core-seconds of jobs in all, of which the active-load sweeps were 3,153, the capacitor-load sweeps 1,197, the checks 124 and the fits 483. The CharLib diff took about 3 minutes with its installation, and make unseen, make paths, signoff with both faults and the histograms about 8.
-- The same script at commit baf82f9, with nothing else on the machine, took 3,848 s, past the specification's 60 minutes. The installations, the unit tests and the CharLib diff took 4.5 minutes, `gale run` 3,017 s, make unseen 2 minutes, make paths 1.5, and signoff with both faults 5.5. The jobs of `gale run` came to 5,263 core-seconds of benches (active-load sweeps 3,476, of which a221oi_1 1,362 and mux2_1 954, capacitor-load sweeps 1,494, pin benches 149 and checks 144) and 731 of fits. Each kind of job took 10 to 50 % longer than in the CI build (the active sweeps 3,476 against 3,153 core-seconds, the fits 731 against 483), while `make bench` in the same session, alone on the machine, gave 11.25 points per CPU second, as at commit 419a943. The longest chain, a221oi_1's active sweep then its fit, took 28 minutes. Run again at commit 8369452, which changed only documents and signoff/pending, the script took 3,589 s, with `gale run` at 2,827 s on 5,602 core-seconds of jobs (active sweeps 3,277, fits 645). The project's CI passed commit 286dcd6, with the same characterisation, in 1,888 s. The miss stands in signoff/pending.
+- The same script at commit baf82f9, with nothing else on the machine, took 3,848 s, past the specification's 60 minutes. The installations, the unit tests and the CharLib diff took 4.5 minutes, `gale run` 3,017 s, make unseen 2 minutes, make paths 1.5, and signoff with both faults 5.5. The jobs of `gale run` came to 5,263 core-seconds of benches (active-load sweeps 3,476, of which a221oi_1 1,362 and mux2_1 954, capacitor-load sweeps 1,494, pin benches 149 and checks 144) and 731 of fits. Each kind of job took 10 to 50 % longer than in the CI build (the active sweeps 3,476 against 3,153 core-seconds, the fits 731 against 483), while `make bench` in the same session, alone on the machine, gave 11.25 points per CPU second, as at commit 419a943. The longest chain, a221oi_1's active sweep then its fit, took 28 minutes. Run again at commit 8369452, which changed only documents and signoff/pending, the script took 3,589 s, with `gale run` at 2,827 s on 5,602 core-seconds of jobs (active sweeps 3,277, fits 645). The project's CI passed commit 286dcd6, with the same characterisation, in 1,888 s. The miss stood in signoff/pending until CI built the fixed sample of the section above.
 - Two ways to a faster sweep were tried in the same session and dropped, each against the rule five times finer. Holding the step cap only from shortly before the output edge, through a sine source on a capacitor of its own, with ngspice's truncation control alone before it (vector 0 of a221oi_1 and mux2_1 on the active load, 19 slews by 25 loads), moved mux2_1's delay by 1.8 % at 0.1 ns, because its internal stage switches before the window, and saved a quarter of the time on mux2_1 and none on a221oi_1 (timed while three to five other runs shared the machine). A cap of the output slew over 8 rather than 20 (mux2_1 vector 0, 4 slews by 6 loads) was off by 1.15 %, and cubic resampling of the waveform before the measures (`linearize` with polydegree 3) left that error as it was, so the integration and not the interpolation of the crossings sets it.
 - The longest jobs were a221oi_1's active sweep (1,183 s, 11,571 points) and mux2_1's (928 s, 3,306 points). A light load costs about 1.5 times a point at h = 1 on a221oi_1 (0.102 against 0.071 s a point, one core), because its output edge sets a finer step over the same input ramp. mux2_1 costs 0.28 s a point on the active load: its output inverter makes a sharp edge, whose step cap then covers the whole of a slow input ramp.
 - The first CI build (at 5e898ff, without the light loads and CharLib, while other runs used six other cores): make check took 2,326 s and the whole script 39 minutes. Its characterisation took 1,974 s against about 3,700 core-seconds of jobs.
