@@ -32,18 +32,19 @@ Runs at commit ffd8698, started together on one machine: `env HOME= CI=true task
 
 CI builds a fixed sample, written in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads, and the active load runs on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense, 12 of the 48 vectors. The CharLib diff runs in `make release` only. The Liberty that CI wrote was byte for byte the release build's, every cell file and the merged library (`cmp`), because the Liberty is written from the capacitor-load fit alone.
 
-The CI run passed (rc 0, `SIGNOFF OPEN gale (not signed off): 5 passed; open: liberty, arcs; not applicable: spec, goals`, the same items as before and lock passed). The script took 26.2 minutes:
+The CI run passed (rc 0, `SIGNOFF OPEN gale (not signed off): 5 passed; open: liberty, arcs; not applicable: spec, goals`, the same items as before and lock passed). The script took 26.2 minutes. The same command on a clean clone at commit b138c7c, which changed documents, signoff/pending, tests and one line of the release summary's wording after ffd8698, ran with nothing else on the machine, passed with the same last line and the same Liberty, and took 25.2 minutes:
 
-| phase | time |
-|---|---|
-| virtual environment, unit tests, kit-logic, confirmation and the arc diff against the kit | 2.3 min (85 s, 33 s, 18 s) |
-| `gale run` and the merge | 1,072 s on 2,117 core-seconds of jobs |
-| make unseen | 43 s |
-| make paths | 84 s |
-| signoff with both faults | 222 s (the faults 213 s) |
-| histograms | 6 s |
+| phase | ffd8698, beside the release build | b138c7c, alone |
+|---|---|---|
+| virtual environment, unit tests, kit-logic, confirmation and the arc diff against the kit | 2.3 min | 1.7 min |
+| `gale run` and the merge | 1,072 s on 2,117 core-seconds of jobs | 991 s on 1,957 core-seconds |
+| make unseen | 43 s | 41 s |
+| make paths | 84 s | 74 s |
+| signoff with both faults | 222 s (the faults 213 s) | 290 s (the faults 280 s) |
+| histograms | 6 s | 10 s |
+| the whole script | 26.2 min | 25.2 min |
 
-The jobs of `gale run` packed onto the two cores within 1.3 % of their core-seconds over two. The longest chain was a221oi_1's capacitor sweep (516 s), its fit (60 s) and its Liberty (7 s), 583 s. The plan's budget rows against this run:
+At ffd8698 the jobs of `gale run` packed onto the two cores within 1.3 % of their core-seconds over two, and the longest chain was a221oi_1's capacitor sweep (516 s), its fit (60 s) and its Liberty (7 s), 583 s in all. Alone at b138c7c the same chain took 463, 58 and 7 s. The plan's budget rows against the run at ffd8698:
 
 | row | plan | measured |
 |---|---|---|
@@ -71,7 +72,7 @@ The release build ran every vector of every cell on both load kinds and took 33.
 | CharLib arc diff | 10 of 12 cells compared, no Liberty from CharLib for mux2_1 and ebufn_2 |
 | signoff | SIGNOFF OPEN with the same items as the CI run, kit median 4.10 %, faults 2 of 2 (373 s, because the o21ai_1 fault's `make lib` sweeps the sample's active load afresh) |
 
-In both runs the grids, file sizes, step errors and capacitor-load in-sample figures of the library table above came out again to the last digit, and signoff's 208 arcs items gave the same table and ngspice values in both. The release build also gave the active-load in-sample figures again. The CI run's cover only the sample's vectors. c_in is 0.0020077 pF/um by charge over swing and 0.0020147 pF/um by a step through 10 kOhm (+0.35 %). The gap comes from the ramp bench's 10 ps step cap, because with a 1 ps cap the two agree within 0.04 %. Every run stops if they differ by 1 % or more.
+In both runs the grids, file sizes, step errors and capacitor-load in-sample figures of the library table above came out again to the last digit, and signoff's 208 arcs items gave the same table and ngspice values in both. The release build also gave the active-load in-sample figures again. The CI run's cover only the sample's vectors. c_in is 0.0020077 pF/um by charge over swing and 0.0020147 pF/um by a step through 10 kOhm (+0.35 %). The gap comes from the ramp bench's 10 ps step cap: in a probe of cin.sp with a 1 ps cap, run once with the code of ffd8698, the two agreed within 0.04 %. Every run stops if they differ by 1 % or more.
 
 ## Timing
 
