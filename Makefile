@@ -98,7 +98,7 @@ release: venv $(CHARLIB_VENV)/installed
 	$(GALE) unseen $(ALL)
 	$(GALE) paths
 	$(GALE) compare-charlib
-	signoff run signoff/gale.toml
+	$(MAKE) signoff
 	$(MAKE) histograms
 	$(GALE) release-summary
 

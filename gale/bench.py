@@ -1001,19 +1001,23 @@ def _window(training, point, ratio, load):
     return STOP_BOUND * slowest * 1e-9, cap, fastest * 1e-9
 
 
+def within_share(first, second, share):
+    """A second measure lies within share of the first; both must be positive finite numbers."""
+    for value in (first, second):
+        if not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{first!r} and {second!r} are not two positive finite numbers")
+    return abs(second - first) <= share * first
+
+
 def capacitance_agrees(first, second, share=SECOND_DRIVER_SHARE):
     """Rise and fall capacitance (first) each within share of a second measure; (rise ok, fall ok)."""
-    if len(first) != 2 or len(second) != 2 or min(first) <= 0 or min(second) <= 0:
+    if len(first) != 2 or len(second) != 2:
         raise BenchError(f"capacitances {first} and {second} are not two positive values each")
-    return tuple(abs(b - a) <= share * a for a, b in zip(first, second))
+    return tuple(within_share(a, b, share) for a, b in zip(first, second))
 
 
 def c_in_agrees(first, second):
-    """The second measure of c_in lies within CIN_STEP_SHARE of the first."""
-    for value in (first, second):
-        if not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
-            raise BenchError(f"c_in values {first!r} and {second!r} are not two positive finite numbers")
-    return abs(second - first) <= CIN_STEP_SHARE * first
+    return within_share(first, second, CIN_STEP_SHARE)
 
 
 def agrees(second, first):

@@ -38,16 +38,18 @@ POINTS_FILE = Path("tests/cases/unseen_points.csv")
 PENDING = Path("signoff/pending")
 
 
-def left_out(corner):
-    """Cells that signoff/pending lists as not in the library at this corner."""
+def pending_keys():
+    """The key of every row of signoff/pending."""
     if not PENDING.exists():
         raise FlowError(f"{PENDING} is missing")
-    out = set()
-    for line in PENDING.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("gale:liberty:") and words[0].endswith(f"/{corner}/present"):
-            out.add(words[0][len("gale:liberty:"):].split("/")[0])
-    return out
+    return [line.split()[0] for line in PENDING.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")]
+
+
+def left_out(corner):
+    """Cells that signoff/pending lists as not in the library at this corner."""
+    return {key[len("gale:liberty:"):].split("/")[0] for key in pending_keys()
+            if key.startswith("gale:liberty:") and key.endswith(f"/{corner}/present")}
 
 
 def library_cells(corner):
@@ -935,7 +937,7 @@ def release_summary(corner, build):
                                text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise FlowError(f"the release summary needs the commit, and git gave none ({error})") from None
-    lines = releasemod.summary(build, corner, commit + (" with uncommitted changes" if dirty else ""), PENDING,
+    lines = releasemod.summary(build, corner, commit + (" with uncommitted changes" if dirty else ""), pending_keys(),
                                build / "signoff" / "gale" / "report.json")
     (build / "reports").mkdir(parents=True, exist_ok=True)
     (build / "reports" / f"release_{corner}.md").write_text("\n".join(lines) + "\n")

@@ -1,6 +1,7 @@
 import csv
-import json
 from pathlib import Path
+
+from gale.jsonfile import read_checked
 
 
 class ReleaseError(Exception):
@@ -8,13 +9,7 @@ class ReleaseError(Exception):
 
 
 def _json(path):
-    path = Path(path)
-    if not path.exists():
-        raise ReleaseError(f"{path} is missing")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReleaseError(f"{path}: garbled ({error.msg} at line {error.lineno})") from None
+    return read_checked(path, lambda data, source: None, ReleaseError)
 
 
 def _field(data, key, path):
@@ -47,15 +42,9 @@ def unseen_worst(path):
     return kinds
 
 
-def pending_rows(path):
-    path = Path(path)
-    if not path.exists():
-        raise ReleaseError(f"{path} is missing")
-    return [line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
-
-
-def summary(build, corner, commit, pending, signoff_report):
-    """The release summary, as lines of Markdown, from the reports of the steps of make release."""
+def summary(build, corner, commit, rows, signoff_report):
+    """The release summary, as lines of Markdown, from the reports of the steps of make release. rows: the keys
+    of signoff/pending."""
     reports = Path(build) / "reports"
     run = _json(reports / f"run_{corner}.json")
     cells = _field(run, "cells", "run summary")
@@ -66,7 +55,6 @@ def summary(build, corner, commit, pending, signoff_report):
     paths = _json(reports / f"paths_{corner}.json")
     peer = _json(reports / "arcs_vs_charlib.json")
     verdict = _field(_json(signoff_report), "verdict", signoff_report)
-    rows = pending_rows(pending)
 
     inside = [cell for cell, data in cells.items() if data["in_library"]]
     outside = [f"{cell} ({data['left_out']})" for cell, data in cells.items() if not data["in_library"]]

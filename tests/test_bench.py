@@ -338,7 +338,7 @@ def test_capacitance_second_driver_catches_a_factor_of_two_and_a_swapped_edge():
     assert bench.capacitance_agrees(first, (2 * first[0], 2 * first[1])) == (False, False)
     assert bench.capacitance_agrees(first, (first[0] / 2, first[1])) == (False, True)
     for garbled in [(0.0027,), (0.0027, 0.0), (0.0027, -0.0026)]:
-        with pytest.raises(BenchError, match="two positive values"):
+        with pytest.raises(BenchError, match="not two positive"):
             bench.capacitance_agrees(first, garbled)
 
 

@@ -170,3 +170,19 @@ def test_longest_chain_in_both_orders():
 def test_longest_chain_needs_a_whole_chain():
     with pytest.raises(cli.FlowError, match="no fit group"):
         cli.longest_chain(timeline(["buf capacitor", "buf liberty"]), [["sg13g2_buf_1"]])
+
+
+# PENDING LIST
+
+def test_pending_keys_and_the_cells_left_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "PENDING", tmp_path / "pending")
+    with pytest.raises(cli.FlowError, match="pending is missing"):
+        cli.pending_keys()
+    (tmp_path / "pending").write_text("# key, then the reason\n\n"
+                                      "gale:liberty:sg13g2_a221oi_1/typ/present   left out\n"
+                                      "gale:liberty:sg13g2_mux2_1/slow/present   left out at slow only\n"
+                                      "build:next-corners   not built\n")
+    assert cli.pending_keys() == ["gale:liberty:sg13g2_a221oi_1/typ/present",
+                                  "gale:liberty:sg13g2_mux2_1/slow/present", "build:next-corners"]
+    assert cli.left_out("typ") == {"sg13g2_a221oi_1"}
+    assert cli.library_cells("typ") == [cell for cell in cli.FIRST_RELEASE if cell != "sg13g2_a221oi_1"]

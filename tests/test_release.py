@@ -62,13 +62,15 @@ def reports(tmp_path, **changes):
             (folder / name).write_text(text)
     write_unseen(folder / "unseen_typ.csv", [unseen_row("sg13g2_buf_1", "capacitor", 0.33)])
     (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
-    (tmp_path / "pending").write_text("# rows\ngale:liberty:sg13g2_a221oi_1/typ/present   left out\n")
     return tmp_path
+
+
+PENDING = ["gale:liberty:sg13g2_a221oi_1/typ/present"]
 
 
 def test_summary_names_each_step(tmp_path):
     build = reports(tmp_path)
-    text = "\n".join(release.summary(build, "typ", "abc1234", build / "pending", build / "report.json"))
+    text = "\n".join(release.summary(build, "typ", "abc1234", PENDING, build / "report.json"))
     assert "commit abc1234. signoff/pending holds 1 rows, so this build is not a release" in text
     assert "2 cells, 1 in the library, left out: sg13g2_a221oi_1 (interpolation misses)" in text
     assert "| unseen points, capacitor load | 1 entries judged (a delay or slew each), 0 failed, worst 0.33 of" in text
@@ -80,18 +82,18 @@ def test_summary_names_each_step(tmp_path):
 @pytest.mark.parametrize("name", ["run_typ.json", "paths_typ.json", "arcs_vs_charlib.json"])
 def test_summary_fails_on_a_missing_or_garbled_report(tmp_path, name):
     build = reports(tmp_path, **{name: None})
-    with pytest.raises(release.ReleaseError, match=f"{name} is missing"):
-        release.summary(build, "typ", "abc1234", build / "pending", build / "report.json")
+    with pytest.raises(release.ReleaseError, match=f"{name}: cannot read"):
+        release.summary(build, "typ", "abc1234", PENDING, build / "report.json")
     build = reports(tmp_path, **{name: "{"})
-    with pytest.raises(release.ReleaseError, match="garbled"):
-        release.summary(build, "typ", "abc1234", build / "pending", build / "report.json")
+    with pytest.raises(release.ReleaseError, match=f"{name}: not valid JSON"):
+        release.summary(build, "typ", "abc1234", PENDING, build / "report.json")
 
 
 def test_summary_needs_the_longest_chain_and_the_verdict(tmp_path):
     build = reports(tmp_path, **{"run_typ.json": json.dumps({"cells": {}, "core_seconds": {}, "failures": {}})})
     with pytest.raises(release.ReleaseError, match="no 'longest_chain'"):
-        release.summary(build, "typ", "abc1234", build / "pending", build / "report.json")
+        release.summary(build, "typ", "abc1234", PENDING, build / "report.json")
     build = reports(tmp_path)
     (build / "report.json").write_text(json.dumps({"checks": {}}))
     with pytest.raises(release.ReleaseError, match="no 'verdict'"):
-        release.summary(build, "typ", "abc1234", build / "pending", build / "report.json")
+        release.summary(build, "typ", "abc1234", PENDING, build / "report.json")
