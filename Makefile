@@ -25,7 +25,7 @@ GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib unseen paths bench test kit-logic confirm report charlib histograms check signoff release clean
+.PHONY: venv lib unseen disable-scan paths bench test kit-logic confirm report charlib histograms check signoff release clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -50,6 +50,10 @@ lib: venv
 # fitted models against direct ngspice runs at points the fit never saw
 unseen: venv
 	$(GALE) unseen $(CELLS)
+
+# the disable delay's model and Liberty tables against direct runs a quarter step apart from 0.02 to 0.2 ns
+disable-scan: venv
+	$(GALE) disable-scan $(CELLS)
 
 # decoder paths in OpenSTA against ngspice, and the SDF read back
 paths: venv
@@ -86,7 +90,7 @@ signoff:
 histograms: venv
 	$(GALE) histograms $(CELLS)
 
-check: test kit-logic confirm report lib unseen paths
+check: test kit-logic confirm report lib unseen disable-scan paths
 	$(MAKE) signoff
 	$(MAKE) histograms
 
@@ -96,6 +100,7 @@ release: venv $(CHARLIB_VENV)/installed
 	$(GALE) run --active all $(ALL)
 	$(GALE) merge $(ALL)
 	$(GALE) unseen $(ALL)
+	$(GALE) disable-scan $(ALL)
 	$(GALE) paths
 	$(GALE) compare-charlib
 	$(MAKE) signoff

@@ -38,8 +38,17 @@ STEPS_PER_DECADE = {"capacitor": 6, "active": 12}
 # 0.5 % share (inv_1, xnor2_1 and a221oi_1, four slews by 13 loads).
 STEP = (20, 50)
 FINE_STEP = (100, 10)
-# The disable bench has no output edge to set its cap, only the input ramp, so its cap stays at 10 ps.
-DISABLE_STEP = (20, 10)
+# The disable bench has no output edge to set its cap, only the input ramp. A 10 ps cap was off by up to
+# 1.8 % in delay and 8.5 % in turn-off time from a 0.2 ps cap over the training slews (ebufn_2), and a 1 ps
+# cap by 0.28 % at worst. DISABLE_FINE_STEP is the reference five times finer that the disable step check
+# compares it with, at DISABLE_STEP_SLEWS.
+DISABLE_STEP = (20, 1)
+DISABLE_FINE_STEP = (100, 0.2)
+DISABLE_STEP_SLEWS = (0.02, 0.065, 0.26)
+# The disable delay of ebufn_2 rises by 4 ps to a peak near 0.037 ns and falls again by 0.07 ns (finding
+# B7), between the 0.03 and 0.045 ns training slews. Its bench is flat in load and cheap, so it trains on
+# the sweep's slews and every 5 ps of slew from 0.02 to 0.1 ns, with one more at 0.14 ns.
+DISABLE_SLEWS = sorted(set(SLEWS) | {round(0.02 + 0.005 * k, 4) for k in range(17)} | {0.14})
 STEP_FLOOR_PS = 0.2
 CONFIRM_SLEW = 0.1
 CONFIRM_RATIO = 4.0
@@ -666,7 +675,7 @@ class Bench:
             })
         deck = render("disable.sp", values, vectors)
         rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 5, self.cache,
-                          f"disable_{len(slews)}_{hold_share or HOLD_SHARE}")
+                          f"disable_{len(slews)}_{hold_share or HOLD_SHARE}_{step[1]:g}ps")
         grid = [(n, s) for n in range(len(arc["vectors"])) for s in slews]
         if len(rows) != len(grid):
             raise BenchError(f"{cell}: disable sweep gave {len(rows)} points where {len(grid)} were run")
@@ -700,6 +709,20 @@ class Bench:
                 f"{100 * HOLD_SHARE:g} %: worst move {ratio:.2f} of the fit share ({edge} at {slew} ns)")
         if ratio >= 1:
             raise BenchError(f"{logic['cell']}: {text}")
+        return text
+
+    def disable_step_check(self, logic, arc):
+        """Step error of the disable bench against DISABLE_FINE_STEP at DISABLE_STEP_SLEWS. A cell past the
+        share stops."""
+        slews = list(DISABLE_STEP_SLEWS)
+        capped = self.sweep_disable(logic, arc, slews, DISABLE_STEP)
+        reference = self.sweep_disable(logic, arc, slews, DISABLE_FINE_STEP)
+        numbers = " and ".join(str(n) for n in range(len(arc["vectors"])))
+        error, where = step_error([{**capped[s], "input": arc["input"], "vector": numbers, "slew": s} for s in slews],
+                                  [{**reference[s], "input": arc["input"], "vector": numbers, "slew": s} for s in slews])
+        text = f"{arc['input']}->{arc['output']} disable step error {error:.3f} % at {where}"
+        if error > STEP_SHARE_PCT:
+            raise BenchError(f"{logic['cell']}: {text}, past the {STEP_SHARE_PCT} % share")
         return text
 
     def disable_by_pull(self, logic, arc, number, slew, cap_pf):
@@ -751,6 +774,7 @@ class Bench:
                                      f"{100 * SECOND_MEASURE_SHARE:g} %")
             flat = self.sweep_disable(logic, arc, [slew], DISABLE_STEP)[slew]
             report.append(self.hold_probe(logic, arc))
+            report.append(self.disable_step_check(logic, arc))
             for number, vector in enumerate(arc["vectors"]):
                 edge = vector["edge"]
                 cap = caps[output][0 if edge == "cell_rise" else 1]
@@ -777,15 +801,15 @@ class Bench:
                          "ratio": ratio, "cap": cap_from_ratio(ratio, output_size, c_in), **point})
         return rows
 
-    def sweep_three_state(self, logic, arcs, c_in, load, ratios, slews=SLEWS, step=STEP):
+    def sweep_three_state(self, logic, arcs, c_in, load, ratios, slews=SLEWS, step=STEP, disable_slews=DISABLE_SLEWS):
         rows = []
         for arc in arcs["arcs"]:
             if arc["timing_type"] == "three_state_enable":
                 rows += self.sweep_enable(logic, arc, c_in, load, slews, ratios, step)
             elif arc["timing_type"] == "three_state_disable":
                 output_size = logic["output_stage"][arc["output"]]["size_um"]
-                flat = self.sweep_disable(logic, arc, slews, DISABLE_STEP)
-                rows += self._three_state_rows(arc, load, {(s, h): flat[s] for s in slews for h in ratios},
+                flat = self.sweep_disable(logic, arc, disable_slews, DISABLE_STEP)
+                rows += self._three_state_rows(arc, load, {(s, h): flat[s] for s in disable_slews for h in ratios},
                                                output_size, c_in)
         return rows
 
@@ -942,7 +966,8 @@ def step_error(capped, reference):
                 raise BenchError(f"step error: {key} is 0 in the reference run")
             error = 100 * abs(a[key] - b[key]) / abs(b[key])
             if error > worst[0] or worst[1] is None:
-                worst = (error, f"{b['input']} vector {b['vector']} {key} at slew {b['slew']} ns, h {b['ratio']:.4g}")
+                load = f", h {b['ratio']:.4g}" if "ratio" in b else ""
+                worst = (error, f"{b['input']} vector {b['vector']} {key} at slew {b['slew']} ns{load}")
     return worst
 
 

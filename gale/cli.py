@@ -818,6 +818,93 @@ def unseen(cells, corner, build, jobs):
     return gate_failures
 
 
+# DISABLE SCAN
+
+def disable_scan_cell(cell, corner, build):
+    """Every disable arc of a cell: direct runs at the scan's slews against its model on both load kinds."""
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    logic = logicmod.read_logic(build / "logic" / f"{cell}.json")
+    arcs = arcmod.read_arcs(build / "arcs" / f"{cell}.json")
+    chosen = [arc for arc in arcs["arcs"] if arc["timing_type"] == unseenmod.DISABLE]
+    if not chosen:
+        return None
+    model = fitmod.read_model(build / "models" / corner / f"{cell}.json")
+    training = benchmod.read_results(build / "results" / corner / f"{cell}.csv")
+    bench = benchmod.Bench(kit, corner, header, build, "scan")
+    # The written tables are judged too, for a cell of the library; a cell left out has no view.
+    view = None
+    if cell in library_cells(corner):
+        view = libmod.read_view(build / "lib" / "cells" / corner / f"{cell}.view.json")
+    results, left = [], set()
+    for arc in chosen:
+        rows = [row for row in training if row["timing_type"] == unseenmod.DISABLE and row["input"] == arc["input"]
+                and row["output"] == arc["output"]]
+        ratios = {load: unseenmod.scan_ratios(sorted({row["ratio"] for row in rows if row["load"] == load}))
+                  for load in benchmod.LOAD_KINDS if any(row["load"] == load for row in rows)}
+        slews = unseenmod.scan_slews(sorted({row["slew"] for row in rows}))
+        measured = bench.sweep_disable(logic, arc, slews, benchmod.DISABLE_STEP)
+        found, skipped = unseenmod.judge_scan(model, arc["output"], arc["input"], measured, ratios)
+        results += found
+        left.update(f"{arc['input']}->{arc['output']} on the {load} load" for load in skipped)
+        if view is not None:
+            loads = [cap_from_ratio(h, model["drive_size_um"], model["c_in"]) for h in ratios["capacitor"]]
+            results += unseenmod.judge_scan_liberty(cell, arc["output"], arc["input"], measured, view, loads)
+    return results, sorted(left), len(slews)
+
+
+def disable_scan(cells, corner, build, jobs):
+    gated = set(library_cells(corner))
+    lines = [f"# Disable delay on a dense scan at {corner}", "",
+             f"Slews from {unseenmod.SCAN_SPAN[0]} to {unseenmod.SCAN_SPAN[1]} ns at the quarter points and the middle "
+             f"of every interval of the training slews, against the model at the middle of every load-ratio interval. "
+             f"Bound {unseenmod.BOUND_PCT} % or {1e3 * unseenmod.BOUND_NS:g} ps.", "",
+             "| cell | in library | slews | entries judged | failed | worst of the model | worst of the Liberty |",
+             "|---|---|---|---|---|---|---|"]
+    failed_lines, unbuilt, every, gate_failures, scanned = [], [], [], 0, 0
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as pool:
+        futures = {cell: pool.submit(disable_scan_cell, cell, corner, build) for cell in cells}
+        for cell, future in futures.items():
+            try:
+                outcome = future.result()
+            except Exception as error:
+                lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | | | | {type(error).__name__}: {error} | |")
+                gate_failures += cell in gated
+                scanned += 1
+                continue
+            if outcome is None:
+                continue
+            scanned += 1
+            results, left, count = outcome
+            every += results
+            failed = [r for r in results if r.get("failed")]
+            texts = []
+            for source in ("model", "Liberty"):
+                worst = unseenmod.worst([r for r in results if r["source"] == source], "bound")
+                texts.append(f"{worst['bound']:.2f} ({unseenmod.scan_text(worst)})" if worst else "not judged")
+            lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | {count} | {len(results)} | {len(failed)} | "
+                         f"{texts[0]} | {texts[1]} |")
+            unbuilt += [f"- {cell} {entry}" for entry in left]
+            label = "failed point" if cell in gated else "miss outside the library"
+            failed_lines += [f"- {label}: {unseenmod.scan_text(r)}: {r['failed']}" for r in failed]
+            gate_failures += bool(failed) and cell in gated
+    if not scanned:
+        print("gale: no cell of the list has a three-state disable arc, so the scan has nothing to judge")
+        return 0
+    lines += ["", "## Failed points", ""] + (failed_lines or ["none"])
+    lines += ["", "## Load kinds that this run did not build", ""] + (unbuilt or ["none"])
+    (build / "reports").mkdir(parents=True, exist_ok=True)
+    (build / "reports" / f"disable_scan_{corner}.md").write_text("\n".join(lines) + "\n")
+    with (build / "reports" / f"disable_scan_{corner}.csv").open("w", newline="") as handle:
+        fields = ["cell", "input", "output", "source", "load", "quantity", "slew", "ratio", "cap", "model", "spice",
+                  "bound", "failed"]
+        writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(every)
+    print("\n".join(lines))
+    return gate_failures
+
+
 def job_seconds(timeline):
     """Core-seconds of the jobs that ended, by kind of job."""
     totals = {}
@@ -1083,6 +1170,7 @@ def main(argv=None):
     commands.add_parser("logic").add_argument("cell")
     commands.add_parser("arcs").add_argument("cell")
     commands.add_parser("unseen-points")
+    commands.add_parser("disable-scan").add_argument("cells", nargs="*")
     commands.add_parser("paths")
     commands.add_parser("bench")
     commands.add_parser("release-summary")
@@ -1150,6 +1238,10 @@ def main(argv=None):
             jobs = worker_count()
             if unseen(args.cells or FIRST_RELEASE, args.corner, build, jobs):
                 print("gale: unseen points fail the bound in a cell of the library", file=sys.stderr)
+                return 1
+        elif args.command == "disable-scan":
+            if disable_scan(args.cells or FIRST_RELEASE, args.corner, build, worker_count()):
+                print("gale: the disable scan fails the bound in a cell of the library", file=sys.stderr)
                 return 1
         elif args.command == "merge":
             admitted = library_cells(args.corner)

@@ -284,11 +284,11 @@ def fit_region(s, h, q, shift, k=TERMS, warm=(), size=None):
 
 # SURFACES
 
-def grid_values(rows, quantity, ratios=RATIOS):
+def grid_values(rows, quantity, ratios=RATIOS, slews=SLEWS):
     """rows of one vector and load kind -> q[slew index][ratio index]."""
-    table = np.full((len(SLEWS), len(ratios)), np.nan)
+    table = np.full((len(slews), len(ratios)), np.nan)
     for row in rows:
-        a = _axis_index(SLEWS, row["slew"], "slew")
+        a = _axis_index(slews, row["slew"], "slew")
         b = _axis_index(ratios, row["ratio"], "ratio")
         table[a, b] = row[quantity]
     if np.isnan(table).any():
@@ -303,12 +303,12 @@ def _axis_index(axis, value, name):
     raise FitError(f"{name} {value} is not a training point")
 
 
-def fit_surface(tables, quantity, name="4x4", ratios=RATIOS):
+def fit_surface(tables, quantity, name="4x4", ratios=RATIOS, slews=SLEWS):
     """tables: (driving size or None, q[slew index][ratio index]) for each member of the fit."""
     shift = DELAY_SHIFT if quantity in DELAYS else 0.0
     sized = tables[0][0] is not None
     width = 5 if sized else 4
-    slew_points, ratio_points = rg.lattice_indices(name, ratios)
+    slew_points, ratio_points = rg.lattice_indices(name, ratios, slews)
     lowest = rg.low_k(ratios)
     bounds_s, bounds_h = rg.tile_bounds(name, lowest)
     fitted = {}
@@ -316,7 +316,7 @@ def fit_surface(tables, quantity, name="4x4", ratios=RATIOS):
     for i, j in rg.regions(name, lowest):
         sa, sb = slew_points[i], slew_points[i + 2]
         ha, hb = ratio_points[j], ratio_points[j + 2]
-        ss, hh = np.meshgrid(np.array(SLEWS[sa: sb + 1]), np.array(ratios[ha: hb + 1]), indexing="ij")
+        ss, hh = np.meshgrid(np.array(slews[sa: sb + 1]), np.array(ratios[ha: hb + 1]), indexing="ij")
         s_all = np.concatenate([ss.ravel()] * len(tables))
         h_all = np.concatenate([hh.ravel()] * len(tables))
         q_all = np.concatenate([table[sa: sb + 1, ha: hb + 1].ravel() for _, table in tables])
@@ -342,10 +342,10 @@ def fit_surface(tables, quantity, name="4x4", ratios=RATIOS):
             "bounds_logh": bounds_h, "sizes": [size for size, _ in tables] if sized else None, "regions": out}
 
 
-def surface_worst(surface, tables, ratios=RATIOS):
+def surface_worst(surface, tables, ratios=RATIOS, slews=SLEWS):
     worst = None
     for size, table in tables:
-        values = evaluate(surface, *np.meshgrid(SLEWS, ratios, indexing="ij"), size=size)
+        values = evaluate(surface, *np.meshgrid(slews, ratios, indexing="ij"), size=size)
         errors = error_ratio(values, table, TARGET_PCT, TARGET_NS)
         relative = np.abs(values - table) / np.abs(table)
         index = np.unravel_index(worst_index(errors.ravel()), errors.shape)
@@ -355,13 +355,16 @@ def surface_worst(surface, tables, ratios=RATIOS):
     return worst
 
 
-def fit_quantity(tables, quantity, ratios=RATIOS):
+def fit_quantity(tables, quantity, ratios=RATIOS, slews=SLEWS):
+    rungs = rg.ladder(ratios, slews)
+    if not rungs:
+        raise FitError(f"{quantity}: no lattice has all its bounds on these training axes")
     surface, worst = None, None
-    for name in rg.ladder(ratios):
+    for name in rungs:
         if worst is not None and worst[0] <= 1:
             break
-        finer = fit_surface(tables, quantity, name, ratios)
-        finer_worst = surface_worst_safe(finer, tables, ratios)
+        finer = fit_surface(tables, quantity, name, ratios, slews)
+        finer_worst = surface_worst_safe(finer, tables, ratios, slews)
         if surface is None or (finer_worst is not None and (worst is None or finer_worst[0] < worst[0])):
             surface, worst = finer, finer_worst
     if worst is not None:
@@ -372,9 +375,9 @@ def fit_quantity(tables, quantity, ratios=RATIOS):
     return surface
 
 
-def surface_worst_safe(surface, tables, ratios=RATIOS):
+def surface_worst_safe(surface, tables, ratios=RATIOS, slews=SLEWS):
     try:
-        return surface_worst(surface, tables, ratios)
+        return surface_worst(surface, tables, ratios, slews)
     except rg.OutOfRange:
         return None
 
@@ -447,10 +450,11 @@ def fit_cell(rows, cache_dir=None):
     surfaces = []
     for (output, pin, kind, vector, when, sense, load), members in groups.items():
         ratios = ratio_axis(members)
+        slews = slew_axis(members)
         for quantity in QUANTITIES_OF[kind]:
-            tables = [(size, grid_values(member, quantity, ratios)) for size, member in sorted(members.items(),
-                                                                                           key=lambda m: m[0] or 0)]
-            surface = fit_quantity(tables, quantity, ratios)
+            tables = [(size, grid_values(member, quantity, ratios, slews))
+                      for size, member in sorted(members.items(), key=lambda m: m[0] or 0)]
+            surface = fit_quantity(tables, quantity, ratios, slews)
             surface.update(output=output, input=pin, timing_type=kind, vector=vector, when=when, sense=sense,
                            load=load)
             surfaces.append(surface)
@@ -469,6 +473,14 @@ def ratio_axis(members):
     if len(axis) < 3:
         raise FitError(f"a surface needs at least three load ratios, got {len(axis)}")
     return axis
+
+
+def slew_axis(members):
+    """The slews that the rows of one surface were trained on, the same for every member of a family."""
+    axes = {tuple(sorted({round(row["slew"], 12) for row in rows})) for rows in members.values()}
+    if len(axes) != 1:
+        raise FitError("the members of a family were trained on different slews")
+    return list(axes.pop())
 
 
 MODEL_KEYS = ["cell", "corner", "c_in", "lightest_load_pf", "family", "drive_size_um", "not_built", "surfaces"]

@@ -7,6 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from gale.jsonfile import read_checked
 from gale.kit import HEADER_KEYS
 
 TOLERANCE_PCT = 1.5     # interpolation share
@@ -54,6 +55,21 @@ class Grid:
     worst: Worst
     met: bool
     stopped_by: str = None      # "size" or "points" when not met
+
+
+# CELL VIEW
+
+VIEW_KEYS = ["cell", "area", "template", "index_1", "index_2", "comment", "pins"]
+
+
+def check_view(data, label):
+    missing = [key for key in VIEW_KEYS if not isinstance(data, dict) or key not in data]
+    if missing:
+        raise LibertyError(f"{label}: the cell view has no {', '.join(missing)}")
+
+
+def read_view(path):
+    return read_checked(path, check_view, LibertyError)
 
 
 # INTERPOLATION

@@ -14,8 +14,13 @@ LATTICES = {
     "6x6": {"slew": SIX, "ratio": [0, 4, 8, 12, 16, 20, 24], "step": 4},
     "6x12": {"slew": SIX, "ratio": list(range(0, 25, 2)), "step": 2},
     "6x24": {"slew": SIX, "ratio": list(range(25)), "step": 1},
+    "22x4": {"slew": [round(0.02 + 0.005 * k, 4) for k in range(17)] + SIX[1:], "ratio": [0, 6, 12, 18, 24],
+             "step": 6},
 }
-LADDER = ["4x4", "6x6", "6x12", "6x24"]
+# The last rung splits the slew axis every 5 ps up to 0.1 ns instead, for the disable delay, which turns
+# over in slew there (finding B7). Only the disable bench trains on those slews, so no other quantity
+# can take this rung.
+LADDER = ["4x4", "6x6", "6x12", "6x24", "22x4"]
 
 
 def _index(axis, value, label):
@@ -25,8 +30,8 @@ def _index(axis, value, label):
     raise ValueError(f"tile bound {label} {value:.6g} is not a training point")
 
 
-def slew_index(value):
-    return _index(SLEWS, value, "slew")
+def slew_index(value, slews=SLEWS):
+    return _index(slews, value, "slew")
 
 
 def low_k(ratios):
@@ -46,18 +51,18 @@ def ratio_bounds(name, lowest=0):
     return light + list(lattice["ratio"])
 
 
-def lattice_indices(name, ratios=RATIOS):
+def lattice_indices(name, ratios=RATIOS, slews=SLEWS):
     lattice = LATTICES[name]
-    return ([slew_index(value) for value in lattice["slew"]],
+    return ([slew_index(value, slews) for value in lattice["slew"]],
             [_index(ratios, 10 ** (k / 12), "load ratio") for k in ratio_bounds(name, low_k(ratios))])
 
 
-def ladder(ratios=RATIOS):
-    """The rungs whose bounds are all training points of this load-ratio axis."""
+def ladder(ratios=RATIOS, slews=SLEWS):
+    """The rungs whose bounds are all training points of these axes."""
     out = []
     for name in LADDER:
         try:
-            lattice_indices(name, ratios)
+            lattice_indices(name, ratios, slews)
         except ValueError:
             continue
         out.append(name)

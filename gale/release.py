@@ -18,8 +18,9 @@ def _field(data, key, path):
     return data[key]
 
 
-def unseen_worst(path):
-    """Per load kind: points judged, points failed, and the worst share of the bound with its point."""
+def worst_by(path, column, describe):
+    """Per value of column: entries judged, entries failed, and the worst share of the bound with its entry,
+    described by describe(row)."""
     path = Path(path)
     if not path.exists():
         raise ReleaseError(f"{path} is missing")
@@ -27,19 +28,30 @@ def unseen_worst(path):
     with path.open() as handle:
         for number, row in enumerate(csv.DictReader(handle), start=2):
             try:
-                load = row["load"]
+                kind = row[column]
                 share = float(row["bound"]) if row["bound"] else None
+                text = describe(row)
             except (KeyError, TypeError, ValueError):
                 raise ReleaseError(f"{path}:{number}: garbled row") from None
-            entry = kinds.setdefault(load, {"points": 0, "failed": 0, "worst": None})
+            entry = kinds.setdefault(kind, {"points": 0, "failed": 0, "worst": None})
             entry["points"] += 1
             entry["failed"] += bool(row["failed"])
             if share is not None and (entry["worst"] is None or share > entry["worst"][0]):
-                entry["worst"] = (share, f"{row['cell']} {row['input']} vector {row['vector']} {row['quantity']} "
-                                         f"at {row['slew']} ns, {1e3 * float(row['cap']):.4g} fF")
+                entry["worst"] = (share, text)
     if not kinds:
         raise ReleaseError(f"{path} holds no points")
     return kinds
+
+
+def unseen_worst(path):
+    return worst_by(path, "load", lambda row: f"{row['cell']} {row['input']} vector {row['vector']} "
+                                              f"{row['quantity']} at {row['slew']} ns, {1e3 * float(row['cap']):.4g} fF")
+
+
+def scan_worst(path):
+    """The disable scan per source, the model on each load kind or the Liberty."""
+    return worst_by(path, "source", lambda row: f"{row['cell']} {row['input']} {row['load'] or 'table'} "
+                                                f"{row['quantity']} at {row['slew']} ns")
 
 
 def summary(build, corner, commit, rows, signoff_report):
@@ -52,6 +64,7 @@ def summary(build, corner, commit, rows, signoff_report):
     chain = _field(run, "longest_chain", "run summary")
     failures = _field(run, "failures", "run summary")
     unseen = unseen_worst(reports / f"unseen_{corner}.csv")
+    scan = scan_worst(reports / f"disable_scan_{corner}.csv")
     paths = _json(reports / f"paths_{corner}.json")
     peer = _json(reports / "arcs_vs_charlib.json")
     verdict = _field(_json(signoff_report), "verdict", signoff_report)
@@ -76,6 +89,10 @@ def summary(build, corner, commit, rows, signoff_report):
         worst = f"{entry['worst'][0]:.2f} of the bound ({entry['worst'][1]})" if entry["worst"] else "none judged"
         lines.append(f"| unseen points, {load} load | {entry['points']} entries judged (a delay or slew each), "
                      f"{entry['failed']} failed, worst {worst} |")
+    for source, entry in sorted(scan.items()):
+        worst = f"{entry['worst'][0]:.2f} of the bound ({entry['worst'][1]})" if entry["worst"] else "none judged"
+        lines.append(f"| disable scan, {source} | {entry['points']} entries judged, {entry['failed']} failed, "
+                     f"worst {worst} |")
     for name, design in sorted(_field(paths, "designs", "paths summary").items()):
         worst = design["worst"]
         lines.append(f"| paths, {name} | {design['paths']} paths, "

@@ -5,6 +5,7 @@ import numpy as np
 from scipy.stats import qmc
 
 from gale import fit as fitmod
+from gale import liberty as libmod
 from gale import regions as rg
 from gale.bench import FIT_SHARE, LOAD_KINDS, QUANTITIES_OF, SLEWS
 from gale.loads import cap_from_ratio, ratio_from_cap
@@ -144,3 +145,120 @@ def point_text(entry):
     return (f"{entry['cell']} {entry['input']}->{entry['output']} {entry['timing_type']} vector {entry['vector']} "
             f"{entry['load']} {entry['quantity']} at slew {entry['slew']} ns, load {1e3 * entry['cap']:.4g} fF "
             f"(h {entry['ratio']:.4g})")
+
+
+# DISABLE SCAN
+
+# The disable delay turns over in slew below 0.1 ns (finding B7), so beside the unseen points its model is
+# judged on a dense scan from 0.02 to 0.2 ns against direct runs, at the quarter points and the middle of
+# every training interval there.
+SCAN_SPAN = (0.02, 0.2)      # ns
+SCAN_SHARES = (0.25, 0.5, 0.75)
+DISABLE = "three_state_disable"
+
+
+def scan_slews(axis, span=SCAN_SPAN):
+    """The quarter points and the middle of every interval of the training slews that lie within span."""
+    low, high = span
+    axis = [float(value) for value in axis]
+    if len(axis) < 2 or any(b <= a for a, b in zip(axis[:-1], axis[1:])):
+        raise UnseenError(f"training slews {axis} do not rise")
+    if not 0 < low < high or low < axis[0] - 1e-12 or high > axis[-1] + 1e-12:
+        raise UnseenError(f"scan span {low} to {high} ns does not rise within the training slews "
+                          f"{axis[0]} to {axis[-1]} ns")
+    slews = [round(a + share * (b - a), 6) for a, b in zip(axis[:-1], axis[1:]) for share in SCAN_SHARES]
+    return [slew for slew in slews if low - 1e-12 <= slew <= high + 1e-12]
+
+
+def scan_ratios(axis):
+    """The geometric middle of every interval of a training load-ratio axis."""
+    if len(axis) < 2:
+        raise UnseenError(f"a load-ratio axis of {len(axis)} points has no interval")
+    return [float(np.sqrt(a * b)) for a, b in zip(axis[:-1], axis[1:])]
+
+
+def judge_scan(model, output, pin, measured, ratios):
+    """One disable arc's model against a dense scan. measured is {slew: {quantity: ns}} and ratios
+    {load: load ratios}; the model is evaluated at every ratio, and each slew, load kind and quantity gives
+    one entry at its worst ratio. Load kinds that the run did not build are returned apart."""
+    surfaces = {(s["output"], s["input"], s["timing_type"], s["vector"], s["load"], s["quantity"]): s
+                for s in model["surfaces"]}
+    skipped = {(entry["load"], entry["input"], entry["timing_type"], entry["vector"]) for entry in model["not_built"]}
+    if not measured:
+        raise UnseenError(f"{model['cell']}: the scan of {pin}->{output} holds no slews")
+    results, left = [], []
+    for load in LOAD_KINDS:
+        if (load, pin, DISABLE, 0) in skipped:
+            left.append(load)
+            continue
+        if not ratios.get(load):
+            raise UnseenError(f"{model['cell']}: no load ratios to scan {pin}->{output} on the {load} load")
+        h = np.asarray(ratios[load], dtype=float)
+        for quantity in QUANTITIES_OF[DISABLE]:
+            key = (output, pin, DISABLE, 0, load, quantity)
+            if key not in surfaces:
+                raise UnseenError(f"{model['cell']}: no model for {key}")
+            for slew, run in sorted(measured.items()):
+                if quantity not in run:
+                    raise UnseenError(f"{model['cell']}: the scan has no {quantity} at slew {slew} ns")
+                entry = {"cell": model["cell"], "output": output, "input": pin, "timing_type": DISABLE, "vector": 0,
+                         "source": "model", "load": load, "quantity": quantity, "slew": slew, "spice": run[quantity]}
+                try:
+                    values = np.ravel(fitmod.evaluate(surfaces[key], slew, h, size=model["drive_size_um"]))
+                except rg.OutOfRange as error:
+                    entry.update(model=None, ratio=None, failed=f"out of range: {error}")
+                    results.append(entry)
+                    continue
+                bounds = fitmod.error_ratio(values, run[quantity], BOUND_PCT, BOUND_NS)
+                at = fitmod.worst_index(bounds)
+                entry.update(ratio=float(h[at]), model=float(values[at]), bound=float(bounds[at]))
+                if entry["bound"] > 1:
+                    entry["failed"] = (f"{1e3 * entry['model']:.2f} ps against {1e3 * run[quantity]:.2f} ps, "
+                                       f"{entry['bound']:.2f} times the bound")
+                results.append(entry)
+    return results, left
+
+
+def judge_scan_liberty(cell, output, pin, measured, view, loads):
+    """The written disable tables of one arc against the same scan, looked up as OpenSTA does, at each
+    external load (pF) plus the pin's own capacitance. Each slew and table gives one entry at its worst load."""
+    found = [(entry, group) for entry in view["pins"] if entry["name"] == output
+             for group in entry.get("timing", []) if group["related_pin"] == pin and group["timing_type"] == DISABLE]
+    if len(found) != 1:
+        raise UnseenError(f"{cell}: the Liberty view holds {len(found)} disable groups of {pin}->{output}, not one")
+    entry, group = found[0]
+    if not group["tables"]:
+        raise UnseenError(f"{cell}: the disable group of {pin}->{output} holds no tables")
+    results = []
+    for table, values in sorted(group["tables"].items()):
+        own, index_2 = 0.0, view["index_2"]
+        if "index_2" in group:
+            key = "rise_capacitance" if "rise" in table else "fall_capacitance"
+            if key not in entry:
+                raise UnseenError(f"{cell}: {output} has its own index_2 but no {key}")
+            own, index_2 = entry[key], group["index_2"][table]
+        y = np.asarray(loads, dtype=float) + own
+        for slew, run in sorted(measured.items()):
+            if table not in run:
+                raise UnseenError(f"{cell}: the scan has no {table} at slew {slew} ns")
+            values_at = np.ravel(libmod.bilinear(values, view["index_1"], index_2, slew, y))
+            bounds = fitmod.error_ratio(values_at, run[table], BOUND_PCT, BOUND_NS)
+            at = fitmod.worst_index(bounds)
+            result = {"cell": cell, "output": output, "input": pin, "timing_type": DISABLE, "vector": 0,
+                      "source": "Liberty", "load": "", "quantity": table, "slew": slew, "cap": float(loads[at]),
+                      "model": float(values_at[at]), "spice": run[table], "bound": float(bounds[at])}
+            if result["bound"] > 1:
+                result["failed"] = (f"{1e3 * result['model']:.2f} ps in the table against {1e3 * run[table]:.2f} ps, "
+                                    f"{result['bound']:.2f} times the bound")
+            results.append(result)
+    return results
+
+
+def scan_text(entry):
+    if entry["source"] == "Liberty":
+        where = f"Liberty {entry['quantity']} at slew {entry['slew']} ns, load {1e3 * entry['cap']:.4g} fF"
+    else:
+        where = f"{entry['load']} {entry['quantity']} at slew {entry['slew']} ns"
+        if entry.get("ratio"):
+            where += f", h {entry['ratio']:.4g}"
+    return f"{entry['cell']} {entry['input']}->{entry['output']} {where}"

@@ -323,6 +323,33 @@ def test_step_error_picks_the_worst_in_both_orders():
     assert error == pytest.approx(0.6) and where == "B vector 0 cell_rise at slew 0.02 ns, h 10"
 
 
+def test_step_error_of_a_flat_bench_names_no_load():
+    reference = [{key: value for key, value in step_row("TE_B", 0.05).items() if key != "ratio"}]
+    capped = [{**reference[0], "cell_rise": 0.0502}]
+    assert bench.step_error(capped, reference) == (pytest.approx(0.4), "TE_B vector 0 cell_rise at slew 0.02 ns")
+
+
+@pytest.fixture(scope="module")
+def ebufn_disable(tmp_path_factory):
+    kit = open_kit()
+    logic, arcs = cell_arcs(kit, "sg13g2_ebufn_2")
+    arc = next(a for a in arcs["arcs"] if a["timing_type"] == "three_state_disable")
+    return bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path_factory.mktemp("disable")), logic, arc
+
+
+def test_disable_step_check_passes_the_bench_cap(ebufn_disable):
+    sweep, logic, arc = ebufn_disable
+    assert "disable step error" in sweep.disable_step_check(logic, arc)
+
+
+def test_disable_step_check_fails_the_old_10_ps_cap(ebufn_disable, monkeypatch):
+    # the cap that the bench had before, off by 3.7 % in turn-off time at 0.065 ns
+    sweep, logic, arc = ebufn_disable
+    monkeypatch.setattr(bench, "DISABLE_STEP", (20, 10))
+    with pytest.raises(bench.BenchError, match="past the 0.5 % share"):
+        sweep.disable_step_check(logic, arc)
+
+
 def test_step_error_refuses_unequal_runs():
     with pytest.raises(bench.BenchError, match="points against"):
         bench.step_error([step_row("A", 0.05)], [])

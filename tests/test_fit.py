@@ -241,3 +241,35 @@ def test_size_jacobian_matches_differences():
                          - fit.model(fit.from_raw(raw - step * e, 5), s, h, w)) / (2 * step)
                         for e in np.eye(len(raw))]).T
     assert np.allclose(fit.raw_jacobian(raw, s, h, w), numeric, rtol=1e-5, atol=1e-10)
+
+
+# SLEW AXIS OF THE DISABLE BENCH
+
+def bump(s):
+    """A delay that rises by 5 ps to a peak at 0.037 ns and falls back, as ebufn_2's disable delay does."""
+    return 0.024 + 0.005 * np.exp(-(((s - 0.037) / 0.008) ** 2)) + 0.01 * s
+
+
+def test_a_delay_that_turns_over_in_slew_takes_the_split_rung_on_the_disable_slews():
+    from gale.bench import DISABLE_SLEWS
+
+    assert "22x4" not in rg.ladder(RATIOS, SLEWS) and rg.ladder(RATIOS, DISABLE_SLEWS)[-1] == "22x4"
+    ss, hh = np.meshgrid(DISABLE_SLEWS, RATIOS, indexing="ij")
+    surface = fit.fit_quantity([(None, bump(ss))], "cell_fall", RATIOS, DISABLE_SLEWS)
+    assert surface["lattice"] == "22x4" and surface["in_sample"]["worst_ratio"] <= 1
+    between = np.array([0.03625, 0.0375, 0.04125, 0.0525, 0.0825])
+    got = evaluate(surface, between, np.full(between.shape, 3.0))
+    assert np.all(error_ratio(got, bump(between), 5.0, 0.002) < 1)
+
+
+def test_family_members_on_different_slews_fail():
+    rows = [dict(ROWS[0], size=size, slew=slew, ratio=ratio) for size, axis in ((1.86, SLEWS[:3]), (3.72, SLEWS[1:4]))
+            for slew in axis for ratio in RATIOS[:3]]
+    with pytest.raises(FitError, match="different slews"):
+        fit.fit_cell(rows)
+
+
+def test_no_rung_on_a_slew_axis_without_the_bounds_fails():
+    ss, hh = np.meshgrid(SLEWS[:5], RATIOS, indexing="ij")
+    with pytest.raises(FitError, match="no lattice"):
+        fit.fit_quantity([(None, 0.02 + 0 * ss)], "cell_fall", RATIOS, SLEWS[:5])

@@ -42,7 +42,45 @@ def test_unseen_worst_refuses_missing_empty_and_garbled_files(tmp_path):
         release.unseen_worst(write_unseen(tmp_path / "unseen.csv", [unseen_row("sg13g2_inv_1", "capacitor", "0.x")]))
 
 
-def reports(tmp_path, **changes):
+SCAN_FIELDS = ["cell", "input", "output", "source", "load", "quantity", "slew", "ratio", "cap", "model", "spice",
+               "bound", "failed"]
+
+
+def scan_row(source, load, bound, slew=0.04, failed=""):
+    return {"cell": "sg13g2_ebufn_2", "input": "TE_B", "output": "Z", "source": source, "load": load,
+            "quantity": "cell_fall", "slew": slew, "ratio": 1.0 if load else "", "cap": "" if load else 0.004,
+            "model": 0.028, "spice": 0.029, "bound": bound, "failed": failed}
+
+
+def write_scan(path, rows):
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=SCAN_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+def test_scan_worst_per_source_in_both_orders(tmp_path):
+    rows = [scan_row("model", "capacitor", 0.3), scan_row("model", "active", 0.5, 0.03625),
+            scan_row("Liberty", "", 0.52, 0.0375), scan_row("Liberty", "", 1.1, 0.05, "past the bound")]
+    for order in (rows, rows[::-1]):
+        kinds = release.scan_worst(write_scan(tmp_path / "scan.csv", order))
+        assert kinds["model"]["points"] == 2 and kinds["model"]["failed"] == 0
+        assert kinds["model"]["worst"] == (0.5, "sg13g2_ebufn_2 TE_B active cell_fall at 0.03625 ns")
+        assert kinds["Liberty"]["failed"] == 1 and kinds["Liberty"]["worst"] == (1.1, "sg13g2_ebufn_2 TE_B table "
+                                                                                      "cell_fall at 0.05 ns")
+
+
+def test_scan_worst_refuses_missing_empty_and_garbled_files(tmp_path):
+    with pytest.raises(release.ReleaseError, match="missing"):
+        release.scan_worst(tmp_path / "scan.csv")
+    with pytest.raises(release.ReleaseError, match="no points"):
+        release.scan_worst(write_scan(tmp_path / "scan.csv", []))
+    with pytest.raises(release.ReleaseError, match=r"scan.csv:2: garbled"):
+        release.scan_worst(write_scan(tmp_path / "scan.csv", [scan_row("model", "capacitor", "0.x")]))
+
+
+def reports(tmp_path, scan=True, **changes):
     folder = tmp_path / "reports"
     folder.mkdir(exist_ok=True)
     run = {"wall_seconds": 100.0, "failures": {}, "core_seconds": {"capacitor": 90.0, "fit": 20.0},
@@ -61,6 +99,8 @@ def reports(tmp_path, **changes):
         if text is not None:
             (folder / name).write_text(text)
     write_unseen(folder / "unseen_typ.csv", [unseen_row("sg13g2_buf_1", "capacitor", 0.33)])
+    if scan:
+        write_scan(folder / "disable_scan_typ.csv", [scan_row("model", "capacitor", 0.51), scan_row("Liberty", "", 0.52)])
     (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
     return tmp_path
 
@@ -74,6 +114,8 @@ def test_summary_names_each_step(tmp_path):
     assert "commit abc1234. signoff/pending holds 1 rows, so this build is not a release" in text
     assert "2 cells, 1 in the library, left out: sg13g2_a221oi_1 (interpolation misses)" in text
     assert "| unseen points, capacitor load | 1 entries judged (a delay or slew each), 0 failed, worst 0.33 of" in text
+    assert "| disable scan, model | 1 entries judged, 0 failed, worst 0.51 of the bound (sg13g2_ebufn_2 TE_B capacitor" in text
+    assert "| disable scan, Liberty | 1 entries judged, 0 failed, worst 0.52 of the bound (sg13g2_ebufn_2 TE_B table" in text
     assert "| paths, decoder | 32 paths, worst +8.85 % (a1 fall) |" in text
     assert "1 of 2 cells compared, no Liberty from CharLib for sg13g2_mux2_1" in text
     assert "| signoff | SIGNOFF OPEN |" in text
@@ -86,6 +128,12 @@ def test_summary_fails_on_a_missing_or_garbled_report(tmp_path, name):
         release.summary(build, "typ", "abc1234", PENDING, build / "report.json")
     build = reports(tmp_path, **{name: "{"})
     with pytest.raises(release.ReleaseError, match=f"{name}: not valid JSON"):
+        release.summary(build, "typ", "abc1234", PENDING, build / "report.json")
+
+
+def test_summary_fails_without_the_disable_scan(tmp_path):
+    build = reports(tmp_path, scan=False)
+    with pytest.raises(release.ReleaseError, match="disable_scan_typ.csv is missing"):
         release.summary(build, "typ", "abc1234", PENDING, build / "report.json")
 
 

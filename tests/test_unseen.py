@@ -126,3 +126,137 @@ def test_points_of_groups_left_off_a_load_are_set_apart():
     built, left = unseen.split_built(model, points)
     assert built == [points[0], points[2], points[3]] and left == [points[1]]
     assert unseen.split_built(flat_model(0.1), points) == (points, [])
+
+
+# DISABLE SCAN
+
+def disable_model(cell_rise, cell_fall, not_built=()):
+    """A disable arc's model, constant on both load kinds (one region term with zero exponents)."""
+    model = flat_model(0.0)
+    surfaces = []
+    for load in ("capacitor", "active"):
+        for surface in model["surfaces"]:
+            value = {"cell_rise": cell_rise, "cell_fall": cell_fall}.get(surface["quantity"], 0.02)
+            regions = [{**region, "params": [[value, 0.0, 0.0, 0.0]]} for region in surface["regions"]]
+            surfaces.append({**surface, "output": "Z", "input": "TE_B", "timing_type": "three_state_disable",
+                             "load": load, "regions": regions})
+    return {**model, "surfaces": surfaces, "not_built": list(not_built)}
+
+
+def scan_run(cell_rise, cell_fall):
+    return {"cell_rise": cell_rise, "cell_fall": cell_fall, "rise_transition": 0.02, "fall_transition": 0.02}
+
+
+RATIOS = {"capacitor": [1.5, 3.0], "active": [1.5, 3.0]}
+
+
+def test_scan_slews_lie_a_quarter_step_off_the_training_slews():
+    axis = [0.02, 0.025, 0.03, 0.1, 0.26]
+    slews = unseen.scan_slews(axis, (0.02, 0.2))
+    assert slews[:6] == [0.02125, 0.0225, 0.02375, 0.02625, 0.0275, 0.02875]
+    assert slews[-3:] == [0.0825, 0.14, 0.18] and 0.22 not in slews
+    steps = np.diff(axis)
+    for slew in slews:
+        index = np.searchsorted(axis, slew) - 1
+        assert min(slew - axis[index], axis[index + 1] - slew) >= 0.25 * steps[index] - 1e-12
+    assert unseen.scan_slews(axis, (0.02, 0.0275)) == [0.02125, 0.0225, 0.02375, 0.02625, 0.0275]
+
+
+@pytest.mark.parametrize("axis, span", [([0.02, 0.1], (0.01, 0.1)), ([0.02, 0.1], (0.02, 0.2)),
+                                        ([0.02, 0.1], (0.05, 0.05)), ([0.1, 0.02], (0.02, 0.1)), ([0.02], (0.02, 0.1))])
+def test_scan_slews_refuse_a_span_off_the_axis_or_a_garbled_axis(axis, span):
+    with pytest.raises(unseen.UnseenError):
+        unseen.scan_slews(axis, span)
+
+
+def test_scan_ratios_are_the_middles():
+    assert unseen.scan_ratios([1.0, 4.0, 100.0]) == pytest.approx([2.0, 20.0])
+    with pytest.raises(unseen.UnseenError):
+        unseen.scan_ratios([1.0])
+
+
+def test_scan_just_inside_and_past_the_bound():
+    # 30 ps against 28.6 ps misses by 1.4 ps, inside 2 ps; 20 ps against 22.05 ps by 2.05 ps, past it
+    model = disable_model(0.030, 0.020)
+    results, left = unseen.judge_scan(model, "Z", "TE_B", {0.04: scan_run(0.0286, 0.0220)}, RATIOS)
+    assert left == [] and len(results) == 8 and not any(r.get("failed") for r in results)
+    results, _ = unseen.judge_scan(model, "Z", "TE_B", {0.04: scan_run(0.0286, 0.02205)}, RATIOS)
+    failed = [r for r in results if r.get("failed")]
+    assert [(r["load"], r["quantity"]) for r in failed] == [("capacitor", "cell_fall"), ("active", "cell_fall")]
+    assert "times the bound" in failed[0]["failed"]
+
+
+def test_scan_worst_in_both_orders():
+    model = disable_model(0.030, 0.030)
+    measured = {0.04: scan_run(0.0285, 0.0275), 0.05: scan_run(0.0275, 0.0285)}
+    for order in (measured, dict(reversed(list(measured.items())))):
+        results, _ = unseen.judge_scan(model, "Z", "TE_B", order, RATIOS)
+        worst = unseen.worst(results, "bound")
+        assert worst["bound"] == pytest.approx(1.25) and worst["quantity"] == "cell_rise" and worst["slew"] == 0.05
+        assert "cell_rise at slew 0.05 ns" in unseen.scan_text(worst)
+
+
+def test_scan_fails_a_missing_model_or_quantity_and_sets_unbuilt_loads_apart():
+    model = disable_model(0.030, 0.020)
+    model["surfaces"] = [s for s in model["surfaces"] if not (s["load"] == "active" and s["quantity"] == "cell_fall")]
+    with pytest.raises(unseen.UnseenError, match="no model"):
+        unseen.judge_scan(model, "Z", "TE_B", {0.04: scan_run(0.03, 0.02)}, RATIOS)
+    with pytest.raises(unseen.UnseenError, match="holds no slews"):
+        unseen.judge_scan(model, "Z", "TE_B", {}, RATIOS)
+    model = disable_model(0.030, 0.020, [{"load": "active", "input": "TE_B", "timing_type": "three_state_disable",
+                                          "vector": 0, "when": ""}])
+    results, left = unseen.judge_scan(model, "Z", "TE_B", {0.04: {"cell_rise": 0.03, "cell_fall": 0.02,
+                                                                    "rise_transition": 0.02, "fall_transition": 0.02}},
+                                      {"capacitor": [1.0]})
+    assert left == ["active"] and {r["load"] for r in results} == {"capacitor"}
+    with pytest.raises(unseen.UnseenError, match="no fall_transition"):
+        unseen.judge_scan(model, "Z", "TE_B", {0.04: {"cell_rise": 0.03, "cell_fall": 0.02, "rise_transition": 0.02}},
+                          {"capacitor": [1.0]})
+
+
+def disable_view(rise_table, fall_table):
+    """A two-by-two Liberty view whose disable tables are indexed by external load plus 5 fF of Z's own."""
+    index_2 = [0.001, 0.011]
+    return {"cell": "case", "area": 1.0, "template": "t", "index_1": [0.02, 0.06], "index_2": index_2, "comment": "",
+            "pins": [{"name": "Z", "direction": "output", "rise_capacitance": 0.005, "fall_capacitance": 0.005,
+                      "timing": [{"related_pin": "TE_B", "timing_type": "three_state_disable",
+                                  "tables": {"cell_rise": rise_table, "cell_fall": fall_table},
+                                  "index_2": {"cell_rise": [c + 0.005 for c in index_2],
+                                              "cell_fall": [c + 0.005 for c in index_2]}}]}]}
+
+
+def test_scan_looks_up_the_written_tables_off_the_grid_with_the_pin_capacitance():
+    # corners all differ; slew 0.05 is in the last interval, an external 0.006 pF sits at 0.011 on index_2
+    view = disable_view([[0.030, 0.032], [0.040, 0.046]], [[0.020, 0.021], [0.022, 0.024]])
+    results = unseen.judge_scan_liberty("case", "Z", "TE_B", {0.05: scan_run(0.0375, 0.0215)}, view, [0.006])
+    rise = next(r for r in results if r["quantity"] == "cell_rise")
+    fall = next(r for r in results if r["quantity"] == "cell_fall")
+    # t = 0.75 along the slew axis, u = 0.5 along the load axis
+    assert rise["model"] == pytest.approx(0.25 * 0.031 + 0.75 * 0.043)
+    assert fall["model"] == pytest.approx(0.25 * 0.0205 + 0.75 * 0.023)
+    assert rise["source"] == "Liberty" and "Liberty cell_rise at slew 0.05 ns, load 6 fF" in unseen.scan_text(rise)
+
+
+def test_scan_of_the_tables_just_inside_and_past_the_bound_and_worst_load():
+    view = disable_view([[0.030, 0.030], [0.030, 0.030]], [[0.020, 0.020], [0.020, 0.020]])
+    inside = unseen.judge_scan_liberty("case", "Z", "TE_B", {0.04: scan_run(0.0286, 0.0219)}, view, [0.001, 0.004])
+    assert not any(r.get("failed") for r in inside)
+    past = unseen.judge_scan_liberty("case", "Z", "TE_B", {0.04: scan_run(0.0286, 0.02205)}, view, [0.001, 0.004])
+    assert [r["quantity"] for r in past if r.get("failed")] == ["cell_fall"]
+    sloped = disable_view([[0.030, 0.034], [0.030, 0.034]], [[0.020, 0.020], [0.020, 0.020]])
+    for loads in ([0.001, 0.004], [0.004, 0.001]):
+        results = unseen.judge_scan_liberty("case", "Z", "TE_B", {0.04: scan_run(0.030, 0.020)}, sloped, loads)
+        assert next(r for r in results if r["quantity"] == "cell_rise")["cap"] == 0.004
+
+
+def test_scan_of_the_tables_fails_a_missing_group_or_table():
+    view = disable_view([[0.03, 0.03], [0.03, 0.03]], [[0.02, 0.02], [0.02, 0.02]])
+    view["pins"][0]["timing"][0]["timing_type"] = "three_state_enable"
+    with pytest.raises(unseen.UnseenError, match="0 disable groups"):
+        unseen.judge_scan_liberty("case", "Z", "TE_B", {0.04: scan_run(0.03, 0.02)}, view, [0.001])
+    view = disable_view([[0.03, 0.03], [0.03, 0.03]], [[0.02, 0.02], [0.02, 0.02]])
+    with pytest.raises(unseen.UnseenError, match="no cell_fall"):
+        unseen.judge_scan_liberty("case", "Z", "TE_B", {0.04: {"cell_rise": 0.03}}, view, [0.001])
+    del view["pins"][0]["fall_capacitance"]
+    with pytest.raises(unseen.UnseenError, match="no fall_capacitance"):
+        unseen.judge_scan_liberty("case", "Z", "TE_B", {0.04: scan_run(0.03, 0.02)}, view, [0.001])

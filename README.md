@@ -7,7 +7,7 @@ GALE (Gate Arc and Load-ratio Extraction) characterises standard cells of the IH
 On a fresh machine two commands do all the set-up:
 
     make lib      # characterise the 12 first-release cells at typ and write build/lib/gale_sg13g2_typ_1p20V_25C.lib
-    make check    # unit tests, the build, the unseen points and the sign-off run
+    make check    # unit tests, the build, the unseen points, the disable scan and the sign-off run
 
 `make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises fewer cells. The inverter family is fitted as one arc, so its four cells go together.
 
@@ -17,6 +17,7 @@ On a fresh machine two commands do all the set-up:
 |---|---|
 | make release | every vector on both load kinds, the sign-off run, unseen points, paths, the CharLib diff and the release summary |
 | make unseen | the fitted models against direct ngspice runs at the points of tests/cases/unseen_points.csv, for the groups that the build holds. The report lists the groups that it left off the active load |
+| make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |
 | make confirm | every sensitising vector of every first-release cell through a short transient |
 | make kit-logic, make report | functions and arcs against the kit's typ Liberty |
 | make charlib | arcs, senses, timing types and when strings against CharLib, run as a peer on the kit's function strings (build/reports/arcs_vs_charlib.md). make release runs it, CI does not |
@@ -38,7 +39,7 @@ Every figure comes from our own ngspice runs, at the thresholds of the kit's typ
 |---|---|---|
 | delay, slew | 50 % of the input to 50 % of the output, and 20 to 80 % of the output, each edge from its own operating point | each edge starts from a settled state, so no internal node carries charge from the edge before |
 | enable delay, slew | as above, from the enabling edge, with the output starting at the opposite rail from a source through 10 MOhm | the source sets the operating point while the output floats, and 10 MOhm holds it within 1 mV against the off driver's leakage (1 GOhm left it 73 mV off) |
-| disable delay | 50 % of the disabling input to the moment the current into a source that holds the output 5 % of the swing from the opposite rail falls to 10 % of its enabled value, for good | the held output stands for another driver taking the bus. The driver then works in saturation, so halving or doubling the hold level moves the figure by at most 1.1 ps, within the fit's share. No resistor or load takes part, and the table is flat in load |
+| disable delay | 50 % of the disabling input to the moment the current into a source that holds the output 5 % of the swing from the opposite rail falls to 10 % of its enabled value, for good | the held output stands for another driver taking the bus. The driver then works in saturation, so halving or doubling the hold level moves the figure by at most 1.1 ps, within the fit's share. No resistor or load takes part, and the table is flat in load. It trains every 5 ps of slew up to 0.1 ns, where it turns over, and runs at a 1 ps step cap |
 | disable transition | the time for that hold current to fall from 80 to 20 % of its enabled value | a disabled output makes no edge, but OpenSTA warns of a disable group without transition tables |
 | input pin capacitance | the capacitor that gives an sg13g2_inv_1 driver the same rise and fall delay as the pin, with the pin's cell loaded by four inv_1 | charge over swing counts the Miller charge drawn after the driver's 50 % point and times real paths 10 to 27 % slow. inv_1 A is found again through sg13g2_nand2_1 within 1 % on each edge |
 | three-state output capacitance | charge over swing on the output with its driver off, checked against the time constant of charging it through 10 kOhm | OpenSTA adds it to the load of every table of the pin |
