@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B12). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B14). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -126,7 +126,7 @@ Changes to the plan found while building
      - Levels, slew and load change with ``alter`` (the input sources' PWL vectors, the load capacitor, the load inverter's device multipliers) and the sweep decks never call ``reset``. Each transient stops at the output's last slew threshold through ngspice's autostop on two netlist measures, and its stop time, ten times the previous point's larger of delay and slew after the ramp, is only a bound. A crossing past it fails the cell and names the point before. The decks agreed with the old ones within 0.003 % (inv_1, capacitor, 247 points), 0.03 % (inv_1, active, 475 points) and 0.0005 % (a221oi_1 vector 0, 26 points). Covered by tests/test_bench.py (test_missed_crossing_fails_the_sweep, test_active_load_alter_equals_netlist_multiplier) and make bench.
    * - B9
      - With the cap of 10 ps, slow input ramps ran at the cap for their whole length. The single step-check point (0.02 ns, h = 1) never saw the cap bind, and the largest step error of the new cap lay at 0.02 ns and h of 10 to 30 (0.24 % on a221oi_1).
-     - The step cap is the previous point's output slew over 20, within 0.2 to 50 ps. Against a rule five times finer (over 100, within 0.2 to 10 ps) it was off by at most 0.27 to 0.30 % on inv_1, xnor2_1 and a221oi_1 at four slews by 13 loads, and took 1.3 to 1.7 times less time. Every cell's step check now runs the fastest slew over all 13 capacitor loads for the first vector of each arc. The disable bench keeps the 10 ps cap, because only its input ramp sets the step. Covered by Bench.step_check on every gale run (tests/test_bench.py checks the rule) and by make bench over the whole grid of a221oi_1 vector 0.
+     - The step cap is the previous point's output slew over 20, within 0.2 to 50 ps. Against a rule five times finer (over 100, within 0.2 to 10 ps) it was off by at most 0.27 to 0.30 % on inv_1, xnor2_1 and a221oi_1 at four slews by 13 loads, and took 1.3 to 1.7 times less time. Every cell's step check now runs the fastest slew over all 13 capacitor loads for the first vector of each arc. The disable bench, whose step only its input ramp sets, has a cap of its own (finding B14). Covered by Bench.step_check on every gale run (tests/test_bench.py checks the rule) and by make bench over the whole grid of a221oi_1 vector 0.
    * - B10
      - sg13g2_a221oi_1 has 21 sensitising vectors and so 84 tables. With every table written at one grid, they need 14 by 13 points to interpolate within 1.5 % or 0.6 ps, and grids of their own would still need about 5,800 values. The 50 KB cell file holds 7 by 8 (47,081 bytes), where the worst table misses by 3.12 times. A spline through the training data needs as many points as the model, so the curvature is the cell's own.
      - Still open. sg13g2_a221oi_1 is built, fitted and checked, and left out of the library as the plan provides, with its interpolation error in signoff/pending.
@@ -136,6 +136,12 @@ Changes to the plan found while building
    * - B12
      - The plan gives disable groups delays only. OpenSTA warns of a disable group without rise_transition and fall_transition (Warning 1210), and signoff's liberty check fails on any warning.
      - Disable groups carry the driver's turn-off time as their transitions: the time for the hold current to fall from 80 to 20 % of its enabled value. The kit's disable groups carry transition tables too.
+   * - B13
+     - A second draw of the unseen points (seed 20261221) found the ebufn_2 1 to Z disable delay 1.62 times past the bound at 0.0382 ns on the active load. The delay rises from 25.1 ps at 0.02 ns to 29.8 ps at 0.036 ns and falls to 23.8 ps by 0.09 ns, and its peak lies between the training slews 0.03 and 0.045 ns. On the model of commit 1a858eb a dense scan found 1.68 times the bound at 0.0375 ns.
+     - The disable bench trains every 5 ps of slew from 0.02 to 0.1 ns and at 0.14 ns, beside the sweep's 19 slews, and the fit's ladder ends with a rung (22x4) whose slew tiles end at each of those slews. Only the disable bench trains there, so no other quantity can take the rung, and the Liberty of the other ten cells came out byte for byte as before. ``make disable-scan`` runs ngspice at the quarter points and the middle of every training interval from 0.02 to 0.2 ns (55 slews) and judges the model on both load kinds and the written tables against the unseen bound. It came to 0.51 (model) and 0.52 (Liberty) of the bound (doc/results.md, Disable delay below 0.2 ns). Covered by make disable-scan in make check and make release, tests/test_unseen.py (the scan tests) and tests/test_fit.py (test_a_delay_that_turns_over_in_slew_takes_the_split_rung_on_the_disable_slews).
+   * - B14
+     - The disable bench ran at the 10 ps cap with no step check. Against a 0.2 ps cap it was off by up to 1.8 % in delay and 8.5 % in turn-off time over the 19 training slews of ebufn_2, past the 0.5 % step share.
+     - The disable bench runs at a 1 ps cap, off by at most 0.28 % there. Every gale run compares it at 0.02, 0.065 and 0.26 ns with a cap five times finer and stops the cell past the share. Covered by Bench.disable_step_check on every gale run and tests/test_bench.py (test_disable_step_check_fails_the_old_10_ps_cap).
 
 Review of the changed plan
 --------------------------

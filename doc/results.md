@@ -175,6 +175,31 @@ signoff failed seven arcs items on Z's tables, all on the side of a table that r
 
 make paths times ebufn_2 alone within 0.68 % and on a bus within 4.76 %, and stands in for these items.
 
+### Disable delay below 0.2 ns
+
+The 1 to Z disable delay turns over twice below 0.1 ns (finding B13). Direct runs of the disable bench every 1 ps of slew give 25.1 ps at 0.02 ns, 27.6 ps at 0.03 ns, a flat stretch to 27.7 ps at 0.033 ns, a peak of 29.8 ps at 0.036 ns, 27.4 ps at 0.045 ns and 23.8 ps near 0.09 ns, after which it rises slowly. The peak stayed within 0.01 ps with the step cap at 0.1 ps, and the hold current crosses 10 % once there, so the peak belongs to the measure and not to the solver.
+
+We measured the disable bench's step error first. `Bench.sweep_disable` over the 19 training slews of ebufn_2, at each cap against a cap of 0.2 ps, in a script at commit 1a858eb:
+
+| step cap | worst delay error | worst turn-off time error |
+|---|---|---|
+| 10 ps (before) | 1.79 % (1 to Z at 0.1 ns) | 8.52 % (0 to Z at 0.1 ns) |
+| 5 ps | 0.78 % | 2.93 % |
+| 2 ps | 0.23 % | 0.82 % |
+| 1 ps (chosen) | 0.07 % | 0.28 % |
+
+The dense scan (`gale disable-scan sg13g2_ebufn_2`, make disable-scan) runs ngspice at the quarter points and the middle of every training interval from 0.02 to 0.2 ns. It judges the model at the middle of every load-ratio interval on both load kinds, and the written tables as OpenSTA looks them up, against the bound of 5 % or 2 ps. Run with the scan of commit 679bf42:
+
+| model | slews | entries | failed | worst of the model | worst of the Liberty |
+|---|---|---|---|---|---|
+| CI sample build at commit 1a858eb (19 training slews, 10 ps cap) | 16 | 128 | 6 | 1.68, 1 to Z at 0.0375 ns (26.04 ps against 29.40 ps) | 1.68, the same point |
+| `gale run --active all sg13g2_ebufn_2` at commit 679bf42 | 55 | 660 | 0 | 0.51, 1 to Z turn-off time at 0.02125 ns (20.98 ps against 21.99 ps) | 0.52, 1 to Z at 0.03625 ns (28.72 ps against 29.75 ps) |
+| `make lib unseen disable-scan` (CI sample) at commit 679bf42 | 55 | 440 | 0 | 0.51, as above on the capacitor load | 0.52, as above |
+
+- The point that the second draw found (0.0382 ns, active load, h 1.049) now reads 28.86 ps against 29.24 ps, 0.19 of the bound, where it read 26.02 ps against 29.27 ps.
+- The 1 to Z delay takes the 22x4 rung on both load kinds, at 0.61 of the in-sample target. The other three disable quantities stay on 4x4.
+- ebufn_2's Liberty grows from 13 by 15 to 15 by 15 points (24,534 to 27,679 bytes), and its worst interpolation share stays 0.98 (the enable delay). Its unseen points came to 0.30 of the bound on the capacitor load, where they came to 0.33. The Liberty of the other ten cells of the CI sample is byte for byte as before.
+
 ## Active load against capacitor load
 
 Run: the CI build. Each figure is the median (and range) over all training points of active-load delay or slew over capacitor-load delay or slew at equal h.
