@@ -15,12 +15,16 @@ def unseen_row(cell, load, bound, failed=""):
             "bound": bound, "class": "negative_unate", "failed": failed}
 
 
-def write_unseen(path, rows):
+def write_rows(path, rows, fields=FIELDS):
     with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=FIELDS)
+        writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
         writer.writerows(rows)
     return path
+
+
+def write_unseen(path, rows):
+    return write_rows(path, rows)
 
 
 def test_unseen_worst_per_load_in_both_orders(tmp_path):
@@ -53,11 +57,7 @@ def scan_row(source, load, bound, slew=0.04, failed=""):
 
 
 def write_scan(path, rows):
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=SCAN_FIELDS)
-        writer.writeheader()
-        writer.writerows(rows)
-    return path
+    return write_rows(path, rows, SCAN_FIELDS)
 
 
 def test_scan_worst_per_source_in_both_orders(tmp_path):
