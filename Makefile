@@ -75,7 +75,7 @@ kit-logic: venv
 confirm: venv
 	$(GALE) confirm
 
-# arcs, senses and when strings against the kit's typ Liberty
+# arcs, senses and when strings against the kit's typ Liberty, and the timing groups that make lib merged
 report: venv
 	$(GALE) compare-arcs
 
@@ -90,7 +90,7 @@ signoff:
 histograms: venv
 	$(GALE) histograms $(CELLS)
 
-check: test kit-logic confirm report lib unseen disable-scan paths
+check: test kit-logic confirm lib report unseen disable-scan paths
 	$(MAKE) signoff
 	$(MAKE) histograms
 
@@ -99,6 +99,7 @@ check: test kit-logic confirm report lib unseen disable-scan paths
 release: venv $(CHARLIB_VENV)/installed
 	$(GALE) run --active all $(ALL)
 	$(GALE) merge $(ALL)
+	$(GALE) compare-arcs $(ALL)
 	$(GALE) unseen $(ALL)
 	$(GALE) disable-scan $(ALL)
 	$(GALE) paths

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B14). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B15). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - blocker
      - A grid rule of 1 % or 0.4 ps needed 11 slew points for sg13g2_inv_1 and left every cell out. a221oi_1 came to 56 KB at 7 by 7.
      - Interpolation share of 1.5 % or 0.6 ps at grid-cell centres and edge midpoints, one point inserted at a time in the worst interval, compact rows, 50 KB per cell file.
-     - tests/test_liberty.py covers the grid insertion and tolerance cases and writes an a221oi_1-shaped cell at 8 by 7 under 50 KB. The real a221oi_1 file fits at 7 by 8 but misses the interpolation share there (finding B10).
+     - tests/test_liberty.py covers the grid insertion and tolerance cases, a grid for each template, and an a221oi_1-shaped cell at the grids that would meet its allowances (55 KB). a221oi_1 stays out of the library (finding B10).
    * - R2
      - major
      - Interpolation, in-sample fit and step error added up to about 5 %, leaving nothing for the difference between our bench and the sign-off run.
@@ -129,7 +129,7 @@ Changes to the plan found while building
      - The step cap is the previous point's output slew over 20, within 0.2 to 50 ps. Against a rule five times finer (over 100, within 0.2 to 10 ps) it was off by at most 0.27 to 0.30 % on inv_1, xnor2_1 and a221oi_1 at four slews by 13 loads, and took 1.3 to 1.7 times less time. Every cell's step check now runs the fastest slew over all 13 capacitor loads for the first vector of each arc. The disable bench, whose step only its input ramp sets, has a cap of its own (finding B14). Covered by Bench.step_check on every gale run (tests/test_bench.py checks the rule) and by make bench over the whole grid of a221oi_1 vector 0.
    * - B10
      - sg13g2_a221oi_1 has 21 sensitising vectors and so 84 tables. With every table written at one grid, they need 14 by 13 points to interpolate within 1.5 % or 0.6 ps, and grids of their own would still need about 5,800 values. The 50 KB cell file holds 7 by 8 (47,081 bytes), where the worst table misses by 3.12 times. A spline through the training data needs as many points as the model, so the curvature is the cell's own.
-     - Still open. sg13g2_a221oi_1 is built, fitted and checked, and left out of the library as the plan provides, with its interpolation error in signoff/pending.
+     - The Liberty writer now gives every cell a template for each related pin and kind of table (delay, slew), each grown from its own tables, and tries the plan's remedies in order. For a221oi_1 the worst table misses 1.99 times at 49,846 bytes with grids of their own, 1.31 times at 49,433 bytes with each table's own allowance, and 1.15 times at 49,738 bytes with its one pair of C1 vectors that agree within the fit share merged. It would meet at 93,995, 57,670 and 54,775 bytes. So it stays out of the library, with these figures in signoff/pending (doc/results.md, Liberty grids and remedies). Every other cell meets with grids of their own, in 3,909 to 26,404 bytes.
    * - B11
      - With the light loads, the first point of the first slew runs at the inverter family's lightest load (h = 0.046), where the output edge takes 6 ps. Its step cap came from the 33 ps input ramp, and the step check stopped all four inverters at 1.25 to 1.90 % against a rule five times finer.
      - A point whose output edge asks for a cap under half the one it ran with runs once more with the cap it asks for. The same check then gave 0.27 %, at the heavy loads as before.
@@ -142,6 +142,9 @@ Changes to the plan found while building
    * - B14
      - The disable bench ran at the 10 ps cap with no step check. Against a 0.2 ps cap it was off by up to 1.8 % in delay and 8.5 % in turn-off time over the 19 training slews of ebufn_2, past the 0.5 % step share.
      - The disable bench runs at a 1 ps cap, off by at most 0.28 % there. Every gale run compares it at 0.02, 0.065 and 0.26 ns with a cap five times finer and stops the cell past the share. Covered by Bench.disable_step_check on every gale run and tests/test_bench.py (test_disable_step_check_fails_the_old_10_ps_cap).
+   * - B15
+     - The a221oi_1 C1 output slews missed the in-sample target by 1.6 times at 0.1 ns input slew on the finest rung of the capacitor load (6x12), at 0.65 of the 5 % or 2 ps bound. The first slew tile runs from 0.02 to 0.42 ns, and output slew bends below 0.1 ns. With the fit this far from its share, an allowance of each table's own would be half the fixed share.
+     - The ladder gains a rung 10x12, which splits the slew axis at every training slew below 0.1 ns as well as the load-ratio axis at every second training point. The worst a221oi_1 surface then came to 0.40 of the bound in-sample, and the worst unseen point of every cell came out lower or equal (inv_1 0.53 to 0.33, o21ai_1 0.54 to 0.47, nor2_1 0.51 to 0.42). Covered by tests/test_fit.py (test_a_slew_that_bends_below_0_1_ns_misses_on_6x12_and_meets_on_10x12) and make unseen.
 
 Review of the changed plan
 --------------------------
@@ -201,7 +204,7 @@ Review of the second release
    * - E4
      - Grids of their own alone leave sg13g2_a221oi_1 near 55 KB.
      - An interpolation allowance of each arc's own, at most twice the fixed share, before any merge.
-     - Not covered yet. The a221oi_1 issue (issue 22) confirms the size of the chosen layout in a unit test, or the cell stays listed with its measured size.
+     - The Liberty writer tries grids of their own, each table's own allowance and merged vectors in that order, and reports each by size and worst share. For a221oi_1 they end at 1.99, 1.31 and 1.15 times the allowance within 50 KB, and would meet at 93,995, 57,670 and 54,775 bytes, so the estimate of about 55 KB held. tests/test_liberty.py (test_a221oi_at_the_grids_that_meet_its_allowances_passes_the_size_limit) writes an a221oi_1-shaped cell at the grids that meet, merged as the run merged it, and finds 55,081 bytes. The cell stays listed in signoff/pending with these figures.
    * - E5
      - signoff counts ASAP7 as plain, so its kit median bound would be 25 % on an extracted netlist.
      - The locked signoff/gale-asap7.limits.toml sets reference_plain_pct = 10.

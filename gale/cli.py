@@ -1,6 +1,7 @@
 import argparse
 import csv
 import json
+import math
 import os
 import re
 import resource
@@ -194,52 +195,55 @@ def miller(rows):
             for group, values in ratios.items()}
 
 
-def cell_view(kit, corner, header, logic, arcs, model, pins):
-    """Liberty content of one cell: the capacitor-load model evaluated on a greedy grid."""
+def cell_view(kit, corner, header, logic, arcs, model, pins, remedies=None, limit=libmod.SIZE_LIMIT):
+    """Liberty content of one cell: the capacitor-load model evaluated on a grid of its own for each related
+    pin and kind of table. The remedies are tried in order until the cell meets its allowances within the
+    size limit, and each one tried is returned with its size, its worst share and its merges."""
     cell = logic["cell"]
     drive = model["drive_size_um"]
+    c_in = model["c_in"]
     surfaces = {(s["output"], s["input"], s["timing_type"], s["vector"], s["quantity"]): s
                 for s in model["surfaces"] if s["load"] == "capacitor"}
-    evaluators = [lambda s, h, surface=surface: fitmod.evaluate(surface, s, h, size=drive)
-                  for surface in surfaces.values()]
-    drive = model["drive_size_um"]
-    c_in = model["c_in"]
     # index_2 starts at the lightest load that the cell can drive, one input of the library's smallest pin
     lightest = min(1.0, ratio_from_cap(model["lightest_load_pf"], drive, c_in))
     own_caps = {pin: (value["rise_capacitance"], value["fall_capacitance"])
                 for pin, value in pins.get("outputs", {}).items()}
+    groups = timing_groups(arcs)
+    for group in groups:
+        for key in group_keys(group):
+            if key not in surfaces:
+                raise FlowError(f"{cell}: no model for {key[1]}->{key[0]} {key[2]} vector {key[3]} {key[4]}")
 
-    def tables_of(arc, number, index_s, index_h):
-        tables = {}
-        for quantity in benchmod.QUANTITIES_OF[arc["timing_type"]]:
-            surface = surfaces.get((arc["output"], arc["input"], arc["timing_type"], number, quantity))
-            if surface is None:
-                raise FlowError(f"{cell}: no model for {arc['input']}->{arc['output']} {arc['timing_type']} "
-                                f"vector {number} {quantity}")
+    def template(key):
+        return f"{cell}_{key[1]}_{'delay' if key[4] in fitmod.DELAYS else 'slew'}"
+
+    cache = {}
+
+    def values(key, index_s, index_h):
+        """One table on one grid; a merged group's table is the slowest of its vectors at each point."""
+        found = cache.get((key, tuple(index_s), tuple(index_h)))
+        if found is None:
             ss, hh = np.meshgrid(index_s, index_h, indexing="ij")
-            tables[quantity] = fitmod.evaluate(surface, ss, hh, size=drive).tolist()
-        return tables
+            found = np.max([fitmod.evaluate(surfaces[(*key[:3], number, key[4])], ss, hh, size=drive)
+                            for number in key[3]], axis=0)
+            cache[(key, tuple(index_s), tuple(index_h))] = found
+        return found
 
-    def assemble(index_s, index_h):
-        groups = {}
-        caps = [cap_from_ratio(h, drive, c_in) for h in index_h]
-        for arc in arcs["arcs"]:
-            output = arc["output"]
-            if arc["timing_type"] == "combinational":
-                entries = [(number, vector["sense"], vector["when"], vector["sdf_cond"])
-                           for number, vector in enumerate(arc["vectors"])]
-            else:
-                # one group for both data values: each vector gives the edge that names it
-                entries = [(0, arc["timing_sense"], None, None)]
-            for number, sense, when, sdf_cond in entries:
-                group = {"related_pin": arc["input"], "timing_sense": sense, "timing_type": arc["timing_type"],
-                         "when": when, "sdf_cond": sdf_cond, "tables": tables_of(arc, number, index_s, index_h)}
-                if output in own_caps:
-                    # OpenSTA adds the pin's own capacitance to the load before the lookup
-                    rise, fall = own_caps[output]
-                    own = {"cell_rise": rise, "rise_transition": rise, "cell_fall": fall, "fall_transition": fall}
-                    group["index_2"] = {table: [c + own[table] for c in caps] for table in group["tables"]}
-                groups.setdefault(output, []).append(group)
+    def assemble(groups, indices):
+        caps = {name: [cap_from_ratio(h, drive, c_in) for h in index_h] for name, (_, index_h) in indices.items()}
+        by_pin = {}
+        for group in groups:
+            keys = group_keys(group, merged=True)
+            entry = {"related_pin": group["input"], "timing_sense": group["sense"], "timing_type": group["timing_type"],
+                     "when": group["when"], "sdf_cond": group["sdf_cond"],
+                     "template": {key[4]: template(key) for key in keys},
+                     "tables": {key[4]: values(key, *indices[template(key)]).tolist() for key in keys}}
+            if group["output"] in own_caps:
+                # OpenSTA adds the pin's own capacitance to the load before the lookup
+                rise, fall = own_caps[group["output"]]
+                own = {"cell_rise": rise, "rise_transition": rise, "cell_fall": fall, "fall_transition": fall}
+                entry["index_2"] = {key[4]: [c + own[key[4]] for c in caps[template(key)]] for key in keys}
+            by_pin.setdefault(group["output"], []).append(entry)
         pin_list = []
         for pin in logic["inputs"]:
             rise, fall = pins["pins"][pin]["rise_capacitance"], pins["pins"][pin]["fall_capacitance"]
@@ -247,48 +251,187 @@ def cell_view(kit, corner, header, logic, arcs, model, pins):
                              "rise_capacitance": rise, "fall_capacitance": fall})
         for output in logic["outputs"]:
             entry = {"name": output, "direction": "output", "function": logic["functions"][output],
-                     "three_state": logic["three_state"].get(output), "timing": groups.get(output, [])}
+                     "three_state": logic["three_state"].get(output), "timing": by_pin.get(output, [])}
             if output in own_caps:
                 rise, fall = own_caps[output]
                 entry.update(capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
             pin_list.append(entry)
         return {
-            "cell": cell, "area": kitmod.cell_area(kit, cell), "template": f"gale_{cell}_delay",
-            "index_1": list(index_s), "index_2": caps,
+            "cell": cell, "area": kitmod.cell_area(kit, cell),
+            "templates": {name: {"index_1": list(index_s), "index_2": caps[name]}
+                          for name, (index_s, _) in sorted(indices.items())},
             "comment": f"generated by make lib (gale run {cell}) at corner {corner} from the capacitor-load model",
             "pins": pin_list,
         }
 
     library = LIBRARY.format(corner=corner)
 
-    def size(count_s, count_h):
-        index_s = np.geomspace(benchmod.SLEWS[0], benchmod.SLEWS[-1], count_s)
-        index_h = np.geomspace(lightest, benchmod.RATIOS[-1], count_h)
-        return len(libmod.render_cell(assemble(index_s, index_h), header, library).encode())
+    # REMEDIES
+    tried, merges, grids = [], [], None
+    for remedy in remedies or REMEDIES:
+        if remedy not in REMEDIES:
+            raise FlowError(f"{cell}: no remedy '{remedy}'")
+        if remedy == REMEDIES[2]:
+            if grids is None:
+                raise FlowError(f"{cell}: merging compares vectors on the grids of the remedy before it")
+            # vectors are compared on the grids at which the allowances stopped
+            previous = grids.indices
+            groups, merges = merge_groups(groups, lambda key: values(key, *previous[template(key)]))
+        factors = (dict.fromkeys(surfaces, 1.0) if remedy == REMEDIES[0] else arc_allowances(cell, surfaces))
+        members = {}
+        for group in groups:
+            for key in group_keys(group, merged=True):
+                allowed = min(factors[(*key[:3], number, key[4])] for number in key[3])
+                members.setdefault(template(key), []).append((key, allowed))
+        templates = {name: [(lambda s, h, key=key: np.max([fitmod.evaluate(surfaces[(*key[:3], n, key[4])], s, h,
+                                                                            size=drive) for n in key[3]], axis=0),
+                             allowed) for key, allowed in entries] for name, entries in members.items()}
 
-    grid = libmod.choose_grid(evaluators, (benchmod.SLEWS[0], benchmod.SLEWS[-1]),
-                              (lightest, benchmod.RATIOS[-1]), size, cell)
-    view = assemble(grid.index_s, grid.index_h)
-    worst = list(surfaces)[grid.worst.table]
-    where = (f"{worst[1]}->{worst[0]} {worst[2]} vector {worst[3]} {worst[4]} at slew {grid.worst.s:.4g} ns, "
-             f"h {grid.worst.h:.4g}")
-    return view, grid, where
+        def size(indices):
+            return len(libmod.render_cell(assemble(groups, indices), header, library).encode())
+
+        grids = libmod.choose_grids(templates, (benchmod.SLEWS[0], benchmod.SLEWS[-1]),
+                                    (lightest, benchmod.RATIOS[-1]), size, cell, limit)
+        if not grids.met and grids.stopped_by == "size" and limit == libmod.SIZE_LIMIT:
+            # the smallest file that this remedy would meet in, for the report of a cell left out
+            unlimited = libmod.choose_grids(templates, (benchmod.SLEWS[0], benchmod.SLEWS[-1]),
+                                            (lightest, benchmod.RATIOS[-1]), size, cell, math.inf)
+            needed = ({"bytes": size(unlimited.indices),
+                       "grids": {name: [len(s), len(h)] for name, (s, h) in sorted(unlimited.indices.items())}}
+                      if unlimited.met else None)
+        else:
+            needed = None
+        key, allowed = members[grids.worst.template][grids.worst.table]
+        where = (f"{key[1]}->{key[0]} {key[2]} vector {'+'.join(map(str, key[3]))} {key[4]} at slew "
+                 f"{grids.worst.s:.4g} ns, h {grids.worst.h:.4g}, allowance {allowed:.2f}")
+        tried.append({"remedy": remedy, "met": grids.met, "stopped_by": grids.stopped_by, "bytes": size(grids.indices),
+                      "worst_ratio": grids.worst.ratio, "worst_at": where, "merges": merges, "to_meet": needed,
+                      "grids": {name: [len(s), len(h)] for name, (s, h) in sorted(grids.indices.items())}})
+        if grids.met:
+            break
+    return assemble(groups, grids.indices), tried
+
+
+# The remedies of a cell that misses its interpolation share within the size limit, in the order tried
+REMEDIES = ("grids of their own", "allowance of each arc's own", "merged timing groups")
+
+
+def timing_groups(arcs):
+    """The Liberty timing groups of a cell, one for each combinational vector and one for each three-state arc,
+    whose vectors each give the edge that names them."""
+    groups = []
+    for arc in arcs["arcs"]:
+        base = {"output": arc["output"], "input": arc["input"], "timing_type": arc["timing_type"]}
+        if arc["timing_type"] == "combinational":
+            groups += [{**base, "vectors": [number], "sense": vector["sense"], "when": vector["when"],
+                        "sdf_cond": vector["sdf_cond"]} for number, vector in enumerate(arc["vectors"])]
+        else:
+            groups.append({**base, "vectors": [0], "sense": arc["timing_sense"], "when": None, "sdf_cond": None})
+    return groups
+
+
+def group_keys(group, merged=False):
+    """The table keys of a group: (output, input, timing type, vector, quantity), with the tuple of its
+    vectors in place of the vector when merged."""
+    vectors = [tuple(group["vectors"])] if merged else group["vectors"]
+    return [(group["output"], group["input"], group["timing_type"], vector, quantity)
+            for vector in vectors for quantity in benchmod.QUANTITIES_OF[group["timing_type"]]]
+
+
+def merge_groups(groups, table_of, share=benchmod.FIT_SHARE):
+    """Combinational groups of one related pin and sense whose tables all agree within share (%, ns) at
+    every grid point are written as one group, with the OR of their when strings and the slowest value at
+    each point. table_of(key) gives a table on its grid, key as group_keys(merged=True) gives it. Returns
+    the groups and the merges, each with the worst difference as a share of share."""
+    merged, merges = [], []
+    for group in groups:
+        partner = None
+        if group["timing_type"] == "combinational":
+            for other in merged:
+                if (other["timing_type"], other["input"], other["output"], other["sense"]) != \
+                        (group["timing_type"], group["input"], group["output"], group["sense"]):
+                    continue
+                worst = max(float(np.max(fitmod.error_ratio(np.minimum(table_of(mine), table_of(theirs)),
+                                                            np.maximum(table_of(mine), table_of(theirs)), *share)))
+                            for mine, theirs in zip(group_keys(group, merged=True), group_keys(other, merged=True)))
+                if worst <= 1:
+                    partner = (other, worst)
+                    break
+        if partner is None:
+            merged.append(dict(group))
+            continue
+        other, worst = partner
+        other["vectors"] = other["vectors"] + group["vectors"]
+        other["parts"] = other.get("parts", [(other["when"], other["sdf_cond"])]) + [(group["when"], group["sdf_cond"])]
+        other["when"] = "|".join(f"({when})" for when, _ in other["parts"])
+        other["sdf_cond"] = "||".join(f"({sdf})" for _, sdf in other["parts"])
+        merges.append({"input": group["input"], "output": group["output"], "vectors": list(other["vectors"]),
+                       "when": other["when"], "worst_share": worst})
+    for group in merged:
+        group.pop("parts", None)
+    return merged, merges
+
+
+def arc_allowances(cell, surfaces):
+    """Each table's own allowance: what the bound leaves after its worst in-sample fit error on the capacitor
+    load, the step share and the margin. The Liberty tables err by their own fit and interpolation alone."""
+    factors = {}
+    for key in surfaces:
+        in_sample = surfaces[key]["in_sample"]
+        if not in_sample or in_sample.get("bound_share") is None:
+            raise FlowError(f"{cell}: {key[1]}->{key[0]} {key[2]} vector {key[3]} {key[4]} has no in-sample fit error")
+        factors[key] = libmod.allowance(in_sample["bound_share"])
+    return factors
+
+
+def grid_text(grids):
+    """The grids of a cell's templates, as their count and the points of the largest."""
+    largest = max(grids.values(), key=lambda shape: shape[0] * shape[1])
+    return f"{len(grids)}, largest {largest[0]}x{largest[1]}"
+
+
+def merge_lines(cells, corner, build):
+    """The vectors that each cell's Liberty step wrote as one timing group, from its report."""
+    lines = []
+    for cell in cells:
+        path = build / "reports" / f"liberty_{corner}_{cell}.json"
+        if not path.exists():
+            raise FlowError(f"{path} is missing; the arc diff lists the Liberty's merges, so run make lib first")
+        report = json.loads(path.read_text())
+        try:
+            found = report["remedies"][-1]["merges"]
+        except (KeyError, IndexError, TypeError):
+            raise FlowError(f"{path} names no merges of its last remedy") from None
+        for merge in found:
+            state = "in the library" if report["met"] else "in the cell file, which is left out"
+            lines.append(f"- {cell} {merge['input']}->{merge['output']}: vectors "
+                         f"{', '.join(map(str, merge['vectors']))} as one group when {merge['when']}, within "
+                         f"{merge['worst_share']:.2f} of the fit share, {state}")
+    return lines
+
+
+def remedy_text(entry):
+    merged = f" ({len(entry['merges'])} merged)" if entry["remedy"] == REMEDIES[2] else ""
+    needed = (f", meets in {entry['to_meet']['bytes']} bytes" if entry["to_meet"]
+              else ", meets in no file" if entry["stopped_by"] == "size" else "")
+    return (f"with {entry['remedy']}{merged} the worst table misses its allowance {entry['worst_ratio']:.2f} times in "
+            f"{entry['bytes']} bytes{needed} (stopped by {entry['stopped_by']}; {entry['worst_at']})")
 
 
 def step_liberty(kit, corner, header, logic, arcs, model, pins, build):
     cell = logic["cell"]
-    view, grid, where = cell_view(kit, corner, header, logic, arcs, model, pins)
+    view, tried = cell_view(kit, corner, header, logic, arcs, model, pins)
     text = libmod.render_cell(view, header, LIBRARY.format(corner=corner))
     path = build / "lib" / "cells" / corner / f"{cell}.lib"
-    report = {"cell": cell, "grid": [len(grid.index_s), len(grid.index_h)], "met": grid.met,
-              "worst_ratio": grid.worst.ratio, "worst_at": where, "bytes": len(text.encode())}
-    if not grid.met:
+    last = tried[-1]
+    report = {"cell": cell, "grids": last["grids"], "met": last["met"], "remedy": last["remedy"],
+              "worst_ratio": last["worst_ratio"], "worst_at": last["worst_at"], "bytes": len(text.encode()),
+              "remedies": tried}
+    if not last["met"]:
         for stale in (path, path.parent / f"{cell}.view.json"):
             if stale.exists():
                 stale.unlink()
-        report["left_out"] = (f"interpolation misses {libmod.TOLERANCE_PCT} % or {libmod.TOLERANCE_NS * 1e3:g} ps "
-                              f"by {grid.worst.ratio:.2f} times at {len(grid.index_s)} by {len(grid.index_h)} "
-                              f"points, worst {where} (stopped by {grid.stopped_by})")
+        report["left_out"] = "; ".join(remedy_text(entry) for entry in tried)
     else:
         libmod.write_text(path, text)
         (path.parent / f"{cell}.view.json").write_text(json.dumps(view))
@@ -469,9 +612,9 @@ def liberty_cell(cell, corner, build):
     header = kitmod.read_header(kit, corner)
     logic = logicmod.read_logic(build / "logic" / f"{cell}.json")
     arcs = arcmod.read_arcs(build / "arcs" / f"{cell}.json")
+    model = fitmod.read_model(build / "models" / corner / f"{cell}.json")
     pins = json.loads((build / "results" / corner / f"{cell}.pins.json").read_text())
     rows = benchmod.read_results(build / "results" / corner / f"{cell}.csv")
-    model = fitmod.read_model(build / "models" / corner / f"{cell}.json")
     report = step_liberty(kit, corner, header, logic, arcs, model, pins, build)
     report["bench"] = {key: pins[key] for key in ("step_error_pct", "step_error_at", "three_state_checks")}
     report["miller"] = miller(rows)
@@ -942,17 +1085,18 @@ def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeli
     if lightest:
         lines += [f"Lightest load, the smallest input capacitance of the library: {lightest}", ""]
     lines += ["Bench seconds add up the cell's jobs. A family is fitted as one job, and each member shows its time.", "",
-              "| cell | bench seconds | fit seconds | step error | Liberty grid | bytes | interpolation worst ratio | "
-              "fit worst in-sample, capacitor | fit worst in-sample, active | groups off the active load | in Liberty |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| cell | bench seconds | fit seconds | step error | Liberty grids | bytes | interpolation worst ratio | "
+              "remedy | fit worst in-sample, capacitor | fit worst in-sample, active | groups off the active load | "
+              "in Liberty |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, report in sorted(reports.items()):
         lines.append(f"| {cell} | {report['seconds']['bench']:.0f} | {report['seconds']['fit']:.0f} | "
                      f"{report['bench']['step_error_pct']:.3f} % | "
-                     f"{report['grid'][0]}x{report['grid'][1]} | {report['bytes']} | {report['worst_ratio']:.2f} | "
-                     f"{_worst_fit(report, 'capacitor')} | {_worst_fit(report, 'active')} | "
+                     f"{grid_text(report['grids'])} | {report['bytes']} | {report['worst_ratio']:.2f} | "
+                     f"{report['remedy']} | {_worst_fit(report, 'capacitor')} | {_worst_fit(report, 'active')} | "
                      f"{report['active_not_built']} | {'yes' if report['met'] else report['left_out']} |")
     for cell, error in sorted(failures.items()):
-        lines.append(f"| {cell} | | | | | | | | | | failed: {error} |")
+        lines.append(f"| {cell} | | | | | | | | | | | failed: {error} |")
     if fit_total is not None:
         lines += ["", f"The fits took {fit_total:.0f} core-seconds in all."]
     summary = {"wall_seconds": wall, "c_in": c_in, "c_in_by_step": again, "lightest_load": lightest,
@@ -1216,7 +1360,8 @@ def main(argv=None):
                 arcs = step_arcs(step_logic(kit, cell, build), build)
                 groups = kitref.kit_timings(library, cell)
                 rows.append((arcs, groups, *kitref.compare_arcs(arcs, groups)))
-            print(kitref.arcs_report(rows, build / "reports" / "arcs_vs_kit.md"))
+            print(kitref.arcs_report(rows, build / "reports" / "arcs_vs_kit.md",
+                                     merges=merge_lines(args.cells or FIRST_RELEASE, args.corner, build)))
         elif args.command == "bench":
             benchmark(args.corner, build)
         elif args.command == "release-summary":

@@ -16,6 +16,9 @@ DELAYS = {"cell_rise", "cell_fall"}
 # in-sample target of a region
 TARGET_PCT = 2.0
 TARGET_NS = 0.001
+# the specification's bound on unseen points and Liberty tables
+BOUND_PCT = 5.0
+BOUND_NS = 0.002
 
 # Delays are fitted as delay + DELAY_SHIFT * slew. The input ramp starts 0.83 slew before its 50 % point,
 # so this sum stays positive even where a slow input gives a negative 50 % delay, which a_i >= 0 cannot.
@@ -343,7 +346,8 @@ def fit_surface(tables, quantity, name="4x4", ratios=RATIOS, slews=SLEWS):
 
 
 def surface_worst(surface, tables, ratios=RATIOS, slews=SLEWS):
-    worst = None
+    """The worst training point against the target (share, %, ps), and the worst share of the bound."""
+    worst, bound = None, 0.0
     for size, table in tables:
         values = evaluate(surface, *np.meshgrid(slews, ratios, indexing="ij"), size=size)
         errors = error_ratio(values, table, TARGET_PCT, TARGET_NS)
@@ -352,7 +356,8 @@ def surface_worst(surface, tables, ratios=RATIOS, slews=SLEWS):
         found = (float(errors[index]), float(100 * relative[index]), float(1e3 * abs(values[index] - table[index])))
         if worst is None or found[0] > worst[0]:
             worst = found
-    return worst
+        bound = max(bound, float(np.max(error_ratio(values, table, BOUND_PCT, BOUND_NS))))
+    return (*worst, bound)
 
 
 def fit_quantity(tables, quantity, ratios=RATIOS, slews=SLEWS):
@@ -369,6 +374,7 @@ def fit_quantity(tables, quantity, ratios=RATIOS, slews=SLEWS):
             surface, worst = finer, finer_worst
     if worst is not None:
         surface["in_sample"] = {"worst_ratio": worst[0], "worst_pct": worst[1], "worst_ps": worst[2],
+                                "bound_share": worst[3],
                                 "median_pct": float(np.median([r["median_pct"] for r in surface["regions"]]))}
     else:
         surface["in_sample"] = None

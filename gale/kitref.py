@@ -200,7 +200,7 @@ def compare_arcs(arcs, kit_groups, peer="the kit"):
     return differences, oddities
 
 
-def arcs_report(rows, path, title="Timing groups against the kit's typ Liberty", peer="kit", intro=()):
+def arcs_report(rows, path, title="Timing groups against the kit's typ Liberty", peer="kit", intro=(), merges=None):
     lines = [f"# {title}", "", *intro, *([""] if intro else []),
              f"| cell | GALE groups | {peer} groups | differences | {peer} oddities |", "|---|---|---|---|---|"]
     for arcs, kit_groups, differences, oddities in rows:
@@ -210,6 +210,8 @@ def arcs_report(rows, path, title="Timing groups against the kit's typ Liberty",
     lines += [f"- {d}" for row in rows for d in row[2]] or ["none"]
     lines += ["", f"## {peer[0].upper() + peer[1:]} oddities", ""]
     lines += [f"- {o}" for row in rows for o in row[3]] or ["none"]
+    if merges is not None:
+        lines += ["", "## Timing groups merged in the Liberty", ""] + (merges or ["none"])
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return "\n".join(lines)

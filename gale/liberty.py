@@ -7,6 +7,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+from gale.bench import STEP_SHARE_PCT
+from gale.fit import BOUND_NS, BOUND_PCT
 from gale.jsonfile import read_checked
 from gale.kit import HEADER_KEYS
 
@@ -15,6 +17,7 @@ TOLERANCE_NS = 0.0006   # 0.6 ps
 SIZE_LIMIT = 50_000     # bytes per cell file
 START_POINTS = 5        # per axis, log-spaced
 POINT_LIMIT = 40        # per axis, guards a surface that never converges
+MAX_ALLOWANCE = 2.0     # an arc's own allowance is at most twice the fixed share
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -42,24 +45,44 @@ class LibertyError(Exception):
 
 
 class Worst(NamedTuple):
-    ratio: float        # interpolation error over allowed error
+    ratio: float        # interpolation error over the table's allowed error
     s: float            # ns
     h: float
-    table: int          # position in the surface list
+    table: int          # position in its template's table list
+    template: str = None
 
 
 @dataclass
-class Grid:
-    index_s: list
-    index_h: list
-    worst: Worst
+class Grids:
+    indices: dict       # template name -> (index_s, index_h)
+    worst: Worst        # the worst table of the cell
     met: bool
     stopped_by: str = None      # "size" or "points" when not met
 
 
+# ACCURACY BUDGET
+# Shares of the specification's bound of 5 % or 2 ps. The fixed interpolation share of 1.5 % or 0.6 ps is
+# 0.3 of the bound on either side, and the step share and the margin take 0.5 % each.
+MARGIN_PCT = 0.5
+FIXED_SHARE = TOLERANCE_PCT / BOUND_PCT
+STEP_AND_MARGIN = (STEP_SHARE_PCT + MARGIN_PCT) / BOUND_PCT
+
+
+def allowance(fit_share):
+    """An arc's own interpolation allowance, as a factor on the fixed share: what the bound leaves after the
+    arc's worst in-sample fit error (a share of the bound), the step share and the margin, at most
+    MAX_ALLOWANCE."""
+    if isinstance(fit_share, bool) or not isinstance(fit_share, (int, float)) or not 0 <= fit_share < math.inf:
+        raise LibertyError(f"fit error {fit_share!r} is not a share of the bound")
+    left = 1 - fit_share - STEP_AND_MARGIN
+    if left <= 0:
+        raise LibertyError(f"a fit error of {fit_share:.2f} of the bound leaves no interpolation allowance")
+    return min(MAX_ALLOWANCE, left / FIXED_SHARE)
+
+
 # CELL VIEW
 
-VIEW_KEYS = ["cell", "area", "template", "index_1", "index_2", "comment", "pins"]
+VIEW_KEYS = ["cell", "area", "templates", "comment", "pins"]
 
 
 def check_view(data, label):
@@ -104,33 +127,50 @@ def _axis(index, label):
 
 # GRID
 
-def choose_grid(surfaces, s_range, h_range, render_size=None, cell=None):
+def choose_grids(templates, s_range, h_range, render_size=None, cell=None, limit=SIZE_LIMIT):
+    """templates: name -> list of (table, allowance), a table being a callable (s, h) -> values and its
+    allowance the factor on the fixed interpolation share. Every template starts at START_POINTS by
+    START_POINTS, and one point at a time goes into the template and axis interval with the worst error,
+    until every table is within its allowance or the cell file would pass limit bytes. render_size takes
+    name -> (index_s, index_h) and gives the cell file's bytes."""
     label = cell or "grid"
-    if not surfaces:
-        raise LibertyError(f"{label}: no surfaces to place a grid on")
+    if not templates or not all(templates.values()):
+        raise LibertyError(f"{label}: no tables to place a grid on")
     s_low, s_high = _span(s_range, "s_range", label)
     h_low, h_high = _span(h_range, "h_range", label)
-    index_s = [float(value) for value in np.geomspace(s_low, s_high, START_POINTS)]
-    index_h = [float(value) for value in np.geomspace(h_low, h_high, START_POINTS)]
+    indices = {name: ([float(value) for value in np.geomspace(s_low, s_high, START_POINTS)],
+                      [float(value) for value in np.geomspace(h_low, h_high, START_POINTS)]) for name in templates}
+    surveys = {name: _survey(templates[name], *indices[name], f"{label} {name}") for name in templates}
 
-    if _too_big(render_size, len(index_s), len(index_h), label):
-        worst, _ = _survey(surfaces, index_s, index_h, label)
-        return Grid(index_s, index_h, worst, False, "size")
+    def worst_of(name):
+        return surveys[name][0]._replace(template=name)
+
+    if _too_big(render_size, indices, label, limit):
+        return Grids(indices, worst_of(_worst_name(surveys)), False, "size")
 
     while True:
-        worst, (axis, interval) = _survey(surfaces, index_s, index_h, label)
+        name = _worst_name(surveys)
+        worst, (axis, interval) = surveys[name]
         if worst.ratio <= 1:
-            return Grid(index_s, index_h, worst, True)
+            return Grids(indices, worst_of(name), True)
 
-        count_s = len(index_s) + (axis == "s")
-        count_h = len(index_h) + (axis == "h")
-        if max(count_s, count_h) > POINT_LIMIT:
-            return Grid(index_s, index_h, worst, False, "points")
-        if _too_big(render_size, count_s, count_h, label):
-            return Grid(index_s, index_h, worst, False, "size")
-
+        index_s, index_h = (list(index) for index in indices[name])
         index = index_s if axis == "s" else index_h
         index.insert(interval + 1, math.sqrt(index[interval] * index[interval + 1]))
+        if max(len(index_s), len(index_h)) > POINT_LIMIT:
+            return Grids(indices, worst_of(name), False, "points")
+        trial = {**indices, name: (index_s, index_h)}
+        if _too_big(render_size, trial, label, limit):
+            return Grids(indices, worst_of(name), False, "size")
+        indices = trial
+        surveys[name] = _survey(templates[name], index_s, index_h, f"{label} {name}")
+
+
+def _worst_name(surveys):
+    """The template whose worst table reads worst; of equal ones, the first."""
+    names = list(surveys)
+    ratios = [surveys[name][0].ratio for name in names]
+    return names[int(np.argmax(ratios))]
 
 
 def _span(bounds, label, cell):
@@ -143,16 +183,17 @@ def _span(bounds, label, cell):
     return low, high
 
 
-def _too_big(render_size, count_s, count_h, label):
+def _too_big(render_size, indices, label, limit):
     if render_size is None:
         return False
-    size = render_size(count_s, count_h)
+    size = render_size(indices)
     if isinstance(size, bool) or not isinstance(size, (int, np.integer)) or size <= 0:
-        raise LibertyError(f"{label}: render_size gave {size!r} for {count_s} by {count_h}, not a byte count")
-    return size > SIZE_LIMIT
+        shape = ", ".join(f"{name} {len(s)} by {len(h)}" for name, (s, h) in indices.items())
+        raise LibertyError(f"{label}: render_size gave {size!r} for {shape}, not a byte count")
+    return size > limit
 
 
-def _survey(surfaces, index_s, index_h, label):
+def _survey(tables, index_s, index_h, label):
     s = np.array(index_s)
     h = np.array(index_h)
     middle_s = np.sqrt(s[:-1] * s[1:])
@@ -162,14 +203,16 @@ def _survey(surfaces, index_s, index_h, label):
     checks = ((middle_s, h), (s, middle_h), (middle_s, middle_h))
 
     worst = None
-    for position, surface in enumerate(surfaces):
+    for position, (surface, allowance) in enumerate(tables):
+        if not (isinstance(allowance, (int, float)) and 0 < allowance <= MAX_ALLOWANCE):
+            raise LibertyError(f"{label}: table {position} has allowance {allowance!r}, not in (0, {MAX_ALLOWANCE}]")
         nodes = _evaluate(surface, s, h, position, label)
         ratios = []
         for points_s, points_h in checks:
             model = _evaluate(surface, points_s, points_h, position, label)
             grid_s, grid_h = np.meshgrid(points_s, points_h, indexing="ij")
             error = np.abs(bilinear(nodes, s, h, grid_s, grid_h) - model)
-            allowed = np.maximum(TOLERANCE_PCT / 100 * np.abs(model), TOLERANCE_NS)
+            allowed = allowance * np.maximum(TOLERANCE_PCT / 100 * np.abs(model), TOLERANCE_NS)
             ratios.append(error / allowed)
         for kind, ratio in enumerate(ratios):
             i, j = np.unravel_index(np.argmax(ratio), ratio.shape)
@@ -241,13 +284,17 @@ def _library(cells, header, library_name):
         if name in names:
             raise LibertyError(f"{library_name}: cell {name} appears twice")
         names.add(name)
-        template = _required(cell, "template", "template", name)
-        _check_name(template, "template", name)
-        index_1 = _index(_required(cell, "index_1", "index_1", name), "index_1", name)
-        index_2 = _index(_required(cell, "index_2", "index_2", name), "index_2", name)
-        if template in templates and templates[template] != (index_1, index_2):
-            raise LibertyError(f"{name}: template {template} is declared by another cell with other indices")
-        templates[template] = (index_1, index_2)
+        own = _required(cell, "templates", "templates", name)
+        if not isinstance(own, dict) or not own:
+            raise LibertyError(f"{name}: templates must name at least one grid")
+        for template, grid in own.items():
+            _check_name(template, "template", name)
+            where = f"{name} template {template}"
+            index_1 = _index(_required(grid, "index_1", "index_1", where), "index_1", where)
+            index_2 = _index(_required(grid, "index_2", "index_2", where), "index_2", where)
+            if template in templates and templates[template] != (index_1, index_2):
+                raise LibertyError(f"{name}: template {template} is declared by another cell with other indices")
+            templates[template] = (index_1, index_2)
 
     for template, (index_1, index_2) in templates.items():
         lines += [
@@ -433,26 +480,35 @@ def _timing(group, cell, where, inputs):
     if not tables:
         raise LibertyError(f"{where}: no tables")
 
-    # A pin with its own capacitance is looked up at external plus pin load, so its group carries its own
-    # index_2, one list for every table or one per table because rise and fall capacitance differ.
-    index_1 = _index(cell["index_1"], "index_1", where)
+    # Each table names its template. A pin with its own capacitance is looked up at external plus pin load,
+    # so its group carries its own index_2, one list per table because rise and fall capacitance differ.
+    names = _required(group, "template", "template", where)
+    if not isinstance(names, dict) or set(names) != set(tables):
+        raise LibertyError(f"{where}: template must name one template for each of {sorted(tables)}")
     override = group.get("index_2")
-    if isinstance(override, dict) and set(override) != set(tables):
-        raise LibertyError(f"{where}: index_2 names tables {sorted(override)}, the group holds {sorted(tables)}")
+    if override is not None and (not isinstance(override, dict) or set(override) != set(tables)):
+        raise LibertyError(f"{where}: index_2 must give one list for each of {sorted(tables)}")
 
     for table in TABLE_ORDER:
         if table not in tables:
             continue
+        template = names[table]
+        if template not in cell["templates"]:
+            raise LibertyError(f"{where}: {table} names template {template!r}, which the cell does not declare")
+        grid = cell["templates"][template]
+        index_1 = _index(grid["index_1"], "index_1", f"{where} {table}")
         if override is None:
-            index_2 = _index(cell["index_2"], "index_2", where)
+            index_2 = _index(grid["index_2"], "index_2", f"{where} {table}")
         else:
-            index_2 = _index(override[table] if isinstance(override, dict) else override, "index_2", f"{where} {table}")
+            index_2 = _index(override[table], "index_2", f"{where} {table}")
+            if len(index_2) != len(grid["index_2"]):
+                raise LibertyError(f"{where}: {table} has {len(index_2)} load points, its template {len(grid['index_2'])}")
         values = np.asarray(tables[table], dtype=float)
         if values.shape != (len(index_1), len(index_2)):
             raise LibertyError(f"{where}: {table} has shape {values.shape}, the grid is {len(index_1)} by {len(index_2)}")
         if not np.all(np.isfinite(values)):
             raise LibertyError(f"{where}: {table} holds a value that is not finite")
-        lines.append(f"        {table} ({cell['template']}) {{")
+        lines.append(f"        {table} ({template}) {{")
         if override is not None:
             lines.append(f"index_1 (\"{_row(index_1, 6)}\");")
             lines.append(f"index_2 (\"{_row(index_2, 6)}\");")

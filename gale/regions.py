@@ -14,13 +14,15 @@ LATTICES = {
     "6x6": {"slew": SIX, "ratio": [0, 4, 8, 12, 16, 20, 24], "step": 4},
     "6x12": {"slew": SIX, "ratio": list(range(0, 25, 2)), "step": 2},
     "6x24": {"slew": SIX, "ratio": list(range(25)), "step": 1},
+    "10x12": {"slew": [0.02, 0.03, 0.045, 0.065, 0.1] + SIX[1:], "ratio": list(range(0, 25, 2)), "step": 2},
     "22x4": {"slew": [round(0.02 + 0.005 * k, 4) for k in range(17)] + SIX[1:], "ratio": [0, 6, 12, 18, 24],
              "step": 6},
 }
-# The last rung splits the slew axis every 5 ps up to 0.1 ns instead, for the disable delay, which turns
-# over in slew there (finding B7). Only the disable bench trains on those slews, so no other quantity
-# can take this rung.
-LADDER = ["4x4", "6x6", "6x12", "6x24", "22x4"]
+# Where the load-ratio rungs still miss, 10x12 splits the slew axis at every training slew below 0.1 ns
+# as well, because output slew bends there too (the a221oi_1 C1 slews missed by 1.6 ps at 0.1 ns on 6x12).
+# The last rung splits it every 5 ps up to 0.1 ns, for the disable delay, which turns over in slew there
+# (finding B13). Only the disable bench trains on those slews, so no other quantity can take that rung.
+LADDER = ["4x4", "6x6", "6x12", "6x24", "10x12", "22x4"]
 
 
 def _index(axis, value, label):

@@ -13,7 +13,7 @@ from gale.loads import cap_from_ratio, ratio_from_cap
 SEED = 2005
 POINTS = 12
 QUARTER = 0.25
-BOUND_PCT, BOUND_NS = 5.0, 0.002          # the specification's bound on unseen points
+BOUND_PCT, BOUND_NS = fitmod.BOUND_PCT, fitmod.BOUND_NS
 TARGET_PCT, TARGET_NS = FIT_SHARE          # our design target, reported beside it
 FIELDS = ["cell", "output", "input", "timing_type", "vector", "load", "slew", "cap"]
 
@@ -231,7 +231,10 @@ def judge_scan_liberty(cell, output, pin, measured, view, loads):
         raise UnseenError(f"{cell}: the disable group of {pin}->{output} holds no tables")
     results = []
     for table, values in sorted(group["tables"].items()):
-        own, index_2 = 0.0, view["index_2"]
+        grid = view["templates"].get(group.get("template", {}).get(table))
+        if grid is None:
+            raise UnseenError(f"{cell}: the {table} table of {pin}->{output} names no template of the view")
+        own, index_2 = 0.0, grid["index_2"]
         if "index_2" in group:
             key = "rise_capacitance" if "rise" in table else "fall_capacitance"
             if key not in entry:
@@ -241,7 +244,7 @@ def judge_scan_liberty(cell, output, pin, measured, view, loads):
         for slew, run in sorted(measured.items()):
             if table not in run:
                 raise UnseenError(f"{cell}: the scan has no {table} at slew {slew} ns")
-            values_at = np.ravel(libmod.bilinear(values, view["index_1"], index_2, slew, y))
+            values_at = np.ravel(libmod.bilinear(values, grid["index_1"], index_2, slew, y))
             bounds = fitmod.error_ratio(values_at, run[table], BOUND_PCT, BOUND_NS)
             at = fitmod.worst_index(bounds)
             result = {"cell": cell, "output": output, "input": pin, "timing_type": DISABLE, "vector": 0,

@@ -1,5 +1,6 @@
 import os
 
+import numpy as np
 import pytest
 
 from gale import cli
@@ -186,3 +187,67 @@ def test_pending_keys_and_the_cells_left_out(tmp_path, monkeypatch):
                                   "gale:liberty:sg13g2_mux2_1/slow/present", "build:next-corners"]
     assert cli.left_out("typ") == {"sg13g2_a221oi_1"}
     assert cli.library_cells("typ") == [cell for cell in cli.FIRST_RELEASE if cell != "sg13g2_a221oi_1"]
+
+
+# TIMING GROUPS AND MERGES
+
+def merge_case(slower_first, second_scale):
+    """Two C1 vectors of an a221oi_1-like cell on a 2 by 2 grid; the second's tables are the first's times
+    second_scale, and slower_first puts the slower vector first."""
+    arcs = {"arcs": [{"output": "Y", "input": "C1", "timing_type": "combinational",
+                      "vectors": [{"sense": "negative_unate", "when": "A1&!A2", "sdf_cond": "A1==1'b1&&A2==1'b0"},
+                                  {"sense": "negative_unate", "when": "!A1&A2", "sdf_cond": "A1==1'b0&&A2==1'b1"}]},
+                     {"output": "Y", "input": "A1", "timing_type": "combinational",
+                      "vectors": [{"sense": "negative_unate", "when": "A2&!C1", "sdf_cond": "A2==1'b1&&C1==1'b0"}]}]}
+    base = np.array([[0.040, 0.080], [0.060, 0.120]])
+    scales = {0: second_scale if slower_first else 1.0, 1: 1.0 if slower_first else second_scale}
+    tables = {}
+    for key in cli.group_keys({"output": "Y", "input": "C1", "timing_type": "combinational", "vectors": [0, 1]}):
+        tables[key] = base * scales[key[3]]
+    for key in cli.group_keys({"output": "Y", "input": "A1", "timing_type": "combinational", "vectors": [0]}):
+        tables[key] = base * 0.98
+
+    def table_of(key):
+        return np.max([tables[(*key[:3], number, key[4])] for number in key[3]], axis=0)
+
+    return cli.timing_groups(arcs), table_of
+
+
+@pytest.mark.parametrize("slower_first", [True, False])
+def test_vectors_within_the_fit_share_merge_with_the_slowest_values(slower_first):
+    # 40 ps against 41 ps differ by 1 ps, the floor of the fit share; 120 ps against 123 ps by 2.4 %
+    groups, table_of = merge_case(slower_first, 1.025)
+    merged, merges = cli.merge_groups(groups, table_of)
+    assert [group["vectors"] for group in merged] == [[0, 1], [0]]
+    assert merged[0]["when"] == "(A1&!A2)|(!A1&A2)"
+    assert merged[0]["sdf_cond"] == "(A1==1'b1&&A2==1'b0)||(A1==1'b0&&A2==1'b1)"
+    assert len(merges) == 1 and merges[0]["worst_share"] == pytest.approx(1.0, abs=0.03)
+    key = cli.group_keys(merged[0], merged=True)[0]
+    assert table_of(key) == pytest.approx(np.array([[0.040, 0.080], [0.060, 0.120]]) * 1.025)
+
+
+@pytest.mark.parametrize("slower_first", [True, False])
+def test_vectors_just_past_the_fit_share_stay_apart(slower_first):
+    groups, table_of = merge_case(slower_first, 1.027)
+    merged, merges = cli.merge_groups(groups, table_of)
+    assert [group["vectors"] for group in merged] == [[0], [1], [0]] and merges == []
+    assert merged[0]["when"] == "A1&!A2"
+
+
+def test_timing_groups_give_a_three_state_arc_one_group():
+    arcs = {"arcs": [{"output": "Z", "input": "TE_B", "timing_type": "three_state_disable", "timing_sense": "positive_unate",
+                      "vectors": [{"edge": "cell_rise"}, {"edge": "cell_fall"}]}]}
+    assert cli.timing_groups(arcs) == [{"output": "Z", "input": "TE_B", "timing_type": "three_state_disable",
+                                        "vectors": [0], "sense": "positive_unate", "when": None, "sdf_cond": None}]
+
+
+def test_the_liberty_step_fails_on_a_missing_or_garbled_model(tmp_path):
+    from gale import fit
+
+    cli.step_arcs(cli.step_logic(open_kit(), "sg13g2_inv_1", tmp_path), tmp_path)
+    with pytest.raises(fit.FitError, match="is missing"):
+        cli.liberty_cell("sg13g2_inv_1", "typ", tmp_path)
+    (tmp_path / "models" / "typ").mkdir(parents=True)
+    (tmp_path / "models" / "typ" / "sg13g2_inv_1.json").write_text("{")
+    with pytest.raises(fit.FitError, match="garbled model file"):
+        cli.liberty_cell("sg13g2_inv_1", "typ", tmp_path)

@@ -5,7 +5,7 @@ import pytest
 
 from gale import fit
 from gale import regions as rg
-from gale.bench import RATIOS, SLEWS, ratio_axis
+from gale.bench import ACTIVE_RATIOS, RATIOS, SLEWS, ratio_axis
 from gale.fit import (
     FitError,
     error_ratio,
@@ -254,6 +254,7 @@ def test_a_delay_that_turns_over_in_slew_takes_the_split_rung_on_the_disable_sle
     from gale.bench import DISABLE_SLEWS
 
     assert "22x4" not in rg.ladder(RATIOS, SLEWS) and rg.ladder(RATIOS, DISABLE_SLEWS)[-1] == "22x4"
+    assert rg.ladder(RATIOS, SLEWS)[-1] == "10x12" == rg.ladder(ACTIVE_RATIOS, SLEWS)[-1]
     ss, hh = np.meshgrid(DISABLE_SLEWS, RATIOS, indexing="ij")
     surface = fit.fit_quantity([(None, bump(ss))], "cell_fall", RATIOS, DISABLE_SLEWS)
     assert surface["lattice"] == "22x4" and surface["in_sample"]["worst_ratio"] <= 1
@@ -273,3 +274,16 @@ def test_no_rung_on_a_slew_axis_without_the_bounds_fails():
     ss, hh = np.meshgrid(SLEWS[:5], RATIOS, indexing="ij")
     with pytest.raises(FitError, match="no lattice"):
         fit.fit_quantity([(None, 0.02 + 0 * ss)], "cell_fall", RATIOS, SLEWS[:5])
+
+
+def test_a_slew_that_bends_below_0_1_ns_misses_on_6x12_and_meets_on_10x12():
+    # an output slew that rises 40 ps over the first 0.1 ns of input slew, then on a gentle slope
+    ss, hh = np.meshgrid(SLEWS, RATIOS, indexing="ij")
+    table = 0.02 + 0.004 * hh + 0.2 * ss + 0.04 * np.tanh(ss / 0.04)
+    coarse = fit.surface_worst(fit_surface([(None, table)], "rise_transition", "6x12"), [(None, table)])
+    assert coarse[0] > 1
+    surface = fit.fit_quantity([(None, table)], "rise_transition")
+    assert surface["lattice"] == "10x12" and surface["in_sample"]["worst_ratio"] <= 1
+    # the share of the 5 % or 2 ps bound, worked out here from the model at every training point
+    values = evaluate(surface, ss, hh)
+    assert surface["in_sample"]["bound_share"] == pytest.approx(np.max(error_ratio(values, table, 5.0, 0.002)))

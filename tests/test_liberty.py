@@ -12,9 +12,12 @@ from gale.liberty import (
     SIZE_LIMIT,
     TOLERANCE_NS,
     TOLERANCE_PCT,
+    FIXED_SHARE,
+    TABLE_ORDER,
     LibertyError,
+    allowance,
     bilinear,
-    choose_grid,
+    choose_grids,
     merge,
     render_cell,
 )
@@ -57,6 +60,19 @@ def test_bilinear_rejects_unsorted_index():
 
 
 # GRID
+
+class One:
+    """The grid of a single template, as the tests below read it."""
+
+    def __init__(self, grids):
+        self.met, self.stopped_by, self.worst = grids.met, grids.stopped_by, grids.worst
+        self.index_s, self.index_h = grids.indices["t"]
+
+
+def choose_grid(surfaces, s_range, h_range, render_size=None, cell=None, allowance=1.0):
+    sizes = None if render_size is None else (lambda indices: render_size(*(len(i) for i in indices["t"])))
+    return One(choose_grids({"t": [(surface, allowance) for surface in surfaces]}, s_range, h_range, sizes, cell))
+
 
 def check_ratios(surface, grid):
     s = np.array(grid.index_s)
@@ -148,8 +164,56 @@ def test_grid_size_cap(limit_size, met):
         assert grid.worst.ratio == pytest.approx(1.02)
 
 
+def test_each_template_grows_from_its_own_tables_in_both_orders():
+    # the slew template reads 3 times its share in the last slew interval, the delay template 1.5 times;
+    # the worse one takes the first point, and each then grows from its own tables only
+    k_slew = 3.0 * TOLERANCE_NS / last_interval_gain()
+    k_delay = 1.5 * TOLERANCE_NS / last_interval_gain()
+    tables = {"slew": [(lambda s, h: k_slew * s**2, 1.0)], "delay": [(lambda s, h: k_delay * s**2, 1.0)]}
+
+    def one_insertion(indices):
+        return 1000 if sum(len(s) * len(h) for s, h in indices.values()) <= 55 else SIZE_LIMIT + 1
+
+    for order in (list(tables), list(tables)[::-1]):
+        grids = choose_grids({name: tables[name] for name in order}, S_RANGE, H_RANGE, one_insertion)
+        assert not grids.met and grids.stopped_by == "size"
+        assert len(grids.indices["slew"][0]) == 6 and len(grids.indices["delay"][0]) == 5
+        assert grids.worst.template == "delay" and grids.worst.ratio == pytest.approx(1.5)
+        met = choose_grids({name: tables[name] for name in order}, S_RANGE, H_RANGE)
+        assert met.met and met.indices["delay"][1] == pytest.approx(START_H) == met.indices["slew"][1]
+
+
+@pytest.mark.parametrize("allowance, points", [(1.04, 5), (0.96, 6)])
+def test_a_table_just_inside_and_just_past_its_allowance(allowance, points):
+    # the error is 1.0 of the fixed share, in the last slew interval and between the load points
+    k = TOLERANCE_NS / last_interval_gain()
+    grid = choose_grid([lambda s, h: k * s**2 + 1e-7 * h], S_RANGE, H_RANGE, allowance=allowance)
+    assert grid.met and len(grid.index_s) == points
+    assert grid.worst.ratio <= 1
+
+
+@pytest.mark.parametrize("allowance", [0.0, -1.0, 2.01, "1"])
+def test_an_allowance_out_of_its_range_fails(allowance):
+    with pytest.raises(LibertyError, match="allowance"):
+        choose_grid([lambda s, h: s + h], S_RANGE, H_RANGE, allowance=allowance)
+
+
+def test_allowance_is_what_the_bound_leaves_and_at_most_twice_the_fixed_share():
+    # 1.5 % of 5 % and 0.6 ps of 2 ps are both 0.3 of the bound, and step share and margin take 0.2 of it
+    assert FIXED_SHARE == pytest.approx(TOLERANCE_NS / 0.002) == pytest.approx(0.3)
+    assert allowance(0.5) == pytest.approx(1.0)
+    assert allowance(0.65) == pytest.approx(0.5)       # a fit worse than its share leaves less than the fixed share
+    assert allowance(0.3) == pytest.approx(5 / 3)
+    assert allowance(0.15) == pytest.approx(2.0) == allowance(0.0)     # capped at twice the fixed share
+    with pytest.raises(LibertyError, match="leaves no interpolation allowance"):
+        allowance(0.8)
+    for garbled in (-0.1, float("nan"), None, "0.3"):
+        with pytest.raises(LibertyError, match="not a share of the bound"):
+            allowance(garbled)
+
+
 def test_grid_rejects_a_surface_that_is_not_finite():
-    with pytest.raises(LibertyError, match="sg13g2_inv_1: table 1 is not finite"):
+    with pytest.raises(LibertyError, match="sg13g2_inv_1 t: table 1 is not finite"):
         choose_grid([lambda s, h: s + h, lambda s, h: np.where(s > 0.5, np.nan, s)], S_RANGE, H_RANGE, cell="sg13g2_inv_1")
 
 
@@ -163,9 +227,7 @@ def o21ai_cell():
     return {
         "cell": "sg13g2_o21ai_1",
         "area": 9.072,
-        "template": "gale_sg13g2_o21ai_1_delay",
-        "index_1": index_1,
-        "index_2": index_2,
+        "templates": {"gale_sg13g2_o21ai_1_A1_delay": {"index_1": index_1, "index_2": index_2}},
         "comment": "capacitor-load fit",
         "pins": [
             {"name": "A1", "direction": "input", "capacitance": 0.0026, "rise_capacitance": 0.00265, "fall_capacitance": 0.00255},
@@ -180,6 +242,7 @@ def o21ai_cell():
                     "timing_type": "combinational",
                     "when": "!A2&B1",
                     "sdf_cond": "A2==1'b0&&B1==1'b1",
+                    "template": dict.fromkeys(TABLE_ORDER, "gale_sg13g2_o21ai_1_A1_delay"),
                     "tables": {"cell_rise": rise, "rise_transition": fall, "cell_fall": fall, "fall_transition": rise},
                 }],
             },
@@ -230,9 +293,7 @@ def test_three_state_pin_tables_carry_their_own_load_index(header):
     cell = {
         "cell": "sg13g2_ebufn_2",
         "area": 18.144,
-        "template": "gale_sg13g2_ebufn_2_delay",
-        "index_1": index_1,
-        "index_2": index_2,
+        "templates": {"gale_sg13g2_ebufn_2_TE_B_delay": {"index_1": index_1, "index_2": index_2}},
         "pins": [
             {"name": "A", "direction": "input", "capacitance": 0.0026, "rise_capacitance": 0.0027, "fall_capacitance": 0.0025},
             {"name": "TE_B", "direction": "input", "capacitance": 0.0064, "rise_capacitance": 0.0066, "fall_capacitance": 0.0062},
@@ -249,6 +310,7 @@ def test_three_state_pin_tables_carry_their_own_load_index(header):
                     "timing_sense": "positive_unate",
                     "timing_type": "three_state_disable",
                     "index_2": {"cell_fall": fall, "cell_rise": rise},
+                    "template": {"cell_fall": "gale_sg13g2_ebufn_2_TE_B_delay", "cell_rise": "gale_sg13g2_ebufn_2_TE_B_delay"},
                     "tables": {"cell_fall": table, "cell_rise": table},
                 }],
             },
@@ -263,11 +325,17 @@ def test_three_state_pin_tables_carry_their_own_load_index(header):
 
 # SIZE
 
-def a221oi_cell(n_s, n_h):
+def a221oi_cell(shape_of, merged=()):
+    """An a221oi_1-shaped cell: 21 timing groups of four tables, on a template for each related pin and kind
+    of table whose points shape_of(pin, kind) gives. The C1 groups whose when strings merged names are
+    written as one group, with the OR of their when strings."""
     inputs = ["A1", "A2", "B1", "B2", "C1"]
-    index_1 = np.geomspace(*S_RANGE, n_s)
-    index_2 = 0.0025 * np.geomspace(*H_RANGE, n_h)
-    grid_s, grid_c = np.meshgrid(index_1, index_2, indexing="ij")
+    templates = {}
+    for pin in inputs:
+        for kind in ("delay", "slew"):
+            n_s, n_h = shape_of(pin, kind)
+            templates[f"sg13g2_a221oi_1_{pin}_{kind}"] = {"index_1": np.geomspace(*S_RANGE, n_s).tolist(),
+                                                               "index_2": (0.0025 * np.geomspace(*H_RANGE, n_h)).tolist()}
 
     def output(state):
         return not ((state["A1"] and state["A2"]) or (state["B1"] and state["B2"]) or state["C1"])
@@ -279,38 +347,52 @@ def a221oi_cell(n_s, n_h):
             state = dict(zip(others, bits))
             if output({**state, pin: 0}) == output({**state, pin: 1}):
                 continue
+            names, tables = {}, {}
+            for table, scale in (("cell_rise", 1.0), ("rise_transition", 1.05), ("cell_fall", 0.9), ("fall_transition", 0.95)):
+                names[table] = f"sg13g2_a221oi_1_{pin}_{'delay' if table.startswith('cell') else 'slew'}"
+                grid = templates[names[table]]
+                tables[table] = smooth(*np.meshgrid(grid["index_1"], grid["index_2"], indexing="ij"), scale).tolist()
             groups.append({
                 "related_pin": pin,
                 "timing_sense": "negative_unate",
                 "timing_type": "combinational",
                 "when": "&".join(name if state[name] else "!" + name for name in others),
                 "sdf_cond": "&&".join(f"{name}==1'b{state[name]}" for name in others),
-                "tables": {
-                    table: smooth(grid_s, grid_c, scale).tolist()
-                    for table, scale in (("cell_rise", 1.0), ("rise_transition", 1.05), ("cell_fall", 0.9), ("fall_transition", 0.95))
-                },
+                "template": names,
+                "tables": tables,
             })
+    joined = [group for group in groups if group["related_pin"] == "C1" and group["when"] in merged]
+    if joined:
+        joined[0]["when"] = "|".join(f"({group['when']})" for group in joined)
+        joined[0]["sdf_cond"] = "||".join(f"({group['sdf_cond']})" for group in joined)
+        groups = [group for group in groups if group not in joined[1:]]
     return {
         "cell": "sg13g2_a221oi_1",
         "area": 14.5152,
-        "template": "gale_sg13g2_a221oi_1_delay",
-        "index_1": index_1.tolist(),
-        "index_2": index_2.tolist(),
+        "templates": templates,
         "pins": [{"name": name, "direction": "input", "capacitance": 0.0025, "rise_capacitance": 0.00252, "fall_capacitance": 0.00248} for name in inputs]
         + [{"name": "Y", "direction": "output", "function": "!((A1&A2)|(B1&B2)|C1)", "three_state": None, "timing": groups}],
     }
 
 
-def test_a221oi_at_8_by_7_fits_the_size_limit(header):
-    cell = a221oi_cell(8, 7)
+# The grids at which sg13g2_a221oi_1 meets its allowances with the C1 groups !A1&A2&B1&!B2 and A1&!A2&!B1&B2
+# merged, 54,775 bytes, as build/reports/liberty_typ_sg13g2_a221oi_1.json gave them (doc/results.md, Liberty
+# grids and remedies)
+A221OI_TO_MEET = {("A1", "delay"): (7, 7), ("A1", "slew"): (8, 8), ("A2", "delay"): (7, 7), ("A2", "slew"): (7, 8),
+                  ("B1", "delay"): (7, 8), ("B1", "slew"): (8, 8), ("B2", "delay"): (7, 8), ("B2", "slew"): (7, 8),
+                  ("C1", "delay"): (8, 11), ("C1", "slew"): (9, 9)}
+
+
+def test_a221oi_at_the_grids_that_meet_its_allowances_passes_the_size_limit(header):
+    cell = a221oi_cell(lambda pin, kind: A221OI_TO_MEET[(pin, kind)], merged=("!A1&A2&B1&!B2", "A1&!A2&!B1&B2"))
     groups = cell["pins"][-1]["timing"]
-    assert len(groups) == 21
-    values = np.array([group["tables"]["cell_rise"] for group in groups])
+    assert len(groups) == 20
+    values = np.array([group["tables"]["cell_rise"] for group in groups if group["related_pin"] == "A1"])
     assert 0.01 < values.min() < 0.1 and 1 < values.max() < 2
 
     size = len(render_cell(cell, header, "sg13g2_a221oi_1").encode())
-    print(f"sg13g2_a221oi_1 at 8 by 7: {size} bytes")
-    assert size < SIZE_LIMIT
+    print(f"sg13g2_a221oi_1 at the grids that meet: {size} bytes")
+    assert size == pytest.approx(54_775, rel=0.03) and size > SIZE_LIMIT
 
 
 def test_inv_8_sample_reaches_one_inv_1_input():
@@ -320,3 +402,27 @@ def test_inv_8_sample_reaches_one_inv_1_input():
     pin = inv_1[inv_1.index("pin (A)"):]
     lightest = min(float(re.search(rf"{edge}_capacitance : ([\d.e-]+);", pin).group(1)) for edge in ("rise", "fall"))
     assert float(index_2.split(",")[0]) <= lightest
+
+
+def test_a_table_must_name_a_template_that_the_cell_declares(header):
+    cell = o21ai_cell()
+    cell["pins"][1]["timing"][0]["template"]["cell_fall"] = "gale_sg13g2_o21ai_1_B1_delay"
+    with pytest.raises(LibertyError, match="cell_fall names template 'gale_sg13g2_o21ai_1_B1_delay'"):
+        render_cell(cell, header, "gale_test")
+    cell = o21ai_cell()
+    del cell["pins"][1]["timing"][0]["template"]["cell_fall"]
+    with pytest.raises(LibertyError, match="must name one template for each"):
+        render_cell(cell, header, "gale_test")
+
+
+def test_each_template_is_declared_once_with_its_own_indices(header):
+    cell = o21ai_cell()
+    cell["templates"]["gale_sg13g2_o21ai_1_A1_slew"] = {"index_1": [0.02, 1.2], "index_2": [0.002, 0.2]}
+    text = render_cell(cell, header, "gale_test")
+    assert text.count("lu_table_template (") == 2
+    assert 'index_1 ("0.02,1.2");' in text
+    other = o21ai_cell()
+    other["cell"] = "sg13g2_o21ai_2"
+    other["templates"]["gale_sg13g2_o21ai_1_A1_delay"]["index_1"] = [0.02, 0.2, 1.2]
+    with pytest.raises(LibertyError, match="declared by another cell with other indices"):
+        merge([o21ai_cell(), other], header, "gale_test")

@@ -114,12 +114,13 @@ def test_one_path_equals_the_sum_of_table_lookups(tmp_path):
               "cell_fall": 0.012 + 0.25 * s + 3.0 * c + 0.4 * s * c, "fall_transition": 0.015 + 0.15 * s + 5.0 * c}
     # the file holds four significant digits, so the lookups start from the same numbers
     tables = {key: np.vectorize(lambda v: float(f"{v:.4g}"))(value) for key, value in tables.items()}
-    cell = {"cell": "case_inv", "area": 1.0, "template": "case_delay", "index_1": index_1, "index_2": index_2,
+    cell = {"cell": "case_inv", "area": 1.0, "templates": {"case_delay": {"index_1": index_1, "index_2": index_2}},
             "pins": [{"name": "A", "direction": "input", "capacitance": 0.003, "rise_capacitance": 0.003,
                       "fall_capacitance": 0.003},
                      {"name": "Y", "direction": "output", "function": "!A", "three_state": None,
                       "timing": [{"related_pin": "A", "timing_sense": "negative_unate",
                                   "timing_type": "combinational", "when": None, "sdf_cond": None,
+                                  "template": dict.fromkeys(tables, "case_delay"),
                                   "tables": {k: v.tolist() for k, v in tables.items()}}]}]}
     header = read_header(open_kit(), "typ")
     (tmp_path / "case.lib").write_text(liberty.render_cell(cell, header, "case"))

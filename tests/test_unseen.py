@@ -217,9 +217,11 @@ def test_scan_fails_a_missing_model_or_quantity_and_sets_unbuilt_loads_apart():
 def disable_view(rise_table, fall_table):
     """A two-by-two Liberty view whose disable tables are indexed by external load plus 5 fF of Z's own."""
     index_2 = [0.001, 0.011]
-    return {"cell": "case", "area": 1.0, "template": "t", "index_1": [0.02, 0.06], "index_2": index_2, "comment": "",
+    return {"cell": "case", "area": 1.0, "templates": {"t": {"index_1": [0.02, 0.06], "index_2": index_2}},
+            "comment": "",
             "pins": [{"name": "Z", "direction": "output", "rise_capacitance": 0.005, "fall_capacitance": 0.005,
                       "timing": [{"related_pin": "TE_B", "timing_type": "three_state_disable",
+                                  "template": {"cell_rise": "t", "cell_fall": "t"},
                                   "tables": {"cell_rise": rise_table, "cell_fall": fall_table},
                                   "index_2": {"cell_rise": [c + 0.005 for c in index_2],
                                               "cell_fall": [c + 0.005 for c in index_2]}}]}]}
@@ -257,6 +259,10 @@ def test_scan_of_the_tables_fails_a_missing_group_or_table():
     view = disable_view([[0.03, 0.03], [0.03, 0.03]], [[0.02, 0.02], [0.02, 0.02]])
     with pytest.raises(unseen.UnseenError, match="no cell_fall"):
         unseen.judge_scan_liberty("case", "Z", "TE_B", {0.04: {"cell_rise": 0.03}}, view, [0.001])
+    view["pins"][0]["timing"][0]["template"]["cell_rise"] = "u"
+    with pytest.raises(unseen.UnseenError, match="names no template"):
+        unseen.judge_scan_liberty("case", "Z", "TE_B", {0.04: scan_run(0.03, 0.02)}, view, [0.001])
+    view["pins"][0]["timing"][0]["template"]["cell_rise"] = "t"
     del view["pins"][0]["fall_capacitance"]
     with pytest.raises(unseen.UnseenError, match="no fall_capacitance"):
         unseen.judge_scan_liberty("case", "Z", "TE_B", {0.04: scan_run(0.03, 0.02)}, view, [0.001])

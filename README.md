@@ -19,7 +19,7 @@ On a fresh machine two commands do all the set-up:
 | make unseen | the fitted models against direct ngspice runs at the points of tests/cases/unseen_points.csv, for the groups that the build holds. The report lists the groups that it left off the active load |
 | make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |
 | make confirm | every sensitising vector of every first-release cell through a short transient |
-| make kit-logic, make report | functions and arcs against the kit's typ Liberty |
+| make kit-logic, make report | functions and arcs against the kit's typ Liberty. make report also lists the timing groups that make lib merged, so it runs after it |
 | make charlib | arcs, senses, timing types and when strings against CharLib, run as a peer on the kit's function strings (build/reports/arcs_vs_charlib.md). make release runs it, CI does not |
 | .venv/bin/gale charlib-timing CELL | CharLib and GALE's sweep deck on the same slews and loads of one cell, points per second and delays side by side |
 | make histograms | error histograms per arc class, after a sign-off run |
@@ -28,6 +28,8 @@ On a fresh machine two commands do all the set-up:
 | .venv/bin/gale run --active "WORDS" CELL... | steps 3 to 5 with the active load on the words' vectors only (CELL, CELL:PIN/VECTOR,..., or all), on none for an empty string, and on every vector without the option |
 
 Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/ holds the run summary (run_typ.md), the unseen points, the diffs and the histograms. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder. A cell that signoff/pending lists as not present is built but left out of the merged library.
+
+Each cell file declares a template for each related pin and kind of table (delay, slew), grown one point at a time until its tables interpolate the model within 1.5 % or 0.6 ps. A cell that misses within 50 KB tries each table's own allowance (what the 5 % or 2 ps bound leaves after its in-sample fit error, the step share and a margin, at most twice the fixed share), then merged vectors of one pin, and is left out if all three miss. build/reports/liberty_typ_CELL.json gives each remedy tried with its size and worst share.
 
 Each cell gives the pool its checks (confirmation, pin capacitance, step error, three-state second measures) and one ngspice session for each load kind that it runs. The costliest jobs start first. A cell's fit starts when its own jobs end. Each job prints a line as it ends, with its seconds and the count of jobs done and left, and the run summary lists every job with its time, the core-seconds of each kind of job and the longest chain. Each job has its own run folder, build/runs/CELL/JOB/. A vector subset that leaves an input pin or one sense of a pin without a vector stops the run with the pin's name, as does a cell that is not in the kit.
 
