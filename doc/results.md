@@ -26,6 +26,39 @@ Each section names the run that made its figures. "The CI build" is `env HOME= C
 - Every unseen point lies within the bound, the worst at 0.55 of it. Against the design target of 2.5 % or 1 ps, the worst are inv_1 (1.07), o21ai_1 (1.08), mux2_1 (1.10) and nor2_1 (1.02).
 - The step error is the worst delay or slew on the fastest slew (0.02 ns) over all capacitor loads, for the first vector of each arc, against a step rule five times finer.
 
+## Liberty grids and remedies
+
+Each cell file declares a template for each related pin and kind of table (delay, slew), and each template grows one point at a time from 5 by 5 until its own tables interpolate the model within 1.5 % or 0.6 ps (finding B10). The fit gained the rung 10x12, which splits the slew axis at every training slew below 0.1 ns (finding B15). Before: the CI sample build at commit 679bf42, one grid a cell. After: `make check` (the CI sample, four worker processes) on the tree of commit 7635808, whose four sample files came out byte for byte as committed.
+
+| cell | before: grid | bytes | worst share | after: templates, largest grid | bytes | worst share |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 15 x 16 | 9,405 | 1.00 | 2, 15 x 14 | 8,960 | 0.90 |
+| sg13g2_inv_2 | 14 x 16 | 8,986 | 0.98 | 2, 13 x 17 | 9,204 | 0.90 |
+| sg13g2_inv_4 | 13 x 17 | 8,954 | 0.92 | 2, 13 x 16 | 8,562 | 0.97 |
+| sg13g2_inv_8 | 14 x 16 | 9,119 | 0.96 | 2, 14 x 15 | 9,120 | 0.99 |
+| sg13g2_o21ai_1 | 15 x 14 | 35,086 | 0.93 | 6, 13 x 14 | 26,404 | 1.00 |
+| sg13g2_a221oi_1, left out | 7 x 8 | 47,293 | 3.41 | 10, 8 x 9 | 49,738 | 1.15 of its allowance |
+| sg13g2_mux2_1 | 8 x 8 | 16,648 | 0.87 | 6, 8 x 7 | 15,680 | 0.98 |
+| sg13g2_xnor2_1 | 12 x 11 | 19,339 | 0.92 | 4, 9 x 10 | 14,939 | 1.00 |
+| sg13g2_ebufn_2 | 15 x 15 | 27,679 | 0.98 | 4, 15 x 14 | 17,471 | 0.99 |
+| sg13g2_nand2_1 | 14 x 16 | 16,017 | 0.89 | 4, 12 x 16 | 14,504 | 0.98 |
+| sg13g2_nor2_1 | 13 x 17 | 15,865 | 0.90 | 4, 12 x 14 | 13,553 | 1.00 |
+| sg13g2_buf_1 | 9 x 8 | 4,421 | 0.89 | 2, 6 x 8 | 3,909 | 0.98 |
+
+- Every cell but a221oi_1 meets the fixed share with grids of their own, and nine of the eleven files are smaller. inv_2 grew by 218 bytes and inv_8 by 1 byte. The worst share of each cell stays within its limit of 1, but rose in nine cells, because each template now stops as soon as its own worst table is within the share.
+- signoff's worst arcs item of each cell came to 0.12 to 0.29 of the bound (0.11 to 0.38 before), ebufn_2's 'tool:' items aside. Its median against the kit's tables moved from 4.11 % to 4.77 %.
+- The disable scan of ebufn_2 on the new Liberty came to 0.52 of the bound (1 to Z at 0.03625 ns), as before.
+
+a221oi_1 tries the three remedies in the plan's order. Each allowance is what the bound of 5 % or 2 ps leaves after the table's own worst in-sample fit error (as a share of the bound), 0.5 % for the step and 0.5 % of margin, at most twice the fixed share. Its tables' allowances run from 1.33 to 2.0 times the fixed share. "Would meet at" is the same remedy run on without the size limit.
+
+| remedy | worst table against its allowance at 50 KB | bytes | would meet at |
+|---|---|---|---|
+| grids of their own | 1.99 (C1 vector 1 cell_fall at 1.2 ns, h 51.75) | 49,846 | 93,995 bytes |
+| each table's own allowance | 1.31 (C1 vector 0 cell_fall at 1.2 ns, h 51.75) | 49,433 | 57,670 bytes |
+| merged vectors, one pair of C1 (5 and 7, within 0.00 of the fit share) | 1.15 (C1 vector 1 rise_transition at 0.334 ns, h 0.99) | 49,738 | 54,775 bytes |
+
+No other pair of vectors of one pin agrees within the fit share. The closest pairs of A1 and A2 differ by 6.9 times it, of B1 and B2 by 7.8 times, and of the other C1 vectors by 2.2 times. So a221oi_1 stays out of the library, listed in signoff/pending with these figures, as finding E4 expected.
+
 ## CI sample and release build
 
 Runs at commit ffd8698, started together on one machine: `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone (the CI run), and `GALE_JOBS=6 taskset -c 2-7 make release` on another clean clone (the release build). Each shared the machine with the other, so neither time is a quiet figure.
