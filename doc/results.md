@@ -28,7 +28,7 @@ Each section names the run that made its figures. "The CI build" is `env HOME= C
 
 ## Liberty grids and remedies
 
-Each cell file declares a template for each related pin and kind of table (delay, slew), and each template grows one point at a time from 5 by 5 until its own tables interpolate the model within 1.5 % or 0.6 ps (finding B10). The fit gained the rung 10x12, which splits the slew axis at every training slew below 0.1 ns (finding B15). Before: the CI sample build at commit 679bf42, one grid a cell. After: `make check` (the CI sample, four worker processes) on the tree of commit 7635808, whose four sample files came out byte for byte as committed.
+Each cell file declares a template for each related pin and kind of table (delay, slew), and each template grows one point at a time from 5 by 5 until its own tables interpolate the model within 1.5 % or 0.6 ps (finding B10). The fit gained the rung 10x12, which splits the slew axis at every training slew below 0.1 ns (finding B15). Before: the CI sample build at commit 679bf42, one grid a cell. After: `make check` (the CI sample, four worker processes) on a copy of the working tree whose code and tests are those of commit 7635808; its signoff/pending and doc/samples came after the run, and the four sample files came out of it byte for byte.
 
 | cell | before: grid | bytes | worst share | after: templates, largest grid | bytes | worst share |
 |---|---|---|---|---|---|---|
