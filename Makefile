@@ -21,6 +21,9 @@ ACTIVE ?= $(foreach entry,$(SAMPLE_ACTIVE),$(if $(filter $(firstword $(subst :, 
 # The package runs from this tree, not from the editable install, so that a copy of the project (a
 # planted fault) runs its own code.
 GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
+# Kits whose counterparts go through the reader, the arcs and the confirmation transients so far, each at
+# the first corner of its description
+READ_KITS := sky130hd
 
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
@@ -67,17 +70,20 @@ bench: venv
 test: venv
 	$(BIN)/python -m pytest -q tests
 
-# the reader's functions against the kit's typ Liberty, for every first-release cell
+# the reader's functions against each kit's Liberty, for every first-release cell and its counterparts
 kit-logic: venv
 	$(GALE) compare-logic
+	for kit in $(READ_KITS); do $(BIN)/python -m gale.cli --kit $$kit compare-logic || exit 1; done
 
-# every vector of every first-release cell through a short ngspice transient
+# every vector of every first-release cell and its counterparts through a short ngspice transient
 confirm: venv
 	$(GALE) confirm
+	for kit in $(READ_KITS); do $(BIN)/python -m gale.cli --kit $$kit confirm || exit 1; done
 
-# arcs, senses and when strings against the kit's typ Liberty, and the timing groups that make lib merged
+# arcs, senses and when strings against each kit's Liberty, and the timing groups that make lib merged
 report: venv
 	$(GALE) compare-arcs
+	for kit in $(READ_KITS); do $(BIN)/python -m gale.cli --kit $$kit compare-arcs || exit 1; done
 
 # arcs, senses, timing types and when strings against CharLib run on the kit's function strings
 charlib: venv $(CHARLIB_VENV)/installed

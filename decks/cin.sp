@@ -1,11 +1,10 @@
 GALE pin capacitance {{cell}} {{pin}} {{corner}}
-.lib cornerMOSlv.lib {{section}}
+{{models}}
 .include {{netlist}}
 .temp {{temp}}
 .param vdd={{vdd}} slew=0.1n t1=0.1n t2=3.1n {{levels}}
 
-VVDD VDD 0 {vdd}
-VVSS VSS 0 0
+{{supplies}}
 {{sources}}
 XDUT {{ports}} {{cell}}
 {{loadnet}}

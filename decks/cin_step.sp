@@ -1,11 +1,10 @@
 GALE pin capacitance by a step through a resistor {{cell}} {{pin}} {{corner}}
-.lib cornerMOSlv.lib {{section}}
+{{models}}
 .include {{netlist}}
 .temp {{temp}}
 .param vdd={{vdd}} rstep={{rstep}}
 
-VVDD VDD 0 {vdd}
-VVSS VSS 0 0
+{{supplies}}
 VSTEP STEP 0 PWL(0 0 0.1n 0 0.101n {vdd} 3.1n {vdd} 3.101n 0)
 RSTEP STEP {{pin}} {rstep}
 XDUT {{ports}} {{cell}}

@@ -1,11 +1,10 @@
 GALE disable delay {{cell}} {{corner}}
-.lib cornerMOSlv.lib {{section}}
+{{models}}
 .include {{netlist}}
 .temp {{temp}}
 .param vdd={{vdd}} slew=0.1n t1=0.1n t2=1 vhold=0 {{levels}}
 
-VVDD VDD 0 {vdd}
-VVSS VSS 0 0
+{{supplies}}
 {{sources}}
 XDUT {{ports}} {{cell}}
 * The output is held 5 % of the swing from the opposite rail, as another driver of the bus would hold it,

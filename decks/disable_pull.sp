@@ -1,11 +1,10 @@
 GALE disable delay under a pull resistor {{cell}} {{corner}}
-.lib cornerMOSlv.lib {{section}}
+{{models}}
 .include {{netlist}}
 .temp {{temp}}
 .param vdd={{vdd}} slew={{slew}} t1=0.1n t2=1 {{levels}}
 
-VVDD VDD 0 {vdd}
-VVSS VSS 0 0
+{{supplies}}
 {{sources}}
 XDUT {{ports}} {{cell}}
 * Second measure of one disable entry: a resistor to the hold level replaces the hold source. It is small

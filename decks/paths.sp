@@ -1,11 +1,10 @@
 GALE paths {{corner}}
-.lib cornerMOSlv.lib {{section}}
+{{models}}
 .include {{netlist}}
 .temp {{temp}}
 .param vdd={{vdd}} slew={{slew}} t1=0.1n {{levels}}
 
-VVDD VDD 0 {vdd}
-VVSS VSS 0 0
+{{supplies}}
 {{sources}}
 {{instances}}
 {{starts}}

@@ -1,18 +1,17 @@
 GALE delay-equivalent pin capacitance {{cell}} {{pin}} {{corner}}
-.lib cornerMOSlv.lib {{section}}
+{{models}}
 .include {{netlist}}
 .temp {{temp}}
 .param vdd={{vdd}} slew=0.1n t1=0.1n t2=1.1n {{levels}}
 
-VVDD VDD 0 {vdd}
-VVSS VSS 0 0
+{{supplies}}
 * An inverting driver ({{driver}}) drives the pin under test, whose output carries a fanout of four.
 VDRIVE DIN 0 PWL(0 {vdd} {t1} {vdd} {t1+slew/0.6} 0 {t2} 0 {t2+slew/0.6} {vdd})
 {{driver_sides}}
 {{driver_pin}}
 {{sources}}
 XDUT {{ports}} {{cell}}
-XFO FO_{{output}} {{output}} VDD VSS sg13g2_inv_1 m={{fanout}}
+{{fanout}}
 * The same driver on a plain capacitor, for the capacitor that gives it the same delays.
 {{driver_ref}}
 CREF REF 0 1f

@@ -1,10 +1,9 @@
 GALE enable sweep {{cell}} {{corner}} {{load}} load
-.lib cornerMOSlv.lib {{section}}
+{{models}}
 .include {{netlist}}
 .temp {{temp}}
 
-VVDD VDD 0 {{vdd}}
-VVSS VSS 0 0
+{{supplies}}
 {{sources}}
 XDUT {{ports}} {{cell}}
 {{loadnet}}

@@ -1,11 +1,10 @@
 GALE output capacitance {{cell}} {{output}} {{corner}}
-.lib cornerMOSlv.lib {{section}}
+{{models}}
 .include {{netlist}}
 .temp {{temp}}
 .param vdd={{vdd}} slew=0.1n t1=0.1n t2=3.1n {{levels}}
 
-VVDD VDD 0 {vdd}
-VVSS VSS 0 0
+{{supplies}}
 {{sources}}
 XDUT {{ports}} {{cell}}
 * The driver is off, so the ramp on the output sees the output's own capacitance.

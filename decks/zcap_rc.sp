@@ -1,11 +1,10 @@
 GALE output capacitance by RC charging {{cell}} {{output}} {{corner}}
-.lib cornerMOSlv.lib {{section}}
+{{models}}
 .include {{netlist}}
 .temp {{temp}}
 .param vdd={{vdd}} slew=1p t1=0.1n t2=1 rcharge={{rcharge}} {{levels}}
 
-VVDD VDD 0 {vdd}
-VVSS VSS 0 0
+{{supplies}}
 {{sources}}
 XDUT {{ports}} {{cell}}
 * A step through a known resistor charges the output; the time to 1 - 1/e of the swing is R times C.

@@ -192,7 +192,7 @@ Review of the second release
    * - E1
      - The widest nMOS plus the widest pMOS gives one size for every member of the sky130 and ASAP7 inverter families, which draw each finger as a device.
      - The size adds the widths of the devices between the output and one rail that share one gate net, and takes the largest sum.
-     - Not covered yet. The sky130 reader (issue 23) and the ASAP7 counterparts (issue 25) add a reader test for each kit that inv_8 is eight times inv_1.
+     - The reader reads both kits from their descriptions, and tests/test_logic.py (test_inv_8_is_eight_times_inv_1) finds inv_8 eight times inv_1 in IHP (one device of eight fingers) and in sky130 (eight nfet_01v8 and eight pfet_01v8_hvt on Y, 13.2 against 1.65 um), and two fingers of a test cell add up (test_sky130_lines_read_with_the_kit_scale_and_bulk_pins). The widest-device rule gives sky130 inv_8 the size of inv_1. The ASAP7 counterparts (issue 25) add their kit to the same test.
    * - E2
      - IHP's slews stay fixed in the fit's tiles, the unseen draw and the stimulus, which is 15 % slow on ASAP7's 10 to 90 % slews.
      - Every slew value comes from the kit's header and training range.

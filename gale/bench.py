@@ -144,13 +144,15 @@ def _number(value):
 
 
 def common_values(kit, corner, header, logic):
-    info = kitmod.corner_info(corner)
+    """Values that every deck takes. Its supplies name the level as the deck parameter vdd; a deck without
+    that parameter takes fixed_supplies."""
     ports = logic["ports"]
     inputs = logic["inputs"]
     return {
         "cell": logic["cell"],
         "corner": corner,
-        "section": info["section"],
+        "models": kit.model_lines(corner),
+        "supplies": kit.supply_lines("{vdd}"),
         "netlist": str(kit.netlist),
         "temp": _number(header["temperature"]),
         "vdd": _number(header["voltage"]),
@@ -192,6 +194,11 @@ def side_alters(logic, header, switching, side):
 def pwl_sources(logic):
     """One source per input; the alter-driven decks give each its levels and ramp."""
     return "\n".join(f"VP_{pin} {pin} 0 PWL(0 0 1 0)" for pin in logic["inputs"])
+
+
+def inverter_size(logic):
+    """Wn + Wp of an inverter's output stage, um."""
+    return logic["output_stage"][logic["outputs"][0]]["size_um"]
 
 
 def thresholds(header):
@@ -262,14 +269,16 @@ def _file_hash(path):
 def kit_fingerprint(kit):
     digest = hashlib.sha256()
     digest.update(ngspice_version().encode())
-    for path in [kit.netlist, kit.spiceinit]:
-        digest.update(_file_hash(path).encode())
-    for folder in (kit.models, kit.osdi):
-        files = sorted(path for path in Path(folder).rglob("*") if path.is_file())
+    digest.update(_file_hash(kit.netlist).encode())
+    for item in kit.fingerprint:
+        if Path(item).is_file():
+            digest.update(_file_hash(item).encode())
+            continue
+        files = sorted(path for path in Path(item).rglob("*") if path.is_file())
         if not files:
-            raise BenchError(f"{folder} holds no model files")
+            raise BenchError(f"{item} holds no model files")
         for path in files:
-            digest.update(str(path.relative_to(folder)).encode())
+            digest.update(str(path.relative_to(item)).encode())
             digest.update(_file_hash(path).encode())
     return digest.hexdigest()
 
@@ -281,10 +290,10 @@ def cache_key(deck, fingerprint):
 def run_ngspice(deck, run_dir, kit, name="deck"):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.spiceinit, run_dir / ".spiceinit")
+    shutil.copyfile(kit.startup, run_dir / ".spiceinit")
     (run_dir / f"{name}.sp").write_text(deck)
     try:
-        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=kitmod.ngspice_env(),
+        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=kitmod.ngspice_env(kit),
                               capture_output=True, text=True, check=False)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
@@ -348,7 +357,15 @@ class Bench:
         self.build = Path(build)
         self.fingerprint = kit_fingerprint(kit)
         self.cache = self.build / "cache"
-        self.load_devices = netmod.read_subckt(kit.netlist, LOAD_CELL).devices
+        self.inverter = logicmod.derive(netmod.read_subckt(kit, kit.mapping["inverter"]))
+        self.load_devices = netmod.read_subckt(kit, LOAD_CELL).devices if kit.name == kitmod.KIT else ()
+
+    def fanout(self, node, count):
+        """An instance line of the kit's inverter, count of them in parallel, whose input is node."""
+        inverter = self.inverter
+        nets = {inverter["inputs"][0]: node, inverter["outputs"][0]: f"FO_{node}"}
+        ports = " ".join(nets.get(port, port) for port in inverter["ports"])
+        return f"XFO {ports} {inverter['cell']} m={count}"
 
     def run_dir(self, cell):
         """Each job of a cell has a folder of its own, because its jobs run side by side."""
@@ -358,7 +375,7 @@ class Bench:
         """Charge over swing on one input pin in pF, rising and falling, with a fanout-of-four inv_1 load."""
         output = logic["outputs"][0]
         values = common_values(self.kit, self.corner, self.header, logic)
-        values.update(pin=pin, loadnet=f"XFO FO_{output} {output} VDD VSS sg13g2_inv_1 m={PIN_FANOUT}")
+        values.update(pin=pin, loadnet=self.fanout(output, PIN_FANOUT))
         values["levels"] = " ".join(
             f"lo_{p}=0 hi_{p}={_number(self.header['voltage'])}" if p == pin else
             f"lo_{p}={_number(self.header['voltage'] * side[p])} hi_{p}={_number(self.header['voltage'] * side[p])}"
@@ -377,7 +394,7 @@ class Bench:
     def c_in(self, inv1_logic):
         """Input capacitance per um of the inverter family, pF/um."""
         rise, fall = self.pin_charge(inv1_logic, "A", {}, "cin")
-        return (rise + fall) / 2 / INV1_SIZE_UM
+        return (rise + fall) / 2 / inverter_size(inv1_logic)
 
     def c_in_by_step(self, inv1_logic):
         """Second measure of c_in from a step through CIN_STEP_RESISTOR on inv_1 A, pF/um."""
@@ -387,7 +404,7 @@ class Bench:
         output = inv1_logic["outputs"][0]
         values = common_values(self.kit, self.corner, self.header, inv1_logic)
         values.update(pin="A", rstep=_number(CIN_STEP_RESISTOR),
-                      loadnet=f"XFO FO_{output} {output} VDD VSS sg13g2_inv_1 m={PIN_FANOUT}")
+                      loadnet=self.fanout(output, PIN_FANOUT))
         rows = cached_run(render("cin_step.sp", values), self.run_dir(cell), self.kit, self.fingerprint, 2,
                           self.cache, "cin_step")
         if len(rows) != 1:
@@ -398,7 +415,7 @@ class Bench:
         if charged <= 0 or discharged <= 0:
             raise BenchError(f"{cell}: step charge has the wrong sign ({charged:.4g}, {discharged:.4g} C)")
         swing = 2 * self.header["voltage"]
-        return (charged + discharged) / swing * 1e12 / INV1_SIZE_UM
+        return (charged + discharged) / swing * 1e12 / inverter_size(inv1_logic)
 
     def pin_capacitances(self, logic, arcs):
         """Per input pin: charge over swing, and the delay-equivalent capacitance that the Liberty carries."""
@@ -415,13 +432,13 @@ class Bench:
     def driver_lines(self, driver, node):
         """Instance lines of an inverting driver cell whose switching input is DIN and whose output is node:
         the first vector of its first combinational arc, negative unate, with its side inputs held."""
-        logic = logicmod.derive(netmod.read_subckt(self.kit.netlist, driver))
+        logic = logicmod.derive(netmod.read_subckt(self.kit, driver))
         arc = next((a for a in arcmod.discover(logic)["arcs"] if a["timing_type"] == "combinational"), None)
         if arc is None or arc["vectors"][0]["sense"] != "negative_unate":
             raise BenchError(f"{driver} has no inverting arc to drive a pin with")
         side = arc["vectors"][0]["side"]
         nets = {port: ("DIN" if port == arc["input"] else node if port == arc["output"] else
-                       port if port in ("VDD", "VSS") else f"DRV_{port}") for port in logic["ports"]}
+                       port if port in self.kit.supplies.values() else f"DRV_{port}") for port in logic["ports"]}
         lines = [f"X{node}DRV {' '.join(nets[port] for port in logic['ports'])} {driver}"]
         sources = [f"VDRV_{pin} DRV_{pin} 0 {_number(self.header['voltage'] * level)}" for pin, level in side.items()]
         return "\n".join(lines), "\n".join(sources)
@@ -439,7 +456,7 @@ class Bench:
         driver_pin, driver_sides = self.driver_lines(driver, pin)
         driver_ref, _ = self.driver_lines(driver, "REF")
         values.update(driver=driver, driver_pin=driver_pin, driver_ref=driver_ref, driver_sides=driver_sides)
-        values.update(pin=pin, output=output, fanout=PIN_FANOUT,
+        values.update(pin=pin, output=output, fanout=self.fanout(output, PIN_FANOUT),
                       levels=" ".join(f"lo_{p}={_number(vdd * side[p])} hi_{p}={_number(vdd * side[p])}"
                                       for p in logic["inputs"] if p != pin),
                       sources="\n".join(f"VP_{p} {p} 0 PWL(0 {{lo_{p}}} 1 {{hi_{p}}})" for p in logic["inputs"]
@@ -637,6 +654,7 @@ class Bench:
                 "vin": _number(th["vin_fall"]), "vout": _number(th[f"vout_{edge}"]),
                 "slew_from": _number(th[f"{edge}_from"]), "slew_to": _number(th[f"{edge}_to"]),
             })
+        values["supplies"] = self.kit.supply_lines(values["vdd"])
         deck = render("sweep_enable.sp", values, vectors)
         rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 5, self.cache,
                           f"enable_{load}_{len(slews)}x{len(ratios)}")
@@ -877,6 +895,7 @@ class Bench:
             output = logic["outputs"][0]
             values.update(load=load, output=output, sources=pwl_sources(logic),
                           **self._load_values(output, load, output_size, c_in, [0.1], [1.0], STEP))
+            values["supplies"] = self.kit.supply_lines(values["vdd"])
             deck = render("playback.sp", values, vectors)
             rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 6, self.cache, f"playback_{load}")
             expected = sum(len(v["points"]) for v in vectors)
@@ -923,6 +942,7 @@ class Bench:
             raise BenchError(f"{cell}: sweep handles one output, found {sorted(outputs)}")
         output = outputs.pop()
         values.update(output=output, **self._load_values(output, load, output_size, c_in, slews, ratios, step))
+        values["supplies"] = self.kit.supply_lines(values["vdd"])
         deck = render("sweep.sp", values, vectors)
         name = f"sweep_{load}_{len(slews)}x{len(ratios)}_{step[0]}"
         rows = cached_run(deck, self.run_dir(cell), self.kit, self.fingerprint, 7, self.cache, name)

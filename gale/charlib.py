@@ -44,14 +44,13 @@ def write_config(kit, corner, header, cells, folder, slews=SLEWS, loads=LOADS):
     (folder / "netlists").mkdir(parents=True, exist_ok=True)
     # libngspice takes as many OpenMP threads as there are cores unless told, and on two cores two CharLib
     # runs of two threads each spun for minutes where one thread each takes 25 s
-    (folder / ".spiceinit").write_text(kit.spiceinit.read_text() + "\nset num_threads=1\n")
-    models = kit.models / "cornerMOSlv.lib"
-    section = kitmod.corner_info(corner)["section"]
+    (folder / ".spiceinit").write_text(kit.startup.read_text() + "\nset num_threads=1\n")
+    models, section = kit.model_library(corner)
     lines = ["settings:", f"  lib_name: {LIBRARY}", "  simulator: ngspice-shared", "  multithreaded: false",
              f"  results_dir: {(folder / 'results').resolve()}",
              "  units: {voltage: V, capacitive_load: pF, time: ns}",
-             "  named_nodes:", f"    vdd: {{name: VDD, voltage: {header['voltage']}}}",
-             "    vss: {name: VSS, voltage: 0}",
+             "  named_nodes:", f"    vdd: {{name: {kit.supplies['power']}, voltage: {header['voltage']}}}",
+             f"    vss: {{name: {kit.supplies['ground']}, voltage: 0}}",
              "  logic_thresholds:",
              f"    low: {header['slew_lower_threshold_pct_rise'] / 100}",
              f"    high: {header['slew_upper_threshold_pct_rise'] / 100}",
@@ -66,7 +65,7 @@ def write_config(kit, corner, header, cells, folder, slews=SLEWS, loads=LOADS):
         subckt = cell_netlist(kit, cell)
         (folder / "netlists" / f"{cell}.spice").write_text(subckt)
         ports = subckt.split("\n")[0].split()[2:]
-        inputs = [p for p in ports if p not in pins and p not in ("VDD", "VSS")]
+        inputs = [p for p in ports if p not in pins and p not in kit.supplies.values()]
         functions = [f"{pin}={verilog_function(value['function'])}" for pin, value in pins.items()]
         lines += [f"  {cell}:", f"    netlist: {(folder / 'netlists' / f'{cell}.spice').resolve()}",
                   f"    inputs: [{', '.join(inputs)}]", f"    outputs: [{', '.join(pins)}]",
@@ -75,7 +74,7 @@ def write_config(kit, corner, header, cells, folder, slews=SLEWS, loads=LOADS):
     return folder / "results" / f"{LIBRARY}.lib"
 
 
-def run(folder):
+def run(folder, kit):
     """CharLib on the configuration in folder, one process; returns its Liberty text and the seconds it took."""
     python = VENV / "bin" / "python"
     if not python.exists():
@@ -87,7 +86,7 @@ def run(folder):
     # CharLib takes a function's operands from a Python set, so their order, and with it the pins that the
     # stored test vectors of OAI21 land on, follows the hash seed: with seeds 2 and 3 it drives o21ai_1's A2
     # with A1 = 1 and B1 = 0, where Y cannot switch, and stops. The seed is fixed.
-    env = dict(kitmod.ngspice_env(), MPLBACKEND="Agg", PYTHONHASHSEED=HASH_SEED)
+    env = dict(kitmod.ngspice_env(kit), MPLBACKEND="Agg", PYTHONHASHSEED=HASH_SEED)
     start = time.perf_counter()
     # libngspice reads .spiceinit from the working folder, which loads the kit's OSDI models
     proc = subprocess.run([str(python.absolute()), str(RUNNER.resolve()), "run", "."], cwd=folder, env=env,

@@ -35,6 +35,9 @@ FAMILIES = {"inverter": ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2
 FIRST_RELEASE = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_o21ai_1", "sg13g2_a221oi_1",
                  "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_ebufn_2", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_buf_1"]
 LIBRARY = "gale_sg13g2_{corner}_1p20V_25C"
+# Kits that gale run takes through the benches, the fit and the Liberty. The others reach the reader, the arcs
+# and the confirmation transients.
+CHARACTERISED = (kitmod.KIT,)
 POINTS_FILE = Path("tests/cases/unseen_points.csv")
 PENDING = Path("signoff/pending")
 
@@ -79,7 +82,7 @@ def build_root():
 # STEPS
 
 def step_logic(kit, cell, build):
-    data = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+    data = logicmod.derive(netmod.read_subckt(kit, cell))
     logicmod.write_logic(build / "logic" / f"{cell}.json", data)
     return data
 
@@ -93,7 +96,7 @@ def step_arcs(logic, build):
 def c_in_measures(kit, corner, header, build):
     """c_in in pF/um by charge over swing on a ramp, and again by a step through a resistor; a run stops if
     they disagree."""
-    inverter = logicmod.derive(netmod.read_subckt(kit.netlist, "sg13g2_inv_1"))
+    inverter = logicmod.derive(netmod.read_subckt(kit, kit.mapping["inverter"]))
     bench = benchmod.Bench(kit, corner, header, build, "c_in")
     c_in, again = bench.c_in(inverter), bench.c_in_by_step(inverter)
     if not benchmod.c_in_agrees(c_in, again):
@@ -440,22 +443,24 @@ def step_liberty(kit, corner, header, logic, arcs, model, pins, build):
     return report
 
 
-def confirm_cell(cell, corner, c_in, build):
-    kit = kitmod.open_kit()
+def confirm_cell(cell, corner, c_in, build, kit_name=kitmod.KIT):
+    kit = kitmod.open_kit(kit_name)
     header = kitmod.read_header(kit, corner)
     logic = step_logic(kit, cell, build)
     arcs = step_arcs(logic, build)
     return benchmod.Bench(kit, corner, header, build, "confirm").confirm(logic, arcs, c_in)
 
 
-def confirm(cells, corner, build, jobs):
-    kit = kitmod.open_kit()
+def confirm(kit, cells, corner, build, jobs):
     header = kitmod.read_header(kit, corner)
-    c_in = c_in_for(kit, corner, header, build)
-    lines = [f"# Confirmation transients at {corner}", "", "| cell | vectors | result |", "|---|---|---|"]
+    c_in, again = c_in_measures(kit, corner, header, build)
+    lines = [f"# Confirmation transients of {kit.name} at {corner}", "",
+             f"c_in {c_in:.5g} pF/um by charge over swing on {kit.mapping['inverter']}, {again:.5g} pF/um by a step "
+             f"through {benchmod.CIN_STEP_RESISTOR:g} Ohm. Each output drives a load ratio of "
+             f"{benchmod.CONFIRM_RATIO:g}.", "", "| cell | vectors | result |", "|---|---|---|"]
     failures = 0
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as pool:
-        futures = {cell: pool.submit(confirm_cell, cell, corner, c_in, build) for cell in cells}
+        futures = {cell: pool.submit(confirm_cell, cell, corner, c_in, build, kit.name) for cell in cells}
         for cell, future in futures.items():
             try:
                 lines.append(f"| {cell} | {future.result()} | pass |")
@@ -463,7 +468,7 @@ def confirm(cells, corner, build, jobs):
                 failures += 1
                 lines.append(f"| {cell} | | {type(error).__name__}: {error} |")
     (build / "reports").mkdir(parents=True, exist_ok=True)
-    (build / "reports" / f"confirm_{corner}.md").write_text("\n".join(lines) + "\n")
+    (build / "reports" / f"confirm_{kit.name}_{corner}.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return failures
 
@@ -503,7 +508,7 @@ def training_axes(kit, cells, lightest, c_in):
     family, fitted as one arc, shares the lightest axis of its members."""
     lowest = {}
     for cell in cells:
-        logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+        logic = logicmod.derive(netmod.read_subckt(kit, cell))
         lowest[cell] = min(1.0, ratio_from_cap(lightest, drive_size(logic), c_in))
     for group in fit_jobs(cells):
         shared = min(lowest[cell] for cell in group)
@@ -514,7 +519,7 @@ def training_axes(kit, cells, lightest, c_in):
 def job_cost(kit, cell, job, axes, chosen=None):
     """Relative cost of a bench job, for starting the longest first: points times devices. chosen narrows the
     combinational vectors of the job."""
-    logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+    logic = logicmod.derive(netmod.read_subckt(kit, cell))
     arcs = arcmod.discover(logic)
     vectors = arcmod.vector_count(arcs)
     devices = len(logic["devices"])
@@ -540,7 +545,7 @@ def active_sample(kit, cells, text):
             continue
         cell, _, spec = word.partition(":")
         try:
-            logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+            logic = logicmod.derive(netmod.read_subckt(kit, cell))
         except netmod.NetlistError as error:
             raise FlowError(f"{cell} is named in the active-load sample but is not in the kit: {error}") from None
         if cell not in cells:
@@ -677,7 +682,7 @@ def run(cells, corner, build, jobs, sample=None):
         axes = training_axes(kit, cells, lightest, c_in)
         skipped = {}
         for cell in cells:
-            arcs = arcmod.discover(logicmod.derive(netmod.read_subckt(kit.netlist, cell)))
+            arcs = arcmod.discover(logicmod.derive(netmod.read_subckt(kit, cell)))
             skipped[cell] = not_built(arcs, sample.get(cell), cell in sample)
         bench_jobs = sorted(((cell, job) for cell in cells for job in waiting[cell]),
                             key=lambda item: (-job_cost(kit, *item, axes[item[0]], sample.get(item[0])), item))
@@ -797,7 +802,7 @@ def design_paths(kit, corner, header, design):
     instances += pathmod.with_loads(netlist, build / "top.v", outputs)
     functions = {}
     for cell in sorted({instance["cell"] for instance in instances}):
-        logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+        logic = logicmod.derive(netmod.read_subckt(kit, cell))
         output = logic["outputs"][0]
         functions[cell] = (output, logic["functions"][output], logic["three_state"].get(output))
     table = pathmod.logic_of(instances, functions, inputs, outputs)
@@ -1197,7 +1202,7 @@ def benchmark(corner, build):
         shutil.rmtree(folder)
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
-    logic = logicmod.derive(netmod.read_subckt(kit.netlist, BENCH_CELL))
+    logic = logicmod.derive(netmod.read_subckt(kit, BENCH_CELL))
     arcs = arcmod.discover(logic)
     arc = next(a for a in arcs["arcs"] if a["timing_type"] == "combinational")
     case = {**arcs, "arcs": [{**arc, "vectors": arc["vectors"][:1]}]}
@@ -1234,7 +1239,7 @@ def charlib_cell(cell, corner, build):
     folder = build / "charlib" / "arcs" / cell
     charlibmod.write_config(kit, corner, header, [cell], folder)
     try:
-        text, _ = charlibmod.run(folder)
+        text, _ = charlibmod.run(folder, kit)
     except charlibmod.CharlibError as error:
         return None, str(error)
     return charlibmod.groups(text, cell), None
@@ -1274,10 +1279,10 @@ def charlib_timing(kit, corner, build, cell):
     if folder.exists():
         shutil.rmtree(folder)
     charlibmod.write_config(kit, corner, header, [cell], folder, [s / 0.6 for s in TIMING_SLEWS], TIMING_LOADS)
-    (text, _), wall, cpu = _timed(lambda: charlibmod.run(folder))
+    (text, _), wall, cpu = _timed(lambda: charlibmod.run(folder, kit))
     # CharLib prints one line for each side state, edge, slew and load that it runs
     peer_points = len(re.findall(r"^Running delay", (folder / "charlib.log").read_text(), re.M))
-    logic = logicmod.derive(netmod.read_subckt(kit.netlist, cell))
+    logic = logicmod.derive(netmod.read_subckt(kit, cell))
     arcs = arcmod.discover(logic)
     c_in = c_in_for(kit, corner, header, folder)
     ratios = [ratio_from_cap(load, drive_size(logic), c_in) for load in TIMING_LOADS]
@@ -1303,7 +1308,7 @@ def charlib_timing(kit, corner, build, cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gale")
-    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--corner", help="a corner of the kit description (default: its first)")
     parser.add_argument("--kit", default=kitmod.KIT)
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("run", "confirm", "compare-logic", "compare-arcs", "unseen", "histograms", "merge"):
@@ -1325,6 +1330,13 @@ def main(argv=None):
     build = build_root()
     try:
         kit = kitmod.open_kit(args.kit)
+        args.corner = args.corner or next(iter(kit.corners))
+        kit.corner(args.corner)
+        cells_of_kit = [kit.cell(cell) for cell in FIRST_RELEASE]
+        if kit.name not in CHARACTERISED and args.command not in ("logic", "arcs", "compare-logic", "compare-arcs",
+                                                                  "confirm"):
+            raise FlowError(f"gale {args.command} characterises {', '.join(CHARACTERISED)} only so far; kit "
+                            f"{kit.name} reaches logic, arcs, compare-logic, compare-arcs and confirm")
         if args.command == "logic":
             print(json.dumps(step_logic(kit, args.cell, build), indent=1))
         elif args.command == "arcs":
@@ -1340,28 +1352,30 @@ def main(argv=None):
                 return 1
         elif args.command == "confirm":
             jobs = worker_count()
-            if confirm(args.cells or FIRST_RELEASE, args.corner, build, jobs):
+            if confirm(kit, args.cells or cells_of_kit, args.corner, build, jobs):
                 return 1
         elif args.command == "compare-logic":
             library = kitref.kit_library(kit, args.corner)
             rows = []
-            for cell in args.cells or FIRST_RELEASE:
+            for cell in args.cells or cells_of_kit:
                 logic = step_logic(kit, cell, build)
                 kit_pins = kitref.kit_functions(library, cell)
                 rows.append((logic, kit_pins, kitref.compare_logic(logic, kit_pins)))
-            text, total = kitref.logic_report(rows, build / "reports" / "logic_vs_kit.md")
+            text, total = kitref.logic_report(rows, build / "reports" / f"logic_vs_kit_{kit.name}.md",
+                                              f"the {kit.liberty(args.corner).stem} Liberty")
             print(text)
             if total:
                 return 1
         elif args.command == "compare-arcs":
             library = kitref.kit_library(kit, args.corner)
             rows = []
-            for cell in args.cells or FIRST_RELEASE:
+            for cell in args.cells or cells_of_kit:
                 arcs = step_arcs(step_logic(kit, cell, build), build)
                 groups = kitref.kit_timings(library, cell)
                 rows.append((arcs, groups, *kitref.compare_arcs(arcs, groups)))
-            print(kitref.arcs_report(rows, build / "reports" / "arcs_vs_kit.md",
-                                     merges=merge_lines(args.cells or FIRST_RELEASE, args.corner, build)))
+            merges = merge_lines(args.cells or cells_of_kit, args.corner, build) if kit.name in CHARACTERISED else None
+            print(kitref.arcs_report(rows, build / "reports" / f"arcs_vs_kit_{kit.name}.md",
+                                     f"Timing groups against the {kit.liberty(args.corner).stem} Liberty", merges=merges))
         elif args.command == "bench":
             benchmark(args.corner, build)
         elif args.command == "release-summary":

@@ -1,14 +1,11 @@
 import os
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
-
-# corner name, model section, shipped Liberty that supplies the header
-CORNERS = {
-    "typ": {"section": "mos_tt", "liberty": "sg13g2_stdcell_typ_1p20V_25C"},
-}
+KITS = Path(__file__).resolve().parent.parent / "kits"
 
 HEADER_KEYS = [
     "input_threshold_pct_rise",
@@ -27,6 +24,9 @@ HEADER_KEYS = [
     "nom_temperature",
     "nom_process",
 ]
+SUPPLY_ROLES = ("power", "ground", "nwell", "pwell")
+PARAMETERS = ("w", "l", "ng", "m")
+KINDS = ("nmos", "pmos")
 
 
 class KitError(Exception):
@@ -35,55 +35,136 @@ class KitError(Exception):
 
 @dataclass(frozen=True)
 class Kit:
+    """A kit as its description in kits/NAME.toml gives it, with every path under the kit's root."""
+    name: str
     root: Path
+    signoff: str
+    netlist: Path
+    lef: Path
+    fingerprint: tuple          # paths whose contents key the cache
+    startup: Path               # copied beside every deck as its .spiceinit
+    model_dir: Path             # where a model library named without a folder lies
+    env: dict
+    corners: dict               # corner -> {"models": deck line, "liberty": Path}
+    scale: float                # netlist lengths times scale give metres
+    parameters: tuple           # transistor parameters that every line carries
+    devices: dict               # model -> nmos or pmos
+    supplies: dict              # power, ground, nwell, pwell -> port name
+    counterparts: dict          # first-release cell -> this kit's cell
+    mapping: dict               # inverter, buffer, nand2, nor2 -> cell
 
-    @property
-    def netlist(self):
-        return self.root / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-    @property
-    def lef(self):
-        return self.root / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-
-    @property
-    def spiceinit(self):
-        return self.root / "libs.tech/ngspice/.spiceinit"
-
-    @property
-    def models(self):
-        return self.root / "libs.tech/ngspice/models"
-
-    @property
-    def osdi(self):
-        return self.root / "libs.tech/ngspice/osdi"
+    def corner(self, corner):
+        if corner not in self.corners:
+            raise KitError(f"kit {self.name} has no corner '{corner}' (it has {', '.join(self.corners)})")
+        return self.corners[corner]
 
     def liberty(self, corner):
-        return self.root / "libs.ref/sg13g2_stdcell/lib" / (corner_info(corner)["liberty"] + ".lib")
+        return self.corner(corner)["liberty"]
 
+    def model_lines(self, corner):
+        return self.corner(corner)["models"]
 
-def corner_info(corner):
-    if corner not in CORNERS:
-        raise KitError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
-    return CORNERS[corner]
+    def model_library(self, corner):
+        """The model library file and section that the corner's .lib line names."""
+        words = self.model_lines(corner).split()
+        if len(words) != 3 or words[0].lower() != ".lib":
+            raise KitError(f"kit {self.name} corner {corner}: models '{self.model_lines(corner)}' is not one .lib line")
+        path = Path(words[1])
+        return (path if path.is_absolute() else self.model_dir / path), words[2]
+
+    def supply_lines(self, level):
+        """A source for each supply port, power and nwell at level, ground and pwell at 0."""
+        lines, seen = [], set()
+        for role in SUPPLY_ROLES:
+            net = self.supplies[role]
+            if net not in seen:
+                seen.add(net)
+                lines.append(f"V{net} {net} 0 {level if role in ('power', 'nwell') else 0}")
+        return "\n".join(lines)
+
+    def cell(self, first_release):
+        if first_release not in self.counterparts:
+            raise KitError(f"kit {self.name} names no counterpart of {first_release}")
+        return self.counterparts[first_release]
 
 
 def open_kit(name=KIT):
-    if name != KIT:
-        raise KitError(f"unknown kit '{name}': GALE characterises {KIT} only")
+    path = KITS / f"{name}.toml"
+    if not path.exists():
+        known = ", ".join(sorted(p.stem for p in KITS.glob("*.toml")))
+        raise KitError(f"unknown kit '{name}': no kits/{name}.toml (known: {known})")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"kits/{name}.toml: {error}") from None
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError("PDK_ROOT is not set")
-    root = Path(pdk_root) / name
-    kit = Kit(root)
-    for path in (kit.netlist, kit.spiceinit, kit.models, kit.osdi, kit.lef):
+    return kit_from(data, Path(pdk_root), f"kits/{name}.toml")
+
+
+def kit_from(data, pdk_root, source):
+    def field(*keys, kind=str):
+        value = data
+        for key in keys:
+            if not isinstance(value, dict) or key not in value:
+                raise KitError(f"{source}: field {'.'.join(keys)} is missing")
+            value = value[key]
+        if not isinstance(value, kind) or isinstance(value, bool):
+            names = " or ".join(k.__name__ for k in (kind if isinstance(kind, tuple) else (kind,)))
+            raise KitError(f"{source}: field {'.'.join(keys)} is not of type {names}")
+        return value
+
+    root = pdk_root / field("root")
+
+    def existing(relative, label):
+        path = root / relative
         if not path.exists():
-            raise KitError(f"kit {name} is incomplete: {path} is missing")
-    return kit
+            raise KitError(f"kit {field('name')} is incomplete: {label} {path} is missing")
+        return path
+
+    corners = {}
+    for corner in field("corners", kind=dict):
+        models = field("corners", corner, "models").replace("$KIT", str(root))
+        corners[corner] = {"models": models,
+                           "liberty": existing(field("corners", corner, "liberty"), f"the {corner} Liberty")}
+    if not corners:
+        raise KitError(f"{source}: field corners names no corner")
+    devices = field("devices", kind=dict)
+    bad = sorted(model for model, kind in devices.items() if kind not in KINDS)
+    if not devices or bad:
+        raise KitError(f"{source}: devices must map each model to nmos or pmos ({', '.join(bad) or 'none given'})")
+    parameters = tuple(field("netlist_form", "parameters", kind=list))
+    if not {"w", "l"} <= set(parameters) or not set(parameters) <= set(PARAMETERS):
+        raise KitError(f"{source}: netlist_form.parameters must hold w and l and nothing but {', '.join(PARAMETERS)}")
+    scale = field("netlist_form", "scale", kind=(int, float))
+    if not scale > 0:
+        raise KitError(f"{source}: field netlist_form.scale is not positive")
+    supplies = {role: field("supplies", role) for role in SUPPLY_ROLES}
+    env = field("ngspice", "env", kind=dict)
+    return Kit(
+        name=field("name"),
+        root=root,
+        signoff=field("signoff"),
+        netlist=existing(field("netlist"), "the cell netlist"),
+        lef=existing(field("lef"), "the LEF"),
+        fingerprint=tuple(existing(item, "the fingerprint file") for item in field("fingerprint", kind=list)),
+        startup=existing(field("ngspice", "startup"), "the ngspice start-up file"),
+        model_dir=existing(field("ngspice", "model_dir"), "the model folder"),
+        env={str(key): str(value) for key, value in env.items()},
+        corners=corners,
+        scale=float(scale),
+        parameters=parameters,
+        devices=dict(devices),
+        supplies=supplies,
+        counterparts=dict(field("counterparts", kind=dict)),
+        mapping={role: field("mapping", role) for role in ("inverter", "buffer", "nand2", "nor2")},
+    )
 
 
-def ngspice_env():
+def ngspice_env(kit):
     env = dict(os.environ)
-    env["PDK"] = KIT
+    env.update(kit.env)
     env["OMP_NUM_THREADS"] = "1"
     return env
 

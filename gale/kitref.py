@@ -80,8 +80,13 @@ def compare_logic(logic, kit_pins):
     return differences
 
 
-def logic_report(rows, path):
-    lines = ["# Cell functions against the kit's typ Liberty", "",
+def cell_text(value):
+    """A function string as a Markdown table cell: its | would end the cell."""
+    return str(value or "").replace("|", "\\|")
+
+
+def logic_report(rows, path, liberty="the kit's typ Liberty"):
+    lines = [f"# Cell functions against {liberty}", "",
              "| cell | output | ours | kit | three_state ours | three_state kit | differences |",
              "|---|---|---|---|---|---|---|"]
     total = 0
@@ -89,8 +94,9 @@ def logic_report(rows, path):
         total += len(differences)
         for output in logic["outputs"]:
             kit = kit_pins.get(output, {})
-            lines.append(f"| {logic['cell']} | {output} | {logic['functions'][output]} | {kit.get('function')} | "
-                         f"{logic['three_state'].get(output) or ''} | {kit.get('three_state') or ''} | "
+            lines.append(f"| {logic['cell']} | {output} | {cell_text(logic['functions'][output])} | "
+                         f"{cell_text(kit.get('function'))} | {cell_text(logic['three_state'].get(output))} | "
+                         f"{cell_text(kit.get('three_state'))} | "
                          f"{len([d for d in differences if f' {output} ' in d]) or 'none'} |")
     lines += ["", f"{total} differences."]
     for _, _, differences in rows:
@@ -167,6 +173,9 @@ def compare_arcs(arcs, kit_groups, peer="the kit"):
         if default and conditional:
             oddities.append(f"{label}: {peer} writes a default group ({default[0]['sense']}) beside "
                             f"{len(conditional)} conditional groups")
+        if len(default) > 1:
+            oddities.append(f"{label}: {peer} writes {len(default)} groups without a when, "
+                            f"{', '.join(str(g['sense']) for g in default)}")
         if kind == "three_state_disable":
             for group in groups:
                 if "rise_transition" in group["tables"] or "fall_transition" in group["tables"]:
@@ -182,7 +191,8 @@ def compare_arcs(arcs, kit_groups, peer="the kit"):
                 group = conditional[match[0]]
                 used.add(match[0])
             elif default:
-                group = default[0]
+                # of several groups without a when, the one of the vector's own sense
+                group = next((g for g in default if g["sense"] == vector["sense"]), default[0])
                 if vector.get("when"):
                     differences.append(f"{label}: GALE when {when}, the group of {peer} for it has no when")
             else:

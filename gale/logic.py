@@ -8,8 +8,6 @@ from sympy.logic import POSform, SOPform
 
 from gale.jsonfile import read_checked, write_checked
 
-POWER = "VDD"
-GROUND = "VSS"
 MAX_INPUTS = 5  # 32 vectors
 
 KEYS = {
@@ -110,19 +108,28 @@ def derive(subckt):
 # SUPPLIES AND PORTS
 
 def _supplies(subckt):
+    """The supply ports as the kit names them. pMOS bulks tie to the nwell pin and nMOS bulks to the pwell
+    pin, which are the rails themselves in a kit without bulk pins."""
     cell = subckt.name
-    for kind, label, rail in (("pmos", "pMOS", POWER), ("nmos", "nMOS", GROUND)):
+    power, ground = subckt.supplies["power"], subckt.supplies["ground"]
+    for kind, label, role in (("pmos", "pMOS", "nwell"), ("nmos", "nMOS", "pwell")):
+        bulk = subckt.supplies[role]
         bulks = sorted({device.bulk for device in subckt.devices if device.kind == kind})
         if not bulks:
-            raise LogicError(f"{cell}: missing supply {rail}, the cell has no {label} device")
-        if bulks != [rail]:
-            raise LogicError(f"{cell}: missing supply {rail}, {label} bulks tie to {', '.join(bulks)}")
+            raise LogicError(f"{cell}: missing supply {bulk}, the cell has no {label} device")
+        if bulks != [bulk]:
+            raise LogicError(f"{cell}: missing supply {bulk}, {label} bulks tie to {', '.join(bulks)}")
+        if bulk not in subckt.ports:
+            raise LogicError(f"{cell}: missing supply {bulk}, {label} bulks tie to {bulk} but it is not a port")
+    for rail in (power, ground):
         if rail not in subckt.ports:
-            raise LogicError(f"{cell}: missing supply {rail}, {label} bulks tie to {rail} but it is not a port")
+            raise LogicError(f"{cell}: missing supply {rail}, it is not a port")
     for device in subckt.devices:
-        if {device.drain, device.source} == {POWER, GROUND}:
-            raise LogicError(f"{cell}: device {device.name} connects {POWER} straight to {GROUND}")
-    return {"power": POWER, "ground": GROUND}
+        if {device.drain, device.source} == {power, ground}:
+            raise LogicError(f"{cell}: device {device.name} connects {power} straight to {ground}")
+    # bulk pins are named only where the kit draws them apart from the rails
+    return {role: net for role, net in subckt.supplies.items()
+            if role in ("power", "ground") or net not in (power, ground)}
 
 
 def _directions(subckt):
@@ -130,7 +137,7 @@ def _directions(subckt):
     gates = {device.gate for device in subckt.devices}
     inputs, outputs = [], []
     for port in subckt.ports:
-        if port in (POWER, GROUND):
+        if port in subckt.supplies.values():
             continue
         if port in channel:
             outputs.append(port)
@@ -149,10 +156,11 @@ def _components(subckt, outputs):
     cell = subckt.name
     rank = _net_rank(subckt)
     gates = {device.gate for device in subckt.devices}
+    rails = (subckt.supplies["power"], subckt.supplies["ground"])
 
     graph = nx.Graph()
     for device in subckt.devices:
-        ends = [net for net in (device.drain, device.source) if net not in (POWER, GROUND)]
+        ends = [net for net in (device.drain, device.source) if net not in rails]
         graph.add_nodes_from(ends)
         if len(ends) == 2 and ends[0] != ends[1]:
             graph.add_edge(*ends)
@@ -167,14 +175,14 @@ def _components(subckt, outputs):
         if len(driven) > 1:
             raise LogicError(f"{cell}: one channel-connected group drives {', '.join(driven)}, pass-transistor logic is not handled")
         output = driven[0]
-        inner_gates = sorted({device.gate for device in members} - {POWER, GROUND}, key=rank.get)
+        inner_gates = sorted({device.gate for device in members} - set(rails), key=rank.get)
         components.append(Component(
             nets=nets,
             output=output,
             gates=inner_gates,
             devices=[device.name for device in members],
-            pull_up=_network(cell, output, POWER, members, "pull-up"),
-            pull_down=_network(cell, output, GROUND, members, "pull-down"),
+            pull_up=_network(cell, output, rails[0], rails, members, "pull-up"),
+            pull_down=_network(cell, output, rails[1], rails, members, "pull-down"),
         ))
     components.sort(key=lambda component: rank[component.output])
     return components
@@ -187,22 +195,23 @@ def _net_rank(subckt):
     return rank
 
 
-def _conducts(device):
-    if device.gate in (POWER, GROUND):
-        level = device.gate == POWER
+def _conducts(device, rails):
+    if device.gate in rails:
+        level = device.gate == rails[0]
         return true if level == (device.kind == "nmos") else false
     gate = Symbol(device.gate)
     return gate if device.kind == "nmos" else Not(gate)
 
 
-def _network(cell, net, rail, devices, label):
-    blocked = GROUND if rail == POWER else POWER
+def _network(cell, net, rail, rails, devices, label):
+    """The conduction function between net and rail, one of rails (power, ground)."""
+    blocked = rails[1] if rail == rails[0] else rails[0]
     graph = nx.Graph()
     for device in devices:
         ends = (device.drain, device.source)
         if blocked in ends or ends[0] == ends[1]:
             continue
-        term = _conducts(device)
+        term = _conducts(device, rails)
         if graph.has_edge(*ends):
             term = Or(graph.edges[ends]["term"], term)
         graph.add_edge(*ends, term=term)
@@ -312,10 +321,11 @@ def _enable_path(subckt, components, values, output, floating, enables):
     driver = {component.output: component for component in components}
     devices = {device.name: device for device in subckt.devices}
     disabled = [position for position, value in enumerate(floating) if value]
+    rails = (subckt.supplies["power"], subckt.supplies["ground"])
 
     def is_on(device, position):
-        if device.gate in (POWER, GROUND):
-            level = device.gate == POWER
+        if device.gate in rails:
+            level = device.gate == rails[0]
         else:
             level = bool(values[device.gate][position])
         return level == (device.kind == "nmos")
@@ -325,7 +335,7 @@ def _enable_path(subckt, components, values, output, floating, enables):
     pending = [devices[name].gate for name in blocking]
     while pending:
         net = pending.pop(0)
-        if net in (POWER, GROUND) or net in path_nets or net in path_inputs:
+        if net in rails or net in path_nets or net in path_inputs:
             continue
         if net in driver:
             path_nets.append(net)
@@ -346,12 +356,18 @@ def _enable_path(subckt, components, values, output, floating, enables):
 
 
 def _output_stage(subckt, output):
+    """Wn and Wp of the stage that drives output: the devices on the output node that share one gate net
+    add up, as the fingers of one transistor that a kit draws as several devices, and the gate net with
+    the largest sum stands for the stage."""
     widest = {}
     for kind, label in (("nmos", "nMOS"), ("pmos", "pMOS")):
-        widths = [device.w_um * device.m for device in subckt.devices if device.kind == kind and output in (device.drain, device.source)]
-        if not widths:
+        sums = {}
+        for device in subckt.devices:
+            if device.kind == kind and output in (device.drain, device.source):
+                sums[device.gate] = sums.get(device.gate, 0.0) + device.w_um * device.m
+        if not sums:
             raise LogicError(f"{subckt.name}: output {output} has no {label} on its node")
-        widest[kind] = round(max(widths), 6)
+        widest[kind] = round(max(sums.values()), 6)
     return {"wn_um": widest["nmos"], "wp_um": widest["pmos"], "size_um": round(widest["nmos"] + widest["pmos"], 6)}
 
 

@@ -2,8 +2,6 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
@@ -33,6 +31,7 @@ class Subckt:
     name: str
     ports: tuple
     devices: tuple
+    supplies: dict      # power, ground, nwell, pwell -> net, from the kit description
 
     def as_dict(self):
         return {"name": self.name, "ports": list(self.ports), "devices": [asdict(device) for device in self.devices]}
@@ -48,8 +47,10 @@ def parse_value(text):
     return number
 
 
-def read_subckt(path, cell):
-    path = Path(path)
+def read_subckt(kit, cell):
+    """A cell's subcircuit from the kit's netlist, its transistors recognised by the model names of the kit
+    description, whatever their element letter."""
+    path = Path(kit.netlist)
     try:
         text = path.read_text()
     except OSError as error:
@@ -72,7 +73,7 @@ def read_subckt(path, cell):
             break
         if keyword == ".subckt":
             raise NetlistError(f"{cell}: {path.name} line {number}: .subckt begins before .ends of {cell}")
-        devices.append(_device(line, number, cell, path))
+        devices.append(_device(line, number, cell, path, kit))
     else:
         raise NetlistError(f"{cell}: .subckt {cell} in {path.name} has no .ends")
 
@@ -82,7 +83,7 @@ def read_subckt(path, cell):
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise NetlistError(f"{cell}: device {', '.join(repeated)} appears more than once in {path.name}")
-    return Subckt(cell, ports, tuple(devices))
+    return Subckt(cell, ports, tuple(devices), dict(kit.supplies))
 
 
 # LINES
@@ -124,7 +125,7 @@ def _ports(entry, cell, path):
 
 # DEVICES
 
-def _device(line, number, cell, path):
+def _device(line, number, cell, path, kit):
     where = f"{cell}: {path.name} line {number}"
     tokens = line.split()
     if tokens[0][0].upper() not in "XM":
@@ -147,16 +148,19 @@ def _device(line, number, cell, path):
     if len(positional) < 2:
         raise NetlistError(f"{where}: device {name} has no model")
     model = positional[-1]
-    if model not in MODELS:
-        raise NetlistError(f"{where}: device {name} uses unknown model {model} (known: {', '.join(MODELS)})")
+    if model not in kit.devices:
+        raise NetlistError(f"{where}: device {name} uses model {model}, which the kit description of {kit.name} "
+                           f"does not list (it lists {', '.join(kit.devices)})")
     nodes = positional[1:-1]
     if len(nodes) != 4:
         raise NetlistError(f"{where}: device {name} has {len(nodes)} terminals, a transistor needs drain, gate, source and bulk")
 
-    values = {}
+    values = {"ng": 1.0, "m": 1.0}
     for key in ("w", "l", "ng", "m"):
         if key not in params:
-            raise NetlistError(f"{where}: device {name} has no {key}")
+            if key in kit.parameters:
+                raise NetlistError(f"{where}: device {name} has no {key}")
+            continue
         try:
             values[key] = parse_value(params[key])
         except ValueError as error:
@@ -171,13 +175,13 @@ def _device(line, number, cell, path):
     return Device(
         name=name,
         model=model,
-        kind=MODELS[model],
+        kind=kit.devices[model],
         drain=drain,
         gate=gate,
         source=source,
         bulk=bulk,
-        w_um=round(values["w"] * 1e6, 6),
-        l_um=round(values["l"] * 1e6, 6),
+        w_um=round(values["w"] * kit.scale * 1e6, 6),
+        l_um=round(values["l"] * kit.scale * 1e6, 6),
         ng=int(values["ng"]),
         m=int(values["m"]),
     )

@@ -231,10 +231,10 @@ def spice_instances(instances, kit):
     for instance in instances:
         cell = instance["cell"]
         if cell not in orders:
-            orders[cell] = read_subckt(kit.netlist, cell).ports
+            orders[cell] = read_subckt(kit, cell).ports
         nets = []
         for port in orders[cell]:
-            if port in ("VDD", "VSS"):
+            if port in kit.supplies.values():
                 nets.append(port)
             elif port in instance["pins"]:
                 nets.append(_spice_net(instance["pins"][port]))
@@ -255,7 +255,8 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
     th = benchmod.thresholds(header)
     starts = [_spice_net(output) for output in floating]
     values = {
-        "corner": corner, "section": kitmod.corner_info(corner)["section"], "netlist": str(kit.netlist),
+        "corner": corner, "models": kit.model_lines(corner), "supplies": kit.supply_lines("{vdd}"),
+        "netlist": str(kit.netlist),
         "temp": repr(header["temperature"]), "vdd": repr(vdd), "slew": f"{slew}n",
         "levels": " ".join([f"lo_{_spice_net(p)}=0 hi_{_spice_net(p)}=0" for p in inputs] +
                            [f"start_{net}=0" for net in starts]),

@@ -27,7 +27,7 @@ VECTORS = {
 @pytest.fixture(scope="module")
 def logic():
     kit = open_kit()
-    return {cell: derive(read_subckt(kit.netlist, cell)) for cell in VECTORS}
+    return {cell: derive(read_subckt(kit, cell)) for cell in VECTORS}
 
 
 def arc(arcs, name, kind="combinational"):

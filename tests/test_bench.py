@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -15,7 +16,7 @@ from gale.bench import (
     write_results,
 )
 from gale.arcs import discover
-from gale.kit import Kit, open_kit, read_header
+from gale.kit import open_kit, read_header
 from gale.logic import derive
 from gale.netlist import read_subckt
 from gale.loads import cap_from_ratio, ratio_from_cap
@@ -54,7 +55,7 @@ C_IN = 0.0020077     # pF/um, about the kit's inverter family
 
 
 def cell_arcs(kit, cell):
-    logic = derive(read_subckt(kit.netlist, cell))
+    logic = derive(read_subckt(kit, cell))
     return logic, discover(logic)
 
 
@@ -155,14 +156,17 @@ def test_results_wrong_columns(tmp_path):
 @pytest.fixture
 def fake_kit(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "ngspice_version", lambda: "ngspice-45")
-    kit = Kit(tmp_path / "kit")
+    root = tmp_path / "kit"
+    models, osdi = root / "libs.tech/ngspice/models", root / "libs.tech/ngspice/osdi"
+    kit = replace(open_kit(), root=root, netlist=root / "cells.spice", startup=root / "libs.tech/ngspice/.spiceinit",
+                  fingerprint=(root / "libs.tech/ngspice/.spiceinit", models, osdi))
     files = {
         kit.netlist: "* cells\n",
-        kit.spiceinit: "* init\n",
-        kit.models / "cornerMOSlv.lib": ".lib mos_tt\n.endl\n",
-        kit.models / "sg13g2_moslv_mod.lib": "* psp\n",
-        kit.osdi / "psp103.osdi": "osdi",
-        kit.root / "libs.tech/ngspice/install.py": "print()\n",
+        kit.startup: "* init\n",
+        models / "cornerMOSlv.lib": ".lib mos_tt\n.endl\n",
+        models / "sg13g2_moslv_mod.lib": "* psp\n",
+        osdi / "psp103.osdi": "osdi",
+        root / "libs.tech/ngspice/install.py": "print()\n",
     }
     for path, text in files.items():
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -174,11 +178,11 @@ def test_fingerprint_follows_model_files(fake_kit):
     first = kit_fingerprint(fake_kit)
     assert kit_fingerprint(fake_kit) == first
 
-    (fake_kit.models / "sg13g2_moslv_mod.lib").write_text("* psp, new release\n")
+    (fake_kit.root / "libs.tech/ngspice/models/sg13g2_moslv_mod.lib").write_text("* psp, new release\n")
     second = kit_fingerprint(fake_kit)
     assert second != first
 
-    (fake_kit.osdi / "psp103.osdi").write_text("osdi, rebuilt")
+    (fake_kit.root / "libs.tech/ngspice/osdi/psp103.osdi").write_text("osdi, rebuilt")
     third = kit_fingerprint(fake_kit)
     assert third != second
 

@@ -1,3 +1,4 @@
+import json
 import os
 
 import numpy as np
@@ -119,13 +120,13 @@ def test_run_stops_on_a_bad_sample_before_any_simulation(capsys, monkeypatch, tm
 
 def test_not_built_lists_what_the_active_load_leaves_out():
     kit = open_kit()
-    arcs = discover(derive(read_subckt(kit.netlist, "sg13g2_o21ai_1")))
+    arcs = discover(derive(read_subckt(kit, "sg13g2_o21ai_1")))
     assert cli.not_built(arcs, None, True) == []
     left = cli.not_built(arcs, {("A1", 0), ("A2", 0), ("B1", 0)}, True)
     assert [(entry["input"], entry["vector"], entry["when"]) for entry in left] == [("B1", 1, "A1&!A2"),
                                                                                     ("B1", 2, "A1&A2")]
     assert len(cli.not_built(arcs, None, False)) == 5
-    ebufn = discover(derive(read_subckt(kit.netlist, "sg13g2_ebufn_2")))
+    ebufn = discover(derive(read_subckt(kit, "sg13g2_ebufn_2")))
     assert sorted((entry["input"], entry["timing_type"]) for entry in cli.not_built(ebufn, None, False)) == [
         ("A", "combinational"), ("TE_B", "three_state_disable"), ("TE_B", "three_state_enable")]
 
@@ -251,3 +252,21 @@ def test_the_liberty_step_fails_on_a_missing_or_garbled_model(tmp_path):
     (tmp_path / "models" / "typ" / "sg13g2_inv_1.json").write_text("{")
     with pytest.raises(fit.FitError, match="garbled model file"):
         cli.liberty_cell("sg13g2_inv_1", "typ", tmp_path)
+
+
+# KITS
+
+def test_a_kit_without_benches_is_refused_past_the_arcs(capsys):
+    assert cli.main(["--kit", "sky130hd", "run"]) == 1
+    assert "gale run characterises ihp-sg13g2 only so far; kit sky130hd reaches logic, arcs" in capsys.readouterr().err
+    assert cli.main(["--kit", "nokit", "logic", "sky130_fd_sc_hd__inv_1"]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert cli.main(["--kit", "sky130hd", "--corner", "typ", "logic", "sky130_fd_sc_hd__inv_1"]) == 1
+    assert "kit sky130hd has no corner 'typ' (it has tt)" in capsys.readouterr().err
+
+
+def test_a_kit_reads_its_own_cells(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("GALE_BUILD", str(tmp_path))
+    assert cli.main(["--kit", "sky130hd", "logic", "sky130_fd_sc_hd__nand2_1"]) == 0
+    logic = json.loads(capsys.readouterr().out)
+    assert logic["functions"] == {"Y": "!(A*B)"} and logic["supplies"]["nwell"] == "VPB"

@@ -1,9 +1,12 @@
+import os
 import re
+import tomllib
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from gale.kit import HEADER_KEYS, KitError, cell_area, header_from_group, open_kit
+from gale.kit import HEADER_KEYS, KITS, KitError, cell_area, header_from_group, kit_from, open_kit
 
 HEADER = {
     "input_threshold_pct_rise": "50",
@@ -36,8 +39,57 @@ def header_group(drop=None, **changes):
 # KIT
 
 def test_unknown_kit_is_named():
-    with pytest.raises(KitError, match="nokit"):
+    with pytest.raises(KitError, match="unknown kit 'nokit': no kits/nokit.toml"):
         open_kit("nokit")
+
+
+def description(kit="sky130hd"):
+    return tomllib.loads((KITS / f"{kit}.toml").read_text())
+
+
+@pytest.mark.parametrize("kit", ["ihp-sg13g2", "sky130hd"])
+def test_each_kit_description_reads(kit):
+    opened = open_kit(kit)
+    assert opened.netlist.exists() and opened.liberty(next(iter(opened.corners))).exists()
+    assert set(opened.counterparts) == set(description("ihp-sg13g2")["counterparts"])
+    assert set(opened.devices.values()) == {"nmos", "pmos"}
+
+
+@pytest.mark.parametrize("path", [("name",), ("netlist",), ("ngspice", "startup"), ("corners", "tt", "models"),
+                                  ("netlist_form", "scale"), ("supplies", "nwell"), ("mapping", "nor2")])
+def test_a_missing_field_is_named(path):
+    data = description()
+    holder = data
+    for key in path[:-1]:
+        holder = holder[key]
+    del holder[path[-1]]
+    with pytest.raises(KitError, match=rf"sky130hd.toml: field {re.escape('.'.join(path))} is missing"):
+        kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/sky130hd.toml")
+
+
+def test_a_garbled_field_or_a_missing_file_is_named():
+    data = description()
+    data["devices"]["sky130_fd_pr__nfet_01v8"] = "bjt"
+    with pytest.raises(KitError, match="devices must map each model to nmos or pmos \\(sky130_fd_pr__nfet_01v8\\)"):
+        kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/sky130hd.toml")
+    data = description()
+    data["netlist_form"]["scale"] = "1u"
+    with pytest.raises(KitError, match="field netlist_form.scale is not of type int or float"):
+        kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/sky130hd.toml")
+    data = description()
+    data["lef"] = "libs.ref/sky130_fd_sc_hd/lef/nokit.lef"
+    with pytest.raises(KitError, match="kit sky130hd is incomplete: the LEF .*nokit.lef is missing"):
+        kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/sky130hd.toml")
+
+
+def test_an_unknown_corner_is_named():
+    with pytest.raises(KitError, match="kit sky130hd has no corner 'typ' \\(it has tt\\)"):
+        open_kit("sky130hd").liberty("typ")
+
+
+def test_supply_sources_follow_the_kit():
+    assert open_kit().supply_lines("{vdd}") == "VVDD VDD 0 {vdd}\nVVSS VSS 0 0"
+    assert open_kit("sky130hd").supply_lines("1.8") == "VVPWR VPWR 0 1.8\nVVGND VGND 0 0\nVVPB VPB 0 1.8\nVVNB VNB 0 0"
 
 
 # HEADER

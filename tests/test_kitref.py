@@ -30,7 +30,7 @@ def kit():
 @pytest.mark.parametrize("cell", sorted(FIRST_RELEASE))
 def test_first_release_functions(kit, cell):
     output, function, three_state = FIRST_RELEASE[cell]
-    logic = derive(read_subckt(kit.netlist, cell))
+    logic = derive(read_subckt(kit, cell))
     assert logic["outputs"] == [output]
     assert kitref.truth_differences(logic["functions"][output], function, logic["inputs"], cell) == []
     assert kitref.truth_differences(logic["three_state"][output], three_state, logic["inputs"], cell) == []
@@ -59,7 +59,7 @@ def test_garbled_expression_fails():
 
 
 def test_compare_logic_prints_difference(kit):
-    logic = derive(read_subckt(kit.netlist, "sg13g2_o21ai_1"))
+    logic = derive(read_subckt(kit, "sg13g2_o21ai_1"))
     kit_pins = {"Y": {"function": "!((A1*A2)+B1)", "three_state": None}}
     found = kitref.compare_logic(logic, kit_pins)
     assert found and all(line.startswith("sg13g2_o21ai_1 Y function: at ") for line in found)
@@ -67,7 +67,7 @@ def test_compare_logic_prints_difference(kit):
 
 
 def test_compare_logic_other_outputs(kit):
-    logic = derive(read_subckt(kit.netlist, "sg13g2_inv_1"))
+    logic = derive(read_subckt(kit, "sg13g2_inv_1"))
     assert kitref.compare_logic(logic, {"Z": {"function": "!A", "three_state": None}}) == [
         "sg13g2_inv_1: outputs ours ['Y'], kit ['Z']"]
 
@@ -115,6 +115,18 @@ def test_arcs_default_beside_conditional():
     assert oddities == ["case B->Y combinational: the kit writes a default group (non_unate) beside 1 conditional groups"]
     assert "case B->Y combinational: GALE when A, the group of the kit for it has no when" in differences
     assert any("negative_unate in GALE, non_unate in the kit" in line for line in differences)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_arcs_groups_without_when_one_for_each_sense(order):
+    # sky130 writes xnor2's pins as a positive and a negative group, neither with a when
+    arcs = gale_arcs([vector({"A": 0}, "negative_unate", "!A"), vector({"A": 1}, "positive_unate", "A")])
+    groups = [kit_group("B", "positive_unate"), kit_group("B", "negative_unate")][::order]
+    differences, oddities = kitref.compare_arcs(arcs, groups)
+    senses = ", ".join(group["sense"] for group in groups)
+    assert oddities == [f"case B->Y combinational: the kit writes 2 groups without a when, {senses}"]
+    assert differences == ["case B->Y combinational: GALE when !A, the group of the kit for it has no when",
+                           "case B->Y combinational: GALE when A, the group of the kit for it has no when"]
 
 
 def test_arcs_missing_either_side():

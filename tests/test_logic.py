@@ -1,5 +1,6 @@
 import itertools
 import json
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -11,23 +12,28 @@ from gale.netlist import NetlistError, parse_value, read_subckt
 CASES = Path(__file__).parent / "cases"
 
 
+def case_kit(name, kit="ihp-sg13g2"):
+    """The kit's description with a netlist of tests/cases in place of the kit's own."""
+    return replace(open_kit(kit), netlist=CASES / name)
+
+
 @pytest.fixture(scope="module")
 def kit():
     return open_kit()
 
 
 def kit_logic(kit, cell):
-    return derive(read_subckt(kit.netlist, cell))
+    return derive(read_subckt(kit, cell))
 
 
 def case_logic(cell, name="logic_errors.spice"):
-    return derive(read_subckt(CASES / name, cell))
+    return derive(read_subckt(case_kit(name), cell))
 
 
 # READER
 
 def test_reader_o21ai(kit):
-    subckt = read_subckt(kit.netlist, "sg13g2_o21ai_1")
+    subckt = read_subckt(kit, "sg13g2_o21ai_1")
     assert subckt.ports == ("Y", "A1", "A2", "B1", "VDD", "VSS")
     assert len(subckt.devices) == 6
     first = subckt.devices[0]
@@ -36,7 +42,7 @@ def test_reader_o21ai(kit):
 
 
 def test_reader_continuation_and_suffixes():
-    subckt = read_subckt(CASES / "spelling.spice", "case_spelled")
+    subckt = read_subckt(case_kit("spelling.spice"), "case_spelled")
     nmos, pmos = subckt.devices
     assert (nmos.model, nmos.w_um, nmos.l_um, nmos.ng, nmos.m) == ("sg13_lv_nmos", 1.48, 0.13, 2, 1)
     assert (pmos.w_um, pmos.l_um, pmos.m) == (1.12, 0.13, 2)
@@ -53,18 +59,18 @@ def test_suffixes(text, value):
     ("case_no_width", "has no w"),
     ("case_unclosed", ".subckt begins before .ends"),
     ("case_no_ends", "has no .ends"),
-    ("case_hv_model", "unknown model sg13_hv_nmos"),
+    ("case_hv_model", "model sg13_hv_nmos, which the kit description of ihp-sg13g2 does not list"),
     ("case_absent", "no .subckt case_absent"),
 ])
 def test_garbled(cell, cause):
     with pytest.raises(NetlistError, match=cell) as error:
-        read_subckt(CASES / "garbled.spice", cell)
+        read_subckt(case_kit("garbled.spice"), cell)
     assert cause in str(error.value)
 
 
 def test_subckt_twice():
     with pytest.raises(NetlistError, match="case_twice: .* more than once"):
-        read_subckt(CASES / "spelling.spice", "case_twice")
+        read_subckt(case_kit("spelling.spice"), "case_twice")
 
 
 # FUNCTIONS
@@ -193,3 +199,39 @@ def test_read_garbled(kit, tmp_path):
 
     with pytest.raises(LogicError, match="absent.json: cannot read"):
         read_logic(tmp_path / "absent.json")
+
+
+# SKY130 FORM
+
+def test_sky130_lines_read_with_the_kit_scale_and_bulk_pins():
+    logic = derive(read_subckt(case_kit("sky130_form.spice", "sky130hd"), "case_two_fingers"))
+    assert logic["inputs"] == ["A"] and logic["outputs"] == ["Y"] and logic["functions"] == {"Y": "!A"}
+    assert logic["supplies"] == {"power": "VPWR", "ground": "VGND", "nwell": "VPB", "pwell": "VNB"}
+    assert [device["w_um"] for device in logic["devices"]] == [0.65, 0.65, 1.0, 1.0]
+    # two fingers on one gate net add up
+    assert logic["output_stage"]["Y"] == {"wn_um": 1.3, "wp_um": 2.0, "size_um": 3.3}
+
+
+@pytest.mark.parametrize("cell, cause", [
+    ("case_no_bulk_pin", "missing supply VNB, nMOS bulks tie to VNB but it is not a port"),
+    ("case_bulk_on_rail", "missing supply VNB, nMOS bulks tie to VGND"),
+])
+def test_sky130_bulk_pins_must_be_ports(cell, cause):
+    with pytest.raises(LogicError, match=f"{cell}: {cause}"):
+        derive(read_subckt(case_kit("sky130_form.spice", "sky130hd"), cell))
+
+
+def test_sky130_model_outside_the_description_fails():
+    with pytest.raises(NetlistError, match="model sky130_fd_pr__nfet_01v8_lvt, which the kit description of sky130hd "
+                                           "does not list"):
+        read_subckt(case_kit("sky130_form.spice", "sky130hd"), "case_lvt_model")
+
+
+@pytest.mark.parametrize("kit, inv_1, inv_8", [("ihp-sg13g2", "sg13g2_inv_1", "sg13g2_inv_8"),
+                                               ("sky130hd", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_8")])
+def test_inv_8_is_eight_times_inv_1(kit, inv_1, inv_8):
+    # sky130 draws inv_8 as eight nfet_01v8 and eight pfet_01v8_hvt on Y, IHP as one device of eight fingers
+    opened = open_kit(kit)
+    small = derive(read_subckt(opened, inv_1))["output_stage"]["Y"]["size_um"]
+    large = derive(read_subckt(opened, inv_8))["output_stage"]["Y"]["size_um"]
+    assert large == pytest.approx(8 * small)

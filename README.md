@@ -2,6 +2,8 @@
 
 GALE (Gate Arc and Load-ratio Extraction) characterises standard cells of the IHP SG13G2 kit from their transistor netlists alone. It reads a cell's SPICE subcircuit, derives its function and timing arcs, simulates every arc in ngspice over input slew and load ratio, fits each arc to the piecewise convex delay model of the talk "Efficient and Accurate Gate Sizing with Piecewise Convex Delay Models" (Tennakoon and Sechen), and writes Liberty that OpenSTA and Yosys read. Every number in the Liberty comes from our own ngspice runs.
 
+Everything kit-specific is data in kits/KIT.toml: the netlist, the model lines of each corner and the kit's Liberty for its header, the ngspice start-up file, the transistor models and the netlist's length scale, the supply and bulk pins, and each first-release cell's counterpart. IHP SG13G2 (kits/ihp-sg13g2.toml) goes through every step. The sky130_fd_sc_hd counterparts (kits/sky130hd.toml, corner tt) go through the reader, the arcs and the confirmation transients so far, and `gale --kit sky130hd` refuses the later steps.
+
 ## Set-up and use
 
 On a fresh machine two commands do all the set-up:
@@ -18,13 +20,13 @@ On a fresh machine two commands do all the set-up:
 | make release | every vector on both load kinds, the sign-off run, unseen points, paths, the CharLib diff and the release summary |
 | make unseen | the fitted models against direct ngspice runs at the points of tests/cases/unseen_points.csv, for the groups that the build holds. The report lists the groups that it left off the active load |
 | make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |
-| make confirm | every sensitising vector of every first-release cell through a short transient |
-| make kit-logic, make report | functions and arcs against the kit's typ Liberty. make report also lists the timing groups that make lib merged, so it runs after it |
+| make confirm | every sensitising vector of every first-release cell and of its sky130 counterpart through a short transient |
+| make kit-logic, make report | functions and arcs against each kit's Liberty, for IHP and the sky130 counterparts. make report also lists the timing groups that make lib merged, so it runs after it |
 | make charlib | arcs, senses, timing types and when strings against CharLib, run as a peer on the kit's function strings (build/reports/arcs_vs_charlib.md). make release runs it, CI does not |
 | .venv/bin/gale charlib-timing CELL | CharLib and GALE's sweep deck on the same slews and loads of one cell, points per second and delays side by side |
 | make histograms | error histograms per arc class, after a sign-off run |
 | make bench | the sweep deck's points per second and step error on one fixed case (a benchmark, not a test) |
-| .venv/bin/gale logic CELL, .venv/bin/gale arcs CELL | one step, printing its JSON |
+| .venv/bin/gale logic CELL, .venv/bin/gale arcs CELL | one step, printing its JSON (`--kit sky130hd` for a sky130 cell) |
 | .venv/bin/gale run --active "WORDS" CELL... | steps 3 to 5 with the active load on the words' vectors only (CELL, CELL:PIN/VECTOR,..., or all), on none for an empty string, and on every vector without the option |
 
 Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/ holds the run summary (run_typ.md), the unseen points, the diffs and the histograms. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder. A cell that signoff/pending lists as not present is built but left out of the merged library.
@@ -54,6 +56,7 @@ Every figure comes from our own ngspice runs, at the thresholds of the kit's typ
 |---|---|
 | ngspice 45 | every simulation, with the kit's PSP models through OSDI |
 | IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | cell netlists, models, LEF areas and the header of the shipped typ Liberty |
+| sky130A under $PDK_ROOT/sky130A | sky130_fd_sc_hd netlists, the combined models and spinit, and its tt Liberty for the header and the function and arc diffs |
 | OpenSTA (`sta`) and Yosys | read the Liberty |
 | `signoff` | the project's sign-off; only a last line SIGNOFF PASS is signed off |
 | Python 3.11 with numpy, scipy, pandas, networkx, sympy, liberty-parser, matplotlib, pytest | installed by make into .venv |
