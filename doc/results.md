@@ -298,6 +298,17 @@ A point is one edge of one side state at one slew and load, and CharLib's second
 
 CI run at commit 33fbea3, before the extra slews and the step rule: inv_1 and o21ai_1 passed logic, arcs (52 of 52 items) and reference, with a kit median of 4.85 %. The o21ai_1 slew item B1 rising with A1&!A2 came within 2 % of its bound (71.0 ps against 74.7 ps). That led to the findings B1, B3 and B4 of doc/design_review.rst.
 
+## sky130 counterparts: reader, arcs and confirmation
+
+Run `gale --kit sky130hd compare-logic`, `confirm` and `compare-arcs` (part of make kit-logic, make confirm and make report) at commit d5e29d5, with the kit description kits/sky130hd.toml, corner tt (1.8 V, 25 C).
+
+- Reader. The 12 sky130_fd_sc_hd counterparts read as X lines of the kit's nfet_01v8 and pfet_01v8_hvt under the kit's scale of 1e-6, with VPB and VNB as the bulk pins. Their functions and three_state strings equal those of sky130_fd_sc_hd__tt_025C_1v80 on every vector of every cell (0 differences).
+- Sizes. inv_1 is 0.65 + 1.0 = 1.65 um and inv_8 13.2 um, eight times as much, because the eight devices on Y with one gate net add up (finding E1). ebufn_2's output stage is two fingers of each, 1.3 + 2.0 um.
+- Confirmation. c_in on sky130_fd_sc_hd__inv_1 came to 0.0012377 pF/um by charge over swing and 0.0012457 pF/um by a step through 10 kOhm (0.65 % apart). All 50 sensitising vectors pass: each output came within 10 % of its rail after both edges at a load ratio of 4, and the two ebufn_2 disable vectors released the hold current.
+- Arcs. GALE's 48 timing groups against the kit's 28: senses and timing types agree on every group that both write. The kit writes no when string on any group, so the 41 GALE groups that carry one are listed as differences, and the kit writes mux2_1 S and xnor2_1 A and B as a positive and a negative group without a when (kit oddities, with its ebufn_2 disable group that carries transition tables).
+
+IHP came out unchanged. With the kit layer, `make lib`, `make unseen` and `make disable-scan` on a copy of a build of commit a4fe571 ran every deck from the cache, so every IHP deck rendered byte for byte as before, and the Liberty files, the logic files, unseen_typ.csv and disable_scan_typ.csv came out identical.
+
 ## Reader against the kit
 
 Run `gale compare-logic` (make kit-logic) at commit 33fbea3. All 12 first-release cells give the functions of the cell table, and a truth-table comparison with the function and three_state strings of the kit's typ Liberty found no difference. xnor2_1 is written (A*B)+(!A*!B) where the kit writes !(A^B), and mux2_1 orders its terms differently. Both are equal to the kit's strings on every vector.
