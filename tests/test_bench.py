@@ -16,6 +16,7 @@ from gale.bench import (
     write_results,
 )
 from gale.arcs import discover
+from gale.benches import Bench
 from gale.kit import open_kit, read_header
 from gale.logic import derive
 from gale.netlist import read_subckt
@@ -217,7 +218,7 @@ def test_failing_meas_stops_run(tmp_path):
 def test_missed_crossing_fails_the_sweep(tmp_path, monkeypatch):
     kit = open_kit()
     logic, arcs = cell_arcs(kit, "sg13g2_inv_1")
-    sweep = bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    sweep = Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
     rows = sweep.sweep(logic, arcs, C_IN, "capacitor", [0.1], [1.0, 10.0])
     assert len(rows) == 2 and rows[1]["cell_fall"] > rows[0]["cell_fall"] > 0
 
@@ -232,7 +233,7 @@ def test_missed_crossing_fails_the_sweep(tmp_path, monkeypatch):
 def test_active_load_alter_equals_netlist_multiplier(tmp_path):
     kit = open_kit()
     logic, arcs = cell_arcs(kit, "sg13g2_inv_1")
-    sweep = bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    sweep = Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
     rows = sweep.sweep(logic, arcs, 3.734e-3 / 1.86, "active", [0.1], [1.0, 4.5])
     template = (Path(__file__).parent / "cases" / "fractional_m.sp").read_text().replace("{{netlist}}", str(kit.netlist))
     for row, m in zip(rows, ("1", "4.5")):
@@ -247,7 +248,7 @@ def test_enable_vectors_start_at_their_own_rail(tmp_path):
     kit = open_kit()
     logic, arcs = cell_arcs(kit, "sg13g2_ebufn_2")
     arc = next(a for a in arcs["arcs"] if a["timing_type"] == "three_state_enable")
-    sweep = bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    sweep = Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
     forward = sweep.sweep_enable(logic, arc, C_IN, "capacitor", [0.1], [1.0], bench.STEP)[0]
     backward = sweep.sweep_enable(logic, {**arc, "vectors": arc["vectors"][::-1]}, C_IN, "capacitor", [0.1], [1.0],
                                   bench.STEP)[0]
@@ -273,7 +274,7 @@ def test_levels_reached_wrong_count_fails():
 def test_confirm_fails_an_output_just_past_a_tenth_of_the_rail(tmp_path, monkeypatch, reading):
     kit = open_kit()
     logic, arcs = cell_arcs(kit, "sg13g2_inv_1")
-    confirmation = bench.Bench(kit, "typ", {**read_header(kit, "typ"), "voltage": 1.2}, tmp_path)
+    confirmation = Bench(kit, "typ", {**read_header(kit, "typ"), "voltage": 1.2}, tmp_path)
 
     # one row per vector as confirm.sp prints it: number, v0, v1, v2
     def printed(offset):
@@ -338,7 +339,7 @@ def ebufn_disable(tmp_path_factory):
     kit = open_kit()
     logic, arcs = cell_arcs(kit, "sg13g2_ebufn_2")
     arc = next(a for a in arcs["arcs"] if a["timing_type"] == "three_state_disable")
-    return bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path_factory.mktemp("disable")), logic, arc
+    return Bench(kit, "typ", read_header(kit, "typ"), tmp_path_factory.mktemp("disable")), logic, arc
 
 
 def test_disable_step_check_passes_the_bench_cap(ebufn_disable):
@@ -400,7 +401,7 @@ def test_c_in_by_step_refuses_garbled_values(garbled):
 def test_c_in_by_step_agrees_with_the_ramp(tmp_path):
     kit = open_kit()
     logic, _ = cell_arcs(kit, "sg13g2_inv_1")
-    pins = bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    pins = Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
     assert bench.c_in_agrees(pins.c_in(logic), pins.c_in_by_step(logic))
 
 
@@ -409,7 +410,7 @@ def inv1_pin(tmp_path_factory):
     """inv_1 A's bench, its charge over swing and its capacitance through the default driver."""
     kit = open_kit()
     logic, _ = cell_arcs(kit, "sg13g2_inv_1")
-    sweep = bench.Bench(kit, "typ", read_header(kit, "typ"), tmp_path_factory.mktemp("pins"))
+    sweep = Bench(kit, "typ", read_header(kit, "typ"), tmp_path_factory.mktemp("pins"))
     charge = sweep.pin_charge(logic, "A", {}, "cin_A")
     return sweep, logic, charge, sweep.pin_equivalent(logic, "A", {}, charge)
 

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from gale import cli
+from gale import cellview, cli, flow
 from gale.bench import ratio_axis
 from gale.arcs import discover
 from gale.kit import open_kit
@@ -15,22 +15,22 @@ from gale.netlist import read_subckt
 @pytest.mark.parametrize("value", ["0", "-2", "two", "1.5", ""])
 def test_garbled_worker_count_fails(monkeypatch, value):
     monkeypatch.setenv("GALE_JOBS", value)
-    with pytest.raises(cli.FlowError, match="GALE_JOBS"):
-        cli.worker_count()
+    with pytest.raises(flow.FlowError, match="GALE_JOBS"):
+        flow.worker_count()
 
 
 def test_worker_count(monkeypatch):
     monkeypatch.setenv("GALE_JOBS", "3")
-    assert cli.worker_count() == 3
+    assert flow.worker_count() == 3
     monkeypatch.delenv("GALE_JOBS")
-    assert cli.worker_count() == len(os.sched_getaffinity(0))
+    assert flow.worker_count() == len(os.sched_getaffinity(0))
 
 
 def test_costliest_bench_job_first():
     kit = open_kit()
     jobs = [(cell, job) for cell in ("sg13g2_inv_1", "sg13g2_a221oi_1") for job in ("checks", "capacitor", "active")]
     axes = {load: ratio_axis(load, 0.5) for load in ("capacitor", "active")}
-    costs = {item: cli.job_cost(kit, *item, axes) for item in jobs}
+    costs = {item: flow.job_cost(kit, *item, axes) for item in jobs}
     order = sorted(jobs, key=lambda item: -costs[item])
     assert order[:2] == [("sg13g2_a221oi_1", "active"), ("sg13g2_a221oi_1", "capacitor")]
     assert costs[("sg13g2_inv_1", "active")] > costs[("sg13g2_inv_1", "capacitor")]
@@ -43,21 +43,21 @@ def caps(values):
 
 def test_lightest_load_in_both_orders():
     data = {"sg13g2_inv_1": {"A": (0.00271, 0.00261)}, "sg13g2_buf_1": {"A": (0.00195, 0.00192)}}
-    assert cli.lightest_load(caps(data)) == (0.00192, "sg13g2_buf_1", "A")
-    assert cli.lightest_load(caps(dict(reversed(list(data.items()))))) == (0.00192, "sg13g2_buf_1", "A")
+    assert flow.lightest_load(caps(data)) == (0.00192, "sg13g2_buf_1", "A")
+    assert flow.lightest_load(caps(dict(reversed(list(data.items()))))) == (0.00192, "sg13g2_buf_1", "A")
     data["sg13g2_buf_1"]["A"] = (0.00191, 0.00195)
-    assert cli.lightest_load(caps(data))[0] == 0.00191
+    assert flow.lightest_load(caps(data))[0] == 0.00191
 
 
 def test_lightest_load_needs_a_pin():
-    with pytest.raises(cli.FlowError, match="no input pin"):
-        cli.lightest_load(caps({"sg13g2_inv_1": {}}))
+    with pytest.raises(flow.FlowError, match="no input pin"):
+        flow.lightest_load(caps({"sg13g2_inv_1": {}}))
 
 
 def test_family_shares_its_lightest_axis():
     kit = open_kit()
-    family = cli.FAMILIES["inverter"]
-    axes = cli.training_axes(kit, family + ["sg13g2_nand2_1"], 0.00192, 0.0020077)
+    family = flow.FAMILIES["inverter"]
+    axes = flow.training_axes(kit, family + ["sg13g2_nand2_1"], 0.00192, 0.0020077)
     # inv_8 (14.88 um) reaches 0.00192 / (14.88 um * 0.0020077 pF/um) = 0.0643, and 10^(-8/6) = 0.0464 is
     # the first capacitor step below it
     assert axes["sg13g2_inv_1"]["capacitor"][0] == pytest.approx(10 ** (-8 / 6))
@@ -76,32 +76,32 @@ RUN = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_o
 
 def test_sample_reads_vectors_whole_cells_and_all():
     kit = open_kit()
-    sample = cli.active_sample(kit, RUN, "sg13g2_o21ai_1:B1/1,A1/0,A2/0 sg13g2_ebufn_2")
+    sample = flow.active_sample(kit, RUN, "sg13g2_o21ai_1:B1/1,A1/0,A2/0 sg13g2_ebufn_2")
     assert sample == {"sg13g2_o21ai_1": {("A1", 0), ("A2", 0), ("B1", 1)}, "sg13g2_ebufn_2": None}
-    assert cli.active_sample(kit, RUN, "all") == {cell: None for cell in RUN}
-    assert cli.active_sample(kit, RUN, "") == {}
+    assert flow.active_sample(kit, RUN, "all") == {cell: None for cell in RUN}
+    assert flow.active_sample(kit, RUN, "") == {}
 
 
 def test_sample_names_a_cell_outside_the_kit_or_the_run():
     kit = open_kit()
-    with pytest.raises(cli.FlowError, match="sg13g2_nokit_1 is named in the active-load sample but is not in the kit"):
-        cli.active_sample(kit, RUN, "sg13g2_o21ai_1:A1/0,A2/0,B1/0 sg13g2_nokit_1:A/0")
-    with pytest.raises(cli.FlowError, match="sg13g2_nand2_1 is named in the active-load sample but is not in this run"):
-        cli.active_sample(kit, RUN, "sg13g2_nand2_1:A/0,B/0")
-    with pytest.raises(cli.FlowError, match="sg13g2_ebufn_2 is named twice"):
-        cli.active_sample(kit, RUN, "sg13g2_ebufn_2 sg13g2_ebufn_2:A/0")
+    with pytest.raises(flow.FlowError, match="sg13g2_nokit_1 is named in the active-load sample but is not in the kit"):
+        flow.active_sample(kit, RUN, "sg13g2_o21ai_1:A1/0,A2/0,B1/0 sg13g2_nokit_1:A/0")
+    with pytest.raises(flow.FlowError, match="sg13g2_nand2_1 is named in the active-load sample but is not in this run"):
+        flow.active_sample(kit, RUN, "sg13g2_nand2_1:A/0,B/0")
+    with pytest.raises(flow.FlowError, match="sg13g2_ebufn_2 is named twice"):
+        flow.active_sample(kit, RUN, "sg13g2_ebufn_2 sg13g2_ebufn_2:A/0")
     for garbled in ("sg13g2_o21ai_1:A1", "sg13g2_o21ai_1:A1/x", "sg13g2_o21ai_1:/0"):
-        with pytest.raises(cli.FlowError, match="PIN/VECTOR was expected"):
-            cli.active_sample(kit, RUN, garbled)
+        with pytest.raises(flow.FlowError, match="PIN/VECTOR was expected"):
+            flow.active_sample(kit, RUN, garbled)
 
 
 def test_sample_gives_a_family_one_choice():
     kit = open_kit()
-    whole = " ".join(f"{cell}:A/0" for cell in cli.FAMILIES["inverter"])
-    assert set(cli.active_sample(kit, RUN, whole)) == set(cli.FAMILIES["inverter"])
+    whole = " ".join(f"{cell}:A/0" for cell in flow.FAMILIES["inverter"])
+    assert set(flow.active_sample(kit, RUN, whole)) == set(flow.FAMILIES["inverter"])
     for text in ("sg13g2_inv_1:A/0", "sg13g2_inv_1:A/0 sg13g2_inv_2 sg13g2_inv_4:A/0 sg13g2_inv_8:A/0"):
-        with pytest.raises(cli.FlowError, match="fitted together"):
-            cli.active_sample(kit, RUN, text)
+        with pytest.raises(flow.FlowError, match="fitted together"):
+            flow.active_sample(kit, RUN, text)
 
 
 @pytest.mark.parametrize("cell, sample, message", [
@@ -121,21 +121,21 @@ def test_run_stops_on_a_bad_sample_before_any_simulation(capsys, monkeypatch, tm
 def test_not_built_lists_what_the_active_load_leaves_out():
     kit = open_kit()
     arcs = discover(derive(read_subckt(kit, "sg13g2_o21ai_1")))
-    assert cli.not_built(arcs, None, True) == []
-    left = cli.not_built(arcs, {("A1", 0), ("A2", 0), ("B1", 0)}, True)
+    assert flow.not_built(arcs, None, True) == []
+    left = flow.not_built(arcs, {("A1", 0), ("A2", 0), ("B1", 0)}, True)
     assert [(entry["input"], entry["vector"], entry["when"]) for entry in left] == [("B1", 1, "A1&!A2"),
                                                                                     ("B1", 2, "A1&A2")]
-    assert len(cli.not_built(arcs, None, False)) == 5
+    assert len(flow.not_built(arcs, None, False)) == 5
     ebufn = discover(derive(read_subckt(kit, "sg13g2_ebufn_2")))
-    assert sorted((entry["input"], entry["timing_type"]) for entry in cli.not_built(ebufn, None, False)) == [
+    assert sorted((entry["input"], entry["timing_type"]) for entry in flow.not_built(ebufn, None, False)) == [
         ("A", "combinational"), ("TE_B", "three_state_disable"), ("TE_B", "three_state_enable")]
 
 
 def test_sample_narrows_the_job_cost():
     kit = open_kit()
     axes = {load: ratio_axis(load, 0.5) for load in ("capacitor", "active")}
-    whole = cli.job_cost(kit, "sg13g2_o21ai_1", "active", axes)
-    assert cli.job_cost(kit, "sg13g2_o21ai_1", "active", axes, {("A1", 0), ("A2", 0), ("B1", 0)}) == whole * 3 / 5
+    whole = flow.job_cost(kit, "sg13g2_o21ai_1", "active", axes)
+    assert flow.job_cost(kit, "sg13g2_o21ai_1", "active", axes, {("A1", 0), ("A2", 0), ("B1", 0)}) == whole * 3 / 5
 
 
 # JOB TIMES
@@ -155,7 +155,7 @@ def timeline(order):
 
 
 def test_job_seconds_by_kind():
-    totals = cli.job_seconds(timeline(["pins", "buf capacitor", "nand capacitor", "nand failed", "nand active"]))
+    totals = flow.job_seconds(timeline(["pins", "buf capacitor", "nand capacitor", "nand failed", "nand active"]))
     assert totals == {"pins": 9.0, "capacitor": 90.0, "active": 45.0}
 
 
@@ -164,30 +164,30 @@ def test_longest_chain_in_both_orders():
              "nand liberty"]
     groups = [["sg13g2_buf_1"], ["sg13g2_nand2_1"]]
     for order, group_order in ((names, groups), (names[::-1], groups[::-1])):
-        chain = cli.longest_chain(timeline(order), group_order)
+        chain = flow.longest_chain(timeline(order), group_order)
         # nand2_1: active 45 + fit 30 + Liberty 4 = 79 against buf_1's 50 + 10 + 5 = 65
         assert chain == (79.0, ["sg13g2_nand2_1"], "sg13g2_nand2_1 active", 45.0, 30.0, 4.0)
 
 
 def test_longest_chain_needs_a_whole_chain():
-    with pytest.raises(cli.FlowError, match="no fit group"):
-        cli.longest_chain(timeline(["buf capacitor", "buf liberty"]), [["sg13g2_buf_1"]])
+    with pytest.raises(flow.FlowError, match="no fit group"):
+        flow.longest_chain(timeline(["buf capacitor", "buf liberty"]), [["sg13g2_buf_1"]])
 
 
 # PENDING LIST
 
 def test_pending_keys_and_the_cells_left_out(tmp_path, monkeypatch):
-    monkeypatch.setattr(cli, "PENDING", tmp_path / "pending")
-    with pytest.raises(cli.FlowError, match="pending is missing"):
-        cli.pending_keys()
+    monkeypatch.setattr(flow, "PENDING", tmp_path / "pending")
+    with pytest.raises(flow.FlowError, match="pending is missing"):
+        flow.pending_keys()
     (tmp_path / "pending").write_text("# key, then the reason\n\n"
                                       "gale:liberty:sg13g2_a221oi_1/typ/present   left out\n"
                                       "gale:liberty:sg13g2_mux2_1/slow/present   left out at slow only\n"
                                       "build:next-corners   not built\n")
-    assert cli.pending_keys() == ["gale:liberty:sg13g2_a221oi_1/typ/present",
+    assert flow.pending_keys() == ["gale:liberty:sg13g2_a221oi_1/typ/present",
                                   "gale:liberty:sg13g2_mux2_1/slow/present", "build:next-corners"]
-    assert cli.left_out("typ") == {"sg13g2_a221oi_1"}
-    assert cli.library_cells("typ") == [cell for cell in cli.FIRST_RELEASE if cell != "sg13g2_a221oi_1"]
+    assert flow.left_out("typ") == {"sg13g2_a221oi_1"}
+    assert flow.library_cells("typ") == [cell for cell in flow.FIRST_RELEASE if cell != "sg13g2_a221oi_1"]
 
 
 # TIMING GROUPS AND MERGES
@@ -203,34 +203,34 @@ def merge_case(slower_first, second_scale):
     base = np.array([[0.040, 0.080], [0.060, 0.120]])
     scales = {0: second_scale if slower_first else 1.0, 1: 1.0 if slower_first else second_scale}
     tables = {}
-    for key in cli.group_keys({"output": "Y", "input": "C1", "timing_type": "combinational", "vectors": [0, 1]}):
+    for key in cellview.group_keys({"output": "Y", "input": "C1", "timing_type": "combinational", "vectors": [0, 1]}):
         tables[key] = base * scales[key[3]]
-    for key in cli.group_keys({"output": "Y", "input": "A1", "timing_type": "combinational", "vectors": [0]}):
+    for key in cellview.group_keys({"output": "Y", "input": "A1", "timing_type": "combinational", "vectors": [0]}):
         tables[key] = base * 0.98
 
     def table_of(key):
         return np.max([tables[(*key[:3], number, key[4])] for number in key[3]], axis=0)
 
-    return cli.timing_groups(arcs), table_of
+    return cellview.timing_groups(arcs), table_of
 
 
 @pytest.mark.parametrize("slower_first", [True, False])
 def test_vectors_within_the_fit_share_merge_with_the_slowest_values(slower_first):
     # 40 ps against 41 ps differ by 1 ps, the floor of the fit share; 120 ps against 123 ps by 2.4 %
     groups, table_of = merge_case(slower_first, 1.025)
-    merged, merges = cli.merge_groups(groups, table_of)
+    merged, merges = cellview.merge_groups(groups, table_of)
     assert [group["vectors"] for group in merged] == [[0, 1], [0]]
     assert merged[0]["when"] == "(A1&!A2)|(!A1&A2)"
     assert merged[0]["sdf_cond"] == "(A1==1'b1&&A2==1'b0)||(A1==1'b0&&A2==1'b1)"
     assert len(merges) == 1 and merges[0]["worst_share"] == pytest.approx(1.0, abs=0.03)
-    key = cli.group_keys(merged[0], merged=True)[0]
+    key = cellview.group_keys(merged[0], merged=True)[0]
     assert table_of(key) == pytest.approx(np.array([[0.040, 0.080], [0.060, 0.120]]) * 1.025)
 
 
 @pytest.mark.parametrize("slower_first", [True, False])
 def test_vectors_just_past_the_fit_share_stay_apart(slower_first):
     groups, table_of = merge_case(slower_first, 1.027)
-    merged, merges = cli.merge_groups(groups, table_of)
+    merged, merges = cellview.merge_groups(groups, table_of)
     assert [group["vectors"] for group in merged] == [[0], [1], [0]] and merges == []
     assert merged[0]["when"] == "A1&!A2"
 
@@ -238,20 +238,20 @@ def test_vectors_just_past_the_fit_share_stay_apart(slower_first):
 def test_timing_groups_give_a_three_state_arc_one_group():
     arcs = {"arcs": [{"output": "Z", "input": "TE_B", "timing_type": "three_state_disable", "timing_sense": "positive_unate",
                       "vectors": [{"edge": "cell_rise"}, {"edge": "cell_fall"}]}]}
-    assert cli.timing_groups(arcs) == [{"output": "Z", "input": "TE_B", "timing_type": "three_state_disable",
+    assert cellview.timing_groups(arcs) == [{"output": "Z", "input": "TE_B", "timing_type": "three_state_disable",
                                         "vectors": [0], "sense": "positive_unate", "when": None, "sdf_cond": None}]
 
 
 def test_the_liberty_step_fails_on_a_missing_or_garbled_model(tmp_path):
     from gale import fit
 
-    cli.step_arcs(cli.step_logic(open_kit(), "sg13g2_inv_1", tmp_path), tmp_path)
+    flow.step_arcs(flow.step_logic(open_kit(), "sg13g2_inv_1", tmp_path), tmp_path)
     with pytest.raises(fit.FitError, match="is missing"):
-        cli.liberty_cell("sg13g2_inv_1", "typ", tmp_path)
+        cellview.liberty_cell("sg13g2_inv_1", "typ", tmp_path)
     (tmp_path / "models" / "typ").mkdir(parents=True)
     (tmp_path / "models" / "typ" / "sg13g2_inv_1.json").write_text("{")
     with pytest.raises(fit.FitError, match="garbled model file"):
-        cli.liberty_cell("sg13g2_inv_1", "typ", tmp_path)
+        cellview.liberty_cell("sg13g2_inv_1", "typ", tmp_path)
 
 
 # KITS

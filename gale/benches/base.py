@@ -1,0 +1,31 @@
+from pathlib import Path
+
+from gale import kit as kitmod
+from gale import logic as logicmod
+from gale import netlist as netmod
+from gale import bench as benchmod
+from gale.bench import kit_fingerprint
+
+
+class BenchBase:
+    def __init__(self, kit, corner, header, build, job="main"):
+        self.kit = kit
+        self.job = job
+        self.corner = corner
+        self.header = header
+        self.build = Path(build)
+        self.fingerprint = kit_fingerprint(kit)
+        self.cache = self.build / "cache"
+        self.inverter = logicmod.derive(netmod.read_subckt(kit, kit.mapping["inverter"]))
+        self.load_devices = netmod.read_subckt(kit, benchmod.LOAD_CELL).devices if kit.name == kitmod.KIT else ()
+
+    def fanout(self, node, count):
+        """An instance line of the kit's inverter, count of them in parallel, whose input is node."""
+        inverter = self.inverter
+        nets = {inverter["inputs"][0]: node, inverter["outputs"][0]: f"FO_{node}"}
+        ports = " ".join(nets.get(port, port) for port in inverter["ports"])
+        return f"XFO {ports} {inverter['cell']} m={count}"
+
+    def run_dir(self, cell):
+        """Each job of a cell has a folder of its own, because its jobs run side by side."""
+        return self.build / "runs" / cell / self.job

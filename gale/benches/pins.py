@@ -1,0 +1,123 @@
+import numpy as np
+
+from gale import arcs as arcmod
+from gale import logic as logicmod
+from gale import netlist as netmod
+from gale import bench as benchmod
+from gale.bench import BenchError, common_values, deck_number, inverter_size, render, thresholds
+from gale.benches.base import BenchBase
+
+
+class PinBenches(BenchBase):
+    def pin_charge(self, logic, pin, side, name):
+        """Charge over swing on one input pin in pF, rising and falling, with a fanout-of-four inv_1 load."""
+        output = logic["outputs"][0]
+        values = common_values(self.kit, self.corner, self.header, logic)
+        values.update(pin=pin, loadnet=self.fanout(output, benchmod.PIN_FANOUT))
+        vdd = self.header["voltage"]
+        values["levels"] = " ".join(
+            f"lo_{p}=0 hi_{p}={deck_number(vdd)}" if p == pin else
+            f"lo_{p}={deck_number(vdd * side[p])} hi_{p}={deck_number(vdd * side[p])}"
+            for p in logic["inputs"])
+        deck = render("cin.sp", values)
+        rows = benchmod.cached_run(deck, self.run_dir(logic["cell"]), self.kit, self.fingerprint, 2, self.cache, name)
+        if len(rows) != 1:
+            raise BenchError(f"{logic['cell']} pin {pin}: expected one charge line, got {len(rows)}")
+        qrise, qfall = rows[0]
+        vdd = self.header["voltage"]
+        rise, fall = -qrise / vdd * 1e12, qfall / vdd * 1e12
+        if rise <= 0 or fall <= 0:
+            raise BenchError(f"{logic['cell']} pin {pin}: charge has the wrong sign ({rise:.4g}, {fall:.4g} pF)")
+        return rise, fall
+
+    def c_in(self, inv1_logic):
+        """Input capacitance per um of the inverter family, pF/um."""
+        rise, fall = self.pin_charge(inv1_logic, "A", {}, "cin")
+        return (rise + fall) / 2 / inverter_size(inv1_logic)
+
+    def c_in_by_step(self, inv1_logic):
+        """Second measure of c_in from a step through CIN_STEP_RESISTOR on inv_1 A, pF/um."""
+        cell = inv1_logic["cell"]
+        if list(inv1_logic["inputs"]) != ["A"]:
+            raise BenchError(f"{cell}: the step bench drives an inverter's only input A")
+        output = inv1_logic["outputs"][0]
+        values = common_values(self.kit, self.corner, self.header, inv1_logic)
+        values.update(pin="A", rstep=deck_number(benchmod.CIN_STEP_RESISTOR),
+                      loadnet=self.fanout(output, benchmod.PIN_FANOUT))
+        rows = benchmod.cached_run(render("cin_step.sp", values), self.run_dir(cell), self.kit, self.fingerprint, 2,
+                          self.cache, "cin_step")
+        if len(rows) != 1:
+            raise BenchError(f"{cell}: expected one step charge line, got {len(rows)}")
+
+        # charge in on the rise, out on the fall
+        charged, discharged = -rows[0][0], rows[0][1]
+        if charged <= 0 or discharged <= 0:
+            raise BenchError(f"{cell}: step charge has the wrong sign ({charged:.4g}, {discharged:.4g} C)")
+        swing = 2 * self.header["voltage"]
+        return (charged + discharged) / swing * 1e12 / inverter_size(inv1_logic)
+
+    def pin_capacitances(self, logic, arcs):
+        """Per input pin: charge over swing, and the delay-equivalent capacitance that the Liberty carries."""
+        caps, charges = {}, {}
+        for pin in logic["inputs"]:
+            arc = next((a for a in arcs["arcs"] if a["input"] == pin), None)
+            if arc is None:
+                raise BenchError(f"{logic['cell']}: input {pin} has no arc, so no side state to measure it in")
+            side = arc["vectors"][0]["side"]
+            charges[pin] = self.pin_charge(logic, pin, side, f"cin_{pin}")
+            caps[pin] = self.pin_equivalent(logic, pin, side, charges[pin])
+        return caps, charges
+
+    def driver_lines(self, driver, node):
+        """Instance lines of an inverting driver cell whose switching input is DIN and whose output is node:
+        the first vector of its first combinational arc, negative unate, with its side inputs held."""
+        logic = logicmod.derive(netmod.read_subckt(self.kit, driver))
+        arc = next((a for a in arcmod.discover(logic)["arcs"] if a["timing_type"] == "combinational"), None)
+        if arc is None or arc["vectors"][0]["sense"] != "negative_unate":
+            raise BenchError(f"{driver} has no inverting arc to drive a pin with")
+        side = arc["vectors"][0]["side"]
+        nets = {port: ("DIN" if port == arc["input"] else node if port == arc["output"] else
+                       port if port in self.kit.supplies.values() else f"DRV_{port}") for port in logic["ports"]}
+        lines = [f"X{node}DRV {' '.join(nets[port] for port in logic['ports'])} {driver}"]
+        sources = [f"VDRV_{pin} DRV_{pin} 0 {deck_number(self.header['voltage'] * level)}"
+                   for pin, level in side.items()]
+        return "\n".join(lines), "\n".join(sources)
+
+    def pin_equivalent(self, logic, pin, side, charge, driver=benchmod.DRIVER):
+        """The capacitor that gives a driver (an inv_1 by default) the same delay as the pin does, rising and
+        falling, pF. Charge over swing also counts the Miller charge that the pin draws when its own output
+        switches, most of it after the driver's 50 % point, so timing with it reads slow on real paths."""
+        cell = logic["cell"]
+        th = thresholds(self.header)
+        output = logic["outputs"][0]
+        values = common_values(self.kit, self.corner, self.header, logic)
+        vdd = self.header["voltage"]
+        low, high = benchmod.EQUIVALENT_RANGE
+        caps = np.linspace(low, high, benchmod.EQUIVALENT_STEPS) * max(charge)
+        driver_pin, driver_sides = self.driver_lines(driver, pin)
+        driver_ref, _ = self.driver_lines(driver, "REF")
+        values.update(driver=driver, driver_pin=driver_pin, driver_ref=driver_ref, driver_sides=driver_sides)
+        values.update(pin=pin, output=output, fanout=self.fanout(output, benchmod.PIN_FANOUT),
+                      levels=" ".join(f"lo_{p}={deck_number(vdd * side[p])} hi_{p}={deck_number(vdd * side[p])}"
+                                      for p in logic["inputs"] if p != pin),
+                      sources="\n".join(f"VP_{p} {p} 0 PWL(0 {{lo_{p}}} 1 {{hi_{p}}})" for p in logic["inputs"]
+                                        if p != pin),
+                      caps=" ".join(deck_number(c * 1e-12) for c in caps),
+                      vin_rise=deck_number(th["vin_rise"]), vin_fall=deck_number(th["vin_fall"]),
+                      vout_rise=deck_number(th["vout_rise"]), vout_fall=deck_number(th["vout_fall"]))
+        rows = benchmod.cached_run(render("pin_equivalent.sp", values), self.run_dir(cell), self.kit, self.fingerprint,
+                                   4, self.cache, f"pin_equivalent_{pin}_{driver}")
+        pin_rows = [r for r in rows if r[0] == 0]
+        reference = sorted((r for r in rows if r[0] == 1), key=lambda r: r[1])
+        if len(pin_rows) != 1 or len(reference) != benchmod.EQUIVALENT_STEPS:
+            raise BenchError(f"{cell} pin {pin}: equivalent capacitance bench gave {len(rows)} lines")
+        out = []
+        for column, edge in ((2, "rise"), (3, "fall")):
+            delays = [r[column] for r in reference]
+            if any(b <= a for a, b in zip(delays, delays[1:])):
+                raise BenchError(f"{cell} pin {pin}: driver delay does not grow with the capacitor ({edge})")
+            if not delays[0] <= pin_rows[0][column] <= delays[-1]:
+                raise BenchError(f"{cell} pin {pin}: {edge} delay {1e12 * pin_rows[0][column]:.2f} ps lies outside "
+                                 f"the capacitor range {1e12 * delays[0]:.2f} to {1e12 * delays[-1]:.2f} ps")
+            out.append(float(np.interp(pin_rows[0][column], delays, [r[1] * 1e12 for r in reference])))
+        return tuple(out)

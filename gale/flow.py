@@ -1,0 +1,551 @@
+import json
+import os
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from pathlib import Path
+
+from gale import arcs as arcmod
+from gale import bench as benchmod
+from gale import fit as fitmod
+from gale import kit as kitmod
+from gale import liberty as libmod
+from gale import logic as logicmod
+from gale import netlist as netmod
+from gale.loads import ratio_from_cap
+from gale.cellview import LIBRARY, grid_text, liberty_cell
+from gale.benches import Bench
+
+
+DEFAULT_CELLS = ["sg13g2_inv_1", "sg13g2_o21ai_1"]
+# Cells fitted as one arc with the driving size as a third variable.
+FAMILIES = {"inverter": ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8"]}
+FIRST_RELEASE = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_o21ai_1", "sg13g2_a221oi_1",
+                 "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_ebufn_2", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_buf_1"]
+
+
+# Kits that gale run takes through the benches, the fit and the Liberty. The others reach the reader, the arcs
+# and the confirmation transients.
+CHARACTERISED = (kitmod.KIT,)
+PENDING = Path("signoff/pending")
+
+
+def pending_keys():
+    """The key of every row of signoff/pending."""
+    if not PENDING.exists():
+        raise FlowError(f"{PENDING} is missing")
+    return [line.split()[0] for line in PENDING.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")]
+
+
+def left_out(corner):
+    """Cells that signoff/pending lists as not in the library at this corner."""
+    return {key[len("gale:liberty:"):].split("/")[0] for key in pending_keys()
+            if key.startswith("gale:liberty:") and key.endswith(f"/{corner}/present")}
+
+
+def library_cells(corner):
+    out = left_out(corner)
+    return [cell for cell in FIRST_RELEASE if cell not in out]
+
+
+class FlowError(Exception):
+    pass
+
+
+def worker_count():
+    """GALE_JOBS, or the cores that this process may run on (taskset narrows them, os.cpu_count does not)."""
+    value = os.environ.get("GALE_JOBS")
+    if value is None:
+        return len(os.sched_getaffinity(0))
+    if not value.isdigit() or int(value) < 1:
+        raise FlowError(f"GALE_JOBS must be a whole number of workers, got '{value}'")
+    return int(value)
+
+
+def build_root():
+    return Path(os.environ.get("GALE_BUILD", "build"))
+
+
+# STEPS
+
+
+def step_logic(kit, cell, build):
+    data = logicmod.derive(netmod.read_subckt(kit, cell))
+    logicmod.write_logic(build / "logic" / f"{cell}.json", data)
+    return data
+
+
+def step_arcs(logic, build):
+    data = arcmod.discover(logic)
+    arcmod.write_arcs(build / "arcs" / f"{logic['cell']}.json", data)
+    return data
+
+
+def c_in_measures(kit, corner, header, build):
+    """c_in in pF/um by charge over swing on a ramp, and again by a step through a resistor; a run stops if
+    they disagree."""
+    inverter = logicmod.derive(netmod.read_subckt(kit, kit.mapping["inverter"]))
+    bench = Bench(kit, corner, header, build, "c_in")
+    c_in, again = bench.c_in(inverter), bench.c_in_by_step(inverter)
+    if not benchmod.c_in_agrees(c_in, again):
+        raise FlowError(f"c_in is {c_in:.5g} pF/um by charge over swing and {again:.5g} pF/um by a step through "
+                        f"{benchmod.CIN_STEP_RESISTOR:g} Ohm, more than {100 * benchmod.CIN_STEP_SHARE:g} % apart")
+    return c_in, again
+
+
+def c_in_for(kit, corner, header, build):
+    return c_in_measures(kit, corner, header, build)[0]
+
+
+def step_pins(kit, corner, header, logic, arcs, build):
+    """Each input pin's charge over swing and delay-equivalent capacitance, written to
+    results/CORNER/CELL.caps.json."""
+    bench = Bench(kit, corner, header, build, "pins")
+    pins, charges = bench.pin_capacitances(logic, arcs)
+    caps = {
+        "pins": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in pins.items()},
+        "charge_over_swing": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
+                              for pin, (rise, fall) in charges.items()},
+    }
+    second = benchmod.SECOND_DRIVER
+    if logic["cell"] == second["cell"]:
+        pin = second["pin"]
+        side = next(a for a in arcs["arcs"] if a["input"] == pin)["vectors"][0]["side"]
+        again = bench.pin_equivalent(logic, pin, side, charges[pin], second["driver"])
+        caps["second_driver"] = {"pin": pin, "driver": second["driver"], "rise_capacitance": again[0],
+                                 "fall_capacitance": again[1]}
+        rise_ok, fall_ok = benchmod.capacitance_agrees(pins[pin], again)
+        if not (rise_ok and fall_ok):
+            raise benchmod.BenchError(
+                f"{logic['cell']} pin {pin}: {1e3 * pins[pin][0]:.4g} fF rise and {1e3 * pins[pin][1]:.4g} fF fall "
+                f"through {benchmod.DRIVER}, {1e3 * again[0]:.4g} and {1e3 * again[1]:.4g} fF through "
+                f"{second['driver']}, more than {100 * benchmod.SECOND_DRIVER_SHARE:g} % apart")
+    path = build / "results" / corner / f"{logic['cell']}.caps.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(caps, indent=1))
+    return caps
+
+
+def lightest_load(caps):
+    """The smallest input capacitance that the library writes, rise or fall, in pF: the lightest load that a
+    cell can drive. caps: {cell: contents of its caps file}."""
+    values = [(min(value["rise_capacitance"], value["fall_capacitance"]), cell, pin)
+              for cell, data in caps.items() for pin, value in data["pins"].items()]
+    if not values:
+        raise FlowError("no input pin capacitance to take the lightest load from")
+    return min(values)
+
+
+def step_checks(kit, corner, header, logic, arcs, c_in, build, ratios):
+    """Confirmation, the step check and the three-state second measures, with the pin capacitances, in
+    results/CORNER/CELL.pins.json."""
+    bench = Bench(kit, corner, header, build, "checks")
+    cell = logic["cell"]
+    bench.confirm(logic, arcs, c_in)
+    caps = json.loads((build / "results" / corner / f"{cell}.caps.json").read_text())
+    step_error, step_where = bench.step_check(logic, arcs, c_in, ratios)
+    outputs, three_state = bench.three_state_checks(logic, arcs)
+    extra = {
+        **caps,
+        "outputs": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in outputs.items()},
+        "step_error_pct": step_error, "step_error_at": step_where, "three_state_checks": three_state,
+    }
+    path = build / "results" / corner / f"{cell}.pins.json"
+    path.write_text(json.dumps(extra, indent=1))
+    return extra
+
+
+def step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios, chosen=None):
+    """The training sweep of one load kind: one ngspice session for the combinational vectors (those chosen,
+    or all), and the three-state benches."""
+    bench = Bench(kit, corner, header, build, load)
+    rows = []
+    if any(arc["timing_type"] == "combinational" for arc in arcs["arcs"]):
+        rows += bench.sweep(logic, arcs, c_in, load, benchmod.SLEWS, ratios, chosen=chosen)
+    rows += bench.sweep_three_state(logic, arcs, c_in, load, ratios)
+    return rows
+
+
+def _open(cell, corner, build):
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    logic = step_logic(kit, cell, build)
+    return kit, header, logic, step_arcs(logic, build)
+
+
+def pins_job(cell, corner, build):
+    start = time.time()
+    kit, header, logic, arcs = _open(cell, corner, build)
+    return step_pins(kit, corner, header, logic, arcs, build), time.time() - start
+
+
+def checks_job(cell, corner, c_in, build, ratios):
+    start = time.time()
+    kit, header, logic, arcs = _open(cell, corner, build)
+    step_checks(kit, corner, header, logic, arcs, c_in, build, ratios)
+    return time.time() - start
+
+
+def sweep_job(cell, corner, c_in, build, load, ratios, chosen=None):
+    start = time.time()
+    kit, header, logic, arcs = _open(cell, corner, build)
+    return step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios, chosen), time.time() - start
+
+
+def drive_size(logic):
+    return logic["output_stage"][logic["outputs"][0]]["size_um"]
+
+
+def training_axes(kit, cells, lightest, c_in):
+    """Training load ratios of every cell and load kind. A cell's axis reaches its lightest load ratio, and a
+    family, fitted as one arc, shares the lightest axis of its members."""
+    lowest = {}
+    for cell in cells:
+        logic = logicmod.derive(netmod.read_subckt(kit, cell))
+        lowest[cell] = min(1.0, ratio_from_cap(lightest, drive_size(logic), c_in))
+    for group in fit_jobs(cells):
+        shared = min(lowest[cell] for cell in group)
+        lowest.update({cell: shared for cell in group})
+    return {cell: {load: benchmod.ratio_axis(load, lowest[cell]) for load in benchmod.LOAD_KINDS} for cell in cells}
+
+
+def job_cost(kit, cell, job, axes, chosen=None):
+    """Relative cost of a bench job, for starting the longest first: points times devices. chosen narrows the
+    combinational vectors of the job."""
+    logic = logicmod.derive(netmod.read_subckt(kit, cell))
+    arcs = arcmod.discover(logic)
+    vectors = arcmod.vector_count(arcs)
+    devices = len(logic["devices"])
+    if job == "checks":
+        return vectors * devices * 10 + len(axes["capacitor"]) * devices * 20
+    if chosen is not None:
+        vectors -= len(arcmod.combinational_vectors(arcs)) - len(chosen)
+    load_devices = 2 if job == "active" else 0
+    return vectors * len(benchmod.SLEWS) * len(axes[job]) * (devices + load_devices)
+
+
+# ACTIVE-LOAD SAMPLE
+
+
+def active_sample(kit, cells, text):
+    """Which vectors of which cells run on the active load. text holds words CELL (every vector),
+    CELL:PIN/N,PIN/N (those combinational vectors) or all (every vector of every cell of the run), and an empty
+    text runs no active load. Returns {cell: set of (pin, vector number), or None for every vector}; a cell
+    that is not there has no active load. A cell on the active load runs its three-state groups whole."""
+    sample = {}
+    for word in text.split():
+        if word == "all":
+            sample.update({cell: None for cell in cells})
+            continue
+        cell, _, spec = word.partition(":")
+        try:
+            logic = logicmod.derive(netmod.read_subckt(kit, cell))
+        except netmod.NetlistError as error:
+            raise FlowError(f"{cell} is named in the active-load sample but is not in the kit: {error}") from None
+        if cell not in cells:
+            raise FlowError(f"{cell} is named in the active-load sample but is not in this run")
+        if cell in sample:
+            raise FlowError(f"{cell} is named twice in the active-load sample")
+        if not spec:
+            sample[cell] = None
+            continue
+        chosen = set()
+        for item in spec.split(","):
+            pin, _, number = item.partition("/")
+            if not pin or not number.isdigit():
+                raise FlowError(f"{cell}: cannot read '{item}' of the active-load sample, PIN/VECTOR was expected")
+            chosen.add((pin, int(number)))
+        arcmod.check_selection(arcmod.discover(logic), chosen)
+        sample[cell] = chosen
+    for members in FAMILIES.values():
+        present = {cell: sample.get(cell, "none") for cell in members if cell in cells}
+        if len({repr(sorted(value) if isinstance(value, set) else value) for value in present.values()}) > 1:
+            raise FlowError(f"the family {', '.join(present)} is fitted together, so its members take the same "
+                            f"vectors on the active load")
+    return sample
+
+
+def not_built(arcs, sample_entry, present):
+    """The groups of a cell that this run leaves off the active load, as the model file records them."""
+    if present and sample_entry is None:
+        return []
+    out = []
+    for arc in arcs["arcs"]:
+        if arc["timing_type"] != "combinational":
+            if not present:
+                out.append({"load": "active", "input": arc["input"], "timing_type": arc["timing_type"], "vector": 0})
+            continue
+        for number, vector in enumerate(arc["vectors"]):
+            if not present or (arc["input"], number) not in sample_entry:
+                out.append({"load": "active", "input": arc["input"], "timing_type": "combinational",
+                            "vector": number, "when": vector["when"]})
+    return out
+
+
+def fit_job(cells, corner, c_in, lightest, build, skipped):
+    """Fit one cell, or a family of cells together over their driving size; write each member's model.
+    skipped: {cell: the groups that this run leaves off the active load}."""
+    start = time.time()
+    rows = []
+    logics = {cell: logicmod.read_logic(build / "logic" / f"{cell}.json") for cell in cells}
+    for cell in cells:
+        member = benchmod.read_results(build / "results" / corner / f"{cell}.csv")
+        if len(cells) > 1:
+            size = logics[cell]["output_stage"][logics[cell]["outputs"][0]]["size_um"]
+            member = [{**row, "size": size} for row in member]
+        rows += member
+    surfaces = fitmod.fit_cell(rows, build / "cache" / "fit")
+    for cell in cells:
+        logic = logics[cell]
+        fitmod.write_model(build / "models" / corner / f"{cell}.json", {
+            "cell": cell, "corner": corner, "c_in": c_in, "lightest_load_pf": lightest,
+            "family": cells if len(cells) > 1 else None,
+            "drive_size_um": logic["output_stage"][logic["outputs"][0]]["size_um"], "not_built": skipped[cell],
+            "surfaces": surfaces})
+    return {cell: time.time() - start for cell in cells}
+
+
+def fit_jobs(cells):
+    """Each family whose members are all in the run is one job; every other cell is a job of its own."""
+    jobs, taken = [], set()
+    for members in FAMILIES.values():
+        present = [cell for cell in members if cell in cells]
+        if present and len(present) != len(members):
+            raise FlowError(f"the family {', '.join(members)} is fitted together; run all of it, not "
+                            f"{', '.join(present)}")
+        if present:
+            jobs.append(present)
+            taken.update(present)
+    return jobs + [[cell] for cell in cells if cell not in taken]
+
+
+def run(cells, corner, build, jobs, sample=None):
+    """Steps 3 to 5 as a pool of jobs. The pin capacitances of every first-release cell come first, because
+    the lightest of them sets every load axis. Then each cell has a job for its checks and one sweep for each
+    load kind, the costliest first. sample ({cell: vectors or None}, see active_sample) narrows the active
+    load, and by default every vector of every cell runs on it. A fit starts as soon as the benches of its
+    cells end, and a cell's Liberty as soon as its fit ends. A pin bench that fails stops the run. Each job
+    prints a line as it ends."""
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    sample = {cell: None for cell in cells} if sample is None else sample
+    c_in, c_in_again = c_in_measures(kit, corner, header, build)
+    groups = fit_jobs(cells)
+    reports, failures = {}, {}
+    seconds = {cell: {"bench": 0.0, "fit": 0.0} for cell in cells}
+    rows = {cell: {load: [] for load in benchmod.LOAD_KINDS} for cell in cells}
+    fit_total, timeline, begin = 0.0, [], time.time()
+    waiting = {cell: {"checks", "capacitor", *(["active"] if cell in sample else [])} for cell in cells}
+    total = len(FIRST_RELEASE) + sum(len(jobs) for jobs in waiting.values()) + len(groups) + len(cells)
+
+    def ended(cell, job, spent, error=None):
+        timeline.append((cell, job, spent, time.time() - begin, error))
+        what = f"ended after {spent:.0f} s" if error is None else f"failed ({error})"
+        print(f"gale: {cell} {job} {what}, {len(timeline)} jobs done, {total - len(timeline)} left", flush=True)
+
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        caps = {}
+        for cell, future in [(cell, pool.submit(pins_job, cell, corner, build)) for cell in FIRST_RELEASE]:
+            caps[cell], spent = future.result()
+            if cell in seconds:
+                seconds[cell]["bench"] += spent
+            ended(cell, "pins", spent)
+        lightest, light_cell, light_pin = lightest_load(caps)
+        axes = training_axes(kit, cells, lightest, c_in)
+        skipped = {}
+        for cell in cells:
+            arcs = arcmod.discover(logicmod.derive(netmod.read_subckt(kit, cell)))
+            skipped[cell] = not_built(arcs, sample.get(cell), cell in sample)
+        bench_jobs = sorted(((cell, job) for cell in cells for job in waiting[cell]),
+                            key=lambda item: (-job_cost(kit, *item, axes[item[0]], sample.get(item[0])), item))
+        running = {}
+        for cell, job in bench_jobs:
+            future = (pool.submit(checks_job, cell, corner, c_in, build, axes[cell]["capacitor"]) if job == "checks"
+                      else pool.submit(sweep_job, cell, corner, c_in, build, job, axes[cell][job],
+                                       sample.get(cell) if job == "active" else None))
+            running[future] = ("bench", cell, job)
+
+        def fail(cell, error):
+            failures.setdefault(cell, f"{type(error).__name__}: {error}")
+            for future, (kind, other, _) in running.items():
+                if other == cell and kind == "bench" and future.cancel():
+                    ended(cell, running[future][2], None, "cancelled")
+
+        def ready(group):
+            return all(not waiting[cell] for cell in group) and not any(cell in failures for cell in group)
+
+        started = set()
+        while running:
+            done, _ = wait(list(running), return_when=FIRST_COMPLETED)
+            for future in done:
+                kind, cell, job = running.pop(future)
+                if future.cancelled():
+                    continue
+                try:
+                    result = future.result()
+                except Exception as error:
+                    ended(cell, job if kind == "bench" else kind, None, f"{type(error).__name__}: {error}")
+                    for member in (job if kind == "fit" else [cell]):
+                        fail(member, error)
+                    continue
+                if kind == "bench":
+                    if job == "checks":
+                        spent = result
+                    else:
+                        rows[cell][job], spent = result
+                    seconds[cell]["bench"] += spent
+                    ended(cell, job, spent)
+                    waiting[cell].discard(job)
+                    if not waiting[cell]:
+                        benchmod.write_results(build / "results" / corner / f"{cell}.csv",
+                                               [row for load in benchmod.LOAD_KINDS for row in rows[cell][load]])
+                        rows[cell] = {}
+                    for group in groups:
+                        if cell in group and tuple(group) not in started and ready(group):
+                            started.add(tuple(group))
+                            future = pool.submit(fit_job, group, corner, c_in, lightest, build,
+                                                 {member: skipped[member] for member in group})
+                            running[future] = ("fit", group[0], group)
+                elif kind == "fit":
+                    fit_total += max(result.values())
+                    ended(", ".join(job), "fit", max(result.values()))
+                    for member, spent in result.items():
+                        seconds[member]["fit"] = spent
+                        running[pool.submit(liberty_cell, member, corner, build)] = ("liberty", member, None)
+                else:
+                    ended(cell, "liberty", result["seconds_liberty"])
+                    reports[cell] = result
+                    reports[cell]["seconds"] = seconds[cell]
+                    reports[cell]["active_not_built"] = len(skipped[cell])
+    for group in groups:
+        if tuple(group) not in started:
+            for cell in group:
+                failures.setdefault(cell, "FlowError: a member of its fit group failed")
+    write_summary(build, corner, (c_in, c_in_again), reports, failures, fit_total, timeline,
+                  f"{1e3 * lightest:.4g} fF, {light_cell} pin {light_pin}", time.time() - begin, groups)
+    return reports, failures
+
+
+def _worst_fit(report, load):
+    fits = [f for f in report["fit"] if f["load"] == load and f["worst_ratio"] is not None]
+    if not fits:
+        return "none"
+    worst = max(fits, key=lambda f: f["worst_ratio"])
+    return f"{worst['worst_pct']:.2f} % / {worst['worst_ps']:.2f} ps ({worst['input']} {worst['quantity']})"
+
+
+# PATHS
+
+
+def job_seconds(timeline):
+    """Core-seconds of the jobs that ended, by kind of job."""
+    totals = {}
+    for _, job, spent, _, error in timeline:
+        if error is None:
+            totals[job] = totals.get(job, 0.0) + spent
+    return totals
+
+
+def longest_chain(timeline, groups):
+    """The fit group whose slowest bench job, fit and slowest Liberty job take longest one after the other:
+    (seconds, group, slowest bench job, its seconds, fit seconds, Liberty seconds)."""
+    chains = []
+    for group in groups:
+        spent = {(cell, job): seconds for cell, job, seconds, _, error in timeline if error is None}
+        benches = [(spent[cell, job], f"{cell} {job}") for cell in group for job in ("checks", *benchmod.LOAD_KINDS)
+                   if (cell, job) in spent]
+        fit = spent.get((", ".join(group), "fit"))
+        liberty = [spent[cell, "liberty"] for cell in group if (cell, "liberty") in spent]
+        if not benches or fit is None or not liberty:
+            continue
+        bench_seconds, bench_job = max(benches)
+        chains.append((bench_seconds + fit + max(liberty), group, bench_job, bench_seconds, fit, max(liberty)))
+    if not chains:
+        raise FlowError("no fit group ran its benches, its fit and its Liberty")
+    return max(chains, key=lambda chain: chain[0])
+
+
+def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeline=(), lightest=None, wall=None,
+                  groups=()):
+    c_in, again = c_in
+    lines = [f"# GALE run at {corner}", "",
+             f"c_in {c_in:.5g} pF/um by charge over swing, {again:.5g} pF/um by a step through "
+             f"{benchmod.CIN_STEP_RESISTOR:g} Ohm", ""]
+    if lightest:
+        lines += [f"Lightest load, the smallest input capacitance of the library: {lightest}", ""]
+    lines += ["Bench seconds add up the cell's jobs. A family is fitted as one job, and each member shows its time.", "",
+              "| cell | bench seconds | fit seconds | step error | Liberty grids | bytes | interpolation worst ratio | "
+              "remedy | fit worst in-sample, capacitor | fit worst in-sample, active | groups off the active load | "
+              "in Liberty |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell, report in sorted(reports.items()):
+        lines.append(f"| {cell} | {report['seconds']['bench']:.0f} | {report['seconds']['fit']:.0f} | "
+                     f"{report['bench']['step_error_pct']:.3f} % | "
+                     f"{grid_text(report['grids'])} | {report['bytes']} | {report['worst_ratio']:.2f} | "
+                     f"{report['remedy']} | {_worst_fit(report, 'capacitor')} | {_worst_fit(report, 'active')} | "
+                     f"{report['active_not_built']} | {'yes' if report['met'] else report['left_out']} |")
+    for cell, error in sorted(failures.items()):
+        lines.append(f"| {cell} | | | | | | | | | | | failed: {error} |")
+    if fit_total is not None:
+        lines += ["", f"The fits took {fit_total:.0f} core-seconds in all."]
+    summary = {"wall_seconds": wall, "c_in": c_in, "c_in_by_step": again, "lightest_load": lightest,
+               "failures": failures,
+               "cells": {cell: {"in_library": report["met"], "left_out": report.get("left_out"), "bytes": report["bytes"],
+                                "active_not_built": report["active_not_built"]}
+                         for cell, report in sorted(reports.items())}}
+    if timeline:
+        kinds = job_seconds(timeline)
+        summary["core_seconds"] = kinds
+        lines += ["", "## Jobs", "", f"The run took {wall:.0f} s. Core-seconds by kind of job: "
+                  + ", ".join(f"{job} {seconds:.0f}" for job, seconds in sorted(kinds.items())) + "."]
+        if groups and not failures:
+            chain = longest_chain(timeline, groups)
+            summary["longest_chain"] = {"seconds": chain[0], "group": chain[1], "bench": chain[2],
+                                        "bench_seconds": chain[3], "fit_seconds": chain[4],
+                                        "liberty_seconds": chain[5]}
+            lines += ["", f"The longest chain is {chain[2]} ({chain[3]:.0f} s), then the fit of {', '.join(chain[1])} "
+                      f"({chain[4]:.0f} s) and its Liberty ({chain[5]:.0f} s), {chain[0]:.0f} s in all."]
+        lines += ["", "| cell | job | seconds | ended after seconds |", "|---|---|---|---|"]
+        lines += [f"| {cell} | {job} | {f'{spent:.0f}' if error is None else error} | {ended:.0f} |"
+                  for cell, job, spent, ended, error in timeline]
+    lines += ["", "## Active load against capacitor load at equal h", "",
+              "| cell | delay ratio median (range) | slew ratio median (range) |", "|---|---|---|"]
+    for cell, report in sorted(reports.items()):
+        cells = []
+        for group in ("delay", "slew"):
+            value = report["miller"][group]
+            cells.append(f"{value[0]:.3f} ({value[1]:.3f} to {value[2]:.3f})" if value else "none")
+        lines.append(f"| {cell} | {cells[0]} | {cells[1]} |")
+    checks = [(cell, line) for cell, report in sorted(reports.items()) for line in report["bench"]["three_state_checks"]]
+    if checks:
+        lines += ["", "## Three-state second measures", ""] + [f"- {cell} {line}" for cell, line in checks]
+    pruned = [(cell, f) for cell, report in reports.items() for f in report["fit"] if f["pruned"]]
+    lines += ["", "## Pruned regions", ""]
+    lines += [f"- {cell} {f['input']} {f['timing_type']} vector {f['vector']} {f['load']} {f['quantity']}: {p}"
+              for cell, f in pruned for p in f["pruned"]] or ["none"]
+    (build / "reports").mkdir(parents=True, exist_ok=True)
+    (build / "reports" / f"run_{corner}.md").write_text("\n".join(lines) + "\n")
+    (build / "reports" / f"run_{corner}.json").write_text(json.dumps(summary, indent=1))
+    print("\n".join(lines))
+
+
+def merge(corner, build, cells):
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    library = LIBRARY.format(corner=corner)
+    views = []
+    for cell in cells:
+        path = build / "lib" / "cells" / corner / f"{cell}.view.json"
+        if path.exists():
+            views.append(json.loads(path.read_text()))
+        else:
+            print(f"gale: {cell} has no Liberty at {corner} and is left out of the merged library", file=sys.stderr)
+    if not views:
+        raise FlowError(f"no cell library under {build / 'lib' / 'cells' / corner}")
+    out = build / "lib" / f"{library}.lib"
+    libmod.write_text(out, libmod.merge(views, header, library))
+    print(f"wrote {out} with {len(views)} cells")
+
+
+# RELEASE
