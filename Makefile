@@ -21,14 +21,19 @@ ACTIVE ?= $(foreach entry,$(SAMPLE_ACTIVE),$(if $(filter $(firstword $(subst :, 
 # The package runs from this tree, not from the editable install, so that a copy of the project (a
 # planted fault) runs its own code.
 GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
-# Kits whose counterparts go through the reader, the arcs and the confirmation transients so far, each at
-# the first corner of its description
+# Kits whose counterparts go through the reader, the arcs and the confirmation transients, each at the first
+# corner of its description
 READ_KITS := sky130hd
+# The sky130 counterparts of the decoder's cells, characterised on the capacitor load in CI and in the release
+SKY130 := $(BIN)/python -m gale.cli --kit sky130hd
+SKY130_SAMPLE := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 \
+                 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__o21ai_1
+CONFIGS := gale gale-sky130
 
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib unseen disable-scan paths bench test kit-logic confirm report charlib histograms check signoff release clean
+.PHONY: venv lib lib-sky130 unseen disable-scan paths bench test kit-logic confirm report charlib histograms check signoff release clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -50,9 +55,14 @@ lib: venv
 	$(GALE) run --active "$(ACTIVE)" $(CELLS)
 	$(GALE) merge $(CELLS)
 
+lib-sky130: venv
+	$(SKY130) run --active "" $(SKY130_SAMPLE)
+	$(SKY130) merge $(SKY130_SAMPLE)
+
 # fitted models against direct ngspice runs at points the fit never saw
 unseen: venv
 	$(GALE) unseen $(CELLS)
+	$(SKY130) unseen $(SKY130_SAMPLE)
 
 # the disable delay's model and Liberty tables against direct runs a quarter step apart from 0.02 to 0.2 ns
 disable-scan: venv
@@ -89,14 +99,15 @@ report: venv
 charlib: venv $(CHARLIB_VENV)/installed
 	$(GALE) compare-charlib
 
+# every configuration runs and prints, and any that fails fails the target
 signoff:
-	signoff run signoff/gale.toml
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 # error histograms per arc class, from the sign-off run and the unseen points
 histograms: venv
 	$(GALE) histograms $(CELLS)
 
-check: test kit-logic confirm lib report unseen disable-scan paths
+check: test kit-logic confirm lib lib-sky130 report unseen disable-scan paths
 	$(MAKE) signoff
 	$(MAKE) histograms
 
@@ -106,7 +117,9 @@ release: venv $(CHARLIB_VENV)/installed
 	$(GALE) run --active all $(ALL)
 	$(GALE) merge $(ALL)
 	$(GALE) compare-arcs $(ALL)
+	$(MAKE) lib-sky130
 	$(GALE) unseen $(ALL)
+	$(SKY130) unseen $(SKY130_SAMPLE)
 	$(GALE) disable-scan $(ALL)
 	$(GALE) paths
 	$(GALE) compare-charlib

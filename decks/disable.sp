@@ -20,7 +20,7 @@ save {{saves}} i(VHOLD)
 {{alter}}
 alterparam vhold = {{vhold}}
 foreach s {{slews}}
-  let ramp = $s / 0.6
+  let ramp = $s / {{ramp_share}}
   let tstop = 1e-10 + ramp + 2e-9
   let tcap = ramp / {{step_divisor}}
   if tcap > {{tmax}}

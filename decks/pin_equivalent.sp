@@ -6,7 +6,7 @@ GALE delay-equivalent pin capacitance {{cell}} {{pin}} {{corner}}
 
 {{supplies}}
 * An inverting driver ({{driver}}) drives the pin under test, whose output carries a fanout of four.
-VDRIVE DIN 0 PWL(0 {vdd} {t1} {vdd} {t1+slew/0.6} 0 {t2} 0 {t2+slew/0.6} {vdd})
+VDRIVE DIN 0 PWL(0 {vdd} {t1} {vdd} {t1+slew/{{ramp_share}}} 0 {t2} 0 {t2+slew/{{ramp_share}}} {vdd})
 {{driver_sides}}
 {{driver_pin}}
 {{sources}}

@@ -16,11 +16,15 @@ RSTART {{output}} ZSTART {{start_resistor}}
 * STOP AT THE LAST CROSSING
 .meas tran gale_low when v({{output}})={{slew_low}} cross=1
 .meas tran gale_high when v({{output}})={{slew_high}} cross=1
+* A slow input can finish a light output before its own 50 % point, so a reference ramp in step with
+* the input holds the stop until three quarters of the ramp have passed.
+VRAMP GALE_RAMP 0 PWL(0 0 1 0)
+.meas tran gale_ramp when v(GALE_RAMP)=0.75 cross=1
 .option autostop
 
 .control
 set num_threads=1
-save {{saves}}
+save {{saves}} v(GALE_RAMP)
 *VECTOR BEGIN
 * vector {{vector}}: {{input}} falling enables {{output}} with {{side}}
 {{side_levels}}
@@ -32,7 +36,7 @@ foreach s {{slews}}
   set tprev = $tfirst
   set first = 1
   foreach h {{ratios}}
-    let ramp = $s / 0.6
+    let ramp = $s / {{ramp_share}}
     let tend = {{t1}} + ramp
     let tcap = $tprev
     if $first = 1
@@ -55,6 +59,7 @@ foreach s {{slews}}
     set tries = 0
     while $again = 1
       alter @VP_{{input}}[pwl] = [ 0 {{vdd}} {{t1}} {{vdd}} $&tend 0 ]
+      alter @VRAMP[pwl] = [ 0 0 {{t1}} 0 $&tend 1 ]
       tran 10p $&tstop 0 $tcapv
       meas tran d1 trig v({{input}}) val={{vin}} fall=1 targ v({{output}}) val={{vout}} {{edge}}=1
       meas tran t1 trig v({{output}}) val={{slew_from}} {{edge}}=1 targ v({{output}}) val={{slew_to}} {{edge}}=1

@@ -8,7 +8,7 @@ GALE output capacitance {{cell}} {{output}} {{corner}}
 {{sources}}
 XDUT {{ports}} {{cell}}
 * The driver is off, so the ramp on the output sees the output's own capacitance.
-VZ {{output}} 0 PWL(0 0 {t1} 0 {t1+slew/0.6} {vdd} {t2} {vdd} {t2+slew/0.6} 0)
+VZ {{output}} 0 PWL(0 0 {t1} 0 {t1+slew/{{ramp_share}}} {vdd} {t2} {vdd} {t2+slew/{{ramp_share}}} 0)
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B15). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B16). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -145,6 +145,9 @@ Changes to the plan found while building
    * - B15
      - The a221oi_1 C1 output slews missed the in-sample target by 1.6 times at 0.1 ns input slew on the finest rung of the capacitor load (6x12), at 0.65 of the 5 % or 2 ps bound. The first slew tile runs from 0.02 to 0.42 ns, and output slew bends below 0.1 ns. With the fit this far from its share, an allowance of each table's own would be half the fixed share.
      - The ladder gains a rung 10x12, which splits the slew axis at every training slew below 0.1 ns as well as the load-ratio axis at every second training point. The worst a221oi_1 surface then came to 0.40 of the bound in-sample, and the worst unseen point of every cell came out lower or equal (inv_1 0.53 to 0.33, o21ai_1 0.54 to 0.47, nor2_1 0.51 to 0.42). Covered by tests/test_fit.py (test_a_slew_that_bends_below_0_1_ns_misses_on_6x12_and_meets_on_10x12) and make unseen.
+   * - B16
+     - On sky130, a slow input (0.92 ns) into an inverter at its lightest load let the output pass both slew thresholds before the input reached its own 50 % point, a negative delay. ngspice's autostop, which waits only for the output's thresholds, ended the transient first, and the delay measure failed for all four inverters.
+     - The sweep, enable and playback decks carry a reference ramp in step with the switching input, and a measure on it holds the stop until three quarters of the ramp have passed. The fit's slew shift already keeps a negative delay in the function class. The sky130 inverters then came to 0.17 to 0.31 of the bound at their unseen points.
 
 Review of the changed plan
 --------------------------
@@ -196,7 +199,7 @@ Review of the second release
    * - E2
      - IHP's slews stay fixed in the fit's tiles, the unseen draw and the stimulus, which is 15 % slow on ASAP7's 10 to 90 % slews.
      - Every slew value comes from the kit's header and training range.
-     - Not covered yet. The sky130 and ASAP7 benches (issues 24 and 25), with one test that takes ASAP7 INVx1 through all five steps.
+     - The kit description gives each kit's slew range (kits/KIT.toml, grid.slew_range), the training slews, tile bounds, disable and probe slews and unseen points are stretched from the first release's 0.02 to 1.2 ns onto it (identity for IHP), and every ramp lasts the slew over the share between the header's slew thresholds. tests/test_bench.py (test_slews_stretch_over_a_kit_span_and_keep_the_first, test_ramp_share_follows_the_header_thresholds) and tests/test_regions.py (test_tile_bounds_stretch_with_the_training_axis). The sky130 sample trains on 0.01 to 1.5 ns and passes signoff (doc/results.md, sky130 library). The test that takes ASAP7 INVx1 through all five steps, with its 10 to 90 % slews, comes with issue 25.
    * - E3
      - CI on two cores does not fit 45 minutes with three kits, and took 54 to 68 minutes for the 12 IHP cells alone, most of it in active-load sweeps that the Liberty does not read.
      - CI builds a fixed sample, written once in the Makefile (SAMPLE_ACTIVE): every first-release cell on the capacitor load, and the active load only on the decoder's cells with one vector for each input pin and sense. ``make release`` builds every vector on both load kinds and runs the CharLib diff, which left CI.

@@ -17,6 +17,9 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 # The talk's 16 slews from 0.02 to 1.2 ns, with three more below 0.1 ns, where output slew at light load
 # bends too sharply for the 0.08 ns step.
 SLEWS = sorted([round(0.02 + 0.08 * k, 4) for k in range(15)] + [1.2] + [0.03, 0.045, 0.065])     # ns
+# Another kit keeps this pattern over the index_1 range of its own tables (finding E2): every slew of a
+# bench, a tile bound or an unseen point is stretched from the first release's span to the kit's.
+FIRST_SPAN = (0.02, 1.2)
 # Load ratios 10^(k/6) from 1 to 100, the talk's 13 values. The active load takes twice as many: its
 # output slew bends where the load inverters switch inside the output edge (near h = 15 for inv_1), which
 # is not log-convex, so regions must be narrower there than 13 points allow.
@@ -49,12 +52,12 @@ CONFIRM_SLEW = 0.1
 CONFIRM_RATIO = 4.0
 CONFIRM_RAIL_SHARE = 0.10
 PIN_FANOUT = 4
-DRIVER = "sg13g2_inv_1"    # drives a pin to find its delay-equivalent capacitance
+DRIVER = "inverter"        # the kit's mapping cell that drives a pin to find its delay-equivalent capacitance
 # One pin's rise and fall capacitance are found again through another driver and must agree within
 # SECOND_DRIVER_SHARE, which a factor of 2 and a swapped edge (inv_1 A: 3.5 % apart) both miss. The value
 # moves with the driver's edge: through nand2_1 inv_1 A came within 0.5 %, through a221oi_1, whose
 # three-high pull-up makes a slower rise at the pin, its fall capacitance came out 1.7 % higher.
-SECOND_DRIVER = {"cell": "sg13g2_inv_1", "pin": "A", "driver": "sg13g2_nand2_1"}
+SECOND_DRIVER = {"cell": "inverter", "driver": "nand2"}     # mapping cells of the kit; the pin is the inverter's input
 SECOND_DRIVER_SHARE = 0.01
 EQUIVALENT_RANGE = (0.3, 1.3)     # reference capacitors, as shares of the pin's charge over swing
 EQUIVALENT_STEPS = 11
@@ -88,6 +91,28 @@ RESULT_FIELDS = ["output", "input", "timing_type", "vector", "when", "sense", "l
 
 class BenchError(Exception):
     pass
+
+
+def stretch(value, span):
+    """The slew at the same fraction of span as value is of FIRST_SPAN; FIRST_SPAN maps to itself."""
+    span = tuple(float(v) for v in span)
+    if span == FIRST_SPAN:
+        return value
+    low, high = span
+    return low + (value - FIRST_SPAN[0]) * (high - low) / (FIRST_SPAN[1] - FIRST_SPAN[0])
+
+
+def kit_slews(span, slews=SLEWS):
+    return [stretch(value, span) for value in slews]
+
+
+def ramp_share(header):
+    """The share of the swing between the slew thresholds, so a ramp lasts the slew over it."""
+    rise = header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]
+    fall = header["slew_upper_threshold_pct_fall"] - header["slew_lower_threshold_pct_fall"]
+    if rise != fall or not 0 < rise < 100:
+        raise BenchError(f"slew thresholds span {rise} % rising and {fall} % falling, one share of the swing is needed")
+    return rise / 100
 
 
 def ratio_axis(load, lightest=1.0):
@@ -143,7 +168,9 @@ def common_values(kit, corner, header, logic):
     that parameter takes fixed_supplies."""
     ports = logic["ports"]
     inputs = logic["inputs"]
+    share = repr(ramp_share(header))
     return {
+        "ramp_share": share,
         "cell": logic["cell"],
         "corner": corner,
         "models": kit.model_lines(corner),
@@ -154,8 +181,8 @@ def common_values(kit, corner, header, logic):
         "ports": " ".join(ports),
         "levels": " ".join(f"lo_{pin}=0 hi_{pin}=0" for pin in inputs),
         "sources": "\n".join(
-            f"VP_{pin} {pin} 0 PWL(0 {{lo_{pin}}} {{t1}} {{lo_{pin}}} {{t1+slew/0.6}} {{hi_{pin}}} "
-            f"{{t2}} {{hi_{pin}}} {{t2+slew/0.6}} {{lo_{pin}}})"
+            f"VP_{pin} {pin} 0 PWL(0 {{lo_{pin}}} {{t1}} {{lo_{pin}}} {{t1+slew/{share}}} {{hi_{pin}}} "
+            f"{{t2}} {{hi_{pin}}} {{t2+slew/{share}}} {{lo_{pin}}})"
             for pin in inputs),
         "saves": " ".join(f"v({pin})" for pin in inputs + logic["outputs"]),
     }
@@ -397,7 +424,7 @@ def within_fit_share(base, other):
     return float(ratio[worst]), worst
 
 
-def training_window(training, point, ratio, load):
+def training_window(training, point, ratio, load, share):
     """Stop bound, step cap and output slew for a lone point, from the measured training points around it:
     STOP_BOUND times the slowest delay or slew at the next training point up in slew and load, and the
     faster output slew at the next point down, over the step divisor for the cap. All in s."""
@@ -413,7 +440,7 @@ def training_window(training, point, ratio, load):
     lower = [r for r in rows if r["slew"] == below_s and r["ratio"] == below_h]
     slowest = max(abs(r[q]) for r in upper for q in QUANTITIES)
     fastest = min(min(r["rise_transition"], r["fall_transition"]) for r in lower)
-    ramp = point["slew"] / 0.6
+    ramp = point["slew"] / share
     cap = min(max(min(ramp, fastest) / STEP[0] * 1e-9, STEP_FLOOR_PS * 1e-12), STEP[1] * 1e-12)
     return STOP_BOUND * slowest * 1e-9, cap, fastest * 1e-9
 

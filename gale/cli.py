@@ -1,5 +1,6 @@
 import argparse
 import json
+import os
 import sys
 
 from gale import arcs as arcmod
@@ -16,10 +17,13 @@ from gale import paths as pathmod
 from gale import release as releasemod
 from gale import unseen as unseenmod
 from gale.cellview import merge_lines
-from gale.flow import (CHARACTERISED, DEFAULT_CELLS, FIRST_RELEASE, FlowError, active_sample, build_root, library_cells,
-                       merge, run, step_arcs, step_logic, worker_count)
-from gale.proof import (POINTS_FILE, benchmark, charlib_timing, compare_charlib, confirm, disable_scan, histograms,
-                        paths, release_summary, unseen, unseen_points)
+from gale.flow import (DEFAULT_CELLS, FIRST_RELEASE, FlowError, active_sample, build_root, library_cells, merge,
+                       release_cells, run, step_arcs, step_logic, worker_count)
+from gale.proof import (benchmark, charlib_timing, compare_charlib, confirm, disable_scan, histograms, paths,
+                        release_summary, unseen, unseen_points)
+
+# commands that stand on the first kit's own designs and peers so far
+FIRST_KIT_ONLY = ("paths", "bench", "release-summary", "compare-charlib", "charlib-timing")
 
 
 def main(argv=None):
@@ -46,20 +50,20 @@ def main(argv=None):
     build = build_root()
     try:
         kit = kitmod.open_kit(args.kit)
+        # the worker processes open the same kit
+        os.environ["GALE_KIT"] = kit.name
         args.corner = args.corner or next(iter(kit.corners))
         kit.corner(args.corner)
-        cells_of_kit = [kit.cell(cell) for cell in FIRST_RELEASE]
-        if kit.name not in CHARACTERISED and args.command not in ("logic", "arcs", "compare-logic", "compare-arcs",
-                                                                  "confirm"):
-            raise FlowError(f"gale {args.command} characterises {', '.join(CHARACTERISED)} only so far; kit "
-                            f"{kit.name} reaches logic, arcs, compare-logic, compare-arcs and confirm")
+        cells_of_kit = release_cells(kit)
+        if kit.name != kitmod.KIT and args.command in FIRST_KIT_ONLY:
+            raise FlowError(f"gale {args.command} serves {kitmod.KIT} only so far, not {kit.name}")
         if args.command == "logic":
             print(json.dumps(step_logic(kit, args.cell, build), indent=1))
         elif args.command == "arcs":
             print(json.dumps(step_arcs(step_logic(kit, args.cell, build), build), indent=1))
         elif args.command == "run":
             jobs = worker_count()
-            cells = args.cells or DEFAULT_CELLS
+            cells = args.cells or [kit.cell(cell) for cell in DEFAULT_CELLS]
             sample = None if args.active is None else active_sample(kit, cells, args.active)
             _, failures = run(cells, args.corner, build, jobs, sample)
             if failures:
@@ -89,7 +93,7 @@ def main(argv=None):
                 arcs = step_arcs(step_logic(kit, cell, build), build)
                 groups = kitref.kit_timings(library, cell)
                 rows.append((arcs, groups, *kitref.compare_arcs(arcs, groups)))
-            merges = merge_lines(args.cells or cells_of_kit, args.corner, build) if kit.name in CHARACTERISED else None
+            merges = merge_lines(args.cells or cells_of_kit, args.corner, build)
             print(kitref.arcs_report(rows, build / "reports" / f"arcs_vs_kit_{kit.name}.md",
                                      f"Timing groups against the {kit.liberty(args.corner).stem} Liberty", merges=merges))
         elif args.command == "bench":
@@ -106,21 +110,21 @@ def main(argv=None):
                 return 1
         elif args.command == "histograms":
             admitted = library_cells(args.corner)
-            histograms(args.corner, build, [cell for cell in args.cells or FIRST_RELEASE if cell in admitted])
+            histograms(args.corner, build, [cell for cell in args.cells or cells_of_kit if cell in admitted])
         elif args.command == "unseen-points":
-            unseen_points(args.corner, build, POINTS_FILE, worker_count())
+            unseen_points(args.corner, build, kit.unseen_points, worker_count())
         elif args.command == "unseen":
             jobs = worker_count()
-            if unseen(args.cells or FIRST_RELEASE, args.corner, build, jobs):
+            if unseen(args.cells or cells_of_kit, args.corner, build, jobs):
                 print("gale: unseen points fail the bound in a cell of the library", file=sys.stderr)
                 return 1
         elif args.command == "disable-scan":
-            if disable_scan(args.cells or FIRST_RELEASE, args.corner, build, worker_count()):
+            if disable_scan(args.cells or cells_of_kit, args.corner, build, worker_count()):
                 print("gale: the disable scan fails the bound in a cell of the library", file=sys.stderr)
                 return 1
         elif args.command == "merge":
             admitted = library_cells(args.corner)
-            merge(args.corner, build, [cell for cell in args.cells or FIRST_RELEASE if cell in admitted])
+            merge(args.corner, build, [cell for cell in args.cells or cells_of_kit if cell in admitted])
     except (kitmod.KitError, netmod.NetlistError, logicmod.LogicError, arcmod.ArcError, benchmod.BenchError,
             fitmod.FitError, libmod.LibertyError, kitref.KitRefError, unseenmod.UnseenError, histmod.HistogramError, pathmod.PathError, charlibmod.CharlibError, releasemod.ReleaseError, FlowError) as error:
         print(f"gale: {error}", file=sys.stderr)

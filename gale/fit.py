@@ -313,7 +313,7 @@ def fit_surface(tables, quantity, name="4x4", ratios=RATIOS, slews=SLEWS):
     width = 5 if sized else 4
     slew_points, ratio_points = rg.lattice_indices(name, ratios, slews)
     lowest = rg.low_k(ratios)
-    bounds_s, bounds_h = rg.tile_bounds(name, lowest)
+    bounds_s, bounds_h = rg.tile_bounds(name, lowest, slews)
     fitted = {}
     out = []
     for i, j in rg.regions(name, lowest):

@@ -13,7 +13,7 @@ from gale import liberty as libmod
 from gale import logic as logicmod
 from gale import netlist as netmod
 from gale.loads import ratio_from_cap
-from gale.cellview import LIBRARY, grid_text, liberty_cell
+from gale.cellview import grid_text, liberty_cell
 from gale.benches import Bench
 
 
@@ -24,9 +24,6 @@ FIRST_RELEASE = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8",
                  "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_ebufn_2", "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_buf_1"]
 
 
-# Kits that gale run takes through the benches, the fit and the Liberty. The others reach the reader, the arcs
-# and the confirmation transients.
-CHARACTERISED = (kitmod.KIT,)
 PENDING = Path("signoff/pending")
 
 
@@ -38,15 +35,26 @@ def pending_keys():
             if line.strip() and not line.lstrip().startswith("#")]
 
 
-def left_out(corner):
-    """Cells that signoff/pending lists as not in the library at this corner."""
-    return {key[len("gale:liberty:"):].split("/")[0] for key in pending_keys()
-            if key.startswith("gale:liberty:") and key.endswith(f"/{corner}/present")}
+def release_cells(kit):
+    """The first-release cells as the kit names them."""
+    return [kit.cell(cell) for cell in FIRST_RELEASE]
 
 
-def library_cells(corner):
-    out = left_out(corner)
-    return [cell for cell in FIRST_RELEASE if cell not in out]
+def families(kit):
+    return {name: [kit.cell(cell) for cell in members] for name, members in FAMILIES.items()}
+
+
+def left_out(corner, kit=None):
+    """Cells that signoff/pending lists as not in the kit's library at this corner."""
+    prefix = f"{(kit or kitmod.open_kit()).config}:liberty:"
+    return {key[len(prefix):].split("/")[0] for key in pending_keys()
+            if key.startswith(prefix) and key.endswith(f"/{corner}/present")}
+
+
+def library_cells(corner, kit=None):
+    kit = kit or kitmod.open_kit()
+    out = left_out(corner, kit)
+    return [cell for cell in release_cells(kit) if cell not in out]
 
 
 class FlowError(Exception):
@@ -108,19 +116,18 @@ def step_pins(kit, corner, header, logic, arcs, build):
         "charge_over_swing": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
                               for pin, (rise, fall) in charges.items()},
     }
-    second = benchmod.SECOND_DRIVER
-    if logic["cell"] == second["cell"]:
-        pin = second["pin"]
+    if logic["cell"] == kit.mapping[benchmod.SECOND_DRIVER["cell"]]:
+        pin, driver = logic["inputs"][0], kit.mapping[benchmod.SECOND_DRIVER["driver"]]
         side = next(a for a in arcs["arcs"] if a["input"] == pin)["vectors"][0]["side"]
-        again = bench.pin_equivalent(logic, pin, side, charges[pin], second["driver"])
-        caps["second_driver"] = {"pin": pin, "driver": second["driver"], "rise_capacitance": again[0],
+        again = bench.pin_equivalent(logic, pin, side, charges[pin], driver)
+        caps["second_driver"] = {"pin": pin, "driver": driver, "rise_capacitance": again[0],
                                  "fall_capacitance": again[1]}
         rise_ok, fall_ok = benchmod.capacitance_agrees(pins[pin], again)
         if not (rise_ok and fall_ok):
             raise benchmod.BenchError(
                 f"{logic['cell']} pin {pin}: {1e3 * pins[pin][0]:.4g} fF rise and {1e3 * pins[pin][1]:.4g} fF fall "
-                f"through {benchmod.DRIVER}, {1e3 * again[0]:.4g} and {1e3 * again[1]:.4g} fF through "
-                f"{second['driver']}, more than {100 * benchmod.SECOND_DRIVER_SHARE:g} % apart")
+                f"through {kit.mapping[benchmod.DRIVER]}, {1e3 * again[0]:.4g} and {1e3 * again[1]:.4g} fF through "
+                f"{driver}, more than {100 * benchmod.SECOND_DRIVER_SHARE:g} % apart")
     path = build / "results" / corner / f"{logic['cell']}.caps.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(caps, indent=1))
@@ -162,7 +169,7 @@ def step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios, chos
     bench = Bench(kit, corner, header, build, load)
     rows = []
     if any(arc["timing_type"] == "combinational" for arc in arcs["arcs"]):
-        rows += bench.sweep(logic, arcs, c_in, load, benchmod.SLEWS, ratios, chosen=chosen)
+        rows += bench.sweep(logic, arcs, c_in, load, bench.slews, ratios, chosen=chosen)
     rows += bench.sweep_three_state(logic, arcs, c_in, load, ratios)
     return rows
 
@@ -204,7 +211,7 @@ def training_axes(kit, cells, lightest, c_in):
     for cell in cells:
         logic = logicmod.derive(netmod.read_subckt(kit, cell))
         lowest[cell] = min(1.0, ratio_from_cap(lightest, drive_size(logic), c_in))
-    for group in fit_jobs(cells):
+    for group in fit_jobs(cells, kit):
         shared = min(lowest[cell] for cell in group)
         lowest.update({cell: shared for cell in group})
     return {cell: {load: benchmod.ratio_axis(load, lowest[cell]) for load in benchmod.LOAD_KINDS} for cell in cells}
@@ -258,7 +265,7 @@ def active_sample(kit, cells, text):
             chosen.add((pin, int(number)))
         arcmod.check_selection(arcmod.discover(logic), chosen)
         sample[cell] = chosen
-    for members in FAMILIES.values():
+    for members in families(kit).values():
         present = {cell: sample.get(cell, "none") for cell in members if cell in cells}
         if len({repr(sorted(value) if isinstance(value, set) else value) for value in present.values()}) > 1:
             raise FlowError(f"the family {', '.join(present)} is fitted together, so its members take the same "
@@ -306,10 +313,10 @@ def fit_job(cells, corner, c_in, lightest, build, skipped):
     return {cell: time.time() - start for cell in cells}
 
 
-def fit_jobs(cells):
+def fit_jobs(cells, kit=None):
     """Each family whose members are all in the run is one job; every other cell is a job of its own."""
     jobs, taken = [], set()
-    for members in FAMILIES.values():
+    for members in families(kit or kitmod.open_kit()).values():
         present = [cell for cell in members if cell in cells]
         if present and len(present) != len(members):
             raise FlowError(f"the family {', '.join(members)} is fitted together; run all of it, not "
@@ -331,13 +338,13 @@ def run(cells, corner, build, jobs, sample=None):
     header = kitmod.read_header(kit, corner)
     sample = {cell: None for cell in cells} if sample is None else sample
     c_in, c_in_again = c_in_measures(kit, corner, header, build)
-    groups = fit_jobs(cells)
+    groups = fit_jobs(cells, kit)
     reports, failures = {}, {}
     seconds = {cell: {"bench": 0.0, "fit": 0.0} for cell in cells}
     rows = {cell: {load: [] for load in benchmod.LOAD_KINDS} for cell in cells}
     fit_total, timeline, begin = 0.0, [], time.time()
     waiting = {cell: {"checks", "capacitor", *(["active"] if cell in sample else [])} for cell in cells}
-    total = len(FIRST_RELEASE) + sum(len(jobs) for jobs in waiting.values()) + len(groups) + len(cells)
+    total = len(release_cells(kit)) + sum(len(jobs) for jobs in waiting.values()) + len(groups) + len(cells)
 
     def ended(cell, job, spent, error=None):
         timeline.append((cell, job, spent, time.time() - begin, error))
@@ -346,7 +353,7 @@ def run(cells, corner, build, jobs, sample=None):
 
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         caps = {}
-        for cell, future in [(cell, pool.submit(pins_job, cell, corner, build)) for cell in FIRST_RELEASE]:
+        for cell, future in [(cell, pool.submit(pins_job, cell, corner, build)) for cell in release_cells(kit)]:
             caps[cell], spent = future.result()
             if cell in seconds:
                 seconds[cell]["bench"] += spent
@@ -533,7 +540,7 @@ def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeli
 def merge(corner, build, cells):
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
-    library = LIBRARY.format(corner=corner)
+    library = kit.library_name(corner)
     views = []
     for cell in cells:
         path = build / "lib" / "cells" / corner / f"{cell}.view.json"

@@ -46,6 +46,10 @@ class Kit:
     model_dir: Path             # where a model library named without a folder lies
     env: dict
     corners: dict               # corner -> {"models": deck line, "liberty": Path}
+    library: str                # name of the Liberty that gale writes, with {corner}
+    config: str                 # the signoff configuration that judges it, signoff/CONFIG.toml
+    unseen_points: Path         # relative to the project
+    slew_range: tuple           # ns, the span of the training slews
     scale: float                # netlist lengths times scale give metres
     parameters: tuple           # transistor parameters that every line carries
     devices: dict               # model -> nmos or pmos
@@ -82,13 +86,18 @@ class Kit:
                 lines.append(f"V{net} {net} 0 {level if role in ('power', 'nwell') else 0}")
         return "\n".join(lines)
 
+    def library_name(self, corner):
+        return self.library.format(corner=corner)
+
     def cell(self, first_release):
         if first_release not in self.counterparts:
             raise KitError(f"kit {self.name} names no counterpart of {first_release}")
         return self.counterparts[first_release]
 
 
-def open_kit(name=KIT):
+def open_kit(name=None):
+    """The kit named, else the one that GALE_KIT names, else IHP. gale sets GALE_KIT for its worker processes."""
+    name = name or os.environ.get("GALE_KIT") or KIT
     path = KITS / f"{name}.toml"
     if not path.exists():
         known = ", ".join(sorted(p.stem for p in KITS.glob("*.toml")))
@@ -137,6 +146,9 @@ def kit_from(data, pdk_root, source):
     parameters = tuple(field("netlist_form", "parameters", kind=list))
     if not {"w", "l"} <= set(parameters) or not set(parameters) <= set(PARAMETERS):
         raise KitError(f"{source}: netlist_form.parameters must hold w and l and nothing but {', '.join(PARAMETERS)}")
+    slew_range = field("grid", "slew_range", kind=list)
+    if len(slew_range) != 2 or not all(isinstance(v, (int, float)) for v in slew_range) or not 0 < slew_range[0] < slew_range[1]:
+        raise KitError(f"{source}: field grid.slew_range must be two rising positive numbers")
     scale = field("netlist_form", "scale", kind=(int, float))
     if not scale > 0:
         raise KitError(f"{source}: field netlist_form.scale is not positive")
@@ -153,6 +165,10 @@ def kit_from(data, pdk_root, source):
         model_dir=existing(field("ngspice", "model_dir"), "the model folder"),
         env={str(key): str(value) for key, value in env.items()},
         corners=corners,
+        library=field("library", "name"),
+        config=field("library", "config"),
+        unseen_points=Path(field("library", "unseen_points")),
+        slew_range=(float(slew_range[0]), float(slew_range[1])),
         scale=float(scale),
         parameters=parameters,
         devices=dict(devices),

@@ -19,6 +19,9 @@ START_POINTS = 5        # per axis, log-spaced
 POINT_LIMIT = 40        # per axis, guards a surface that never converges
 MAX_ALLOWANCE = 2.0     # an arc's own allowance is at most twice the fixed share
 
+DEFAULT_SUPPLIES = {"power": "VDD", "ground": "VSS"}
+PG_TYPES = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}
+
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TYPES = (
@@ -274,7 +277,7 @@ def write_text(path, text):
 
 def _library(cells, header, library_name):
     _check_name(library_name, "library", library_name)
-    lines = _header(header, library_name)
+    lines = _header(header, library_name, _supplies(cells[0]) if cells else DEFAULT_SUPPLIES)
 
     templates = {}
     names = set()
@@ -313,7 +316,7 @@ def _library(cells, header, library_name):
 
 # HEADER
 
-def _header(header, library_name):
+def _header(header, library_name, supplies):
     def value(key):
         if key not in header:
             raise LibertyError(f"{library_name}: header has no {key}")
@@ -347,9 +350,9 @@ def _header(header, library_name):
     lines += [
         "  }",
         f"  default_operating_conditions : {library_name};",
-        f"  voltage_map (VDD, {plain('voltage')});",
-        "  voltage_map (VSS, 0);",
     ]
+    for role, net in supplies.items():
+        lines.append(f"  voltage_map ({net}, {plain('voltage') if role in ('power', 'nwell') else 0});")
     return lines
 
 
@@ -371,15 +374,10 @@ def _cell(cell):
     lines += [
         f"  cell ({name}) {{",
         f"    area : {area:g};",
-        "    pg_pin (VDD) {",
-        "      pg_type : primary_power;",
-        "      voltage_name : VDD;",
-        "    }",
-        "    pg_pin (VSS) {",
-        "      pg_type : primary_ground;",
-        "      voltage_name : VSS;",
-        "    }",
     ]
+    for role, net in _supplies(cell).items():
+        _check_name(net, "supply pin", name)
+        lines += [f"    pg_pin ({net}) {{", f"      pg_type : {PG_TYPES[role]};", f"      voltage_name : {net};", "    }"]
 
     pins = _required(cell, "pins", "pins", name)
     if not pins:
@@ -412,8 +410,8 @@ def _pin(pin, cell, inputs):
     lines = [
         f"    pin ({pin['name']}) {{",
         f"      direction : {direction};",
-        "      related_power_pin : VDD;",
-        "      related_ground_pin : VSS;",
+        f"      related_power_pin : {_supplies(cell)['power']};",
+        f"      related_ground_pin : {_supplies(cell)['ground']};",
     ]
 
     if direction == "input":
@@ -520,6 +518,15 @@ def _timing(group, cell, where, inputs):
 
 
 # FORMAT AND CHECKS
+
+def _supplies(cell):
+    """The supply pins of a cell by role, power and ground and, in a kit that draws them apart, the bulks."""
+    supplies = cell.get("supplies") or DEFAULT_SUPPLIES
+    if not isinstance(supplies, dict) or set(supplies) - set(PG_TYPES) or not {"power", "ground"} <= set(supplies):
+        raise LibertyError(f"{cell.get('cell')}: supplies {supplies!r} must name power and ground, and may name "
+                           f"nwell and pwell")
+    return {role: supplies[role] for role in PG_TYPES if role in supplies}
+
 
 def _number(value, digits=4):
     text = np.format_float_positional(float(value), precision=digits, unique=False, fractional=False, trim="-")

@@ -254,6 +254,7 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
     vdd = header["voltage"]
     th = benchmod.thresholds(header)
     starts = [_spice_net(output) for output in floating]
+    share = repr(benchmod.ramp_share(header))
     values = {
         "corner": corner, "models": kit.model_lines(corner), "supplies": kit.supply_lines("{vdd}"),
         "netlist": str(kit.netlist),
@@ -263,7 +264,7 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
         "starts": "\n".join(f"VSTART_{net} START_{net} 0 {{start_{net}}}\nRSTART_{net} {net} START_{net} "
                             f"{benchmod.START_RESISTOR!r}" for net in starts),
         "sources": "\n".join(f"V_{_spice_net(p)} {_spice_net(p)} 0 PWL(0 {{lo_{_spice_net(p)}}} {{t1}} "
-                             f"{{lo_{_spice_net(p)}}} {{t1+slew/0.6}} {{hi_{_spice_net(p)}}})" for p in inputs),
+                             f"{{lo_{_spice_net(p)}}} {{t1+slew/{share}}} {{hi_{_spice_net(p)}}})" for p in inputs),
         "instances": spice_instances(instances, kit),
         "tstop": f"{WINDOW_NS}n", "tend": f"{WINDOW_NS - 0.1}n", "tcap": f"{STEP_PS}p",
     }

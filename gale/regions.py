@@ -1,6 +1,6 @@
 import numpy as np
 
-from gale.bench import RATIOS, SLEWS
+from gale.bench import RATIOS, SLEWS, stretch
 
 # Slew tile bounds are given in ns and load-ratio bounds as the k of 10^(k/12), so every bound is a
 # training point of the axes that hold it. The ladder is tried in order, on the rungs whose bounds the
@@ -53,9 +53,14 @@ def ratio_bounds(name, lowest=0):
     return light + list(lattice["ratio"])
 
 
+def slew_bounds(name, slews=SLEWS):
+    """The slew tile bounds of a rung on a training axis, stretched from the first release's span to the axis's
+    own."""
+    return [stretch(value, (slews[0], slews[-1])) for value in LATTICES[name]["slew"]]
+
+
 def lattice_indices(name, ratios=RATIOS, slews=SLEWS):
-    lattice = LATTICES[name]
-    return ([slew_index(value, slews) for value in lattice["slew"]],
+    return ([slew_index(value, slews) for value in slew_bounds(name, slews)],
             [_index(ratios, 10 ** (k / 12), "load ratio") for k in ratio_bounds(name, low_k(ratios))])
 
 
@@ -79,10 +84,10 @@ class OutOfRange(Exception):
     pass
 
 
-def tile_bounds(name, lowest=0):
+def tile_bounds(name, lowest=0, slews=SLEWS):
     if name not in LATTICES:
         raise ValueError(f"no lattice {name}")
-    return list(LATTICES[name]["slew"]), [k / 12 for k in ratio_bounds(name, lowest)]
+    return slew_bounds(name, slews), [k / 12 for k in ratio_bounds(name, lowest)]
 
 
 def regions(name, lowest=0):

@@ -35,13 +35,13 @@ def off_lattice(value, axis):
     return float(min(max(value, low + step), high - step))
 
 
-def draw(groups, seed=SEED):
+def draw(groups, seed=SEED, slews=SLEWS):
     """groups: (cell, output, input, timing_type, vector, drive size um, c_in pF/um, lightest load ratio,
     training axes {load: ratios}) in a fixed order. One Latin hypercube of POINTS per group and load kind,
     all from one generator, over log h from the cell's lightest load ratio to 2, moved off the training
     lattice."""
     sampler = qmc.LatinHypercube(d=2, seed=np.random.default_rng(seed))
-    slews = np.array(SLEWS)
+    slews = np.array(slews)
     rows = []
     for cell, output, pin, kind, vector, drive, c_in, lightest, axes in groups:
         for load in LOAD_KINDS:

@@ -417,7 +417,7 @@ def inv1_pin(tmp_path_factory):
 
 def test_second_driver_agrees(inv1_pin):
     sweep, logic, charge, first = inv1_pin
-    second = sweep.pin_equivalent(logic, "A", {}, charge, bench.SECOND_DRIVER["driver"])
+    second = sweep.pin_equivalent(logic, "A", {}, charge, "sg13g2_nand2_1")
     assert bench.capacitance_agrees(first, second) == (True, True)
 
 
@@ -439,3 +439,21 @@ def test_fit_share_just_inside_and_past_in_both_orders():
     for garbled in ([0.1], [0.1, float("nan")]):
         with pytest.raises(BenchError, match="cannot compare"):
             bench.within_fit_share(base, garbled)
+
+
+# KIT SLEWS
+
+def test_slews_stretch_over_a_kit_span_and_keep_the_first():
+    assert bench.kit_slews(bench.FIRST_SPAN) == bench.SLEWS
+    sky = bench.kit_slews((0.01, 1.5))
+    assert sky[0] == pytest.approx(0.01) and sky[-1] == pytest.approx(1.5) and len(sky) == len(bench.SLEWS)
+    # 0.26 ns lies at 0.24 / 1.18 of the first span, so at 0.01 + 0.24 / 1.18 * 1.49 ns of sky130's
+    assert bench.stretch(0.26, (0.01, 1.5)) == pytest.approx(0.01 + 0.24 / 1.18 * 1.49)
+
+
+def test_ramp_share_follows_the_header_thresholds():
+    header = {"slew_upper_threshold_pct_rise": 90.0, "slew_lower_threshold_pct_rise": 10.0,
+              "slew_upper_threshold_pct_fall": 90.0, "slew_lower_threshold_pct_fall": 10.0}
+    assert bench.ramp_share(header) == pytest.approx(0.8)
+    with pytest.raises(BenchError, match="one share of the swing is needed"):
+        bench.ramp_share({**header, "slew_lower_threshold_pct_fall": 20.0})

@@ -12,6 +12,12 @@ from gale.logic import derive
 from gale.netlist import read_subckt
 
 
+@pytest.fixture(autouse=True)
+def kit_env(monkeypatch):
+    """gale main sets GALE_KIT for its workers; the first kit stands here, and the test's own value is undone."""
+    monkeypatch.setenv("GALE_KIT", "ihp-sg13g2")
+
+
 @pytest.mark.parametrize("value", ["0", "-2", "two", "1.5", ""])
 def test_garbled_worker_count_fails(monkeypatch, value):
     monkeypatch.setenv("GALE_JOBS", value)
@@ -256,9 +262,9 @@ def test_the_liberty_step_fails_on_a_missing_or_garbled_model(tmp_path):
 
 # KITS
 
-def test_a_kit_without_benches_is_refused_past_the_arcs(capsys):
-    assert cli.main(["--kit", "sky130hd", "run"]) == 1
-    assert "gale run characterises ihp-sg13g2 only so far; kit sky130hd reaches logic, arcs" in capsys.readouterr().err
+def test_a_command_of_the_first_kit_only_is_refused_for_another(capsys):
+    assert cli.main(["--kit", "sky130hd", "paths"]) == 1
+    assert "gale paths serves ihp-sg13g2 only so far, not sky130hd" in capsys.readouterr().err
     assert cli.main(["--kit", "nokit", "logic", "sky130_fd_sc_hd__inv_1"]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
     assert cli.main(["--kit", "sky130hd", "--corner", "typ", "logic", "sky130_fd_sc_hd__inv_1"]) == 1
@@ -270,3 +276,17 @@ def test_a_kit_reads_its_own_cells(tmp_path, monkeypatch, capsys):
     assert cli.main(["--kit", "sky130hd", "logic", "sky130_fd_sc_hd__nand2_1"]) == 0
     logic = json.loads(capsys.readouterr().out)
     assert logic["functions"] == {"Y": "!(A*B)"} and logic["supplies"]["nwell"] == "VPB"
+
+
+def test_merge_lines_name_the_cells_that_the_build_left_out(tmp_path):
+    (tmp_path / "reports").mkdir()
+    report = {"met": True, "remedies": [{"merges": [{"input": "C1", "output": "Y", "vectors": [5, 7],
+                                                      "when": "(A1)|(A2)", "worst_share": 0.5}]}]}
+    (tmp_path / "reports" / "liberty_tt_case_a.json").write_text(json.dumps(report))
+    lines = cellview.merge_lines(["case_a", "case_b"], "tt", tmp_path)
+    assert lines == ["- case_b: not characterised in this build",
+                     "- case_a C1->Y: vectors 5, 7 as one group when (A1)|(A2), within 0.50 of the fit share, "
+                     "in the library"]
+    from gale.liberty import LibertyError
+    with pytest.raises(LibertyError, match="no Liberty report"):
+        cellview.merge_lines(["case_b"], "tt", tmp_path)

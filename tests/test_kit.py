@@ -126,3 +126,11 @@ def test_inv_1_area_is_lef_size():
 def test_unknown_cell_has_no_area():
     with pytest.raises(KitError, match="sg13g2_nosuch_1"):
         cell_area(open_kit(), "sg13g2_nosuch_1")
+
+
+def test_gale_kit_names_the_kit_of_the_worker_processes(monkeypatch):
+    monkeypatch.setenv("GALE_KIT", "sky130hd")
+    assert open_kit().name == "sky130hd" and open_kit("ihp-sg13g2").name == "ihp-sg13g2"
+    monkeypatch.setenv("GALE_KIT", "nokit")
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        open_kit()

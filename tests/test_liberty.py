@@ -426,3 +426,17 @@ def test_each_template_is_declared_once_with_its_own_indices(header):
     other["templates"]["gale_sg13g2_o21ai_1_A1_delay"]["index_1"] = [0.02, 0.2, 1.2]
     with pytest.raises(LibertyError, match="declared by another cell with other indices"):
         merge([o21ai_cell(), other], header, "gale_test")
+
+
+def test_a_kit_with_bulk_pins_writes_them_as_pg_pins(header):
+    cell = o21ai_cell()
+    cell["supplies"] = {"power": "VPWR", "ground": "VGND", "nwell": "VPB", "pwell": "VNB"}
+    text = render_cell(cell, header, "gale_test")
+    group = parse_liberty(text).get_groups("cell")[0]
+    assert {str(pin.args[0]).strip('"'): str(pin.get("pg_type")) for pin in group.get_groups("pg_pin")} == \
+        {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    assert "voltage_map (VPB, 1.2);" in text and "voltage_map (VNB, 0);" in text
+    assert "related_power_pin : VPWR;" in text and "VDD" not in text
+    cell["supplies"] = {"power": "VPWR", "nwell": "VPB"}
+    with pytest.raises(LibertyError, match="must name power and ground"):
+        render_cell(cell, header, "gale_test")

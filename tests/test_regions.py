@@ -138,3 +138,12 @@ def test_low_k_refuses_an_axis_off_the_steps():
         low_k([0.5, 1.0])
     with pytest.raises(ValueError, match="not 10"):
         low_k([10 ** (1 / 12), 1.0])
+
+
+def test_tile_bounds_stretch_with_the_training_axis():
+    from gale.bench import kit_slews
+
+    sky = kit_slews((0.01, 1.5))
+    bounds = tile_bounds("6x6", 0, sky)[0]
+    assert bounds[0] == sky[0] and bounds[-1] == sky[-1] and bounds[1] in sky
+    assert tile_bounds("6x6")[0] == [0.02, 0.26, 0.42, 0.66, 0.82, 1.06, 1.2]

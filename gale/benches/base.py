@@ -16,6 +16,9 @@ class BenchBase:
         self.build = Path(build)
         self.fingerprint = kit_fingerprint(kit)
         self.cache = self.build / "cache"
+        # the first release's slews over the kit's own range
+        self.slews = benchmod.kit_slews(kit.slew_range)
+        self.disable_slews = benchmod.kit_slews(kit.slew_range, benchmod.DISABLE_SLEWS)
         self.inverter = logicmod.derive(netmod.read_subckt(kit, kit.mapping["inverter"]))
         self.load_devices = netmod.read_subckt(kit, benchmod.LOAD_CELL).devices if kit.name == kitmod.KIT else ()
 
@@ -25,6 +28,10 @@ class BenchBase:
         nets = {inverter["inputs"][0]: node, inverter["outputs"][0]: f"FO_{node}"}
         ports = " ".join(nets.get(port, port) for port in inverter["ports"])
         return f"XFO {ports} {inverter['cell']} m={count}"
+
+    def slew(self, value):
+        """A slew of the first release's span, in ns, at the same place of the kit's."""
+        return benchmod.stretch(value, self.kit.slew_range)
 
     def run_dir(self, cell):
         """Each job of a cell has a folder of its own, because its jobs run side by side."""

@@ -83,11 +83,12 @@ class PinBenches(BenchBase):
                    for pin, level in side.items()]
         return "\n".join(lines), "\n".join(sources)
 
-    def pin_equivalent(self, logic, pin, side, charge, driver=benchmod.DRIVER):
+    def pin_equivalent(self, logic, pin, side, charge, driver=None):
         """The capacitor that gives a driver (an inv_1 by default) the same delay as the pin does, rising and
         falling, pF. Charge over swing also counts the Miller charge that the pin draws when its own output
         switches, most of it after the driver's 50 % point, so timing with it reads slow on real paths."""
         cell = logic["cell"]
+        driver = driver or self.kit.mapping[benchmod.DRIVER]
         th = thresholds(self.header)
         output = logic["outputs"][0]
         values = common_values(self.kit, self.corner, self.header, logic)

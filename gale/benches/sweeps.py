@@ -1,7 +1,7 @@
 from gale import bench as benchmod
 from gale.bench import (BenchError, common_values, current_released, deck_number, flat_vectors, hold_level,
-                        level_alters, levels_reached, pwl_sources, render, side_alters, step_error, thresholds,
-                        training_window)
+                        level_alters, levels_reached, pwl_sources, ramp_share, render, side_alters, step_error,
+                        thresholds, training_window)
 from gale.benches.base import BenchBase
 from gale.loads import INV1_SIZE_UM, active_multiplier, cap_from_ratio
 
@@ -106,7 +106,7 @@ class SweepBenches(BenchBase):
         if not firsts:
             raise BenchError(f"{logic['cell']}: no combinational arc to check the time step on")
         checked = {**arcs, "arcs": firsts}
-        slew = benchmod.SLEWS[0]
+        slew = self.slews[0]
         capped = self.sweep(logic, checked, c_in, "capacitor", [slew], ratios, benchmod.STEP)
         reference = self.sweep(logic, checked, c_in, "capacitor", [slew], ratios, benchmod.FINE_STEP)
         error, where = step_error(capped, reference)
@@ -168,8 +168,8 @@ class SweepBenches(BenchBase):
                 entries = []
                 for n, point in chosen:
                     ratio = point["cap"] / unit
-                    window, tcap, _ = training_window(training, point, ratio, load)
-                    ramp = point["slew"] * 1e-9 / 0.6
+                    window, tcap, _ = training_window(training, point, ratio, load, ramp_share(self.header))
+                    ramp = point["slew"] * 1e-9 / ramp_share(self.header)
                     entries.append({"point": str(n), "ramp": deck_number(ramp), "window": deck_number(window),
                                     "tcap": deck_number(tcap), "ratio": repr(ratio)})
                 extra = {"vector": str(number), "points": entries}
@@ -203,7 +203,7 @@ class SweepBenches(BenchBase):
                        and a["timing_type"] == point["timing_type"])
             ratio = point["cap"] / unit
             if point["timing_type"] == "three_state_enable":
-                _, _, fastest = training_window(training, point, ratio, point["load"])
+                _, _, fastest = training_window(training, point, ratio, point["load"], ramp_share(self.header))
                 rows = self.sweep_enable(logic, arc, c_in, point["load"], [point["slew"]], [ratio], benchmod.STEP,
                                          fastest)
                 measured[n] = {key: rows[0][key] for key in benchmod.QUANTITIES}

@@ -136,7 +136,7 @@ class ThreeStateBenches(BenchBase):
 
     def hold_probe(self, logic, arc):
         """The disable delay with the hold level halved and doubled must move by less than the fit share."""
-        slews = list(benchmod.HOLD_PROBE_SLEWS)
+        slews = [self.slew(value) for value in benchmod.HOLD_PROBE_SLEWS]
         runs = {share: self.sweep_disable(logic, arc, slews, benchmod.DISABLE_STEP, share)
                 for share in (benchmod.HOLD_SHARE, benchmod.HOLD_SHARE / 2, benchmod.HOLD_SHARE * 2)}
         edges = [vector["edge"] for vector in arc["vectors"]]
@@ -156,7 +156,7 @@ class ThreeStateBenches(BenchBase):
     def disable_step_check(self, logic, arc):
         """Step error of the disable bench against DISABLE_FINE_STEP at DISABLE_STEP_SLEWS. A cell past the
         share stops."""
-        slews = list(benchmod.DISABLE_STEP_SLEWS)
+        slews = [self.slew(value) for value in benchmod.DISABLE_STEP_SLEWS]
         capped = self.sweep_disable(logic, arc, slews, benchmod.DISABLE_STEP)
         reference = self.sweep_disable(logic, arc, slews, benchmod.DISABLE_FINE_STEP)
         numbers = " and ".join(str(n) for n in range(len(arc["vectors"])))
@@ -197,10 +197,11 @@ class ThreeStateBenches(BenchBase):
         share = benchmod.PULL_RESISTOR * cap_pf * 1e-12 * math.log(1 / benchmod.DISABLE_SHARE)
         return (delay - share) * 1e9, share * 1e9
 
-    def three_state_checks(self, logic, arcs, slew=0.1):
+    def three_state_checks(self, logic, arcs, slew=None):
         """Output capacitance and one disable delay of every three-state output, each against a second
         simulation. Returns the capacitances and a report; a mismatch past SECOND_MEASURE_SHARE stops the cell."""
         cell = logic["cell"]
+        slew = self.slew(0.1) if slew is None else slew
         caps, report = {}, []
         for arc in arcs["arcs"]:
             if arc["timing_type"] != "three_state_disable":
@@ -245,15 +246,14 @@ class ThreeStateBenches(BenchBase):
                          "ratio": ratio, "cap": cap_from_ratio(ratio, output_size, c_in), **point})
         return rows
 
-    def sweep_three_state(self, logic, arcs, c_in, load, ratios, slews=benchmod.SLEWS, step=benchmod.STEP,
-                          disable_slews=benchmod.DISABLE_SLEWS):
+    def sweep_three_state(self, logic, arcs, c_in, load, ratios, step=benchmod.STEP):
         rows = []
         for arc in arcs["arcs"]:
             if arc["timing_type"] == "three_state_enable":
-                rows += self.sweep_enable(logic, arc, c_in, load, slews, ratios, step)
+                rows += self.sweep_enable(logic, arc, c_in, load, self.slews, ratios, step)
             elif arc["timing_type"] == "three_state_disable":
                 output_size = logic["output_stage"][arc["output"]]["size_um"]
-                flat = self.sweep_disable(logic, arc, disable_slews, benchmod.DISABLE_STEP)
-                rows += self._three_state_rows(arc, load, {(s, h): flat[s] for s in disable_slews for h in ratios},
+                flat = self.sweep_disable(logic, arc, self.disable_slews, benchmod.DISABLE_STEP)
+                rows += self._three_state_rows(arc, load, {(s, h): flat[s] for s in self.disable_slews for h in ratios},
                                                output_size, c_in)
         return rows
