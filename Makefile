@@ -68,9 +68,10 @@ unseen: venv
 disable-scan: venv
 	$(GALE) disable-scan $(CELLS)
 
-# decoder paths in OpenSTA against ngspice, and the SDF read back
+# decoder paths in OpenSTA against ngspice for each kit, and the SDF read back
 paths: venv
 	$(GALE) paths
+	$(SKY130) paths
 
 # the sweep deck's points per second and step error on one fixed case; a benchmark, not a test
 bench: venv
@@ -122,6 +123,7 @@ release: venv $(CHARLIB_VENV)/installed
 	$(SKY130) unseen $(SKY130_SAMPLE)
 	$(GALE) disable-scan $(ALL)
 	$(GALE) paths
+	$(SKY130) paths
 	$(GALE) compare-charlib
 	$(MAKE) signoff
 	$(MAKE) histograms

@@ -23,7 +23,7 @@ from gale.proof import (benchmark, charlib_timing, compare_charlib, confirm, dis
                         release_summary, unseen, unseen_points)
 
 # commands that stand on the first kit's own designs and peers so far
-FIRST_KIT_ONLY = ("paths", "bench", "release-summary", "compare-charlib", "charlib-timing")
+FIRST_KIT_ONLY = ("bench", "release-summary", "compare-charlib", "charlib-timing")
 
 
 def main(argv=None):

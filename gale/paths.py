@@ -10,7 +10,7 @@ from gale import kit as kitmod
 from gale.logic import evaluate, parse_expression
 from gale.netlist import read_subckt
 
-LOAD_CELL = "sg13g2_inv_4"
+LOAD = "sg13g2_inv_4"         # the first-release cell whose counterpart loads each output
 LOAD_PREFIX = "gale_load_"    # instances that with_loads adds
 BOUND_PCT = 10.0           # the specification's bound per path
 STEP_PS = 2
@@ -22,8 +22,9 @@ WINDOW_NS = 5.0
 # The ebufn netlists time ebufn_2 alone and two of them on one bus, where the disabled one's Z capacitance
 # loads the enabled one.
 # Input slew is 20 to 80 % of the straight ramp on the switching input, in ns.
+DECODER = {"name": "decoder", "script": "synth/decoder.ys", "slew": 0.1, "must_hold": [("sg13g2_o21ai_1", "A1")]}
 DESIGNS = [
-    {"name": "decoder", "script": "synth/decoder.ys", "slew": 0.1, "must_hold": [("sg13g2_o21ai_1", "A1")]},
+    DECODER,
     {"name": "light_load", "netlist": "tests/cases/light_load.v", "slew": 1.2,
      "must_hold": [("sg13g2_inv_8", "A"), ("sg13g2_inv_4", "A")]},
     {"name": "ebufn", "netlist": "tests/cases/ebufn.v", "slew": 0.1,
@@ -39,7 +40,18 @@ class PathError(Exception):
 
 # MAPPED NETLIST
 
-def read_mapped(path):
+def designs(kit):
+    """The designs of a kit, their cells as the kit names them. Another kit times the decoder alone so far."""
+    chosen = DESIGNS if kit.name == kitmod.KIT else [DECODER]
+    return [{**design, "must_hold": [(kit.cell(cell), pin) for cell, pin in design["must_hold"]]} for design in chosen]
+
+
+def cell_prefix(kit):
+    """What every cell name of the kit's library begins with, which tells an instance from a keyword."""
+    return os.path.commonprefix(sorted(kit.counterparts.values()))
+
+
+def read_mapped(path, prefix="sg13g2_"):
     """Ports and cell instances of a flat netlist as Yosys writes it with write_verilog -noattr."""
     path = Path(path)
     if not path.exists():
@@ -54,7 +66,7 @@ def read_mapped(path):
         for name in (n.strip() for n in names.split(",")):
             ports += [(direction, name if not width else f"{name}[{bit}]") for bit in bits]
     instances = []
-    for cell, name, body in re.findall(r"^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", text, re.M | re.S):
+    for cell, name, body in re.findall(rf"^\s*({re.escape(prefix)}\w+)\s+(\S+)\s*\((.*?)\);", text, re.M | re.S):
         pins = dict(re.findall(r"\.(\w+)\(([^)]+)\)", body))
         if not pins:
             raise PathError(f"{path}: instance {name} of {cell} has no pins")
@@ -67,15 +79,15 @@ def read_mapped(path):
     return module.group(1), ports, instances
 
 
-def with_loads(path, out_path, outputs):
-    """The mapped netlist with one LOAD_CELL on each output, as both tools time it."""
+def with_loads(path, out_path, outputs, load=LOAD):
+    """The mapped netlist with one load cell on each output, as both tools time it."""
     text = Path(path).read_text()
-    loads = "".join(f"  {LOAD_CELL} {LOAD_PREFIX}{n} (.A({net}), .Y({LOAD_PREFIX}out_{n}));\n" for n, net in
+    loads = "".join(f"  {load} {LOAD_PREFIX}{n} (.A({net}), .Y({LOAD_PREFIX}out_{n}));\n" for n, net in
                     enumerate(outputs))
     wires = "".join(f"  wire {LOAD_PREFIX}out_{n};\n" for n in range(len(outputs)))
     text = re.sub(r"endmodule\s*$", wires + loads + "endmodule\n", text.rstrip() + "\n")
     Path(out_path).write_text(text)
-    return [{"cell": LOAD_CELL, "name": f"{LOAD_PREFIX}{n}", "pins": {"A": net, "Y": f"{LOAD_PREFIX}out_{n}"}}
+    return [{"cell": load, "name": f"{LOAD_PREFIX}{n}", "pins": {"A": net, "Y": f"{LOAD_PREFIX}out_{n}"}}
             for n, net in enumerate(outputs)]
 
 
@@ -197,23 +209,27 @@ def sdf_warnings(log):
     return [line for line in sdf[1].splitlines() if re.search(r"\b(warning|error)\b", line, re.I)]
 
 
-def run_yosys(root, build, script):
+def run_yosys(root, build, script, liberty):
+    """The design's Yosys script, with the library and the mapped netlist that it names filled in."""
     if shutil.which("yosys") is None:
         raise PathError("yosys is not on PATH")
     build.mkdir(parents=True, exist_ok=True)
+    text = (Path(root) / script).read_text().replace("{{liberty}}", str(liberty)).replace("{{build}}", str(build))
+    script = build / Path(script).name
+    script.write_text(text)
     # Yosys's abc stalls where TERM is unset and TMPDIR is long, so both are set for this run.
     env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
-    proc = subprocess.run(["yosys", "-q", "-l", str(build / "yosys.log"), "-s", script], cwd=root,
+    proc = subprocess.run(["yosys", "-q", "-l", str(build / "yosys.log"), "-s", str(script)], cwd=root,
                           capture_output=True, text=True, check=False, env=env)
     if proc.returncode != 0:
         raise PathError(f"yosys exited with {proc.returncode}; see {build / 'yosys.log'}")
 
 
-def run_sta(root, build):
-    """sta/paths.tcl on the design whose paths.tcl and top.v lie in build."""
+def run_sta(root, build, liberty):
+    """sta/paths.tcl on the design whose paths.tcl and top.v lie in build, with the library at liberty."""
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
-    env = dict(os.environ, GALE_PATHS=str(build))
+    env = dict(os.environ, GALE_PATHS=str(build), GALE_LIBERTY=str(liberty))
     proc = subprocess.run(["sta", "-no_init", "-exit", "sta/paths.tcl"], cwd=root, capture_output=True, text=True,
                           check=False, env=env)
     log = proc.stdout + proc.stderr

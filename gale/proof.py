@@ -62,10 +62,10 @@ def confirm(kit, cells, corner, build, jobs):
 def paths(corner):
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
-    lines, failures = [f"# Paths at {corner}", "",
-                       f"Each output is loaded by {pathmod.LOAD_CELL}. Bound {pathmod.BOUND_PCT:g} % per path."], []
+    lines, failures = [f"# Paths of {kit.name} at {corner}", "",
+                       f"Each output is loaded by {kit.cell(pathmod.LOAD)}. Bound {pathmod.BOUND_PCT:g} % per path."], []
     designs = {}
-    for design in pathmod.DESIGNS:
+    for design in pathmod.designs(kit):
         text, failed, designs[design["name"]] = design_paths(kit, corner, header, design)
         lines += [""] + text
         failures += failed
@@ -82,19 +82,20 @@ def design_paths(kit, corner, header, design):
     """Every sensitised path of one design in OpenSTA and in ngspice; report lines and failures."""
     root = Path.cwd()
     name = design["name"]
-    build = Path("build") / "paths" / name
+    build = Path("build") / "paths" / (name if kit.name == kitmod.KIT else f"{kit.name}_{name}")
+    liberty = Path("build") / "lib" / f"{kit.library_name(corner)}.lib"
     if "script" in design:
-        pathmod.run_yosys(root, build, design["script"])
+        pathmod.run_yosys(root, build, design["script"], liberty)
         netlist = build / f"{name}_mapped.v"
     else:
         build.mkdir(parents=True, exist_ok=True)
         netlist = Path(design["netlist"])
-    module, ports, instances = pathmod.read_mapped(netlist)
+    module, ports, instances = pathmod.read_mapped(netlist, pathmod.cell_prefix(kit))
     if module != name:
         raise FlowError(f"{netlist}: module {module}, where {name} was expected")
     inputs = [port for direction, port in ports if direction == "input"]
     outputs = [port for direction, port in ports if direction == "output"]
-    instances += pathmod.with_loads(netlist, build / "top.v", outputs)
+    instances += pathmod.with_loads(netlist, build / "top.v", outputs, kit.cell(pathmod.LOAD))
     functions = {}
     for cell in sorted({instance["cell"] for instance in instances}):
         logic = logicmod.derive(netmod.read_subckt(kit, cell))
@@ -104,7 +105,7 @@ def design_paths(kit, corner, header, design):
     found = pathmod.find_paths(table, inputs, outputs)
     floating = [output for output in outputs if any(row[output] == pathmod.FLOAT for row in table.values())]
     (build / "paths.tcl").write_text(pathmod.paths_tcl(name, found, design["slew"]))
-    log = pathmod.run_sta(root, build)
+    log = pathmod.run_sta(root, build, liberty)
     sta = pathmod.parse_sta(log, found)
     sdf = pathmod.sdf_warnings(log)
     spice = pathmod.spice_paths(kit, corner, header, inputs, instances, found, build / "ngspice", design["slew"],

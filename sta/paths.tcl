@@ -1,7 +1,7 @@
 # Times each path of $GALE_PATHS/paths.tcl with its side inputs held by case analysis.
 set build $::env(GALE_PATHS)
 source $build/paths.tcl
-read_liberty build/lib/gale_sg13g2_typ_1p20V_25C.lib
+read_liberty $::env(GALE_LIBERTY)
 read_verilog $build/top.v
 link_design $design
 

@@ -263,8 +263,8 @@ def test_the_liberty_step_fails_on_a_missing_or_garbled_model(tmp_path):
 # KITS
 
 def test_a_command_of_the_first_kit_only_is_refused_for_another(capsys):
-    assert cli.main(["--kit", "sky130hd", "paths"]) == 1
-    assert "gale paths serves ihp-sg13g2 only so far, not sky130hd" in capsys.readouterr().err
+    assert cli.main(["--kit", "sky130hd", "bench"]) == 1
+    assert "gale bench serves ihp-sg13g2 only so far, not sky130hd" in capsys.readouterr().err
     assert cli.main(["--kit", "nokit", "logic", "sky130_fd_sc_hd__inv_1"]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
     assert cli.main(["--kit", "sky130hd", "--corner", "typ", "logic", "sky130_fd_sc_hd__inv_1"]) == 1

@@ -138,3 +138,24 @@ def test_one_path_equals_the_sum_of_table_lookups(tmp_path):
     slew = liberty.bilinear(tables["fall_transition"], index_1, index_2, 0.3, 0.003)
     second = liberty.bilinear(tables["cell_rise"], index_1, index_2, slew, 0.03)
     assert arrival == pytest.approx(float(first + second), abs=2e-6)
+
+
+def test_each_kit_times_the_decoder_on_its_own_cells():
+    from gale.kit import open_kit
+
+    sky = open_kit("sky130hd")
+    assert [design["name"] for design in paths.designs(sky)] == ["decoder"]
+    assert paths.designs(sky)[0]["must_hold"] == [("sky130_fd_sc_hd__o21ai_1", "A1")]
+    assert paths.cell_prefix(sky) == "sky130_fd_sc_hd__" and paths.cell_prefix(open_kit()) == "sg13g2_"
+    assert [design["name"] for design in paths.designs(open_kit())] == ["decoder", "light_load", "ebufn", "ebufn_bus"]
+
+
+def test_a_mapped_netlist_is_read_by_the_kit_prefix(tmp_path):
+    path = tmp_path / "decoder_mapped.v"
+    path.write_text("module decoder(a, y);\n  input a;\n  output y;\n"
+                    "  sky130_fd_sc_hd__inv_1 _1_ (\n    .A(a),\n    .Y(y)\n  );\nendmodule\n")
+    module, ports, instances = paths.read_mapped(path, "sky130_fd_sc_hd__")
+    assert module == "decoder" and ports == [("input", "a"), ("output", "y")]
+    assert instances == [{"cell": "sky130_fd_sc_hd__inv_1", "name": "_1_", "pins": {"A": "a", "Y": "y"}}]
+    with pytest.raises(paths.PathError, match="no cell instances"):
+        paths.read_mapped(path)

@@ -2,7 +2,7 @@
 
 GALE (Gate Arc and Load-ratio Extraction) characterises standard cells of the IHP SG13G2 kit from their transistor netlists alone. It reads a cell's SPICE subcircuit, derives its function and timing arcs, simulates every arc in ngspice over input slew and load ratio, fits each arc to the piecewise convex delay model of the talk "Efficient and Accurate Gate Sizing with Piecewise Convex Delay Models" (Tennakoon and Sechen), and writes Liberty that OpenSTA and Yosys read. Every number in the Liberty comes from our own ngspice runs.
 
-Everything kit-specific is data in kits/KIT.toml: the netlist, the model lines of each corner and the kit's Liberty for its header, the ngspice start-up file, the transistor models and the netlist's length scale, the supply and bulk pins, and each first-release cell's counterpart. IHP SG13G2 (kits/ihp-sg13g2.toml) goes through every step. The sky130_fd_sc_hd counterparts (kits/sky130hd.toml, corner tt) all go through the reader, the arcs and the confirmation transients, and the decoder's cells (the inverters, buf_1, nand2_1, nor2_1 and o21ai_1) also through the benches on the capacitor load, the fit and the Liberty, build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib, which signoff/gale-sky130.toml judges (`make lib-sky130`). The training slews keep the first release's pattern over the kit's own range (0.01 to 1.5 ns for sky130), and each input ramp lasts the slew over the share of the swing between the header's slew thresholds. `gale --kit sky130hd` refuses make paths, make bench and the CharLib commands so far.
+Everything kit-specific is data in kits/KIT.toml: the netlist, the model lines of each corner and the kit's Liberty for its header, the ngspice start-up file, the transistor models and the netlist's length scale, the supply and bulk pins, and each first-release cell's counterpart. IHP SG13G2 (kits/ihp-sg13g2.toml) goes through every step. The sky130_fd_sc_hd counterparts (kits/sky130hd.toml, corner tt) all go through the reader, the arcs and the confirmation transients, and the decoder's cells (the inverters, buf_1, nand2_1, nor2_1 and o21ai_1) also through the benches on the capacitor load, the fit and the Liberty, build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib, which signoff/gale-sky130.toml judges (`make lib-sky130`). The training slews keep the first release's pattern over the kit's own range (0.01 to 1.5 ns for sky130), and each input ramp lasts the slew over the share of the swing between the header's slew thresholds. make paths maps the decoder onto each kit's library. `gale --kit sky130hd` refuses make bench, the release summary and the CharLib commands so far.
 
 ## Set-up and use
 
