@@ -24,10 +24,12 @@ GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 # Kits whose counterparts go through the reader, the arcs and the confirmation transients, each at the first
 # corner of its description
 READ_KITS := sky130hd
-# The sky130 counterparts of the decoder's cells, characterised on the capacitor load in CI and in the release
+# The sky130 counterparts of the first-release cells, characterised on the capacitor load in CI and in the
+# release; the active load of that kit is not built yet
 SKY130 := $(BIN)/python -m gale.cli --kit sky130hd
-SKY130_SAMPLE := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 \
-                 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__o21ai_1
+SKY130_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 \
+                sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xnor2_1 \
+                sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__buf_1
 CONFIGS := gale gale-sky130
 
 export PDK := ihp-sg13g2
@@ -56,17 +58,18 @@ lib: venv
 	$(GALE) merge $(CELLS)
 
 lib-sky130: venv
-	$(SKY130) run --active "" $(SKY130_SAMPLE)
-	$(SKY130) merge $(SKY130_SAMPLE)
+	$(SKY130) run --active "" $(SKY130_CELLS)
+	$(SKY130) merge $(SKY130_CELLS)
 
 # fitted models against direct ngspice runs at points the fit never saw
 unseen: venv
 	$(GALE) unseen $(CELLS)
-	$(SKY130) unseen $(SKY130_SAMPLE)
+	$(SKY130) unseen $(SKY130_CELLS)
 
 # the disable delay's model and Liberty tables against direct runs a quarter step apart from 0.02 to 0.2 ns
 disable-scan: venv
 	$(GALE) disable-scan $(CELLS)
+	$(SKY130) disable-scan $(SKY130_CELLS)
 
 # decoder paths in OpenSTA against ngspice for each kit, and the SDF read back
 paths: venv
@@ -120,8 +123,9 @@ release: venv $(CHARLIB_VENV)/installed
 	$(GALE) compare-arcs $(ALL)
 	$(MAKE) lib-sky130
 	$(GALE) unseen $(ALL)
-	$(SKY130) unseen $(SKY130_SAMPLE)
+	$(SKY130) unseen $(SKY130_CELLS)
 	$(GALE) disable-scan $(ALL)
+	$(SKY130) disable-scan $(SKY130_CELLS)
 	$(GALE) paths
 	$(SKY130) paths
 	$(GALE) compare-charlib

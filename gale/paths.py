@@ -41,9 +41,17 @@ class PathError(Exception):
 # MAPPED NETLIST
 
 def designs(kit):
-    """The designs of a kit, their cells as the kit names them. Another kit times the decoder alone so far."""
-    chosen = DESIGNS if kit.name == kitmod.KIT else [DECODER]
-    return [{**design, "must_hold": [(kit.cell(cell), pin) for cell, pin in design["must_hold"]]} for design in chosen]
+    """The designs, their cells as the kit names them."""
+    return [{**design, "must_hold": [(kit.cell(cell), pin) for cell, pin in design["must_hold"]]} for design in DESIGNS]
+
+
+def kit_netlist(path, out_path, kit):
+    """A netlist of first-release cells with each cell named as the kit names its counterpart."""
+    text = Path(path).read_text()
+    for first, counterpart in sorted(kit.counterparts.items(), key=lambda item: -len(item[0])):
+        text = re.sub(rf"\b{re.escape(first)}\b", counterpart, text)
+    Path(out_path).write_text(text)
+    return Path(out_path)
 
 
 def cell_prefix(kit):

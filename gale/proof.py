@@ -89,7 +89,7 @@ def design_paths(kit, corner, header, design):
         netlist = build / f"{name}_mapped.v"
     else:
         build.mkdir(parents=True, exist_ok=True)
-        netlist = Path(design["netlist"])
+        netlist = pathmod.kit_netlist(design["netlist"], build / Path(design["netlist"]).name, kit)
     module, ports, instances = pathmod.read_mapped(netlist, pathmod.cell_prefix(kit))
     if module != name:
         raise FlowError(f"{netlist}: module {module}, where {name} was expected")
@@ -290,7 +290,8 @@ def disable_scan_cell(cell, corner, build):
                 and row["output"] == arc["output"]]
         ratios = {load: unseenmod.scan_ratios(sorted({row["ratio"] for row in rows if row["load"] == load}))
                   for load in benchmod.LOAD_KINDS if any(row["load"] == load for row in rows)}
-        slews = unseenmod.scan_slews(sorted({row["slew"] for row in rows}))
+        span = tuple(bench.slew(value) for value in unseenmod.SCAN_SPAN)
+        slews = unseenmod.scan_slews(sorted({row["slew"] for row in rows}), span)
         measured = bench.sweep_disable(logic, arc, slews, benchmod.DISABLE_STEP)
         found, skipped = unseenmod.judge_scan(model, arc["output"], arc["input"], measured, ratios)
         results += found

@@ -144,10 +144,17 @@ def test_each_kit_times_the_decoder_on_its_own_cells():
     from gale.kit import open_kit
 
     sky = open_kit("sky130hd")
-    assert [design["name"] for design in paths.designs(sky)] == ["decoder"]
+    assert [design["name"] for design in paths.designs(sky)] == ["decoder", "light_load", "ebufn", "ebufn_bus"]
     assert paths.designs(sky)[0]["must_hold"] == [("sky130_fd_sc_hd__o21ai_1", "A1")]
     assert paths.cell_prefix(sky) == "sky130_fd_sc_hd__" and paths.cell_prefix(open_kit()) == "sg13g2_"
-    assert [design["name"] for design in paths.designs(open_kit())] == ["decoder", "light_load", "ebufn", "ebufn_bus"]
+
+
+def test_a_netlist_takes_the_kit_names_of_its_cells(tmp_path):
+    from gale.kit import open_kit
+
+    out = paths.kit_netlist("tests/cases/light_load.v", tmp_path / "light_load.v", open_kit("sky130hd"))
+    text = out.read_text()
+    assert "sky130_fd_sc_hd__inv_8 " in text and "sky130_fd_sc_hd__inv_4 " in text and "sg13g2_" not in text
 
 
 def test_a_mapped_netlist_is_read_by_the_kit_prefix(tmp_path):

@@ -298,6 +298,27 @@ A point is one edge of one side state at one slew and load, and CharLib's second
 
 CI run at commit 33fbea3, before the extra slews and the step rule: inv_1 and o21ai_1 passed logic, arcs (52 of 52 items) and reference, with a kit median of 4.85 %. The o21ai_1 slew item B1 rising with A1&!A2 came within 2 % of its bound (71.0 ps against 74.7 ps). That led to the findings B1, B3 and B4 of doc/design_review.rst.
 
+## sky130 library
+
+Run: the CI build of commit RUNCOMMIT (`make lib-sky130`, `make unseen`, `make paths` and `signoff run signoff/gale-sky130.toml` inside make check, on two cores). The sky130 counterparts of the decoder's cells run on the capacitor load at tt (1.8 V, 25 C) with the kit description kits/sky130hd.toml. Their training slews are the first release's 19, stretched from 0.02 to 1.2 ns onto the kit's 0.01 to 1.5 ns, and the load ratios reach down to the library's lightest pin, 0.8534 fF (mux2_1 A1). c_in is 0.0012377 pF/um on sky130_fd_sc_hd__inv_1.
+
+| cell | templates, largest grid | file bytes | worst signoff arcs item (share of the 5 % or 2 ps bound) | fit worst in-sample | worst unseen point (share of the bound) |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 2, 15 x 21 | 11,421 | 1.07 %, delay/A-Y/fall/between (0.18) | 1.96 % / 1.74 ps | 0.17 |
+| sky130_fd_sc_hd__inv_2 | 2, 16 x 22 | 11,801 | 3.46 %, delay/A-Y/fall/between (0.29) | as inv_1, one family fit | 0.31 |
+| sky130_fd_sc_hd__inv_4 | 2, 15 x 21 | 11,268 | 1.25 %, delay/A-Y/rise/between (0.25) | as inv_1, one family fit | 0.22 |
+| sky130_fd_sc_hd__inv_8 | 2, 16 x 22 | 12,137 | 1.36 %, slew/A-Y/rise/between (0.27) | as inv_1, one family fit | 0.21 |
+| sky130_fd_sc_hd__o21ai_1 | 6, 17 x 18 | 39,970 | 1.79 %, slew/A2-Y@!A1&B1/rise/between (0.36) | 2.00 % / 2.81 ps | 0.29 |
+| sky130_fd_sc_hd__nand2_1 | 4, 15 x 16 | 16,797 | 1.26 %, slew/B-Y@A/rise/between (0.25) | 3.94 % / 0.99 ps | 0.31 |
+| sky130_fd_sc_hd__nor2_1 | 4, 17 x 17 | 18,866 | 1.31 %, slew/B-Y@!A/fall (0.26) | 1.97 % / 1.28 ps | 0.24 |
+| sky130_fd_sc_hd__buf_1 | 2, 12 x 6 | 4,838 | 0.60 %, slew/A-X/rise (0.09) | 1.81 % / 0.76 ps | 0.30 |
+
+- signoff/gale-sky130.toml ends in SIGNOFF PASS: liberty 28 of 28, logic 8 of 8, arcs 112 of 112 and the kit median (kit_median_error_tt_plain_pct) at 8.78 % against the specification's 25 %.
+- Every unseen point of tests/cases/unseen_points_sky130hd.csv (drawn by `gale --kit sky130hd unseen-points`, seed 2005) that the build holds is within the bound, the worst at 0.31 of it. The active-load points are listed as not built.
+- make paths maps the decoder onto the sky130 library with Yosys, each output loaded by sky130_fd_sc_hd__inv_4: 32 paths, 4 through o21ai_1 A1, all within the specification's 10 % of ngspice, the worst +5.05 % (a1 fall to y_n[3] rise), and OpenSTA read its SDF back with no warning.
+- The step errors against a step rule five times finer are 0.19 to 0.35 %, within the 0.5 % share.
+- Not built yet (signoff/pending, build:next-sky130): a221oi_1, mux2_1, xnor2_1 and ebufn_2 beyond the reader and the arcs, and the active load.
+
 ## sky130 counterparts: reader, arcs and confirmation
 
 Run `gale --kit sky130hd compare-logic`, `confirm` and `compare-arcs` (part of make kit-logic, make confirm and make report) at commit d5e29d5, with the kit description kits/sky130hd.toml, corner tt (1.8 V, 25 C).
