@@ -24,12 +24,15 @@ GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 # Kits whose counterparts go through the reader, the arcs and the confirmation transients, each at the first
 # corner of its description
 READ_KITS := sky130hd
-# The sky130 counterparts of the first-release cells, characterised on the capacitor load in CI and in the
-# release; the active load of that kit is not built yet
+# The sky130 counterparts of the first-release cells, every one on the capacitor load, and the decoder's cells
+# on the active load with one vector for each input pin and sense, as for IHP. make release runs every vector.
 SKY130 := $(BIN)/python -m gale.cli --kit sky130hd
 SKY130_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 \
                 sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xnor2_1 \
                 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__buf_1
+SKY130_ACTIVE := sky130_fd_sc_hd__inv_1:A/0 sky130_fd_sc_hd__inv_2:A/0 sky130_fd_sc_hd__inv_4:A/0 \
+                 sky130_fd_sc_hd__inv_8:A/0 sky130_fd_sc_hd__buf_1:A/0 sky130_fd_sc_hd__nand2_1:A/0,B/0 \
+                 sky130_fd_sc_hd__nor2_1:A/0,B/0 sky130_fd_sc_hd__o21ai_1:A1/0,A2/0,B1/0
 CONFIGS := gale gale-sky130
 
 export PDK := ihp-sg13g2
@@ -58,7 +61,7 @@ lib: venv
 	$(GALE) merge $(CELLS)
 
 lib-sky130: venv
-	$(SKY130) run --active "" $(SKY130_CELLS)
+	$(SKY130) run --active "$(SKY130_ACTIVE)" $(SKY130_CELLS)
 	$(SKY130) merge $(SKY130_CELLS)
 
 # fitted models against direct ngspice runs at points the fit never saw
@@ -121,7 +124,7 @@ release: venv $(CHARLIB_VENV)/installed
 	$(GALE) run --active all $(ALL)
 	$(GALE) merge $(ALL)
 	$(GALE) compare-arcs $(ALL)
-	$(MAKE) lib-sky130
+	$(MAKE) lib-sky130 SKY130_ACTIVE=all
 	$(GALE) unseen $(ALL)
 	$(SKY130) unseen $(SKY130_CELLS)
 	$(GALE) disable-scan $(ALL)

@@ -76,7 +76,6 @@ STOP_BOUND = 10
 FIRST_WINDOW = 1e-9
 
 LOAD_KINDS = ("capacitor", "active")
-LOAD_CELL = "sg13g2_inv_1"
 ACTIVE_FANOUT = 4          # each load inverter drives four times its own input capacitance
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")

@@ -52,6 +52,7 @@ class Kit:
     slew_range: tuple           # ns, the span of the training slews
     scale: float                # netlist lengths times scale give metres
     parameters: tuple           # transistor parameters that every line carries
+    multiplier: str             # alter path of a load-inverter transistor's multiplier, {device} and {model}
     devices: dict               # model -> nmos or pmos
     supplies: dict              # power, ground, nwell, pwell -> port name
     counterparts: dict          # first-release cell -> this kit's cell
@@ -171,6 +172,7 @@ def kit_from(data, pdk_root, source):
         slew_range=(float(slew_range[0]), float(slew_range[1])),
         scale=float(scale),
         parameters=parameters,
+        multiplier=field("active_load", "multiplier"),
         devices=dict(devices),
         supplies=supplies,
         counterparts=dict(field("counterparts", kind=dict)),

@@ -10,5 +10,6 @@ def ratio_from_cap(cap, drive_size_um, c_in):
     return cap / (drive_size_um * c_in)
 
 
-def active_multiplier(ratio, drive_size_um):
-    return ratio * drive_size_um / INV1_SIZE_UM
+def active_multiplier(ratio, drive_size_um, inverter_size_um=INV1_SIZE_UM):
+    """How many load inverters of the kit make load ratio ratio for a driver of drive_size_um."""
+    return ratio * drive_size_um / inverter_size_um

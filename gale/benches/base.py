@@ -1,6 +1,5 @@
 from pathlib import Path
 
-from gale import kit as kitmod
 from gale import logic as logicmod
 from gale import netlist as netmod
 from gale import bench as benchmod
@@ -20,7 +19,7 @@ class BenchBase:
         self.slews = benchmod.kit_slews(kit.slew_range)
         self.disable_slews = benchmod.kit_slews(kit.slew_range, benchmod.DISABLE_SLEWS)
         self.inverter = logicmod.derive(netmod.read_subckt(kit, kit.mapping["inverter"]))
-        self.load_devices = netmod.read_subckt(kit, benchmod.LOAD_CELL).devices if kit.name == kitmod.KIT else ()
+        self.load_devices = netmod.read_subckt(kit, kit.mapping["inverter"]).devices
 
     def fanout(self, node, count):
         """An instance line of the kit's inverter, count of them in parallel, whose input is node."""

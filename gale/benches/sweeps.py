@@ -1,9 +1,9 @@
 from gale import bench as benchmod
 from gale.bench import (BenchError, common_values, current_released, deck_number, flat_vectors, hold_level,
-                        level_alters, levels_reached, pwl_sources, ramp_share, render, side_alters, step_error,
-                        thresholds, training_window)
+                        inverter_size, level_alters, levels_reached, pwl_sources, ramp_share, render, side_alters,
+                        step_error, thresholds, training_window)
 from gale.benches.base import BenchBase
-from gale.loads import INV1_SIZE_UM, active_multiplier, cap_from_ratio
+from gale.loads import active_multiplier, cap_from_ratio
 
 
 class SweepBenches(BenchBase):
@@ -127,13 +127,17 @@ class SweepBenches(BenchBase):
         else:
             # The load inverter's devices take the multiplier directly, because alter can't reach the m of
             # a subcircuit instance. Its own load follows as a fanout of four.
-            loadnet = f"XLOAD LOADOUT {output} VDD VSS {benchmod.LOAD_CELL}\nCLOADOUT LOADOUT 0 1f"
-            load_alter = [f"let mv = $h * {active_multiplier(1.0, output_size)!r}",
-                          f"let cov = mv * {deck_number(benchmod.ACTIVE_FANOUT * c_in * INV1_SIZE_UM * 1e-12)}",
+            inverter = self.inverter
+            nets = {inverter["inputs"][0]: output, inverter["outputs"][0]: "LOADOUT"}
+            ports = " ".join(nets.get(port, port) for port in inverter["ports"])
+            size = inverter_size(inverter)
+            loadnet = f"XLOAD {ports} {inverter['cell']}\nCLOADOUT LOADOUT 0 1f"
+            load_alter = [f"let mv = $h * {active_multiplier(1.0, output_size, size)!r}",
+                          f"let cov = mv * {deck_number(benchmod.ACTIVE_FANOUT * c_in * size * 1e-12)}",
                           "alter @CLOADOUT[capacitance] = $&cov"]
             for device in self.load_devices:
-                load_alter.append(f"alter @n.xload.{device.name.lower()}.n{device.model}[mult] = "
-                                  f"{'$&mv' if device.m == 1 else f'{device.m} * $&mv'}")
+                path = self.kit.multiplier.format(device=device.name.lower(), model=device.model)
+                load_alter.append(f"alter {path} = {'$&mv' if device.m == 1 else f'{device.m} * $&mv'}")
         return {
             "loadnet": loadnet,
             "load_alter": "\n".join("    " + line for line in load_alter),

@@ -2,7 +2,7 @@
 
 GALE (Gate Arc and Load-ratio Extraction) characterises standard cells of the IHP SG13G2 kit from their transistor netlists alone. It reads a cell's SPICE subcircuit, derives its function and timing arcs, simulates every arc in ngspice over input slew and load ratio, fits each arc to the piecewise convex delay model of the talk "Efficient and Accurate Gate Sizing with Piecewise Convex Delay Models" (Tennakoon and Sechen), and writes Liberty that OpenSTA and Yosys read. Every number in the Liberty comes from our own ngspice runs.
 
-Everything kit-specific is data in kits/KIT.toml: the netlist, the model lines of each corner and the kit's Liberty for its header, the ngspice start-up file, the transistor models and the netlist's length scale, the supply and bulk pins, and each first-release cell's counterpart. IHP SG13G2 (kits/ihp-sg13g2.toml) goes through every step. The sky130_fd_sc_hd counterparts (kits/sky130hd.toml, corner tt) go through every step on the capacitor load into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib, which signoff/gale-sky130.toml judges (`make lib-sky130`); their active load is not built yet. The training slews keep the first release's pattern over the kit's own range (0.01 to 1.5 ns for sky130), and each input ramp lasts the slew over the share of the swing between the header's slew thresholds. make paths maps the decoder onto each kit's library. `gale --kit sky130hd` refuses make bench, the release summary and the CharLib commands so far.
+Everything kit-specific is data in kits/KIT.toml: the netlist, the model lines of each corner and the kit's Liberty for its header, the ngspice start-up file, the transistor models and the netlist's length scale, the supply and bulk pins, and each first-release cell's counterpart. IHP SG13G2 (kits/ihp-sg13g2.toml) goes through every step. The sky130_fd_sc_hd counterparts (kits/sky130hd.toml, corner tt) go through every step into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib, which signoff/gale-sky130.toml judges (`make lib-sky130`). The training slews keep the first release's pattern over the kit's own range (0.01 to 1.5 ns for sky130), and each input ramp lasts the slew over the share of the swing between the header's slew thresholds. make paths maps the decoder onto each kit's library. `gale --kit sky130hd` refuses make bench, the release summary and the CharLib commands so far.
 
 ## Set-up and use
 
@@ -13,12 +13,12 @@ On a fresh machine two commands do all the set-up:
 
 `make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises fewer cells. The inverter family is fitted as one arc, so its four cells go together.
 
-`make lib` and `make check` build the CI sample, which is fixed in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads. The active load runs on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). `make release` builds every vector of every cell on both load kinds, then runs the same proof as `make check` and the CharLib diff, and writes build/reports/release_typ.md.
+`make lib` and `make check` build the CI sample, which is fixed in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads. The active load runs on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). The sky130 counterparts follow the same pattern (SKY130_CELLS and SKY130_ACTIVE): every cell on the capacitor load, and the decoder's cells on the active load with one vector for each input pin and sense. `make release` builds every vector of every cell of both kits on both load kinds, then runs the same proof as `make check` and the CharLib diff, and writes build/reports/release_typ.md.
 
 | command | does |
 |---|---|
-| make release | every IHP vector on both load kinds, the sky130 counterparts on the capacitor load, the sign-off runs, unseen points, paths, the CharLib diff and the release summary |
-| make lib-sky130 | the 12 sky130 counterparts on the capacitor load, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib |
+| make release | every vector of both kits on both load kinds, the sign-off runs, unseen points, paths, the CharLib diff and the release summary |
+| make lib-sky130 | the 12 sky130 counterparts on the capacitor load and the decoder's cells on the active load, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib |
 | make unseen | the fitted models against direct ngspice runs at the points of tests/cases/unseen_points.csv, for the groups that the build holds. The report lists the groups that it left off the active load |
 | make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |
 | make confirm | every sensitising vector of every first-release cell and of its sky130 counterpart through a short transient |
