@@ -300,24 +300,43 @@ CI run at commit 33fbea3, before the extra slews and the step rule: inv_1 and o2
 
 ## sky130 library
 
-Run: the CI build of commit RUNCOMMIT (`make lib-sky130`, `make unseen`, `make paths` and `signoff run signoff/gale-sky130.toml` inside make check, on two cores). The sky130 counterparts of the decoder's cells run on the capacitor load at tt (1.8 V, 25 C) with the kit description kits/sky130hd.toml. Their training slews are the first release's 19, stretched from 0.02 to 1.2 ns onto the kit's 0.01 to 1.5 ns, and the load ratios reach down to the library's lightest pin, 0.8534 fF (mux2_1 A1). c_in is 0.0012377 pF/um on sky130_fd_sc_hd__inv_1.
+Run: the CI build of commit e7a6512 (`env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone, alone on the machine). The 12 sky130 counterparts run on the capacitor load at tt (1.8 V, 25 C) with kits/sky130hd.toml, and the decoder's cells also on the active load with one vector for each input pin and sense. Their training slews are the first release's 19, stretched from 0.02 to 1.2 ns onto the kit's 0.01 to 1.5 ns. The load ratios reach down to the library's lightest pin, 0.8534 fF (mux2_1 A1). c_in is 0.0012377 pF/um by charge over swing on sky130_fd_sc_hd__inv_1 and 0.0012457 pF/um by a step through 10 kOhm.
 
-| cell | templates, largest grid | file bytes | worst signoff arcs item (share of the 5 % or 2 ps bound) | fit worst in-sample | worst unseen point (share of the bound) |
+| cell | templates, largest grid | file bytes | worst signoff arcs item that passed (share of the 5 % or 2 ps bound) | fit worst in-sample, capacitor | worst unseen point (share of the bound) |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 2, 15 x 21 | 11,421 | 1.07 %, delay/A-Y/fall/between (0.18) | 1.96 % / 1.74 ps | 0.17 |
-| sky130_fd_sc_hd__inv_2 | 2, 16 x 22 | 11,801 | 3.46 %, delay/A-Y/fall/between (0.29) | as inv_1, one family fit | 0.31 |
+| sky130_fd_sc_hd__inv_1 | 2, 15 x 21 | 11,421 | 1.07 %, delay/A-Y/fall/between (0.18) | 1.96 % / 1.74 ps | 0.54 |
+| sky130_fd_sc_hd__inv_2 | 2, 16 x 22 | 11,801 | 3.46 %, delay/A-Y/fall/between (0.29) | as inv_1, one family fit | 0.35 |
 | sky130_fd_sc_hd__inv_4 | 2, 15 x 21 | 11,268 | 1.25 %, delay/A-Y/rise/between (0.25) | as inv_1, one family fit | 0.22 |
 | sky130_fd_sc_hd__inv_8 | 2, 16 x 22 | 12,137 | 1.36 %, slew/A-Y/rise/between (0.27) | as inv_1, one family fit | 0.21 |
-| sky130_fd_sc_hd__o21ai_1 | 6, 17 x 18 | 39,970 | 1.79 %, slew/A2-Y@!A1&B1/rise/between (0.36) | 2.00 % / 2.81 ps | 0.29 |
-| sky130_fd_sc_hd__nand2_1 | 4, 15 x 16 | 16,797 | 1.26 %, slew/B-Y@A/rise/between (0.25) | 3.94 % / 0.99 ps | 0.31 |
-| sky130_fd_sc_hd__nor2_1 | 4, 17 x 17 | 18,866 | 1.31 %, slew/B-Y@!A/fall (0.26) | 1.97 % / 1.28 ps | 0.24 |
+| sky130_fd_sc_hd__o21ai_1 | 6, 17 x 18 | 39,970 | 1.79 %, slew/A2-Y@!A1&B1/rise/between (0.36) | 2.00 % / 2.81 ps | 0.54 |
+| sky130_fd_sc_hd__a221oi_1, left out | 10, 10 x 11 | 49,716 | not in the library | 1.97 % / 3.08 ps | 0.39 |
+| sky130_fd_sc_hd__mux2_1 | 6, 10 x 9 | 21,112 | 1.40 %, slew/S-X@!A0&A1/fall (0.21) | 1.67 % / 3.64 ps | 0.24 |
+| sky130_fd_sc_hd__xnor2_1 | 4, 15 x 15 | 23,189 | 2.18 %, slew/B-Y@A/fall/between (0.26) | 1.67 % / 2.42 ps | 0.21 |
+| sky130_fd_sc_hd__ebufn_2 | 4, 10 x 11 | 15,569 | 4.62 %, delay/A-Z@!TE_B/rise/between (0.92) | 7.30 % / 0.99 ps | 0.28 |
+| sky130_fd_sc_hd__nand2_1 | 4, 15 x 16 | 16,797 | 1.26 %, slew/B-Y@A/rise/between (0.25) | 3.94 % / 0.99 ps | 0.46 |
+| sky130_fd_sc_hd__nor2_1 | 4, 17 x 17 | 18,866 | 1.31 %, slew/B-Y@!A/fall (0.26) | 1.97 % / 1.28 ps | 0.31 |
 | sky130_fd_sc_hd__buf_1 | 2, 12 x 6 | 4,838 | 0.60 %, slew/A-X/rise (0.09) | 1.81 % / 0.76 ps | 0.30 |
 
-- signoff/gale-sky130.toml ends in SIGNOFF PASS: liberty 28 of 28, logic 8 of 8, arcs 112 of 112 and the kit median (kit_median_error_tt_plain_pct) at 8.78 % against the specification's 25 %.
-- Every unseen point of tests/cases/unseen_points_sky130hd.csv (drawn by `gale --kit sky130hd unseen-points`, seed 2005) that the build holds is within the bound, the worst at 0.31 of it. The active-load points are listed as not built.
-- make paths maps the decoder onto the sky130 library with Yosys, each output loaded by sky130_fd_sc_hd__inv_4: 32 paths, 4 through o21ai_1 A1, all within the specification's 10 % of ngspice, the worst +5.05 % (a1 fall to y_n[3] rise), and OpenSTA read its SDF back with no warning.
-- The step errors against a step rule five times finer are 0.19 to 0.35 %, within the 0.5 % share.
-- Not built yet (signoff/pending, build:next-sky130): a221oi_1, mux2_1, xnor2_1 and ebufn_2 beyond the reader and the arcs, and the active load.
+- signoff/gale-sky130.toml ends in SIGNOFF OPEN with everything that fails on the pending list: logic 11 of 11, liberty 37 of 38 and arcs 196 of 208. The kit median (kit_median_error_tt_plain_pct) is 10.07 % against the specification's 25 %.
+- a221oi_1 is left out as IHP's is. Grids of their own miss 3.55 times at 49,768 bytes, its own allowances 2.43 times at 49,807 bytes and one merged pair 2.30 times at 49,716 bytes, and the three would meet at 139,419, 99,830 and 93,891 bytes.
+- The 12 arcs items that fail are ebufn_2's, on tables of Z (finding R7), as with IHP. signoff places the index value as the external load, where the library indexes external load plus Z's own 2.8 to 2.9 fF. Evaluated at signoff's external load, the model came within 1.9 % of signoff's ngspice on every one (a run of the model on the build of the same code before this commit). They stand in signoff/pending as 'tool:' rows, with make paths standing in.
+- make unseen judged 2,880 entries at the sky130 points of tests/cases/unseen_points_sky130hd.csv (drawn by `gale --kit sky130hd unseen-points`, seed 2005) with none failed. The worst were 0.39 of the bound on the capacitor load and 0.54 on the active load (o21ai_1 B1 fall_transition). The groups that the sample leaves off the active load are listed and not played back.
+- The disable scan of sky130 ebufn_2 came to 0.58 (model) and 0.63 (Liberty) of the bound over 55 slews.
+- make paths maps the decoder onto the sky130 library with Yosys, each output loaded by sky130_fd_sc_hd__inv_4, and renames the cells of the other netlists to the kit's. The decoder gave 32 paths, 4 through o21ai_1 A1, worst +5.05 %. light_load gave 4 paths, worst +1.11 %, ebufn 4 paths, worst -1.67 %, and ebufn_bus 8 paths, worst +4.45 %. All are within the specification's 10 %, and OpenSTA read every SDF back with no warning.
+- The step errors against a step rule five times finer are 0.19 to 0.36 %, within the 0.5 % share.
+
+### CI with both kits
+
+The same run took 1,990 s for make check (33.2 minutes), alone on the machine, and passed with rc 0. Its last lines are the pending rows, ending with build:next-corners.
+
+| phase | seconds or core-seconds |
+|---|---|
+| IHP `gale run` | 624 s wall, 1,239 core-s (capacitor 716, active 214, pins 76, checks 73, fits 116, Liberty 45) |
+| sky130 `gale run` | 734 s wall, 1,434 core-s (capacitor 580, active 246, pins 206, checks 166, fits 159, Liberty 77) |
+| longest chains | a221oi_1's capacitor sweep, fit and Liberty, 356 s (IHP) and 316 s (sky130) |
+| IHP signoff with both faults | faults 192 s |
+
+With IHP alone the whole script took 25.2 minutes at commit b138c7c, so the second kit added about 8 minutes to make check, against the plan's 8 to 12 minutes for each further kit. The run stays within the plan's 45 minutes on two cores.
 
 ## sky130 counterparts: reader, arcs and confirmation
 
