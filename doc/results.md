@@ -336,7 +336,7 @@ The same run took 1,990 s for make check (33.2 minutes), alone on the machine, a
 | longest chains | a221oi_1's capacitor sweep, fit and Liberty, 356 s (IHP) and 316 s (sky130) |
 | IHP signoff with both faults | faults 192 s |
 
-When CI built IHP alone, the whole script took 25.2 minutes (commit b138c7c). The sky130 `gale run` alone took 12.2 minutes of wall time here, within the plan's 8 to 12 minutes for each further kit only if its other steps are left aside. The run stays within the plan's 45 minutes on two cores.
+When CI built IHP alone, the whole script took 25.2 minutes (commit b138c7c). The sky130 `gale run` alone took 12.2 minutes of wall time here, above the plan's 8 to 12 minutes for each further kit before its other steps are counted. The whole run stays within the plan's 45 minutes on two cores.
 
 ## sky130 counterparts: reader, arcs and confirmation
 
