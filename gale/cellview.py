@@ -55,15 +55,18 @@ def cell_view(kit, corner, header, logic, arcs, model, pins, remedies=None, limi
     def template(key):
         return f"{cell}_{key[1]}_{'delay' if key[4] in fitmod.DELAYS else 'slew'}"
 
+    def slowest(key, s, h):
+        """A merged group's model at points (s, h): the slowest of its vectors at each point."""
+        return np.max([fitmod.evaluate(surfaces[(*key[:3], number, key[4])], s, h, size=drive)
+                       for number in key[3]], axis=0)
+
     cache = {}
 
     def values(key, index_s, index_h):
-        """One table on one grid; a merged group's table is the slowest of its vectors at each point."""
+        """One table on one grid, kept for the next call with the same grid."""
         found = cache.get((key, tuple(index_s), tuple(index_h)))
         if found is None:
-            ss, hh = np.meshgrid(index_s, index_h, indexing="ij")
-            found = np.max([fitmod.evaluate(surfaces[(*key[:3], number, key[4])], ss, hh, size=drive)
-                            for number in key[3]], axis=0)
+            found = slowest(key, *np.meshgrid(index_s, index_h, indexing="ij"))
             cache[(key, tuple(index_s), tuple(index_h))] = found
         return found
 
@@ -121,9 +124,8 @@ def cell_view(kit, corner, header, logic, arcs, model, pins, remedies=None, limi
             for key in group_keys(group, merged=True):
                 allowed = min(factors[(*key[:3], number, key[4])] for number in key[3])
                 members.setdefault(template(key), []).append((key, allowed))
-        templates = {name: [(lambda s, h, key=key: np.max([fitmod.evaluate(surfaces[(*key[:3], n, key[4])], s, h,
-                                                                            size=drive) for n in key[3]], axis=0),
-                             allowed) for key, allowed in entries] for name, entries in members.items()}
+        templates = {name: [(lambda s, h, key=key: slowest(key, s, h), allowed) for key, allowed in entries]
+                     for name, entries in members.items()}
 
         def size(indices):
             return len(libmod.render_cell(assemble(groups, indices), header, library).encode())
