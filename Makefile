@@ -23,7 +23,7 @@ ACTIVE ?= $(foreach entry,$(SAMPLE_ACTIVE),$(if $(filter $(firstword $(subst :, 
 GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 # Kits whose counterparts go through the reader, the arcs and the confirmation transients, each at the first
 # corner of its description
-READ_KITS := sky130hd
+READ_KITS := sky130hd asap7
 # The sky130 counterparts of the first-release cells, every one on the capacitor load, and the decoder's cells
 # on the active load with one vector for each input pin and sense, as for IHP. make release runs every vector.
 SKY130 := $(BIN)/python -m gale.cli --kit sky130hd
@@ -33,12 +33,19 @@ SKY130_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__i
 SKY130_ACTIVE := sky130_fd_sc_hd__inv_1:A/0 sky130_fd_sc_hd__inv_2:A/0 sky130_fd_sc_hd__inv_4:A/0 \
                  sky130_fd_sc_hd__inv_8:A/0 sky130_fd_sc_hd__buf_1:A/0 sky130_fd_sc_hd__nand2_1:A/0,B/0 \
                  sky130_fd_sc_hd__nor2_1:A/0,B/0 sky130_fd_sc_hd__o21ai_1:A1/0,A2/0,B1/0
-CONFIGS := gale gale-sky130
+# The ASAP7 counterparts, whose library has no two-input mux and no three-state cell, the same way
+ASAP7 := $(BIN)/python -m gale.cli --kit asap7
+ASAP7_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R \
+               AOI221xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R
+ASAP7_ACTIVE := INVx1_ASAP7_75t_R:A/0 INVx2_ASAP7_75t_R:A/0 INVx4_ASAP7_75t_R:A/0 INVx8_ASAP7_75t_R:A/0 \
+                BUFx2_ASAP7_75t_R:A/0 NAND2xp5_ASAP7_75t_R:A/0,B/0 NOR2xp33_ASAP7_75t_R:A/0,B/0 \
+                OAI21xp5_ASAP7_75t_R:A1/0,A2/0,B/0
+CONFIGS := gale gale-sky130 gale-asap7
 
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib lib-sky130 unseen disable-scan paths bench test kit-logic confirm report charlib histograms check signoff release clean
+.PHONY: venv lib lib-sky130 lib-asap7 unseen disable-scan paths bench test kit-logic confirm report charlib histograms check signoff release clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -64,12 +71,18 @@ lib-sky130: venv
 	$(SKY130) run --active "$(SKY130_ACTIVE)" $(SKY130_CELLS)
 	$(SKY130) merge $(SKY130_CELLS)
 
+lib-asap7: venv
+	$(ASAP7) run --active "$(ASAP7_ACTIVE)" $(ASAP7_CELLS)
+	$(ASAP7) merge $(ASAP7_CELLS)
+
 # fitted models against direct ngspice runs at points the fit never saw
 unseen: venv
 	$(GALE) unseen $(CELLS)
 	$(SKY130) unseen $(SKY130_CELLS)
+	$(ASAP7) unseen $(ASAP7_CELLS)
 
-# the disable delay's model and Liberty tables against direct runs a quarter step apart from 0.02 to 0.2 ns
+# the disable delay's model and Liberty tables against direct runs a quarter step apart from 0.02 to 0.2 ns,
+# in the kits that have a three-state cell
 disable-scan: venv
 	$(GALE) disable-scan $(CELLS)
 	$(SKY130) disable-scan $(SKY130_CELLS)
@@ -78,6 +91,7 @@ disable-scan: venv
 paths: venv
 	$(GALE) paths
 	$(SKY130) paths
+	$(ASAP7) paths
 
 # the sweep deck's points per second and step error on one fixed case; a benchmark, not a test
 bench: venv
@@ -114,7 +128,7 @@ signoff:
 histograms: venv
 	$(GALE) histograms $(CELLS)
 
-check: test kit-logic confirm lib lib-sky130 report unseen disable-scan paths
+check: test kit-logic confirm lib lib-sky130 lib-asap7 report unseen disable-scan paths
 	$(MAKE) signoff
 	$(MAKE) histograms
 
@@ -125,12 +139,15 @@ release: venv $(CHARLIB_VENV)/installed
 	$(GALE) merge $(ALL)
 	$(GALE) compare-arcs $(ALL)
 	$(MAKE) lib-sky130 SKY130_ACTIVE=all
+	$(MAKE) lib-asap7 ASAP7_ACTIVE=all
 	$(GALE) unseen $(ALL)
 	$(SKY130) unseen $(SKY130_CELLS)
+	$(ASAP7) unseen $(ASAP7_CELLS)
 	$(GALE) disable-scan $(ALL)
 	$(SKY130) disable-scan $(SKY130_CELLS)
 	$(GALE) paths
 	$(SKY130) paths
+	$(ASAP7) paths
 	$(GALE) compare-charlib
 	$(MAKE) signoff
 	$(MAKE) histograms

@@ -16,7 +16,7 @@ save {{saves}}
 * vector {{vector}}: {{input}} switching, {{side}}
 {{alter}}
 reset
-tran 10p 6.1n 0 10p
+tran 10p 6.2n 0 10p
 meas tran v0 find v({{output}}) at=0.1n
 meas tran v1 find v({{output}}) at=3.1n
 meas tran v2 find v({{output}}) at=6.1n

@@ -2,7 +2,7 @@ GALE delay-equivalent pin capacitance {{cell}} {{pin}} {{corner}}
 {{models}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}} slew=0.1n t1=0.1n t2=1.1n {{levels}}
+.param vdd={{vdd}} slew={{pin_slew}} t1=0.1n t2=1.1n {{levels}}
 
 {{supplies}}
 * An inverting driver ({{driver}}) drives the pin under test, whose output carries a fanout of four.
@@ -18,14 +18,14 @@ CREF REF 0 1f
 
 .control
 set num_threads=1
-tran 1p 2.2n 0 2p
+tran 1p 2.2n 0 {{equivalent_cap}}
 meas tran drise trig v(DIN) val={{vin_fall}} fall=1 targ v({{pin}}) val={{vout_rise}} rise=1
 meas tran dfall trig v(DIN) val={{vin_rise}} rise=1 targ v({{pin}}) val={{vout_fall}} fall=1
 echo "GALE 0 0 $&drise $&dfall"
 destroy all
 foreach c {{caps}}
   alter @CREF[capacitance] = $c
-  tran 1p 2.2n 0 2p
+  tran 1p 2.2n 0 {{equivalent_cap}}
   meas tran drise trig v(DIN) val={{vin_fall}} fall=1 targ v(REF) val={{vout_rise}} rise=1
   meas tran dfall trig v(DIN) val={{vin_rise}} rise=1 targ v(REF) val={{vout_fall}} fall=1
   echo "GALE 1 $c $&drise $&dfall"

@@ -44,7 +44,7 @@ foreach s {{slews}}
         let tcap = ramp
       end
     end
-    let tcap = tcap / {{step_divisor}}
+    let tcap = tcap / {{step_divisor}}{{ramp_limit}}
     if tcap > {{tmax}}
       let tcap = {{tmax}}
     end

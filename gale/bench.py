@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from gale import kit as kitmod
+from gale import netlist as netmod
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -52,6 +53,7 @@ CONFIRM_SLEW = 0.1
 CONFIRM_RATIO = 4.0
 CONFIRM_RAIL_SHARE = 0.10
 PIN_FANOUT = 4
+PIN_SLEW = 0.1          # ns, the charge decks' input slew over the first release's span
 DRIVER = "inverter"        # the kit's mapping cell that drives a pin to find its delay-equivalent capacitance
 # One pin's rise and fall capacitance are found again through another driver and must agree within
 # SECOND_DRIVER_SHARE, which a factor of 2 and a swapped edge (inv_1 A: 3.5 % apart) both miss. The value
@@ -99,6 +101,13 @@ def stretch(value, span):
         return value
     low, high = span
     return low + (value - FIRST_SPAN[0]) * (high - low) / (FIRST_SPAN[1] - FIRST_SPAN[0])
+
+
+def time_scale(span):
+    """How far the step caps and floors shrink for a kit whose slew span is narrower than the first release's.
+    A wider span keeps the first release's, which the step checks hold within their share."""
+    low, high = (float(v) for v in span)
+    return min(1.0, (high - low) / (FIRST_SPAN[1] - FIRST_SPAN[0]))
 
 
 def kit_slews(span, slews=SLEWS):
@@ -174,7 +183,7 @@ def common_values(kit, corner, header, logic):
         "corner": corner,
         "models": kit.model_lines(corner),
         "supplies": kit.supply_lines("{vdd}"),
-        "netlist": str(kit.netlist),
+        "netlist": str(netmod.simulated_netlist(kit)),
         "temp": deck_number(header["temperature"]),
         "vdd": deck_number(header["voltage"]),
         "ports": " ".join(ports),
@@ -219,7 +228,7 @@ def pwl_sources(logic):
 
 def inverter_size(logic):
     """Wn + Wp of an inverter's output stage, um."""
-    return logic["output_stage"][logic["outputs"][0]]["size_um"]
+    return logic["output_stage"][logic["outputs"][0]]["size"]
 
 
 def thresholds(header):
@@ -291,6 +300,7 @@ def kit_fingerprint(kit):
     digest = hashlib.sha256()
     digest.update(ngspice_version().encode())
     digest.update(_file_hash(kit.netlist).encode())
+    digest.update("\n".join(kit.control).encode())
     for item in kit.fingerprint:
         if Path(item).is_file():
             digest.update(_file_hash(item).encode())
@@ -311,7 +321,15 @@ def cache_key(deck, fingerprint):
 def run_ngspice(deck, run_dir, kit, name="deck"):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.startup, run_dir / ".spiceinit")
+    if kit.startup is None:
+        (run_dir / ".spiceinit").write_text("")
+    else:
+        shutil.copyfile(kit.startup, run_dir / ".spiceinit")
+    # The kit's own control lines, such as pre_osdi, go first in the deck's .control section.
+    if kit.control:
+        deck, count = re.subn(r"^\.control\n", lambda m: m.group(0) + "\n".join(kit.control) + "\n", deck, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{run_dir / name}.sp: {count} .control sections, where the kit's lines need one")
     (run_dir / f"{name}.sp").write_text(deck)
     try:
         proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, env=kitmod.ngspice_env(kit),
@@ -324,7 +342,7 @@ def run_ngspice(deck, run_dir, kit, name="deck"):
         raise BenchError(f"{run_dir / name}.sp: ngspice exited with {proc.returncode}")
     last = "before the first result line"
     for line in log.splitlines():
-        if line.startswith("GALE "):
+        if line.startswith("GALE ") and not line.startswith("GALE retry "):
             last = f"after the result line '{line.strip()}'"
         elif re.search(r"failed!|^\s*Error", line):
             raise BenchError(f"{run_dir / name}.sp: {line.strip()}, {last}")
@@ -336,7 +354,7 @@ def run_ngspice(deck, run_dir, kit, name="deck"):
 def gale_lines(log, fields, source):
     rows = []
     for line in log.splitlines():
-        if not line.startswith("GALE ") or line.strip() == "GALE done":
+        if not line.startswith("GALE ") or line.strip() == "GALE done" or line.startswith("GALE retry "):
             continue
         words = line.split()[1:]
         if len(words) != fields:
@@ -423,7 +441,7 @@ def within_fit_share(base, other):
     return float(ratio[worst]), worst
 
 
-def training_window(training, point, ratio, load, share):
+def training_window(training, point, ratio, load, share, scale=1.0):
     """Stop bound, step cap and output slew for a lone point, from the measured training points around it:
     STOP_BOUND times the slowest delay or slew at the next training point up in slew and load, and the
     faster output slew at the next point down, over the step divisor for the cap. All in s."""
@@ -440,7 +458,7 @@ def training_window(training, point, ratio, load, share):
     slowest = max(abs(r[q]) for r in upper for q in QUANTITIES)
     fastest = min(min(r["rise_transition"], r["fall_transition"]) for r in lower)
     ramp = point["slew"] / share
-    cap = min(max(min(ramp, fastest) / STEP[0] * 1e-9, STEP_FLOOR_PS * 1e-12), STEP[1] * 1e-12)
+    cap = min(max(min(ramp, fastest) / STEP[0] * 1e-9, scale * STEP_FLOOR_PS * 1e-12), scale * STEP[1] * 1e-12)
     return STOP_BOUND * slowest * 1e-9, cap, fastest * 1e-9
 
 

@@ -38,7 +38,7 @@ def cell_view(kit, corner, header, logic, arcs, model, pins, remedies=None, limi
     pin and kind of table. The remedies are tried in order until the cell meets its allowances within the
     size limit, and each one tried is returned with its size, its worst share and its merges."""
     cell = logic["cell"]
-    drive = model["drive_size_um"]
+    drive = model["drive_size"]
     c_in = model["c_in"]
     surfaces = {(s["output"], s["input"], s["timing_type"], s["vector"], s["quantity"]): s
                 for s in model["surfaces"] if s["load"] == "capacitor"}

@@ -63,7 +63,7 @@ def main(argv=None):
             print(json.dumps(step_arcs(step_logic(kit, args.cell, build), build), indent=1))
         elif args.command == "run":
             jobs = worker_count()
-            cells = args.cells or [kit.cell(cell) for cell in DEFAULT_CELLS]
+            cells = args.cells or [kit.cell(cell) for cell in DEFAULT_CELLS if cell in kit.counterparts]
             sample = None if args.active is None else active_sample(kit, cells, args.active)
             _, failures = run(cells, args.corner, build, jobs, sample)
             if failures:
@@ -82,7 +82,7 @@ def main(argv=None):
                 kit_pins = kitref.kit_functions(library, cell)
                 rows.append((logic, kit_pins, kitref.compare_logic(logic, kit_pins)))
             text, total = kitref.logic_report(rows, build / "reports" / f"logic_vs_kit_{kit.name}.md",
-                                              f"the {kit.liberty(args.corner).stem} Liberty")
+                                              f"the {kitref.liberty_label(kit, args.corner)} Liberty")
             print(text)
             if total:
                 return 1
@@ -95,7 +95,7 @@ def main(argv=None):
                 rows.append((arcs, groups, *kitref.compare_arcs(arcs, groups)))
             merges = merge_lines(args.cells or cells_of_kit, args.corner, build)
             print(kitref.arcs_report(rows, build / "reports" / f"arcs_vs_kit_{kit.name}.md",
-                                     f"Timing groups against the {kit.liberty(args.corner).stem} Liberty", merges=merges))
+                                     f"Timing groups against the {kitref.liberty_label(kit, args.corner)} Liberty", merges=merges))
         elif args.command == "bench":
             benchmark(args.corner, build)
         elif args.command == "release-summary":

@@ -489,7 +489,7 @@ def slew_axis(members):
     return list(axes.pop())
 
 
-MODEL_KEYS = ["cell", "corner", "c_in", "lightest_load_pf", "family", "drive_size_um", "not_built", "surfaces"]
+MODEL_KEYS = ["cell", "corner", "c_in", "lightest_load_pf", "family", "drive_size", "not_built", "surfaces"]
 SURFACE_KEYS = ["output", "input", "timing_type", "vector", "when", "sense", "load", "quantity", "shift", "lattice",
                 "bounds_slew", "bounds_logh", "regions"]
 REGION_KEYS = ["i", "j", "box", "params", "terms", "worst_ratio", "pruned"]

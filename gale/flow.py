@@ -36,12 +36,12 @@ def pending_keys():
 
 
 def release_cells(kit):
-    """The first-release cells as the kit names them."""
-    return [kit.cell(cell) for cell in FIRST_RELEASE]
+    """The first-release cells as the kit names them, leaving out those that the kit's library lacks."""
+    return [kit.cell(cell) for cell in FIRST_RELEASE if cell in kit.counterparts]
 
 
 def families(kit):
-    return {name: [kit.cell(cell) for cell in members] for name, members in FAMILIES.items()}
+    return {name: [kit.cell(cell) for cell in members if cell in kit.counterparts] for name, members in FAMILIES.items()}
 
 
 def left_out(corner, kit=None):
@@ -91,14 +91,15 @@ def step_arcs(logic, build):
 
 
 def c_in_measures(kit, corner, header, build):
-    """c_in in pF/um by charge over swing on a ramp, and again by a step through a resistor; a run stops if
-    they disagree."""
+    """c_in in pF per size unit by charge over swing on a ramp, and again by a step through a resistor; a run
+    stops if they disagree."""
     inverter = logicmod.derive(netmod.read_subckt(kit, kit.mapping["inverter"]))
     bench = Bench(kit, corner, header, build, "c_in")
     c_in, again = bench.c_in(inverter), bench.c_in_by_step(inverter)
     if not benchmod.c_in_agrees(c_in, again):
-        raise FlowError(f"c_in is {c_in:.5g} pF/um by charge over swing and {again:.5g} pF/um by a step through "
-                        f"{benchmod.CIN_STEP_RESISTOR:g} Ohm, more than {100 * benchmod.CIN_STEP_SHARE:g} % apart")
+        raise FlowError(f"c_in is {c_in:.5g} pF/{kit.size_unit} by charge over swing and {again:.5g} "
+                        f"pF/{kit.size_unit} by a step through {benchmod.CIN_STEP_RESISTOR:g} Ohm, more than "
+                        f"{100 * benchmod.CIN_STEP_SHARE:g} % apart")
     return c_in, again
 
 
@@ -201,7 +202,7 @@ def sweep_job(cell, corner, c_in, build, load, ratios, chosen=None):
 
 
 def drive_size(logic):
-    return logic["output_stage"][logic["outputs"][0]]["size_um"]
+    return logic["output_stage"][logic["outputs"][0]]["size"]
 
 
 def training_axes(kit, cells, lightest, c_in):
@@ -299,7 +300,7 @@ def fit_job(cells, corner, c_in, lightest, build, skipped):
     for cell in cells:
         member = benchmod.read_results(build / "results" / corner / f"{cell}.csv")
         if len(cells) > 1:
-            size = logics[cell]["output_stage"][logics[cell]["outputs"][0]]["size_um"]
+            size = logics[cell]["output_stage"][logics[cell]["outputs"][0]]["size"]
             member = [{**row, "size": size} for row in member]
         rows += member
     surfaces = fitmod.fit_cell(rows, build / "cache" / "fit")
@@ -308,7 +309,7 @@ def fit_job(cells, corner, c_in, lightest, build, skipped):
         fitmod.write_model(build / "models" / corner / f"{cell}.json", {
             "cell": cell, "corner": corner, "c_in": c_in, "lightest_load_pf": lightest,
             "family": cells if len(cells) > 1 else None,
-            "drive_size_um": logic["output_stage"][logic["outputs"][0]]["size_um"], "not_built": skipped[cell],
+            "drive_size": logic["output_stage"][logic["outputs"][0]]["size"], "not_built": skipped[cell],
             "surfaces": surfaces})
     return {cell: time.time() - start for cell in cells}
 
@@ -476,8 +477,10 @@ def longest_chain(timeline, groups):
 def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeline=(), lightest=None, wall=None,
                   groups=()):
     c_in, again = c_in
-    lines = [f"# GALE run at {corner}", "",
-             f"c_in {c_in:.5g} pF/um by charge over swing, {again:.5g} pF/um by a step through "
+    kit = kitmod.open_kit()
+    unit = kit.size_unit
+    lines = [f"# GALE run of {kit.name} at {corner}", "",
+             f"c_in {c_in:.5g} pF/{unit} by charge over swing, {again:.5g} pF/{unit} by a step through "
              f"{benchmod.CIN_STEP_RESISTOR:g} Ohm", ""]
     if lightest:
         lines += [f"Lightest load, the smallest input capacitance of the library: {lightest}", ""]
@@ -532,8 +535,8 @@ def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeli
     lines += [f"- {cell} {f['input']} {f['timing_type']} vector {f['vector']} {f['load']} {f['quantity']}: {p}"
               for cell, f in pruned for p in f["pruned"]] or ["none"]
     (build / "reports").mkdir(parents=True, exist_ok=True)
-    (build / "reports" / f"run_{corner}.md").write_text("\n".join(lines) + "\n")
-    (build / "reports" / f"run_{corner}.json").write_text(json.dumps(summary, indent=1))
+    (build / "reports" / f"run_{kit.tag(corner)}.md").write_text("\n".join(lines) + "\n")
+    (build / "reports" / f"run_{kit.tag(corner)}.json").write_text(json.dumps(summary, indent=1))
     print("\n".join(lines))
 
 

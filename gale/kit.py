@@ -1,3 +1,5 @@
+import functools
+import gzip
 import os
 import re
 import tomllib
@@ -25,8 +27,12 @@ HEADER_KEYS = [
     "nom_process",
 ]
 SUPPLY_ROLES = ("power", "ground", "nwell", "pwell")
-PARAMETERS = ("w", "l", "ng", "m")
+PARAMETERS = ("w", "l", "ng", "m", "nfin")
+SIZES = {"w": "um", "nfin": "fin"}      # the parameter that sizes a device, and the size unit it gives
 KINDS = ("nmos", "pmos")
+# ns and pF for each unit that a kit's header may name; GALE works in ns and pF and writes the kit's units
+TIME_UNITS = {"1ns": 1.0, "1ps": 1e-3}
+CAP_UNITS = {"pf": 1.0, "ff": 1e-3}
 
 
 class KitError(Exception):
@@ -42,17 +48,24 @@ class Kit:
     netlist: Path
     lef: Path
     fingerprint: tuple          # paths whose contents key the cache
-    startup: Path               # copied beside every deck as its .spiceinit
+    startup: Path               # copied beside every deck as its .spiceinit, or None for an empty one
+    control: tuple              # lines that open every deck's .control section
+    ramp_steps: int             # a sweep's step cap is held to the input ramp over this many steps, or 0
     model_dir: Path             # where a model library named without a folder lies
     env: dict
-    corners: dict               # corner -> {"models": deck line, "liberty": Path}
-    library: str                # name of the Liberty that gale writes, with {corner}
+    corners: dict               # corner -> {"models": deck line, "liberty": [Path], the first with the header}
+    library: str                # name of the Liberty that gale writes, with {corner} or {CORNER}
     config: str                 # the signoff configuration that judges it, signoff/CONFIG.toml
     unseen_points: Path         # relative to the project
     slew_range: tuple           # ns, the span of the training slews
     scale: float                # netlist lengths times scale give metres
     parameters: tuple           # transistor parameters that every line carries
+    size: str                   # the parameter that sizes a device, a key of SIZES
+    extracted: bool             # nets are subcircuits of resistors and capacitors
+    element: str                # element letter that the simulated netlist puts before each transistor line
+    drop: tuple                 # parameters that the simulated netlist leaves out
     multiplier: str             # alter path of a load-inverter transistor's multiplier, {device} and {model}
+    scaled: str                 # what that path scales: m, or nfin, which it takes times the device's fins
     devices: dict               # model -> nmos or pmos
     supplies: dict              # power, ground, nwell, pwell -> port name
     counterparts: dict          # first-release cell -> this kit's cell
@@ -64,7 +77,15 @@ class Kit:
         return self.corners[corner]
 
     def liberty(self, corner):
-        return self.corner(corner)["liberty"]
+        """The kit's Liberty of the corner whose header gale takes."""
+        return self.corner(corner)["liberty"][0]
+
+    def liberties(self, corner):
+        return list(self.corner(corner)["liberty"])
+
+    @property
+    def size_unit(self):
+        return SIZES[self.size]
 
     def model_lines(self, corner):
         return self.corner(corner)["models"]
@@ -87,8 +108,12 @@ class Kit:
                 lines.append(f"V{net} {net} 0 {level if role in ('power', 'nwell') else 0}")
         return "\n".join(lines)
 
+    def tag(self, corner):
+        """The corner as report files name it: IHP's alone, another kit's after the kit's name."""
+        return corner if self.name == KIT else f"{self.name}_{corner}"
+
     def library_name(self, corner):
-        return self.library.format(corner=corner)
+        return self.library.format(corner=corner, CORNER=corner.upper())
 
     def cell(self, first_release):
         if first_release not in self.counterparts:
@@ -128,7 +153,14 @@ def kit_from(data, pdk_root, source):
     root = pdk_root / field("root")
 
     def existing(relative, label):
-        path = root / relative
+        # A file outside the kit's root, such as the flow's copy of a kit's Liberty, is named by $FLOW_HOME.
+        if relative.startswith("$FLOW_HOME"):
+            flow_home = os.environ.get("FLOW_HOME")
+            if not flow_home:
+                raise KitError(f"kit {field('name')}: {label} lies under $FLOW_HOME, which is not set")
+            path = Path(flow_home + relative[len("$FLOW_HOME"):])
+        else:
+            path = root / relative
         if not path.exists():
             raise KitError(f"kit {field('name')} is incomplete: {label} {path} is missing")
         return path
@@ -136,8 +168,12 @@ def kit_from(data, pdk_root, source):
     corners = {}
     for corner in field("corners", kind=dict):
         models = field("corners", corner, "models").replace("$KIT", str(root))
+        files = field("corners", corner, "liberty", kind=(str, list))
+        files = [files] if isinstance(files, str) else files
+        if not files or not all(isinstance(item, str) for item in files):
+            raise KitError(f"{source}: field corners.{corner}.liberty must name one file or a list of files")
         corners[corner] = {"models": models,
-                           "liberty": existing(field("corners", corner, "liberty"), f"the {corner} Liberty")}
+                           "liberty": [existing(item, f"the {corner} Liberty") for item in files]}
     if not corners:
         raise KitError(f"{source}: field corners names no corner")
     devices = field("devices", kind=dict)
@@ -147,6 +183,30 @@ def kit_from(data, pdk_root, source):
     parameters = tuple(field("netlist_form", "parameters", kind=list))
     if not {"w", "l"} <= set(parameters) or not set(parameters) <= set(PARAMETERS):
         raise KitError(f"{source}: netlist_form.parameters must hold w and l and nothing but {', '.join(PARAMETERS)}")
+    form = data["netlist_form"]
+    size = form.get("size", "w")
+    if size not in SIZES or size not in parameters:
+        raise KitError(f"{source}: netlist_form.size must be one of {', '.join(SIZES)} and listed in parameters")
+    extracted = form.get("extracted", False)
+    if not isinstance(extracted, bool):
+        raise KitError(f"{source}: field netlist_form.extracted is not true or false")
+    simulated = form.get("simulated", {})
+    element = simulated.get("element", "")
+    drop = simulated.get("drop", [])
+    if not isinstance(element, str) or len(element) > 1 or not isinstance(drop, list) or not set(drop) <= set(parameters):
+        raise KitError(f"{source}: netlist_form.simulated must give one element letter and parameters to drop")
+    engine = data.get("ngspice", {})
+    control = engine.get("control", [])
+    if not isinstance(control, list) or not all(isinstance(line, str) for line in control):
+        raise KitError(f"{source}: field ngspice.control must be a list of lines")
+    scaled = data.get("active_load", {}).get("scales", "m")
+    if scaled not in ("m", "nfin") or (scaled == "nfin" and size != "nfin"):
+        raise KitError(f"{source}: field active_load.scales must be m, or nfin in a kit sized in fins")
+    ramp_steps = engine.get("ramp_steps", 0)
+    if not isinstance(ramp_steps, int) or isinstance(ramp_steps, bool) or ramp_steps < 0:
+        raise KitError(f"{source}: field ngspice.ramp_steps is not a whole number")
+    if "startup" not in engine and not control:
+        raise KitError(f"{source}: field ngspice.startup is missing (a kit without a start-up file gives ngspice.control)")
     slew_range = field("grid", "slew_range", kind=list)
     if len(slew_range) != 2 or not all(isinstance(v, (int, float)) for v in slew_range) or not 0 < slew_range[0] < slew_range[1]:
         raise KitError(f"{source}: field grid.slew_range must be two rising positive numbers")
@@ -162,7 +222,9 @@ def kit_from(data, pdk_root, source):
         netlist=existing(field("netlist"), "the cell netlist"),
         lef=existing(field("lef"), "the LEF"),
         fingerprint=tuple(existing(item, "the fingerprint file") for item in field("fingerprint", kind=list)),
-        startup=existing(field("ngspice", "startup"), "the ngspice start-up file"),
+        startup=existing(field("ngspice", "startup"), "the ngspice start-up file") if "startup" in engine else None,
+        control=tuple(line.replace("$KIT", str(root)) for line in control),
+        ramp_steps=ramp_steps,
         model_dir=existing(field("ngspice", "model_dir"), "the model folder"),
         env={str(key): str(value) for key, value in env.items()},
         corners=corners,
@@ -172,7 +234,12 @@ def kit_from(data, pdk_root, source):
         slew_range=(float(slew_range[0]), float(slew_range[1])),
         scale=float(scale),
         parameters=parameters,
+        size=size,
+        extracted=extracted,
+        element=element.upper(),
+        drop=tuple(drop),
         multiplier=field("active_load", "multiplier"),
+        scaled=scaled,
         devices=dict(devices),
         supplies=supplies,
         counterparts=dict(field("counterparts", kind=dict)),
@@ -189,9 +256,18 @@ def ngspice_env(kit):
 
 # HEADER
 
+def liberty_text(path):
+    """A kit's Liberty, gzipped or plain."""
+    path = Path(path)
+    if path.suffix == ".gz":
+        with gzip.open(path, "rt") as stream:
+            return stream.read()
+    return path.read_text()
+
+
 def _header_text(path):
     # The header ends where the first cell group starts, so the 9 MB of cell tables are never parsed.
-    text = path.read_text()
+    text = liberty_text(path)
     match = re.search(r"^\s*cell\s*\(", text, re.M)
     if not match:
         raise KitError(f"{path.name}: no cell group found")
@@ -199,11 +275,16 @@ def _header_text(path):
 
 
 def read_header(kit, corner):
-    from liberty.parser import parse_liberty
-
     path = kit.liberty(corner)
     if not path.exists():
         raise KitError(f"{path} is missing")
+    return dict(_read_header(path, path.stat().st_mtime_ns))
+
+
+@functools.lru_cache(maxsize=8)
+def _read_header(path, stamp):
+    from liberty.parser import parse_liberty
+
     try:
         library = parse_liberty(_header_text(path))
     except Exception as error:
@@ -227,10 +308,12 @@ def header_from_group(library, source):
             raise KitError(f"{source}: operating_conditions attribute {key} is missing")
         header[key] = float(value)
 
-    if header["time_unit"] != "1ns":
-        raise KitError(f"{source}: time_unit {header['time_unit']} is not 1ns")
-    if header["capacitive_load_unit"] != [1, "pf"]:
-        raise KitError(f"{source}: capacitive_load_unit {header['capacitive_load_unit']} is not 1,pf")
+    if header["time_unit"] not in TIME_UNITS:
+        raise KitError(f"{source}: time_unit {header['time_unit']} is not one of {', '.join(TIME_UNITS)}")
+    unit = header["capacitive_load_unit"]
+    if not isinstance(unit, list) or len(unit) != 2 or unit[0] != 1 or str(unit[1]).lower() not in CAP_UNITS:
+        raise KitError(f"{source}: capacitive_load_unit {unit} is not 1,pf or 1,ff")
+    header["capacitive_load_unit"] = [1, str(unit[1]).lower()]
     for key in HEADER_KEYS:
         if key.endswith("_pct_rise") or key.endswith("_pct_fall") or key.startswith("nom_") or key == "slew_derate_from_library":
             try:
@@ -238,6 +321,16 @@ def header_from_group(library, source):
             except (TypeError, ValueError):
                 raise KitError(f"{source}: header attribute {key} is not a number: {header[key]!r}") from None
     return header
+
+
+def time_scale(header):
+    """ns in one time unit of the header."""
+    return TIME_UNITS[header["time_unit"]]
+
+
+def cap_scale(header):
+    """pF in one capacitance unit of the header."""
+    return CAP_UNITS[header["capacitive_load_unit"][1]]
 
 
 def _plain(value):

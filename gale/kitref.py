@@ -1,6 +1,7 @@
 import itertools
 from pathlib import Path
 
+from gale import kit as kitmod
 from gale.logic import LogicError, evaluate, parse_expression
 
 
@@ -9,21 +10,33 @@ class KitRefError(Exception):
 
 
 def kit_library(kit, corner):
+    """The kit's Liberty of the corner, as a list of parsed libraries where the kit ships its cells in
+    several files."""
     from liberty.parser import parse_liberty
 
-    path = kit.liberty(corner)
-    if not path.exists():
-        raise KitRefError(f"{path} is missing")
-    try:
-        return parse_liberty(path.read_text())
-    except Exception as error:
-        raise KitRefError(f"{path.name}: cannot be parsed ({error})") from None
+    libraries = []
+    for path in kit.liberties(corner):
+        if not path.exists():
+            raise KitRefError(f"{path} is missing")
+        try:
+            libraries.append(parse_liberty(kitmod.liberty_text(path)))
+        except Exception as error:
+            raise KitRefError(f"{path.name}: cannot be parsed ({error})") from None
+    return libraries
+
+
+def liberty_label(kit, corner):
+    names = [path.name.removesuffix(".gz").removesuffix(".lib") for path in kit.liberties(corner)]
+    return " and ".join(names) if len(names) < 3 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def kit_cell(library, cell):
-    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    libraries = library if isinstance(library, list) else [library]
+    groups = [group for each in libraries for group in each.get_groups("cell") if str(group.args[0]).strip('"') == cell]
     if not groups:
         raise KitRefError(f"{cell} is not in the kit's Liberty")
+    if len(groups) > 1:
+        raise KitRefError(f"{cell} is in the kit's Liberty more than once")
     return groups[0]
 
 

@@ -10,7 +10,7 @@ import numpy as np
 from gale.bench import STEP_SHARE_PCT
 from gale.fit import BOUND_NS, BOUND_PCT
 from gale.jsonfile import read_checked
-from gale.kit import HEADER_KEYS
+from gale.kit import CAP_UNITS, HEADER_KEYS, TIME_UNITS
 
 TOLERANCE_PCT = 1.5     # interpolation share
 TOLERANCE_NS = 0.0006   # 0.6 ps
@@ -278,6 +278,7 @@ def write_text(path, text):
 def _library(cells, header, library_name):
     _check_name(library_name, "library", library_name)
     lines = _header(header, library_name, _supplies(cells[0]) if cells else DEFAULT_SUPPLIES)
+    time, cap = _units(header)
 
     templates = {}
     names = set()
@@ -293,8 +294,8 @@ def _library(cells, header, library_name):
         for template, grid in own.items():
             _check_name(template, "template", name)
             where = f"{name} template {template}"
-            index_1 = _index(_required(grid, "index_1", "index_1", where), "index_1", where)
-            index_2 = _index(_required(grid, "index_2", "index_2", where), "index_2", where)
+            index_1 = _index(_required(grid, "index_1", "index_1", where), "index_1", where, time)
+            index_2 = _index(_required(grid, "index_2", "index_2", where), "index_2", where, cap)
             if template in templates and templates[template] != (index_1, index_2):
                 raise LibertyError(f"{name}: template {template} is declared by another cell with other indices")
             templates[template] = (index_1, index_2)
@@ -309,7 +310,7 @@ def _library(cells, header, library_name):
             "  }",
         ]
     for cell in cells:
-        lines += _cell(cell)
+        lines += _cell(cell, time, cap)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -322,11 +323,9 @@ def _header(header, library_name, supplies):
             raise LibertyError(f"{library_name}: header has no {key}")
         return header[key]
 
-    # Tables are written in ns and pF, so the header units must say so.
-    if value("time_unit") != "1ns":
-        raise LibertyError(f"{library_name}: time_unit {header['time_unit']!r} is not 1ns")
-    if list(value("capacitive_load_unit")) != [1, "pf"]:
-        raise LibertyError(f"{library_name}: capacitive_load_unit {header['capacitive_load_unit']!r} is not 1,pf")
+    value("time_unit")
+    value("capacitive_load_unit")
+    _units(header, library_name)
 
     def plain(key):
         item = value(key)
@@ -337,11 +336,11 @@ def _header(header, library_name, supplies):
     lines = [
         f"library ({library_name}) {{",
         "  delay_model : table_lookup;",
-        '  time_unit : "1ns";',
+        f"  time_unit : \"{header['time_unit']}\";",
         f"  voltage_unit : \"{_text(value('voltage_unit'), 'voltage_unit', library_name)}\";",
         '  current_unit : "1uA";',
         '  leakage_power_unit : "1pW";',
-        "  capacitive_load_unit (1,pf);",
+        f"  capacitive_load_unit (1,{header['capacitive_load_unit'][1]});",
         '  pulling_resistance_unit : "1kohm";',
     ]
     lines += [f"  {key} : {plain(key)};" for key in THRESHOLD_KEYS + NOMINAL_KEYS]
@@ -356,9 +355,20 @@ def _header(header, library_name, supplies):
     return lines
 
 
+def _units(header, library_name="the library"):
+    """How many of the header's time and capacitance units make one ns and one pF. GALE works in ns and pF,
+    and the written tables take the kit's own units."""
+    time, cap = header.get("time_unit"), header.get("capacitive_load_unit")
+    if time not in TIME_UNITS:
+        raise LibertyError(f"{library_name}: time_unit {time!r} is not one of {', '.join(TIME_UNITS)}")
+    if not isinstance(cap, (list, tuple)) or len(cap) != 2 or cap[0] != 1 or cap[1] not in CAP_UNITS:
+        raise LibertyError(f"{library_name}: capacitive_load_unit {cap!r} is not 1,pf or 1,ff")
+    return 1.0 / TIME_UNITS[time], 1.0 / CAP_UNITS[cap[1]]
+
+
 # CELLS
 
-def _cell(cell):
+def _cell(cell, time, cap):
     name = cell["cell"]
     lines = []
     comment = cell.get("comment")
@@ -396,12 +406,12 @@ def _cell(cell):
         raise LibertyError(f"{name}: no output pin")
 
     for pin in pins:
-        lines += _pin(pin, cell, inputs)
+        lines += _pin(pin, cell, inputs, time, cap)
     lines.append("  }")
     return lines
 
 
-def _pin(pin, cell, inputs):
+def _pin(pin, cell, inputs, time, cap):
     name = cell["cell"]
     where = f"{name} pin {pin['name']}"
     direction = pin.get("direction")
@@ -418,7 +428,7 @@ def _pin(pin, cell, inputs):
         for key in ("function", "three_state", "timing"):
             if pin.get(key):
                 raise LibertyError(f"{where}: an input carries {key}")
-        lines += _capacitances(pin, where, required=True)
+        lines += _capacitances(pin, where, True, cap)
         lines.append("    }")
         return lines
 
@@ -426,15 +436,15 @@ def _pin(pin, cell, inputs):
     lines.append(f"      function : \"{function}\";")
     if pin.get("three_state") is not None:
         lines.append(f"      three_state : \"{_text(pin['three_state'], 'three_state', where)}\";")
-    lines += _capacitances(pin, where, required=False)
+    lines += _capacitances(pin, where, False, cap)
 
     for group in pin.get("timing") or []:
-        lines += _timing(group, cell, where, inputs)
+        lines += _timing(group, cell, where, inputs, time, cap)
     lines.append("    }")
     return lines
 
 
-def _capacitances(pin, where, required):
+def _capacitances(pin, where, required, cap):
     present = [key for key in CAPACITANCE_KEYS if pin.get(key) is not None]
     if not present and not required:
         return []
@@ -445,11 +455,11 @@ def _capacitances(pin, where, required):
             raise LibertyError(f"{where}: {key} is missing")
         if isinstance(item, bool) or not isinstance(item, (int, float)) or not item > 0 or not math.isfinite(item):
             raise LibertyError(f"{where}: {key} {item!r} is not a positive number")
-        lines.append(f"      {key} : {_number(item, 6)};")
+        lines.append(f"      {key} : {_number(item * cap, 6)};")
     return lines
 
 
-def _timing(group, cell, where, inputs):
+def _timing(group, cell, where, inputs, time, cap):
     related = _required(group, "related_pin", "related_pin", where)
     if related not in inputs:
         raise LibertyError(f"{where}: related_pin {related!r} is not an input of the cell")
@@ -494,14 +504,14 @@ def _timing(group, cell, where, inputs):
         if template not in cell["templates"]:
             raise LibertyError(f"{where}: {table} names template {template!r}, which the cell does not declare")
         grid = cell["templates"][template]
-        index_1 = _index(grid["index_1"], "index_1", f"{where} {table}")
+        index_1 = _index(grid["index_1"], "index_1", f"{where} {table}", time)
         if override is None:
-            index_2 = _index(grid["index_2"], "index_2", f"{where} {table}")
+            index_2 = _index(grid["index_2"], "index_2", f"{where} {table}", cap)
         else:
-            index_2 = _index(override[table], "index_2", f"{where} {table}")
+            index_2 = _index(override[table], "index_2", f"{where} {table}", cap)
             if len(index_2) != len(grid["index_2"]):
                 raise LibertyError(f"{where}: {table} has {len(index_2)} load points, its template {len(grid['index_2'])}")
-        values = np.asarray(tables[table], dtype=float)
+        values = np.asarray(tables[table], dtype=float) * time
         if values.shape != (len(index_1), len(index_2)):
             raise LibertyError(f"{where}: {table} has shape {values.shape}, the grid is {len(index_1)} by {len(index_2)}")
         if not np.all(np.isfinite(values)):
@@ -537,9 +547,9 @@ def _row(values, digits=4):
     return ",".join(_number(value, digits) for value in values)
 
 
-def _index(values, label, where):
+def _index(values, label, where, scale=1.0):
     try:
-        return tuple(float(value) for value in _axis(values, label))
+        return tuple(float(value) * scale for value in _axis(values, label))
     except LibertyError as error:
         raise LibertyError(f"{where}: {error}") from None
 

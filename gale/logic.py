@@ -364,11 +364,11 @@ def _output_stage(subckt, output):
         sums = {}
         for device in subckt.devices:
             if device.kind == kind and output in (device.drain, device.source):
-                sums[device.gate] = sums.get(device.gate, 0.0) + device.w_um * device.m
+                sums[device.gate] = sums.get(device.gate, 0.0) + device.size * device.m
         if not sums:
             raise LogicError(f"{subckt.name}: output {output} has no {label} on its node")
         widest[kind] = round(max(sums.values()), 6)
-    return {"wn_um": widest["nmos"], "wp_um": widest["pmos"], "size_um": round(widest["nmos"] + widest["pmos"], 6)}
+    return {"size_n": widest["nmos"], "size_p": widest["pmos"], "size": round(widest["nmos"] + widest["pmos"], 6)}
 
 
 def _device_entry(device):
@@ -381,6 +381,7 @@ def _device_entry(device):
         "source": device.source,
         "bulk": device.bulk,
         "w_um": device.w_um,
+        "size": device.size,
         "l_um": device.l_um,
         "ng": device.ng,
         "m": device.m,
@@ -604,5 +605,5 @@ def check_logic(data, source):
                 strings = f"function '{function}'" + (f" or three_state '{condition}'" if condition else "")
                 raise LogicError(f"{where}: {strings} of {output} disagrees with the truth table at {_vector_text(inputs, vector)}")
         stage = data["output_stage"][output]
-        if not isinstance(stage, dict) or any(not isinstance(stage.get(key), (int, float)) for key in ("wn_um", "wp_um", "size_um")):
-            raise LogicError(f"{where}: output_stage of {output} needs wn_um, wp_um and size_um")
+        if not isinstance(stage, dict) or any(not isinstance(stage.get(key), (int, float)) for key in ("size_n", "size_p", "size")):
+            raise LogicError(f"{where}: output_stage of {output} needs size_n, size_p and size")

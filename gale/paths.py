@@ -8,6 +8,7 @@ from pathlib import Path
 from gale import bench as benchmod
 from gale import kit as kitmod
 from gale.logic import evaluate, parse_expression
+from gale import netlist as netmod
 from gale.netlist import read_subckt
 
 LOAD = "sg13g2_inv_4"         # the first-release cell whose counterpart loads each output
@@ -41,8 +42,11 @@ class PathError(Exception):
 # MAPPED NETLIST
 
 def designs(kit):
-    """The designs, their cells as the kit names them."""
-    return [{**design, "must_hold": [(kit.cell(cell), pin) for cell, pin in design["must_hold"]]} for design in DESIGNS]
+    """The designs whose cells the kit has, their cells as the kit names them and their input slews at the same
+    place of the kit's span."""
+    return [{**design, "slew": round(benchmod.stretch(design["slew"], kit.slew_range), 6),
+             "must_hold": [(kit.cell(cell), pin) for cell, pin in design["must_hold"]]}
+            for design in DESIGNS if all(cell in kit.counterparts for cell, _ in design["must_hold"])]
 
 
 def kit_netlist(path, out_path, kit):
@@ -194,8 +198,9 @@ def paths_tcl(design, paths, slew):
 
 # OPENSTA
 
-def parse_sta(log, paths):
-    """Arrival time and output edge of each path from the OpenSTA log; a missing section fails."""
+def parse_sta(log, paths, scale=1.0):
+    """Arrival time in ns (scale ns to the library's time unit) and output edge of each path from the
+    OpenSTA log; a missing section fails."""
     found = {}
     for number, body in re.findall(r"^GALE PATH (\d+)\n(.*?)^GALE END \1$", log, re.M | re.S):
         arrival = re.search(r"^\s*([-\d.]+)\s+data arrival time", body, re.M)
@@ -203,7 +208,7 @@ def parse_sta(log, paths):
             continue
         path = paths[int(number)]
         edge = re.search(rf"([\^v])\s+{re.escape(path['output'])}\s+\(out\)", body)
-        found[int(number)] = (float(arrival.group(1)), {"^": "rise", "v": "fall"}[edge.group(1)] if edge else None,
+        found[int(number)] = (float(arrival.group(1)) * scale, {"^": "rise", "v": "fall"}[edge.group(1)] if edge else None,
                               body)
     if "GALE DONE" not in log:
         raise PathError("the OpenSTA run did not finish")
@@ -281,7 +286,7 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
     share = repr(benchmod.ramp_share(header))
     values = {
         "corner": corner, "models": kit.model_lines(corner), "supplies": kit.supply_lines("{vdd}"),
-        "netlist": str(kit.netlist),
+        "netlist": str(netmod.simulated_netlist(kit)),
         "temp": repr(header["temperature"]), "vdd": repr(vdd), "slew": f"{slew}n",
         "levels": " ".join([f"lo_{_spice_net(p)}=0 hi_{_spice_net(p)}=0" for p in inputs] +
                            [f"start_{net}=0" for net in starts]),
@@ -290,7 +295,7 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
         "sources": "\n".join(f"V_{_spice_net(p)} {_spice_net(p)} 0 PWL(0 {{lo_{_spice_net(p)}}} {{t1}} "
                              f"{{lo_{_spice_net(p)}}} {{t1+slew/{share}}} {{hi_{_spice_net(p)}}})" for p in inputs),
         "instances": spice_instances(instances, kit),
-        "tstop": f"{WINDOW_NS}n", "tend": f"{WINDOW_NS - 0.1}n", "tcap": f"{STEP_PS}p",
+        "tstop": f"{WINDOW_NS}n", "tend": f"{WINDOW_NS - 0.1}n", "tcap": f"{STEP_PS * benchmod.time_scale(kit.slew_range):g}p",
     }
     vectors = []
     for path in paths:

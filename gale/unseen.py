@@ -112,7 +112,7 @@ def judge(model, points, measured):
                 for s in model["surfaces"]}
     results = []
     for point, run in zip(points, measured):
-        ratio = ratio_from_cap(point["cap"], model["drive_size_um"], model["c_in"])
+        ratio = ratio_from_cap(point["cap"], model["drive_size"], model["c_in"])
         for quantity in QUANTITIES_OF[point["timing_type"]]:
             key = (point["output"], point["input"], point["timing_type"], point["vector"], point["load"], quantity)
             if key not in surfaces:
@@ -120,7 +120,7 @@ def judge(model, points, measured):
             entry = {**point, "quantity": quantity, "ratio": ratio, "spice": run[quantity]}
             try:
                 entry["model"] = float(fitmod.evaluate(surfaces[key], point["slew"], ratio,
-                                                       size=model["drive_size_um"]))
+                                                       size=model["drive_size"]))
             except rg.OutOfRange as error:
                 entry.update(model=None, failed=f"out of range: {error}")
                 results.append(entry)
@@ -204,7 +204,7 @@ def judge_scan(model, output, pin, measured, ratios):
                 entry = {"cell": model["cell"], "output": output, "input": pin, "timing_type": DISABLE, "vector": 0,
                          "source": "model", "load": load, "quantity": quantity, "slew": slew, "spice": run[quantity]}
                 try:
-                    values = np.ravel(fitmod.evaluate(surfaces[key], slew, h, size=model["drive_size_um"]))
+                    values = np.ravel(fitmod.evaluate(surfaces[key], slew, h, size=model["drive_size"]))
                 except rg.OutOfRange as error:
                     entry.update(model=None, ratio=None, failed=f"out of range: {error}")
                     results.append(entry)

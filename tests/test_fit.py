@@ -41,7 +41,7 @@ def flat_surface(params=LINEAR, name="4x4"):
 
 
 def model_data():
-    return {"cell": "sg13g2_inv_1", "corner": "typ", "c_in": 0.002, "lightest_load_pf": 0.0019, "family": None, "drive_size_um": 1.86, "not_built": [],
+    return {"cell": "sg13g2_inv_1", "corner": "typ", "c_in": 0.002, "lightest_load_pf": 0.0019, "family": None, "drive_size": 1.86, "not_built": [],
             "surfaces": [flat_surface()]}
 
 

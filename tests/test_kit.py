@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from gale.kit import HEADER_KEYS, KITS, KitError, cell_area, header_from_group, kit_from, open_kit
+from gale.kit import (HEADER_KEYS, KITS, KitError, cap_scale, cell_area, header_from_group, kit_from, open_kit,
+                      time_scale)
 
 HEADER = {
     "input_threshold_pct_rise": "50",
@@ -26,11 +27,11 @@ HEADER = {
 }
 
 
-def header_group(drop=None, **changes):
+def header_group(drop=None, cap="pf", **changes):
     values = {**HEADER, **changes}
     lines = [f"  {key} : {value};" for key, value in values.items() if key != drop]
     if drop != "capacitive_load_unit":
-        lines.append("  capacitive_load_unit (1,pf);")
+        lines.append(f"  capacitive_load_unit (1,{cap});")
     text = ("library (small_header) {\n" + "\n".join(lines) + "\n"
             "  operating_conditions (typ) {\n    process : 1;\n    temperature : 25;\n    voltage : 1.2;\n  }\n}\n")
     return parse_liberty(text)
@@ -47,11 +48,13 @@ def description(kit="sky130hd"):
     return tomllib.loads((KITS / f"{kit}.toml").read_text())
 
 
-@pytest.mark.parametrize("kit", ["ihp-sg13g2", "sky130hd"])
+@pytest.mark.parametrize("kit", ["ihp-sg13g2", "sky130hd", "asap7"])
 def test_each_kit_description_reads(kit):
     opened = open_kit(kit)
     assert opened.netlist.exists() and opened.liberty(next(iter(opened.corners))).exists()
-    assert set(opened.counterparts) == set(description("ihp-sg13g2")["counterparts"])
+    # ASAP7 has no two-input mux and no three-state cell
+    lacking = {"sg13g2_mux2_1", "sg13g2_ebufn_2"} if kit == "asap7" else set()
+    assert set(opened.counterparts) == set(description("ihp-sg13g2")["counterparts"]) - lacking
     assert set(opened.devices.values()) == {"nmos", "pmos"}
 
 
@@ -108,9 +111,14 @@ def test_missing_header_attribute_is_named(key):
         header_from_group(header_group(drop=key), "small_header")
 
 
-def test_time_unit_other_than_ns():
-    with pytest.raises(KitError, match="time_unit 1ps"):
-        header_from_group(header_group(time_unit='"1ps"'), "small_header")
+def test_ps_and_ff_read_and_other_units_fail():
+    header = header_from_group(header_group(time_unit='"1ps"', cap="ff"), "small_header")
+    assert (header["time_unit"], header["capacitive_load_unit"]) == ("1ps", [1, "ff"])
+    assert time_scale(header) == 1e-3 and cap_scale(header) == 1e-3
+    with pytest.raises(KitError, match="small_header: time_unit 1us is not one of 1ns, 1ps"):
+        header_from_group(header_group(time_unit='"1us"'), "small_header")
+    with pytest.raises(KitError, match="small_header: capacitive_load_unit .*nf.* is not 1,pf or 1,ff"):
+        header_from_group(header_group(cap="nf"), "small_header")
 
 
 # LEF AREA

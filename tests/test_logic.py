@@ -80,7 +80,7 @@ def test_o21ai(kit):
     assert logic["functions"] == {"Y": "!((A1+A2)*B1)"}
     assert logic["supplies"] == {"power": "VDD", "ground": "VSS"}
     assert (logic["inputs"], logic["outputs"]) == (["A1", "A2", "B1"], ["Y"])
-    assert logic["output_stage"]["Y"] == {"wn_um": 0.74, "wp_um": 1.12, "size_um": 1.86}
+    assert logic["output_stage"]["Y"] == {"size_n": 0.74, "size_p": 1.12, "size": 1.86}
     assert logic["three_state"] == {"Y": None}
 
 
@@ -88,7 +88,7 @@ def test_inv_1(kit):
     logic = kit_logic(kit, "sg13g2_inv_1")
     assert logic["functions"]["Y"] == "!A"
     assert logic["truth_table"]["Y"] == [1, 0]
-    assert logic["output_stage"]["Y"]["size_um"] == pytest.approx(1.86)
+    assert logic["output_stage"]["Y"]["size"] == pytest.approx(1.86)
 
 
 def test_mux2_complementarity(kit):
@@ -110,12 +110,12 @@ def test_ebufn_2(kit):
     assert path["inputs"] == ["TE_B"]
     assert set(path["devices"]) == {"XN3", "XP2", "XN1", "XP1"}
     assert path["nets"] == ["net3"]
-    assert logic["output_stage"]["Z"] == {"wn_um": 1.48, "wp_um": 2.24, "size_um": 3.72}
+    assert logic["output_stage"]["Z"] == {"size_n": 1.48, "size_p": 2.24, "size": 3.72}
 
 
 @pytest.mark.parametrize("cell, stage", [
-    ("case_stage_ab", {"wn_um": 0.9, "wp_um": 1.5, "size_um": 2.4}),
-    ("case_stage_ba", {"wn_um": 0.9, "wp_um": 1.6, "size_um": 2.5}),
+    ("case_stage_ab", {"size_n": 0.9, "size_p": 1.5, "size": 2.4}),
+    ("case_stage_ba", {"size_n": 0.9, "size_p": 1.6, "size": 2.5}),
 ])
 def test_output_stage_widest(cell, stage):
     logic = case_logic(cell)
@@ -209,7 +209,7 @@ def test_sky130_lines_read_with_the_kit_scale_and_bulk_pins():
     assert logic["supplies"] == {"power": "VPWR", "ground": "VGND", "nwell": "VPB", "pwell": "VNB"}
     assert [device["w_um"] for device in logic["devices"]] == [0.65, 0.65, 1.0, 1.0]
     # two fingers on one gate net add up
-    assert logic["output_stage"]["Y"] == {"wn_um": 1.3, "wp_um": 2.0, "size_um": 3.3}
+    assert logic["output_stage"]["Y"] == {"size_n": 1.3, "size_p": 2.0, "size": 3.3}
 
 
 @pytest.mark.parametrize("cell, cause", [
@@ -232,6 +232,6 @@ def test_sky130_model_outside_the_description_fails():
 def test_inv_8_is_eight_times_inv_1(kit, inv_1, inv_8):
     # sky130 draws inv_8 as eight nfet_01v8 and eight pfet_01v8_hvt on Y, IHP as one device of eight fingers
     opened = open_kit(kit)
-    small = derive(read_subckt(opened, inv_1))["output_stage"]["Y"]["size_um"]
-    large = derive(read_subckt(opened, inv_8))["output_stage"]["Y"]["size_um"]
+    small = derive(read_subckt(opened, inv_1))["output_stage"]["Y"]["size"]
+    large = derive(read_subckt(opened, inv_8))["output_stage"]["Y"]["size"]
     assert large == pytest.approx(8 * small)

@@ -82,7 +82,7 @@ def flat_model(value):
                  "load": "capacitor", "quantity": q, "shift": 0.0, "lattice": "4x4", "bounds_slew": bounds_s,
                  "bounds_logh": bounds_h, "regions": regions}
                 for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
-    return {"cell": "case", "corner": "typ", "c_in": 0.002, "lightest_load_pf": 0.0019, "family": None, "drive_size_um": 1.86, "not_built": [],
+    return {"cell": "case", "corner": "typ", "c_in": 0.002, "lightest_load_pf": 0.0019, "family": None, "drive_size": 1.86, "not_built": [],
             "surfaces": surfaces}
 
 

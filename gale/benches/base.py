@@ -17,6 +17,7 @@ class BenchBase:
         self.cache = self.build / "cache"
         # the first release's slews over the kit's own range
         self.slews = benchmod.kit_slews(kit.slew_range)
+        self.time_scale = benchmod.time_scale(kit.slew_range)
         self.disable_slews = benchmod.kit_slews(kit.slew_range, benchmod.DISABLE_SLEWS)
         self.inverter = logicmod.derive(netmod.read_subckt(kit, kit.mapping["inverter"]))
         self.load_devices = netmod.read_subckt(kit, kit.mapping["inverter"]).devices
@@ -26,7 +27,21 @@ class BenchBase:
         inverter = self.inverter
         nets = {inverter["inputs"][0]: node, inverter["outputs"][0]: f"FO_{node}"}
         ports = " ".join(nets.get(port, port) for port in inverter["ports"])
+        # ngspice hands a subcircuit instance's m to the instances inside it, which the net subcircuits of an
+        # extracted netlist do not take, so there the inverters are written one by one.
+        if self.kit.extracted:
+            if count != int(count):
+                raise benchmod.BenchError(f"a fanout of {count} inverters is not a whole number")
+            return "\n".join(f"XFO{number} {ports} {inverter['cell']}" for number in range(int(count)))
         return f"XFO {ports} {inverter['cell']} m={count}"
+
+    def pin_timing(self):
+        """The charge and equivalent-capacitance decks' slew and step cap: the first release's 0.1 ns and its
+        caps, stretched with the slew onto the kit's span. A fixed 10 ps cap read ASAP7 INVx1's charge 3 %
+        apart between its edges, where the stretched 2.6 ps cap reads it 0.2 % apart."""
+        slew = self.slew(benchmod.PIN_SLEW)
+        scale = slew / benchmod.PIN_SLEW
+        return {"pin_slew": f"{slew:.4g}n", "charge_cap": f"{10 * scale:.4g}p", "equivalent_cap": f"{2 * scale:.4g}p"}
 
     def slew(self, value):
         """A slew of the first release's span, in ns, at the same place of the kit's."""

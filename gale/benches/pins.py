@@ -13,7 +13,7 @@ class PinBenches(BenchBase):
         """Charge over swing on one input pin in pF, rising and falling, with a fanout-of-four inv_1 load."""
         output = logic["outputs"][0]
         values = common_values(self.kit, self.corner, self.header, logic)
-        values.update(pin=pin, loadnet=self.fanout(output, benchmod.PIN_FANOUT))
+        values.update(pin=pin, loadnet=self.fanout(output, benchmod.PIN_FANOUT), **self.pin_timing())
         vdd = self.header["voltage"]
         values["levels"] = " ".join(
             f"lo_{p}=0 hi_{p}={deck_number(vdd)}" if p == pin else
@@ -31,12 +31,12 @@ class PinBenches(BenchBase):
         return rise, fall
 
     def c_in(self, inv1_logic):
-        """Input capacitance per um of the inverter family, pF/um."""
+        """Input capacitance of the inverter family per size unit, pF."""
         rise, fall = self.pin_charge(inv1_logic, "A", {}, "cin")
         return (rise + fall) / 2 / inverter_size(inv1_logic)
 
     def c_in_by_step(self, inv1_logic):
-        """Second measure of c_in from a step through CIN_STEP_RESISTOR on inv_1 A, pF/um."""
+        """Second measure of c_in from a step through CIN_STEP_RESISTOR on the inverter's A, pF per size unit."""
         cell = inv1_logic["cell"]
         if list(inv1_logic["inputs"]) != ["A"]:
             raise BenchError(f"{cell}: the step bench drives an inverter's only input A")
@@ -97,7 +97,8 @@ class PinBenches(BenchBase):
         caps = np.linspace(low, high, benchmod.EQUIVALENT_STEPS) * max(charge)
         driver_pin, driver_sides = self.driver_lines(driver, pin)
         driver_ref, _ = self.driver_lines(driver, "REF")
-        values.update(driver=driver, driver_pin=driver_pin, driver_ref=driver_ref, driver_sides=driver_sides)
+        values.update(driver=driver, driver_pin=driver_pin, driver_ref=driver_ref, driver_sides=driver_sides,
+                      **self.pin_timing())
         values.update(pin=pin, output=output, fanout=self.fanout(output, benchmod.PIN_FANOUT),
                       levels=" ".join(f"lo_{p}={deck_number(vdd * side[p])} hi_{p}={deck_number(vdd * side[p])}"
                                       for p in logic["inputs"] if p != pin),

@@ -19,6 +19,9 @@ class SweepBenches(BenchBase):
             "side_levels": side_alters(logic, self.header, arc["input"], vector["side"]),
             "first": first,
             "second": second,
+            # an output edge that has not passed its far slew threshold has not ended
+            "first_short": ">" if first == "fall" else "<",
+            "second_short": ">" if second == "fall" else "<",
             "vin_rise": deck_number(th["vin_rise"]),
             "vin_fall": deck_number(th["vin_fall"]),
             "vout_first": deck_number(th[f"vout_{first}"]),
@@ -35,7 +38,7 @@ class SweepBenches(BenchBase):
         """Short transient of every vector; a vector that fails stops the cell with its name."""
         cell = logic["cell"]
         vdd = self.header["voltage"]
-        output_size = logic["output_stage"][logic["outputs"][0]]["size_um"]
+        output_size = logic["output_stage"][logic["outputs"][0]]["size"]
         values = common_values(self.kit, self.corner, self.header, logic)
         values["cload"] = deck_number(cap_from_ratio(benchmod.CONFIRM_RATIO, output_size, c_in) * 1e-12)
         values["output"] = logic["outputs"][0]
@@ -137,15 +140,18 @@ class SweepBenches(BenchBase):
                           "alter @CLOADOUT[capacitance] = $&cov"]
             for device in self.load_devices:
                 path = self.kit.multiplier.format(device=device.name.lower(), model=device.model)
-                load_alter.append(f"alter {path} = {'$&mv' if device.m == 1 else f'{device.m} * $&mv'}")
+                factor = device.m * (device.size if self.kit.scaled == "nfin" else 1)
+                load_alter.append(f"alter {path} = {'$&mv' if factor == 1 else f'{factor} * $&mv'}")
         return {
             "loadnet": loadnet,
             "load_alter": "\n".join("    " + line for line in load_alter),
             "slews": " ".join(deck_number(s * 1e-9) for s in slews),
             "ratios": " ".join(repr(float(h)) for h in ratios),
-            "tmax": deck_number(step[1] * 1e-12),
-            "tmin": deck_number(benchmod.STEP_FLOOR_PS * 1e-12),
+            "tmax": deck_number(self.time_scale * step[1] * 1e-12),
+            "tmin": deck_number(self.time_scale * benchmod.STEP_FLOOR_PS * 1e-12),
             "step_divisor": repr(step[0]),
+            "ramp_limit": (f"\n    if tcap > ramp / {self.kit.ramp_steps}\n      let tcap = ramp / {self.kit.ramp_steps}\n    end"
+                           if self.kit.ramp_steps else ""),
             "t1": deck_number(benchmod.RAMP_START),
             "bound": repr(benchmod.STOP_BOUND),
             "first_window": deck_number(benchmod.FIRST_WINDOW),
@@ -159,7 +165,7 @@ class SweepBenches(BenchBase):
         """Direct runs at the unseen points, in their order. Each point takes its window and step cap from
         the measured training points around it; the fitted model takes no part."""
         cell = logic["cell"]
-        output_size = logic["output_stage"][logic["outputs"][0]]["size_um"]
+        output_size = logic["output_stage"][logic["outputs"][0]]["size"]
         unit = cap_from_ratio(1.0, output_size, c_in)
         measured = [None] * len(points)
         for load in benchmod.LOAD_KINDS:
@@ -172,7 +178,8 @@ class SweepBenches(BenchBase):
                 entries = []
                 for n, point in chosen:
                     ratio = point["cap"] / unit
-                    window, tcap, _ = training_window(training, point, ratio, load, ramp_share(self.header))
+                    window, tcap, _ = training_window(training, point, ratio, load, ramp_share(self.header),
+                                                      self.time_scale)
                     ramp = point["slew"] * 1e-9 / ramp_share(self.header)
                     entries.append({"point": str(n), "ramp": deck_number(ramp), "window": deck_number(window),
                                     "tcap": deck_number(tcap), "ratio": repr(ratio)})
@@ -207,7 +214,8 @@ class SweepBenches(BenchBase):
                        and a["timing_type"] == point["timing_type"])
             ratio = point["cap"] / unit
             if point["timing_type"] == "three_state_enable":
-                _, _, fastest = training_window(training, point, ratio, point["load"], ramp_share(self.header))
+                _, _, fastest = training_window(training, point, ratio, point["load"], ramp_share(self.header),
+                                                  self.time_scale)
                 rows = self.sweep_enable(logic, arc, c_in, point["load"], [point["slew"]], [ratio], benchmod.STEP,
                                          fastest)
                 measured[n] = {key: rows[0][key] for key in benchmod.QUANTITIES}
@@ -220,7 +228,7 @@ class SweepBenches(BenchBase):
 
     def sweep(self, logic, arcs, c_in, load, slews, ratios, step=benchmod.STEP, chosen=None):
         cell = logic["cell"]
-        output_size = logic["output_stage"][logic["outputs"][0]]["size_um"]
+        output_size = logic["output_stage"][logic["outputs"][0]]["size"]
         values = common_values(self.kit, self.corner, self.header, logic)
         values.update(load=load, sources=pwl_sources(logic))
         flat = list(flat_vectors(arcs, chosen=chosen))

@@ -31,7 +31,7 @@ class ThreeStateBenches(BenchBase):
         rises, falls = [], []
         for number, state in enumerate(self.floating_states(logic, output)):
             values = common_values(self.kit, self.corner, self.header, logic)
-            values.update(output=output, levels=self._static_levels(logic, state))
+            values.update(output=output, levels=self._static_levels(logic, state), **self.pin_timing())
             rows = benchmod.cached_run(render("zcap.sp", values), self.run_dir(logic["cell"]), self.kit,
                                        self.fingerprint, 2, self.cache, f"zcap_{output}_{number}")
             qrise, qfall = rows[0]
@@ -59,7 +59,7 @@ class ThreeStateBenches(BenchBase):
         as the output slew of the slew before would; without it the cap follows the input ramp."""
         cell = logic["cell"]
         output = arc["output"]
-        output_size = logic["output_stage"][output]["size_um"]
+        output_size = logic["output_stage"][output]["size"]
         vdd = self.header["voltage"]
         th = thresholds(self.header)
         values = common_values(self.kit, self.corner, self.header, logic)
@@ -103,7 +103,8 @@ class ThreeStateBenches(BenchBase):
         th = thresholds(self.header)
         values = common_values(self.kit, self.corner, self.header, logic)
         values.update(output=arc["output"], slews=" ".join(deck_number(s * 1e-9) for s in slews),
-                      tmax=deck_number(step[1] * 1e-12), tmin=deck_number(benchmod.STEP_FLOOR_PS * 1e-12),
+                      tmax=deck_number(self.time_scale * step[1] * 1e-12),
+                      tmin=deck_number(self.time_scale * benchmod.STEP_FLOOR_PS * 1e-12),
                       step_divisor=repr(step[0]), vin=deck_number(th["vin_rise"]),
                       current_share=repr(benchmod.DISABLE_SHARE), from_share=repr(benchmod.TURN_OFF_SHARES[0]),
                       to_share=repr(benchmod.TURN_OFF_SHARES[1]))
@@ -252,7 +253,7 @@ class ThreeStateBenches(BenchBase):
             if arc["timing_type"] == "three_state_enable":
                 rows += self.sweep_enable(logic, arc, c_in, load, self.slews, ratios, step)
             elif arc["timing_type"] == "three_state_disable":
-                output_size = logic["output_stage"][arc["output"]]["size_um"]
+                output_size = logic["output_stage"][arc["output"]]["size"]
                 flat = self.sweep_disable(logic, arc, self.disable_slews, benchmod.DISABLE_STEP)
                 rows += self._three_state_rows(arc, load, {(s, h): flat[s] for s in self.disable_slews for h in ratios},
                                                output_size, c_in)
