@@ -50,7 +50,8 @@ class Kit:
     fingerprint: tuple          # paths whose contents key the cache
     startup: Path               # copied beside every deck as its .spiceinit, or None for an empty one
     control: tuple              # lines that open every deck's .control section
-    ramp_steps: int             # a sweep's step cap is held to the input ramp over this many steps, or 0
+    options: tuple              # .option lines that follow the model line of every deck
+    ramp_steps: int             # the sweep's step cap is held to the input ramp over this many steps, or 0
     model_dir: Path             # where a model library named without a folder lies
     env: dict
     corners: dict               # corner -> {"models": deck line, "liberty": [Path], the first with the header}
@@ -88,13 +89,14 @@ class Kit:
         return SIZES[self.size]
 
     def model_lines(self, corner):
-        return self.corner(corner)["models"]
+        return "\n".join((self.corner(corner)["models"],) + self.options)
 
     def model_library(self, corner):
         """The model library file and section that the corner's .lib line names."""
-        words = self.model_lines(corner).split()
+        line = self.corner(corner)["models"]
+        words = line.split()
         if len(words) != 3 or words[0].lower() != ".lib":
-            raise KitError(f"kit {self.name} corner {corner}: models '{self.model_lines(corner)}' is not one .lib line")
+            raise KitError(f"kit {self.name} corner {corner}: models '{line}' is not one .lib line")
         path = Path(words[1])
         return (path if path.is_absolute() else self.model_dir / path), words[2]
 
@@ -202,6 +204,9 @@ def kit_from(data, pdk_root, source):
     scaled = data.get("active_load", {}).get("scales", "m")
     if scaled not in ("m", "nfin") or (scaled == "nfin" and size != "nfin"):
         raise KitError(f"{source}: field active_load.scales must be m, or nfin in a kit sized in fins")
+    options = engine.get("options", [])
+    if not isinstance(options, list) or not all(isinstance(line, str) and line.startswith(".option ") for line in options):
+        raise KitError(f"{source}: field ngspice.options must be a list of .option lines")
     ramp_steps = engine.get("ramp_steps", 0)
     if not isinstance(ramp_steps, int) or isinstance(ramp_steps, bool) or ramp_steps < 0:
         raise KitError(f"{source}: field ngspice.ramp_steps is not a whole number")
@@ -224,6 +229,7 @@ def kit_from(data, pdk_root, source):
         fingerprint=tuple(existing(item, "the fingerprint file") for item in field("fingerprint", kind=list)),
         startup=existing(field("ngspice", "startup"), "the ngspice start-up file") if "startup" in engine else None,
         control=tuple(line.replace("$KIT", str(root)) for line in control),
+        options=tuple(options),
         ramp_steps=ramp_steps,
         model_dir=existing(field("ngspice", "model_dir"), "the model folder"),
         env={str(key): str(value) for key, value in env.items()},

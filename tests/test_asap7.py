@@ -18,17 +18,18 @@ from gale.netlist import NetlistError, read_subckt, simulated_netlist
 
 CASES = Path(__file__).parent / "cases"
 
-# The kit's Liberty takes some 20 s to parse, so its output functions are copied here as it writes them.
-KIT_FUNCTIONS = {
+# Each cell's function as its name gives it. make kit-logic compares the reader with the kit's Liberty, which
+# takes about 20 s to parse.
+FUNCTIONS = {
     "INVx1_ASAP7_75t_R": "!A",
     "INVx2_ASAP7_75t_R": "!A",
     "INVx4_ASAP7_75t_R": "!A",
     "INVx8_ASAP7_75t_R": "!A",
-    "OAI21xp5_ASAP7_75t_R": "(!A1 * !A2) + (!B)",
-    "AOI221xp5_ASAP7_75t_R": "(!A1 * !B1 * !C) + (!A1 * !B2 * !C) + (!A2 * !B1 * !C) + (!A2 * !B2 * !C)",
-    "XNOR2xp5_ASAP7_75t_R": "(A * B) + (!A * !B)",
-    "NAND2xp5_ASAP7_75t_R": "(!A) + (!B)",
-    "NOR2xp33_ASAP7_75t_R": "(!A * !B)",
+    "OAI21xp5_ASAP7_75t_R": "!((A1+A2)*B)",
+    "AOI221xp5_ASAP7_75t_R": "!((A1*A2)+(B1*B2)+C)",
+    "XNOR2xp5_ASAP7_75t_R": "!(A^B)",
+    "NAND2xp5_ASAP7_75t_R": "!(A*B)",
+    "NOR2xp33_ASAP7_75t_R": "!(A+B)",
     "BUFx2_ASAP7_75t_R": "A",
 }
 
@@ -91,11 +92,11 @@ def test_nand2_nets_are_joined_through_the_extraction(kit):
         [("nmos", 3, 0.081), ("nmos", 3, 0.081), ("pmos", 2, 0.054), ("pmos", 2, 0.054)]
 
 
-@pytest.mark.parametrize("cell", sorted(KIT_FUNCTIONS))
-def test_each_counterpart_derives_the_kit_function(counterparts, cell):
+@pytest.mark.parametrize("cell", sorted(FUNCTIONS))
+def test_each_counterpart_derives_its_function(counterparts, cell):
     logic = counterparts[cell]
     assert logic["outputs"] == ["Y"]
-    assert compare_logic(logic, {"Y": {"function": KIT_FUNCTIONS[cell], "three_state": None}}) == []
+    assert compare_logic(logic, {"Y": {"function": FUNCTIONS[cell], "three_state": None}}) == []
 
 
 def test_a_wrong_function_is_caught(counterparts):
@@ -292,3 +293,28 @@ def test_sta_arrival_in_ps_reads_in_ns():
            "GALE SDF\nGALE DONE\n")
     found = paths.parse_sta(log, [{"output": "y"}], 1e-3)
     assert found[0][:2] == (pytest.approx(0.045), "fall")
+
+
+# OPTIONS AND RETRIES
+
+def test_kit_options_follow_the_model_line(kit):
+    assert kit.model_lines("tt").splitlines() == [f".include {kit.root}/models/ngspice/7nm_TT.pm", ".option rshunt=1e10"]
+    data = tomllib.loads((KITS / "asap7.toml").read_text())
+    data["ngspice"]["options"] = ["rshunt=1e10"]
+    with pytest.raises(KitError, match="field ngspice.options must be a list of .option lines"):
+        kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/asap7.toml")
+
+
+def test_a_retried_point_reads_once():
+    log = "GALE retry A0 5e-12 6.8\nGALE A0 5e-12 6.8 1 2 3 4\nGALE done\n"
+    assert bench.gale_lines(log.replace("A0", "0"), 7, "sweep") == [[0.0, 5e-12, 6.8, 1.0, 2.0, 3.0, 4.0]]
+
+
+def test_ramp_limit_keeps_the_reference_five_times_finer(kit, tmp_path):
+    from gale.benches.sweeps import SweepBenches
+
+    header = read_header(kit, "tt")
+    sweep = SweepBenches(kit, "tt", header, tmp_path)
+    assert "ramp / 4.0\n" in sweep._ramp_limit(bench.STEP) and "ramp / 20.0\n" in sweep._ramp_limit(bench.FINE_STEP)
+    ihp = open_kit()
+    assert SweepBenches(ihp, "typ", read_header(ihp, "typ"), tmp_path)._ramp_limit(bench.STEP) == ""

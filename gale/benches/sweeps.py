@@ -150,14 +150,21 @@ class SweepBenches(BenchBase):
             "tmax": deck_number(self.time_scale * step[1] * 1e-12),
             "tmin": deck_number(self.time_scale * benchmod.STEP_FLOOR_PS * 1e-12),
             "step_divisor": repr(step[0]),
-            "ramp_limit": (f"\n    if tcap > ramp / {self.kit.ramp_steps}\n      let tcap = ramp / {self.kit.ramp_steps}\n    end"
-                           if self.kit.ramp_steps else ""),
+            "ramp_limit": self._ramp_limit(step),
             "t1": deck_number(benchmod.RAMP_START),
             "bound": repr(benchmod.STOP_BOUND),
             "first_window": deck_number(benchmod.FIRST_WINDOW),
             "slew_low": deck_number(min(th["rise_from"], th["fall_to"])),
             "slew_high": deck_number(max(th["rise_to"], th["fall_from"])),
         }
+
+    def _ramp_limit(self, step):
+        """Deck lines that hold the cap to the input ramp over the kit's ramp_steps at the sweep's divisor, and
+        proportionally finer at a finer divisor, so the reference of the step check stays five times finer."""
+        if not self.kit.ramp_steps:
+            return ""
+        divisor = self.kit.ramp_steps * step[0] / benchmod.STEP[0]
+        return f"\n    if tcap > ramp / {divisor!r}\n      let tcap = ramp / {divisor!r}\n    end"
 
     # PLAYBACK
 

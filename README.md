@@ -2,7 +2,18 @@
 
 GALE (Gate Arc and Load-ratio Extraction) characterises standard cells of the IHP SG13G2 kit from their transistor netlists alone. It reads a cell's SPICE subcircuit, derives its function and timing arcs, simulates every arc in ngspice over input slew and load ratio, fits each arc to the piecewise convex delay model of the talk "Efficient and Accurate Gate Sizing with Piecewise Convex Delay Models" (Tennakoon and Sechen), and writes Liberty that OpenSTA and Yosys read. Every number in the Liberty comes from our own ngspice runs.
 
-Everything kit-specific is data in kits/KIT.toml: the netlist, the model lines of each corner and the kit's Liberty for its header, the ngspice start-up file, the transistor models and the netlist's length scale, the supply and bulk pins, and each first-release cell's counterpart. IHP SG13G2 (kits/ihp-sg13g2.toml) goes through every step. The sky130_fd_sc_hd counterparts (kits/sky130hd.toml, corner tt) go through every step into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib, which signoff/gale-sky130.toml judges (`make lib-sky130`). The training slews keep the first release's pattern over the kit's own range (0.01 to 1.5 ns for sky130), and each input ramp lasts the slew over the share of the swing between the header's slew thresholds. make paths maps the decoder onto each kit's library. `gale --kit sky130hd` refuses make bench, the release summary and the CharLib commands so far.
+Everything kit-specific is data in kits/KIT.toml: the netlist, the model lines of each corner and the kit's Liberty for its header, the ngspice start-up file, the transistor models and the netlist's length scale, the supply and bulk pins, and each first-release cell's counterpart. IHP SG13G2 (kits/ihp-sg13g2.toml) goes through every step. The sky130_fd_sc_hd counterparts (kits/sky130hd.toml, corner tt) go through every step into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib, which signoff/gale-sky130.toml judges (`make lib-sky130`). The ASAP7 counterparts (kits/asap7.toml, corner tt) go into build/lib/gale_asap7sc7p5t_RVT_TT.lib, which signoff/gale-asap7.toml judges (`make lib-asap7`). The training slews keep the first release's pattern over the kit's own range (0.01 to 1.5 ns for sky130, 5 to 320 ps for ASAP7), and each input ramp lasts the slew over the share of the swing between the header's slew thresholds (20 to 80 % for IHP and sky130, 10 to 90 % for ASAP7). make paths maps the decoder onto each kit's library. `gale --kit sky130hd` and `gale --kit asap7` refuse make bench, the release summary and the CharLib commands so far.
+
+The ASAP7 kit differs in form from the other two, and its description says how:
+
+| ASAP7 | what GALE does |
+|---|---|
+| the cell netlist netlist/asap7sc7p5t_28_R.sp is extracted, each net a subcircuit of resistors and capacitors | the reader flattens the net subcircuits, joins the nodes that a resistor connects and leaves out capacitors. The benches simulate the netlist as the kit ships it |
+| BSIM-CMG through OSDI, which ngspice takes only from an N line without W | every deck loads bsimcmg.osdi with `pre_osdi` and includes a copy of the netlist, outside the project, whose transistor lines begin with N and leave W out |
+| devices sized in fins | the size unit is the fin (INVx1 6, INVx8 48), and c_in is in pF per fin |
+| header in ps and fF | the written Liberty takes the kit's units. GALE works in ns and pF inside |
+| Liberty in the flow's platform, one gzipped file per group of cells | the header comes from the INVBUF file, and the functions and arcs are compared with all four |
+| no two-input mux and no three-state cell | sg13g2_mux2_1 and sg13g2_ebufn_2 have no counterpart, so there is no cell to build, no disable scan and no ebufn paths |
 
 ## Set-up and use
 
@@ -19,6 +30,7 @@ On a fresh machine two commands do all the set-up:
 |---|---|
 | make release | every vector of both kits on both load kinds, the sign-off runs, unseen points, paths, the CharLib diff and the release summary |
 | make lib-sky130 | the 12 sky130 counterparts on the capacitor load and the decoder's cells on the active load, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib |
+| make lib-asap7 | the 10 ASAP7 counterparts on the capacitor load and the decoder's cells on the active load, into build/lib/gale_asap7sc7p5t_RVT_TT.lib |
 | make unseen | the fitted models against direct ngspice runs at the points of tests/cases/unseen_points.csv, for the groups that the build holds. The report lists the groups that it left off the active load |
 | make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |
 | make confirm | every sensitising vector of every first-release cell and of its sky130 counterpart through a short transient |
@@ -58,8 +70,9 @@ Every figure comes from our own ngspice runs, at the thresholds of the kit's typ
 | ngspice 45 | every simulation, with the kit's PSP models through OSDI |
 | IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | cell netlists, models, LEF areas and the header of the shipped typ Liberty |
 | sky130A under $PDK_ROOT/sky130A | sky130_fd_sc_hd netlists, the combined models and spinit, and its tt Liberty for the header and the function and arc diffs |
+| asap7 under $PDK_ROOT/asap7, and its platform under $FLOW_HOME/platforms/asap7 | the extracted R netlist, the TT models and bsimcmg.osdi; the platform's RVT TT Liberty for the header and the diffs, and its LEF for the areas |
 | OpenSTA (`sta`) and Yosys | read the Liberty |
-| `signoff` | the project's sign-off, one configuration per kit (signoff/gale.toml, signoff/gale-sky130.toml); only a last line SIGNOFF PASS is signed off |
+| `signoff` | the project's sign-off, one configuration per kit (signoff/gale.toml, signoff/gale-sky130.toml, signoff/gale-asap7.toml); only a last line SIGNOFF PASS is signed off |
 | Python 3.11 with numpy, scipy, pandas, networkx, sympy, liberty-parser, matplotlib, pytest | installed by make into .venv |
 | CharLib 1.0.0 with PySpice 1.5 | the peer of the arc diff, installed by make into .venv-charlib, because it pins numpy below 2. peers/charlib_run.py runs it on PySpice 1.5 from PyPI, whose analysis lacks the measures that CharLib reads |
 
