@@ -33,13 +33,17 @@ SKY130_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__i
 SKY130_ACTIVE := sky130_fd_sc_hd__inv_1:A/0 sky130_fd_sc_hd__inv_2:A/0 sky130_fd_sc_hd__inv_4:A/0 \
                  sky130_fd_sc_hd__inv_8:A/0 sky130_fd_sc_hd__buf_1:A/0 sky130_fd_sc_hd__nand2_1:A/0,B/0 \
                  sky130_fd_sc_hd__nor2_1:A/0,B/0 sky130_fd_sc_hd__o21ai_1:A1/0,A2/0,B1/0
-# The ASAP7 counterparts, whose library has no two-input mux and no three-state cell, the same way
+# The ASAP7 counterparts, whose library has no two-input mux and no three-state cell. CI builds the decoder's
+# cells, on the active load too with one vector for each input pin and sense. AOI221xp5, XNOR2xp5 and BUFx2
+# (whose active-load sweep alone took 1,109 s) are built by make release, which signoff/gale-asap7-release.toml
+# judges with the whole list.
 ASAP7 := $(BIN)/python -m gale.cli --kit asap7
+ASAP7_ALL := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R \
+             AOI221xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R
 ASAP7_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R \
-               AOI221xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R
+               NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R
 ASAP7_ACTIVE := INVx1_ASAP7_75t_R:A/0 INVx2_ASAP7_75t_R:A/0 INVx4_ASAP7_75t_R:A/0 INVx8_ASAP7_75t_R:A/0 \
-                BUFx2_ASAP7_75t_R:A/0 NAND2xp5_ASAP7_75t_R:A/0,B/0 NOR2xp33_ASAP7_75t_R:A/0,B/0 \
-                OAI21xp5_ASAP7_75t_R:A1/0,A2/0,B/0
+                NAND2xp5_ASAP7_75t_R:A/0,B/0 NOR2xp33_ASAP7_75t_R:A/0,B/0 OAI21xp5_ASAP7_75t_R:A1/0,A2/0,B/0
 CONFIGS := gale gale-sky130 gale-asap7
 
 export PDK := ihp-sg13g2
@@ -139,17 +143,17 @@ release: venv $(CHARLIB_VENV)/installed
 	$(GALE) merge $(ALL)
 	$(GALE) compare-arcs $(ALL)
 	$(MAKE) lib-sky130 SKY130_ACTIVE=all
-	$(MAKE) lib-asap7 ASAP7_ACTIVE=all
+	$(MAKE) lib-asap7 ASAP7_CELLS="$(ASAP7_ALL)" ASAP7_ACTIVE=all
 	$(GALE) unseen $(ALL)
 	$(SKY130) unseen $(SKY130_CELLS)
-	$(ASAP7) unseen $(ASAP7_CELLS)
+	$(ASAP7) unseen $(ASAP7_ALL)
 	$(GALE) disable-scan $(ALL)
 	$(SKY130) disable-scan $(SKY130_CELLS)
 	$(GALE) paths
 	$(SKY130) paths
 	$(ASAP7) paths
 	$(GALE) compare-charlib
-	$(MAKE) signoff
+	$(MAKE) signoff CONFIGS="gale gale-sky130 gale-asap7-release"
 	$(MAKE) histograms
 	$(GALE) release-summary
 

@@ -58,13 +58,15 @@ def kit_netlist(path, out_path, kit):
     return Path(out_path)
 
 
-def cell_prefix(kit):
-    """What every cell name of the kit's library begins with, which tells an instance from a keyword."""
-    return os.path.commonprefix(sorted(kit.counterparts.values()))
+def library_cells(kit):
+    """The kit's cells that a design can hold, which tell an instance from a keyword. ASAP7's names share no
+    prefix."""
+    return set(kit.counterparts.values()) | set(kit.mapping.values())
 
 
-def read_mapped(path, prefix="sg13g2_"):
-    """Ports and cell instances of a flat netlist as Yosys writes it with write_verilog -noattr."""
+def read_mapped(path, cells):
+    """Ports and cell instances of a flat netlist as Yosys writes it with write_verilog -noattr; an instance
+    is a line that begins with one of cells."""
     path = Path(path)
     if not path.exists():
         raise PathError(f"{path} is missing")
@@ -78,7 +80,9 @@ def read_mapped(path, prefix="sg13g2_"):
         for name in (n.strip() for n in names.split(",")):
             ports += [(direction, name if not width else f"{name}[{bit}]") for bit in bits]
     instances = []
-    for cell, name, body in re.findall(rf"^\s*({re.escape(prefix)}\w+)\s+(\S+)\s*\((.*?)\);", text, re.M | re.S):
+    for cell, name, body in re.findall(r"^\s*(\w+)\s+(\S+)\s*\((.*?)\);", text, re.M | re.S):
+        if cell not in cells:
+            continue
         pins = dict(re.findall(r"\.(\w+)\(([^)]+)\)", body))
         if not pins:
             raise PathError(f"{path}: instance {name} of {cell} has no pins")
@@ -284,6 +288,8 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
     th = benchmod.thresholds(header)
     starts = [_spice_net(output) for output in floating]
     share = repr(benchmod.ramp_share(header))
+    # the window and step cap shrink with a narrower slew span
+    scale = benchmod.time_scale(kit.slew_range)
     values = {
         "corner": corner, "models": kit.model_lines(corner), "supplies": kit.supply_lines("{vdd}"),
         "netlist": str(netmod.simulated_netlist(kit)),
@@ -295,7 +301,7 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
         "sources": "\n".join(f"V_{_spice_net(p)} {_spice_net(p)} 0 PWL(0 {{lo_{_spice_net(p)}}} {{t1}} "
                              f"{{lo_{_spice_net(p)}}} {{t1+slew/{share}}} {{hi_{_spice_net(p)}}})" for p in inputs),
         "instances": spice_instances(instances, kit),
-        "tstop": f"{WINDOW_NS}n", "tend": f"{WINDOW_NS - 0.1}n", "tcap": f"{STEP_PS * benchmod.time_scale(kit.slew_range):g}p",
+        "tstop": f"{WINDOW_NS * scale}n", "tend": f"{WINDOW_NS * scale - 0.1}n", "tcap": f"{STEP_PS * scale:g}p",
     }
     vectors = []
     for path in paths:

@@ -90,7 +90,7 @@ def design_paths(kit, corner, header, design):
     else:
         build.mkdir(parents=True, exist_ok=True)
         netlist = pathmod.kit_netlist(design["netlist"], build / Path(design["netlist"]).name, kit)
-    module, ports, instances = pathmod.read_mapped(netlist, pathmod.cell_prefix(kit))
+    module, ports, instances = pathmod.read_mapped(netlist, pathmod.library_cells(kit))
     if module != name:
         raise FlowError(f"{netlist}: module {module}, where {name} was expected")
     inputs = [port for direction, port in ports if direction == "input"]
@@ -118,7 +118,7 @@ def design_paths(kit, corner, header, design):
              f"Input slew {design['slew']} ns.", "",
              "| path | OpenSTA ns | ngspice ns | error | result |", "|---|---|---|---|---|"]
     for label, arrival, measured, error, failure in rows:
-        lines.append(f"| {label} | {arrival if arrival is not None else 'none'} | {measured:.4f} | "
+        lines.append(f"| {label} | {f'{arrival:.5g}' if arrival is not None else 'none'} | {measured:.5g} | "
                      f"{f'{error:+.2f} %' if error is not None else ''} | {failure or 'pass'} |")
     failures = [f"failed path: {name} {label}: {failure}" for label, _, _, _, failure in rows if failure]
     through = []

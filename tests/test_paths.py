@@ -62,10 +62,10 @@ def test_sdf_section():
 def test_read_mapped_refuses_garbled(tmp_path):
     path = tmp_path / "mapped.v"
     with pytest.raises(paths.PathError, match="missing"):
-        paths.read_mapped(path)
+        paths.read_mapped(path, {"sg13g2_inv_1"})
     path.write_text("module m(a, y);\n  input a;\n  output y;\n  assign y = a;\nendmodule\n")
     with pytest.raises(paths.PathError, match="no cell instances"):
-        paths.read_mapped(path)
+        paths.read_mapped(path, {"sg13g2_inv_1"})
 
 
 def test_find_paths_of_a_nand():
@@ -146,7 +146,8 @@ def test_each_kit_times_the_decoder_on_its_own_cells():
     sky = open_kit("sky130hd")
     assert [design["name"] for design in paths.designs(sky)] == ["decoder", "light_load", "ebufn", "ebufn_bus"]
     assert paths.designs(sky)[0]["must_hold"] == [("sky130_fd_sc_hd__o21ai_1", "A1")]
-    assert paths.cell_prefix(sky) == "sky130_fd_sc_hd__" and paths.cell_prefix(open_kit()) == "sg13g2_"
+    assert "sky130_fd_sc_hd__inv_4" in paths.library_cells(sky) and "sg13g2_inv_4" in paths.library_cells(open_kit())
+    assert "OAI21xp5_ASAP7_75t_R" in paths.library_cells(open_kit("asap7"))
 
 
 def test_a_netlist_takes_the_kit_names_of_its_cells(tmp_path):
@@ -157,12 +158,12 @@ def test_a_netlist_takes_the_kit_names_of_its_cells(tmp_path):
     assert "sky130_fd_sc_hd__inv_8 " in text and "sky130_fd_sc_hd__inv_4 " in text and "sg13g2_" not in text
 
 
-def test_a_mapped_netlist_is_read_by_the_kit_prefix(tmp_path):
+def test_a_mapped_netlist_is_read_by_the_kit_cells(tmp_path):
     path = tmp_path / "decoder_mapped.v"
     path.write_text("module decoder(a, y);\n  input a;\n  output y;\n"
                     "  sky130_fd_sc_hd__inv_1 _1_ (\n    .A(a),\n    .Y(y)\n  );\nendmodule\n")
-    module, ports, instances = paths.read_mapped(path, "sky130_fd_sc_hd__")
+    module, ports, instances = paths.read_mapped(path, {"sky130_fd_sc_hd__inv_1"})
     assert module == "decoder" and ports == [("input", "a"), ("output", "y")]
     assert instances == [{"cell": "sky130_fd_sc_hd__inv_1", "name": "_1_", "pins": {"A": "a", "Y": "y"}}]
     with pytest.raises(paths.PathError, match="no cell instances"):
-        paths.read_mapped(path)
+        paths.read_mapped(path, {"sg13g2_inv_1"})
