@@ -195,15 +195,15 @@ Review of the second release
    * - E1
      - The widest nMOS plus the widest pMOS gives one size for every member of the sky130 and ASAP7 inverter families, which draw each finger as a device.
      - The size adds the widths of the devices between the output and one rail that share one gate net, and takes the largest sum.
-     - The reader reads both kits from their descriptions, and tests/test_logic.py (test_inv_8_is_eight_times_inv_1) finds inv_8 eight times inv_1 in IHP (one device of eight fingers) and in sky130 (eight nfet_01v8 and eight pfet_01v8_hvt on Y, 13.2 against 1.65 um), and two fingers of a test cell add up (test_sky130_lines_read_with_the_kit_scale_and_bulk_pins). The widest-device rule gives sky130 inv_8 the size of inv_1. The ASAP7 counterparts (issue 25) add their kit to the same test.
+     - The reader reads both kits from their descriptions, and tests/test_logic.py (test_inv_8_is_eight_times_inv_1) finds inv_8 eight times inv_1 in IHP (one device of eight fingers) and in sky130 (eight nfet_01v8 and eight pfet_01v8_hvt on Y, 13.2 against 1.65 um), and two fingers of a test cell add up (test_sky130_lines_read_with_the_kit_scale_and_bulk_pins). The widest-device rule gives sky130 inv_8 the size of inv_1. In ASAP7, whose extracted netlist the reader flattens, tests/test_asap7.py (test_inv_8_is_eight_times_inv_1_in_fins) finds INVx1 at 3 + 3 fins and INVx8 at 48, eight times as much.
    * - E2
      - IHP's slews stay fixed in the fit's tiles, the unseen draw and the stimulus, which is 15 % slow on ASAP7's 10 to 90 % slews.
      - Every slew value comes from the kit's header and training range.
-     - The kit description gives each kit's slew range (kits/KIT.toml, grid.slew_range), the training slews, tile bounds, disable and probe slews and unseen points are stretched from the first release's 0.02 to 1.2 ns onto it (identity for IHP), and every ramp lasts the slew over the share between the header's slew thresholds. tests/test_bench.py (test_slews_stretch_over_a_kit_span_and_keep_the_first, test_ramp_share_follows_the_header_thresholds) and tests/test_regions.py (test_tile_bounds_stretch_with_the_training_axis). The sky130 sample trains on 0.01 to 1.5 ns and passes signoff (doc/results.md, sky130 library). The test that takes ASAP7 INVx1 through all five steps, with its 10 to 90 % slews, comes with issue 25.
+     - The kit description gives each kit's slew range (kits/KIT.toml, grid.slew_range), the training slews, tile bounds, disable and probe slews and unseen points are stretched from the first release's 0.02 to 1.2 ns onto it (identity for IHP), and every ramp lasts the slew over the share between the header's slew thresholds. tests/test_bench.py (test_slews_stretch_over_a_kit_span_and_keep_the_first, test_ramp_share_follows_the_header_thresholds) and tests/test_regions.py (test_tile_bounds_stretch_with_the_training_axis). The sky130 sample trains on 0.01 to 1.5 ns and passes signoff (doc/results.md, sky130 library). tests/test_asap7_flow.py (test_invx1_goes_through_all_five_steps) takes ASAP7 INVx1 through the reader, the arcs, the pin benches, the capacitor sweep from 5 to 320 ps on ramps of slew / 0.8, the fit and the Liberty step, and checks that the written header is the kit's (1ps, 1ff, 10 and 90 %, 0.7 V, 25 C) and that the tables are in its units. The ASAP7 library trains on 5 to 320 ps and passes signoff with a kit median of 2.68 % (doc/results.md, ASAP7 library).
    * - E3
      - CI on two cores does not fit 45 minutes with three kits, and took 54 to 68 minutes for the 12 IHP cells alone, most of it in active-load sweeps that the Liberty does not read.
      - CI builds a fixed sample, written once in the Makefile (SAMPLE_ACTIVE): every first-release cell on the capacitor load, and the active load only on the decoder's cells with one vector for each input pin and sense. ``make release`` builds every vector on both load kinds and runs the CharLib diff, which left CI.
-     - The CI run at commit ffd8698 on two cores, with a release build on six other cores of the same machine, took 26.2 minutes, with 2,117 core-seconds of characterisation jobs against about 6,000 before, and wrote the release build's Liberty byte for byte. Alone on the machine at commit b138c7c it took 25.2 minutes. The release build of commit ffd8698 ran every vector on both load kinds in 33.7 minutes on six cores (doc/results.md, CI sample and release build). tests/test_cli.py and tests/test_arcs.py stop a sample that names a cell outside the kit or leaves a pin or one sense of a pin without a vector, with the vectors in both orders. With the sky130 counterparts in CI as well (all 12 on the capacitor load, the decoder's cells on the active load), make check took 33.2 minutes on two cores at commit e7a6512 (doc/results.md, CI with both kits).
+     - The CI run at commit ffd8698 on two cores, with a release build on six other cores of the same machine, took 26.2 minutes, with 2,117 core-seconds of characterisation jobs against about 6,000 before, and wrote the release build's Liberty byte for byte. Alone on the machine at commit b138c7c it took 25.2 minutes. The release build of commit ffd8698 ran every vector on both load kinds in 33.7 minutes on six cores (doc/results.md, CI sample and release build). tests/test_cli.py and tests/test_arcs.py stop a sample that names a cell outside the kit or leaves a pin or one sense of a pin without a vector, with the vectors in both orders. With the sky130 counterparts in CI as well (all 12 on the capacitor load, the decoder's cells on the active load), make check took 33.2 minutes on two cores at commit e7a6512 (doc/results.md, CI with both kits). ASAP7 adds its decoder's cells only (the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5, on both load kinds), because its 10 counterparts took 2,707 core-seconds of jobs, 1,109 of them BUFx2's active-load sweep. make release builds the other three (doc/results.md, ASAP7 library).
    * - E4
      - Grids of their own alone leave sg13g2_a221oi_1 near 55 KB.
      - An interpolation allowance of each arc's own, at most twice the fixed share, before any merge.
@@ -211,4 +211,4 @@ Review of the second release
    * - E5
      - signoff counts ASAP7 as plain, so its kit median bound would be 25 % on an extracted netlist.
      - The locked signoff/gale-asap7.limits.toml sets reference_plain_pct = 10.
-     - The locked file is in the project. Its configuration and the run that uses it come with the ASAP7 counterparts (issue 25).
+     - signoff/gale-asap7.toml includes the locked limits. Its run on the 10-cell ASAP7 library at commit d96826e ended in SIGNOFF PASS with kit_median_error_tt_plain_pct at 2.68 %, within the 10 % (doc/results.md, ASAP7 library), and CI runs it on the decoder's cells.

@@ -20,21 +20,21 @@ The ASAP7 kit differs in form from the other two, and its description says how:
 On a fresh machine two commands do all the set-up:
 
     make lib      # characterise the 12 first-release cells at typ and write build/lib/gale_sg13g2_typ_1p20V_25C.lib
-    make check    # unit tests, the builds of both kits, the unseen points, the disable scan and the sign-off runs
+    make check    # unit tests, the builds of the three kits, the unseen points, the disable scan and the sign-off runs
 
 `make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises fewer cells. The inverter family is fitted as one arc, so its four cells go together.
 
-`make lib` and `make check` build the CI sample, which is fixed in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads. The active load runs on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). The sky130 counterparts follow the same pattern (SKY130_CELLS and SKY130_ACTIVE): every cell on the capacitor load, and the decoder's cells on the active load with one vector for each input pin and sense. `make release` builds every vector of every cell of both kits on both load kinds, then runs the same proof as `make check` and the CharLib diff, and writes build/reports/release_typ.md.
+`make lib` and `make check` build the CI sample, which is fixed in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads. The active load runs on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). The sky130 counterparts follow the same pattern (SKY130_CELLS and SKY130_ACTIVE): every cell on the capacitor load, and the decoder's cells on the active load with one vector for each input pin and sense. The ASAP7 sample is the decoder's cells alone (ASAP7_CELLS and ASAP7_ACTIVE: the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5), on both load kinds, judged by signoff/gale-asap7.toml. `make release` builds every vector of every cell of the three kits on both load kinds, with AOI221xp5, XNOR2xp5 and BUFx2 added to the ASAP7 library and judged by signoff/gale-asap7-release.toml, then runs the same proof as `make check` and the CharLib diff, and writes build/reports/release_typ.md.
 
 | command | does |
 |---|---|
-| make release | every vector of both kits on both load kinds, the sign-off runs, unseen points, paths, the CharLib diff and the release summary |
+| make release | every vector of the three kits on both load kinds, the sign-off runs, unseen points, paths, the CharLib diff and the release summary |
 | make lib-sky130 | the 12 sky130 counterparts on the capacitor load and the decoder's cells on the active load, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib |
 | make lib-asap7 | the 10 ASAP7 counterparts on the capacitor load and the decoder's cells on the active load, into build/lib/gale_asap7sc7p5t_RVT_TT.lib |
-| make unseen | the fitted models against direct ngspice runs at the points of tests/cases/unseen_points.csv, for the groups that the build holds. The report lists the groups that it left off the active load |
+| make unseen | the fitted models against direct ngspice runs at each kit's points (tests/cases/unseen_points.csv, unseen_points_sky130hd.csv, unseen_points_asap7.csv), for the groups that the build holds. The report lists the groups that it left off the active load |
 | make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |
-| make confirm | every sensitising vector of every first-release cell and of its sky130 counterpart through a short transient |
-| make kit-logic, make report | functions and arcs against each kit's Liberty, for IHP and the sky130 counterparts. make report also lists the timing groups that make lib merged, so it runs after it |
+| make confirm | every sensitising vector of every first-release cell and of its sky130 and ASAP7 counterparts through a short transient |
+| make kit-logic, make report | functions and arcs against each kit's Liberty, for IHP and the sky130 and ASAP7 counterparts. make report also lists the timing groups that make lib merged, so it runs after it |
 | make charlib | arcs, senses, timing types and when strings against CharLib, run as a peer on the kit's function strings (build/reports/arcs_vs_charlib.md). make release runs it, CI does not |
 | .venv/bin/gale charlib-timing CELL | CharLib and GALE's sweep deck on the same slews and loads of one cell, points per second and delays side by side |
 | make histograms | error histograms per arc class, after a sign-off run |
@@ -76,7 +76,7 @@ Every figure comes from our own ngspice runs, at the thresholds of the kit's typ
 | Python 3.11 with numpy, scipy, pandas, networkx, sympy, liberty-parser, matplotlib, pytest | installed by make into .venv |
 | CharLib 1.0.0 with PySpice 1.5 | the peer of the arc diff, installed by make into .venv-charlib, because it pins numpy below 2. peers/charlib_run.py runs it on PySpice 1.5 from PyPI, whose analysis lacks the measures that CharLib reads |
 
-Every ngspice process runs with PDK=ihp-sg13g2 and a copy of the kit's .spiceinit in its run folder, because the machine's default PDK is another kit.
+Every ngspice process runs with the start-up of its kit description: for IHP, PDK=ihp-sg13g2 and a copy of the kit's .spiceinit in its run folder, because the machine's default PDK is another kit; for sky130, the kit's spinit lines; for ASAP7, `pre_osdi` of bsimcmg.osdi at the head of each deck's control section and an empty .spiceinit.
 
 ## Sign-off
 

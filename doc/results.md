@@ -322,7 +322,7 @@ Run: the CI build of commit e7a6512 (`env HOME= CI=true taskset -c 0,1 bash .ci/
 - The 12 arcs items that fail are ebufn_2's, on tables of Z (finding R7), as with IHP. signoff places the index value as the external load, where the library indexes external load plus Z's own 2.8 to 2.9 fF. Evaluated at signoff's external load, the model came within 1.9 % of signoff's ngspice on every one (a run of the model on the build of the same code before this commit). They stand in signoff/pending as 'tool:' rows, with make paths standing in.
 - make unseen judged 2,880 entries at the sky130 points of tests/cases/unseen_points_sky130hd.csv (drawn by `gale --kit sky130hd unseen-points`, seed 2005) with none failed. The worst were 0.39 of the bound on the capacitor load and 0.54 on the active load (o21ai_1 B1 fall_transition). The groups that the sample leaves off the active load are listed and not played back.
 - The disable scan of sky130 ebufn_2 came to 0.58 (model) and 0.63 (Liberty) of the bound over 55 slews.
-- make paths maps the decoder onto the sky130 library with Yosys, each output loaded by sky130_fd_sc_hd__inv_4, and renames the cells of the other netlists to the kit's. The decoder gave 32 paths, 4 through o21ai_1 A1, worst +5.05 %. light_load gave 4 paths, worst +1.11 %, ebufn 4 paths, worst -1.67 %, and ebufn_bus 8 paths, worst +4.45 %. All are within the specification's 10 %, and OpenSTA read every SDF back with no warning.
+- make paths maps the decoder onto the sky130 library with Yosys, each output loaded by sky130_fd_sc_hd__inv_4, and renames the cells of the other netlists to the kit's. The decoder gave 32 paths, 4 through o21ai_1 A1, worst +5.05 %. light_load gave 4 paths, worst +1.11 %, ebufn 4 paths, worst -1.67 %, and ebufn_bus 8 paths, worst +4.45 %. All are within the specification's 10 %, and OpenSTA read every SDF back with no warning. Since the ASAP7 counterparts, each design's input slew is stretched onto the kit's span like the training slews (0.1 ns to 0.111 ns and 1.2 ns to 1.5 ns for sky130). make paths with the code of commit ce64caa, on this build, gave a worst of +4.87 % (decoder), +0.68 % (light_load), -1.61 % (ebufn) and +4.46 % (ebufn_bus).
 - The step errors against a step rule five times finer are 0.19 to 0.36 %, within the 0.5 % share.
 
 ### CI with both kits
@@ -337,6 +337,45 @@ The same run took 1,990 s for make check (33.2 minutes), alone on the machine, a
 | IHP signoff with both faults | faults 192 s |
 
 When CI built IHP alone, the whole script took 25.2 minutes (commit b138c7c). The sky130 `gale run` alone took 12.2 minutes of wall time here, above the plan's 8 to 12 minutes for each further kit before its other steps are counted. The whole run stays within the plan's 45 minutes on two cores.
+
+## ASAP7 library
+
+Run: `gale --kit asap7 run` on all 10 counterparts at commit d96826e, with the decoder's cells on the active load at one vector for each input pin and sense, then `merge`, `signoff run signoff/gale-asap7.toml` (with all 10 cells in its list), and `unseen` and `paths` with the code of commit ce64caa, on eight cores of this machine with nothing else running. The corner is tt (0.7 V, 25 C) from kits/asap7.toml, whose header comes from the platform's asap7sc7p5t_INVBUF_RVT_TT Liberty (1ps, 1ff, slews 10 to 90 %). The training slews are the first release's 19, stretched onto 5 to 320 ps, and each ramp lasts the slew over 0.8. c_in is 0.00010245 pF a fin by charge over swing on INVx1 and 0.00010274 pF a fin by a step through 10 kOhm. The lightest pin of the library is NOR2xp33 A at 0.2365 fF.
+
+| cell | templates, largest grid | file bytes | fit worst in-sample, capacitor | worst unseen point (share of the bound) |
+|---|---|---|---|---|
+| INVx1_ASAP7_75t_R | 2, 8 x 13 | 4,929 | 1.70 % / 3.49 ps | 0.35 |
+| INVx2_ASAP7_75t_R | 2, 8 x 14 | 5,059 | as INVx1, one family fit | 0.26 |
+| INVx4_ASAP7_75t_R | 2, 8 x 14 | 4,958 | as INVx1, one family fit | 0.28 |
+| INVx8_ASAP7_75t_R | 2, 9 x 13 | 5,372 | as INVx1, one family fit | 0.24 |
+| OAI21xp5_ASAP7_75t_R | 6, 9 x 13 | 18,009 | 2.83 % / 0.96 ps | 0.44 |
+| AOI221xp5_ASAP7_75t_R | 10, 9 x 9 (its own allowances) | 43,244 | 10.60 % / 1.00 ps | not played back |
+| XNOR2xp5_ASAP7_75t_R | 4, 7 x 12 | 11,453 | 2.13 % / 1.00 ps | not played back |
+| NAND2xp5_ASAP7_75t_R | 4, 9 x 12 | 8,401 | 3.37 % / 0.85 ps | 0.27 |
+| NOR2xp33_ASAP7_75t_R | 4, 9 x 9 | 7,463 | 9.38 % / 0.94 ps | 0.37 |
+| BUFx2_ASAP7_75t_R | 2, 8 x 7 | 3,540 | 3.52 % / 0.65 ps | not played back |
+
+- signoff/gale-asap7.toml ended in SIGNOFF PASS on the 10-cell library: liberty 34 of 34, logic 10 of 10, arcs 312 of 312 and reference 1 of 1. The kit median (kit_median_error_tt_plain_pct) is 2.68 %, against the 10 % that the locked limits set for an extracted netlist (finding E5).
+- The in-sample worst of NOR2xp33 (9.38 %) and AOI221xp5 (10.60 %) lie on light loads where the slew is a few ps, so the 1 ps floor of the fit's share binds. Both are within the share.
+- make unseen judged 1,152 entries at the points of tests/cases/unseen_points_asap7.csv (drawn by `gale --kit asap7 unseen-points`, seed 2005) for the seven cells of the CI sample, with none failed and a worst of 0.44 of the bound. The playback of the other three was stopped after BUFx2's active-load points had run for 14 minutes, so it is not reported here.
+- make paths maps the decoder onto the ASAP7 library with Yosys, each output loaded by INVx4_ASAP7_75t_R, at a 26.4 ps input slew (0.1 ns stretched onto the kit's span). It gave 32 paths, 4 through OAI21xp5 A1, worst -6.66 % (en0 fall to y_n[2] rise). light_load, INVx8 and INVx4 each driving one INVx1 from a 320 ps input, gave 4 paths, worst +6.77 %. Both are within the specification's 10 %, and OpenSTA read both SDF files back with no warning. The library has no three-state cell, so the ebufn designs have no ASAP7 netlist.
+- The step errors against a step rule five times finer are 0.25 to 0.35 %, within the 0.5 % share.
+- The reader finds every function of the kit's Liberty (0 differences) and every arc and sense. The kit writes no when string on the single-vector arcs of NAND2xp5, NOR2xp33 and OAI21xp5, and writes a default group beside the conditional groups of OAI21xp5 B and every AOI221xp5 input.
+
+What the kit asked of the benches, found on the runs that led to this one, with the measure behind each:
+
+| finding | what stopped | what the kit description does |
+|---|---|---|
+| BUFx2's operating point with A low | gmin and source stepping reached a NaN in BSIM-CMG, and 300 Newton iterations settled on Y at -38 mV with 52 uA into A | a 10 GOhm shunt on every node (`.option rshunt=1e10`). On AOI221xp5's sweep at two slews (630 points) it moved delays and slews by a median of 0.05 % and at most 0.52 % |
+| a heavy load after a fast ramp | "timestep too small" on a node inside a stack, when the step cap that follows the slow output edge spans the 6 ps ramp | the cap is held to a quarter of the ramp (ramp_steps = 4), and a twentieth in the step check's reference. INVx8 at 5 ps and h = 14.7 was 0.50 % from the finer step before it |
+| transients that still stop | OAI21xp5, NAND2xp5 and XNOR2xp5 points, at one 11.7 ps slew and varying loads | every kit: a transient whose output edge has not passed its far slew threshold runs once more with a cap five times finer, and only then is measured. On OAI21xp5's failing vector, a run ten times finer came within 0.26 % of the normal step at every point that ran, where Gear integration was off by up to 0.85 %, so the trapezoidal rule stays |
+| an OSDI device's m at h = 100 | 22 Newton iterations a time point on the active load | the active load scales the load inverter's nfin (active_load.scales = "nfin"), with the same delays to six digits at h = 30 and 100 and 2 iterations a point |
+| a fanout of m=4 | ngspice hands a subcircuit's m to the extracted net subcircuits inside, which do not take it | in an extracted netlist the pin benches write the four load inverters one by one |
+| the charge decks' 10 ps cap | INVx1's charge over swing came out 3 % apart between its edges | the charge and equivalent-capacitance decks take the first release's slew and caps stretched onto the kit's span (2.6 ps for ASAP7), which brings the edges within 0.2 % and c_in within 0.3 % of the step measure |
+
+### CI sample and time
+
+The run took 1,185 s of wall time on eight cores, with 2,707 core-seconds of jobs: active-load sweeps 1,626 (BUFx2 alone 1,109, its longest chain), capacitor-load sweeps 814 (AOI221xp5 394), checks 207 and fits 46. CI builds the decoder's cells (the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5), whose benches took 793 core-seconds and whose pin benches, with the other three, about 320. AOI221xp5, XNOR2xp5 and BUFx2 are built by make release, which signoff/gale-asap7-release.toml judges with the whole cell list.
 
 ## sky130 counterparts: reader, arcs and confirmation
 
