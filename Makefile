@@ -34,14 +34,15 @@ SKY130_ACTIVE := sky130_fd_sc_hd__inv_1:A/0 sky130_fd_sc_hd__inv_2:A/0 sky130_fd
                  sky130_fd_sc_hd__inv_8:A/0 sky130_fd_sc_hd__buf_1:A/0 sky130_fd_sc_hd__nand2_1:A/0,B/0 \
                  sky130_fd_sc_hd__nor2_1:A/0,B/0 sky130_fd_sc_hd__o21ai_1:A1/0,A2/0,B1/0
 # The ASAP7 counterparts, whose library has no two-input mux and no three-state cell. CI builds the decoder's
-# cells, on the active load too with one vector for each input pin and sense. AOI221xp5, XNOR2xp5 and BUFx2
-# (whose active-load sweep alone took 1,109 s) are built by make release, which signoff/gale-asap7-release.toml
-# judges with the whole list.
+# cells, on the active load too with one vector for each input pin and sense, and BUFx2 on the capacitor load
+# only: Yosys's abc stops with status B on a library without a buffer, and BUFx2's active-load sweep alone
+# took 1,109 s. AOI221xp5 and XNOR2xp5 are built by make release, which signoff/gale-asap7-release.toml judges
+# with the whole list.
 ASAP7 := $(BIN)/python -m gale.cli --kit asap7
 ASAP7_ALL := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R \
              AOI221xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R
 ASAP7_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R \
-               NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R
+               NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R
 ASAP7_ACTIVE := INVx1_ASAP7_75t_R:A/0 INVx2_ASAP7_75t_R:A/0 INVx4_ASAP7_75t_R:A/0 INVx8_ASAP7_75t_R:A/0 \
                 NAND2xp5_ASAP7_75t_R:A/0,B/0 NOR2xp33_ASAP7_75t_R:A/0,B/0 OAI21xp5_ASAP7_75t_R:A1/0,A2/0,B/0
 CONFIGS := gale gale-sky130 gale-asap7

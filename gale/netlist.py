@@ -103,8 +103,7 @@ def simulated_netlist(kit):
     drop = re.compile(rf"\s(?:{'|'.join(kit.drop)})\s*=\s*\S+", re.I) if kit.drop else None
     out = []
     for line in text.splitlines():
-        tokens = line.split()
-        if len(tokens) > 1 and tokens[-1] != "" and _is_transistor(line, kit):
+        if _is_transistor(line, kit):
             if kit.element:
                 line = kit.element + line.lstrip()
             if drop:

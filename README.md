@@ -24,7 +24,7 @@ On a fresh machine two commands do all the set-up:
 
 `make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises fewer cells. The inverter family is fitted as one arc, so its four cells go together.
 
-`make lib` and `make check` build the CI sample, which is fixed in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads. The active load runs on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). The sky130 counterparts follow the same pattern (SKY130_CELLS and SKY130_ACTIVE): every cell on the capacitor load, and the decoder's cells on the active load with one vector for each input pin and sense. The ASAP7 sample is the decoder's cells alone (ASAP7_CELLS and ASAP7_ACTIVE: the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5), on both load kinds, judged by signoff/gale-asap7.toml. `make release` builds every vector of every cell of the three kits on both load kinds, with AOI221xp5, XNOR2xp5 and BUFx2 added to the ASAP7 library and judged by signoff/gale-asap7-release.toml, then runs the same proof as `make check` and the CharLib diff, and writes build/reports/release_typ.md.
+`make lib` and `make check` build the CI sample, which is fixed in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads. The active load runs on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). The sky130 counterparts follow the same pattern (SKY130_CELLS and SKY130_ACTIVE): every cell on the capacitor load, and the decoder's cells on the active load with one vector for each input pin and sense. The ASAP7 sample is the decoder's cells (ASAP7_CELLS and ASAP7_ACTIVE: the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5) on both load kinds, and BUFx2 on the capacitor load, because Yosys's abc stops on a library without a buffer. signoff/gale-asap7.toml judges it. `make release` builds every vector of every cell of the three kits on both load kinds, with AOI221xp5 and XNOR2xp5 added to the ASAP7 library and judged by signoff/gale-asap7-release.toml, then runs the same proof as `make check` and the CharLib diff, and writes build/reports/release_typ.md.
 
 | command | does |
 |---|---|

@@ -375,7 +375,7 @@ What the kit asked of the benches, found on the runs that led to this one, with 
 
 ### CI sample and time
 
-The run took 1,185 s of wall time on eight cores, with 2,707 core-seconds of jobs: active-load sweeps 1,626 (BUFx2 alone 1,109, its longest chain), capacitor-load sweeps 814 (AOI221xp5 394), checks 207 and fits 46. CI builds the decoder's cells (the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5), whose benches took 793 core-seconds and whose pin benches, with the other three, about 320. AOI221xp5, XNOR2xp5 and BUFx2 are built by make release, which signoff/gale-asap7-release.toml judges with the whole cell list.
+The run took 1,185 s of wall time on eight cores, with 2,707 core-seconds of jobs: active-load sweeps 1,626 (BUFx2 alone 1,109, its longest chain), capacitor-load sweeps 814 (AOI221xp5 394), checks 207 and fits 46. CI builds the decoder's cells (the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5) on both load kinds, whose benches took 793 core-seconds, and BUFx2 on the capacitor load (170 core-seconds of sweep and checks), because Yosys's abc stopped with status B when the decoder was mapped onto a library without a buffer. AOI221xp5 and XNOR2xp5 are built by make release, which signoff/gale-asap7-release.toml judges with the whole cell list.
 
 ## sky130 counterparts: reader, arcs and confirmation
 
