@@ -203,7 +203,7 @@ Review of the second release
    * - E3
      - CI on two cores does not fit 45 minutes with three kits, and took 54 to 68 minutes for the 12 IHP cells alone, most of it in active-load sweeps that the Liberty does not read.
      - CI builds a fixed sample, written once in the Makefile (SAMPLE_ACTIVE): every first-release cell on the capacitor load, and the active load only on the decoder's cells with one vector for each input pin and sense. ``make release`` builds every vector on both load kinds and runs the CharLib diff, which left CI.
-     - The CI run at commit ffd8698 on two cores, with a release build on six other cores of the same machine, took 26.2 minutes, with 2,117 core-seconds of characterisation jobs against about 6,000 before, and wrote the release build's Liberty byte for byte. Alone on the machine at commit b138c7c it took 25.2 minutes. The release build of commit ffd8698 ran every vector on both load kinds in 33.7 minutes on six cores (doc/results.md, CI sample and release build). tests/test_cli.py and tests/test_arcs.py stop a sample that names a cell outside the kit or leaves a pin or one sense of a pin without a vector, with the vectors in both orders. With the sky130 counterparts in CI as well (all 12 on the capacitor load, the decoder's cells on the active load), make check took 33.2 minutes on two cores at commit e7a6512 (doc/results.md, CI with both kits). ASAP7 adds its decoder's cells (the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5, on both load kinds) and BUFx2 on the capacitor load alone, because its 10 counterparts took 2,707 core-seconds of jobs, 1,109 of them BUFx2's active-load sweep. make release builds AOI221xp5 and XNOR2xp5 and BUFx2's active load (doc/results.md, ASAP7 library).
+     - The CI run at commit ffd8698 on two cores, with a release build on six other cores of the same machine, took 26.2 minutes, with 2,117 core-seconds of characterisation jobs against about 6,000 before, and wrote the release build's Liberty byte for byte. Alone on the machine at commit b138c7c it took 25.2 minutes. The release build of commit ffd8698 ran every vector on both load kinds in 33.7 minutes on six cores (doc/results.md, CI sample and release build). tests/test_cli.py and tests/test_arcs.py stop a sample that names a cell outside the kit or leaves a pin or one sense of a pin without a vector, with the vectors in both orders. With the sky130 counterparts in CI as well (all 12 on the capacitor load, the decoder's cells on the active load), make check took 33.2 minutes on two cores at commit e7a6512 (doc/results.md, CI with both kits). ASAP7 adds its decoder's cells (the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5, on both load kinds) and BUFx2 on the capacitor load alone, because its 10 counterparts took 2,707 core-seconds of jobs, 1,109 of them BUFx2's active-load sweep. make release builds AOI221xp5 and XNOR2xp5 and BUFx2's active load. With the three kits, make check took 1,532 s on two cores at commit 16ef311 (doc/results.md, ASAP7 library).
    * - E4
      - Grids of their own alone leave sg13g2_a221oi_1 near 55 KB.
      - An interpolation allowance of each arc's own, at most twice the fixed share, before any merge.

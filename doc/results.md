@@ -377,6 +377,8 @@ What the kit asked of the benches, found on the runs that led to this one, with 
 
 The run took 1,185 s of wall time on eight cores, with 2,707 core-seconds of jobs: active-load sweeps 1,626 (BUFx2 alone 1,109, its longest chain), capacitor-load sweeps 814 (AOI221xp5 394), checks 207 and fits 46. CI builds the decoder's cells (the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5) on both load kinds, whose benches took 793 core-seconds, and BUFx2 on the capacitor load (170 core-seconds of sweep and checks), because Yosys's abc stopped with status B when the decoder was mapped onto a library without a buffer. AOI221xp5 and XNOR2xp5 are built by make release, which signoff/gale-asap7-release.toml judges with the whole cell list.
 
+The CI run of commit 16ef311 (`env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone) passed with rc 0, and make check took 1,532 s (25.5 minutes) for the three kits. Other runs shared the machine on other cores for about 2 of those minutes. The ASAP7 `gale run` took 340 s of wall time on the two cores, with 671 core-seconds of jobs (active 258, capacitor 150, pins 169, checks 76, fits 16). signoff/gale-asap7.toml on the eight cells of the sample ended in SIGNOFF PASS: liberty 28 of 28, logic 8 of 8, arcs 112 of 112 and reference 1 of 1, with a kit median of 2.95 %. make unseen judged 1,200 ASAP7 entries with none failed, worst 0.44 of the bound (OAI21xp5), and make paths gave the figures above.
+
 ## sky130 counterparts: reader, arcs and confirmation
 
 Run `gale --kit sky130hd compare-logic`, `confirm` and `compare-arcs` (part of make kit-logic, make confirm and make report) at commit d5e29d5, with the kit description kits/sky130hd.toml, corner tt (1.8 V, 25 C).
