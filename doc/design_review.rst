@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B16). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B17). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -148,6 +148,9 @@ Changes to the plan found while building
    * - B16
      - On sky130, a slow input (0.92 ns) into an inverter at its lightest load let the output pass both slew thresholds before the input reached its own 50 % point, a negative delay. ngspice's autostop, which waits only for the output's thresholds, ended the transient first, and the delay measure failed for all four inverters.
      - The sweep, enable and playback decks carry a reference ramp in step with the switching input, and a measure on it holds the stop until three quarters of the ramp have passed. The fit's slew shift already keeps a negative delay in the function class. The sky130 inverters then came to 0.17 to 0.31 of the bound at their unseen points.
+   * - B17
+     - make paths gives every input of a design a delay and a slew on both edges, then holds the side inputs by case analysis. OpenSTA still merges the slew that a held input would bring into a gate's output slew. With only the switching input given a slew, the IHP decoder path from en0 fall to y_n[0] rise reads 0.1769 ns instead of 0.1847 ns, where ngspice gives 0.1913 ns. Every critical path of the decoder and of a two-bit adder then reads fast in OpenSTA and in GALE's own propagation, by up to 8.3 % on the decoder and 11.1 % on the adder.
+     - Not fixed yet. The runs are on the branch issue-26-propagation (`gale propagation` at commit a3db78c, on the IHP build of commit d3a8bb5). That the straight-ramp stimulus of the tables causes the bias is a guess, and no run has tested it.
 
 Review of the changed plan
 --------------------------
