@@ -14,6 +14,7 @@ from gale import liberty as libmod
 from gale import logic as logicmod
 from gale import netlist as netmod
 from gale import paths as pathmod
+from gale import propagate as propmod
 from gale import release as releasemod
 from gale import unseen as unseenmod
 from gale.cellview import merge_lines
@@ -41,6 +42,9 @@ def main(argv=None):
     commands.add_parser("unseen-points")
     commands.add_parser("disable-scan").add_argument("cells", nargs="*")
     commands.add_parser("paths")
+    commands.add_parser("propagate").add_argument("design")
+    commands.choices["propagate"].add_argument("--ksr", type=float, required=True, help="the weighting factor k_sr")
+    commands.add_parser("propagation")
     commands.add_parser("bench")
     commands.add_parser("release-summary")
     commands.add_parser("compare-charlib").add_argument("cells", nargs="*")
@@ -108,6 +112,12 @@ def main(argv=None):
             if paths(args.corner):
                 print("gale: a timed path fails", file=sys.stderr)
                 return 1
+        elif args.command == "propagate":
+            propmod.propagate_design(args.corner, build, args.design, args.ksr)
+        elif args.command == "propagation":
+            if propmod.propagation(args.corner, build):
+                print("gale: a path of GALE's propagation fails the bound", file=sys.stderr)
+                return 1
         elif args.command == "histograms":
             admitted = library_cells(args.corner)
             histograms(args.corner, build, [cell for cell in args.cells or cells_of_kit if cell in admitted])
@@ -126,7 +136,7 @@ def main(argv=None):
             admitted = library_cells(args.corner)
             merge(args.corner, build, [cell for cell in args.cells or cells_of_kit if cell in admitted])
     except (kitmod.KitError, netmod.NetlistError, logicmod.LogicError, arcmod.ArcError, benchmod.BenchError,
-            fitmod.FitError, libmod.LibertyError, kitref.KitRefError, unseenmod.UnseenError, histmod.HistogramError, pathmod.PathError, charlibmod.CharlibError, releasemod.ReleaseError, FlowError) as error:
+            fitmod.FitError, libmod.LibertyError, kitref.KitRefError, unseenmod.UnseenError, histmod.HistogramError, pathmod.PathError, propmod.PropagationError, charlibmod.CharlibError, releasemod.ReleaseError, FlowError) as error:
         print(f"gale: {error}", file=sys.stderr)
         return 1
     return 0

@@ -232,6 +232,7 @@ def run_yosys(root, build, script, liberty):
         raise PathError("yosys is not on PATH")
     build.mkdir(parents=True, exist_ok=True)
     text = (Path(root) / script).read_text().replace("{{liberty}}", str(liberty)).replace("{{build}}", str(build))
+    text = text.replace("{{dont_use}}", "")
     script = build / Path(script).name
     script.write_text(text)
     # Yosys's abc stalls where TERM is unset and TMPDIR is long, so both are set for this run.
