@@ -304,18 +304,22 @@ def critical_paths(root, build, module, liberty, outputs, slew, unit):
 
 def critical_events(instances, functions, inputs, outputs, slew, critical):
     """One event for each critical path: its input switching at the time origin, the others held at the
-    first side levels that sensitise it, as make paths holds them."""
+    first side levels, in binary order, that make the input's edge give the output's edge."""
     table = pathmod.logic_of(instances, functions, inputs, outputs)
     events = {}
-    for path in pathmod.find_paths(table, inputs, outputs):
-        if critical.get((path["output"], path["output_edge"])) != (path["input"], path["edge"]):
-            continue
-        if any(name.startswith(f"critical_{path['output']}_{path['output_edge']}") for name in events):
-            continue
-        levels = (0, 1) if path["edge"] == "rise" else (1, 0)
-        event = {pin: (level, level, None, None) for pin, level in path["sides"].items()}
-        event[path["input"]] = (*levels, 0.0, slew)
-        events[f"critical_{path['output']}_{path['output_edge']}"] = event
+    for (output, output_edge), (pin, edge) in sorted(critical.items()):
+        index = inputs.index(pin)
+        before, after = (0, 1) if edge == "rise" else (1, 0)
+        wanted = (0, 1) if output_edge == "rise" else (1, 0)
+        for vector in sorted(table):
+            if vector[index] != before:
+                continue
+            other = vector[:index] + (after,) + vector[index + 1:]
+            if (table[vector][output], table[other][output]) == wanted:
+                event = {name: (level, level, None, None) for name, level in zip(inputs, vector) if name != pin}
+                event[pin] = (before, after, 0.0, slew)
+                events[f"critical_{output}_{output_edge}"] = event
+                break
     return events
 
 
@@ -480,9 +484,9 @@ def compare(kit, corner, design, build_root):
     critical = critical_events(instances, table_functions, inputs, outputs, slew, latest)
     if not critical:
         raise PropagationError(f"{design['name']}: none of the {len(latest)} critical paths from OpenSTA is "
-                               f"sensitised by the side vector that make paths would hold")
-    unmatched = [f"{design['name']}: the critical path from {latest[key][0]} {latest[key][1]} to {key[0]} {key[1]} "
-                 f"has no side vector of make paths that sensitises it, so it is not timed"
+                               f"sensitised by a side vector")
+    unmatched = [f"{design['name']}: no side vector gives the critical path from {latest[key][0]} {latest[key][1]} "
+                 f"to {key[0]} {key[1]}, so it is not timed"
                  for key in sorted(latest) if f"critical_{key[0]}_{key[1]}" not in critical]
     events = {**stated, **critical}
 
