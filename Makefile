@@ -11,9 +11,10 @@ endif
 
 # CI SAMPLE
 # make lib and make check build every first-release cell on the capacitor load, which gives the whole Liberty.
-# The active load, which only make unseen reads there, runs on the decoder's cells with one vector for each
-# input pin and sense, written CELL:PIN/VECTOR with vectors numbered as in build/arcs/CELL.json. make release
-# runs every vector of every cell on both load kinds.
+# The two active loads (a fanout of four and of one on the load inverter), which make unseen and make
+# propagation read there, run on the decoder's cells with one vector for each input pin and sense, written
+# CELL:PIN/VECTOR with vectors numbered as in build/arcs/CELL.json. make release runs every vector of every
+# cell on every load kind.
 SAMPLE_ACTIVE := sg13g2_inv_1:A/0 sg13g2_inv_2:A/0 sg13g2_inv_4:A/0 sg13g2_inv_8:A/0 sg13g2_buf_1:A/0 \
                  sg13g2_nand2_1:A/0,B/0 sg13g2_nor2_1:A/0,B/0 sg13g2_o21ai_1:A1/0,A2/0,B1/0
 ACTIVE ?= $(foreach entry,$(SAMPLE_ACTIVE),$(if $(filter $(firstword $(subst :, ,$(entry))),$(CELLS)),$(entry)))
@@ -50,7 +51,7 @@ CONFIGS := gale gale-sky130 gale-asap7
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib lib-sky130 lib-asap7 unseen disable-scan paths bench test kit-logic confirm report charlib histograms check signoff release clean
+.PHONY: venv lib lib-sky130 lib-asap7 unseen disable-scan paths propagation bench test kit-logic confirm report charlib histograms check signoff release clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -98,6 +99,13 @@ paths: venv
 	$(SKY130) paths
 	$(ASAP7) paths
 
+# GALE's own propagation at k_sr 0, 0.5 and 1 against OpenSTA with GALE's Liberty and against ngspice, on the
+# decoder and the two-bit adder, for each kit
+propagation: venv
+	$(GALE) propagation
+	$(SKY130) propagation
+	$(ASAP7) propagation
+
 # the sweep deck's points per second and step error on one fixed case; a benchmark, not a test
 bench: venv
 	$(GALE) bench
@@ -133,12 +141,12 @@ signoff:
 histograms: venv
 	$(GALE) histograms $(CELLS)
 
-check: test kit-logic confirm lib lib-sky130 lib-asap7 report unseen disable-scan paths
+check: test kit-logic confirm lib lib-sky130 lib-asap7 report unseen disable-scan paths propagation
 	$(MAKE) signoff
 	$(MAKE) histograms
 
 # RELEASE
-# every cell and vector on both load kinds, then the same proof as make check and the CharLib diff
+# every cell and vector on every load kind, then the same proof as make check and the CharLib diff
 release: venv $(CHARLIB_VENV)/installed
 	$(GALE) run --active all $(ALL)
 	$(GALE) merge $(ALL)
@@ -153,6 +161,7 @@ release: venv $(CHARLIB_VENV)/installed
 	$(GALE) paths
 	$(SKY130) paths
 	$(ASAP7) paths
+	$(MAKE) propagation
 	$(GALE) compare-charlib
 	$(MAKE) signoff CONFIGS="gale gale-sky130 gale-asap7-release"
 	$(MAKE) histograms

@@ -28,7 +28,7 @@ FIRST_SPAN = (0.02, 1.2)
 # load (ratio_axis).
 RATIOS = [10 ** (k / 6) for k in range(13)]
 ACTIVE_RATIOS = [10 ** (k / 12) for k in range(25)]
-STEPS_PER_DECADE = {"capacitor": 6, "active": 12}
+STEPS_PER_DECADE = {"capacitor": 6, "active": 12, "active_fo1": 12}
 # The time step is capped at the previous point's output slew over the step divisor (at the first load of a
 # slew, the faster of the input ramp and the first output slew of the slew before), within STEP_FLOOR_PS and
 # the step cap. A fixed 10 ps cap was off by up to 6 % on 16 ps edges. STEP is the sweep's (divisor, cap in
@@ -77,8 +77,18 @@ RAMP_START = 0.1e-9
 STOP_BOUND = 10
 FIRST_WINDOW = 1e-9
 
-LOAD_KINDS = ("capacitor", "active")
-ACTIVE_FANOUT = 4          # each load inverter drives four times its own input capacitance
+LOAD_KINDS = ("capacitor", "active", "active_fo1")
+# Each load inverter of an active load drives this many times its own input capacitance. The plan's active
+# load has a fanout of four. The driver's output slew depends on it, because a receiver that switches faster
+# sends more Miller charge back while the driver's edge is still under way: sg13g2_nor2_1 driving an inv_1
+# with m = 3 from a 0.1 ns input gave a 20-80 % slew of 0.099 ns with a fanout of four on the inv_1, 0.116 ns
+# with two and 0.137 ns with one, and the same 50 % delay within 1 ps (tests/cases/receiver_fanout.sp,
+# finding B18). GALE's own propagation therefore has
+# a second active load, active_fo1, and takes each net between the two by the fanout of its receivers.
+RECEIVER_FANOUT = {"active": 4, "active_fo1": 1}
+ACTIVE_KINDS = tuple(RECEIVER_FANOUT)
+# The load kinds of the first release's Miller study
+MILLER_KINDS = ("capacitor", "active")
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 # A disabled output makes no edge of its own. Its transition tables carry the driver's turn-off time, the

@@ -21,7 +21,7 @@ def miller(rows):
         pairs.setdefault(key, {})[row["load"]] = row
     ratios = {"delay": [], "slew": []}
     for pair in pairs.values():
-        if set(pair) != set(benchmod.LOAD_KINDS):
+        if not set(benchmod.MILLER_KINDS) <= set(pair):
             # the active axis is twice as fine, so only the capacitor's load ratios pair up
             continue
         active, capacitor = pair["active"], pair["capacitor"]

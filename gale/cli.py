@@ -115,7 +115,7 @@ def main(argv=None):
         elif args.command == "propagate":
             propmod.propagate_design(args.corner, build, args.design, args.ksr)
         elif args.command == "propagation":
-            if propmod.propagation(args.corner, build):
+            if propmod.propagation(args.corner, build, worker_count()):
                 print("gale: a path of GALE's propagation fails the bound", file=sys.stderr)
                 return 1
         elif args.command == "histograms":

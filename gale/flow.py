@@ -229,7 +229,7 @@ def job_cost(kit, cell, job, axes, chosen=None):
         return vectors * devices * 10 + len(axes["capacitor"]) * devices * 20
     if chosen is not None:
         vectors -= len(arcmod.combinational_vectors(arcs)) - len(chosen)
-    load_devices = 2 if job == "active" else 0
+    load_devices = 2 if job in benchmod.ACTIVE_KINDS else 0
     return vectors * len(benchmod.SLEWS) * len(axes[job]) * (devices + load_devices)
 
 
@@ -275,19 +275,21 @@ def active_sample(kit, cells, text):
 
 
 def not_built(arcs, sample_entry, present):
-    """The groups of a cell that this run leaves off the active load, as the model file records them."""
+    """The groups of a cell that this run leaves off the active loads, as the model file records them: one
+    entry for each active load kind."""
     if present and sample_entry is None:
         return []
     out = []
-    for arc in arcs["arcs"]:
-        if arc["timing_type"] != "combinational":
-            if not present:
-                out.append({"load": "active", "input": arc["input"], "timing_type": arc["timing_type"], "vector": 0})
-            continue
-        for number, vector in enumerate(arc["vectors"]):
-            if not present or (arc["input"], number) not in sample_entry:
-                out.append({"load": "active", "input": arc["input"], "timing_type": "combinational",
-                            "vector": number, "when": vector["when"]})
+    for load in benchmod.ACTIVE_KINDS:
+        for arc in arcs["arcs"]:
+            if arc["timing_type"] != "combinational":
+                if not present:
+                    out.append({"load": load, "input": arc["input"], "timing_type": arc["timing_type"], "vector": 0})
+                continue
+            for number, vector in enumerate(arc["vectors"]):
+                if not present or (arc["input"], number) not in sample_entry:
+                    out.append({"load": load, "input": arc["input"], "timing_type": "combinational",
+                                "vector": number, "when": vector["when"]})
     return out
 
 
@@ -344,7 +346,7 @@ def run(cells, corner, build, jobs, sample=None):
     seconds = {cell: {"bench": 0.0, "fit": 0.0} for cell in cells}
     rows = {cell: {load: [] for load in benchmod.LOAD_KINDS} for cell in cells}
     fit_total, timeline, begin = 0.0, [], time.time()
-    waiting = {cell: {"checks", "capacitor", *(["active"] if cell in sample else [])} for cell in cells}
+    waiting = {cell: {"checks", "capacitor", *(benchmod.ACTIVE_KINDS if cell in sample else ())} for cell in cells}
     total = len(release_cells(kit)) + sum(len(jobs) for jobs in waiting.values()) + len(groups) + len(cells)
 
     def ended(cell, job, spent, error=None):
@@ -371,7 +373,7 @@ def run(cells, corner, build, jobs, sample=None):
         for cell, job in bench_jobs:
             future = (pool.submit(checks_job, cell, corner, c_in, build, axes[cell]["capacitor"]) if job == "checks"
                       else pool.submit(sweep_job, cell, corner, c_in, build, job, axes[cell][job],
-                                       sample.get(cell) if job == "active" else None))
+                                       sample.get(cell) if job in benchmod.ACTIVE_KINDS else None))
             running[future] = ("bench", cell, job)
 
         def fail(cell, error):
@@ -425,7 +427,7 @@ def run(cells, corner, build, jobs, sample=None):
                     ended(cell, "liberty", result["seconds_liberty"])
                     reports[cell] = result
                     reports[cell]["seconds"] = seconds[cell]
-                    reports[cell]["active_not_built"] = len(skipped[cell])
+                    reports[cell]["active_not_built"] = sum(entry["load"] == "active" for entry in skipped[cell])
     for group in groups:
         if tuple(group) not in started:
             for cell in group:
@@ -486,17 +488,18 @@ def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeli
         lines += [f"Lightest load, the smallest input capacitance of the library: {lightest}", ""]
     lines += ["Bench seconds add up the cell's jobs. A family is fitted as one job, and each member shows its time.", "",
               "| cell | bench seconds | fit seconds | step error | Liberty grids | bytes | interpolation worst ratio | "
-              "remedy | fit worst in-sample, capacitor | fit worst in-sample, active | groups off the active load | "
-              "in Liberty |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "remedy | fit worst in-sample, capacitor | fit worst in-sample, active | fit worst in-sample, active_fo1 | "
+              "groups off the active loads | in Liberty |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, report in sorted(reports.items()):
         lines.append(f"| {cell} | {report['seconds']['bench']:.0f} | {report['seconds']['fit']:.0f} | "
                      f"{report['bench']['step_error_pct']:.3f} % | "
                      f"{grid_text(report['grids'])} | {report['bytes']} | {report['worst_ratio']:.2f} | "
                      f"{report['remedy']} | {_worst_fit(report, 'capacitor')} | {_worst_fit(report, 'active')} | "
+                     f"{_worst_fit(report, 'active_fo1')} | "
                      f"{report['active_not_built']} | {'yes' if report['met'] else report['left_out']} |")
     for cell, error in sorted(failures.items()):
-        lines.append(f"| {cell} | | | | | | | | | | | failed: {error} |")
+        lines.append(f"| {cell} | | | | | | | | | | | | failed: {error} |")
     if fit_total is not None:
         lines += ["", f"The fits took {fit_total:.0f} core-seconds in all."]
     summary = {"wall_seconds": wall, "c_in": c_in, "c_in_by_step": again, "lightest_load": lightest,

@@ -90,6 +90,40 @@ def read_subckt(kit, cell):
     return Subckt(cell, ports, tuple(devices), dict(kit.supplies))
 
 
+def parasitics(kit, cell):
+    """The resistors and capacitors of an extracted cell, at its own level and in its net subcircuits, as
+    (element letter, ngspice name below the cell's instance, value in ohm or farad). A bench that scales the
+    cell as m copies alters each, capacitors times m and resistors over m. A plain netlist has none."""
+    if not kit.extracted:
+        return []
+    path = Path(kit.netlist)
+    lines, headers = _read_lines(path, path.stat().st_mtime_ns)
+    start = _definition(cell, lines, headers, path, cell)
+    out = []
+
+    def element(line, number, prefix):
+        tokens = line.split()
+        if len(tokens) < 4:
+            raise NetlistError(f"{cell}: {path.name} line {number}: '{line}' needs two nodes and a value")
+        try:
+            value = parse_value(tokens[3])
+        except ValueError as error:
+            raise NetlistError(f"{cell}: {path.name} line {number}: {error}") from None
+        out.append((tokens[0][0].lower(), prefix + tokens[0].lower(), value))
+
+    for number, line in _body(lines, start, cell, path, cell):
+        letter = line[0].upper()
+        if letter in "RC":
+            element(line, number, "")
+        elif letter == "X" and line.split()[-1] not in kit.devices:
+            tokens = line.split()
+            inner = _definition(tokens[-1], lines, headers, path, cell)
+            for inner_number, inner_line in _body(lines, inner, tokens[-1], path, cell):
+                if inner_line[0].upper() in "RC":
+                    element(inner_line, inner_number, tokens[0].lower() + ".")
+    return out
+
+
 def simulated_netlist(kit):
     """The netlist that the decks include. A kit whose simulator needs another element letter or fewer
     parameters gets a rewritten copy outside the project, named by the source's contents and the rewrite."""

@@ -1,8 +1,10 @@
 import csv
 import json
+import math
 import re
 import shutil
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import networkx as nx
@@ -144,15 +146,11 @@ def order(instances, outputs):
     return [by_name[name] for name in nx.topological_sort(graph)]
 
 
-def propagate(instances, cells, event, timing, ksr, loads):
-    """Arrival and slew at every switching net for one event. cells: {cell: (output pin, function tree)};
-    timing(instance, input pin, input edge, output edge, side levels, slew, load) gives (delay, slew) in ns,
-    or None where the pin has no arc that makes that edge; loads:
-    {net: its load}. Returns {net: (edge, arrival, slew, from)} and the nets' end levels."""
-    start = {net: levels[0] for net, levels in event.items()}
-    end = {net: levels[1] for net, levels in event.items()}
-    signal = {net: ("rise" if levels[1] else "fall", levels[2], levels[3], net)
-              for net, levels in event.items() if levels[0] != levels[1]}
+def levels(instances, cells, event):
+    """Each net's start and end level for one event, the inputs' from the event and every other net's from
+    its cell's function."""
+    start = {net: value[0] for net, value in event.items()}
+    end = {net: value[1] for net, value in event.items()}
     outputs = {cell: value[0] for cell, value in cells.items()}
     for instance in order(instances, outputs):
         out_pin, tree = cells[instance["cell"]]
@@ -160,19 +158,36 @@ def propagate(instances, cells, event, timing, ksr, loads):
         missing = [net for net in inputs.values() if net not in start]
         if missing:
             raise PropagationError(f"{instance['name']}: input net {missing[0]} has no level")
-        before = logicmod.evaluate(tree, {pin: start[net] for pin, net in inputs.items()})
-        after = logicmod.evaluate(tree, {pin: end[net] for pin, net in inputs.items()})
         net = instance["pins"][out_pin]
-        start[net], end[net] = before, after
-        if before == after:
+        start[net] = logicmod.evaluate(tree, {pin: start[n] for pin, n in inputs.items()})
+        end[net] = logicmod.evaluate(tree, {pin: end[n] for pin, n in inputs.items()})
+    return start, end
+
+
+def propagate(instances, cells, event, timing, ksr, loads=()):
+    """Arrival and slew at every switching net for one event. cells: {cell: (output pin, function tree)};
+    timing(instance, input pin, input edge, output edge, side levels, slew, output net, moving) gives (delay,
+    slew) in ns, or None where the pin has no arc that makes that edge, where moving is the set of nets that
+    switch in the event, the outputs of the load cells on the design's outputs (loads) among them. Returns
+    {net: (edge, arrival, slew, from)} and the nets' end levels."""
+    start, end = levels(list(instances) + list(loads), cells, event)
+    moving = {net for net in start if start[net] != end[net]}
+    signal = {net: ("rise" if value[1] else "fall", value[2], value[3], net)
+              for net, value in event.items() if value[0] != value[1]}
+    outputs = {cell: value[0] for cell, value in cells.items()}
+    for instance in order(instances, outputs):
+        out_pin = outputs[instance["cell"]]
+        net = instance["pins"][out_pin]
+        if net not in moving:
             continue
-        edge = "rise" if after else "fall"
+        inputs = {pin: n for pin, n in instance["pins"].items() if pin != out_pin}
+        edge = "rise" if end[net] else "fall"
         sides = {pin: end[n] for pin, n in inputs.items()}
         candidates = []
         for pin, source in inputs.items():
             if source not in signal:
                 continue
-            found = timing(instance, pin, signal[source][0], edge, sides, signal[source][2], loads[net])
+            found = timing(instance, pin, signal[source][0], edge, sides, signal[source][2], net, moving)
             if found is not None:
                 delay, slew = found
                 candidates.append((signal[source][1] + delay, slew, f"{instance['name']}/{pin}"))
@@ -187,12 +202,16 @@ def propagate(instances, cells, event, timing, ksr, loads):
 # GALE'S MODELS
 
 class Models:
-    """The active-load models of the kit's cells in a build, and the load ratio that a net gives its driver."""
+    """The active-load models of the kit's cells in a build, the load that a net gives its driver and the
+    fanout of its receivers."""
 
     def __init__(self, kit, corner, build):
         self.kit, self.corner, self.build = kit, corner, Path(build)
         self.logic, self.arcs, self.model, self.caps, self.surfaces = {}, {}, {}, {}, {}
+        self.loads, self.receivers = {}, {}
         self.held = 0           # lookups held at the edge of the fitted range
+        self.fanout_held = 0    # switching receivers whose fanout lies outside 1 to 4, taken at the nearer end
+        self.still = 0          # receivers whose output holds, taken at a fanout of four
 
     def cell(self, cell):
         if cell not in self.logic:
@@ -223,11 +242,53 @@ class Models:
         return self.caps[cell][pin][f"{edge}_capacitance"]
 
     def ratio(self, cell, cap):
+        self.cell(cell)
         model = self.model[cell]
         return ratio_from_cap(cap, model["drive_size"], model["c_in"])
 
-    def timing(self, instance, pin, in_edge, edge, sides, slew, cap):
-        """Delay and slew of the arc from pin to the output's edge on the active load. Of the vectors whose
+    def attach(self, instances):
+        """Each net's load, the mean of the rise and fall charge over swing of the input pins that it drives,
+        and its receivers with their pins' loads. The active load's ratio counts the load inverter's size,
+        whose input is c_in a size unit by charge over swing, so a driven pin's size is its charge over swing
+        in the same measure; its delay-equivalent capacitance, which the Liberty carries, would count the
+        Miller charge out twice."""
+        self.loads, self.receivers = {}, {}
+        for instance in instances:
+            out_pin = self.cell(instance["cell"])["outputs"][0]
+            for pin, net in instance["pins"].items():
+                if pin != out_pin:
+                    cap = (self.pin_cap(instance["cell"], pin, "rise") + self.pin_cap(instance["cell"], pin, "fall")) / 2
+                    self.loads[net] = self.loads.get(net, 0.0) + cap
+                    self.receivers.setdefault(net, []).append((instance["cell"], instance["pins"][out_pin], cap))
+        return self.loads
+
+    def fanout_share(self, net, moving):
+        """Where the net's receivers stand between the active_fo1 load (0) and the active load (1): each
+        receiver's log of its own load ratio over log 4, within 0 and 1, averaged by its pin's load. A
+        receiver whose output holds sends no Miller charge back and stands at 1."""
+        receivers = self.receivers.get(net)
+        if not receivers:
+            raise PropagationError(f"net {net} drives no input, so its load is not known")
+        total = weighted = 0.0
+        top = math.log(benchmod.RECEIVER_FANOUT["active"])
+        for cell, out, cap in receivers:
+            if out in moving:
+                load = self.loads.get(out, 0.0)
+                fanout = self.ratio(cell, load) if load > 0 else 0.0
+                low, high = benchmod.RECEIVER_FANOUT["active_fo1"], benchmod.RECEIVER_FANOUT["active"]
+                if not low <= fanout <= high:
+                    self.fanout_held += 1
+                share = min(max(math.log(max(fanout, low)) / top, 0.0), 1.0)
+            else:
+                self.still += 1
+                share = 1.0
+            total += cap
+            weighted += cap * share
+        return weighted / total
+
+    def timing(self, instance, pin, in_edge, edge, sides, slew, net, moving):
+        """Delay and slew of the arc from pin to the output's edge, between the active_fo1 and active
+        models by the fanout of the net's receivers (linear in the log of the fanout). Of the vectors whose
         sense turns in_edge into edge, the one whose side inputs stand at their end levels, or else the
         slowest."""
         cell = instance["cell"]
@@ -242,42 +303,49 @@ class Models:
                     chosen.append((index, vector))
         if not chosen:
             return None
-        # A vector that the build left off the active load stands aside, so the slowest built one stands in
+        # A vector that the build left off the active loads stands aside, so the slowest built one stands in
         # for the side levels it had.
         built = [(index, vector) for index, vector in chosen
-                 if (pin, "combinational", index, "active", f"cell_{edge}") in self.surfaces[cell]]
+                 if all((pin, "combinational", index, load, f"cell_{edge}") in self.surfaces[cell]
+                        for load in benchmod.ACTIVE_KINDS)]
         if not built:
-            raise PropagationError(f"{cell}: no active-load model of {pin} makes its output {edge}; the build left "
-                                   f"every such vector off the active load")
-        chosen = built
-        ratio = self.ratio(cell, cap)
+            raise PropagationError(f"{cell}: no model of {pin} on both active loads makes its output {edge}; the "
+                                   f"build left every such vector off them")
+        if net not in self.loads:
+            raise PropagationError(f"net {net} drives no input, so its load is not known")
+        ratio = self.ratio(cell, self.loads[net])
+        share = self.fanout_share(net, moving)
         size = self.model[cell]["drive_size"]
         results = []
-        for index, vector in chosen:
-            delay = self._surface(cell, pin, index, f"cell_{edge}")
-            slew_surface = self._surface(cell, pin, index, f"{edge}_transition")
-            # A slew or load past the fitted range is held at its edge, as a table's last point would hold
-            # it, and counted.
-            low, high = delay["bounds_slew"][0], delay["bounds_slew"][-1]
-            lightest, heaviest = 10 ** delay["bounds_logh"][0], 10 ** delay["bounds_logh"][-1]
-            held_slew, held_ratio = min(max(slew, low), high), min(max(ratio, lightest), heaviest)
-            if (held_slew, held_ratio) != (slew, ratio):
-                self.held += 1
-            try:
-                values = (float(fitmod.evaluate(delay, held_slew, held_ratio, size=size)),
-                          float(fitmod.evaluate(slew_surface, held_slew, held_ratio, size=size)))
-            except rg.OutOfRange as error:
-                raise PropagationError(f"{instance['name']} {pin}: {error}") from None
+        for index, vector in built:
+            values = {}
+            for load in benchmod.ACTIVE_KINDS:
+                delay = self._surface(cell, pin, index, load, f"cell_{edge}")
+                slew_surface = self._surface(cell, pin, index, load, f"{edge}_transition")
+                # A slew or load past the fitted range is held at its edge, as a table's last point would
+                # hold it, and counted.
+                low, high = delay["bounds_slew"][0], delay["bounds_slew"][-1]
+                lightest, heaviest = 10 ** delay["bounds_logh"][0], 10 ** delay["bounds_logh"][-1]
+                held_slew, held_ratio = min(max(slew, low), high), min(max(ratio, lightest), heaviest)
+                if (held_slew, held_ratio) != (slew, ratio):
+                    self.held += 1
+                try:
+                    values[load] = (float(fitmod.evaluate(delay, held_slew, held_ratio, size=size)),
+                                    float(fitmod.evaluate(slew_surface, held_slew, held_ratio, size=size)))
+                except rg.OutOfRange as error:
+                    raise PropagationError(f"{instance['name']} {pin}: {error}") from None
+            (heavy_delay, heavy_slew), (light_delay, light_slew) = values["active"], values["active_fo1"]
             matches = all(sides.get(side) == level for side, level in vector["side"].items())
-            results.append((matches, values))
+            results.append((matches, (light_delay + share * (heavy_delay - light_delay),
+                                      light_slew + share * (heavy_slew - light_slew))))
         exact = [values for matches, values in results if matches]
         return exact[0] if exact else max(values for _, values in results)
 
-    def _surface(self, cell, pin, vector, quantity):
-        key = (pin, "combinational", vector, "active", quantity)
+    def _surface(self, cell, pin, vector, load, quantity):
+        key = (pin, "combinational", vector, load, quantity)
         if key not in self.surfaces[cell]:
-            raise PropagationError(f"{cell}: no active-load model of {pin} vector {vector} {quantity}; the build "
-                                   f"left it off the active load")
+            raise PropagationError(f"{cell}: no {load} model of {pin} vector {vector} {quantity}; the build left it "
+                                   f"off that load")
         return self.surfaces[cell][key]
 
 
@@ -432,9 +500,15 @@ def stretched(events, kit):
                    for pin, (start, end, arrival, slew) in event.items()} for name, event in events.items()}
 
 
+def is_buffer(logic):
+    """A cell with one input and one output whose function is that input."""
+    output = logic["outputs"][0]
+    return len(logic["inputs"]) == 1 and logic["functions"][output].strip() == logic["inputs"][0]
+
+
 def map_design(kit, corner, design, build_root, models):
-    """Yosys maps the design onto the library just written, on the cells whose active-load models the build
-    holds; returns the build folder, module, ports and instances."""
+    """Yosys maps the design onto the library just written, on the cells that the build holds on both active
+    loads; returns the build folder, module, ports and instances."""
     root = Path.cwd()
     build = Path(build_root) / "propagation" / f"{kit.tag(corner)}_{design['name']}"
     build.mkdir(parents=True, exist_ok=True)
@@ -443,10 +517,13 @@ def map_design(kit, corner, design, build_root, models):
         raise PropagationError(f"{liberty} is missing; run make lib first")
     usable = sorted(cell for cell in pathmod.library_cells(kit)
                     if (Path(build_root) / "models" / corner / f"{cell}.json").exists()
-                    and any(s["load"] == "active" for s in fitmod.read_model(
-                        Path(build_root) / "models" / corner / f"{cell}.json")["surfaces"]))
+                    and set(benchmod.ACTIVE_KINDS) <= {s["load"] for s in fitmod.read_model(
+                        Path(build_root) / "models" / corner / f"{cell}.json")["surfaces"]})
     present = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", liberty.read_text(), re.M))
-    avoid = " ".join(f"-dont_use {cell}" for cell in sorted(present - set(usable)))
+    # Yosys's abc stops ("ABC failed with status B") on a library without a buffer, so a buffer stays in
+    # even without its active models; a design that it maps onto one then fails in read_json by name.
+    buffers = {cell for cell in present - set(usable) if is_buffer(models.cell(cell))}
+    avoid = " ".join(f"-dont_use {cell}" for cell in sorted(present - set(usable) - buffers))
     script = build / Path(design["script"]).name
     script.write_text((root / design["script"]).read_text().replace("{{dont_use}}", avoid))
     try:
@@ -465,11 +542,11 @@ def compare(kit, corner, design, build_root):
     header = kitmod.read_header(kit, corner)
     inputs = [port for direction, port in ports if direction == "input"]
     outputs = [port for direction, port in ports if direction == "output"]
-    functions = models.functions(sorted({instance["cell"] for instance in instances}))
-    load_cell = kit.cell(pathmod.LOAD)
-    loaded = instances + pathmod.with_loads(build / f"{design['name']}_mapped.v", build / "top.v", outputs, load_cell)
-
-    loads = net_loads(models, loaded)
+    load_cells = pathmod.with_loads(build / f"{design['name']}_mapped.v", build / "top.v", outputs,
+                                    kit.cell(pathmod.LOAD))
+    loaded = instances + load_cells
+    functions = models.functions(sorted({instance["cell"] for instance in loaded}))
+    models.attach(loaded)
 
     stated = stretched(read_events(design["events"]), kit)
     for name, event in stated.items():
@@ -494,7 +571,7 @@ def compare(kit, corner, design, build_root):
     switching = {}
     for ksr in KSR:
         for name, event in events.items():
-            signal, _ = propagate(instances, functions, event, models.timing, ksr, loads)
+            signal, _ = propagate(instances, functions, event, models.timing, ksr, load_cells)
             switching[name] = [(output, signal[output][0]) for output in outputs if output in signal]
             for output in outputs:
                 if output in signal:
@@ -514,26 +591,13 @@ def compare(kit, corner, design, build_root):
                    "gale": {ksr: gale[(ksr, name, output)] for ksr in KSR}}
             rows.append(row)
             if row["critical"]:
-                error = 100 * (row["gale"][0.0][0] - measured[0]) / abs(measured[0])
-                if abs(error) > pathmod.BOUND_PCT:
-                    failures.append(f"failed path: {design['name']} {name} {output} {edge}: GALE {error:+.1f} % "
-                                    f"against ngspice, past the {pathmod.BOUND_PCT:g} % bound")
-    return rows, failures, unmatched
-
-
-def net_loads(models, instances):
-    """Each net's load: the mean of the rise and fall charge over swing of the input pins that it drives.
-    The active load's ratio counts the load inverter's size, whose input is c_in a size unit by charge over
-    swing, so a driven pin's size is its charge over swing in the same measure; its delay-equivalent
-    capacitance, which the Liberty carries, would count the Miller charge out twice."""
-    loads = {}
-    for instance in instances:
-        out_pin = models.cell(instance["cell"])["outputs"][0]
-        for pin, net in instance["pins"].items():
-            if pin != out_pin:
-                cap = (models.pin_cap(instance["cell"], pin, "rise") + models.pin_cap(instance["cell"], pin, "fall")) / 2
-                loads[net] = loads.get(net, 0.0) + cap
-    return loads
+                for ksr in KSR:
+                    error = error_pct(row["gale"][ksr][0], measured[0])
+                    if abs(error) > pathmod.BOUND_PCT:
+                        failures.append(f"failed path: {design['name']} {name} {output} {edge}: GALE at k_sr {ksr:g} "
+                                        f"{error:+.1f} % against ngspice, past the {pathmod.BOUND_PCT:g} % bound")
+    counts = {"held": models.held, "fanout_held": models.fanout_held, "still": models.still}
+    return rows, failures, unmatched, counts
 
 
 def error_pct(value, reference):
@@ -563,43 +627,53 @@ def report(kit, corner, build_root, results):
              "timed as make paths times a path.", ""]
     failures = []
     notes = []
-    for design, (rows, failed, unmatched) in results.items():
+    for design, (rows, failed, unmatched, counts) in results.items():
         failures += failed
         notes += unmatched
-        lines += [f"## {design}", "", "| event | output | ngspice arrival, slew | OpenSTA | " +
-                  " | ".join(f"GALE k_sr {k:g}" for k in KSR) + " |", "|---|---|---|---|" + "---|" * len(KSR)]
-        for row in rows:
-            if row["critical"]:
-                continue
-            spice = row["spice"]
-            cells = [f"{spice[0]:.5g}, {spice[1]:.4g}"]
-            cells.append(f"{row['sta'][0]:.5g} ({error_pct(row['sta'][0], spice[0]):+.1f} %)" if row["sta"] else "none")
-            cells += [f"{row['gale'][k][0]:.5g} ({error_pct(row['gale'][k][0], spice[0]):+.1f} %), "
-                      f"{row['gale'][k][1]:.4g}" for k in KSR]
-            lines.append(f"| {row['event']} | {row['output']} {row['edge']} | " + " | ".join(cells) + " |")
+        lines += [f"## {design}", ""]
         for critical, label in ((False, "stated events"), (True, "critical paths")):
+            lines += [f"### {label.capitalize()}", "", "| event | output | ngspice arrival, slew | OpenSTA | " +
+                      " | ".join(f"GALE k_sr {k:g}" for k in KSR) + " |", "|---|---|---|---|" + "---|" * len(KSR)]
+            for row in rows:
+                if row["critical"] != critical:
+                    continue
+                spice = row["spice"]
+                cells = [f"{spice[0]:.5g}, {spice[1]:.4g}"]
+                cells.append(f"{row['sta'][0]:.5g} ({error_pct(row['sta'][0], spice[0]):+.1f} %), {row['sta'][1]:.4g}"
+                             if row["sta"] else "none")
+                cells += [f"{row['gale'][k][0]:.5g} ({error_pct(row['gale'][k][0], spice[0]):+.1f} %), "
+                          f"{row['gale'][k][1]:.4g}" for k in KSR]
+                lines.append(f"| {row['event']} | {row['output']} {row['edge']} | " + " | ".join(cells) + " |")
             figures = summary(rows, critical)
             count = sum(1 for row in rows if row["critical"] == critical)
             parts = [f"k_sr {k:g}: worst {figures[k][0]:.2f} %, mean {figures[k][1]:.2f} %" for k in KSR if figures[k]]
             if figures["sta"]:
                 parts.append(f"OpenSTA: worst {figures['sta'][0]:.2f} %, mean {figures['sta'][1]:.2f} %")
-            lines += ["", f"Arrival against ngspice over {count} output edges of the {label}: " + "; ".join(parts) + "."]
-        lines.append("")
+            lines += ["", f"Arrival against ngspice over {count} output edges of the {label}: " + "; ".join(parts) + ".",
+                      ""]
+        lines += [f"Over every event at the three k_sr, model lookups held at the edge of the fitted slew or load "
+                  f"range: {counts['held']}. Receivers "
+                  f"whose own load ratio lies outside 1 to 4, taken at the nearer active load: {counts['fanout_held']}; "
+                  f"receivers whose output holds, taken at a fanout of four: {counts['still']}.", ""]
     lines += ["## Critical paths not timed", ""] + [f"- {note}" for note in notes or ["none"]]
     lines += ["", "## Failures", ""] + (failures or ["none"])
     reports = Path(build_root) / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / f"propagation_{kit.tag(corner)}.md").write_text("\n".join(lines) + "\n")
     data = {design: {"rows": [{**row, "gale": {str(k): v for k, v in row["gale"].items()}} for row in rows],
-                     "failures": failed, "not_timed": unmatched} for design, (rows, failed, unmatched) in results.items()}
+                     "failures": failed, "not_timed": unmatched, "counts": counts}
+            for design, (rows, failed, unmatched, counts) in results.items()}
     (reports / f"propagation_{kit.tag(corner)}.json").write_text(json.dumps(data, indent=1))
     print("\n".join(lines))
     return failures
 
 
-def propagation(corner, build_root):
+def propagation(corner, build_root, jobs=1):
+    """Every design's comparison, one worker a design, each in a folder of its own; the number of failures."""
     kit = kitmod.open_kit()
-    results = {design["name"]: compare(kit, corner, design, build_root) for design in DESIGNS}
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(DESIGNS)))) as pool:
+        futures = {design["name"]: pool.submit(compare, kit, corner, design, build_root) for design in DESIGNS}
+        results = {name: future.result() for name, future in futures.items()}
     return len(report(kit, corner, build_root, results))
 
 
@@ -612,12 +686,13 @@ def propagate_design(corner, build_root, name, ksr):
     models = Models(kit, corner, build_root)
     build, _, _, ports, instances = map_design(kit, corner, design, build_root, models)
     outputs = [port for direction, port in ports if direction == "output"]
-    functions = models.functions(sorted({instance["cell"] for instance in instances}))
-    loaded = instances + pathmod.with_loads(build / f"{name}_mapped.v", build / "top.v", outputs, kit.cell(pathmod.LOAD))
-    loads = net_loads(models, loaded)
+    load_cells = pathmod.with_loads(build / f"{name}_mapped.v", build / "top.v", outputs, kit.cell(pathmod.LOAD))
+    loaded = instances + load_cells
+    functions = models.functions(sorted({instance["cell"] for instance in loaded}))
+    models.attach(loaded)
     lines = [f"# {name} at k_sr {ksr:g}", "", "| event | output | edge | arrival ns | slew ns | from |", "|---|---|---|---|---|---|"]
     for event_name, event in stretched(read_events(design["events"]), kit).items():
-        signal, _ = propagate(instances, functions, event, models.timing, ksr, loads)
+        signal, _ = propagate(instances, functions, event, models.timing, ksr, load_cells)
         for output in outputs:
             if output in signal:
                 edge, arrival, slew, source = signal[output]

@@ -7,10 +7,11 @@ from scipy.stats import qmc
 from gale import fit as fitmod
 from gale import liberty as libmod
 from gale import regions as rg
-from gale.bench import FIT_SHARE, LOAD_KINDS, QUANTITIES_OF, SLEWS
+from gale.bench import FIT_SHARE, LOAD_KINDS, MILLER_KINDS, QUANTITIES_OF, SLEWS
 from gale.loads import cap_from_ratio, ratio_from_cap
 
 SEED = 2005
+FO1_SEED_OFFSET = 1         # the active_fo1 points take seed 2006
 POINTS = 12
 QUARTER = 0.25
 BOUND_PCT, BOUND_NS = fitmod.BOUND_PCT, fitmod.BOUND_NS
@@ -38,13 +39,17 @@ def off_lattice(value, axis):
 def draw(groups, seed=SEED, slews=SLEWS):
     """groups: (cell, output, input, timing_type, vector, drive size um, c_in pF/um, lightest load ratio,
     training axes {load: ratios}) in a fixed order. One Latin hypercube of POINTS per group and load kind,
-    all from one generator, over log h from the cell's lightest load ratio to 2, moved off the training
-    lattice."""
-    sampler = qmc.LatinHypercube(d=2, seed=np.random.default_rng(seed))
+    over log h from the cell's lightest load ratio to 2, moved off the training lattice. The first
+    release's two load kinds draw from one generator; the second release's active_fo1 load draws from one
+    of its own, so that the first two keep the points they had."""
+    first = qmc.LatinHypercube(d=2, seed=np.random.default_rng(seed))
+    samplers = {load: first for load in MILLER_KINDS}
+    samplers["active_fo1"] = qmc.LatinHypercube(d=2, seed=np.random.default_rng(seed + FO1_SEED_OFFSET))
     slews = np.array(slews)
     rows = []
     for cell, output, pin, kind, vector, drive, c_in, lightest, axes in groups:
         for load in LOAD_KINDS:
+            sampler = samplers[load]
             logs = np.log10(axes[load])
             low, high = np.log10(lightest), logs[-1]
             if low < logs[0] - 1e-9:

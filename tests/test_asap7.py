@@ -14,7 +14,7 @@ from gale.kit import KITS, KitError, kit_from, open_kit, read_header
 from gale.kitref import compare_logic
 from gale.liberty import LibertyError, render_cell
 from gale.logic import derive
-from gale.netlist import NetlistError, read_subckt, simulated_netlist
+from gale.netlist import NetlistError, parasitics, read_subckt, simulated_netlist
 
 CASES = Path(__file__).parent / "cases"
 
@@ -138,6 +138,57 @@ def test_extracted_faults_fail(kit, cell, cause):
     with pytest.raises(NetlistError, match=f"^{cell}: ") as error:
         read_subckt(case_kit(kit, "asap7_errors.sp"), cell)
     assert cause in str(error.value)
+
+
+def test_parasitics_of_an_extracted_cell_and_none_in_a_plain_one(kit):
+    found = parasitics(case_kit(kit, "asap7_form.sp"), "case_nand2")
+    # each net subcircuit's elements below its instance, named as ngspice names them
+    assert ("c", "x_pm_case_nand2%a.c1", pytest.approx(0.00696817e-15)) in found
+    assert ("r", "x_pm_case_nand2%y.r1", pytest.approx(19.3796)) in found
+    assert sum(value for letter, _, value in found if letter == "c") == pytest.approx(
+        (0.000800008 + 0.00696817 + 0.00193893 + 0.00777317) * 1e-15 + sum(
+            value for letter, name, value in found if letter == "c" and "." not in name))
+    assert parasitics(open_kit(), "sg13g2_inv_1") == []
+    with pytest.raises(NetlistError, match="needs two nodes and a value"):
+        parasitics(case_kit(kit, "asap7_errors.sp"), "case_cap_no_value")
+
+
+def test_active_load_scales_the_inverter_nets_as_copies_would(kit, tmp_path):
+    # The active load at two copies' worth against two INVx1 written out (finding B19). The load inverter's
+    # nets scale with its fins, so both have the same capacitance and the same Miller charge.
+    from gale.arcs import discover
+    from gale.benches import Bench
+
+    header = read_header(kit, "tt")
+    logic = derive(read_subckt(kit, "INVx1_ASAP7_75t_R"))
+    size = logic["output_stage"]["Y"]["size"]
+    c_in = 0.6147e-3 / size
+    sweep = Bench(kit, "tt", header, tmp_path)
+    slew = 0.02
+    row = sweep.sweep(logic, discover(logic), c_in, "active", [slew], [2.0])[0]
+    ramp = slew / bench.ramp_share(header)
+    load = bench.RECEIVER_FANOUT["active"] * c_in * size * 2 * 1e-12
+    deck = f"""GALE two INVx1 copies
+{kit.model_lines("tt")}
+.include {simulated_netlist(kit)}
+{kit.supply_lines("0.7")}
+VA A 0 PWL(0 0 0.1n 0 {0.1 + ramp!r}n 0.7)
+XDUT VSS VDD A Y INVx1_ASAP7_75t_R
+XL1 VSS VDD Y L INVx1_ASAP7_75t_R
+XL2 VSS VDD Y L INVx1_ASAP7_75t_R
+CL L 0 {load!r}
+.control
+set num_threads=1
+tran 0.02p 0.4n 0 0.02p
+meas tran d1 trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 fall=1
+echo "GALE $&d1"
+echo "GALE done"
+quit
+.endc
+.end
+"""
+    delay = bench.gale_lines(bench.run_ngspice(deck, tmp_path / "copies", kit), 1, "copies")[0][0]
+    assert row["cell_fall"] == pytest.approx(delay * 1e9, rel=0.005)
 
 
 # SIMULATED NETLIST

@@ -243,6 +243,31 @@ def test_active_load_alter_equals_netlist_multiplier(tmp_path):
     assert rows[1]["cell_fall"] > 1.5 * rows[0]["cell_fall"]
 
 
+def test_active_fo1_load_equals_its_netlist_and_lengthens_the_slew(tmp_path):
+    # Each active load against the same load written out in tests/cases/receiver_fanout.sp, and the driver's
+    # slew on the two (finding B18): the load inverter's own fanout moves the 20-80 % slew of sg13g2_nor2_1
+    # and hardly its 50 % delay.
+    kit = open_kit()
+    logic, arcs = cell_arcs(kit, "sg13g2_nor2_1")
+    inverter, _ = cell_arcs(kit, "sg13g2_inv_1")
+    sweep = Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    size, inverter_size = logic["output_stage"]["Y"]["size"], inverter["output_stage"]["Y"]["size"]
+    c_in = 3.734e-3 / inverter_size
+    rows = {load: sweep.sweep(logic, arcs, c_in, load, [0.1], [3.0], chosen={("A", 0)})[0]
+            for load in ("active", "active_fo1")}
+    template = (Path(__file__).parent / "cases" / "receiver_fanout.sp").read_text().replace("{{netlist}}",
+                                                                                          str(kit.netlist))
+    m = 3.0 * size / inverter_size
+    for load, fanout in (("active", 4), ("active_fo1", 1)):
+        loads = f"XL1 L1 Y VDD VSS sg13g2_inv_1 m={m!r}\nCL1 L1 0 {{{fanout}*{m!r}*cinv}}"
+        delay, slew = bench.gale_lines(bench.run_ngspice(template.replace("{{loads}}", loads), tmp_path / load, kit),
+                                       2, load)[0]
+        assert rows[load]["cell_rise"] == pytest.approx(delay * 1e9, rel=0.003)
+        assert rows[load]["rise_transition"] == pytest.approx(slew * 1e9, rel=0.003)
+    assert rows["active_fo1"]["rise_transition"] > 1.25 * rows["active"]["rise_transition"]
+    assert rows["active_fo1"]["cell_rise"] == pytest.approx(rows["active"]["cell_rise"], rel=0.02)
+
+
 def test_enable_vectors_start_at_their_own_rail(tmp_path):
     # Without reset, a vector that took its start level from the vector before would change with their order.
     kit = open_kit()

@@ -129,11 +129,14 @@ def test_not_built_lists_what_the_active_load_leaves_out():
     arcs = discover(derive(read_subckt(kit, "sg13g2_o21ai_1")))
     assert flow.not_built(arcs, None, True) == []
     left = flow.not_built(arcs, {("A1", 0), ("A2", 0), ("B1", 0)}, True)
-    assert [(entry["input"], entry["vector"], entry["when"]) for entry in left] == [("B1", 1, "A1&!A2"),
-                                                                                    ("B1", 2, "A1&A2")]
-    assert len(flow.not_built(arcs, None, False)) == 5
+    # each active load kind lists the groups it leaves out
+    assert [(entry["load"], entry["input"], entry["vector"], entry["when"]) for entry in left] == [
+        ("active", "B1", 1, "A1&!A2"), ("active", "B1", 2, "A1&A2"),
+        ("active_fo1", "B1", 1, "A1&!A2"), ("active_fo1", "B1", 2, "A1&A2")]
+    assert len(flow.not_built(arcs, None, False)) == 10
     ebufn = discover(derive(read_subckt(kit, "sg13g2_ebufn_2")))
-    assert sorted((entry["input"], entry["timing_type"]) for entry in flow.not_built(ebufn, None, False)) == [
+    assert sorted((entry["input"], entry["timing_type"]) for entry in flow.not_built(ebufn, None, False)
+                  if entry["load"] == "active") == [
         ("A", "combinational"), ("TE_B", "three_state_disable"), ("TE_B", "three_state_enable")]
 
 

@@ -34,14 +34,16 @@ INSTANCES = [{"cell": "nand", "name": "u1", "pins": {"A": "a", "B": "b", "Y": "n
              {"cell": "inv", "name": "u2", "pins": {"A": "n1", "Y": "y"}}]
 
 
-def linear(instance, pin, in_edge, edge, sides, slew, load):
-    # a made-up model: delay 10 ps + 0.5 of the input slew + 20 ps a unit of load, slew 30 ps a unit of load
-    return 0.01 + 0.5 * slew + 0.02 * load, 0.03 * load
+def made_up(loads):
+    """A made-up model: delay 10 ps + 0.5 of the input slew + 20 ps a unit of load, slew 30 ps a unit of load."""
+    def timing(instance, pin, in_edge, edge, sides, slew, net, moving):
+        return 0.01 + 0.5 * slew + 0.02 * loads[net], 0.03 * loads[net]
+    return timing
 
 
-def test_one_gate_against_a_hand_calculation():
+def test_the_arithmetic_of_two_gates_against_a_hand_calculation():
     event = {"a": (0, 1, 0.1, 0.04), "b": (1, 1, None, None)}
-    signal, end = prop.propagate(INSTANCES, {"nand": NAND, "inv": INV}, event, linear, 0.5, {"n1": 2.0, "y": 1.0})
+    signal, end = prop.propagate(INSTANCES, {"nand": NAND, "inv": INV}, event, made_up({"n1": 2.0, "y": 1.0}), 0.5)
     # nand: 0.1 + 0.01 + 0.02 + 0.04 = 0.17, slew 0.06; inverter: 0.17 + 0.01 + 0.03 + 0.02 = 0.23, slew 0.03
     assert signal["n1"][:3] == ("fall", pytest.approx(0.17), pytest.approx(0.06))
     assert signal["y"][:3] == ("rise", pytest.approx(0.23), pytest.approx(0.03))
@@ -51,9 +53,8 @@ def test_one_gate_against_a_hand_calculation():
 def test_k_sr_picks_the_slower_edge_from_the_earlier_input():
     # a arrives first on a slow slew, b later on a fast one
     event = {"a": (0, 1, 0.0, 0.4), "b": (0, 1, 0.1, 0.01)}
-    loads = {"n1": 1.0, "y": 1.0}
     cells = {"nand": NAND, "inv": INV}
-    late = prop.propagate(INSTANCES, cells, event, linear, 0.0, loads)[0]["n1"]
+    late = prop.propagate(INSTANCES, cells, event, made_up({"n1": 1.0, "y": 1.0}), 0.0)[0]["n1"]
     assert late[3] == "u1/A" and late[1] == pytest.approx(0.0 + 0.01 + 0.2 + 0.02)
     both = [(0.23, 0.03, "u1/A"), (0.135, 0.03, "u1/B")]
     assert prop.select(both, 1.0)[2] == "u1/A"
@@ -61,7 +62,7 @@ def test_k_sr_picks_the_slower_edge_from_the_earlier_input():
 
 def test_an_output_without_a_switching_input_holds():
     event = {"a": (1, 1, None, None), "b": (0, 0, None, None)}
-    signal, end = prop.propagate(INSTANCES, {"nand": NAND, "inv": INV}, event, linear, 0.5, {"n1": 1.0, "y": 1.0})
+    signal, end = prop.propagate(INSTANCES, {"nand": NAND, "inv": INV}, event, made_up({"n1": 1.0, "y": 1.0}), 0.5)
     assert "y" not in signal and end["y"] == 0
 
 
@@ -70,6 +71,115 @@ def test_a_loop_fails():
             {"cell": "inv", "name": "u2", "pins": {"A": "n1", "Y": "y"}}]
     with pytest.raises(prop.PropagationError, match="loop"):
         prop.order(loop, {"inv": "Y"})
+
+
+# GALE'S MODELS BETWEEN THE TWO ACTIVE LOADS
+
+C_IN, SIZE = 0.002, 2.0         # pF a size unit, and every made-up cell's size
+
+
+def constant(value):
+    """A surface whose every region is the constant value (one term with zero exponents)."""
+    from gale import regions as rg
+
+    bounds_s, bounds_h = rg.tile_bounds("4x4")
+    regions = [{"i": i, "j": j, "box": [], "params": [[value, 0.0, 0.0, 0.0]], "terms": 1, "worst_ratio": 0.0,
+                "pruned": None} for i, j in rg.regions("4x4")]
+    return {"lattice": "4x4", "shift": 0.0, "bounds_slew": bounds_s, "bounds_logh": bounds_h, "regions": regions}
+
+
+def made_up_models(values, pin_cap=0.004):
+    """Models of an inverter 'inv' and a two-input nand 'nand' (one vector each pin), both constant on each
+    active load: values {load: (delay, slew)}. A pin's charge over swing is pin_cap pF."""
+    models = prop.Models(None, "typ", "/nonexistent")
+    for cell, pins in (("inv", {"A": {}}), ("nand", {"A": {"B": 1}, "B": {"A": 1}})):
+        models.logic[cell] = {"outputs": ["Y"]}
+        models.arcs[cell] = {"arcs": [{"input": pin, "timing_type": "combinational",
+                                       "vectors": [{"sense": "negative_unate", "side": side}]}
+                                      for pin, side in pins.items()]}
+        models.model[cell] = {"drive_size": SIZE, "c_in": C_IN}
+        models.caps[cell] = {pin: {"rise_capacitance": pin_cap, "fall_capacitance": pin_cap} for pin in pins}
+        models.surfaces[cell] = {}
+        for load, (delay, slew) in values.items():
+            for pin in pins:
+                for edge in ("rise", "fall"):
+                    models.surfaces[cell][(pin, "combinational", 0, load, f"cell_{edge}")] = constant(delay)
+                    models.surfaces[cell][(pin, "combinational", 0, load, f"{edge}_transition")] = constant(slew)
+    return models
+
+
+def receiver_chain(fanout):
+    """nand u1 drives net n1 into inverter u2, whose output y is loaded by inverters worth fanout times its
+    own size (a load ratio of fanout)."""
+    count = 4
+    loads = [{"cell": "inv", "name": f"l{k}", "pins": {"A": "y", "Y": f"o{k}"}} for k in range(count)]
+    return INSTANCES + loads, fanout * C_IN * SIZE / count
+
+
+def test_one_gate_between_the_active_loads_against_a_hand_calculation():
+    models = made_up_models({"active": (0.030, 0.020), "active_fo1": (0.050, 0.040)})
+    loaded, cap = receiver_chain(2.0)
+    models.caps["inv"]["A"] = {"rise_capacitance": cap, "fall_capacitance": cap}
+    models.attach(loaded)
+    event = {"a": (0, 1, 0.1, 0.04), "b": (1, 1, None, None)}
+    signal, _ = prop.propagate(INSTANCES, {"nand": NAND, "inv": INV}, event, models.timing, 0.0, loaded[2:])
+    # u2 drives a load ratio of 2, so n1 stands log 2 / log 4 = 0.5 of the way from active_fo1 to active:
+    # arrival 0.1 + 0.05 - 0.5 * 0.02 = 0.14, slew 0.04 - 0.5 * 0.02 = 0.03
+    assert signal["n1"][:3] == ("fall", pytest.approx(0.14), pytest.approx(0.03))
+    # y's receivers switch with no load of their own, a fanout under 1, taken at active_fo1 and counted
+    assert signal["y"][1] == pytest.approx(0.14 + 0.05) and models.fanout_held == 4
+
+
+@pytest.mark.parametrize("fanout, share, held", [(0.99, 0.0, 1), (1.0, 0.0, 0), (4.0, 1.0, 0), (4.01, 1.0, 1)])
+def test_receiver_fanout_just_inside_and_past_each_end(fanout, share, held):
+    models = made_up_models({"active": (0.030, 0.020), "active_fo1": (0.050, 0.040)})
+    loaded, cap = receiver_chain(fanout)
+    models.caps["inv"]["A"] = {"rise_capacitance": cap, "fall_capacitance": cap}
+    models.attach(loaded)
+    assert models.fanout_share("n1", {"n1", "y"}) == pytest.approx(share)
+    assert models.fanout_held == held
+
+
+def test_a_receiver_that_holds_stands_at_four_and_unequal_receivers_weigh_by_their_load():
+    for reverse in (False, True):
+        # u2's output holds and u3's switches into a load ratio of 1: shares 1 and 0, weighed 6 to 4 by pin load
+        models = make_two_receivers(reverse)
+        assert models.fanout_share("n1", {"n1", "z"}) == pytest.approx(0.6) and models.still == 1
+        # u2's switches into a load ratio of 1 and u3's holds
+        models = make_two_receivers(reverse)
+        assert models.fanout_share("n1", {"n1", "y"}) == pytest.approx(0.4) and models.still == 1
+
+
+def make_two_receivers(reverse):
+    models = made_up_models({"active": (0.030, 0.020), "active_fo1": (0.050, 0.040)})
+    instances = [{"cell": "nand", "name": "u1", "pins": {"A": "a", "B": "b", "Y": "n1"}},
+                 {"cell": "nand", "name": "u2", "pins": {"A": "n1", "B": "c", "Y": "y"}},
+                 {"cell": "inv", "name": "u3", "pins": {"A": "n1", "Y": "z"}},
+                 {"cell": "inv", "name": "u4", "pins": {"A": "y", "Y": "o1"}},
+                 {"cell": "inv", "name": "u5", "pins": {"A": "z", "Y": "o2"}}]
+    if reverse:
+        instances.reverse()
+    models.caps["nand"]["A"] = {"rise_capacitance": 0.006, "fall_capacitance": 0.006}
+    models.caps["inv"]["A"] = {"rise_capacitance": C_IN * SIZE, "fall_capacitance": C_IN * SIZE}
+    models.attach(instances)
+    return models
+
+
+def test_a_model_off_one_active_load_fails():
+    models = made_up_models({"active": (0.030, 0.020)})
+    loaded, cap = receiver_chain(2.0)
+    models.attach(loaded)
+    event = {"a": (0, 1, 0.1, 0.04), "b": (1, 1, None, None)}
+    with pytest.raises(prop.PropagationError, match="on both active loads"):
+        prop.propagate(INSTANCES, {"nand": NAND, "inv": INV}, event, models.timing, 0.0, loaded[2:])
+
+
+def test_a_net_that_drives_nothing_fails():
+    models = made_up_models({"active": (0.030, 0.020), "active_fo1": (0.050, 0.040)})
+    models.attach(INSTANCES)
+    event = {"a": (0, 1, 0.1, 0.04), "b": (1, 1, None, None)}
+    with pytest.raises(prop.PropagationError, match="drives no input"):
+        prop.propagate(INSTANCES, {"nand": NAND, "inv": INV}, event, models.timing, 0.0)
 
 
 # NETLIST

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from gale import unseen
-from gale.bench import SLEWS, ratio_axis
+from gale.bench import LOAD_KINDS, SLEWS, ratio_axis
 from gale.loads import cap_from_ratio
 
 
@@ -15,7 +15,7 @@ def test_off_lattice_keeps_a_quarter_step():
     assert unseen.off_lattice(3.0, axis) == pytest.approx(2.5)
 
 
-AXES = {load: ratio_axis(load, 0.5) for load in ("capacitor", "active")}
+AXES = {load: ratio_axis(load, 0.5) for load in LOAD_KINDS}
 
 
 def test_draw_is_fixed_and_off_the_lattice():
@@ -23,7 +23,7 @@ def test_draw_is_fixed_and_off_the_lattice():
               ("cell", "Y", "B", "combinational", 0, 1.86, 0.002, 0.5, AXES)]
     first, second = unseen.draw(groups), unseen.draw(groups)
     assert first == second
-    assert len(first) == 2 * 2 * unseen.POINTS
+    assert len(first) == 2 * len(LOAD_KINDS) * unseen.POINTS
     lightest = []
     for row in first:
         ratio = row["cap"] / cap_from_ratio(1.0, 1.86, 0.002)
@@ -38,6 +38,17 @@ def test_draw_is_fixed_and_off_the_lattice():
         assert min(row["slew"] - slews[index], slews[index + 1] - row["slew"]) >= 0.25 * step - 1e-6
     # the light loads below h = 1 are drawn too
     assert min(lightest) < 1
+
+
+def test_draw_keeps_the_first_release_points_beside_active_fo1(monkeypatch):
+    # the second release's load kind draws from a generator of its own, so the first two kinds draw as before
+    groups = [("cell", "Y", "A", "combinational", 0, 1.86, 0.002, 0.5, AXES),
+              ("cell", "Y", "B", "combinational", 0, 1.86, 0.002, 0.5, AXES)]
+    every = unseen.draw(groups)
+    monkeypatch.setattr(unseen, "LOAD_KINDS", ("capacitor", "active"))
+    first_two = unseen.draw(groups)
+    assert [row for row in every if row["load"] != "active_fo1"] == first_two
+    assert sum(row["load"] == "active_fo1" for row in every) == 2 * unseen.POINTS
 
 
 def test_draw_refuses_a_load_below_the_axis():
@@ -134,7 +145,7 @@ def disable_model(cell_rise, cell_fall, not_built=()):
     """A disable arc's model, constant on both load kinds (one region term with zero exponents)."""
     model = flat_model(0.0)
     surfaces = []
-    for load in ("capacitor", "active"):
+    for load in LOAD_KINDS:
         for surface in model["surfaces"]:
             value = {"cell_rise": cell_rise, "cell_fall": cell_fall}.get(surface["quantity"], 0.02)
             regions = [{**region, "params": [[value, 0.0, 0.0, 0.0]]} for region in surface["regions"]]
@@ -147,7 +158,7 @@ def scan_run(cell_rise, cell_fall):
     return {"cell_rise": cell_rise, "cell_fall": cell_fall, "rise_transition": 0.02, "fall_transition": 0.02}
 
 
-RATIOS = {"capacitor": [1.5, 3.0], "active": [1.5, 3.0]}
+RATIOS = {load: [1.5, 3.0] for load in LOAD_KINDS}
 
 
 def test_scan_slews_lie_a_quarter_step_off_the_training_slews():
@@ -179,10 +190,10 @@ def test_scan_just_inside_and_past_the_bound():
     # 30 ps against 28.6 ps misses by 1.4 ps, inside 2 ps; 20 ps against 22.05 ps by 2.05 ps, past it
     model = disable_model(0.030, 0.020)
     results, left = unseen.judge_scan(model, "Z", "TE_B", {0.04: scan_run(0.0286, 0.0220)}, RATIOS)
-    assert left == [] and len(results) == 8 and not any(r.get("failed") for r in results)
+    assert left == [] and len(results) == 4 * len(LOAD_KINDS) and not any(r.get("failed") for r in results)
     results, _ = unseen.judge_scan(model, "Z", "TE_B", {0.04: scan_run(0.0286, 0.02205)}, RATIOS)
     failed = [r for r in results if r.get("failed")]
-    assert [(r["load"], r["quantity"]) for r in failed] == [("capacitor", "cell_fall"), ("active", "cell_fall")]
+    assert [(r["load"], r["quantity"]) for r in failed] == [(load, "cell_fall") for load in LOAD_KINDS]
     assert "times the bound" in failed[0]["failed"]
 
 
@@ -203,12 +214,12 @@ def test_scan_fails_a_missing_model_or_quantity_and_sets_unbuilt_loads_apart():
         unseen.judge_scan(model, "Z", "TE_B", {0.04: scan_run(0.03, 0.02)}, RATIOS)
     with pytest.raises(unseen.UnseenError, match="holds no slews"):
         unseen.judge_scan(model, "Z", "TE_B", {}, RATIOS)
-    model = disable_model(0.030, 0.020, [{"load": "active", "input": "TE_B", "timing_type": "three_state_disable",
-                                          "vector": 0, "when": ""}])
+    model = disable_model(0.030, 0.020, [{"load": load, "input": "TE_B", "timing_type": "three_state_disable",
+                                          "vector": 0, "when": ""} for load in ("active", "active_fo1")])
     results, left = unseen.judge_scan(model, "Z", "TE_B", {0.04: {"cell_rise": 0.03, "cell_fall": 0.02,
                                                                     "rise_transition": 0.02, "fall_transition": 0.02}},
                                       {"capacitor": [1.0]})
-    assert left == ["active"] and {r["load"] for r in results} == {"capacitor"}
+    assert left == ["active", "active_fo1"] and {r["load"] for r in results} == {"capacitor"}
     with pytest.raises(unseen.UnseenError, match="no fall_transition"):
         unseen.judge_scan(model, "Z", "TE_B", {0.04: {"cell_rise": 0.03, "cell_fall": 0.02, "rise_transition": 0.02}},
                           {"capacitor": [1.0]})

@@ -21,6 +21,7 @@ class BenchBase:
         self.disable_slews = benchmod.kit_slews(kit.slew_range, benchmod.DISABLE_SLEWS)
         self.inverter = logicmod.derive(netmod.read_subckt(kit, kit.mapping["inverter"]))
         self.load_devices = netmod.read_subckt(kit, kit.mapping["inverter"]).devices
+        self.load_parasitics = netmod.parasitics(kit, kit.mapping["inverter"])
 
     def fanout(self, node, count):
         """An instance line of the kit's inverter, count of them in parallel, whose input is node."""

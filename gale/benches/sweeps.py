@@ -129,19 +129,25 @@ class SweepBenches(BenchBase):
             load_alter = [f"let clv = $h * {cap_per_ratio}", "alter @CLOAD[capacitance] = $&clv"]
         else:
             # The load inverter's devices take the multiplier directly, because alter can't reach the m of
-            # a subcircuit instance. Its own load follows as a fanout of four.
+            # a subcircuit instance. Its own load follows as the load kind's fanout.
             inverter = self.inverter
             nets = {inverter["inputs"][0]: output, inverter["outputs"][0]: "LOADOUT"}
             ports = " ".join(nets.get(port, port) for port in inverter["ports"])
             size = inverter_size(inverter)
             loadnet = f"XLOAD {ports} {inverter['cell']}\nCLOADOUT LOADOUT 0 1f"
             load_alter = [f"let mv = $h * {active_multiplier(1.0, output_size, size)!r}",
-                          f"let cov = mv * {deck_number(benchmod.ACTIVE_FANOUT * c_in * size * 1e-12)}",
+                          f"let cov = mv * {deck_number(benchmod.RECEIVER_FANOUT[load] * c_in * size * 1e-12)}",
                           "alter @CLOADOUT[capacitance] = $&cov"]
             for device in self.load_devices:
                 path = self.kit.multiplier.format(device=device.name.lower(), model=device.model)
                 factor = device.m * (device.size if self.kit.scaled == "nfin" else 1)
                 load_alter.append(f"alter {path} = {'$&mv' if factor == 1 else f'{factor} * $&mv'}")
+            # In an extracted netlist the load inverter's own nets scale with it, as mv copies would: each
+            # capacitor times mv and each resistor over mv (finding B19).
+            for letter, name, value in self.load_parasitics:
+                quantity, scaled = (("capacitance", f"{value!r} * $&mv") if letter == "c"
+                                    else ("resistance", f"{value!r} / $&mv"))
+                load_alter.append(f"alter @{letter}.xload.{name}[{quantity}] = {scaled}")
         return {
             "loadnet": loadnet,
             "load_alter": "\n".join("    " + line for line in load_alter),

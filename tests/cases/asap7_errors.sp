@@ -67,3 +67,14 @@ x_PM_case_port_count%Y vss Y N_M0_d PM_case_port_count%Y
 M0 Y A VSS VSS nmos_slvt L=2e-08 W=8.1e-08 nfin=3
 M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
 .ends
+
+* a capacitor of a net subcircuit without a value
+.subckt PM_case_cap_no_value%Y vss 9 5 7
+r1 9 5 0.154321
+c1 7 vss
+.ends
+.subckt case_cap_no_value VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
+x_PM_case_cap_no_value%Y vss Y N_M0_d N_M1_d PM_case_cap_no_value%Y
+.ends
