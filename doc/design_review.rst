@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B17). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B19). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. The plan's reading of the talk's slide 14, whose formula the text copy lost, has a row of its own (T1). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -150,7 +150,15 @@ Changes to the plan found while building
      - The sweep, enable and playback decks carry a reference ramp in step with the switching input, and a measure on it holds the stop until three quarters of the ramp have passed. The fit's slew shift already keeps a negative delay in the function class. The sky130 inverters then came to 0.17 to 0.31 of the bound at their unseen points.
    * - B17
      - make paths gives every input of a design a delay and a slew on both edges, then holds the side inputs by case analysis. OpenSTA still merges the slew that a held input would bring into a gate's output slew. With only the switching input given a slew, the IHP decoder path from en0 fall to y_n[0] rise reads 0.1769 ns instead of 0.1847 ns, where ngspice gives 0.1913 ns. Every critical path of the decoder and of a two-bit adder then reads fast in OpenSTA and in GALE's own propagation, by up to 8.3 % on the decoder and 11.1 % on the adder.
-     - Not fixed yet. The runs are on the branch issue-26-propagation (`gale propagation` at commit a3db78c, on the IHP build of commit d3a8bb5). That the straight-ramp stimulus of the tables causes the bias is a guess, and no run has tested it.
+     - make paths keeps its script, and its gate is met with it. make propagation gives only the switching input of a critical path its delay and slew, on its own edge, and holds the others by case analysis. Findings B18 and B19 name two measured causes of the fast reading in GALE's own propagation. OpenSTA with GALE's capacitor-load Liberty still reads every critical path of the IHP decoder and adder fast, by up to 11.1 % on the adder (doc/results.md, GALE's own propagation). make paths with the switching input's slew alone is not built, and no run has tested whether the straight-ramp stimulus of the tables adds to the bias.
+   * - B18
+     - GALE's propagation on the active-load models read the IHP adder's critical path from a[0] fall to co fall 10.4 % fast against ngspice (0.334 against 0.373 ns), past the 10 % bound. Stage by stage, the first net's 20-80 % slew came out 0.102 ns against 0.132 ns in ngspice at the same 50 % delay, and each later stage lost 6 to 16 ps on its slower input. The active load's inverter drives a fanout of four, and a receiver that switches faster sends more Miller charge back while the driver's edge is under way. sg13g2_nor2_1 into an inv_1 with m = 3 from a 0.1 ns input gave 0.099, 0.116 and 0.137 ns of slew with a fanout of four, two and one on the inv_1, at 0.114 ns of delay each (tests/cases/receiver_fanout.sp). The adder's receivers drive a load ratio of one or two.
+     - A second active load, active_fo1, is the same inverter with a fanout of one on its output, on the same vectors as the active load. GALE's propagation takes each net between the two, linear in the log of its receivers' own load ratio and averaged by pin load. A receiver whose output holds stands at four, and a switching receiver outside 1 to 4 at the nearer end, and the report counts both. On the IHP build the adder's critical paths came to 7.65 % worst and 6.47 % mean, the decoder's to 7.26 % and 4.52 %, where the active load alone gave 10.44 % and 7.71 %.
+     - tests/test_bench.py (test_active_fo1_load_equals_its_netlist_and_lengthens_the_slew) runs each active load of nor2_1 against the same load written out, within 0.3 %, and finds the slew more than 1.25 times longer at fanout one, at the same delay within 2 %. tests/test_propagate.py checks the interpolation by hand on a made-up model (test_one_gate_between_the_active_loads_against_a_hand_calculation), each end of the fanout range just inside and past it, and the weighting in both orders. make unseen plays back active_fo1 points of its own (seed 2006), and make propagation times every critical path on each kit.
+   * - B19
+     - On ASAP7, whose netlist is extracted, the active load scaled only the fins of its INVx1. The resistors and capacitors of the inverter's nets stayed as one INVx1 has them, about 0.32 fF of its 0.61 fF input charge, so the load at ratio h was lighter than h times the inverter, and GALE's propagation read the ASAP7 adder's critical paths 11.7 to 16.1 % fast. INVx1 driving the active load at two inverters' worth gave 10.16 ps, against 11.09 ps with two INVx1 written out.
+     - The active load alters each capacitor of its inverter to the multiplier times its value and each resistor to its value over the multiplier, as that many copies in parallel would have them (netlist.parasitics). A plain netlist has none, so IHP and sky130 are unchanged. The ASAP7 adder's critical paths then came to 2.09 % worst and 0.89 % mean, and the decoder's to 8.63 % and 3.97 %.
+     - tests/test_asap7.py (test_active_load_scales_the_inverter_nets_as_copies_would) runs the active load against two INVx1 written out within 0.5 %. Without the scaled nets it fails at 10.16 against 11.09 ps. test_parasitics_of_an_extracted_cell_and_none_in_a_plain_one reads the elements of a test cell by their ngspice names, finds none in IHP and fails a capacitor without a value.
 
 Review of the changed plan
 --------------------------
@@ -215,3 +223,19 @@ Review of the second release
      - signoff counts ASAP7 as plain, so its kit median bound would be 25 % on an extracted netlist.
      - The locked signoff/gale-asap7.limits.toml sets reference_plain_pct = 10.
      - signoff/gale-asap7.toml includes the locked limits. Its run on the 10-cell ASAP7 library at commit d96826e ended in SIGNOFF PASS with kit_median_error_tt_plain_pct at 2.68 %, within the 10 % (doc/results.md, ASAP7 library), and CI runs it on the decoder's cells.
+
+The talk's propagation
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - The text copy of the talk lost the formula of slide 14. The slide names the signal whose arrival time and slew-rate maximise a weighted sum, with k_sr = 0 as latest-arrival propagation (slide 12, optimistic), k_sr = 1 approaching max slew-rate propagation (pessimistic) and k_sr = 0.5 as the half-envelope method.
+     - At each cell output and edge, every switching input offers its arrival plus the arc's delay (A_i) and the arc's slew (S_i), and the output takes the arrival and slew of the candidate with the largest A_i + k_sr S_i. A tie goes to the later arrival, then to the input first given. The chosen candidate's own arrival is propagated, so a larger k_sr can move an output earlier while it lengthens its slew (the IHP decoder's slow_first event: y_n[3] fall at -24.3 % with k_sr 0 and -32.7 % with 0.5 and 1, doc/results.md).
+     - tests/test_propagate.py: test_latest_arrival_at_k_0_and_larger_slew_at_k_1_in_both_orders, test_a_tie_goes_to_the_later_arrival_then_to_the_first, test_no_candidate_selects_nothing, test_k_sr_picks_the_slower_edge_from_the_earlier_input, test_an_output_without_a_switching_input_holds and test_the_arithmetic_of_two_gates_against_a_hand_calculation. make propagation gives the figures at each k_sr on each kit.

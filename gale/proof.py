@@ -254,7 +254,7 @@ def unseen(cells, corner, build, jobs):
             gate_failures += bool(failed) and cell in gated
     lines += ["", "## Failed points", ""] + (failed_lines or ["none"])
     lines += ["", "## Groups that this run did not build", "",
-              "Their unseen points are not played back. `make release` builds every vector on both load kinds.",
+              "Their unseen points are not played back. `make release` builds every vector on every load kind.",
               ""] + (unbuilt or ["none"])
     (build / "reports").mkdir(parents=True, exist_ok=True)
     (build / "reports" / f"unseen_{kit.tag(corner)}.md").write_text("\n".join(lines) + "\n")
@@ -272,7 +272,7 @@ def unseen(cells, corner, build, jobs):
 
 
 def disable_scan_cell(cell, corner, build):
-    """Every disable arc of a cell: direct runs at the scan's slews against its model on both load kinds."""
+    """Every disable arc of a cell: direct runs at the scan's slews against its model on every load kind."""
     kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
     logic = logicmod.read_logic(build / "logic" / f"{cell}.json")

@@ -579,7 +579,7 @@ def compare(kit, corner, design, build_root):
     spice = spice_events(kit, corner, header, inputs, loaded, events, switching, build / "ngspice")
     sta = sta_events(Path.cwd(), build, module, liberty, inputs, events, switching, unit)
 
-    rows, failures = [], []
+    rows = []
     for name in events:
         for output, edge in switching[name]:
             measured = spice[(name, output)]
@@ -590,14 +590,23 @@ def compare(kit, corner, design, build_root):
                    "critical": name in critical, "spice": measured, "sta": sta.get((name, output)),
                    "gale": {ksr: gale[(ksr, name, output)] for ksr in KSR}}
             rows.append(row)
-            if row["critical"]:
-                for ksr in KSR:
-                    error = error_pct(row["gale"][ksr][0], measured[0])
-                    if abs(error) > pathmod.BOUND_PCT:
-                        failures.append(f"failed path: {design['name']} {name} {output} {edge}: GALE at k_sr {ksr:g} "
-                                        f"{error:+.1f} % against ngspice, past the {pathmod.BOUND_PCT:g} % bound")
+    failures = bound_failures(rows)
     counts = {"held": models.held, "fanout_held": models.fanout_held, "still": models.still}
     return rows, failures, unmatched, counts
+
+
+def bound_failures(rows):
+    """The whole-path bound on the critical paths: GALE's arrival at every k_sr within BOUND_PCT of ngspice."""
+    failures = []
+    for row in rows:
+        if not row["critical"]:
+            continue
+        for ksr in KSR:
+            error = error_pct(row["gale"][ksr][0], row["spice"][0])
+            if abs(error) > pathmod.BOUND_PCT:
+                failures.append(f"failed path: {row['design']} {row['event']} {row['output']} {row['edge']}: GALE at "
+                                f"k_sr {ksr:g} {error:+.1f} % against ngspice, past the {pathmod.BOUND_PCT:g} % bound")
+    return failures
 
 
 def error_pct(value, reference):

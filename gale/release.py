@@ -78,7 +78,7 @@ def summary(build, corner, commit, rows, signoff_report):
              "| step | result |", "|---|---|",
              f"| characterisation | {len(cells)} cells, {len(inside)} in the library"
              f"{', left out: ' + '; '.join(outside) if outside else ''}. "
-             f"{'Every vector on both load kinds' if not partial else 'Groups off the active load in ' + ', '.join(partial)}"
+             f"{'Every vector on every load kind' if not partial else 'Groups off the active loads in ' + ', '.join(partial)}"
              f"{'. Failed: ' + ', '.join(failures) if failures else ''} |",
              f"| jobs | {_field(run, 'wall_seconds', 'run summary'):.0f} s, "
              + ", ".join(f"{job} {value:.0f}" for job, value in sorted(seconds.items()))

@@ -182,6 +182,37 @@ def test_a_net_that_drives_nothing_fails():
         prop.propagate(INSTANCES, {"nand": NAND, "inv": INV}, event, models.timing, 0.0)
 
 
+# COMPARISON
+
+def row(spice, arrivals, critical=True):
+    return {"design": "d", "event": "e", "output": "y", "edge": "rise", "critical": critical, "spice": (spice, 0.05),
+            "sta": (spice, 0.05), "gale": {ksr: (value, 0.05) for ksr, value in zip(prop.KSR, arrivals)}}
+
+
+def test_the_path_bound_just_inside_and_past_at_any_k_sr():
+    assert prop.bound_failures([row(1.0, (1.0999, 0.9001, 1.0))]) == []
+    failed = prop.bound_failures([row(1.0, (1.0, 0.8999, 1.0))])
+    assert len(failed) == 1 and "k_sr 0.5 -10.0 %" in failed[0]
+    assert len(prop.bound_failures([row(1.0, (1.1001, 1.1001, 1.1001))])) == 3
+    # the stated events are reported, not bound
+    assert prop.bound_failures([row(1.0, (3.0, 3.0, 3.0), critical=False)]) == []
+
+
+def test_summary_worst_and_mean_in_both_orders():
+    rows = [row(1.0, (1.05, 1.05, 1.05)), row(2.0, (1.8, 1.8, 1.9))]
+    for order in (rows, rows[::-1]):
+        figures = prop.summary(order, True)
+        assert figures[0.0] == (pytest.approx(10.0), pytest.approx(7.5))
+        assert figures[1.0] == (pytest.approx(5.0), pytest.approx(5.0))
+    assert prop.summary(rows, False)[0.0] is None
+
+
+def test_a_buffer_is_told_from_an_inverter():
+    assert prop.is_buffer({"inputs": ["A"], "outputs": ["X"], "functions": {"X": "A"}})
+    assert not prop.is_buffer({"inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "!A"}})
+    assert not prop.is_buffer({"inputs": ["A", "B"], "outputs": ["X"], "functions": {"X": "A"}})
+
+
 # NETLIST
 
 def test_a_garbled_netlist_fails(tmp_path):
@@ -211,6 +242,13 @@ def test_events_read_and_a_garbled_row_fails(tmp_path):
     path = tmp_path / "events.csv"
     path.write_text("event,input,start,end,arrival,slew\ne,a,0,1,0.1,0.05\ne,b,1,1,,\n")
     assert prop.read_events(path) == {"e": {"a": (0, 1, 0.1, 0.05), "b": (1, 1, None, None)}}
-    path.write_text("event,input,start,end,arrival,slew\ne,a,0,2,0.1,0.05\n")
-    with pytest.raises(prop.PropagationError, match="row 2"):
+    for text in ("event,input,start,end,arrival,slew\ne,a,0,2,0.1,0.05\n",
+                 "event,input,start,end,arrival,slew\ne,a,0,1,0.1,0\n",
+                 "event,input,start,end,arrival,slew\ne,a,0,1,,0.05\n",
+                 "event,input,start,end,arrival\ne,a,0,1,0.1\n"):
+        path.write_text(text)
+        with pytest.raises(prop.PropagationError, match="row 2"):
+            prop.read_events(path)
+    path.write_text("event,input,start,end,arrival,slew\n")
+    with pytest.raises(prop.PropagationError, match="no events"):
         prop.read_events(path)

@@ -142,7 +142,7 @@ def test_points_of_groups_left_off_a_load_are_set_apart():
 # DISABLE SCAN
 
 def disable_model(cell_rise, cell_fall, not_built=()):
-    """A disable arc's model, constant on both load kinds (one region term with zero exponents)."""
+    """A disable arc's model, constant on every load kind (one region term with zero exponents)."""
     model = flat_model(0.0)
     surfaces = []
     for load in LOAD_KINDS:

@@ -2,13 +2,13 @@
 
 GALE (Gate Arc and Load-ratio Extraction) characterises standard cells of the IHP SG13G2 kit from their transistor netlists alone. It reads a cell's SPICE subcircuit, derives its function and timing arcs, simulates every arc in ngspice over input slew and load ratio, fits each arc to the piecewise convex delay model of the talk "Efficient and Accurate Gate Sizing with Piecewise Convex Delay Models" (Tennakoon and Sechen), and writes Liberty that OpenSTA and Yosys read. Every number in the Liberty comes from our own ngspice runs.
 
-Everything kit-specific is data in kits/KIT.toml: the netlist, the model lines of each corner and the kit's Liberty for its header, the ngspice start-up file, the transistor models and the netlist's length scale, the supply and bulk pins, and each first-release cell's counterpart. IHP SG13G2 (kits/ihp-sg13g2.toml) goes through every step. The sky130_fd_sc_hd counterparts (kits/sky130hd.toml, corner tt) go through every step into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib, which signoff/gale-sky130.toml judges (`make lib-sky130`). The ASAP7 counterparts (kits/asap7.toml, corner tt) go into build/lib/gale_asap7sc7p5t_RVT_TT.lib, which signoff/gale-asap7.toml judges (`make lib-asap7`). The training slews keep the first release's pattern over the kit's own range (0.01 to 1.5 ns for sky130, 5 to 320 ps for ASAP7), and each input ramp lasts the slew over the share of the swing between the header's slew thresholds (20 to 80 % for IHP and sky130, 10 to 90 % for ASAP7). make paths maps the decoder onto each kit's library. `gale --kit sky130hd` and `gale --kit asap7` refuse make bench, the release summary and the CharLib commands so far.
+Everything kit-specific is data in kits/KIT.toml: the netlist, the model lines of each corner and the kit's Liberty for its header, the ngspice start-up file, the transistor models and the netlist's length scale, the supply and bulk pins, and each first-release cell's counterpart. IHP SG13G2 (kits/ihp-sg13g2.toml) goes through every step. The sky130_fd_sc_hd counterparts (kits/sky130hd.toml, corner tt) go through every step into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib, which signoff/gale-sky130.toml judges (`make lib-sky130`). The ASAP7 counterparts (kits/asap7.toml, corner tt) go into build/lib/gale_asap7sc7p5t_RVT_TT.lib, which signoff/gale-asap7.toml judges (`make lib-asap7`). The training slews keep the first release's pattern over the kit's own range (0.01 to 1.5 ns for sky130, 5 to 320 ps for ASAP7), and each input ramp lasts the slew over the share of the swing between the header's slew thresholds (20 to 80 % for IHP and sky130, 10 to 90 % for ASAP7). make paths maps the decoder onto each kit's library, and make propagation times the decoder and a two-bit adder with GALE's own propagation on each kit. `gale --kit sky130hd` and `gale --kit asap7` refuse make bench, the release summary and the CharLib commands so far.
 
 The ASAP7 kit differs in form from the other two, and its description says how:
 
 | ASAP7 | what GALE does |
 |---|---|
-| the cell netlist netlist/asap7sc7p5t_28_R.sp is extracted, each net a subcircuit of resistors and capacitors | the reader flattens the net subcircuits, joins the nodes that a resistor connects and leaves out capacitors. The benches simulate the netlist as the kit ships it |
+| the cell netlist netlist/asap7sc7p5t_28_R.sp is extracted, each net a subcircuit of resistors and capacitors | the reader flattens the net subcircuits, joins the nodes that a resistor connects and leaves out capacitors. The benches simulate the netlist as the kit ships it. The active load's inverter takes its nets along when it scales, each capacitor times the multiplier and each resistor over it, as that many copies would |
 | BSIM-CMG through OSDI, which ngspice takes only from an N line without W | every deck loads bsimcmg.osdi with `pre_osdi` and includes a copy of the netlist, outside the project, whose transistor lines begin with N and leave W out |
 | devices sized in fins | the size unit is the fin (INVx1 6, INVx8 48), and c_in is in pF per fin |
 | header in ps and fF | the written Liberty takes the kit's units. GALE works in ns and pF inside |
@@ -20,18 +20,20 @@ The ASAP7 kit differs in form from the other two, and its description says how:
 On a fresh machine two commands do all the set-up:
 
     make lib      # characterise the 12 first-release cells at typ and write build/lib/gale_sg13g2_typ_1p20V_25C.lib
-    make check    # unit tests, the builds of the three kits, the unseen points, the disable scan and the sign-off runs
+    make check    # unit tests, the builds of the three kits, the unseen points, the disable scan, the paths, the propagation and the sign-off runs
 
 `make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises fewer cells. The inverter family is fitted as one arc, so its four cells go together.
 
-`make lib` and `make check` build the CI sample, which is fixed in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads. The active load runs on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). The sky130 counterparts follow the same pattern (SKY130_CELLS and SKY130_ACTIVE): every cell on the capacitor load, and the decoder's cells on the active load with one vector for each input pin and sense. The ASAP7 sample is the decoder's cells (ASAP7_CELLS and ASAP7_ACTIVE: the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5) on both load kinds, and BUFx2 on the capacitor load, because Yosys's abc stops on a library without a buffer. signoff/gale-asap7.toml judges it. `make release` builds every vector of every cell of the three kits on both load kinds, with AOI221xp5 and XNOR2xp5 added to the ASAP7 library and judged by signoff/gale-asap7-release.toml, then runs the same proof as `make check` and the CharLib diff, and writes build/reports/release_typ.md.
+`make lib` and `make check` build the CI sample, which is fixed in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads. The two active loads, which make unseen and make propagation read, run on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). The active load (as the plan has it) is an inverter h times the driver's size whose own output carries a fanout of four. active_fo1 is the same with a fanout of one, because the driver's slew depends on how fast its receivers switch (finding B18), and GALE's propagation takes each net between the two by its receivers' own load ratio. The sky130 counterparts follow the same pattern (SKY130_CELLS and SKY130_ACTIVE): every cell on the capacitor load, and the decoder's cells on the active load with one vector for each input pin and sense. The ASAP7 sample is the decoder's cells (ASAP7_CELLS and ASAP7_ACTIVE: the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5) on both load kinds, and BUFx2 on the capacitor load, because Yosys's abc stops on a library without a buffer. signoff/gale-asap7.toml judges it. `make release` builds every vector of every cell of the three kits on every load kind, with AOI221xp5 and XNOR2xp5 added to the ASAP7 library and judged by signoff/gale-asap7-release.toml, then runs the same proof as `make check` and the CharLib diff, and writes build/reports/release_typ.md.
 
 | command | does |
 |---|---|
-| make release | every vector of the three kits on both load kinds, the sign-off runs, unseen points, paths, the CharLib diff and the release summary |
+| make release | every vector of the three kits on every load kind, the sign-off runs, unseen points, paths, propagation, the CharLib diff and the release summary |
 | make lib-sky130 | the 12 sky130 counterparts on the capacitor load and the decoder's cells on the active load, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib |
 | make lib-asap7 | the 10 ASAP7 counterparts on the capacitor load and the decoder's cells on the active load, into build/lib/gale_asap7sc7p5t_RVT_TT.lib |
 | make unseen | the fitted models against direct ngspice runs at each kit's points (tests/cases/unseen_points.csv, unseen_points_sky130hd.csv, unseen_points_asap7.csv), for the groups that the build holds. The report lists the groups that it left off the active load |
+| make propagation | GALE's own propagation of arrival and slew on its active-load models at k_sr 0, 0.5 and 1, beside OpenSTA with GALE's Liberty and beside ngspice, on the decoder and a two-bit ripple-carry adder (rtl/adder.v) mapped by Yosys onto each kit's library. It times the stated input events of tests/cases/events_decoder.csv and events_adder.csv, where two inputs of a gate switch with different arrivals and slews, and the critical path that OpenSTA reports to each output edge. A critical path more than 10 % from ngspice at any k_sr fails it. Report: build/reports/propagation_TAG.md |
+| .venv/bin/gale propagate DESIGN --ksr K | GALE's arrival and slew at every output of the decoder or the adder for each stated event, at one k_sr |
 | make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |
 | make confirm | every sensitising vector of every first-release cell and of its sky130 and ASAP7 counterparts through a short transient |
 | make kit-logic, make report | functions and arcs against each kit's Liberty, for IHP and the sky130 and ASAP7 counterparts. make report also lists the timing groups that make lib merged, so it runs after it |
@@ -62,6 +64,8 @@ Every figure comes from our own ngspice runs, at the thresholds of the kit's typ
 | three-state output capacitance | charge over swing on the output with its driver off, checked against the time constant of charging it through 10 kOhm | OpenSTA adds it to the load of every table of the pin |
 | c_in | charge over swing of the inv_1 input per um of its width, found again as the charge that a step through 10 kOhm delivers (a run stops past 1 %) | sets the load capacitor C(h) = h W c_in |
 | lightest load | the smallest input capacitance in the library, rise or fall (buf_1 A) | every load axis and index_2 reach down to it |
+| active loads | an inv_1 of h times the driver's size whose output carries four times (active) or once (active_fo1) its own input capacitance; in an extracted netlist its nets scale with it | the driver's slew depends on the Miller charge that its receivers send back as they switch, and so on their own load: sg13g2_nor2_1 into an inv_1 with m = 3 gave 0.099 ns of slew with a fanout of four and 0.137 ns with one, at the same delay |
+| a net's receiver fanout | each receiver's own load ratio, taken as log f over log 4 between 0 (active_fo1) and 1 (active), averaged by pin load; a receiver whose output holds counts as 1 | GALE's propagation interpolates each arc between the two active loads by it |
 
 ## Tools
 
