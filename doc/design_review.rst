@@ -153,11 +153,11 @@ Changes to the plan found while building
      - make paths keeps its script, and its gate is met with it. make propagation gives only the switching input of a critical path its delay and slew, on its own edge, and holds the others by case analysis. Findings B18 and B19 name two measured causes of the fast reading in GALE's own propagation. OpenSTA with GALE's capacitor-load Liberty still reads every critical path of the IHP decoder and adder fast, by up to 11.1 % on the adder (doc/results.md, GALE's own propagation). make paths with the switching input's slew alone is not built, and no run has tested whether the straight-ramp stimulus of the tables adds to the bias.
    * - B18
      - GALE's propagation on the active-load models read the IHP adder's critical path from a[0] fall to co fall 10.4 % fast against ngspice (0.334 against 0.373 ns), past the 10 % bound. Stage by stage, the first net's 20-80 % slew came out 0.102 ns against 0.132 ns in ngspice at the same 50 % delay, and each later stage lost 6 to 16 ps on its slower input. The active load's inverter drives a fanout of four, and a receiver that switches faster sends more Miller charge back while the driver's edge is under way. sg13g2_nor2_1 into an inv_1 with m = 3 from a 0.1 ns input gave 0.099, 0.116 and 0.137 ns of slew with a fanout of four, two and one on the inv_1, at 0.114 ns of delay each (tests/cases/receiver_fanout.sp). The adder's receivers drive a load ratio of one or two.
-     - A second active load, active_fo1, is the same inverter with a fanout of one on its output, on the same vectors as the active load. GALE's propagation takes each net between the two, linear in the log of its receivers' own load ratio and averaged by pin load. A receiver whose output holds stands at four, and a switching receiver outside 1 to 4 at the nearer end, and the report counts both. On the IHP build the adder's critical paths came to 7.65 % worst and 6.47 % mean, the decoder's to 7.26 % and 4.52 %, where the active load alone gave 10.44 % and 7.71 %.
+     - A second active load, active_fo1, is the same inverter with a fanout of one on its output, on the same vectors as the active load. GALE's propagation takes each net between the two, linear in the log of its receivers' own load ratio and averaged by pin load. A receiver whose output holds stands at four, and a switching receiver outside 1 to 4 at the nearer end, and the report counts both. In the CI run of commit 87ee76d the IHP adder's critical paths came to 7.65 % worst and 6.47 % mean and the decoder's to 7.26 % and 4.52 %, where the active load alone gave 10.44 % and 7.71 % (`gale propagation` at commit a3db78c on the IHP build of commit d3a8bb5).
      - tests/test_bench.py (test_active_fo1_load_equals_its_netlist_and_lengthens_the_slew) runs each active load of nor2_1 against the same load written out, within 0.3 %, and finds the slew more than 1.25 times longer at fanout one, at the same delay within 2 %. tests/test_propagate.py checks the interpolation by hand on a made-up model (test_one_gate_between_the_active_loads_against_a_hand_calculation), each end of the fanout range just inside and past it, and the weighting in both orders. make unseen plays back active_fo1 points of its own (seed 2006), and make propagation times every critical path on each kit.
    * - B19
-     - On ASAP7, whose netlist is extracted, the active load scaled only the fins of its INVx1. The resistors and capacitors of the inverter's nets stayed as one INVx1 has them, about 0.32 fF of its 0.61 fF input charge, so the load at ratio h was lighter than h times the inverter, and GALE's propagation read the ASAP7 adder's critical paths 11.7 to 16.1 % fast. INVx1 driving the active load at two inverters' worth gave 10.16 ps, against 11.09 ps with two INVx1 written out.
-     - The active load alters each capacitor of its inverter to the multiplier times its value and each resistor to its value over the multiplier, as that many copies in parallel would have them (netlist.parasitics). A plain netlist has none, so IHP and sky130 are unchanged. The ASAP7 adder's critical paths then came to 2.09 % worst and 0.89 % mean, and the decoder's to 8.63 % and 3.97 %.
+     - On ASAP7, whose netlist is extracted, the active load scaled only the fins of its INVx1. The resistors and capacitors of the inverter's nets stayed as one INVx1 has them, about 0.32 fF of its 0.61 fF input charge, so the load at ratio h was lighter than h times the inverter, and GALE's propagation read the ASAP7 adder's critical paths 11.7 to 16.1 % fast (`gale --kit asap7 propagation` on a scratch build of the working tree between commits c227936 and af1db96, with active_fo1). INVx1 driving the active load at two inverters' worth gave 10.16 ps, against 11.09 ps with two INVx1 written out.
+     - The active load alters each capacitor of its inverter to the multiplier times its value and each resistor to its value over the multiplier, as that many copies in parallel would have them (netlist.parasitics). A plain netlist has none, so IHP and sky130 are unchanged. In the CI run of commit 87ee76d the ASAP7 adder's critical paths came to 2.09 % worst and 0.89 % mean, and the decoder's to 8.63 % and 3.97 %.
      - tests/test_asap7.py (test_active_load_scales_the_inverter_nets_as_copies_would) runs the active load against two INVx1 written out within 0.5 %. Without the scaled nets it fails at 10.16 against 11.09 ps. test_parasitics_of_an_extracted_cell_and_none_in_a_plain_one reads the elements of a test cell by their ngspice names, finds none in IHP and fails a capacitor without a value.
 
 Review of the changed plan
@@ -214,7 +214,7 @@ Review of the second release
    * - E3
      - CI on two cores does not fit 45 minutes with three kits, and took 54 to 68 minutes for the 12 IHP cells alone, most of it in active-load sweeps that the Liberty does not read.
      - CI builds a fixed sample, written once in the Makefile (SAMPLE_ACTIVE): every first-release cell on the capacitor load, and the active load only on the decoder's cells with one vector for each input pin and sense. ``make release`` builds every vector on both load kinds and runs the CharLib diff, which left CI.
-     - The CI run at commit ffd8698 on two cores, with a release build on six other cores of the same machine, took 26.2 minutes, with 2,117 core-seconds of characterisation jobs against about 6,000 before, and wrote the release build's Liberty byte for byte. Alone on the machine at commit b138c7c it took 25.2 minutes. The release build of commit ffd8698 ran every vector on both load kinds in 33.7 minutes on six cores (doc/results.md, CI sample and release build). tests/test_cli.py and tests/test_arcs.py stop a sample that names a cell outside the kit or leaves a pin or one sense of a pin without a vector, with the vectors in both orders. With the sky130 counterparts in CI as well (all 12 on the capacitor load, the decoder's cells on the active load), make check took 33.2 minutes on two cores at commit e7a6512 (doc/results.md, CI with both kits). ASAP7 adds its decoder's cells (the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5, on both load kinds) and BUFx2 on the capacitor load alone, because its 10 counterparts took 2,707 core-seconds of jobs, 1,109 of them BUFx2's active-load sweep. make release builds AOI221xp5 and XNOR2xp5 and BUFx2's active load. With the three kits, make check took 1,532 s on two cores at commit 16ef311 (doc/results.md, ASAP7 library).
+     - The CI run at commit ffd8698 on two cores, with a release build on six other cores of the same machine, took 26.2 minutes, with 2,117 core-seconds of characterisation jobs against about 6,000 before, and wrote the release build's Liberty byte for byte. Alone on the machine at commit b138c7c it took 25.2 minutes. The release build of commit ffd8698 ran every vector on both load kinds in 33.7 minutes on six cores (doc/results.md, CI sample and release build). tests/test_cli.py and tests/test_arcs.py stop a sample that names a cell outside the kit or leaves a pin or one sense of a pin without a vector, with the vectors in both orders. With the sky130 counterparts in CI as well (all 12 on the capacitor load, the decoder's cells on the active load), make check took 33.2 minutes on two cores at commit e7a6512 (doc/results.md, CI with both kits). ASAP7 adds its decoder's cells (the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5, on both load kinds) and BUFx2 on the capacitor load alone, because its 10 counterparts took 2,707 core-seconds of jobs, 1,109 of them BUFx2's active-load sweep. make release builds AOI221xp5 and XNOR2xp5 and BUFx2's active load. With the three kits, make check took 1,532 s on two cores at commit 16ef311 (doc/results.md, ASAP7 library). With the second active load (finding B18) and make propagation on the three kits, it took 2,980 s at commit 87ee76d, within the specification's 60 minutes and past the plan's 45 (doc/results.md, GALE's own propagation).
    * - E4
      - Grids of their own alone leave sg13g2_a221oi_1 near 55 KB.
      - An interpolation allowance of each arc's own, at most twice the fixed share, before any merge.

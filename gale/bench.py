@@ -83,8 +83,8 @@ LOAD_KINDS = ("capacitor", "active", "active_fo1")
 # sends more Miller charge back while the driver's edge is still under way: sg13g2_nor2_1 driving an inv_1
 # with m = 3 from a 0.1 ns input gave a 20-80 % slew of 0.099 ns with a fanout of four on the inv_1, 0.116 ns
 # with two and 0.137 ns with one, and the same 50 % delay within 1 ps (tests/cases/receiver_fanout.sp,
-# finding B18). GALE's own propagation therefore has
-# a second active load, active_fo1, and takes each net between the two by the fanout of its receivers.
+# finding B18). GALE's own propagation therefore has a second active load, active_fo1, and takes each net
+# between the two by the fanout of its receivers.
 RECEIVER_FANOUT = {"active": 4, "active_fo1": 1}
 ACTIVE_KINDS = tuple(RECEIVER_FANOUT)
 # The load kinds of the first release's Miller study

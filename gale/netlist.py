@@ -102,13 +102,7 @@ def parasitics(kit, cell):
     out = []
 
     def element(line, number, prefix):
-        tokens = line.split()
-        if len(tokens) < 4:
-            raise NetlistError(f"{cell}: {path.name} line {number}: '{line}' needs two nodes and a value")
-        try:
-            value = parse_value(tokens[3])
-        except ValueError as error:
-            raise NetlistError(f"{cell}: {path.name} line {number}: {error}") from None
+        tokens, value = _two_node_value(line, number, cell, path, "element")
         out.append((tokens[0][0].lower(), prefix + tokens[0].lower(), value))
 
     for number, line in _body(lines, start, cell, path, cell):
@@ -227,14 +221,19 @@ def _ports(entry, cell, path):
 
 # EXTRACTED NETS
 
-def _resistor(line, number, cell, path, prefix):
+def _two_node_value(line, number, cell, path, what):
+    """The words of a resistor or capacitor line and its value."""
     tokens = line.split()
     if len(tokens) < 4:
-        raise NetlistError(f"{cell}: {path.name} line {number}: resistor '{line}' needs two nodes and a value")
+        raise NetlistError(f"{cell}: {path.name} line {number}: {what} '{line}' needs two nodes and a value")
     try:
-        value = parse_value(tokens[3])
+        return tokens, parse_value(tokens[3])
     except ValueError as error:
         raise NetlistError(f"{cell}: {path.name} line {number}: {error}") from None
+
+
+def _resistor(line, number, cell, path, prefix):
+    tokens, value = _two_node_value(line, number, cell, path, "resistor")
     if not value >= 0:
         raise NetlistError(f"{cell}: {path.name} line {number}: resistor {tokens[0]} is negative")
     return prefix + tokens[1], prefix + tokens[2]

@@ -264,21 +264,22 @@ class Models:
 
     def fanout_share(self, net, moving):
         """Where the net's receivers stand between the active_fo1 load (0) and the active load (1): each
-        receiver's log of its own load ratio over log 4, within 0 and 1, averaged by its pin's load. A
-        receiver whose output holds sends no Miller charge back and stands at 1."""
+        receiver's own load ratio, held within the two loads' fanouts (1 and 4), on a log scale between
+        them, averaged by its pin's load. A receiver whose output holds sends no Miller charge back and
+        stands at 1."""
         receivers = self.receivers.get(net)
         if not receivers:
             raise PropagationError(f"net {net} drives no input, so its load is not known")
+        low, high = benchmod.RECEIVER_FANOUT["active_fo1"], benchmod.RECEIVER_FANOUT["active"]
         total = weighted = 0.0
-        top = math.log(benchmod.RECEIVER_FANOUT["active"])
         for cell, out, cap in receivers:
             if out in moving:
                 load = self.loads.get(out, 0.0)
                 fanout = self.ratio(cell, load) if load > 0 else 0.0
-                low, high = benchmod.RECEIVER_FANOUT["active_fo1"], benchmod.RECEIVER_FANOUT["active"]
                 if not low <= fanout <= high:
                     self.fanout_held += 1
-                share = min(max(math.log(max(fanout, low)) / top, 0.0), 1.0)
+                held = min(max(fanout, low), high)
+                share = math.log(held / low) / math.log(high / low)
             else:
                 self.still += 1
                 share = 1.0

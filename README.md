@@ -31,7 +31,7 @@ On a fresh machine two commands do all the set-up:
 | make release | every vector of the three kits on every load kind, the sign-off runs, unseen points, paths, propagation, the CharLib diff and the release summary |
 | make lib-sky130 | the 12 sky130 counterparts on the capacitor load and the decoder's cells on the active load, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib |
 | make lib-asap7 | the 10 ASAP7 counterparts on the capacitor load and the decoder's cells on the active load, into build/lib/gale_asap7sc7p5t_RVT_TT.lib |
-| make unseen | the fitted models against direct ngspice runs at each kit's points (tests/cases/unseen_points.csv, unseen_points_sky130hd.csv, unseen_points_asap7.csv), for the groups that the build holds. The report lists the groups that it left off the active load |
+| make unseen | the fitted models against direct ngspice runs at each kit's points (tests/cases/unseen_points.csv, unseen_points_sky130hd.csv, unseen_points_asap7.csv), for the groups that the build holds. The report lists the groups that it left off the active loads |
 | make propagation | GALE's own propagation of arrival and slew on its active-load models at k_sr 0, 0.5 and 1, beside OpenSTA with GALE's Liberty and beside ngspice, on the decoder and a two-bit ripple-carry adder (rtl/adder.v) mapped by Yosys onto each kit's library. It times the stated input events of tests/cases/events_decoder.csv and events_adder.csv, where two inputs of a gate switch with different arrivals and slews, and the critical path that OpenSTA reports to each output edge. A critical path more than 10 % from ngspice at any k_sr fails it. Report: build/reports/propagation_TAG.md |
 | .venv/bin/gale propagate DESIGN --ksr K | GALE's arrival and slew at every output of the decoder or the adder for each stated event, at one k_sr |
 | make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |

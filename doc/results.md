@@ -379,6 +379,60 @@ The run took 1,185 s of wall time on eight cores, with 2,707 core-seconds of job
 
 The CI run of commit 16ef311 (`env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone) passed with rc 0, and make check took 1,532 s (25.5 minutes) for the three kits. Other runs shared the machine on other cores for about 2 of those minutes. The ASAP7 `gale run` took 340 s of wall time on the two cores, with 671 core-seconds of jobs (active 258, capacitor 150, pins 169, checks 76, fits 16). signoff/gale-asap7.toml on the eight cells of the sample ended in SIGNOFF PASS: liberty 28 of 28, logic 8 of 8, arcs 112 of 112 and reference 1 of 1, with a kit median of 2.95 %. make unseen judged 1,200 ASAP7 entries with none failed, worst 0.44 of the bound (OAI21xp5), and make paths gave the figures above.
 
+## GALE's own propagation
+
+Run: make propagation in the CI run of commit 87ee76d (`env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone), written to build/reports/propagation_typ.md, propagation_sky130hd_tt.md and propagation_asap7_tt.md. Yosys maps rtl/decoder.v and rtl/adder.v (a two-bit ripple-carry adder, whose carry reconverges with the operands in the upper sum bit) onto each kit's library, on the cells that the build holds on both active loads. Each output drives the kit's inv_4 counterpart. GALE propagates arrival and slew on its active-load models at k_sr = 0, 0.5 and 1 (finding T1), OpenSTA times the same events with GALE's Liberty, and ngspice runs them on the kit's cell netlists. A critical path is the latest path that OpenSTA reports to an output edge with every input at 0.1 ns (stretched onto the kit's span), timed with that input alone switching and the others held at the first side levels that give the edges. The specification's 10 % bound applies to GALE's arrival at every k_sr on every critical path.
+
+Critical paths, arrival against ngspice, worst and mean of the absolute error:
+
+| kit | design | output edges | GALE, every k_sr | OpenSTA with GALE's Liberty |
+|---|---|---|---|---|
+| IHP SG13G2 typ | decoder | 8 | 7.26 %, 4.52 % | 8.26 %, 5.90 % |
+| IHP SG13G2 typ | adder | 6 | 7.65 %, 6.47 % | 11.12 %, 9.06 % |
+| sky130_fd_sc_hd tt | decoder | 8 | 4.52 %, 2.53 % | 5.23 %, 3.61 % |
+| sky130_fd_sc_hd tt | adder | 6 | 5.09 %, 3.72 % | 8.35 %, 6.07 % |
+| ASAP7 tt | decoder | 8 | 8.63 %, 3.97 % | 7.55 %, 3.40 % |
+| ASAP7 tt | adder | 6 | 2.09 %, 0.89 % | 9.38 %, 7.22 % |
+
+Every critical path is within the bound on every kit. The talk's mean on critical paths is 4.23 %, and the six means of the table run from 0.89 to 6.47 %. Each critical path switches one input, and no gate on it met two candidates, so the three k_sr gave the same figure on each. The OpenSTA column is reported, not bound: the adder is not a design of make paths.
+
+Stated events (tests/cases/events_decoder.csv and events_adder.csv), mean absolute arrival error against ngspice over 9 decoder and 6 adder output edges:
+
+| kit | design | k_sr 0 | k_sr 0.5 | k_sr 1 | OpenSTA |
+|---|---|---|---|---|---|
+| IHP SG13G2 typ | decoder | 61.10 % | 61.09 % | 61.09 % | 59.67 % |
+| IHP SG13G2 typ | adder | 27.55 % | 27.55 % | 27.55 % | 26.68 % |
+| sky130_fd_sc_hd tt | decoder | 65.48 % | 65.48 % | 68.98 % | 66.17 % |
+| sky130_fd_sc_hd tt | adder | 21.25 % | 21.25 % | 20.39 % | 21.10 % |
+| ASAP7 tt | decoder | 70.24 % | 69.53 % | 70.24 % | 67.16 % |
+| ASAP7 tt | adder | 28.00 % | 28.00 % | 26.63 % | 24.30 % |
+
+The large figures come from events whose output edge the earlier of two inputs sets, because that input alone takes the gate to its controlling level. In address_up on IHP, a0 rises at 0 ns and a1 at 0.1 ns, ngspice gives y_n[0] rise at 0.082 ns, and every k_sr and OpenSTA take the later input, at 0.36 ns (+340 %). The weighting chooses among the latest candidates and cannot choose the earliest, as static timing does not.
+
+The k_sr changed the arrival on 9 output edges of the stated events over the three kits (against ngspice):
+
+| kit | event | output | k_sr 0 | k_sr 0.5 | k_sr 1 | OpenSTA |
+|---|---|---|---|---|---|---|
+| IHP | enable_on | y_n[1] fall | +6.4 % | +3.5 % | +3.5 % | +15.6 % |
+| IHP | slow_first | y_n[3] fall | -24.3 % | -32.7 % | -32.7 % | -20.7 % |
+| IHP | slow_enable_first | y_n[1] rise | -24.0 % | -18.3 % | -18.3 % | -12.8 % |
+| sky130 | slow_first | y_n[3] fall | -20.5 % | -20.5 % | -52.0 % | -17.9 % |
+| sky130 | slow_carry_first | s[1] rise | +9.3 % | +9.3 % | +4.2 % | +10.4 % |
+| ASAP7 | enable_on | y_n[1] fall | +17.8 % | +11.5 % | +11.5 % | +20.6 % |
+| ASAP7 | slow_first | y_n[3] fall | -9.7 % | -9.7 % | -37.8 % | -9.8 % |
+| ASAP7 | slow_enable_first | y_n[1] rise | -11.3 % | -11.3 % | -19.2 % | -2.8 % |
+| ASAP7 | slow_carry_first | s[1] rise | +11.9 % | +11.9 % | +3.6 % | +9.8 % |
+
+Over these 9 edges the mean absolute error was 15.0 % at k_sr 0, 14.3 % at k_sr 0.5 and 20.3 % at k_sr 1, and 13.4 % for OpenSTA, which propagates the latest arrival with the worst slew of any input. k_sr 0.5 came closest of the three, by 0.7 points over k_sr 0. A larger k_sr picks a candidate with a longer slew and its own, earlier arrival, so it moved the slow_first edges earlier, away from ngspice, where both inputs of a two-input gate switch together and ngspice is slower than either candidate.
+
+Two findings came out of the first runs (doc/design_review.rst). On the active load of the plan, whose inverter drives a fanout of four, GALE read the IHP adder's critical path 10.4 % fast (finding B18): the receivers of a synthesised netlist drive a load ratio of one or two and send more Miller charge back. With the second active load (active_fo1) and each net between the two by its receivers' own load ratio, the IHP critical paths moved from 10.44 % worst and 8.27 % mean (adder) and 7.71 % and 5.09 % (decoder), in `gale propagation` at commit a3db78c on the IHP build of commit d3a8bb5, to the figures above. On ASAP7, the active load scaled its inverter's fins but not the resistors and capacitors of its extracted nets, and GALE read the adder's critical paths up to 16.1 % fast (finding B19), in `gale --kit asap7 propagation` on a scratch build of the working tree between commits c227936 and af1db96, with active_fo1 and without the scaled nets. With the nets scaled as copies would have them, the worst came to 2.09 %.
+
+The report counts what the models could not give directly. On IHP, 14 lookups of the decoder and 36 of the adder, over every event at the three k_sr, held a slew or load ratio at the edge of the fitted range. Most switching receivers drive less than a load ratio of one (the inv_4 on each output drives nothing), so they stand at active_fo1, the nearer end: 90 and 240 such lookups on IHP. A receiver whose output holds stands at the fanout of four.
+
+make unseen plays back 12 points of each active_fo1 group (seed 2006, tests/cases/unseen_points*.csv, whose capacitor and active points are those of seed 2005 as before). None failed on the three kits. The worst active_fo1 entries came to 0.41 of the bound on IHP (576 entries, nor2_1 A rise_transition) and on sky130 (576, nor2_1 B fall_transition), and to 0.40 on ASAP7 (528, NOR2xp33 B fall_transition).
+
+With the second active load and make propagation, make check took 2,980 s on two cores (49.7 minutes) in this CI run, within the specification's 60 minutes and past the plan's 45. The `gale run` of each kit took 729 s (IHP), 684 s (sky130) and 708 s (ASAP7), with 211, 173 and 369 core-seconds of active_fo1 sweeps. Short unit-test runs shared the machine on other cores for under a minute.
+
 ## sky130 counterparts: reader, arcs and confirmation
 
 Run `gale --kit sky130hd compare-logic`, `confirm` and `compare-arcs` (part of make kit-logic, make confirm and make report) at commit d5e29d5, with the kit description kits/sky130hd.toml, corner tt (1.8 V, 25 C).
