@@ -207,12 +207,12 @@ def parse_sta(log, paths, scale=1.0):
     OpenSTA log; a missing section fails."""
     found = {}
     for number, body in re.findall(r"^GALE PATH (\d+)\n(.*?)^GALE END \1$", log, re.M | re.S):
-        arrival = re.search(r"^\s*([-\d.]+)\s+data arrival time", body, re.M)
-        if not arrival:
+        arrival = arrival_time(body)
+        if arrival is None:
             continue
         path = paths[int(number)]
         edge = re.search(rf"([\^v])\s+{re.escape(path['output'])}\s+\(out\)", body)
-        found[int(number)] = (float(arrival.group(1)) * scale, {"^": "rise", "v": "fall"}[edge.group(1)] if edge else None,
+        found[int(number)] = (arrival * scale, {"^": "rise", "v": "fall"}[edge.group(1)] if edge else None,
                               body)
     if "GALE DONE" not in log:
         raise PathError("the OpenSTA run did not finish")
@@ -245,16 +245,28 @@ def run_yosys(root, build, script, liberty):
 
 def run_sta(root, build, liberty):
     """sta/paths.tcl on the design whose paths.tcl and top.v lie in build, with the library at liberty."""
+    env = dict(os.environ, GALE_PATHS=str(build), GALE_LIBERTY=str(liberty))
+    return run_sta_script(root, "sta/paths.tcl", build / "sta.log", env)
+
+
+def run_sta_script(root, script, log_path, env=None):
+    """OpenSTA on a Tcl script from the project's root. The log is written to log_path and returned; a missing
+    sta or a non-zero exit fails."""
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
-    env = dict(os.environ, GALE_PATHS=str(build), GALE_LIBERTY=str(liberty))
-    proc = subprocess.run(["sta", "-no_init", "-exit", "sta/paths.tcl"], cwd=root, capture_output=True, text=True,
+    proc = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=root, capture_output=True, text=True,
                           check=False, env=env)
     log = proc.stdout + proc.stderr
-    (build / "sta.log").write_text(log)
+    Path(log_path).write_text(log)
     if proc.returncode != 0:
-        raise PathError(f"sta exited with {proc.returncode}; see {build / 'sta.log'}")
+        raise PathError(f"sta exited with {proc.returncode}; see {log_path}")
     return log
+
+
+def arrival_time(report):
+    """The data arrival time of one report_checks path, or None where the report has none."""
+    found = re.search(r"^\s*([-\d.]+)\s+data arrival time", report, re.M)
+    return float(found.group(1)) if found else None
 
 
 # NGSPICE

@@ -2,8 +2,6 @@ import csv
 import json
 import math
 import re
-import shutil
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -362,12 +360,21 @@ def critical_paths(root, build, module, liberty, outputs, slew, unit):
         for edge in ("rise", "fall"):
             lines += [f"puts \"GALE CRITICAL {output} {edge}\"",
                       f"report_checks -{edge}_to [get_ports {{{output}}}] -format full -digits 4", "puts \"GALE END\""]
-    log = run_sta(root, build, "critical", lines)
+    return parse_critical(run_sta(root, build, "critical", lines), outputs)
+
+
+def parse_critical(log, outputs):
+    """{(output, output edge): (input, input edge)} from the critical-path log; an output edge without its
+    section or without a start point fails."""
     found = {}
     for output, edge, body in re.findall(r"^GALE CRITICAL (\S+) (\w+)\n(.*?)^GALE END$", log, re.M | re.S):
         start = re.search(r"([\^v])\s+(\S+)\s+\(in\)", body)
-        if start:
-            found[(output, edge)] = (start.group(2), "rise" if start.group(1) == "^" else "fall")
+        if not start:
+            raise PropagationError(f"OpenSTA reports no path to {output} {edge}")
+        found[(output, edge)] = (start.group(2), "rise" if start.group(1) == "^" else "fall")
+    missing = [f"{output} {edge}" for output in outputs for edge in ("rise", "fall") if (output, edge) not in found]
+    if missing:
+        raise PropagationError(f"the OpenSTA log has no critical path to {', '.join(missing)}")
     return found
 
 
@@ -393,17 +400,13 @@ def critical_events(instances, functions, inputs, outputs, slew, critical):
 
 
 def run_sta(root, build, name, lines):
-    if shutil.which("sta") is None:
-        raise PropagationError("sta is not on PATH")
+    """OpenSTA on the script of these lines, written to build/sta_NAME.tcl; returns its log."""
     script = build / f"sta_{name}.tcl"
     script.write_text("\n".join(lines) + "\nexit\n")
-    proc = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=root, capture_output=True, text=True,
-                          check=False)
-    log = proc.stdout + proc.stderr
-    (build / f"sta_{name}.log").write_text(log)
-    if proc.returncode != 0:
-        raise PropagationError(f"sta exited with {proc.returncode}; see {build / f'sta_{name}.log'}")
-    return log
+    try:
+        return pathmod.run_sta_script(root, script, build / f"sta_{name}.log")
+    except pathmod.PathError as error:
+        raise PropagationError(str(error)) from None
 
 
 def spice_events(kit, corner, header, inputs, instances, events, switching, run_dir):
@@ -480,13 +483,25 @@ def sta_events(root, build, module, liberty, inputs, events, switching, unit):
             lines += [f"set_output_delay 0 -clock virtual [get_ports {{{output}}}]", f"puts \"GALE EVENT {output}\"",
                       f"report_checks -{edge}_to [get_ports {{{output}}}] -format full -digits 4 -fields {{slew}}",
                       "puts \"GALE END\""]
-        log = run_sta(root, build, name, lines)
-        for output, body in re.findall(r"^GALE EVENT (\S+)\n(.*?)^GALE END$", log, re.M | re.S):
-            arrival = re.search(r"^\s*([-\d.]+)\s+data arrival time", body, re.M)
-            port = re.search(rf"^\s*([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+[\^v]\s+{re.escape(output)}\s+\(out\)", body, re.M)
-            if arrival and port:
-                out[(name, output)] = (float(arrival.group(1)) * unit, float(port.group(1)) * unit)
+        found = parse_events(run_sta(root, build, name, lines), [output for output, _ in switching[name]], unit)
+        out.update({(name, output): value for output, value in found.items()})
     return out
+
+
+def parse_events(log, outputs, unit):
+    """{output: (arrival, slew)} in ns from one event's log; an output without its section, its arrival or
+    its slew fails."""
+    found = {}
+    for output, body in re.findall(r"^GALE EVENT (\S+)\n(.*?)^GALE END$", log, re.M | re.S):
+        arrival = pathmod.arrival_time(body)
+        port = re.search(rf"^\s*([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+[\^v]\s+{re.escape(output)}\s+\(out\)", body, re.M)
+        if arrival is None or not port:
+            raise PropagationError(f"the OpenSTA report of {output} has no arrival or no slew")
+        found[output] = (arrival * unit, float(port.group(1)) * unit)
+    missing = [output for output in outputs if output not in found]
+    if missing:
+        raise PropagationError(f"the OpenSTA log has no report of {', '.join(missing)}")
+    return found
 
 
 # COMPARISON
@@ -588,7 +603,7 @@ def compare(kit, corner, design, build_root):
             if name in critical and name != f"critical_{output}_{edge}":
                 continue
             row = {"design": design["name"], "event": name, "output": output, "edge": edge,
-                   "critical": name in critical, "spice": measured, "sta": sta.get((name, output)),
+                   "critical": name in critical, "spice": measured, "sta": sta[(name, output)],
                    "gale": {ksr: gale[(ksr, name, output)] for ksr in KSR}}
             rows.append(row)
     failures = bound_failures(rows)
@@ -622,7 +637,7 @@ def summary(rows, critical):
     for ksr in KSR:
         errors = [abs(error_pct(row["gale"][ksr][0], row["spice"][0])) for row in chosen]
         out[ksr] = (max(errors), sum(errors) / len(errors)) if errors else None
-    timed = [abs(error_pct(row["sta"][0], row["spice"][0])) for row in chosen if row["sta"]]
+    timed = [abs(error_pct(row["sta"][0], row["spice"][0])) for row in chosen]
     out["sta"] = (max(timed), sum(timed) / len(timed)) if timed else None
     return out
 
@@ -649,8 +664,7 @@ def report(kit, corner, build_root, results):
                     continue
                 spice = row["spice"]
                 cells = [f"{spice[0]:.5g}, {spice[1]:.4g}"]
-                cells.append(f"{row['sta'][0]:.5g} ({error_pct(row['sta'][0], spice[0]):+.1f} %), {row['sta'][1]:.4g}"
-                             if row["sta"] else "none")
+                cells.append(f"{row['sta'][0]:.5g} ({error_pct(row['sta'][0], spice[0]):+.1f} %), {row['sta'][1]:.4g}")
                 cells += [f"{row['gale'][k][0]:.5g} ({error_pct(row['gale'][k][0], spice[0]):+.1f} %), "
                           f"{row['gale'][k][1]:.4g}" for k in KSR]
                 lines.append(f"| {row['event']} | {row['output']} {row['edge']} | " + " | ".join(cells) + " |")

@@ -213,6 +213,44 @@ def test_a_buffer_is_told_from_an_inverter():
     assert not prop.is_buffer({"inputs": ["A", "B"], "outputs": ["X"], "functions": {"X": "A"}})
 
 
+# OPENSTA LOGS
+
+CRITICAL_LOG = """GALE CRITICAL y rise
+   0.1000    0.0000    0.0000 v a (in)
+   0.0500    0.0400    0.0400 ^ y (out)
+GALE END
+GALE CRITICAL y fall
+   0.1000    0.0000    0.0000 ^ b (in)
+   0.0500    0.0300    0.0300 v y (out)
+GALE END
+"""
+
+EVENT_LOG = """GALE EVENT y
+   0.1000    0.0000    0.0000 v a (in)
+   0.0520    0.0400    0.0400 ^ y (out)
+                       0.0400   data arrival time
+GALE END
+"""
+
+
+def test_critical_paths_read_and_a_missing_or_garbled_one_fails():
+    assert prop.parse_critical(CRITICAL_LOG, ["y"]) == {("y", "rise"): ("a", "fall"), ("y", "fall"): ("b", "rise")}
+    with pytest.raises(prop.PropagationError, match="no critical path to z rise, z fall"):
+        prop.parse_critical(CRITICAL_LOG, ["y", "z"])
+    with pytest.raises(prop.PropagationError, match="no path to y fall"):
+        prop.parse_critical(CRITICAL_LOG.replace("b (in)", "b"), ["y"])
+
+
+def test_event_reports_read_in_the_library_unit_and_a_missing_or_garbled_one_fails():
+    # a library in ps: 40 ps of arrival and 52 ps of slew are 0.04 and 0.052 ns
+    log = EVENT_LOG.replace("0.0400", "40.0000").replace("0.0520", "52.0000")
+    assert prop.parse_events(log, ["y"], 0.001) == {"y": (pytest.approx(0.04), pytest.approx(0.052))}
+    with pytest.raises(prop.PropagationError, match="no report of z"):
+        prop.parse_events(EVENT_LOG, ["y", "z"], 1.0)
+    with pytest.raises(prop.PropagationError, match="no arrival or no slew"):
+        prop.parse_events(EVENT_LOG.replace("data arrival time", "arrival"), ["y"], 1.0)
+
+
 # NETLIST
 
 def test_a_garbled_netlist_fails(tmp_path):
