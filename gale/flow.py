@@ -135,14 +135,36 @@ def step_pins(kit, corner, header, logic, arcs, build):
     return caps
 
 
-def lightest_load(caps):
-    """The smallest input capacitance that the library writes, rise or fall, in pF: the lightest load that a
-    cell can drive. caps: {cell: contents of its caps file}."""
-    values = [(min(value["rise_capacitance"], value["fall_capacitance"]), cell, pin)
-              for cell, data in caps.items() for pin, value in data["pins"].items()]
-    if not values:
-        raise FlowError("no input pin capacitance to take the lightest load from")
-    return min(values)
+def named_pin(kit):
+    """The lightest input pin that the kit description names, as (cell, pin), once it is found to be an input
+    of a cell of the kit."""
+    cell, pin = kit.lightest_pin
+    source = f"kits/{kit.name}.toml"
+    try:
+        logic = logicmod.derive(netmod.read_subckt(kit, cell))
+    except netmod.NetlistError as error:
+        raise FlowError(f"{source} names {cell} pin {pin} as the lightest pin, but {cell} is not in the kit: "
+                        f"{error}") from None
+    if pin not in logic["inputs"]:
+        raise FlowError(f"{source} names {cell} pin {pin} as the lightest pin, but {pin} is not an input of {cell} "
+                        f"(its inputs are {', '.join(logic['inputs'])})")
+    return cell, pin
+
+
+def pin_load(value):
+    return min(value["rise_capacitance"], value["fall_capacitance"])
+
+
+def check_lightest(kit, caps, lightest):
+    """Fails if a pin of caps ({cell: contents of its caps file}) is lighter than the kit's named pin, whose
+    load in pF is lightest."""
+    lighter = sorted((pin_load(value), cell, pin) for cell, data in caps.items()
+                     for pin, value in data["pins"].items() if pin_load(value) < lightest)
+    if lighter:
+        value, cell, pin = lighter[0]
+        named_cell, named = kit.lightest_pin
+        raise FlowError(f"{cell} pin {pin} ({1e3 * value:.6g} fF) is lighter than {named_cell} pin {named} "
+                        f"({1e3 * lightest:.6g} fF), the lightest pin that kits/{kit.name}.toml names")
 
 
 def step_checks(kit, corner, header, logic, arcs, c_in, build, ratios):
@@ -188,6 +210,17 @@ def pins_job(cell, corner, build):
     return step_pins(kit, corner, header, logic, arcs, build), time.time() - start
 
 
+def lightest_pin_job(cell, pin, corner, build):
+    """The load of the named pin alone, the smaller of its rise and fall capacitance in pF. Its cell's own pins
+    job finds the same decks in the cache."""
+    start = time.time()
+    kit = kitmod.open_kit()
+    header = kitmod.read_header(kit, corner)
+    logic = logicmod.derive(netmod.read_subckt(kit, cell))
+    pins, _ = Bench(kit, corner, header, build, "lightest").pin_capacitances(logic, arcmod.discover(logic), [pin])
+    return min(pins[pin]), time.time() - start
+
+
 def checks_job(cell, corner, c_in, build, ratios):
     start = time.time()
     kit, header, logic, arcs = _open(cell, corner, build)
@@ -225,7 +258,8 @@ def job_cost(kit, cell, job, axes, chosen=None):
     arcs = arcmod.discover(logic)
     vectors = arcmod.vector_count(arcs)
     devices = len(logic["devices"])
-    if job == "checks":
+    # a pins job takes the place of the checks that follow it
+    if job in ("pins", "checks"):
         return vectors * devices * 10 + len(axes["capacitor"]) * devices * 20
     if chosen is not None:
         vectors -= len(arcmod.combinational_vectors(arcs)) - len(chosen)
@@ -331,23 +365,25 @@ def fit_jobs(cells, kit=None):
 
 
 def run(cells, corner, build, jobs, sample=None):
-    """Steps 3 to 5 as a pool of jobs. The pin capacitances of every first-release cell come first, because
-    the lightest of them sets every load axis. Then each cell has a job for its checks and one sweep for each
-    load kind, the costliest first. sample ({cell: vectors or None}, see active_sample) narrows the active
-    load, and by default every vector of every cell runs on it. A fit starts as soon as the benches of its
-    cells end, and a cell's Liberty as soon as its fit ends. A pin bench that fails stops the run. Each job
-    prints a line as it ends."""
+    """Steps 3 to 5 as a pool of jobs. The pin that the kit description names as the lightest is benched
+    first, beside c_in, because its capacitance sets every load axis. Then each cell has a job for its pins,
+    one for its checks once its pins are known, and one sweep for each load kind, the costliest first. sample
+    ({cell: vectors or None}, see active_sample) narrows the active load, and by default every vector of every
+    cell runs on it. A fit starts as soon as the benches of its cells end, and a cell's Liberty as soon as its
+    fit ends. A failed bench of the named pin, or a pin lighter than it, stops the run. Each job prints a line
+    as it ends."""
     kit = kitmod.open_kit()
+    named = named_pin(kit)
     header = kitmod.read_header(kit, corner)
     sample = {cell: None for cell in cells} if sample is None else sample
-    c_in, c_in_again = c_in_measures(kit, corner, header, build)
     groups = fit_jobs(cells, kit)
     reports, failures = {}, {}
     seconds = {cell: {"bench": 0.0, "fit": 0.0} for cell in cells}
     rows = {cell: {load: [] for load in benchmod.LOAD_KINDS} for cell in cells}
     fit_total, timeline, begin = 0.0, [], time.time()
-    waiting = {cell: {"checks", "capacitor", *(benchmod.ACTIVE_KINDS if cell in sample else ())} for cell in cells}
-    total = len(release_cells(kit)) + sum(len(jobs) for jobs in waiting.values()) + len(groups) + len(cells)
+    waiting = {cell: {"pins", "checks", "capacitor", *(benchmod.ACTIVE_KINDS if cell in sample else ())}
+               for cell in cells}
+    total = 1 + sum(len(jobs) for jobs in waiting.values()) + len(groups) + len(cells)
 
     def ended(cell, job, spent, error=None):
         timeline.append((cell, job, spent, time.time() - begin, error))
@@ -355,26 +391,31 @@ def run(cells, corner, build, jobs, sample=None):
         print(f"gale: {cell} {job} {what}, {len(timeline)} jobs done, {total - len(timeline)} left", flush=True)
 
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        caps = {}
-        for cell, future in [(cell, pool.submit(pins_job, cell, corner, build)) for cell in release_cells(kit)]:
-            caps[cell], spent = future.result()
-            if cell in seconds:
-                seconds[cell]["bench"] += spent
-            ended(cell, "pins", spent)
-        lightest, light_cell, light_pin = lightest_load(caps)
+        first = pool.submit(lightest_pin_job, *named, corner, build)
+        c_in, c_in_again = c_in_measures(kit, corner, header, build)
+        lightest, spent = first.result()
+        ended(named[0], "lightest pin", spent)
         axes = training_axes(kit, cells, lightest, c_in)
         skipped = {}
         for cell in cells:
             arcs = arcmod.discover(logicmod.derive(netmod.read_subckt(kit, cell)))
             skipped[cell] = not_built(arcs, sample.get(cell), cell in sample)
-        bench_jobs = sorted(((cell, job) for cell in cells for job in waiting[cell]),
-                            key=lambda item: (-job_cost(kit, *item, axes[item[0]], sample.get(item[0])), item))
         running = {}
-        for cell, job in bench_jobs:
-            future = (pool.submit(checks_job, cell, corner, c_in, build, axes[cell]["capacitor"]) if job == "checks"
-                      else pool.submit(sweep_job, cell, corner, c_in, build, job, axes[cell][job],
-                                       sample.get(cell) if job in benchmod.ACTIVE_KINDS else None))
+
+        def submit(cell, job):
+            if job == "pins":
+                future = pool.submit(pins_job, cell, corner, build)
+            elif job == "checks":
+                future = pool.submit(checks_job, cell, corner, c_in, build, axes[cell]["capacitor"])
+            else:
+                future = pool.submit(sweep_job, cell, corner, c_in, build, job, axes[cell][job],
+                                     sample.get(cell) if job in benchmod.ACTIVE_KINDS else None)
             running[future] = ("bench", cell, job)
+
+        bench_jobs = sorted(((cell, job) for cell in cells for job in waiting[cell] if job != "checks"),
+                            key=lambda item: (-job_cost(kit, *item, axes[item[0]], sample.get(item[0])), item))
+        for cell, job in bench_jobs:
+            submit(cell, job)
 
         def fail(cell, error):
             failures.setdefault(cell, f"{type(error).__name__}: {error}")
@@ -402,10 +443,22 @@ def run(cells, corner, build, jobs, sample=None):
                 if kind == "bench":
                     if job == "checks":
                         spent = result
+                    elif job == "pins":
+                        caps, spent = result
                     else:
                         rows[cell][job], spent = result
                     seconds[cell]["bench"] += spent
                     ended(cell, job, spent)
+                    if job == "pins":
+                        try:
+                            check_lightest(kit, {cell: caps}, lightest)
+                        except FlowError:
+                            for other in running:
+                                other.cancel()
+                            print("gale: a pin lighter than the named one stops the run once the running jobs "
+                                  "end", flush=True)
+                            raise
+                        submit(cell, "checks")
                     waiting[cell].discard(job)
                     if not waiting[cell]:
                         benchmod.write_results(build / "results" / corner / f"{cell}.csv",
@@ -433,7 +486,7 @@ def run(cells, corner, build, jobs, sample=None):
             for cell in group:
                 failures.setdefault(cell, "FlowError: a member of its fit group failed")
     write_summary(build, corner, (c_in, c_in_again), reports, failures, fit_total, timeline,
-                  f"{1e3 * lightest:.4g} fF, {light_cell} pin {light_pin}", time.time() - begin, groups)
+                  f"{1e3 * lightest:.4g} fF, {named[0]} pin {named[1]}", time.time() - begin, groups)
     return reports, failures
 
 
@@ -485,7 +538,8 @@ def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeli
              f"c_in {c_in:.5g} pF/{unit} by charge over swing, {again:.5g} pF/{unit} by a step through "
              f"{benchmod.CIN_STEP_RESISTOR:g} Ohm", ""]
     if lightest:
-        lines += [f"Lightest load, the smallest input capacitance of the library: {lightest}", ""]
+        lines += [f"Lightest load {lightest}, the pin that kits/{kit.name}.toml names as the lightest of the "
+                  f"library", ""]
     lines += ["Bench seconds add up the cell's jobs. A family is fitted as one job, and each member shows its time.", "",
               "| cell | bench seconds | fit seconds | step error | Liberty grids | bytes | interpolation worst ratio | "
               "remedy | fit worst in-sample, capacitor | fit worst in-sample, active | fit worst in-sample, active_fo1 | "

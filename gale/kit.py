@@ -58,6 +58,7 @@ class Kit:
     library: str                # name of the Liberty that gale writes, with {corner} or {CORNER}
     config: str                 # the signoff configuration that judges it, signoff/CONFIG.toml
     unseen_points: Path         # relative to the project
+    lightest_pin: tuple         # (cell, pin), the input whose capacitance is the lightest load
     slew_range: tuple           # ns, the span of the training slews
     scale: float                # netlist lengths times scale give metres
     parameters: tuple           # transistor parameters that every line carries
@@ -219,6 +220,9 @@ def kit_from(data, pdk_root, source):
     if not scale > 0:
         raise KitError(f"{source}: field netlist_form.scale is not positive")
     supplies = {role: field("supplies", role) for role in SUPPLY_ROLES}
+    lightest_pin = field("library", "lightest_pin", kind=list)
+    if len(lightest_pin) != 2 or not all(isinstance(name, str) and name for name in lightest_pin):
+        raise KitError(f"{source}: field library.lightest_pin must be two strings, a cell and one of its input pins")
     env = field("ngspice", "env", kind=dict)
     return Kit(
         name=field("name"),
@@ -237,6 +241,7 @@ def kit_from(data, pdk_root, source):
         library=field("library", "name"),
         config=field("library", "config"),
         unseen_points=Path(field("library", "unseen_points")),
+        lightest_pin=tuple(lightest_pin),
         slew_range=(float(slew_range[0]), float(slew_range[1])),
         scale=float(scale),
         parameters=parameters,

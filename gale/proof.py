@@ -22,8 +22,9 @@ from gale import paths as pathmod
 from gale import release as releasemod
 from gale import unseen as unseenmod
 from gale.loads import cap_from_ratio, ratio_from_cap
-from gale.flow import (FlowError, c_in_for, c_in_measures, drive_size, library_cells, lightest_load, pending_keys,
-                       pins_job, release_cells, step_arcs, step_logic, training_axes)
+from gale.flow import (FlowError, c_in_for, c_in_measures, check_lightest, drive_size, library_cells,
+                       lightest_pin_job, named_pin, pending_keys, pins_job, release_cells, step_arcs, step_logic,
+                       training_axes)
 from gale.benches import Bench
 
 
@@ -171,12 +172,14 @@ def histograms(corner, build, cells):
 
 def unseen_points(corner, build, path, jobs):
     kit = kitmod.open_kit()
+    light_cell, light_pin = named_pin(kit)
     header = kitmod.read_header(kit, corner)
     c_in = c_in_for(kit, corner, header, build)
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        lightest = pool.submit(lightest_pin_job, light_cell, light_pin, corner, build).result()[0]
         futures = {cell: pool.submit(pins_job, cell, corner, build) for cell in release_cells(kit)}
         caps = {cell: future.result()[0] for cell, future in futures.items()}
-    lightest, light_cell, light_pin = lightest_load(caps)
+    check_lightest(kit, caps, lightest)
     axes = training_axes(kit, release_cells(kit), lightest, c_in)
     groups = []
     for cell in release_cells(kit):

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 
@@ -47,17 +48,43 @@ def caps(values):
                             for pin, (rise, fall) in pins.items()}} for cell, pins in values.items()}
 
 
-def test_lightest_load_in_both_orders():
-    data = {"sg13g2_inv_1": {"A": (0.00271, 0.00261)}, "sg13g2_buf_1": {"A": (0.00195, 0.00192)}}
-    assert flow.lightest_load(caps(data)) == (0.00192, "sg13g2_buf_1", "A")
-    assert flow.lightest_load(caps(dict(reversed(list(data.items()))))) == (0.00192, "sg13g2_buf_1", "A")
-    data["sg13g2_buf_1"]["A"] = (0.00191, 0.00195)
-    assert flow.lightest_load(caps(data))[0] == 0.00191
+# LIGHTEST PIN
+
+NAMED = 0.001922    # sg13g2_buf_1 A, the pin that kits/ihp-sg13g2.toml names
 
 
-def test_lightest_load_needs_a_pin():
-    with pytest.raises(flow.FlowError, match="no input pin"):
-        flow.lightest_load(caps({"sg13g2_inv_1": {}}))
+def test_a_pin_lighter_than_the_named_one_fails_in_both_orders():
+    data = {"sg13g2_inv_1": {"A": (0.00271, 0.00261)}, "sg13g2_nand2_1": {"A": (0.00195, 0.0019219)},
+            "sg13g2_nor2_1": {"A": (0.00193, 0.0019215), "B": (0.00201, 0.00199)}}
+    for order in (data, dict(reversed(list(data.items())))):
+        with pytest.raises(flow.FlowError, match=r"sg13g2_nor2_1 pin A \(1.9215 fF\) is lighter than sg13g2_buf_1 "
+                                                 r"pin A \(1.922 fF\)"):
+            flow.check_lightest(open_kit(), caps(order), NAMED)
+
+
+def test_a_pin_as_light_as_the_named_one_passes():
+    data = {"sg13g2_buf_1": {"A": (0.00195, NAMED)}, "sg13g2_inv_1": {"A": (NAMED, 0.00261)}}
+    flow.check_lightest(open_kit(), caps(data), NAMED)
+
+
+@pytest.mark.parametrize("kit", ["ihp-sg13g2", "sky130hd", "asap7"])
+def test_each_kit_names_an_input_of_its_own(kit):
+    opened = open_kit(kit)
+    assert flow.named_pin(opened) == opened.lightest_pin
+
+
+@pytest.mark.parametrize("named, message", [
+    (("sg13g2_buf_1", "X"), "names sg13g2_buf_1 pin X as the lightest pin, but X is not an input of sg13g2_buf_1"),
+    (("sg13g2_nokit_1", "A"), "names sg13g2_nokit_1 pin A as the lightest pin, but sg13g2_nokit_1 is not in the kit"),
+])
+def test_run_stops_on_a_bad_named_pin_before_any_simulation(capsys, monkeypatch, tmp_path, named, message):
+    kit = dataclasses.replace(open_kit(), lightest_pin=named)
+    monkeypatch.setenv("GALE_BUILD", str(tmp_path))
+    monkeypatch.setattr(flow.kitmod, "open_kit", lambda name=None: kit)
+    monkeypatch.setattr(flow, "ProcessPoolExecutor", lambda *args, **options: pytest.fail("the pool started"))
+    monkeypatch.setattr(flow, "c_in_measures", lambda *args: pytest.fail("c_in was benched"))
+    assert cli.main(["run", "--active", "", "sg13g2_nand2_1"]) == 1
+    assert f"kits/ihp-sg13g2.toml {message}" in capsys.readouterr().err
 
 
 def test_family_shares_its_lightest_axis():

@@ -59,7 +59,8 @@ def test_each_kit_description_reads(kit):
 
 
 @pytest.mark.parametrize("path", [("name",), ("netlist",), ("ngspice", "startup"), ("corners", "tt", "models"),
-                                  ("netlist_form", "scale"), ("supplies", "nwell"), ("mapping", "nor2")])
+                                  ("netlist_form", "scale"), ("supplies", "nwell"), ("mapping", "nor2"),
+                                  ("library", "lightest_pin")])
 def test_a_missing_field_is_named(path):
     data = description()
     holder = data
@@ -82,6 +83,15 @@ def test_a_garbled_field_or_a_missing_file_is_named():
     data = description()
     data["lef"] = "libs.ref/sky130_fd_sc_hd/lef/nokit.lef"
     with pytest.raises(KitError, match="kit sky130hd is incomplete: the LEF .*nokit.lef is missing"):
+        kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/sky130hd.toml")
+
+
+@pytest.mark.parametrize("value", ["sky130_fd_sc_hd__mux2_1 A1", ["sky130_fd_sc_hd__mux2_1"],
+                                   ["sky130_fd_sc_hd__mux2_1", "A1", "A0"], ["sky130_fd_sc_hd__mux2_1", 1], ["", "A1"]])
+def test_a_garbled_lightest_pin_is_named(value):
+    data = description()
+    data["library"]["lightest_pin"] = value
+    with pytest.raises(KitError, match="sky130hd.toml: field library.lightest_pin "):
         kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/sky130hd.toml")
 
 

@@ -56,10 +56,13 @@ class PinBenches(BenchBase):
         swing = 2 * self.header["voltage"]
         return (charged + discharged) / swing * 1e12 / inverter_size(inv1_logic)
 
-    def pin_capacitances(self, logic, arcs):
-        """Per input pin: charge over swing, and the delay-equivalent capacitance that the Liberty carries."""
+    def pin_capacitances(self, logic, arcs, pins=None):
+        """Per input pin (those named, or all): charge over swing, and the delay-equivalent capacitance that
+        the Liberty carries."""
         caps, charges = {}, {}
-        for pin in logic["inputs"]:
+        for pin in logic["inputs"] if pins is None else pins:
+            if pin not in logic["inputs"]:
+                raise BenchError(f"{logic['cell']}: {pin} is not an input pin")
             arc = next((a for a in arcs["arcs"] if a["input"] == pin), None)
             if arc is None:
                 raise BenchError(f"{logic['cell']}: input {pin} has no arc, so no side state to measure it in")

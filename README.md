@@ -63,7 +63,7 @@ Every figure comes from our own ngspice runs, at the thresholds of the kit's typ
 | input pin capacitance | the capacitor that gives an sg13g2_inv_1 driver the same rise and fall delay as the pin, with the pin's cell loaded by four inv_1 | charge over swing counts the Miller charge drawn after the driver's 50 % point and times real paths 10 to 27 % slow. inv_1 A is found again through sg13g2_nand2_1 within 1 % on each edge |
 | three-state output capacitance | charge over swing on the output with its driver off, checked against the time constant of charging it through 10 kOhm | OpenSTA adds it to the load of every table of the pin |
 | c_in | charge over swing of the inv_1 input per um of its width, found again as the charge that a step through 10 kOhm delivers (a run stops past 1 %) | sets the load capacitor C(h) = h W c_in |
-| lightest load | the smallest input capacitance in the library, rise or fall (buf_1 A) | every load axis and index_2 reach down to it |
+| lightest load | the smaller of the rise and fall capacitance of the pin that each kit description names (sg13g2_buf_1 A), benched before any other. A run fails, naming both pins, if any pin that it benches is lighter | every load axis and index_2 reach down to it |
 | active loads | an inv_1 of h times the driver's size whose output carries four times (active) or once (active_fo1) its own input capacitance; in an extracted netlist its nets scale with it | the driver's slew depends on the Miller charge that its receivers send back as they switch, and so on their own load: sg13g2_nor2_1 into an inv_1 with m = 3 gave 0.099 ns of slew with a fanout of four and 0.137 ns with one, at the same delay |
 | a net's receiver fanout | each receiver's own load ratio, taken as log f over log 4 between 0 (active_fo1) and 1 (active), averaged by pin load; a receiver whose output holds counts as 1 | GALE's propagation interpolates each arc between the two active loads by it |
 
