@@ -4,17 +4,21 @@ BIN := $(VENV)/bin
 CORNER ?= typ
 ALL := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2_a221oi_1 \
        sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_ebufn_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1
-CELLS ?= $(ALL)
+
+# CI SAMPLE
+# make lib and make check build the cells that the decoder's Liberty, make paths and make propagation read,
+# with ebufn_2 for the three-state paths and a221oi_1, which is on its way into the library, every one on the
+# capacitor load. mux2_1 and xnor2_1 are built by make release only, whose configuration signoff/gale-release.toml
+# judges the whole list. The two active loads (a fanout of four and of one on the load inverter), which make
+# unseen and make propagation read, run on the decoder's cells with one vector for each input pin and sense,
+# written CELL:PIN/VECTOR with vectors numbered as in build/arcs/CELL.json. make release runs every vector of
+# every cell on every load kind.
+SAMPLE := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2_a221oi_1 sg13g2_ebufn_2 \
+          sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1
+CELLS ?= $(SAMPLE)
 ifeq ($(CELLS),all)
 override CELLS := $(ALL)
 endif
-
-# CI SAMPLE
-# make lib and make check build every first-release cell on the capacitor load, which gives the whole Liberty.
-# The two active loads (a fanout of four and of one on the load inverter), which make unseen and make
-# propagation read there, run on the decoder's cells with one vector for each input pin and sense, written
-# CELL:PIN/VECTOR with vectors numbered as in build/arcs/CELL.json. make release runs every vector of every
-# cell on every load kind.
 SAMPLE_ACTIVE := sg13g2_inv_1:A/0 sg13g2_inv_2:A/0 sg13g2_inv_4:A/0 sg13g2_inv_8:A/0 sg13g2_buf_1:A/0 \
                  sg13g2_nand2_1:A/0,B/0 sg13g2_nor2_1:A/0,B/0 sg13g2_o21ai_1:A1/0,A2/0,B1/0
 ACTIVE ?= $(foreach entry,$(SAMPLE_ACTIVE),$(if $(filter $(firstword $(subst :, ,$(entry))),$(CELLS)),$(entry)))
@@ -25,12 +29,16 @@ GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 # Kits whose counterparts go through the reader, the arcs and the confirmation transients, each at the first
 # corner of its description
 READ_KITS := sky130hd asap7
-# The sky130 counterparts of the first-release cells, every one on the capacitor load, and the decoder's cells
-# on the active load with one vector for each input pin and sense, as for IHP. make release runs every vector.
+# The sky130 counterparts. CI builds the decoder's cells and ebufn_2 on the capacitor load, and the decoder's
+# cells on the active load with one vector for each input pin and sense, as for IHP. make release builds all 12
+# with every vector, judged by signoff/gale-sky130-release.toml.
 SKY130 := $(BIN)/python -m gale.cli --kit sky130hd
+SKY130_ALL := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 \
+              sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xnor2_1 \
+              sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__buf_1
 SKY130_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 \
-                sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xnor2_1 \
-                sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__buf_1
+                sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 \
+                sky130_fd_sc_hd__buf_1
 SKY130_ACTIVE := sky130_fd_sc_hd__inv_1:A/0 sky130_fd_sc_hd__inv_2:A/0 sky130_fd_sc_hd__inv_4:A/0 \
                  sky130_fd_sc_hd__inv_8:A/0 sky130_fd_sc_hd__buf_1:A/0 sky130_fd_sc_hd__nand2_1:A/0,B/0 \
                  sky130_fd_sc_hd__nor2_1:A/0,B/0 sky130_fd_sc_hd__o21ai_1:A1/0,A2/0,B1/0
@@ -51,7 +59,7 @@ CONFIGS := gale gale-sky130 gale-asap7
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib lib-sky130 lib-asap7 unseen disable-scan paths propagation bench test kit-logic confirm report charlib histograms check signoff release clean
+.PHONY: venv lib liberty lib-sky130 lib-asap7 unseen disable-scan paths propagation bench test kit-logic confirm report charlib histograms check signoff release clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -71,6 +79,11 @@ venv: $(VENV)/installed
 # CHARACTERISATION
 lib: venv
 	$(GALE) run --active "$(ACTIVE)" $(CELLS)
+	$(GALE) merge $(CELLS)
+
+# step 5 alone from the models that the build holds, then the merge
+liberty: venv
+	$(GALE) liberty $(CELLS)
 	$(GALE) merge $(CELLS)
 
 lib-sky130: venv
@@ -146,25 +159,27 @@ check: test kit-logic confirm lib lib-sky130 lib-asap7 report unseen disable-sca
 	$(MAKE) histograms
 
 # RELEASE
-# every cell and vector on every load kind, then the same proof as make check and the CharLib diff
+# every cell and vector on every load kind, then the same proof as make check on the whole lists, judged by the
+# release configurations, and the CharLib diff
+RELEASE_CONFIGS := gale-release gale-sky130-release gale-asap7-release
 release: venv $(CHARLIB_VENV)/installed
 	$(GALE) run --active all $(ALL)
 	$(GALE) merge $(ALL)
 	$(GALE) compare-arcs $(ALL)
-	$(MAKE) lib-sky130 SKY130_ACTIVE=all
+	$(MAKE) lib-sky130 SKY130_CELLS="$(SKY130_ALL)" SKY130_ACTIVE=all
 	$(MAKE) lib-asap7 ASAP7_CELLS="$(ASAP7_ALL)" ASAP7_ACTIVE=all
 	$(GALE) unseen $(ALL)
-	$(SKY130) unseen $(SKY130_CELLS)
+	$(SKY130) unseen $(SKY130_ALL)
 	$(ASAP7) unseen $(ASAP7_ALL)
 	$(GALE) disable-scan $(ALL)
-	$(SKY130) disable-scan $(SKY130_CELLS)
+	$(SKY130) disable-scan $(SKY130_ALL)
 	$(GALE) paths
 	$(SKY130) paths
 	$(ASAP7) paths
 	$(MAKE) propagation
 	$(GALE) compare-charlib
-	$(MAKE) signoff CONFIGS="gale gale-sky130 gale-asap7-release"
-	$(MAKE) histograms
+	$(MAKE) signoff CONFIGS="$(RELEASE_CONFIGS)"
+	$(MAKE) histograms CELLS=all
 	$(GALE) release-summary
 
 clean:

@@ -1,7 +1,9 @@
 import argparse
 import json
 import os
+import resource
 import sys
+import time
 
 from gale import arcs as arcmod
 from gale import bench as benchmod
@@ -18,8 +20,8 @@ from gale import propagate as propmod
 from gale import release as releasemod
 from gale import unseen as unseenmod
 from gale.cellview import merge_lines
-from gale.flow import (DEFAULT_CELLS, FIRST_RELEASE, FlowError, active_sample, build_root, library_cells, merge,
-                       release_cells, run, step_arcs, step_logic, worker_count)
+from gale.flow import (DEFAULT_CELLS, FIRST_RELEASE, FlowError, active_sample, build_root, liberty_step, library_cells,
+                       merge, release_cells, run, step_arcs, step_logic, worker_count)
 from gale.proof import (benchmark, charlib_timing, compare_charlib, confirm, disable_scan, histograms, paths,
                         release_summary, unseen, unseen_points)
 
@@ -32,7 +34,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="a corner of the kit description (default: its first)")
     parser.add_argument("--kit", default=kitmod.KIT)
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("run", "confirm", "compare-logic", "compare-arcs", "unseen", "histograms", "merge"):
+    for name in ("run", "liberty", "confirm", "compare-logic", "compare-arcs", "unseen", "histograms", "merge"):
         commands.add_parser(name).add_argument("cells", nargs="*")
     commands.choices["run"].add_argument(
         "--active", help="vectors on the active load: words CELL, CELL:PIN/N,PIN/N or all; empty for none "
@@ -51,6 +53,21 @@ def main(argv=None):
     commands.add_parser("charlib-timing").add_argument("cell")
     args = parser.parse_args(argv)
 
+    # Each command prints its wall and CPU seconds, its worker processes and ngspice included, for the CI budget.
+    start, cpu = time.time(), cpu_seconds()
+    status = command(args)
+    print(f"gale: {args.command} on {args.kit} took {time.time() - start:.0f} s, {cpu_seconds() - cpu:.0f} CPU s",
+          file=sys.stderr, flush=True)
+    return status
+
+
+def cpu_seconds():
+    """User and system seconds of this process and of every child process that has ended."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def command(args):
     build = build_root()
     try:
         kit = kitmod.open_kit(args.kit)
@@ -132,6 +149,8 @@ def main(argv=None):
             if disable_scan(args.cells or cells_of_kit, args.corner, build, worker_count()):
                 print("gale: the disable scan fails the bound in a cell of the library", file=sys.stderr)
                 return 1
+        elif args.command == "liberty":
+            liberty_step(args.cells or cells_of_kit, args.corner, build, worker_count())
         elif args.command == "merge":
             admitted = library_cells(args.corner)
             merge(args.corner, build, [cell for cell in args.cells or cells_of_kit if cell in admitted])

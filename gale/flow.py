@@ -490,6 +490,16 @@ def run(cells, corner, build, jobs, sample=None):
     return reports, failures
 
 
+def liberty_step(cells, corner, build, jobs):
+    """Step 5 alone for each cell, from the models, pin files and results that the build holds."""
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {cell: pool.submit(liberty_cell, cell, corner, build) for cell in cells}
+        for cell, future in futures.items():
+            report = future.result()
+            print(f"gale: {cell} liberty ended after {report['seconds_liberty']:.0f} s, "
+                  f"{report['bytes']} bytes, {'in the library' if report['met'] else report['left_out']}", flush=True)
+
+
 def _worst_fit(report, load):
     fits = [f for f in report["fit"] if f["load"] == load and f["worst_ratio"] is not None]
     if not fits:

@@ -294,9 +294,10 @@ def _spice_net(name):
     return re.sub(r"[\[\]]", "_", name.strip().lstrip("\\"))
 
 
-def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, floating=()):
-    """ngspice on the kit's cell netlists, one transient a path. An output that can float (floating) starts
-    at its path's start level from a source through START_RESISTOR, as in the enable sweep."""
+def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, floating=(), cache=Path("build/cache")):
+    """ngspice on the kit's cell netlists, one transient a path, through the bench cache. An output that can
+    float (floating) starts at its path's start level from a source through START_RESISTOR, as in the enable
+    sweep."""
     vdd = header["voltage"]
     th = benchmod.thresholds(header)
     starts = [_spice_net(output) for output in floating]
@@ -333,8 +334,7 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
                         "output": _spice_net(path["output"]), "alter": "\n".join(alter),
                         "vin": repr(th[f"vin_{path['edge']}"]), "vout": repr(th[f"vout_{path['output_edge']}"])})
     deck = benchmod.render("paths.sp", values, vectors)
-    log = benchmod.run_ngspice(deck, run_dir, kit, "paths")
-    rows = benchmod.gale_lines(log, 3, str(run_dir / "paths.sp"))
+    rows = benchmod.cached_run(deck, run_dir, kit, benchmod.kit_fingerprint(kit), 3, cache, "paths")
     if len(rows) != len(paths):
         raise PathError(f"ngspice gave {len(rows)} paths where {len(paths)} were run")
     out = {}

@@ -290,6 +290,15 @@ def test_the_liberty_step_fails_on_a_missing_or_garbled_model(tmp_path):
         cellview.liberty_cell("sg13g2_inv_1", "typ", tmp_path)
 
 
+
+def test_gale_liberty_fails_on_a_cell_without_a_model(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("GALE_BUILD", str(tmp_path))
+    monkeypatch.setenv("GALE_JOBS", "1")
+    flow.step_arcs(flow.step_logic(open_kit(), "sg13g2_inv_1", tmp_path), tmp_path)
+    assert cli.main(["liberty", "sg13g2_inv_1"]) == 1
+    assert "is missing" in capsys.readouterr().err
+
+
 # KITS
 
 def test_a_command_of_the_first_kit_only_is_refused_for_another(capsys):

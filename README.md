@@ -19,18 +19,20 @@ The ASAP7 kit differs in form from the other two, and its description says how:
 
 On a fresh machine two commands do all the set-up:
 
-    make lib      # characterise the 12 first-release cells at typ and write build/lib/gale_sg13g2_typ_1p20V_25C.lib
+    make lib      # characterise the CI sample of the first-release cells at typ and write build/lib/gale_sg13g2_typ_1p20V_25C.lib
     make check    # unit tests, the builds of the three kits, the unseen points, the disable scan, the paths, the propagation and the sign-off runs
 
-`make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises fewer cells. The inverter family is fitted as one arc, so its four cells go together.
+`make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises other cells, and `make lib CELLS=all` all 12. The inverter family is fitted as one arc, so its four cells go together.
 
-`make lib` and `make check` build the CI sample, which is fixed in the Makefile. Every first-release cell runs on the capacitor load, which is all that the Liberty reads. The two active loads, which make unseen and make propagation read, run on the decoder's cells (the inverter family, buf_1, nand2_1, nor2_1 and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). The active load (as the plan has it) is an inverter h times the driver's size whose own output carries a fanout of four. active_fo1 is the same with a fanout of one, because the driver's slew depends on how fast its receivers switch (finding B18), and GALE's propagation takes each net between the two by its receivers' own load ratio. The sky130 counterparts follow the same pattern (SKY130_CELLS and SKY130_ACTIVE): every cell on the capacitor load, and the decoder's cells on the active load with one vector for each input pin and sense. The ASAP7 sample is the decoder's cells (ASAP7_CELLS and ASAP7_ACTIVE: the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5) on both load kinds, and BUFx2 on the capacitor load, because Yosys's abc stops on a library without a buffer. signoff/gale-asap7.toml judges it. `make release` builds every vector of every cell of the three kits on every load kind, with AOI221xp5 and XNOR2xp5 added to the ASAP7 library and judged by signoff/gale-asap7-release.toml, then runs the same proof as `make check` and the CharLib diff, and writes build/reports/release_typ.md.
+`make lib` and `make check` build the CI sample, which is fixed in the Makefile. It holds the cells that the decoder's Liberty, make paths and make propagation read, on the capacitor load, which is all that the Liberty reads. For IHP (SAMPLE) that is every first-release cell but mux2_1 and xnor2_1, with ebufn_2 for the three-state paths and a221oi_1. For sky130 (SKY130_CELLS) it is the decoder's cells and ebufn_2. The ASAP7 sample (ASAP7_CELLS) is the decoder's cells and BUFx2, because Yosys's abc stops on a library without a buffer. The two active loads, which make unseen and make propagation read, run on the decoder's cells of each kit (the inverter family, the buffer but for ASAP7's, the two-input NAND and NOR and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, SKY130_ACTIVE and ASAP7_ACTIVE, written CELL:PIN/VECTOR). The active load (as the plan has it) is an inverter h times the driver's size whose own output carries a fanout of four. active_fo1 is the same with a fanout of one, because the driver's slew depends on how fast its receivers switch (finding B18), and GALE's propagation takes each net between the two by its receivers' own load ratio. signoff/gale.toml, gale-sky130.toml and gale-asap7.toml judge the samples.
+
+`make release` builds every vector of every cell of the three kits on every load kind, then runs the same proof as `make check` on the whole lists and the CharLib diff, and writes build/reports/release_typ.md. signoff/gale-release.toml, gale-sky130-release.toml and gale-asap7-release.toml judge the whole lists. Each takes the name, the locked limits and the pending rows of its kit's CI configuration, and the two share the rest of their settings through signoff/CONFIG.shared.toml (gale.shared.toml holds the faults and the committed samples).
 
 | command | does |
 |---|---|
 | make release | every vector of the three kits on every load kind, the sign-off runs, unseen points, paths, propagation, the CharLib diff and the release summary |
-| make lib-sky130 | the 12 sky130 counterparts on the capacitor load and the decoder's cells on the active load, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib |
-| make lib-asap7 | the 10 ASAP7 counterparts on the capacitor load and the decoder's cells on the active load, into build/lib/gale_asap7sc7p5t_RVT_TT.lib |
+| make lib-sky130 | the sky130 sample on the capacitor load and the decoder's cells on the active load, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib |
+| make lib-asap7 | the ASAP7 sample on the capacitor load and the decoder's cells on the active load, into build/lib/gale_asap7sc7p5t_RVT_TT.lib |
 | make unseen | the fitted models against direct ngspice runs at each kit's points (tests/cases/unseen_points.csv, unseen_points_sky130hd.csv, unseen_points_asap7.csv), for the groups that the build holds. The report lists the groups that it left off the active loads |
 | make propagation | GALE's own propagation of arrival and slew on its active-load models at k_sr 0, 0.5 and 1, beside OpenSTA with GALE's Liberty and beside ngspice, on the decoder and a two-bit ripple-carry adder (rtl/adder.v) mapped by Yosys onto each kit's library. It times the stated input events of tests/cases/events_decoder.csv and events_adder.csv, where two inputs of a gate switch with different arrivals and slews, and the critical path that OpenSTA reports to each output edge. A critical path more than 10 % from ngspice at any k_sr fails it. Report: build/reports/propagation_TAG.md |
 | .venv/bin/gale propagate DESIGN --ksr K | GALE's arrival and slew at every output of the decoder or the adder for each stated event, at one k_sr |
@@ -44,7 +46,7 @@ On a fresh machine two commands do all the set-up:
 | .venv/bin/gale logic CELL, .venv/bin/gale arcs CELL | one step, printing its JSON (`--kit sky130hd` for a sky130 cell) |
 | .venv/bin/gale run --active "WORDS" CELL... | steps 3 to 5 with the active load on the words' vectors only (CELL, CELL:PIN/VECTOR,..., or all), on none for an empty string, and on every vector without the option |
 
-Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/ holds the run summary (run_typ.md), the unseen points, the diffs and the histograms. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder. A cell that signoff/pending lists as not present is built but left out of the merged library.
+Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/ holds the run summary (run_typ.md), the unseen points, the diffs and the histograms. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder. Every gale command ends with a line that gives its wall seconds and its CPU seconds, worker processes and ngspice included. A cell that signoff/pending lists as not present is built but left out of the merged library.
 
 Each cell file declares a template for each related pin and kind of table (delay, slew), grown one point at a time until its tables interpolate the model within 1.5 % or 0.6 ps. A cell that misses within 50 KB tries each table's own allowance (what the 5 % or 2 ps bound leaves after its in-sample fit error, the step share and a margin, at most twice the fixed share), then merged vectors of one pin, and is left out if all three miss. build/reports/liberty_typ_CELL.json gives each remedy tried with its size and worst share.
 
@@ -84,6 +86,6 @@ Every ngspice process runs with the start-up of its kit description: for IHP, PD
 
 ## Sign-off
 
-`make check` runs `signoff run signoff/gale.toml`, which simulates the Liberty again and judges it. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and that file also lists every part of the specification that is not built yet. signoff/gale.limits.toml is a locked copy and is never edited here.
+`signoff` is the project's sign-off, and it is needed to judge a build. `make check` runs `signoff run` on signoff/gale.toml, gale-sky130.toml and gale-asap7.toml, and `make release` on the release configurations. Each simulates the Liberty again and judges it. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and that file also lists every part of the specification that is not built yet. The limits files signoff/*.limits.toml are locked copies and are never edited here.
 
 CI runs `bash .ci/run`, which checks for the tools, runs `make check` on a fresh build, prints signoff/pending and fails when a row there excuses an accuracy check without a reason that starts with 'tool:'.
