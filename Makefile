@@ -81,9 +81,11 @@ lib: venv
 	$(GALE) run --active "$(ACTIVE)" $(CELLS)
 	$(GALE) merge $(CELLS)
 
-# step 5 alone from the models that the build holds, then the merge
+# step 5 alone for the cells of LIBERTY (default: the sample) from the models that the build holds, then the
+# merge of the sample
+LIBERTY ?= $(CELLS)
 liberty: venv
-	$(GALE) liberty $(CELLS)
+	$(GALE) liberty $(LIBERTY)
 	$(GALE) merge $(CELLS)
 
 lib-sky130: venv

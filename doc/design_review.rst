@@ -185,8 +185,8 @@ Review of the changed plan
      - The job table of build/reports/run_typ.md, and the two-core CI time in doc/results.md.
    * - D4
      - One inv_1 load lies below every table.
-     - The lightest load is the smallest input capacitance that the library writes, rise or fall, over every first-release cell. That is buf_1 A at 1.92 fF, lighter than inv_1 A (2.66 fF) that the plan named, so a cell's lightest load ratio is 1.92 fF over its size times c_in (0.51 for a 1.86 um cell, 0.064 for inv_8). Both load axes go on below h = 1 in their own steps to the first step at or below it, a family shares its members' lightest axis, and every lattice adds tiles of its own step below h = 1. index_2 starts at the cell's lightest load.
-     - The lightest load and each cell's index_2 in build/reports/run_typ.md and the committed sample doc/samples/sg13g2_inv_8.lib ([[rebuilt]]). tests/test_cli.py checks the choice of the lightest pin in both orders.
+     - The lightest load is the smallest input capacitance that the library writes, rise or fall. That is buf_1 A at 1.92 fF, lighter than inv_1 A (2.66 fF) that the plan named, so a cell's lightest load ratio is 1.92 fF over its size times c_in (0.51 for a 1.86 um cell, 0.064 for inv_8). Each kit description names that pin, and every run benches it first (finding G2). Both load axes go on below h = 1 in their own steps to the first step at or below it, a family shares its members' lightest axis, and every lattice adds tiles of its own step below h = 1. index_2 starts at the cell's lightest load.
+     - The lightest load and each cell's index_2 in build/reports/run_typ.md and the committed sample doc/samples/sg13g2_inv_8.lib ([[rebuilt]]). tests/test_cli.py fails a pin lighter than the named one, in both orders.
    * - D5
      - The capacitance check cannot catch a swapped edge.
      - signoff's ``[models] differs`` key states that the library carries delay-equivalent capacitance, and the 'tool:' rows are gone. Every gale run finds inv_1 A's rise and fall capacitance again through sg13g2_nand2_1 and stops if either differs by 1 % or more, so a factor of 2 or a swapped edge (3.5 % apart on this pin) stops the run. Through seven drivers inv_1 A came out at 2.698 to 2.737 fF rise and 2.607 to 2.658 fF fall. Through a221oi_1, whose three-high pull-up gives the pin a slower edge, the fall capacitance is 1.7 % above inv_1's, past the 1 %, so a single capacitance is only as good as the drivers agree.

@@ -31,6 +31,7 @@ On a fresh machine two commands do all the set-up:
 | command | does |
 |---|---|
 | make release | every vector of the three kits on every load kind, the sign-off runs, unseen points, paths, propagation, the CharLib diff and the release summary |
+| make liberty | step 5 alone for the sample's cells, from the models, pin files and results that the build holds, then the merge. The planted o21ai_1 fault rebuilds with it |
 | make lib-sky130 | the sky130 sample on the capacitor load and the decoder's cells on the active load, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib |
 | make lib-asap7 | the ASAP7 sample on the capacitor load and the decoder's cells on the active load, into build/lib/gale_asap7sc7p5t_RVT_TT.lib |
 | make unseen | the fitted models against direct ngspice runs at each kit's points (tests/cases/unseen_points.csv, unseen_points_sky130hd.csv, unseen_points_asap7.csv), for the groups that the build holds. The report lists the groups that it left off the active loads |
