@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B19). A review of the plan as changed after the first build gave D1 to D5, and a review of the plan for the second release gave E1 to E5. The plan's reading of the talk's slide 14, whose formula the text copy lost, has a row of its own (T1). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B19). A review of the plan as changed after the first build gave D1 to D5, a review of the plan for the second release gave E1 to E5, and a review of the plan for the third release gave G1 to G5. The plan's reading of the talk's slide 14, whose formula the text copy lost, has a row of its own (T1). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -214,7 +214,7 @@ Review of the second release
    * - E3
      - CI on two cores does not fit 45 minutes with three kits, and took 54 to 68 minutes for the 12 IHP cells alone, most of it in active-load sweeps that the Liberty does not read.
      - CI builds a fixed sample, written once in the Makefile (SAMPLE_ACTIVE): every first-release cell on the capacitor load, and the active load only on the decoder's cells with one vector for each input pin and sense. ``make release`` builds every vector on both load kinds and runs the CharLib diff, which left CI.
-     - The CI run at commit ffd8698 on two cores, with a release build on six other cores of the same machine, took 26.2 minutes, with 2,117 core-seconds of characterisation jobs against about 6,000 before, and wrote the release build's Liberty byte for byte. Alone on the machine at commit b138c7c it took 25.2 minutes. The release build of commit ffd8698 ran every vector on both load kinds in 33.7 minutes on six cores (doc/results.md, CI sample and release build). tests/test_cli.py and tests/test_arcs.py stop a sample that names a cell outside the kit or leaves a pin or one sense of a pin without a vector, with the vectors in both orders. With the sky130 counterparts in CI as well (all 12 on the capacitor load, the decoder's cells on the active load), make check took 33.2 minutes on two cores at commit e7a6512 (doc/results.md, CI with both kits). ASAP7 adds its decoder's cells (the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5, on both load kinds) and BUFx2 on the capacitor load alone, because its 10 counterparts took 2,707 core-seconds of jobs, 1,109 of them BUFx2's active-load sweep. make release builds AOI221xp5 and XNOR2xp5 and BUFx2's active load. With the three kits, make check took 1,532 s on two cores at commit 16ef311 (doc/results.md, ASAP7 library). With the second active load (finding B18) and make propagation on the three kits, it took 2,980 s at commit 87ee76d, within the specification's 60 minutes and past the plan's 45 (doc/results.md, GALE's own propagation).
+     - The CI run at commit ffd8698 on two cores, with a release build on six other cores of the same machine, took 26.2 minutes, with 2,117 core-seconds of characterisation jobs against about 6,000 before, and wrote the release build's Liberty byte for byte. Alone on the machine at commit b138c7c it took 25.2 minutes. The release build of commit ffd8698 ran every vector on both load kinds in 33.7 minutes on six cores (doc/results.md, CI sample and release build at commit ffd8698). tests/test_cli.py and tests/test_arcs.py stop a sample that names a cell outside the kit or leaves a pin or one sense of a pin without a vector, with the vectors in both orders. With the sky130 counterparts in CI as well (all 12 on the capacitor load, the decoder's cells on the active load), make check took 33.2 minutes on two cores at commit e7a6512 (doc/results.md, CI with both kits). ASAP7 adds its decoder's cells (the inverter family, NAND2xp5, NOR2xp33 and OAI21xp5, on both load kinds) and BUFx2 on the capacitor load alone, because its 10 counterparts took 2,707 core-seconds of jobs, 1,109 of them BUFx2's active-load sweep. make release builds AOI221xp5 and XNOR2xp5 and BUFx2's active load. With the three kits, make check took 1,532 s on two cores at commit 16ef311 (doc/results.md, ASAP7 library). With the second active load (finding B18) and make propagation on the three kits, it took 2,980 s at commit 87ee76d, within the specification's 60 minutes and past the plan's 45 (doc/results.md, GALE's own propagation). After the moves of finding G2 it took 7,185 s alone on two cores at commit 05033ee, past both, with the jobs at about twice their figures in the earlier runs (doc/results.md, CI sample and budget).
    * - E4
      - Grids of their own alone leave sg13g2_a221oi_1 near 55 KB.
      - An interpolation allowance of each arc's own, at most twice the fixed share, before any merge.
@@ -223,6 +223,38 @@ Review of the second release
      - signoff counts ASAP7 as plain, so its kit median bound would be 25 % on an extracted netlist.
      - The locked signoff/gale-asap7.limits.toml sets reference_plain_pct = 10.
      - signoff/gale-asap7.toml includes the locked limits. Its run on the 10-cell ASAP7 library at commit d96826e ended in SIGNOFF PASS with kit_median_error_tt_plain_pct at 2.68 %, within the 10 % (doc/results.md, ASAP7 library), and CI runs it on the decoder's cells.
+
+Review of the third release
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - G1
+     - A sweep job is one cell on one load kind, so mux4_1's 64 vectors on the active load would make one job of about 9,900 s, past the 35-minute budget of the longest chain.
+     - A cell with more than 12 vectors gives one sweep job and one fit job for each related pin and load kind.
+     - Not covered yet. The issue that characterises every combinational cell of sg13g2_stdcell (steps 3 to 5) builds and times it.
+   * - G2
+     - CI passes its budget once the whole library and the corners land. make check took 49.7 minutes on two cores at commit 87ee76d, and benching every pin of the library to find the lightest load costs 650 to 880 core-seconds at each corner with 58 cells (458 on sky130's 12 cells alone).
+     - Each kit description names its lightest pin (kits/KIT.toml, library.lightest_pin), and every run benches that pin alone before any sweep. A run fails, naming both pins, if any pin that it benches is lighter, and `make release` benches every pin of every cell. CI's sample gives up the sky130 cells outside the decoder and the three-state design, then IHP mux2_1 and xnor2_1, which `make release` builds and the release configurations judge. The planted faults rerun only what their patches change, from the build's cache. The budget is a table of measured rows per kit.
+     - tests/test_cli.py (test_a_pin_lighter_than_the_named_one_fails_in_both_orders, test_a_pin_as_light_as_the_named_one_passes, test_run_stops_on_a_bad_named_pin_before_any_simulation) and tests/test_kit.py (test_a_garbled_lightest_pin_is_named). The CI run alone on two cores at commit 05033ee (doc/results.md, CI sample and budget) benched the named pin first on each kit and gave the budget's rows. It took 120 minutes, so the 45-minute rule is not met, and the miss stands in signoff/pending as ci:two-core-time. The extra corner's CI sample comes with the corners issue.
+   * - G3
+     - A Dask worker that dies has its job started again on another worker, up to distributed.scheduler.allowed-failures times, while the dead worker's ngspice may still write the same run folder.
+     - The flow refuses a scheduler whose allowed-failures is not 0, and each attempt of a job has a run folder of its own.
+     - Not covered yet. The Dask issue brings the LocalCluster tests.
+   * - G4
+     - Five more three-state cells would stand on 'tool:' rows with no path check of their own.
+     - make paths gains each new three-state cell in the ebufn design, and each 'tool:' row names its own path figure.
+     - Not covered yet. The issue that characterises every combinational cell brings them.
+   * - G5
+     - A locked file that arrives in ../shared/lock before its copy fails signoff's lock check for every configuration.
+     - A locked file is copied into signoff/ byte for byte before any other work.
+     - signoff/gale-slow.limits.toml and signoff/gale-fast.limits.toml were copied at commit 36ea9f8, and `signoff lock` passes (0 of 5 locked files missing or changed). No configuration includes them until the corners issue.
 
 The talk's propagation
 ----------------------

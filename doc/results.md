@@ -59,7 +59,80 @@ a221oi_1 tries the three remedies in the plan's order. Each allowance is what th
 
 No other pair of vectors of one pin agrees within the fit share. The closest pairs of A1 and A2 differ by 6.9 times it, of B1 and B2 by 7.8 times, and of the other C1 vectors by 2.2 times. So a221oi_1 stays out of the library, listed in signoff/pending with these figures, as finding E4 expected.
 
-## CI sample and release build
+## CI sample and budget
+
+CI builds a fixed sample of each kit, written in the Makefile and in each CI configuration's cell list, never chosen by the machine or its load. It holds the cells that the decoder's Liberty, make paths and make propagation read. `make release` builds every cell and vector of the three kits on every load kind, and the release configurations (signoff/gale-release.toml, gale-sky130-release.toml and gale-asap7-release.toml) judge the whole lists.
+
+| kit | capacitor load in CI | active loads in CI, one vector for each input pin and sense | built by `make release` alone |
+|---|---|---|---|
+| IHP | inv_1, inv_2, inv_4, inv_8, o21ai_1, a221oi_1 (left out of the library), ebufn_2, nand2_1, nor2_1, buf_1 | the inverter family, buf_1, nand2_1, nor2_1, o21ai_1 | mux2_1, xnor2_1, and every vector of every cell on both active loads |
+| sky130 | inv_1, inv_2, inv_4, inv_8, o21ai_1, ebufn_2, nand2_1, nor2_1, buf_1 | the inverter family, buf_1, nand2_1, nor2_1, o21ai_1 | a221oi_1 (left out of the library), mux2_1, xnor2_1, and every vector on both active loads |
+| ASAP7 | INVx1, INVx2, INVx4, INVx8, OAI21xp5, NAND2xp5, NOR2xp33, BUFx2 | the inverter family, NAND2xp5, NOR2xp33, OAI21xp5 | AOI221xp5, XNOR2xp5, BUFx2 on the active loads, and every vector on both active loads |
+
+sky130 a221oi_1 stays in the CI configuration's cell list although CI does not build it. Its pending row leaves it out of the library under the configuration's name, which the release configuration shares, and signoff fails a pending row under which nothing fails.
+
+Each kit description names the lightest input pin of the library that GALE writes (kits/KIT.toml, library.lightest_pin): sg13g2_buf_1 A (1.922 fF), sky130_fd_sc_hd__mux2_1 A1 (0.856 fF) and NOR2xp33_ASAP7_75t_R A (0.2365 fF), each the lightest of its kit's first-release set in the last full runs. Every run benches that pin alone before any sweep and fails, naming both pins, if any pin that it benches is lighter. `make release` runs every first-release cell and so benches every pin. Once the whole sg13g2_stdcell library is built, the IHP pin becomes sg13g2_dlygate4sd1_1 A.
+
+### What each move takes out
+
+The figures before the moves come from `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 36ea9f8, while a make check of the changed tree ran on the machine's other six cores, so neither is a quiet figure. That run was stopped after its sky130 `gale run`.
+
+| move | core-seconds of jobs at 36ea9f8 |
+|---|---|
+| sky130 a221oi_1 out of CI | 913 (pins 100, capacitor sweep 407, checks 48, fit 172, Liberty 186) |
+| sky130 mux2_1 out of CI | 357 (pins 57, capacitor 255, checks 35, fit 6, Liberty 4) |
+| sky130 xnor2_1 out of CI | 224 (pins 49, capacitor 115, checks 30, fit 21, Liberty 9) |
+| IHP mux2_1 out of CI | 453 (pins 22, capacitor 399, checks 25, fit 4, Liberty 3) |
+| IHP xnor2_1 out of CI | 204 (pins 16, capacitor 167, checks 12, fit 6, Liberty 3) |
+| the named lightest pin, benched alone before the sweeps | the sweeps started after 4 s on IHP and 21 s on sky130, where the pins of every release cell had taken 135 and 500 core-seconds before the first sweep (257 s of wall time on sky130). Each cell of the run still benches its own pins, beside the sweeps |
+
+The sky130 `gale run` went from 4,243 core-seconds (2,155 s of wall time) to 2,199 in the changed tree, and IHP's from 3,596 to 2,960.
+
+### Faults
+
+Each [[fault]] reruns only what its patch can change, from the build's cache.
+
+| fault | before | after |
+|---|---|---|
+| o21ai_a1_positive_unate | `make lib`: steps 3 to 5 of the sample from the cache, which wrote the Liberty of all 10 cells again (126 s on two cores, 177 core-seconds, 97 of them a221oi_1's remedies), then `make paths`, which simulated the IHP designs again (119 s) before the decoder failed | `make liberty LIBERTY=sg13g2_o21ai_1` writes that cell's Liberty alone (12 s) and merges the sample, and `make paths` reads every transient from the bench cache (2 s to the failed path) |
+| load_ratio_double_cin | `make unseen`, whose playback transients come from the bench cache because the patch changes the model lookup alone (8 s to the first failed point on two cores) | unchanged |
+
+signoff's faults check, which also runs each command on a clean copy, took 232 s with the old build of the o21ai_1 fault and the path cache, and 106 s with the new build. Both ran on the build of one make check of the changed tree (the code of commit 4bcf39a), while another run used two other cores. The CI run at 3308f55 that the issue names spent 657 s in it.
+
+### Budget
+
+Run: `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 05033ee, alone on the machine but for a one-core `make bench` of two minutes, about 21 minutes into it (10.86 points per CPU second, against 11.24 at commit 419a943). It passed (rc 0), and make check took 7,185 s, 119.8 minutes. The clone had no copy of the shared folder beside it, so signoff's lock check was not applicable there. `signoff lock` in the work tree passed.
+
+Each row gives core-seconds, then minutes of wall time on the two cores. The gale commands print both, and the jobs come from each run summary (build/reports/run_TAG.md).
+
+| row | IHP | sky130 | ASAP7 |
+|---|---|---|---|
+| reader against the kit's Liberty (make kit-logic) | 3, 0.1 | 21, 0.3 | 62, 1.0 |
+| confirmation transients (make confirm) | 17, 0.2 | 171, 1.7 | 28, 0.3 |
+| `gale run` | 3,390, 28.5 | 2,674, 22.6 | 3,931, 33.6 |
+| of its jobs, capacitor sweeps | 1,182 | 422 | 650 |
+| active sweeps | 606 | 527 | 1,157 |
+| active_fo1 sweeps | 558 | 520 | 1,184 |
+| the named lightest pin | 5 | 23 | 34 |
+| pins of the run's cells | 109 | 297 | 380 |
+| checks | 143 | 335 | 353 |
+| fits | 604 | 481 | 168 |
+| Liberty | 198 | 76 | 17 |
+| longest chain | a221oi_1 capacitor 748 s, fit 122 s, Liberty 139 s | o21ai_1 active_fo1 97 s, fit 160 s, Liberty 22 s | INVx8 active 324 s, the family fit 60 s, Liberty 2 s |
+| arcs against the kit (make report) | 2, 0.0 | 17, 0.3 | 60, 1.0 |
+| unseen points | 114, 1.0 | 524, 5.5 | 97, 0.9 |
+| disable scan | 55, 0.9 | 42, 0.7 | no three-state cell |
+| paths | 98, 1.6 | 132, 2.2 | 254, 4.2 |
+| propagation | 128, 1.3 | 104, 0.9 | 261, 2.5 |
+| signoff, the checks' own seconds | 110 s, of which the faults 91 s | 27 s | 17 s |
+
+The virtual environment and the unit tests (167 s, 445 passed and the listed expected failure) took about 5 minutes, and the histograms 6 s.
+
+The run misses the plan's 45 minutes by 75 and the specification's 60 for a two-core machine by 60. The five cells that left the sample took about 2,150 core-seconds of jobs at 36ea9f8, and the faults check went from 657 s in the issue's run to 91 s. What the decoder's Liberty, make paths and make propagation still read comes to 10,029 core-seconds of `gale run` jobs on the three kits, 5,015 s on two cores before any other row. The active and active_fo1 sweeps are 4,552 of them, ASAP7's alone 2,341. The same jobs took about twice their figures in earlier runs (a221oi_1's capacitor sweep 748 s against 356 s at commit e7a6512, IHP's active_fo1 sweeps 558 against 211 core-seconds at 87ee76d), while `make bench` gave nearly the same points per CPU second as at 419a943. So the difference lies in the jobs, which this run did not break down further. The miss stands in signoff/pending as ci:two-core-time.
+
+The second timed run, CI on two cores beside `make release` on the other six, was not made: the run alone took two hours of a five-hour session, and a release build of the three kits takes longer.
+
+## CI sample and release build at commit ffd8698
 
 Runs at commit ffd8698, started together on one machine: `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone (the CI run), and `GALE_JOBS=6 taskset -c 2-7 make release` on another clean clone (the release build). Each shared the machine with the other, so neither time is a quiet figure.
 
@@ -153,7 +226,7 @@ OpenSTA wrote the SDF of every design and read it back with no warning. The full
 
 Run: the CI build, and for the paths before the change, make paths of commit 47b33dd on the library that the code of commit 419a943 builds.
 
-The lightest load that a cell can drive is the smallest input capacitance of the library, rise or fall: 1.922 fF, sg13g2_buf_1 A (inv_1 A is 2.613 fF fall). Every load axis goes on below h = 1 in its own steps to the first step at or below it, and a family shares its lightest member's axis.
+The lightest load that a cell can drive is the smallest input capacitance of the library, rise or fall: 1.922 fF, sg13g2_buf_1 A (inv_1 A is 2.613 fF fall). kits/ihp-sg13g2.toml names that pin, and every run benches it first. Every load axis goes on below h = 1 in its own steps to the first step at or below it, and a family shares its lightest member's axis.
 
 | cell | size | lightest load ratio | capacitor axis starts at | active axis starts at | index_2 starts at |
 |---|---|---|---|---|---|
