@@ -130,6 +130,8 @@ The virtual environment and the unit tests (167 s, 445 passed and the listed exp
 
 The run misses the plan's 45 minutes by 75 and the specification's 60 for a two-core machine by 60. The five cells that left the sample took about 2,150 core-seconds of jobs at 36ea9f8, and the faults check went from 657 s in the issue's run to 91 s. What the decoder's Liberty, make paths and make propagation still read comes to 10,029 core-seconds of `gale run` jobs on the three kits, 5,015 s on two cores before any other row. The active and active_fo1 sweeps are 4,552 of them, ASAP7's alone 2,341. The same jobs took about twice their figures in earlier runs (a221oi_1's capacitor sweep 748 s against 356 s at commit e7a6512, IHP's active_fo1 sweeps 558 against 211 core-seconds at 87ee76d), while `make bench` gave nearly the same points per CPU second as at 419a943. So the difference lies in the jobs, which this run did not break down further. The miss stands in signoff/pending as ci:two-core-time.
 
+The cells that left CI were built again in the same clone after the run, on the capacitor load with the sample's active vectors (`make lib CELLS=all` and `make lib-sky130` with SKY130_CELLS set to all 12, on eight cores), and judged by the release configurations. `signoff run signoff/gale-release.toml` ended in SIGNOFF OPEN with logic 11 of 11, arcs 202 of 208 (the six ebufn_2 items of the 'tool:' rows), liberty 37 of 38 (a221oi_1 left out), reference, rebuilt and both faults passed. `signoff run signoff/gale-sky130-release.toml` ended in SIGNOFF OPEN with logic 11 of 11, arcs 196 of 208 (the twelve ebufn_2 items of the 'tool:' rows), liberty 37 of 38 (a221oi_1 left out) and reference passed. The whole `make release` was not run.
+
 The second timed run, CI on two cores beside `make release` on the other six, was not made: the run alone took two hours of a five-hour session, and a release build of the three kits takes longer.
 
 ## CI sample and release build at commit ffd8698
