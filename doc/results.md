@@ -128,7 +128,9 @@ Each row gives core-seconds, then minutes of wall time on the two cores. The gal
 
 The virtual environment and the unit tests (167 s, 445 passed and the listed expected failure) took about 5 minutes, and the histograms 6 s.
 
-The run misses the plan's 45 minutes by 75 and the specification's 60 for a two-core machine by 60. The five cells that left the sample took about 2,150 core-seconds of jobs at 36ea9f8, and the faults check went from 657 s in the issue's run to 91 s. What the decoder's Liberty, make paths and make propagation still read comes to 10,029 core-seconds of `gale run` jobs on the three kits, 5,015 s on two cores before any other row. The active and active_fo1 sweeps are 4,552 of them, ASAP7's alone 2,341. The same jobs took about twice their figures in earlier runs (a221oi_1's capacitor sweep 748 s against 356 s at commit e7a6512, IHP's active_fo1 sweeps 558 against 211 core-seconds at 87ee76d), while `make bench` gave nearly the same points per CPU second as at 419a943. So the difference lies in the jobs, which this run did not break down further. The miss stands in signoff/pending as ci:two-core-time.
+The run misses the plan's 45 minutes by 75 and the specification's 60 for a two-core machine by 60. The five cells that left the sample took about 2,150 core-seconds of jobs at 36ea9f8, and the faults check went from 657 s in the issue's run to 91 s. What the decoder's Liberty, make paths and make propagation still read comes to 10,029 core-seconds of `gale run` jobs on the three kits, 5,015 s on two cores before any other row. The active and active_fo1 sweeps are 4,552 of them, ASAP7's alone 2,341. The same jobs took about twice their figures in earlier runs (a221oi_1's capacitor sweep 748 s against 356 s at commit e7a6512, IHP's active_fo1 sweeps 558 against 211 core-seconds at 87ee76d), while `make bench` gave nearly the same points per CPU second as at 419a943. The code of the jobs is not the cause. On this machine at 17:58 UTC on 2026-12-21, one `gale run` of nand2_1 and o21ai_1 (their capacitor load and the sample's active vectors) ran from a work tree of commit 87ee76d on cores 0 and 1, and at the same time one from a work tree of commit d7c4c5d on cores 2 and 3, each with GALE_JOBS=2. Every job took the same time in both, within 2 s or 3 % at most (o21ai_1 active_fo1 128 and 127 s, o21ai_1 active 133 and 137 s, nand2_1 active 70 and 70 s, nand2_1 capacitor 30 and 28 s). The same o21ai_1 active_fo1 sweep took 127 s in the eight-core build of 05033ee. So the doubling lies in the machine's rate at the time of each run, not in the code. `make bench` shows only part of it: 9.65 points per CPU second on this machine an hour after that trial, against 10.86 during the two-core run and 11.24 at 419a943, while the same jobs ran about 2.4 times slower than in the two-core run of 87ee76d (IHP active_fo1 sweeps 558 against 211 core-seconds). The miss stands in signoff/pending as ci:two-core-time.
+
+At this machine's rate, what the issue keeps in CI does not fit 45 minutes on two cores. The rows other than `gale run` come to about 34 minutes (unseen points 7.4, paths 8.0, propagation 4.7, confirmation 2.2, the reader 1.4, the arc report 1.3, the disable scan 1.6, the unit tests and installs about 5, signoff about 2.5). That leaves about 11 minutes, 1,300 core-seconds, for the jobs of three kits. The jobs that propagation reads alone are more than that: GALE's propagation maps the decoder and the adder onto inv_1, nand2_1, nor2_1 and o21ai_1 of each kit (build/propagation/*/\*_mapped.v), and those cells' active and active_fo1 sweeps took 685 core-seconds on IHP, 434 on sky130 and 1,190 on ASAP7 in an eight-core CI run of d7c4c5d (a clean clone, run summaries build/reports/run_*.md). IHP a221oi_1's capacitor sweep, which the issue keeps, took 646 more in that run.
 
 The cells that left CI were built again in the same clone after the run, on the capacitor load with the sample's active vectors (`make lib CELLS=all` and `make lib-sky130` with SKY130_CELLS set to all 12, on eight cores), and judged by the release configurations. `signoff run signoff/gale-release.toml` ended in SIGNOFF OPEN with logic 11 of 11, arcs 202 of 208 (the six ebufn_2 items of the 'tool:' rows), liberty 37 of 38 (a221oi_1 left out), reference, rebuilt and both faults passed. `signoff run signoff/gale-sky130-release.toml` ended in SIGNOFF OPEN with logic 11 of 11, arcs 196 of 208 (the twelve ebufn_2 items of the 'tool:' rows), liberty 37 of 38 (a221oi_1 left out) and reference passed. The whole `make release` was not run.
 
