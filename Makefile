@@ -7,8 +7,7 @@ ALL := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2
 
 # CI SAMPLE
 # make lib and make check build the cells that the decoder's Liberty, make paths and make propagation read,
-# with ebufn_2 for the three-state paths and a221oi_1, which is on its way into the library, every one on the
-# capacitor load. mux2_1 and xnor2_1 are built by make release only, whose configuration signoff/gale-release.toml
+# with ebufn_2 for the three-state paths and a221oi_1 for the a221oi design, every one on the capacitor load. mux2_1 and xnor2_1 are built by make release only, whose configuration signoff/gale-release.toml
 # judges the whole list. The two active loads (a fanout of four and of one on the load inverter), which make
 # unseen and make propagation read, run on the decoder's cells with one vector for each input pin and sense,
 # written CELL:PIN/VECTOR with vectors numbered as in build/arcs/CELL.json. make release runs every vector of

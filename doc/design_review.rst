@@ -255,6 +255,10 @@ Review of the third release
      - A locked file that arrives in ../shared/lock before its copy fails signoff's lock check for every configuration.
      - A locked file is copied into signoff/ byte for byte before any other work.
      - signoff/gale-slow.limits.toml and signoff/gale-fast.limits.toml were copied at commit 36ea9f8, and `signoff lock` passes (0 of 5 locked files missing or changed). No configuration includes them until the corners issue.
+   * - S1
+     - The Liberty writer's survey read each interval at its geometric middle only. Read at 16 steps across every interval, the written o21ai_1 and nand2_1 tables came to 1.056 and 1.062 of their interpolation share, and the errors peak inside wide intervals, away from both middles (found while the third release's grid placement was tried on a copy of commit 3308f55).
+     - The survey reads every interval at its geometric middle and at 15 points evenly spaced on a straight and on a log scale, along both edges and across each cell, and reads the table values as the file writes them. Each written grid is read again at 32 steps of both kinds, and the run summary gives that reading beside the survey's. A survey of 8 straight steps still passed ebufn_2 and inv_8 tables that 16 read at 1.05 and 1.04, and one of 16 straight steps a sky130 buf_1 table that 32 read at 1.14, so the log-scale points were added.
+     - tests/test_liberty.py (test_an_error_at_the_third_of_eight_points_fails_just_past_its_share, test_the_survey_interpolates_as_the_written_table_reads, test_the_survey_reads_the_values_as_written, test_a_removal_that_keeps_the_table_within_its_share_is_taken). Every cell of the three CI samples was written again with it (doc/results.md, Liberty grids and remedies).
 
 The talk's propagation
 ----------------------

@@ -1,5 +1,4 @@
 import json
-import math
 import time
 
 import numpy as np
@@ -38,6 +37,7 @@ def cell_view(kit, corner, header, logic, arcs, model, pins, remedies=None, limi
     pin and kind of table. The remedies are tried in order until the cell meets its allowances within the
     size limit, and each one tried is returned with its size, its worst share and its merges."""
     cell = logic["cell"]
+    library = kit.library_name(corner)
     drive = model["drive_size"]
     c_in = model["c_in"]
     surfaces = {(s["output"], s["input"], s["timing_type"], s["vector"], s["quantity"]): s
@@ -52,8 +52,23 @@ def cell_view(kit, corner, header, logic, arcs, model, pins, remedies=None, limi
             if key not in surfaces:
                 raise libmod.LibertyError(f"{cell}: no model for {key[1]}->{key[0]} {key[2]} vector {key[3]} {key[4]}")
 
+    stem = kit.template_stem(cell)
+
     def template(key):
-        return f"{cell}_{key[1]}_{'delay' if key[4] in fitmod.DELAYS else 'slew'}"
+        return f"{stem}_{key[1]}_{TEMPLATE_TABLES[key[4]]}"
+
+    # Each grid point is placed where the written index reads it exactly, so the tables are evaluated at
+    # the written index and the survey reads the values as the file carries them.
+    time, cap = libmod._units(header, library)
+
+    def snap_s(s, direction):
+        return libmod.snap_value(s * time, direction) / time
+
+    def snap_h(h, direction):
+        return ratio_from_cap(libmod.snap_value(cap_from_ratio(h, drive, c_in) * cap, direction) / cap, drive, c_in)
+
+    def written(values):
+        return libmod.written_values(values, time)
 
     def slowest(key, s, h):
         """A merged group's model at points (s, h): the slowest of its vectors at each point."""
@@ -105,8 +120,6 @@ def cell_view(kit, corner, header, logic, arcs, model, pins, remedies=None, limi
             "pins": pin_list,
         }
 
-    library = kit.library_name(corner)
-
     # REMEDIES
     tried, merges, grids = [], [], None
     for remedy in remedies or REMEDIES:
@@ -130,27 +143,28 @@ def cell_view(kit, corner, header, logic, arcs, model, pins, remedies=None, limi
         def size(indices):
             return len(libmod.render_cell(assemble(groups, indices), header, library).encode())
 
-        grids = libmod.choose_grids(templates, kit.slew_range,
-                                    (lightest, benchmod.RATIOS[-1]), size, cell, limit)
-        if not grids.met and grids.stopped_by == "size" and limit == libmod.SIZE_LIMIT:
-            # the smallest file that this remedy would meet in, for the report of a cell left out
-            unlimited = libmod.choose_grids(templates, kit.slew_range,
-                                            (lightest, benchmod.RATIOS[-1]), size, cell, math.inf)
-            needed = ({"bytes": size(unlimited.indices),
-                       "grids": {name: [len(s), len(h)] for name, (s, h) in sorted(unlimited.indices.items())}}
-                      if unlimited.met else None)
-        else:
-            needed = None
+        grids = libmod.choose_grids(templates, kit.slew_range, (lightest, benchmod.RATIOS[-1]), size, cell, limit,
+                                    snap=(snap_s, snap_h), written=written)
+        bytes_written = size(grids.indices)
+        # a grid that meets every allowance in a file past the limit gives the bytes that the cell needs
+        needed = ({"bytes": bytes_written,
+                   "grids": {name: [len(s), len(h)] for name, (s, h) in sorted(grids.indices.items())}}
+                  if grids.stopped_by == "size" else None)
         key, allowed = members[grids.worst.template][grids.worst.table]
         where = (f"{key[1]}->{key[0]} {key[2]} vector {'+'.join(map(str, key[3]))} {key[4]} at slew "
                  f"{grids.worst.s:.4g} ns, h {grids.worst.h:.4g}, allowance {allowed:.2f}")
-        tried.append({"remedy": remedy, "met": grids.met, "stopped_by": grids.stopped_by, "bytes": size(grids.indices),
+        check = libmod.read_grids(templates, grids.indices, libmod.CHECK_STEPS, written, cell)
+        tried.append({"remedy": remedy, "met": grids.met, "stopped_by": grids.stopped_by, "bytes": bytes_written,
                       "worst_ratio": grids.worst.ratio, "worst_at": where, "merges": merges, "to_meet": needed,
+                      "check_ratio": check.ratio,
                       "grids": {name: [len(s), len(h)] for name, (s, h) in sorted(grids.indices.items())}})
         if grids.met:
             break
     return assemble(groups, grids.indices), tried
 
+
+# One template for each related pin and kind of table, because rise and fall bend in different places
+TEMPLATE_TABLES = {"cell_rise": "cr", "rise_transition": "tr", "cell_fall": "cf", "fall_transition": "tf"}
 
 # The remedies of a cell that misses its interpolation share within the size limit, in the order tried
 REMEDIES = ("grids of their own", "allowance of each arc's own", "merged timing groups")
@@ -259,10 +273,12 @@ def merge_lines(cells, corner, build):
 
 def remedy_text(entry):
     merged = f" ({len(entry['merges'])} merged)" if entry["remedy"] == REMEDIES[2] else ""
-    needed = (f", meets in {entry['to_meet']['bytes']} bytes" if entry["to_meet"]
-              else ", meets in no file" if entry["stopped_by"] == "size" else "")
-    return (f"with {entry['remedy']}{merged} the worst table misses its allowance {entry['worst_ratio']:.2f} times in "
-            f"{entry['bytes']} bytes{needed} (stopped by {entry['stopped_by']}; {entry['worst_at']})")
+    if entry["stopped_by"] == "size":
+        return (f"with {entry['remedy']}{merged} every table meets its allowance in {entry['bytes']} bytes, past the "
+                f"{libmod.SIZE_LIMIT} bytes of a cell file (worst table at {entry['worst_ratio']:.2f} of its allowance, "
+                f"{entry['worst_at']})")
+    return (f"with {entry['remedy']}{merged} the worst table misses its allowance {entry['worst_ratio']:.2f} times "
+            f"when its grid can take no more points ({entry['worst_at']})")
 
 
 def step_liberty(kit, corner, header, logic, arcs, model, pins, build):
@@ -272,7 +288,8 @@ def step_liberty(kit, corner, header, logic, arcs, model, pins, build):
     path = build / "lib" / "cells" / corner / f"{cell}.lib"
     last = tried[-1]
     report = {"cell": cell, "grids": last["grids"], "met": last["met"], "remedy": last["remedy"],
-              "worst_ratio": last["worst_ratio"], "worst_at": last["worst_at"], "bytes": len(text.encode()),
+              "worst_ratio": last["worst_ratio"], "check_ratio": last["check_ratio"], "worst_at": last["worst_at"],
+              "bytes": len(text.encode()),
               "remedies": tried}
     if not last["met"]:
         for stale in (path, path.parent / f"{cell}.view.json"):

@@ -552,18 +552,20 @@ def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeli
                   f"library", ""]
     lines += ["Bench seconds add up the cell's jobs. A family is fitted as one job, and each member shows its time.", "",
               "| cell | bench seconds | fit seconds | step error | Liberty grids | bytes | interpolation worst ratio | "
+              "read at 32 steps | "
               "remedy | fit worst in-sample, capacitor | fit worst in-sample, active | fit worst in-sample, active_fo1 | "
               "groups off the active loads | in Liberty |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, report in sorted(reports.items()):
         lines.append(f"| {cell} | {report['seconds']['bench']:.0f} | {report['seconds']['fit']:.0f} | "
                      f"{report['bench']['step_error_pct']:.3f} % | "
                      f"{grid_text(report['grids'])} | {report['bytes']} | {report['worst_ratio']:.2f} | "
+                     f"{report['check_ratio']:.2f} | "
                      f"{report['remedy']} | {_worst_fit(report, 'capacitor')} | {_worst_fit(report, 'active')} | "
                      f"{_worst_fit(report, 'active_fo1')} | "
                      f"{report['active_not_built']} | {'yes' if report['met'] else report['left_out']} |")
     for cell, error in sorted(failures.items()):
-        lines.append(f"| {cell} | | | | | | | | | | | | failed: {error} |")
+        lines.append(f"| {cell} | | | | | | | | | | | | | failed: {error} |")
     if fit_total is not None:
         lines += ["", f"The fits took {fit_total:.0f} core-seconds in all."]
     summary = {"wall_seconds": wall, "c_in": c_in, "c_in_by_step": again, "lightest_load": lightest,

@@ -59,6 +59,7 @@ class Kit:
     config: str                 # the signoff configuration that judges it, signoff/CONFIG.toml
     unseen_points: Path         # relative to the project
     lightest_pin: tuple         # (cell, pin), the input whose capacitance is the lightest load
+    cell_affixes: tuple         # (prefix, suffix) that every cell name carries and template names leave out
     slew_range: tuple           # ns, the span of the training slews
     scale: float                # netlist lengths times scale give metres
     parameters: tuple           # transistor parameters that every line carries
@@ -114,6 +115,13 @@ class Kit:
     def tag(self, corner):
         """The corner as report files name it: IHP's alone, another kit's after the kit's name."""
         return corner if self.name == KIT else f"{self.name}_{corner}"
+
+    def template_stem(self, cell):
+        """The cell's name without the kit's prefix and suffix, which template names start with."""
+        prefix, suffix = self.cell_affixes
+        if not (cell.startswith(prefix) and cell.endswith(suffix)) or len(cell) <= len(prefix) + len(suffix):
+            raise KitError(f"{self.name}: cell {cell} does not carry the kit's affixes {prefix!r} and {suffix!r}")
+        return cell[len(prefix):len(cell) - len(suffix)]
 
     def library_name(self, corner):
         return self.library.format(corner=corner, CORNER=corner.upper())
@@ -223,6 +231,10 @@ def kit_from(data, pdk_root, source):
     lightest_pin = field("library", "lightest_pin", kind=list)
     if len(lightest_pin) != 2 or not all(isinstance(name, str) and name for name in lightest_pin):
         raise KitError(f"{source}: field library.lightest_pin must be two strings, a cell and one of its input pins")
+    cell_affixes = field("library", "cell_affixes", kind=list)
+    if len(cell_affixes) != 2 or not all(isinstance(part, str) for part in cell_affixes) or not any(cell_affixes):
+        raise KitError(f"{source}: field library.cell_affixes must be two strings, the prefix and the suffix of "
+                       f"every cell name, at least one of them not empty")
     env = field("ngspice", "env", kind=dict)
     return Kit(
         name=field("name"),
@@ -242,6 +254,7 @@ def kit_from(data, pdk_root, source):
         config=field("library", "config"),
         unseen_points=Path(field("library", "unseen_points")),
         lightest_pin=tuple(lightest_pin),
+        cell_affixes=tuple(cell_affixes),
         slew_range=(float(slew_range[0]), float(slew_range[1])),
         scale=float(scale),
         parameters=parameters,

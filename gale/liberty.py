@@ -18,6 +18,9 @@ SIZE_LIMIT = 50_000     # bytes per cell file
 START_POINTS = 5        # per axis, log-spaced
 POINT_LIMIT = 40        # per axis, guards a surface that never converges
 MAX_ALLOWANCE = 2.0     # an arc's own allowance is at most twice the fixed share
+INDEX_DIGITS = 4        # significant digits of a template's index, at which the tables are evaluated
+VALUE_DIGITS = 4        # significant digits of a table value
+VALUE_RESOLUTION_PS = 0.1
 
 DEFAULT_SUPPLIES = {"power": "VDD", "ground": "VSS"}
 PG_TYPES = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}
@@ -129,50 +132,131 @@ def _axis(index, label):
 
 
 # GRID
+# The survey reads every interval at its geometric middle and at DENSE_STEPS - 1 points evenly spaced on a
+# straight and on a log scale, along both edges and across the cell. A survey of geometric middles alone
+# passed o21ai_1 and nand2_1 tables whose error peaks inside wide intervals, 1.06 of their share when read at
+# 16 steps per interval. One of 8 straight steps passed ebufn_2 and inv_8 tables that 16 steps read at 1.05
+# and 1.04, and one of 16 straight steps passed a sky130 buf_1 table, whose load interval from h = 2 to 100
+# errs most near h = 4, that 32 straight steps read at 1.14.
+DENSE_STEPS = 16
+CHECK_STEPS = 32
+# Readings of the golden-section search that places each new point, or 0 for the geometric middle. Six
+# readings saved 124 to 393 bytes on nand2_1, ebufn_2 and o21ai_1 but none on a221oi_1 (17 bytes more), at
+# three times its Liberty step's time, so the geometric middle stays.
+GOLDEN_STEPS = 0
 
-def choose_grids(templates, s_range, h_range, render_size=None, cell=None, limit=SIZE_LIMIT):
+
+def choose_grids(templates, s_range, h_range, render_size=None, cell=None, limit=SIZE_LIMIT, snap=None,
+                 written=None, remove=True):
     """templates: name -> list of (table, allowance), a table being a callable (s, h) -> values and its
     allowance the factor on the fixed interpolation share. Every template starts at START_POINTS by
-    START_POINTS, and one point at a time goes into the template and axis interval with the worst error,
-    until every table is within its allowance or the cell file would pass limit bytes. render_size takes
-    name -> (index_s, index_h) and gives the cell file's bytes."""
+    START_POINTS, and one point at a time goes into the template and axis interval with the worst error
+    until every table is within its allowance. A removal pass then takes out each inner point whose
+    template still meets without it. render_size takes name -> (index_s, index_h) and gives the cell file's
+    bytes, which must stay within limit. snap gives the slew and the load ratio of the nearest written index
+    value, and written gives the table values that the file carries, so the survey reads what is written."""
     label = cell or "grid"
     if not templates or not all(templates.values()):
         raise LibertyError(f"{label}: no tables to place a grid on")
     s_low, s_high = _span(s_range, "s_range", label)
     h_low, h_high = _span(h_range, "h_range", label)
-    indices = {name: ([float(value) for value in np.geomspace(s_low, s_high, START_POINTS)],
-                      [float(value) for value in np.geomspace(h_low, h_high, START_POINTS)]) for name in templates}
-    surveys = {name: _survey(templates[name], *indices[name], f"{label} {name}") for name in templates}
+    snap_s, snap_h = snap or (None, None)
+    start_s = _start(s_low, s_high, snap_s, label, "slew")
+    start_h = _start(h_low, h_high, snap_h, label, "load")
+    indices = {name: (list(start_s), list(start_h)) for name in templates}
+    surveys = {name: _Survey(templates[name], f"{label} {name}", written) for name in templates}
+    found = {name: surveys[name].worst(*indices[name]) for name in templates}
 
-    def worst_of(name):
-        return surveys[name][0]._replace(template=name)
-
-    if _too_big(render_size, indices, label, limit):
-        return Grids(indices, worst_of(_worst_name(surveys)), False, "size")
-
+    # GROWTH
+    stopped_by = None
     while True:
-        name = _worst_name(surveys)
-        worst, (axis, interval) = surveys[name]
+        name = _worst_name(found)
+        worst, (axis, interval) = found[name]
         if worst.ratio <= 1:
-            return Grids(indices, worst_of(name), True)
-
+            break
         index_s, index_h = (list(index) for index in indices[name])
         index = index_s if axis == "s" else index_h
-        index.insert(interval + 1, math.sqrt(index[interval] * index[interval + 1]))
-        if max(len(index_s), len(index_h)) > POINT_LIMIT:
-            return Grids(indices, worst_of(name), False, "points")
-        trial = {**indices, name: (index_s, index_h)}
-        if _too_big(render_size, trial, label, limit):
-            return Grids(indices, worst_of(name), False, "size")
-        indices = trial
-        surveys[name] = _survey(templates[name], index_s, index_h, f"{label} {name}")
+        snap = snap_s if axis == "s" else snap_h
+        point = _split(index[interval], index[interval + 1], snap)
+        if point is not None and GOLDEN_STEPS:
+            point = surveys[name].place(index_s, index_h, axis, interval, snap, point)
+        if point is None or len(index) >= POINT_LIMIT:
+            stopped_by = "points"
+            break
+        index.insert(interval + 1, point)
+        indices[name] = (index_s, index_h)
+        found[name] = surveys[name].worst(index_s, index_h)
+
+    # REMOVAL
+    if stopped_by is None and remove:
+        for name in templates:
+            indices[name] = surveys[name].remove(*indices[name])
+            found[name] = surveys[name].worst(*indices[name])
+
+    # CHECK
+    # Each grid is read again at CHECK_STEPS, and a template that a peak between the survey's points puts past
+    # its share grows on at that reading.
+    for name in templates if stopped_by is None else ():
+        fine = _Survey(templates[name], f"{label} {name}", written, CHECK_STEPS)
+        while stopped_by is None:
+            worst, (axis, interval) = fine.worst(*indices[name])
+            found[name] = max(found[name], (worst, (axis, interval)), key=lambda entry: entry[0].ratio)
+            if worst.ratio <= 1:
+                break
+            index_s, index_h = (list(index) for index in indices[name])
+            index = index_s if axis == "s" else index_h
+            point = _split(index[interval], index[interval + 1], snap_s if axis == "s" else snap_h)
+            if point is None or len(index) >= POINT_LIMIT:
+                stopped_by = "points"
+                break
+            index.insert(interval + 1, point)
+            indices[name] = (index_s, index_h)
+            found[name] = surveys[name].worst(index_s, index_h)
+
+    name = _worst_name(found)
+    worst = found[name][0]._replace(template=name)
+    if stopped_by is None and render_size is not None and _too_big(render_size, indices, label, limit):
+        stopped_by = "size"
+    return Grids(indices, worst, stopped_by is None, stopped_by)
 
 
-def _worst_name(surveys):
+def read_grids(templates, indices, steps, written=None, cell=None):
+    """The worst table of placed grids, read at steps evenly spaced points of every interval and its
+    geometric middle, as a check of the survey."""
+    found = {name: _Survey(templates[name], f"{cell or 'grid'} {name}", written, steps).worst(*indices[name])
+             for name in templates}
+    name = _worst_name(found)
+    return found[name][0]._replace(template=name)
+
+
+def _start(low, high, snap, label, what):
+    points = [float(value) for value in np.geomspace(low, high, START_POINTS)]
+    if snap is None:
+        return points
+    # the ends snap inward, so no written index lies outside the fitted range
+    out = [snap(points[0], "up")] + [snap(value, "near") for value in points[1:-1]] + [snap(points[-1], "down")]
+    if np.any(np.diff(out) <= 0):
+        raise LibertyError(f"{label}: the {what} axis {low:.6g} to {high:.6g} is too short for {START_POINTS} "
+                           f"written points")
+    return out
+
+
+def _split(low, high, snap):
+    """The point that splits an interval, its geometric middle, or None where the written index has no
+    value strictly inside it."""
+    middle = math.sqrt(low * high)
+    if snap is None:
+        return middle
+    for candidate in (snap(middle, "near"), snap(middle, "up"), snap(middle, "down")):
+        if low < candidate < high:
+            return candidate
+    return None
+
+
+def _worst_name(found):
     """The template whose worst table reads worst; of equal ones, the first."""
-    names = list(surveys)
-    ratios = [surveys[name][0].ratio for name in names]
+    names = list(found)
+    ratios = [found[name][0].ratio for name in names]
     return names[int(np.argmax(ratios))]
 
 
@@ -187,8 +271,6 @@ def _span(bounds, label, cell):
 
 
 def _too_big(render_size, indices, label, limit):
-    if render_size is None:
-        return False
     size = render_size(indices)
     if isinstance(size, bool) or not isinstance(size, (int, np.integer)) or size <= 0:
         shape = ", ".join(f"{name} {len(s)} by {len(h)}" for name, (s, h) in indices.items())
@@ -196,45 +278,156 @@ def _too_big(render_size, indices, label, limit):
     return size > limit
 
 
-def _survey(tables, index_s, index_h, label):
-    s = np.array(index_s)
-    h = np.array(index_h)
-    middle_s = np.sqrt(s[:-1] * s[1:])
-    middle_h = np.sqrt(h[:-1] * h[1:])
+def dense_points(low, high, steps=DENSE_STEPS):
+    """The survey's points inside one interval: the geometric middle, steps - 1 evenly spaced and as many
+    evenly spaced on a log scale."""
+    fractions = np.arange(1, steps) / steps
+    even = low + (high - low) * fractions
+    logarithmic = low * (high / low) ** fractions
+    return np.unique(np.concatenate(([math.sqrt(low * high)], even, logarithmic)))
 
-    # s edges, h edges, cell centres
-    checks = ((middle_s, h), (s, middle_h), (middle_s, middle_h))
 
-    worst = None
-    for position, (surface, allowance) in enumerate(tables):
-        if not (isinstance(allowance, (int, float)) and 0 < allowance <= MAX_ALLOWANCE):
-            raise LibertyError(f"{label}: table {position} has allowance {allowance!r}, not in (0, {MAX_ALLOWANCE}]")
-        nodes = _evaluate(surface, s, h, position, label)
-        ratios = []
-        for points_s, points_h in checks:
-            model = _evaluate(surface, points_s, points_h, position, label)
-            grid_s, grid_h = np.meshgrid(points_s, points_h, indexing="ij")
-            error = np.abs(bilinear(nodes, s, h, grid_s, grid_h) - model)
-            allowed = allowance * np.maximum(TOLERANCE_PCT / 100 * np.abs(model), TOLERANCE_NS)
-            ratios.append(error / allowed)
-        for kind, ratio in enumerate(ratios):
+class _Survey:
+    """The dense survey of one template's tables, kept cell by cell: a cell's error depends only on its own
+    four corners, so a grid that gains or loses a point reads only its new cells."""
+
+    def __init__(self, tables, label, written, steps=DENSE_STEPS):
+        for position, (_, allowance) in enumerate(tables):
+            if isinstance(allowance, bool) or not isinstance(allowance, (int, float)) or \
+                    not 0 < allowance <= MAX_ALLOWANCE:
+                raise LibertyError(f"{label}: table {position} has allowance {allowance!r}, not in "
+                                   f"(0, {MAX_ALLOWANCE}]")
+        self.tables, self.label, self.written, self.steps = tables, label, written, steps
+        self.cells = {}     # (table, s0, s1, h0, h1) -> (ratio, s, h, axis to split)
+
+    def _fill(self, index_s, index_h):
+        pairs_s = list(zip(index_s[:-1], index_s[1:]))
+        pairs_h = list(zip(index_h[:-1], index_h[1:]))
+        for position in range(len(self.tables)):
+            for pair_s in pairs_s:
+                missing = [pair_h for pair_h in pairs_h if (position, *pair_s, *pair_h) not in self.cells]
+                if missing:
+                    self._read(position, pair_s, missing)
+
+    def _read(self, position, pair_s, pairs_h):
+        """One strip of cells along h in one call of the table."""
+        surface, allowance = self.tables[position]
+        points_s = np.concatenate(([pair_s[0]], dense_points(*pair_s, self.steps), [pair_s[1]]))
+        blocks = [np.concatenate(([low], dense_points(low, high, self.steps), [high])) for low, high in pairs_h]
+        model = _evaluate(surface, points_s, np.concatenate(blocks), position, self.label)
+        t = (points_s - pair_s[0]) / (pair_s[1] - pair_s[0])
+        start = 0
+        for (low, high), points_h in zip(pairs_h, blocks):
+            block = model[:, start:start + len(points_h)]
+            start += len(points_h)
+            corners = block[np.ix_([0, -1], [0, -1])]
+            nodes = corners if self.written is None else np.asarray(self.written(corners), dtype=float)
+            u = (points_h - low) / (high - low)
+            interpolated = ((1 - t)[:, None] * (1 - u)[None, :] * nodes[0, 0] + t[:, None] * (1 - u)[None, :] * nodes[1, 0]
+                            + (1 - t)[:, None] * u[None, :] * nodes[0, 1] + t[:, None] * u[None, :] * nodes[1, 1])
+            allowed = allowance * np.maximum(TOLERANCE_PCT / 100 * np.abs(block), TOLERANCE_NS)
+            ratio = np.abs(interpolated - block) / allowed
             i, j = np.unravel_index(np.argmax(ratio), ratio.shape)
-            if worst is None or ratio[i, j] > worst[0]:
-                worst = (float(ratio[i, j]), position, kind, i, j, ratios)
+            last_i, last_j = ratio.shape[0] - 1, ratio.shape[1] - 1
+            edges_s = ratio[1:-1][:, [0, -1]].max()     # along s, at a load point
+            edges_h = ratio[:, 1:-1][[0, -1]].max()     # along h, at a slew point
+            if j in (0, last_j) and 0 < i < last_i:
+                axis = "s"
+            elif i in (0, last_i) and 0 < j < last_j:
+                axis = "h"
+            else:
+                # a point inside the cell carries the curvature of both axes, so the worse edges choose
+                axis = "s" if edges_s >= edges_h else "h"
+            self.cells[(position, *pair_s, low, high)] = (float(ratio[i, j]), float(points_s[i]),
+                                                          float(points_h[j]), axis)
 
-    ratio, position, kind, i, j, ratios = worst
-    points_s, points_h = checks[kind]
-    location = Worst(ratio, float(points_s[i]), float(points_h[j]), position)
+    def worst(self, index_s, index_h):
+        """The worst cell of every table, as its Worst and the (axis, interval) to split."""
+        self._fill(index_s, index_h)
+        best = None
+        for position in range(len(self.tables)):
+            for a, pair_s in enumerate(zip(index_s[:-1], index_s[1:])):
+                for b, pair_h in enumerate(zip(index_h[:-1], index_h[1:])):
+                    ratio, s, h, axis = self.cells[(position, *pair_s, *pair_h)]
+                    if best is None or ratio > best[0].ratio:
+                        best = (Worst(ratio, s, h, position), (axis, a if axis == "s" else b))
+        return best
 
-    if kind == 0:
-        return location, ("s", i)
-    if kind == 1:
-        return location, ("h", j)
+    def _strips(self, index_s, index_h, axis, first, last):
+        """The worst ratio of the cells between points first and last of one axis, over every table."""
+        self._fill(index_s, index_h)
+        pairs_s = list(zip(index_s[:-1], index_s[1:]))
+        pairs_h = list(zip(index_h[:-1], index_h[1:]))
+        if axis == "s":
+            pairs_s = pairs_s[first:last]
+        else:
+            pairs_h = pairs_h[first:last]
+        return max(self.cells[(position, *pair_s, *pair_h)][0] for position in range(len(self.tables))
+                   for pair_s in pairs_s for pair_h in pairs_h)
 
-    # A centre carries the curvature of both axes, so split the axis whose edges of that cell read worse.
-    edges_s = max(ratios[0][i, j], ratios[0][i, j + 1])
-    edges_h = max(ratios[1][i, j], ratios[1][i + 1, j])
-    return location, ("s", i) if edges_s >= edges_h else ("h", j)
+    def place(self, index_s, index_h, axis, interval, snap, middle):
+        """Where a point that splits an interval leaves the worse of its two new intervals best, by a
+        golden-section search over the log of the position with GOLDEN_STEPS readings. The geometric middle
+        stays unless a reading beats it."""
+        index = index_s if axis == "s" else index_h
+        low, high = index[interval], index[interval + 1]
+
+        def reading(point):
+            trial = index[:interval + 1] + [point] + index[interval + 1:]
+            trial_s, trial_h = (trial, index_h) if axis == "s" else (index_s, trial)
+            return self._strips(trial_s, trial_h, axis, interval, interval + 2)
+
+        def at(x):
+            point = math.exp(x) if snap is None else snap(math.exp(x), "near")
+            return point if low < point < high else None
+
+        best, best_reading = middle, reading(middle)
+        a, b = math.log(low), math.log(high)
+        ratio = (math.sqrt(5) - 1) / 2
+        c, d = b - ratio * (b - a), a + ratio * (b - a)
+        readings = {}
+        for _ in range(GOLDEN_STEPS):
+            for x in (c, d):
+                point = at(x)
+                if x not in readings:
+                    readings[x] = reading(point) if point is not None else math.inf
+                    if readings[x] < best_reading:
+                        best, best_reading = point, readings[x]
+            if readings[c] <= readings[d]:
+                b, d = d, c
+                c = b - ratio * (b - a)
+            else:
+                a, c = c, d
+                d = a + ratio * (b - a)
+        return best
+
+    def _score(self, index_s, index_h, axis, k):
+        """How well the cells on both sides of inner point k read, as their worst ratio."""
+        self._fill(index_s, index_h)
+        pairs_s = list(zip(index_s[:-1], index_s[1:]))
+        pairs_h = list(zip(index_h[:-1], index_h[1:]))
+        if axis == "s":
+            pairs_s = pairs_s[k - 1:k + 1]
+        else:
+            pairs_h = pairs_h[k - 1:k + 1]
+        return max(self.cells[(position, *pair_s, *pair_h)][0] for position in range(len(self.tables))
+                   for pair_s in pairs_s for pair_h in pairs_h)
+
+    def remove(self, index_s, index_h):
+        """Each inner point in turn, from the one whose neighbouring cells read best, stays out where every
+        table still meets without it."""
+        index_s, index_h = list(index_s), list(index_h)
+        order = sorted([(self._score(index_s, index_h, "s", k), 0, index_s[k]) for k in range(1, len(index_s) - 1)]
+                       + [(self._score(index_s, index_h, "h", k), 1, index_h[k]) for k in range(1, len(index_h) - 1)])
+        for _, axis, value in order:
+            index = index_s if axis == 0 else index_h
+            if len(index) <= 2:
+                continue
+            trial = [point for point in index if point != value]
+            trial_s, trial_h = (trial, index_h) if axis == 0 else (index_s, trial)
+            if self.worst(trial_s, trial_h)[0].ratio <= 1:
+                index[:] = trial
+        return index_s, index_h
 
 
 def _evaluate(surface, points_s, points_h, position, label):
@@ -300,19 +493,29 @@ def _library(cells, header, library_name):
                 raise LibertyError(f"{name}: template {template} is declared by another cell with other indices")
             templates[template] = (index_1, index_2)
 
+    canonical = shared_templates(templates)
     for template, (index_1, index_2) in templates.items():
+        if canonical[template] != template:
+            continue
         lines += [
             f"  lu_table_template ({template}) {{",
             "    variable_1 : input_net_transition;",
             "    variable_2 : total_output_net_capacitance;",
-            f"    index_1 (\"{_row(index_1, 6)}\");",
-            f"    index_2 (\"{_row(index_2, 6)}\");",
+            f"    index_1 (\"{_row(index_1, INDEX_DIGITS)}\");",
+            f"    index_2 (\"{_row(index_2, INDEX_DIGITS)}\");",
             "  }",
         ]
     for cell in cells:
-        lines += _cell(cell, time, cap)
+        lines += _cell(cell, time, cap, canonical)
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+def shared_templates(templates):
+    """Templates with the same indices are declared once, under the first name, and every table names that
+    one. templates: name -> (index_1, index_2); gives name -> the name declared."""
+    first = {}
+    return {name: first.setdefault(indices, name) for name, indices in templates.items()}
 
 
 # HEADER
@@ -368,7 +571,7 @@ def _units(header, library_name="the library"):
 
 # CELLS
 
-def _cell(cell, time, cap):
+def _cell(cell, time, cap, canonical):
     name = cell["cell"]
     lines = []
     comment = cell.get("comment")
@@ -406,12 +609,12 @@ def _cell(cell, time, cap):
         raise LibertyError(f"{name}: no output pin")
 
     for pin in pins:
-        lines += _pin(pin, cell, inputs, time, cap)
+        lines += _pin(pin, cell, inputs, time, cap, canonical)
     lines.append("  }")
     return lines
 
 
-def _pin(pin, cell, inputs, time, cap):
+def _pin(pin, cell, inputs, time, cap, canonical):
     name = cell["cell"]
     where = f"{name} pin {pin['name']}"
     direction = pin.get("direction")
@@ -439,7 +642,7 @@ def _pin(pin, cell, inputs, time, cap):
     lines += _capacitances(pin, where, False, cap)
 
     for group in pin.get("timing") or []:
-        lines += _timing(group, cell, where, inputs, time, cap)
+        lines += _timing(group, cell, where, inputs, time, cap, canonical)
     lines.append("    }")
     return lines
 
@@ -459,7 +662,7 @@ def _capacitances(pin, where, required, cap):
     return lines
 
 
-def _timing(group, cell, where, inputs, time, cap):
+def _timing(group, cell, where, inputs, time, cap, canonical):
     related = _required(group, "related_pin", "related_pin", where)
     if related not in inputs:
         raise LibertyError(f"{where}: related_pin {related!r} is not an input of the cell")
@@ -516,11 +719,12 @@ def _timing(group, cell, where, inputs, time, cap):
             raise LibertyError(f"{where}: {table} has shape {values.shape}, the grid is {len(index_1)} by {len(index_2)}")
         if not np.all(np.isfinite(values)):
             raise LibertyError(f"{where}: {table} holds a value that is not finite")
-        lines.append(f"        {table} ({template}) {{")
+        lines.append(f"        {table} ({canonical[template]}) {{")
         if override is not None:
             lines.append(f"index_1 (\"{_row(index_1, 6)}\");")
             lines.append(f"index_2 (\"{_row(index_2, 6)}\");")
-        rows = ",\\\n".join(f"\"{_row(row)}\"" for row in values)
+        decimals = value_decimals(time)
+        rows = ",\\\n".join("\"" + ",".join(value_text(value, decimals) for value in row) + "\"" for row in values)
         lines.append(f"values ({rows});")
         lines.append("        }")
     lines.append("      }")
@@ -536,6 +740,47 @@ def _supplies(cell):
         raise LibertyError(f"{cell.get('cell')}: supplies {supplies!r} must name power and ground, and may name "
                            f"nwell and pwell")
     return {role: supplies[role] for role in PG_TYPES if role in supplies}
+
+
+def value_decimals(time):
+    """The decimals of a table value in the library's time unit, for a resolution of VALUE_RESOLUTION_PS.
+    time: how many of the unit make one ns."""
+    decimals = -math.log10(VALUE_RESOLUTION_PS * 1e-3 * time)
+    if abs(decimals - round(decimals)) > 1e-9 or decimals < 0:
+        raise LibertyError(f"a time unit of {1 / time:g} ns gives no whole number of decimals for "
+                           f"{VALUE_RESOLUTION_PS} ps")
+    return int(round(decimals))
+
+
+def value_text(value, decimals):
+    """A table value at VALUE_DIGITS significant digits, but never finer than decimals."""
+    value = float(value)
+    if value == 0 or not math.isfinite(value):
+        return _number(value)
+    places = VALUE_DIGITS - 1 - math.floor(math.log10(abs(value)))
+    text = f"{value:.{max(0, min(places, decimals))}f}"
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def written_values(values, time):
+    """The table values, in ns, that the file carries for values in ns."""
+    decimals = value_decimals(time)
+    array = np.asarray(values, dtype=float)
+    return np.vectorize(lambda value: float(value_text(value * time, decimals)) / time, otypes=[float])(array)
+
+
+def snap_value(value, direction, digits=None):
+    """The nearest value, or the nearest above or below, that digits (INDEX_DIGITS) significant digits write
+    exactly."""
+    digits = digits or INDEX_DIGITS
+    value = float(value)
+    if not value > 0 or not math.isfinite(value):
+        raise LibertyError(f"index value {value!r} is not positive")
+    step = 10.0 ** (math.floor(math.log10(value)) - digits + 1)
+    rounding = {"near": round, "up": math.ceil, "down": math.floor}[direction]
+    return float(_number(rounding(value / step) * step, digits))
 
 
 def _number(value, digits=4):

@@ -21,7 +21,8 @@ WINDOW_NS = 5.0
 # of its paths must pass through o21ai_1 A1. The light-load netlist has inv_8 and inv_4 each drive one
 # inv_1 input, below h = 1, from the slowest input of the tables, where an extrapolated table reads worst.
 # The ebufn netlists time ebufn_2 alone and two of them on one bus, where the disabled one's Z capacitance
-# loads the enabled one.
+# loads the enabled one. The a221oi netlist times a221oi_1 from every input pin, and from A1 and C1 under two
+# side states each.
 # Input slew is 20 to 80 % of the straight ramp on the switching input, in ns.
 DECODER = {"name": "decoder", "script": "synth/decoder.ys", "slew": 0.1, "must_hold": [("sg13g2_o21ai_1", "A1")]}
 DESIGNS = [
@@ -32,6 +33,8 @@ DESIGNS = [
      "must_hold": [("sg13g2_ebufn_2", "A"), ("sg13g2_ebufn_2", "TE_B")]},
     {"name": "ebufn_bus", "netlist": "tests/cases/ebufn_bus.v", "slew": 0.1,
      "must_hold": [("sg13g2_ebufn_2", "A"), ("sg13g2_ebufn_2", "TE_B")]},
+    {"name": "a221oi", "netlist": "tests/cases/a221oi.v", "slew": 0.1,
+     "must_hold": [("sg13g2_a221oi_1", pin) for pin in ("A1", "A2", "B1", "B2", "C1")]},
 ]
 
 
@@ -47,6 +50,24 @@ def designs(kit):
     return [{**design, "slew": round(benchmod.stretch(design["slew"], kit.slew_range), 6),
              "must_hold": [(kit.cell(cell), pin) for cell, pin in design["must_hold"]]}
             for design in DESIGNS if all(cell in kit.counterparts for cell, _ in design["must_hold"])]
+
+
+def library_cell_names(liberty):
+    """The cells that a written Liberty holds."""
+    path = Path(liberty)
+    if not path.exists():
+        raise PathError(f"{path} is missing; make lib writes it")
+    return set(re.findall(r"^\s*cell \((\w+)\)", path.read_text(), re.M))
+
+
+def absent_pins(kit, design):
+    """The must-hold pins that the kit's cell does not have, because the netlists name the first release's pins."""
+    return [f"{cell} has no pin {pin}" for cell, pin in design["must_hold"] if pin not in read_subckt(kit, cell).ports]
+
+
+def left_out(design, cells):
+    """The cells that a design must time through and that the written library left out."""
+    return sorted({cell for cell, _ in design["must_hold"]} - set(cells))
 
 
 def kit_netlist(path, out_path, kit):

@@ -66,7 +66,20 @@ def paths(corner):
     lines, failures = [f"# Paths of {kit.name} at {corner}", "",
                        f"Each output is loaded by {kit.cell(pathmod.LOAD)}. Bound {pathmod.BOUND_PCT:g} % per path."], []
     designs = {}
+    written = pathmod.library_cell_names(Path("build") / "lib" / f"{kit.library_name(corner)}.lib")
     for design in pathmod.designs(kit):
+        absent = pathmod.absent_pins(kit, design)
+        if absent:
+            # the netlists name the first release's pins, and no kit description maps pins yet
+            lines += ["", f"## {design['name']}", "", f"Not timed: {', '.join(absent)}."]
+            designs[design["name"]] = {"paths": 0, "worst": None, "absent": absent}
+            continue
+        missing = pathmod.left_out(design, written)
+        if missing:
+            # a cell that its Liberty step left out stands on the pending list with its figures
+            lines += ["", f"## {design['name']}", "", f"Not timed: {', '.join(missing)} is left out of the library."]
+            designs[design["name"]] = {"paths": 0, "worst": None, "left_out": missing}
+            continue
         text, failed, designs[design["name"]] = design_paths(kit, corner, header, design)
         lines += [""] + text
         failures += failed

@@ -329,3 +329,13 @@ def test_merge_lines_name_the_cells_that_the_build_left_out(tmp_path):
     from gale.liberty import LibertyError
     with pytest.raises(LibertyError, match="no Liberty report"):
         cellview.merge_lines(["case_b"], "tt", tmp_path)
+
+
+def test_a_remedy_is_told_by_how_it_stopped():
+    base = {"remedy": cellview.REMEDIES[2], "merges": [{}], "worst_ratio": 0.986, "worst_at": "A1->Y vector 0",
+            "bytes": 70768}
+    size = cellview.remedy_text({**base, "stopped_by": "size"})
+    assert "(1 merged) every table meets its allowance in 70768 bytes, past the 50000 bytes" in size
+    assert "0.99 of its allowance" in size
+    points = cellview.remedy_text({**base, "worst_ratio": 1.31, "stopped_by": "points"})
+    assert "misses its allowance 1.31 times when its grid can take no more points" in points

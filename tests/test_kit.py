@@ -60,7 +60,7 @@ def test_each_kit_description_reads(kit):
 
 @pytest.mark.parametrize("path", [("name",), ("netlist",), ("ngspice", "startup"), ("corners", "tt", "models"),
                                   ("netlist_form", "scale"), ("supplies", "nwell"), ("mapping", "nor2"),
-                                  ("library", "lightest_pin")])
+                                  ("library", "lightest_pin"), ("library", "cell_affixes")])
 def test_a_missing_field_is_named(path):
     data = description()
     holder = data
@@ -93,6 +93,21 @@ def test_a_garbled_lightest_pin_is_named(value):
     data["library"]["lightest_pin"] = value
     with pytest.raises(KitError, match="sky130hd.toml: field library.lightest_pin "):
         kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/sky130hd.toml")
+
+
+@pytest.mark.parametrize("value", ["sky130_fd_sc_hd__", ["sky130_fd_sc_hd__"], ["", ""], ["sky130_fd_sc_hd__", 0]])
+def test_garbled_cell_affixes_are_named(value):
+    data = description()
+    data["library"]["cell_affixes"] = value
+    with pytest.raises(KitError, match="sky130hd.toml: field library.cell_affixes "):
+        kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/sky130hd.toml")
+
+
+def test_a_template_stem_leaves_out_the_affixes():
+    assert open_kit("sky130hd").template_stem("sky130_fd_sc_hd__a221oi_1") == "a221oi_1"
+    assert open_kit("asap7").template_stem("AOI221xp5_ASAP7_75t_R") == "AOI221xp5"
+    with pytest.raises(KitError, match="does not carry the kit's affixes"):
+        open_kit("asap7").template_stem("nokit_inv_1")
 
 
 def test_an_unknown_corner_is_named():

@@ -112,8 +112,8 @@ def test_one_path_equals_the_sum_of_table_lookups(tmp_path):
     s, c = np.meshgrid(index_1, index_2, indexing="ij")
     tables = {"cell_rise": 0.01 + 0.3 * s + 4.0 * c + 0.5 * s * c, "rise_transition": 0.02 + 0.2 * s + 6.0 * c,
               "cell_fall": 0.012 + 0.25 * s + 3.0 * c + 0.4 * s * c, "fall_transition": 0.015 + 0.15 * s + 5.0 * c}
-    # the file holds four significant digits, so the lookups start from the same numbers
-    tables = {key: np.vectorize(lambda v: float(f"{v:.4g}"))(value) for key, value in tables.items()}
+    # the file holds four significant digits and 0.1 ps at most, so the lookups start from the same numbers
+    tables = {key: liberty.written_values(value, 1.0) for key, value in tables.items()}
     cell = {"cell": "case_inv", "area": 1.0, "templates": {"case_delay": {"index_1": index_1, "index_2": index_2}},
             "pins": [{"name": "A", "direction": "input", "capacitance": 0.003, "rise_capacitance": 0.003,
                       "fall_capacitance": 0.003},
@@ -144,7 +144,7 @@ def test_each_kit_times_the_decoder_on_its_own_cells():
     from gale.kit import open_kit
 
     sky = open_kit("sky130hd")
-    assert [design["name"] for design in paths.designs(sky)] == ["decoder", "light_load", "ebufn", "ebufn_bus"]
+    assert [design["name"] for design in paths.designs(sky)] == ["decoder", "light_load", "ebufn", "ebufn_bus", "a221oi"]
     assert paths.designs(sky)[0]["must_hold"] == [("sky130_fd_sc_hd__o21ai_1", "A1")]
     assert "sky130_fd_sc_hd__inv_4" in paths.library_cells(sky) and "sg13g2_inv_4" in paths.library_cells(open_kit())
     assert "OAI21xp5_ASAP7_75t_R" in paths.library_cells(open_kit("asap7"))
@@ -167,3 +167,42 @@ def test_a_mapped_netlist_is_read_by_the_kit_cells(tmp_path):
     assert instances == [{"cell": "sky130_fd_sc_hd__inv_1", "name": "_1_", "pins": {"A": "a", "Y": "y"}}]
     with pytest.raises(paths.PathError, match="no cell instances"):
         paths.read_mapped(path, {"sg13g2_inv_1"})
+
+
+def test_a_design_whose_cell_the_library_left_out_is_named(tmp_path):
+    design = [design for design in paths.designs(open_kit()) if design["name"] == "a221oi"][0]
+    assert {pin for _, pin in design["must_hold"]} == {"A1", "A2", "B1", "B2", "C1"}
+    library = tmp_path / "case.lib"
+    library.write_text("library (case) {\n  cell (sg13g2_inv_1) {\n  }\n  cell (sg13g2_a221oi_1) {\n  }\n}\n")
+    assert paths.library_cell_names(library) == {"sg13g2_inv_1", "sg13g2_a221oi_1"}
+    assert paths.left_out(design, {"sg13g2_inv_1", "sg13g2_a221oi_1"}) == []
+    assert paths.left_out(design, {"sg13g2_inv_1"}) == ["sg13g2_a221oi_1"]
+    with pytest.raises(paths.PathError, match="nokit.lib is missing"):
+        paths.library_cell_names(tmp_path / "nokit.lib")
+
+
+def test_the_a221oi_design_switches_a1_and_c1_under_two_side_states_each():
+    kit = open_kit()
+    module, ports, instances = paths.read_mapped("tests/cases/a221oi.v", paths.library_cells(kit))
+    inputs = [port for direction, port in ports if direction == "input"]
+    outputs = [port for direction, port in ports if direction == "output"]
+    functions = {cell: ("Y", function, None) for cell, function in
+                 (("sg13g2_a221oi_1", "!((A1*A2)+(B1*B2)+C1)"), ("sg13g2_inv_1", "!A"))}
+    found = paths.find_paths(paths.logic_of(instances, functions, inputs, outputs), inputs, outputs)
+    for pin in ("a1", "c1"):
+        sides = {tuple(sorted(path["sides"].items())) for path in found if path["input"] == pin}
+        states = set()
+        for side in sides:
+            levels = dict(side)
+            for output, inverted in (("y0", False), ("y1", True)):
+                if any(path["input"] == pin and path["output"] == output and dict(path["sides"]) == levels
+                       for path in found):
+                    states.add((levels.get("a2"), 1 - levels["b1"] if inverted else levels["b1"], levels["b2"]))
+        assert len(states) >= 2, (pin, states)
+
+
+def test_a_kit_cell_without_a_pin_of_the_netlist_is_named():
+    asap7 = [design for design in paths.designs(open_kit("asap7")) if design["name"] == "a221oi"][0]
+    assert paths.absent_pins(open_kit("asap7"), asap7) == ["AOI221xp5_ASAP7_75t_R has no pin C1"]
+    ihp = [design for design in paths.designs(open_kit()) if design["name"] == "a221oi"][0]
+    assert paths.absent_pins(open_kit(), ihp) == []

@@ -24,7 +24,7 @@ On a fresh machine two commands do all the set-up:
 
 `make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises other cells, and `make lib CELLS=all` all 12. The inverter family is fitted as one arc, so its four cells go together.
 
-`make lib` and `make check` build the CI sample, which is fixed in the Makefile. It holds the cells that the decoder's Liberty, make paths and make propagation read, on the capacitor load, which is all that the Liberty reads. For IHP (SAMPLE) that is every first-release cell but mux2_1 and xnor2_1, with ebufn_2 for the three-state paths and a221oi_1. For sky130 (SKY130_CELLS) it is the decoder's cells and ebufn_2. The ASAP7 sample (ASAP7_CELLS) is the decoder's cells and BUFx2, because Yosys's abc stops on a library without a buffer. The two active loads, which make unseen and make propagation read, run on the decoder's cells of each kit (the inverter family, the buffer but for ASAP7's, the two-input NAND and NOR and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, SKY130_ACTIVE and ASAP7_ACTIVE, written CELL:PIN/VECTOR). The active load (as the plan has it) is an inverter h times the driver's size whose own output carries a fanout of four. active_fo1 is the same with a fanout of one, because the driver's slew depends on how fast its receivers switch (finding B18), and GALE's propagation takes each net between the two by its receivers' own load ratio. signoff/gale.toml, gale-sky130.toml and gale-asap7.toml judge the samples.
+`make lib` and `make check` build the CI sample, which is fixed in the Makefile. It holds the cells that the decoder's Liberty, make paths and make propagation read, on the capacitor load, which is all that the Liberty reads. For IHP (SAMPLE) that is every first-release cell but mux2_1 and xnor2_1, with ebufn_2 for the three-state paths and a221oi_1 for the a221oi paths. For sky130 (SKY130_CELLS) it is the decoder's cells and ebufn_2. The ASAP7 sample (ASAP7_CELLS) is the decoder's cells and BUFx2, because Yosys's abc stops on a library without a buffer. The two active loads, which make unseen and make propagation read, run on the decoder's cells of each kit (the inverter family, the buffer but for ASAP7's, the two-input NAND and NOR and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, SKY130_ACTIVE and ASAP7_ACTIVE, written CELL:PIN/VECTOR). The active load (as the plan has it) is an inverter h times the driver's size whose own output carries a fanout of four. active_fo1 is the same with a fanout of one, because the driver's slew depends on how fast its receivers switch (finding B18), and GALE's propagation takes each net between the two by its receivers' own load ratio. signoff/gale.toml, gale-sky130.toml and gale-asap7.toml judge the samples.
 
 `make release` builds every vector of every cell of the three kits on every load kind, then runs the same proof as `make check` on the whole lists and the CharLib diff, and writes build/reports/release_typ.md. signoff/gale-release.toml, gale-sky130-release.toml and gale-asap7-release.toml judge the whole lists. Each takes the name, the locked limits and the pending rows of its kit's CI configuration, and the two share the rest of their settings through signoff/CONFIG.shared.toml (gale.shared.toml holds the faults and the committed samples).
 
@@ -49,7 +49,7 @@ On a fresh machine two commands do all the set-up:
 
 Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/ holds the run summary (run_typ.md), the unseen points, the diffs and the histograms. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder. Every gale command ends with a line that gives its wall seconds and its CPU seconds, worker processes and ngspice included. A cell that signoff/pending lists as not present is built but left out of the merged library.
 
-Each cell file declares a template for each related pin and kind of table (delay, slew), grown one point at a time until its tables interpolate the model within 1.5 % or 0.6 ps. A cell that misses within 50 KB tries each table's own allowance (what the 5 % or 2 ps bound leaves after its in-sample fit error, the step share and a margin, at most twice the fixed share), then merged vectors of one pin, and is left out if all three miss. build/reports/liberty_typ_CELL.json gives each remedy tried with its size and worst share.
+Each cell file declares a template for each related pin and table (cell_rise, rise_transition, cell_fall, fall_transition), grown one point at a time from 5 by 5 until its tables interpolate the model within 1.5 % or 0.6 ps. The survey reads every interval at its geometric middle and 15 evenly spaced points, along both edges and across each cell, and a removal pass then takes out each point that its template can do without. Index values are placed where 4 significant digits write them exactly, so the tables are evaluated at the written index. Table values carry 4 significant digits but never finer than 0.1 ps, and the survey reads them as written. Templates with the same indices are declared once, and template names leave out the kit's cell prefix or suffix (kits/KIT.toml, library.cell_affixes). A cell that misses within 50 KB tries each table's own allowance (what the 5 % or 2 ps bound leaves after its in-sample fit error, the step share and a margin, at most twice the fixed share), then merged vectors of one pin, and is left out if all three miss. build/reports/liberty_typ_CELL.json gives each remedy tried with its size, its worst share and the worst share read again at 32 steps of every interval. `.venv/bin/python doc/tools/liberty_savings.py CELL...` gives the bytes of a cell's Liberty as each saving is added in turn.
 
 Each cell gives the pool its checks (confirmation, pin capacitance, step error, three-state second measures) and one ngspice session for each load kind that it runs. The costliest jobs start first. A cell's fit starts when its own jobs end. Each job prints a line as it ends, with its seconds and the count of jobs done and left, and the run summary lists every job with its time, the core-seconds of each kind of job and the longest chain. Each job has its own run folder, build/runs/CELL/JOB/. A vector subset that leaves an input pin or one sense of a pin without a vector stops the run with the pin's name, as does a cell that is not in the kit.
 
