@@ -218,7 +218,7 @@ Review of the second release
    * - E4
      - Grids of their own alone leave sg13g2_a221oi_1 near 55 KB.
      - An interpolation allowance of each arc's own, at most twice the fixed share, before any merge.
-     - The Liberty writer tries grids of their own, each table's own allowance and merged vectors in that order, and reports each by size and worst share. For a221oi_1 they end at 1.99, 1.31 and 1.15 times the allowance within 50 KB, and would meet at 93,995, 57,670 and 54,775 bytes, so the estimate of about 55 KB held. tests/test_liberty.py (test_a221oi_at_the_grids_that_meet_its_allowances_passes_the_size_limit) writes an a221oi_1-shaped cell at the grids that meet, merged as the run merged it, and finds 55,081 bytes. The cell stays listed in signoff/pending with these figures.
+     - The Liberty writer tries grids of their own, each table's own allowance and merged vectors in that order, and reports each by size and worst share. For a221oi_1 they end at 1.99, 1.31 and 1.15 times the allowance within 50 KB, and would meet at 93,995, 57,670 and 54,775 bytes, so the estimate of about 55 KB held. tests/test_liberty.py (test_a221oi_at_the_grids_that_meet_its_allowances_passes_the_size_limit) writes an a221oi_1-shaped cell at the grids that meet, merged as the run merged it, and finds 55,081 bytes. The cell stays listed in signoff/pending with these figures. With the dense survey, a template for each related pin and table, the removal pass and the byte savings of commit 4bc9935, the merged remedy meets at 49,087 bytes and a221oi_1 is in the library (doc/results.md, Liberty grids and remedies, and make paths' a221oi design). sky130_fd_sc_hd__a221oi_1 would meet at 70,768 bytes and stays out.
    * - E5
      - signoff counts ASAP7 as plain, so its kit median bound would be 25 % on an extracted netlist.
      - The locked signoff/gale-asap7.limits.toml sets reference_plain_pct = 10.
@@ -257,8 +257,8 @@ Review of the third release
      - signoff/gale-slow.limits.toml and signoff/gale-fast.limits.toml were copied at commit 36ea9f8, and `signoff lock` passes (0 of 5 locked files missing or changed). No configuration includes them until the corners issue.
    * - S1
      - The Liberty writer's survey read each interval at its geometric middle only. Read at 16 steps across every interval, the written o21ai_1 and nand2_1 tables came to 1.056 and 1.062 of their interpolation share, and the errors peak inside wide intervals, away from both middles (found while the third release's grid placement was tried on a copy of commit 3308f55).
-     - The survey reads every interval at its geometric middle and at 15 points evenly spaced on a straight and on a log scale, along both edges and across each cell, and reads the table values as the file writes them. Each written grid is read again at 32 steps of both kinds, and the run summary gives that reading beside the survey's. A survey of 8 straight steps still passed ebufn_2 and inv_8 tables that 16 read at 1.05 and 1.04, and one of 16 straight steps a sky130 buf_1 table that 32 read at 1.14, so the log-scale points were added.
-     - tests/test_liberty.py (test_an_error_at_the_third_of_eight_points_fails_just_past_its_share, test_the_survey_interpolates_as_the_written_table_reads, test_the_survey_reads_the_values_as_written, test_a_removal_that_keeps_the_table_within_its_share_is_taken). Every cell of the three CI samples was written again with it (doc/results.md, Liberty grids and remedies).
+     - The survey reads every interval at its geometric middle and at 15 points evenly spaced on a straight and on a log scale, along both edges and across each cell, and reads the table values as the file writes them. Each grid is then read again at 32 steps of both kinds, a template that this reading puts past its share grows on, and the run summary gives that reading beside the survey's. A survey of 8 straight steps still passed ebufn_2 and inv_8 tables that 16 read at 1.05 and 1.04, and one of 16 straight steps a sky130 buf_1 table that 32 read at 1.14, so the log-scale points were added.
+     - tests/test_liberty.py (test_an_error_at_the_third_of_eight_points_fails_just_past_its_share, test_a_peak_between_the_survey_points_grows_the_grid_at_the_check, test_the_survey_interpolates_as_the_written_table_reads, test_the_survey_reads_the_values_as_written, test_a_removal_that_keeps_the_table_within_its_share_is_taken). Every cell of the three kits was written again with it at commit 4bc9935, and every written grid reads within its share at 32 steps (doc/results.md, Liberty grids and remedies).
 
 The talk's propagation
 ----------------------

@@ -141,8 +141,8 @@ def _axis(index, label):
 DENSE_STEPS = 16
 CHECK_STEPS = 32
 # Readings of the golden-section search that places each new point, or 0 for the geometric middle. Six
-# readings saved 124 to 393 bytes on nand2_1, ebufn_2 and o21ai_1 but none on a221oi_1 (17 bytes more), at
-# three times its Liberty step's time, so the geometric middle stays.
+# readings saved 134 bytes on o21ai_1 and none on a221oi_1 (18 bytes more), whose Liberty step took three
+# times as long with them in a trial, so the geometric middle stays.
 GOLDEN_STEPS = 0
 
 
@@ -174,18 +174,12 @@ def choose_grids(templates, s_range, h_range, render_size=None, cell=None, limit
         worst, (axis, interval) = found[name]
         if worst.ratio <= 1:
             break
-        index_s, index_h = (list(index) for index in indices[name])
-        index = index_s if axis == "s" else index_h
-        snap = snap_s if axis == "s" else snap_h
-        point = _split(index[interval], index[interval + 1], snap)
-        if point is not None and GOLDEN_STEPS:
-            point = surveys[name].place(index_s, index_h, axis, interval, snap, point)
-        if point is None or len(index) >= POINT_LIMIT:
+        grown = _grow(indices[name], axis, interval, snap_s if axis == "s" else snap_h, surveys[name])
+        if grown is None:
             stopped_by = "points"
             break
-        index.insert(interval + 1, point)
-        indices[name] = (index_s, index_h)
-        found[name] = surveys[name].worst(index_s, index_h)
+        indices[name] = grown
+        found[name] = surveys[name].worst(*grown)
 
     # REMOVAL
     if stopped_by is None and remove:
@@ -203,15 +197,12 @@ def choose_grids(templates, s_range, h_range, render_size=None, cell=None, limit
             found[name] = max(found[name], (worst, (axis, interval)), key=lambda entry: entry[0].ratio)
             if worst.ratio <= 1:
                 break
-            index_s, index_h = (list(index) for index in indices[name])
-            index = index_s if axis == "s" else index_h
-            point = _split(index[interval], index[interval + 1], snap_s if axis == "s" else snap_h)
-            if point is None or len(index) >= POINT_LIMIT:
+            grown = _grow(indices[name], axis, interval, snap_s if axis == "s" else snap_h)
+            if grown is None:
                 stopped_by = "points"
                 break
-            index.insert(interval + 1, point)
-            indices[name] = (index_s, index_h)
-            found[name] = surveys[name].worst(index_s, index_h)
+            indices[name] = grown
+            found[name] = surveys[name].worst(*grown)
 
     name = _worst_name(found)
     worst = found[name][0]._replace(template=name)
@@ -239,6 +230,19 @@ def _start(low, high, snap, label, what):
         raise LibertyError(f"{label}: the {what} axis {low:.6g} to {high:.6g} is too short for {START_POINTS} "
                            f"written points")
     return out
+
+
+def _grow(grid, axis, interval, snap, survey=None):
+    """The grid with one more point in an interval of one axis, or None where it can take no more."""
+    index_s, index_h = (list(index) for index in grid)
+    index = index_s if axis == "s" else index_h
+    point = _split(index[interval], index[interval + 1], snap)
+    if point is not None and survey is not None and GOLDEN_STEPS:
+        point = survey.place(index_s, index_h, axis, interval, snap, point)
+    if point is None or len(index) >= POINT_LIMIT:
+        return None
+    index.insert(interval + 1, point)
+    return index_s, index_h
 
 
 def _split(low, high, snap):

@@ -19,17 +19,28 @@ from gale import logic as logicmod
 
 # each step adds one saving to those above it
 STEPS = ["middles only, a template for each pin and delay or slew, full names, 6-digit index, 4-digit values",
-         "dense survey", "a template for each pin and table", "removal pass", "index at 4 digits",
+         "dense survey and the check at 32 steps", "a template for each pin and table", "removal pass", "index at 4 digits",
          "values never finer than 0.1 ps", "short template names", "identical templates declared once",
          "golden-section insertion, 6 readings"]
 
 
 def patched(step):
     """Put the writer back as it was before the savings that come after step."""
-    dense = libmod.dense_points
     if step < 1:
-        libmod.dense_points = lambda low, high, steps=libmod.DENSE_STEPS: (
-            np.array([math.sqrt(low * high)]) if steps == libmod.DENSE_STEPS else dense(low, high, steps))
+        # the survey and its check read geometric middles alone, and the reading reported stays dense
+        dense, read = libmod.dense_points, libmod.read_grids
+
+        def middles(low, high, steps=None):
+            return np.array([math.sqrt(low * high)])
+
+        def read_densely(*args, **keywords):
+            libmod.dense_points = dense
+            try:
+                return read(*args, **keywords)
+            finally:
+                libmod.dense_points = middles
+
+        libmod.dense_points, libmod.read_grids = middles, read_densely
     if step < 2:
         cellview.TEMPLATE_TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew",
                                     "fall_transition": "slew"}
@@ -73,8 +84,9 @@ def main():
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--steps", type=int, nargs="+", default=list(range(len(STEPS))), help="row numbers, from 0")
     args = parser.parse_args()
-    jobs = [(args.kit, args.corner, cell, step, args.build) for cell in args.cells for step in range(len(STEPS))]
+    jobs = [(args.kit, args.corner, cell, step, args.build) for cell in args.cells for step in args.steps]
     # every step patches the writer in a process of its own
     with ProcessPoolExecutor(args.jobs, mp_context=multiprocessing.get_context("spawn"), max_tasks_per_child=1) as pool:
         results = list(pool.map(measure, jobs))

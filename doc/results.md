@@ -28,6 +28,76 @@ Each section names the run that made its figures. "The CI build" is `env HOME= C
 
 ## Liberty grids and remedies
 
+Each cell file declares a template for each related pin and table (cell_rise, rise_transition, cell_fall, fall_transition). Each template grows one point at a time from 5 by 5, at the geometric middle of its worst interval, until its tables interpolate the model within 1.5 % or 0.6 ps (finding B10), or within each table's own allowance in the second and third remedies. The survey reads every interval at its geometric middle and at 15 points evenly spaced on a straight and on a log scale, along both edges and across each cell, and it reads the table values as the file writes them. A removal pass then tries each inner point in turn, from the one whose neighbouring cells read best, and keeps it out where every table of its template still meets. Last, every grid is read again at 32 steps of both kinds, and a template that this reading puts past its share grows on at it.
+
+Index values are placed where 4 significant digits write them exactly, so the tables are evaluated at the written index. Table values carry 4 significant digits but never a digit finer than 0.1 ps in the library's time unit. Templates with the same indices are declared once, and template names leave out the cell prefix or suffix that the kit description names (library.cell_affixes).
+
+Run: `make liberty`, then `gale --kit sky130hd liberty` and `gale --kit asap7 liberty` on each CI sample, with the code of commit 4bc9935, from the models that `make check` wrote in the work tree at commit 4bcf39a. The benches and the fit have not changed since commit 2c4168b. The release-only cells come from `gale run --active ""` at commit cf9e5c3 in a clone, whose Liberty step was then run again with the code of commit 4bc9935. "Templates" counts the templates of the cell and those declared after identical ones are merged.
+
+| kit | cell | templates, declared | largest grid | bytes | worst share, survey | read at 32 steps | remedy |
+|---|---|---|---|---|---|---|---|
+| IHP | inv_1 | 4, 4 | 14 x 14 | 8,064 | 0.994 | 0.994 | grids of their own |
+| IHP | inv_2 | 4, 4 | 13 x 15 | 8,156 | 0.995 | 0.995 | grids of their own |
+| IHP | inv_4 | 4, 4 | 14 x 15 | 8,564 | 0.993 | 0.993 | grids of their own |
+| IHP | inv_8 | 4, 4 | 14 x 15 | 8,833 | 0.992 | 0.992 | grids of their own |
+| IHP | o21ai_1 | 12, 12 | 13 x 14 | 25,522 | 0.998 | 0.998 | grids of their own |
+| IHP | a221oi_1 | 20, 15 | 10 x 9 | 49,087 | 0.988 of its allowance | 0.988 | merged timing groups |
+| IHP | mux2_1 (release) | 12, 7 | 8 x 7 | 13,986 | 0.986 | 0.986 | grids of their own |
+| IHP | xnor2_1 (release) | 8, 8 | 10 x 9 | 14,982 | 1.000 | 1.000 | grids of their own |
+| IHP | ebufn_2 | 8, 8 | 13 x 14 | 13,152 | 0.981 | 0.981 | grids of their own |
+| IHP | nand2_1 | 8, 8 | 14 x 12 | 12,780 | 1.000 | 1.000 | grids of their own |
+| IHP | nor2_1 | 8, 8 | 11 x 15 | 12,122 | 0.997 | 0.997 | grids of their own |
+| IHP | buf_1 | 4, 3 | 9 x 4 | 3,620 | 0.992 | 0.992 | grids of their own |
+| sky130 | inv_1 | 4, 4 | 17 x 17 | 9,976 | 0.987 | 0.987 | grids of their own |
+| sky130 | inv_2 | 4, 4 | 14 x 22 | 9,984 | 0.998 | 0.998 | grids of their own |
+| sky130 | inv_4 | 4, 4 | 16 x 20 | 10,092 | 0.955 | 0.955 | grids of their own |
+| sky130 | inv_8 | 4, 4 | 17 x 20 | 10,240 | 0.989 | 0.989 | grids of their own |
+| sky130 | o21ai_1 | 12, 11 | 18 x 18 | 31,486 | 0.991 | 0.991 | grids of their own |
+| sky130 | a221oi_1 (release), left out | 20, 18 | 17 x 18 | 70,768 past the 50,000 | 0.986 of its allowance | 0.986 | merged timing groups |
+| sky130 | mux2_1 (release) | 12, 8 | 8 x 9 | 15,189 | 0.998 | 0.998 | grids of their own |
+| sky130 | xnor2_1 (release) | 8, 8 | 14 x 15 | 18,583 | 0.995 | 0.995 | grids of their own |
+| sky130 | ebufn_2 | 8, 8 | 10 x 11 | 12,750 | 0.993 | 0.993 | grids of their own |
+| sky130 | nand2_1 | 8, 8 | 16 x 16 | 14,533 | 0.992 | 0.992 | grids of their own |
+| sky130 | nor2_1 | 8, 8 | 16 x 17 | 14,516 | 0.985 | 0.985 | grids of their own |
+| sky130 | buf_1 | 4, 4 | 12 x 5 | 4,519 | 0.882 | 0.882 | grids of their own |
+| ASAP7 | INVx1 | 4, 4 | 8 x 13 | 4,796 | 0.998 | 0.998 | grids of their own |
+| ASAP7 | INVx2 | 4, 3 | 8 x 13 | 4,614 | 0.961 | 0.961 | grids of their own |
+| ASAP7 | INVx4 | 4, 3 | 8 x 13 | 4,630 | 0.992 | 0.992 | grids of their own |
+| ASAP7 | INVx8 | 4, 4 | 10 x 13 | 5,177 | 0.997 | 0.997 | grids of their own |
+| ASAP7 | OAI21xp5 | 12, 11 | 9 x 13 | 15,406 | 0.995 | 0.995 | grids of their own |
+| ASAP7 | AOI221xp5 (release) | 20, 13 | 8 x 11 | 43,382 | 0.986 | 0.986 | grids of their own |
+| ASAP7 | XNOR2xp5 (release) | 8, 8 | 7 x 10 | 10,263 | 0.992 | 0.992 | grids of their own |
+| ASAP7 | NAND2xp5 | 8, 8 | 9 x 10 | 7,753 | 0.996 | 0.996 | grids of their own |
+| ASAP7 | NOR2xp33 | 8, 8 | 9 x 9 | 7,478 | 0.979 | 0.979 | grids of their own |
+| ASAP7 | BUFx2 | 4, 4 | 7 x 6 | 3,286 | 0.974 | 0.974 | grids of their own |
+
+- sg13g2_a221oi_1 meets within 50 KB with the third remedy, the C1 vectors 5 and 7 (!A1&A2&B1&!B2 and A1&!A2&!B1&B2) merged, and is in the library. signoff passed all 160 of its arcs items, the worst at 0.42 of the bound (C1 slew fall with !A1&!A2&!B1&!B2 between points, 240.5 ps against 245.7 ps), in `signoff run signoff/gale.toml` on the IHP sample, which ended in SIGNOFF OPEN on the nine 'tool:' rows of ebufn_2.
+- sky130_fd_sc_hd__a221oi_1 would meet at 70,768 bytes with the same remedy. Of those, 920 are the library header, 5,215 the 18 templates declared, 54,376 the 7,471 table values and 10,257 the timing groups' other lines. It stays out of the library, and its pending row gives these figures.
+- Before the check at 32 steps could grow a grid, the survey of 16 steps on both scales left IHP o21ai_1 at 1.001 at 32 steps (A2 cell_fall near 0.20 ns and h 0.70, and 1.0014 at 128 steps). A survey of 16 straight steps alone left IHP inv_1 at 1.004 and sky130 buf_1 at 1.139 (A cell_rise at 1.5 ns, between h = 2 and 100 after the removal pass had taken out the load points between them).
+- The nine ebufn_2 and eleven sky130 ebufn_2 arcs items that fail on the new grids are tables of Z, where signoff simulates the index value as the external capacitor. Each 'tool:' row gives the table, signoff's ngspice and the model at signoff's load as external capacitance, which came within 1.9 % of signoff's ngspice on every item.
+
+### Savings
+
+`.venv/bin/python doc/tools/liberty_savings.py sg13g2_a221oi_1 sg13g2_o21ai_1` at commit 4bc9935 writes each cell again with one saving after another, on the models above. The first row is the writer as it was before this work, with the geometric middle alone as its survey. "Bytes to meet" is the file of the last remedy tried with every table within its allowance.
+
+| saving added | a221oi_1, merged timing groups: bytes to meet | within 50 KB | read at 32 steps | o21ai_1, grids of their own: bytes | read at 32 steps |
+|---|---|---|---|---|---|
+| the writer before this work: geometric middles only, a template for each pin and delay or slew, full names, index at 6 digits, values at 4 digits | 54,813 | no | 1.007 | 26,574 | 1.063 |
+| dense survey and the check at 32 steps | 55,822 | no | 0.999 | 28,764 | 0.998 |
+| a template for each related pin and table | 53,983 | no | 0.985 | 28,005 | 0.998 |
+| removal pass | 52,347 | no | 0.991 | 26,775 | 0.998 |
+| index at 4 significant digits | 51,726 | no | 0.992 | 26,363 | 0.995 |
+| values never finer than 0.1 ps | 51,067 | no | 0.988 | 25,746 | 0.998 |
+| short template names | 50,367 | no | 0.988 | 25,522 | 0.998 |
+| identical templates declared once | 49,087 | yes | 0.988 | 25,522 | 0.998 |
+| golden-section insertion, 6 readings (not used) | 49,105 | yes | 0.980 | 25,388 | 0.980 |
+
+- The survey of geometric middles alone passed both cells, while 32 steps read a221oi_1's tables at 1.007 and o21ai_1's at 1.063 of their share. With the dense survey and the check, the same layout costs a221oi_1 1,009 bytes more and o21ai_1 2,190.
+- Each saving after that took 621 to 1,839 bytes off a221oi_1 and 0 to 1,230 off o21ai_1, and together they brought a221oi_1 to 49,087 bytes, 913 within the limit. Of those, 841 are the library header, 3,977 the 15 templates declared, 34,201 the 4,660 table values and 10,068 the timing groups' other lines.
+- The golden-section insertion saved 134 bytes on o21ai_1 and none on a221oi_1 (18 bytes more), so the writer places each new point at the geometric middle.
+
+### Grids at commit 7635808
+
 Each cell file declares a template for each related pin and kind of table (delay, slew), and each template grows one point at a time from 5 by 5 until its own tables interpolate the model within 1.5 % or 0.6 ps (finding B10). The fit gained the rung 10x12, which splits the slew axis at every training slew below 0.1 ns (finding B15). Before: the CI sample build at commit 679bf42, one grid a cell. After: `make check` (the CI sample, four worker processes) on a copy of the working tree whose code and tests are those of commit 7635808; its signoff/pending and doc/samples came after the run, and the four sample files came out of it byte for byte.
 
 | cell | before: grid | bytes | worst share | after: templates, largest grid | bytes | worst share |
@@ -57,7 +127,7 @@ a221oi_1 tries the three remedies in the plan's order. Each allowance is what th
 | each table's own allowance | 1.31 (C1 vector 0 cell_fall at 1.2 ns, h 51.75) | 49,433 | 57,670 bytes |
 | merged vectors, one pair of C1 (5 and 7, within 0.00 of the fit share) | 1.15 (C1 vector 1 rise_transition at 0.334 ns, h 0.99) | 49,738 | 54,775 bytes |
 
-No other pair of vectors of one pin agrees within the fit share. The closest pairs of A1 and A2 differ by 6.9 times it, of B1 and B2 by 7.8 times, and of the other C1 vectors by 2.2 times. So a221oi_1 stays out of the library, listed in signoff/pending with these figures, as finding E4 expected.
+No other pair of vectors of one pin agrees within the fit share. The closest pairs of A1 and A2 differ by 6.9 times it, of B1 and B2 by 7.8 times, and of the other C1 vectors by 2.2 times. So at that commit a221oi_1 stayed out of the library, listed in signoff/pending with these figures, as finding E4 expected.
 
 ## CI sample and budget
 
@@ -65,7 +135,7 @@ CI builds a fixed sample of each kit, written in the Makefile and in each CI con
 
 | kit | capacitor load in CI | active loads in CI, one vector for each input pin and sense | built by `make release` alone |
 |---|---|---|---|
-| IHP | inv_1, inv_2, inv_4, inv_8, o21ai_1, a221oi_1 (left out of the library), ebufn_2, nand2_1, nor2_1, buf_1 | the inverter family, buf_1, nand2_1, nor2_1, o21ai_1 | mux2_1, xnor2_1, and every vector of every cell on both active loads |
+| IHP | inv_1, inv_2, inv_4, inv_8, o21ai_1, a221oi_1 (in the library from commit 4bc9935), ebufn_2, nand2_1, nor2_1, buf_1 | the inverter family, buf_1, nand2_1, nor2_1, o21ai_1 | mux2_1, xnor2_1, and every vector of every cell on both active loads |
 | sky130 | inv_1, inv_2, inv_4, inv_8, o21ai_1, ebufn_2, nand2_1, nor2_1, buf_1 | the inverter family, buf_1, nand2_1, nor2_1, o21ai_1 | a221oi_1 (left out of the library), mux2_1, xnor2_1, and every vector on both active loads |
 | ASAP7 | INVx1, INVx2, INVx4, INVx8, OAI21xp5, NAND2xp5, NOR2xp33, BUFx2 | the inverter family, NAND2xp5, NOR2xp33, OAI21xp5 | AOI221xp5, XNOR2xp5, BUFx2 on the active loads, and every vector on both active loads |
 
@@ -225,6 +295,8 @@ Run `make paths` in the CI build. Each output drives an sg13g2_inv_4, and each p
 | ebufn_bus | tests/cases/ebufn_bus.v, two ebufn_2 on one bus, one enabled and one disabled | 0.1 ns | 8 | +4.76 % (te_b1 fall to bus fall) | ebufn_2 A and TE_B |
 
 OpenSTA wrote the SDF of every design and read it back with no warning. The full tables are in build/reports/paths_typ.md.
+
+The a221oi design (tests/cases/a221oi.v) came with sg13g2_a221oi_1 into the library: two a221oi_1 share their inputs, and the second takes B1 through an inv_1, so every input pin switches an output and A1 and C1 each do so under two side states (A2&!B1&!B2&!C1 and A2&B1&!B2&!C1 for A1, !A1&!A2&!B1&!B2 and !A1&!A2&B1&!B2 for C1). `gale paths` with the code and IHP library of commit 4bc9935 timed its 20 paths within -3.78 % worst (a2 fall to y1 rise) and -2.4 % median, 4 through each input pin. The other IHP designs came to +8.61 % (decoder), +1.86 % (light_load), -0.68 % (ebufn) and +4.57 % (ebufn_bus) worst in that run. The sky130 design is not timed while sky130_fd_sc_hd__a221oi_1 is left out of its library, and the ASAP7 one is not timed because AOI221xp5 names its third input C, and no kit description maps pin names yet. The paths report says both.
 
 ## Light loads
 
