@@ -211,9 +211,15 @@ def find_paths(table, inputs, outputs):
     return paths
 
 
-def paths_tcl(design, paths, slew):
-    lines = [f"set design {design}", f"set input_slew {slew}", "set paths {"]
+def paths_tcl(design, paths, slew, unit, inputs):
+    """The path list that sta/paths.tcl reads, with the input slew in ns written in the library's time unit
+    (unit ns). Every input but the switching one must be held, or the path would not be the one that ngspice
+    runs."""
+    lines = [f"set design {design}", f"set input_slew {slew / unit:.6g}", "set paths {"]
     for path in paths:
+        free = [pin for pin in inputs if pin != path["input"] and pin not in path["sides"]]
+        if free:
+            raise PathError(f"{design} path {path['number']}: input {', '.join(free)} is neither switching nor held")
         sides = " ".join(f"{{{pin}}} {level}" for pin, level in path["sides"].items())
         lines.append(f"    {{{path['number']} {{{path['input']}}} {path['edge']} {{{path['output']}}} "
                      f"{path['output_edge']} {{{sides}}}}}")

@@ -120,7 +120,7 @@ def design_paths(kit, corner, header, design):
     floating = [output for output in outputs if any(row[output] == pathmod.FLOAT for row in table.values())]
     # OpenSTA reads and reports times in the library's unit
     unit = kitmod.time_scale(header)
-    (build / "paths.tcl").write_text(pathmod.paths_tcl(name, found, f"{design['slew'] / unit:.6g}"))
+    (build / "paths.tcl").write_text(pathmod.paths_tcl(name, found, design["slew"], unit, inputs))
     log = pathmod.run_sta(root, build, liberty)
     sta = pathmod.parse_sta(log, found, unit)
     sdf = pathmod.sdf_warnings(log)

@@ -1,4 +1,5 @@
-# Times each path of $GALE_PATHS/paths.tcl with its side inputs held by case analysis.
+# Times each path of $GALE_PATHS/paths.tcl with only its switching input arriving, on its own edge, and every
+# other input held by case analysis, as ngspice runs it.
 set build $::env(GALE_PATHS)
 source $build/paths.tcl
 read_liberty $::env(GALE_LIBERTY)
@@ -6,22 +7,26 @@ read_verilog $build/top.v
 link_design $design
 
 create_clock -name virtual -period 10
-set_input_delay 0 -clock virtual [all_inputs]
 set_output_delay 0 -clock virtual [all_outputs]
-set_input_transition $input_slew [all_inputs]
 
 foreach path $paths {
     lassign $path number input edge output output_edge sides
+    # An input with arrivals on both edges would merge the other edge's slew into nets where the two
+    # reconverge, which ngspice, with one edge, never sees.
+    set port [get_ports $input]
+    set_input_delay -$edge 0 -clock virtual $port
+    set_input_transition -$edge $input_slew $port
     foreach {pin level} $sides {
         set_case_analysis $level [get_ports $pin]
     }
     puts "GALE PATH $number"
     # The output edge is named, because an enable arc holds a table for each output edge.
-    report_checks -${edge}_from [get_ports $input] -${output_edge}_to [get_ports $output] -format full -digits 4 \
+    report_checks -${edge}_from $port -${output_edge}_to [get_ports $output] -format full -digits 4 \
         -fields {input_pins slew cap}
     foreach {pin level} $sides {
         unset_case_analysis [get_ports $pin]
     }
+    unset_input_delay -$edge -clock virtual $port
     puts "GALE END $number"
 }
 

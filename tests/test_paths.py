@@ -1,5 +1,6 @@
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -206,3 +207,64 @@ def test_a_kit_cell_without_a_pin_of_the_netlist_is_named():
     assert paths.absent_pins(open_kit("asap7"), asap7) == ["AOI221xp5_ASAP7_75t_R has no pin C1"]
     ihp = [design for design in paths.designs(open_kit()) if design["name"] == "a221oi"][0]
     assert paths.absent_pins(open_kit(), ihp) == []
+
+
+# THE PATHS SCRIPT
+
+@pytest.mark.parametrize("unit, written", [(1.0, "set input_slew 0.0264"), (0.001, "set input_slew 26.4")])
+def test_the_paths_list_writes_the_slew_in_the_library_unit(unit, written):
+    # ASAP7's library counts in ps, where a product in place of the quotient would write 2.64e-05
+    one = {"number": 0, "input": "a", "edge": "rise", "output": "y", "output_edge": "fall", "sides": {"b": 1}}
+    text = paths.paths_tcl("pair", [one], 0.0264, unit, ["a", "b"])
+    assert written in text.splitlines()
+    assert "    {0 {a} rise {y} fall {{b} 1}}" in text.splitlines()
+
+
+@pytest.mark.parametrize("inputs", [["a", "b", "c"], ["c", "b", "a"]])
+def test_an_input_neither_switching_nor_held_stops_the_path(inputs):
+    one = {"number": 3, "input": "a", "edge": "fall", "output": "y", "output_edge": "rise", "sides": {"b": 1}}
+    with pytest.raises(paths.PathError, match="pair path 3: input c is neither switching nor held"):
+        paths.paths_tcl("pair", [one], 0.1, 1.0, inputs)
+
+
+def nand_case():
+    index_1, index_2 = [0.02, 0.1, 0.4, 1.2], [0.002, 0.01, 0.05, 0.2]
+    s, c = np.meshgrid(index_1, index_2, indexing="ij")
+    tables = {"cell_rise": 0.01 + 0.3 * s + 4.0 * c + 0.5 * s * c, "rise_transition": 0.02 + 0.2 * s + 6.0 * c,
+              "cell_fall": 0.015 + 0.2 * s + 3.0 * c + 0.4 * s * c, "fall_transition": 0.015 + 0.15 * s + 5.0 * c}
+    tables = {key: liberty.written_values(value, 1.0) for key, value in tables.items()}
+    timing = [{"related_pin": pin, "timing_sense": "negative_unate", "timing_type": "combinational", "when": None,
+               "sdf_cond": None, "template": dict.fromkeys(tables, "case_grid"),
+               "tables": {key: (value * scale).tolist() for key, value in tables.items()}}
+              for pin, scale in (("A", 1.0), ("B", 1.3))]
+    cell = {"cell": "case_nand2", "area": 1.0, "templates": {"case_grid": {"index_1": index_1, "index_2": index_2}},
+            "pins": [{"name": pin, "direction": "input", "capacitance": 0.003, "rise_capacitance": 0.003,
+                      "fall_capacitance": 0.003} for pin in ("A", "B")]
+            + [{"name": "Y", "direction": "output", "function": "!(A&B)", "three_state": None, "timing": timing}]}
+    return cell, index_1, index_2, tables
+
+
+@pytest.mark.parametrize("ports", [("a", "b"), ("b", "a")])
+def test_the_script_gives_the_switching_input_alone_its_own_edge_and_slew(tmp_path, ports):
+    cell, index_1, index_2, tables = nand_case()
+    header = read_header(open_kit(), "typ")
+    (tmp_path / "case.lib").write_text(liberty.render_cell(cell, header, "case"))
+    (tmp_path / "top.v").write_text(f"module pair({ports[0]}, {ports[1]}, y);\n  input {ports[0]};\n  input {ports[1]};\n"
+                                    "  output y;\n  case_nand2 u1 (.A(a), .B(b), .Y(y));\nendmodule\n")
+    found = [{"number": number, "input": pin, "edge": edge, "output": "y",
+              "output_edge": "fall" if edge == "rise" else "rise", "sides": {other: 1}}
+             for number, (pin, other, edge) in enumerate([(ports[0], ports[1], "rise"), (ports[0], ports[1], "fall"),
+                                                          (ports[1], ports[0], "fall"), (ports[1], ports[0], "rise")])]
+    (tmp_path / "paths.tcl").write_text(paths.paths_tcl("pair", found, 0.3, 1.0, list(ports)))
+    log = paths.run_sta(Path.cwd(), tmp_path, tmp_path / "case.lib")
+    sta = paths.parse_sta(log, found)
+    for path in found:
+        arrival, output_edge, body = sta[path["number"]]
+        mark = "^" if path["edge"] == "rise" else "v"
+        port = re.search(rf"^\s*[\d.]+\s+([\d.]+)\s+[\d.]+\s+[\d.]+\s+([\^v])\s+{path['input']} \(in\)", body, re.M)
+        assert port and port.group(2) == mark and float(port.group(1)) == pytest.approx(0.3)
+        assert output_edge == path["output_edge"]
+        table = "cell_fall" if path["edge"] == "rise" else "cell_rise"
+        scale = 1.0 if path["input"] == "a" else 1.3
+        expected = liberty.bilinear(tables[table] * scale, index_1, index_2, 0.3, 0.0)
+        assert arrival == pytest.approx(float(expected), abs=2e-4)
