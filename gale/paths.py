@@ -136,15 +136,42 @@ def logic_of(instances, functions, inputs, outputs):
     """Evaluate the netlist for every input vector: {vector tuple: {output: 0, 1, Z or X}}. functions:
     {cell: (output pin, function, three_state condition or None)}. A net that several three-state outputs
     drive takes the value of the one that drives it, Z when none does and X when two drive it apart."""
+    evaluate_nets = _net_logic(instances, functions)
+    table = {}
+    for vector in itertools.product((0, 1), repeat=len(inputs)):
+        nets = evaluate_nets(dict(zip(inputs, vector)))
+        table[vector] = {output: nets[output] for output in outputs}
+    return table
+
+
+def held_pins(instances, functions, path):
+    """The cell input pins whose nets hold their level while the path's input switches, as INSTANCE/PIN. A
+    pin that enables a three-state output is left out, because OpenSTA reads a disabled driver through it."""
+    evaluate_nets = _net_logic(instances, functions)
+    before = evaluate_nets({**path["sides"], path["input"]: 0})
+    after = evaluate_nets({**path["sides"], path["input"]: 1})
+    out = []
+    for instance in instances:
+        if instance["name"].startswith(LOAD_PREFIX):
+            continue
+        output, _, enable = functions[instance["cell"]]
+        enables = set(re.findall(r"[A-Za-z_]\w*", enable)) if enable else set()
+        out += [f"{instance['name']}/{pin}" for pin, net in sorted(instance["pins"].items())
+                if pin != output and pin not in enables and before[net] == after[net]]
+    return out
+
+
+def _net_logic(instances, functions):
+    """A function from input levels to the level of every net."""
     trees = {cell: (pin, parse_expression(text), parse_expression(off) if off else None)
              for cell, (pin, text, off) in functions.items()}
     logic = [i for i in instances if not i["name"].startswith(LOAD_PREFIX)]
     drivers = {}
     for instance in logic:
         drivers.setdefault(instance["pins"][trees[instance["cell"]][0]], []).append(instance)
-    table = {}
-    for vector in itertools.product((0, 1), repeat=len(inputs)):
-        nets = dict(zip(inputs, vector))
+
+    def nets_of(levels):
+        nets = dict(levels)
         given = {}
         pending = list(logic)
         while pending:
@@ -166,8 +193,9 @@ def logic_of(instances, functions, inputs, outputs):
                 if len(given[net]) == len(drivers[net]):
                     nets[net] = _resolve(given[net])
                 pending.remove(instance)
-        table[vector] = {output: nets[output] for output in outputs}
-    return table
+        return nets
+
+    return nets_of
 
 
 def _resolve(values):
@@ -221,8 +249,9 @@ def paths_tcl(design, paths, slew, unit, inputs):
         if free:
             raise PathError(f"{design} path {path['number']}: input {', '.join(free)} is neither switching nor held")
         sides = " ".join(f"{{{pin}}} {level}" for pin, level in path["sides"].items())
+        held = " ".join(f"{{{pin}}}" for pin in path.get("held", []))
         lines.append(f"    {{{path['number']} {{{path['input']}}} {path['edge']} {{{path['output']}}} "
-                     f"{path['output_edge']} {{{sides}}}}}")
+                     f"{path['output_edge']} {{{sides}}} {{{held}}}}}")
     lines.append("}")
     return "\n".join(lines) + "\n"
 

@@ -10,14 +10,20 @@ create_clock -name virtual -period 10
 set_output_delay 0 -clock virtual [all_outputs]
 
 foreach path $paths {
-    lassign $path number input edge output output_edge sides
+    lassign $path number input edge output output_edge sides held
     # An input with arrivals on both edges would merge the other edge's slew into nets where the two
     # reconverge, which ngspice, with one edge, never sees.
     set port [get_ports $input]
     set_input_delay -$edge 0 -clock virtual $port
+    # OpenSTA takes the worst slew over every arc into a gate's output, a held pin's among them, so no input
+    # keeps the transition of an earlier path and the arcs of the cell pins that hold their level are off
+    set_input_transition 0 [all_inputs]
     set_input_transition -$edge $input_slew $port
     foreach {pin level} $sides {
         set_case_analysis $level [get_ports $pin]
+    }
+    foreach pin $held {
+        set_disable_timing [get_pins $pin]
     }
     puts "GALE PATH $number"
     # The output edge is named, because an enable arc holds a table for each output edge.
@@ -25,6 +31,9 @@ foreach path $paths {
         -fields {input_pins slew cap}
     foreach {pin level} $sides {
         unset_case_analysis [get_ports $pin]
+    }
+    foreach pin $held {
+        unset_disable_timing [get_pins $pin]
     }
     unset_input_delay -$edge -clock virtual $port
     puts "GALE END $number"

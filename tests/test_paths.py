@@ -217,7 +217,9 @@ def test_the_paths_list_writes_the_slew_in_the_library_unit(unit, written):
     one = {"number": 0, "input": "a", "edge": "rise", "output": "y", "output_edge": "fall", "sides": {"b": 1}}
     text = paths.paths_tcl("pair", [one], 0.0264, unit, ["a", "b"])
     assert written in text.splitlines()
-    assert "    {0 {a} rise {y} fall {{b} 1}}" in text.splitlines()
+    assert "    {0 {a} rise {y} fall {{b} 1} {}}" in text.splitlines()
+    held = paths.paths_tcl("pair", [{**one, "held": ["u1/B", "u2/A"]}], 0.0264, unit, ["a", "b"])
+    assert "    {0 {a} rise {y} fall {{b} 1} {{u1/B} {u2/A}}}" in held.splitlines()
 
 
 @pytest.mark.parametrize("inputs", [["a", "b", "c"], ["c", "b", "a"]])
@@ -230,13 +232,15 @@ def test_an_input_neither_switching_nor_held_stops_the_path(inputs):
 def nand_case():
     index_1, index_2 = [0.02, 0.1, 0.4, 1.2], [0.002, 0.01, 0.05, 0.2]
     s, c = np.meshgrid(index_1, index_2, indexing="ij")
-    tables = {"cell_rise": 0.01 + 0.3 * s + 4.0 * c + 0.5 * s * c, "rise_transition": 0.02 + 0.2 * s + 6.0 * c,
-              "cell_fall": 0.015 + 0.2 * s + 3.0 * c + 0.4 * s * c, "fall_transition": 0.015 + 0.15 * s + 5.0 * c}
+    # B's arc is half as slow as A's, and A's output slew at a held input's 0 transition is still larger than
+    # B's at the path's slew, so a held A arc would show in the output slew
+    tables = {"cell_rise": 0.01 + 0.3 * s + 4.0 * c + 0.5 * s * c, "rise_transition": 0.08 + 0.2 * s + 6.0 * c,
+              "cell_fall": 0.015 + 0.2 * s + 3.0 * c + 0.4 * s * c, "fall_transition": 0.08 + 0.15 * s + 5.0 * c}
     tables = {key: liberty.written_values(value, 1.0) for key, value in tables.items()}
     timing = [{"related_pin": pin, "timing_sense": "negative_unate", "timing_type": "combinational", "when": None,
                "sdf_cond": None, "template": dict.fromkeys(tables, "case_grid"),
                "tables": {key: (value * scale).tolist() for key, value in tables.items()}}
-              for pin, scale in (("A", 1.0), ("B", 1.3))]
+              for pin, scale in (("A", 1.0), ("B", 0.5))]
     cell = {"cell": "case_nand2", "area": 1.0, "templates": {"case_grid": {"index_1": index_1, "index_2": index_2}},
             "pins": [{"name": pin, "direction": "input", "capacitance": 0.003, "rise_capacitance": 0.003,
                       "fall_capacitance": 0.003} for pin in ("A", "B")]
@@ -255,6 +259,10 @@ def test_the_script_gives_the_switching_input_alone_its_own_edge_and_slew(tmp_pa
               "output_edge": "fall" if edge == "rise" else "rise", "sides": {other: 1}}
              for number, (pin, other, edge) in enumerate([(ports[0], ports[1], "rise"), (ports[0], ports[1], "fall"),
                                                           (ports[1], ports[0], "fall"), (ports[1], ports[0], "rise")])]
+    functions = {"case_nand2": ("Y", "!(A&B)", None)}
+    instances = [{"cell": "case_nand2", "name": "u1", "pins": {"A": "a", "B": "b", "Y": "y"}}]
+    found = [{**path, "held": paths.held_pins(instances, functions, path)} for path in found]
+    assert [path["held"] for path in found] == [[f"u1/{ports[1].upper()}"]] * 2 + [[f"u1/{ports[0].upper()}"]] * 2
     (tmp_path / "paths.tcl").write_text(paths.paths_tcl("pair", found, 0.3, 1.0, list(ports)))
     log = paths.run_sta(Path.cwd(), tmp_path, tmp_path / "case.lib")
     sta = paths.parse_sta(log, found)
@@ -265,6 +273,21 @@ def test_the_script_gives_the_switching_input_alone_its_own_edge_and_slew(tmp_pa
         assert port and port.group(2) == mark and float(port.group(1)) == pytest.approx(0.3)
         assert output_edge == path["output_edge"]
         table = "cell_fall" if path["edge"] == "rise" else "cell_rise"
-        scale = 1.0 if path["input"] == "a" else 1.3
+        scale = 1.0 if path["input"] == "a" else 0.5
         expected = liberty.bilinear(tables[table] * scale, index_1, index_2, 0.3, 0.0)
         assert arrival == pytest.approx(float(expected), abs=2e-4)
+        # the output slew is the switching arc's own, though the held pin's arc would give a larger one
+        transition = "fall_transition" if path["edge"] == "rise" else "rise_transition"
+        own = liberty.bilinear(tables[transition] * scale, index_1, index_2, 0.3, 0.0)
+        slew = re.search(r"^\s*[\d.]+\s+([\d.]+)\s+[\d.]+\s+[\d.]+\s+[\^v]\s+u1/Y ", body, re.M)
+        assert float(slew.group(1)) == pytest.approx(float(own), abs=2e-4)
+
+
+def test_held_pins_leave_out_the_switching_pin_and_a_three_state_enable():
+    functions = {"case_nand2": ("Y", "!(A&B)", None), "case_ebuf": ("Z", "A", "TE_B")}
+    instances = [{"cell": "case_nand2", "name": "u1", "pins": {"A": "a", "B": "b", "Y": "n"}},
+                 {"cell": "case_ebuf", "name": "u2", "pins": {"A": "n", "TE_B": "t", "Z": "z"}},
+                 {"cell": "case_nand2", "name": "gale_load_z", "pins": {"A": "z", "B": "z", "Y": "w"}}]
+    path = {"input": "a", "sides": {"b": 1, "t": 0}}
+    assert paths.held_pins(instances, functions, path) == ["u1/B"]
+    assert paths.held_pins(instances, functions, {"input": "b", "sides": {"a": 1, "t": 0}}) == ["u1/A"]
