@@ -150,7 +150,7 @@ Changes to the plan found while building
      - The sweep, enable and playback decks carry a reference ramp in step with the switching input, and a measure on it holds the stop until three quarters of the ramp have passed. The fit's slew shift already keeps a negative delay in the function class. The sky130 inverters then came to 0.17 to 0.31 of the bound at their unseen points.
    * - B17
      - make paths gives every input of a design a delay and a slew on both edges, then holds the side inputs by case analysis. OpenSTA still merges the slew that a held input would bring into a gate's output slew. With only the switching input given a slew, the IHP decoder path from en0 fall to y_n[0] rise reads 0.1769 ns instead of 0.1847 ns, where ngspice gives 0.1913 ns. Every critical path of the decoder and of a two-bit adder then reads fast in OpenSTA and in GALE's own propagation, by up to 8.3 % on the decoder and 11.1 % on the adder.
-     - make paths keeps its script, and its gate is met with it. make propagation gives only the switching input of a critical path its delay and slew, on its own edge, and holds the others by case analysis. Findings B18 and B19 name two measured causes of the fast reading in GALE's own propagation. OpenSTA with GALE's capacitor-load Liberty still reads every critical path of the IHP decoder and adder fast, by up to 11.1 % on the adder (doc/results.md, GALE's own propagation). make paths with the switching input's slew alone is not built, and no run has tested whether the straight-ramp stimulus of the tables adds to the bias.
+     - make propagation gives only the switching input of a critical path its delay and slew, on its own edge, and holds the others by case analysis. From commit 104914b make paths does the same (sta/paths.tcl), and a path whose input is neither switching nor held stops with the input's name (tests/test_paths.py, test_the_script_gives_the_switching_input_alone_its_own_edge_and_slew, test_an_input_neither_switching_nor_held_stops_the_path). `make paths` on the three kits at that commit kept every path within 10 %, the IHP decoder's worst at +8.36 % and en0 fall to y_n[0] rise at 0.1822 ns against ngspice's 0.1913 ns (doc/results.md, Paths). Findings B18 and B19 name two measured causes of the fast reading in GALE's own propagation. OpenSTA with GALE's capacitor-load Liberty still reads every critical path of the IHP decoder and adder fast, by up to 11.1 % on the adder (doc/results.md, GALE's own propagation). On the worst IHP adder and decoder critical paths the error starts at the first stage's output slew, while its delay matches ngspice (doc/tools/stage_probe.py). An inv_1 edge slowed by a capacitor at the receiving pin makes sg13g2_nand2_1 and sky130_fd_sc_hd__nand2_1 slower than the straight-ramp table at 17 of 18 points, by up to 10.3 %, while the receiver's delay-equivalent capacitance moves by 3 % at most from 0.03 to 0.4 ns (doc/tools/edge_studies.py, doc/results.md, Paths). The fix, an input edge of the driver's own shape in the tables, is planned and not built.
    * - B18
      - GALE's propagation on the active-load models read the IHP adder's critical path from a[0] fall to co fall 10.4 % fast against ngspice (0.334 against 0.373 ns), past the 10 % bound. Stage by stage, the first net's 20-80 % slew came out 0.102 ns against 0.132 ns in ngspice at the same 50 % delay, and each later stage lost 6 to 16 ps on its slower input. The active load's inverter drives a fanout of four, and a receiver that switches faster sends more Miller charge back while the driver's edge is under way. sg13g2_nor2_1 into an inv_1 with m = 3 from a 0.1 ns input gave 0.099, 0.116 and 0.137 ns of slew with a fanout of four, two and one on the inv_1, at 0.114 ns of delay each (tests/cases/receiver_fanout.sp). The adder's receivers drive a load ratio of one or two.
      - A second active load, active_fo1, is the same inverter with a fanout of one on its output, on the same vectors as the active load. GALE's propagation takes each net between the two, linear in the log of its receivers' own load ratio and averaged by pin load. A receiver whose output holds stands at four, and a switching receiver outside 1 to 4 at the nearer end, and the report counts both. In the CI run of commit 87ee76d the IHP adder's critical paths came to 7.65 % worst and 6.47 % mean and the decoder's to 7.26 % and 4.52 %, where the active load alone gave 10.44 % and 7.71 % (`gale propagation` at commit a3db78c on the IHP build of commit d3a8bb5).

@@ -35,6 +35,7 @@ On a fresh machine two commands do all the set-up:
 | make lib-sky130 | the sky130 sample on the capacitor load and the decoder's cells on the active load, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib |
 | make lib-asap7 | the ASAP7 sample on the capacitor load and the decoder's cells on the active load, into build/lib/gale_asap7sc7p5t_RVT_TT.lib |
 | make unseen | the fitted models against direct ngspice runs at each kit's points (tests/cases/unseen_points.csv, unseen_points_sky130hd.csv, unseen_points_asap7.csv), for the groups that the build holds. The report lists the groups that it left off the active loads |
+| make paths | the decoder, light_load, ebufn, ebufn_bus and a221oi designs of each kit in OpenSTA with GALE's Liberty against ngspice on the kit's cells. Each path has one input switching on its own edge with its own transition, and OpenSTA holds every other input by case analysis with the arcs of the held cell pins turned off, as ngspice runs it. A path more than 10 % from ngspice fails it, and a design whose cell the library left out, or whose pin the kit's cell lacks, is named as not timed. Report: build/reports/paths_TAG.md |
 | make propagation | GALE's own propagation of arrival and slew on its active-load models at k_sr 0, 0.5 and 1, beside OpenSTA with GALE's Liberty and beside ngspice, on the decoder and a two-bit ripple-carry adder (rtl/adder.v) mapped by Yosys onto each kit's library. It times the stated input events of tests/cases/events_decoder.csv and events_adder.csv, where two inputs of a gate switch with different arrivals and slews, and the critical path that OpenSTA reports to each output edge. A critical path more than 10 % from ngspice at any k_sr fails it. Report: build/reports/propagation_TAG.md |
 | .venv/bin/gale propagate DESIGN --ksr K | GALE's arrival and slew at every output of the decoder or the adder for each stated event, at one k_sr |
 | make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |
@@ -44,6 +45,8 @@ On a fresh machine two commands do all the set-up:
 | .venv/bin/gale charlib-timing CELL | CharLib and GALE's sweep deck on the same slews and loads of one cell, points per second and delays side by side |
 | make histograms | error histograms per arc class, after a sign-off run |
 | make bench | the sweep deck's points per second and step error on one fixed case (a benchmark, not a test) |
+| .venv/bin/python doc/tools/stage_probe.py FOLDER PATH | one timed path of make paths or make propagation (FOLDER under build/paths or build/propagation) run again in ngspice with every net saved, each stage's delay and slew beside OpenSTA's |
+| .venv/bin/python doc/tools/edge_studies.py | nand2_1 A of IHP and sky130 timed from a straight ramp and from a real inv_1 edge, and its delay-equivalent capacitance at five driver slews |
 | .venv/bin/gale logic CELL, .venv/bin/gale arcs CELL | one step, printing its JSON (`--kit sky130hd` for a sky130 cell) |
 | .venv/bin/gale run --active "WORDS" CELL... | steps 3 to 5 with the active load on the words' vectors only (CELL, CELL:PIN/VECTOR,..., or all), on none for an empty string, and on every vector without the option |
 

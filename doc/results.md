@@ -285,6 +285,115 @@ The value moves with the driver's edge. a221oi_1, whose three-high pull-up gives
 
 ## Paths
 
+Run: `make paths` with the code of commit 18d5144, on the Liberty of each CI sample that the code of commit 4bc9935 wrote (see Liberty grids and remedies). Each output drives the kit's inv_4 counterpart. Each path is timed by ngspice on the kit's cell netlists with one input switching, and by OpenSTA as ngspice runs it (finding B17): only the switching input arrives, on its own edge and with its own transition, every other input is held by case analysis with no transition, and the arcs of every cell pin that holds its level are turned off. Input slews are the first release's, stretched onto each kit's span.
+
+| kit | design | netlist | input slew | paths | worst error | median | through |
+|---|---|---|---|---|---|---|---|
+| IHP | decoder | rtl/decoder.v mapped by Yosys onto inv_1, nand2_1, nor2_1 and o21ai_1 | 0.1 ns | 32 | -9.21 % (en1 rise to y_n[2] fall) | -5.01 % | o21ai_1 A1 on 4 paths |
+| IHP | light_load | tests/cases/light_load.v, inv_8 and inv_4 each driving one inv_1 | 1.2 ns | 4 | +1.86 % (a8 rise to y8 rise) | +1.02 % | inv_8 A and inv_4 A |
+| IHP | ebufn | tests/cases/ebufn.v, A to Z and the enabling TE_B edge to both Z edges | 0.1 ns | 4 | -0.68 % (te_b fall to z fall) | -0.51 % | ebufn_2 A and TE_B |
+| IHP | ebufn_bus | tests/cases/ebufn_bus.v, two ebufn_2 on one bus, one enabled and one disabled | 0.1 ns | 8 | +4.57 % (te_b1 fall to bus fall) | +2.10 % | ebufn_2 A and TE_B |
+| IHP | a221oi | tests/cases/a221oi.v, two a221oi_1 that share their inputs, the second with B1 through an inv_1 | 0.1 ns | 20 | -3.78 % (a2 fall to y1 rise) | -2.45 % | each input pin on 4 paths, A1 and C1 under two side states each |
+| sky130 | decoder | as IHP's, mapped onto the sky130 counterparts | 0.111 ns | 32 | -6.41 % (en1 rise to y_n[2] fall) | -3.14 % | o21ai_1 A1 on 4 paths |
+| sky130 | light_load | as IHP's | 1.5 ns | 4 | +0.24 % (a8 fall to y8 fall) | -0.08 % | inv_8 A and inv_4 A |
+| sky130 | ebufn | as IHP's | 0.111 ns | 4 | -1.99 % (a rise to z rise) | -0.43 % | ebufn_2 A and TE_B |
+| sky130 | ebufn_bus | as IHP's | 0.111 ns | 8 | -4.52 % (a1 rise to bus rise) | +0.35 % | ebufn_2 A and TE_B |
+| ASAP7 | decoder | as IHP's, mapped onto the ASAP7 counterparts | 0.0264 ns | 32 | -9.14 % (en0 fall to y_n[2] rise) | -3.17 % | OAI21xp5 A1 on 4 paths |
+| ASAP7 | light_load | as IHP's | 0.32 ns | 4 | +6.71 % (a4 rise to y4 rise) | +5.13 % | INVx8 A and INVx4 A |
+
+Every path is within the specification's 10 %. OpenSTA wrote the SDF of every design and read it back with no warning. The sky130 a221oi design is not timed while sky130_fd_sc_hd__a221oi_1 is left out of its library, and the ASAP7 one is not timed because AOI221xp5 names its third input C and no kit description maps pin names yet. The paths report of each kit says both. The full tables are in build/reports/paths_TAG.md.
+
+Before, the script gave every input an arrival and a transition on both edges, and OpenSTA takes the worst slew over every arc into a gate's output. An input that reaches a net by two routes thus merged its other edge's slew into the path, and a held pin's arc, with its input's transition, merged its own. On the same Liberty, the IHP decoder's a1 fall to y_n[3] rise went from +8.61 % to +0.64 % (0.1617 ns against ngspice's 0.1607 ns), where o21ai_1's held A1 arc had given its output 0.0943 ns of slew against the switching B1 arc's 0.0487 ns. en0 fall to y_n[0] rise went from -3.39 % to -7.89 %, and the decoder's median from -2.95 % to -5.01 %. So the check now shows GALE's Liberty reading the decoder fast, as make propagation showed. The tables of the earlier run, at commit 11ce657 with the script of that time, follow.
+
+### Where the time goes
+
+`.venv/bin/python doc/tools/stage_probe.py build/propagation/typ_adder critical_co_fall` and the same on build/propagation/typ_decoder 'critical_y_n[2]_fall' run ngspice again on the make propagation deck of the worst IHP adder and decoder critical paths with every net of the path saved, and put each stage's 50 % delay and 20 to 80 % slew beside OpenSTA's report with GALE's Liberty (times in ns). The OpenSTA reports came from the build of commit 4bcf39a, and run again on the Liberty of commit 4bc9935 they agreed within 0.0003 ns.
+
+| adder, a[0] fall to co fall | OpenSTA delay | ngspice delay | OpenSTA slew | ngspice slew |
+|---|---|---|---|---|
+| _24_ nor2_1 A to _04_ rise | 0.1155 | 0.1155 | 0.0897 | 0.1324 (-32.2 %) |
+| _29_ o21ai_1 A2 to _09_ fall | 0.0819 | 0.1021 (-19.8 %) | 0.0524 | 0.0656 (-20.1 %) |
+| _30_ inv_1 A to _10_ rise | 0.0479 | 0.0553 (-13.4 %) | 0.0322 | 0.0462 (-30.3 %) |
+| _36_ o21ai_1 A1 to co fall | 0.0860 | 0.0998 (-13.9 %) | 0.0732 | 0.1110 (-34.1 %) |
+| path | 0.3313 | 0.3727 (-11.1 %) | | |
+
+| decoder, en0 rise to y_n[2] fall | OpenSTA delay | ngspice delay | OpenSTA slew | ngspice slew |
+|---|---|---|---|---|
+| _08_ o21ai_1 A1 to _01_ fall | 0.0940 | 0.0940 | 0.0554 | 0.0604 (-8.3 %) |
+| _14_ nor2_1 B to _04_ rise | 0.0580 | 0.0641 (-9.5 %) | 0.0444 | 0.0566 (-21.6 %) |
+| _15_ inv_1 A to y_n[2] fall | 0.0480 | 0.0599 (-19.8 %) | 0.0320 | 0.0646 (-50.5 %) |
+| path | 0.2000 | 0.2180 (-8.3 %) | | |
+
+On both paths the error starts at the first stage, and it is the slew that parts, while that stage's delay matches ngspice. Each later stage then reads fast on its own slower input and adds its own short slew. Looked up at ngspice's input slews, GALE's tables close only part of each later gap (the adder's second stage 0.0940 ns instead of 0.0821 ns, against 0.1021 ns), so the transition tables read fast on these nets beyond what they inherit. The first stage of the adder reads its own arc's table, and GALE's Liberty loads its net _04_ at 8.3 fF where the kit's Liberty gives 10.8 fF. The kit's own Liberty times the two paths at 0.3800 ns (+2.0 %) and 0.2257 ns (+3.5 %), with 0.1118 ns of slew after the adder's first stage.
+
+### Two causes, each with a second simulation
+
+`.venv/bin/python doc/tools/edge_studies.py` times sg13g2_nand2_1 and sky130_fd_sc_hd__nand2_1 A falling (Y rising, B high) with a capacitor on Y, in one deck each, once from a straight ramp on A and once with A driven by the kit's inv_1, with the same 20 to 80 % slew at the A pin (within 0.5 %). Delays run from A's 50 % crossing to Y's, slews are 20 to 80 %, and times are in ps. The straight-ramp delays agree with GALE's sweep deck within 0.06 ps at every point.
+
+In the first study the inv_1's own input ramp is slowed until its output has the slew (a 0.4 ns slew at the pin took 3.6 to 5.4 ns at the inv_1's input, past the tables' span). A positive difference means the driven stage is slower than the table, so that the table reads fast.
+
+| kit | slew at A, ns | load, fF | ramp delay | driven delay | difference | ramp output slew | driven output slew |
+|---|---|---|---|---|---|---|---|
+| ihp-sg13g2 | 0.03 | 2 | 29.87 | 30.04 | +0.56 % | 18.84 | 21.27 |
+| ihp-sg13g2 | 0.03 | 10 | 52.89 | 53.60 | +1.33 % | 50.04 | 51.86 |
+| ihp-sg13g2 | 0.03 | 50 | 163.73 | 164.53 | +0.49 % | 209.89 | 211.30 |
+| ihp-sg13g2 | 0.1 | 2 | 51.40 | 49.21 | -4.25 % | 35.46 | 34.82 |
+| ihp-sg13g2 | 0.1 | 10 | 82.65 | 78.85 | -4.61 % | 57.50 | 59.77 |
+| ihp-sg13g2 | 0.1 | 50 | 193.88 | 191.02 | -1.47 % | 209.88 | 213.23 |
+| ihp-sg13g2 | 0.4 | 2 | 89.02 | 92.81 | +4.26 % | 83.69 | 91.78 |
+| ihp-sg13g2 | 0.4 | 10 | 158.56 | 151.88 | -4.21 % | 125.84 | 122.54 |
+| ihp-sg13g2 | 0.4 | 50 | 324.00 | 309.97 | -4.33 % | 242.22 | 252.56 |
+| sky130hd | 0.03 | 2 | 40.40 | 40.77 | +0.92 % | 29.71 | 31.04 |
+| sky130hd | 0.03 | 10 | 101.46 | 102.11 | +0.64 % | 113.63 | 114.38 |
+| sky130hd | 0.03 | 50 | 396.95 | 397.64 | +0.17 % | 533.17 | 533.68 |
+| sky130hd | 0.1 | 2 | 70.59 | 67.49 | -4.38 % | 39.93 | 39.05 |
+| sky130hd | 0.1 | 10 | 132.69 | 129.69 | -2.26 % | 113.63 | 115.87 |
+| sky130hd | 0.1 | 50 | 429.06 | 426.35 | -0.63 % | 533.17 | 534.65 |
+| sky130hd | 0.4 | 2 | 151.78 | 147.10 | -3.09 % | 90.42 | 89.12 |
+| sky130hd | 0.4 | 10 | 263.11 | 253.07 | -3.82 % | 161.35 | 158.15 |
+| sky130hd | 0.4 | 50 | 568.12 | 562.26 | -1.03 % | 533.16 | 545.49 |
+
+In the second the inv_1's input ramp stays at 0.03 ns and a capacitor beside the A pin slows its edge to the slew, as a fanned-out net does.
+
+| kit | slew at A, ns | load, fF | capacitor at A, fF | ramp delay | driven delay | difference | ramp output slew | driven output slew |
+|---|---|---|---|---|---|---|---|---|
+| ihp-sg13g2 | 0.03 | 2 | 5.5 | 29.87 | 32.94 | +10.27 % | 18.84 | 22.76 |
+| ihp-sg13g2 | 0.03 | 10 | 5.7 | 52.89 | 57.81 | +9.29 % | 50.04 | 52.69 |
+| ihp-sg13g2 | 0.03 | 50 | 5.7 | 163.73 | 168.94 | +3.18 % | 209.89 | 211.33 |
+| ihp-sg13g2 | 0.1 | 2 | 28.2 | 51.40 | 52.22 | +1.59 % | 35.46 | 37.76 |
+| ihp-sg13g2 | 0.1 | 10 | 28.9 | 82.65 | 88.24 | +6.76 % | 57.50 | 66.89 |
+| ihp-sg13g2 | 0.1 | 50 | 29.2 | 193.88 | 207.89 | +7.23 % | 209.88 | 214.98 |
+| ihp-sg13g2 | 0.4 | 2 | 128.6 | 89.02 | 88.81 | -0.23 % | 83.68 | 83.83 |
+| ihp-sg13g2 | 0.4 | 10 | 128.8 | 158.56 | 159.49 | +0.59 % | 125.83 | 129.98 |
+| ihp-sg13g2 | 0.4 | 50 | 130.0 | 324.00 | 345.23 | +6.55 % | 242.22 | 277.71 |
+| sky130hd | 0.03 | 2 | 4.7 | 40.40 | 44.26 | +9.55 % | 29.71 | 32.22 |
+| sky130hd | 0.03 | 10 | 4.7 | 101.46 | 105.98 | +4.46 % | 113.63 | 114.30 |
+| sky130hd | 0.03 | 50 | 4.7 | 396.95 | 401.39 | +1.12 % | 533.17 | 533.68 |
+| sky130hd | 0.1 | 2 | 21.2 | 70.59 | 73.22 | +3.73 % | 39.93 | 45.33 |
+| sky130hd | 0.1 | 10 | 21.3 | 132.69 | 144.36 | +8.80 % | 113.63 | 121.69 |
+| sky130hd | 0.1 | 50 | 21.3 | 429.06 | 442.28 | +3.08 % | 533.17 | 533.90 |
+| sky130hd | 0.4 | 2 | 91.9 | 151.78 | 152.12 | +0.22 % | 90.42 | 92.90 |
+| sky130hd | 0.4 | 10 | 92.2 | 263.11 | 271.65 | +3.25 % | 161.35 | 180.73 |
+| sky130hd | 0.4 | 50 | 92.3 | 568.12 | 614.60 | +8.18 % | 533.16 | 561.22 |
+
+The receiver's capacitance comes from the same tool, by the method of gale/benches/pins.py, with the inv_1 driver's input at each slew (the Liberty takes it at PIN_SLEW, 0.1 ns). Charge over swing is 3.7332 fF rising and 3.7432 fF falling.
+
+| driver slew, ns | rise, fF | fall, fF | rise against 0.1 ns | fall against 0.1 ns |
+|---|---|---|---|---|
+| 0.03 | 2.6380 | 2.5047 | -1.71 % | -2.76 % |
+| 0.06 | 2.6650 | 2.5479 | -0.70 % | -1.08 % |
+| 0.1 | 2.6838 | 2.5758 | 0 | 0 |
+| 0.2 | 2.7091 | 2.6107 | +0.94 % | +1.36 % |
+| 0.4 | 2.7341 | 2.6481 | +1.88 % | +2.80 % |
+
+- The receiver moves by 3 % at most over 0.03 to 0.4 ns, and below 0.1 ns it moves the slow way, so it does not explain a 5 to 11 % fast reading.
+- An inv_1 edge slowed at its own input gives delays within -4.6 % to +1.3 % of the ramp's at slews of 0.1 ns and below. At 0.1 ns the driven stage is faster than the table, and at 0.03 ns at most 1.3 % slower, so it does not explain the bias either.
+- An edge slowed by the load at the pin makes the driven stage slower than the table at 17 of the 18 points, by up to 10.3 %, and its output slew up to 21 % slower. A path sums such stages, so this is the likely main cause of the fast reading, if the decoder's and adder's nets have edges of that shape. Not run: the other edge of the arc, pin B and other cells, the receiver study on sky130, and this second study with real receivers in place of the capacitor.
+
+At commit 4bc9935, with the script of that time, the a221oi design (tests/cases/a221oi.v) came with sg13g2_a221oi_1 into the library: two a221oi_1 share their inputs, and the second takes B1 through an inv_1, so every input pin switches an output and A1 and C1 each do so under two side states (A2&!B1&!B2&!C1 and A2&B1&!B2&!C1 for A1, !A1&!A2&!B1&!B2 and !A1&!A2&B1&!B2 for C1). `gale paths` with the code and IHP library of commit 4bc9935 timed its 20 paths within -3.78 % worst (a2 fall to y1 rise) and -2.4 % median, 4 through each input pin. The other IHP designs came to +8.61 % (decoder), +1.86 % (light_load), -0.68 % (ebufn) and +4.57 % (ebufn_bus) worst in that run. The sky130 design is not timed while sky130_fd_sc_hd__a221oi_1 is left out of its library, and the ASAP7 one is not timed because AOI221xp5 names its third input C, and no kit description maps pin names yet. The paths report says both.
+
+### Paths at commit 11ce657
+
 Run `make paths` in the CI build. Each output drives an sg13g2_inv_4, and each path is timed by OpenSTA with its side inputs held by case analysis and by ngspice on the kit's cell netlists.
 
 | design | netlist | input slew | paths | worst error | through |
@@ -295,8 +404,6 @@ Run `make paths` in the CI build. Each output drives an sg13g2_inv_4, and each p
 | ebufn_bus | tests/cases/ebufn_bus.v, two ebufn_2 on one bus, one enabled and one disabled | 0.1 ns | 8 | +4.76 % (te_b1 fall to bus fall) | ebufn_2 A and TE_B |
 
 OpenSTA wrote the SDF of every design and read it back with no warning. The full tables are in build/reports/paths_typ.md.
-
-The a221oi design (tests/cases/a221oi.v) came with sg13g2_a221oi_1 into the library: two a221oi_1 share their inputs, and the second takes B1 through an inv_1, so every input pin switches an output and A1 and C1 each do so under two side states (A2&!B1&!B2&!C1 and A2&B1&!B2&!C1 for A1, !A1&!A2&!B1&!B2 and !A1&!A2&B1&!B2 for C1). `gale paths` with the code and IHP library of commit 4bc9935 timed its 20 paths within -3.78 % worst (a2 fall to y1 rise) and -2.4 % median, 4 through each input pin. The other IHP designs came to +8.61 % (decoder), +1.86 % (light_load), -0.68 % (ebufn) and +4.57 % (ebufn_bus) worst in that run. The sky130 design is not timed while sky130_fd_sc_hd__a221oi_1 is left out of its library, and the ASAP7 one is not timed because AOI221xp5 names its third input C, and no kit description maps pin names yet. The paths report says both.
 
 ## Light loads
 
