@@ -18,8 +18,9 @@ def arc_class(arc, vector_sense):
     return "non_unate" if arc["timing_sense"] == "non_unate" else vector_sense
 
 
-def class_table(arcs):
-    """(input, output, when or '') -> class, for every timing group of a cell's arcs file."""
+def class_table(arcs, merges=()):
+    """(input, output, when or '') -> class, for every timing group of a cell's arcs file, and for each group
+    that the Liberty step merged (merges as its report lists them), under the OR of its when strings."""
     table = {}
     for arc in arcs["arcs"]:
         if arc["timing_type"] == "combinational":
@@ -28,6 +29,17 @@ def class_table(arcs):
                     arc_class(arc, vector["sense"])
         else:
             table[(arc["input"], arc["output"], arc["timing_type"], "")] = arc_class(arc, arc["timing_sense"])
+    for merge in merges:
+        arc = next((arc for arc in arcs["arcs"] if (arc["input"], arc["output"], arc["timing_type"]) ==
+                    (merge["input"], merge["output"], "combinational")), None)
+        if arc is None or not all(0 <= number < len(arc["vectors"]) for number in merge["vectors"]):
+            raise HistogramError(f"{arcs['cell']}: the merge of {merge['input']}->{merge['output']} vectors "
+                                 f"{merge['vectors']} names no vectors of its arcs")
+        found = {arc_class(arc, arc["vectors"][number]["sense"]) for number in merge["vectors"]}
+        if len(found) != 1:
+            raise HistogramError(f"{arcs['cell']}: the merged vectors {merge['vectors']} of {merge['input']} are of "
+                                 f"classes {', '.join(sorted(found))}")
+        table[(merge["input"], merge["output"], "combinational", merge["when"])] = found.pop()
     return table
 
 

@@ -157,7 +157,9 @@ def histograms(corner, build, cells):
     classes = {}
     for cell in cells:
         arcs = arcmod.read_arcs(build / "arcs" / f"{cell}.json")
-        classes.update({(cell, *key): value for key, value in histmod.class_table(arcs).items()})
+        report = build / "reports" / f"liberty_{corner}_{cell}.json"
+        merges = json.loads(report.read_text())["remedies"][-1]["merges"] if report.exists() else []
+        classes.update({(cell, *key): value for key, value in histmod.class_table(arcs, merges).items()})
     config = kitmod.open_kit().config
     kit = histmod.kit_errors(build / "signoff" / config / "models" / f"reference.{corner}.csv", classes)
     path = build / "reports" / f"unseen_{corner}.csv"

@@ -21,6 +21,21 @@ def test_classes_of_groups():
     assert table[("case", "EN", "Y", "three_state_disable", "")] == "three_state_disable"
 
 
+def test_a_merged_group_takes_the_class_of_its_vectors():
+    arcs = {**ARCS, "arcs": [{**ARCS["arcs"][0], "timing_sense": "negative_unate",
+                              "vectors": [{**vector, "sense": "negative_unate"} for vector in ARCS["arcs"][0]["vectors"]]}]
+            + ARCS["arcs"][1:]}
+    merge = {"input": "A", "output": "Y", "vectors": [0, 1], "when": "(!B)|(B)"}
+    table = histograms.class_table(arcs, [merge])
+    assert table[("A", "Y", "combinational", "(!B)|(B)")] == "negative_unate"
+    assert table[("A", "Y", "combinational", "B")] == "negative_unate"
+    with pytest.raises(histograms.HistogramError, match="names no vectors"):
+        histograms.class_table(arcs, [{**merge, "vectors": [0, 2]}])
+    mixed = {**ARCS, "arcs": [{**ARCS["arcs"][0], "timing_sense": "positive_unate"}] + ARCS["arcs"][1:]}
+    with pytest.raises(histograms.HistogramError, match="of classes negative_unate, positive_unate"):
+        histograms.class_table(mixed, [merge])
+
+
 def reference(tmp_path, rows):
     path = tmp_path / "reference.typ.csv"
     path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n" + "".join(f"{row}\n" for row in rows))
