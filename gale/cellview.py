@@ -153,10 +153,9 @@ def cell_view(kit, corner, header, logic, arcs, model, pins, remedies=None, limi
         key, allowed = members[grids.worst.template][grids.worst.table]
         where = (f"{key[1]}->{key[0]} {key[2]} vector {'+'.join(map(str, key[3]))} {key[4]} at slew "
                  f"{grids.worst.s:.4g} ns, h {grids.worst.h:.4g}, allowance {allowed:.2f}")
-        check = libmod.read_grids(templates, grids.indices, libmod.CHECK_STEPS, written, cell)
         tried.append({"remedy": remedy, "met": grids.met, "stopped_by": grids.stopped_by, "bytes": bytes_written,
                       "worst_ratio": grids.worst.ratio, "worst_at": where, "merges": merges, "to_meet": needed,
-                      "check_ratio": check.ratio,
+                      "check_ratio": grids.check.ratio,
                       "grids": {name: [len(s), len(h)] for name, (s, h) in sorted(grids.indices.items())}})
         if grids.met:
             break

@@ -64,6 +64,7 @@ class Grids:
     worst: Worst        # the worst table of the cell
     met: bool
     stopped_by: str = None      # "size" or "points" when not met
+    check: Worst = None         # the worst table read at CHECK_STEPS
 
 
 # ACCURACY BUDGET
@@ -190,8 +191,9 @@ def choose_grids(templates, s_range, h_range, render_size=None, cell=None, limit
     # CHECK
     # Each grid is read again at CHECK_STEPS, and a template that a peak between the survey's points puts past
     # its share grows on at that reading.
+    fines = {name: _Survey(templates[name], f"{label} {name}", written, CHECK_STEPS) for name in templates}
     for name in templates if stopped_by is None else ():
-        fine = _Survey(templates[name], f"{label} {name}", written, CHECK_STEPS)
+        fine = fines[name]
         while stopped_by is None:
             worst, (axis, interval) = fine.worst(*indices[name])
             found[name] = max(found[name], (worst, (axis, interval)), key=lambda entry: entry[0].ratio)
@@ -208,7 +210,9 @@ def choose_grids(templates, s_range, h_range, render_size=None, cell=None, limit
     worst = found[name][0]._replace(template=name)
     if stopped_by is None and render_size is not None and _too_big(render_size, indices, label, limit):
         stopped_by = "size"
-    return Grids(indices, worst, stopped_by is None, stopped_by)
+    checked = {name: fines[name].worst(*indices[name]) for name in templates}
+    check = checked[_worst_name(checked)][0]._replace(template=_worst_name(checked))
+    return Grids(indices, worst, stopped_by is None, stopped_by, check)
 
 
 def read_grids(templates, indices, steps, written=None, cell=None):

@@ -56,20 +56,22 @@ def test_the_stage_probe_reads_each_stage_of_a_report(unit):
 # LIBERTY SAVINGS
 
 def test_the_first_saving_step_puts_the_survey_of_middles_back(monkeypatch):
-    for module, name in ((libmod, "dense_points"), (libmod, "read_grids"), (libmod, "choose_grids"),
-                         (libmod, "INDEX_DIGITS"), (libmod, "VALUE_RESOLUTION_PS"), (libmod, "shared_templates"),
-                         (cellview, "TEMPLATE_TABLES"), (kitmod.Kit, "template_stem")):
+    for module, name in ((libmod, "choose_grids"), (libmod, "INDEX_DIGITS"), (libmod, "VALUE_RESOLUTION_PS"),
+                         (libmod, "shared_templates"), (cellview, "TEMPLATE_TABLES"), (kitmod.Kit, "template_stem")):
         monkeypatch.setattr(module, name, getattr(module, name))
-    dense = libmod.dense_points
     liberty_savings.patched(0)
-    assert list(libmod.dense_points(0.1, 0.4)) == [pytest.approx(0.2)]
     assert libmod.INDEX_DIGITS == 6 and cellview.TEMPLATE_TABLES["rise_transition"] == "slew"
 
-    # the reading reported stays dense, and the survey of middles comes back after it
-    def surface(s, h):
-        return 0.01 * s**2 + 0 * h
+    # a peak at the 3rd of 8 points of the last slew interval, which the middles do not see and the check does
+    start = np.geomspace(0.02, 1.2, 5)
+    low, high = start[3], start[4]
+    peak = low + 3 * (high - low) / 8
+    width = 0.5 * abs(np.sqrt(low * high) - peak)
 
-    grid = libmod.read_grids({"t": [(surface, 1.0)]}, {"t": ([0.1, 0.4], [1.0, 2.0])}, 32)
-    assert grid.s != pytest.approx(0.2) and 0.1 < grid.s < 0.4
-    assert libmod.dense_points is not dense and len(libmod.dense_points(0.1, 0.4)) == 1
-    assert len(dense(0.1, 0.4)) > 1
+    def surface(s, h):
+        return 1.5 * libmod.TOLERANCE_NS * np.maximum(0, 1 - np.abs(s - peak) / width) + 0 * h
+
+    grids = libmod.choose_grids({"t": [(surface, 1.0)]}, (0.02, 1.2), (1.0, 100.0))
+    assert grids.met and len(grids.indices["t"][0]) == 5
+    assert grids.check.ratio > 1
+    assert len(libmod.dense_points(0.1, 0.4)) > 1

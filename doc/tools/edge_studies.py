@@ -13,7 +13,7 @@ from gale import netlist as netmod
 from gale.bench import BenchError, common_values, deck_number, thresholds
 from gale.benches import Bench
 
-WORK = Path(sys.argv[1] if len(sys.argv) > 1 else "/tmp/studies/edge_studies")
+WORK = Path(sys.argv[1] if len(sys.argv) > 1 else "build/studies/edge_studies")
 WORKERS = 3
 KITS = {"ihp-sg13g2": "typ", "sky130hd": "tt"}
 SLEWS = (0.03, 0.1, 0.4)                      # ns, 20-80 % at the nand2_1 A pin

@@ -1,6 +1,7 @@
 """Bytes of a cell's Liberty as each saving of the grid placement and the file is added in turn, from the
 models that a build holds. Run from the project's root: .venv/bin/python doc/tools/liberty_savings.py CELL..."""
 import argparse
+import dataclasses
 import functools
 import json
 import math
@@ -28,19 +29,22 @@ def patched(step):
     """Put the writer back as it was before the savings that come after step."""
     if step < 1:
         # the survey and its check read geometric middles alone, and the reading reported stays dense
-        dense, read = libmod.dense_points, libmod.read_grids
+        dense, choose = libmod.dense_points, libmod.choose_grids
 
         def middles(low, high, steps=None):
             return np.array([math.sqrt(low * high)])
 
-        def read_densely(*args, **keywords):
-            libmod.dense_points = dense
+        def choose_on_middles(templates, s_range, h_range, render_size=None, cell=None, limit=libmod.SIZE_LIMIT,
+                              **keywords):
+            libmod.dense_points = middles
             try:
-                return read(*args, **keywords)
+                grids = choose(templates, s_range, h_range, render_size, cell, limit, **keywords)
             finally:
-                libmod.dense_points = middles
+                libmod.dense_points = dense
+            check = libmod.read_grids(templates, grids.indices, libmod.CHECK_STEPS, keywords.get("written"), cell)
+            return dataclasses.replace(grids, check=check)
 
-        libmod.dense_points, libmod.read_grids = middles, read_densely
+        libmod.choose_grids = choose_on_middles
     if step < 2:
         cellview.TEMPLATE_TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew",
                                     "fall_transition": "slew"}

@@ -13,7 +13,7 @@ from gale import logic as logicmod
 from gale import netlist as netmod
 from gale import paths as pathmod
 
-PROBES = Path("/tmp/probe")
+PROBES = Path("build/probe")
 
 
 def sta_section(folder, path):
