@@ -128,19 +128,21 @@ bench: venv
 test: venv
 	$(BIN)/python -m pytest -q tests
 
-# the reader's functions against each kit's Liberty, for every first-release cell and its counterparts
+# the reader's functions against each kit's Liberty, for all 58 combinational cells of sg13g2_stdcell (the word
+# whole, the list of the IHP kit description) and the first release's counterparts in the other kits
 kit-logic: venv
-	$(GALE) compare-logic
+	$(GALE) compare-logic whole
 	for kit in $(READ_KITS); do $(BIN)/python -m gale.cli --kit $$kit compare-logic || exit 1; done
 
-# every vector of every first-release cell and its counterparts through a short ngspice transient
+# every vector of the same cells through a short ngspice transient
 confirm: venv
-	$(GALE) confirm
+	$(GALE) confirm whole
 	for kit in $(READ_KITS); do $(BIN)/python -m gale.cli --kit $$kit confirm || exit 1; done
 
-# arcs, senses and when strings against each kit's Liberty, and the timing groups that make lib merged
+# arcs, senses and when strings of the same cells against each kit's Liberty, and the timing groups that make
+# lib merged
 report: venv
-	$(GALE) compare-arcs
+	$(GALE) compare-arcs whole
 	for kit in $(READ_KITS); do $(BIN)/python -m gale.cli --kit $$kit compare-arcs || exit 1; done
 
 # arcs, senses, timing types and when strings against CharLib run on the kit's function strings

@@ -19,11 +19,10 @@ from gale import paths as pathmod
 from gale import propagate as propmod
 from gale import release as releasemod
 from gale import unseen as unseenmod
-from gale.cellview import merge_lines
 from gale.flow import (DEFAULT_CELLS, FIRST_RELEASE, FlowError, active_sample, build_root, liberty_step, library_cells,
-                       merge, release_cells, run, step_arcs, step_logic, worker_count)
-from gale.proof import (benchmark, charlib_timing, compare_charlib, confirm, disable_scan, histograms, paths,
-                        release_summary, unseen, unseen_points)
+                       merge, named_cells, release_cells, run, step_arcs, step_logic, worker_count)
+from gale.proof import (benchmark, charlib_timing, compare_arcs_cells, compare_charlib, compare_logic_cells,
+                        confirm, disable_scan, histograms, paths, release_summary, unseen, unseen_points)
 
 # commands that stand on the first kit's own designs and peers so far
 FIRST_KIT_ONLY = ("bench", "release-summary", "compare-charlib", "charlib-timing")
@@ -35,7 +34,9 @@ def main(argv=None):
     parser.add_argument("--kit", default=kitmod.KIT)
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("run", "liberty", "confirm", "compare-logic", "compare-arcs", "unseen", "histograms", "merge"):
-        commands.add_parser(name).add_argument("cells", nargs="*")
+        commands.add_parser(name).add_argument(
+            "cells", nargs="*", help="cells of the kit, or whole for every cell of its whole library (default: the first "
+                                     "release's cells)")
     commands.choices["run"].add_argument(
         "--active", help="vectors on the active load: words CELL, CELL:PIN/N,PIN/N or all; empty for none "
                          "(default: every vector of every cell)")
@@ -76,6 +77,8 @@ def command(args):
         args.corner = args.corner or next(iter(kit.corners))
         kit.corner(args.corner)
         cells_of_kit = release_cells(kit)
+        if getattr(args, "cells", None):
+            args.cells = named_cells(kit, args.cells)
         if kit.name != kitmod.KIT and args.command in FIRST_KIT_ONLY:
             raise FlowError(f"gale {args.command} serves {kitmod.KIT} only so far, not {kit.name}")
         if args.command == "logic":
@@ -95,28 +98,12 @@ def command(args):
             jobs = worker_count()
             if confirm(kit, args.cells or cells_of_kit, args.corner, build, jobs):
                 return 1
-        elif args.command == "compare-logic":
-            library = kitref.kit_library(kit, args.corner)
-            rows = []
-            for cell in args.cells or cells_of_kit:
-                logic = step_logic(kit, cell, build)
-                kit_pins = kitref.kit_functions(library, cell)
-                rows.append((logic, kit_pins, kitref.compare_logic(logic, kit_pins)))
-            text, total = kitref.logic_report(rows, build / "reports" / f"logic_vs_kit_{kit.name}.md",
-                                              f"the {kitref.liberty_label(kit, args.corner)} Liberty")
+        elif args.command in ("compare-logic", "compare-arcs"):
+            compare = compare_logic_cells if args.command == "compare-logic" else compare_arcs_cells
+            text, failures = compare(kit, args.corner, args.cells or cells_of_kit, build)
             print(text)
-            if total:
+            if failures:
                 return 1
-        elif args.command == "compare-arcs":
-            library = kitref.kit_library(kit, args.corner)
-            rows = []
-            for cell in args.cells or cells_of_kit:
-                arcs = step_arcs(step_logic(kit, cell, build), build)
-                groups = kitref.kit_timings(library, cell)
-                rows.append((arcs, groups, *kitref.compare_arcs(arcs, groups)))
-            merges = merge_lines(args.cells or cells_of_kit, args.corner, build)
-            print(kitref.arcs_report(rows, build / "reports" / f"arcs_vs_kit_{kit.name}.md",
-                                     f"Timing groups against the {kitref.liberty_label(kit, args.corner)} Liberty", merges=merges))
         elif args.command == "bench":
             benchmark(args.corner, build)
         elif args.command == "release-summary":

@@ -40,6 +40,41 @@ def release_cells(kit):
     return [kit.cell(cell) for cell in FIRST_RELEASE if cell in kit.counterparts]
 
 
+# the word on gale's command line that names every cell of the kit's whole library
+WHOLE = "whole"
+
+
+def named_cells(kit, words):
+    """The cells that a command line names, each a cell of the kit's netlist, the word whole standing for the
+    kit's whole library. A name that the kit does not have stops the run with that name."""
+    cells = []
+    for word in words:
+        if word == WHOLE:
+            if not kit.whole_library:
+                raise FlowError(f"kit {kit.name} lists no whole library (whole_library in its kit description)")
+            cells += kit.whole_library
+        else:
+            cells.append(word)
+    have = set(netmod.subckt_names(kit))
+    absent = [cell for cell in cells if cell not in have]
+    if absent:
+        raise FlowError(f"kit {kit.name} has no cell {', '.join(absent)} in {Path(kit.netlist).name}")
+    return list(dict.fromkeys(cells))
+
+
+# the key of signoff/pending's row for a cell of the whole library that no configuration builds yet
+WHOLE_ROW = "build:whole-library-"
+
+
+def whole_library_rows(kit, keys):
+    """Rows that signoff/pending (keys) lacks for the cells of the kit's whole library that no configuration
+    characterises, and rows that it holds for a cell that one does or that the whole library does not list."""
+    built = set(release_cells(kit))
+    wanted = {WHOLE_ROW + cell for cell in kit.whole_library if cell not in built}
+    held = {key for key in keys if key.startswith(WHOLE_ROW)}
+    return sorted(wanted - held), sorted(held - wanted)
+
+
 def families(kit):
     return {name: [kit.cell(cell) for cell in members if cell in kit.counterparts] for name, members in FAMILIES.items()}
 

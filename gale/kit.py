@@ -73,6 +73,8 @@ class Kit:
     supplies: dict              # power, ground, nwell, pwell -> port name
     counterparts: dict          # first-release cell -> this kit's cell
     mapping: dict               # inverter, buffer, nand2, nor2 -> cell
+    whole_library: tuple        # the combinational timing cells of the whole library, empty where not listed
+    not_characterised: dict     # the kit's other cells -> not_timing or sequential
 
     def corner(self, corner):
         if corner not in self.corners:
@@ -236,6 +238,7 @@ def kit_from(data, pdk_root, source):
         raise KitError(f"{source}: field library.cell_affixes must be two strings, the prefix and the suffix of "
                        f"every cell name, at least one of them not empty")
     env = field("ngspice", "env", kind=dict)
+    whole, not_characterised = _whole_library(data.get("whole_library", {}), source)
     return Kit(
         name=field("name"),
         root=root,
@@ -268,7 +271,31 @@ def kit_from(data, pdk_root, source):
         supplies=supplies,
         counterparts=dict(field("counterparts", kind=dict)),
         mapping={role: field("mapping", role) for role in ("inverter", "buffer", "nand2", "nor2")},
+        whole_library=whole,
+        not_characterised=not_characterised,
     )
+
+
+WHOLE_LISTS = ("cells", "not_timing", "sequential")
+
+
+def _whole_library(section, source):
+    """The whole library's cells and the cells left out of it, each named once."""
+    if not isinstance(section, dict) or set(section) - set(WHOLE_LISTS):
+        raise KitError(f"{source}: whole_library holds only the lists {', '.join(WHOLE_LISTS)}")
+    seen = {}
+    for key in WHOLE_LISTS:
+        names = section.get(key, [])
+        if not isinstance(names, list) or not all(isinstance(name, str) and name for name in names):
+            raise KitError(f"{source}: field whole_library.{key} must be a list of cell names")
+        for name in names:
+            if name in seen:
+                raise KitError(f"{source}: {name} stands in whole_library.{seen[name]} and whole_library.{key}")
+            seen[name] = key
+    if section and not section.get("cells"):
+        raise KitError(f"{source}: field whole_library.cells names no cell")
+    return (tuple(section.get("cells", [])),
+            {name: key for name, key in seen.items() if key != "cells"})
 
 
 def ngspice_env(kit):

@@ -98,7 +98,12 @@ def cell_text(value):
     return str(value or "").replace("|", "\\|")
 
 
-def logic_report(rows, path, liberty="the kit's typ Liberty"):
+def left_out_lines(left_out):
+    """The cells that the reader or arc discovery refused, each with its cause."""
+    return ["", "## Cells left out", ""] + ([f"- {cause}" for cause in left_out] or ["none"])
+
+
+def logic_report(rows, path, liberty="the kit's typ Liberty", left_out=()):
     lines = [f"# Cell functions against {liberty}", "",
              "| cell | output | ours | kit | three_state ours | three_state kit | differences |",
              "|---|---|---|---|---|---|---|"]
@@ -114,6 +119,7 @@ def logic_report(rows, path, liberty="the kit's typ Liberty"):
     lines += ["", f"{total} differences."]
     for _, _, differences in rows:
         lines += [f"- {difference}" for difference in differences]
+    lines += left_out_lines(left_out)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return "\n".join(lines), total
@@ -159,6 +165,11 @@ def _holds(when, side):
         raise KitRefError(f"when '{when}': {error}") from None
 
 
+# Liberty's timing types of one output edge of a three-state arc, compared under the type of both edges
+EDGE_TYPES = {f"three_state_{kind}_{edge}": f"three_state_{kind}" for kind in ("enable", "disable")
+              for edge in ("rise", "fall")}
+
+
 def compare_arcs(arcs, kit_groups, peer="the kit"):
     """Differences and oddities between GALE's timing groups and a peer's (the kit's by default), as two lists
     of text."""
@@ -169,7 +180,8 @@ def compare_arcs(arcs, kit_groups, peer="the kit"):
         ours.setdefault((arc["output"], arc["input"], arc["timing_type"]), []).extend(arc["vectors"])
     theirs = {}
     for group in kit_groups:
-        theirs.setdefault((group["output"], group["input"], group["timing_type"]), []).append(group)
+        kind = EDGE_TYPES.get(group["timing_type"], group["timing_type"])
+        theirs.setdefault((group["output"], group["input"], kind), []).append(group)
 
     for key in sorted(set(ours) | set(theirs)):
         output, pin, kind = key
@@ -189,6 +201,10 @@ def compare_arcs(arcs, kit_groups, peer="the kit"):
         if len(default) > 1:
             oddities.append(f"{label}: {peer} writes {len(default)} groups without a when, "
                             f"{', '.join(str(g['sense']) for g in default)}")
+        for group in groups:
+            if group["timing_type"] in EDGE_TYPES:
+                oddities.append(f"{label}: {peer} types a group {group['timing_type']}, whose tables are "
+                                f"{' and '.join(group['tables']) or 'none'}")
         if kind == "three_state_disable":
             for group in groups:
                 if "rise_transition" in group["tables"] or "fall_transition" in group["tables"]:
@@ -223,7 +239,8 @@ def compare_arcs(arcs, kit_groups, peer="the kit"):
     return differences, oddities
 
 
-def arcs_report(rows, path, title="Timing groups against the kit's typ Liberty", peer="kit", intro=(), merges=None):
+def arcs_report(rows, path, title="Timing groups against the kit's typ Liberty", peer="kit", intro=(), merges=None,
+                left_out=()):
     lines = [f"# {title}", "", *intro, *([""] if intro else []),
              f"| cell | GALE groups | {peer} groups | differences | {peer} oddities |", "|---|---|---|---|---|"]
     for arcs, kit_groups, differences, oddities in rows:
@@ -233,6 +250,7 @@ def arcs_report(rows, path, title="Timing groups against the kit's typ Liberty",
     lines += [f"- {d}" for row in rows for d in row[2]] or ["none"]
     lines += ["", f"## {peer[0].upper() + peer[1:]} oddities", ""]
     lines += [f"- {o}" for row in rows for o in row[3]] or ["none"]
+    lines += left_out_lines(left_out)
     if merges is not None:
         lines += ["", "## Timing groups merged in the Liberty", ""] + (merges or ["none"])
     Path(path).parent.mkdir(parents=True, exist_ok=True)

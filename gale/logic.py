@@ -8,7 +8,7 @@ from sympy.logic import POSform, SOPform
 
 from gale.jsonfile import read_checked, write_checked
 
-MAX_INPUTS = 5  # 32 vectors
+MAX_INPUTS = 6  # 64 vectors, for sg13g2_mux4_1
 
 KEYS = {
     "cell": str,

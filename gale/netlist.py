@@ -156,6 +156,16 @@ def _is_transistor(line, kit):
 
 # LINES
 
+def subckt_names(kit):
+    """The name of every .subckt of the kit's netlist."""
+    path = Path(kit.netlist)
+    try:
+        _, headers = _read_lines(path, path.stat().st_mtime_ns)
+    except OSError as error:
+        raise NetlistError(f"cannot read {path} ({error.strerror})") from None
+    return list(headers)
+
+
 @functools.lru_cache(maxsize=4)
 def _read_lines(path, stamp):
     """Logical lines of a netlist file, and the line positions of each .subckt name."""

@@ -26,8 +26,53 @@ from gale.flow import (FlowError, c_in_for, c_in_measures, check_lightest, drive
                        lightest_pin_job, named_pin, pending_keys, pins_job, release_cells, step_arcs, step_logic,
                        training_axes)
 from gale.benches import Bench
+from gale.cellview import merge_lines
 
 
+
+
+# errors of a cell's reading or arcs, which leave that cell out of a comparison
+READ_ERRORS = (netmod.NetlistError, logicmod.LogicError, arcmod.ArcError)
+
+
+def compare_logic_cells(kit, corner, cells, build):
+    """Each cell's functions and three_state strings against the kit's Liberty on every input vector; the
+    report's text and the count of differences and cells left out. A cell that the reader or arc discovery
+    refuses (a bridge, a loop, too many inputs) is named with its cause and left out."""
+    library = kitref.kit_library(kit, corner)
+    rows, left = [], []
+    for cell in cells:
+        try:
+            logic = step_logic(kit, cell, build)
+        except READ_ERRORS as error:
+            left.append(str(error))
+            continue
+        kit_pins = kitref.kit_functions(library, cell)
+        rows.append((logic, kit_pins, kitref.compare_logic(logic, kit_pins)))
+    text, total = kitref.logic_report(rows, build / "reports" / f"logic_vs_kit_{kit.name}.md",
+                                      f"the {kitref.liberty_label(kit, corner)} Liberty", left_out=left)
+    return text, total + len(left)
+
+
+def compare_arcs_cells(kit, corner, cells, build):
+    """Each cell's arcs, senses and when strings against the kit's Liberty, and the timing groups that the
+    build's Liberty merged; the report's text and the count of cells left out, as in compare_logic_cells.
+    Differences are listed, not counted: the kit's default groups differ from conditional ones by design."""
+    library = kitref.kit_library(kit, corner)
+    rows, left = [], []
+    for cell in cells:
+        try:
+            arcs = step_arcs(step_logic(kit, cell, build), build)
+        except READ_ERRORS as error:
+            left.append(str(error))
+            continue
+        groups = kitref.kit_timings(library, cell)
+        rows.append((arcs, groups, *kitref.compare_arcs(arcs, groups)))
+    merges = merge_lines(cells, corner, build)
+    text = kitref.arcs_report(rows, build / "reports" / f"arcs_vs_kit_{kit.name}.md",
+                              f"Timing groups against the {kitref.liberty_label(kit, corner)} Liberty", merges=merges,
+                              left_out=left)
+    return text, len(left)
 
 
 def confirm_cell(cell, corner, c_in, build, kit_name=kitmod.KIT):

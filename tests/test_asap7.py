@@ -90,6 +90,8 @@ def test_nand2_nets_are_joined_through_the_extraction(kit):
     assert terminals - set(subckt.ports) == {"N_M0_d"}
     assert [(device.kind, device.size, device.w_um) for device in subckt.devices] == \
         [("nmos", 3, 0.081), ("nmos", 3, 0.081), ("pmos", 2, 0.054), ("pmos", 2, 0.054)]
+    # L=2e-08 in metres is 0.02 um
+    assert [device.l_um for device in subckt.devices] == [0.02] * 4
 
 
 @pytest.mark.parametrize("cell", sorted(FUNCTIONS))

@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import os
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,6 +12,8 @@ from gale.arcs import discover
 from gale.kit import open_kit
 from gale.logic import derive
 from gale.netlist import read_subckt
+
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(autouse=True)
@@ -224,6 +227,48 @@ def test_pending_keys_and_the_cells_left_out(tmp_path, monkeypatch):
                                   "gale:liberty:sg13g2_mux2_1/slow/present", "build:next-corners"]
     assert flow.left_out("typ") == {"sg13g2_a221oi_1"}
     assert flow.library_cells("typ") == [cell for cell in flow.FIRST_RELEASE if cell != "sg13g2_a221oi_1"]
+
+
+# THE WHOLE LIBRARY
+
+def test_named_cells_take_the_whole_library_and_stop_on_a_cell_that_the_kit_lacks(capsys):
+    kit = open_kit()
+    cells = flow.named_cells(kit, ["sg13g2_inv_1", "whole"])
+    assert cells[0] == "sg13g2_inv_1" and len(cells) == 58 and set(cells) == set(kit.whole_library)
+    with pytest.raises(flow.FlowError, match="kit ihp-sg13g2 has no cell nokit_inv_1 in sg13g2_stdcell.spice"):
+        flow.named_cells(kit, ["whole", "nokit_inv_1"])
+    with pytest.raises(flow.FlowError, match="kit sky130hd lists no whole library"):
+        flow.named_cells(open_kit("sky130hd"), ["whole"])
+    assert cli.main(["compare-logic", "sg13g2_inv_1", "nokit_inv_1"]) == 1
+    assert "nokit_inv_1" in capsys.readouterr().err
+
+
+def test_pending_holds_a_row_for_each_cell_of_the_whole_library_not_built():
+    kit = open_kit()
+    assert flow.whole_library_rows(kit, flow.pending_keys()) == ([], [])
+    keys = [flow.WHOLE_ROW + cell for cell in kit.whole_library if cell not in flow.release_cells(kit)]
+    assert len(keys) == 46
+    # a row missing, and a row for a cell that the release builds or that the list lacks, in both orders
+    for extra in ([flow.WHOLE_ROW + "sg13g2_inv_1", flow.WHOLE_ROW + "nokit_inv_1"],
+                  [flow.WHOLE_ROW + "nokit_inv_1", flow.WHOLE_ROW + "sg13g2_inv_1"]):
+        assert flow.whole_library_rows(kit, keys[1:] + extra) == (
+            [keys[0]], [flow.WHOLE_ROW + "nokit_inv_1", flow.WHOLE_ROW + "sg13g2_inv_1"])
+
+
+def test_a_cell_that_the_reader_refuses_is_named_and_left_out(tmp_path):
+    from gale.proof import compare_arcs_cells, compare_logic_cells
+    kit = dataclasses.replace(open_kit(), netlist=CASES / "logic_errors.spice")
+    cells = ["case_bridge", "sg13g2_inv_1", "case_nand7"]
+    text, failures = compare_logic_cells(kit, "typ", cells, tmp_path)
+    assert failures == 2
+    assert "| sg13g2_inv_1 | Y | !A | !(A) |  |  | none |" in text
+    assert text.endswith("## Cells left out\n\n- case_bridge: the pull-down of Y is a bridge, it does not reduce to series "
+                         "and parallel stacks (nets n1, n2)\n- case_nand7: 7 inputs give 128 vectors, more than the 64 "
+                         "allowed")
+    (tmp_path / "reports" / "liberty_typ_sg13g2_inv_1.json").write_text(json.dumps({"met": True, "remedies": [{"merges": []}]}))
+    text, failures = compare_arcs_cells(kit, "typ", cells, tmp_path)
+    assert failures == 2 and "| sg13g2_inv_1 | 1 | 1 | 0 | 0 |" in text
+    assert "- case_nand7: 7 inputs give 128 vectors" in text
 
 
 # TIMING GROUPS AND MERGES

@@ -8,6 +8,7 @@ from liberty.parser import parse_liberty
 
 from gale.kit import (HEADER_KEYS, KITS, KitError, cap_scale, cell_area, header_from_group, kit_from, open_kit,
                       time_scale)
+from gale.netlist import subckt_names
 
 HEADER = {
     "input_threshold_pct_rise": "50",
@@ -101,6 +102,32 @@ def test_garbled_cell_affixes_are_named(value):
     data["library"]["cell_affixes"] = value
     with pytest.raises(KitError, match="sky130hd.toml: field library.cell_affixes "):
         kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/sky130hd.toml")
+
+
+def test_the_whole_library_names_every_cell_of_the_netlist_once():
+    kit = open_kit()
+    assert len(kit.whole_library) == 58 == len(set(kit.whole_library))
+    kinds = list(kit.not_characterised.values())
+    assert (kinds.count("not_timing"), kinds.count("sequential")) == (10, 16)
+    assert sorted(kit.whole_library + tuple(kit.not_characterised)) == sorted(subckt_names(kit))
+    # every first-release cell is one of the 58
+    assert set(kit.counterparts.values()) <= set(kit.whole_library)
+    assert open_kit("sky130hd").whole_library == () and open_kit("asap7").not_characterised == {}
+
+
+@pytest.mark.parametrize("section, cause", [
+    ({"cells": ["sg13g2_inv_1"], "sequential": ["sg13g2_inv_1"]},
+     "sg13g2_inv_1 stands in whole_library.cells and whole_library.sequential"),
+    ({"cells": ["sg13g2_inv_1", 1]}, "field whole_library.cells must be a list of cell names"),
+    ({"cells": "sg13g2_inv_1"}, "field whole_library.cells must be a list of cell names"),
+    ({"cells": ["sg13g2_inv_1"], "sequentials": []}, "whole_library holds only the lists cells, not_timing, sequential"),
+    ({"not_timing": ["sg13g2_fill_1"]}, "field whole_library.cells names no cell"),
+])
+def test_a_garbled_whole_library_is_named(section, cause):
+    data = description("ihp-sg13g2")
+    data["whole_library"] = section
+    with pytest.raises(KitError, match=f"ihp-sg13g2.toml: {re.escape(cause)}"):
+        kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/ihp-sg13g2.toml")
 
 
 def test_a_template_stem_leaves_out_the_affixes():

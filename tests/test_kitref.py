@@ -160,6 +160,24 @@ def test_arcs_disable_transitions_are_an_oddity():
         [], ["case EN->Y three_state_disable: the kit's disable group carries transition tables equal to its delays"])
 
 
+@pytest.mark.parametrize("kind", ["three_state_enable_rise", "three_state_enable_fall"])
+def test_arcs_edge_typed_three_state_group_is_compared_under_its_type(kind):
+    # sg13g2_einvn_2 writes TE_B's groups as three_state_enable_rise and three_state_disable_rise
+    arcs = gale_arcs([vector({"A": 0}, "negative_unate"), vector({"A": 1}, "negative_unate")], pin="TE_B",
+                     kind="three_state_enable")
+    group = kit_group("TE_B", "negative_unate", kind=kind, tables=("cell_rise", "rise_transition"))
+    assert kitref.compare_arcs(arcs, [group]) == (
+        [], [f"case TE_B->Y three_state_enable: the kit types a group {kind}, whose tables are cell_rise and "
+             f"rise_transition"])
+    # a disable group of one edge is compared with GALE's disable arc, and its sense still counts
+    arcs = gale_arcs([vector({"A": 0}, "positive_unate")], pin="TE_B", kind="three_state_disable")
+    group = kit_group("TE_B", "negative_unate", kind=kind.replace("enable", "disable"), tables=("cell_fall",))
+    differences, oddities = kitref.compare_arcs(arcs, [group])
+    assert differences == ["case TE_B->Y three_state_disable: no condition is positive_unate in GALE, negative_unate "
+                           "in the kit (when none)"]
+    assert len(oddities) == 1
+
+
 def test_arcs_garbled_when_fails():
     arcs = gale_arcs([vector({"A": 1}, when="A")])
     with pytest.raises(kitref.KitRefError, match="when"):

@@ -7,6 +7,9 @@ import pytest
 
 from gale.kit import open_kit
 from gale.logic import LogicError, derive, evaluate, read_logic, write_logic
+from gale.arcs import discover
+from gale.flow import drive_size
+from gale.loads import cap_from_ratio
 from gale.netlist import NetlistError, parse_value, read_subckt
 
 CASES = Path(__file__).parent / "cases"
@@ -113,6 +116,59 @@ def test_ebufn_2(kit):
     assert logic["output_stage"]["Z"] == {"size_n": 1.48, "size_p": 2.24, "size": 3.72}
 
 
+@pytest.mark.parametrize("cell, output, inner, first, stage", [
+    # and2_1: a NAND of 2.96 um in all on net4 drives the output inverter
+    ("sg13g2_and2_1", "X", "net4", 2.96, {"size_n": 0.74, "size_p": 1.12, "size": 1.86}),
+    # buf_16: 4.44 and 6.72 um of first stage, 16 fingers of 11.84 and 17.92 um on X
+    ("sg13g2_buf_16", "X", "net1", 11.16, {"size_n": 11.84, "size_p": 17.92, "size": 29.76}),
+])
+def test_a_multi_stage_cell_takes_its_load_ratio_on_the_output_stage(kit, cell, output, inner, first, stage):
+    logic = kit_logic(kit, cell)
+    components = logic["components"]
+    assert [component["output_net"] for component in components] == [inner, output]
+    # the last channel-connected component drives the output, and its gate is the inner net
+    assert components[-1]["gate_nets"] == [inner]
+    assert logic["output_stage"][output] == stage
+    assert drive_size(logic) == stage["size"]
+    widths = [device["w_um"] * device["m"] for device in logic["devices"] if device["name"] in components[0]["devices"]]
+    assert sum(widths) == pytest.approx(first)
+    # a load ratio of 4 on the output stage, not on the first stage
+    assert cap_from_ratio(4, drive_size(logic), 0.002) == pytest.approx(4 * stage["size"] * 0.002)
+
+
+def test_inverted_input_nand2b_1(kit):
+    logic = kit_logic(kit, "sg13g2_nand2b_1")
+    assert logic["inputs"] == ["A_N", "B"]
+    assert evaluate(logic["functions"]["Y"], {"A_N": 1, "B": 1}) == 1
+    assert [evaluate(logic["functions"]["Y"], {"A_N": a, "B": 1}) for a in (0, 1)] == [0, 1]
+    assert logic["three_state"]["Y"] is None and logic["enable_path"]["Y"] is None
+    senses = {arc["input"]: arc["timing_sense"] for arc in discover(logic)["arcs"]}
+    # A_N reaches Y through its own inverter, so it is positive unate; B is negative unate
+    assert senses == {"A_N": "positive_unate", "B": "negative_unate"}
+
+
+@pytest.mark.parametrize("cell, fingers", [("sg13g2_einvn_2", 2), ("sg13g2_einvn_4", 4), ("sg13g2_einvn_8", 8)])
+def test_inverting_three_state(kit, cell, fingers):
+    logic = kit_logic(kit, cell)
+    assert logic["functions"]["Z"] == "!A"
+    assert logic["three_state"]["Z"] == "TE_B"
+    assert logic["truth_table"]["Z"] == [1, "Z", 0, "Z"]
+    path = logic["enable_path"]["Z"]
+    assert path["inputs"] == ["TE_B"]
+    # TE_B drives the pull-up's enable directly and the pull-down's through the inverter on net TE
+    assert path["nets"] == ["TE"]
+    arcs = discover(logic)["arcs"]
+    assert [(item["input"], item["timing_type"], item["timing_sense"]) for item in arcs] == [
+        ("A", "combinational", "negative_unate"),
+        ("TE_B", "three_state_enable", "negative_unate"),
+        ("TE_B", "three_state_disable", "positive_unate"),
+    ]
+    enable = next(item for item in arcs if item["timing_type"] == "three_state_enable")["vectors"]
+    # with A low the enabled output rises from Z, with A high it falls
+    assert [(vector["side"]["A"], vector["output_to"]) for vector in enable] == [(0, "1"), (1, "0")]
+    assert logic["output_stage"]["Z"]["size"] == pytest.approx(fingers / 2 * 3.72)
+
+
 @pytest.mark.parametrize("cell, stage", [
     ("case_stage_ab", {"size_n": 0.9, "size_p": 1.5, "size": 2.4}),
     ("case_stage_ba", {"size_n": 0.9, "size_p": 1.6, "size": 2.5}),
@@ -125,14 +181,25 @@ def test_output_stage_widest(cell, stage):
 
 # ERRORS
 
-def test_five_inputs():
-    logic = case_logic("case_nand5")
-    assert logic["functions"]["Y"] == "!(A*B*C*D*E)"
-    assert len(logic["truth_table"]["Y"]) == 32
+@pytest.mark.parametrize("cell, function", [("case_nand5", "!(A*B*C*D*E)"), ("case_nand6", "!(A*B*C*D*E*F)")])
+def test_five_and_six_inputs(cell, function):
+    logic = case_logic(cell)
+    assert logic["functions"]["Y"] == function
+    assert len(logic["truth_table"]["Y"]) == 2 ** len(logic["inputs"])
+
+
+def test_mux4_1_every_vector(kit):
+    # six inputs, the reader's limit
+    logic = kit_logic(kit, "sg13g2_mux4_1")
+    assert logic["inputs"] == ["A0", "A1", "A2", "A3", "S0", "S1"]
+    for vector, value in zip(itertools.product((0, 1), repeat=6), logic["truth_table"]["X"]):
+        state = dict(zip(logic["inputs"], vector))
+        assert value == state[f"A{state['S0'] + 2 * state['S1']}"]
+        assert evaluate(logic["functions"]["X"], state) == value
 
 
 @pytest.mark.parametrize("cell, cause", [
-    ("case_nand6", "6 inputs give 64 vectors"),
+    ("case_nand7", "7 inputs give 128 vectors, more than the 64 allowed"),
     ("case_bridge", "pull-down of Y is a bridge"),
     ("case_fight", "fight on Y for A=0 B=1"),
     ("case_latch", "feedback through Q -> QN -> Q"),
@@ -208,6 +275,8 @@ def test_sky130_lines_read_with_the_kit_scale_and_bulk_pins():
     assert logic["inputs"] == ["A"] and logic["outputs"] == ["Y"] and logic["functions"] == {"Y": "!A"}
     assert logic["supplies"] == {"power": "VPWR", "ground": "VGND", "nwell": "VPB", "pwell": "VNB"}
     assert [device["w_um"] for device in logic["devices"]] == [0.65, 0.65, 1.0, 1.0]
+    # l=150000u under the scale of 1e-6 is 0.15 um
+    assert [device["l_um"] for device in logic["devices"]] == [0.15] * 4
     # two fingers on one gate net add up
     assert logic["output_stage"]["Y"] == {"size_n": 1.3, "size_p": 2.0, "size": 3.3}
 

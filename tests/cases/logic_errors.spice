@@ -85,3 +85,27 @@ XN3 n3 D n4 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
 XN4 n4 E n5 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
 XN5 n5 F VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
 .ends
+
+* seven inputs, past the reader's limit of six
+.subckt case_nand7 Y A B C D E F G VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+XP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+XP2 Y C VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+XP3 Y D VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+XP4 Y E VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+XP5 Y F VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+XP6 Y G VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+XN0 Y A n1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XN1 n1 B n2 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XN2 n2 C n3 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XN3 n3 D n4 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XN4 n4 E n5 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XN5 n5 F n6 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XN6 n6 G VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+.ends
+
+* an inverter written here under the kit's own name, so that the kit's Liberty has a cell to compare it with
+.subckt sg13g2_inv_1 Y A VDD VSS
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+.ends

@@ -26,6 +26,18 @@ On a fresh machine two commands do all the set-up:
 
 `make lib` and `make check` build the CI sample, which is fixed in the Makefile. It holds the cells that the decoder's Liberty, make paths and make propagation read, on the capacitor load, which is all that the Liberty reads. For IHP (SAMPLE) that is every first-release cell but mux2_1 and xnor2_1, with ebufn_2 for the three-state paths and a221oi_1 for the a221oi paths. For sky130 (SKY130_CELLS) it is the decoder's cells and ebufn_2. The ASAP7 sample (ASAP7_CELLS) is the decoder's cells and BUFx2, because Yosys's abc stops on a library without a buffer. The two active loads, which make unseen and make propagation read, run on the decoder's cells of each kit (the inverter family, the buffer but for ASAP7's, the two-input NAND and NOR and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, SKY130_ACTIVE and ASAP7_ACTIVE, written CELL:PIN/VECTOR). The active load (as the plan has it) is an inverter h times the driver's size whose own output carries a fanout of four. active_fo1 is the same with a fanout of one, because the driver's slew depends on how fast its receivers switch (finding B18), and GALE's propagation takes each net between the two by its receivers' own load ratio. signoff/gale.toml, gale-sky130.toml and gale-asap7.toml judge the samples.
 
+### The whole library
+
+sg13g2_stdcell holds 84 cells. kits/ihp-sg13g2.toml lists them in three parts (whole_library), and the word `whole` on gale's command line names the first:
+
+| part | cells | characterised |
+|---|---|---|
+| cells | the 58 combinational timing cells of the plan's table: inverters, buffers and delay gates, NAND, NOR, AND and OR, the complex gates, XOR, XNOR and multiplexers, and the six three-state cells | make kit-logic, make confirm and make report take all 58 in CI. The 12 first-release cells are characterised, and the other 46 stand in signoff/pending, a row each, until they are built |
+| not_timing | fill_1, _2, _4, _8, decap_4, _8, antennanp, tiehi, tielo, sighold | no: they carry no timing arc (sighold is a bus keeper on an inout pin) |
+| sequential | the 16 flip-flops, latches and clock gates (dfrbp, dfrbpq, sdfbbp, sdfrbp, sdfrbpq, dlhq, dlhr, dlhrq, dllr, dllrq, lgcp, slgcp) | no: a later release. The plan counts 19; the kit's Liberty has 16 cells with ff, latch or clock gating groups |
+
+The reader takes up to 6 inputs (sg13g2_mux4_1 has 64 vectors). A cell with more, or whose networks form a bridge or a loop, is named with its cause under "Cells left out" in the reports of make kit-logic and make report, and make confirm names it in its table; each of the three then fails. A cell name that the kit's netlist lacks stops the command with that name.
+
 `make release` builds every vector of every cell of the three kits on every load kind, then runs the same proof as `make check` on the whole lists and the CharLib diff, and writes build/reports/release_typ.md. signoff/gale-release.toml, gale-sky130-release.toml and gale-asap7-release.toml judge the whole lists. Each takes the name, the locked limits and the pending rows of its kit's CI configuration, and the two share the rest of their settings through signoff/CONFIG.shared.toml (gale.shared.toml holds the faults and the committed samples).
 
 | command | does |
@@ -39,8 +51,8 @@ On a fresh machine two commands do all the set-up:
 | make propagation | GALE's own propagation of arrival and slew on its active-load models at k_sr 0, 0.5 and 1, beside OpenSTA with GALE's Liberty and beside ngspice, on the decoder and a two-bit ripple-carry adder (rtl/adder.v) mapped by Yosys onto each kit's library. It times the stated input events of tests/cases/events_decoder.csv and events_adder.csv, where two inputs of a gate switch with different arrivals and slews, and the critical path that OpenSTA reports to each output edge. A critical path more than 10 % from ngspice at any k_sr fails it. Report: build/reports/propagation_TAG.md |
 | .venv/bin/gale propagate DESIGN --ksr K | GALE's arrival and slew at every output of the decoder or the adder for each stated event, at one k_sr |
 | make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |
-| make confirm | every sensitising vector of every first-release cell and of its sky130 and ASAP7 counterparts through a short transient |
-| make kit-logic, make report | functions and arcs against each kit's Liberty, for IHP and the sky130 and ASAP7 counterparts. make report also lists the timing groups that make lib merged, so it runs after it |
+| make confirm | every sensitising vector of the 58 combinational cells of sg13g2_stdcell and of the first release's sky130 and ASAP7 counterparts through a short transient |
+| make kit-logic, make report | functions on every input vector, and arcs, senses and when strings, against each kit's Liberty, for the same cells. make report prints every difference and every oddity of the kit's own groups, and lists the timing groups that make lib merged, so it runs after it |
 | make charlib | arcs, senses, timing types and when strings against CharLib, run as a peer on the kit's function strings (build/reports/arcs_vs_charlib.md). make release runs it, CI does not |
 | .venv/bin/gale charlib-timing CELL | CharLib and GALE's sweep deck on the same slews and loads of one cell, points per second and delays side by side |
 | make histograms | error histograms per arc class, after a sign-off run |

@@ -689,6 +689,25 @@ make unseen plays back 12 points of each active_fo1 group (seed 2006, tests/case
 
 With the second active load and make propagation, make check took 2,980 s on two cores (49.7 minutes) in this CI run, within the specification's 60 minutes and past the plan's 45. The `gale run` of each kit took 729 s (IHP), 684 s (sky130) and 708 s (ASAP7), with 211, 173 and 369 core-seconds of active_fo1 sweeps. Short unit-test runs shared the machine on other cores for under a minute.
 
+## The whole library: reader, arcs and confirmation
+
+Run `make kit-logic`, `make confirm` and `make report` on the 58 combinational cells of sg13g2_stdcell (the word whole, kits/ihp-sg13g2.toml whole_library), from the work tree that became commit WHOLECOMMIT, with the Liberty reports of an earlier build for the merges. The reports are build/reports/logic_vs_kit_ihp-sg13g2.md, confirm_ihp-sg13g2_typ.md and arcs_vs_kit_ihp-sg13g2.md.
+
+- Reader. All 58 cells read. sg13g2_mux4_1 has 6 inputs, the reader's new limit, and 64 vectors. Every function and three_state string equals the kit's typ Liberty on every input vector (0 differences). nand2b_1 and nand3b_1 are written with A_N as a positive term (A_N+!B), where the kit writes !(!A_N*B), and nor2b_1 as !A*B_N. einvn_2, _4 and _8 give !A with three_state TE_B.
+- Confirmation. All 261 sensitising vectors of the 58 cells pass their short transient at a load ratio of 4 (mux4_1 64, a221oi_1 21, a22oi_1 12, the three-state cells 5 each, the rest 1 to 6).
+- Arcs. GALE writes 249 timing groups, the kit 207. Senses and timing types agree on every group that both write. All 140 differences are GALE groups that carry a when string where the kit's group for them has none: every pin of the 27 NAND, NOR, AND and OR cells, A of the six three-state cells, the data pins of mux2_1, mux2_2 and mux4_1, and pins of a21oi_1, a21oi_2, a22oi_1, a221oi_1 and o21ai_1 whose vectors the kit covers with one group. a21o_1, a21o_2, xor2_1, xnor2_1 and the inverters, buffers and delay gates differ in nothing.
+- Kit oddities (38): a default group beside conditional groups in 26 arcs; the disable group of ebufn_2, _4 and _8 and einvn_2, _4 and _8 carries transition tables equal to its delays; and the einvn cells type TE_B's groups three_state_disable_rise and three_state_enable_rise with cell_rise and rise_transition alone, so the kit has no table for the edges from high to Z and from Z to low. The arc diff compares those groups under three_state_disable and three_state_enable and lists each.
+
+Time on two cores (taskset -c 0,1, GALE_JOBS=2, an empty build folder each, alone on the machine):
+
+| command | the 12 first-release cells | the 58 cells |
+|---|---|---|
+| `gale compare-logic` (make kit-logic, IHP) | 2 s, 2 CPU s | 2 s, 2 CPU s |
+| `gale confirm` (make confirm, IHP) | 7 s, 13 CPU s | 56 s, 82 CPU s |
+| `gale compare-arcs` (make report, IHP) | 2 s, 2 CPU s | 2 s, 2 CPU s |
+
+So the 58 cells add 49 s on two cores, within the plan's row of one to two minutes. The confirmation of mux4_1's 64 vectors is one job, the longest.
+
 ## sky130 counterparts: reader, arcs and confirmation
 
 Run `gale --kit sky130hd compare-logic`, `confirm` and `compare-arcs` (part of make kit-logic, make confirm and make report) at commit d5e29d5, with the kit description kits/sky130hd.toml, corner tt (1.8 V, 25 C).
