@@ -691,7 +691,7 @@ With the second active load and make propagation, make check took 2,980 s on two
 
 ## The whole library: reader, arcs and confirmation
 
-Run `make kit-logic`, `make confirm` and `make report` on the 58 combinational cells of sg13g2_stdcell (the word whole, kits/ihp-sg13g2.toml whole_library), from the work tree that became commit WHOLECOMMIT, with the Liberty reports of an earlier build for the merges. The reports are build/reports/logic_vs_kit_ihp-sg13g2.md, confirm_ihp-sg13g2_typ.md and arcs_vs_kit_ihp-sg13g2.md.
+Run `make kit-logic`, `make confirm` and `make report` on the 58 combinational cells of sg13g2_stdcell (the word whole, kits/ihp-sg13g2.toml whole_library), from the work tree that became commit 38f0a43, with the Liberty reports of an earlier build for the merges. Each writes its report under the build folder (reports/logic_vs_kit_ihp-sg13g2.md, confirm_ihp-sg13g2_typ.md and arcs_vs_kit_ihp-sg13g2.md).
 
 - Reader. All 58 cells read. sg13g2_mux4_1 has 6 inputs, the reader's new limit, and 64 vectors. Every function and three_state string equals the kit's typ Liberty on every input vector (0 differences). nand2b_1 and nand3b_1 are written with A_N as a positive term (A_N+!B), where the kit writes !(!A_N*B), and nor2b_1 as !A*B_N. einvn_2, _4 and _8 give !A with three_state TE_B.
 - Confirmation. All 261 sensitising vectors of the 58 cells pass their short transient at a load ratio of 4 (mux4_1 64, a221oi_1 21, a22oi_1 12, the three-state cells 5 each, the rest 1 to 6).
