@@ -238,7 +238,7 @@ Review of the third release
    * - G1
      - A sweep job is one cell on one load kind, so mux4_1's 64 vectors on the active load would make one job of about 9,900 s, past the 35-minute budget of the longest chain.
      - A cell with more than 12 vectors gives one sweep job and one fit job for each related pin and load kind.
-     - Not covered yet. The issue that characterises every combinational cell of sg13g2_stdcell (steps 3 to 5) builds and times it.
+     - tests/test_cli.py (test_a_cell_of_13_vectors_sweeps_each_pin_as_a_job and test_a_cell_of_12_vectors_sweeps_as_one_job, each with the pins in both orders, test_mux4_1_sweeps_16_vectors_at_most_in_a_job, test_surfaces_fitted_in_parts_take_the_order_of_one_fit, test_longest_chain_of_a_split_cell_follows_each_part_with_its_own_fit). CI's a221oi_1 (21 vectors) runs split. The release of all 58 cells, which times mux4_1, is not run yet.
    * - G2
      - CI passes its budget once the whole library and the corners land. make check took 49.7 minutes on two cores at commit 87ee76d, and benching every pin of the library to find the lightest load costs 650 to 880 core-seconds at each corner with 58 cells (458 on sky130's 12 cells alone).
      - Each kit description names its lightest pin (kits/KIT.toml, library.lightest_pin), and every run benches that pin alone before any sweep. A run fails, naming both pins, if any pin that it benches is lighter, and `make release` benches every pin of every cell. CI's sample gives up the sky130 cells outside the decoder and the three-state design, then IHP mux2_1 and xnor2_1, which `make release` builds and the release configurations judge. The planted faults rerun only what their patches change, from the build's cache. The budget is a table of measured rows per kit.

@@ -221,14 +221,16 @@ def step_checks(kit, corner, header, logic, arcs, c_in, build, ratios):
     return extra
 
 
-def step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios, chosen=None):
+def step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios, chosen=None, three_state=True, job=None):
     """The training sweep of one load kind: one ngspice session for the combinational vectors (those chosen,
-    or all), and the three-state benches."""
-    bench = Bench(kit, corner, header, build, load)
+    or all), and the three-state benches unless three_state is false. job names the run folder (default: the
+    load kind)."""
+    bench = Bench(kit, corner, header, build, (job or load).replace(":", "_"))
     rows = []
-    if any(arc["timing_type"] == "combinational" for arc in arcs["arcs"]):
+    if any(arc["timing_type"] == "combinational" for arc in arcs["arcs"]) and (chosen is None or chosen):
         rows += bench.sweep(logic, arcs, c_in, load, bench.slews, ratios, chosen=chosen)
-    rows += bench.sweep_three_state(logic, arcs, c_in, load, ratios)
+    if three_state:
+        rows += bench.sweep_three_state(logic, arcs, c_in, load, ratios)
     return rows
 
 
@@ -263,10 +265,49 @@ def checks_job(cell, corner, c_in, build, ratios):
     return time.time() - start
 
 
-def sweep_job(cell, corner, c_in, build, load, ratios, chosen=None):
+def sweep_job(cell, corner, c_in, build, load, ratios, chosen=None, three_state=True, job=None):
     start = time.time()
     kit, header, logic, arcs = _open(cell, corner, build)
-    return step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios, chosen), time.time() - start
+    rows = step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios, chosen, three_state, job)
+    return rows, time.time() - start
+
+
+def fit_part_job(rows, build):
+    """The fit of one part of a split cell's rows: its surfaces."""
+    start = time.time()
+    return fitmod.fit_cell(rows, build / "cache" / "fit"), time.time() - start
+
+
+# A cell with more vectors than SPLIT_VECTORS sweeps and fits each related pin of each load kind as a job of its
+# own, so that mux4_1's 64 vectors make jobs of 16 (finding G1).
+SPLIT_VECTORS = 12
+
+
+def sweep_parts(arcs, load, chosen=None):
+    """The sweep jobs of one cell on one load kind, as {job name: (load, vectors or None for all, whether it runs
+    the three-state benches)}. chosen narrows the combinational vectors (the active-load sample). A cell of
+    SPLIT_VECTORS vectors or fewer has one job named by the load kind; a larger one has a job for each related
+    pin of its combinational arcs, named LOAD:PIN, the first of them with the three-state benches."""
+    if arcmod.vector_count(arcs) <= SPLIT_VECTORS:
+        return {load: (load, chosen, True)}
+    every = [(pin, number) for pin, number, _ in arcmod.combinational_vectors(arcs)]
+    pins = list(dict.fromkeys(pin for pin, _ in every))
+    parts = {}
+    for index, pin in enumerate(pins):
+        vectors = {(p, n) for p, n in every if p == pin and (chosen is None or (p, n) in chosen)}
+        if vectors or index == 0:
+            parts[f"{load}:{pin}"] = (load, vectors, index == 0)
+    return parts
+
+
+def part_order(surfaces, rows):
+    """Surfaces fitted in parts, in the order that one fit of all rows gives them."""
+    order = {}
+    for row in rows:
+        key = (row["output"], row["input"], row["timing_type"], row["vector"], row["load"])
+        order.setdefault(key, len(order))
+    return sorted(surfaces, key=lambda s: (order[(s["output"], s["input"], s["timing_type"], s["vector"], s["load"])],
+                                           benchmod.QUANTITIES_OF[s["timing_type"]].index(s["quantity"])))
 
 
 def drive_size(logic):
@@ -286,9 +327,9 @@ def training_axes(kit, cells, lightest, c_in):
     return {cell: {load: benchmod.ratio_axis(load, lowest[cell]) for load in benchmod.LOAD_KINDS} for cell in cells}
 
 
-def job_cost(kit, cell, job, axes, chosen=None):
+def job_cost(kit, cell, job, axes, chosen=None, three_state=True):
     """Relative cost of a bench job, for starting the longest first: points times devices. chosen narrows the
-    combinational vectors of the job."""
+    combinational vectors of the job, and three_state false leaves out the three-state benches."""
     logic = logicmod.derive(netmod.read_subckt(kit, cell))
     arcs = arcmod.discover(logic)
     vectors = arcmod.vector_count(arcs)
@@ -296,8 +337,11 @@ def job_cost(kit, cell, job, axes, chosen=None):
     # a pins job takes the place of the checks that follow it
     if job in ("pins", "checks"):
         return vectors * devices * 10 + len(axes["capacitor"]) * devices * 20
+    combinational = len(arcmod.combinational_vectors(arcs))
+    if not three_state:
+        vectors = combinational
     if chosen is not None:
-        vectors -= len(arcmod.combinational_vectors(arcs)) - len(chosen)
+        vectors -= combinational - len(chosen)
     load_devices = 2 if job in benchmod.ACTIVE_KINDS else 0
     return vectors * len(benchmod.SLEWS) * len(axes[job]) * (devices + load_devices)
 
@@ -376,13 +420,15 @@ def fit_job(cells, corner, c_in, lightest, build, skipped):
         rows += member
     surfaces = fitmod.fit_cell(rows, build / "cache" / "fit")
     for cell in cells:
-        logic = logics[cell]
-        fitmod.write_model(build / "models" / corner / f"{cell}.json", {
-            "cell": cell, "corner": corner, "c_in": c_in, "lightest_load_pf": lightest,
-            "family": cells if len(cells) > 1 else None,
-            "drive_size": logic["output_stage"][logic["outputs"][0]]["size"], "not_built": skipped[cell],
-            "surfaces": surfaces})
+        fitmod.write_model(build / "models" / corner / f"{cell}.json",
+                           model_entry(cell, logics[cell], corner, c_in, lightest, cells if len(cells) > 1 else None,
+                                       skipped[cell], surfaces))
     return {cell: time.time() - start for cell in cells}
+
+
+def model_entry(cell, logic, corner, c_in, lightest, family, skipped, surfaces):
+    return {"cell": cell, "corner": corner, "c_in": c_in, "lightest_load_pf": lightest, "family": family,
+            "drive_size": drive_size(logic), "not_built": skipped, "surfaces": surfaces}
 
 
 def fit_jobs(cells, kit=None):
@@ -414,11 +460,24 @@ def run(cells, corner, build, jobs, sample=None):
     groups = fit_jobs(cells, kit)
     reports, failures = {}, {}
     seconds = {cell: {"bench": 0.0, "fit": 0.0} for cell in cells}
-    rows = {cell: {load: [] for load in benchmod.LOAD_KINDS} for cell in cells}
+    arcs_of = {cell: arcmod.discover(logicmod.derive(netmod.read_subckt(kit, cell))) for cell in cells}
+    parts = {cell: {name: part for load in ("capacitor", *(benchmod.ACTIVE_KINDS if cell in sample else ()))
+                    for name, part in sweep_parts(arcs_of[cell], load,
+                                                  sample.get(cell) if load in benchmod.ACTIVE_KINDS else None).items()}
+             for cell in cells}
+    # a split cell fits each sweep job's rows as soon as that job ends, and its model is written once all end
+    split = {cell for cell in cells if any(":" in name for name in parts[cell])}
+    for group in groups:
+        if len(group) > 1 and split & set(group):
+            raise FlowError(f"the family {', '.join(group)} is fitted together, so none of its members may have more "
+                            f"than {SPLIT_VECTORS} vectors")
+    rows = {cell: {} for cell in cells}
+    surfaces = {cell: [] for cell in split}
+    fitting = {cell: set(parts[cell]) for cell in split}
     fit_total, timeline, begin = 0.0, [], time.time()
-    waiting = {cell: {"pins", "checks", "capacitor", *(benchmod.ACTIVE_KINDS if cell in sample else ())}
-               for cell in cells}
-    total = 1 + sum(len(jobs) for jobs in waiting.values()) + len(groups) + len(cells)
+    waiting = {cell: {"pins", "checks", *parts[cell]} for cell in cells}
+    total = (1 + sum(len(jobs) for jobs in waiting.values()) + len(cells)
+             + sum(len(parts[group[0]]) if group[0] in split else 1 for group in groups))
 
     def ended(cell, job, spent, error=None):
         timeline.append((cell, job, spent, time.time() - begin, error))
@@ -431,10 +490,7 @@ def run(cells, corner, build, jobs, sample=None):
         lightest, spent = first.result()
         ended(named[0], "lightest pin", spent)
         axes = training_axes(kit, cells, lightest, c_in)
-        skipped = {}
-        for cell in cells:
-            arcs = arcmod.discover(logicmod.derive(netmod.read_subckt(kit, cell)))
-            skipped[cell] = not_built(arcs, sample.get(cell), cell in sample)
+        skipped = {cell: not_built(arcs_of[cell], sample.get(cell), cell in sample) for cell in cells}
         running = {}
 
         def submit(cell, job):
@@ -443,12 +499,19 @@ def run(cells, corner, build, jobs, sample=None):
             elif job == "checks":
                 future = pool.submit(checks_job, cell, corner, c_in, build, axes[cell]["capacitor"])
             else:
-                future = pool.submit(sweep_job, cell, corner, c_in, build, job, axes[cell][job],
-                                     sample.get(cell) if job in benchmod.ACTIVE_KINDS else None)
+                load, chosen, three_state = parts[cell][job]
+                future = pool.submit(sweep_job, cell, corner, c_in, build, load, axes[cell][load], chosen, three_state,
+                                     job)
             running[future] = ("bench", cell, job)
 
+        def cost(cell, job):
+            if job == "pins":
+                return job_cost(kit, cell, job, axes[cell])
+            load, chosen, three_state = parts[cell][job]
+            return job_cost(kit, cell, load, axes[cell], chosen, three_state)
+
         bench_jobs = sorted(((cell, job) for cell in cells for job in waiting[cell] if job != "checks"),
-                            key=lambda item: (-job_cost(kit, *item, axes[item[0]], sample.get(item[0])), item))
+                            key=lambda item: (-cost(*item), item))
         for cell, job in bench_jobs:
             submit(cell, job)
 
@@ -462,6 +525,20 @@ def run(cells, corner, build, jobs, sample=None):
             return all(not waiting[cell] for cell in group) and not any(cell in failures for cell in group)
 
         started = set()
+
+        def model_of_parts(cell):
+            """A split cell's model once its benches and the fits of all its parts have ended, then its Liberty."""
+            if waiting[cell] or fitting[cell] or cell in failures or (cell,) in started:
+                return
+            started.add((cell,))
+            every = [row for name in parts[cell] for row in rows[cell][name]]
+            logic = logicmod.read_logic(build / "logic" / f"{cell}.json")
+            fitmod.write_model(build / "models" / corner / f"{cell}.json",
+                               model_entry(cell, logic, corner, c_in, lightest, None, skipped[cell],
+                                           part_order(surfaces[cell], every)))
+            rows[cell] = {}
+            running[pool.submit(liberty_cell, cell, corner, build)] = ("liberty", cell, None)
+
         while running:
             done, _ = wait(list(running), return_when=FIRST_COMPLETED)
             for future in done:
@@ -471,7 +548,8 @@ def run(cells, corner, build, jobs, sample=None):
                 try:
                     result = future.result()
                 except Exception as error:
-                    ended(cell, job if kind == "bench" else kind, None, f"{type(error).__name__}: {error}")
+                    name = job if kind == "bench" else f"fit:{job}" if kind == "fit part" else kind
+                    ended(cell, name, None, f"{type(error).__name__}: {error}")
                     for member in (job if kind == "fit" else [cell]):
                         fail(member, error)
                     continue
@@ -482,6 +560,8 @@ def run(cells, corner, build, jobs, sample=None):
                         caps, spent = result
                     else:
                         rows[cell][job], spent = result
+                        if cell in split:
+                            running[pool.submit(fit_part_job, rows[cell][job], build)] = ("fit part", cell, job)
                     seconds[cell]["bench"] += spent
                     ended(cell, job, spent)
                     if job == "pins":
@@ -497,14 +577,26 @@ def run(cells, corner, build, jobs, sample=None):
                     waiting[cell].discard(job)
                     if not waiting[cell]:
                         benchmod.write_results(build / "results" / corner / f"{cell}.csv",
-                                               [row for load in benchmod.LOAD_KINDS for row in rows[cell][load]])
-                        rows[cell] = {}
+                                               [row for name in parts[cell] for row in rows[cell][name]])
+                        if cell not in split:
+                            rows[cell] = {}
+                    if cell in split:
+                        model_of_parts(cell)
+                        continue
                     for group in groups:
                         if cell in group and tuple(group) not in started and ready(group):
                             started.add(tuple(group))
                             future = pool.submit(fit_job, group, corner, c_in, lightest, build,
                                                  {member: skipped[member] for member in group})
                             running[future] = ("fit", group[0], group)
+                elif kind == "fit part":
+                    found, spent = result
+                    surfaces[cell] += found
+                    fitting[cell].discard(job)
+                    fit_total += spent
+                    seconds[cell]["fit"] += spent
+                    ended(cell, f"fit:{job}", spent)
+                    model_of_parts(cell)
                 elif kind == "fit":
                     fit_total += max(result.values())
                     ended(", ".join(job), "fit", max(result.values()))
@@ -547,27 +639,35 @@ def _worst_fit(report, load):
 
 
 def job_seconds(timeline):
-    """Core-seconds of the jobs that ended, by kind of job."""
+    """Core-seconds of the jobs that ended, by kind of job: the parts of a split cell's sweeps and fits count
+    under their load kind and under fit."""
     totals = {}
     for _, job, spent, _, error in timeline:
         if error is None:
-            totals[job] = totals.get(job, 0.0) + spent
+            kind = job.split(":")[0]
+            totals[kind] = totals.get(kind, 0.0) + spent
     return totals
 
 
 def longest_chain(timeline, groups):
     """The fit group whose slowest bench job, fit and slowest Liberty job take longest one after the other:
-    (seconds, group, slowest bench job, its seconds, fit seconds, Liberty seconds)."""
+    (seconds, group, slowest bench job, its seconds, fit seconds, Liberty seconds). A split cell's sweep part
+    is followed by the fit of its own rows."""
+    spent = {(cell, job): seconds for cell, job, seconds, _, error in timeline if error is None}
     chains = []
     for group in groups:
-        spent = {(cell, job): seconds for cell, job, seconds, _, error in timeline if error is None}
-        benches = [(spent[cell, job], f"{cell} {job}") for cell in group for job in ("checks", *benchmod.LOAD_KINDS)
-                   if (cell, job) in spent]
-        fit = spent.get((", ".join(group), "fit"))
+        benches, fit = [], spent.get((", ".join(group), "fit"))
+        for cell, job in spent:
+            if cell not in group or not (job == "checks" or job.split(":")[0] in benchmod.LOAD_KINDS):
+                continue
+            own_fit = spent.get((cell, f"fit:{job}"), 0.0) if ":" in job else 0.0
+            benches.append((spent[cell, job] + own_fit, spent[cell, job], own_fit, f"{cell} {job}"))
+        parts = any(own_fit for _, _, own_fit, _ in benches)
         liberty = [spent[cell, "liberty"] for cell in group if (cell, "liberty") in spent]
-        if not benches or fit is None or not liberty:
+        if not benches or (fit is None and not parts) or not liberty:
             continue
-        bench_seconds, bench_job = max(benches)
+        _, bench_seconds, own_fit, bench_job = max(benches)
+        fit = own_fit if fit is None else fit
         chains.append((bench_seconds + fit + max(liberty), group, bench_job, bench_seconds, fit, max(liberty)))
     if not chains:
         raise FlowError("no fit group ran its benches, its fit and its Liberty")

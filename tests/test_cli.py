@@ -177,6 +177,60 @@ def test_sample_narrows_the_job_cost():
     assert flow.job_cost(kit, "sg13g2_o21ai_1", "active", axes, {("A1", 0), ("A2", 0), ("B1", 0)}) == whole * 3 / 5
 
 
+def case_arcs(counts):
+    """Made-up arcs of one output with the given number of combinational vectors for each pin, in that order."""
+    arcs = []
+    for pin, count in counts:
+        vectors = [{"side": {"S": number}, "sense": "positive_unate", "when": f"S{number}"} for number in range(count)]
+        arcs.append({"output": "Y", "input": pin, "timing_type": "combinational", "timing_sense": "positive_unate",
+                     "vectors": vectors})
+    return {"cell": "case_split", "arcs": arcs}
+
+
+@pytest.mark.parametrize("counts", [[("A", 7), ("B", 6)], [("B", 6), ("A", 7)]])
+def test_a_cell_of_13_vectors_sweeps_each_pin_as_a_job(counts):
+    parts = flow.sweep_parts(case_arcs(counts), "capacitor")
+    assert list(parts) == [f"capacitor:{pin}" for pin, _ in counts]
+    first = counts[0][0]
+    for pin, count in counts:
+        load, chosen, three_state = parts[f"capacitor:{pin}"]
+        assert load == "capacitor" and chosen == {(pin, number) for number in range(count)}
+        assert three_state == (pin == first)
+    # the active-load sample narrows each part
+    parts = flow.sweep_parts(case_arcs(counts), "active", {("A", 0), ("B", 5)})
+    assert {name: part[1] for name, part in parts.items()} == {"active:A": {("A", 0)}, "active:B": {("B", 5)}}
+
+
+@pytest.mark.parametrize("counts", [[("A", 7), ("B", 5)], [("B", 5), ("A", 7)]])
+def test_a_cell_of_12_vectors_sweeps_as_one_job(counts):
+    assert flow.sweep_parts(case_arcs(counts), "capacitor") == {"capacitor": ("capacitor", None, True)}
+    assert flow.sweep_parts(case_arcs(counts), "active", {("A", 0), ("B", 1)}) == {
+        "active": ("active", {("A", 0), ("B", 1)}, True)}
+
+
+def test_mux4_1_sweeps_16_vectors_at_most_in_a_job():
+    kit = open_kit()
+    arcs = discover(derive(read_subckt(kit, "sg13g2_mux4_1")))
+    parts = flow.sweep_parts(arcs, "active_fo1")
+    assert {name: len(part[1]) for name, part in parts.items()} == {
+        "active_fo1:A0": 8, "active_fo1:A1": 8, "active_fo1:A2": 8, "active_fo1:A3": 8, "active_fo1:S0": 16,
+        "active_fo1:S1": 16}
+    axes = {load: ratio_axis(load, 0.5) for load in ("capacitor", "active_fo1")}
+    whole = flow.job_cost(kit, "sg13g2_mux4_1", "active_fo1", axes)
+    assert flow.job_cost(kit, "sg13g2_mux4_1", "active_fo1", axes, parts["active_fo1:S0"][1], False) == whole / 4
+
+
+def test_surfaces_fitted_in_parts_take_the_order_of_one_fit():
+    rows = [{"output": "Y", "input": pin, "timing_type": "combinational", "vector": vector, "load": load}
+            for load in ("capacitor", "active") for pin, vector in (("A", 0), ("A", 1), ("B", 0))]
+    quantities = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    whole = [{**{key: row[key] for key in ("output", "input", "timing_type", "vector", "load")}, "quantity": quantity}
+             for row in rows for quantity in quantities]
+    parts = ([s for s in whole if s["input"] == "B"][::-1] + [s for s in whole if s["input"] == "A"])
+    assert flow.part_order(parts, rows) == whole
+    assert flow.part_order(parts[::-1], rows) == whole
+
+
 # JOB TIMES
 
 def timeline(order):
@@ -206,6 +260,25 @@ def test_longest_chain_in_both_orders():
         chain = flow.longest_chain(timeline(order), group_order)
         # nand2_1: active 45 + fit 30 + Liberty 4 = 79 against buf_1's 50 + 10 + 5 = 65
         assert chain == (79.0, ["sg13g2_nand2_1"], "sg13g2_nand2_1 active", 45.0, 30.0, 4.0)
+
+
+def split_timeline(order):
+    rows = {"a sweep": ("case_mux", "capacitor:A", 40.0, 40.0, None),
+            "a fit": ("case_mux", "fit:capacitor:A", 30.0, 70.0, None),
+            "b sweep": ("case_mux", "capacitor:B", 50.0, 50.0, None),
+            "b fit": ("case_mux", "fit:capacitor:B", 5.0, 55.0, None),
+            "checks": ("case_mux", "checks", 60.0, 60.0, None),
+            "liberty": ("case_mux", "liberty", 8.0, 80.0, None)}
+    return [rows[name] for name in order]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_longest_chain_of_a_split_cell_follows_each_part_with_its_own_fit(reverse):
+    order = ["a sweep", "a fit", "b sweep", "b fit", "checks", "liberty"]
+    entries = split_timeline(order[::-1] if reverse else order)
+    # A: 40 + 30 = 70 against B's 50 + 5 and the checks' 60; then the Liberty's 8
+    assert flow.longest_chain(entries, [["case_mux"]]) == (78.0, ["case_mux"], "case_mux capacitor:A", 40.0, 30.0, 8.0)
+    assert flow.job_seconds(entries) == {"capacitor": 90.0, "fit": 35.0, "checks": 60.0, "liberty": 8.0}
 
 
 def test_longest_chain_needs_a_whole_chain():

@@ -66,7 +66,7 @@ Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, mo
 
 Each cell file declares a template for each related pin and table (cell_rise, rise_transition, cell_fall, fall_transition), grown one point at a time from 5 by 5 until its tables interpolate the model within 1.5 % or 0.6 ps. The survey reads every interval at its geometric middle and 15 evenly spaced points, along both edges and across each cell, and a removal pass then takes out each point that its template can do without. Index values are placed where 4 significant digits write them exactly, so the tables are evaluated at the written index. Table values carry 4 significant digits but never finer than 0.1 ps, and the survey reads them as written. Templates with the same indices are declared once, and template names leave out the kit's cell prefix or suffix (kits/KIT.toml, library.cell_affixes). A cell that misses within 50 KB tries each table's own allowance (what the 5 % or 2 ps bound leaves after its in-sample fit error, the step share and a margin, at most twice the fixed share), then merged vectors of one pin, and is left out if all three miss. build/reports/liberty_typ_CELL.json gives each remedy tried with its size, its worst share and the worst share read again at 32 steps of every interval. `.venv/bin/python doc/tools/liberty_savings.py CELL... [--steps N...]` gives the bytes of a cell's Liberty as each saving is added in turn.
 
-Each cell gives the pool its checks (confirmation, pin capacitance, step error, three-state second measures) and one ngspice session for each load kind that it runs. The costliest jobs start first. A cell's fit starts when its own jobs end. Each job prints a line as it ends, with its seconds and the count of jobs done and left, and the run summary lists every job with its time, the core-seconds of each kind of job and the longest chain. Each job has its own run folder, build/runs/CELL/JOB/. A vector subset that leaves an input pin or one sense of a pin without a vector stops the run with the pin's name, as does a cell that is not in the kit.
+Each cell gives the pool its checks (confirmation, pin capacitance, step error, three-state second measures) and one ngspice session for each load kind that it runs. A cell with more than 12 vectors (a221oi_1 with 21, mux4_1 with 64) gives one session for each related pin and load kind instead, named LOAD:PIN in the run summary, and each is fitted as soon as it ends. The costliest jobs start first. A cell's fit starts when its own jobs end. Each job prints a line as it ends, with its seconds and the count of jobs done and left, and the run summary lists every job with its time, the core-seconds of each kind of job and the longest chain. Each job has its own run folder, build/runs/CELL/JOB/. A vector subset that leaves an input pin or one sense of a pin without a vector stops the run with the pin's name, as does a cell that is not in the kit.
 
 ## Measures
 

@@ -206,6 +206,19 @@ The cells that left CI were built again in the same clone after the run, on the 
 
 The second timed run, CI on two cores beside `make release` on the other six, was not made: the run alone took two hours of a five-hour session, and a release build of the three kits takes longer.
 
+### Sweeps split by pin
+
+A cell with more than 12 vectors sweeps and fits each related pin of each load kind as a job of its own (finding G1). In CI that is a221oi_1 with 21 vectors. Run: `GALE_BUILD=/tmp/split GALE_JOBS=6 taskset -c 2-7 gale run --active "" sg13g2_a221oi_1`, with the bench cache of the CI run of commit 38f0a43 (so the pins, the checks and the lightest pin came from it) and with that CI run and a two-core CI run still on the machine.
+
+| job | seconds |
+|---|---|
+| capacitor:A1, A2, B1, B2 (4 vectors each) | 125, 134, 120, 132 |
+| capacitor:C1 (5 vectors) | 332 |
+| fits of the five parts | 19, 7, 31, 8, 61 |
+| Liberty | 219 |
+
+The results, the model and the Liberty cell file came out byte for byte those of the unsplit run in that CI build, whose single capacitor job took 488 s. The longest chain went from 761 s (capacitor 488, fit 90, Liberty 184) to 612 s (capacitor:C1 332, its fit 61, Liberty 219), and the sweeps took 844 core-seconds where the one job took 488, on a machine that the two CI runs shared.
+
 ## CI sample and release build at commit ffd8698
 
 Runs at commit ffd8698, started together on one machine: `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone (the CI run), and `GALE_JOBS=6 taskset -c 2-7 make release` on another clean clone (the release build). Each shared the machine with the other, so neither time is a quiet figure.
