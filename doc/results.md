@@ -208,7 +208,7 @@ The second timed run, CI on two cores beside `make release` on the other six, wa
 
 ### Sweeps split by pin
 
-A cell with more than 12 vectors sweeps and fits each related pin of each load kind as a job of its own (finding G1). In CI that is a221oi_1 with 21 vectors. Run: `GALE_BUILD=/tmp/split GALE_JOBS=6 taskset -c 2-7 gale run --active "" sg13g2_a221oi_1`, with the bench cache of the CI run of commit 38f0a43 (so the pins, the checks and the lightest pin came from it) and with that CI run and a two-core CI run still on the machine.
+A cell with more than 12 vectors sweeps and fits each related pin of each load kind as a job of its own (finding G1). In CI that is a221oi_1 with 21 vectors. Run: `GALE_BUILD=/tmp/split GALE_JOBS=6 taskset -c 2-7 gale run --active "" sg13g2_a221oi_1`, with the bench cache of the CI run of commit 0dd44de (so the pins, the checks and the lightest pin came from it) and with that CI run and a two-core CI run still on the machine.
 
 | job | seconds |
 |---|---|
