@@ -721,6 +721,31 @@ Time on two cores (taskset -c 0,1, GALE_JOBS=2, an empty build folder each, alon
 
 So the 58 cells add 49 s on two cores, within the plan's row of one to two minutes. The confirmation of mux4_1's 64 vectors is one job, the longest.
 
+## Twelve more cells on the capacitor load (a trial)
+
+Before the release of the whole library, we ran 12 of the 46 cells that no configuration builds yet through steps 3 to 5 on the capacitor load, one or two of each new form of the plan: multi-stage cells (and2_1, or2_1, a21o_1), an inverted input (nand2b_1), large drives (inv_16, buf_16), a delay gate (dlygate4sd3_1), a complex gate (a22oi_1), a four-input NOR, XOR, and two three-state cells (ebufn_8, einvn_2). Run, in a clone of commit d3c6a49 whose kit description names sg13g2_dlygate4sd1_1 A as the lightest pin (1.164 fF, against sg13g2_buf_1 A's 1.922 fF): `GALE_BUILD=/tmp/trial GALE_JOBS=2 taskset -c 5,6 gale run --active "" CELL...`, then the 12 merged into one library and judged with `signoff run` on a configuration of that clone that includes signoff/gale.limits.toml and lists the 12 cells. Two CI runs shared the machine. This is neither the release nor a configuration of the project, so the 12 stay in signoff/pending.
+
+| cell | vectors | grids | bytes | fit worst in-sample | signoff arcs items passed | worst item |
+|---|---|---|---|---|---|---|
+| a21o_1 | 5 | 12, largest 6x9 | 12,960 | 4.72 % / 0.93 ps (B1 fall_transition) | 40 of 40 | -1.42 % (slew B1-X when !A1&A2, rise) |
+| a22oi_1 | 12 | 16, largest 12x13 | 48,331 | 1.99 % / 1.01 ps (B1 fall_transition) | 96 of 96 | +1.39 % (slew A1-Y when A2&!B1&!B2, rise, between) |
+| and2_1 | 2 | 8, largest 9x5 | 6,226 | 4.22 % / 0.92 ps (A rise_transition) | 16 of 16 | -0.96 % (delay B-X when A, rise, between) |
+| buf_16 | 1 | 4, largest 10x7 | 4,766 | 6.41 % / 0.93 ps (A fall_transition) | 8 of 8 | -2.46 % (slew A-X, rise, between) |
+| dlygate4sd3_1 | 1 | 4, largest 5x6 | 3,317 | 1.58 % / 5.50 ps (A cell_fall) | 8 of 8 | -1.04 % (slew A-X, fall, between) |
+| inv_16 | 1 | 4, largest 15x14 | 8,919 | 1.95 % / 1.44 ps (A cell_fall) | 8 of 8 | -1.16 % (slew A-Y, rise, between) |
+| nand2b_1 | 2 | 8, largest 14x12 | 9,326 | 1.77 % / 1.11 ps (B fall_transition) | 16 of 16 | +1.43 % (slew B-Y when !A_N, fall) |
+| nor4_1 | 4 | 16, largest 13x13 | 19,127 | 1.95 % / 1.88 ps (B rise_transition) | 32 of 32 | -1.57 % (slew C-Y when !A&!B&!D, fall, between) |
+| or2_1 | 2 | 8, largest 7x6 | 6,532 | 4.44 % / 0.94 ps (B fall_transition) | 16 of 16 | -1.23 % (slew A-X when !B, fall, between) |
+| xor2_1 | 4 | 8, largest 10x13 | 15,868 | 1.99 % / 1.10 ps (B rise_transition) | 32 of 32 | +1.74 % (slew B-X when A, fall, between) |
+| ebufn_8 | 5 | 8, largest 15x15 | 15,062 | 4.58 % / 1.28 ps (TE_B cell_fall) | 0 of 16 | -46.06 % (slew TE_B-Z, rise, between) |
+| einvn_2 | 5 | 8, largest 14x13 | 17,348 | 3.16 % / 0.99 ps (TE_B cell_fall) | 6 of 16 | -45.34 % (slew TE_B-Z, fall, between) |
+
+- Every table met its interpolation share within 50 KB with grids of its own, and every fit met its in-sample target (2 % or 1 ps, whichever is larger). signoff's logic, liberty and reference checks passed on all 12.
+- The ten cells without a three-state output passed all 240 of their signoff arcs items, the worst at 2.46 %.
+- Every failing item of ebufn_8 and einvn_2 is a table of Z, and the library's value is the lower one in each, as for ebufn_2, whose 'tool:' rows give the cause: signoff simulates the index value as the external capacitor, while the library indexes Z's tables by the external capacitor plus Z's own capacitance (plan finding R7). Their own figures at signoff's loads are not measured yet, so these two would come in with 'tool:' rows and a path of their own (finding G4).
+- dlygate4sd3_1 takes 0.33 ns at the fastest slew and lightest load and 1.65 ns at 1.2 ns and h = 100. Every crossing fell inside the sweep's stop bound, which is 10 times the window, so 10 ns after the ramp at the first point of each slew, and 10 times the previous point's delay or slew after that (STOP_BOUND in gale/bench.py). The first window of 1 ns therefore needs no value from the confirmation transient, and a crossing past the bound stays an error.
+- The run took 1,166 s on two shared cores: 1,477 core-seconds of capacitor sweeps, 269 of checks, 151 of pins, 188 of fits and 177 of Liberty. The longest chain was a22oi_1 (capacitor 312 s, fit 86 s, Liberty 74 s).
+
 ## sky130 counterparts: reader, arcs and confirmation
 
 Run `gale --kit sky130hd compare-logic`, `confirm` and `compare-arcs` (part of make kit-logic, make confirm and make report) at commit d5e29d5, with the kit description kits/sky130hd.toml, corner tt (1.8 V, 25 C).
