@@ -242,7 +242,7 @@ Review of the third release
    * - G2
      - CI passes its budget once the whole library and the corners land. make check took 49.7 minutes on two cores at commit 87ee76d, and benching every pin of the library to find the lightest load costs 650 to 880 core-seconds at each corner with 58 cells (458 on sky130's 12 cells alone).
      - Each kit description names its lightest pin (kits/KIT.toml, library.lightest_pin), and every run benches that pin alone before any sweep. A run fails, naming both pins, if any pin that it benches is lighter, and `make release` benches every pin of every cell. CI's sample gives up the sky130 cells outside the decoder and the three-state design, then IHP mux2_1 and xnor2_1, which `make release` builds and the release configurations judge. The planted faults rerun only what their patches change, from the build's cache. The budget is a table of measured rows per kit.
-     - tests/test_cli.py (test_a_pin_lighter_than_the_named_one_fails_in_both_orders, test_a_pin_as_light_as_the_named_one_passes, test_run_stops_on_a_bad_named_pin_before_any_simulation) and tests/test_kit.py (test_a_garbled_lightest_pin_is_named). The CI run alone on two cores at commit 05033ee (doc/results.md, CI sample and budget) benched the named pin first on each kit and gave the budget's rows. It took 120 minutes, so the 45-minute rule is not met, and the miss stands in signoff/pending as ci:two-core-time. make kit-logic, make confirm and make report on all 58 combinational cells of sg13g2_stdcell add 49 s on two cores to what the 12 first-release cells took (doc/results.md, The whole library: reader, arcs and confirmation). The extra corner's CI sample comes with the corners issue.
+     - tests/test_cli.py (test_a_pin_lighter_than_the_named_one_fails_in_both_orders, test_a_pin_as_light_as_the_named_one_passes, test_run_stops_on_a_bad_named_pin_before_any_simulation) and tests/test_kit.py (test_a_garbled_lightest_pin_is_named). The CI run alone on two cores at commit 05033ee (doc/results.md, CI sample and budget) benched the named pin first on each kit and gave the budget's rows. It took 120 minutes, so the 45-minute rule is not met, and the miss stands in signoff/pending as ci:two-core-time. make kit-logic, make confirm and make report on all 58 combinational cells of sg13g2_stdcell add 49 s on two cores to what the 12 first-release cells took, and CI with them took 5,910 s of make check on two cores at commit 0dd44de while other runs shared the machine (doc/results.md, The whole library: reader, arcs and confirmation). The extra corner's CI sample comes with the corners issue.
    * - G3
      - A Dask worker that dies has its job started again on another worker, up to distributed.scheduler.allowed-failures times, while the dead worker's ngspice may still write the same run folder.
      - The flow refuses a scheduler whose allowed-failures is not 0, and each attempt of a job has a run folder of its own.

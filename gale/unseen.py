@@ -63,6 +63,24 @@ def draw(groups, seed=SEED, slews=SLEWS):
     return rows
 
 
+def keep_drawn(drawn, held):
+    """Points drawn for every cell, with the points of each cell that an earlier file held (held, rows as
+    read_points gives them) in place of the new draw, so that a cell's points never change once drawn. A cell
+    of the earlier file that the draw does not hold fails."""
+    kept = {row["cell"] for row in held}
+    strays = sorted(kept - {row["cell"] for row in drawn})
+    if strays:
+        raise UnseenError(f"the points file holds {', '.join(strays)}, which the draw does not")
+    rows, placed = [], set()
+    for row in drawn:
+        if row["cell"] not in kept:
+            rows.append(row)
+        elif row["cell"] not in placed:
+            placed.add(row["cell"])
+            rows += [entry for entry in held if entry["cell"] == row["cell"]]
+    return rows
+
+
 def write_points(path, rows, header):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

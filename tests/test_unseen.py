@@ -51,6 +51,21 @@ def test_draw_keeps_the_first_release_points_beside_active_fo1(monkeypatch):
     assert sum(row["load"] == "active_fo1" for row in every) == 2 * unseen.POINTS
 
 
+def test_points_once_drawn_are_kept_and_a_new_cell_is_drawn():
+    groups = [("cell_a", "Y", "A", "combinational", 0, 1.86, 0.002, 0.5, AXES),
+              ("cell_b", "Y", "A", "combinational", 0, 1.86, 0.002, 0.5, AXES)]
+    held = [{**row, "slew": 0.5} for row in unseen.draw(groups[:1])]
+    rows = unseen.keep_drawn(unseen.draw(groups), held)
+    assert [row for row in rows if row["cell"] == "cell_a"] == held
+    assert [row for row in rows if row["cell"] == "cell_b"] == [row for row in unseen.draw(groups)
+                                                                if row["cell"] == "cell_b"]
+    # the held cell keeps its place in the order of the draw, whichever comes first
+    rows = unseen.keep_drawn(unseen.draw(groups[::-1]), held)
+    assert rows[0]["cell"] == "cell_b" and rows[-1] == held[-1]
+    with pytest.raises(unseen.UnseenError, match="holds cell_a, which the draw does not"):
+        unseen.keep_drawn(unseen.draw(groups[1:]), held)
+
+
 def test_draw_refuses_a_load_below_the_axis():
     with pytest.raises(unseen.UnseenError, match="below its capacitor training axis"):
         unseen.draw([("cell", "Y", "A", "combinational", 0, 1.86, 0.002, 0.3, AXES)])

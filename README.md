@@ -50,6 +50,7 @@ The reader takes up to 6 inputs (sg13g2_mux4_1 has 64 vectors). A cell with more
 | make paths | the decoder, light_load, ebufn, ebufn_bus and a221oi designs of each kit in OpenSTA with GALE's Liberty against ngspice on the kit's cells. Each path has one input switching on its own edge with its own transition, and OpenSTA holds every other input by case analysis with the arcs of the held cell pins turned off, as ngspice runs it. A path more than 10 % from ngspice fails it, and a design whose cell the library left out, or whose pin the kit's cell lacks, is named as not timed. Report: build/reports/paths_TAG.md |
 | make propagation | GALE's own propagation of arrival and slew on its active-load models at k_sr 0, 0.5 and 1, beside OpenSTA with GALE's Liberty and beside ngspice, on the decoder and a two-bit ripple-carry adder (rtl/adder.v) mapped by Yosys onto each kit's library. It times the stated input events of tests/cases/events_decoder.csv and events_adder.csv, where two inputs of a gate switch with different arrivals and slews, and the critical path that OpenSTA reports to each output edge. A critical path more than 10 % from ngspice at any k_sr fails it. Report: build/reports/propagation_TAG.md |
 | .venv/bin/gale propagate DESIGN --ksr K | GALE's arrival and slew at every output of the decoder or the adder for each stated event, at one k_sr |
+| .venv/bin/gale unseen-points | draws the kit's unseen points (12 a vector and load kind, fixed seed) into the file that its description names, for the first release's cells. The points of a cell that the file already holds are kept as drawn |
 | make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |
 | make confirm | every sensitising vector of the 58 combinational cells of sg13g2_stdcell and of the first release's sky130 and ASAP7 counterparts through a short transient |
 | make kit-logic, make report | functions on every input vector, and arcs, senses and when strings, against each kit's Liberty, for the same cells. make report prints every difference and every oddity of the kit's own groups, and lists the timing groups that make lib merged, so it runs after it |

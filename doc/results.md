@@ -648,6 +648,21 @@ The run took 1,185 s of wall time on eight cores, with 2,707 core-seconds of job
 
 The CI run of commit 16ef311 (`env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone) passed with rc 0, and make check took 1,532 s (25.5 minutes) for the three kits. Other runs shared the machine on other cores for about 2 of those minutes. The ASAP7 `gale run` took 340 s of wall time on the two cores, with 671 core-seconds of jobs (active 258, capacitor 150, pins 169, checks 76, fits 16). signoff/gale-asap7.toml on the eight cells of the sample ended in SIGNOFF PASS: liberty 28 of 28, logic 8 of 8, arcs 112 of 112 and reference 1 of 1, with a kit median of 2.95 %. make unseen judged 1,200 ASAP7 entries with none failed, worst 0.44 of the bound (OAI21xp5), and make paths gave the figures above.
 
+### Why BUFx2's active sweeps are slow
+
+BUFx2_ASAP7_75t_R's active sweep took 1,109 core-seconds on a quiet machine against INVx8's 137, and its active_fo1 sweep 3,189 s beside a CI run. A study on its own decks, cut to the 5 ps slew over every load ratio and run with ngspice's `rusage` after each transient (one core, shared machine), found the cause in the edges that start with A low:
+
+| transient, active load, 5 ps | accepted steps | rejected steps | iterations | CPU s |
+|---|---|---|---|---|
+| BUFx2, A rising | 807 | 197 | 21,700 | 2.30 |
+| BUFx2, A falling | 270 | 0 | 629 | 0.10 |
+| INVx8, A rising | 500 | 0 | 1,073 | 0.32 |
+| INVx8, A falling | 515 | 0 | 1,106 | 0.30 |
+
+- With A held low before the ramp, BUFx2 took 16 iterations a step against INVx8's 2. The supply current (0.29 nA) and the current into A (1.6 pA) move by 10 to 30 pA from step to step, past ngspice's branch-current tolerance (reltol times the current plus abstol, about 1.3 pA here), so Newton fails and the step is cut. One active_fo1 point (h = 0.83, A rising) took 916 s with 59,931 rejected steps in 125 ps.
+- The load inverter is not the cause: a 3 fF capacitor in its place was slower still. Each of abstol = 1e-10, VSS tied to ground without its source, or gidlmod = 0 in the models brought BUFx2 to 2 iterations a step.
+- abstol = 1e-10 in the kit's options is not taken. With it, BUFx2's sweeps took 108 s (active) and 100 s (active_fo1), its capacitor sweep 46 s and its checks 15 s (181 and 122 s in the CI run of commit 0dd44de), and the cut decks' delays and slews moved by 0.11 % at most. But in a build of the ASAP7 CI sample with it (`GALE_BUILD=/tmp/afix gale --kit asap7 run`, two shared cores), OAI21xp5's active sweep stopped at vector 2 (B), 5 ps, after h = 6.8: the transient and its retry with a five times finer cap both ended with "Timestep too small" at 0.1 ps on the internal node n_m0_d, so its measures failed. abstol = 1e-11 still left 532 rejected steps on BUFx2. The release time of ASAP7 therefore keeps BUFx2's sweeps as its longest jobs until a setting is found that serves both cells.
+
 ## GALE's own propagation
 
 Run: make propagation in the CI run of commit 87ee76d (`env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone), written to build/reports/propagation_typ.md, propagation_sky130hd_tt.md and propagation_asap7_tt.md. Yosys maps rtl/decoder.v and rtl/adder.v (a two-bit ripple-carry adder, whose carry reconverges with the operands in the upper sum bit) onto each kit's library, on the cells that the build holds on both active loads. Each output drives the kit's inv_4 counterpart. GALE propagates arrival and slew on its active-load models at k_sr = 0, 0.5 and 1 (finding T1), OpenSTA times the same events with GALE's Liberty, and ngspice runs them on the kit's cell netlists. A critical path is the latest path that OpenSTA reports to an output edge with every input at 0.1 ns (stretched onto the kit's span), timed with that input alone switching and the others held at the first side levels that give the edges. The specification's 10 % bound applies to GALE's arrival at every k_sr on every critical path.
@@ -721,6 +736,8 @@ Time on two cores (taskset -c 0,1, GALE_JOBS=2, an empty build folder each, alon
 
 So the 58 cells add 49 s on two cores, within the plan's row of one to two minutes. The confirmation of mux4_1's 64 vectors is one job, the longest.
 
+The whole of CI on two cores: `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 0dd44de passed (rc 0), and make check took 5,910 s, 98.5 minutes. It was not alone: a six-core CI run of the same commit, the trial runs below and a one-core study shared the machine's other six cores. In it `gale confirm` took 46 s (71 CPU s) on IHP's 58 cells, compare-logic 3 s and compare-arcs 2 s. The run misses the plan's 45 minutes and the specification's 60, as the one alone at commit 05033ee did (7,185 s), and the miss stays in signoff/pending as ci:two-core-time.
+
 ## Twelve more cells on the capacitor load (a trial)
 
 Before the release of the whole library, we ran 12 of the 46 cells that no configuration builds yet through steps 3 to 5 on the capacitor load, one or two of each new form of the plan: multi-stage cells (and2_1, or2_1, a21o_1), an inverted input (nand2b_1), large drives (inv_16, buf_16), a delay gate (dlygate4sd3_1), a complex gate (a22oi_1), a four-input NOR, XOR, and two three-state cells (ebufn_8, einvn_2). Run, in a clone of commit d3c6a49 whose kit description names sg13g2_dlygate4sd1_1 A as the lightest pin (1.164 fF, against sg13g2_buf_1 A's 1.922 fF): `GALE_BUILD=/tmp/trial GALE_JOBS=2 taskset -c 5,6 gale run --active "" CELL...`, then the 12 merged into one library and judged with `signoff run` on a configuration of that clone that includes signoff/gale.limits.toml and lists the 12 cells. Two CI runs shared the machine. This is neither the release nor a configuration of the project, so the 12 stay in signoff/pending.
@@ -745,6 +762,7 @@ Before the release of the whole library, we ran 12 of the 46 cells that no confi
 - Every failing item of ebufn_8 and einvn_2 is a table of Z, and the library's value is the lower one in each, as for ebufn_2, whose 'tool:' rows give the cause: signoff simulates the index value as the external capacitor, while the library indexes Z's tables by the external capacitor plus Z's own capacitance (plan finding R7). Their own figures at signoff's loads are not measured yet, so these two would come in with 'tool:' rows and a path of their own (finding G4).
 - dlygate4sd3_1 takes 0.33 ns at the fastest slew and lightest load and 1.65 ns at 1.2 ns and h = 100. Every crossing fell inside the sweep's stop bound, which is 10 times the window, so 10 ns after the ramp at the first point of each slew, and 10 times the previous point's delay or slew after that (STOP_BOUND in gale/bench.py). The first window of 1 ns therefore needs no value from the confirmation transient, and a crossing past the bound stays an error.
 - The run took 1,166 s on two shared cores: 1,477 core-seconds of capacitor sweeps, 269 of checks, 151 of pins, 188 of fits and 177 of Liberty. The longest chain was a22oi_1 (capacitor 312 s, fit 86 s, Liberty 74 s).
+- The lighter named pin lowers the start of every load axis and index_2 from 1.922 to 1.164 fF, which costs the CI sample's cells bytes. Run again in the same clone on the capacitor load, o21ai_1 came to 26,050 bytes (25,522 with buf_1 A named) and a221oi_1 to 52,448 with its merged timing groups (49,087), past the 50 KB of a cell file. So naming sg13g2_dlygate4sd1_1 A, which the release of the whole library needs, would leave a221oi_1 out of the IHP library again until the writer saves about 2.5 KB more.
 
 ## sky130 counterparts: reader, arcs and confirmation
 
