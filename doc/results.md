@@ -738,9 +738,9 @@ So the 58 cells add 49 s on two cores, within the plan's row of one to two minut
 
 The whole of CI on two cores: `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 0dd44de passed (rc 0), and make check took 5,910 s, 98.5 minutes. It was not alone: a six-core CI run of the same commit, the trial runs below and a one-core study shared the machine's other six cores. In it `gale confirm` took 46 s (71 CPU s) on IHP's 58 cells, compare-logic 3 s and compare-arcs 2 s. The run misses the plan's 45 minutes and the specification's 60, as the one alone at commit 05033ee did (7,185 s), and the miss stays in signoff/pending as ci:two-core-time.
 
-## Twelve more cells on the capacitor load (a trial)
+## Twenty-six more cells on the capacitor load (a trial)
 
-Before the release of the whole library, we ran 12 of the 46 cells that no configuration builds yet through steps 3 to 5 on the capacitor load, one or two of each new form of the plan: multi-stage cells (and2_1, or2_1, a21o_1), an inverted input (nand2b_1), large drives (inv_16, buf_16), a delay gate (dlygate4sd3_1), a complex gate (a22oi_1), a four-input NOR, XOR, and two three-state cells (ebufn_8, einvn_2). Run, in a clone of commit d3c6a49 whose kit description names sg13g2_dlygate4sd1_1 A as the lightest pin (1.164 fF, against sg13g2_buf_1 A's 1.922 fF): `GALE_BUILD=/tmp/trial GALE_JOBS=2 taskset -c 5,6 gale run --active "" CELL...`, then the 12 merged into one library and judged with `signoff run` on a configuration of that clone that includes signoff/gale.limits.toml and lists the 12 cells. Two CI runs shared the machine. This is neither the release nor a configuration of the project, so the 12 stay in signoff/pending.
+Before the release of the whole library, we ran 26 of the 46 cells that no configuration builds yet through steps 3 to 5 on the capacitor load, in two batches. The first holds one or two of each new form of the plan: multi-stage cells (and2_1, or2_1, a21o_1), an inverted input (nand2b_1), large drives (inv_16, buf_16), a delay gate (dlygate4sd3_1), a complex gate (a22oi_1), a four-input NOR, XOR, and two three-state cells (ebufn_8, einvn_2). The second holds three- and four-input gates, inverted inputs of NAND3 and NOR2, a21oi_1, mux2_2, dlygate4sd1_1, buf_8 and einvn_8. Run, in a clone of commit d3c6a49 whose kit description names sg13g2_dlygate4sd1_1 A as the lightest pin (1.164 fF, against sg13g2_buf_1 A's 1.922 fF): `GALE_BUILD=/tmp/trial GALE_JOBS=2 taskset -c 5,6 gale run --active "" CELL...` (the second batch on cores 0 and 1), then each batch merged into one library and judged with `signoff run` on a configuration of that clone that includes signoff/gale.limits.toml and lists the batch. CI runs shared the machine. This is neither the release nor a configuration of the project, so the 26 stay in signoff/pending.
 
 | cell | vectors | grids | bytes | fit worst in-sample | signoff arcs items passed | worst item |
 |---|---|---|---|---|---|---|
@@ -756,12 +756,27 @@ Before the release of the whole library, we ran 12 of the 46 cells that no confi
 | xor2_1 | 4 | 8, largest 10x13 | 15,868 | 1.99 % / 1.10 ps (B rise_transition) | 32 of 32 | +1.74 % (slew B-X when A, fall, between) |
 | ebufn_8 | 5 | 8, largest 15x15 | 15,062 | 4.58 % / 1.28 ps (TE_B cell_fall) | 0 of 16 | -46.06 % (slew TE_B-Z, rise, between) |
 | einvn_2 | 5 | 8, largest 14x13 | 17,348 | 3.16 % / 0.99 ps (TE_B cell_fall) | 6 of 16 | -45.34 % (slew TE_B-Z, fall, between) |
+| a21oi_1 | 5 | 12, largest 13x14 | 26,626 | 1.98 % / 1.07 ps (A1 rise_transition) | 40 of 40 | +1.45 % (slew A2-Y when A1&!B1, rise, between) |
+| and3_1 | 3 | 12, largest 6x7 | 8,666 | 3.65 % / 0.85 ps (A rise_transition) | 24 of 24 | -1.47 % (slew B-X when A&C, fall) |
+| and4_1 | 4 | 16, largest 6x8 | 11,281 | 3.14 % / 0.99 ps (A rise_transition) | 32 of 32 | +3.28 % (slew C-X when A&B&D, fall, between) |
+| buf_8 | 1 | 4, largest 7x10 | 4,532 | 6.71 % / 0.99 ps (A fall_transition) | 8 of 8 | -1.72 % (slew A-X, rise) |
+| dlygate4sd1_1 | 1 | 4, largest 7x4 | 3,325 | 0.93 % / 2.83 ps (A cell_fall) | 8 of 8 | -1.10 % (delay A-X, fall, between) |
+| mux2_2 | 6 | 12, largest 8x8 | 15,759 | 3.36 % / 0.99 ps (A1 rise_transition) | 48 of 48 | -1.68 % (slew A1-X when !A0&S, rise, between) |
+| nand3_1 | 3 | 12, largest 14x12 | 16,234 | 1.95 % / 1.00 ps (B fall_transition) | 24 of 24 | -1.18 % (delay A-Y when B&C, rise, between) |
+| nand3b_1 | 3 | 12, largest 11x14 | 13,123 | 1.88 % / 1.98 ps (C cell_fall) | 24 of 24 | -1.61 % (slew B-Y when !A_N&C, rise, between) |
+| nand4_1 | 4 | 16, largest 14x12 | 18,584 | 2.00 % / 1.13 ps (C fall_transition) | 32 of 32 | -1.11 % (delay D-Y when A&B&C, fall, between) |
+| nor2b_1 | 2 | 8, largest 13x14 | 9,803 | 1.84 % / 2.54 ps (A cell_fall) | 16 of 16 | -1.90 % (delay B_N-Y when !A, rise, between) |
+| nor3_1 | 3 | 12, largest 13x13 | 15,157 | 1.99 % / 1.49 ps (C rise_transition) | 24 of 24 | -1.59 % (delay B-Y when !A&!C, rise, between) |
+| or3_1 | 3 | 12, largest 9x5 | 8,983 | 5.16 % / 0.98 ps (B rise_transition) | 24 of 24 | -2.16 % (slew C-X when !A&!B, rise) |
+| or4_1 | 4 | 16, largest 7x7 | 11,231 | 5.00 % / 0.96 ps (C rise_transition) | 32 of 32 | +1.82 % (slew B-X when !A&!C&!D, rise, between) |
+| einvn_8 | 5 | | | | | failed its checks job: the disable transition's step error came to 9.594 % for TE_B vectors 0 and 1 (fall_transition) at 0.02 ns, past the 0.5 % share |
 
-- Every table met its interpolation share within 50 KB with grids of its own, and every fit met its in-sample target (2 % or 1 ps, whichever is larger). signoff's logic, liberty and reference checks passed on all 12.
-- The ten cells without a three-state output passed all 240 of their signoff arcs items, the worst at 2.46 %.
+- Every table of the 25 cells that ended met its interpolation share within 50 KB with grids of its own, and every fit met its in-sample target (2 % or 1 ps, whichever is larger). signoff's logic, liberty and reference checks passed on both batches.
+- The 23 cells without a three-state output passed all 576 of their signoff arcs items, the worst at 3.28 % (and4_1). The second batch ended in SIGNOFF PASS.
+- einvn_8 stopped at its step-error check, which compares each disable measure with a step five times finer: its disable transition at 0.02 ns moved by 9.6 %. No value stands in for it, and the release will meet the same stop until the disable bench's step serves the largest drive.
 - Every failing item of ebufn_8 and einvn_2 is a table of Z, and the library's value is the lower one in each, as for ebufn_2, whose 'tool:' rows give the cause: signoff simulates the index value as the external capacitor, while the library indexes Z's tables by the external capacitor plus Z's own capacitance (plan finding R7). Their own figures at signoff's loads are not measured yet, so these two would come in with 'tool:' rows and a path of their own (finding G4).
 - dlygate4sd3_1 takes 0.33 ns at the fastest slew and lightest load and 1.65 ns at 1.2 ns and h = 100. Every crossing fell inside the sweep's stop bound, which is 10 times the window, so 10 ns after the ramp at the first point of each slew, and 10 times the previous point's delay or slew after that (STOP_BOUND in gale/bench.py). The first window of 1 ns therefore needs no value from the confirmation transient, and a crossing past the bound stays an error.
-- The run took 1,166 s on two shared cores: 1,477 core-seconds of capacitor sweeps, 269 of checks, 151 of pins, 188 of fits and 177 of Liberty. The longest chain was a22oi_1 (capacitor 312 s, fit 86 s, Liberty 74 s).
+- The first batch took 1,166 s on two shared cores (1,477 core-seconds of capacitor sweeps, 269 of checks, 151 of pins, 188 of fits and 177 of Liberty), the longest chain a22oi_1 (capacitor 312 s, fit 86 s, Liberty 74 s). The second took 1,313 s (1,878 core-seconds of capacitor sweeps, 266 of checks, 192 of pins, 127 of fits and 126 of Liberty).
 - The lighter named pin lowers the start of every load axis and index_2 from 1.922 to 1.164 fF, which costs the CI sample's cells bytes. Run again in the same clone on the capacitor load, o21ai_1 came to 26,050 bytes (25,522 with buf_1 A named) and a221oi_1 to 52,448 with its merged timing groups (49,087), past the 50 KB of a cell file. So naming sg13g2_dlygate4sd1_1 A, which the release of the whole library needs, would leave a221oi_1 out of the IHP library again until the writer saves about 2.5 KB more.
 
 ## sky130 counterparts: reader, arcs and confirmation
