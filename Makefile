@@ -7,18 +7,20 @@ ALL := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2
 
 # CI SAMPLE
 # make lib and make check build the cells that the decoder's Liberty, make paths and make propagation read,
-# with ebufn_2 for the three-state paths and a221oi_1 for the a221oi design, every one on the capacitor load. mux2_1 and xnor2_1 are built by make release only, whose configuration signoff/gale-release.toml
+# with ebufn_2 for the three-state paths, every one on the capacitor load. mux2_1, xnor2_1 and a221oi_1 (with
+# make paths' a221oi design) are built by make release only, whose configuration signoff/gale-release.toml
 # judges the whole list. The two active loads (a fanout of four and of one on the load inverter), which make
-# unseen and make propagation read, run on the decoder's cells with one vector for each input pin and sense,
-# written CELL:PIN/VECTOR with vectors numbered as in build/arcs/CELL.json. make release runs every vector of
-# every cell on every load kind.
-SAMPLE := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2_a221oi_1 sg13g2_ebufn_2 \
+# unseen and make propagation read, run in CI on IHP alone, on the cells that IHP's make propagation maps onto
+# with one vector for each input pin and sense, written CELL:PIN/VECTOR with vectors numbered as in
+# build/arcs/CELL.json. The inverter family is fitted as one arc, so all four members take the same vector.
+# make release runs every vector of every cell of the three kits on every load kind.
+SAMPLE := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2_ebufn_2 \
           sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1
 CELLS ?= $(SAMPLE)
 ifeq ($(CELLS),all)
 override CELLS := $(ALL)
 endif
-SAMPLE_ACTIVE := sg13g2_inv_1:A/0 sg13g2_inv_2:A/0 sg13g2_inv_4:A/0 sg13g2_inv_8:A/0 sg13g2_buf_1:A/0 \
+SAMPLE_ACTIVE := sg13g2_inv_1:A/0 sg13g2_inv_2:A/0 sg13g2_inv_4:A/0 sg13g2_inv_8:A/0 \
                  sg13g2_nand2_1:A/0,B/0 sg13g2_nor2_1:A/0,B/0 sg13g2_o21ai_1:A1/0,A2/0,B1/0
 ACTIVE ?= $(foreach entry,$(SAMPLE_ACTIVE),$(if $(filter $(firstword $(subst :, ,$(entry))),$(CELLS)),$(entry)))
 
@@ -28,9 +30,9 @@ GALE := $(BIN)/python -m gale.cli --corner $(CORNER)
 # Kits whose counterparts go through the reader, the arcs and the confirmation transients, each at the first
 # corner of its description
 READ_KITS := sky130hd asap7
-# The sky130 counterparts. CI builds the decoder's cells and ebufn_2 on the capacitor load, and the decoder's
-# cells on the active load with one vector for each input pin and sense, as for IHP. make release builds all 12
-# with every vector, judged by signoff/gale-sky130-release.toml.
+# The sky130 counterparts. CI builds the decoder's cells and ebufn_2 on the capacitor load alone. make release
+# builds all 12 with every vector on every load kind, judged by signoff/gale-sky130-release.toml, and runs their
+# active-load unseen points and their propagation.
 SKY130 := $(BIN)/python -m gale.cli --kit sky130hd
 SKY130_ALL := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 \
               sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__xnor2_1 \
@@ -38,21 +40,19 @@ SKY130_ALL := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv
 SKY130_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_8 \
                 sky130_fd_sc_hd__o21ai_1 sky130_fd_sc_hd__ebufn_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 \
                 sky130_fd_sc_hd__buf_1
-SKY130_ACTIVE := sky130_fd_sc_hd__inv_1:A/0 sky130_fd_sc_hd__inv_2:A/0 sky130_fd_sc_hd__inv_4:A/0 \
-                 sky130_fd_sc_hd__inv_8:A/0 sky130_fd_sc_hd__buf_1:A/0 sky130_fd_sc_hd__nand2_1:A/0,B/0 \
-                 sky130_fd_sc_hd__nor2_1:A/0,B/0 sky130_fd_sc_hd__o21ai_1:A1/0,A2/0,B1/0
+SKY130_ACTIVE :=
 # The ASAP7 counterparts, whose library has no two-input mux and no three-state cell. CI builds the decoder's
-# cells, on the active load too with one vector for each input pin and sense, and BUFx2 on the capacitor load
-# only: Yosys's abc stops with status B on a library without a buffer, and BUFx2's active-load sweep alone
-# took 1,109 s. AOI221xp5 and XNOR2xp5 are built by make release, which signoff/gale-asap7-release.toml judges
-# with the whole list.
+# cells and BUFx2 on the capacitor load alone (Yosys's abc stops with status B on a library without a buffer).
+# AOI221xp5 and XNOR2xp5, and every vector on the active loads, are built by make release, which
+# signoff/gale-asap7-release.toml judges with the whole list.
 ASAP7 := $(BIN)/python -m gale.cli --kit asap7
 ASAP7_ALL := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R \
              AOI221xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R
 ASAP7_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R \
                NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R
-ASAP7_ACTIVE := INVx1_ASAP7_75t_R:A/0 INVx2_ASAP7_75t_R:A/0 INVx4_ASAP7_75t_R:A/0 INVx8_ASAP7_75t_R:A/0 \
-                NAND2xp5_ASAP7_75t_R:A/0,B/0 NOR2xp33_ASAP7_75t_R:A/0,B/0 OAI21xp5_ASAP7_75t_R:A1/0,A2/0,B/0
+ASAP7_ACTIVE :=
+# the kits whose propagation CI runs, and make release's
+PROPAGATION_KITS := ihp-sg13g2
 CONFIGS := gale gale-sky130 gale-asap7
 
 export PDK := ihp-sg13g2
@@ -114,11 +114,9 @@ paths: venv
 	$(ASAP7) paths
 
 # GALE's own propagation at k_sr 0, 0.5 and 1 against OpenSTA with GALE's Liberty and against ngspice, on the
-# decoder and the two-bit adder, for each kit
+# decoder and the two-bit adder, for each kit of PROPAGATION_KITS (CI: IHP; make release: all three)
 propagation: venv
-	$(GALE) propagation
-	$(SKY130) propagation
-	$(ASAP7) propagation
+	for kit in $(PROPAGATION_KITS); do $(BIN)/python -m gale.cli --kit $$kit propagation || exit 1; done
 
 # the sweep deck's points per second and step error on one fixed case; a benchmark, not a test
 bench: venv
@@ -179,7 +177,7 @@ release: venv $(CHARLIB_VENV)/installed
 	$(GALE) paths
 	$(SKY130) paths
 	$(ASAP7) paths
-	$(MAKE) propagation
+	$(MAKE) propagation PROPAGATION_KITS="ihp-sg13g2 sky130hd asap7"
 	$(GALE) compare-charlib
 	$(MAKE) signoff CONFIGS="$(RELEASE_CONFIGS)"
 	$(MAKE) histograms CELLS=all
