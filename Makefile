@@ -51,14 +51,16 @@ ASAP7_ALL := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_7
 ASAP7_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R \
                NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R
 ASAP7_ACTIVE :=
-# the kits whose propagation CI runs, and make release's
-PROPAGATION_KITS := ihp-sg13g2
+# the kits whose propagation CI runs (make release: all three)
+PROPAGATION_KITS := ihp-sg13g2:$(CORNER)
+# the three kits in one pool of jobs (make libs, make paths)
+POOL := $(BIN)/python -m gale.cli --kit ihp-sg13g2:$(CORNER) --kit sky130hd --kit asap7
 CONFIGS := gale gale-sky130 gale-asap7
 
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib liberty lib-sky130 lib-asap7 unseen disable-scan paths propagation bench test kit-logic confirm report charlib histograms check signoff release clean
+.PHONY: venv lib libs liberty lib-sky130 lib-asap7 unseen disable-scan paths propagation bench test kit-logic confirm report charlib histograms check signoff release clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -87,6 +89,13 @@ liberty: venv
 	$(GALE) liberty $(LIBERTY)
 	$(GALE) merge $(CELLS)
 
+# the three kits' samples in one pool of jobs, the costliest first, then each kit's merge
+libs: venv
+	$(POOL) run --active "$(ACTIVE) $(SKY130_ACTIVE) $(ASAP7_ACTIVE)" $(CELLS) $(SKY130_CELLS) $(ASAP7_CELLS)
+	$(GALE) merge $(CELLS)
+	$(SKY130) merge $(SKY130_CELLS)
+	$(ASAP7) merge $(ASAP7_CELLS)
+
 lib-sky130: venv
 	$(SKY130) run --active "$(SKY130_ACTIVE)" $(SKY130_CELLS)
 	$(SKY130) merge $(SKY130_CELLS)
@@ -107,16 +116,15 @@ disable-scan: venv
 	$(GALE) disable-scan $(CELLS)
 	$(SKY130) disable-scan $(SKY130_CELLS)
 
-# decoder paths in OpenSTA against ngspice for each kit, and the SDF read back
+# decoder paths in OpenSTA against ngspice for each kit, and the SDF read back, every design of the three kits
+# a job of one pool
 paths: venv
-	$(GALE) paths
-	$(SKY130) paths
-	$(ASAP7) paths
+	$(POOL) paths
 
 # GALE's own propagation at k_sr 0, 0.5 and 1 against OpenSTA with GALE's Liberty and against ngspice, on the
 # decoder and the two-bit adder, for each kit of PROPAGATION_KITS (CI: IHP; make release: all three)
 propagation: venv
-	for kit in $(PROPAGATION_KITS); do $(BIN)/python -m gale.cli --kit $$kit propagation || exit 1; done
+	$(BIN)/python -m gale.cli $(foreach kit,$(PROPAGATION_KITS),--kit $(kit)) propagation
 
 # the sweep deck's points per second and step error on one fixed case; a benchmark, not a test
 bench: venv
@@ -155,7 +163,7 @@ signoff:
 histograms: venv
 	$(GALE) histograms $(CELLS)
 
-check: test kit-logic confirm lib lib-sky130 lib-asap7 report unseen disable-scan paths propagation
+check: test kit-logic confirm libs report unseen disable-scan paths propagation
 	$(MAKE) signoff
 	$(MAKE) histograms
 
@@ -164,20 +172,16 @@ check: test kit-logic confirm lib lib-sky130 lib-asap7 report unseen disable-sca
 # release configurations, and the CharLib diff
 RELEASE_CONFIGS := gale-release gale-sky130-release gale-asap7-release
 release: venv $(CHARLIB_VENV)/installed
-	$(GALE) run --active all $(ALL)
-	$(GALE) merge $(ALL)
+	$(MAKE) libs CELLS=all SKY130_CELLS="$(SKY130_ALL)" ASAP7_CELLS="$(ASAP7_ALL)" ACTIVE=all SKY130_ACTIVE= \
+	  ASAP7_ACTIVE=
 	$(GALE) compare-arcs $(ALL)
-	$(MAKE) lib-sky130 SKY130_CELLS="$(SKY130_ALL)" SKY130_ACTIVE=all
-	$(MAKE) lib-asap7 ASAP7_CELLS="$(ASAP7_ALL)" ASAP7_ACTIVE=all
 	$(GALE) unseen $(ALL)
 	$(SKY130) unseen $(SKY130_ALL)
 	$(ASAP7) unseen $(ASAP7_ALL)
 	$(GALE) disable-scan $(ALL)
 	$(SKY130) disable-scan $(SKY130_ALL)
-	$(GALE) paths
-	$(SKY130) paths
-	$(ASAP7) paths
-	$(MAKE) propagation PROPAGATION_KITS="ihp-sg13g2 sky130hd asap7"
+	$(MAKE) paths
+	$(MAKE) propagation PROPAGATION_KITS="ihp-sg13g2:$(CORNER) sky130hd asap7"
 	$(GALE) compare-charlib
 	$(MAKE) signoff CONFIGS="$(RELEASE_CONFIGS)"
 	$(MAKE) histograms CELLS=all

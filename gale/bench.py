@@ -1,6 +1,7 @@
 import csv
 import hashlib
 import io
+import os
 import math
 import numbers
 import re
@@ -391,7 +392,10 @@ def cached_run(deck, run_dir, kit, fingerprint, fields, cache_dir, name):
     path.parent.mkdir(parents=True, exist_ok=True)
     buffer = io.StringIO()
     csv.writer(buffer).writerows(rows)
-    path.write_text(buffer.getvalue())
+    # renamed into place, so that a worker that reads the same deck's entry never finds half of it
+    partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
+    partial.write_text(buffer.getvalue())
+    os.replace(partial, path)
     return rows
 
 

@@ -303,9 +303,9 @@ def step_liberty(kit, corner, header, logic, arcs, model, pins, build):
     return report
 
 
-def liberty_cell(cell, corner, build):
+def liberty_cell(cell, corner, build, kit=None):
     start = time.time()
-    kit = kitmod.open_kit()
+    kit = kit or kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
     logic = logicmod.read_logic(build / "logic" / f"{cell}.json")
     arcs = arcmod.read_arcs(build / "arcs" / f"{cell}.json")

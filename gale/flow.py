@@ -234,40 +234,48 @@ def step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios, chos
     return rows
 
 
-def _open(cell, corner, build):
-    kit = kitmod.open_kit()
+def _open(kit, cell, corner, build):
     header = kitmod.read_header(kit, corner)
     logic = step_logic(kit, cell, build)
-    return kit, header, logic, step_arcs(logic, build)
+    return header, logic, step_arcs(logic, build)
 
 
-def pins_job(cell, corner, build):
+# Every job takes its kit and corner from its caller, never from the environment, so that one pool runs jobs of
+# several kits and corners (finding H4).
+
+
+def pins_job(kit, cell, corner, build):
     start = time.time()
-    kit, header, logic, arcs = _open(cell, corner, build)
+    header, logic, arcs = _open(kit, cell, corner, build)
     return step_pins(kit, corner, header, logic, arcs, build), time.time() - start
 
 
-def lightest_pin_job(cell, pin, corner, build):
+def lightest_pin_job(kit, cell, pin, corner, build):
     """The load of the named pin alone, the smaller of its rise and fall capacitance in pF. Its cell's own pins
     job finds the same decks in the cache."""
     start = time.time()
-    kit = kitmod.open_kit()
     header = kitmod.read_header(kit, corner)
     logic = logicmod.derive(netmod.read_subckt(kit, cell))
     pins, _ = Bench(kit, corner, header, build, "lightest").pin_capacitances(logic, arcmod.discover(logic), [pin])
     return min(pins[pin]), time.time() - start
 
 
-def checks_job(cell, corner, c_in, build, ratios):
+def c_in_job(kit, corner, build):
+    """c_in by charge over swing and by a step, as c_in_measures gives them, and the job's seconds."""
     start = time.time()
-    kit, header, logic, arcs = _open(cell, corner, build)
+    return c_in_measures(kit, corner, kitmod.read_header(kit, corner), build), time.time() - start
+
+
+def checks_job(kit, cell, corner, c_in, build, ratios):
+    start = time.time()
+    header, logic, arcs = _open(kit, cell, corner, build)
     step_checks(kit, corner, header, logic, arcs, c_in, build, ratios)
     return time.time() - start
 
 
-def sweep_job(cell, corner, c_in, build, load, ratios, chosen=None, three_state=True, job=None):
+def sweep_job(kit, cell, corner, c_in, build, load, ratios, chosen=None, three_state=True, job=None):
     start = time.time()
-    kit, header, logic, arcs = _open(cell, corner, build)
+    header, logic, arcs = _open(kit, cell, corner, build)
     rows = step_sweep(kit, corner, header, logic, arcs, c_in, build, load, ratios, chosen, three_state, job)
     return rows, time.time() - start
 
@@ -445,182 +453,282 @@ def fit_jobs(cells, kit=None):
     return jobs + [[cell] for cell in cells if cell not in taken]
 
 
-def run(cells, corner, build, jobs, sample=None):
-    """Steps 3 to 5 as a pool of jobs. The pin that the kit description names as the lightest is benched
-    first, beside c_in, because its capacitance sets every load axis. Then each cell has a job for its pins,
-    one for its checks once its pins are known, and one sweep for each load kind, the costliest first. sample
-    ({cell: vectors or None}, see active_sample) narrows the active load, and by default every vector of every
-    cell runs on it. A fit starts as soon as the benches of its cells end, and a cell's Liberty as soon as its
-    fit ends. A failed bench of the named pin, or a pin lighter than it, stops the run. Each job prints a line
-    as it ends."""
-    kit = kitmod.open_kit()
-    named = named_pin(kit)
-    header = kitmod.read_header(kit, corner)
-    sample = {cell: None for cell in cells} if sample is None else sample
-    groups = fit_jobs(cells, kit)
-    reports, failures = {}, {}
-    seconds = {cell: {"bench": 0.0, "fit": 0.0} for cell in cells}
-    arcs_of = {cell: arcmod.discover(logicmod.derive(netmod.read_subckt(kit, cell))) for cell in cells}
-    parts = {cell: {name: part for load in ("capacitor", *(benchmod.ACTIVE_KINDS if cell in sample else ()))
-                    for name, part in sweep_parts(arcs_of[cell], load,
-                                                  sample.get(cell) if load in benchmod.ACTIVE_KINDS else None).items()}
-             for cell in cells}
-    # a split cell fits each sweep job's rows as soon as that job ends, and its model is written once all end
-    split = {cell for cell in cells if any(":" in name for name in parts[cell])}
-    for group in groups:
-        if len(group) > 1 and split & set(group):
-            raise FlowError(f"the family {', '.join(group)} is fitted together, so none of its members may have more "
-                            f"than {SPLIT_VECTORS} vectors")
-    rows = {cell: {} for cell in cells}
-    surfaces = {cell: [] for cell in split}
-    fitting = {cell: set(parts[cell]) for cell in split}
-    fit_total, timeline, begin = 0.0, [], time.time()
-    waiting = {cell: {"pins", "checks", *parts[cell]} for cell in cells}
-    total = (1 + sum(len(jobs) for jobs in waiting.values()) + len(cells)
-             + sum(len(parts[group[0]]) if group[0] in split else 1 for group in groups))
+class KitRun:
+    """Steps 3 to 5 of one kit at one corner, as jobs of a pool that it shares with other kits and corners.
+    The pin that the kit description names as the lightest is benched first, beside c_in, because its
+    capacitance sets every load axis. Then each cell has a job for its pins, one for its checks once its pins
+    are known, and one sweep for each load kind. sample ({cell: vectors or None}, see active_sample) narrows
+    the active load, and by default every vector of every cell runs on it. A fit is offered as soon as the
+    benches of its cells end, and a cell's Liberty as soon as its fit ends. A failed bench of the named pin, or
+    a pin lighter than it, stops the whole pool."""
 
-    def ended(cell, job, spent, error=None):
-        timeline.append((cell, job, spent, time.time() - begin, error))
+    def __init__(self, kit, corner, cells, build, sample=None):
+        kit.corner(corner)
+        self.kit, self.corner, self.cells, self.build = kit, corner, list(cells), Path(build)
+        self.named = named_pin(kit)
+        self.sample = {cell: None for cell in cells} if sample is None else sample
+        self.groups = fit_jobs(cells, kit)
+        self.reports, self.failures = {}, {}
+        self.seconds = {cell: {"bench": 0.0, "fit": 0.0} for cell in cells}
+        self.arcs_of = {cell: arcmod.discover(logicmod.derive(netmod.read_subckt(kit, cell))) for cell in cells}
+        self.parts = {cell: {name: part for load in ("capacitor", *(benchmod.ACTIVE_KINDS if cell in self.sample else ()))
+                             for name, part in sweep_parts(self.arcs_of[cell], load, self.sample.get(cell)
+                                                           if load in benchmod.ACTIVE_KINDS else None).items()}
+                      for cell in cells}
+        # a split cell fits each sweep job's rows as soon as that job ends, and its model is written once all end
+        self.split = {cell for cell in cells if any(":" in name for name in self.parts[cell])}
+        for group in self.groups:
+            if len(group) > 1 and self.split & set(group):
+                raise FlowError(f"the family {', '.join(group)} is fitted together, so none of its members may have "
+                                f"more than {SPLIT_VECTORS} vectors")
+        self.rows = {cell: {} for cell in cells}
+        self.surfaces = {cell: [] for cell in self.split}
+        self.fitting = {cell: set(self.parts[cell]) for cell in self.split}
+        self.fit_total, self.timeline = 0.0, []
+        self.waiting = {cell: {"pins", "checks", *self.parts[cell]} for cell in cells}
+        self.total = (2 + sum(len(jobs) for jobs in self.waiting.values()) + len(cells)
+                      + sum(len(self.parts[group[0]]) if group[0] in self.split else 1 for group in self.groups))
+        self.started = set()
+        self.lightest = self.c_in = self.c_in_again = self.axes = None
+        self.skipped = {cell: not_built(self.arcs_of[cell], self.sample.get(cell), cell in self.sample)
+                        for cell in cells}
+
+    def name(self):
+        return f"{self.kit.name} {self.corner}"
+
+    def ended(self, cell, job, spent, begin, error=None):
+        self.timeline.append((cell, job, spent, time.time() - begin, error))
         what = f"ended after {spent:.0f} s" if error is None else f"failed ({error})"
-        print(f"gale: {cell} {job} {what}, {len(timeline)} jobs done, {total - len(timeline)} left", flush=True)
+        print(f"gale: {self.name()} {cell} {job} {what}, {len(self.timeline)} of its jobs done, "
+              f"{self.total - len(self.timeline)} left", flush=True)
 
-    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        first = pool.submit(lightest_pin_job, *named, corner, build)
-        c_in, c_in_again = c_in_measures(kit, corner, header, build)
-        lightest, spent = first.result()
-        ended(named[0], "lightest pin", spent)
-        axes = training_axes(kit, cells, lightest, c_in)
-        skipped = {cell: not_built(arcs_of[cell], sample.get(cell), cell in sample) for cell in cells}
-        running = {}
+    def start(self, offer):
+        """The named pin and c_in, which every other job waits for."""
+        offer(self, "lightest", self.named[0], "lightest pin", None, lightest_pin_job, self.kit, *self.named,
+              self.corner, self.build)
+        offer(self, "c_in", self.kit.mapping["inverter"], "c_in", None, c_in_job, self.kit, self.corner, self.build)
 
-        def submit(cell, job):
-            if job == "pins":
-                future = pool.submit(pins_job, cell, corner, build)
-            elif job == "checks":
-                future = pool.submit(checks_job, cell, corner, c_in, build, axes[cell]["capacitor"])
+    def cost(self, cell, job):
+        if job == "pins":
+            return job_cost(self.kit, cell, job, self.axes[cell])
+        load, chosen, three_state = self.parts[cell][job]
+        return job_cost(self.kit, cell, load, self.axes[cell], chosen, three_state)
+
+    def offer_bench(self, offer, cell, job):
+        if job == "pins":
+            offer(self, "bench", cell, job, self.cost(cell, job), pins_job, self.kit, cell, self.corner, self.build)
+        elif job == "checks":
+            # the checks take the place of the pins job in its cost
+            offer(self, "bench", cell, job, self.cost(cell, "pins"), checks_job, self.kit, cell, self.corner,
+                  self.c_in, self.build, self.axes[cell]["capacitor"])
+        else:
+            load, chosen, three_state = self.parts[cell][job]
+            offer(self, "bench", cell, job, self.cost(cell, job), sweep_job, self.kit, cell, self.corner, self.c_in,
+                  self.build, load, self.axes[cell][load], chosen, three_state, job)
+
+    def fail(self, cell, error, drop):
+        self.failures.setdefault(cell, f"{type(error).__name__}: {error}")
+        drop(self, cell)
+
+    def ready(self, group):
+        return all(not self.waiting[cell] for cell in group) and not any(cell in self.failures for cell in group)
+
+    def model_of_parts(self, cell, offer):
+        """A split cell's model once its benches and the fits of all its parts have ended, then its Liberty."""
+        if self.waiting[cell] or self.fitting[cell] or cell in self.failures or (cell,) in self.started:
+            return
+        self.started.add((cell,))
+        every = [row for name in self.parts[cell] for row in self.rows[cell][name]]
+        logic = logicmod.read_logic(self.build / "logic" / f"{cell}.json")
+        fitmod.write_model(self.build / "models" / self.corner / f"{cell}.json",
+                           model_entry(cell, logic, self.corner, self.c_in, self.lightest, None, self.skipped[cell],
+                                       part_order(self.surfaces[cell], every)))
+        self.rows[cell] = {}
+        offer(self, "liberty", cell, None, None, liberty_cell, cell, self.corner, self.build, self.kit)
+
+    def finished(self, kind, cell, job, result, error, begin, offer, drop):
+        """One job of this kit and corner has ended, with its result or its error."""
+        build, corner = self.build, self.corner
+        if error is not None:
+            name = job if kind == "bench" else f"fit:{job}" if kind == "fit part" else kind
+            if kind in ("lightest", "c_in"):
+                self.ended(cell, name, None, begin, f"{type(error).__name__}: {error}")
+                raise error
+            self.ended(cell, name, None, begin, f"{type(error).__name__}: {error}")
+            for member in (job if kind == "fit" else [cell]):
+                self.fail(member, error, drop)
+            return
+        if kind in ("lightest", "c_in"):
+            if kind == "lightest":
+                self.lightest, spent = result
+                self.ended(cell, "lightest pin", spent, begin)
             else:
-                load, chosen, three_state = parts[cell][job]
-                future = pool.submit(sweep_job, cell, corner, c_in, build, load, axes[cell][load], chosen, three_state,
-                                     job)
-            running[future] = ("bench", cell, job)
-
-        def cost(cell, job):
+                (self.c_in, self.c_in_again), spent = result
+                self.ended(cell, "c_in", spent, begin)
+            if self.lightest is not None and self.c_in is not None:
+                self.axes = training_axes(self.kit, self.cells, self.lightest, self.c_in)
+                for cell_ in self.cells:
+                    for job_ in sorted(self.waiting[cell_] - {"checks"}):
+                        self.offer_bench(offer, cell_, job_)
+            return
+        if kind == "bench":
+            if job == "checks":
+                spent = result
+            elif job == "pins":
+                caps, spent = result
+            else:
+                self.rows[cell][job], spent = result
+                if cell in self.split:
+                    offer(self, "fit part", cell, job, None, fit_part_job, self.rows[cell][job], build)
+            self.seconds[cell]["bench"] += spent
+            self.ended(cell, job, spent, begin)
             if job == "pins":
-                return job_cost(kit, cell, job, axes[cell])
-            load, chosen, three_state = parts[cell][job]
-            return job_cost(kit, cell, load, axes[cell], chosen, three_state)
-
-        bench_jobs = sorted(((cell, job) for cell in cells for job in waiting[cell] if job != "checks"),
-                            key=lambda item: (-cost(*item), item))
-        for cell, job in bench_jobs:
-            submit(cell, job)
-
-        def fail(cell, error):
-            failures.setdefault(cell, f"{type(error).__name__}: {error}")
-            for future, (kind, other, _) in running.items():
-                if other == cell and kind == "bench" and future.cancel():
-                    ended(cell, running[future][2], None, "cancelled")
-
-        def ready(group):
-            return all(not waiting[cell] for cell in group) and not any(cell in failures for cell in group)
-
-        started = set()
-
-        def model_of_parts(cell):
-            """A split cell's model once its benches and the fits of all its parts have ended, then its Liberty."""
-            if waiting[cell] or fitting[cell] or cell in failures or (cell,) in started:
+                try:
+                    check_lightest(self.kit, {cell: caps}, self.lightest)
+                except FlowError as problem:
+                    raise FlowError(f"{self.name()}: {problem}") from None
+                self.offer_bench(offer, cell, "checks")
+            self.waiting[cell].discard(job)
+            if not self.waiting[cell]:
+                benchmod.write_results(build / "results" / corner / f"{cell}.csv",
+                                       [row for name in self.parts[cell] for row in self.rows[cell][name]])
+                if cell not in self.split:
+                    self.rows[cell] = {}
+            if cell in self.split:
+                self.model_of_parts(cell, offer)
                 return
-            started.add((cell,))
-            every = [row for name in parts[cell] for row in rows[cell][name]]
-            logic = logicmod.read_logic(build / "logic" / f"{cell}.json")
-            fitmod.write_model(build / "models" / corner / f"{cell}.json",
-                               model_entry(cell, logic, corner, c_in, lightest, None, skipped[cell],
-                                           part_order(surfaces[cell], every)))
-            rows[cell] = {}
-            running[pool.submit(liberty_cell, cell, corner, build)] = ("liberty", cell, None)
+            for group in self.groups:
+                if cell in group and tuple(group) not in self.started and self.ready(group):
+                    self.started.add(tuple(group))
+                    offer(self, "fit", group[0], group, None, fit_job, group, corner, self.c_in, self.lightest, build,
+                          {member: self.skipped[member] for member in group})
+        elif kind == "fit part":
+            found, spent = result
+            self.surfaces[cell] += found
+            self.fitting[cell].discard(job)
+            self.fit_total += spent
+            self.seconds[cell]["fit"] += spent
+            self.ended(cell, f"fit:{job}", spent, begin)
+            self.model_of_parts(cell, offer)
+        elif kind == "fit":
+            self.fit_total += max(result.values())
+            self.ended(", ".join(job), "fit", max(result.values()), begin)
+            for member, spent in result.items():
+                self.seconds[member]["fit"] = spent
+                offer(self, "liberty", member, None, None, liberty_cell, member, corner, build, self.kit)
+        else:
+            self.ended(cell, "liberty", result["seconds_liberty"], begin)
+            self.reports[cell] = result
+            self.reports[cell]["seconds"] = self.seconds[cell]
+            self.reports[cell]["active_not_built"] = sum(entry["load"] == "active" for entry in self.skipped[cell])
 
-        while running:
+    def close(self, wall):
+        """Marks the cells of a fit group that never started, and writes the run summary."""
+        for group in self.groups:
+            if tuple(group) not in self.started:
+                for cell in group:
+                    self.failures.setdefault(cell, "FlowError: a member of its fit group failed")
+        write_summary(self.build, self.corner, (self.c_in, self.c_in_again), self.reports, self.failures,
+                      self.fit_total, self.timeline, f"{1e3 * self.lightest:.4g} fF, {self.named[0]} pin {self.named[1]}",
+                      wall, self.groups, kit=self.kit)
+
+
+# The order in which ready jobs take a free worker: c_in and the named pin, which every bench waits for, then
+# fits and Liberty, which end the chains that have run their benches, then benches, the costliest first.
+RANK = {"lightest": 0, "c_in": 0, "fit": 1, "fit part": 1, "liberty": 1, "bench": 2}
+
+
+def run_pool(runs, jobs):
+    """The jobs of several KitRuns in one pool of jobs workers. A worker that comes free takes the first ready
+    job by RANK, a bench by its cost. Each KitRun writes its own run summary, and the pool's is
+    build/reports/run_pool.md. Returns {run: (reports, failures)}."""
+    if len({(run.kit.name, run.corner) for run in runs}) != len(runs):
+        raise FlowError("a kit and corner is named twice in one run")
+    if len({run.build for run in runs}) != 1:
+        raise FlowError("the runs of one pool write one build")
+    named = [cell for run in runs for cell in run.cells]
+    twice = sorted({cell for cell in named if named.count(cell) > 1 and
+                    len({run.kit.name for run in runs if cell in run.cells}) > 1})
+    if twice:
+        raise FlowError(f"{', '.join(twice)} is a cell of two kits of the run")
+    begin, order, ready, running = time.time(), [0], [], {}
+
+    def offer(run, kind, cell, job, cost, function, *args):
+        order[0] += 1
+        ready.append(((RANK[kind], -(cost or 0), order[0]), run, kind, cell, job, function, args))
+
+    def drop(run, cell):
+        """A failed cell's benches that have not started leave the queue."""
+        for item in [item for item in ready if item[1] is run and item[3] == cell and item[2] == "bench"]:
+            ready.remove(item)
+            run.ended(cell, item[4], None, begin, "cancelled")
+
+    workers = max(1, jobs)
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for run in runs:
+            run.start(offer)
+        while ready or running:
+            ready.sort(key=lambda item: item[0])
+            while ready and len(running) < workers:
+                _, run, kind, cell, job, function, args = ready.pop(0)
+                running[pool.submit(function, *args)] = (run, kind, cell, job)
             done, _ = wait(list(running), return_when=FIRST_COMPLETED)
             for future in done:
-                kind, cell, job = running.pop(future)
-                if future.cancelled():
-                    continue
+                run, kind, cell, job = running.pop(future)
+                error = future.exception()
                 try:
-                    result = future.result()
-                except Exception as error:
-                    name = job if kind == "bench" else f"fit:{job}" if kind == "fit part" else kind
-                    ended(cell, name, None, f"{type(error).__name__}: {error}")
-                    for member in (job if kind == "fit" else [cell]):
-                        fail(member, error)
-                    continue
-                if kind == "bench":
-                    if job == "checks":
-                        spent = result
-                    elif job == "pins":
-                        caps, spent = result
-                    else:
-                        rows[cell][job], spent = result
-                        if cell in split:
-                            running[pool.submit(fit_part_job, rows[cell][job], build)] = ("fit part", cell, job)
-                    seconds[cell]["bench"] += spent
-                    ended(cell, job, spent)
-                    if job == "pins":
-                        try:
-                            check_lightest(kit, {cell: caps}, lightest)
-                        except FlowError:
-                            for other in running:
-                                other.cancel()
-                            print("gale: a pin lighter than the named one stops the run once the running jobs "
-                                  "end", flush=True)
-                            raise
-                        submit(cell, "checks")
-                    waiting[cell].discard(job)
-                    if not waiting[cell]:
-                        benchmod.write_results(build / "results" / corner / f"{cell}.csv",
-                                               [row for name in parts[cell] for row in rows[cell][name]])
-                        if cell not in split:
-                            rows[cell] = {}
-                    if cell in split:
-                        model_of_parts(cell)
-                        continue
-                    for group in groups:
-                        if cell in group and tuple(group) not in started and ready(group):
-                            started.add(tuple(group))
-                            future = pool.submit(fit_job, group, corner, c_in, lightest, build,
-                                                 {member: skipped[member] for member in group})
-                            running[future] = ("fit", group[0], group)
-                elif kind == "fit part":
-                    found, spent = result
-                    surfaces[cell] += found
-                    fitting[cell].discard(job)
-                    fit_total += spent
-                    seconds[cell]["fit"] += spent
-                    ended(cell, f"fit:{job}", spent)
-                    model_of_parts(cell)
-                elif kind == "fit":
-                    fit_total += max(result.values())
-                    ended(", ".join(job), "fit", max(result.values()))
-                    for member, spent in result.items():
-                        seconds[member]["fit"] = spent
-                        running[pool.submit(liberty_cell, member, corner, build)] = ("liberty", member, None)
-                else:
-                    ended(cell, "liberty", result["seconds_liberty"])
-                    reports[cell] = result
-                    reports[cell]["seconds"] = seconds[cell]
-                    reports[cell]["active_not_built"] = sum(entry["load"] == "active" for entry in skipped[cell])
-    for group in groups:
-        if tuple(group) not in started:
-            for cell in group:
-                failures.setdefault(cell, "FlowError: a member of its fit group failed")
-    write_summary(build, corner, (c_in, c_in_again), reports, failures, fit_total, timeline,
-                  f"{1e3 * lightest:.4g} fF, {named[0]} pin {named[1]}", time.time() - begin, groups)
-    return reports, failures
+                    run.finished(kind, cell, job, None if error else future.result(), error, begin, offer, drop)
+                except Exception:
+                    ready.clear()
+                    for other in running:
+                        other.cancel()
+                    print("gale: the run stops once the running jobs end", flush=True)
+                    raise
+    wall = time.time() - begin
+    for run in runs:
+        run.close(wall)
+    write_pool_summary(runs[0].build, runs, wall)
+    return {run: (run.reports, run.failures) for run in runs}
 
 
-def liberty_step(cells, corner, build, jobs):
+def run(cells, corner, build, jobs, sample=None, kit=None):
+    """Steps 3 to 5 of one kit at one corner (see KitRun) in a pool of its own."""
+    one = KitRun(kit or kitmod.open_kit(), corner, cells, build, sample)
+    return run_pool([one], jobs)[one]
+
+
+def write_pool_summary(build, runs, wall):
+    """The pool's wall seconds, and each kit and corner's core-seconds by kind of job and longest chain."""
+    lines = ["# GALE run pool", "", f"The pool took {wall:.0f} s for {len(runs)} kit and corner pairs.", "",
+             "| kit | corner | cells | core-seconds of jobs | by kind | longest chain | failed cells |",
+             "|---|---|---|---|---|---|---|"]
+    data = {"wall_seconds": wall, "runs": []}
+    for run in runs:
+        kinds = job_seconds(run.timeline)
+        chain = None
+        if not run.failures:
+            try:
+                chain = longest_chain(run.timeline, run.groups)
+            except FlowError:
+                chain = None
+        chain_text = (f"{chain[2]} {chain[3]:.0f} s, fit {chain[4]:.0f} s, Liberty {chain[5]:.0f} s" if chain
+                      else "none")
+        lines.append(f"| {run.kit.name} | {run.corner} | {len(run.cells)} | {sum(kinds.values()):.0f} | "
+                     + ", ".join(f"{kind} {value:.0f}" for kind, value in sorted(kinds.items()))
+                     + f" | {chain_text} | {', '.join(sorted(run.failures)) or 'none'} |")
+        data["runs"].append({"kit": run.kit.name, "corner": run.corner, "cells": run.cells, "core_seconds": kinds,
+                             "longest_chain": chain[0] if chain else None, "failures": run.failures})
+    (build / "reports").mkdir(parents=True, exist_ok=True)
+    (build / "reports" / "run_pool.md").write_text("\n".join(lines) + "\n")
+    (build / "reports" / "run_pool.json").write_text(json.dumps(data, indent=1))
+    print("\n".join(lines))
+
+
+def liberty_step(cells, corner, build, jobs, kit=None):
     """Step 5 alone for each cell, from the models, pin files and results that the build holds."""
+    kit = kit or kitmod.open_kit()
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {cell: pool.submit(liberty_cell, cell, corner, build) for cell in cells}
+        futures = {cell: pool.submit(liberty_cell, cell, corner, build, kit) for cell in cells}
         for cell, future in futures.items():
             report = future.result()
             print(f"gale: {cell} liberty ended after {report['seconds_liberty']:.0f} s, "
@@ -675,9 +783,9 @@ def longest_chain(timeline, groups):
 
 
 def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeline=(), lightest=None, wall=None,
-                  groups=()):
+                  groups=(), kit=None):
     c_in, again = c_in
-    kit = kitmod.open_kit()
+    kit = kit or kitmod.open_kit()
     unit = kit.size_unit
     lines = [f"# GALE run of {kit.name} at {corner}", "",
              f"c_in {c_in:.5g} pF/{unit} by charge over swing, {again:.5g} pF/{unit} by a step through "

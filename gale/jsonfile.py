@@ -1,4 +1,5 @@
 import json
+import os
 from pathlib import Path
 
 
@@ -6,7 +7,11 @@ def write_checked(path, data, check, label):
     check(data, label)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=2) + "\n")
+    # beside the target and renamed, so that a worker of another corner that writes the same cell's file never
+    # leaves a reader half of it
+    partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
+    partial.write_text(json.dumps(data, indent=2) + "\n")
+    os.replace(partial, path)
 
 
 def read_checked(path, check, error):

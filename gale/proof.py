@@ -105,43 +105,62 @@ def confirm(kit, cells, corner, build, jobs):
     return failures
 
 
-def paths(corner):
-    kit = kitmod.open_kit()
-    header = kitmod.read_header(kit, corner)
-    lines, failures = [f"# Paths of {kit.name} at {corner}", "",
-                       f"Each output is loaded by {kit.cell(pathmod.LOAD)}. Bound {pathmod.BOUND_PCT:g} % per path."], []
-    designs = {}
-    written = pathmod.library_cell_names(Path("build") / "lib" / f"{kit.library_name(corner)}.lib")
-    for design in pathmod.designs(kit):
-        absent = pathmod.absent_pins(kit, design)
-        if absent:
-            # the netlists name the first release's pins, and no kit description maps pins yet
-            lines += ["", f"## {design['name']}", "", f"Not timed: {', '.join(absent)}."]
-            designs[design["name"]] = {"paths": 0, "worst": None, "absent": absent}
-            continue
-        missing = pathmod.left_out(design, written)
-        if missing:
-            # a cell that its Liberty step left out stands on the pending list with its figures
-            lines += ["", f"## {design['name']}", "", f"Not timed: {', '.join(missing)} is left out of the library."]
-            designs[design["name"]] = {"paths": 0, "worst": None, "left_out": missing}
-            continue
-        text, failed, designs[design["name"]] = design_paths(kit, corner, header, design)
-        lines += [""] + text
-        failures += failed
-    lines += ["", "## Failures", ""] + (failures or ["none"])
-    Path("build/reports").mkdir(parents=True, exist_ok=True)
-    Path(f"build/reports/paths_{kit.tag(corner)}.md").write_text("\n".join(lines) + "\n")
-    Path(f"build/reports/paths_{kit.tag(corner)}.json").write_text(json.dumps({"designs": designs, "failures": failures},
-                                                                     indent=1))
-    print("\n".join(lines))
-    return len(failures)
+def paths(pairs, jobs=1):
+    """make paths for each kit and corner of pairs [(Kit, corner)]: every design that can be timed is a job of
+    one pool, the designs of every kit first, then each kit's report in its own file. Returns the number of
+    failed paths."""
+    plans, timed = [], []
+    for kit, corner in pairs:
+        header = kitmod.read_header(kit, corner)
+        written = pathmod.library_cell_names(Path("build") / "lib" / f"{kit.library_name(corner)}.lib")
+        entries = []
+        for design in pathmod.designs(kit):
+            absent = pathmod.absent_pins(kit, design)
+            missing = [] if absent else pathmod.left_out(design, written)
+            entries.append((design, absent, missing))
+            if not absent and not missing:
+                timed.append((len(entries) - 1, len(plans), kit, corner, header, design))
+        plans.append((kit, corner, entries))
+    # the first design of each kit (the decoder, the longest) goes first, then the second of each, and so on
+    timed.sort(key=lambda item: (item[0], item[1]))
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(timed) or 1))) as pool:
+        futures = {(number, design["name"]): pool.submit(design_paths, kit, corner, header, design)
+                   for _, number, kit, corner, header, design in timed}
+        results = {key: future.result() for key, future in futures.items()}
+    total = 0
+    for number, (kit, corner, entries) in enumerate(plans):
+        lines, failures = [f"# Paths of {kit.name} at {corner}", "",
+                           f"Each output is loaded by {kit.cell(pathmod.LOAD)}. Bound {pathmod.BOUND_PCT:g} % per path."], []
+        designs = {}
+        for design, absent, missing in entries:
+            if absent:
+                # the netlists name the first release's pins, and no kit description maps pins yet
+                lines += ["", f"## {design['name']}", "", f"Not timed: {', '.join(absent)}."]
+                designs[design["name"]] = {"paths": 0, "worst": None, "absent": absent}
+                continue
+            if missing:
+                # a cell that the run did not build, or that its Liberty step left out, is not in the library
+                lines += ["", f"## {design['name']}", "", f"Not timed: {', '.join(missing)} is not in the library."]
+                designs[design["name"]] = {"paths": 0, "worst": None, "left_out": missing}
+                continue
+            text, failed, designs[design["name"]] = results[(number, design["name"])]
+            lines += [""] + text
+            failures += failed
+        lines += ["", "## Failures", ""] + (failures or ["none"])
+        Path("build/reports").mkdir(parents=True, exist_ok=True)
+        Path(f"build/reports/paths_{kit.tag(corner)}.md").write_text("\n".join(lines) + "\n")
+        Path(f"build/reports/paths_{kit.tag(corner)}.json").write_text(
+            json.dumps({"designs": designs, "failures": failures}, indent=1))
+        print("\n".join(lines))
+        total += len(failures)
+    return total
 
 
 def design_paths(kit, corner, header, design):
     """Every sensitised path of one design in OpenSTA and in ngspice; report lines and failures."""
     root = Path.cwd()
     name = design["name"]
-    build = Path("build") / "paths" / (name if kit.name == kitmod.KIT else f"{kit.name}_{name}")
+    build = Path("build") / "paths" / f"{kit.tag(corner)}_{name}"
     liberty = Path("build") / "lib" / f"{kit.library_name(corner)}.lib"
     if "script" in design:
         pathmod.run_yosys(root, build, design["script"], liberty)
@@ -237,8 +256,8 @@ def unseen_points(corner, build, path, jobs):
     header = kitmod.read_header(kit, corner)
     c_in = c_in_for(kit, corner, header, build)
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        lightest = pool.submit(lightest_pin_job, light_cell, light_pin, corner, build).result()[0]
-        futures = {cell: pool.submit(pins_job, cell, corner, build) for cell in release_cells(kit)}
+        lightest = pool.submit(lightest_pin_job, kit, light_cell, light_pin, corner, build).result()[0]
+        futures = {cell: pool.submit(pins_job, kit, cell, corner, build) for cell in release_cells(kit)}
         caps = {cell: future.result()[0] for cell, future in futures.items()}
     check_lightest(kit, caps, lightest)
     axes = training_axes(kit, release_cells(kit), lightest, c_in)

@@ -692,13 +692,15 @@ def report(kit, corner, build_root, results):
     return failures
 
 
-def propagation(corner, build_root, jobs=1):
-    """Every design's comparison, one worker a design, each in a folder of its own; the number of failures."""
-    kit = kitmod.open_kit()
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(DESIGNS)))) as pool:
-        futures = {design["name"]: pool.submit(compare, kit, corner, design, build_root) for design in DESIGNS}
-        results = {name: future.result() for name, future in futures.items()}
-    return len(report(kit, corner, build_root, results))
+def propagation(pairs, build_root, jobs=1):
+    """Every design's comparison for each kit and corner of pairs [(Kit, corner)], each a job of one pool in a
+    folder of its own, then each kit's report. Returns the number of failures."""
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(DESIGNS) * len(pairs)))) as pool:
+        futures = [(kit, corner, {design["name"]: pool.submit(compare, kit, corner, design, build_root)
+                                  for design in DESIGNS}) for kit, corner in pairs]
+        results = [(kit, corner, {name: future.result() for name, future in own.items()})
+                   for kit, corner, own in futures]
+    return sum(len(report(kit, corner, build_root, own)) for kit, corner, own in results)
 
 
 def propagate_design(corner, build_root, name, ksr):

@@ -149,7 +149,7 @@ def test_sample_gives_a_family_one_choice():
 ])
 def test_run_stops_on_a_bad_sample_before_any_simulation(capsys, monkeypatch, tmp_path, cell, sample, message):
     monkeypatch.setenv("GALE_BUILD", str(tmp_path))
-    monkeypatch.setattr(cli, "run", lambda *args: pytest.fail("the run started"))
+    monkeypatch.setattr(cli, "run_pool", lambda *args: pytest.fail("the run started"))
     assert cli.main(["run", "--active", sample, cell]) == 1
     assert message in capsys.readouterr().err
 

@@ -49,5 +49,6 @@ class BenchBase:
         return benchmod.stretch(value, self.kit.slew_range)
 
     def run_dir(self, cell):
-        """Each job of a cell has a folder of its own, because its jobs run side by side."""
-        return self.build / "runs" / cell / self.job
+        """Each job of a cell at a corner of a kit has a folder of its own, because its jobs run side by side,
+        and one pool runs several kits and corners (finding H4)."""
+        return self.build / "runs" / self.kit.name / self.corner / cell / self.job

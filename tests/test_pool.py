@@ -1,0 +1,98 @@
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from gale import cli
+from gale import flow
+from gale.kit import open_kit
+
+# The kit description gives IHP at typ alone so far. The test adds the kit's own slow corner (its mos_ss models
+# and its slow Liberty, whose header gives 1.08 V and 125 C), so that one pool holds two corners of one cell.
+SLOW_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib"
+
+
+def ihp_with_slow():
+    kit = open_kit("ihp-sg13g2")
+    slow = {"models": ".lib cornerMOSlv.lib mos_ss", "liberty": [kit.root / SLOW_LIBERTY]}
+    return dataclasses.replace(kit, corners={**kit.corners, "slow": slow})
+
+
+def written(build):
+    """Every file that a run writes but its reports, which hold seconds, and its run folders and cache."""
+    skip = {"reports", "runs", "cache"}
+    return {path.relative_to(build): path.read_bytes() for path in sorted(build.rglob("*"))
+            if path.is_file() and path.relative_to(build).parts[0] not in skip}
+
+
+# Finding H4: two kits and two corners in one pool write every output byte for byte as separate runs do. Each
+# buffer runs on the capacitor load alone; the three pairs take about 100 core-seconds, twice.
+def test_one_pool_of_two_kits_and_two_corners_writes_what_separate_runs_write(tmp_path, monkeypatch):
+    ihp, sky130 = ihp_with_slow(), open_kit("sky130hd")
+    plans = [(ihp, "typ", ["sg13g2_buf_1"]), (ihp, "slow", ["sg13g2_buf_1"]), (sky130, "tt", ["sky130_fd_sc_hd__buf_1"])]
+    # a worker that opened the kit of the environment, not its job's, would fail on every cell of the run
+    monkeypatch.setenv("GALE_KIT", "asap7")
+    pooled = tmp_path / "pooled"
+    results = flow.run_pool([flow.KitRun(kit, corner, cells, pooled, {}) for kit, corner, cells in plans], 4)
+    assert all(not failures for _, failures in results.values()), results
+    for kit, corner, _ in plans:
+        assert (pooled / "runs" / kit.name / corner).is_dir()
+    alone = {}
+    for kit, corner, cells in plans:
+        build = tmp_path / f"{kit.name}_{corner}"
+        _, failures = flow.run(cells, corner, build, 2, {}, kit=kit)
+        assert not failures
+        alone.update(written(build))
+    together = written(pooled)
+    assert sorted(together) == sorted(alone)
+    assert [name for name in together if together[name] != alone[name]] == []
+    # the two corners differ, so the corner reached each of its jobs
+    assert together[Path("results/typ/sg13g2_buf_1.csv")] != together[Path("results/slow/sg13g2_buf_1.csv")]
+
+
+def test_a_kit_and_corner_twice_in_one_pool_stops_it(tmp_path, monkeypatch):
+    kit = open_kit()
+    monkeypatch.setattr(flow, "ProcessPoolExecutor", lambda *args, **options: pytest.fail("the pool started"))
+    runs = [flow.KitRun(kit, "typ", ["sg13g2_buf_1"], tmp_path, {}) for _ in range(2)]
+    with pytest.raises(flow.FlowError, match="a kit and corner is named twice"):
+        flow.run_pool(runs, 2)
+
+
+RUN = ["run", "--active", "", "sg13g2_buf_1"]
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--kit", "ihp-sg13g2", "--kit", "ihp-sg13g2:typ"] + RUN, "names ihp-sg13g2 at typ twice"),
+    (["--kit", "nokit"] + RUN, "unknown kit 'nokit'"),
+    (["--kit", "ihp-sg13g2:nocorner"] + RUN, "has no corner 'nocorner'"),
+    (["--kit", "ihp-sg13g2", "--kit", "sky130hd", "--corner", "typ"] + RUN, "--corner serves one kit"),
+    (["--kit", "ihp-sg13g2", "--kit", "sky130hd", "merge"], "gale merge takes one --kit"),
+])
+def test_bad_kit_words_stop_before_any_simulation(capsys, monkeypatch, tmp_path, argv, message):
+    monkeypatch.setenv("GALE_BUILD", str(tmp_path))
+    monkeypatch.setattr(cli, "run_pool", lambda *args: pytest.fail("the run started"))
+    assert cli.main(argv) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_cells_and_active_words_go_to_the_kit_that_has_them():
+    pairs = cli.kit_corners(["ihp-sg13g2", "sky130hd"], None)
+    plans = cli.pooled_cells(pairs, ["sky130_fd_sc_hd__nand2_1", "sg13g2_nand2_1", "sg13g2_buf_1"],
+                             "sg13g2_nand2_1:A/0,B/0 sky130_fd_sc_hd__nand2_1")
+    assert [(kit.name, corner, cells, sample) for kit, corner, cells, sample in plans] == [
+        ("ihp-sg13g2", "typ", ["sg13g2_nand2_1", "sg13g2_buf_1"], {"sg13g2_nand2_1": {("A", 0), ("B", 0)}}),
+        ("sky130hd", "tt", ["sky130_fd_sc_hd__nand2_1"], {"sky130_fd_sc_hd__nand2_1": None}),
+    ]
+    every = cli.pooled_cells(pairs, ["sky130_fd_sc_hd__nand2_1", "sg13g2_buf_1"], "all")
+    assert [sample for _, _, _, sample in every] == [{"sg13g2_buf_1": None}, {"sky130_fd_sc_hd__nand2_1": None}]
+
+
+@pytest.mark.parametrize("cells, active, message", [
+    (["sg13g2_nokit_1"], "", "no kit of the run (ihp-sg13g2, sky130hd) has a cell sg13g2_nokit_1"),
+    (["sg13g2_buf_1"], "sg13g2_nand2_1:A/0,B/0", "sg13g2_nand2_1 is named in the active-load sample but is not in"),
+    (["whole"], "", "the word whole names one kit's whole library"),
+])
+def test_a_cell_that_no_kit_of_the_run_has_stops_it(cells, active, message):
+    pairs = cli.kit_corners(["ihp-sg13g2", "sky130hd"], None)
+    with pytest.raises(flow.FlowError, match=message.replace("(", r"\(").replace(")", r"\)")):
+        cli.pooled_cells(pairs, cells, active)
