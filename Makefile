@@ -104,11 +104,10 @@ lib-asap7: venv
 	$(ASAP7) run --active "$(ASAP7_ACTIVE)" $(ASAP7_CELLS)
 	$(ASAP7) merge $(ASAP7_CELLS)
 
-# fitted models against direct ngspice runs at points the fit never saw
+# fitted models against direct ngspice runs at points the fit never saw, every cell of the three kits a job of one
+# pool
 unseen: venv
-	$(GALE) unseen $(CELLS)
-	$(SKY130) unseen $(SKY130_CELLS)
-	$(ASAP7) unseen $(ASAP7_CELLS)
+	$(POOL) unseen $(CELLS) $(SKY130_CELLS) $(ASAP7_CELLS)
 
 # the disable delay's model and Liberty tables against direct runs a quarter step apart from 0.02 to 0.2 ns,
 # in the kits that have a three-state cell
@@ -157,7 +156,8 @@ charlib: venv $(CHARLIB_VENV)/installed
 
 # every configuration runs and prints, and any that fails fails the target
 signoff:
-	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do start=$$(date +%s); signoff run signoff/$$config.toml || status=1; \
+	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; done; exit $$status
 
 # error histograms per arc class, from the sign-off run and the unseen points
 histograms: venv
@@ -175,9 +175,7 @@ release: venv $(CHARLIB_VENV)/installed
 	$(MAKE) libs CELLS=all SKY130_CELLS="$(SKY130_ALL)" ASAP7_CELLS="$(ASAP7_ALL)" ACTIVE=all SKY130_ACTIVE= \
 	  ASAP7_ACTIVE=
 	$(GALE) compare-arcs $(ALL)
-	$(GALE) unseen $(ALL)
-	$(SKY130) unseen $(SKY130_ALL)
-	$(ASAP7) unseen $(ASAP7_ALL)
+	$(MAKE) unseen CELLS=all SKY130_CELLS="$(SKY130_ALL)" ASAP7_CELLS="$(ASAP7_ALL)"
 	$(GALE) disable-scan $(ALL)
 	$(SKY130) disable-scan $(SKY130_ALL)
 	$(MAKE) paths

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B19). A review of the plan as changed after the first build gave D1 to D5, a review of the plan for the second release gave E1 to E5, and a review of the plan for the third release gave G1 to G5. The plan's reading of the talk's slide 14, whose formula the text copy lost, has a row of its own (T1). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B19). A review of the plan as changed after the first build gave D1 to D5, a review of the plan for the second release gave E1 to E5, a review of the plan for the third release gave G1 to G5, and a fifth round gave H1 to H4, of which H2 and H4 have rows so far. The plan's reading of the talk's slide 14, whose formula the text copy lost, has a row of its own (T1). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -259,6 +259,26 @@ Review of the third release
      - The Liberty writer's survey read each interval at its geometric middle only. Read at 16 steps across every interval, the written o21ai_1 and nand2_1 tables came to 1.056 and 1.062 of their interpolation share, and the errors peak inside wide intervals, away from both middles (found while the third release's grid placement was tried on a copy of commit 3308f55).
      - The survey reads every interval at its geometric middle and at 15 points evenly spaced on a straight and on a log scale, along both edges and across each cell, and reads the table values as the file writes them. Each grid is then read again at 32 steps of both kinds, a template that this reading puts past its share grows on, and the run summary gives that reading beside the survey's. A survey of 8 straight steps still passed ebufn_2 and inv_8 tables that 16 read at 1.05 and 1.04, and one of 16 straight steps a sky130 buf_1 table that 32 read at 1.14, so the log-scale points were added.
      - tests/test_liberty.py (test_an_error_at_the_third_of_eight_points_fails_just_past_its_share, test_a_peak_between_the_survey_points_grows_the_grid_at_the_check, test_the_survey_interpolates_as_the_written_table_reads, test_the_survey_reads_the_values_as_written, test_a_removal_that_keeps_the_table_within_its_share_is_taken). Every cell of the three kits was written again with it at commit 4bc9935, and every written grid reads within its share at 32 steps (doc/results.md, Liberty grids and remedies).
+
+Fifth round: CI on a machine of any size
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - H2
+     - The two-core target sat at the specification's limit: from the figures of commit 60293d5, the moves of the plan's first draft left about 4,944 core-seconds of jobs, paths and propagation and about 939 s that do not shrink on fewer cores, 57 minutes on two cores at the eight-core run's rate and about 100 at the slower rate measured on these machines.
+     - The two-core target is 45 minutes alone at the rate of the run, with make bench's points per CPU second beside each timed run, and make check is held to 5,000 core-seconds. sg13g2_a221oi_1, the sky130 and ASAP7 active loads, their active unseen points and their propagation move to make release, and CI builds the three kits' samples in one pool.
+     - H2_COVERED
+   * - H4
+     - A job was a cell, a job name and a run folder, and a worker opened its kit from the variable that the command line set once. In one pool for three kits a sky130_fd_sc_hd__inv_1 job would open IHP's kit, and the typ and slow capacitor jobs of one cell would share build/runs/CELL/capacitor/.
+     - Every job takes its kit and corner from its caller (gale/flow.py, KitRun), and its run folder is build/runs/KIT/CORNER/CELL/JOB. gale run, paths and propagation take --kit more than once, and a cell goes to the kit whose netlist holds it.
+     - tests/test_pool.py, test_one_pool_of_two_kits_and_two_corners_writes_what_separate_runs_write: IHP buf_1 at typ and at the kit's slow corner (its mos_ss models and slow Liberty, added to the kit description in the test) and sky130 buf_1 at tt run in one pool of 4 workers with GALE_KIT naming ASAP7, and every file that the run writes outside its reports, run folders and cache is the same, byte for byte, as three separate runs write. The other tests of that file cover a kit and corner named twice, an unknown kit (nokit) or corner, --corner with two kits, a second kit for a command that takes one, and cells and active words sent to their kits.
 
 The talk's propagation
 ----------------------

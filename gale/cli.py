@@ -71,7 +71,7 @@ def cpu_seconds():
 
 
 # commands that take several kits and corners into one pool
-POOLED = ("run", "paths", "propagation")
+POOLED = ("run", "paths", "propagation", "unseen")
 
 
 def kit_corners(words, corner):
@@ -93,22 +93,25 @@ def kit_corners(words, corner):
     return out
 
 
-def pooled_cells(pairs, words, active):
+def pooled_cells(pairs, words, active, default=None):
     """Each kit and corner's cells and active-load sample from one command line: a cell goes to the kit whose
-    netlist holds it, and the word whole is for a lone kit. A cell that no kit of the run holds stops it."""
-    kits = {kit.name: kit for kit, _ in pairs}
+    netlist holds it, and the word whole is for a lone kit. A cell that no kit of the run holds stops it.
+    Without words each kit takes default(kit), or the counterparts of DEFAULT_CELLS."""
+    kits = {kit.name: set(netmod.subckt_names(kit)) for kit, _ in pairs}
     owner = {}
     for word in words:
         if word == WHOLE and len(kits) > 1:
             raise FlowError("the word whole names one kit's whole library; run it with one --kit")
-        holders = [name for name, kit in kits.items() if word == WHOLE or word in netmod.subckt_names(kit)]
+        holders = [name for name, names in kits.items() if word == WHOLE or word in names]
         if not holders:
             raise FlowError(f"no kit of the run ({', '.join(kits)}) has a cell {word}")
         owner[word] = holders[0]
     out = []
     for kit, corner in pairs:
-        cells = named_cells(kit, [word for word in words if owner[word] == kit.name]) if words else \
-            [kit.cell(cell) for cell in DEFAULT_CELLS if cell in kit.counterparts]
+        if words:
+            cells = named_cells(kit, [word for word in words if owner[word] == kit.name])
+        else:
+            cells = default(kit) if default else [kit.cell(cell) for cell in DEFAULT_CELLS if cell in kit.counterparts]
         if active is None:
             sample = None
         else:
@@ -135,7 +138,7 @@ def command(args):
         os.environ["GALE_KIT"] = kit.name
         cells_of_kit = release_cells(kit)
         args.cells_words = getattr(args, "cells", None) or []
-        if getattr(args, "cells", None) and args.command != "run":
+        if getattr(args, "cells", None) and args.command not in POOLED:
             args.cells = named_cells(kit, args.cells)
         if kit.name != kitmod.KIT and args.command in FIRST_KIT_ONLY:
             raise FlowError(f"gale {args.command} serves {kitmod.KIT} only so far, not {kit.name}")
@@ -187,8 +190,9 @@ def command(args):
         elif args.command == "unseen-points":
             unseen_points(args.corner, build, kit.unseen_points, worker_count())
         elif args.command == "unseen":
-            jobs = worker_count()
-            if unseen(args.cells or cells_of_kit, args.corner, build, jobs):
+            plans = [(kit_, corner, cells)
+                     for kit_, corner, cells, _ in pooled_cells(pairs, args.cells_words, None, release_cells)]
+            if unseen(plans, build, worker_count()):
                 print("gale: unseen points fail the bound in a cell of the library", file=sys.stderr)
                 return 1
         elif args.command == "disable-scan":

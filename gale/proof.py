@@ -157,7 +157,9 @@ def paths(pairs, jobs=1):
 
 
 def design_paths(kit, corner, header, design):
-    """Every sensitised path of one design in OpenSTA and in ngspice; report lines and failures."""
+    """Every sensitised path of one design in OpenSTA and in ngspice; report lines, failures and the design's
+    figures with the job's seconds."""
+    start = time.time()
     root = Path.cwd()
     name = design["name"]
     build = Path("build") / "paths" / f"{kit.tag(corner)}_{name}"
@@ -211,7 +213,8 @@ def design_paths(kit, corner, header, design):
     lines += ["", f"{len(rows)} paths, {', '.join(through)}, worst "
               f"{f'{worst[3]:+.2f} % ({worst[0]})' if worst else 'none'}; SDF written and read back with "
               f"{len(sdf)} warnings."]
-    return lines, failures, {"paths": len(rows), "worst": [worst[0], worst[3]] if worst else None}
+    return lines, failures, {"paths": len(rows), "worst": [worst[0], worst[3]] if worst else None,
+                             "seconds": round(time.time() - start, 1)}
 
 
 # HISTOGRAMS
@@ -284,8 +287,7 @@ def unseen_points(corner, build, path, jobs):
     print(f"wrote {len(rows)} points to {path}")
 
 
-def unseen_cell(cell, corner, c_in, build, points):
-    kit = kitmod.open_kit()
+def unseen_cell(kit, cell, corner, c_in, build, points):
     header = kitmod.read_header(kit, corner)
     logic = logicmod.read_logic(build / "logic" / f"{cell}.json")
     arcs = arcmod.read_arcs(build / "arcs" / f"{cell}.json")
@@ -302,42 +304,55 @@ def unseen_cell(cell, corner, c_in, build, points):
     return results, model["not_built"], len(left)
 
 
-def unseen(cells, corner, build, jobs):
-    kit = kitmod.open_kit()
-    header = kitmod.read_header(kit, corner)
-    c_in = c_in_for(kit, corner, header, build)
-    points = unseenmod.read_points(kit.unseen_points)
-    gated = set(library_cells(corner))
+def unseen(plans, build, jobs):
+    """make unseen for each (Kit, corner, cells) of plans, every cell a job of one pool, then each kit's report.
+    Returns the number of cells of a library that fail."""
+    setups, futures = [], {}
+    for kit, corner, cells in plans:
+        header = kitmod.read_header(kit, corner)
+        setups.append((kit, corner, cells, c_in_for(kit, corner, header, build),
+                       unseenmod.read_points(kit.unseen_points)))
+    count = sum(len(cells) for _, _, cells, _, _ in setups)
+    # the cells with the most points go first
+    work = sorted(((kit, corner, cell, c_in, [p for p in points if p["cell"] == cell])
+                   for kit, corner, cells, c_in, points in setups for cell in cells), key=lambda item: -len(item[4]))
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, count or 1))) as pool:
+        for kit, corner, cell, c_in, own in work:
+            futures[kit.name, corner, cell] = pool.submit(unseen_cell, kit, cell, corner, c_in, build, own)
+        return sum(unseen_report(kit, corner, cells, build, {cell: futures[kit.name, corner, cell] for cell in cells})
+                   for kit, corner, cells, _, _ in setups)
+
+
+def unseen_report(kit, corner, cells, build, futures):
+    """One kit's unseen points from its cells' jobs: the report, the CSV and the number of failing cells."""
+    gated = set(library_cells(corner, kit))
     lines = [f"# Unseen points at {corner}", "",
              f"Bound {unseenmod.BOUND_PCT} % or {1e3 * unseenmod.BOUND_NS:g} ps; design target "
              f"{unseenmod.TARGET_PCT} % or {1e3 * unseenmod.TARGET_NS:g} ps.", "",
              "| cell | in library | entries judged | failed | points not built | worst against the bound | worst against the target |",
              "|---|---|---|---|---|---|---|"]
     failed_lines, gate_failures, every, unbuilt = [], 0, [], []
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as pool:
-        futures = {cell: pool.submit(unseen_cell, cell, corner, c_in, build,
-                                     [p for p in points if p["cell"] == cell]) for cell in cells}
-        for cell, future in futures.items():
-            try:
-                results, skipped, left = future.result()
-            except Exception as error:
-                lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | | | | {type(error).__name__}: {error} | |")
-                gate_failures += cell in gated
-                continue
-            every += results
-            failed = [r for r in results if r.get("failed")]
-            worst = [unseenmod.worst(results, key) for key in ("bound", "target")]
-            texts = [f"{entry[key]:.2f} ({unseenmod.point_text(entry)})" if entry else "none"
-                     for entry, key in zip(worst, ("bound", "target"))]
-            lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | {len(results)} | {len(failed)} | {left} | "
-                         f"{texts[0]} | {texts[1]} |")
-            unbuilt += [f"- {cell} {entry['input']} {entry['timing_type']} vector {entry['vector']}"
-                        f"{' when ' + entry['when'] if entry.get('when') else ''}, {entry['load']} load"
-                        for entry in skipped]
-            # Only a cell of the library fails the check; the misses of a cell left out are listed apart.
-            label = "failed point" if cell in gated else "miss outside the library"
-            failed_lines += [f"- {label}: {unseenmod.point_text(r)}: {r['failed']}" for r in failed]
-            gate_failures += bool(failed) and cell in gated
+    for cell, future in futures.items():
+        try:
+            results, skipped, left = future.result()
+        except Exception as error:
+            lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | | | | {type(error).__name__}: {error} | |")
+            gate_failures += cell in gated
+            continue
+        every += results
+        failed = [r for r in results if r.get("failed")]
+        worst = [unseenmod.worst(results, key) for key in ("bound", "target")]
+        texts = [f"{entry[key]:.2f} ({unseenmod.point_text(entry)})" if entry else "none"
+                 for entry, key in zip(worst, ("bound", "target"))]
+        lines.append(f"| {cell} | {'yes' if cell in gated else 'no'} | {len(results)} | {len(failed)} | {left} | "
+                     f"{texts[0]} | {texts[1]} |")
+        unbuilt += [f"- {cell} {entry['input']} {entry['timing_type']} vector {entry['vector']}"
+                    f"{' when ' + entry['when'] if entry.get('when') else ''}, {entry['load']} load"
+                    for entry in skipped]
+        # Only a cell of the library fails the check; the misses of a cell left out are listed apart.
+        label = "failed point" if cell in gated else "miss outside the library"
+        failed_lines += [f"- {label}: {unseenmod.point_text(r)}: {r['failed']}" for r in failed]
+        gate_failures += bool(failed) and cell in gated
     lines += ["", "## Failed points", ""] + (failed_lines or ["none"])
     lines += ["", "## Groups that this run did not build", "",
               "Their unseen points are not played back. `make release` builds every vector on every load kind.",

@@ -2,6 +2,7 @@ import csv
 import json
 import math
 import re
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -553,6 +554,7 @@ def map_design(kit, corner, design, build_root, models):
 def compare(kit, corner, design, build_root):
     """Every stated event and every critical path, by GALE's propagation at each k_sr, OpenSTA and ngspice.
     Returns the rows and the failures of the whole-path bound."""
+    start = time.time()
     models = Models(kit, corner, build_root)
     build, liberty, module, ports, instances = map_design(kit, corner, design, build_root, models)
     header = kitmod.read_header(kit, corner)
@@ -607,7 +609,8 @@ def compare(kit, corner, design, build_root):
                    "gale": {ksr: gale[(ksr, name, output)] for ksr in KSR}}
             rows.append(row)
     failures = bound_failures(rows)
-    counts = {"held": models.held, "fanout_held": models.fanout_held, "still": models.still}
+    counts = {"held": models.held, "fanout_held": models.fanout_held, "still": models.still,
+              "seconds": round(time.time() - start, 1)}
     return rows, failures, unmatched, counts
 
 

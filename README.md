@@ -24,7 +24,9 @@ On a fresh machine two commands do all the set-up:
 
 `make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises other cells, and `make lib CELLS=all` all 12. The inverter family is fitted as one arc, so its four cells go together.
 
-`make lib` and `make check` build the CI sample, which is fixed in the Makefile. It holds the cells that the decoder's Liberty, make paths and make propagation read, on the capacitor load, which is all that the Liberty reads. For IHP (SAMPLE) that is every first-release cell but mux2_1 and xnor2_1, with ebufn_2 for the three-state paths and a221oi_1 for the a221oi paths. For sky130 (SKY130_CELLS) it is the decoder's cells and ebufn_2. The ASAP7 sample (ASAP7_CELLS) is the decoder's cells and BUFx2, because Yosys's abc stops on a library without a buffer. The two active loads, which make unseen and make propagation read, run on the decoder's cells of each kit (the inverter family, the buffer but for ASAP7's, the two-input NAND and NOR and o21ai_1) with one vector for each input pin and sense (SAMPLE_ACTIVE, SKY130_ACTIVE and ASAP7_ACTIVE, written CELL:PIN/VECTOR). The active load (as the plan has it) is an inverter h times the driver's size whose own output carries a fanout of four. active_fo1 is the same with a fanout of one, because the driver's slew depends on how fast its receivers switch (finding B18), and GALE's propagation takes each net between the two by its receivers' own load ratio. signoff/gale.toml, gale-sky130.toml and gale-asap7.toml judge the samples.
+`make lib` and `make check` build the CI sample, which is fixed in the Makefile. It holds the cells that the decoder's Liberty, make paths and make propagation read, on the capacitor load, which is all that the Liberty reads. For IHP (SAMPLE) that is the inverter family, buf_1, nand2_1, nor2_1, o21ai_1 and ebufn_2 for the three-state paths. For sky130 (SKY130_CELLS) it is the decoder's cells and ebufn_2. The ASAP7 sample (ASAP7_CELLS) is the decoder's cells and BUFx2, because Yosys's abc stops on a library without a buffer. The two active loads, which make unseen and make propagation read, run in CI on IHP alone, on the cells that IHP's propagation maps the decoder and the adder onto (the inverter family, which is fitted as one arc, nand2_1, nor2_1 and o21ai_1), with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). a221oi_1, mux2_1 and xnor2_1, the active loads of sky130 and ASAP7, their active unseen points and their propagation are built and judged by `make release`. The active load (as the plan has it) is an inverter h times the driver's size whose own output carries a fanout of four. active_fo1 is the same with a fanout of one, because the driver's slew depends on how fast its receivers switch (finding B18), and GALE's propagation takes each net between the two by its receivers' own load ratio. signoff/gale.toml, gale-sky130.toml and gale-asap7.toml judge the samples.
+
+`make check` builds the three kits' samples in one pool of jobs (`make libs`), and make paths times every design of the three kits as a job of one pool. doc/results.md, "CI sample and budget", gives the time of each row on 8 cores and on two.
 
 ### The whole library
 
@@ -44,11 +46,12 @@ The reader takes up to 6 inputs (sg13g2_mux4_1 has 64 vectors). A cell with more
 |---|---|
 | make release | every vector of the three kits on every load kind, the sign-off runs, unseen points, paths, propagation, the CharLib diff and the release summary |
 | make liberty | step 5 alone for the sample's cells, from the models, pin files and results that the build holds, then the merge. The planted o21ai_1 fault rebuilds with it |
-| make lib-sky130 | the sky130 sample on the capacitor load and the decoder's cells on the active load, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib |
-| make lib-asap7 | the ASAP7 sample on the capacitor load and the decoder's cells on the active load, into build/lib/gale_asap7sc7p5t_RVT_TT.lib |
+| make libs | the three kits' samples in one pool of jobs, then each kit's merge, as make check builds them |
+| make lib-sky130 | the sky130 sample alone, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib (SKY130_ACTIVE names vectors for the active loads, none by default) |
+| make lib-asap7 | the ASAP7 sample alone, into build/lib/gale_asap7sc7p5t_RVT_TT.lib (ASAP7_ACTIVE as for sky130) |
 | make unseen | the fitted models against direct ngspice runs at each kit's points (tests/cases/unseen_points.csv, unseen_points_sky130hd.csv, unseen_points_asap7.csv), for the groups that the build holds. The report lists the groups that it left off the active loads |
-| make paths | the decoder, light_load, ebufn, ebufn_bus and a221oi designs of each kit in OpenSTA with GALE's Liberty against ngspice on the kit's cells. Each path has one input switching on its own edge with its own transition, and OpenSTA holds every other input by case analysis with the arcs of the held cell pins turned off, as ngspice runs it. A path more than 10 % from ngspice fails it, and a design whose cell the library left out, or whose pin the kit's cell lacks, is named as not timed. Report: build/reports/paths_TAG.md |
-| make propagation | GALE's own propagation of arrival and slew on its active-load models at k_sr 0, 0.5 and 1, beside OpenSTA with GALE's Liberty and beside ngspice, on the decoder and a two-bit ripple-carry adder (rtl/adder.v) mapped by Yosys onto each kit's library. It times the stated input events of tests/cases/events_decoder.csv and events_adder.csv, where two inputs of a gate switch with different arrivals and slews, and the critical path that OpenSTA reports to each output edge. A critical path more than 10 % from ngspice at any k_sr fails it. Report: build/reports/propagation_TAG.md |
+| make paths | the decoder, light_load, ebufn, ebufn_bus and a221oi designs of each kit in OpenSTA with GALE's Liberty against ngspice on the kit's cells. Each path has one input switching on its own edge with its own transition, and OpenSTA holds every other input by case analysis with the arcs of the held cell pins turned off, as ngspice runs it. A path more than 10 % from ngspice fails it, and a design whose cell is not in the library (CI does not build a221oi_1, and a cell may be left out), or whose pin the kit's cell lacks, is named as not timed. Every design of every kit is a job of one pool. Report: build/reports/paths_TAG.md |
+| make propagation | GALE's own propagation of arrival and slew on its active-load models at k_sr 0, 0.5 and 1, beside OpenSTA with GALE's Liberty and beside ngspice, on the decoder and a two-bit ripple-carry adder (rtl/adder.v) mapped by Yosys onto the library of each kit of PROPAGATION_KITS (CI: IHP; make release: all three), each design of each kit a job of one pool. It times the stated input events of tests/cases/events_decoder.csv and events_adder.csv, where two inputs of a gate switch with different arrivals and slews, and the critical path that OpenSTA reports to each output edge. A critical path more than 10 % from ngspice at any k_sr fails it. Report: build/reports/propagation_TAG.md |
 | .venv/bin/gale propagate DESIGN --ksr K | GALE's arrival and slew at every output of the decoder or the adder for each stated event, at one k_sr |
 | .venv/bin/gale unseen-points | draws the kit's unseen points (12 a vector and load kind, fixed seed) into the file that its description names, for the first release's cells. The points of a cell that the file already holds are kept as drawn |
 | make disable-scan | the disable delay's model on both load kinds and its written Liberty tables against ngspice at the quarter points and middle of every training interval from 0.02 to 0.2 ns, where the delay turns over in slew. A point past the unseen bound fails it |
@@ -62,12 +65,13 @@ The reader takes up to 6 inputs (sg13g2_mux4_1 has 64 vectors). A cell with more
 | .venv/bin/python doc/tools/edge_studies.py | nand2_1 A of IHP and sky130 timed from a straight ramp and from a real inv_1 edge, and its delay-equivalent capacitance at five driver slews |
 | .venv/bin/gale logic CELL, .venv/bin/gale arcs CELL | one step, printing its JSON (`--kit sky130hd` for a sky130 cell) |
 | .venv/bin/gale run --active "WORDS" CELL... | steps 3 to 5 with the active load on the words' vectors only (CELL, CELL:PIN/VECTOR,..., or all), on none for an empty string, and on every vector without the option |
+| .venv/bin/gale --kit KIT[:CORNER] --kit ... run CELL... | steps 3 to 5 of several kits and corners in one pool: each cell and each word of --active goes to the kit whose netlist holds it, and each kit and corner writes its own run summary, beside build/reports/run_pool.md. paths and propagation take --kit more than once too |
 
 Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/ holds the run summary (run_typ.md), the unseen points, the diffs and the histograms. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder. Every gale command ends with a line that gives its wall seconds and its CPU seconds, worker processes and ngspice included. A cell that signoff/pending lists as not present is built but left out of the merged library.
 
 Each cell file declares a template for each related pin and table (cell_rise, rise_transition, cell_fall, fall_transition), grown one point at a time from 5 by 5 until its tables interpolate the model within 1.5 % or 0.6 ps. The survey reads every interval at its geometric middle and 15 evenly spaced points, along both edges and across each cell, and a removal pass then takes out each point that its template can do without. Index values are placed where 4 significant digits write them exactly, so the tables are evaluated at the written index. Table values carry 4 significant digits but never finer than 0.1 ps, and the survey reads them as written. Templates with the same indices are declared once, and template names leave out the kit's cell prefix or suffix (kits/KIT.toml, library.cell_affixes). A cell that misses within 50 KB tries each table's own allowance (what the 5 % or 2 ps bound leaves after its in-sample fit error, the step share and a margin, at most twice the fixed share), then merged vectors of one pin, and is left out if all three miss. build/reports/liberty_typ_CELL.json gives each remedy tried with its size, its worst share and the worst share read again at 32 steps of every interval. `.venv/bin/python doc/tools/liberty_savings.py CELL... [--steps N...]` gives the bytes of a cell's Liberty as each saving is added in turn.
 
-Each cell gives the pool its checks (confirmation, pin capacitance, step error, three-state second measures) and one ngspice session for each load kind that it runs. A cell with more than 12 vectors (a221oi_1 with 21, mux4_1 with 64) gives one session for each related pin and load kind instead, named LOAD:PIN in the run summary, and each is fitted as soon as it ends. The costliest jobs start first. A cell's fit starts when its own jobs end. Each job prints a line as it ends, with its seconds and the count of jobs done and left, and the run summary lists every job with its time, the core-seconds of each kind of job and the longest chain. Each job has its own run folder, build/runs/CELL/JOB/. A vector subset that leaves an input pin or one sense of a pin without a vector stops the run with the pin's name, as does a cell that is not in the kit.
+Each cell gives the pool its checks (confirmation, pin capacitance, step error, three-state second measures) and one ngspice session for each load kind that it runs. A cell with more than 12 vectors (a221oi_1 with 21, mux4_1 with 64) gives one session for each related pin and load kind instead, named LOAD:PIN in the run summary, and each is fitted as soon as it ends. Each kit and corner of the pool starts with its named lightest pin and c_in. A worker that comes free takes the ready job of the first rank: those two, then fits and Liberty, which end chains whose benches have run, then benches, the costliest first by points times devices. A cell's fit starts when its own jobs end. Each job prints a line as it ends, with its kit, corner, seconds and the count of its kit's jobs done and left, and the run summary of each kit and corner lists every job with its time, the core-seconds of each kind of job and the longest chain. Every job takes its kit and corner from its caller, and each has its own run folder, build/runs/KIT/CORNER/CELL/JOB/ (finding H4). A vector subset that leaves an input pin or one sense of a pin without a vector stops the run with the pin's name, as does a cell that no kit of the run has.
 
 ## Measures
 
