@@ -489,7 +489,7 @@ class KitRun:
         self.total = (2 + sum(len(jobs) for jobs in self.waiting.values()) + len(cells)
                       + sum(len(self.parts[group[0]]) if group[0] in self.split else 1 for group in self.groups))
         self.started = set()
-        self.lightest = self.c_in = self.c_in_again = self.axes = None
+        self.lightest = self.c_in = self.c_in_again = self.axes = self.group_costs = None
         self.skipped = {cell: not_built(self.arcs_of[cell], self.sample.get(cell), cell in self.sample)
                         for cell in cells}
 
@@ -514,17 +514,29 @@ class KitRun:
         load, chosen, three_state = self.parts[cell][job]
         return job_cost(self.kit, cell, load, self.axes[cell], chosen, three_state)
 
+    def chain_cost(self, cell):
+        """The bench cost of the fit group of a cell, all of whose jobs end before its fit and Liberty can
+        start: the inverter family's many small jobs make one long chain."""
+        if self.group_costs is None:
+            self.group_costs = {}
+            for group in self.groups:
+                total = sum(self.cost(member, job) for member in group for job in ("pins", *self.parts[member]))
+                self.group_costs.update({member: total for member in group})
+        return self.group_costs[cell]
+
     def offer_bench(self, offer, cell, job):
+        # a bench goes by the cost of its chain, then by its own
         if job == "pins":
-            offer(self, "bench", cell, job, self.cost(cell, job), pins_job, self.kit, cell, self.corner, self.build)
+            offer(self, "bench", cell, job, (self.chain_cost(cell), self.cost(cell, job)), pins_job, self.kit, cell,
+                  self.corner, self.build)
         elif job == "checks":
             # the checks take the place of the pins job in its cost
-            offer(self, "bench", cell, job, self.cost(cell, "pins"), checks_job, self.kit, cell, self.corner,
-                  self.c_in, self.build, self.axes[cell]["capacitor"])
+            offer(self, "bench", cell, job, (self.chain_cost(cell), self.cost(cell, "pins")), checks_job, self.kit,
+                  cell, self.corner, self.c_in, self.build, self.axes[cell]["capacitor"])
         else:
             load, chosen, three_state = self.parts[cell][job]
-            offer(self, "bench", cell, job, self.cost(cell, job), sweep_job, self.kit, cell, self.corner, self.c_in,
-                  self.build, load, self.axes[cell][load], chosen, three_state, job)
+            offer(self, "bench", cell, job, (self.chain_cost(cell), self.cost(cell, job)), sweep_job, self.kit, cell,
+                  self.corner, self.c_in, self.build, load, self.axes[cell][load], chosen, three_state, job)
 
     def fail(self, cell, error, drop):
         self.failures.setdefault(cell, f"{type(error).__name__}: {error}")
@@ -634,13 +646,21 @@ class KitRun:
 
 
 # The order in which ready jobs take a free worker: c_in and the named pin, which every bench waits for, then
-# fits and Liberty, which end the chains that have run their benches, then benches, the costliest first.
+# fits and Liberty, which end the chains that have run their benches, then benches, those of the costliest
+# chain (fit group) first and within it the costliest first.
 RANK = {"lightest": 0, "c_in": 0, "fit": 1, "fit part": 1, "liberty": 1, "bench": 2}
+
+
+def job_key(kind, cost, order):
+    """Where a ready job stands in the queue, the least first: its RANK, then for a bench the larger chain cost
+    and own cost (cost is the pair, None for any other job), then the order in which jobs were offered."""
+    chain, own = cost or (0, 0)
+    return RANK[kind], -chain, -own, order
 
 
 def run_pool(runs, jobs):
     """The jobs of several KitRuns in one pool of jobs workers. A worker that comes free takes the first ready
-    job by RANK, a bench by its cost. Each KitRun writes its own run summary, and the pool's is
+    job by RANK, a bench by the cost of its chain and then its own. Each KitRun writes its own run summary, and the pool's is
     build/reports/run_pool.md. Returns {run: (reports, failures)}."""
     if len({(run.kit.name, run.corner) for run in runs}) != len(runs):
         raise FlowError("a kit and corner is named twice in one run")
@@ -655,7 +675,7 @@ def run_pool(runs, jobs):
 
     def offer(run, kind, cell, job, cost, function, *args):
         order[0] += 1
-        ready.append(((RANK[kind], -(cost or 0), order[0]), run, kind, cell, job, function, args))
+        ready.append((job_key(kind, cost, order[0]), run, kind, cell, job, function, args))
 
     def drop(run, cell):
         """A failed cell's benches that have not started leave the queue."""

@@ -40,7 +40,7 @@ def test_one_pool_of_two_kits_and_two_corners_writes_what_separate_runs_write(tm
     alone = {}
     for kit, corner, cells in plans:
         build = tmp_path / f"{kit.name}_{corner}"
-        _, failures = flow.run(cells, corner, build, 2, {}, kit=kit)
+        _, failures = flow.run(cells, corner, build, 4, {}, kit=kit)
         assert not failures
         alone.update(written(build))
     together = written(pooled)
@@ -96,3 +96,27 @@ def test_a_cell_that_no_kit_of_the_run_has_stops_it(cells, active, message):
     pairs = cli.kit_corners(["ihp-sg13g2", "sky130hd"], None)
     with pytest.raises(flow.FlowError, match=message.replace("(", r"\(").replace(")", r"\)")):
         cli.pooled_cells(pairs, cells, active)
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_the_queue_takes_the_costlier_chain_then_the_costlier_job_in_both_orders(first, second):
+    offered = [("bench", (100, 5)), ("bench", (90, 50))]
+    keys = [flow.job_key(*offered[index], order) for order, index in enumerate((first, second))]
+    assert min(keys) == flow.job_key(*offered[0], [first, second].index(0))
+    same_chain = [("bench", (100, 5)), ("bench", (100, 6))]
+    keys = [flow.job_key(*same_chain[index], order) for order, index in enumerate((first, second))]
+    assert min(keys)[2] == -6
+    # a fit or Liberty job that ends a chain goes before any bench, c_in and the named pin before both
+    assert flow.job_key("liberty", None, 9) < flow.job_key("bench", (10 ** 9, 10 ** 9), 0)
+    assert flow.job_key("c_in", None, 9) < flow.job_key("fit", None, 0)
+
+
+def test_the_inverter_family_is_one_chain_of_all_its_jobs():
+    kit = open_kit()
+    cells = flow.FAMILIES["inverter"] + ["sg13g2_o21ai_1"]
+    one = flow.KitRun(kit, "typ", cells, Path("unused"), {})
+    one.axes = flow.training_axes(kit, cells, 0.001922, 0.0020077)
+    family = sum(one.cost(cell, job) for cell in flow.FAMILIES["inverter"] for job in ("pins", "capacitor"))
+    assert [one.chain_cost(cell) for cell in flow.FAMILIES["inverter"]] == [family] * 4
+    assert one.chain_cost("sg13g2_o21ai_1") == one.cost("sg13g2_o21ai_1", "pins") + one.cost("sg13g2_o21ai_1",
+                                                                                                "capacitor")
