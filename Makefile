@@ -130,8 +130,9 @@ bench: venv
 	$(GALE) bench
 
 # TESTS
+# times prints the shell's and then its children's user and system seconds, for the CI budget
 test: venv
-	$(BIN)/python -m pytest -q tests
+	$(BIN)/python -m pytest -q tests; status=$$?; echo "test: user and system seconds"; times; exit $$status
 
 # the reader's functions against each kit's Liberty, for all 58 combinational cells of sg13g2_stdcell (the word
 # whole, the list of the IHP kit description) and the first release's counterparts in the other kits
@@ -157,7 +158,8 @@ charlib: venv $(CHARLIB_VENV)/installed
 # every configuration runs and prints, and any that fails fails the target
 signoff:
 	status=0; for config in $(CONFIGS); do start=$$(date +%s); signoff run signoff/$$config.toml || status=1; \
-	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s"; done; exit $$status
+	  echo "signoff: $$config took $$(( $$(date +%s) - start )) s, user and system seconds so far:"; times; done; \
+	  exit $$status
 
 # error histograms per arc class, from the sign-off run and the unseen points
 histograms: venv
