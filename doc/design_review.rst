@@ -242,7 +242,7 @@ Review of the third release
    * - G2
      - CI passes its budget once the whole library and the corners land. make check took 49.7 minutes on two cores at commit 87ee76d, and benching every pin of the library to find the lightest load costs 650 to 880 core-seconds at each corner with 58 cells (458 on sky130's 12 cells alone).
      - Each kit description names its lightest pin (kits/KIT.toml, library.lightest_pin), and every run benches that pin alone before any sweep. A run fails, naming both pins, if any pin that it benches is lighter, and `make release` benches every pin of every cell. CI's sample gives up the sky130 cells outside the decoder and the three-state design, then IHP mux2_1 and xnor2_1, which `make release` builds and the release configurations judge. The planted faults rerun only what their patches change, from the build's cache. The budget is a table of measured rows per kit.
-     - tests/test_cli.py (test_a_pin_lighter_than_the_named_one_fails_in_both_orders, test_a_pin_as_light_as_the_named_one_passes, test_run_stops_on_a_bad_named_pin_before_any_simulation) and tests/test_kit.py (test_a_garbled_lightest_pin_is_named). The CI run alone on two cores at commit 05033ee (doc/results.md, CI sample and budget) benched the named pin first on each kit and gave the budget's rows. It took 120 minutes, so the 45-minute rule is not met, and the miss stands in signoff/pending as ci:two-core-time. make kit-logic, make confirm and make report on all 58 combinational cells of sg13g2_stdcell add 49 s on two cores to what the 12 first-release cells took, and CI with them took 5,910 s of make check on two cores at commit 0dd44de while other runs shared the machine (doc/results.md, The whole library: reader, arcs and confirmation). The extra corner's CI sample comes with the corners issue.
+     - tests/test_cli.py (test_a_pin_lighter_than_the_named_one_fails_in_both_orders, test_a_pin_as_light_as_the_named_one_passes, test_run_stops_on_a_bad_named_pin_before_any_simulation) and tests/test_kit.py (test_a_garbled_lightest_pin_is_named). The CI run alone on two cores at commit 05033ee (doc/results.md, CI sample and budget) benched the named pin first on each kit and gave the budget's rows. It took 120 minutes, so the 45-minute rule was not met there; the run of commit b975e70 met it (row H2). make kit-logic, make confirm and make report on all 58 combinational cells of sg13g2_stdcell add 49 s on two cores to what the 12 first-release cells took, and CI with them took 5,910 s of make check on two cores at commit 0dd44de while other runs shared the machine (doc/results.md, The whole library: reader, arcs and confirmation). The extra corner's CI sample comes with the corners issue.
    * - G3
      - A Dask worker that dies has its job started again on another worker, up to distributed.scheduler.allowed-failures times, while the dead worker's ngspice may still write the same run folder.
      - The flow refuses a scheduler whose allowed-failures is not 0, and each attempt of a job has a run folder of its own.
@@ -274,7 +274,7 @@ Fifth round: CI on a machine of any size
    * - H2
      - The two-core target sat at the specification's limit: from the figures of commit 60293d5, the moves of the plan's first draft left about 4,944 core-seconds of jobs, paths and propagation and about 939 s that do not shrink on fewer cores, 57 minutes on two cores at the eight-core run's rate and about 100 at the slower rate measured on these machines.
      - The two-core target is 45 minutes alone at the rate of the run, with make bench's points per CPU second beside each timed run, and make check is held to 5,000 core-seconds. sg13g2_a221oi_1, the sky130 and ASAP7 active loads, their active unseen points and their propagation move to make release, and CI builds the three kits' samples in one pool.
-     - H2_COVERED
+     - The runs of doc/results.md, CI sample and budget: `env HOME=<empty folder> CI=true bash .ci/run` on clean clones of commit b975e70, alone on the machine, took 873 s of make check on 8 cores and 1,707 s (28.5 minutes) with `taskset -c 0,1`, 3,013 and 2,974 core-seconds, with `make bench` at 24.90 and 28.93 points per CPU second, and both passed. The ci:two-core-time row left signoff/pending. At the 10.86 points per CPU second of the two-core run of 05033ee the same run would take about 77 minutes, so the target holds at this machine's rate and is measured again beside each timed run. The moved part ran with `make release`'s own targets on a clean clone of b975e70 (doc/results.md, The part that left CI).
    * - H4
      - A job was a cell, a job name and a run folder, and a worker opened its kit from the variable that the command line set once. In one pool for three kits a sky130_fd_sc_hd__inv_1 job would open IHP's kit, and the typ and slow capacitor jobs of one cell would share build/runs/CELL/capacitor/.
      - Every job takes its kit and corner from its caller (gale/flow.py, KitRun), and its run folder is build/runs/KIT/CORNER/CELL/JOB. gale run, paths and propagation take --kit more than once, and a cell goes to the kit whose netlist holds it.

@@ -131,17 +131,82 @@ No other pair of vectors of one pin agrees within the fit share. The closest pai
 
 ## CI sample and budget
 
-CI builds a fixed sample of each kit, written in the Makefile and in each CI configuration's cell list, never chosen by the machine or its load. It holds the cells that the decoder's Liberty, make paths and make propagation read. `make release` builds every cell and vector of the three kits on every load kind, and the release configurations (signoff/gale-release.toml, gale-sky130-release.toml and gale-asap7-release.toml) judge the whole lists.
+CI builds a fixed sample of each kit, written in the Makefile and in each CI configuration's cell list, never chosen by the machine or its load. It holds what the specification asks of CI: on every kit the decoder's cells characterised afresh on the capacitor load, with ebufn_2 where the kit has it and the kit's buffer, their unseen points, the decoder's paths, the reader, arc and confirmation checks and the sign-off runs with their faults, and on IHP also the active loads and the propagation of the decoder's cells. `make release` builds every cell and vector of the three kits on every load kind, and the release configurations (signoff/gale-release.toml, gale-sky130-release.toml and gale-asap7-release.toml) judge the whole lists.
 
 | kit | capacitor load in CI | active loads in CI, one vector for each input pin and sense | built by `make release` alone |
 |---|---|---|---|
-| IHP | inv_1, inv_2, inv_4, inv_8, o21ai_1, a221oi_1 (in the library from commit 4bc9935), ebufn_2, nand2_1, nor2_1, buf_1 | the inverter family, buf_1, nand2_1, nor2_1, o21ai_1 | mux2_1, xnor2_1, and every vector of every cell on both active loads |
-| sky130 | inv_1, inv_2, inv_4, inv_8, o21ai_1, ebufn_2, nand2_1, nor2_1, buf_1 | the inverter family, buf_1, nand2_1, nor2_1, o21ai_1 | a221oi_1 (left out of the library), mux2_1, xnor2_1, and every vector on both active loads |
-| ASAP7 | INVx1, INVx2, INVx4, INVx8, OAI21xp5, NAND2xp5, NOR2xp33, BUFx2 | the inverter family, NAND2xp5, NOR2xp33, OAI21xp5 | AOI221xp5, XNOR2xp5, BUFx2 on the active loads, and every vector on both active loads |
+| IHP | inv_1, inv_2, inv_4, inv_8, o21ai_1, ebufn_2, nand2_1, nor2_1, buf_1 | the inverter family (fitted as one arc), nand2_1, nor2_1, o21ai_1: the cells that IHP's make propagation maps the decoder and the adder onto | a221oi_1 with make paths' a221oi design, mux2_1, xnor2_1, and every vector of every cell on both active loads |
+| sky130 | inv_1, inv_2, inv_4, inv_8, o21ai_1, ebufn_2, nand2_1, nor2_1, buf_1 | none | a221oi_1 (left out of the library), mux2_1, xnor2_1, every vector on both active loads, their active unseen points and make propagation |
+| ASAP7 | INVx1, INVx2, INVx4, INVx8, OAI21xp5, NAND2xp5, NOR2xp33, BUFx2 | none | AOI221xp5, XNOR2xp5, every vector on both active loads, their active unseen points and make propagation |
 
 sky130 a221oi_1 stays in the CI configuration's cell list although CI does not build it. Its pending row leaves it out of the library under the configuration's name, which the release configuration shares, and signoff fails a pending row under which nothing fails.
 
 Each kit description names the lightest input pin of the library that GALE writes (kits/KIT.toml, library.lightest_pin): sg13g2_buf_1 A (1.922 fF), sky130_fd_sc_hd__mux2_1 A1 (0.856 fF) and NOR2xp33_ASAP7_75t_R A (0.2365 fF), each the lightest of its kit's first-release set in the last full runs. Every run benches that pin alone before any sweep and fails, naming both pins, if any pin that it benches is lighter. `make release` runs every first-release cell and so benches every pin. Once the whole sg13g2_stdcell library is built, the IHP pin becomes sg13g2_dlygate4sd1_1 A.
+
+### One pool for the three kits
+
+`make libs` runs the three kits' samples as one `gale run` with `--kit` given three times. Each kit and corner is a KitRun (gale/flow.py) whose jobs carry their kit and corner, and whose run folders are build/runs/KIT/CORNER/CELL/JOB (finding H4). Each worker that comes free takes the ready job of the first rank: each kit's named pin and c_in, then fits and Liberty, which end chains whose benches have run, then benches, those of the fit group with the largest bench cost (points times devices) first and within it the costliest. make unseen gives every cell of the three kits to one pool, the cells with the most points first, and make paths every design of the three kits, the decoders first. make propagation does the same for the kits of PROPAGATION_KITS, IHP alone in CI.
+
+In the first eight-core run of the pool (commit a6138c8), benches went by their own cost alone, and the inverter family's many small jobs ran last: the family's fit (36 s) and Liberty (8 s) ended the pool at 269 s, 25 s after the other kits. Ranked by the cost of the whole fit group, the pool of commit b975e70 ended on ASAP7 BUFx2's capacitor sweep (96 s), whose cost estimate is a sixth of what it takes (ASAP7 library, Why BUFx2's active sweeps are slow), and its 2,063 core-seconds of jobs took 279 s on 8 cores, within 8 % of their core-seconds over eight. The estimate's seconds per unit, as the moved part's run below measured them on capacitor sweeps (median over each kit's cells), were 0.0088 on IHP, 0.0062 on sky130 and 0.0089 on ASAP7, close enough that the costs of the three kits are compared as they are, without a weight for each kit.
+
+### Budget at commit b975e70
+
+Runs, each alone on the machine: `env HOME=<empty folder> CI=true bash .ci/run` on a clean clone of commit b975e70 (8 cores), and `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on another (two cores), each followed by `make bench` on the same cores. The clones had no copy of the shared folder beside them, so signoff's lock check was not applicable there; `signoff lock` in the work tree passed. Both runs passed (rc 0), with SIGNOFF OPEN for gale and gale-sky130 and SIGNOFF PASS for gale-asap7.
+
+| run | make check, wall | make check, core-seconds | `make bench`, points per CPU second |
+|---|---|---|---|
+| 8 cores | 873 s (14.6 min) | 3,013 | 24.90 |
+| two cores | 1,707 s (28.5 min) | 2,974 | 28.93 |
+
+The core-seconds are the user and system seconds of every process that make check ran, which .ci/run prints with bash's `times`. Rows per kit, core-seconds then wall seconds (a pooled command gives one wall time for the three kits; each gale command prints its own wall and CPU seconds, the jobs come from each run summary, build/reports/run_TAG.md, and paths from each design's seconds in build/reports/paths_TAG.json):
+
+On 8 cores (24.90 points per CPU second):
+
+| row | IHP core-s | sky130 core-s | ASAP7 core-s | wall s of each command |
+|---|---|---|---|---|
+| reader against the kit's Liberty (make kit-logic) | 1 | 5 | 20 | 1, 5, 20 |
+| confirmation transients (make confirm) | 35 | 52 | 9 | 15, 17, 4 |
+| `gale run` jobs, one pool for the three kits | 824 | 590 | 649 | 280 (2,060 CPU s) |
+| of them capacitor sweeps | 157 | 184 | 287 | |
+| active and active_fo1 sweeps | 399 | in make release | in make release | |
+| named pin, c_in, pins and checks | 67 | 286 | 333 | |
+| fits | 129 | 36 | 7 | |
+| Liberty | 71 | 83 | 21 | |
+| longest chain, seconds | o21ai_1 active 63, fit 36, Liberty 19 | o21ai_1 capacitor 26, fit 16, Liberty 24 | BUFx2 capacitor 96, fit 0, Liberty 1 | |
+| arcs against the kit (make report) | 1 | 7 | 22 | 1, 7, 22 |
+| unseen points, one pool | | | | 104 (188 CPU s) |
+| disable scan | 22 | 18 | no three-state cell | 21, 18 |
+| paths, one pool: each design's own seconds | 40 (decoder 34) | 52 (decoder 35) | 79 (decoder 74) | 74 (172 CPU s) |
+| propagation | 49 | in make release | in make release | 30 |
+| sign-off run, CPU seconds of signoff and its tools | 74, of which the faults 42 s of wall time | 10 | 6 | 45, 3, 4 |
+| unit tests (make test) | | | | 134 (197 CPU s) |
+| the rest: the virtual environment, the merges, the histograms and make itself | | | | 66 (63 CPU s) |
+| make check | | | | 873 (3,013 core-seconds) |
+
+On two cores (28.93 points per CPU second):
+
+| row | IHP core-s | sky130 core-s | ASAP7 core-s | wall s of each command |
+|---|---|---|---|---|
+| reader against the kit's Liberty (make kit-logic) | 1 | 5 | 20 | 1, 5, 20 |
+| confirmation transients (make confirm) | 35 | 61 | 9 | 23, 36, 6 |
+| `gale run` jobs, one pool for the three kits | 770 | 599 | 648 | 1,014 (2,018 CPU s) |
+| of them capacitor sweeps | 150 | 190 | 294 | |
+| active and active_fo1 sweeps | 349 | in make release | in make release | |
+| named pin, c_in, pins and checks | 63 | 291 | 326 | |
+| fits | 139 | 35 | 8 | |
+| Liberty | 69 | 83 | 21 | |
+| longest chain, seconds | o21ai_1 active 50, fit 38, Liberty 18 | ebufn_2 checks 68, fit 1, Liberty 3 | BUFx2 capacitor 100, fit 0, Liberty 0 | |
+| arcs against the kit (make report) | 1 | 6 | 22 | 1, 6, 22 |
+| unseen points, one pool | | | | 113 (178 CPU s) |
+| disable scan | 21 | 17 | no three-state cell | 21, 17 |
+| paths, one pool: each design's own seconds | 41 (decoder 35) | 52 (decoder 35) | 80 (decoder 74) | 109 (173 CPU s) |
+| propagation | 48 | in make release | in make release | 30 |
+| sign-off run, CPU seconds of signoff and its tools | 64, of which the faults 41 s of wall time | 6 | 5 | 46, 4, 4 |
+| unit tests (make test) | | | | 159 (214 CPU s) |
+| the rest: the virtual environment, the merges, the histograms and make itself | | | | 68 (68 CPU s) |
+| make check | | | | 1,707 (2,974 core-seconds) |
+
+make check met the targets of the plan's table alone on both: 14.6 minutes on 8 cores against 20, 28.5 minutes on two against 45, and about 3,000 core-seconds against 5,000. On two cores the pool's 2,017 core-seconds of jobs took 1,014 s, within 0.6 % of their core-seconds over two. The rate of `make bench` was 2.3 and 2.7 times the 10.86 points per CPU second of the two-core run at 05033ee, so at that run's rate the two-core run would take about 28.5 × 2.7 = 77 minutes if every row slowed alike, past the 45. The issue's figures at 60293d5 came from runs that shared the machine, so the rate of that run is not known. At 8 cores the rows that do not shrink with more cores are the unit tests (134 s, with the pool test of finding H4, which characterises IHP buf_1 at two corners and sky130 buf_1 twice), the reader and arc reports (56 s, ASAP7's 42 of them) and signoff with its faults (52 s). The pool of `gale run` is 280 s of the 873.
 
 ### What each move takes out
 
@@ -158,6 +223,20 @@ The figures before the moves come from `env HOME= CI=true taskset -c 0,1 bash .c
 
 The sky130 `gale run` went from 4,243 core-seconds (2,155 s of wall time) to 2,199 in the changed tree, and IHP's from 3,596 to 2,960.
 
+The second set of moves (commit 0e47646) took out of CI what the specification lets go. Their figures come from the run of the moved part named below, on 8 cores of this machine at 0e47646, during which a short set of unit tests (about two minutes, with the pool test) and one `make venv` ran beside it.
+
+| move | core-seconds at 0e47646 |
+|---|---|
+| IHP a221oi_1 out of CI, as CI built it on the capacitor load | 527 (pins 17, capacitor sweeps 339 in five parts, C1 190 of them, checks 16, fits 39, Liberty 116). Its chain had set the IHP run's length: capacitor:C1 268 s, fit 55 s, Liberty 211 s at 60293d5 |
+| make paths' a221oi design with it | about 20 s: IHP's designs took 60 s one after another at 0e47646, and the four others 40 s at b975e70 |
+| sky130 active and active_fo1 sweeps out of CI | 550 (277 and 273), and 164 of fits that the active surfaces add (200 against 36) |
+| ASAP7 active and active_fo1 sweeps out of CI | 1,242 (630 and 612), and 63 of fits (70 against 7) |
+| their active unseen points | sky130 273 CPU seconds (140 s) and ASAP7 50 (15 s) with them; all three kits' unseen points take 188 CPU seconds (104 s) in CI at b975e70 |
+| their make propagation | sky130 57 CPU seconds (30 s), ASAP7 115 (70 s) |
+| IHP buf_1 on the active loads out of CI | not measured alone: make propagation keeps a buffer without active models, and maps neither design onto it |
+
+The three `gale run`s of CI took 8,336 core-seconds and 1,427 s one after another at 60293d5, and the one pool took 2,063 core-seconds of jobs and 280 s at b975e70. The machine's rate was not the same: the budget run at 05033ee gave 10.86 points per CPU second in `make bench`, and the runs at b975e70 gave 24.90.
+
 ### Faults
 
 Each [[fault]] reruns only what its patch can change, from the build's cache.
@@ -169,7 +248,7 @@ Each [[fault]] reruns only what its patch can change, from the build's cache.
 
 signoff's faults check, which also runs each command on a clean copy, took 232 s with the old build of the o21ai_1 fault and the path cache, and 106 s with the new build. Both ran on the build of one make check of the changed tree (the code of commit 4bcf39a), while another run used two other cores. The CI run at 3308f55 that the issue names spent 657 s in it.
 
-### Budget
+### Budget at commit 05033ee, before the moves
 
 Run: `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 05033ee, alone on the machine but for a one-core `make bench` of two minutes, about 21 minutes into it (10.86 points per CPU second, against 11.24 at commit 419a943). It passed (rc 0), and make check took 7,185 s, 119.8 minutes. The clone had no copy of the shared folder beside it, so signoff's lock check was not applicable there. `signoff lock` in the work tree passed.
 
@@ -198,7 +277,7 @@ Each row gives core-seconds, then minutes of wall time on the two cores. The gal
 
 The virtual environment and the unit tests (167 s, 445 passed and the listed expected failure) took about 5 minutes, and the histograms 6 s.
 
-The run misses the plan's 45 minutes by 75 and the specification's 60 for a two-core machine by 60. The five cells that left the sample took about 2,150 core-seconds of jobs at 36ea9f8, and the faults check went from 657 s in the issue's run to 91 s. What the decoder's Liberty, make paths and make propagation still read comes to 10,029 core-seconds of `gale run` jobs on the three kits, 5,015 s on two cores before any other row. The active and active_fo1 sweeps are 4,552 of them, ASAP7's alone 2,341. The same jobs took about twice their figures in earlier runs (a221oi_1's capacitor sweep 748 s against 356 s at commit e7a6512, IHP's active_fo1 sweeps 558 against 211 core-seconds at 87ee76d), while `make bench` gave nearly the same points per CPU second as at 419a943. The code of the jobs is not the cause. On this machine at 17:58 UTC on 2026-12-21, one `gale run` of nand2_1 and o21ai_1 (their capacitor load and the sample's active vectors) ran from a work tree of commit 87ee76d on cores 0 and 1, and at the same time one from a work tree of commit d7c4c5d on cores 2 and 3, each with GALE_JOBS=2. Every job took the same time in both, within 2 s or 3 % at most (o21ai_1 active_fo1 128 and 127 s, o21ai_1 active 133 and 137 s, nand2_1 active 70 and 70 s, nand2_1 capacitor 30 and 28 s). The same o21ai_1 active_fo1 sweep took 127 s in the eight-core build of 05033ee. So the doubling lies in the machine's rate at the time of each run, not in the code. `make bench` shows only part of it: 9.65 points per CPU second on this machine an hour after that trial, against 10.86 during the two-core run and 11.24 at 419a943, while the same jobs ran about 2.4 times slower than in the two-core run of 87ee76d (IHP active_fo1 sweeps 558 against 211 core-seconds). The miss stands in signoff/pending as ci:two-core-time.
+The run misses the plan's 45 minutes by 75 and the specification's 60 for a two-core machine by 60. The five cells that left the sample took about 2,150 core-seconds of jobs at 36ea9f8, and the faults check went from 657 s in the issue's run to 91 s. What the decoder's Liberty, make paths and make propagation still read comes to 10,029 core-seconds of `gale run` jobs on the three kits, 5,015 s on two cores before any other row. The active and active_fo1 sweeps are 4,552 of them, ASAP7's alone 2,341. The same jobs took about twice their figures in earlier runs (a221oi_1's capacitor sweep 748 s against 356 s at commit e7a6512, IHP's active_fo1 sweeps 558 against 211 core-seconds at 87ee76d), while `make bench` gave nearly the same points per CPU second as at 419a943. The code of the jobs is not the cause. On this machine at 17:58 UTC on 2026-12-21, one `gale run` of nand2_1 and o21ai_1 (their capacitor load and the sample's active vectors) ran from a work tree of commit 87ee76d on cores 0 and 1, and at the same time one from a work tree of commit d7c4c5d on cores 2 and 3, each with GALE_JOBS=2. Every job took the same time in both, within 2 s or 3 % at most (o21ai_1 active_fo1 128 and 127 s, o21ai_1 active 133 and 137 s, nand2_1 active 70 and 70 s, nand2_1 capacitor 30 and 28 s). The same o21ai_1 active_fo1 sweep took 127 s in the eight-core build of 05033ee. So the doubling lies in the machine's rate at the time of each run, not in the code. `make bench` shows only part of it: 9.65 points per CPU second on this machine an hour after that trial, against 10.86 during the two-core run and 11.24 at 419a943, while the same jobs ran about 2.4 times slower than in the two-core run of 87ee76d (IHP active_fo1 sweeps 558 against 211 core-seconds). The miss stood in signoff/pending as ci:two-core-time until the run of b975e70 above.
 
 At this machine's rate, what the issue keeps in CI does not fit 45 minutes on two cores. The rows other than `gale run` come to about 34 minutes (unseen points 7.4, paths 8.0, propagation 4.7, confirmation 2.2, the reader 1.4, the arc report 1.3, the disable scan 1.6, the unit tests and installs about 5, signoff about 2.5). That leaves about 11 minutes, 1,300 core-seconds, for the jobs of three kits. The jobs that propagation reads alone are more than that: GALE's propagation maps the decoder and the adder onto inv_1, nand2_1, nor2_1 and o21ai_1 of each kit (build/propagation/*/\*_mapped.v), and those cells' active and active_fo1 sweeps took 685 core-seconds on IHP, 434 on sky130 and 1,190 on ASAP7 in an eight-core CI run of d7c4c5d (a clean clone, run summaries build/reports/run_*.md). IHP a221oi_1's capacitor sweep, which the issue keeps, took 646 more in that run.
 
@@ -736,7 +815,7 @@ Time on two cores (taskset -c 0,1, GALE_JOBS=2, an empty build folder each, alon
 
 So the 58 cells add 49 s on two cores, within the plan's row of one to two minutes. The confirmation of mux4_1's 64 vectors is one job, the longest.
 
-The whole of CI on two cores: `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 0dd44de passed (rc 0), and make check took 5,910 s, 98.5 minutes. It was not alone: a six-core CI run of the same commit, the trial runs below and a one-core study shared the machine's other six cores. In it `gale confirm` took 46 s (71 CPU s) on IHP's 58 cells, compare-logic 3 s and compare-arcs 2 s. The run misses the plan's 45 minutes and the specification's 60, as the one alone at commit 05033ee did (7,185 s), and the miss stays in signoff/pending as ci:two-core-time.
+The whole of CI on two cores: `env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 0dd44de passed (rc 0), and make check took 5,910 s, 98.5 minutes. It was not alone: a six-core CI run of the same commit, the trial runs below and a one-core study shared the machine's other six cores. In it `gale confirm` took 46 s (71 CPU s) on IHP's 58 cells, compare-logic 3 s and compare-arcs 2 s. The run misses the plan's 45 minutes and the specification's 60, as the one alone at commit 05033ee did (7,185 s), and the miss stood in signoff/pending as ci:two-core-time until the run of b975e70 (CI sample and budget).
 
 ## Twenty-six more cells on the capacitor load (a trial)
 
