@@ -1,6 +1,6 @@
 """Stage by stage, OpenSTA's delay and slew on one timed path beside ngspice's on the same deck. Run from the
 project's root: .venv/bin/python doc/tools/stage_probe.py build/propagation/typ_adder critical_co_fall, or
-build/paths/decoder "a1 fall to y_n[3] rise"."""
+build/paths/typ_decoder "a1 fall to y_n[3] rise"."""
 import argparse
 import re
 import shutil

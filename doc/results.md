@@ -147,7 +147,7 @@ Each kit description names the lightest input pin of the library that GALE write
 
 `make libs` runs the three kits' samples as one `gale run` with `--kit` given three times. Each kit and corner is a KitRun (gale/flow.py) whose jobs carry their kit and corner, and whose run folders are build/runs/KIT/CORNER/CELL/JOB (finding H4). Each worker that comes free takes the ready job of the first rank: each kit's named pin and c_in, then fits and Liberty, which end chains whose benches have run, then benches, those of the fit group with the largest bench cost (points times devices) first and within it the costliest. make unseen gives every cell of the three kits to one pool, the cells with the most points first, and make paths every design of the three kits, the decoders first. make propagation does the same for the kits of PROPAGATION_KITS, IHP alone in CI.
 
-In the first eight-core run of the pool (commit a6138c8), benches went by their own cost alone, and the inverter family's many small jobs ran last: the family's fit (36 s) and Liberty (8 s) ended the pool at 269 s, 25 s after the other kits. Ranked by the cost of the whole fit group, the pool of commit b975e70 ended on ASAP7 BUFx2's capacitor sweep (96 s), whose cost estimate is a sixth of what it takes (ASAP7 library, Why BUFx2's active sweeps are slow), and its 2,063 core-seconds of jobs took 279 s on 8 cores, within 8 % of their core-seconds over eight. The estimate's seconds per unit, as the moved part's run below measured them on capacitor sweeps (median over each kit's cells), were 0.0088 on IHP, 0.0062 on sky130 and 0.0089 on ASAP7, close enough that the costs of the three kits are compared as they are, without a weight for each kit.
+In the first eight-core run of the pool (commit a6138c8), benches went by their own cost alone, and the inverter family's many small jobs ran last: the family's fit (36 s) and Liberty (8 s) ended the pool at 269 s, 25 s after the other kits. Ranked by the cost of the whole fit group, the pool of commit b975e70 ended on ASAP7 BUFx2's capacitor sweep (96 s), whose cost estimate is a sixth of what it takes (ASAP7 library, Why BUFx2's active sweeps are slow), and its 2,063 core-seconds of jobs took 279 s on 8 cores, within 8 % of their core-seconds over eight. The estimate's seconds per unit, as the first run of the moved part (commit 0e47646, below) measured them on capacitor sweeps (median over each kit's cells), were 0.0088 on IHP, 0.0062 on sky130 and 0.0089 on ASAP7, close enough that the costs of the three kits are compared as they are, without a weight for each kit.
 
 ### Budget at commit b975e70
 
@@ -207,6 +207,21 @@ On two cores (28.93 points per CPU second):
 | make check | | | | 1,707 (2,974 core-seconds) |
 
 make check met the targets of the plan's table alone on both: 14.6 minutes on 8 cores against 20, 28.5 minutes on two against 45, and about 3,000 core-seconds against 5,000. On two cores the pool's 2,017 core-seconds of jobs took 1,014 s, within 0.6 % of their core-seconds over two. The rate of `make bench` was 2.3 and 2.7 times the 10.86 points per CPU second of the two-core run at 05033ee, so at that run's rate the two-core run would take about 28.5 × 2.7 = 77 minutes if every row slowed alike, past the 45. The issue's figures at 60293d5 came from runs that shared the machine, so the rate of that run is not known. At 8 cores the rows that do not shrink with more cores are the unit tests (134 s, with the pool test of finding H4, which characterises IHP buf_1 at two corners and sky130 buf_1 twice), the reader and arc reports (56 s, ASAP7's 42 of them) and signoff with its faults (52 s). The pool of `gale run` is 280 s of the 873.
+
+### The part that left CI
+
+Run: on a clean clone of commit b975e70 on 8 cores, alone on the machine, `make libs CELLS=all` with ACTIVE the CI vectors and sg13g2_a221oi_1 whole, SKY130_ACTIVE and ASAP7_ACTIVE the active vectors that CI ran before the moves (the inverter family, buf_1 on sky130, the two-input NAND and NOR and o21ai_1, one vector for each input pin and sense), then `make unseen CELLS=all`, `make paths`, `make propagation PROPAGATION_KITS="ihp-sg13g2:typ sky130hd asap7"` and `signoff run` on signoff/gale-release.toml, gale-sky130.toml and gale-asap7.toml. These are the targets that `make release` runs; the whole `make release`, with every vector of every cell on both active loads and the CharLib diff, was not run.
+
+| step | result |
+|---|---|
+| `make libs`, one pool | 764 s, 5,560 CPU s. IHP 12 cells, 2,686 core-seconds of jobs, the longest chain a221oi_1's active:C1 sweep (247 s), its fit (52 s) and its Liberty (124 s); sky130 1,201, ASAP7 1,681 (active and active_fo1 sweeps 437 and 1,002). No cell failed |
+| make unseen, one pool | 108 s, 343 CPU s. No failed point: IHP 5,376 entries, worst 0.48 of the bound (mux2_1 A1 vector 1, capacitor, fall_transition); sky130 1,968 entries with the active loads, worst 0.54 (o21ai_1 B1, active, fall_transition); ASAP7 1,728 entries, worst 0.44 (OAI21xp5 A1, capacitor, fall_transition) |
+| make paths, one pool | 82 s. No failed path; the a221oi design timed 20 paths of a221oi_1, worst -3.78 % (a2 fall to y1 rise), in 13 s |
+| make propagation, three kits in one pool | 66 s, 218 CPU s. No failure. Critical paths, GALE at every k_sr against ngspice, worst and mean: IHP decoder 7.26 and 4.52 %, adder 8.56 and 6.35 %; sky130 decoder 4.52 and 2.53 %, adder 5.09 and 3.72 %; ASAP7 decoder 8.63 and 3.97 %, adder 2.09 and 0.89 % |
+| signoff/gale-release.toml | SIGNOFF OPEN: rebuilt 5 of 5 (a221oi_1's committed sample among them), liberty 40 of 40, logic 12 of 12, reference, faults 2 of 2; arcs 360 of 368, the eight ebufn_2 items of the 'tool:' rows |
+| signoff/gale-sky130.toml, gale-asap7.toml | SIGNOFF OPEN (liberty 31 of 32, a221oi_1 left out; arcs 117 of 128, the ebufn_2 items of the 'tool:' rows) and SIGNOFF PASS |
+
+A first run of the moved part at commit 0e47646 with the commands of that commit, one kit after another, gave the figures of the moves below. Its gale-release run failed rebuilt on sg13g2_ebufn_2: the virtual environment, made afresh that day with unpinned packages, wrote the TE_B to Z tables on another grid than the committed sample of commit 4bc9935, while the model gave the figures of the pending rows again at their points (cell_fall 90.52 ps and fall_transition 31.88 ps at 0.09285 ns and 6.817 fF external). The grid's growth and removal turn on comparisons that the last digits of the arithmetic can tip. Commit fb2f5bc pins the Python packages (pyproject.toml) and writes the sample again with them. The new grid reads TE_B to Z fall at 0.07189 ns, where the table gives 71.9 ps and 18.42 ps against signoff's ngspice 82.46 and 31.27 ps (the model 84.18 and 31.53 ps), and the slew item at 'between' that its row covered now passes, so that row left signoff/pending. Which version or which processor feature tipped the grid was not found: the Liberty step run again with NPY_DISABLE_CPU_FEATURES naming numpy's AVX2, FMA3 and X86_V3 paths wrote the same grid as without it (whether numpy took those paths out was not checked). A sample may still come out otherwise on a machine with other processor features.
 
 ### What each move takes out
 
