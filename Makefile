@@ -51,6 +51,8 @@ ASAP7_ALL := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_7
 ASAP7_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R \
                NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R
 ASAP7_ACTIVE :=
+# the designs that CI's make paths times: a221oi's cell is built by make release alone, which times every design
+PATH_DESIGNS := decoder light_load ebufn ebufn_bus
 # the kits whose propagation CI runs (make release: all three)
 PROPAGATION_KITS := ihp-sg13g2:$(CORNER)
 # the three kits in one pool of jobs (make libs, make paths)
@@ -118,7 +120,7 @@ disable-scan: venv
 # decoder paths in OpenSTA against ngspice for each kit, and the SDF read back, every design of the three kits
 # a job of one pool
 paths: venv
-	$(POOL) paths
+	$(POOL) paths $(PATH_DESIGNS)
 
 # GALE's own propagation at k_sr 0, 0.5 and 1 against OpenSTA with GALE's Liberty and against ngspice, on the
 # decoder and the two-bit adder, for each kit of PROPAGATION_KITS (CI: IHP; make release: all three)
@@ -180,7 +182,7 @@ release: venv $(CHARLIB_VENV)/installed
 	$(MAKE) unseen CELLS=all SKY130_CELLS="$(SKY130_ALL)" ASAP7_CELLS="$(ASAP7_ALL)"
 	$(GALE) disable-scan $(ALL)
 	$(SKY130) disable-scan $(SKY130_ALL)
-	$(MAKE) paths
+	$(MAKE) paths PATH_DESIGNS=
 	$(MAKE) propagation PROPAGATION_KITS="ihp-sg13g2:$(CORNER) sky130hd asap7"
 	$(GALE) compare-charlib
 	$(MAKE) signoff CONFIGS="$(RELEASE_CONFIGS)"

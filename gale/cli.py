@@ -32,8 +32,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="gale")
     parser.add_argument("--corner", help="a corner of the kit description (default: its first)")
     parser.add_argument("--kit", action="append",
-                        help="KIT or KIT:CORNER (default: ihp-sg13g2). run, paths and propagation take it more than "
-                             "once and put the jobs of every kit and corner into one pool")
+                        help="KIT or KIT:CORNER (default: ihp-sg13g2). run, unseen, paths and propagation take it "
+                             "more than once and put the jobs of every kit and corner into one pool")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("run", "liberty", "confirm", "compare-logic", "compare-arcs", "unseen", "histograms", "merge"):
         commands.add_parser(name).add_argument(
@@ -46,7 +46,8 @@ def main(argv=None):
     commands.add_parser("arcs").add_argument("cell")
     commands.add_parser("unseen-points")
     commands.add_parser("disable-scan").add_argument("cells", nargs="*")
-    commands.add_parser("paths")
+    commands.add_parser("paths").add_argument(
+        "designs", nargs="*", help="designs to time (default: every design); the others are reported as not named")
     commands.add_parser("propagate").add_argument("design")
     commands.choices["propagate"].add_argument("--ksr", type=float, required=True, help="the weighting factor k_sr")
     commands.add_parser("propagation")
@@ -59,8 +60,8 @@ def main(argv=None):
     # Each command prints its wall and CPU seconds, its worker processes and ngspice included, for the CI budget.
     start, cpu = time.time(), cpu_seconds()
     status = command(args)
-    print(f"gale: {args.command} on {' and '.join(args.kit or [kitmod.KIT])} took {time.time() - start:.0f} s, {cpu_seconds() - cpu:.0f} CPU s",
-          file=sys.stderr, flush=True)
+    print(f"gale: {args.command} on {' and '.join(args.kit or [kitmod.KIT])} took {time.time() - start:.0f} s, "
+          f"{cpu_seconds() - cpu:.0f} CPU s", file=sys.stderr, flush=True)
     return status
 
 
@@ -175,7 +176,7 @@ def command(args):
         elif args.command == "charlib-timing":
             charlib_timing(kit, args.corner, build, args.cell)
         elif args.command == "paths":
-            if paths(pairs, worker_count()):
+            if paths(pairs, worker_count(), args.designs or None):
                 print("gale: a timed path fails", file=sys.stderr)
                 return 1
         elif args.command == "propagate":

@@ -563,10 +563,9 @@ class KitRun:
         build, corner = self.build, self.corner
         if error is not None:
             name = job if kind == "bench" else f"fit:{job}" if kind == "fit part" else kind
-            if kind in ("lightest", "c_in"):
-                self.ended(cell, name, None, begin, f"{type(error).__name__}: {error}")
-                raise error
             self.ended(cell, name, None, begin, f"{type(error).__name__}: {error}")
+            if kind in ("lightest", "c_in"):
+                raise error
             for member in (job if kind == "fit" else [cell]):
                 self.fail(member, error, drop)
             return
@@ -635,14 +634,15 @@ class KitRun:
             self.reports[cell]["active_not_built"] = sum(entry["load"] == "active" for entry in self.skipped[cell])
 
     def close(self, wall):
-        """Marks the cells of a fit group that never started, and writes the run summary."""
+        """Marks the cells of a fit group that never started, and writes the run summary, which it returns."""
         for group in self.groups:
             if tuple(group) not in self.started:
                 for cell in group:
                     self.failures.setdefault(cell, "FlowError: a member of its fit group failed")
-        write_summary(self.build, self.corner, (self.c_in, self.c_in_again), self.reports, self.failures,
-                      self.fit_total, self.timeline, f"{1e3 * self.lightest:.4g} fF, {self.named[0]} pin {self.named[1]}",
-                      wall, self.groups, kit=self.kit)
+        return write_summary(self.build, self.corner, (self.c_in, self.c_in_again), self.reports, self.failures,
+                             self.fit_total, self.timeline,
+                             f"{1e3 * self.lightest:.4g} fF, {self.named[0]} pin {self.named[1]}", wall, self.groups,
+                             kit=self.kit)
 
 
 # The order in which ready jobs take a free worker: c_in and the named pin, which every bench waits for, then
@@ -660,8 +660,8 @@ def job_key(kind, cost, order):
 
 def run_pool(runs, jobs):
     """The jobs of several KitRuns in one pool of jobs workers. A worker that comes free takes the first ready
-    job by RANK, a bench by the cost of its chain and then its own. Each KitRun writes its own run summary, and the pool's is
-    build/reports/run_pool.md. Returns {run: (reports, failures)}."""
+    job by RANK, a bench by the cost of its chain and then its own. Each KitRun writes its own run summary, and
+    the pool's is build/reports/run_pool.md. Returns {run: (reports, failures)}."""
     if len({(run.kit.name, run.corner) for run in runs}) != len(runs):
         raise FlowError("a kit and corner is named twice in one run")
     if len({run.build for run in runs}) != 1:
@@ -705,9 +705,7 @@ def run_pool(runs, jobs):
                     print("gale: the run stops once the running jobs end", flush=True)
                     raise
     wall = time.time() - begin
-    for run in runs:
-        run.close(wall)
-    write_pool_summary(runs[0].build, runs, wall)
+    write_pool_summary(runs[0].build, runs, wall, [run.close(wall) for run in runs])
     return {run: (run.reports, run.failures) for run in runs}
 
 
@@ -717,27 +715,22 @@ def run(cells, corner, build, jobs, sample=None, kit=None):
     return run_pool([one], jobs)[one]
 
 
-def write_pool_summary(build, runs, wall):
-    """The pool's wall seconds, and each kit and corner's core-seconds by kind of job and longest chain."""
+def write_pool_summary(build, runs, wall, summaries):
+    """The pool's wall seconds, and each kit and corner's core-seconds by kind of job and longest chain, as its
+    own run summary (summaries, in the order of runs) gives them."""
     lines = ["# GALE run pool", "", f"The pool took {wall:.0f} s for {len(runs)} kit and corner pairs.", "",
              "| kit | corner | cells | core-seconds of jobs | by kind | longest chain | failed cells |",
              "|---|---|---|---|---|---|---|"]
     data = {"wall_seconds": wall, "runs": []}
-    for run in runs:
-        kinds = job_seconds(run.timeline)
-        chain = None
-        if not run.failures:
-            try:
-                chain = longest_chain(run.timeline, run.groups)
-            except FlowError:
-                chain = None
-        chain_text = (f"{chain[2]} {chain[3]:.0f} s, fit {chain[4]:.0f} s, Liberty {chain[5]:.0f} s" if chain
-                      else "none")
+    for run, summary in zip(runs, summaries):
+        kinds, chain = summary["core_seconds"], summary.get("longest_chain")
+        chain_text = (f"{chain['bench']} {chain['bench_seconds']:.0f} s, fit {chain['fit_seconds']:.0f} s, Liberty "
+                      f"{chain['liberty_seconds']:.0f} s" if chain else "none, a cell failed")
         lines.append(f"| {run.kit.name} | {run.corner} | {len(run.cells)} | {sum(kinds.values()):.0f} | "
                      + ", ".join(f"{kind} {value:.0f}" for kind, value in sorted(kinds.items()))
                      + f" | {chain_text} | {', '.join(sorted(run.failures)) or 'none'} |")
         data["runs"].append({"kit": run.kit.name, "corner": run.corner, "cells": run.cells, "core_seconds": kinds,
-                             "longest_chain": chain[0] if chain else None, "failures": run.failures})
+                             "longest_chain": chain["seconds"] if chain else None, "failures": run.failures})
     (build / "reports").mkdir(parents=True, exist_ok=True)
     (build / "reports" / "run_pool.md").write_text("\n".join(lines) + "\n")
     (build / "reports" / "run_pool.json").write_text(json.dumps(data, indent=1))
@@ -870,6 +863,7 @@ def write_summary(build, corner, c_in, reports, failures, fit_total=None, timeli
     (build / "reports" / f"run_{kit.tag(corner)}.md").write_text("\n".join(lines) + "\n")
     (build / "reports" / f"run_{kit.tag(corner)}.json").write_text(json.dumps(summary, indent=1))
     print("\n".join(lines))
+    return summary
 
 
 def merge(corner, build, cells):

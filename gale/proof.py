@@ -22,9 +22,9 @@ from gale import paths as pathmod
 from gale import release as releasemod
 from gale import unseen as unseenmod
 from gale.loads import cap_from_ratio, ratio_from_cap
-from gale.flow import (FlowError, c_in_for, c_in_measures, check_lightest, drive_size, library_cells,
-                       lightest_pin_job, named_pin, pending_keys, pins_job, release_cells, step_arcs, step_logic,
-                       training_axes)
+from gale.flow import (FlowError, c_in_for, c_in_measures, check_lightest, drive_size, left_out,
+                       library_cells, lightest_pin_job, named_pin, pending_keys, pins_job, release_cells, step_arcs,
+                       step_logic, training_axes)
 from gale.benches import Bench
 from gale.cellview import merge_lines
 
@@ -105,43 +105,65 @@ def confirm(kit, cells, corner, build, jobs):
     return failures
 
 
-def paths(pairs, jobs=1):
-    """make paths for each kit and corner of pairs [(Kit, corner)]: every design that can be timed is a job of
-    one pool, the designs of every kit first, then each kit's report in its own file. Returns the number of
-    failed paths."""
+def paths(pairs, jobs=1, names=None):
+    """make paths for each kit and corner of pairs [(Kit, corner)]: every design that names (default: every
+    design) holds and that can be timed is a job of one pool, then each kit's report in its own file. A named
+    design whose cell is not in the written library fails, unless signoff/pending leaves that cell out. Returns
+    the number of failures."""
+    known = [design["name"] for design in pathmod.DESIGNS]
+    unknown = sorted(set(names or ()) - set(known))
+    if unknown:
+        raise FlowError(f"no design {', '.join(unknown)} (there are {', '.join(known)})")
     plans, timed = [], []
     for kit, corner in pairs:
         header = kitmod.read_header(kit, corner)
         written = pathmod.library_cell_names(Path("build") / "lib" / f"{kit.library_name(corner)}.lib")
+        pending_out = left_out(corner, kit)
         entries = []
         for design in pathmod.designs(kit):
             absent = pathmod.absent_pins(kit, design)
             missing = [] if absent else pathmod.left_out(design, written)
-            entries.append((design, absent, missing))
-            if not absent and not missing:
+            named = names is None or design["name"] in names
+            entries.append((design, absent, missing, named, set(missing) <= pending_out))
+            if named and not absent and not missing:
                 timed.append((len(entries) - 1, len(plans), kit, corner, header, design))
         plans.append((kit, corner, entries))
     # the first design of each kit (the decoder, the longest) goes first, then the second of each, and so on
     timed.sort(key=lambda item: (item[0], item[1]))
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(timed) or 1))) as pool:
-        futures = {(number, design["name"]): pool.submit(design_paths, kit, corner, header, design)
-                   for _, number, kit, corner, header, design in timed}
-        results = {key: future.result() for key, future in futures.items()}
+    results = {}
+    if timed:
+        with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(timed)))) as pool:
+            futures = {(number, design["name"]): pool.submit(design_paths, kit, corner, header, design)
+                       for _, number, kit, corner, header, design in timed}
+            results = {key: future.result() for key, future in futures.items()}
     total = 0
     for number, (kit, corner, entries) in enumerate(plans):
         lines, failures = [f"# Paths of {kit.name} at {corner}", "",
                            f"Each output is loaded by {kit.cell(pathmod.LOAD)}. Bound {pathmod.BOUND_PCT:g} % per path."], []
         designs = {}
-        for design, absent, missing in entries:
+        for design, absent, missing, named, pending in entries:
+            if not named:
+                lines += ["", f"## {design['name']}", "", "Not timed: this run does not name it (make release times "
+                          "every design)."]
+                designs[design["name"]] = {"paths": 0, "worst": None, "not_named": True}
+                continue
             if absent:
                 # the netlists name the first release's pins, and no kit description maps pins yet
                 lines += ["", f"## {design['name']}", "", f"Not timed: {', '.join(absent)}."]
                 designs[design["name"]] = {"paths": 0, "worst": None, "absent": absent}
                 continue
-            if missing:
-                # a cell that the run did not build, or that its Liberty step left out, is not in the library
-                lines += ["", f"## {design['name']}", "", f"Not timed: {', '.join(missing)} is not in the library."]
+            if missing and pending:
+                # a cell that its Liberty step left out stands on the pending list with its figures
+                lines += ["", f"## {design['name']}", "", f"Not timed: {', '.join(missing)} is left out of the "
+                          f"library (signoff/pending)."]
                 designs[design["name"]] = {"paths": 0, "worst": None, "left_out": missing}
+                continue
+            if missing:
+                failure = (f"failed path: {design['name']}: {', '.join(missing)} is not in the library, and "
+                           f"signoff/pending does not leave it out")
+                lines += ["", f"## {design['name']}", "", failure + "."]
+                designs[design["name"]] = {"paths": 0, "worst": None, "missing": missing}
+                failures.append(failure)
                 continue
             text, failed, designs[design["name"]] = results[(number, design["name"])]
             lines += [""] + text

@@ -120,3 +120,36 @@ def test_the_inverter_family_is_one_chain_of_all_its_jobs():
     assert [one.chain_cost(cell) for cell in flow.FAMILIES["inverter"]] == [family] * 4
     assert one.chain_cost("sg13g2_o21ai_1") == one.cost("sg13g2_o21ai_1", "pins") + one.cost("sg13g2_o21ai_1",
                                                                                                 "capacitor")
+
+
+def test_a_cell_of_two_kits_in_one_pool_stops_it(tmp_path, monkeypatch):
+    kit = open_kit()
+    copy = dataclasses.replace(kit, name="ihp-sg13g2-copy")
+    monkeypatch.setattr(flow, "ProcessPoolExecutor", lambda *args, **options: pytest.fail("the pool started"))
+    runs = [flow.KitRun(one, "typ", ["sg13g2_buf_1"], tmp_path, {}) for one in (kit, copy)]
+    with pytest.raises(flow.FlowError, match="sg13g2_buf_1 is a cell of two kits of the run"):
+        flow.run_pool(runs, 2)
+
+
+# make paths times the designs that its command line names. A named design whose cell the library lacks fails,
+# unless signoff/pending leaves that cell out; a design not named is reported and not timed.
+@pytest.mark.parametrize("pending, failures", [("", 1), ("gale:liberty:sg13g2_a221oi_1/typ/present   left out\n", 0)])
+def test_a_named_design_without_its_cell_fails_unless_pending_leaves_it_out(tmp_path, monkeypatch, pending, failures):
+    from gale import proof
+    kit = open_kit()
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build" / "lib").mkdir(parents=True)
+    (tmp_path / "build" / "lib" / f"{kit.library_name('typ')}.lib").write_text("library (x) {\n  cell (sg13g2_inv_1) {\n")
+    (tmp_path / "pending").write_text(pending)
+    monkeypatch.setattr(flow, "PENDING", tmp_path / "pending")
+    monkeypatch.setattr(proof, "ProcessPoolExecutor", lambda *args, **options: pytest.fail("a design was timed"))
+    assert proof.paths([(kit, "typ")], 1, ["a221oi"]) == failures
+    report = (tmp_path / "build" / "reports" / "paths_typ.md").read_text()
+    assert "## decoder\n\nNot timed: this run does not name it" in report
+    assert ("failed path: a221oi: sg13g2_a221oi_1 is not in the library" in report) == bool(failures)
+
+
+def test_an_unknown_design_name_stops_make_paths():
+    from gale import proof
+    with pytest.raises(flow.FlowError, match="no design nodesign"):
+        proof.paths([(open_kit(), "typ")], 1, ["nodesign"])

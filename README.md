@@ -50,7 +50,7 @@ The reader takes up to 6 inputs (sg13g2_mux4_1 has 64 vectors). A cell with more
 | make lib-sky130 | the sky130 sample alone, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib (SKY130_ACTIVE names vectors for the active loads, none by default) |
 | make lib-asap7 | the ASAP7 sample alone, into build/lib/gale_asap7sc7p5t_RVT_TT.lib (ASAP7_ACTIVE as for sky130) |
 | make unseen | the fitted models against direct ngspice runs at each kit's points (tests/cases/unseen_points.csv, unseen_points_sky130hd.csv, unseen_points_asap7.csv), for the groups that the build holds. The report lists the groups that it left off the active loads |
-| make paths | the decoder, light_load, ebufn, ebufn_bus and a221oi designs of each kit in OpenSTA with GALE's Liberty against ngspice on the kit's cells. Each path has one input switching on its own edge with its own transition, and OpenSTA holds every other input by case analysis with the arcs of the held cell pins turned off, as ngspice runs it. A path more than 10 % from ngspice fails it, and a design whose cell is not in the library (CI does not build a221oi_1, and a cell may be left out), or whose pin the kit's cell lacks, is named as not timed. Every design of every kit is a job of one pool. Report: build/reports/paths_TAG.md |
+| make paths | the decoder, light_load, ebufn, ebufn_bus and a221oi designs of each kit in OpenSTA with GALE's Liberty against ngspice on the kit's cells. Each path has one input switching on its own edge with its own transition, and OpenSTA holds every other input by case analysis with the arcs of the held cell pins turned off, as ngspice runs it. A path more than 10 % from ngspice fails it. CI times the designs of PATH_DESIGNS (all but a221oi, whose cell only make release builds) and make release every design; a design that the run does not name is reported as not timed. A named design whose cell is not in the library fails, unless signoff/pending leaves that cell out, and one whose pin the kit's cell lacks is named as not timed. Every design of every kit is a job of one pool. Report: build/reports/paths_TAG.md |
 | make propagation | GALE's own propagation of arrival and slew on its active-load models at k_sr 0, 0.5 and 1, beside OpenSTA with GALE's Liberty and beside ngspice, on the decoder and a two-bit ripple-carry adder (rtl/adder.v) mapped by Yosys onto the library of each kit of PROPAGATION_KITS (CI: IHP; make release: all three), each design of each kit a job of one pool. It times the stated input events of tests/cases/events_decoder.csv and events_adder.csv, where two inputs of a gate switch with different arrivals and slews, and the critical path that OpenSTA reports to each output edge. A critical path more than 10 % from ngspice at any k_sr fails it. Report: build/reports/propagation_TAG.md |
 | .venv/bin/gale propagate DESIGN --ksr K | GALE's arrival and slew at every output of the decoder or the adder for each stated event, at one k_sr |
 | .venv/bin/gale unseen-points | draws the kit's unseen points (12 a vector and load kind, fixed seed) into the file that its description names, for the first release's cells. The points of a cell that the file already holds are kept as drawn |
