@@ -145,7 +145,7 @@ Each kit description names the lightest input pin of the library that GALE write
 
 ### One pool for the three kits
 
-`make libs` runs the three kits' samples as one `gale run` with `--kit` given three times. Each kit and corner is a KitRun (gale/flow.py) whose jobs carry their kit and corner, and whose run folders are build/runs/KIT/CORNER/CELL/JOB (finding H4). Each worker that comes free takes the ready job of the first rank: each kit's named pin and c_in, then fits and Liberty, which end chains whose benches have run, then benches, those of the fit group with the largest bench cost (points times devices) first and within it the costliest. make unseen gives every cell of the three kits to one pool, the cells with the most points first, and make paths every design of the three kits that the run names, the decoders first. CI names decoder, light_load, ebufn and ebufn_bus (PATH_DESIGNS), and the a221oi design is reported as not named. A named design whose cell is not in the library fails make paths unless signoff/pending leaves the cell out (commit after 6a8667e; the runs of b975e70 below reported the a221oi design as a cell not in the library, and passed over it). make propagation does the same for the kits of PROPAGATION_KITS, IHP alone in CI.
+`make libs` runs the three kits' samples as one `gale run` with `--kit` given three times. Each kit and corner is a KitRun (gale/flow.py) whose jobs carry their kit and corner, and whose run folders are build/runs/KIT/CORNER/CELL/JOB (finding H4). Each worker that comes free takes the ready job of the first rank: each kit's named pin and c_in, then fits and Liberty, which end chains whose benches have run, then benches, those of the fit group with the largest bench cost (points times devices) first and within it the costliest. make unseen gives every cell of the three kits to one pool, the cells with the most points first, and make paths every design of the three kits that the run names, the decoders first. CI names decoder, light_load, ebufn and ebufn_bus (PATH_DESIGNS), and the a221oi design is reported as not named. A named design whose cell is not in the library fails make paths unless signoff/pending leaves the cell out (from commit 6ee0cd6; the runs of b975e70 below reported the a221oi design as a cell not in the library and passed over it). make propagation does the same for the kits of PROPAGATION_KITS, IHP alone in CI.
 
 In the first eight-core run of the pool (commit a6138c8), benches went by their own cost alone, and the inverter family's many small jobs ran last: the family's fit (36 s) and Liberty (8 s) ended the pool at 269 s, 25 s after the other kits. Ranked by the cost of the whole fit group, the pool of commit b975e70 ended on ASAP7 BUFx2's capacitor sweep (96 s), whose cost estimate is a sixth of what it takes (ASAP7 library, Why BUFx2's active sweeps are slow), and its 2,063 core-seconds of jobs took 279 s on 8 cores, within 8 % of their core-seconds over eight. The estimate's seconds per unit, as the first run of the moved part (commit 0e47646, below) measured them on capacitor sweeps (median over each kit's cells), were 0.0088 on IHP, 0.0062 on sky130 and 0.0089 on ASAP7, close enough that the costs of the three kits are compared as they are, without a weight for each kit.
 
