@@ -51,8 +51,11 @@ ASAP7_ALL := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_7
 ASAP7_CELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R INVx8_ASAP7_75t_R OAI21xp5_ASAP7_75t_R \
                NAND2xp5_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R
 ASAP7_ACTIVE :=
-# the designs that CI's make paths times: a221oi's cell is built by make release alone, which times every design
-PATH_DESIGNS := decoder light_load ebufn ebufn_bus
+# the designs that CI's make paths times, DESIGN on every kit or DESIGN:KIT on one: the adder's 264 paths, from
+# straight ramps and through buf_1, on IHP alone, and the decoder through buf_1 on IHP and sky130 (ASAP7's BUFx2
+# took about 15 s a path); a221oi's cell is built by make release alone, which times every design on every kit
+PATH_DESIGNS := decoder decoder_driven:ihp-sg13g2 decoder_driven:sky130hd adder:ihp-sg13g2 adder_driven:ihp-sg13g2 \
+                light_load ebufn ebufn_bus
 # the kits whose propagation CI runs (make release: all three)
 PROPAGATION_KITS := ihp-sg13g2:$(CORNER)
 # the three kits in one pool of jobs (make libs, make paths)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B19). A review of the plan as changed after the first build gave D1 to D5, a review of the plan for the second release gave E1 to E5, a review of the plan for the third release gave G1 to G5, and a fifth round gave H1 to H4, of which H2 and H4 have rows so far. The plan's reading of the talk's slide 14, whose formula the text copy lost, has a row of its own (T1). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B20). A review of the plan as changed after the first build gave D1 to D5, a review of the plan for the second release gave E1 to E5, a review of the plan for the third release gave G1 to G5, and a fifth round gave H1 to H4, of which H2 and H4 have rows so far. The plan's reading of the talk's slide 14, whose formula the text copy lost, has a row of its own (T1). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -117,7 +117,7 @@ Changes to the plan found while building
      - The active load is swept on 25 load ratios (10^(k/12)), and its ladder ends at 24 load-ratio tiles. inv_1's worst unseen point then came to 0.37 of the bound.
    * - B6
      - With each input's capacitance taken as charge over swing (a fanout-of-four load on the cell's output), 22 of the 32 decoder paths read 10 to 27 % slow in OpenSTA against ngspice. Charge over swing counts the Miller charge that a pin draws when its own output switches, most of it after the driving gate's 50 % point.
-     - The Liberty carries the delay-equivalent capacitance of each pin, the capacitor that gives an sg13g2_inv_1 driver the same rise and fall delay (decks/pin_equivalent.sp), 0.70 to 0.78 of charge over swing. All 32 paths then came within 10 % (worst +9.5 %). signoff's capacitance items on the inverters and buf_1 fall just outside its factor of 1.35 and stand as 'tool:' rows, with make paths standing in.
+     - The Liberty carries each pin's stage-equivalent capacitance (finding B20), 0.73 to 0.97 of charge over swing on IHP.
    * - B7
      - In the ebufn_2 disable bench, the hold current rebounds above 10 % of its enabled value as the TE_B ramp ends, so the disable delay jumps with slew (1 to Z: 83.8 ps at 0.1 ns and 46.0 ps at 0.18 ns). The fit misses by 39 % in-sample and the unseen points by up to 4.65 times the bound.
      - The hold source sits 5 % of the swing from the opposite rail, as another driver of the bus would hold Z, so the driver works in saturation, and the delay still ends when the hold current falls to 10 % of its enabled value for good. A probe over the 19 training slews compared holds at 0, 5 and 10 % from the opposite rail and 5, 10 and 20 % from the driven rail, with current shares from 3 to 50 %. Held from the driven rail the driver works in its linear region, and the 1 to Z delay turned twice along slew at current shares of 10 and 20 % (but once at 20 % held 20 % from the rail) and fell with slew, below zero, at 30 and 50 %. Held from the opposite rail at 10 %, 0 to Z rises smoothly from 39.4 to 169.3 ps and 1 to Z from 25.2 to 60.5 ps, against the kit's 27.6 to 59.0 ps. Below 0.1 ns the 1 to Z delay dips by 3 ps (27.5 to 24.3 ps), where the charge of the node between the two pull-up transistors drains into Z after the ramp. The second measure of one entry is a 200 Ohm resistor to the hold level, less an RC share of 2.3 ps, small enough to keep the driver in saturation: 65.70 against 67.46 ps (0 to Z) and 22.33 against 24.31 ps (1 to Z) at 0.1 ns. A 2 kOhm resistor let the driver pull Z near its own rail and gave 9.66 ps for 1 to Z.
@@ -150,7 +150,7 @@ Changes to the plan found while building
      - The sweep, enable and playback decks carry a reference ramp in step with the switching input, and a measure on it holds the stop until three quarters of the ramp have passed. The fit's slew shift already keeps a negative delay in the function class. The sky130 inverters then came to 0.17 to 0.31 of the bound at their unseen points.
    * - B17
      - make paths gives every input of a design a delay and a slew on both edges, then holds the side inputs by case analysis. OpenSTA still merges the slew that a held input would bring into a gate's output slew. With only the switching input given a slew, the IHP decoder path from en0 fall to y_n[0] rise reads 0.1769 ns instead of 0.1847 ns, where ngspice gives 0.1913 ns. Every critical path of the decoder and of a two-bit adder then reads fast in OpenSTA and in GALE's own propagation, by up to 8.3 % on the decoder and 11.1 % on the adder.
-     - make propagation gives only the switching input of a critical path its delay and slew, on its own edge, and holds the others by case analysis. From commit 104914b make paths does the same (sta/paths.tcl), and a path whose input is neither switching nor held stops with the input's name (tests/test_paths.py, test_the_script_gives_the_switching_input_alone_its_own_edge_and_slew, test_an_input_neither_switching_nor_held_stops_the_path). `make paths` on the three kits at that commit kept every path within 10 %, the IHP decoder's worst at +8.36 % and en0 fall to y_n[0] rise at 0.1822 ns against ngspice's 0.1913 ns (doc/results.md, Paths). Findings B18 and B19 name two measured causes of the fast reading in GALE's own propagation. OpenSTA with GALE's capacitor-load Liberty still reads every critical path of the IHP decoder and adder fast, by up to 11.1 % on the adder (doc/results.md, GALE's own propagation). On the worst IHP adder and decoder critical paths the error starts at the first stage's output slew, while its delay matches ngspice (doc/tools/stage_probe.py). An inv_1 edge slowed by a capacitor at the receiving pin makes sg13g2_nand2_1 and sky130_fd_sc_hd__nand2_1 slower than the straight-ramp table at 17 of 18 points, by up to 10.3 %, while the receiver's delay-equivalent capacitance moves by 3 % at most from 0.03 to 0.4 ns (doc/tools/edge_studies.py, doc/results.md, Paths). The fix, an input edge of the driver's own shape in the tables, is planned and not built.
+     - make propagation gives only the switching input of a critical path its delay and slew, on its own edge, and holds the others by case analysis. From commit 104914b make paths does the same (sta/paths.tcl), and a path whose input is neither switching nor held stops with the input's name (tests/test_paths.py, test_the_script_gives_the_switching_input_alone_its_own_edge_and_slew, test_an_input_neither_switching_nor_held_stops_the_path). `make paths` on the three kits at that commit kept every path within 10 %, the IHP decoder's worst at +8.36 % and en0 fall to y_n[0] rise at 0.1822 ns against ngspice's 0.1913 ns (doc/results.md, Paths). Findings B18 and B19 name two measured causes of the fast reading in GALE's own propagation. Finding B20 gives the cause and the fix of OpenSTA's fast reading with GALE's Liberty.
    * - B18
      - GALE's propagation on the active-load models read the IHP adder's critical path from a[0] fall to co fall 10.4 % fast against ngspice (0.334 against 0.373 ns), past the 10 % bound. Stage by stage, the first net's 20-80 % slew came out 0.102 ns against 0.132 ns in ngspice at the same 50 % delay, and each later stage lost 6 to 16 ps on its slower input. The active load's inverter drives a fanout of four, and a receiver that switches faster sends more Miller charge back while the driver's edge is under way. sg13g2_nor2_1 into an inv_1 with m = 3 from a 0.1 ns input gave 0.099, 0.116 and 0.137 ns of slew with a fanout of four, two and one on the inv_1, at 0.114 ns of delay each (tests/cases/receiver_fanout.sp). The adder's receivers drive a load ratio of one or two.
      - A second active load, active_fo1, is the same inverter with a fanout of one on its output, on the same vectors as the active load. GALE's propagation takes each net between the two, linear in the log of its receivers' own load ratio and averaged by pin load. A receiver whose output holds stands at four, and a switching receiver outside 1 to 4 at the nearer end, and the report counts both. In the CI run of commit 87ee76d the IHP adder's critical paths came to 7.65 % worst and 6.47 % mean and the decoder's to 7.26 % and 4.52 %, where the active load alone gave 10.44 % and 7.71 % (`gale propagation` at commit a3db78c on the IHP build of commit d3a8bb5).
@@ -159,6 +159,9 @@ Changes to the plan found while building
      - On ASAP7, whose netlist is extracted, the active load scaled only the fins of its INVx1. The resistors and capacitors of the inverter's nets stayed as one INVx1 has them, about 0.32 fF of its 0.61 fF input charge, so the load at ratio h was lighter than h times the inverter, and GALE's propagation read the ASAP7 adder's critical paths 11.7 to 16.1 % fast (`gale --kit asap7 propagation` on a scratch build of the working tree between commits c227936 and af1db96, with active_fo1). INVx1 driving the active load at two inverters' worth gave 10.16 ps, against 11.09 ps with two INVx1 written out.
      - The active load alters each capacitor of its inverter to the multiplier times its value and each resistor to its value over the multiplier, as that many copies in parallel would have them (netlist.parasitics). A plain netlist has none, so IHP and sky130 are unchanged. In the CI run of commit 87ee76d the ASAP7 adder's critical paths came to 2.09 % worst and 0.89 % mean, and the decoder's to 8.63 % and 3.97 %.
      - tests/test_asap7.py (test_active_load_scales_the_inverter_nets_as_copies_would) runs the active load against two INVx1 written out within 0.5 %. Without the scaled nets it fails at 10.16 against 11.09 ps. test_parasitics_of_an_extracted_cell_and_none_in_a_plain_one reads the elements of a test cell by their ngspice names, finds none in IHP and fails a capacitor without a value.
+   * - B20
+     - Adder paths read up to 14.6 % fast in OpenSTA: delay-equivalent pin capacitance left out the Miller charge that stretches each driver's edge.
+     - Stage-equivalent pin capacitance. make paths times the adder, and both designs through buf_1, at every side vector.
 
 Review of the changed plan
 --------------------------

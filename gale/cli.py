@@ -47,7 +47,8 @@ def main(argv=None):
     commands.add_parser("unseen-points")
     commands.add_parser("disable-scan").add_argument("cells", nargs="*")
     commands.add_parser("paths").add_argument(
-        "designs", nargs="*", help="designs to time (default: every design); the others are reported as not named")
+        "designs", nargs="*", help="designs to time, DESIGN on every kit or DESIGN:KIT on one (default: every design); "
+        "the others are reported as not named")
     commands.add_parser("propagate").add_argument("design")
     commands.choices["propagate"].add_argument("--ksr", type=float, required=True, help="the weighting factor k_sr")
     commands.add_parser("propagation")

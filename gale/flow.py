@@ -143,27 +143,32 @@ def c_in_for(kit, corner, header, build):
 
 
 def step_pins(kit, corner, header, logic, arcs, build):
-    """Each input pin's charge over swing and delay-equivalent capacitance, written to
-    results/CORNER/CELL.caps.json."""
+    """Each input pin's stage-equivalent capacitance, which the Liberty carries, its charge over swing and its
+    delay-equivalent capacitance, written to results/CORNER/CELL.caps.json."""
     bench = Bench(kit, corner, header, build, "pins")
-    pins, charges = bench.pin_capacitances(logic, arcs)
+    pins, charges, delays = bench.pin_capacitances(logic, arcs)
     caps = {
         "pins": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in pins.items()},
         "charge_over_swing": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
                               for pin, (rise, fall) in charges.items()},
+        "delay_equivalent": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
+                             for pin, (rise, fall) in delays.items()},
     }
     if logic["cell"] == kit.mapping[benchmod.SECOND_DRIVER["cell"]]:
         pin, driver = logic["inputs"][0], kit.mapping[benchmod.SECOND_DRIVER["driver"]]
-        side = next(a for a in arcs["arcs"] if a["input"] == pin)["vectors"][0]["side"]
-        again = bench.pin_equivalent(logic, pin, side, charges[pin], driver)
+        vector = next(a for a in arcs["arcs"] if a["input"] == pin)["vectors"][0]
+        # the bench's delay-equivalent measure is found again through a second driver; the stage-equivalent
+        # one moves with the driver's strength (inv_1 A: 4 % through nand2_1) and is recorded beside it
+        found = bench.pin_equivalent(logic, pin, vector["side"], charges[pin], driver, vector["sense"])
+        again = found["delay"]
         caps["second_driver"] = {"pin": pin, "driver": driver, "rise_capacitance": again[0],
-                                 "fall_capacitance": again[1]}
-        rise_ok, fall_ok = benchmod.capacitance_agrees(pins[pin], again)
+                                 "fall_capacitance": again[1], "stage": list(found["stage"])}
+        rise_ok, fall_ok = benchmod.capacitance_agrees(delays[pin], again)
         if not (rise_ok and fall_ok):
             raise benchmod.BenchError(
-                f"{logic['cell']} pin {pin}: {1e3 * pins[pin][0]:.4g} fF rise and {1e3 * pins[pin][1]:.4g} fF fall "
+                f"{logic['cell']} pin {pin}: {1e3 * delays[pin][0]:.4g} fF rise and {1e3 * delays[pin][1]:.4g} fF fall "
                 f"through {kit.mapping[benchmod.DRIVER]}, {1e3 * again[0]:.4g} and {1e3 * again[1]:.4g} fF through "
-                f"{driver}, more than {100 * benchmod.SECOND_DRIVER_SHARE:g} % apart")
+                f"{driver}, delay-equivalent, more than {100 * benchmod.SECOND_DRIVER_SHARE:g} % apart")
     path = build / "results" / corner / f"{logic['cell']}.caps.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(caps, indent=1))
@@ -256,7 +261,7 @@ def lightest_pin_job(kit, cell, pin, corner, build):
     start = time.time()
     header = kitmod.read_header(kit, corner)
     logic = logicmod.derive(netmod.read_subckt(kit, cell))
-    pins, _ = Bench(kit, corner, header, build, "lightest").pin_capacitances(logic, arcmod.discover(logic), [pin])
+    pins, _, _ = Bench(kit, corner, header, build, "lightest").pin_capacitances(logic, arcmod.discover(logic), [pin])
     return min(pins[pin]), time.time() - start
 
 

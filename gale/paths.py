@@ -15,18 +15,27 @@ LOAD = "sg13g2_inv_4"         # the first-release cell whose counterpart loads e
 LOAD_PREFIX = "gale_load_"    # instances that with_loads adds
 BOUND_PCT = 10.0           # the specification's bound per path
 STEP_PS = 2
-WINDOW_NS = 5.0
+WINDOW_NS = 5.0            # the window of make propagation's decks
+SETTLE_NS = 0.8            # what a path's window runs on past the end of its input ramp, before the kit's scale
 
-# The designs that make paths times. The decoder is mapped by Yosys onto the library just written, and one
-# of its paths must pass through o21ai_1 A1. The light-load netlist has inv_8 and inv_4 each drive one
-# inv_1 input, below h = 1, from the slowest input of the tables, where an extrapolated table reads worst.
-# The ebufn netlists time ebufn_2 alone and two of them on one bus, where the disabled one's Z capacitance
-# loads the enabled one. The a221oi netlist times a221oi_1 from every input pin, and from A1 and C1 under two
-# side states each.
-# Input slew is 20 to 80 % of the straight ramp on the switching input, in ns.
+# The designs that make paths times. The decoder and the two-bit adder are mapped by Yosys onto the library just
+# written, and one of the decoder's paths must pass through o21ai_1 A1. Each is timed from straight ramps on its
+# inputs, the stimulus of the tables, and again (MODULE_driven) with each input driven through a buf_1 of the
+# library from a 50 ps ramp, so that every stage sees an edge that a real cell shapes. The light-load netlist has
+# inv_8 and inv_4 each drive one inv_1 input, below h = 1, from the slowest input of the tables, where an
+# extrapolated table reads worst. The ebufn netlists time ebufn_2 alone and two of them on one bus, where the
+# disabled one's Z capacitance loads the enabled one. The a221oi netlist times a221oi_1 from every input pin.
+# Input slew is 20 to 80 % of the straight ramp on the switching input (or on the driver's input), in ns.
 DECODER = {"name": "decoder", "script": "synth/decoder.ys", "slew": 0.1, "must_hold": [("sg13g2_o21ai_1", "A1")]}
+ADDER = {"name": "adder", "script": "synth/adder.ys", "slew": 0.1, "must_hold": []}
+DRIVER = "sg13g2_buf_1"     # the first-release cell whose counterpart drives each input of a driven design
+DRIVER_PREFIX = "gale_drive_"   # the driver instances
+DRIVEN_PREFIX = "gale_driven_"  # the nets that they drive
 DESIGNS = [
     DECODER,
+    ADDER,
+    {**DECODER, "name": "decoder_driven", "module": "decoder", "driver": DRIVER, "slew": 0.05},
+    {**ADDER, "name": "adder_driven", "module": "adder", "driver": DRIVER, "slew": 0.05},
     {"name": "light_load", "netlist": "tests/cases/light_load.v", "slew": 1.2,
      "must_hold": [("sg13g2_inv_8", "A"), ("sg13g2_inv_4", "A")]},
     {"name": "ebufn", "netlist": "tests/cases/ebufn.v", "slew": 0.1,
@@ -47,9 +56,15 @@ class PathError(Exception):
 def designs(kit):
     """The designs whose cells the kit has, their cells as the kit names them and their input slews at the same
     place of the kit's span."""
-    return [{**design, "slew": round(benchmod.stretch(design["slew"], kit.slew_range), 6),
-             "must_hold": [(kit.cell(cell), pin) for cell, pin in design["must_hold"]]}
-            for design in DESIGNS if all(cell in kit.counterparts for cell, _ in design["must_hold"])]
+    out = []
+    for design in DESIGNS:
+        cells = [cell for cell, _ in design["must_hold"]] + ([design["driver"]] if "driver" in design else [])
+        if not all(cell in kit.counterparts for cell in cells):
+            continue
+        out.append({**design, "slew": round(benchmod.stretch(design["slew"], kit.slew_range), 6),
+                    "must_hold": [(kit.cell(cell), pin) for cell, pin in design["must_hold"]],
+                    **({"driver": kit.cell(design["driver"])} if "driver" in design else {})})
+    return out
 
 
 def library_cell_names(liberty):
@@ -66,8 +81,9 @@ def absent_pins(kit, design):
 
 
 def left_out(design, cells):
-    """The cells that a design must time through and that the written library left out."""
-    return sorted({cell for cell, _ in design["must_hold"]} - set(cells))
+    """The cells that a design must time through or is driven by and that the written library left out."""
+    needed = {cell for cell, _ in design["must_hold"]} | ({design["driver"]} if "driver" in design else set())
+    return sorted(needed - set(cells))
 
 
 def kit_netlist(path, out_path, kit):
@@ -126,6 +142,29 @@ def with_loads(path, out_path, outputs, load=LOAD):
     Path(out_path).write_text(text)
     return [{"cell": load, "name": f"{LOAD_PREFIX}{n}", "pins": {"A": net, "Y": f"{LOAD_PREFIX}out_{n}"}}
             for n, net in enumerate(outputs)]
+
+
+def with_drivers(path, out_path, inputs, driver, ports):
+    """The mapped netlist with each input port driven through one driver cell: every pin that the port fed now
+    hangs on the driver's output. ports: the driver's (input pin, output pin). Returns out_path."""
+    text = Path(path).read_text()
+    nets = {port: f"{DRIVEN_PREFIX}{_spice_net(port).rstrip('_')}" for port in inputs}
+
+    def rewire(match):
+        net = match.group(2).strip()
+        return f".{match.group(1)}({nets[net]})" if net in nets else match.group(0)
+
+    head, sep, body = text.partition(");")
+    if not sep:
+        raise PathError(f"{path}: no port list")
+    body = re.sub(r"\.(\w+)\(([^)]+)\)", rewire, body)
+    pin_in, pin_out = ports
+    added = "".join(f"  wire {net};\n" for net in nets.values())
+    added += "".join(f"  {driver} {DRIVER_PREFIX}{n} (.{pin_in}({port}), .{pin_out}({nets[port]}));\n"
+                     for n, port in enumerate(inputs))
+    body = re.sub(r"endmodule\s*$", added + "endmodule\n", body.rstrip() + "\n")
+    Path(out_path).write_text(head + sep + body)
+    return Path(out_path)
 
 
 FLOAT = "Z"
@@ -206,10 +245,10 @@ def _resolve(values):
 
 
 def find_paths(table, inputs, outputs):
-    """For each input and output, the first side vector (in binary order) that sensitises the output, with
-    both input edges. Where an input switches the output between Z and a value (an enable), each value
-    gives a path of the enabling edge, from the first side vector that gives it; the output starts at the
-    opposite rail. A path that takes the output to Z is not timed."""
+    """For each input and output, every side vector (in binary order) that sensitises the output, with both
+    input edges. Where an input switches the output between Z and a value (an enable), each such side vector
+    gives a path of the enabling edge; the output starts at the opposite rail. A path that takes the output
+    to Z is not timed."""
     paths = []
 
     def add(pin, edge, output, sides, after, start, kind):
@@ -218,24 +257,19 @@ def find_paths(table, inputs, outputs):
 
     for x, pin in enumerate(inputs):
         for output in outputs:
-            enabled = set()
-            combinational = False
             for vector in sorted(table):
                 if vector[x] != 0:
                     continue
                 high = vector[:x] + (1,) + vector[x + 1:]
                 low_value, high_value = table[vector][output], table[high][output]
                 sides = {p: v for p, v in zip(inputs, vector) if p != pin}
-                if {low_value, high_value} == {0, 1} and not combinational:
-                    combinational = True
+                if {low_value, high_value} == {0, 1}:
                     for edge in ("rise", "fall"):
                         after = high_value if edge == "rise" else low_value
                         add(pin, edge, output, sides, after, 1 - after, "combinational")
                 elif FLOAT in (low_value, high_value) and {low_value, high_value} & {0, 1}:
                     edge, after = ("rise", high_value) if low_value == FLOAT else ("fall", low_value)
-                    if after not in enabled:
-                        enabled.add(after)
-                        add(pin, edge, output, sides, after, 1 - after, "enable")
+                    add(pin, edge, output, sides, after, 1 - after, "enable")
     return paths
 
 
@@ -360,6 +394,8 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
     share = repr(benchmod.ramp_share(header))
     # the window and step cap shrink with a narrower slew span
     scale = benchmod.time_scale(kit.slew_range)
+    # the input ramp starts at t1 = 0.1 ns; an output that has not settled by tend fails its path
+    window = 0.1 + slew / benchmod.ramp_share(header) + SETTLE_NS * scale
     values = {
         "corner": corner, "models": kit.model_lines(corner), "supplies": kit.supply_lines("{vdd}"),
         "netlist": str(netmod.simulated_netlist(kit)),
@@ -371,7 +407,7 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
         "sources": "\n".join(f"V_{_spice_net(p)} {_spice_net(p)} 0 PWL(0 {{lo_{_spice_net(p)}}} {{t1}} "
                              f"{{lo_{_spice_net(p)}}} {{t1+slew/{share}}} {{hi_{_spice_net(p)}}})" for p in inputs),
         "instances": spice_instances(instances, kit),
-        "tstop": f"{WINDOW_NS * scale}n", "tend": f"{WINDOW_NS * scale - 0.1}n", "tcap": f"{STEP_PS * scale:g}p",
+        "tstop": f"{window:.6g}n", "tend": f"{window - 0.1 * scale:.6g}n", "tcap": f"{STEP_PS * scale:g}p",
     }
     vectors = []
     for path in paths:
@@ -393,9 +429,11 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
     rows = benchmod.cached_run(deck, run_dir, kit, benchmod.kit_fingerprint(kit), 3, cache, "paths")
     if len(rows) != len(paths):
         raise PathError(f"ngspice gave {len(rows)} paths where {len(paths)} were run")
-    out = {}
+    out, by_number = {}, {path["number"]: path for path in paths}
     for number, delay, end in rows:
-        path = paths[int(number)]
+        if int(number) not in by_number or int(number) in out:
+            raise PathError(f"ngspice gave path {int(number)}, which was not run or came twice")
+        path = by_number[int(number)]
         expected = vdd if path["output_edge"] == "rise" else 0.0
         out[int(number)] = (delay * 1e9, abs(end - expected) <= benchmod.CONFIRM_RAIL_SHARE * vdd)
     return out

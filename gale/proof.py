@@ -3,6 +3,7 @@ import json
 import re
 import resource
 import shutil
+import statistics
 import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -105,15 +106,29 @@ def confirm(kit, cells, corner, build, jobs):
     return failures
 
 
-def paths(pairs, jobs=1, names=None):
-    """make paths for each kit and corner of pairs [(Kit, corner)]: every design that names (default: every
-    design) holds and that can be timed is a job of one pool, then each kit's report in its own file. A named
-    design whose cell is not in the written library fails, unless signoff/pending leaves that cell out. Returns
-    the number of failures."""
+def design_words(names, kits):
+    """A test of (design, kit) for the words of make paths' command line: DESIGN names it on every kit of the
+    run, DESIGN:KIT on that kit alone; no words name every design. An unknown design or kit fails."""
+    if not names:
+        return lambda design, kit: True
     known = [design["name"] for design in pathmod.DESIGNS]
-    unknown = sorted(set(names or ()) - set(known))
-    if unknown:
-        raise FlowError(f"no design {', '.join(unknown)} (there are {', '.join(known)})")
+    chosen = set()
+    for word in names:
+        design, _, kit = word.partition(":")
+        if design not in known:
+            raise FlowError(f"no design {design} (there are {', '.join(known)})")
+        if kit and kit not in kits:
+            raise FlowError(f"{word} names kit {kit}, which this run does not hold ({', '.join(kits)})")
+        chosen |= {(design, one) for one in ([kit] if kit else kits)}
+    return lambda design, kit: (design, kit) in chosen
+
+
+def paths(pairs, jobs=1, names=None):
+    """make paths for each kit and corner of pairs [(Kit, corner)]: every design that names (DESIGN or
+    DESIGN:KIT; default: every design) holds and that can be timed is a job of one pool, then each kit's report
+    in its own file. A named design whose cell is not in the written library fails, unless signoff/pending
+    leaves that cell out. Returns the number of failures."""
+    named_in = design_words(names, [kit.name for kit, _ in pairs])
     plans, timed = [], []
     for kit, corner in pairs:
         header = kitmod.read_header(kit, corner)
@@ -123,19 +138,30 @@ def paths(pairs, jobs=1, names=None):
         for design in pathmod.designs(kit):
             absent = pathmod.absent_pins(kit, design)
             missing = [] if absent else pathmod.left_out(design, written)
-            named = names is None or design["name"] in names
+            named = named_in(design["name"], kit.name)
             entries.append((design, absent, missing, named, set(missing) <= pending_out))
             if named and not absent and not missing:
                 timed.append((len(entries) - 1, len(plans), kit, corner, header, design))
         plans.append((kit, corner, entries))
-    # the first design of each kit (the decoder, the longest) goes first, then the second of each, and so on
-    timed.sort(key=lambda item: (item[0], item[1]))
+    # OpenSTA and the netlist of each design first, then every design's ngspice runs in chunks of PATH_CHUNK paths,
+    # the longest first, each chunk in its own run folder
     results = {}
     if timed:
-        with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(timed)))) as pool:
-            futures = {(number, design["name"]): pool.submit(design_paths, kit, corner, header, design)
+        with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+            futures = {(number, design["name"]): pool.submit(prepare_paths, kit, corner, header, design)
                        for _, number, kit, corner, header, design in timed}
-            results = {key: future.result() for key, future in futures.items()}
+            prepared = {key: future.result() for key, future in futures.items()}
+            chunks = []
+            for key, ready in prepared.items():
+                for first in range(0, len(ready["found"]), PATH_CHUNK):
+                    chunks.append((key, first, ready["found"][first:first + PATH_CHUNK]))
+            chunks.sort(key=lambda chunk: -len(prepared[chunk[0]]["instances"]) * len(chunk[2]))
+            spiced = {(key, first): pool.submit(spice_chunk, prepared[key], part, first // PATH_CHUNK)
+                      for key, first, part in chunks}
+            for key, ready in prepared.items():
+                parts = [future.result() for (owner, _), future in sorted(spiced.items(), key=lambda i: i[0][1])
+                         if owner == key]
+                results[key] = finish_paths(ready, parts)
     total = 0
     for number, (kit, corner, entries) in enumerate(plans):
         lines, failures = [f"# Paths of {kit.name} at {corner}", "",
@@ -178,25 +204,36 @@ def paths(pairs, jobs=1, names=None):
     return total
 
 
-def design_paths(kit, corner, header, design):
-    """Every sensitised path of one design in OpenSTA and in ngspice; report lines, failures and the design's
-    figures with the job's seconds."""
+PATH_CHUNK = 12    # paths of one design that one ngspice run times
+
+
+def prepare_paths(kit, corner, header, design):
+    """One design's netlist, its sensitised paths and their OpenSTA report, with what its ngspice runs need."""
     start = time.time()
     root = Path.cwd()
     name = design["name"]
     build = Path("build") / "paths" / f"{kit.tag(corner)}_{name}"
     liberty = Path("build") / "lib" / f"{kit.library_name(corner)}.lib"
+    expected = design.get("module", name)
     if "script" in design:
         pathmod.run_yosys(root, build, design["script"], liberty)
-        netlist = build / f"{name}_mapped.v"
+        netlist = build / f"{expected}_mapped.v"
     else:
         build.mkdir(parents=True, exist_ok=True)
         netlist = pathmod.kit_netlist(design["netlist"], build / Path(design["netlist"]).name, kit)
     module, ports, instances = pathmod.read_mapped(netlist, pathmod.library_cells(kit))
-    if module != name:
-        raise FlowError(f"{netlist}: module {module}, where {name} was expected")
+    if module != expected:
+        raise FlowError(f"{netlist}: module {module}, where {expected} was expected")
     inputs = [port for direction, port in ports if direction == "input"]
     outputs = [port for direction, port in ports if direction == "output"]
+    if "driver" in design:
+        # each input reaches the design through a real cell of the library, which shapes its edge
+        driver = logicmod.derive(netmod.read_subckt(kit, design["driver"]))
+        if len(driver["inputs"]) != 1 or driver["functions"][driver["outputs"][0]] != driver["inputs"][0]:
+            raise FlowError(f"{design['driver']} is not a buffer, so it cannot drive the inputs of {name}")
+        netlist = pathmod.with_drivers(netlist, build / f"{name}_driven.v", inputs, design["driver"],
+                                       (driver["inputs"][0], driver["outputs"][0]))
+        module, ports, instances = pathmod.read_mapped(netlist, pathmod.library_cells(kit))
     instances += pathmod.with_loads(netlist, build / "top.v", outputs, kit.cell(pathmod.LOAD))
     functions = {}
     for cell in sorted({instance["cell"] for instance in instances}):
@@ -209,16 +246,37 @@ def design_paths(kit, corner, header, design):
     floating = [output for output in outputs if any(row[output] == pathmod.FLOAT for row in table.values())]
     # OpenSTA reads and reports times in the library's unit
     unit = kitmod.time_scale(header)
-    (build / "paths.tcl").write_text(pathmod.paths_tcl(name, found, design["slew"], unit, inputs))
+    (build / "paths.tcl").write_text(pathmod.paths_tcl(module, found, design["slew"], unit, inputs))
     log = pathmod.run_sta(root, build, liberty)
     sta = pathmod.parse_sta(log, found, unit)
     sdf = pathmod.sdf_warnings(log)
-    spice = pathmod.spice_paths(kit, corner, header, inputs, instances, found, build / "ngspice", design["slew"],
-                                floating)
+    return {"kit": kit, "corner": corner, "header": header, "design": design, "build": build, "inputs": inputs,
+            "instances": instances, "found": found, "floating": floating, "sta": sta, "sdf": sdf,
+            "seconds": time.time() - start}
+
+
+def spice_chunk(ready, paths, number):
+    """ngspice on one chunk of a design's paths, in the chunk's own run folder; the delays and the seconds."""
+    start = time.time()
+    spice = pathmod.spice_paths(ready["kit"], ready["corner"], ready["header"], ready["inputs"], ready["instances"],
+                                paths, ready["build"] / "ngspice" / f"chunk{number}", ready["design"]["slew"],
+                                ready["floating"])
+    return spice, time.time() - start
+
+
+def finish_paths(ready, parts):
+    """Report lines, failures and the design's figures with the seconds of its jobs."""
+    design, found, sta, sdf, instances = (ready[key] for key in ("design", "found", "sta", "sdf", "instances"))
+    name = design["name"]
+    spice = {}
+    for part, _ in parts:
+        spice.update(part)
     rows = pathmod.judge(found, sta, spice)
     cells = sorted({instance["cell"] for instance in instances})
+    stimulus = (f"Each input through {design['driver']} from a ramp of {design['slew']} ns" if "driver" in design
+                else f"Input slew {design['slew']} ns")
     lines = [f"## {name}", "", f"{'Mapped onto' if 'script' in design else 'Netlist of'} {', '.join(cells)}. "
-             f"Input slew {design['slew']} ns.", "",
+             f"{stimulus}.", "",
              "| path | OpenSTA ns | ngspice ns | error | result |", "|---|---|---|---|---|"]
     for label, arrival, measured, error, failure in rows:
         lines.append(f"| {label} | {f'{arrival:.5g}' if arrival is not None else 'none'} | {measured:.5g} | "
@@ -232,11 +290,16 @@ def design_paths(kit, corner, header, design):
             failures.append(f"no timed path of {name} passes through {cell} pin {pin}")
     failures += [f"{name}: SDF read back with: {line.strip()}" for line in sdf]
     worst = pathmod.worst(rows)
-    lines += ["", f"{len(rows)} paths, {', '.join(through)}, worst "
-              f"{f'{worst[3]:+.2f} % ({worst[0]})' if worst else 'none'}; SDF written and read back with "
-              f"{len(sdf)} warnings."]
+    judged = [row[3] for row in rows if row[3] is not None]
+    past = sum(1 for error in judged if abs(error) > pathmod.BOUND_PCT)
+    lines += ["", f"{len(rows)} paths{''.join(', ' + part for part in through)}, worst "
+              f"{f'{worst[3]:+.2f} % ({worst[0]})' if worst else 'none'}, median "
+              f"{f'{statistics.median(judged):+.2f} %' if judged else 'none'}, {past} past the bound; SDF written "
+              f"and read back with {len(sdf)} warnings."]
+    seconds = ready["seconds"] + sum(part_seconds for _, part_seconds in parts)
     return lines, failures, {"paths": len(rows), "worst": [worst[0], worst[3]] if worst else None,
-                             "seconds": round(time.time() - start, 1)}
+                             "median": statistics.median(judged) if judged else None, "past_bound": past,
+                             "seconds": round(seconds, 1)}
 
 
 # HISTOGRAMS

@@ -615,11 +615,16 @@ def compare(kit, corner, design, build_root):
 
 
 def bound_failures(rows):
-    """The whole-path bound on the critical paths: GALE's arrival at every k_sr within BOUND_PCT of ngspice."""
+    """The whole-path bound on the critical paths: OpenSTA's arrival with GALE's Liberty, and GALE's at every k_sr,
+    within BOUND_PCT of ngspice."""
     failures = []
     for row in rows:
         if not row["critical"]:
             continue
+        error = error_pct(row["sta"][0], row["spice"][0])
+        if abs(error) > pathmod.BOUND_PCT:
+            failures.append(f"failed path: {row['design']} {row['event']} {row['output']} {row['edge']}: OpenSTA "
+                            f"{error:+.1f} % against ngspice, past the {pathmod.BOUND_PCT:g} % bound")
         for ksr in KSR:
             error = error_pct(row["gale"][ksr][0], row["spice"][0])
             if abs(error) > pathmod.BOUND_PCT:
@@ -652,7 +657,7 @@ def report(kit, corner, build_root, results):
              f"k_sr = {', '.join(f'{k:g}' for k in KSR)}. Each output is loaded by {kit.cell(pathmod.LOAD)}. "
              f"The talk's mean error on critical paths is {TALK_MEAN_PCT} %; the whole-path bound is "
              f"{pathmod.BOUND_PCT:g} % on the critical paths, the latest path to each output edge that OpenSTA reports, "
-             "timed as make paths times a path.", ""]
+             "timed as make paths times a path, for OpenSTA and for GALE at every k_sr.", ""]
     failures = []
     notes = []
     for design, (rows, failed, unmatched, counts) in results.items():

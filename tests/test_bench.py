@@ -17,6 +17,7 @@ from gale.bench import (
 )
 from gale.arcs import discover
 from gale.benches import Bench
+from gale.benches import pins as bench_pins
 from gale.kit import open_kit, read_header
 from gale.logic import derive
 from gale.netlist import read_subckt
@@ -432,7 +433,7 @@ def test_c_in_by_step_agrees_with_the_ramp(tmp_path):
 
 @pytest.fixture(scope="module")
 def inv1_pin(tmp_path_factory):
-    """inv_1 A's bench, its charge over swing and its capacitance through the default driver."""
+    """inv_1 A's bench, its charge over swing and its capacitances through the default driver."""
     kit = open_kit()
     logic, _ = cell_arcs(kit, "sg13g2_inv_1")
     sweep = Bench(kit, "typ", read_header(kit, "typ"), tmp_path_factory.mktemp("pins"))
@@ -443,7 +444,15 @@ def inv1_pin(tmp_path_factory):
 def test_second_driver_agrees(inv1_pin):
     sweep, logic, charge, first = inv1_pin
     second = sweep.pin_equivalent(logic, "A", {}, charge, "sg13g2_nand2_1")
-    assert bench.capacitance_agrees(first, second) == (True, True)
+    assert bench.capacitance_agrees(first["delay"], second["delay"]) == (True, True)
+
+
+def test_the_stage_capacitance_lies_between_the_delay_equivalent_and_charge_over_swing(inv1_pin):
+    # a second measure of the same pin at one point: the stage-equivalent capacitor counts part of the Miller
+    # charge, so it lies above the delay-equivalent one and below charge over swing, on each edge
+    sweep, logic, charge, first = inv1_pin
+    for edge in range(2):
+        assert first["delay"][edge] < first["stage"][edge] < charge[edge]
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: through a221oi_1 the fall capacitance of inv_1 A comes out "
@@ -451,7 +460,26 @@ def test_second_driver_agrees(inv1_pin):
 def test_second_driver_a221oi_1(inv1_pin):
     sweep, logic, charge, first = inv1_pin
     second = sweep.pin_equivalent(logic, "A", {}, charge, "sg13g2_a221oi_1")
-    assert bench.capacitance_agrees(first, second) == (True, True)
+    assert bench.capacitance_agrees(first["delay"], second["delay"]) == (True, True)
+
+
+def test_stage_measures_take_the_far_threshold_of_each_output_edge():
+    header = read_header(open_kit(), "typ")
+    inverting = bench_pins.stage_measures("ROUT", header, "negative_unate").splitlines()
+    assert "val=0.24 fall=1" in inverting[0] and "val=0.96 rise=1" in inverting[1]
+    following = bench_pins.stage_measures("ROUT", header, "positive_unate").splitlines()
+    assert "val=0.96 rise=1" in following[0] and "val=0.24 fall=1" in following[1]
+    with pytest.raises(bench.BenchError, match="names no output edge"):
+        bench_pins.stage_measures("ROUT", header, "non_unate")
+
+
+def test_equivalent_capacitor_off_the_steps_and_out_of_range():
+    delays, caps = [10e-12, 12e-12, 15e-12], [1.0, 2.0, 3.0]
+    assert bench_pins.equivalent_capacitor(13.5e-12, delays, caps, "case") == pytest.approx(2.5)
+    with pytest.raises(bench.BenchError, match="outside the capacitor range"):
+        bench_pins.equivalent_capacitor(15.1e-12, delays, caps, "case")
+    with pytest.raises(bench.BenchError, match="does not grow"):
+        bench_pins.equivalent_capacitor(11e-12, [10e-12, 12e-12, 12e-12], caps, "case")
 
 
 def test_fit_share_just_inside_and_past_in_both_orders():

@@ -98,10 +98,48 @@ def test_enable_paths_start_at_the_opposite_rail():
                            ("a1", "fall", "fall", 1, "combinational", {"a2": 0, "e1": 0, "e2": 1})]
     enables = [row for row in summary if row[0] == "e1"]
     assert enables == [("e1", "fall", "fall", 1, "enable", {"a1": 0, "a2": 0, "e2": 1}),
-                       ("e1", "fall", "rise", 0, "enable", {"a1": 1, "a2": 0, "e2": 1})]
+                       ("e1", "fall", "fall", 1, "enable", {"a1": 0, "a2": 1, "e2": 1}),
+                       ("e1", "fall", "rise", 0, "enable", {"a1": 1, "a2": 0, "e2": 1}),
+                       ("e1", "fall", "rise", 0, "enable", {"a1": 1, "a2": 1, "e2": 1})]
     # no path takes the bus to Z, and no path is timed while both drivers drive it
     assert all(row[5].get("e1", 0) + row[5].get("e2", 0) >= 1 or row[0] in ("e1", "e2") for row in summary)
-    assert len(found) == 8
+    assert len(found) == 16
+
+
+def test_find_paths_takes_every_sensitising_side_vector():
+    # y = a & (b | c): a moves y under three of the four levels of b and c
+    table = {(a, b, c): {"y": a & (b | c)} for a in (0, 1) for b in (0, 1) for c in (0, 1)}
+    found = paths.find_paths(table, ["a", "b", "c"], ["y"])
+    assert [(p["edge"], p["sides"]) for p in found if p["input"] == "a"] == [
+        ("rise", {"b": 0, "c": 1}), ("fall", {"b": 0, "c": 1}), ("rise", {"b": 1, "c": 0}),
+        ("fall", {"b": 1, "c": 0}), ("rise", {"b": 1, "c": 1}), ("fall", {"b": 1, "c": 1})]
+    assert [p["sides"] for p in found if p["input"] == "b" and p["edge"] == "rise"] == [{"a": 1, "c": 0}]
+
+
+def test_a_driven_netlist_feeds_every_input_pin_through_its_driver(tmp_path):
+    path = tmp_path / "adder_mapped.v"
+    path.write_text("module adder(a, b, y);\n  input [1:0] a;\n  input b;\n  output y;\n"
+                    "  sg13g2_nand2_1 _1_ (\n    .A(a[0]),\n    .B(b),\n    .Y(n)\n  );\n"
+                    "  sg13g2_nand2_1 _2_ (\n    .A(n),\n    .B(a[1]),\n    .Y(y)\n  );\nendmodule\n")
+    out = tmp_path / "adder_driven.v"
+    assert paths.with_drivers(path, out, ["a[0]", "a[1]", "b"], "sg13g2_buf_1", ("A", "X")) == out
+    module, ports, instances = paths.read_mapped(out, {"sg13g2_nand2_1", "sg13g2_buf_1"})
+    assert module == "adder" and ports == [("input", "a[0]"), ("input", "a[1]"), ("input", "b"), ("output", "y")]
+    pins = {i["name"]: i["pins"] for i in instances}
+    assert pins["_1_"] == {"A": "gale_driven_a_0", "B": "gale_driven_b", "Y": "n"}
+    assert pins["_2_"] == {"A": "n", "B": "gale_driven_a_1", "Y": "y"}
+    assert [pins[f"gale_drive_{n}"] for n in range(3)] == [
+        {"A": "a[0]", "X": "gale_driven_a_0"}, {"A": "a[1]", "X": "gale_driven_a_1"}, {"A": "b", "X": "gale_driven_b"}]
+    (tmp_path / "nokit.v").write_text("garbled")
+    with pytest.raises(paths.PathError, match="no port list"):
+        paths.with_drivers(tmp_path / "nokit.v", out, ["a"], "sg13g2_buf_1", ("A", "X"))
+
+
+def test_driven_designs_take_the_kit_driver():
+    designs = {design["name"]: design for design in paths.designs(open_kit("asap7"))}
+    assert designs["adder_driven"]["driver"] == "BUFx2_ASAP7_75t_R" and designs["adder_driven"]["module"] == "adder"
+    assert paths.left_out(designs["decoder_driven"], {"OAI21xp5_ASAP7_75t_R"}) == ["BUFx2_ASAP7_75t_R"]
+    assert paths.left_out(designs["decoder"], {"OAI21xp5_ASAP7_75t_R"}) == []
 
 
 # ONE PATH AGAINST TABLE LOOKUPS
@@ -145,7 +183,8 @@ def test_each_kit_times_the_decoder_on_its_own_cells():
     from gale.kit import open_kit
 
     sky = open_kit("sky130hd")
-    assert [design["name"] for design in paths.designs(sky)] == ["decoder", "light_load", "ebufn", "ebufn_bus", "a221oi"]
+    assert [design["name"] for design in paths.designs(sky)] == ["decoder", "adder", "decoder_driven", "adder_driven",
+                                                               "light_load", "ebufn", "ebufn_bus", "a221oi"]
     assert paths.designs(sky)[0]["must_hold"] == [("sky130_fd_sc_hd__o21ai_1", "A1")]
     assert "sky130_fd_sc_hd__inv_4" in paths.library_cells(sky) and "sg13g2_inv_4" in paths.library_cells(open_kit())
     assert "OAI21xp5_ASAP7_75t_R" in paths.library_cells(open_kit("asap7"))

@@ -153,3 +153,15 @@ def test_an_unknown_design_name_stops_make_paths():
     from gale import proof
     with pytest.raises(flow.FlowError, match="no design nodesign"):
         proof.paths([(open_kit(), "typ")], 1, ["nodesign"])
+
+
+def test_a_design_word_names_one_kit_or_every_kit():
+    from gale import proof
+    named = proof.design_words(["decoder", "adder:ihp-sg13g2"], ["ihp-sg13g2", "sky130hd"])
+    assert named("decoder", "sky130hd") and named("decoder", "ihp-sg13g2") and named("adder", "ihp-sg13g2")
+    assert not named("adder", "sky130hd") and not named("light_load", "ihp-sg13g2")
+    assert proof.design_words([], ["sky130hd"])("adder", "sky130hd")
+    with pytest.raises(flow.FlowError, match="adder:nokit names kit nokit, which this run does not hold"):
+        proof.design_words(["adder:nokit"], ["ihp-sg13g2"])
+    with pytest.raises(flow.FlowError, match="no design nodesign"):
+        proof.design_words(["nodesign:ihp-sg13g2"], ["ihp-sg13g2"])

@@ -184,9 +184,10 @@ def test_a_net_that_drives_nothing_fails():
 
 # COMPARISON
 
-def row(spice, arrivals, critical=True):
+def row(spice, arrivals, critical=True, sta=None):
     return {"design": "d", "event": "e", "output": "y", "edge": "rise", "critical": critical, "spice": (spice, 0.05),
-            "sta": (spice, 0.05), "gale": {ksr: (value, 0.05) for ksr, value in zip(prop.KSR, arrivals)}}
+            "sta": (spice if sta is None else sta, 0.05),
+            "gale": {ksr: (value, 0.05) for ksr, value in zip(prop.KSR, arrivals)}}
 
 
 def test_the_path_bound_just_inside_and_past_at_any_k_sr():
@@ -195,7 +196,13 @@ def test_the_path_bound_just_inside_and_past_at_any_k_sr():
     assert len(failed) == 1 and "k_sr 0.5 -10.0 %" in failed[0]
     assert len(prop.bound_failures([row(1.0, (1.1001, 1.1001, 1.1001))])) == 3
     # the stated events are reported, not bound
-    assert prop.bound_failures([row(1.0, (3.0, 3.0, 3.0), critical=False)]) == []
+    assert prop.bound_failures([row(1.0, (3.0, 3.0, 3.0), critical=False, sta=3.0)]) == []
+
+
+def test_the_path_bound_holds_opensta_just_inside_and_past_on_both_sides():
+    assert prop.bound_failures([row(1.0, (1.0, 1.0, 1.0), sta=1.0999), row(1.0, (1.0, 1.0, 1.0), sta=0.9001)]) == []
+    failed = prop.bound_failures([row(1.0, (1.0, 1.0, 1.0), sta=0.8999), row(1.0, (1.0, 1.0, 1.0), sta=1.1001)])
+    assert len(failed) == 2 and "OpenSTA -10.0 %" in failed[0] and "OpenSTA +10.0 %" in failed[1]
 
 
 def test_summary_worst_and_mean_in_both_orders():

@@ -142,7 +142,7 @@ def equivalent(name, slew):
     timing = bench.pin_timing()
     scale = min(1.0, slew / benchmod.PIN_SLEW) * bench.slew(benchmod.PIN_SLEW) / benchmod.PIN_SLEW
     bench.pin_timing = lambda: {**timing, "pin_slew": f"{slew:.4g}n", "equivalent_cap": f"{2 * scale:.4g}p"}
-    rise, fall = bench.pin_equivalent(logic, PIN, side, charge)
+    rise, fall = bench.pin_equivalent(logic, PIN, side, charge)["delay"]
     return {"slew": slew, "rise": rise * 1e3, "fall": fall * 1e3, "charge": [c * 1e3 for c in charge]}
 
 

@@ -27,7 +27,12 @@ def sta_section(folder, path):
     number = next(n for n, pin, edge, out, out_edge in listed if f"{pin} {edge} to {out} {out_edge}" == path)
     log = (folder / "sta.log").read_text()
     report = re.search(rf"^GALE PATH {number}\n(.*?)^GALE END {number}$", log, re.M | re.S)
-    return report.group(1), folder / "ngspice" / "paths.sp", f"* path {number}:"
+    # make paths runs a design's paths in chunks, each deck in its own folder
+    marker = f"* path {number}:"
+    decks = [deck for deck in sorted((folder / "ngspice").glob("chunk*/paths.sp")) if marker in deck.read_text()]
+    if len(decks) != 1:
+        raise SystemExit(f"{len(decks)} decks of {folder / 'ngspice'} run path {number}")
+    return report.group(1), decks[0], marker
 
 
 def stages(report, instances, outputs, unit):

@@ -42,7 +42,11 @@ class BenchBase:
         apart between its edges, where the stretched 2.6 ps cap reads it 0.2 % apart."""
         slew = self.slew(benchmod.PIN_SLEW)
         scale = slew / benchmod.PIN_SLEW
-        return {"pin_slew": f"{slew:.4g}n", "charge_cap": f"{10 * scale:.4g}p", "equivalent_cap": f"{2 * scale:.4g}p"}
+        # the equivalent-capacitance deck's second edge and stop shrink with a narrower span (ASAP7's BUFx2
+        # took 17 s a transient over the first release's 2.2 ns)
+        return {"pin_slew": f"{slew:.4g}n", "charge_cap": f"{10 * scale:.4g}p", "equivalent_cap": f"{2 * scale:.4g}p",
+                "equivalent_t2": f"{0.1 + 1.0 * min(1.0, scale):.4g}n",
+                "equivalent_stop": f"{0.2 + 2.0 * min(1.0, scale):.4g}n"}
 
     def slew(self, value):
         """A slew of the first release's span, in ns, at the same place of the kit's."""

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from gale import arcs as arcmod
@@ -57,19 +59,24 @@ class PinBenches(BenchBase):
         return (charged + discharged) / swing * 1e12 / inverter_size(inv1_logic)
 
     def pin_capacitances(self, logic, arcs, pins=None):
-        """Per input pin (those named, or all): charge over swing, and the delay-equivalent capacitance that
-        the Liberty carries."""
-        caps, charges = {}, {}
+        """Per input pin (those named, or all): the capacitance that the Liberty carries, charge over swing, and
+        the delay-equivalent capacitance. The Liberty carries the stage-equivalent capacitance of a pin with a
+        combinational arc, and the delay-equivalent one of a pin that only enables an output."""
+        caps, charges, delays = {}, {}, {}
         for pin in logic["inputs"] if pins is None else pins:
             if pin not in logic["inputs"]:
                 raise BenchError(f"{logic['cell']}: {pin} is not an input pin")
-            arc = next((a for a in arcs["arcs"] if a["input"] == pin), None)
+            arc = next((a for a in arcs["arcs"] if a["input"] == pin and a["timing_type"] == "combinational"),
+                       None) or next((a for a in arcs["arcs"] if a["input"] == pin), None)
             if arc is None:
                 raise BenchError(f"{logic['cell']}: input {pin} has no arc, so no side state to measure it in")
             side = arc["vectors"][0]["side"]
             charges[pin] = self.pin_charge(logic, pin, side, f"cin_{pin}")
-            caps[pin] = self.pin_equivalent(logic, pin, side, charges[pin])
-        return caps, charges
+            stage = arc["vectors"][0]["sense"] if arc["timing_type"] == "combinational" else None
+            found = self.pin_equivalent(logic, pin, side, charges[pin], stage=stage)
+            delays[pin] = found["delay"]
+            caps[pin] = found["stage"] if stage else found["delay"]
+        return caps, charges, delays
 
     def driver_lines(self, driver, node):
         """Instance lines of an inverting driver cell whose switching input is DIN and whose output is node:
@@ -86,10 +93,18 @@ class PinBenches(BenchBase):
                    for pin, level in side.items()]
         return "\n".join(lines), "\n".join(sources)
 
-    def pin_equivalent(self, logic, pin, side, charge, driver=None):
-        """The capacitor that gives a driver (an inv_1 by default) the same delay as the pin does, rising and
-        falling, pF. Charge over swing also counts the Miller charge that the pin draws when its own output
-        switches, most of it after the driver's 50 % point, so timing with it reads slow on real paths."""
+    def pin_equivalent(self, logic, pin, side, charge, driver=None, stage="negative_unate"):
+        """The capacitors that stand for the pin before a driver (an inv_1 by default), rising and falling, in
+        pF: {"delay": the one that gives the driver the same delay as the pin, "stage": the one that gives the
+        same time from the driver's input to the end of the pin's own output edge (its far slew threshold),
+        when a copy of the pin's cell takes the capacitor's edge through an ideal buffer}. The pin's cell
+        carries a fanout of four. The pin draws Miller charge as its own output switches, most of it after the
+        driver's 50 % point. The delay-equivalent capacitor leaves that charge out, so the driver's edge comes
+        out short and later stages read fast on it; charge over swing counts all of it at the 50 % point, so
+        the driver reads slow. The stage-equivalent capacitor counts it as far as it delays the pin's own
+        output edge. stage is the sense of the pin's arc in its side state (positive_unate or negative_unate),
+        which names the output edge that each pin edge makes, or None for a pin that does not switch the output
+        there, whose "stage" is then None."""
         cell = logic["cell"]
         driver = driver or self.kit.mapping[benchmod.DRIVER]
         th = thresholds(self.header)
@@ -100,29 +115,63 @@ class PinBenches(BenchBase):
         caps = np.linspace(low, high, benchmod.EQUIVALENT_STEPS) * max(charge)
         driver_pin, driver_sides = self.driver_lines(driver, pin)
         driver_ref, _ = self.driver_lines(driver, "REF")
+        copy = {pin: "RIN", output: "ROUT"}
         values.update(driver=driver, driver_pin=driver_pin, driver_ref=driver_ref, driver_sides=driver_sides,
                       **self.pin_timing())
         values.update(pin=pin, output=output, fanout=self.fanout(output, benchmod.PIN_FANOUT),
+                      copy_ports=" ".join(copy.get(port, port) for port in logic["ports"]),
+                      copy_fanout=re.sub(r"^XFO", "XCOPYFO", self.fanout("ROUT", benchmod.PIN_FANOUT), flags=re.M),
                       levels=" ".join(f"lo_{p}={deck_number(vdd * side[p])} hi_{p}={deck_number(vdd * side[p])}"
                                       for p in logic["inputs"] if p != pin),
                       sources="\n".join(f"VP_{p} {p} 0 PWL(0 {{lo_{p}}} 1 {{hi_{p}}})" for p in logic["inputs"]
                                         if p != pin),
                       caps=" ".join(deck_number(c * 1e-12) for c in caps),
                       vin_rise=deck_number(th["vin_rise"]), vin_fall=deck_number(th["vin_fall"]),
-                      vout_rise=deck_number(th["vout_rise"]), vout_fall=deck_number(th["vout_fall"]))
+                      vout_rise=deck_number(th["vout_rise"]), vout_fall=deck_number(th["vout_fall"]),
+                      stage_echo="$&orise $&ofall" if stage else "0 0",
+                      stage_meas_dut=stage_measures(output, self.header, stage) if stage else "",
+                      stage_meas_copy=stage_measures("ROUT", self.header, stage) if stage else "")
         rows = benchmod.cached_run(render("pin_equivalent.sp", values), self.run_dir(cell), self.kit, self.fingerprint,
-                                   4, self.cache, f"pin_equivalent_{pin}_{driver}")
+                                   6, self.cache, f"pin_equivalent_{pin}_{driver}")
         pin_rows = [r for r in rows if r[0] == 0]
         reference = sorted((r for r in rows if r[0] == 1), key=lambda r: r[1])
         if len(pin_rows) != 1 or len(reference) != benchmod.EQUIVALENT_STEPS:
             raise BenchError(f"{cell} pin {pin}: equivalent capacitance bench gave {len(rows)} lines")
-        out = []
-        for column, edge in ((2, "rise"), (3, "fall")):
-            delays = [r[column] for r in reference]
-            if any(b <= a for a, b in zip(delays, delays[1:])):
-                raise BenchError(f"{cell} pin {pin}: driver delay does not grow with the capacitor ({edge})")
-            if not delays[0] <= pin_rows[0][column] <= delays[-1]:
-                raise BenchError(f"{cell} pin {pin}: {edge} delay {1e12 * pin_rows[0][column]:.2f} ps lies outside "
-                                 f"the capacitor range {1e12 * delays[0]:.2f} to {1e12 * delays[-1]:.2f} ps")
-            out.append(float(np.interp(pin_rows[0][column], delays, [r[1] * 1e12 for r in reference])))
-        return tuple(out)
+        out = {}
+        for kind, columns in (("delay", (2, 3)), ("stage", (4, 5))):
+            found = []
+            for column, edge in zip(columns, ("rise", "fall")):
+                target = pin_rows[0][column]
+                if kind == "stage" and not stage:
+                    found = None
+                    break
+                found.append(equivalent_capacitor(target, [r[column] for r in reference],
+                                                  [r[1] * 1e12 for r in reference], f"{cell} pin {pin} {kind} {edge}"))
+            out[kind] = tuple(found) if found is not None else None
+        return out
+
+
+def stage_measures(node, header, sense):
+    """meas lines of the time from the driver's input edge to the far slew threshold of node's edge, for the pin's
+    rising edge (node's first edge) and falling edge (its second). sense: the pin's arc in its side state."""
+    if sense not in ("positive_unate", "negative_unate"):
+        raise BenchError(f"a pin's arc of sense {sense!r} names no output edge")
+    th, vdd = thresholds(header), header["voltage"]
+    far = {"rise": vdd * header["slew_upper_threshold_pct_rise"] / 100,
+           "fall": vdd * header["slew_lower_threshold_pct_fall"] / 100}
+    rise_out, fall_out = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+    return (f"meas tran orise trig v(DIN) val={deck_number(th['vin_fall'])} fall=1 targ v({node}) "
+            f"val={deck_number(far[rise_out])} {rise_out}=1\n"
+            f"meas tran ofall trig v(DIN) val={deck_number(th['vin_rise'])} rise=1 targ v({node}) "
+            f"val={deck_number(far[fall_out])} {fall_out}=1")
+
+
+def equivalent_capacitor(target, delays, caps, label):
+    """The capacitor, in the units of caps, at which delays (growing with caps) reach target. A delay that does
+    not grow, or a target outside the range, fails."""
+    if any(not np.isfinite(d) for d in delays) or any(b <= a for a, b in zip(delays, delays[1:])):
+        raise BenchError(f"{label}: the delay does not grow with the capacitor")
+    if not delays[0] <= target <= delays[-1]:
+        raise BenchError(f"{label}: {1e12 * target:.2f} ps lies outside the capacitor range {1e12 * delays[0]:.2f} "
+                         f"to {1e12 * delays[-1]:.2f} ps")
+    return float(np.interp(target, delays, caps))

@@ -374,21 +374,38 @@ In both runs the grids, file sizes, step errors and capacitor-load in-sample fig
 
 ## Pin capacitance
 
-Each input's Liberty capacitance is the capacitor that gives an sg13g2_inv_1 driver the same delay as the pin itself (decks/pin_equivalent.sp). It comes out at 0.70 to 0.78 of charge over swing, because charge over swing counts the Miller charge that the pin draws when its own output switches, most of it after the driving gate's 50 % point. With charge over swing in the Liberty, 22 of the 32 decoder paths read 10 to 27 % slow against ngspice (a probe on the same cells before the change), and with the delay-equivalent value all 32 are within 10 %. signoff/gale.toml states this under `[models] differs`, and signoff no longer compares capacitance with charge over swing.
+Each input's Liberty capacitance is its stage-equivalent capacitance (decks/pin_equivalent.sp, `Bench.pin_equivalent`): the capacitor that gives the kit's inv_1 driver the same time from its input to the end of the pin's own output edge, its far slew threshold (80 % of a rising and 20 % of a falling output at IHP's thresholds), as the pin itself, when a copy of the pin's cell takes the capacitor's edge through an ideal buffer. The pin's cell and its copy each carry four inv_1. The same deck gives the delay-equivalent capacitance, the capacitor that gives the driver the same 50 % delay, which ebufn_2 TE_B carries because it only enables Z.
 
-Every run finds inv_1 A again through sg13g2_nand2_1 and stops if the rise or the fall value moves by 1 % or more. Through seven drivers (`Bench.pin_equivalent` with each driver in turn, at commit 422ac6c):
+The pin draws Miller charge as its own output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves that charge out: each stage's 50 % delay is right, its output edge comes out short, and each next stage reads fast on it. Charge over swing counts all of it at the 50 % point, so each driver reads slow. On the IHP CI sample's tables, with the capacitances of the Liberty's input pins rewritten and nothing else changed, `gale --kit ihp-sg13g2:typ paths decoder adder decoder_driven adder_driven` (the code of commit COMMIT_A) gave:
 
-| driver | rise fF | fall fF |
-|---|---|---|
-| sg13g2_inv_1 | 2.7071 | 2.6128 |
-| sg13g2_inv_2 | 2.6983 | 2.6069 |
-| sg13g2_nand2_1 | 2.7100 | 2.6236 |
-| sg13g2_nor2_1 | 2.7103 | 2.6249 |
-| sg13g2_o21ai_1 | 2.7370 | 2.6294 |
-| sg13g2_xnor2_1 | 2.7282 | 2.6306 |
-| sg13g2_a221oi_1 | 2.7210 | 2.6579 |
+| input capacitance | decoder | adder | decoder_driven | adder_driven |
+|---|---|---|---|---|
+| delay-equivalent | -9.21 % worst, 0 past 10 % | -14.21 %, 52 past | -12.08 %, 4 past | -14.63 %, 102 past |
+| stage-equivalent (the Liberty's) | RUN_DEC | RUN_ADD | RUN_DECD | RUN_ADDD |
+| charge over swing | +18.63 %, 47 past | +14.61 %, 66 past | +14.17 %, 20 past | +11.42 %, 32 past |
 
-The value moves with the driver's edge. a221oi_1, whose three-high pull-up gives the pin a slower edge, puts the fall capacitance 1.7 % above inv_1's, past the 1 % of the check, and tests/test_bench.py keeps that case as an expected failure listed in signoff/pending.
+The stage-equivalent capacitor counts the Miller charge as far as it delays the pin's own output edge. It moves with the driver's strength, so the second-driver check stays on the delay-equivalent value: every run finds inv_1 A's delay-equivalent capacitance again through sg13g2_nand2_1 and stops if the rise or the fall value moves by 1 % or more (2.710 and 2.624 fF against 2.707 and 2.613 fF in the CI build). Through nand2_1 the stage-equivalent value of inv_1 A is 3.244 and 3.092 fF, against 3.220 and 2.968 fF through inv_1.
+
+The CI build's IHP values, fF, rise and fall (build/results/typ/CELL.caps.json):
+
+| pin | delay-equivalent | stage-equivalent | charge over swing |
+|---|---|---|---|
+| sg13g2_inv_1 A | 2.707, 2.613 | 3.220, 2.968 | 3.727, 3.741 |
+| sg13g2_inv_2 A | 4.905, 4.720 | 6.257, 5.493 | 6.691, 6.709 |
+| sg13g2_inv_4 A | 9.367, 8.982 | 11.820, 11.255 | 12.588, 12.569 |
+| sg13g2_inv_8 A | 18.623, 17.681 | 23.872, 22.177 | 24.497, 24.586 |
+| sg13g2_buf_1 A | 1.982, 1.922 | 2.344, 2.213 | 2.805, 2.800 |
+| sg13g2_nand2_1 A | 2.684, 2.576 | 2.994, 2.957 | 3.733, 3.743 |
+| sg13g2_nand2_1 B | 2.656, 2.615 | 3.106, 2.933 | 3.674, 3.615 |
+| sg13g2_nor2_1 A | 2.709, 2.554 | 3.137, 2.860 | 3.589, 3.596 |
+| sg13g2_nor2_1 B | 2.630, 2.548 | 3.209, 2.738 | 3.726, 3.738 |
+| sg13g2_o21ai_1 A1 | 3.026, 2.826 | 3.387, 3.136 | 3.874, 3.819 |
+| sg13g2_o21ai_1 A2 | 2.951, 2.809 | 3.392, 2.995 | 4.021, 3.962 |
+| sg13g2_o21ai_1 B1 | 3.016, 2.839 | 3.299, 3.258 | 4.079, 4.076 |
+| sg13g2_ebufn_2 A | 2.361, 2.274 | 2.744, 2.596 | 3.293, 3.291 |
+| sg13g2_ebufn_2 TE_B | 5.614, 4.425 (carried) | none: TE_B only enables Z | 6.126, 6.134 |
+
+The stage-equivalent values lie at 0.73 to 0.97 of charge over swing on IHP, 0.75 to 1.06 on sky130 and 0.75 to 0.94 on ASAP7. The delay-equivalent value moves with the driver's edge: through sg13g2_a221oi_1, whose three-high pull-up gives the pin a slower edge, inv_1 A's fall capacitance comes out 1.7 % above the value through inv_1, past the 1 % of the check, and tests/test_bench.py keeps that case as an expected failure listed in signoff/pending.
 
 ## Paths
 
