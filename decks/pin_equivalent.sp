@@ -5,7 +5,7 @@ GALE equivalent pin capacitance {{cell}} {{pin}} {{corner}}
 .param vdd={{vdd}} slew={{pin_slew}} t1=0.1n t2={{equivalent_t2}} {{levels}}
 
 {{supplies}}
-* An inverting driver ({{driver}}) drives the pin under test, whose output carries a fanout of four.
+* An inverting driver ({{driver}}) drives the pin under test, whose output carries a fanout of the kit's inverters.
 VDRIVE DIN 0 PWL(0 {vdd} {t1} {vdd} {t1+slew/{{ramp_share}}} 0 {t2} 0 {t2+slew/{{ramp_share}}} {vdd})
 {{driver_sides}}
 {{driver_pin}}

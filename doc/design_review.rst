@@ -117,7 +117,7 @@ Changes to the plan found while building
      - The active load is swept on 25 load ratios (10^(k/12)), and its ladder ends at 24 load-ratio tiles. inv_1's worst unseen point then came to 0.37 of the bound.
    * - B6
      - With each input's capacitance taken as charge over swing (a fanout-of-four load on the cell's output), 22 of the 32 decoder paths read 10 to 27 % slow in OpenSTA against ngspice. Charge over swing counts the Miller charge that a pin draws when its own output switches, most of it after the driving gate's 50 % point.
-     - The Liberty carries each pin's stage-equivalent capacitance (finding B20), 0.73 to 0.97 of charge over swing on IHP.
+     - IHP's Liberty carries each pin's stage-equivalent capacitance (finding B20), 0.73 to 0.92 of charge over swing; sky130's and ASAP7's carry the delay-equivalent one.
    * - B7
      - In the ebufn_2 disable bench, the hold current rebounds above 10 % of its enabled value as the TE_B ramp ends, so the disable delay jumps with slew (1 to Z: 83.8 ps at 0.1 ns and 46.0 ps at 0.18 ns). The fit misses by 39 % in-sample and the unseen points by up to 4.65 times the bound.
      - The hold source sits 5 % of the swing from the opposite rail, as another driver of the bus would hold Z, so the driver works in saturation, and the delay still ends when the hold current falls to 10 % of its enabled value for good. A probe over the 19 training slews compared holds at 0, 5 and 10 % from the opposite rail and 5, 10 and 20 % from the driven rail, with current shares from 3 to 50 %. Held from the driven rail the driver works in its linear region, and the 1 to Z delay turned twice along slew at current shares of 10 and 20 % (but once at 20 % held 20 % from the rail) and fell with slew, below zero, at 30 and 50 %. Held from the opposite rail at 10 %, 0 to Z rises smoothly from 39.4 to 169.3 ps and 1 to Z from 25.2 to 60.5 ps, against the kit's 27.6 to 59.0 ps. Below 0.1 ns the 1 to Z delay dips by 3 ps (27.5 to 24.3 ps), where the charge of the node between the two pull-up transistors drains into Z after the ramp. The second measure of one entry is a 200 Ohm resistor to the hold level, less an RC share of 2.3 ps, small enough to keep the driver in saturation: 65.70 against 67.46 ps (0 to Z) and 22.33 against 24.31 ps (1 to Z) at 0.1 ns. A 2 kOhm resistor let the driver pull Z near its own rail and gave 9.66 ps for 1 to Z.
@@ -160,8 +160,8 @@ Changes to the plan found while building
      - The active load alters each capacitor of its inverter to the multiplier times its value and each resistor to its value over the multiplier, as that many copies in parallel would have them (netlist.parasitics). A plain netlist has none, so IHP and sky130 are unchanged. In the CI run of commit 87ee76d the ASAP7 adder's critical paths came to 2.09 % worst and 0.89 % mean, and the decoder's to 8.63 % and 3.97 %.
      - tests/test_asap7.py (test_active_load_scales_the_inverter_nets_as_copies_would) runs the active load against two INVx1 written out within 0.5 %. Without the scaled nets it fails at 10.16 against 11.09 ps. test_parasitics_of_an_extracted_cell_and_none_in_a_plain_one reads the elements of a test cell by their ngspice names, finds none in IHP and fails a capacitor without a value.
    * - B20
-     - Adder paths read up to 14.6 % fast in OpenSTA: delay-equivalent pin capacitance left out the Miller charge that stretches each driver's edge.
-     - Stage-equivalent pin capacitance. make paths times the adder, and both designs through buf_1, at every side vector.
+     - Adder paths read up to 14.6 % fast in OpenSTA: delay-equivalent pin capacitance left out Miller charge that stretches each edge.
+     - Stage-equivalent pin capacitance on IHP. make paths times the adder, and both designs through buf_1, at every side vector.
 
 Review of the changed plan
 --------------------------

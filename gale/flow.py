@@ -143,16 +143,18 @@ def c_in_for(kit, corner, header, build):
 
 
 def step_pins(kit, corner, header, logic, arcs, build):
-    """Each input pin's stage-equivalent capacitance, which the Liberty carries, its charge over swing and its
-    delay-equivalent capacitance, written to results/CORNER/CELL.caps.json."""
+    """Each input pin's capacitance that the Liberty carries, its charge over swing and its delay-equivalent and
+    stage-equivalent capacitances, written to results/CORNER/CELL.caps.json."""
     bench = Bench(kit, corner, header, build, "pins")
-    pins, charges, delays = bench.pin_capacitances(logic, arcs)
+    pins, charges, delays, stages = bench.pin_capacitances(logic, arcs)
     caps = {
         "pins": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in pins.items()},
         "charge_over_swing": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
                               for pin, (rise, fall) in charges.items()},
         "delay_equivalent": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
                              for pin, (rise, fall) in delays.items()},
+        "stage_equivalent": {pin: {"rise_capacitance": value[0], "fall_capacitance": value[1]}
+                             for pin, value in stages.items() if value is not None},
     }
     if logic["cell"] == kit.mapping[benchmod.SECOND_DRIVER["cell"]]:
         pin, driver = logic["inputs"][0], kit.mapping[benchmod.SECOND_DRIVER["driver"]]
@@ -191,15 +193,19 @@ def named_pin(kit):
     return cell, pin
 
 
-def pin_load(value):
-    return min(value["rise_capacitance"], value["fall_capacitance"])
+def pin_load(data, pin):
+    """The lightest load that a pin of a caps file gives: the smallest of its rise and fall capacitance, as the
+    Liberty carries it and delay-equivalent, so that the load axes reach below the Liberty's value of the pin
+    and the delay-equivalent value that a driver sees at its 50 % point."""
+    values = [data["pins"][pin]] + ([data["delay_equivalent"][pin]] if pin in data.get("delay_equivalent", {}) else [])
+    return min(min(value["rise_capacitance"], value["fall_capacitance"]) for value in values)
 
 
 def check_lightest(kit, caps, lightest):
     """Fails if a pin of caps ({cell: contents of its caps file}) is lighter than the kit's named pin, whose
     load in pF is lightest."""
-    lighter = sorted((pin_load(value), cell, pin) for cell, data in caps.items()
-                     for pin, value in data["pins"].items() if pin_load(value) < lightest)
+    lighter = sorted((pin_load(data, pin), cell, pin) for cell, data in caps.items()
+                     for pin in data["pins"] if pin_load(data, pin) < lightest)
     if lighter:
         value, cell, pin = lighter[0]
         named_cell, named = kit.lightest_pin
@@ -256,13 +262,14 @@ def pins_job(kit, cell, corner, build):
 
 
 def lightest_pin_job(kit, cell, pin, corner, build):
-    """The load of the named pin alone, the smaller of its rise and fall capacitance in pF. Its cell's own pins
-    job finds the same decks in the cache."""
+    """The load of the named pin alone, the smallest of its rise and fall capacitance, as the Liberty carries it
+    and delay-equivalent, in pF. Its cell's own pins job finds the same decks in the cache."""
     start = time.time()
     header = kitmod.read_header(kit, corner)
     logic = logicmod.derive(netmod.read_subckt(kit, cell))
-    pins, _, _ = Bench(kit, corner, header, build, "lightest").pin_capacitances(logic, arcmod.discover(logic), [pin])
-    return min(pins[pin]), time.time() - start
+    pins, _, delays, _ = Bench(kit, corner, header, build, "lightest").pin_capacitances(logic, arcmod.discover(logic),
+                                                                                         [pin])
+    return min(*pins[pin], *delays[pin]), time.time() - start
 
 
 def c_in_job(kit, corner, build):

@@ -7,6 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+# The input capacitance that a kit's Liberty carries (gale/benches/pins.py): the stage-equivalent capacitor, or the
+# delay-equivalent one
+PIN_CAPACITANCES = ("stage", "delay")
 KITS = Path(__file__).resolve().parent.parent / "kits"
 
 HEADER_KEYS = [
@@ -59,6 +62,7 @@ class Kit:
     config: str                 # the signoff configuration that judges it, signoff/CONFIG.toml
     unseen_points: Path         # relative to the project
     lightest_pin: tuple         # (cell, pin), the input whose capacitance is the lightest load
+    pin_capacitance: str        # what each input pin's Liberty capacitance is: "stage" or "delay" equivalent
     cell_affixes: tuple         # (prefix, suffix) that every cell name carries and template names leave out
     slew_range: tuple           # ns, the span of the training slews
     scale: float                # netlist lengths times scale give metres
@@ -233,6 +237,10 @@ def kit_from(data, pdk_root, source):
     lightest_pin = field("library", "lightest_pin", kind=list)
     if len(lightest_pin) != 2 or not all(isinstance(name, str) and name for name in lightest_pin):
         raise KitError(f"{source}: field library.lightest_pin must be two strings, a cell and one of its input pins")
+    pin_capacitance = field("library", "pin_capacitance")
+    if pin_capacitance not in PIN_CAPACITANCES:
+        raise KitError(f"{source}: field library.pin_capacitance is {pin_capacitance!r}, not one of "
+                       f"{', '.join(PIN_CAPACITANCES)}")
     cell_affixes = field("library", "cell_affixes", kind=list)
     if len(cell_affixes) != 2 or not all(isinstance(part, str) for part in cell_affixes) or not any(cell_affixes):
         raise KitError(f"{source}: field library.cell_affixes must be two strings, the prefix and the suffix of "
@@ -257,6 +265,7 @@ def kit_from(data, pdk_root, source):
         config=field("library", "config"),
         unseen_points=Path(field("library", "unseen_points")),
         lightest_pin=tuple(lightest_pin),
+        pin_capacitance=pin_capacitance,
         cell_affixes=tuple(cell_affixes),
         slew_range=(float(slew_range[0]), float(slew_range[1])),
         scale=float(scale),

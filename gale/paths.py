@@ -21,13 +21,15 @@ SETTLE_NS = 0.8            # what a path's window runs on past the end of its in
 # The designs that make paths times. The decoder and the two-bit adder are mapped by Yosys onto the library just
 # written, and one of the decoder's paths must pass through o21ai_1 A1. Each is timed from straight ramps on its
 # inputs, the stimulus of the tables, and again (MODULE_driven) with each input driven through a buf_1 of the
-# library from a 50 ps ramp, so that every stage sees an edge that a real cell shapes. The light-load netlist has
+# library from a 50 ps ramp, so that every stage sees an edge that a real cell shapes. These four are timed at
+# every side vector that sensitises a path, the others at the first. The light-load netlist has
 # inv_8 and inv_4 each drive one inv_1 input, below h = 1, from the slowest input of the tables, where an
 # extrapolated table reads worst. The ebufn netlists time ebufn_2 alone and two of them on one bus, where the
 # disabled one's Z capacitance loads the enabled one. The a221oi netlist times a221oi_1 from every input pin.
 # Input slew is 20 to 80 % of the straight ramp on the switching input (or on the driver's input), in ns.
-DECODER = {"name": "decoder", "script": "synth/decoder.ys", "slew": 0.1, "must_hold": [("sg13g2_o21ai_1", "A1")]}
-ADDER = {"name": "adder", "script": "synth/adder.ys", "slew": 0.1, "must_hold": []}
+DECODER = {"name": "decoder", "script": "synth/decoder.ys", "slew": 0.1, "must_hold": [("sg13g2_o21ai_1", "A1")],
+           "every_vector": True}
+ADDER = {"name": "adder", "script": "synth/adder.ys", "slew": 0.1, "must_hold": [], "every_vector": True}
 DRIVER = "sg13g2_buf_1"     # the first-release cell whose counterpart drives each input of a driven design
 DRIVER_PREFIX = "gale_drive_"   # the driver instances
 DRIVEN_PREFIX = "gale_driven_"  # the nets that they drive
@@ -244,11 +246,11 @@ def _resolve(values):
     return driven.pop() if len(driven) == 1 else CONFLICT
 
 
-def find_paths(table, inputs, outputs):
-    """For each input and output, every side vector (in binary order) that sensitises the output, with both
-    input edges. Where an input switches the output between Z and a value (an enable), each such side vector
-    gives a path of the enabling edge; the output starts at the opposite rail. A path that takes the output
-    to Z is not timed."""
+def find_paths(table, inputs, outputs, every=False):
+    """For each input and output, the side vectors (in binary order) that sensitise the output, with both input
+    edges: every one with every true, else the first. Where an input switches the output between Z and a value
+    (an enable), each value gives a path of the enabling edge, from every side vector that gives it (every) or
+    the first; the output starts at the opposite rail. A path that takes the output to Z is not timed."""
     paths = []
 
     def add(pin, edge, output, sides, after, start, kind):
@@ -257,19 +259,24 @@ def find_paths(table, inputs, outputs):
 
     for x, pin in enumerate(inputs):
         for output in outputs:
+            enabled = set()
+            combinational = False
             for vector in sorted(table):
                 if vector[x] != 0:
                     continue
                 high = vector[:x] + (1,) + vector[x + 1:]
                 low_value, high_value = table[vector][output], table[high][output]
                 sides = {p: v for p, v in zip(inputs, vector) if p != pin}
-                if {low_value, high_value} == {0, 1}:
+                if {low_value, high_value} == {0, 1} and (every or not combinational):
+                    combinational = True
                     for edge in ("rise", "fall"):
                         after = high_value if edge == "rise" else low_value
                         add(pin, edge, output, sides, after, 1 - after, "combinational")
                 elif FLOAT in (low_value, high_value) and {low_value, high_value} & {0, 1}:
                     edge, after = ("rise", high_value) if low_value == FLOAT else ("fall", low_value)
-                    add(pin, edge, output, sides, after, 1 - after, "enable")
+                    if every or after not in enabled:
+                        enabled.add(after)
+                        add(pin, edge, output, sides, after, 1 - after, "enable")
     return paths
 
 

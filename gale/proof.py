@@ -242,7 +242,7 @@ def prepare_paths(kit, corner, header, design):
         functions[cell] = (output, logic["functions"][output], logic["three_state"].get(output))
     table = pathmod.logic_of(instances, functions, inputs, outputs)
     found = [{**path, "held": pathmod.held_pins(instances, functions, path)}
-             for path in pathmod.find_paths(table, inputs, outputs)]
+             for path in pathmod.find_paths(table, inputs, outputs, design.get("every_vector", False))]
     floating = [output for output in outputs if any(row[output] == pathmod.FLOAT for row in table.values())]
     # OpenSTA reads and reports times in the library's unit
     unit = kitmod.time_scale(header)

@@ -334,12 +334,14 @@ def test_time_scale_shrinks_only_for_a_narrower_span(span, scale):
 def test_asap7_designs_leave_out_ebufn_and_stretch_their_slews(kit):
     designs = paths.designs(kit)
     # AOI221xp5 names its third input C, so make paths names the a221oi design not timed
-    assert [design["name"] for design in designs] == ["decoder", "light_load", "a221oi"]
+    assert [design["name"] for design in designs] == ["decoder", "adder", "decoder_driven", "adder_driven",
+                                                      "light_load", "a221oi"]
     assert designs[0]["must_hold"] == [("OAI21xp5_ASAP7_75t_R", "A1")]
     # 0.1 ns lies 0.08 ns into the first span of 1.18 ns
     assert designs[0]["slew"] == pytest.approx(0.005 + 0.08 / 1.18 * 0.315, abs=1e-6)
     assert designs[0]["slew"] == pytest.approx(0.0264, abs=1e-4)
-    assert designs[1]["slew"] == pytest.approx(0.32)
+    assert designs[4]["slew"] == pytest.approx(0.32)
+    assert designs[2]["driver"] == "BUFx2_ASAP7_75t_R"
 
 
 def test_sta_arrival_in_ps_reads_in_ns():

@@ -510,3 +510,13 @@ def test_ramp_share_follows_the_header_thresholds():
     assert bench.ramp_share(header) == pytest.approx(0.8)
     with pytest.raises(BenchError, match="one share of the swing is needed"):
         bench.ramp_share({**header, "slew_lower_threshold_pct_fall": 20.0})
+
+
+def test_effort_fanout_gives_four_times_the_pin_at_least_one(tmp_path, monkeypatch):
+    kit = open_kit()
+    pins = Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    monkeypatch.setattr(pins, "pin_charge", lambda logic, pin, side, name: (3.7e-3, 3.8e-3))
+    assert pins.effort_fanout((3.75e-3, 3.70e-3)) == 4
+    # the larger edge of the pin counts, in both orders
+    assert pins.effort_fanout((12.6e-3, 12.5e-3)) == pins.effort_fanout((12.5e-3, 12.6e-3)) == 13
+    assert pins.effort_fanout((0.1e-3, 0.1e-3)) == 1

@@ -457,3 +457,12 @@ def test_a_remedy_is_told_by_how_it_stopped():
     assert "0.99 of its allowance" in size
     points = cellview.remedy_text({**base, "worst_ratio": 1.31, "stopped_by": "points"})
     assert "misses its allowance 1.31 times when its grid can take no more points" in points
+
+
+def test_a_delay_equivalent_value_below_the_named_pin_fails_too():
+    data = caps({"sg13g2_inv_1": {"A": (0.00271, 0.00261)}})
+    data["sg13g2_inv_1"]["delay_equivalent"] = {"A": {"rise_capacitance": 0.00192, "fall_capacitance": 0.0025}}
+    with pytest.raises(flow.FlowError, match=r"sg13g2_inv_1 pin A \(1.92 fF\) is lighter"):
+        flow.check_lightest(open_kit(), data, NAMED)
+    data["sg13g2_inv_1"]["delay_equivalent"]["A"]["rise_capacitance"] = NAMED
+    flow.check_lightest(open_kit(), data, NAMED)

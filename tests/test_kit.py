@@ -61,7 +61,8 @@ def test_each_kit_description_reads(kit):
 
 @pytest.mark.parametrize("path", [("name",), ("netlist",), ("ngspice", "startup"), ("corners", "tt", "models"),
                                   ("netlist_form", "scale"), ("supplies", "nwell"), ("mapping", "nor2"),
-                                  ("library", "lightest_pin"), ("library", "cell_affixes")])
+                                  ("library", "lightest_pin"), ("library", "cell_affixes"),
+                                  ("library", "pin_capacitance")])
 def test_a_missing_field_is_named(path):
     data = description()
     holder = data
@@ -93,6 +94,14 @@ def test_a_garbled_lightest_pin_is_named(value):
     data = description()
     data["library"]["lightest_pin"] = value
     with pytest.raises(KitError, match="sky130hd.toml: field library.lightest_pin "):
+        kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/sky130hd.toml")
+
+
+@pytest.mark.parametrize("value", ["charge", "Stage", ""])
+def test_a_pin_capacitance_that_is_no_measure_is_named(value):
+    data = description()
+    data["library"]["pin_capacitance"] = value
+    with pytest.raises(KitError, match="sky130hd.toml: field library.pin_capacitance is .* not one of stage, delay"):
         kit_from(data, Path(os.environ["PDK_ROOT"]), "kits/sky130hd.toml")
 
 

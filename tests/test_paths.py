@@ -98,18 +98,22 @@ def test_enable_paths_start_at_the_opposite_rail():
                            ("a1", "fall", "fall", 1, "combinational", {"a2": 0, "e1": 0, "e2": 1})]
     enables = [row for row in summary if row[0] == "e1"]
     assert enables == [("e1", "fall", "fall", 1, "enable", {"a1": 0, "a2": 0, "e2": 1}),
-                       ("e1", "fall", "fall", 1, "enable", {"a1": 0, "a2": 1, "e2": 1}),
-                       ("e1", "fall", "rise", 0, "enable", {"a1": 1, "a2": 0, "e2": 1}),
-                       ("e1", "fall", "rise", 0, "enable", {"a1": 1, "a2": 1, "e2": 1})]
+                       ("e1", "fall", "rise", 0, "enable", {"a1": 1, "a2": 0, "e2": 1})]
     # no path takes the bus to Z, and no path is timed while both drivers drive it
     assert all(row[5].get("e1", 0) + row[5].get("e2", 0) >= 1 or row[0] in ("e1", "e2") for row in summary)
-    assert len(found) == 16
+    assert len(found) == 8
+    every = paths.find_paths(table, ["a1", "a2", "e1", "e2"], ["bus"], every=True)
+    assert [p["sides"] for p in every if p["input"] == "e1"] == [
+        {"a1": 0, "a2": 0, "e2": 1}, {"a1": 0, "a2": 1, "e2": 1}, {"a1": 1, "a2": 0, "e2": 1}, {"a1": 1, "a2": 1, "e2": 1}]
+    assert len(every) == 16
 
 
 def test_find_paths_takes_every_sensitising_side_vector():
     # y = a & (b | c): a moves y under three of the four levels of b and c
     table = {(a, b, c): {"y": a & (b | c)} for a in (0, 1) for b in (0, 1) for c in (0, 1)}
-    found = paths.find_paths(table, ["a", "b", "c"], ["y"])
+    found = paths.find_paths(table, ["a", "b", "c"], ["y"], every=True)
+    assert [(p["edge"], p["sides"]) for p in paths.find_paths(table, ["a", "b", "c"], ["y"]) if p["input"] == "a"] == [
+        ("rise", {"b": 0, "c": 1}), ("fall", {"b": 0, "c": 1})]
     assert [(p["edge"], p["sides"]) for p in found if p["input"] == "a"] == [
         ("rise", {"b": 0, "c": 1}), ("fall", {"b": 0, "c": 1}), ("rise", {"b": 1, "c": 0}),
         ("fall", {"b": 1, "c": 0}), ("rise", {"b": 1, "c": 1}), ("fall", {"b": 1, "c": 1})]

@@ -116,11 +116,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, help="design folder, such as build/propagation/typ_adder")
     parser.add_argument("path", help="critical event name, or a path label from paths.tcl")
+    parser.add_argument("--kit", default=kitmod.KIT, help="the kit of the folder's design (default: ihp-sg13g2; "
+                        "the probe deck does not load ASAP7's OSDI models yet)")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--tolerance", type=float, default=5.0, help="percent at which a stage is said to part")
     args = parser.parse_args()
 
-    kit = kitmod.open_kit()
+    kit = kitmod.open_kit(args.kit)
     header = kitmod.read_header(kit, args.corner)
     th = benchmod.thresholds(header)
     unit = kitmod.time_scale(header)

@@ -59,10 +59,11 @@ class PinBenches(BenchBase):
         return (charged + discharged) / swing * 1e12 / inverter_size(inv1_logic)
 
     def pin_capacitances(self, logic, arcs, pins=None):
-        """Per input pin (those named, or all): the capacitance that the Liberty carries, charge over swing, and
-        the delay-equivalent capacitance. The Liberty carries the stage-equivalent capacitance of a pin with a
-        combinational arc, and the delay-equivalent one of a pin that only enables an output."""
-        caps, charges, delays = {}, {}, {}
+        """Per input pin (those named, or all): the capacitance that the Liberty carries, charge over swing, the
+        delay-equivalent and the stage-equivalent capacitance (None for a pin that only enables an output). The
+        Liberty carries the one that the kit description names (library.pin_capacitance), and the
+        delay-equivalent one on a pin that only enables an output."""
+        caps, charges, delays, stages = {}, {}, {}, {}
         for pin in logic["inputs"] if pins is None else pins:
             if pin not in logic["inputs"]:
                 raise BenchError(f"{logic['cell']}: {pin} is not an input pin")
@@ -73,10 +74,18 @@ class PinBenches(BenchBase):
             side = arc["vectors"][0]["side"]
             charges[pin] = self.pin_charge(logic, pin, side, f"cin_{pin}")
             stage = arc["vectors"][0]["sense"] if arc["timing_type"] == "combinational" else None
-            found = self.pin_equivalent(logic, pin, side, charges[pin], stage=stage)
-            delays[pin] = found["delay"]
-            caps[pin] = found["stage"] if stage else found["delay"]
-        return caps, charges, delays
+            found = self.pin_equivalent(logic, pin, side, charges[pin], stage=stage,
+                                        fanout=self.effort_fanout(charges[pin]))
+            delays[pin], stages[pin] = found["delay"], found["stage"]
+            caps[pin] = found["stage"] if stage and self.kit.pin_capacitance == "stage" else found["delay"]
+        return caps, charges, delays, stages
+
+    def effort_fanout(self, charge):
+        """The count of the kit's inverters that load a pin's cell with four times the pin's own capacitance
+        (charge over swing, the larger edge), at least one: four for a pin of inv_1's size, more for a larger
+        pin, as a cell of the pin's size would drive them in logic."""
+        inverter = self.pin_charge(self.inverter, self.inverter["inputs"][0], {}, "cin")
+        return max(1, round(benchmod.PIN_FANOUT * max(charge) / (sum(inverter) / 2)))
 
     def driver_lines(self, driver, node):
         """Instance lines of an inverting driver cell whose switching input is DIN and whose output is node:
@@ -93,13 +102,14 @@ class PinBenches(BenchBase):
                    for pin, level in side.items()]
         return "\n".join(lines), "\n".join(sources)
 
-    def pin_equivalent(self, logic, pin, side, charge, driver=None, stage="negative_unate"):
+    def pin_equivalent(self, logic, pin, side, charge, driver=None, stage="negative_unate",
+                       fanout=benchmod.PIN_FANOUT):
         """The capacitors that stand for the pin before a driver (an inv_1 by default), rising and falling, in
         pF: {"delay": the one that gives the driver the same delay as the pin, "stage": the one that gives the
         same time from the driver's input to the end of the pin's own output edge (its far slew threshold),
-        when a copy of the pin's cell takes the capacitor's edge through an ideal buffer}. The pin's cell
-        carries a fanout of four. The pin draws Miller charge as its own output switches, most of it after the
-        driver's 50 % point. The delay-equivalent capacitor leaves that charge out, so the driver's edge comes
+        when a copy of the pin's cell takes the capacitor's edge through an ideal buffer}. The pin's cell and its
+        copy each carry fanout of the kit's inverters (four by default). The pin draws Miller charge as its own
+        output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves that charge out, so the driver's edge comes
         out short and later stages read fast on it; charge over swing counts all of it at the 50 % point, so
         the driver reads slow. The stage-equivalent capacitor counts it as far as it delays the pin's own
         output edge. stage is the sense of the pin's arc in its side state (positive_unate or negative_unate),
@@ -118,9 +128,9 @@ class PinBenches(BenchBase):
         copy = {pin: "RIN", output: "ROUT"}
         values.update(driver=driver, driver_pin=driver_pin, driver_ref=driver_ref, driver_sides=driver_sides,
                       **self.pin_timing())
-        values.update(pin=pin, output=output, fanout=self.fanout(output, benchmod.PIN_FANOUT),
+        values.update(pin=pin, output=output, fanout=self.fanout(output, fanout),
                       copy_ports=" ".join(copy.get(port, port) for port in logic["ports"]),
-                      copy_fanout=re.sub(r"^XFO", "XCOPYFO", self.fanout("ROUT", benchmod.PIN_FANOUT), flags=re.M),
+                      copy_fanout=re.sub(r"^XFO", "XCOPYFO", self.fanout("ROUT", fanout), flags=re.M),
                       levels=" ".join(f"lo_{p}={deck_number(vdd * side[p])} hi_{p}={deck_number(vdd * side[p])}"
                                       for p in logic["inputs"] if p != pin),
                       sources="\n".join(f"VP_{p} {p} 0 PWL(0 {{lo_{p}}} 1 {{hi_{p}}})" for p in logic["inputs"]

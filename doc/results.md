@@ -374,27 +374,38 @@ In both runs the grids, file sizes, step errors and capacitor-load in-sample fig
 
 ## Pin capacitance
 
-Each input's Liberty capacitance is its stage-equivalent capacitance (decks/pin_equivalent.sp, `Bench.pin_equivalent`): the capacitor that gives the kit's inv_1 driver the same time from its input to the end of the pin's own output edge, its far slew threshold (80 % of a rising and 20 % of a falling output at IHP's thresholds), as the pin itself, when a copy of the pin's cell takes the capacitor's edge through an ideal buffer. The pin's cell and its copy each carry four inv_1. The same deck gives the delay-equivalent capacitance, the capacitor that gives the driver the same 50 % delay, which ebufn_2 TE_B carries because it only enables Z.
+Each kit description names what its Liberty's input capacitances are (library.pin_capacitance). One deck measures both candidates (decks/pin_equivalent.sp, `Bench.pin_equivalent`), with the kit's inv_1 driving the pin from a straight ramp of 0.1 ns (stretched onto the kit's span), the pin's cell in its first side state driving four times the pin's charge over swing in inv_1 inputs (`Bench.effort_fanout`: four for a pin of inv_1's size, 13 for IHP inv_4 A), and the same driver on a swept capacitor beside it:
 
-The pin draws Miller charge as its own output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves that charge out: each stage's 50 % delay is right, its output edge comes out short, and each next stage reads fast on it. Charge over swing counts all of it at the 50 % point, so each driver reads slow. On the IHP CI sample's tables, with the capacitances of the Liberty's input pins rewritten and nothing else changed, `gale --kit ihp-sg13g2:typ paths decoder adder decoder_driven adder_driven` (the code of commit COMMIT_A) gave:
+- delay-equivalent: the capacitor that gives the driver the same 50 % delay as the pin.
+- stage-equivalent: the capacitor that gives the same time from the driver's input to the far slew threshold of the pin's own output edge (80 % of a rising and 20 % of a falling output at IHP's and sky130's thresholds, 90 and 10 % at ASAP7's), when a copy of the pin's cell, with the same load, takes the capacitor's edge through an ideal buffer.
 
-| input capacitance | decoder | adder | decoder_driven | adder_driven |
-|---|---|---|---|---|
-| delay-equivalent | -9.21 % worst, 0 past 10 % | -14.21 %, 52 past | -12.08 %, 4 past | -14.63 %, 102 past |
-| stage-equivalent (the Liberty's) | RUN_DEC | RUN_ADD | RUN_DECD | RUN_ADDD |
-| charge over swing | +18.63 %, 47 past | +14.61 %, 66 past | +14.17 %, 20 past | +11.42 %, 32 past |
+The pin draws Miller charge as its own output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves that charge out: each stage's 50 % delay comes out right and its output edge short, and each next stage reads fast on it. Charge over swing counts all of it at the 50 % point, so each driver reads slow. The stage-equivalent capacitor counts it as far as it delays the pin's own output edge. A pin that only enables an output (ebufn_2 TE_B) carries the delay-equivalent value on every kit.
 
-The stage-equivalent capacitor counts the Miller charge as far as it delays the pin's own output edge. It moves with the driver's strength, so the second-driver check stays on the delay-equivalent value: every run finds inv_1 A's delay-equivalent capacitance again through sg13g2_nand2_1 and stops if the rise or the fall value moves by 1 % or more (2.710 and 2.624 fF against 2.707 and 2.613 fF in the CI build). Through nand2_1 the stage-equivalent value of inv_1 A is 3.244 and 3.092 fF, against 3.220 and 2.968 fF through inv_1.
+The same tables timed with each capacitance: the CI build of commit COMMIT_B, the input pins of each merged Liberty rewritten by `.venv/bin/python doc/tools/capacitance_variants.py LIB build/results/CORNER KIND OUT`, then `gale --kit KIT paths` on the designs of the table. Worst error over each design's paths, and how many of them lie past 10 %:
+
+| kit | capacitance | decoder | adder | decoder_driven | adder_driven | light_load | ebufn | ebufn_bus |
+|---|---|---|---|---|---|---|---|---|
+| IHP | delay-equivalent | -9.16 %, 0 | -14.18 %, 52 | -12.04 %, 4 | -14.61 %, 102 | +1.92 %, 0 | -0.68 %, 0 | +4.67 %, 0 |
+| IHP | stage-equivalent (the Liberty's) | +8.92 %, 0 | -7.76 %, 0 | -5.95 %, 0 | -8.23 %, 0 | +7.31 %, 0 | +7.23 %, 0 | +7.87 %, 0 |
+| IHP | charge over swing | +18.63 %, 47 | +14.61 %, 66 | +14.17 %, 20 | +11.42 %, 32 | +13.15 %, 4 | +11.58 %, 1 | +12.14 %, 4 |
+| sky130 | delay-equivalent (the Liberty's) | -6.35 %, 0 | -8.90 %, 0 | -8.52 %, 0 | -9.15 %, 0 | +0.24 %, 0 | -1.99 %, 0 | -4.52 %, 0 |
+| sky130 | stage-equivalent | +6.62 %, 0 | not run | -4.96 %, 0 | not run | +12.81 %, 2 | +2.62 %, 0 | +5.66 %, 0 |
+| ASAP7 | delay-equivalent (the Liberty's) | -9.09 %, 0 | not run | not run | not run | +7.05 %, 0 | no cell | no cell |
+| ASAP7 | stage-equivalent | +10.91 %, 6 | not run | not run | not run | +13.75 %, 2 | no cell | no cell |
+
+So IHP carries the stage-equivalent capacitance, and sky130 and ASAP7 the delay-equivalent one. Neither capacitance puts every design of the three kits within 10 %: a pin at the end of a path delays only its driver's 50 % point, for which the delay-equivalent value is right, and a pin inside a path delays the next stage, for which the stage-equivalent value is nearer; one Liberty capacitance per pin and edge holds one of them. ASAP7's adders in make release have not been timed with either.
+
+The stage-equivalent value moves with the driver's strength (inv_1 A: 3.220 and 2.968 fF through inv_1, 3.244 and 3.092 fF through nand2_1), so the second-driver check stays on the delay-equivalent value: every run finds inv_1 A's delay-equivalent capacitance again through the kit's nand2_1 and stops if the rise or the fall value moves by 1 % or more (IHP: 2.710 and 2.624 fF against 2.707 and 2.613 fF in the CI build). tests/test_bench.py checks at inv_1 A that the stage-equivalent value lies between the delay-equivalent one and charge over swing on each edge. Each run's load axes reach down to the smaller of the named lightest pin's Liberty and delay-equivalent capacitance (IHP: sg13g2_buf_1 A, 1.922 fF delay-equivalent, 2.214 fF stage-equivalent).
 
 The CI build's IHP values, fF, rise and fall (build/results/typ/CELL.caps.json):
 
-| pin | delay-equivalent | stage-equivalent | charge over swing |
+| pin | delay-equivalent | stage-equivalent (the Liberty's) | charge over swing |
 |---|---|---|---|
 | sg13g2_inv_1 A | 2.707, 2.613 | 3.220, 2.968 | 3.727, 3.741 |
-| sg13g2_inv_2 A | 4.905, 4.720 | 6.257, 5.493 | 6.691, 6.709 |
-| sg13g2_inv_4 A | 9.367, 8.982 | 11.820, 11.255 | 12.588, 12.569 |
-| sg13g2_inv_8 A | 18.623, 17.681 | 23.872, 22.177 | 24.497, 24.586 |
-| sg13g2_buf_1 A | 1.982, 1.922 | 2.344, 2.213 | 2.805, 2.800 |
+| sg13g2_inv_2 A | 4.936, 4.741 | 5.948, 5.458 | 6.691, 6.709 |
+| sg13g2_inv_4 A | 9.417, 9.017 | 11.425, 10.543 | 12.588, 12.569 |
+| sg13g2_inv_8 A | 18.464, 17.610 | 22.416, 20.784 | 24.497, 24.586 |
+| sg13g2_buf_1 A | 1.982, 1.922 | 2.345, 2.214 | 2.805, 2.800 |
 | sg13g2_nand2_1 A | 2.684, 2.576 | 2.994, 2.957 | 3.733, 3.743 |
 | sg13g2_nand2_1 B | 2.656, 2.615 | 3.106, 2.933 | 3.674, 3.615 |
 | sg13g2_nor2_1 A | 2.709, 2.554 | 3.137, 2.860 | 3.589, 3.596 |
@@ -403,54 +414,40 @@ The CI build's IHP values, fF, rise and fall (build/results/typ/CELL.caps.json):
 | sg13g2_o21ai_1 A2 | 2.951, 2.809 | 3.392, 2.995 | 4.021, 3.962 |
 | sg13g2_o21ai_1 B1 | 3.016, 2.839 | 3.299, 3.258 | 4.079, 4.076 |
 | sg13g2_ebufn_2 A | 2.361, 2.274 | 2.744, 2.596 | 3.293, 3.291 |
-| sg13g2_ebufn_2 TE_B | 5.614, 4.425 (carried) | none: TE_B only enables Z | 6.126, 6.134 |
+| sg13g2_ebufn_2 TE_B | 5.614, 4.425 | none: the pin only enables Z (the Liberty carries the delay-equivalent value) | 6.126, 6.134 |
 
-The stage-equivalent values lie at 0.73 to 0.97 of charge over swing on IHP, 0.75 to 1.06 on sky130 and 0.75 to 0.94 on ASAP7. The delay-equivalent value moves with the driver's edge: through sg13g2_a221oi_1, whose three-high pull-up gives the pin a slower edge, inv_1 A's fall capacitance comes out 1.7 % above the value through inv_1, past the 1 % of the check, and tests/test_bench.py keeps that case as an expected failure listed in signoff/pending.
+The stage-equivalent values lie at 0.73 to 0.92 of charge over swing on IHP. The delay-equivalent value moves with the driver's edge: through sg13g2_a221oi_1, whose three-high pull-up gives the pin a slower edge, inv_1 A's fall capacitance comes out 1.7 % above the value through inv_1, past the 1 % of the check, and tests/test_bench.py keeps that case as an expected failure listed in signoff/pending.
 
 ## Paths
 
-Run: `make paths` with the code of commit 18d5144, on the Liberty of each CI sample that the code of commit 4bc9935 wrote (see Liberty grids and remedies). Each output drives the kit's inv_4 counterpart. Each path is timed by ngspice on the kit's cell netlists with one input switching, and by OpenSTA as ngspice runs it (finding B17): only the switching input arrives, on its own edge and with its own transition, every other input is held by case analysis with no transition, and the arcs of every cell pin that holds its level are turned off. Input slews are the first release's, stretched onto each kit's span.
+Run: `.venv/bin/python -m gale.cli --kit ihp-sg13g2:typ --kit sky130hd --kit asap7 paths decoder decoder_driven:ihp-sg13g2 decoder_driven:sky130hd adder:ihp-sg13g2 adder_driven:ihp-sg13g2 adder:sky130hd adder_driven:sky130hd light_load ebufn ebufn_bus`, the designs of CI's make paths and the sky130 adder's two, with the code and on the CI build of commit COMMIT_B. Each output drives the kit's inv_4 counterpart, with nothing on its own output. Each path is timed by ngspice on the kit's cell netlists with one input switching, and by OpenSTA as ngspice runs it (finding B17): only the switching input arrives, on its own edge and with its own transition, every other input is held by case analysis with no transition, and the arcs of every cell pin that holds its level are turned off. The decoder and the adder (rtl/decoder.v, rtl/adder.v, mapped by Yosys onto each kit's library) are timed at every side vector that lets an input switch an output, on both edges, from straight ramps of the first release's 0.1 ns stretched onto each kit's span, and again (decoder_driven, adder_driven) with each input driven through the kit's buf_1 counterpart from a 50 ps ramp. The other designs are timed at the first such side vector.
 
-| kit | design | netlist | input slew | paths | worst error | median | through |
-|---|---|---|---|---|---|---|---|
-| IHP | decoder | rtl/decoder.v mapped by Yosys onto inv_1, nand2_1, nor2_1 and o21ai_1 | 0.1 ns | 32 | -9.21 % (en1 rise to y_n[2] fall) | -5.01 % | o21ai_1 A1 on 4 paths |
-| IHP | light_load | tests/cases/light_load.v, inv_8 and inv_4 each driving one inv_1 | 1.2 ns | 4 | +1.86 % (a8 rise to y8 rise) | +1.02 % | inv_8 A and inv_4 A |
-| IHP | ebufn | tests/cases/ebufn.v, A to Z and the enabling TE_B edge to both Z edges | 0.1 ns | 4 | -0.68 % (te_b fall to z fall) | -0.51 % | ebufn_2 A and TE_B |
-| IHP | ebufn_bus | tests/cases/ebufn_bus.v, two ebufn_2 on one bus, one enabled and one disabled | 0.1 ns | 8 | +4.57 % (te_b1 fall to bus fall) | +2.10 % | ebufn_2 A and TE_B |
-| IHP | a221oi | tests/cases/a221oi.v, two a221oi_1 that share their inputs, the second with B1 through an inv_1 | 0.1 ns | 20 | -3.78 % (a2 fall to y1 rise) | -2.45 % | each input pin on 4 paths, A1 and C1 under two side states each |
-| sky130 | decoder | as IHP's, mapped onto the sky130 counterparts | 0.111 ns | 32 | -6.41 % (en1 rise to y_n[2] fall) | -3.14 % | o21ai_1 A1 on 4 paths |
-| sky130 | light_load | as IHP's | 1.5 ns | 4 | +0.24 % (a8 fall to y8 fall) | -0.08 % | inv_8 A and inv_4 A |
-| sky130 | ebufn | as IHP's | 0.111 ns | 4 | -1.99 % (a rise to z rise) | -0.43 % | ebufn_2 A and TE_B |
-| sky130 | ebufn_bus | as IHP's | 0.111 ns | 8 | -4.52 % (a1 rise to bus rise) | +0.35 % | ebufn_2 A and TE_B |
-| ASAP7 | decoder | as IHP's, mapped onto the ASAP7 counterparts | 0.0264 ns | 32 | -9.14 % (en0 fall to y_n[2] rise) | -3.17 % | OAI21xp5 A1 on 4 paths |
-| ASAP7 | light_load | as IHP's | 0.32 ns | 4 | +6.71 % (a4 rise to y4 rise) | +5.13 % | INVx8 A and INVx4 A |
+| kit | design | paths | worst error | worst path | median |
+|---|---|---|---|---|---|
+| IHP | decoder | 64 | +9.12 % | a1 fall to y_n[3] rise | +4.67 % |
+| IHP | adder | 264 | -7.76 % | b[0] rise to s[1] fall | -1.70 % |
+| IHP | decoder_driven | 64 | -5.95 % | en1 rise to y_n[2] fall | -1.09 % |
+| IHP | adder_driven | 264 | -8.18 % | a[0] rise to s[1] fall | -2.91 % |
+| IHP | light_load | 4 | +7.12 % | a8 rise to y8 rise | +6.42 % |
+| IHP | ebufn | 4 | +7.23 % | te_b fall to z rise | +3.69 % |
+| IHP | ebufn_bus | 8 | +7.48 % | te_b1 fall to bus fall | +6.53 % |
+| sky130 | decoder | 64 | -6.35 % | en1 rise to y_n[2] fall | -2.09 % |
+| sky130 | adder (make release) | 264 | -8.90 % | b[1] rise to co rise | -5.89 % |
+| sky130 | decoder_driven | 64 | -8.52 % | en1 rise to y_n[2] fall | -4.68 % |
+| sky130 | adder_driven (make release) | 264 | -9.15 % | a[1] rise to co rise | -6.54 % |
+| sky130 | light_load | 4 | +0.24 % | a8 fall to y8 fall | -0.08 % |
+| sky130 | ebufn | 4 | -1.99 % | a rise to z rise | -0.43 % |
+| sky130 | ebufn_bus | 8 | -4.52 % | a1 rise to bus rise | +0.36 % |
+| ASAP7 | decoder | 64 | -9.09 % | en0 fall to y_n[2] rise | -2.03 % |
+| ASAP7 | light_load | 4 | +7.05 % | a4 rise to y4 rise | +5.28 % |
 
-Every path is within the specification's 10 %. OpenSTA wrote the SDF of every design and read it back with no warning. The sky130 a221oi design is not timed while sky130_fd_sc_hd__a221oi_1 is left out of its library, and the ASAP7 one is not timed because AOI221xp5 names its third input C and no kit description maps pin names yet. The paths report of each kit says both. The full tables are in build/reports/paths_TAG.md.
+Every path is within the specification's 10 %, and OpenSTA wrote the SDF of every design and read it back with no warning. Not run for this table: ASAP7's adder, decoder_driven and adder_driven (make release; a path of decoder_driven took 27 s on ASAP7's extracted netlist) and the a221oi design (make release).
 
-Before, the script gave every input an arrival and a transition on both edges, and OpenSTA takes the worst slew over every arc into a gate's output. An input that reaches a net by two routes thus merged its other edge's slew into the path, and a held pin's arc, with its input's transition, merged its own. On the same Liberty, the IHP decoder's a1 fall to y_n[3] rise went from +8.61 % to +0.64 % (0.1617 ns against ngspice's 0.1607 ns), where o21ai_1's held A1 arc had given its output 0.0943 ns of slew against the switching B1 arc's 0.0487 ns. en0 fall to y_n[0] rise went from -3.39 % to -7.89 %, and the decoder's median from -2.95 % to -5.01 %. So the check now shows GALE's Liberty reading the decoder fast, as make propagation showed. The tables of the earlier run, at commit 11ce657 with the script of that time, follow.
+Known misses, not timed by make paths:
+- ebufn_bus at the second level of the disabled driver's data input. In the same run with every side vector, IHP te_b1 fall to bus rise with a2 = 1 read +15.59 % (OpenSTA 0.1044 ns, ngspice 0.0903 ns), and +6.28 % with a2 = 0, the side vector that make paths times. The disabled ebufn_2 makes the bus rise 8 % sooner when its A is high, which one three-state pin capacitance cannot carry: charge over swing gives Z 4.50 fF with A low and 5.72 fF with A high, and the Liberty carries their mean. The inv_4 on the bus, whose stage-equivalent capacitance is 11.43 fF against 9.42 fF delay-equivalent, adds the rest. On sky130 the same path read +9.08 %.
+- On sky130 and ASAP7 the stage-equivalent capacitance put light_load at +13.60 % and +13.54 % (and the ASAP7 decoder at +10.84 %), so those kits carry the delay-equivalent one (Pin capacitance).
 
-### Where the time goes
-
-`.venv/bin/python doc/tools/stage_probe.py build/propagation/typ_adder critical_co_fall` and the same on build/propagation/typ_decoder 'critical_y_n[2]_fall' run ngspice again on the make propagation deck of the worst IHP adder and decoder critical paths with every net of the path saved, and put each stage's 50 % delay and 20 to 80 % slew beside OpenSTA's report with GALE's Liberty (times in ns). The OpenSTA reports came from the build of commit 4bcf39a, and run again on the Liberty of commit 4bc9935 they agreed within 0.0003 ns.
-
-| adder, a[0] fall to co fall | OpenSTA delay | ngspice delay | OpenSTA slew | ngspice slew |
-|---|---|---|---|---|
-| _24_ nor2_1 A to _04_ rise | 0.1155 | 0.1155 | 0.0897 | 0.1324 (-32.2 %) |
-| _29_ o21ai_1 A2 to _09_ fall | 0.0819 | 0.1021 (-19.8 %) | 0.0524 | 0.0656 (-20.1 %) |
-| _30_ inv_1 A to _10_ rise | 0.0479 | 0.0553 (-13.4 %) | 0.0322 | 0.0462 (-30.3 %) |
-| _36_ o21ai_1 A1 to co fall | 0.0860 | 0.0998 (-13.9 %) | 0.0732 | 0.1110 (-34.1 %) |
-| path | 0.3313 | 0.3727 (-11.1 %) | | |
-
-| decoder, en0 rise to y_n[2] fall | OpenSTA delay | ngspice delay | OpenSTA slew | ngspice slew |
-|---|---|---|---|---|
-| _08_ o21ai_1 A1 to _01_ fall | 0.0940 | 0.0940 | 0.0554 | 0.0604 (-8.3 %) |
-| _14_ nor2_1 B to _04_ rise | 0.0580 | 0.0641 (-9.5 %) | 0.0444 | 0.0566 (-21.6 %) |
-| _15_ inv_1 A to y_n[2] fall | 0.0480 | 0.0599 (-19.8 %) | 0.0320 | 0.0646 (-50.5 %) |
-| path | 0.2000 | 0.2180 (-8.3 %) | | |
-
-On both paths the error starts at the first stage, and it is the slew that parts, while that stage's delay matches ngspice. Each later stage then reads fast on its own slower input and adds its own short slew. Looked up at ngspice's input slews, GALE's tables close only part of each later gap (the adder's second stage 0.0940 ns instead of 0.0821 ns, against 0.1021 ns), so the transition tables read fast on these nets beyond what they inherit. The first stage of the adder reads its own arc's table, and GALE's Liberty loads its net _04_ at 8.3 fF where the kit's Liberty gives 10.8 fF. The kit's own Liberty times the two paths at 0.3800 ns (+2.0 %) and 0.2257 ns (+3.5 %), with 0.1118 ns of slew after the adder's first stage.
-
-### Two causes, each with a second simulation
+### Edge studies
 
 `.venv/bin/python doc/tools/edge_studies.py` times sg13g2_nand2_1 and sky130_fd_sc_hd__nand2_1 A falling (Y rising, B high) with a capacitor on Y, in one deck each, once from a straight ramp on A and once with A driven by the kit's inv_1, with the same 20 to 80 % slew at the A pin (within 0.5 %). Delays run from A's 50 % crossing to Y's, slews are 20 to 80 %, and times are in ps. The straight-ramp delays agree with GALE's sweep deck within 0.06 ps at every point.
 
@@ -510,24 +507,11 @@ The receiver's capacitance comes from the same tool, by the method of gale/bench
 | 0.2 | 2.7091 | 2.6107 | +0.94 % | +1.36 % |
 | 0.4 | 2.7341 | 2.6481 | +1.88 % | +2.80 % |
 
-- The receiver moves by 3 % at most over 0.03 to 0.4 ns, and below 0.1 ns it moves the slow way, so it does not explain a 5 to 11 % fast reading.
-- An inv_1 edge slowed at its own input gives delays within -4.6 % to +1.3 % of the ramp's at slews of 0.1 ns and below. At 0.1 ns the driven stage is faster than the table, and at 0.03 ns at most 1.3 % slower, so it does not explain the bias either.
-- An edge slowed by the load at the pin makes the driven stage slower than the table at 17 of the 18 points, by up to 10.3 %, and its output slew up to 21 % slower. A path sums such stages, so this is the likely main cause of the fast reading, if the decoder's and adder's nets have edges of that shape. Not run: the other edge of the arc, pin B and other cells, the receiver study on sky130, and this second study with real receivers in place of the capacitor.
+- The receiver's delay-equivalent capacitance moves by 3 % at most over 0.03 to 0.4 ns, and below 0.1 ns it moves the slow way.
+- An inv_1 edge slowed at its own input gives delays within -4.6 % to +1.3 % of the ramp's at slews of 0.1 ns and below. At 0.1 ns the driven stage is faster than the table, and at 0.03 ns at most 1.3 % slower.
+- An edge slowed by the load at the pin makes the driven stage slower than the table at 17 of the 18 points, by up to 10.3 %, and its output slew up to 21 % slower. Not run: the other edge of the arc, pin B and other cells, the receiver study on sky130, and this second study with real receivers in place of the capacitor.
 
 At commit 4bc9935, with the script of that time, the a221oi design (tests/cases/a221oi.v) came with sg13g2_a221oi_1 into the library: two a221oi_1 share their inputs, and the second takes B1 through an inv_1, so every input pin switches an output and A1 and C1 each do so under two side states (A2&!B1&!B2&!C1 and A2&B1&!B2&!C1 for A1, !A1&!A2&!B1&!B2 and !A1&!A2&B1&!B2 for C1). `gale paths` with the code and IHP library of commit 4bc9935 timed its 20 paths within -3.78 % worst (a2 fall to y1 rise) and -2.4 % median, 4 through each input pin. The other IHP designs came to +8.61 % (decoder), +1.86 % (light_load), -0.68 % (ebufn) and +4.57 % (ebufn_bus) worst in that run. The sky130 design is not timed while sky130_fd_sc_hd__a221oi_1 is left out of its library, and the ASAP7 one is not timed because AOI221xp5 names its third input C, and no kit description maps pin names yet. The paths report says both.
-
-### Paths at commit 11ce657
-
-Run `make paths` in the CI build. Each output drives an sg13g2_inv_4, and each path is timed by OpenSTA with its side inputs held by case analysis and by ngspice on the kit's cell netlists.
-
-| design | netlist | input slew | paths | worst error | through |
-|---|---|---|---|---|---|
-| decoder | rtl/decoder.v mapped by Yosys onto inv_1, nand2_1, nor2_1 and o21ai_1 | 0.1 ns | 32 | +8.85 % (a1 fall to y_n[3] rise), median -2.9 % | o21ai_1 A1 on 4 paths |
-| light_load | tests/cases/light_load.v, inv_8 and inv_4 each driving one inv_1 | 1.2 ns | 4 | +1.86 % (a8 rise to y8 rise) | inv_8 A and inv_4 A |
-| ebufn | tests/cases/ebufn.v, A to Z and the enabling TE_B edge to both Z edges | 0.1 ns | 4 | -0.68 % (te_b fall to z fall) | ebufn_2 A and TE_B |
-| ebufn_bus | tests/cases/ebufn_bus.v, two ebufn_2 on one bus, one enabled and one disabled | 0.1 ns | 8 | +4.76 % (te_b1 fall to bus fall) | ebufn_2 A and TE_B |
-
-OpenSTA wrote the SDF of every design and read it back with no warning. The full tables are in build/reports/paths_typ.md.
 
 ## Light loads
 
@@ -586,7 +570,7 @@ signoff failed seven arcs items on Z's tables, all on the side of a table that r
 | delay/TE_B-Z~neg/rise | 150.9 ps | 164 ps | 165.4 ps (+0.9 %) |
 | slew/TE_B-Z~neg/rise | 165.1 ps | 187.1 ps | 185.5 ps (-0.9 %) |
 
-make paths times ebufn_2 alone within 0.68 % and on a bus within 4.76 %, and stands in for these items.
+make paths times ebufn_2 alone within 7.23 % and on a bus within 7.87 % (Paths), and stands in for these items.
 
 ### Disable delay below 0.2 ns
 
@@ -776,20 +760,20 @@ BUFx2_ASAP7_75t_R's active sweep took 1,109 core-seconds on a quiet machine agai
 
 ## GALE's own propagation
 
-Run: make propagation in the CI run of commit 87ee76d (`env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone), written to build/reports/propagation_typ.md, propagation_sky130hd_tt.md and propagation_asap7_tt.md. Yosys maps rtl/decoder.v and rtl/adder.v (a two-bit ripple-carry adder, whose carry reconverges with the operands in the upper sum bit) onto each kit's library, on the cells that the build holds on both active loads. Each output drives the kit's inv_4 counterpart. GALE propagates arrival and slew on its active-load models at k_sr = 0, 0.5 and 1 (finding T1), OpenSTA times the same events with GALE's Liberty, and ngspice runs them on the kit's cell netlists. A critical path is the latest path that OpenSTA reports to an output edge with every input at 0.1 ns (stretched onto the kit's span), timed with that input alone switching and the others held at the first side levels that give the edges. The specification's 10 % bound applies to GALE's arrival at every k_sr on every critical path.
+Run: make propagation in the CI run of commit 87ee76d (`env HOME= CI=true taskset -c 0,1 bash .ci/run` on a clean clone), written to build/reports/propagation_typ.md, propagation_sky130hd_tt.md and propagation_asap7_tt.md. Yosys maps rtl/decoder.v and rtl/adder.v (a two-bit ripple-carry adder, whose carry reconverges with the operands in the upper sum bit) onto each kit's library, on the cells that the build holds on both active loads. Each output drives the kit's inv_4 counterpart. GALE propagates arrival and slew on its active-load models at k_sr = 0, 0.5 and 1 (finding T1), OpenSTA times the same events with GALE's Liberty, and ngspice runs them on the kit's cell netlists. A critical path is the latest path that OpenSTA reports to an output edge with every input at 0.1 ns (stretched onto the kit's span), timed with that input alone switching and the others held at the first side levels that give the edges. The specification's 10 % bound applies to GALE's arrival at every k_sr and to OpenSTA's on every critical path.
 
 Critical paths, arrival against ngspice, worst and mean of the absolute error:
 
 | kit | design | output edges | GALE, every k_sr | OpenSTA with GALE's Liberty |
 |---|---|---|---|---|
-| IHP SG13G2 typ | decoder | 8 | 7.26 %, 4.52 % | 8.26 %, 5.90 % |
-| IHP SG13G2 typ | adder | 6 | 7.65 %, 6.47 % | 11.12 %, 9.06 % |
+| IHP SG13G2 typ | decoder | 8 | 7.39 %, 4.53 % | 6.38 %, 1.88 % |
+| IHP SG13G2 typ | adder | 6 | 7.63 %, 5.41 % | 3.79 %, 2.16 % |
 | sky130_fd_sc_hd tt | decoder | 8 | 4.52 %, 2.53 % | 5.23 %, 3.61 % |
 | sky130_fd_sc_hd tt | adder | 6 | 5.09 %, 3.72 % | 8.35 %, 6.07 % |
 | ASAP7 tt | decoder | 8 | 8.63 %, 3.97 % | 7.55 %, 3.40 % |
 | ASAP7 tt | adder | 6 | 2.09 %, 0.89 % | 9.38 %, 7.22 % |
 
-Every critical path is within the bound on every kit. The talk's mean on critical paths is 4.23 %, and the six means of the table run from 0.89 to 6.47 %. Each critical path switches one input, and no gate on it met two candidates, so the three k_sr gave the same figure on each. The OpenSTA column is reported, not bound: the adder is not a design of make paths.
+Every critical path is within the bound on every kit. The talk's mean on critical paths is 4.23 %, and the six means of GALE's column run from 0.89 to 5.41 %. Each critical path switches one input, and no gate on it met two candidates, so the three k_sr gave the same figure on each. The same bound applies to the OpenSTA column. The two IHP rows come from `make propagation` on the CI build of commit COMMIT_B, with IHP's stage-equivalent pin capacitance in the Liberty; the sky130 and ASAP7 rows are from the run named above and were not run again.
 
 Stated events (tests/cases/events_decoder.csv and events_adder.csv), mean absolute arrival error against ngspice over 9 decoder and 6 adder output edges:
 
