@@ -381,7 +381,7 @@ Each kit description names what its Liberty's input capacitances are (library.pi
 
 The pin draws Miller charge as its own output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves that charge out: each stage's 50 % delay comes out right and its output edge short, and each next stage reads fast on it. Charge over swing counts all of it at the 50 % point, so each driver reads slow. The stage-equivalent capacitor counts it as far as it delays the pin's own output edge. A pin that only enables an output (ebufn_2 TE_B) carries the delay-equivalent value on every kit.
 
-The same tables timed with each capacitance: the CI build of commit COMMIT_B, the input pins of each merged Liberty rewritten by `.venv/bin/python doc/tools/capacitance_variants.py LIB build/results/CORNER KIND OUT`, then `gale --kit KIT paths` on the designs of the table. Worst error over each design's paths, and how many of them lie past 10 %:
+The same tables timed with each capacitance: the CI build of commit 97dd54b, the input pins of each merged Liberty rewritten by `.venv/bin/python doc/tools/capacitance_variants.py LIB build/results/CORNER KIND OUT`, then `gale --kit KIT paths` on the designs of the table. Worst error over each design's paths, and how many of them lie past 10 %:
 
 | kit | capacitance | decoder | adder | decoder_driven | adder_driven | light_load | ebufn | ebufn_bus |
 |---|---|---|---|---|---|---|---|---|
@@ -420,7 +420,7 @@ The stage-equivalent values lie at 0.73 to 0.92 of charge over swing on IHP. The
 
 ## Paths
 
-Run: `.venv/bin/python -m gale.cli --kit ihp-sg13g2:typ --kit sky130hd --kit asap7 paths decoder decoder_driven:ihp-sg13g2 decoder_driven:sky130hd adder:ihp-sg13g2 adder_driven:ihp-sg13g2 adder:sky130hd adder_driven:sky130hd light_load ebufn ebufn_bus`, the designs of CI's make paths and the sky130 adder's two, with the code and on the CI build of commit COMMIT_B. Each output drives the kit's inv_4 counterpart, with nothing on its own output. Each path is timed by ngspice on the kit's cell netlists with one input switching, and by OpenSTA as ngspice runs it (finding B17): only the switching input arrives, on its own edge and with its own transition, every other input is held by case analysis with no transition, and the arcs of every cell pin that holds its level are turned off. The decoder and the adder (rtl/decoder.v, rtl/adder.v, mapped by Yosys onto each kit's library) are timed at every side vector that lets an input switch an output, on both edges, from straight ramps of the first release's 0.1 ns stretched onto each kit's span, and again (decoder_driven, adder_driven) with each input driven through the kit's buf_1 counterpart from a 50 ps ramp. The other designs are timed at the first such side vector.
+Run: `.venv/bin/python -m gale.cli --kit ihp-sg13g2:typ --kit sky130hd --kit asap7 paths decoder decoder_driven:ihp-sg13g2 decoder_driven:sky130hd adder:ihp-sg13g2 adder_driven:ihp-sg13g2 adder:sky130hd adder_driven:sky130hd light_load ebufn ebufn_bus`, the designs of CI's make paths and the sky130 adder's two, with the code and on the CI build of commit 97dd54b. Each output drives the kit's inv_4 counterpart, with nothing on its own output. Each path is timed by ngspice on the kit's cell netlists with one input switching, and by OpenSTA as ngspice runs it (finding B17): only the switching input arrives, on its own edge and with its own transition, every other input is held by case analysis with no transition, and the arcs of every cell pin that holds its level are turned off. The decoder and the adder (rtl/decoder.v, rtl/adder.v, mapped by Yosys onto each kit's library) are timed at every side vector that lets an input switch an output, on both edges, from straight ramps of the first release's 0.1 ns stretched onto each kit's span, and again (decoder_driven, adder_driven) with each input driven through the kit's buf_1 counterpart from a 50 ps ramp. The other designs are timed at the first such side vector.
 
 | kit | design | paths | worst error | worst path | median |
 |---|---|---|---|---|---|
@@ -773,7 +773,7 @@ Critical paths, arrival against ngspice, worst and mean of the absolute error:
 | ASAP7 tt | decoder | 8 | 8.63 %, 3.97 % | 7.55 %, 3.40 % |
 | ASAP7 tt | adder | 6 | 2.09 %, 0.89 % | 9.38 %, 7.22 % |
 
-Every critical path is within the bound on every kit. The talk's mean on critical paths is 4.23 %, and the six means of GALE's column run from 0.89 to 5.41 %. Each critical path switches one input, and no gate on it met two candidates, so the three k_sr gave the same figure on each. The same bound applies to the OpenSTA column. The two IHP rows come from `make propagation` on the CI build of commit COMMIT_B, with IHP's stage-equivalent pin capacitance in the Liberty; the sky130 and ASAP7 rows are from the run named above and were not run again.
+Every critical path is within the bound on every kit. The talk's mean on critical paths is 4.23 %, and the six means of GALE's column run from 0.89 to 5.41 %. Each critical path switches one input, and no gate on it met two candidates, so the three k_sr gave the same figure on each. The same bound applies to the OpenSTA column. The two IHP rows come from `make propagation` on the CI build of commit 97dd54b, with IHP's stage-equivalent pin capacitance in the Liberty; the sky130 and ASAP7 rows are from the run named above and were not run again.
 
 Stated events (tests/cases/events_decoder.csv and events_adder.csv), mean absolute arrival error against ngspice over 9 decoder and 6 adder output edges:
 
