@@ -149,6 +149,21 @@ Each kit description names the lightest input pin of the library that GALE write
 
 In the first eight-core run of the pool (commit a6138c8), benches went by their own cost alone, and the inverter family's many small jobs ran last: the family's fit (36 s) and Liberty (8 s) ended the pool at 269 s, 25 s after the other kits. Ranked by the cost of the whole fit group, the pool of commit b975e70 ended on ASAP7 BUFx2's capacitor sweep (96 s), whose cost estimate is a sixth of what it takes (ASAP7 library, Why BUFx2's active sweeps are slow), and its 2,063 core-seconds of jobs took 279 s on 8 cores, within 8 % of their core-seconds over eight. The estimate's seconds per unit, as the first run of the moved part (commit 0e47646, below) measured them on capacitor sweeps (median over each kit's cells), were 0.0088 on IHP, 0.0062 on sky130 and 0.0089 on ASAP7, close enough that the costs of the three kits are compared as they are, without a weight for each kit.
 
+### Budget at commit ba6b231
+
+Run: `env HOME=<empty folder> CI=true bash .ci/run` on a clean clone of commit ba6b231 (8 cores, alone on the machine), then `make bench` on one core of that build while the two-core run below used two others: 24.63 points per CPU second. The change added the adder's two designs (264 paths each, IHP), decoder_driven (IHP and sky130) and every side vector of the decoder to make paths, and the stage-equivalent measure (a copy of the pin's cell with a heavier fanout for large pins) to every pins job.
+
+| step | 8 cores, wall | core-seconds |
+|---|---|---|
+| make test | 210 s | 312 |
+| `gale run`, one pool | 413 s | 2,533 (2,063 at b975e70) |
+| make unseen | 166 s | 291 |
+| make paths, one pool | 116 s | 896 (172 at b975e70) |
+| make propagation | 38 s | 63 |
+| make check | 1,305 s (21.8 min) | 4,628 (3,013 at b975e70) |
+
+The same script under `taskset -c 0,1` on another clean clone of ba6b231, with `make bench` on a third core for 47 s of it: rc 0, make check 2,243 s (37.4 min) and 4,002 core-seconds, of which `gale run` took 1,125 s, make unseen 139 s and make paths 393 s. The eight-core run is past the plan's 20 minutes by 1.8 and the two-core run within its 45; both are within the specification's 60.
+
 ### Budget at commit b975e70
 
 Runs, each alone on the machine: `env HOME=<empty folder> CI=true bash .ci/run` on a clean clone of commit b975e70 (8 cores), and `env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run` on another (two cores), each followed by `make bench` on the same cores. The clones had no copy of the shared folder beside them, so signoff's lock check was not applicable there; `signoff lock` in the work tree passed. Both runs passed (rc 0), with SIGNOFF OPEN for gale and gale-sky130 and SIGNOFF PASS for gale-asap7.
