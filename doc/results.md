@@ -131,17 +131,17 @@ No other pair of vectors of one pin agrees within the fit share. The closest pai
 
 ## CI sample and budget
 
-CI builds a fixed sample of each kit, written in the Makefile and in each CI configuration's cell list, never chosen by the machine or its load. It holds what the specification asks of CI: on every kit the decoder's cells characterised afresh on the capacitor load, with ebufn_2 where the kit has it and the kit's buffer, their unseen points, the decoder's paths, the reader, arc and confirmation checks and the sign-off runs with their faults, and on IHP also the active loads and the propagation of the decoder's cells. `make release` builds every cell and vector of the three kits on every load kind, and the release configurations (signoff/gale-release.toml, gale-sky130-release.toml and gale-asap7-release.toml) judge the whole lists.
+CI builds a fixed sample of each kit, written in the Makefile and in each CI configuration's cell list, never chosen by the machine or its load. It holds what the specification asks of CI: on every kit the decoder's cells characterised afresh on the capacitor load, with ebufn_2 where the kit has it and the kit's buffer, their unseen points, the paths of make paths' PATH_DESIGNS (the decoder at every side vector on every kit, decoder_driven on IHP and sky130, the adder and adder_driven on IHP, light_load, ebufn and ebufn_bus), the reader, arc and confirmation checks and the sign-off runs with their faults, and on IHP also the active loads and the propagation of the decoder's cells. `make release` builds every cell and vector of the three kits on every load kind, and the release configurations (signoff/gale-release.toml, gale-sky130-release.toml and gale-asap7-release.toml) judge the whole lists.
 
 | kit | capacitor load in CI | active loads in CI, one vector for each input pin and sense | built by `make release` alone |
 |---|---|---|---|
 | IHP | inv_1, inv_2, inv_4, inv_8, o21ai_1, ebufn_2, nand2_1, nor2_1, buf_1 | the inverter family (fitted as one arc), nand2_1, nor2_1, o21ai_1: the cells that IHP's make propagation maps the decoder and the adder onto | a221oi_1 with make paths' a221oi design, mux2_1, xnor2_1, and every vector of every cell on both active loads |
-| sky130 | inv_1, inv_2, inv_4, inv_8, o21ai_1, ebufn_2, nand2_1, nor2_1, buf_1 | none | a221oi_1 (left out of the library), mux2_1, xnor2_1, every vector on both active loads, their active unseen points and make propagation |
-| ASAP7 | INVx1, INVx2, INVx4, INVx8, OAI21xp5, NAND2xp5, NOR2xp33, BUFx2 | none | AOI221xp5, XNOR2xp5, every vector on both active loads, their active unseen points and make propagation |
+| sky130 | inv_1, inv_2, inv_4, inv_8, o21ai_1, ebufn_2, nand2_1, nor2_1, buf_1 | none | a221oi_1 (left out of the library), mux2_1, xnor2_1, every vector on both active loads, their active unseen points, make propagation, and the adder and adder_driven paths |
+| ASAP7 | INVx1, INVx2, INVx4, INVx8, OAI21xp5, NAND2xp5, NOR2xp33, BUFx2 | none | AOI221xp5, XNOR2xp5, every vector on both active loads, their active unseen points, make propagation, and the adder, adder_driven and decoder_driven paths |
 
 sky130 a221oi_1 stays in the CI configuration's cell list although CI does not build it. Its pending row leaves it out of the library under the configuration's name, which the release configuration shares, and signoff fails a pending row under which nothing fails.
 
-Each kit description names the lightest input pin of the library that GALE writes (kits/KIT.toml, library.lightest_pin): sg13g2_buf_1 A (1.922 fF), sky130_fd_sc_hd__mux2_1 A1 (0.856 fF) and NOR2xp33_ASAP7_75t_R A (0.2365 fF), each the lightest of its kit's first-release set in the last full runs. Every run benches that pin alone before any sweep and fails, naming both pins, if any pin that it benches is lighter. `make release` runs every first-release cell and so benches every pin. Once the whole sg13g2_stdcell library is built, the IHP pin becomes sg13g2_dlygate4sd1_1 A.
+Each kit description names the lightest input pin of the library that GALE writes (kits/KIT.toml, library.lightest_pin): sg13g2_buf_1 A (1.922 fF), sky130_fd_sc_hd__mux2_1 A1 (0.856 fF) and NOR2xp33_ASAP7_75t_R B (0.2342 fF), each by its delay-equivalent value and the lightest of its kit's first-release set (ASAP7: of its CI sample, in the CI build of ba6b231). Every run benches that pin alone before any sweep and fails, naming both pins, if any pin that it benches is lighter. `make release` runs every first-release cell and so benches every pin. Once the whole sg13g2_stdcell library is built, the IHP pin becomes sg13g2_dlygate4sd1_1 A.
 
 ### One pool for the three kits
 
