@@ -159,9 +159,11 @@ def step_pins(kit, corner, header, logic, arcs, build):
     if logic["cell"] == kit.mapping[benchmod.SECOND_DRIVER["cell"]]:
         pin, driver = logic["inputs"][0], kit.mapping[benchmod.SECOND_DRIVER["driver"]]
         vector = next(a for a in arcs["arcs"] if a["input"] == pin)["vectors"][0]
-        # the bench's delay-equivalent measure is found again through a second driver; the stage-equivalent
-        # one moves with the driver's strength (inv_1 A: 4 % through nand2_1) and is recorded beside it
-        found = bench.pin_equivalent(logic, pin, vector["side"], charges[pin], driver, vector["sense"])
+        # the bench's delay-equivalent measure is found again through a second driver, with the same load on the
+        # pin's cell; the stage-equivalent one moves with the driver's strength (inv_1 A: 4 % through nand2_1,
+        # an expected failure of tests/test_bench.py listed in signoff/pending) and is recorded beside it
+        found = bench.pin_equivalent(logic, pin, vector["side"], charges[pin], driver, vector["sense"],
+                                     fanout=bench.effort_fanout(charges[pin]))
         again = found["delay"]
         caps["second_driver"] = {"pin": pin, "driver": driver, "rise_capacitance": again[0],
                                  "fall_capacitance": again[1], "stage": list(found["stage"])}
@@ -197,8 +199,8 @@ def pin_load(data, pin):
     """The lightest load that a pin of a caps file gives: the smallest of its rise and fall capacitance, as the
     Liberty carries it and delay-equivalent, so that the load axes reach below the Liberty's value of the pin
     and the delay-equivalent value that a driver sees at its 50 % point."""
-    values = [data["pins"][pin]] + ([data["delay_equivalent"][pin]] if pin in data.get("delay_equivalent", {}) else [])
-    return min(min(value["rise_capacitance"], value["fall_capacitance"]) for value in values)
+    return min(min(value["rise_capacitance"], value["fall_capacitance"])
+               for value in (data["pins"][pin], data["delay_equivalent"][pin]))
 
 
 def check_lightest(kit, caps, lightest):

@@ -156,12 +156,11 @@ def paths(pairs, jobs=1, names=None):
                 for first in range(0, len(ready["found"]), PATH_CHUNK):
                     chunks.append((key, first, ready["found"][first:first + PATH_CHUNK]))
             chunks.sort(key=lambda chunk: -len(prepared[chunk[0]]["instances"]) * len(chunk[2]))
-            spiced = {(key, first): pool.submit(spice_chunk, prepared[key], part, first // PATH_CHUNK)
-                      for key, first, part in chunks}
-            for key, ready in prepared.items():
-                parts = [future.result() for (owner, _), future in sorted(spiced.items(), key=lambda i: i[0][1])
-                         if owner == key]
-                results[key] = finish_paths(ready, parts)
+            spiced = {key: [] for key in prepared}
+            for key, first, part in chunks:
+                spiced[key].append(pool.submit(spice_chunk, prepared[key], part, first // PATH_CHUNK))
+            results = {key: finish_paths(ready, [future.result() for future in spiced[key]])
+                       for key, ready in prepared.items()}
     total = 0
     for number, (kit, corner, entries) in enumerate(plans):
         lines, failures = [f"# Paths of {kit.name} at {corner}", "",

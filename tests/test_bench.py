@@ -447,6 +447,15 @@ def test_second_driver_agrees(inv1_pin):
     assert bench.capacitance_agrees(first["delay"], second["delay"]) == (True, True)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: through sg13g2_nand2_1 the stage-equivalent capacitance of "
+                                       "inv_1 A, which the IHP Liberty carries, comes out 4.2 % higher on the fall "
+                                       "than through inv_1, past the 1 % of the second-driver check")
+def test_second_driver_agrees_on_the_stage_capacitance(inv1_pin):
+    sweep, logic, charge, first = inv1_pin
+    second = sweep.pin_equivalent(logic, "A", {}, charge, "sg13g2_nand2_1")
+    assert bench.capacitance_agrees(first["stage"], second["stage"]) == (True, True)
+
+
 def test_the_stage_capacitance_lies_between_the_delay_equivalent_and_charge_over_swing(inv1_pin):
     # a second measure of the same pin at one point: the stage-equivalent capacitor counts part of the Miller
     # charge, so it lies above the delay-equivalent one and below charge over swing, on each edge

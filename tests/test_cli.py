@@ -48,7 +48,9 @@ def test_costliest_bench_job_first():
 
 def caps(values):
     return {cell: {"pins": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
-                            for pin, (rise, fall) in pins.items()}} for cell, pins in values.items()}
+                            for pin, (rise, fall) in pins.items()},
+                   "delay_equivalent": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}
+                                        for pin, (rise, fall) in pins.items()}} for cell, pins in values.items()}
 
 
 # LIGHTEST PIN

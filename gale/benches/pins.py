@@ -109,9 +109,9 @@ class PinBenches(BenchBase):
         same time from the driver's input to the end of the pin's own output edge (its far slew threshold),
         when a copy of the pin's cell takes the capacitor's edge through an ideal buffer}. The pin's cell and its
         copy each carry fanout of the kit's inverters (four by default). The pin draws Miller charge as its own
-        output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves that charge out, so the driver's edge comes
-        out short and later stages read fast on it; charge over swing counts all of it at the 50 % point, so
-        the driver reads slow. The stage-equivalent capacitor counts it as far as it delays the pin's own
+        output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves that
+        charge out, so the driver's edge comes out short and later stages read fast on it; charge over swing
+        counts all of it at the 50 % point, so the driver reads slow. The stage-equivalent capacitor counts it as far as it delays the pin's own
         output edge. stage is the sense of the pin's arc in its side state (positive_unate or negative_unate),
         which names the output edge that each pin edge makes, or None for a pin that does not switch the output
         there, whose "stage" is then None."""
@@ -147,18 +147,12 @@ class PinBenches(BenchBase):
         reference = sorted((r for r in rows if r[0] == 1), key=lambda r: r[1])
         if len(pin_rows) != 1 or len(reference) != benchmod.EQUIVALENT_STEPS:
             raise BenchError(f"{cell} pin {pin}: equivalent capacitance bench gave {len(rows)} lines")
-        out = {}
-        for kind, columns in (("delay", (2, 3)), ("stage", (4, 5))):
-            found = []
-            for column, edge in zip(columns, ("rise", "fall")):
-                target = pin_rows[0][column]
-                if kind == "stage" and not stage:
-                    found = None
-                    break
-                found.append(equivalent_capacitor(target, [r[column] for r in reference],
-                                                  [r[1] * 1e12 for r in reference], f"{cell} pin {pin} {kind} {edge}"))
-            out[kind] = tuple(found) if found is not None else None
-        return out
+        def measured(kind, columns):
+            return tuple(equivalent_capacitor(pin_rows[0][column], [r[column] for r in reference],
+                                              [r[1] * 1e12 for r in reference], f"{cell} pin {pin} {kind} {edge}")
+                         for column, edge in zip(columns, ("rise", "fall")))
+
+        return {"delay": measured("delay", (2, 3)), "stage": measured("stage", (4, 5)) if stage else None}
 
 
 def stage_measures(node, header, sense):

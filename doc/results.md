@@ -410,7 +410,7 @@ The same tables timed with each capacitance: the CI build of commit 97dd54b, the
 
 So IHP carries the stage-equivalent capacitance, and sky130 and ASAP7 the delay-equivalent one. Neither capacitance puts every design of the three kits within 10 %: a pin at the end of a path delays only its driver's 50 % point, for which the delay-equivalent value is right, and a pin inside a path delays the next stage, for which the stage-equivalent value is nearer; one Liberty capacitance per pin and edge holds one of them. ASAP7's adders in make release have not been timed with either.
 
-The stage-equivalent value moves with the driver's strength (inv_1 A: 3.220 and 2.968 fF through inv_1, 3.244 and 3.092 fF through nand2_1), so the second-driver check stays on the delay-equivalent value: every run finds inv_1 A's delay-equivalent capacitance again through the kit's nand2_1 and stops if the rise or the fall value moves by 1 % or more (IHP: 2.710 and 2.624 fF against 2.707 and 2.613 fF in the CI build). tests/test_bench.py checks at inv_1 A that the stage-equivalent value lies between the delay-equivalent one and charge over swing on each edge. Each run's load axes reach down to the smaller of the named lightest pin's Liberty and delay-equivalent capacitance (IHP: sg13g2_buf_1 A, 1.922 fF delay-equivalent, 2.214 fF stage-equivalent).
+The stage-equivalent value moves with the driver's strength (inv_1 A: 3.220 and 2.968 fF through inv_1, 3.244 and 3.092 fF through nand2_1), so the carried value misses the second-driver check's 1 % (tests/test_bench.py keeps that case as an expected failure listed in signoff/pending), and every run checks the delay-equivalent value of the same deck instead: every run finds inv_1 A's delay-equivalent capacitance again through the kit's nand2_1 and stops if the rise or the fall value moves by 1 % or more (IHP: 2.710 and 2.624 fF against 2.707 and 2.613 fF in the CI build). tests/test_bench.py checks at inv_1 A that the stage-equivalent value lies between the delay-equivalent one and charge over swing on each edge. Each run's load axes reach down to the smaller of the named lightest pin's Liberty and delay-equivalent capacitance (IHP: sg13g2_buf_1 A, 1.922 fF delay-equivalent, 2.214 fF stage-equivalent).
 
 The CI build's IHP values, fF, rise and fall (build/results/typ/CELL.caps.json):
 
