@@ -21,11 +21,12 @@ SETTLE_NS = 0.8            # what a path's window runs on past the end of its in
 # The designs that make paths times. The decoder and the two-bit adder are mapped by Yosys onto the library just
 # written, and one of the decoder's paths must pass through o21ai_1 A1. Each is timed from straight ramps on its
 # inputs, the stimulus of the tables, and again (MODULE_driven) with each input driven through a buf_1 of the
-# library from a 50 ps ramp, so that every stage sees an edge that a real cell shapes. These four are timed at
-# every side vector that sensitises a path, the others at the first. The light-load netlist has
+# library from a 50 ps ramp, so that every stage sees an edge that a real cell shapes. These four and ebufn_bus
+# are timed at every side vector that sensitises a path, the others at the first. The light-load netlist has
 # inv_8 and inv_4 each drive one inv_1 input, below h = 1, from the slowest input of the tables, where an
 # extrapolated table reads worst. The ebufn netlists time ebufn_2 alone and two of them on one bus, where the
-# disabled one's Z capacitance loads the enabled one. The a221oi netlist times a221oi_1 from every input pin.
+# disabled one's Z capacitance loads the enabled one at either level of its A. The a221oi netlist times a221oi_1
+# from every input pin.
 # Input slew is 20 to 80 % of the straight ramp on the switching input (or on the driver's input), in ns.
 DECODER = {"name": "decoder", "script": "synth/decoder.ys", "slew": 0.1, "must_hold": [("sg13g2_o21ai_1", "A1")],
            "every_vector": True}
@@ -43,7 +44,7 @@ DESIGNS = [
     {"name": "ebufn", "netlist": "tests/cases/ebufn.v", "slew": 0.1,
      "must_hold": [("sg13g2_ebufn_2", "A"), ("sg13g2_ebufn_2", "TE_B")]},
     {"name": "ebufn_bus", "netlist": "tests/cases/ebufn_bus.v", "slew": 0.1,
-     "must_hold": [("sg13g2_ebufn_2", "A"), ("sg13g2_ebufn_2", "TE_B")]},
+     "must_hold": [("sg13g2_ebufn_2", "A"), ("sg13g2_ebufn_2", "TE_B")], "every_vector": True},
     {"name": "a221oi", "netlist": "tests/cases/a221oi.v", "slew": 0.1,
      "must_hold": [("sg13g2_a221oi_1", pin) for pin in ("A1", "A2", "B1", "B2", "C1")]},
 ]

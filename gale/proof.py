@@ -276,10 +276,11 @@ def finish_paths(ready, parts):
                 else f"Input slew {design['slew']} ns")
     lines = [f"## {name}", "", f"{'Mapped onto' if 'script' in design else 'Netlist of'} {', '.join(cells)}. "
              f"{stimulus}.", "",
-             "| path | OpenSTA ns | ngspice ns | error | result |", "|---|---|---|---|---|"]
-    for label, arrival, measured, error, failure in rows:
-        lines.append(f"| {label} | {f'{arrival:.5g}' if arrival is not None else 'none'} | {measured:.5g} | "
-                     f"{f'{error:+.2f} %' if error is not None else ''} | {failure or 'pass'} |")
+             "| path | held inputs | OpenSTA ns | ngspice ns | error | result |", "|---|---|---|---|---|---|"]
+    for path, (label, arrival, measured, error, failure) in zip(found, rows):
+        held = " ".join(f"{pin}={level}" for pin, level in path["sides"].items())
+        lines.append(f"| {label} | {held} | {f'{arrival:.5g}' if arrival is not None else 'none'} | "
+                     f"{measured:.5g} | {f'{error:+.2f} %' if error is not None else ''} | {failure or 'pass'} |")
     failures = [f"failed path: {name} {label}: {failure}" for label, _, _, _, failure in rows if failure]
     through = []
     for cell, pin in design["must_hold"]:
