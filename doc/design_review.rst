@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B20). A review of the plan as changed after the first build gave D1 to D5, a review of the plan for the second release gave E1 to E5, a review of the plan for the third release gave G1 to G5, and a fifth round gave H1 to H4, of which H2 and H4 have rows so far. The plan's reading of the talk's slide 14, whose formula the text copy lost, has a row of its own (T1). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B21). A review of the plan as changed after the first build gave D1 to D5, a review of the plan for the second release gave E1 to E5, a review of the plan for the third release gave G1 to G5, and a fifth round gave H1 to H4, of which H2 and H4 have rows so far. The plan's reading of the talk's slide 14, whose formula the text copy lost, has a row of its own (T1). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -83,8 +83,8 @@ Second review
      - tests/test_fit.py fits a surface that is negative at slow slew and light load and reads the negative value back.
    * - S2
      - An error in ebufn_2's Z capacitance cancels in every planned check, because the writer and OpenSTA add the same value.
-     - Bench.three_state_checks measures Z capacitance by charge over swing (decks/zcap.sp) and by the time constant of charging through 10 kOhm (decks/zcap_rc.sp), and stops the cell if they differ by more than 25 %. The first run gave 5.11 fF and 4.87 fF. make paths times two ebufn_2 on one bus (tests/cases/ebufn_bus.v), one enabled and one disabled, so the disabled one's Z capacitance loads a real path in OpenSTA and in ngspice.
-     - tests/test_bench.py checks that the 25 % rule fails a factor of 2. Every gale run of ebufn_2 makes the comparison, and the ebufn_bus design of make paths times the bus.
+     - Bench.three_state_checks measures Z's delay-equivalent capacitance with the driver off in each state that floats Z (decks/zcap_equivalent.sp), finds it again through nand2_1 within 25 %, and the Liberty carries the mean over the states (finding B21). It measures charge over swing beside it (decks/zcap.sp) and by the time constant of charging through 10 kOhm (decks/zcap_rc.sp), and stops the cell if those two differ by more than 25 % (5.11 and 4.87 fF). make paths times two ebufn_2 on one bus (tests/cases/ebufn_bus.v), one enabled and one disabled, at both levels of the disabled one's A, so its Z capacitance loads a real path in OpenSTA and in ngspice.
+     - tests/test_bench.py checks that the 25 % rule fails a factor of 2, and that Z's delay-equivalent values order by state and edge as the output stack makes them (test_z_delay_equivalent_follows_the_off_stack_that_z_reaches). Every gale run of ebufn_2 makes both comparisons, and the ebufn_bus design of make paths times the bus at every side vector.
    * - S3
      - A large inverter driving one inv_1 input (inv_8, h = 0.125) lies below every table, where OpenSTA extrapolates and nothing is checked.
      - Training, the fit, the unseen points and index_2 reach the lightest load that a cell can drive (finding D4). make paths times inv_8 and inv_4 each driving one inv_1 input from a 1.2 ns input. On the library built before, those four paths read 13 to 18 % slow in OpenSTA against ngspice.
@@ -117,7 +117,7 @@ Changes to the plan found while building
      - The active load is swept on 25 load ratios (10^(k/12)), and its ladder ends at 24 load-ratio tiles. inv_1's worst unseen point then came to 0.37 of the bound.
    * - B6
      - With each input's capacitance taken as charge over swing (a fanout-of-four load on the cell's output), 22 of the 32 decoder paths read 10 to 27 % slow in OpenSTA against ngspice. Charge over swing counts the Miller charge that a pin draws when its own output switches, most of it after the driving gate's 50 % point.
-     - IHP's Liberty carries each pin's stage-equivalent capacitance (finding B20), 0.73 to 0.92 of charge over swing; sky130's and ASAP7's carry the delay-equivalent one.
+     - IHP's Liberty carries each pin's stage-equivalent capacitance, found through a driver sized to the pin (findings B20 and B21), 0.73 to 0.88 of charge over swing; sky130's and ASAP7's carry the delay-equivalent one.
    * - B7
      - In the ebufn_2 disable bench, the hold current rebounds above 10 % of its enabled value as the TE_B ramp ends, so the disable delay jumps with slew (1 to Z: 83.8 ps at 0.1 ns and 46.0 ps at 0.18 ns). The fit misses by 39 % in-sample and the unseen points by up to 4.65 times the bound.
      - The hold source sits 5 % of the swing from the opposite rail, as another driver of the bus would hold Z, so the driver works in saturation, and the delay still ends when the hold current falls to 10 % of its enabled value for good. A probe over the 19 training slews compared holds at 0, 5 and 10 % from the opposite rail and 5, 10 and 20 % from the driven rail, with current shares from 3 to 50 %. Held from the driven rail the driver works in its linear region, and the 1 to Z delay turned twice along slew at current shares of 10 and 20 % (but once at 20 % held 20 % from the rail) and fell with slew, below zero, at 30 and 50 %. Held from the opposite rail at 10 %, 0 to Z rises smoothly from 39.4 to 169.3 ps and 1 to Z from 25.2 to 60.5 ps, against the kit's 27.6 to 59.0 ps. Below 0.1 ns the 1 to Z delay dips by 3 ps (27.5 to 24.3 ps), where the charge of the node between the two pull-up transistors drains into Z after the ramp. The second measure of one entry is a 200 Ohm resistor to the hold level, less an RC share of 2.3 ps, small enough to keep the driver in saturation: 65.70 against 67.46 ps (0 to Z) and 22.33 against 24.31 ps (1 to Z) at 0.1 ns. A 2 kOhm resistor let the driver pull Z near its own rail and gave 9.66 ps for 1 to Z.
@@ -153,15 +153,16 @@ Changes to the plan found while building
      - make propagation gives only the switching input of a critical path its delay and slew, on its own edge, and holds the others by case analysis. From commit 104914b make paths does the same (sta/paths.tcl), and a path whose input is neither switching nor held stops with the input's name (tests/test_paths.py, test_the_script_gives_the_switching_input_alone_its_own_edge_and_slew, test_an_input_neither_switching_nor_held_stops_the_path). `make paths` on the three kits at that commit kept every path within 10 %, the IHP decoder's worst at +8.36 % and en0 fall to y_n[0] rise at 0.1822 ns against ngspice's 0.1913 ns (doc/results.md, Paths). Findings B18 and B19 name two measured causes of the fast reading in GALE's own propagation. Finding B20 gives the cause and the fix of OpenSTA's fast reading with GALE's Liberty.
    * - B18
      - GALE's propagation on the active-load models read the IHP adder's critical path from a[0] fall to co fall 10.4 % fast against ngspice (0.334 against 0.373 ns), past the 10 % bound. Stage by stage, the first net's 20-80 % slew came out 0.102 ns against 0.132 ns in ngspice at the same 50 % delay, and each later stage lost 6 to 16 ps on its slower input. The active load's inverter drives a fanout of four, and a receiver that switches faster sends more Miller charge back while the driver's edge is under way. sg13g2_nor2_1 into an inv_1 with m = 3 from a 0.1 ns input gave 0.099, 0.116 and 0.137 ns of slew with a fanout of four, two and one on the inv_1, at 0.114 ns of delay each (tests/cases/receiver_fanout.sp). The adder's receivers drive a load ratio of one or two.
-     - A second active load, active_fo1, is the same inverter with a fanout of one on its output, on the same vectors as the active load. GALE's propagation takes each net between the two, linear in the log of its receivers' own load ratio and averaged by pin load. A receiver whose output holds stands at four, and a switching receiver outside 1 to 4 at the nearer end, and the report counts both. In the CI run of commit 87ee76d the IHP adder's critical paths came to 7.65 % worst and 6.47 % mean and the decoder's to 7.26 % and 4.52 %, where the active load alone gave 10.44 % and 7.71 % (`gale propagation` at commit a3db78c on the IHP build of commit d3a8bb5).
-     - tests/test_bench.py (test_active_fo1_load_equals_its_netlist_and_lengthens_the_slew) runs each active load of nor2_1 against the same load written out, within 0.3 %, and finds the slew more than 1.25 times longer at fanout one, at the same delay within 2 %. tests/test_propagate.py checks the interpolation by hand on a made-up model (test_one_gate_between_the_active_loads_against_a_hand_calculation), each end of the fanout range just inside and past it, and the weighting in both orders. make unseen plays back active_fo1 points of its own (seed 2006), and make propagation times every critical path on each kit.
+     - A second active load, active_fo1, is the same inverter with a fanout of one on its output, on the same vectors as the active load. GALE's propagation takes each net between the two, linear in the log of its receivers' own load ratio and averaged by pin load. A receiver whose output holds stands at four, and a switching receiver outside 1 to 4 at the nearer end, and the report counts both. In the CI run of commit 87ee76d the IHP adder's critical paths came to 7.65 % worst and 6.47 % mean and the decoder's to 7.26 % and 4.52 %, where the active load alone gave 10.44 % and 7.71 % (`gale propagation` at commit a3db78c on the IHP build of commit d3a8bb5). tests/test_bench.py (test_active_fo1_load_equals_its_netlist_and_lengthens_the_slew) runs each active load of nor2_1 against the same load written out, within 0.3 %, and finds the slew more than 1.25 times longer at fanout one, at the same delay within 2 %. tests/test_propagate.py checks the interpolation by hand on a made-up model (test_one_gate_between_the_active_loads_against_a_hand_calculation), each end of the fanout range just inside and past it, and the weighting in both orders. make unseen plays back active_fo1 points of its own (seed 2006), and make propagation times every critical path on each kit.
    * - B19
      - On ASAP7, whose netlist is extracted, the active load scaled only the fins of its INVx1. The resistors and capacitors of the inverter's nets stayed as one INVx1 has them, about 0.32 fF of its 0.61 fF input charge, so the load at ratio h was lighter than h times the inverter, and GALE's propagation read the ASAP7 adder's critical paths 11.7 to 16.1 % fast (`gale --kit asap7 propagation` on a scratch build of the working tree between commits c227936 and af1db96, with active_fo1). INVx1 driving the active load at two inverters' worth gave 10.16 ps, against 11.09 ps with two INVx1 written out.
-     - The active load alters each capacitor of its inverter to the multiplier times its value and each resistor to its value over the multiplier, as that many copies in parallel would have them (netlist.parasitics). A plain netlist has none, so IHP and sky130 are unchanged. In the CI run of commit 87ee76d the ASAP7 adder's critical paths came to 2.09 % worst and 0.89 % mean, and the decoder's to 8.63 % and 3.97 %.
-     - tests/test_asap7.py (test_active_load_scales_the_inverter_nets_as_copies_would) runs the active load against two INVx1 written out within 0.5 %. Without the scaled nets it fails at 10.16 against 11.09 ps. test_parasitics_of_an_extracted_cell_and_none_in_a_plain_one reads the elements of a test cell by their ngspice names, finds none in IHP and fails a capacitor without a value.
+     - The active load alters each capacitor of its inverter to the multiplier times its value and each resistor to its value over the multiplier, as that many copies in parallel would have them (netlist.parasitics). A plain netlist has none, so IHP and sky130 are unchanged. In the CI run of commit 87ee76d the ASAP7 adder's critical paths came to 2.09 % worst and 0.89 % mean, and the decoder's to 8.63 % and 3.97 %. tests/test_asap7.py (test_active_load_scales_the_inverter_nets_as_copies_would) runs the active load against two INVx1 written out within 0.5 %. Without the scaled nets it fails at 10.16 against 11.09 ps. test_parasitics_of_an_extracted_cell_and_none_in_a_plain_one reads the elements of a test cell by their ngspice names, finds none in IHP and fails a capacitor without a value.
    * - B20
      - Adder paths read up to 14.6 % fast in OpenSTA: delay-equivalent pin capacitance left out Miller charge that stretches each edge.
      - Stage-equivalent pin capacitance on IHP. make paths times the adder, and both designs through buf_1, at every side vector.
+   * - B21
+     - ebufn_bus read 15.6 % slow at A2 high: Z carried charge over swing; inv_4 A's stage capacitance came through one inv_1.
+     - Z carries its delay-equivalent capacitance, mean over A; drivers sized to the pin. make paths times ebufn_bus at every side vector.
 
 Review of the changed plan
 --------------------------

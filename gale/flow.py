@@ -223,10 +223,11 @@ def step_checks(kit, corner, header, logic, arcs, c_in, build, ratios):
     bench.confirm(logic, arcs, c_in)
     caps = json.loads((build / "results" / corner / f"{cell}.caps.json").read_text())
     step_error, step_where = bench.step_check(logic, arcs, c_in, ratios)
-    outputs, three_state = bench.three_state_checks(logic, arcs)
+    outputs, measures, three_state = bench.three_state_checks(logic, arcs)
     extra = {
         **caps,
         "outputs": {pin: {"rise_capacitance": rise, "fall_capacitance": fall} for pin, (rise, fall) in outputs.items()},
+        "output_measures": measures,
         "step_error_pct": step_error, "step_error_at": step_where, "three_state_checks": three_state,
     }
     path = build / "results" / corner / f"{cell}.pins.json"

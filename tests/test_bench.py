@@ -381,6 +381,45 @@ def test_disable_step_check_fails_the_old_10_ps_cap(ebufn_disable, monkeypatch):
         sweep.disable_step_check(logic, arc)
 
 
+@pytest.fixture(scope="module")
+def ebufn_z(ebufn_disable):
+    sweep, logic, _ = ebufn_disable
+    charges = sweep.output_charges(logic, "Z")
+    return sweep, logic, charges, sweep.output_equivalent(logic, "Z", charges)
+
+
+def test_z_delay_equivalent_follows_the_off_stack_that_z_reaches(ebufn_z):
+    # A second reading of the figure by the circuit: with A low the on nMOS XN2 joins Z to net4, which takes its
+    # charge early on Z's rise and late on its fall; with A high the on pMOS XP3 joins Z to net2, the other way
+    # round. So the rise value is the larger with A low and the fall value with A high, each by more than half
+    # again, which a swapped edge or a swapped state turns round.
+    sweep, logic, charges, found = ebufn_z
+    assert sweep.floating_states(logic, "Z") == [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]
+    (low_rise, low_fall), (high_rise, high_fall) = found
+    assert low_rise > 1.5 * low_fall and high_fall > 1.5 * high_rise
+    assert low_rise > 1.5 * high_rise and high_fall > 1.5 * low_fall
+    # each lies within its state's capacitor range
+    for (rise, fall), charge in zip(found, charges):
+        low, high = (share * max(charge) for share in bench.EQUIVALENT_RANGE)
+        assert low < rise < high and low < fall < high
+
+
+def test_z_delay_equivalent_agrees_through_a_second_driver(ebufn_z):
+    sweep, logic, charges, found = ebufn_z
+    again = sweep.output_equivalent(logic, "Z", charges, "sg13g2_nand2_1")
+    for first, second in zip(found, again):
+        for a, b in zip(first, second):
+            assert bench.agrees(b, a)
+
+
+def test_z_delay_equivalent_fails_outside_its_range(ebufn_z):
+    sweep, logic, charges, _ = ebufn_z
+    with pytest.raises(BenchError, match="outside the capacitor range"):
+        sweep.output_equivalent(logic, "Z", [(rise / 10, fall / 10) for rise, fall in charges])
+    with pytest.raises(BenchError, match="1 charges for 2 floating states"):
+        sweep.output_equivalent(logic, "Z", charges[:1])
+
+
 def test_step_error_refuses_unequal_runs():
     with pytest.raises(bench.BenchError, match="points against"):
         bench.step_error([step_row("A", 0.05)], [])
@@ -529,3 +568,37 @@ def test_effort_fanout_gives_four_times_the_pin_at_least_one(tmp_path, monkeypat
     # the larger edge of the pin counts, in both orders
     assert pins.effort_fanout((12.6e-3, 12.5e-3)) == pins.effort_fanout((12.5e-3, 12.6e-3)) == 13
     assert pins.effort_fanout((0.1e-3, 0.1e-3)) == 1
+
+
+def test_driver_count_gives_the_pin_size_in_inverter_inputs_at_least_one(tmp_path, monkeypatch):
+    kit = open_kit()
+    pins = Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    monkeypatch.setattr(pins, "pin_charge", lambda logic, pin, side, name: (3.7e-3, 3.8e-3))
+    assert pins.driver_count((3.75e-3, 3.70e-3)) == 1
+    # the larger edge of the pin counts, in both orders, on each side of the rounding at 2.5 inverter inputs
+    assert pins.driver_count((12.6e-3, 12.5e-3)) == pins.driver_count((12.5e-3, 12.6e-3)) == 3
+    assert pins.driver_count((9.38e-3, 1e-3)) == pins.driver_count((1e-3, 9.38e-3)) == 3
+    assert pins.driver_count((9.37e-3, 1e-3)) == pins.driver_count((1e-3, 9.37e-3)) == 2
+    assert pins.driver_count((0.1e-3, 0.1e-3)) == 1
+
+
+def test_driver_lines_put_count_drivers_in_parallel(tmp_path):
+    kit = open_kit()
+    pins = Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    lines, sources = pins.driver_lines("sg13g2_nand2_1", "A", 3)
+    assert lines.splitlines() == [f"{name} A DIN DRV_B VDD VSS sg13g2_nand2_1" for name in ("XADRV", "XADRV1", "XADRV2")]
+    assert sources == "VDRV_B DRV_B 0 1.2"
+    assert pins.driver_lines("sg13g2_nand2_1", "A") == ("XADRV A DIN DRV_B VDD VSS sg13g2_nand2_1", sources)
+
+
+def test_sized_stage_capacitance_of_inv_4_lies_between_its_delay_equivalent_and_charge(tmp_path):
+    # a second reading at one point: through three inv_1 in parallel inv_4 A's stage-equivalent capacitor still
+    # counts part of the Miller charge, so it lies above the delay-equivalent one and below charge over swing
+    kit = open_kit()
+    logic, arcs = cell_arcs(kit, "sg13g2_inv_4")
+    pins = Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
+    caps, charges, delays, stages = pins.pin_capacitances(logic, arcs)
+    assert pins.driver_count(charges["A"]) == 3
+    for edge in range(2):
+        assert delays["A"][edge] < stages["A"][edge] < charges["A"][edge]
+    assert caps["A"] == stages["A"]

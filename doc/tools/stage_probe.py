@@ -24,7 +24,17 @@ def sta_section(folder, path):
         report = re.search(rf"^GALE EVENT {re.escape(found.group(1))}\n(.*?)^GALE END$", log, re.M | re.S)
         return report.group(1), folder / "ngspice" / "events.sp", f"* event {path}"
     listed = re.findall(r"^\s*\{(\d+) \{(\S+)\} (\w+) \{(\S+)\} (\w+) ", (folder / "paths.tcl").read_text(), re.M)
-    number = next(n for n, pin, edge, out, out_edge in listed if f"{pin} {edge} to {out} {out_edge}" == path)
+    held = re.match(r"(.+?) at (.+)$", path)
+    label, sides = (held.group(1), held.group(2)) if held else (path, None)
+    tcl = (folder / "paths.tcl").read_text()
+    found = [n for n, pin, edge, out, out_edge in listed if f"{pin} {edge} to {out} {out_edge}" == label]
+    if sides is not None:
+        # the held inputs as make paths' report writes them, such as "a[1]=0 b[0]=1"
+        wanted = dict(word.split("=") for word in sides.split())
+        found = [n for n in found if wanted == held_inputs(tcl, n)]
+    if not found:
+        raise SystemExit(f"{folder / 'paths.tcl'} lists no path {path}")
+    number = found[0]
     log = (folder / "sta.log").read_text()
     report = re.search(rf"^GALE PATH {number}\n(.*?)^GALE END {number}$", log, re.M | re.S)
     # make paths runs a design's paths in chunks, each deck in its own folder
@@ -33,6 +43,12 @@ def sta_section(folder, path):
     if len(decks) != 1:
         raise SystemExit(f"{len(decks)} decks of {folder / 'ngspice'} run path {number}")
     return report.group(1), decks[0], marker
+
+
+def held_inputs(tcl, number):
+    """{input: level} of path number of a paths.tcl."""
+    line = re.search(rf"^\s*\{{{number} \{{\S+\}} \w+ \{{\S+\}} \w+ \{{((?:\{{\S+\}} \d ?)*)\}}", tcl, re.M)
+    return dict(re.findall(r"\{(\S+)\} (\d)", line.group(1)))
 
 
 def stages(report, instances, outputs, unit):
@@ -115,7 +131,9 @@ def probe(deck, start, rows, names, th, run_dir, kit):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, help="design folder, such as build/propagation/typ_adder")
-    parser.add_argument("path", help="critical event name, or a path label from paths.tcl")
+    parser.add_argument("path", help="critical event name, or a path label from paths.tcl, with \" at \" and the held "
+                                     "inputs of make paths' report to pick one of several side vectors (the first "
+                                     "without)")
     parser.add_argument("--kit", default=kitmod.KIT, help="the kit of the folder's design (default: ihp-sg13g2; "
                         "the probe deck does not load ASAP7's OSDI models yet)")
     parser.add_argument("--corner", default="typ")

@@ -62,7 +62,10 @@ class PinBenches(BenchBase):
         """Per input pin (those named, or all): the capacitance that the Liberty carries, charge over swing, the
         delay-equivalent and the stage-equivalent capacitance (None for a pin that only enables an output). The
         Liberty carries the one that the kit description names (library.pin_capacitance), and the
-        delay-equivalent one on a pin that only enables an output."""
+        delay-equivalent one on a pin that only enables an output. The delay-equivalent capacitance is found with
+        one of the kit's inv_1 as the driver, the stage-equivalent one with a driver sized to the pin
+        (driver_count). A kit whose Liberty carries the delay-equivalent capacitance gets the stage-equivalent
+        one only of a pin that one inv_1 sizes, from the same deck, and None for a larger pin."""
         caps, charges, delays, stages = {}, {}, {}, {}
         for pin in logic["inputs"] if pins is None else pins:
             if pin not in logic["inputs"]:
@@ -74,22 +77,38 @@ class PinBenches(BenchBase):
             side = arc["vectors"][0]["side"]
             charges[pin] = self.pin_charge(logic, pin, side, f"cin_{pin}")
             stage = arc["vectors"][0]["sense"] if arc["timing_type"] == "combinational" else None
-            found = self.pin_equivalent(logic, pin, side, charges[pin], stage=stage,
-                                        fanout=self.effort_fanout(charges[pin]))
+            fanout, count = self.effort_fanout(charges[pin]), self.driver_count(charges[pin])
+            found = self.pin_equivalent(logic, pin, side, charges[pin], stage=stage if count == 1 else None,
+                                        fanout=fanout)
             delays[pin], stages[pin] = found["delay"], found["stage"]
-            caps[pin] = found["stage"] if stage and self.kit.pin_capacitance == "stage" else found["delay"]
+            if stage and count > 1 and self.kit.pin_capacitance == "stage":
+                stages[pin] = self.pin_equivalent(logic, pin, side, charges[pin], stage=stage, fanout=fanout,
+                                                  drivers=count)["stage"]
+            caps[pin] = stages[pin] if stage and self.kit.pin_capacitance == "stage" else delays[pin]
         return caps, charges, delays, stages
+
+    def inverter_inputs(self, charge):
+        """A pin's charge over swing (the larger edge) in inputs of the kit's inverter (their mean edge)."""
+        inverter = self.pin_charge(self.inverter, self.inverter["inputs"][0], {}, "cin")
+        return max(charge) / (sum(inverter) / 2)
 
     def effort_fanout(self, charge):
         """The count of the kit's inverters that load a pin's cell with four times the pin's own capacitance
         (charge over swing, the larger edge), at least one: four for a pin of inv_1's size, more for a larger
         pin, as a cell of the pin's size would drive them in logic."""
-        inverter = self.pin_charge(self.inverter, self.inverter["inputs"][0], {}, "cin")
-        return max(1, round(benchmod.PIN_FANOUT * max(charge) / (sum(inverter) / 2)))
+        return max(1, round(benchmod.PIN_FANOUT * self.inverter_inputs(charge)))
 
-    def driver_lines(self, driver, node):
-        """Instance lines of an inverting driver cell whose switching input is DIN and whose output is node:
-        the first vector of its first combinational arc, negative unate, with its side inputs held."""
+    def driver_count(self, charge):
+        """How many of the driver cell, in parallel, drive a pin to find its stage-equivalent capacitance: the
+        pin's size in inputs of the kit's inverter, at least one. The pin then takes the edge that a driver of
+        its own size makes, as in a design whose drivers grow with their loads, and not an edge that one inv_1
+        makes the slower the larger the pin is."""
+        return max(1, round(self.inverter_inputs(charge)))
+
+    def driver_lines(self, driver, node, count=1):
+        """Instance lines of an inverting driver cell, count of them in parallel, whose switching input is DIN
+        and whose output is node: the first vector of its first combinational arc, negative unate, with its side
+        inputs held."""
         logic = logicmod.derive(netmod.read_subckt(self.kit, driver))
         arc = next((a for a in arcmod.discover(logic)["arcs"] if a["timing_type"] == "combinational"), None)
         if arc is None or arc["vectors"][0]["sense"] != "negative_unate":
@@ -97,24 +116,25 @@ class PinBenches(BenchBase):
         side = arc["vectors"][0]["side"]
         nets = {port: ("DIN" if port == arc["input"] else node if port == arc["output"] else
                        port if port in self.kit.supplies.values() else f"DRV_{port}") for port in logic["ports"]}
-        lines = [f"X{node}DRV {' '.join(nets[port] for port in logic['ports'])} {driver}"]
+        lines = [f"X{node}DRV{number or ''} {' '.join(nets[port] for port in logic['ports'])} {driver}"
+                 for number in range(count)]
         sources = [f"VDRV_{pin} DRV_{pin} 0 {deck_number(self.header['voltage'] * level)}"
                    for pin, level in side.items()]
         return "\n".join(lines), "\n".join(sources)
 
     def pin_equivalent(self, logic, pin, side, charge, driver=None, stage="negative_unate",
-                       fanout=benchmod.PIN_FANOUT):
-        """The capacitors that stand for the pin before a driver (an inv_1 by default), rising and falling, in
-        pF: {"delay": the one that gives the driver the same delay as the pin, "stage": the one that gives the
-        same time from the driver's input to the end of the pin's own output edge (its far slew threshold),
-        when a copy of the pin's cell takes the capacitor's edge through an ideal buffer}. The pin's cell and its
-        copy each carry fanout of the kit's inverters (four by default). The pin draws Miller charge as its own
-        output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves that
-        charge out, so the driver's edge comes out short and later stages read fast on it; charge over swing
-        counts all of it at the 50 % point, so the driver reads slow. The stage-equivalent capacitor counts it as far as it delays the pin's own
-        output edge. stage is the sense of the pin's arc in its side state (positive_unate or negative_unate),
-        which names the output edge that each pin edge makes, or None for a pin that does not switch the output
-        there, whose "stage" is then None."""
+                       fanout=benchmod.PIN_FANOUT, drivers=1):
+        """The capacitors that stand for the pin before a driver (one inv_1 by default, or drivers of it in
+        parallel), rising and falling, in pF: {"delay": the one that gives the driver the same delay as the pin,
+        "stage": the one that gives the same time from the driver's input to the end of the pin's own output edge
+        (its far slew threshold), when a copy of the pin's cell takes the capacitor's edge through an ideal
+        buffer}. The pin's cell and its copy each carry fanout of the kit's inverters (four by default). The pin
+        draws Miller charge as its own output switches, most of it after the driver's 50 % point. The
+        delay-equivalent capacitor leaves that charge out, so the driver's edge comes out short and later stages
+        read fast on it; charge over swing counts all of it at the 50 % point, so the driver reads slow. The
+        stage-equivalent capacitor counts it as far as it delays the pin's own output edge. stage is the sense of
+        the pin's arc in its side state (positive_unate or negative_unate), which names the output edge that each
+        pin edge makes, or None for a pin that does not switch the output there, whose "stage" is then None."""
         cell = logic["cell"]
         driver = driver or self.kit.mapping[benchmod.DRIVER]
         th = thresholds(self.header)
@@ -123,8 +143,8 @@ class PinBenches(BenchBase):
         vdd = self.header["voltage"]
         low, high = benchmod.EQUIVALENT_RANGE
         caps = np.linspace(low, high, benchmod.EQUIVALENT_STEPS) * max(charge)
-        driver_pin, driver_sides = self.driver_lines(driver, pin)
-        driver_ref, _ = self.driver_lines(driver, "REF")
+        driver_pin, driver_sides = self.driver_lines(driver, pin, drivers)
+        driver_ref, _ = self.driver_lines(driver, "REF", drivers)
         copy = {pin: "RIN", output: "ROUT"}
         values.update(driver=driver, driver_pin=driver_pin, driver_ref=driver_ref, driver_sides=driver_sides,
                       **self.pin_timing())
@@ -142,7 +162,8 @@ class PinBenches(BenchBase):
                       stage_meas_dut=stage_measures(output, self.header, stage) if stage else "",
                       stage_meas_copy=stage_measures("ROUT", self.header, stage) if stage else "")
         rows = benchmod.cached_run(render("pin_equivalent.sp", values), self.run_dir(cell), self.kit, self.fingerprint,
-                                   6, self.cache, f"pin_equivalent_{pin}_{driver}")
+                                   6, self.cache,
+                                   f"pin_equivalent_{pin}_{driver}" + (f"_x{drivers}" if drivers > 1 else ""))
         pin_rows = [r for r in rows if r[0] == 0]
         reference = sorted((r for r in rows if r[0] == 1), key=lambda r: r[1])
         if len(pin_rows) != 1 or len(reference) != benchmod.EQUIVALENT_STEPS:

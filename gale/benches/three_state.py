@@ -2,10 +2,13 @@ import itertools
 import math
 import numbers
 
+import numpy as np
+
 from gale import bench as benchmod
 from gale.bench import (agrees, BenchError, common_values, deck_number, driven_level, hold_level, level_alters,
                         pwl_sources, render, side_alters, step_error, thresholds, within_fit_share)
 from gale.benches.base import BenchBase
+from gale.benches.pins import equivalent_capacitor
 from gale.loads import cap_from_ratio
 
 
@@ -24,11 +27,11 @@ class ThreeStateBenches(BenchBase):
         return " ".join(f"lo_{p}={deck_number(vdd * state[p])} hi_{p}={deck_number(vdd * state[p])}"
                         for p in logic["inputs"])
 
-    def output_capacitance(self, logic, output):
-        """Charge over swing on a three-state output with its driver off, pF rise and fall, mean over the
-        floating states."""
+    def output_charges(self, logic, output):
+        """Charge over swing on a three-state output with its driver off, pF rise and fall, in each floating
+        state (in the order of floating_states)."""
         vdd = self.header["voltage"]
-        rises, falls = [], []
+        found = []
         for number, state in enumerate(self.floating_states(logic, output)):
             values = common_values(self.kit, self.corner, self.header, logic)
             values.update(output=output, levels=self._static_levels(logic, state), **self.pin_timing())
@@ -38,9 +41,44 @@ class ThreeStateBenches(BenchBase):
             rise, fall = -qrise / vdd * 1e12, qfall / vdd * 1e12
             if rise <= 0 or fall <= 0:
                 raise BenchError(f"{logic['cell']} {output}: charge has the wrong sign ({rise:.4g}, {fall:.4g} pF)")
-            rises.append(rise)
-            falls.append(fall)
-        return sum(rises) / len(rises), sum(falls) / len(falls)
+            found.append((rise, fall))
+        return found
+
+    def output_equivalent(self, logic, output, charges, driver=None):
+        """The delay-equivalent capacitance of a three-state output with its driver off, in each floating state
+        (in the order of floating_states): the capacitor that gives a driver (the kit's inv_1 by default) the
+        same 50 % delay as the output, rising and falling, pF. charges: the output's charge over swing in each
+        state (output_charges), which sets the state's capacitor range."""
+        cell = logic["cell"]
+        driver = driver or self.kit.mapping[benchmod.DRIVER]
+        th = thresholds(self.header)
+        low, high = benchmod.EQUIVALENT_RANGE
+        states = self.floating_states(logic, output)
+        if len(charges) != len(states):
+            raise BenchError(f"{cell} {output}: {len(charges)} charges for {len(states)} floating states")
+        driver_pin, driver_sides = self.driver_lines(driver, output)
+        driver_ref, _ = self.driver_lines(driver, "REF")
+        found = []
+        for number, (state, charge) in enumerate(zip(states, charges)):
+            caps = [c * max(charge) for c in np.linspace(low, high, benchmod.EQUIVALENT_STEPS)]
+            values = common_values(self.kit, self.corner, self.header, logic)
+            values.update(output=output, levels=self._static_levels(logic, state), driver=driver,
+                          driver_pin=driver_pin, driver_ref=driver_ref, driver_sides=driver_sides,
+                          caps=" ".join(deck_number(c * 1e-12) for c in caps),
+                          vin_rise=deck_number(th["vin_rise"]), vin_fall=deck_number(th["vin_fall"]),
+                          vout_rise=deck_number(th["vout_rise"]), vout_fall=deck_number(th["vout_fall"]),
+                          **self.pin_timing())
+            rows = benchmod.cached_run(render("zcap_equivalent.sp", values), self.run_dir(cell), self.kit,
+                                       self.fingerprint, 4, self.cache, f"zcap_equivalent_{output}_{number}_{driver}")
+            own = [r for r in rows if r[0] == 0]
+            reference = sorted((r for r in rows if r[0] == 1), key=lambda r: r[1])
+            if len(own) != 1 or len(reference) != benchmod.EQUIVALENT_STEPS:
+                raise BenchError(f"{cell} {output}: equivalent capacitance bench gave {len(rows)} lines")
+            found.append(tuple(
+                equivalent_capacitor(own[0][column], [r[column] for r in reference], [r[1] * 1e12 for r in reference],
+                                     f"{cell} {output} state {number} delay {edge}")
+                for column, edge in ((2, "rise"), (3, "fall"))))
+        return found
 
     def output_capacitance_rc(self, logic, output):
         """Second measure: the time constant of charging the floating output through RC_RESISTOR, pF."""
@@ -200,30 +238,50 @@ class ThreeStateBenches(BenchBase):
 
     def three_state_checks(self, logic, arcs, slew=None):
         """Output capacitance and one disable delay of every three-state output, each against a second
-        simulation. Returns the capacitances and a report; a mismatch past SECOND_MEASURE_SHARE stops the cell."""
+        simulation. Returns the capacitances that the Liberty carries (the delay-equivalent ones, mean over the
+        floating states), the measures behind them and a report; a mismatch past SECOND_MEASURE_SHARE stops the
+        cell."""
         cell = logic["cell"]
         slew = self.slew(0.1) if slew is None else slew
-        caps, report = {}, []
+        caps, measures, report = {}, {}, []
+        second_driver = self.kit.mapping[benchmod.SECOND_DRIVER["driver"]]
         for arc in arcs["arcs"]:
             if arc["timing_type"] != "three_state_disable":
                 continue
             output = arc["output"]
             if output not in caps:
-                rise, fall = self.output_capacitance(logic, output)
+                charges = self.output_charges(logic, output)
+                charge = tuple(sum(values) / len(values) for values in zip(*charges))
                 by_rc = self.output_capacitance_rc(logic, output)
-                caps[output] = (rise, fall)
-                report.append(f"{output} capacitance {1e3 * rise:.3f} fF rise, {1e3 * fall:.3f} fF fall by charge "
-                              f"over swing; {1e3 * by_rc:.3f} fF by RC charging through {benchmod.RC_RESISTOR:g} Ohm")
-                if not agrees(by_rc, rise):
-                    raise BenchError(f"{cell}: {output} capacitance {1e3 * rise:.3f} fF by charge over swing "
+                report.append(f"{output} charge over swing {1e3 * charge[0]:.3f} fF rise, {1e3 * charge[1]:.3f} fF "
+                              f"fall; {1e3 * by_rc:.3f} fF by RC charging through {benchmod.RC_RESISTOR:g} Ohm")
+                if not agrees(by_rc, charge[0]):
+                    raise BenchError(f"{cell}: {output} capacitance {1e3 * charge[0]:.3f} fF by charge over swing "
                                      f"and {1e3 * by_rc:.3f} fF by RC charging differ by more than "
                                      f"{100 * benchmod.SECOND_MEASURE_SHARE:g} %")
+                states = self.floating_states(logic, output)
+                found = self.output_equivalent(logic, output, charges)
+                again = self.output_equivalent(logic, output, charges, second_driver)
+                for state, first, second in zip(states, found, again):
+                    side = " ".join(f"{p}={v}" for p, v in state.items())
+                    report.append(f"{output} delay-equivalent at {side}: {1e3 * first[0]:.3f} fF rise, "
+                                  f"{1e3 * first[1]:.3f} fF fall; through {second_driver} {1e3 * second[0]:.3f} "
+                                  f"and {1e3 * second[1]:.3f} fF")
+                    for edge, a, b in zip(("rise", "fall"), first, second):
+                        if not agrees(b, a):
+                            raise BenchError(f"{cell}: {output} delay-equivalent {edge} capacitance at {side} "
+                                             f"{1e3 * a:.3f} fF and {1e3 * b:.3f} fF through {second_driver} differ "
+                                             f"by more than {100 * benchmod.SECOND_MEASURE_SHARE:g} %")
+                caps[output] = tuple(sum(values) / len(values) for values in zip(*found))
+                measures[output] = {"charge_over_swing": list(charge), "states": states,
+                                    "charge_by_state": [list(v) for v in charges],
+                                    "delay_equivalent": [list(v) for v in found]}
             flat = self.sweep_disable(logic, arc, [slew], benchmod.DISABLE_STEP)[slew]
             report.append(self.hold_probe(logic, arc))
             report.append(self.disable_step_check(logic, arc))
             for number, vector in enumerate(arc["vectors"]):
                 edge = vector["edge"]
-                cap = caps[output][0 if edge == "cell_rise" else 1]
+                cap = measures[output]["charge_over_swing"][0 if edge == "cell_rise" else 1]
                 second, share = self.disable_by_pull(logic, arc, number, slew, cap)
                 report.append(f"{arc['input']}->{output} disable {edge} at {slew} ns: {1e3 * flat[edge]:.2f} ps by "
                               f"the hold source, {1e3 * second:.2f} ps through {benchmod.PULL_RESISTOR:g} Ohm less an "
@@ -232,7 +290,7 @@ class ThreeStateBenches(BenchBase):
                     raise BenchError(f"{cell}: disable {edge} {1e3 * flat[edge]:.2f} ps by the hold source and "
                                      f"{1e3 * second:.2f} ps by the pull differ by more than "
                                      f"{100 * benchmod.SECOND_MEASURE_SHARE:g} %")
-        return caps, report
+        return caps, measures, report
 
     def _three_state_rows(self, arc, load, table, output_size, c_in):
         rows = []

@@ -391,35 +391,38 @@ In both runs the grids, file sizes, step errors and capacitor-load in-sample fig
 
 Each kit description names what its Liberty's input capacitances are (library.pin_capacitance). One deck measures both candidates (decks/pin_equivalent.sp, `Bench.pin_equivalent`), with the kit's inv_1 driving the pin from a straight ramp of 0.1 ns (stretched onto the kit's span), the pin's cell in its first side state driving four times the pin's charge over swing in inv_1 inputs (`Bench.effort_fanout`: four for a pin of inv_1's size, 13 for IHP inv_4 A), and the same driver on a swept capacitor beside it:
 
-- delay-equivalent: the capacitor that gives the driver the same 50 % delay as the pin.
-- stage-equivalent: the capacitor that gives the same time from the driver's input to the far slew threshold of the pin's own output edge (80 % of a rising and 20 % of a falling output at IHP's and sky130's thresholds, 90 and 10 % at ASAP7's), when a copy of the pin's cell, with the same load, takes the capacitor's edge through an ideal buffer.
+- delay-equivalent: the capacitor that gives one inv_1 driver the same 50 % delay as the pin.
+- stage-equivalent: the capacitor that gives the same time from the driver's input to the far slew threshold of the pin's own output edge (80 % of a rising and 20 % of a falling output at IHP's and sky130's thresholds, 90 and 10 % at ASAP7's), when a copy of the pin's cell, with the same load, takes the capacitor's edge through an ideal buffer. The driver is sized to the pin (`Bench.driver_count`): as many inv_1 in parallel as the pin's charge over swing is inv_1 inputs, rounded (one for inv_1, nand2_1 and the other one-size pins, two for inv_2 A, three for inv_4 A, seven for inv_8 A), so that a large pin takes the edge that a driver of its own size gives it. Only a kit whose Liberty carries the stage-equivalent capacitance measures it through more than one inv_1; on sky130 and ASAP7 the build records it for the pins that one inv_1 sizes.
 
 The pin draws Miller charge as its own output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves that charge out: each stage's 50 % delay comes out right and its output edge short, and each next stage reads fast on it. Charge over swing counts all of it at the 50 % point, so each driver reads slow. The stage-equivalent capacitor counts it as far as it delays the pin's own output edge. A pin that only enables an output (ebufn_2 TE_B) carries the delay-equivalent value on every kit.
 
-The same tables timed with each capacitance: the CI build of commit 97dd54b, the input pins of each merged Liberty rewritten by `.venv/bin/python doc/tools/capacitance_variants.py LIB build/results/CORNER KIND OUT`, then `gale --kit KIT paths` on the designs of the table. Worst error over each design's paths, and how many of them lie past 10 %:
+The same tables timed with each capacitance: each merged Liberty's input pins rewritten by `.venv/bin/python doc/tools/capacitance_variants.py LIB build/results/CORNER KIND OUT`, then `gale --kit KIT paths` on the designs of the table. ebufn_bus is timed at every side vector, the others as make paths times them (Paths). Worst error over each design's paths, and how many of them lie past 10 %. The IHP rows and sky130's delay-equivalent row are from the CI build of the code of this section's commit (the work tree of commit 8d9a196 with this change; ebufn_2's Z carries its delay-equivalent capacitance, Three-state output). The row "through one inv_1" is the build before the driver was sized to the pin, with the same Z. The rows marked 97dd54b are from that commit's build, where Z carried charge over swing and make paths timed ebufn_bus at its first side vector.
 
 | kit | capacitance | decoder | adder | decoder_driven | adder_driven | light_load | ebufn | ebufn_bus |
 |---|---|---|---|---|---|---|---|---|
-| IHP | delay-equivalent | -9.16 %, 0 | -14.18 %, 52 | -12.04 %, 4 | -14.61 %, 102 | +1.92 %, 0 | -0.68 %, 0 | +4.67 %, 0 |
-| IHP | stage-equivalent (the Liberty's) | +8.92 %, 0 | -7.76 %, 0 | -5.95 %, 0 | -8.23 %, 0 | +7.31 %, 0 | +7.23 %, 0 | +7.87 %, 0 |
-| IHP | charge over swing | +18.63 %, 47 | +14.61 %, 66 | +14.17 %, 20 | +11.42 %, 32 | +13.15 %, 4 | +11.58 %, 1 | +12.14 %, 4 |
-| sky130 | delay-equivalent (the Liberty's) | -6.35 %, 0 | -8.90 %, 0 | -8.52 %, 0 | -9.15 %, 0 | +0.24 %, 0 | -1.99 %, 0 | -4.52 %, 0 |
-| sky130 | stage-equivalent | +6.62 %, 0 | not run | -4.96 %, 0 | not run | +12.81 %, 2 | +2.62 %, 0 | +5.66 %, 0 |
+| IHP | delay-equivalent | -9.16 %, 0 | -14.18 %, 52 | -12.04 %, 4 | -14.61 %, 102 | +1.92 %, 0 | -0.68 %, 0 | -4.74 %, 0 |
+| IHP | stage-equivalent through a driver sized to the pin (the Liberty's) | +8.36 %, 0 | -8.02 %, 0 | -6.25 %, 0 | -8.45 %, 0 | +6.60 %, 0 | +6.02 %, 0 | +9.28 %, 0 |
+| IHP | stage-equivalent through one inv_1 | +8.92 %, 0 | -7.76 %, 0 | -5.95 %, 0 | -8.23 %, 0 | +7.31 %, 0 | +7.23 %, 0 | +10.38 %, 2 |
+| IHP | stage-equivalent through one inv_1, matched at the 50 % point of the pin's own edge | +5.57 %, 0 | -9.81 %, 0 | -8.03 %, 0 | -10.35 %, 2 | +5.10 %, 0 | +3.85 %, 0 | +7.28 %, 0 |
+| IHP | charge over swing | +18.63 %, 47 | +14.61 %, 66 | +14.17 %, 20 | +11.42 %, 32 | +13.15 %, 4 | +11.58 %, 1 | +14.26 %, 4 |
+| sky130 | delay-equivalent (the Liberty's) | -6.35 %, 0 | -8.90 %, 0 | -8.52 %, 0 | -9.15 %, 0 | +0.24 %, 0 | -1.99 %, 0 | -8.10 %, 0 |
+| sky130 | delay-equivalent through a driver sized to the pin | -6.51 %, 0 | -11.61 %, 22 | -8.64 %, 0 | -11.16 %, 16 | -10.91 %, 1 | -4.70 %, 0 | -10.40 %, 2 |
+| sky130 | stage-equivalent through one inv_1 (97dd54b) | +6.62 %, 0 | not run | -4.96 %, 0 | not run | +12.81 %, 2 | +2.62 %, 0 | +5.66 %, 0 |
 | ASAP7 | delay-equivalent (the Liberty's) | -9.09 %, 0 | not run | not run | not run | +7.05 %, 0 | no cell | no cell |
-| ASAP7 | stage-equivalent | +10.91 %, 6 | not run | not run | not run | +13.75 %, 2 | no cell | no cell |
+| ASAP7 | stage-equivalent through one inv_1 (97dd54b) | +10.91 %, 6 | not run | not run | not run | +13.75 %, 2 | no cell | no cell |
 
-So IHP carries the stage-equivalent capacitance, and sky130 and ASAP7 the delay-equivalent one. Neither capacitance puts every design of the three kits within 10 %: a pin at the end of a path delays only its driver's 50 % point, for which the delay-equivalent value is right, and a pin inside a path delays the next stage, for which the stage-equivalent value is nearer; one Liberty capacitance per pin and edge holds one of them. ASAP7's adders in make release have not been timed with either.
+So IHP carries the stage-equivalent capacitance through a driver sized to the pin, and sky130 and ASAP7 the delay-equivalent one through one inv_1. The choice was made on make paths' own designs, so these figures are not unseen data for it. Neither capacitance puts every design of the three kits within 10 %, because the capacitance that a driver sees at a pin depends on how fast the driver is against the pin's own cell. Through sg13g2_ebufn_2, a strong driver, the unloaded inv_4 at the end of ebufn_bus loads the bus as its delay-equivalent capacitance does (doc/tools/bus_loads.py: 90.04 ps on a 9.417 fF capacitor against 90.32 ps on the real inv_4, Three-state output), and the stage-equivalent one reads 5 % slow there. Through sg13g2_nor2_1, a weak driver, the same inv_4 at the end of the adder reads 10 % fast with the stage-equivalent capacitance (`doc/tools/stage_probe.py build/paths/typ_adder_driven "a[0] rise to s[1] fall at a[1]=0 b[0]=1 b[1]=1 ci=0"`: the last stage 58.2 ps in OpenSTA against 64.7 ps in ngspice, its slew 43.1 against 68.8 ps). One Liberty capacitance per pin and edge holds one of them. On sky130 a driver sized to the pin lowers inv_4 A's delay-equivalent capacitance by 7 % (7.857 to 7.329 fF rising), which light_load's inv_1 driving that inv_4 reads 10.9 % fast.
 
-The stage-equivalent value moves with the driver's strength (inv_1 A: 3.220 and 2.968 fF through inv_1, 3.244 and 3.092 fF through nand2_1), so the carried value misses the second-driver check's 1 % (tests/test_bench.py keeps that case as an expected failure listed in signoff/pending), and every run checks the delay-equivalent value of the same deck instead: every run finds inv_1 A's delay-equivalent capacitance again through the kit's nand2_1 and stops if the rise or the fall value moves by 1 % or more (IHP: 2.710 and 2.624 fF against 2.707 and 2.613 fF in the CI build). tests/test_bench.py checks at inv_1 A that the stage-equivalent value lies between the delay-equivalent one and charge over swing on each edge. Each run's load axes reach down to the smaller of the named lightest pin's Liberty and delay-equivalent capacitance (IHP: sg13g2_buf_1 A, 1.922 fF delay-equivalent, 2.214 fF stage-equivalent).
+The stage-equivalent value moves with the driver's strength (inv_1 A: 3.220 and 2.968 fF through inv_1, 3.244 and 3.092 fF through nand2_1), so the carried value misses the second-driver check's 1 % (tests/test_bench.py keeps that case as an expected failure listed in signoff/pending), and every run checks the delay-equivalent value of the same deck instead: every run finds inv_1 A's delay-equivalent capacitance again through the kit's nand2_1 and stops if the rise or the fall value moves by 1 % or more (IHP: 2.710 and 2.624 fF against 2.707 and 2.613 fF in the CI build). tests/test_bench.py checks at inv_1 A, and at inv_4 A through three inv_1, that the stage-equivalent value lies between the delay-equivalent one and charge over swing on each edge. Each run's load axes reach down to the smaller of the named lightest pin's Liberty and delay-equivalent capacitance (IHP: sg13g2_buf_1 A, 1.922 fF delay-equivalent, 2.214 fF stage-equivalent).
 
 The CI build's IHP values, fF, rise and fall (build/results/typ/CELL.caps.json):
 
 | pin | delay-equivalent | stage-equivalent (the Liberty's) | charge over swing |
 |---|---|---|---|
 | sg13g2_inv_1 A | 2.707, 2.613 | 3.220, 2.968 | 3.727, 3.741 |
-| sg13g2_inv_2 A | 4.936, 4.741 | 5.948, 5.458 | 6.691, 6.709 |
-| sg13g2_inv_4 A | 9.417, 9.017 | 11.425, 10.543 | 12.588, 12.569 |
-| sg13g2_inv_8 A | 18.464, 17.610 | 22.416, 20.784 | 24.497, 24.586 |
+| sg13g2_inv_2 A | 4.936, 4.741 | 5.807, 5.335 | 6.691, 6.709 |
+| sg13g2_inv_4 A | 9.417, 9.017 | 11.092, 10.151 | 12.588, 12.569 |
+| sg13g2_inv_8 A | 18.464, 17.610 | 21.418, 19.617 | 24.497, 24.586 |
 | sg13g2_buf_1 A | 1.982, 1.922 | 2.345, 2.214 | 2.805, 2.800 |
 | sg13g2_nand2_1 A | 2.684, 2.576 | 2.994, 2.957 | 3.733, 3.743 |
 | sg13g2_nand2_1 B | 2.656, 2.615 | 3.106, 2.933 | 3.674, 3.615 |
@@ -431,36 +434,35 @@ The CI build's IHP values, fF, rise and fall (build/results/typ/CELL.caps.json):
 | sg13g2_ebufn_2 A | 2.361, 2.274 | 2.744, 2.596 | 3.293, 3.291 |
 | sg13g2_ebufn_2 TE_B | 5.614, 4.425 | none: the pin only enables Z (the Liberty carries the delay-equivalent value) | 6.126, 6.134 |
 
-The stage-equivalent values lie at 0.73 to 0.92 of charge over swing on IHP. The delay-equivalent value moves with the driver's edge: through sg13g2_a221oi_1, whose three-high pull-up gives the pin a slower edge, inv_1 A's fall capacitance comes out 1.7 % above the value through inv_1, past the 1 % of the check, and tests/test_bench.py keeps that case as an expected failure listed in signoff/pending.
+The stage-equivalent values lie at 0.73 to 0.88 of charge over swing on IHP. Through one inv_1 they were 0.73 to 0.92, with inv_4 A at 11.425 and 10.543 fF and inv_8 A at 22.416 and 20.784 fF. The delay-equivalent value moves with the driver's edge: through sg13g2_a221oi_1, whose three-high pull-up gives the pin a slower edge, inv_1 A's fall capacitance comes out 1.7 % above the value through inv_1, past the 1 % of the check, and tests/test_bench.py keeps that case as an expected failure listed in signoff/pending.
 
 ## Paths
 
-Run: `.venv/bin/python -m gale.cli --kit ihp-sg13g2:typ --kit sky130hd --kit asap7 paths decoder decoder_driven:ihp-sg13g2 decoder_driven:sky130hd adder:ihp-sg13g2 adder_driven:ihp-sg13g2 adder:sky130hd adder_driven:sky130hd light_load ebufn ebufn_bus`, the designs of CI's make paths and the sky130 adder's two, with the code and on the CI build of commit 97dd54b. Each output drives the kit's inv_4 counterpart, with nothing on its own output. Each path is timed by ngspice on the kit's cell netlists with one input switching, and by OpenSTA as ngspice runs it (finding B17): only the switching input arrives, on its own edge and with its own transition, every other input is held by case analysis with no transition, and the arcs of every cell pin that holds its level are turned off. The decoder and the adder (rtl/decoder.v, rtl/adder.v, mapped by Yosys onto each kit's library) are timed at every side vector that lets an input switch an output, on both edges, from straight ramps of the first release's 0.1 ns stretched onto each kit's span, and again (decoder_driven, adder_driven) with each input driven through the kit's buf_1 counterpart from a 50 ps ramp. The other designs are timed at the first such side vector.
+Run: `.venv/bin/python -m gale.cli --kit ihp-sg13g2:typ --kit sky130hd paths decoder decoder_driven adder adder_driven light_load ebufn ebufn_bus` and `.venv/bin/python -m gale.cli --kit asap7 paths decoder light_load`, the designs of CI's make paths and the sky130 adder's two, with the code and on the CI build of the commit that wrote this section (the work tree of commit 8d9a196 with the change of Pin capacitance and Three-state output), and `paths a221oi` on that build with sg13g2_a221oi_1 characterised on the capacitor load and merged in (`GALE_BUILD=DIR gale run --active "" sg13g2_a221oi_1`, its cell file copied beside the sample's and `gale merge` of the ten cells). Each output drives the kit's inv_4 counterpart, with nothing on its own output. Each path is timed by ngspice on the kit's cell netlists with one input switching, and by OpenSTA as ngspice runs it (finding B17): only the switching input arrives, on its own edge and with its own transition, every other input is held by case analysis with no transition, and the arcs of every cell pin that holds its level are turned off. The decoder and the adder (rtl/decoder.v, rtl/adder.v, mapped by Yosys onto each kit's library) are timed at every side vector that lets an input switch an output, on both edges, from straight ramps of the first release's 0.1 ns stretched onto each kit's span, and again (decoder_driven, adder_driven) with each input driven through the kit's buf_1 counterpart from a 50 ps ramp. ebufn_bus is timed at every side vector that lets an input switch or enable the bus, so the disabled ebufn_2's A stands at both levels. The other designs are timed at the first such side vector.
 
 | kit | design | paths | worst error | worst path | median |
 |---|---|---|---|---|---|
-| IHP | decoder | 64 | +9.12 % | a1 fall to y_n[3] rise | +4.67 % |
-| IHP | adder | 264 | -7.76 % | b[0] rise to s[1] fall | -1.70 % |
-| IHP | decoder_driven | 64 | -5.95 % | en1 rise to y_n[2] fall | -1.09 % |
-| IHP | adder_driven | 264 | -8.18 % | a[0] rise to s[1] fall | -2.91 % |
-| IHP | light_load | 4 | +7.12 % | a8 rise to y8 rise | +6.42 % |
-| IHP | ebufn | 4 | +7.23 % | te_b fall to z rise | +3.69 % |
-| IHP | ebufn_bus | 8 | +7.48 % | te_b1 fall to bus fall | +6.53 % |
+| IHP | decoder | 64 | +8.36 % | a1 fall to y_n[3] rise | +3.64 % |
+| IHP | adder | 264 | -8.02 % | b[0] rise to s[1] fall | -2.19 % |
+| IHP | decoder_driven | 64 | -6.25 % | en1 rise to y_n[2] fall | -1.54 % |
+| IHP | adder_driven | 264 | -8.45 % | a[0] rise to s[1] fall | -3.35 % |
+| IHP | light_load | 4 | +6.60 % | a8 rise to y8 rise | +6.02 % |
+| IHP | ebufn | 4 | +6.02 % | te_b fall to z rise | +2.88 % |
+| IHP | ebufn_bus | 16 | +9.28 % | te_b1 fall to bus rise, a1 = a2 = 1 | +2.53 % |
+| IHP | a221oi (make release) | 20 | +7.42 % | c1 fall to y0 rise | +3.49 % |
 | sky130 | decoder | 64 | -6.35 % | en1 rise to y_n[2] fall | -2.09 % |
 | sky130 | adder (make release) | 264 | -8.90 % | b[1] rise to co rise | -5.89 % |
 | sky130 | decoder_driven | 64 | -8.52 % | en1 rise to y_n[2] fall | -4.68 % |
 | sky130 | adder_driven (make release) | 264 | -9.15 % | a[1] rise to co rise | -6.54 % |
 | sky130 | light_load | 4 | +0.24 % | a8 fall to y8 fall | -0.08 % |
 | sky130 | ebufn | 4 | -1.99 % | a rise to z rise | -0.43 % |
-| sky130 | ebufn_bus | 8 | -4.52 % | a1 rise to bus rise | +0.36 % |
+| sky130 | ebufn_bus | 16 | -8.10 % | a1 rise to bus rise, a2 = 0 | +0.16 % |
 | ASAP7 | decoder | 64 | -9.09 % | en0 fall to y_n[2] rise | -2.03 % |
 | ASAP7 | light_load | 4 | +7.05 % | a4 rise to y4 rise | +5.28 % |
 
-Every path is within the specification's 10 %, and OpenSTA wrote the SDF of every design and read it back with no warning. Not run for this table: ASAP7's adder, decoder_driven and adder_driven (make release; a path of decoder_driven took 27 s on ASAP7's extracted netlist) and the a221oi design (make release).
+Every path is within the specification's 10 %, and OpenSTA wrote the SDF of every design and read it back with no warning. Not run for this table: ASAP7's adder, decoder_driven and adder_driven (make release; a run of them was stopped after 20 minutes, while its paths of decoder_driven each took minutes on ASAP7's extracted netlist) and the a221oi design on sky130 and ASAP7, which the paths report names as not timed (sky130_fd_sc_hd__a221oi_1 is left out of its library, and AOI221xp5 names its third input C).
 
-Known misses, not timed by make paths:
-- ebufn_bus at the second level of the disabled driver's data input. In the same run with every side vector, IHP te_b1 fall to bus rise with a2 = 1 read +15.59 % (OpenSTA 0.1044 ns, ngspice 0.0903 ns), and +6.28 % with a2 = 0, the side vector that make paths times. The disabled ebufn_2 makes the bus rise 8 % sooner when its A is high, which one three-state pin capacitance cannot carry: charge over swing gives Z 4.50 fF with A low and 5.72 fF with A high, and the Liberty carries their mean. The inv_4 on the bus, whose stage-equivalent capacitance is 11.43 fF against 9.42 fF delay-equivalent, adds the rest. On sky130 the same path read +9.08 %.
-- On sky130 and ASAP7 the stage-equivalent capacitance put light_load at +13.60 % and +13.54 % (and the ASAP7 decoder at +10.84 %), so those kits carry the delay-equivalent one (Pin capacitance).
+The two IHP ebufn_bus paths nearest the bound, te_b1 and te_b2 fall to bus rise with both A inputs high, read +9.28 % (OpenSTA 98.70 ps, ngspice 90.32 ps). With the disabled ebufn_2's A low the same path reads +0.48 % against 98.23 ps. Both OpenSTA and the Liberty take the disabled Z at its delay-equivalent capacitance, mean over A (Three-state output), which lies 1.2 fF above the A-high value, and the inv_4 on the bus at its stage-equivalent capacitance, 1.7 fF above the delay-equivalent one that a strong driver sees (Pin capacitance).
 
 ### Edge studies
 
@@ -569,23 +571,54 @@ The disable delay ends when the current into a source that holds Z 5 % of the sw
 
 Second measures of the CI build:
 
-- Z capacitance with TE_B high: 5.110 fF rise and 4.894 fF fall by charge over swing, 4.868 fF from the time constant of charging through 10 kOhm.
+- Z charge over swing with TE_B high: 5.110 fF rise and 4.894 fF fall, mean over A, against 4.868 fF from the time constant of charging through 10 kOhm.
+- Z's delay-equivalent capacitance with TE_B high, which the Liberty carries (mean over A): 3.555 fF rise and 3.887 fF fall. Through sg13g2_nand2_1 as the driver each state's value came within 4.5 % of the value through sg13g2_inv_1.
+
+### Z capacitance
+
+A disabled ebufn_2 loads its bus through the output stack's transistor that its A turns on: with A low the nMOS XN2 joins Z to net4, with A high the pMOS XP3 joins it to net2. An nMOS passes a low level well and a pMOS a high one, so on a rising Z net4 takes its charge early and net2 only once Z is a threshold above ground, and on a falling Z the other way round. Charge over swing counts every bit of that charge at the driver's 50 % point, and it is larger with A high, where the bus rises sooner. The Liberty carries the delay-equivalent capacitance of Z instead (decks/zcap_equivalent.sp, `Bench.output_equivalent`): the capacitor that gives the kit's inv_1, driving Z from a 0.1 ns ramp, the same 50 % delay, found in each state that floats Z and averaged over them. The CI build's values, fF, rise and fall (build/results/CORNER/CELL.pins.json, output_measures):
+
+| kit | state | delay-equivalent | through nand2_1 | charge over swing |
+|---|---|---|---|---|
+| IHP | A = 0 | 4.778, 2.192 | 4.817, 2.235 | 4.498, 4.510 |
+| IHP | A = 1 | 2.332, 5.583 | 2.341, 5.835 | 5.722, 5.277 |
+| IHP | mean (the Liberty's) | 3.555, 3.887 | | 5.110, 4.894 |
+| sky130 | A = 0 | 3.017, 1.025 | 3.033, 1.032 | 2.561, 2.548 |
+| sky130 | A = 1 | 1.070, 3.606 | 1.070, 3.741 | 3.165, 3.011 |
+| sky130 | mean (the Liberty's) | 2.044, 2.315 | | 2.863, 2.780 |
+
+tests/test_bench.py checks at IHP ebufn_2, as a second reading by the circuit, that the rise value is the larger with A low and the fall value with A high, each by more than half again, which a swapped edge or state turns round, and every run finds each state's value again through nand2_1 within 25 %. A Liberty capacitance cannot follow the state of A, so the mean reads a rising bus 1.2 fF heavy with A high and 1.2 fF light with A low.
+
+`.venv/bin/python doc/tools/bus_loads.py` runs IHP's ebufn_bus path te_b1 fall to bus rise (A of the enabled driver high, 0.1 ns ramp) in ngspice on the bus's loads one part at a time, on the CI build:
+
+| load on the bus | delay, ps |
+|---|---|
+| inv_4 and the disabled ebufn_2, A high | 90.32 |
+| inv_4 and the disabled ebufn_2, A low | 98.23 |
+| inv_4's carried capacitance 11.09f and the disabled ebufn_2, A high | 95.00 |
+| inv_4's delay-equivalent capacitance 9.417f and the disabled ebufn_2, A high | 90.04 |
+| inv_4 and Z's delay-equivalent capacitance with A high, 2.332f | 90.02 |
+| inv_4 and Z's delay-equivalent capacitance with A low, 4.778f | 97.42 |
+| the load that OpenSTA adds up, less the enabled Z's own: 11.09f plus 3.555f | 98.40 |
+
+The real loads agree with the capacitances that the build measured for them, inv_4's delay-equivalent one and Z's in the state that the bus holds, within 0.3 ps with A high and 0.8 ps with A low. make paths' OpenSTA gives this path 98.70 ps, 0.3 % above ngspice on OpenSTA's own load, so the Liberty's table is not the cause of the path's +9.28 %: the inv_4's stage-equivalent capacitance and Z's mean are.
 - Disable delay at 0.1 ns: 0 to Z 67.46 ps against the hold source and 65.70 ps through 200 Ohm to the hold level, less 2.35 ps of RC. 1 to Z 24.31 ps and 22.33 ps, less 2.25 ps.
 - The ebufn_2 unseen points came to 0.33 and 0.43 of the bound (capacitor and active load), with the disable groups in them.
 
-signoff failed seven arcs items on Z's tables, all on the side of a table that reads fast. signoff simulates the index value as the external capacitor, where the library indexes by the external capacitor plus Z's own, as OpenSTA looks it up (finding R7). Evaluated at signoff's external load, the fitted model agrees with signoff's ngspice value on each:
+In the signoff run of this build (`signoff run signoff/gale.toml`), signoff failed eight arcs items on Z's tables, all on the side of a table that reads fast. signoff simulates the index value as the external capacitor, where the library indexes by the external capacitor plus Z's own (3.555 fF rising, 3.887 fF falling), as OpenSTA looks it up (finding R7). Evaluated at signoff's external load, the fitted model agrees with signoff's ngspice value on each within 1.7 %:
 
-| item | table | signoff's ngspice | model at signoff's load |
-|---|---|---|---|
-| slew/A-Z@!TE_B/fall/between | 141 ps | 154.2 ps | 153.7 ps (-0.3 %) |
-| slew/A-Z@!TE_B/rise/between | 407 ps | 428.5 ps | 427.5 ps (-0.2 %) |
-| delay/TE_B-Z~neg/fall | 80.52 ps | 91.02 ps | 92.54 ps (+1.7 %) |
-| slew/TE_B-Z~neg/fall | 21.35 ps | 33.9 ps | 34.12 ps (+0.6 %) |
-| slew/TE_B-Z~neg/fall/between | 73.43 ps | 86.48 ps | 86.15 ps (-0.4 %) |
-| delay/TE_B-Z~neg/rise | 150.9 ps | 164 ps | 165.4 ps (+0.9 %) |
-| slew/TE_B-Z~neg/rise | 165.1 ps | 187.1 ps | 185.5 ps (-0.9 %) |
+| item | slew, index value | table | signoff's ngspice | model at signoff's load |
+|---|---|---|---|---|
+| slew/A-Z@!TE_B/fall/between | 0.9597 ns, 17.14 fF | 72.1 ps | 79.93 ps | 79.53 ps (-0.5 %) |
+| delay/A-Z@!TE_B/rise | 0.2584 ns, 5.478 fF | 138.3 ps | 151.1 ps | 151 ps (0.0 %) |
+| slew/A-Z@!TE_B/rise | 0.2584 ns, 5.478 fF | 30.13 ps | 41.59 ps | 41.83 ps (+0.6 %) |
+| delay/TE_B-Z~neg/fall | 0.09285 ns, 5.81 fF | 78.1 ps | 86.66 ps | 88.13 ps (+1.7 %) |
+| slew/TE_B-Z~neg/fall | 0.09285 ns, 5.81 fF | 18.71 ps | 28.94 ps | 29.27 ps (+1.2 %) |
+| slew/TE_B-Z~neg/fall/between | 0.2961 ns, 31.82 fF | 89.32 ps | 99.41 ps | 98.98 ps (-0.4 %) |
+| delay/TE_B-Z~neg/rise | 0.05566 ns, 41.45 fF | 150.9 ps | 159.5 ps | 161 ps (+0.9 %) |
+| slew/TE_B-Z~neg/rise | 0.05566 ns, 41.45 fF | 165.1 ps | 180.9 ps | 179.3 ps (-0.9 %) |
 
-make paths times ebufn_2 alone within 7.23 % and on a bus within 7.87 % (Paths), and stands in for these items.
+make paths times ebufn_2 alone within 6.02 % and on a bus within 9.28 % at every side vector (Paths), and stands in for these items.
 
 ### Disable delay below 0.2 ns
 
