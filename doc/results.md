@@ -396,7 +396,7 @@ Each kit description names what its Liberty's input capacitances are (library.pi
 
 The pin draws Miller charge as its own output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves that charge out: each stage's 50 % delay comes out right and its output edge short, and each next stage reads fast on it. Charge over swing counts all of it at the 50 % point, so each driver reads slow. The stage-equivalent capacitor counts it as far as it delays the pin's own output edge. A pin that only enables an output (ebufn_2 TE_B) carries the delay-equivalent value on every kit.
 
-The same tables timed with each capacitance: each merged Liberty's input pins rewritten by `.venv/bin/python doc/tools/capacitance_variants.py LIB build/results/CORNER KIND OUT`, then `gale --kit KIT paths` on the designs of the table. ebufn_bus is timed at every side vector, the others as make paths times them (Paths). Worst error over each design's paths, and how many of them lie past 10 %. The IHP rows and sky130's delay-equivalent row are from the CI build of the code of this section's commit (the work tree of commit 8d9a196 with this change; ebufn_2's Z carries its delay-equivalent capacitance, Three-state output). The row "through one inv_1" is the build before the driver was sized to the pin, with the same Z. The rows marked 97dd54b are from that commit's build, where Z carried charge over swing and make paths timed ebufn_bus at its first side vector.
+The same tables timed with each capacitance: each merged Liberty's input pins rewritten by `.venv/bin/python doc/tools/capacitance_variants.py LIB build/results/CORNER KIND OUT`, then `gale --kit KIT paths` on the designs of the table. ebufn_bus is timed at every side vector, the others as make paths times them (Paths). Worst error over each design's paths, and how many of them lie past 10 %. The Liberty's rows, IHP's delay-equivalent and charge-over-swing rows and the ebufn_bus column are from the CI build of commit 1415676, where ebufn_2's Z carries its delay-equivalent capacitance (Three-state output). The IHP rows "through one inv_1" are the build of the same code before the driver was sized to the pin. The IHP row "matched at the 50 % point" and sky130's row "through a driver sized to the pin" come from scratch runs of Bench.pin_equivalent with the measure or the driver changed, on that build, which were not committed. The rows marked 97dd54b are from that commit's build, where Z carried charge over swing and make paths timed ebufn_bus at its first side vector.
 
 | kit | capacitance | decoder | adder | decoder_driven | adder_driven | light_load | ebufn | ebufn_bus |
 |---|---|---|---|---|---|---|---|---|
@@ -438,7 +438,7 @@ The stage-equivalent values lie at 0.73 to 0.88 of charge over swing on IHP. Thr
 
 ## Paths
 
-Run: `.venv/bin/python -m gale.cli --kit ihp-sg13g2:typ --kit sky130hd paths decoder decoder_driven adder adder_driven light_load ebufn ebufn_bus` and `.venv/bin/python -m gale.cli --kit asap7 paths decoder light_load`, the designs of CI's make paths and the sky130 adder's two, with the code and on the CI build of the commit that wrote this section (the work tree of commit 8d9a196 with the change of Pin capacitance and Three-state output), and `paths a221oi` on that build with sg13g2_a221oi_1 characterised on the capacitor load and merged in (`GALE_BUILD=DIR gale run --active "" sg13g2_a221oi_1`, its cell file copied beside the sample's and `gale merge` of the ten cells). Each output drives the kit's inv_4 counterpart, with nothing on its own output. Each path is timed by ngspice on the kit's cell netlists with one input switching, and by OpenSTA as ngspice runs it (finding B17): only the switching input arrives, on its own edge and with its own transition, every other input is held by case analysis with no transition, and the arcs of every cell pin that holds its level are turned off. The decoder and the adder (rtl/decoder.v, rtl/adder.v, mapped by Yosys onto each kit's library) are timed at every side vector that lets an input switch an output, on both edges, from straight ramps of the first release's 0.1 ns stretched onto each kit's span, and again (decoder_driven, adder_driven) with each input driven through the kit's buf_1 counterpart from a 50 ps ramp. ebufn_bus is timed at every side vector that lets an input switch or enable the bus, so the disabled ebufn_2's A stands at both levels. The other designs are timed at the first such side vector.
+Run: `.venv/bin/python -m gale.cli --kit ihp-sg13g2:typ --kit sky130hd paths decoder decoder_driven adder adder_driven light_load ebufn ebufn_bus` and `.venv/bin/python -m gale.cli --kit asap7 paths decoder light_load`, the designs of CI's make paths and the sky130 adder's two, with the code and on the CI build of commit 1415676, and `paths a221oi` on that build with sg13g2_a221oi_1 characterised on the capacitor load and merged in (`GALE_BUILD=DIR gale run --active "" sg13g2_a221oi_1`, its cell file copied beside the sample's and `gale merge` of the ten cells). Each output drives the kit's inv_4 counterpart, with nothing on its own output. Each path is timed by ngspice on the kit's cell netlists with one input switching, and by OpenSTA as ngspice runs it (finding B17): only the switching input arrives, on its own edge and with its own transition, every other input is held by case analysis with no transition, and the arcs of every cell pin that holds its level are turned off. The decoder and the adder (rtl/decoder.v, rtl/adder.v, mapped by Yosys onto each kit's library) are timed at every side vector that lets an input switch an output, on both edges, from straight ramps of the first release's 0.1 ns stretched onto each kit's span, and again (decoder_driven, adder_driven) with each input driven through the kit's buf_1 counterpart from a 50 ps ramp. ebufn_bus is timed at every side vector that lets an input switch or enable the bus, so the disabled ebufn_2's A stands at both levels. The other designs are timed at the first such side vector.
 
 | kit | design | paths | worst error | worst path | median |
 |---|---|---|---|---|---|
@@ -814,21 +814,21 @@ Critical paths, arrival against ngspice, worst and mean of the absolute error:
 
 | kit | design | output edges | GALE, every k_sr | OpenSTA with GALE's Liberty |
 |---|---|---|---|---|
-| IHP SG13G2 typ | decoder | 8 | 7.39 %, 4.53 % | 6.38 %, 1.88 % |
-| IHP SG13G2 typ | adder | 6 | 7.63 %, 5.41 % | 3.79 %, 2.16 % |
+| IHP SG13G2 typ | decoder | 8 | 7.26 %, 4.52 % | 5.91 %, 1.73 % |
+| IHP SG13G2 typ | adder | 6 | 7.53 %, 5.38 % | 4.28 %, 2.22 % |
 | sky130_fd_sc_hd tt | decoder | 8 | 4.52 %, 2.53 % | 5.23 %, 3.61 % |
 | sky130_fd_sc_hd tt | adder | 6 | 5.09 %, 3.72 % | 8.35 %, 6.07 % |
 | ASAP7 tt | decoder | 8 | 8.63 %, 3.97 % | 7.55 %, 3.40 % |
 | ASAP7 tt | adder | 6 | 2.09 %, 0.89 % | 9.38 %, 7.22 % |
 
-Every critical path is within the bound on every kit. The talk's mean on critical paths is 4.23 %, and the six means of GALE's column run from 0.89 to 5.41 %. Each critical path switches one input, and no gate on it met two candidates, so the three k_sr gave the same figure on each. The same bound applies to the OpenSTA column. The two IHP rows come from `make propagation` on the CI build of commit 97dd54b, with IHP's stage-equivalent pin capacitance in the Liberty; the sky130 and ASAP7 rows are from the run named above and were not run again.
+Every critical path is within the bound on every kit. The talk's mean on critical paths is 4.23 %, and the six means of GALE's column run from 0.89 to 5.38 %. Each critical path switches one input, and no gate on it met two candidates, so the three k_sr gave the same figure on each. The same bound applies to the OpenSTA column. The IHP rows of this table and of the stated events' below come from `make propagation` on the CI build of commit 1415676, with IHP's stage-equivalent pin capacitance through a driver sized to the pin and ebufn_2's delay-equivalent Z capacitance in the Liberty; the sky130 and ASAP7 rows are from the run named above and were not run again.
 
 Stated events (tests/cases/events_decoder.csv and events_adder.csv), mean absolute arrival error against ngspice over 9 decoder and 6 adder output edges:
 
 | kit | design | k_sr 0 | k_sr 0.5 | k_sr 1 | OpenSTA |
 |---|---|---|---|---|---|
-| IHP SG13G2 typ | decoder | 61.10 % | 61.09 % | 61.09 % | 59.67 % |
-| IHP SG13G2 typ | adder | 27.55 % | 27.55 % | 27.55 % | 26.68 % |
+| IHP SG13G2 typ | decoder | 61.10 % | 61.09 % | 61.09 % | 63.00 % |
+| IHP SG13G2 typ | adder | 27.55 % | 27.55 % | 27.55 % | 28.52 % |
 | sky130_fd_sc_hd tt | decoder | 65.48 % | 65.48 % | 68.98 % | 66.17 % |
 | sky130_fd_sc_hd tt | adder | 21.25 % | 21.25 % | 20.39 % | 21.10 % |
 | ASAP7 tt | decoder | 70.24 % | 69.53 % | 70.24 % | 67.16 % |
