@@ -396,7 +396,7 @@ Each kit description names what its Liberty's input capacitances are (library.pi
 
 The pin draws Miller charge as its own output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves that charge out: each stage's 50 % delay comes out right and its output edge short, and each next stage reads fast on it. Charge over swing counts all of it at the 50 % point, so each driver reads slow. The stage-equivalent capacitor counts it as far as it delays the pin's own output edge. A pin that only enables an output (ebufn_2 TE_B) carries the delay-equivalent value on every kit.
 
-The same tables timed with each capacitance: each merged Liberty's input pins rewritten by `.venv/bin/python doc/tools/capacitance_variants.py LIB build/results/CORNER KIND OUT`, then `gale --kit KIT paths` on the designs of the table. ebufn_bus is timed at every side vector, the others as make paths times them (Paths). Worst error over each design's paths, and how many of them lie past 10 %. The Liberty's rows, IHP's delay-equivalent and charge-over-swing rows and the ebufn_bus column are from the CI build of commit 1415676, where ebufn_2's Z carries its delay-equivalent capacitance (Three-state output). The IHP rows "through one inv_1" are the build of the same code before the driver was sized to the pin. The IHP row "matched at the 50 % point" and sky130's row "through a driver sized to the pin" come from scratch runs of Bench.pin_equivalent with the measure or the driver changed, on that build, which were not committed. The rows marked 97dd54b are from that commit's build, where Z carried charge over swing and make paths timed ebufn_bus at its first side vector.
+The same tables timed with each capacitance: each merged Liberty's input pins rewritten by `.venv/bin/python doc/tools/capacitance_variants.py LIB build/results/CORNER KIND OUT`, then `gale --kit KIT paths` on the designs of the table. ebufn_bus is timed at every side vector, the others as make paths times them (Paths). Worst error over each design's paths, and how many of them lie past 10 %. The Liberty's rows and IHP's delay-equivalent and charge-over-swing rows are from the CI build of commit 1415676, where ebufn_2's Z carries its delay-equivalent capacitance (Three-state output). The IHP rows "through one inv_1" are the build of the same code before the driver was sized to the pin. The IHP row "matched at the 50 % point" and sky130's row "through a driver sized to the pin" come from scratch runs of Bench.pin_equivalent with the measure or the driver changed, on that build, which were not committed. The rows marked 97dd54b are from that commit's build, where Z carried charge over swing and make paths timed ebufn_bus at its first side vector.
 
 | kit | capacitance | decoder | adder | decoder_driven | adder_driven | light_load | ebufn | ebufn_bus |
 |---|---|---|---|---|---|---|---|---|
