@@ -560,20 +560,25 @@ def test_ramp_share_follows_the_header_thresholds():
         bench.ramp_share({**header, "slew_lower_threshold_pct_fall": 20.0})
 
 
-def test_effort_fanout_gives_four_times_the_pin_at_least_one(tmp_path, monkeypatch):
+@pytest.fixture
+def inverter_of_3_75_ff(tmp_path, monkeypatch):
+    """A bench whose kit inverter's input charges 3.7 and 3.8 fF (3.75 fF mean)."""
     kit = open_kit()
     pins = Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
     monkeypatch.setattr(pins, "pin_charge", lambda logic, pin, side, name: (3.7e-3, 3.8e-3))
+    return pins
+
+
+def test_effort_fanout_gives_four_times_the_pin_at_least_one(inverter_of_3_75_ff):
+    pins = inverter_of_3_75_ff
     assert pins.effort_fanout((3.75e-3, 3.70e-3)) == 4
     # the larger edge of the pin counts, in both orders
     assert pins.effort_fanout((12.6e-3, 12.5e-3)) == pins.effort_fanout((12.5e-3, 12.6e-3)) == 13
     assert pins.effort_fanout((0.1e-3, 0.1e-3)) == 1
 
 
-def test_driver_count_gives_the_pin_size_in_inverter_inputs_at_least_one(tmp_path, monkeypatch):
-    kit = open_kit()
-    pins = Bench(kit, "typ", read_header(kit, "typ"), tmp_path)
-    monkeypatch.setattr(pins, "pin_charge", lambda logic, pin, side, name: (3.7e-3, 3.8e-3))
+def test_driver_count_gives_the_pin_size_in_inverter_inputs_at_least_one(inverter_of_3_75_ff):
+    pins = inverter_of_3_75_ff
     assert pins.driver_count((3.75e-3, 3.70e-3)) == 1
     # the larger edge of the pin counts, in both orders, on each side of the rounding at 2.5 inverter inputs
     assert pins.driver_count((12.6e-3, 12.5e-3)) == pins.driver_count((12.5e-3, 12.6e-3)) == 3
