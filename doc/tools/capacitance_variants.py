@@ -2,7 +2,8 @@
 timing the same tables with each. Run from the project's root:
 .venv/bin/python doc/tools/capacitance_variants.py build/lib/gale_sg13g2_typ_1p20V_25C.lib build/results/typ
 delay_equivalent OUT.lib (or charge_over_swing, stage_equivalent). Each pin keeps its own value where the
-build has none of that kind (ebufn_2 TE_B has no stage-equivalent one)."""
+build has none of that kind (ebufn_2 TE_B has no stage-equivalent one, nor has a pin larger than one inv_1 input
+on a kit whose Liberty carries the delay-equivalent capacitance)."""
 import argparse
 import json
 import re

@@ -61,8 +61,9 @@ The reader takes up to 6 inputs (sg13g2_mux4_1 has 64 vectors). A cell with more
 | .venv/bin/gale charlib-timing CELL | CharLib and GALE's sweep deck on the same slews and loads of one cell, points per second and delays side by side |
 | make histograms | error histograms per arc class, after a sign-off run |
 | make bench | the sweep deck's points per second and step error on one fixed case (a benchmark, not a test) |
-| .venv/bin/python doc/tools/stage_probe.py FOLDER PATH | one timed path of make paths or make propagation (FOLDER under build/paths or build/propagation) run again in ngspice with every net saved, each stage's delay and slew beside OpenSTA's (--kit sky130hd --corner tt for a sky130 folder; the probe deck does not load ASAP7's OSDI models yet) |
-| .venv/bin/python doc/tools/capacitance_variants.py LIB RESULTS KIND OUT | a copy of a written Liberty whose input pins carry another capacitance that the build measured (delay_equivalent, stage_equivalent or charge_over_swing), for timing the same tables with each |
+| .venv/bin/python doc/tools/stage_probe.py FOLDER PATH | one timed path of make paths or make propagation (FOLDER under build/paths or build/propagation) run again in ngspice with every net saved, each stage's delay and slew beside OpenSTA's. PATH is the report's label, such as "a1 fall to y_n[3] rise", and "LABEL at a2=1 te_b1=0" with the report's held inputs picks one of several side vectors (--kit sky130hd --corner tt for a sky130 folder; the probe deck does not load ASAP7's OSDI models yet) |
+| .venv/bin/python doc/tools/capacitance_variants.py LIB RESULTS KIND OUT | a copy of a written Liberty whose input pins carry another capacitance that the build measured (delay_equivalent, stage_equivalent or charge_over_swing), for timing the same tables with each. A pin keeps its own value where the build has none of that kind: TE_B has no stage-equivalent value, nor has a pin larger than one inv_1 input on sky130 and ASAP7 |
+| .venv/bin/python doc/tools/bus_loads.py | IHP ebufn_2's TE_B fall to Z rise on the loads of make paths' ebufn_bus, one part at a time against capacitors of the values that the build measured |
 | .venv/bin/python doc/tools/edge_studies.py | nand2_1 A of IHP and sky130 timed from a straight ramp and from a real inv_1 edge, and its delay-equivalent capacitance at five driver slews |
 | .venv/bin/gale logic CELL, .venv/bin/gale arcs CELL | one step, printing its JSON (`--kit sky130hd` for a sky130 cell) |
 | .venv/bin/gale run --active "WORDS" CELL... | steps 3 to 5 with the active load on the words' vectors only (CELL, CELL:PIN/VECTOR,..., or all), on none for an empty string, and on every vector without the option |
