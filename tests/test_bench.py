@@ -412,6 +412,15 @@ def test_z_delay_equivalent_agrees_through_a_second_driver(ebufn_z):
             assert bench.agrees(b, a)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: through sg13g2_nand2_1 ebufn_2 Z's delay-equivalent fall "
+                                       "capacitance with A high comes out 4.5 % above the value through inv_1, past "
+                                       "the 1 % of the input pins' second-driver check; every run holds it to 25 %")
+def test_z_delay_equivalent_agrees_through_a_second_driver_within_one_percent(ebufn_z):
+    sweep, logic, charges, found = ebufn_z
+    again = sweep.output_equivalent(logic, "Z", charges, "sg13g2_nand2_1")
+    assert all(bench.capacitance_agrees(first, second) == (True, True) for first, second in zip(found, again))
+
+
 def test_z_delay_equivalent_fails_outside_its_range(ebufn_z):
     sweep, logic, charges, _ = ebufn_z
     with pytest.raises(BenchError, match="outside the capacitor range"):
