@@ -55,7 +55,7 @@ ASAP7_ACTIVE :=
 # straight ramps and through buf_1, on IHP alone, and the decoder through buf_1 on IHP and sky130 (ASAP7's BUFx2
 # took about 15 s a path); a221oi's cell is built by make release alone, which times every design on every kit
 PATH_DESIGNS := decoder decoder_driven:ihp-sg13g2 decoder_driven:sky130hd adder:ihp-sg13g2 adder_driven:ihp-sg13g2 \
-                light_load ebufn ebufn_bus
+                light_load ebufn ebufn_bus light_bus_fast light_bus
 # the kits whose propagation CI runs (make release: all three)
 PROPAGATION_KITS := ihp-sg13g2:$(CORNER)
 # the three kits in one pool of jobs (make libs, make paths)

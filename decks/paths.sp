@@ -2,7 +2,7 @@ GALE paths {{corner}}
 {{models}}
 .include {{netlist}}
 .temp {{temp}}
-.param vdd={{vdd}} slew={{slew}} t1=0.1n {{levels}}
+.param vdd={{vdd}} slew={{slew}} t1={{t1}} {{levels}}
 
 {{supplies}}
 {{sources}}

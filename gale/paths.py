@@ -25,8 +25,9 @@ SETTLE_NS = 0.8            # what a path's window runs on past the end of its in
 # are timed at every side vector that sensitises a path, the others at the first. The light-load netlist has
 # inv_8 and inv_4 each drive one inv_1 input, below h = 1, from the slowest input of the tables, where an
 # extrapolated table reads worst. The ebufn netlists time ebufn_2 alone and two of them on one bus, where the
-# disabled one's Z capacitance loads the enabled one at either level of its A. The a221oi netlist times a221oi_1
-# from every input pin.
+# disabled one's Z capacitance loads the enabled one at either level of its A. The light-bus netlists are the same
+# bus read by one inv_1, timed from u2's TE_B at a fast and a middle slew, with u1 disabled either from the start
+# or just after it drove the bus (handed over). The a221oi netlist times a221oi_1 from every input pin.
 # Input slew is 20 to 80 % of the straight ramp on the switching input (or on the driver's input), in ns.
 DECODER = {"name": "decoder", "script": "synth/decoder.ys", "slew": 0.1, "must_hold": [("sg13g2_o21ai_1", "A1")],
            "every_vector": True}
@@ -34,6 +35,15 @@ ADDER = {"name": "adder", "script": "synth/adder.ys", "slew": 0.1, "must_hold": 
 DRIVER = "sg13g2_buf_1"     # the first-release cell whose counterpart drives each input of a driven design
 DRIVER_PREFIX = "gale_drive_"   # the driver instances
 DRIVEN_PREFIX = "gale_driven_"  # the nets that they drive
+LIGHT_BUS = {"netlist": "tests/cases/ebufn_bus.v", "module": "ebufn_bus", "load": "sg13g2_inv_1",
+             "switching": ["te_b2"], "handover": {"enable": "te_b1", "data": "a1"}, "every_vector": True,
+             "must_hold": [("sg13g2_ebufn_2", "TE_B")]}
+# a handover: the other driver's enable turns it off over HANDOVER_RAMP_NS from HANDOVER_OFF_NS, its data pin
+# takes its side level from HANDOVER_DATA_NS, and the path's input starts at HANDOVER_START_NS (IHP's times)
+HANDOVER_OFF_NS = 0.1
+HANDOVER_DATA_NS = 0.2
+HANDOVER_RAMP_NS = 0.05
+HANDOVER_START_NS = 0.4
 DESIGNS = [
     DECODER,
     ADDER,
@@ -45,6 +55,8 @@ DESIGNS = [
      "must_hold": [("sg13g2_ebufn_2", "A"), ("sg13g2_ebufn_2", "TE_B")]},
     {"name": "ebufn_bus", "netlist": "tests/cases/ebufn_bus.v", "slew": 0.1,
      "must_hold": [("sg13g2_ebufn_2", "A"), ("sg13g2_ebufn_2", "TE_B")], "every_vector": True},
+    {**LIGHT_BUS, "name": "light_bus_fast", "slew": 0.02},
+    {**LIGHT_BUS, "name": "light_bus", "slew": 0.05},
     {"name": "a221oi", "netlist": "tests/cases/a221oi.v", "slew": 0.1,
      "must_hold": [("sg13g2_a221oi_1", pin) for pin in ("A1", "A2", "B1", "B2", "C1")]},
 ]
@@ -61,11 +73,12 @@ def designs(kit):
     place of the kit's span."""
     out = []
     for design in DESIGNS:
-        cells = [cell for cell, _ in design["must_hold"]] + ([design["driver"]] if "driver" in design else [])
+        cells = [cell for cell, _ in design["must_hold"]] + [design[key] for key in ("driver", "load") if key in design]
         if not all(cell in kit.counterparts for cell in cells):
             continue
         out.append({**design, "slew": round(benchmod.stretch(design["slew"], kit.slew_range), 6),
                     "must_hold": [(kit.cell(cell), pin) for cell, pin in design["must_hold"]],
+                    "load": kit.cell(design.get("load", LOAD)),
                     **({"driver": kit.cell(design["driver"])} if "driver" in design else {})})
     return out
 
@@ -281,6 +294,41 @@ def find_paths(table, inputs, outputs, every=False):
     return paths
 
 
+def switching_only(paths, inputs):
+    """The paths whose switching input is one of inputs, numbered again from 0."""
+    return [{**path, "number": number} for number, path in enumerate(p for p in paths if p["input"] in inputs)]
+
+
+def with_handovers(paths, table, inputs, enable, data):
+    """Each path, and after each enable path the same path handed over: before it, the driver whose enable
+    and data pins are named drove the output to the path's start level and was then turned off, its data pin
+    going to its side level. A handed-over path carries the earlier levels of those two pins as "before".
+    Every path is numbered again from 0."""
+    out = []
+    for path in paths:
+        out.append(path)
+        if path["kind"] != "enable":
+            continue
+        for pin in (enable, data):
+            if pin not in path["sides"]:
+                raise PathError(f"path {path['number']}: handover pin {pin} is not held on the path")
+        initial = 0 if path["edge"] == "rise" else 1
+
+        def output_at(levels):
+            vector = tuple({**path["sides"], path["input"]: initial, **levels}[pin] for pin in inputs)
+            return table[vector][path["output"]]
+
+        if output_at({}) != FLOAT:
+            raise PathError(f"path {path['number']}: {path['output']} is driven before the path enables it")
+        on = 1 - path["sides"][enable]
+        levels = [level for level in (0, 1) if output_at({enable: on, data: level}) == path["start"]]
+        if not levels:
+            raise PathError(f"path {path['number']}: {enable} and {data} cannot drive {path['output']} to "
+                            f"{path['start']}")
+        out.append({**path, "before": {enable: on, data: levels[0]}})
+    return [{**path, "number": number} for number, path in enumerate(out)]
+
+
 def paths_tcl(design, paths, slew, unit, inputs):
     """The path list that sta/paths.tcl reads, with the input slew in ns written in the library's time unit
     (unit ns). Every input but the switching one must be held, or the path would not be the one that ngspice
@@ -392,28 +440,40 @@ def _spice_net(name):
     return re.sub(r"[\[\]]", "_", name.strip().lstrip("\\"))
 
 
-def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, floating=(), cache=Path("build/cache")):
+def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, floating=(), cache=Path("build/cache"),
+                handover=None):
     """ngspice on the kit's cell netlists, one transient a path, through the bench cache. An output that can
     float (floating) starts at its path's start level from a source through START_RESISTOR, as in the enable
-    sweep."""
+    sweep. handover ({"enable": pin, "data": pin}) gives every input an earlier level, which a handed-over
+    path's "before" sets for those two pins, and starts each path's input at HANDOVER_START_NS."""
     vdd = header["voltage"]
     th = benchmod.thresholds(header)
     starts = [_spice_net(output) for output in floating]
     share = repr(benchmod.ramp_share(header))
     # the window and step cap shrink with a narrower slew span
     scale = benchmod.time_scale(kit.slew_range)
-    # the input ramp starts at t1 = 0.1 ns; an output that has not settled by tend fails its path
-    window = 0.1 + slew / benchmod.ramp_share(header) + SETTLE_NS * scale
+    # an output that has not settled by tend fails its path
+    t1 = HANDOVER_START_NS * scale if handover else 0.1
+    window = t1 + slew / benchmod.ramp_share(header) + SETTLE_NS * scale
+    nets = [_spice_net(p) for p in inputs]
+    if handover:
+        ramp = HANDOVER_RAMP_NS * scale
+        times = {_spice_net(handover["data"]): HANDOVER_DATA_NS * scale}
+        sources = [f"V_{net} {net} 0 PWL(0 {{pre_{net}}} {times.get(net, HANDOVER_OFF_NS * scale):.6g}n "
+                   f"{{pre_{net}}} {times.get(net, HANDOVER_OFF_NS * scale) + ramp:.6g}n {{lo_{net}}} {{t1}} "
+                   f"{{lo_{net}}} {{t1+slew/{share}}} {{hi_{net}}})" for net in nets]
+    else:
+        sources = [f"V_{net} {net} 0 PWL(0 {{lo_{net}}} {{t1}} {{lo_{net}}} {{t1+slew/{share}}} {{hi_{net}}})"
+                   for net in nets]
     values = {
         "corner": corner, "models": kit.model_lines(corner), "supplies": kit.supply_lines("{vdd}"),
         "netlist": str(netmod.simulated_netlist(kit)),
-        "temp": repr(header["temperature"]), "vdd": repr(vdd), "slew": f"{slew}n",
-        "levels": " ".join([f"lo_{_spice_net(p)}=0 hi_{_spice_net(p)}=0" for p in inputs] +
+        "temp": repr(header["temperature"]), "vdd": repr(vdd), "slew": f"{slew}n", "t1": f"{t1:.6g}n",
+        "levels": " ".join([f"lo_{net}=0 hi_{net}=0" + (f" pre_{net}=0" if handover else "") for net in nets] +
                            [f"start_{net}=0" for net in starts]),
         "starts": "\n".join(f"VSTART_{net} START_{net} 0 {{start_{net}}}\nRSTART_{net} {net} START_{net} "
                             f"{benchmod.START_RESISTOR!r}" for net in starts),
-        "sources": "\n".join(f"V_{_spice_net(p)} {_spice_net(p)} 0 PWL(0 {{lo_{_spice_net(p)}}} {{t1}} "
-                             f"{{lo_{_spice_net(p)}}} {{t1+slew/{share}}} {{hi_{_spice_net(p)}}})" for p in inputs),
+        "sources": "\n".join(sources),
         "instances": spice_instances(instances, kit),
         "tstop": f"{window:.6g}n", "tend": f"{window - 0.1 * scale:.6g}n", "tcap": f"{STEP_PS * scale:g}p",
     }
@@ -427,6 +487,9 @@ def spice_paths(kit, corner, header, inputs, instances, paths, run_dir, slew, fl
             else:
                 low = high = vdd * path["sides"][pin]
             alter += [f"alterparam lo_{net} = {low!r}", f"alterparam hi_{net} = {high!r}"]
+            if handover:
+                before = vdd * path["before"][pin] if pin in path.get("before", {}) else low
+                alter.append(f"alterparam pre_{net} = {before!r}")
         for net in starts:
             level = vdd * path["start"] if _spice_net(path["output"]) == net else 0.0
             alter.append(f"alterparam start_{net} = {level!r}")
@@ -454,7 +517,8 @@ def judge(paths, sta, spice):
     rows = []
     for path in paths:
         number = path["number"]
-        label = f"{path['input']} {path['edge']} to {path['output']} {path['output_edge']}"
+        label = (f"{path['input']} {path['edge']} to {path['output']} {path['output_edge']}"
+                 f"{' handed over' if 'before' in path else ''}")
         measured, settled = spice[number]
         if number not in sta:
             rows.append((label, None, measured, None, "OpenSTA does not report this path"))

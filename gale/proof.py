@@ -164,7 +164,7 @@ def paths(pairs, jobs=1, names=None):
     total = 0
     for number, (kit, corner, entries) in enumerate(plans):
         lines, failures = [f"# Paths of {kit.name} at {corner}", "",
-                           f"Each output is loaded by {kit.cell(pathmod.LOAD)}. Bound {pathmod.BOUND_PCT:g} % per path."], []
+                           f"Bound {pathmod.BOUND_PCT:g} % per path."], []
         designs = {}
         for design, absent, missing, named, pending in entries:
             if not named:
@@ -233,15 +233,19 @@ def prepare_paths(kit, corner, header, design):
         netlist = pathmod.with_drivers(netlist, build / f"{name}_driven.v", inputs, design["driver"],
                                        (driver["inputs"][0], driver["outputs"][0]))
         module, ports, instances = pathmod.read_mapped(netlist, pathmod.library_cells(kit))
-    instances += pathmod.with_loads(netlist, build / "top.v", outputs, kit.cell(pathmod.LOAD))
+    instances += pathmod.with_loads(netlist, build / "top.v", outputs, design["load"])
     functions = {}
     for cell in sorted({instance["cell"] for instance in instances}):
         logic = logicmod.derive(netmod.read_subckt(kit, cell))
         output = logic["outputs"][0]
         functions[cell] = (output, logic["functions"][output], logic["three_state"].get(output))
     table = pathmod.logic_of(instances, functions, inputs, outputs)
-    found = [{**path, "held": pathmod.held_pins(instances, functions, path)}
-             for path in pathmod.find_paths(table, inputs, outputs, design.get("every_vector", False))]
+    found = pathmod.find_paths(table, inputs, outputs, design.get("every_vector", False))
+    if "switching" in design:
+        found = pathmod.switching_only(found, design["switching"])
+    if "handover" in design:
+        found = pathmod.with_handovers(found, table, inputs, design["handover"]["enable"], design["handover"]["data"])
+    found = [{**path, "held": pathmod.held_pins(instances, functions, path)} for path in found]
     floating = [output for output in outputs if any(row[output] == pathmod.FLOAT for row in table.values())]
     # OpenSTA reads and reports times in the library's unit
     unit = kitmod.time_scale(header)
@@ -259,7 +263,7 @@ def spice_chunk(ready, paths, number):
     start = time.time()
     spice = pathmod.spice_paths(ready["kit"], ready["corner"], ready["header"], ready["inputs"], ready["instances"],
                                 paths, ready["build"] / "ngspice" / f"chunk{number}", ready["design"]["slew"],
-                                ready["floating"])
+                                ready["floating"], handover=ready["design"].get("handover"))
     return spice, time.time() - start
 
 
@@ -274,6 +278,10 @@ def finish_paths(ready, parts):
     cells = sorted({instance["cell"] for instance in instances})
     stimulus = (f"Each input through {design['driver']} from a ramp of {design['slew']} ns" if "driver" in design
                 else f"Input slew {design['slew']} ns")
+    stimulus += f", each output loaded by {design['load']}"
+    if "handover" in design:
+        stimulus += (f", a handed-over path after {design['handover']['enable']} turned off the driver that had "
+                     f"held the output at its start level")
     lines = [f"## {name}", "", f"{'Mapped onto' if 'script' in design else 'Netlist of'} {', '.join(cells)}. "
              f"{stimulus}.", "",
              "| path | held inputs | OpenSTA ns | ngspice ns | error | result |", "|---|---|---|---|---|---|"]

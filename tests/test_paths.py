@@ -188,8 +188,10 @@ def test_each_kit_times_the_decoder_on_its_own_cells():
 
     sky = open_kit("sky130hd")
     assert [design["name"] for design in paths.designs(sky)] == ["decoder", "adder", "decoder_driven", "adder_driven",
-                                                               "light_load", "ebufn", "ebufn_bus", "a221oi"]
+                                                               "light_load", "ebufn", "ebufn_bus", "light_bus_fast",
+                                                               "light_bus", "a221oi"]
     assert paths.designs(sky)[0]["must_hold"] == [("sky130_fd_sc_hd__o21ai_1", "A1")]
+    assert {design["load"] for design in paths.designs(sky)} == {"sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_1"}
     assert "sky130_fd_sc_hd__inv_4" in paths.library_cells(sky) and "sg13g2_inv_4" in paths.library_cells(open_kit())
     assert "OAI21xp5_ASAP7_75t_R" in paths.library_cells(open_kit("asap7"))
 
@@ -334,3 +336,54 @@ def test_held_pins_leave_out_the_switching_pin_and_a_three_state_enable():
     path = {"input": "a", "sides": {"b": 1, "t": 0}}
     assert paths.held_pins(instances, functions, path) == ["u1/B"]
     assert paths.held_pins(instances, functions, {"input": "b", "sides": {"a": 1, "t": 0}}) == ["u1/A"]
+
+
+def test_a_handed_over_path_follows_each_enable_path():
+    table = paths.logic_of(BUS, TRI, ["a1", "a2", "e1", "e2"], ["bus"])
+    found = paths.switching_only(paths.find_paths(table, ["a1", "a2", "e1", "e2"], ["bus"], every=True), ["e2"])
+    assert [p["number"] for p in found] == [0, 1, 2, 3] and {p["input"] for p in found} == {"e2"}
+    handed = paths.with_handovers(found, table, ["a1", "a2", "e1", "e2"], "e1", "a1")
+    assert [p["number"] for p in handed] == list(range(8))
+    # u1 held the bus at the path's start: enabled (e1 low) with a1 at that level
+    assert [(p["sides"]["a1"], p["output_edge"], p.get("before")) for p in handed] == [
+        (0, "fall", None), (0, "fall", {"e1": 0, "a1": 1}), (0, "rise", None), (0, "rise", {"e1": 0, "a1": 0}),
+        (1, "fall", None), (1, "fall", {"e1": 0, "a1": 1}), (1, "rise", None), (1, "rise", {"e1": 0, "a1": 0})]
+
+
+def test_a_handover_that_cannot_hold_the_start_level_fails():
+    table = paths.logic_of(BUS, TRI, ["a1", "a2", "e1", "e2"], ["bus"])
+    found = paths.switching_only(paths.find_paths(table, ["a1", "a2", "e1", "e2"], ["bus"], every=True), ["e2"])
+    # a2 is the enabled driver's own data pin, so with e1 low u1 still sets the bus from a1
+    with pytest.raises(paths.PathError, match="cannot drive bus"):
+        paths.with_handovers(found, table, ["a1", "a2", "e1", "e2"], "e1", "a2")
+    unheld = [{**found[0], "sides": {k: v for k, v in found[0]["sides"].items() if k != "e1"}}]
+    with pytest.raises(paths.PathError, match="handover pin e1 is not held"):
+        paths.with_handovers(unheld, table, ["a1", "a2", "e1", "e2"], "e1", "a1")
+
+
+def test_the_handover_deck_turns_the_other_driver_off_before_the_path(monkeypatch, tmp_path):
+    kit = open_kit()
+    header = read_header(kit, "typ")
+    decks = []
+    monkeypatch.setattr(paths.benchmod, "cached_run",
+                        lambda deck, *args: decks.append(deck) or [(float(n), 5e-11, 0.0)
+                                                                    for n in range(deck.count("* path "))])
+    instances = [{"cell": "sg13g2_ebufn_2", "name": name, "pins": {"A": a, "TE_B": e, "Z": "bus"}}
+                 for name, a, e in (("u1", "a1", "e1"), ("u2", "a2", "e2"))]
+    path = {"number": 0, "input": "e2", "edge": "fall", "output": "bus", "output_edge": "fall", "start": 1,
+            "sides": {"a1": 0, "a2": 0, "e1": 1}}
+    inputs = ["a1", "a2", "e1", "e2"]
+    handover = {"enable": "e1", "data": "a1"}
+    paths.spice_paths(kit, "typ", header, inputs, instances, [path, {**path, "number": 1, "before": {"e1": 0, "a1": 1}}],
+                      tmp_path, 0.02, ["bus"], handover=handover)
+    deck = decks[0]
+    assert "t1=0.4n" in deck
+    assert "V_e1 e1 0 PWL(0 {pre_e1} 0.1n {pre_e1} 0.15n {lo_e1} {t1}" in deck
+    assert "V_a1 a1 0 PWL(0 {pre_a1} 0.2n {pre_a1} 0.25n {lo_a1} {t1}" in deck
+    settled, handed = deck.split("* path 0")[1].split("* path 1")
+    vdd = header["voltage"]
+    assert f"alterparam pre_e1 = {vdd!r}" in settled and "alterparam pre_a1 = 0.0" in settled
+    assert "alterparam pre_e1 = 0.0" in handed and f"alterparam pre_a1 = {vdd!r}" in handed
+    # a design without a handover keeps the deck that it had
+    paths.spice_paths(kit, "typ", header, inputs, instances, [path], tmp_path, 0.02, ["bus"])
+    assert "t1=0.1n" in decks[1] and "pre_" not in decks[1]
