@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B21). A review of the plan as changed after the first build gave D1 to D5, a review of the plan for the second release gave E1 to E5, a review of the plan for the third release gave G1 to G5, and a fifth round gave H1 to H4, of which H2 and H4 have rows so far. The plan's reading of the talk's slide 14, whose formula the text copy lost, has a row of its own (T1). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
+The review of the plan before design work gave findings R1 to R10, and a second reading of the plan and the specification gave three more cases (S1 to S3). Building the flow found more (B1 to B22). A review of the plan as changed after the first build gave D1 to D5, a review of the plan for the second release gave E1 to E5, a review of the plan for the third release gave G1 to G5, and a fifth round gave H1 to H4, of which H2 and H4 have rows so far. The plan's reading of the talk's slide 14, whose formula the text copy lost, has a row of its own (T1). Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where nothing covers a finding yet, the row says so and names the step that will.
 
 First review
 ------------
@@ -84,7 +84,7 @@ Second review
    * - S2
      - An error in ebufn_2's Z capacitance cancels in every planned check, because the writer and OpenSTA add the same value.
      - Bench.three_state_checks measures Z's delay-equivalent capacitance with the driver off in each state that floats Z (decks/zcap_equivalent.sp), finds it again through nand2_1 within 25 %, and the Liberty carries the mean over the states (finding B21). It measures charge over swing beside it (decks/zcap.sp) and by the time constant of charging through 10 kOhm (decks/zcap_rc.sp), and stops the cell if those two differ by more than 25 % (5.11 and 4.87 fF). make paths times two ebufn_2 on one bus (tests/cases/ebufn_bus.v), one enabled and one disabled, at both levels of the disabled one's A, so its Z capacitance loads a real path in OpenSTA and in ngspice.
-     - tests/test_bench.py checks that the 25 % rule fails a factor of 2, and that Z's delay-equivalent values order by state and edge as the output stack makes them (test_z_delay_equivalent_follows_the_off_stack_that_z_reaches). Every gale run of ebufn_2 makes both comparisons, and the ebufn_bus design of make paths times the bus at every side vector.
+     - tests/test_bench.py checks that the 25 % rule fails a factor of 2, and that Z's delay-equivalent values order by state and edge as the output stack makes them (test_z_delay_equivalent_follows_the_off_stack_that_z_reaches). Every gale run of ebufn_2 makes both comparisons. make paths times the bus at every side vector (ebufn_bus) and read by one inv_1 (light_bus_fast, light_bus), but not while ebufn_2 is left out of the library (finding B22).
    * - S3
      - A large inverter driving one inv_1 input (inv_8, h = 0.125) lies below every table, where OpenSTA extrapolates and nothing is checked.
      - Training, the fit, the unseen points and index_2 reach the lightest load that a cell can drive (finding D4). make paths times inv_8 and inv_4 each driving one inv_1 input from a 1.2 ns input. On the library built before, those four paths read 13 to 18 % slow in OpenSTA against ngspice.
@@ -163,6 +163,9 @@ Changes to the plan found while building
    * - B21
      - ebufn_bus read 15.6 % slow at A2 high: Z carried charge over swing; inv_4 A's stage capacitance came through one inv_1.
      - Z carries its delay-equivalent capacitance, mean over A; drivers sized to the pin. make paths times ebufn_bus at every side vector.
+   * - B22
+     - Two ebufn_2 on a bus read by inv_1 took 43.4 to 55.1 ps, by the disabled driver's A and history, against OpenSTA's 48.7 ps.
+     - No Z capacitance holds both. ebufn_2 is left out, and make paths times light_bus_fast and light_bus.
 
 Review of the changed plan
 --------------------------

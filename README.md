@@ -24,7 +24,7 @@ On a fresh machine two commands do all the set-up:
 
 `make lib` makes the virtual environment in .venv on first use. `make lib CELLS="sg13g2_inv_1 ..."` characterises other cells, and `make lib CELLS=all` all 12. The inverter family is fitted as one arc, so its four cells go together.
 
-`make lib` and `make check` build the CI sample, which is fixed in the Makefile. It holds the cells that the decoder's Liberty, make paths and make propagation read, on the capacitor load, which is all that the Liberty reads. For IHP (SAMPLE) that is the inverter family, buf_1, nand2_1, nor2_1, o21ai_1 and ebufn_2 for the three-state paths. For sky130 (SKY130_CELLS) it is the decoder's cells and ebufn_2. The ASAP7 sample (ASAP7_CELLS) is the decoder's cells and BUFx2, because Yosys's abc stops on a library without a buffer. The two active loads, which make unseen and make propagation read, run in CI on IHP alone, on the cells that IHP's propagation maps the decoder and the adder onto (the inverter family, which is fitted as one arc, nand2_1, nor2_1 and o21ai_1), with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). a221oi_1, mux2_1 and xnor2_1, the active loads of sky130 and ASAP7, their active unseen points and their propagation are built and judged by `make release`. The active load (as the plan has it) is an inverter h times the driver's size whose own output carries a fanout of four. active_fo1 is the same with a fanout of one, because the driver's slew depends on how fast its receivers switch (finding B18), and GALE's propagation takes each net between the two by its receivers' own load ratio. signoff/gale.toml, gale-sky130.toml and gale-asap7.toml judge the samples.
+`make lib` and `make check` build the CI sample, which is fixed in the Makefile. It holds the cells that the decoder's Liberty, make paths and make propagation read, on the capacitor load, which is all that the Liberty reads. For IHP (SAMPLE) that is the inverter family, buf_1, nand2_1, nor2_1, o21ai_1 and ebufn_2. For sky130 (SKY130_CELLS) it is the decoder's cells and ebufn_2. Each kit's ebufn_2 is characterised, and IHP's cell file is compared with its committed sample, but both are left out of the merged libraries, because two of them on a lightly loaded bus miss the path bound (three-state output capacitance, below). The ASAP7 sample (ASAP7_CELLS) is the decoder's cells and BUFx2, because Yosys's abc stops on a library without a buffer. The two active loads, which make unseen and make propagation read, run in CI on IHP alone, on the cells that IHP's propagation maps the decoder and the adder onto (the inverter family, which is fitted as one arc, nand2_1, nor2_1 and o21ai_1), with one vector for each input pin and sense (SAMPLE_ACTIVE, written CELL:PIN/VECTOR). a221oi_1, mux2_1 and xnor2_1, the active loads of sky130 and ASAP7, their active unseen points and their propagation are built and judged by `make release`. The active load (as the plan has it) is an inverter h times the driver's size whose own output carries a fanout of four. active_fo1 is the same with a fanout of one, because the driver's slew depends on how fast its receivers switch (finding B18), and GALE's propagation takes each net between the two by its receivers' own load ratio. signoff/gale.toml, gale-sky130.toml and gale-asap7.toml judge the samples.
 
 `make check` builds the three kits' samples in one pool of jobs (`make libs`), and make paths times every design of the three kits as a job of one pool. doc/results.md, "CI sample and budget", gives the time of each row on 8 cores and on two.
 
@@ -50,7 +50,7 @@ The reader takes up to 6 inputs (sg13g2_mux4_1 has 64 vectors). A cell with more
 | make lib-sky130 | the sky130 sample alone, into build/lib/gale_sky130_fd_sc_hd__tt_025C_1v80.lib (SKY130_ACTIVE names vectors for the active loads, none by default) |
 | make lib-asap7 | the ASAP7 sample alone, into build/lib/gale_asap7sc7p5t_RVT_TT.lib (ASAP7_ACTIVE as for sky130) |
 | make unseen | the fitted models against direct ngspice runs at each kit's points (tests/cases/unseen_points.csv, unseen_points_sky130hd.csv, unseen_points_asap7.csv), for the groups that the build holds. The report lists the groups that it left off the active loads |
-| make paths | the decoder and the two-bit adder (rtl/adder.v), each mapped by Yosys onto the kit's library and timed from straight ramps on its inputs and again (decoder_driven, adder_driven) with each input driven through the kit's buf_1 counterpart from a 50 ps ramp, and the light_load, ebufn, ebufn_bus and a221oi designs, in OpenSTA with GALE's Liberty against ngspice on the kit's cells. The decoder's and the adder's four designs and ebufn_bus time every input at every side vector that lets it switch or enable an output, the others at the first such side vector, on both edges. Each path has one input switching on its own edge with its own transition, and OpenSTA holds every other input by case analysis with the arcs of the held cell pins turned off, as ngspice runs it. A path more than 10 % from ngspice fails it. The command line names designs as DESIGN (every kit) or DESIGN:KIT. CI times the designs of PATH_DESIGNS: the adder's two designs (264 paths each) on IHP alone, decoder_driven on IHP and sky130, and every other design but a221oi, whose cell only make release builds, on each kit. make release times every design on every kit. A design that the run does not name is reported as not timed. A named design whose cell is not in the library fails, unless signoff/pending leaves that cell out, and one whose pin the kit's cell lacks is named as not timed. The netlist and OpenSTA of each design, then its ngspice runs in chunks of 12 paths, are jobs of one pool. Report: build/reports/paths_TAG.md |
+| make paths | the decoder and the two-bit adder (rtl/adder.v), each mapped by Yosys onto the kit's library and timed from straight ramps on its inputs and again (decoder_driven, adder_driven) with each input driven through the kit's buf_1 counterpart from a 50 ps ramp, and the light_load, ebufn, ebufn_bus, light_bus_fast, light_bus and a221oi designs, in OpenSTA with GALE's Liberty against ngspice on the kit's cells. The decoder's and the adder's four designs and ebufn_bus time every input at every side vector that lets it switch or enable an output, the others at the first such side vector, on both edges. light_bus_fast and light_bus are ebufn_bus read by one inv_1, timed from u2's TE_B at the kit's fastest training slew and at 50 ps (IHP), at both levels of u1's A, with u1 off from the start and again just after it drove the bus to the start level (handed over: its TE_B rises at 100 ps, its A takes its level by 250 ps and u2's TE_B starts at 400 ps, on IHP's time scale). Each path has one input switching on its own edge with its own transition, and OpenSTA holds every other input by case analysis with the arcs of the held cell pins turned off, as ngspice runs it. A path more than 10 % from ngspice fails it. The command line names designs as DESIGN (every kit) or DESIGN:KIT. CI times the designs of PATH_DESIGNS: the adder's two designs (264 paths each) on IHP alone, decoder_driven on IHP and sky130, and every other design but a221oi, whose cell only make release builds, on each kit. make release times every design on every kit. A design that the run does not name is reported as not timed. A named design whose cell is not in the library fails, unless signoff/pending leaves that cell out, and one whose pin the kit's cell lacks is named as not timed. The netlist and OpenSTA of each design, then its ngspice runs in chunks of 12 paths, are jobs of one pool. Report: build/reports/paths_TAG.md |
 | make propagation | GALE's own propagation of arrival and slew on its active-load models at k_sr 0, 0.5 and 1, beside OpenSTA with GALE's Liberty and beside ngspice, on the decoder and a two-bit ripple-carry adder (rtl/adder.v) mapped by Yosys onto the library of each kit of PROPAGATION_KITS (CI: IHP; make release: all three), each design of each kit a job of one pool. It times the stated input events of tests/cases/events_decoder.csv and events_adder.csv, where two inputs of a gate switch with different arrivals and slews, and the critical path that OpenSTA reports to each output edge. A critical path more than 10 % from ngspice, in OpenSTA with GALE's Liberty or in GALE's propagation at any k_sr, fails it. Report: build/reports/propagation_TAG.md |
 | .venv/bin/gale propagate DESIGN --ksr K | GALE's arrival and slew at every output of the decoder or the adder for each stated event, at one k_sr |
 | .venv/bin/gale unseen-points | draws the kit's unseen points (12 a vector and load kind, fixed seed) into the file that its description names, for the first release's cells. The points of a cell that the file already holds are kept as drawn |
@@ -86,7 +86,7 @@ Every figure comes from our own ngspice runs, at the thresholds of the kit's typ
 | disable delay | 50 % of the disabling input to the moment the current into a source that holds the output 5 % of the swing from the opposite rail falls to 10 % of its enabled value, for good | the held output stands for another driver taking the bus. The driver then works in saturation, so halving or doubling the hold level moves the figure by at most 1.1 ps, within the fit's share. No resistor or load takes part, and the table is flat in load. It trains every 5 ps of slew up to 0.1 ns, where it turns over, and runs at a 1 ps step cap |
 | disable transition | the time for that hold current to fall from 80 to 20 % of its enabled value | a disabled output makes no edge, but OpenSTA warns of a disable group without transition tables |
 | input pin capacitance | what the kit description names (library.pin_capacitance). IHP: the stage-equivalent capacitor, which gives a driver sized to the pin (the kit's inv_1, as many in parallel as the pin is inv_1 inputs: three for inv_4 A) the same time from its input to the end of the pin's own output edge (its far slew threshold) as the pin, when a copy of the pin's cell takes the capacitor's edge through an ideal buffer. sky130 and ASAP7: the delay-equivalent capacitor, which gives one of the kit's inv_1 the same 50 % delay as the pin. The pin's cell and its copy drive four times the pin's charge over swing in the kit's inv_1, and a pin that only enables an output (ebufn_2 TE_B) carries the delay-equivalent capacitor on every kit | the pin draws Miller charge as its own output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves it out, so OpenSTA hands each next stage a short edge, and it timed IHP's adder paths up to 14.6 % fast; charge over swing counts all of it at the 50 % point and timed IHP's decoder up to 18.6 % slow. The stage-equivalent one (0.73 to 0.88 of charge over swing on IHP) brings every IHP path of make paths within 10 %, at every side vector of the designs that make paths times so. A driver sized to the pin gives a large pin the edge that its own driver gives it in a design, where one inv_1 gave inv_4 A a slow edge and 3 % more capacitance, which timed two ebufn_2 on a bus 10.4 % slow. On sky130 and ASAP7 the stage-equivalent capacitance put light_load past 10 %, where the delay-equivalent one keeps every path of make paths within 10 % (doc/results.md, Pin capacitance). inv_1 A's delay-equivalent value is found again through the kit's nand2_1 within 1 % on each edge; its stage-equivalent value moves 4.2 % on the fall through nand2_1, an expected failure of tests/test_bench.py listed in signoff/pending |
-| three-state output capacitance | the delay-equivalent capacitor of the output with its driver off, mean over the states that float it (ebufn_2: A low and A high): the capacitor that gives the kit's inv_1 the same 50 % delay as the output. Each state's value is found again through the kit's nand2_1 within 25 %. Charge over swing is found beside it and checked against the time constant of charging the output through 10 kOhm | OpenSTA adds it to the load of every other driver on the bus, and to the load of every table of the pin, which the tables' index takes in. The off output stack reaches Z through the transistor that A turns on, and its inner node takes its charge before a rising Z's 50 % point with A low (4.78 fF on IHP) and mostly after it with A high (2.33 fF), the other way round on a fall. Charge over swing (5.11 fF rising, mean over A) is 1.55 fF above that mean on a rising bus, and with it two IHP ebufn_2 on a bus read up to 15.6 % slow |
+| three-state output capacitance | the delay-equivalent capacitor of the output with its driver off, mean over the states that float it (ebufn_2: A low and A high): the capacitor that gives the kit's inv_1 the same 50 % delay as the output. Each state's value is found again through the kit's nand2_1 within 25 %. Charge over swing is found beside it and checked against the time constant of charging the output through 10 kOhm | OpenSTA adds it to the load of every other driver on the bus, and to the load of every table of the pin, which the tables' index takes in. The off output stack reaches Z through the transistor that A turns on, and its inner node takes its charge before a rising Z's 50 % point with A low (4.78 fF on IHP) and mostly after it with A high (2.33 fF), the other way round on a fall. No one value holds a lightly loaded bus, so ebufn_2 fails make paths there and is left out of the IHP and sky130 libraries (signoff/pending). Two IHP ebufn_2 read by one inv_1 take 43.4 to 55.1 ps from a 20 ps enable, by the disabled driver's A and by whether it drove the bus just before, which leaves charge on the inner nodes of its off stack. OpenSTA gives that path one figure whatever the disabled driver's state, and no figure lies within 10 % of both ends (doc/results.md, Three-state output) |
 | c_in | charge over swing of the inv_1 input per um of its width, found again as the charge that a step through 10 kOhm delivers (a run stops past 1 %) | sets the load capacitor C(h) = h W c_in |
 | lightest load | the smallest of the rise and fall capacitance, as the Liberty carries it and delay-equivalent, of the pin that each kit description names (sg13g2_buf_1 A: 1.922 fF delay-equivalent), benched before any other. A run fails, naming both pins, if any pin that it benches is lighter | every load axis and index_2 reach down to it, and so below the Liberty's value of every pin and the delay-equivalent value that a driver sees at its 50 % point |
 | active loads | an inv_1 of h times the driver's size whose output carries four times (active) or once (active_fo1) its own input capacitance; in an extracted netlist its nets scale with it | the driver's slew depends on the Miller charge that its receivers send back as they switch, and so on their own load: sg13g2_nor2_1 into an inv_1 with m = 3 gave 0.099 ns of slew with a fanout of four and 0.137 ns with one, at the same delay |

@@ -14,13 +14,14 @@ Each section names the run that made its figures. "The CI build" is `env HOME= C
 | sg13g2_a221oi_1, left out | 7 x 8 | 47,293 | not in the library | 3.23 % / 1.62 ps, 2.71 % / 1.51 ps | 0.39, 0.47 | 0.271 % |
 | sg13g2_mux2_1 | 8 x 8 | 16,648 | 1.31 %, A0 slew rise with A1&!S between points (0.26) | 2.64 % / 0.98 ps, 2.37 % / 6.58 ps | 0.48, 0.55 | 0.224 % |
 | sg13g2_xnor2_1 | 12 x 11 | 19,339 | 1.88 %, B slew rise with !A between points (0.38) | 2.43 % / 1.77 ps, 2.36 % / 1.50 ps | 0.44, 0.31 | 0.297 % |
-| sg13g2_ebufn_2 | 13 x 15 | 24,534 | 4.28 %, TE_B enable delay fall between points (0.86) | 5.72 % / 1.57 ps (disable cell_fall) | 0.33, 0.43 | 0.179 % |
+| sg13g2_ebufn_2, now left out | 13 x 15 | 24,534 | 4.28 %, TE_B enable delay fall between points (0.86) | 5.72 % / 1.57 ps (disable cell_fall) | 0.33, 0.43 | 0.179 % |
 | sg13g2_nand2_1 | 14 x 16 | 16,017 | 1.71 %, A slew fall with B between points (0.34) | 2.87 % / 1.91 ps, 2.69 % / 7.46 ps | 0.41, 0.27 | 0.272 % |
 | sg13g2_nor2_1 | 13 x 17 | 15,865 | 1.43 %, B delay rise with !A between points (0.29) | 3.26 % / 1.59 ps, 2.58 % / 1.36 ps | 0.51, 0.42 | 0.295 % |
 | sg13g2_buf_1 | 9 x 8 | 4,421 | 0.53 %, slew rise (0.11) | 4.42 % / 0.75 ps, 2.42 % / 6.69 ps | 0.33, 0.18 | 0.191 % |
 
 - signoff passed logic (11 of 11), reference, rebuilt (4 of 4), faults (2 of 2) and 201 of the 208 delay and slew items of arcs. The kit median error (kit_median_error_typ_plain_pct) was 4.10 %, against the specification's 25 %.
 - The seven arcs items that fail are ebufn_2's, on tables of Z, where signoff simulates the index value as the external capacitor (see three-state output below). They stand in signoff/pending as 'tool:' rows.
+- sg13g2_ebufn_2 was in the library of this build. It is now left out, because two of them on a lightly loaded bus miss the path bound (Three-state output, Light bus).
 - sg13g2_a221oi_1 goes through every step but is left out of the library, because its 84 tables miss the interpolation share by 3.41 times in the 50 KB cell file (finding B10).
 - The in-sample figures are the worst training point of each load kind against the design target of 2 % or 1 ps. No region was pruned.
 - Every unseen point lies within the bound, the worst at 0.55 of it. Against the design target of 2.5 % or 1 ps, the worst are inv_1 (1.07), o21ai_1 (1.08), mux2_1 (1.10) and nor2_1 (1.02).
@@ -411,6 +412,8 @@ The same tables timed with each capacitance: each merged Liberty's input pins re
 | ASAP7 | delay-equivalent (the Liberty's) | -9.09 %, 0 | not run | not run | not run | +7.05 %, 0 | no cell | no cell |
 | ASAP7 | stage-equivalent through one inv_1 (97dd54b) | +10.91 %, 6 | not run | not run | not run | +13.75 %, 2 | no cell | no cell |
 
+The ebufn_bus column is make paths' bus of two ebufn_2 and an open inv_4, enabled from 0.1 ns ramps with the disabled driver off from the start. The same bus read by one inv_1 misses 10 % whatever Z's capacitance (Three-state output, Light bus), and the variants of this table were not timed on it.
+
 So IHP carries the stage-equivalent capacitance through a driver sized to the pin, and sky130 and ASAP7 the delay-equivalent one through one inv_1. The choice was made on make paths' own designs, so these figures are not unseen data for it. Neither capacitance puts every design of the three kits within 10 %, because the capacitance that a driver sees at a pin depends on how fast the driver is against the pin's own cell. Through sg13g2_ebufn_2, a strong driver, the unloaded inv_4 at the end of ebufn_bus loads the bus as its delay-equivalent capacitance does (doc/tools/bus_loads.py: 90.04 ps on a 9.417 fF capacitor against 90.32 ps on the real inv_4, Three-state output), and the stage-equivalent one reads 5 % slow there. Through sg13g2_nor2_1, a weak driver, the same inv_4 at the end of the adder reads 10 % fast with the stage-equivalent capacitance (`doc/tools/stage_probe.py build/paths/typ_adder_driven "a[0] rise to s[1] fall at a[1]=0 b[0]=1 b[1]=1 ci=0"`: the last stage 58.2 ps in OpenSTA against 64.7 ps in ngspice, its slew 43.1 against 68.8 ps). One Liberty capacitance per pin and edge holds one of them. On sky130 a driver sized to the pin lowers inv_4 A's delay-equivalent capacitance by 7 % (7.857 to 7.329 fF rising), which light_load's inv_1 driving that inv_4 reads 10.9 % fast.
 
 The stage-equivalent value moves with the driver's strength (inv_1 A: 3.220 and 2.968 fF through inv_1, 3.244 and 3.092 fF through nand2_1), so the carried value misses the second-driver check's 1 % (tests/test_bench.py keeps that case as an expected failure listed in signoff/pending), and every run checks the delay-equivalent value of the same deck instead: every run finds inv_1 A's delay-equivalent capacitance again through the kit's nand2_1 and stops if the rise or the fall value moves by 1 % or more (IHP: 2.710 and 2.624 fF against 2.707 and 2.613 fF in the CI build). tests/test_bench.py checks at inv_1 A, and at inv_4 A through three inv_1, that the stage-equivalent value lies between the delay-equivalent one and charge over swing on each edge. Each run's load axes reach down to the smaller of the named lightest pin's Liberty and delay-equivalent capacitance (IHP: sg13g2_buf_1 A, 1.922 fF delay-equivalent, 2.214 fF stage-equivalent).
@@ -457,10 +460,16 @@ Run: `.venv/bin/python -m gale.cli --kit ihp-sg13g2:typ --kit sky130hd paths dec
 | sky130 | light_load | 4 | +0.24 % | a8 fall to y8 fall | -0.08 % |
 | sky130 | ebufn | 4 | -1.99 % | a rise to z rise | -0.43 % |
 | sky130 | ebufn_bus | 16 | -8.10 % | a1 rise to bus rise, a2 = 0 | +0.16 % |
+| IHP | light_bus_fast (fe17b07) | 8 | +12.22 % | te_b2 fall to bus rise, a1 = 1, settled | -5.41 % |
+| IHP | light_bus (fe17b07) | 8 | +10.30 % | te_b2 fall to bus rise, a1 = 1, settled | -3.81 % |
+| sky130 | light_bus_fast (fe17b07) | 8 | -20.76 % | te_b2 fall to bus rise, a1 = 0, handed over | -7.53 % |
+| sky130 | light_bus (fe17b07) | 8 | -16.45 % | te_b2 fall to bus rise, a1 = 0, handed over | -5.40 % |
 | ASAP7 | decoder | 64 | -9.09 % | en0 fall to y_n[2] rise | -2.03 % |
 | ASAP7 | light_load | 4 | +7.05 % | a4 rise to y4 rise | +5.28 % |
 
-Every path is within the specification's 10 %, and OpenSTA wrote the SDF of every design and read it back with no warning. Not run for this table: ASAP7's adder, decoder_driven and adder_driven (make release; a run of them was stopped after 20 minutes, while its paths of decoder_driven each took minutes on ASAP7's extracted netlist) and the a221oi design on sky130 and ASAP7, which the paths report names as not timed (sky130_fd_sc_hd__a221oi_1 is left out of its library, and AOI221xp5 names its third input C).
+The rows marked fe17b07 come from `gale --kit ihp-sg13g2:typ --kit sky130hd paths light_bus_fast light_bus` with that commit's code, on the libraries that `make libs` built at commit 4b1de49, with ebufn_2 in them. They miss the bound (Three-state output, Light bus), so each kit's ebufn_2 is now left out of its library, and make paths names ebufn, ebufn_bus, light_bus_fast and light_bus as not timed on IHP and sky130. The ebufn and ebufn_bus rows are from the build of 1415676, which held ebufn_2.
+
+Every path of the other designs is within the specification's 10 %, and OpenSTA wrote the SDF of every design and read it back with no warning. Not run for this table: ASAP7's adder, decoder_driven and adder_driven (make release; a run of them was stopped after 20 minutes, while its paths of decoder_driven each took minutes on ASAP7's extracted netlist) and the a221oi design on sky130 and ASAP7, which the paths report names as not timed (sky130_fd_sc_hd__a221oi_1 is left out of its library, and AOI221xp5 names its third input C).
 
 The two IHP ebufn_bus paths nearest the bound, te_b1 and te_b2 fall to bus rise with both A inputs high, read +9.28 % (OpenSTA 98.70 ps, ngspice 90.32 ps). With the disabled ebufn_2's A low the same path reads +0.48 % against 98.23 ps. Both OpenSTA and the Liberty take the disabled Z at its delay-equivalent capacitance, mean over A (Three-state output), which lies 1.2 fF above the A-high value, and the inv_4 on the bus at its stage-equivalent capacitance, 1.7 fF above the delay-equivalent one that a strong driver sees (Pin capacitance).
 
@@ -555,6 +564,8 @@ The unseen points (tests/cases/unseen_points.csv, drawn again by `gale unseen-po
 
 ## Three-state output
 
+sg13g2_ebufn_2 and sky130_fd_sc_hd__ebufn_2 are left out of the written libraries. Two of them on a lightly loaded bus miss the 10 % path bound by up to 12.2 % on IHP and 20.8 % on sky130, and no Liberty capacitance of Z can hold those paths (Light bus, below). signoff/pending lists both cells with their figures. Each kit still characterises its ebufn_2 and runs its unseen points and disable scan, which list a cell left out apart, and signoff compares IHP's cell file with doc/samples/sg13g2_ebufn_2.lib.
+
 Run: the CI build, and for the probes `Bench.sweep_disable` over the 19 training slews with the hold level and the current share set in turn, at commit 422ac6c.
 
 The disable delay ends when the current into a source that holds Z 5 % of the swing from the opposite rail falls to 10 % of its enabled value for good (finding B7). Probe of the candidates, 1 to Z (A = 1), the vector that jumped before:
@@ -618,7 +629,26 @@ In the signoff run of this build (`signoff run signoff/gale.toml`), signoff fail
 | delay/TE_B-Z~neg/rise | 0.05566 ns, 41.45 fF | 150.9 ps | 159.5 ps | 161 ps (+0.9 %) |
 | slew/TE_B-Z~neg/rise | 0.05566 ns, 41.45 fF | 165.1 ps | 180.9 ps | 179.3 ps (-0.9 %) |
 
-make paths times ebufn_2 alone within 6.02 % and on a bus within 9.28 % at every side vector (Paths), and stands in for these items.
+In that build make paths timed ebufn_2 alone within 6.02 % and on the ebufn_bus design within 9.28 % at every side vector (Paths), which stood in for these items. With ebufn_2 left out, signoff judges it as a cell that the library lacks.
+
+### Light bus
+
+make paths' light_bus_fast and light_bus designs put two ebufn_2 (u1, u2) on one bus read by one inv_1, with nothing on the inv_1's output. u2's A holds the level that the bus goes to, and its TE_B falls. u1 is disabled with its A low or high, either from the start with the bus held at the opposite rail through 10 MOhm (settled), or just after it drove the bus to the opposite rail (handed over: its TE_B rises from 100 to 150 ps, its A takes its level between 200 and 250 ps, and u2's TE_B starts to fall at 400 ps). IHP at a 20 ps enable, with the code of commit fe17b07 on the libraries of 4b1de49:
+
+| bus | u1's A | u1 | ngspice ps | OpenSTA ps | error | capacitor in place of u1 that gives the same delay, fF |
+|---|---|---|---|---|---|---|
+| rise | low | settled | 50.76 | 48.7 | -4.05 % | 4.76 |
+| rise | low | handed over | 55.12 | 48.7 | -11.64 % | 6.23 |
+| rise | high | settled | 43.40 | 48.7 | +12.22 % | 2.31 |
+| rise | high | handed over | 51.64 | 48.7 | -5.70 % | 5.06 |
+| fall | low | settled | 58.56 | 63.0 | +7.58 % | 2.15 |
+| fall | low | handed over | 68.06 | 63.0 | -7.44 % | 6.22 |
+| fall | high | settled | 66.40 | 63.0 | -5.12 % | 5.48 |
+| fall | high | handed over | 70.57 | 63.0 | -10.73 % | 7.35 |
+
+The capacitors come from a scratch deck (not committed) that ran u2 and the inv_1 with a capacitor of 0 to 8 fF, in 0.5 fF steps, in place of u1. In the settled rows they lie within 0.11 fF of Z's delay-equivalent values through inv_1 (Z capacitance, above). At 50 ps the worst path is the settled rise with A high, +10.30 %.
+
+The load of the disabled driver depends on its A, as Z capacitance above shows, and on its history. The inner nodes of its off output stack float and keep what driving and disabling left on them. Handed over with A high, net4 stands at -0.335 V and net2 at 0.481 V just before u2's TE_B falls, against 0.001 V and 0.189 V settled, and the bus itself at -0.227 V, pulled below ground as u1's A rose. OpenSTA gives each row one figure whatever u1's state, so on the rising bus one figure would have to lie within 10 % of both 43.40 and 55.12 ps. The best, 48.56 ps, is 11.9 % from both, Rewriting Z's capacitance in a copy of the Liberty, from 0.3 to 1.6 times its value in steps of 0.1 (0.4 and 1.5 left out), found no value that holds every light-bus path. The rising bus's worst error was least at the Liberty's own value on IHP (12.22 %) and at 1.1 times it on sky130 (18.26 %). sky130's ebufn_2 spans 55.64 to 78.87 ps on the rising bus at its 10 ps enable, against OpenSTA's 62.5 ps.
 
 ### Disable delay below 0.2 ns
 
