@@ -69,7 +69,7 @@ The reader takes up to 6 inputs (sg13g2_mux4_1 has 64 vectors). A cell with more
 | .venv/bin/gale run --active "WORDS" CELL... | steps 3 to 5 with the active load on the words' vectors only (CELL, CELL:PIN/VECTOR,..., or all), on none for an empty string, and on every vector without the option |
 | .venv/bin/gale --kit KIT[:CORNER] --kit ... run CELL... | steps 3 to 5 of several kits and corners in one pool: each cell and each word of --active goes to the kit whose netlist holds it, and each kit and corner writes its own run summary, beside build/reports/run_pool.md. paths and propagation take --kit more than once too |
 
-Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/ holds the run summary (run_typ.md), the unseen points, the diffs and the histograms. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder. Every gale command ends with a line that gives its wall seconds and its CPU seconds, worker processes and ngspice included. A cell that signoff/pending lists as not present is built but left out of the merged library.
+Each step writes one file per cell under build/ (logic/, arcs/, results/typ/, models/typ/, lib/cells/typ/), and build/reports/ holds the run summary (run_typ.md), the unseen points, the diffs and the histograms. GALE_JOBS sets the number of worker processes (default: the number of cores) and GALE_BUILD the build folder of every step but make paths, which times the Liberty under build/lib and writes its work, its ngspice cache and its reports under build/ whatever GALE_BUILD says. Every gale command ends with a line that gives its wall seconds and its CPU seconds, worker processes and ngspice included. A cell that signoff/pending lists as not present is built but left out of the merged library.
 
 Each cell file declares a template for each related pin and table (cell_rise, rise_transition, cell_fall, fall_transition), grown one point at a time from 5 by 5 until its tables interpolate the model within 1.5 % or 0.6 ps. The survey reads every interval at its geometric middle and 15 evenly spaced points, along both edges and across each cell, and a removal pass then takes out each point that its template can do without. Index values are placed where 4 significant digits write them exactly, so the tables are evaluated at the written index. Table values carry 4 significant digits but never finer than 0.1 ps, and the survey reads them as written. Templates with the same indices are declared once, and template names leave out the kit's cell prefix or suffix (kits/KIT.toml, library.cell_affixes). A cell that misses within 50 KB tries each table's own allowance (what the 5 % or 2 ps bound leaves after its in-sample fit error, the step share and a margin, at most twice the fixed share), then merged vectors of one pin, and is left out if all three miss. build/reports/liberty_typ_CELL.json gives each remedy tried with its size, its worst share and the worst share read again at 32 steps of every interval. `.venv/bin/python doc/tools/liberty_savings.py CELL... [--steps N...]` gives the bytes of a cell's Liberty as each saving is added in turn.
 
