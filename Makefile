@@ -8,9 +8,9 @@ ALL := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_o21ai_1 sg13g2
 # CI SAMPLE
 # make lib and make check build the cells that the decoder's Liberty, make paths and make propagation read,
 # with ebufn_2, every one on the capacitor load. ebufn_2's cell file is judged, and signoff/pending leaves it out
-# of the merged library, because two of them on a lightly loaded bus miss the path bound. mux2_1, xnor2_1 and a221oi_1 (with
-# make paths' a221oi design) are built by make release only, whose configuration signoff/gale-release.toml
-# judges the whole list. The two active loads (a fanout of four and of one on the load inverter), which make
+# of the merged library, because two of them on a lightly loaded bus miss the path bound. mux2_1, xnor2_1 and
+# a221oi_1 (with make paths' a221oi design) are built by make release only, whose configuration
+# signoff/gale-release.toml judges the whole list. The two active loads (a fanout of four and of one on the load inverter), which make
 # unseen and make propagation read, run in CI on IHP alone, on the cells that IHP's make propagation maps onto
 # with one vector for each input pin and sense, written CELL:PIN/VECTOR with vectors numbered as in
 # build/arcs/CELL.json. The inverter family is fitted as one arc, so all four members take the same vector.

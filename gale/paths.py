@@ -294,9 +294,14 @@ def find_paths(table, inputs, outputs, every=False):
     return paths
 
 
+def numbered(paths):
+    """The paths numbered again from 0, as the OpenSTA script and the deck name them."""
+    return [{**path, "number": number} for number, path in enumerate(paths)]
+
+
 def switching_only(paths, inputs):
     """The paths whose switching input is one of inputs, numbered again from 0."""
-    return [{**path, "number": number} for number, path in enumerate(p for p in paths if p["input"] in inputs)]
+    return numbered(path for path in paths if path["input"] in inputs)
 
 
 def with_handovers(paths, table, inputs, enable, data):
@@ -326,7 +331,7 @@ def with_handovers(paths, table, inputs, enable, data):
             raise PathError(f"path {path['number']}: {enable} and {data} cannot drive {path['output']} to "
                             f"{path['start']}")
         out.append({**path, "before": {enable: on, data: levels[0]}})
-    return [{**path, "number": number} for number, path in enumerate(out)]
+    return numbered(out)
 
 
 def paths_tcl(design, paths, slew, unit, inputs):
