@@ -86,7 +86,7 @@ Every figure comes from our own ngspice runs, at the thresholds of the kit's typ
 | disable delay | 50 % of the disabling input to the moment the current into a source that holds the output 5 % of the swing from the opposite rail falls to 10 % of its enabled value, for good | the held output stands for another driver taking the bus. The driver then works in saturation, so halving or doubling the hold level moves the figure by at most 1.1 ps, within the fit's share. No resistor or load takes part, and the table is flat in load. It trains every 5 ps of slew up to 0.1 ns, where it turns over, and runs at a 1 ps step cap |
 | disable transition | the time for that hold current to fall from 80 to 20 % of its enabled value | a disabled output makes no edge, but OpenSTA warns of a disable group without transition tables |
 | input pin capacitance | what the kit description names (library.pin_capacitance). IHP: the stage-equivalent capacitor, which gives a driver sized to the pin (the kit's inv_1, as many in parallel as the pin is inv_1 inputs: three for inv_4 A) the same time from its input to the end of the pin's own output edge (its far slew threshold) as the pin, when a copy of the pin's cell takes the capacitor's edge through an ideal buffer. sky130 and ASAP7: the delay-equivalent capacitor, which gives one of the kit's inv_1 the same 50 % delay as the pin. The pin's cell and its copy drive four times the pin's charge over swing in the kit's inv_1, and a pin that only enables an output (ebufn_2 TE_B) carries the delay-equivalent capacitor on every kit | the pin draws Miller charge as its own output switches, most of it after the driver's 50 % point. The delay-equivalent capacitor leaves it out, so OpenSTA hands each next stage a short edge, and it timed IHP's adder paths up to 14.6 % fast; charge over swing counts all of it at the 50 % point and timed IHP's decoder up to 18.6 % slow. The stage-equivalent one (0.73 to 0.88 of charge over swing on IHP) brings every IHP path of make paths within 10 %, at every side vector of the designs that make paths times so. A driver sized to the pin gives a large pin the edge that its own driver gives it in a design, where one inv_1 gave inv_4 A a slow edge and 3 % more capacitance, which timed two ebufn_2 on a bus 10.4 % slow. On sky130 and ASAP7 the stage-equivalent capacitance put light_load past 10 %, where the delay-equivalent one keeps every path of make paths within 10 % (doc/results.md, Pin capacitance). inv_1 A's delay-equivalent value is found again through the kit's nand2_1 within 1 % on each edge; its stage-equivalent value moves 4.2 % on the fall through nand2_1, an expected failure of tests/test_bench.py listed in signoff/pending |
-| three-state output capacitance | the delay-equivalent capacitor of the output with its driver off, mean over the states that float it (ebufn_2: A low and A high): the capacitor that gives the kit's inv_1 the same 50 % delay as the output. Each state's value is found again through the kit's nand2_1 within 25 %. Charge over swing is found beside it and checked against the time constant of charging the output through 10 kOhm | OpenSTA adds it to the load of every other driver on the bus, and to the load of every table of the pin, which the tables' index takes in. The off output stack reaches Z through the transistor that A turns on, and its inner node takes its charge before a rising Z's 50 % point with A low (4.78 fF on IHP) and mostly after it with A high (2.33 fF), the other way round on a fall. No one value holds a lightly loaded bus, so ebufn_2 fails make paths there and is left out of the IHP and sky130 libraries (signoff/pending). Two IHP ebufn_2 read by one inv_1 take 43.4 to 55.1 ps from a 20 ps enable, by the disabled driver's A and by whether it drove the bus just before, which leaves charge on the inner nodes of its off stack. OpenSTA gives that path one figure whatever the disabled driver's state, and no figure lies within 10 % of both ends (doc/results.md, Three-state output) |
+| three-state output capacitance | the delay-equivalent capacitor of the output with its driver off, mean over the states that float it (ebufn_2: A low and A high): the capacitor that gives the kit's inv_1 the same 50 % delay as the output. Each state's value is found again through the kit's nand2_1 within 25 %. Charge over swing is found beside it and checked against the time constant of charging the output through 10 kOhm | OpenSTA adds it to the load of every other driver on the bus, and to the load of every table of the pin, which the tables' index takes in. The off output stack reaches Z through the transistor that A turns on, and its inner node takes its charge before a rising Z's 50 % point with A low (4.78 fF on IHP) and mostly after it with A high (2.33 fF), the other way round on a fall. No one value holds a lightly loaded bus, so ebufn_2 fails make paths there and is left out of the IHP and sky130 libraries (signoff/pending). With two IHP ebufn_2 read by one inv_1, the bus rises in 43.4 to 55.1 ps from a 20 ps enable, by the disabled driver's A and by whether it drove the bus just before, which leaves charge on the inner nodes of its off stack. OpenSTA gives that path one figure whatever the disabled driver's state, and no figure lies within 10 % of both ends (doc/results.md, Three-state output) |
 | c_in | charge over swing of the inv_1 input per um of its width, found again as the charge that a step through 10 kOhm delivers (a run stops past 1 %) | sets the load capacitor C(h) = h W c_in |
 | lightest load | the smallest of the rise and fall capacitance, as the Liberty carries it and delay-equivalent, of the pin that each kit description names (sg13g2_buf_1 A: 1.922 fF delay-equivalent), benched before any other. A run fails, naming both pins, if any pin that it benches is lighter | every load axis and index_2 reach down to it, and so below the Liberty's value of every pin and the delay-equivalent value that a driver sees at its 50 % point |
 | active loads | an inv_1 of h times the driver's size whose output carries four times (active) or once (active_fo1) its own input capacitance; in an extracted netlist its nets scale with it | the driver's slew depends on the Miller charge that its receivers send back as they switch, and so on their own load: sg13g2_nor2_1 into an inv_1 with m = 3 gave 0.099 ns of slew with a fanout of four and 0.137 ns with one, at the same delay |
